@@ -1,0 +1,68 @@
+"""Tests of tools/bench_times.py on run folders made here with known times."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import bench_times  # noqa: E402
+
+TOOL = os.path.join(os.path.dirname(__file__), "..", "tools", "bench_times.py")
+
+
+def make_run(root, bench, run, seconds, t0=1_000_000.0):
+    d = root / "spec" / bench / run
+    d.mkdir(parents=True)
+    (d / "run.sp").write_text("* deck\n")
+    (d / "run.log").write_text("log\n")
+    os.utime(d / "run.sp", (t0, t0))
+    os.utime(d / "run.log", (t0 + seconds, t0 + seconds))
+    return d
+
+
+def test_known_times_sum_and_longest(tmp_path):
+    make_run(tmp_path, "sparam", "tt", 4.0)
+    make_run(tmp_path, "sparam", "slow_hot", 9.0)
+    make_run(tmp_path, "wake", "tt", 50.0)
+    t = bench_times.bench_times(str(tmp_path))
+    assert sorted(t["sparam"]) == [4.0, 9.0]
+    text = bench_times.report(t)
+    row = [l for l in text.splitlines() if l.startswith("sparam")][0].split()
+    assert row[1:] == ["2", "13.0", "9.0"]          # a factor of 2 or a swapped pair shows here
+    assert text.splitlines()[-1].split()[1:] == ["3", "63.0"]
+
+
+def test_longest_is_picked_in_either_order(tmp_path):
+    make_run(tmp_path, "a", "r1", 2.0)
+    make_run(tmp_path, "a", "r2", 7.0)
+    make_run(tmp_path, "b", "r1", 7.0)
+    make_run(tmp_path, "b", "r2", 2.0)
+    text = bench_times.report(bench_times.bench_times(str(tmp_path)))
+    rows = {l.split()[0]: l.split() for l in text.splitlines()[1:]}
+    assert rows["a"][3] == rows["b"][3] == "7.0"
+
+
+def test_log_older_than_deck_fails(tmp_path):
+    make_run(tmp_path, "a", "r1", -3.0)
+    with pytest.raises(ValueError):
+        bench_times.bench_times(str(tmp_path))
+
+
+def test_missing_log_fails(tmp_path):
+    d = make_run(tmp_path, "a", "r1", 1.0)
+    (d / "run.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        bench_times.bench_times(str(tmp_path))
+
+
+def test_missing_folder_exits_nonzero(tmp_path):
+    r = subprocess.run([sys.executable, TOOL, str(tmp_path / "nothing")],
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and "no such folder" in r.stderr
+
+
+def test_no_runs_exits_nonzero(tmp_path):
+    (tmp_path / "spec" / "a").mkdir(parents=True)
+    r = subprocess.run([sys.executable, TOOL, str(tmp_path)], capture_output=True, text=True)
+    assert r.returncode == 1 and "no run folder" in r.stderr

@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Per-bench run time of a signoff run, read from its run folders.
+
+signoff leaves one folder per run under BUILD/spec/BENCH/RUN/, with the deck it wrote
+(run.sp) and ngspice's log (run.log). Each run is one ngspice process on one thread, so the
+time from the deck's writing to the log's last write is that run's CPU time, to within
+start-up. This prints, per bench, the number of runs, their sum and the longest one, and the
+sum over all benches, so that CI's log shows the CPU budget of architecture.md (R8).
+
+Usage: python3 tools/bench_times.py build/signoff/algem
+Exits 1 with a message when the folder, its spec/ part or any run's files are missing.
+"""
+import os
+import sys
+
+
+def run_seconds(run_dir):
+    """Seconds from run.sp's writing to run.log's last write; raises on a missing file."""
+    deck = os.path.join(run_dir, "run.sp")
+    log = os.path.join(run_dir, "run.log")
+    for path in (deck, log):
+        if not os.path.isfile(path):
+            raise FileNotFoundError(f"{path}: missing, so the run's time is unknown")
+    seconds = os.path.getmtime(log) - os.path.getmtime(deck)
+    if seconds < 0:
+        raise ValueError(f"{run_dir}: run.log is older than run.sp, so the folder is not one run")
+    return seconds
+
+
+def bench_times(build_dir):
+    """{bench: [seconds of each run]} for every bench folder under build_dir/spec."""
+    spec = os.path.join(build_dir, "spec")
+    if not os.path.isdir(spec):
+        raise FileNotFoundError(f"{spec}: no such folder (has signoff run?)")
+    times = {}
+    for bench in sorted(os.listdir(spec)):
+        bench_dir = os.path.join(spec, bench)
+        if not os.path.isdir(bench_dir):
+            continue
+        # a run folder holds run.sp; other folders (fault copies and the like) are not runs
+        runs = [r for r in sorted(os.listdir(bench_dir))
+                if os.path.isdir(os.path.join(bench_dir, r))
+                and os.path.exists(os.path.join(bench_dir, r, "run.sp"))]
+        times[bench] = [run_seconds(os.path.join(bench_dir, r)) for r in runs]
+    if not any(times.values()):
+        raise FileNotFoundError(f"{spec}: no run folder with run.sp was found")
+    return times
+
+
+def report(times):
+    lines = [f"{'bench':<12} {'runs':>5} {'sum s':>9} {'longest s':>10}"]
+    total = 0.0
+    for bench, secs in sorted(times.items()):
+        if not secs:
+            lines.append(f"{bench:<12} {0:>5} {'-':>9} {'-':>10}")
+            continue
+        total += sum(secs)
+        lines.append(f"{bench:<12} {len(secs):>5} {sum(secs):>9.1f} {max(secs):>10.1f}")
+    lines.append(f"{'all':<12} {sum(len(s) for s in times.values()):>5} {total:>9.1f}")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: bench_times.py BUILD_DIR", file=sys.stderr)
+        return 2
+    try:
+        print(report(bench_times(argv[1])))
+    except (OSError, ValueError) as err:
+        print(f"bench_times: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
