@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+"""interstage: can a loop between Algem's stages oscillate?  (a command bench)
+
+K of the whole amplifier is read at its outer ports only, and three cascaded stages with a
+small total S12 can keep K above 1 while a loop between two stages has growing poles. So at
+every plane between two blocks of the RF chain (match_in | stage1 | match_12 | stage2 |
+match_23 | stage3 | match_out) this bench looks both ways:
+
+    Za: into the block on the RFIN side (the chain before it, ended by the 50 ohm source)
+    Zb: into the block on the RFOUT side (the chain after it, ended by the 50 ohm load)
+
+and forms the loop gain L = Ga * Gb of the two facing reflection coefficients
+(G = (Z - 50) / (Z + 50)). A natural frequency of the chain at that plane is a root of
+Za + Zb = 0, that is of 1 - L = 0. With each side stable when ended by 50 ohm, the chain is
+stable at the plane exactly when L's Nyquist contour does not encircle 1 (Nyquist).
+
+How: the netlist of `algem` is read from circuit/algem.spice and copied with the plane's net
+cut: the RFOUT-side block gets a net of its own, joined to the other by a 0 V bench probe, and
+a 1 A AC bench current is injected at the RFIN side. Then V = v(net), Ib = i(probe),
+Ia = 1 - Ib, Za = V / Ia, Zb = V / Ib. Nothing is changed in the IP: the probe and the
+injection are bench elements in the copy. The macro is biased and enabled as in every bench
+(rails through railfeed, IREF from irefsrc, EN high through 1 kohm).
+
+The winding of 1 - L about 0 is taken from an AC sweep from F_LO to F_HI (400 points a
+decade), completed by symmetry (L(-jw) = conj L(jw)) and through DC and infinity, where |L|
+must be under 1 (checked at the sweep's ends; if not, the count is undecided and the bench
+fails). A step of arg(1 - L) over 60 degrees between points is also undecided and fails.
+
+Prints: encirclements = the largest count of any plane (0 = no loop that can oscillate),
+min_distance = the least |1 - L| of any plane and frequency (how near a plane comes to it).
+Also prints one line per plane, which is not a figure.
+
+Usage (by signoff, as a command bench): python3 benches/interstage.py
+CPU at tt: about 6 s for the six planes (one thread).
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+Z0 = 50.0
+F_LO = 0.1e9
+F_HI = 300e9
+POINTS_PER_DECADE = 400
+CHAIN = ["match_in", "stage1", "match_12", "stage2", "match_23", "stage3", "match_out"]
+MAX_STEP_DEG = 60.0
+
+
+class Undecided(Exception):
+    """The data cannot decide the count: the bench must fail."""
+
+
+# ---------------------------------------------------------------- the netlist cut
+def read_subckt(text, name):
+    """Lines of `.subckt name ... .ends` in text (continuations joined), and the lines before."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    start = end = None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if start is None and len(words) >= 2 and words[0].lower() == ".subckt" \
+                and words[1].lower() == name:
+            start = i
+        elif start is not None and words and words[0].lower() == ".ends":
+            end = i
+            break
+    if start is None or end is None:
+        raise ValueError(f"no complete .subckt {name} in the netlist")
+    return lines[:start], lines[start:end + 1]
+
+
+def chain_planes(body):
+    """[(net, rfin_side_instance, rfout_side_instance)] between the chain's blocks, in order."""
+    inst = {}
+    for line in body:
+        words = line.split()
+        if words and words[0][0].lower() == "x" and words[-1].lower() in CHAIN:
+            if words[-1].lower() in inst:
+                raise ValueError(f"block {words[-1]} is instantiated twice")
+            inst[words[-1].lower()] = words
+    missing = [b for b in CHAIN if b not in inst]
+    if missing:
+        raise ValueError(f"the chain lacks {', '.join(missing)}")
+    planes = []
+    for left, right in zip(CHAIN, CHAIN[1:]):
+        out_net, in_net = inst[left][2].lower(), inst[right][1].lower()
+        if out_net != in_net:
+            raise ValueError(f"{left}'s output {out_net} is not {right}'s input {in_net}")
+        planes.append((out_net, inst[left][0], inst[right][0]))
+    return planes
+
+
+def cut_algem(text, plane, root):
+    """The netlist text with a copy `algem_cut` in which `plane` is cut and probed."""
+    before, body = read_subckt(text, "algem")
+    net, _, right = plane
+    out = []
+    for line in before:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            path = words[1].strip("'\"")
+            if not os.path.isabs(path):
+                path = os.path.join(root, path)
+            line = f".include {path}"
+        out.append(line)
+    for line in body:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = "algem_cut"
+            line = " ".join(words)
+        elif words and words[0] == right:
+            words[1] = net + "_cutr"       # the RFOUT-side block's own copy of the net
+            line = " ".join(words)
+        elif words and words[0].lower() == ".ends":
+            out.append(f"vprobe_cut {net} {net}_cutr dc 0")
+            out.append(f"iinj_cut 0 {net} dc 0 ac 1")
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- the measurement
+def facing_impedances(v, i_probe, i_inj=1.0):
+    """Za (RFIN side) and Zb (RFOUT side) at a node fed by i_inj and split by a probe that
+    carries i_probe into the RFOUT side."""
+    v = np.asarray(v, dtype=complex)
+    ib = np.asarray(i_probe, dtype=complex)
+    ia = i_inj - ib
+    return v / ia, v / ib
+
+
+def gamma(z, z0=Z0):
+    return (z - z0) / (z + z0)
+
+
+def encirclements(freq, loop):
+    """Times the Nyquist contour of `loop` (given for f > 0 only) encircles 1, as an integer.
+
+    The contour is closed by symmetry and through DC and infinity, where |loop| < 1 is
+    required at the sweep's ends. Raises Undecided when the data cannot decide."""
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.ndim != 1 or freq.size < 3 or freq.size != loop.size:
+        raise Undecided("the sweep has too few points, or frequencies and values differ in count")
+    if np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(loop)):
+        raise Undecided("the sweep is not increasing, or holds a value that is not finite")
+    for end, value in (("lowest", loop[0]), ("highest", loop[-1])):
+        if abs(value) >= 1:
+            raise Undecided(f"|L| = {abs(value):.3g} at the {end} frequency: the contour's closure "
+                            "through DC or infinity is unknown")
+    d = 1.0 - loop
+    phase = np.unwrap(np.angle(d))
+    steps = np.abs(np.diff(phase))
+    if np.any(steps > math.radians(MAX_STEP_DEG)):
+        k = int(np.argmax(steps))
+        raise Undecided(f"arg(1 - L) steps {math.degrees(steps[k]):.0f} deg near "
+                        f"{freq[k] / 1e9:.3g} GHz: the sweep is too coarse to count")
+    total = 2 * (phase[-1] - phase[0]) + 2 * np.angle(d[0]) - 2 * np.angle(d[-1])
+    turns = total / (2 * math.pi)
+    n = round(turns)
+    if abs(turns - n) > 0.05:
+        raise Undecided(f"the winding {turns:.3f} is not near a whole number")
+    return abs(int(n))
+
+
+def read_wrdata(path):
+    """freq, v, i_probe from ngspice `wrdata` of [v, i] for a complex (AC) plot."""
+    if not os.path.isfile(path):
+        raise Undecided(f"{path}: no data (the simulation did not write it)")
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            if not line.strip():
+                continue
+            try:
+                vals = [float(x) for x in line.split()]
+            except ValueError:
+                raise Undecided(f"{path}:{n}: a line that is not numbers: {line.strip()[:60]}")
+            if len(vals) != 6:
+                raise Undecided(f"{path}:{n}: {len(vals)} columns where 6 are written")
+            rows.append(vals)
+    if not rows:
+        raise Undecided(f"{path}: empty")
+    a = np.array(rows)
+    return a[:, 0], a[:, 1] + 1j * a[:, 2], a[:, 4] + 1j * a[:, 5]
+
+
+# ---------------------------------------------------------------- the runs
+DECK = """interstage plane {net}
+.include {header}
+.include {netlist}
+.include {root}/benches/lib/sources.spice
+.include {cut}
+* bench: supplies through their feeds, IREF from its own supply, EN high through 1 kohm
+vvcc vccs 0 {{vdd}}
+xfvcc vccs vcc railfeed
+vvio vios 0 {{vddio}}
+xfvio vios vddio railfeed
+viref irs 0 {{vddio}}
+xiref iref irs 0 irefsrc
+ven ens 0 {{vdd}}
+ren ens en 1k
+* RF ends: 50 ohm at the input (the source) and at the output (the load)
+rsrc rfin 0 50
+rload rfout 0 50
+xdut rfin rfout vcc vddio iref en 0 algem_cut
+.control
+set num_threads=1
+save v(xdut.{net}) i(v.xdut.vprobe_cut)
+ac dec {ppd} {flo} {fhi}
+let vn = v(xdut.{net})
+let ip = i(v.xdut.vprobe_cut)
+wrdata {data} vn ip
+.endc
+.end
+"""
+
+
+def spiceinit(folder, root):
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                       "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", f"setcs sourcepath = ( $sourcepath '{root}' )"]
+    for osdi in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {os.path.join(kit, osdi)}")
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def run_plane(plane, text, root, folder, header, netlist):
+    net = plane[0]
+    cut = os.path.join(folder, f"cut_{net}.spice")
+    with open(cut, "w") as f:
+        f.write(cut_algem(text, plane, root))
+    data = os.path.join(folder, f"plane_{net}.dat")
+    if os.path.exists(data):
+        os.remove(data)
+    deck = os.path.join(folder, f"plane_{net}.sp")
+    with open(deck, "w") as f:
+        f.write(DECK.format(net=net, header=header, netlist=netlist, root=root, cut=cut,
+                            ppd=POINTS_PER_DECADE, flo=F_LO, fhi=F_HI, data=data))
+    log = os.path.join(folder, f"plane_{net}.log")
+    with open(log, "w") as f:
+        r = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=f, stderr=subprocess.STDOUT)
+    text_log = open(log).read()
+    if r.returncode != 0 or re.search(r"^\s*Error", text_log, re.M):
+        raise Undecided(f"ngspice failed at plane {net}; see {log}")
+    return read_wrdata(data)
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        print("interstage: run by signoff: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST unset",
+              file=sys.stderr)
+        return 2
+    try:
+        text = open(os.path.join(root, "circuit", "algem.spice")).read()
+        _, body = read_subckt(text, "algem")
+        planes = chain_planes(body)
+        spiceinit(folder, root)
+        worst_n, worst_d = 0, math.inf
+        for plane in planes:
+            freq, v, ip = run_plane(plane, text, root, folder, header, netlist)
+            za, zb = facing_impedances(v, ip)
+            loop = gamma(za) * gamma(zb)
+            n = encirclements(freq, loop)
+            d = float(np.min(np.abs(1 - loop)))
+            k = int(np.argmin(np.abs(1 - loop)))
+            print(f"plane {plane[0]} ({plane[1]} | {plane[2]}): {n} encirclements, "
+                  f"least |1-L| {d:.3f} at {freq[k] / 1e9:.1f} GHz")
+            worst_n, worst_d = max(worst_n, n), min(worst_d, d)
+    except (Undecided, ValueError, OSError) as err:
+        print(f"interstage: {err}", file=sys.stderr)
+        return 1
+    print(f"encirclements = {worst_n}")
+    print(f"min_distance = {worst_d:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+* inc_b: the innermost file
+.param b_here=2

@@ -1,0 +1,2 @@
+* self: includes itself
+.include tests/cases/run_dc/self.spice
