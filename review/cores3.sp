@@ -1,0 +1,78 @@
+Algem review: stage 3 (X1 + pa_out's core + X3) alone between 50 ohm ports
+* What: the stage's S-parameters from 1 to 300 GHz, for Rollett K and MAG at 125, 135 and
+* 145 GHz and the least K over the sweep (R2, R3, R4, R6): the core as design/gmax.py
+* embedded it, checked in ngspice with the cell and line netlists themselves.
+* How: 50 ohm port sources at the stage's input and output, each behind an ideal 1 nF DC
+* block; the collector fed from {vdd} through an ideal 1 uH choke at the output port (the
+* output match's stub in the macro); VB from an ideal source whose value a secant search
+* sets for Ic = 10 mA (Nx x 1 mA), with pa_out's own mirror switched off (enb_hv at
+* {vddio}, so its follower is off and its clamp takes IREF) and the base shunt off (enb_lv
+* low); VCC and VDDIO through railfeed, IREF from irefsrc. The fixture (blocks, choke, VB
+* source) is ideal on purpose: the review looks at the stage alone.
+* Run by review/cores.py, which prepends the corner as the sign-off does and reads s.txt.
+.include benches/lib/sources.spice
+.include circuit/stage3.spice
+
+vvb vb 0 dc 0.9
+vcc vccs 0 dc {vdd}
+vic vccs vfeed dc 0
+lch vfeed out 1u
+xfvcc vccs vcc railfeed
+vvio vios 0 dc {vddio}
+xfvio vios vddio railfeed
+vref refs 0 dc {vddio}
+xiref iref refs 0 irefsrc
+cb2 out p2 1n
+vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
+cb1 p1 in 1n
+vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+venb enb 0 dc 0
+vehv enbhv 0 dc {vddio}
+xs in out vb iref vcc vccd vddio enbhv enb 0 stage3
+
+.control
+set wr_singlescale
+set wr_vecnames
+* secant search of VB for the collector current (the choke's source current)
+let it = 10e-3
+let v = 0.9
+let vp = 0
+let ep = 0
+let s = 0.03
+let n = 0
+while n < 40
+  alter vvb dc = v
+  op
+  let e = ln(i(vic) / it)
+  if n > 0 & abs(e - ep) > 1e-9
+    let s = (v - vp) / (e - ep)
+  end
+  if s < 0.005
+    let s = 0.005
+  end
+  if s > 0.2
+    let s = 0.2
+  end
+  let vp = v
+  let ep = e
+  if abs(e) < 1e-5
+    break
+  end
+  let dv = -s * e
+  if dv > 0.05
+    let dv = 0.05
+  end
+  if dv < -0.05
+    let dv = -0.05
+  end
+  let v = v + dv
+  let n = n + 1
+end
+alter vvb dc = vp
+op
+let ic = i(vic)
+echo "CORESOP $&vp $&ic $&ep"
+sp lin 300 1e9 300e9
+wrdata s.txt S_1_1 S_1_2 S_2_1 S_2_2
+.endc
+.end
