@@ -26,9 +26,16 @@ decade), completed by symmetry (L(-jw) = conj L(jw)) and through DC and infinity
 must be under 1 (checked at the sweep's ends; if not, the count is undecided and the bench
 fails). A step of arg(1 - L) over 60 degrees between points is also undecided and fails.
 
-Prints: encirclements = the largest count of any plane (0 = no loop that can oscillate),
-min_distance = the least |1 - L| of any plane and frequency (how near a plane comes to it).
-Also prints one line per plane, which is not a figure.
+The winding is counted signed, counter-clockwise positive, over the contour that runs up the
+jw axis (clockwise about the right half-plane): by the argument principle it is P - Z, where Z
+counts the natural frequencies of the chain in the right half-plane (zeros of 1 - L) and P
+those of the two sides ended by 50 ohm at the plane (poles of Ga or Gb). A clockwise count
+(negative) proves that the chain oscillates at that plane; a counter-clockwise one says that a
+side ended by 50 ohm has right half-plane poles, so the plane's Z is not decided by it.
+
+Prints: encirclements = the largest number of encirclements, either way, of any plane (the
+row wants 0: no encirclement at all), min_distance = the least |1 - L| of any plane and
+frequency. Also prints one line per plane with the signed count, which is not a figure.
 
 Usage (by signoff, as a command bench): python3 benches/interstage.py
 CPU at tt: about 6 s for the six planes (one thread).
@@ -139,8 +146,9 @@ def gamma(z, z0=Z0):
     return (z - z0) / (z + z0)
 
 
-def encirclements(freq, loop):
-    """Times the Nyquist contour of `loop` (given for f > 0 only) encircles 1, as an integer.
+def winding(freq, loop):
+    """Signed times the Nyquist contour of `loop` (given for f > 0 only) winds about 1:
+    counter-clockwise positive, that is P - Z (module docstring).
 
     The contour is closed by symmetry and through DC and infinity, where |loop| < 1 is
     required at the sweep's ends. Raises Undecided when the data cannot decide."""
@@ -166,7 +174,7 @@ def encirclements(freq, loop):
     n = round(turns)
     if abs(turns - n) > 0.05:
         raise Undecided(f"the winding {turns:.3f} is not near a whole number")
-    return abs(int(n))
+    return int(n)
 
 
 def read_wrdata(path):
@@ -272,12 +280,15 @@ def main():
             freq, v, ip = run_plane(plane, text, root, folder, header, netlist)
             za, zb = facing_impedances(v, ip)
             loop = gamma(za) * gamma(zb)
-            n = encirclements(freq, loop)
+            n = winding(freq, loop)
             d = float(np.min(np.abs(1 - loop)))
             k = int(np.argmin(np.abs(1 - loop)))
-            print(f"plane {plane[0]} ({plane[1]} | {plane[2]}): {n} encirclements, "
+            way = ("none" if n == 0 else
+                   f"{n} counter-clockwise: a side ended by 50 ohm has poles, the chain's are not decided"
+                   if n > 0 else f"{-n} clockwise: the chain oscillates at this plane")
+            print(f"plane {plane[0]} ({plane[1]} | {plane[2]}): winding {n:+d} ({way}); "
                   f"least |1-L| {d:.3f} at {freq[k] / 1e9:.1f} GHz")
-            worst_n, worst_d = max(worst_n, n), min(worst_d, d)
+            worst_n, worst_d = max(worst_n, abs(n)), min(worst_d, d)
     except (Undecided, ValueError, OSError) as err:
         print(f"interstage: {err}", file=sys.stderr)
         return 1

@@ -41,28 +41,44 @@ def sweep():
 def test_count_matches_the_roots(k):
     f = sweep()
     loop = bandpass_loop(k, 2j * math.pi * f)
-    assert interstage.encirclements(f, loop) == rhp_roots(*bandpass_poly(k))
+    # P = 0 here (L's poles lie in the left half-plane), so the winding is -Z
+    assert interstage.winding(f, loop) == -rhp_roots(*bandpass_poly(k))
 
 
 def test_a_stable_and_an_unstable_loop_differ():
     f = sweep()
-    stable = interstage.encirclements(f, bandpass_loop(0.5, 2j * math.pi * f))
-    unstable = interstage.encirclements(f, bandpass_loop(40.0, 2j * math.pi * f))
-    assert stable == 0 and unstable == 2
+    stable = interstage.winding(f, bandpass_loop(0.5, 2j * math.pi * f))
+    unstable = interstage.winding(f, bandpass_loop(40.0, 2j * math.pi * f))
+    assert stable == 0 and unstable == -2
+
+
+def test_poles_of_a_side_wind_the_other_way():
+    # a side with a right half-plane pair of poles, D(s) = (s/a)^2 - 0.3 s/a + 1, and
+    # L(s) = k (s/a) / (D(s) (1 + s/b)^2) with k = -1: the feedback moves 1 - L's zeros into
+    # the left half-plane (counted by np.roots), so the winding is P - Z = 2 - 0, counter-clockwise
+    a, b = 2 * math.pi * 5e9, 2 * math.pi * 40e9
+    f = sweep()
+    s = 2j * math.pi * f
+    k = -1.0
+    loop = k * (s / a) / (((s / a) ** 2 - 0.3 * (s / a) + 1) * (1 + s / b) ** 2)
+    den = np.polymul([1 / a ** 2, -0.3 / a, 1], np.polymul([1 / b, 1], [1 / b, 1]))
+    zeros = rhp_roots([k / a, 0], den)
+    assert zeros == 0
+    assert interstage.winding(f, loop) == 2 - zeros
 
 
 def test_open_end_is_undecided():
     f = sweep()
     loop = np.full(f.size, 1.5 + 0j)
     with pytest.raises(interstage.Undecided):
-        interstage.encirclements(f, loop)
+        interstage.winding(f, loop)
 
 
 def test_coarse_sweep_is_undecided():
     f = np.logspace(8, math.log10(300e9), 6)
     loop = bandpass_loop(40.0, 2j * math.pi * f)
     with pytest.raises(interstage.Undecided):
-        interstage.encirclements(f, loop)
+        interstage.winding(f, loop)
 
 
 def test_facing_impedances_known_split():
