@@ -21,7 +21,7 @@ Ia = 1 - Ib, Za = V / Ia, Zb = V / Ib. Nothing is changed in the IP: the probe a
 injection are bench elements in the copy. The macro is biased and enabled as in every bench
 (rails through railfeed, IREF from irefsrc, EN high through 1 kohm).
 
-The winding of 1 - L about 0 is taken from an AC sweep from F_LO to F_HI (400 points a
+The winding of 1 - L about 0 is taken from an AC sweep from F_LO to F_HI (1000 points a
 decade), completed by symmetry (L(-jw) = conj L(jw)) and through DC and infinity, where |L|
 must be under 1 (checked at the sweep's ends; if not, the count is undecided and the bench
 fails). A step of arg(1 - L) over 60 degrees between points is also undecided and fails.
@@ -38,7 +38,7 @@ row wants 0: no encirclement at all), min_distance = the least |1 - L| of any pl
 frequency. Also prints one line per plane with the signed count, which is not a figure.
 
 Usage (by signoff, as a command bench): python3 benches/interstage.py
-CPU at tt: about 6 s for the six planes (one thread).
+CPU at tt: about 12 s for the six planes (one thread).
 """
 import math
 import os
@@ -51,7 +51,7 @@ import numpy as np
 Z0 = 50.0
 F_LO = 0.1e9
 F_HI = 300e9
-POINTS_PER_DECADE = 400
+POINTS_PER_DECADE = 1000
 CHAIN = ["match_in", "stage1", "match_12", "stage2", "match_23", "stage3", "match_out"]
 MAX_STEP_DEG = 60.0
 

@@ -83,15 +83,19 @@ xrref vb qb gnd rppd w=0.5u l=38u b=0
 * fast_cold (21.2 to 23.2 dB), measured with the interstage DC blocks' injection taken out
 xcrep vccd qb cap_cmim w={core3_c2_side/sqrt(10)} l={core3_c2_side/sqrt(10)}
 * cascode: hv NMOS from X to Qref's collector, 40 um at 1 mA (Vdsat about 0.25 V); its gate
-* sits one Vgs above vccd, so Qref's Vce = VCC + Vgs(xmd) - Vgs(xmc), 0.91-1.22 V over the
-* corners (VCC less 0.09-0.19 V; under the card's 1.6 V, R1), and follows VCC's ripple
+* sits one Vgs above vccd, so Qref's Vce = VCC + Vgs(xmd) - Vgs(xmc), 0.83-1.12 V over the
+* corners (VCC less 0.18-0.28 V; under the card's 1.6 V, R1; review/op.sp with xmd at
+* 24 um), and follows VCC's ripple
 xmc iref vg qc gnd sg13_hv_nmos w=40u l=0.45u ng=4
-* cascode gate: diode-connected hv NMOS on vccd, with xmc's source-to-body voltage. 8 um at
-* 70-130 uA, half xmc's density: its higher gm against the feed rppd lets vg follow VCC more
-* closely (Qref's Vce ripple rises from 0.78 to 0.83 of VCC's at tt) and Qref runs a little
-* cooler than the stages; measured at fast_cold with the interstage DC blocks' injection
-* taken out, this lifts the worst stage's rejection from 21.3 to 23.2 dB (4 um: xmc's density)
-xmd vg vg vccd gnd sg13_hv_nmos w=8u l=0.45u
+* cascode gate: diode-connected hv NMOS on vccd, with xmc's source-to-body voltage. 24 um at
+* 70-130 uA, a sixth of xmc's density: its higher gm against the feed rppd lets vg follow VCC
+* more closely (at 8 um Qref's Vce ripple rose from 0.78 to 0.83 of VCC's at tt against
+* 4 um) and Qref runs a little cooler than the stages. Its lower Vgs sets the cascode source's
+* float at wake, while Qref carries no current (vg less the cascode's threshold): sequencing
+* deck, VDDIO first, fast_cold, Qref's peak Vce 1.623 V at 8 um, 1.594 V at 16 um, 1.476 V at
+* 24 um (under the card's 1.6 V). Ripple bench at fast_cold with the interstage DC blocks'
+* injection equalised per unit (a trial), worst stage 22.4 / 23.6 / 24.0 dB at 8 / 16 / 24 um
+xmd vg vg vccd gnd sg13_hv_nmos w=24u l=0.45u
 * its feed: rppd 0.5 x 17.5 um (about 9 kohm) from the switched supply. Without VDDIO, or
 * while off, the cascode's gate has no bias and the cascode is off: X then rises only on hv
 * terminals and Qref never carries IREF at an open base (R9)

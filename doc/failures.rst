@@ -1,0 +1,121 @@
+Design failures
+===============
+
+Each design failure met while building Algem, with its cause and its fix. Runs named
+``signoff sim`` are ``signoff sim signoff/algem.toml BENCH --corner CORNER`` on the schematic;
+``/tmp`` trials were sizing runs outside the repository, not kept.
+
+Design script (design/gmax.py)
+------------------------------
+
+No exact dual-peak point
+  Cause: with X1 and X3 as series lines and X2 between the outer nodes, meeting A = -G at both
+  125 and 145 GHz needs X3 (or, on the other branch, X1) to fall with frequency by about 0.85
+  from 125 to 145 GHz; an inductive line rises by 145/125, and only a line past about 90 deg
+  falls. A search with lossless lines (z0 5-400 ohm, up to 170 deg, cap sides 1-20 um) found
+  nothing closer than 4% of G. The script's embedding agrees with an ngspice netlist of the
+  embedded core within 0.1%, so this is not a sign error.
+  Fix: none in this topology; the script takes the closest point (MAG shortfall at the peaks)
+  that keeps K >= 1.2 at fast_cold across the band and prints the miss (2.5-4.4 dB short of
+  the K_t = 1.2 target at fast_cold). MAG per core is 8.4-9.6 dB at tt, not Gmax - 2 to 3 dB.
+  A different X2 or a shunt element is the open route (signoff/pending: dual_peak_embedding).
+
+The first closeness measure rewarded loss
+  Cause: G was set from the embedded circuit's own U, so lossy points looked close; MAG at tt
+  fell to about 9.0 dB. Fix: the shortfall is measured against the bare device's U (9.6 dB).
+
+Lines capped at 70 deg gave no gain over the bare device
+  Cause: at 70 deg A's phase is off by about 97 deg at 125 GHz; MAG at tt 8.2 dB.
+  Fix: X1 up to 120 deg, after the 4-section ladder was checked within 2.5% of a true line
+  there (models/tline.spice states 1% to 70 deg; the script embeds the same ladder).
+
+Stage 3 at K = 1.19996 in ngspice against 1.2 designed
+  Cause: the script's embedding and the netlist differ by up to 0.3% in K.
+  Fix: the solve aims 1% above K_t; review/cores.py then gives 1.211.
+
+The first script took 177 s
+  Cause: a full exact-solution search at 36 cap sizes. Fix: closest point first, one exact
+  solve per cap size from there, and a faster line formula: 27 s.
+
+RF chain (cells/core*.spice, circuit/, design/match.py)
+-------------------------------------------------------
+
+Gear integration damped the 135 GHz tone
+  Cause: at the steps that its error control chose, gear read the fundamental 6% low.
+  Fix: trapezoidal integration with trtol=1 in function and p1db, which agreed with gear at a
+  0.05 ps step within 0.6%.
+
+Large DC blocks gave a gain peak near 9 GHz
+  Cause: 20 um blocks with the feed stubs left about 20 dB of gain near 9 GHz; in mismatch
+  samples K fell to -7 and |Delta| rose to 3.3. Fix: blocks at most 12 um, and the match fit
+  holds S21 under 0 dB below 80 GHz.
+
+High-Q stage inputs make the interstage matches lossy
+  Cause: the embedded stages' inputs are of high Q (stage 3 about 13 - j64 ohm at 135 GHz);
+  with Q = 20 lines each interstage match lost 2-3 dB against the 0.7 dB budget.
+  Fix (partial): series lines up to 140 deg, drawn as two halves of at most 70 deg.
+
+A load-line output match lowered OP1dB
+  Cause: pulling the output match toward R_opt dropped OP1dB at slow_hot from -1.7 to -2.5 dBm
+  and cost 0.8 dB of S21, because the driver stages compress together with stage 3.
+  Fix: the conjugate output match is kept; OP1dB at slow_hot stays unmet (signoff/pending).
+
+Short p1db levels read high
+  Cause: drive shifts each stage's bias through its base feed (tau about 0.5 ns); 300 ps
+  levels read OP1dB 0.2-0.45 dB high. Fix: 800 ps levels in the fine run.
+
+Damped input stubs at the stage inputs
+  Cause: tried against the interstage count; they cost 0.5-1.2 dB of S21 at slow_hot and the
+  count stayed. Fix: removed.
+
+Bias mirror and enable (cells/pa_out.spice, cells/enable.spice)
+---------------------------------------------------------------
+
+Ripple rejection through the interstage DC blocks
+  Cause: the interstage blocks couple each upstream collector (the rippling rail below RF)
+  into the next stage's base, fed through kohms of R_B; Qref sees no such injection, so the
+  loop does not correct it: 15.6 dB at tt (stage 2), 13.6 dB at fast_cold (signoff sim ripple).
+  Fix: see the ripple entry below and signoff/pending.
+
+Own-collector coupling into the bases
+  Cause: each stage's X2 and Cbc couple its rippling collector into its base through R_B; Qref
+  had no equivalent. Fix: a replica X2 share on Qref's base: +3.4 dB at tt, +2 dB at fast_cold.
+
+Thermal tracking of Qref
+  Cause: in the kit's model an Nx=1 npn13G2 lags about 34 deg at 10 MHz, against 16-19 deg
+  for Nx 2-10, so Qref under-corrects; and Qref's Vce followed only 0.78 of VCC's ripple.
+  Fix: the cascode-gate diode from 4 to 8 um: Qref's Vce follows 0.83 of VCC, +1.9 dB at
+  fast_cold; the stage currents run up to 5.9% above Nx IREF at fast_cold.
+
+Bias-loop phase margin at fast_cold
+  Cause: with 0.6 pF on VB, 33 ohm in series with a 2.4 pF Ccomp, fast_cold had 31 deg: the VB
+  pole was too low. Fix: 150 fF on VB, about 110 ohm and 3.75 pF: 73 deg at fast_cold.
+
+Inrush when VDDIO arrives late (EN high, IREF on)
+  Cause: X charged to the reference's supply; when VDDIO came up, stage 3 reached 53 mA (tt)
+  and 81 mA (fast_cold) for a few ns (review/sequence.sp). Fix: a PMOS clamp from X to ground
+  with its gate on the cascode's gate: 10.8-13.4 mA.
+
+Benches
+-------
+
+meas lines are judged as figures
+  Cause: ngspice's meas prints ``name = value``, which signoff judges as a figure.
+  Fix: results by vector arithmetic, figures only by echo.
+
+A stage that never woke gave 0 ns
+  Cause: the settle search found no point outside the band. Fix: a stage under 0.1 mA at the
+  end counts as the whole run (400 ns); checked with EN held low.
+
+Trapezoidal ringing in the off bench
+  Cause: a few nA of numerical ringing, as large as the leakage. Fix: gear in that deck only.
+
+ngspice quirks
+  ``compose values`` with negative numbers was read as one sum (a single -185 dBm level):
+  levels are built by vector arithmetic. A vector made during a first transient was not seen
+  in the second run's plot: result vectors are made before the first run. Any ``save`` in an
+  ``.sp`` run dropped the S vectors: sparam and supply save nothing.
+
+Interstage count at too few points
+  Cause: at 100 points a decade, arg(1 - L) stepped 68 deg near 189 GHz at plane s3i, so the
+  count was undecided (the bench failed, as it must). Fix: 400 points a decade (5 s at tt).
