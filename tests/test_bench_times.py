@@ -11,14 +11,27 @@ import bench_times  # noqa: E402
 TOOL = os.path.join(os.path.dirname(__file__), "..", "tools", "bench_times.py")
 
 
-def make_run(root, bench, run, seconds, t0=1_000_000.0):
+def make_run(root, bench, run, seconds, t0=1_000_000.0, files=("run.sp", "run.log")):
     d = root / "spec" / bench / run
     d.mkdir(parents=True)
-    (d / "run.sp").write_text("* deck\n")
-    (d / "run.log").write_text("log\n")
-    os.utime(d / "run.sp", (t0, t0))
-    os.utime(d / "run.log", (t0 + seconds, t0 + seconds))
+    (d / files[0]).write_text("* deck\n")
+    (d / files[1]).write_text("log\n")
+    os.utime(d / files[0], (t0, t0))
+    os.utime(d / files[1], (t0 + seconds, t0 + seconds))
     return d
+
+
+def test_command_bench_runs_are_counted(tmp_path):
+    make_run(tmp_path, "interstage", "tt", 12.0, files=("header.spice", "command.log"))
+    make_run(tmp_path, "interstage", "fast_cold", 5.0, files=("header.spice", "command.log"))
+    assert sorted(bench_times.bench_times(str(tmp_path))["interstage"]) == [5.0, 12.0]
+
+
+def test_command_bench_without_its_log_fails(tmp_path):
+    d = make_run(tmp_path, "interstage", "tt", 1.0, files=("header.spice", "command.log"))
+    (d / "command.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        bench_times.bench_times(str(tmp_path))
 
 
 def test_known_times_sum_and_longest(tmp_path):

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Per-bench run time of a signoff run, read from its run folders.
 
-signoff leaves one folder per run under BUILD/spec/BENCH/RUN/, with the deck it wrote
-(run.sp) and ngspice's log (run.log). Each run is one ngspice process on one thread, so the
-time from the deck's writing to the log's last write is that run's CPU time, to within
-start-up. This prints, per bench, the number of runs, their sum and the longest one, and the
+signoff leaves one folder per run under BUILD/spec/BENCH/RUN/: for a deck, the deck it wrote
+(run.sp) and ngspice's log (run.log); for a command bench, the header it wrote (header.spice)
+and the command's log (command.log). A run is one process on one thread (a command's
+ngspice runs one after another), so the time from the first file's writing to the log's last
+write is that run's CPU time, to within start-up. This prints, per bench, the number of runs, their sum and the longest one, and the
 sum over all benches, so that CI's log shows the CPU budget of architecture.md (R8).
 
 Usage: python3 tools/bench_times.py build/signoff/algem
@@ -14,16 +15,26 @@ import os
 import sys
 
 
+RUN_FILES = (("run.sp", "run.log"), ("header.spice", "command.log"))
+
+
+def is_run(run_dir):
+    return any(os.path.exists(os.path.join(run_dir, first)) for first, _ in RUN_FILES)
+
+
 def run_seconds(run_dir):
-    """Seconds from run.sp's writing to run.log's last write; raises on a missing file."""
-    deck = os.path.join(run_dir, "run.sp")
-    log = os.path.join(run_dir, "run.log")
+    """Seconds from the deck's (or header's) writing to its log's last write; raises on a
+    missing file."""
+    first, last = next(((f, l) for f, l in RUN_FILES if os.path.exists(os.path.join(run_dir, f))),
+                       RUN_FILES[0])
+    deck = os.path.join(run_dir, first)
+    log = os.path.join(run_dir, last)
     for path in (deck, log):
         if not os.path.isfile(path):
             raise FileNotFoundError(f"{path}: missing, so the run's time is unknown")
     seconds = os.path.getmtime(log) - os.path.getmtime(deck)
     if seconds < 0:
-        raise ValueError(f"{run_dir}: run.log is older than run.sp, so the folder is not one run")
+        raise ValueError(f"{run_dir}: {last} is older than {first}, so the folder is not one run")
     return seconds
 
 
@@ -37,13 +48,12 @@ def bench_times(build_dir):
         bench_dir = os.path.join(spec, bench)
         if not os.path.isdir(bench_dir):
             continue
-        # a run folder holds run.sp; other folders (fault copies and the like) are not runs
+        # a run folder holds run.sp or header.spice; other folders are not runs
         runs = [r for r in sorted(os.listdir(bench_dir))
-                if os.path.isdir(os.path.join(bench_dir, r))
-                and os.path.exists(os.path.join(bench_dir, r, "run.sp"))]
+                if os.path.isdir(os.path.join(bench_dir, r)) and is_run(os.path.join(bench_dir, r))]
         times[bench] = [run_seconds(os.path.join(bench_dir, r)) for r in runs]
     if not any(times.values()):
-        raise FileNotFoundError(f"{spec}: no run folder with run.sp was found")
+        raise FileNotFoundError(f"{spec}: no run folder with run.sp or header.spice was found")
     return times
 
 
