@@ -13,7 +13,8 @@ Algem loop: phase margin of the beta-helper bias loop
 * gate, the test signal through 1 F into the gate): unity gain within 1%, and this bench's
 * margin lower by 0.4-1.4 deg, at tt, fast_cold and slow_hot.
 * AC from 100 kHz to 10 GHz, 40 points a decade; |T| crossing interpolated in log f.
-* A loop with no gain (|T| under 1 everywhere) prints no figure and so fails.
+* A loop with no gain (|T| under 1 everywhere), positive feedback (T with no positive
+* real part at 100 kHz) or a crossing past the sweep's end prints no figure and so fails.
 * CPU at tt, one thread: 0.7 s for the two AC sweeps (ngspice on the sign-off's run.sp).
 .include benches/lib/sources.spice
 .include circuit/algem.spice
@@ -50,6 +51,19 @@ let idx = vector(n)
 * the last point with |T| >= 1, short of the last frequency
 let above = (tm ge 1) * (idx lt n - 1)
 let ic = vecmax(above * idx)
+* a margin is read only for negative feedback (T with a positive real part at 100 kHz, within
+* 90 deg of Blackman's positive T of a loop that subtracts) that falls through 1 inside the sweep; otherwise no figure is printed
+* and the row fails: positive feedback has no phase margin, and a crossing past 10 GHz is
+* not extrapolated
+let t0re = real(tl[0])
+let t0im = imag(tl[0])
+let tend = tm[n - 1]
+if t0re le 0
+  echo "loop: T at 100 kHz has no positive real part (re $&t0re, im $&t0im): not a negative-feedback loop"
+else
+if tend ge 1
+  echo "loop: |T| is $&tend at 10 GHz, the sweep's end: the unity crossing is beyond it"
+else
 if tm[0] ge 1
   let m1 = tm[ic]
   let m2 = tm[ic + 1]
@@ -64,6 +78,8 @@ if tm[0] ge 1
   echo "pm_deg = $&pm"
 else
   echo "loop: |T| under 1 at 100 kHz: no loop gain"
+end
+end
 end
 .endc
 .end

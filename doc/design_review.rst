@@ -25,9 +25,9 @@ printed. All runs are on the schematic (pa_out is not drawn yet). ``make review`
        their current.
      - hv NMOS cascode from X to Qref's collector, its gate one Vgs above VCC (diode-connected
        hv NMOS on vccd fed by rppd from the switched supply), so Qref's Vce follows VCC.
-     - review/op.sp: Qref's Vce 0.91-1.22 V (worst fast_cold 1.215 V); its base current
-       positive at every corner (least 0.59 uA, fast_cold); Ic/(N IREF) 1.005-1.058 for the
-       three stages. Rows s21_min_db and function.
+     - review/op.sp: Qref's Vce 0.83-1.12 V (worst fast_cold 1.124 V); its base current
+       positive at every corner (least 0.59 uA, fast_cold); Ic/(N IREF) 1.007-1.072 for the
+       three stages. Rows s21_min_db and function (met at every corner).
    * - R2
      - high
      - K = (G+1)^2/(4GU) - 1 off by 2; a margin taken below Gmax leaves every core potentially
@@ -55,46 +55,48 @@ printed. All runs are on the schematic (pa_out is not drawn yet). ``make review`
      - Rejection by tracking: Qref at the stages' density and Vce, base feeds under 3 VT,
        VB <= 1.3 V.
      - review/op.sp: VB 0.84-0.97 V; X at most VDDIO - 0.3 V with 0.66 V to spare at slow_cold.
-       Row ripple_rejection_db: 15.6 dB at tt, missed (the interstage DC blocks inject ripple
-       that Qref does not see; doc/failures.rst, signoff/pending).
+       Row ripple_rejection_db: 6.7 dB at tt, 4.8 dB at fast_cold, missed: the interstage DC
+       blocks inject ripple that Qref does not see (two attempts in doc/failures.rst; open in
+       signoff/pending).
    * - R6
      - medium
      - Base-feed resistance does not stabilise the cores below the band.
      - Every collector stub ends in a small RF bypass plus a larger cap_cmim through a
        tens-of-ohm rppd, at every stage.
      - review/cores.py: each stage alone has K down to 0.01 at 1 GHz, as expected; with the
-       damped stubs the whole amplifier's k_min (1-300 GHz) is 87 at tt and at least 35 at the
-       other corners (signoff sim sparam, one run each).
+       damped stubs the whole amplifier's k_min (1-300 GHz) is at least 34.5 at every corner
+       (signoff run at 489fc64).
    * - R7
      - medium
      - Bias-loop phase margin about 22 deg at fast_cold.
      - Ccomp at X with a series rppd, sized at fast_cold; fixed sink current for the follower.
-     - Row bias_loop_pm_deg: 87.8 deg at tt, 73.3 deg at fast_cold (least), unity gain
-       135-484 MHz over the corners. Row wake_ns: 7.3-11.4 ns.
+     - Row bias_loop_pm_deg: 91.4 deg at tt, 81.3 deg at fast_cold (least), 97.6 deg at
+       slow_hot. Row wake_ns: 9.1-12.7 ns (slow_cold the longest).
    * - R8
      - medium
      - CPU of the whole run with faults near 26-29 min on 8 cores.
      - Model bench <= 3 min, p1db coarse then fine, faults on short benches; CI prints each
        bench's time.
      - tools/bench_times.py in ``make signoff`` prints each bench's runs and seconds; .ci/run
-       prints its wall time. Per-bench CPU at tt: sparam 1.0 s, function 16 s, p1db 111 s,
-       supply 0.5 s, ripple 0.6 s, loop 0.7 s, off 3.3 s, power 2.7 s, wake 7.9 s.
+       prints its wall time. From ``signoff run`` at 489fc64: longest run per bench p1db
+       137 s, function 21 s, interstage 7 s, wake 6 s, off 2 s, sparam 2 s, supply, ripple,
+       loop and power under 1 s; 776 CPU-s in all, 2 min 34 s of wall time on 8 cores.
    * - R9
      - medium
      - VDDIO absent with VCC and IREF on: Qref carries IREF by avalanche at an open base.
      - The cascode's gate bias comes from the VDDIO-switched supply, so without VDDIO the
        cascode is off; the reference's supply never exceeds VDDIO's maximum.
-     - review/sequence.sp: VCC first, Qref's peak Vce 0.91-1.22 V; VDDIO first, 1.39-1.62 V,
-       over 1.6 V at fast_cold (1.623 V, at wake while Qref carries no current): missed,
-       signoff/pending. A late VDDIO also caused an inrush into stage 3 (53-81 mA): fixed by a
-       PMOS clamp on X (10.8-13.4 mA).
+     - review/sequence.sp: VCC first, Qref's peak Vce 0.83-1.12 V; VDDIO first, 1.32-1.48 V
+       (it was 1.623 V at fast_cold with an 8 um cascode-gate diode, at wake while Qref carries
+       no current; fixed with 24 um). A late VDDIO also caused an inrush into stage 3
+       (53-81 mA): fixed by a PMOS clamp on X (stage 3's peak now 10.1-11.6 mA).
    * - R10
      - medium
      - The embedding amplifies Cbc's change across the rail into about 0.9 dB over three cores.
      - The script prints each core's d|A|/dCbc; bias near peak fmax; designed <= 0.6 dB.
      - design/gmax.py at tt: d|A|/dCbc +1.68/+0.52, +1.09/+0.40, +0.37/+0.13 dB per fF (cores
-       1-3, 125/145 GHz); about 0.55 dB for 2% of Cbc. Row gain_supply_db: 0.63 dB at tt,
-       0.52-0.79 dB over the corners (met; over the 0.6 dB design aim except fast_cold).
+       1-3, 125/145 GHz); about 0.55 dB for 2% of Cbc. Row gain_supply_db: 0.53-0.79 dB over
+       the corners (met; over the 0.6 dB design aim at tt, slow_cold, slow_hot and fast_hot).
 
 Second review (S1-S3)
 ---------------------
@@ -132,7 +134,8 @@ Second review (S1-S3)
        bench feeds VCC and VDDIO through benches/lib/sources.spice's railfeed (0.2 ohm,
        0.2 nH); on chip each stub reaches vccd through its estimated route (40-320 pH);
        sparam takes k_min and delta_max as the worst of the range's ends.
-     - Row k_min: 87 at tt (least of the range's ends), delta_max 0.854.
+     - Row k_min: least 34.5 (fast_cold) over the range's ends at every corner; delta_max at
+       most 0.88 (fast_hot).
    * - S3
      - high
      - Wires carry no inductance in the schematic or in a C-only extraction: 5 pH in stage 3's

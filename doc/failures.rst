@@ -71,11 +71,17 @@ Damped input stubs at the stage inputs
 Bias mirror and enable (cells/pa_out.spice, cells/enable.spice)
 ---------------------------------------------------------------
 
-Ripple rejection through the interstage DC blocks
+Ripple rejection through the interstage DC blocks (open)
   Cause: the interstage blocks couple each upstream collector (the rippling rail below RF)
   into the next stage's base, fed through kohms of R_B; Qref sees no such injection, so the
-  loop does not correct it: 15.6 dB at tt (stage 2), 13.6 dB at fast_cold (signoff sim ripple).
-  Fix: see the ripple entry below and signoff/pending.
+  loop does not correct it: 15.6 dB at tt with 7 um blocks; 6.7 dB at tt and 4.8 dB at
+  fast_cold (stage 2) once the matches took 12 um blocks (signoff run at 489fc64).
+  Attempt 2: the injection equalised per transistor unit (stage 1 and 3 inputs given a
+  cap_cmim from vccd through a 20 kohm rppd, Qref a share in proportion, sized from the block
+  sides by formula): 25.1 dB at tt, 22.4 dB at fast_cold (/tmp trial on the sign-off's decks),
+  but the rppd's end capacitance (about 2 fF) on the high-Q stage inputs cost 0.89 dB of S21 at
+  tt (the slow_hot S21 row, 10.29 dB, would fail) and the loop fell to 49.6 deg at fast_cold.
+  Not kept; the row stays open (signoff/pending).
 
 Own-collector coupling into the bases
   Cause: each stage's X2 and Cbc couple its rippling collector into its base through R_B; Qref
@@ -90,6 +96,12 @@ Thermal tracking of Qref
 Bias-loop phase margin at fast_cold
   Cause: with 0.6 pF on VB, 33 ohm in series with a 2.4 pF Ccomp, fast_cold had 31 deg: the VB
   pole was too low. Fix: 150 fF on VB, about 110 ohm and 3.75 pF: 73 deg at fast_cold.
+
+Qref's Vce over 1.6 V at wake, VDDIO first
+  Cause: while Qref carries no current at wake, the cascode's source floats to its gate less a
+  threshold; with an 8 um cascode-gate diode (high Vgs) the peak was 1.623 V at fast_cold
+  (review/sequence.sp). Fix: the diode to 24 um: 1.476 V at fast_cold, 1.32-1.48 V over the
+  corners; the stages' Ic / (N IREF) is then 1.007-1.072 (review/op.sp).
 
 Inrush when VDDIO arrives late (EN high, IREF on)
   Cause: X charged to the reference's supply; when VDDIO came up, stage 3 reached 53 mA (tt)
@@ -116,6 +128,20 @@ ngspice quirks
   in the second run's plot: result vectors are made before the first run. Any ``save`` in an
   ``.sp`` run dropped the S vectors: sparam and supply save nothing.
 
+The loop bench read a margin for positive feedback and past its sweep
+  Cause: benches/loop.sp took 180 deg plus cph(T) without looking at T's sign at low
+  frequency, so T = -100 / (1 + jf/1 MHz), an unstable loop, read pm_deg = 270.5; and when
+  |T| was still over 1 at 10 GHz it interpolated beyond its last two points (85.2 deg with unity
+  gain at 98 GHz). Both were found by tests/test_bench_measurements.py on stand-in loops of
+  known margin. Fix: no figure (the row fails) unless T has a positive real part at 100 kHz
+  and falls through 1 inside the sweep; the real loop's figures did not move (81.3-97.6 deg).
+
+The review run of stage 3 alone failed at slow_cold
+  Cause: review/cores3.sp's .sp analysis starts its own operating point, which needed more
+  than ngspice's 100 DC iterations once the cascode-gate diode was 24 um. Fix: itl1=500 in
+  that deck (the answer is unchanged; the search converged to the same 10 mA).
+
 Interstage count at too few points
   Cause: at 100 points a decade, arg(1 - L) stepped 68 deg near 189 GHz at plane s3i, so the
-  count was undecided (the bench failed, as it must). Fix: 400 points a decade (5 s at tt).
+  count was undecided (the bench failed, as it must); at 400 points a decade it still stepped
+  70 deg near 33 GHz at slow_cold. Fix: 1000 points a decade (about 5 s for the six planes).

@@ -4,9 +4,10 @@
     python3 review/cores.py [--jobs 2] [--corners tt,fast_cold] [--stages 1,2,3]
 
 For each stage (review/cores1.sp .. cores3.sp) and each corner of the limits file that
-signoff/algem.toml includes, the deck is built as the sign-off builds a bench (the corner's
-kit libraries, .temp, .param vdd and vddio, the configuration's [spice] include files, the
-leaf cells of [library], then the deck with its project-relative .includes inlined) and run
+signoff/algem.toml includes, the deck is built by review/run_dc.py's build_deck (the corner's
+kit libraries, .temp, .param vdd and vddio, the configuration's [spice] options and include
+files, the leaf cells of [library], then the deck with its project-relative .includes
+inlined) and run
 in build/review/cores/STAGE/CORNER/ with one thread. The deck sets the stage's collector
 current by a search of VB and writes the S-parameters from 1 to 300 GHz; this script prints,
 per stage and corner, S21, Rollett K and MAG at 125, 135 and 145 GHz, the least K and the
@@ -32,6 +33,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "design"))
 import twoport as tp                                # noqa: E402
 from yfile import YFileError, read_yfile             # noqa: E402
+sys.path.insert(0, str(ROOT / "review"))
+from run_dc import build_deck, load_config, spice_options  # noqa: E402  (one deck builder)
 
 STAGES = {1: ("core1", 4), 2: ("core2", 6), 3: ("core3", 10)}
 F_SHOW = (125e9, 135e9, 145e9)
@@ -96,66 +99,13 @@ def at(f, values, fq):
 
 # ---- building and running -------------------------------------------------------------------
 
-def corner_header(c, pdk):
-    m = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
-    lines = [f"* review run at {c['name']}",
-             f".lib {m}/cornerMOSlv.lib mos_{c['process']}",
-             f".lib {m}/cornerMOShv.lib mos_{c['process']}",
-             f".lib {m}/cornerRES.lib res_{c.get('res', 'typ')}",
-             f".lib {m}/cornerCAP.lib cap_{c.get('cap', 'typ')}",
-             f".lib {m}/cornerHBT.lib hbt_{c.get('hbt', 'typ')}",
-             f".lib {m}/cornerDIO.lib dio_{c['process']}",
-             f".include {m}/sg13g2_bondpad.lib",
-             ".option seed=1",
-             f".temp {c['temp']}",
-             f".param vdd={c['vdd']}"]
-    lines += [f".param {k}={v}" for k, v in c.get("params", {}).items()]
-    return lines
-
-
-def inline(rel, seen=()):
-    full = ROOT / rel
-    if full in seen:
-        raise RunError(f"{rel} includes itself")
-    out = []
-    for line in full.read_text().splitlines():
-        m = INCLUDE.match(line)
-        if m and not os.path.isabs(m.group(1)):
-            out.append(f"* inlined: {m.group(1)}")
-            out += inline(m.group(1), seen + (full,))
-        else:
-            out.append(line)
-    return out
-
-
-def load_config(config):
-    cfg = tomllib.loads((ROOT / config).read_text())
-    limits = tomllib.loads((ROOT / cfg["include"]).read_text())
-    includes = cfg.get("spice", {}).get("include", [])
-    options = cfg.get("spice", {}).get("options")
-    lib = cfg["library"]
-    cells = [lib["schematic"].replace("{cell}", c) for c in lib["cells"]]
-    return limits["corner"], includes, options, cells
-
-
-def build_deck(deck, corner, includes, options, cells, pdk):
-    body = inline(deck)
-    lines = [body[0]] + corner_header(corner, pdk)
-    if options:
-        lines.append(f".options {options}")
-    for inc in includes + cells:
-        lines.append(f"* {inc}")
-        lines += inline(inc)
-    return "\n".join(lines + body[1:]) + "\n"
-
-
 def run_one(stage, corner, includes, options, cells, pdk):
     d = ROOT / "build" / "review" / "cores" / f"stage{stage}" / corner["name"]
     d.mkdir(parents=True, exist_ok=True)
     for old in ("s.txt", "run.log"):
         (d / old).unlink(missing_ok=True)
-    (d / "run.sp").write_text(build_deck(f"review/cores{stage}.sp", corner, includes, options,
-                                         cells, pdk))
+    (d / "run.sp").write_text(build_deck(f"review/cores{stage}.sp", corner, includes, cells,
+                                         str(ROOT), pdk, options))
     init = Path(f"{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
     (d / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk, OMP_NUM_THREADS="1")
@@ -210,7 +160,8 @@ def main(argv=None):
     ap.add_argument("--stages", default="1,2,3")
     args = ap.parse_args(argv)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    corners, includes, options, cells = load_config(args.config)
+    corners, includes, cells = load_config(args.config, str(ROOT))
+    options = spice_options(args.config, str(ROOT))
     if args.corners:
         want = args.corners.split(",")
         corners = [c for c in corners if c["name"] in want]

@@ -30,6 +30,10 @@ venb enb 0 dc 0
 vehv enbhv 0 dc {vddio}
 xs in out vb iref vcc vccd vddio enbhv enb 0 stage3
 
+* The .sp analysis starts its own operating point; at slow_cold, with the mirror's off-state
+* clamps in pa_out, it needs more than ngspice's 100 DC iterations (it failed with the
+* default after the cascode-gate diode went to 24 um, and converges with 500).
+.options itl1=500
 .control
 set wr_singlescale
 set wr_vecnames

@@ -111,6 +111,12 @@ def inline(path, root, seen=()):
     return out
 
 
+def spice_options(config, root):
+    """The configuration's [spice] options line, or None."""
+    with open(os.path.join(root, config), "rb") as f:
+        return tomllib.load(f).get("spice", {}).get("options")
+
+
 def load_config(config, root):
     """Corners, [spice] include files and leaf-cell files of a sign-off configuration."""
     with open(os.path.join(root, config), "rb") as f:
@@ -126,11 +132,13 @@ def load_config(config, root):
     return corners, includes, cells
 
 
-def build_deck(deck, corner, includes, cells, root, pdk_root):
+def build_deck(deck, corner, includes, cells, root, pdk_root, options=None):
     """The whole netlist of one review run."""
     body = inline(deck, root)
     title = body[0]
     lines = [title] + corner_header(corner, pdk_root)
+    if options:
+        lines.append(f".options {options}")
     for inc in includes + cells:
         lines.append(f"* {inc}")
         lines.extend(inline(inc, root))
@@ -138,12 +146,12 @@ def build_deck(deck, corner, includes, cells, root, pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def run_one(deck, corner, includes, cells, root, pdk_root):
+def run_one(deck, corner, includes, cells, root, pdk_root, options=None):
     name = os.path.splitext(os.path.basename(deck))[0]
     d = os.path.join(root, "build", "review", name, corner["name"])
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, "run.sp"), "w") as f:
-        f.write(build_deck(deck, corner, includes, cells, root, pdk_root))
+        f.write(build_deck(deck, corner, includes, cells, root, pdk_root, options))
     with open(f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/.spiceinit") as f:
         init = f.read()
     with open(os.path.join(d, ".spiceinit"), "w") as f:
@@ -210,13 +218,14 @@ def main(argv=None):
         print("PDK_ROOT is not set", file=sys.stderr)
         return 2
     corners, includes, cells = load_config(a.config, a.root)
+    options = spice_options(a.config, a.root)
     for deck in a.decks:
         if not os.path.exists(os.path.join(a.root, deck)):
             print(f"no such deck: {deck}", file=sys.stderr)
             return 2
     failed = False
     with concurrent.futures.ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        futs = [ex.submit(run_one, deck, c, includes, cells, a.root, pdk_root)
+        futs = [ex.submit(run_one, deck, c, includes, cells, a.root, pdk_root, options)
                 for deck in a.decks for c in corners]
         done = [f.result() for f in futs]
     names = [c["name"] for c in corners]

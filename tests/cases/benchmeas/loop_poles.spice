@@ -1,0 +1,21 @@
+* Stand-in for algem in benches/loop.sp (a test fixture, not IP): a bias loop whose only pin is
+* IREF (X), with the loop's break node named vb as in the macro. X sees sb_rx to ground; the
+* path X -> gain sb_a -> pole sb_p1 -> buffer -> 1 kohm -> vb (pole sb_p2 with its own C) ->
+* a transconductance sb_gm from vb pulls current out of X. With vb held at AC ground the loop
+* is dead and X sees sb_rx (and the bench's mirror, whose output resistance is far larger), so
+*   T(s) = sb_gm sb_rx sb_a / ((1 + s / (2 pi sb_p1)) (1 + s / (2 pi sb_p2))).
+* sb_gm < 0 gives positive feedback.
+.subckt algem rfin rfout vcc vddio iref en gnd
+rx iref gnd {sb_rx}
+e1 a gnd iref gnd {sb_a}
+r1 a b 1k
+c1 b gnd {1 / (2 * 3.14159265358979 * sb_p1 * 1k)}
+e2 b2 gnd b gnd 1
+r2 b2 vb 1k
+c2 vb gnd {1 / (2 * 3.14159265358979 * sb_p2 * 1k)}
+g1 iref gnd vb gnd {sb_gm}
+rrf rfin rfout 1k
+rvcc vcc gnd 120
+rvio vddio gnd 33k
+ren en gnd 1meg
+.ends algem

@@ -1,0 +1,385 @@
+"""Tests of the benches' own measurement code: the .control arithmetic in benches/*.sp.
+
+Each test builds a deck from the bench file as it stands (its sources, terminations and
+.control section untouched), with `.include circuit/algem.spice` replaced by a stand-in
+netlist from tests/cases/benchmeas/ (plain R, L, C, controlled sources: a fixture whose
+figure is known in closed form), the header that a sign-off deck gets at tt (vdd 1.2 V,
+vddio 3.3 V, 27 C, the kit's HV MOS models for irefsrc), and runs `ngspice -b` on it in a
+temporary folder with one thread. The figures are the `name = number` lines it prints.
+"""
+import cmath
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CASES = os.path.join(ROOT, "tests", "cases", "benchmeas")
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice")
+VDD, VDDIO = 1.2, 3.3
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not found")
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?inf|nan)\s*$",
+                    re.I)
+
+
+def build_deck(bench, standin, params=None):
+    """The bench's text with the stand-in in place of the macro and a tt header after its title."""
+    text = open(os.path.join(ROOT, "benches", bench + ".sp")).read()
+    lines = text.split("\n")
+    inc_dut = [i for i, l in enumerate(lines) if l.strip() == ".include circuit/algem.spice"]
+    inc_src = [i for i, l in enumerate(lines) if l.strip() == ".include benches/lib/sources.spice"]
+    assert len(inc_dut) == 1 and len(inc_src) == 1, "the bench no longer includes the macro once"
+    lines[inc_dut[0]] = ".include " + os.path.join(CASES, standin)
+    lines[inc_src[0]] = ".include " + os.path.join(ROOT, "benches", "lib", "sources.spice")
+    header = [".lib " + os.path.join(KIT, "models", "cornerMOShv.lib") + " mos_tt",
+              ".temp 27", ".param vdd=%g" % VDD, ".param vddio=%g" % VDDIO]
+    for k, v in (params or {}).items():
+        header.append(".param %s=%r" % (k, v))
+    return "\n".join(lines[:1] + header + lines[1:])
+
+
+def spiceinit():
+    """One thread, and the kit's compiled models (irefsrc's sg13_hv_pmos is PSP 103)."""
+    osdi = os.path.join(KIT, "osdi")
+    return "set num_threads=1\n" + "".join(
+        "osdi '%s'\n" % os.path.join(osdi, f) for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
+
+
+def run_deck(deck, tmp_path, timeout=60):
+    """Run a deck; returns (figures, full output)."""
+    (tmp_path / ".spiceinit").write_text(spiceinit())
+    (tmp_path / "run.sp").write_text(deck)
+    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                       timeout=timeout, env=dict(os.environ, HOME=str(tmp_path)))
+    out = r.stdout + r.stderr
+    figs = {}
+    for line in r.stdout.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return figs, out
+
+
+def run_bench(bench, standin, tmp_path, **params):
+    return run_deck(build_deck(bench, standin, params), tmp_path)
+
+
+def finite(figs, name):
+    """The figure if the deck printed it as a finite number, else None."""
+    v = figs.get(name)
+    return v if v is not None and math.isfinite(v) else None
+
+
+# ---------------------------------------------------------------------------------------------
+# function: gain_db, the fundamental at 135 GHz by correlation over 100 periods
+
+def test_function_pad_loss_and_doubling(tmp_path):
+    """A matched 50 ohm T pad of voltage ratio 0.5 reads gain_db = -6.021 dB and one of 0.25
+    reads -12.041 dB (each to 0.05 dB); their difference is 6.02 dB (to 0.02 dB), so a factor of
+    2 in amplitude or power is caught."""
+    g = []
+    for k in (0.5, 0.25):
+        d = tmp_path / str(k)
+        d.mkdir()
+        figs, out = run_bench("function", "function_pad.spice", d, sb_k=k)
+        assert finite(figs, "gain_db") is not None, out[-2000:]
+        assert figs["gain_db"] == pytest.approx(20 * math.log10(k), abs=0.05)
+        g.append(figs["gain_db"])
+    assert g[0] - g[1] == pytest.approx(20 * math.log10(2), abs=0.02)
+
+
+def test_function_fundamental_only(tmp_path):
+    """A source o = 8 v(rfin) + 30 v(rfin)^2 + 0.3 V behind 50 ohm and a 20 ps matched line:
+    the gain of the fundamental is (8 / 2)^2, 12.041 dB (to 0.05 dB), whatever the DC
+    offset, the second harmonic (35 % of the fundamental here) or the phase."""
+    figs, out = run_bench("function", "function_amp.spice", tmp_path,
+                          sb_a=8.0, sb_h2=30.0, sb_dc=0.3, sb_td=20e-12)
+    assert finite(figs, "gain_db") is not None, out[-2000:]
+    assert figs["gain_db"] == pytest.approx(20 * math.log10(4.0), abs=0.05)
+
+
+def test_function_dead_output_gives_no_figure(tmp_path):
+    """A macro whose RFOUT is driven by nothing (gain 0): the deck must print no finite
+    gain_db (it prints -inf, or nothing)."""
+    figs, out = run_bench("function", "function_amp.spice", tmp_path,
+                          sb_a=0.0, sb_h2=0.0, sb_dc=0.0, sb_td=20e-12)
+    assert finite(figs, "gain_db") is None, out[-2000:]
+
+
+# ---------------------------------------------------------------------------------------------
+# wake: settle_ns, the last time on a 0.1 ns grid that a stage's current is 5 % off its end
+
+WAKE_LN20 = math.log(20)
+
+
+def wake_params(slow):
+    """Three stages; the one numbered `slow` (1-3) has delay 2 ns and tau 3 ns (enters the
+    band at 2 + 3 ln 20 = 10.99 ns), the others 1 ns / 1 ns (4.0 ns) and 0.5 / 0.5 ns (2.0 ns)."""
+    others = [(1e-9, 1e-9), (0.5e-9, 0.5e-9)]
+    p = {}
+    for k in (1, 2, 3):
+        d, t = (2e-9, 3e-9) if k == slow else others.pop(0)
+        p.update({"sb_i%d" % k: 5e-3 * k, "sb_d%d" % k: d, "sb_t%d" % k: t})
+    return p
+
+
+@pytest.mark.parametrize("slow", [1, 2, 3])
+def test_wake_slowest_stage_sets_the_time(tmp_path, slow):
+    """Stage currents i = I0 (1 - exp(-(t - 200 ns - d) / tau)); the slowest stage (d = 2 ns,
+    tau = 3 ns) stays within 5 % from d + tau ln 20 = 10.99 ns: settle_ns is that time to the
+    0.1 ns grid (within 0.15 ns), whichever of the three stages is the slow one."""
+    figs, out = run_bench("wake", "wake_stages.spice", tmp_path, **wake_params(slow))
+    assert finite(figs, "settle_ns") is not None, out[-2000:]
+    assert figs["settle_ns"] == pytest.approx(2 + 3 * WAKE_LN20, abs=0.15)
+
+
+def test_wake_dead_stage_counts_as_the_whole_run(tmp_path):
+    """Stage 2 ends at 50 uA (under the bench's 0.1 mA): settle_ns = 400."""
+    p = wake_params(1)
+    p["sb_i2"] = 50e-6
+    figs, out = run_bench("wake", "wake_stages.spice", tmp_path, **p)
+    assert figs.get("settle_ns") == pytest.approx(400, abs=0.01), out[-2000:]
+
+
+# ---------------------------------------------------------------------------------------------
+# sparam (and supply): S21 min, 3 dB bandwidth, S11 max, K min, |Delta| max
+
+Z0 = 50.0
+W0 = 2 * math.pi * 135e9
+FREQS = np.arange(1, 301) * 1e9                      # sp lin 300 1g 300g
+FEEDS = [(0.2, 0.2e-9), (0.1, 0.05e-9), (0.1, 0.5e-9), (1.0, 0.05e-9), (1.0, 0.5e-9)]
+
+
+def sparam_net(k, l, c, r, rv, rf, lf, gain_v=None):
+    """S11, S12, S21, S22 on FREQS of tests/cases/benchmeas/sparam_net.spice, by ABCD."""
+    kk = 1 / k
+    ra, rsh = 50 * (kk - 1) / (kk + 1), 100 * kk / (kk * kk - 1)
+    out = []
+    for f in FREQS:
+        w = 2 * math.pi * f
+        mats = [[[1, ra], [0, 1]], [[1, 0], [1 / rsh, 1]], [[1, ra], [0, 1]],
+                [[1, r + 1j * w * l + 1 / (1j * w * c)], [0, 1]],
+                [[1, 0], [1 / (rv + rf + 1j * w * lf), 1]]]
+        m = np.eye(2, dtype=complex)
+        for x in mats:
+            m = m @ np.array(x, dtype=complex)
+        a, b, cc, d = m[0, 0], m[0, 1], m[1, 0], m[1, 1]
+        den = a + b / Z0 + cc * Z0 + d
+        out.append(((a + b / Z0 - cc * Z0 - d) / den, 2 * (a * d - b * cc) / den, 2 / den,
+                    (-a + b / Z0 - cc * Z0 + d) / den))
+    return [np.array(x) for x in zip(*out)]
+
+
+def kd(s11, s12, s21, s22):
+    dl = s11 * s22 - s12 * s21
+    kk = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(dl) ** 2) / (2 * abs(s12 * s21))
+    return kk.min(), abs(dl).max()
+
+
+def bw3db(s21db):
+    """The span around the peak within 3 dB, edges linear in dB between grid points (GHz)."""
+    ipk = int(np.flatnonzero(s21db >= s21db.max())[-1])
+    thr = s21db[ipk] - 3
+    ih = ipk
+    while ih < len(s21db) - 1 and s21db[ih + 1] >= thr:
+        ih += 1
+    il = ipk
+    while il > 0 and s21db[il - 1] >= thr:
+        il -= 1
+    f = FREQS / 1e9
+    fhi = f[ih] if ih == len(f) - 1 else f[ih] + (s21db[ih] - thr) / (s21db[ih] - s21db[ih + 1])
+    flo = f[il] if il == 0 else f[il] - (s21db[il] - thr) / (s21db[il] - s21db[il - 1])
+    return fhi - flo
+
+
+def sparam_expected(**p):
+    s11, s12, s21, s22 = sparam_net(rf=0.2, lf=0.2e-9, **p)
+    s21db, s11db = 20 * np.log10(abs(s21)), 20 * np.log10(abs(s11))
+    per_feed = [kd(*sparam_net(rf=rf, lf=lf, **p)) for rf, lf in FEEDS]
+    return {"s21_min_db": s21db[124:145].min(), "s11_max_db": s11db[124:145].max(),
+            "bw3db_ghz": bw3db(s21db), "k_min": min(x[0] for x in per_feed),
+            "delta_max": max(x[1] for x in per_feed)}, per_feed
+
+
+def bandpass(q_l):
+    """L and C resonant at 135 GHz with w0 L = q_l ohm."""
+    l = q_l / W0
+    return {"sb_l": l, "sb_c": 1 / (W0 * W0 * l)}
+
+
+@pytest.mark.parametrize("k,rv,q_l,worst_k,worst_d", [
+    (0.7, 3.0, 100.0, 2, 2),      # K and |Delta| worst at rf 0.1 ohm, lf 0.5 nH (third run)
+    (0.7, -30.0, 100.0, 3, 1),    # K worst at 1 ohm / 0.05 nH, |Delta| at 0.1 ohm / 0.05 nH
+    (0.5, 20.0, 200.0, None, None),
+])
+def test_sparam_known_two_port(tmp_path, k, rv, q_l, worst_k, worst_d):
+    """A pad, a series RLC band-pass at 135 GHz and a shunt to the VCC pin (so through the
+    bench's feed): every figure equals its value from ABCD matrices on the same 1 GHz grid
+    (S21, S11 to 0.01 dB; bandwidth to 0.05 GHz; K, |Delta| to 0.1 %), and K and |Delta| are
+    the worst over the five feeds when the worst lies in different runs (for the first two
+    cases, in a run other than the nominal, as the comment gives)."""
+    p = dict(k=k, r=1.0, rv=rv, l=bandpass(q_l)["sb_l"], c=bandpass(q_l)["sb_c"])
+    exp, per_feed = sparam_expected(**p)
+    if worst_k is not None:
+        assert int(np.argmin([x[0] for x in per_feed])) == worst_k
+        assert int(np.argmax([x[1] for x in per_feed])) == worst_d
+    figs, out = run_bench("sparam", "sparam_net.spice", tmp_path, sb_k=k, sb_r=1.0, sb_rv=rv,
+                          **bandpass(q_l))
+    for name in ("s21_min_db", "s11_max_db"):
+        assert figs.get(name) == pytest.approx(exp[name], abs=0.01), (name, out[-2000:])
+    assert figs.get("bw3db_ghz") == pytest.approx(exp["bw3db_ghz"], abs=0.05)
+    assert figs.get("k_min") == pytest.approx(exp["k_min"], rel=1e-3)
+    assert figs.get("delta_max") == pytest.approx(exp["delta_max"], rel=1e-3)
+
+
+# ---------------------------------------------------------------------------------------------
+# loop: pm_deg from Blackman's relation at the IREF pin
+
+def loop_expected(t0, p1, p2):
+    """Unity-gain frequency and phase margin of T0 / ((1 + jf/p1)(1 + jf/p2)), by bisection."""
+    lo, hi = 1.0, 1e13
+    for _ in range(200):
+        f = math.sqrt(lo * hi)
+        if t0 / abs((1 + 1j * f / p1) * (1 + 1j * f / p2)) > 1:
+            lo = f
+        else:
+            hi = f
+    return f, 180 - math.degrees(math.atan(f / p1) + math.atan(f / p2))
+
+
+@pytest.mark.parametrize("t0,p1,p2", [(100.0, 1e6, 1e13), (100.0, 1e6, 50e6), (1000.0, 1e5, 20e6)])
+def test_loop_known_margin(tmp_path, t0, p1, p2):
+    """T = T0 / ((1 + jf/p1)(1 + jf/p2)): one pole (T0 100, 1 MHz: 90.57 deg) and two (100,
+    1 MHz, 50 MHz: 48.2 deg; 1000, 100 kHz, 20 MHz: 33.0 deg); pm_deg equals
+    180 - atan(fu/p1) - atan(fu/p2) at |T(fu)| = 1, to 0.3 deg."""
+    _, pm = loop_expected(t0, p1, p2)
+    figs, out = run_bench("loop", "loop_poles.spice", tmp_path, sb_rx=10.0, sb_a=1.0,
+                          sb_gm=t0 / 10.0, sb_p1=p1, sb_p2=p2)
+    assert finite(figs, "pm_deg") is not None, out[-2000:]
+    assert figs["pm_deg"] == pytest.approx(pm, abs=0.3)
+
+
+def test_loop_no_gain_gives_no_figure(tmp_path):
+    """|T| = 0.5 at DC: no crossing, no pm_deg."""
+    figs, out = run_bench("loop", "loop_poles.spice", tmp_path, sb_rx=10.0, sb_a=1.0,
+                          sb_gm=0.05, sb_p1=1e6, sb_p2=1e13)
+    assert "pm_deg" not in figs, out[-2000:]
+
+
+def test_loop_positive_feedback_fails(tmp_path):
+    """T = -100 / (1 + jf/1 MHz): positive feedback with |T| > 1 at DC, an unstable loop (a
+    real pole at -(1 - 100) 1 MHz in the right half-plane). The deck must not print a margin
+    that passes (45 deg or more)."""
+    figs, out = run_bench("loop", "loop_poles.spice", tmp_path, sb_rx=10.0, sb_a=1.0,
+                          sb_gm=-10.0, sb_p1=1e6, sb_p2=1e13)
+    pm = finite(figs, "pm_deg")
+    assert pm is None or pm < 45, out[-2000:]
+
+
+def test_loop_crossing_beyond_the_sweep_gives_no_figure(tmp_path):
+    """T0 = 1e5 with a 1 MHz pole crosses 1 at 100 GHz, beyond the 10 GHz sweep: the margin
+    cannot be read, and the deck must print no pm_deg (not an extrapolated one)."""
+    figs, out = run_bench("loop", "loop_poles.spice", tmp_path, sb_rx=10.0, sb_a=1.0,
+                          sb_gm=1e4, sb_p1=1e6, sb_p2=1e13)
+    assert "pm_deg" not in figs, out[-2000:]
+
+
+# ---------------------------------------------------------------------------------------------
+# ripple: rejection_db, the least of the three stages
+
+def ripple_expected(a, b):
+    """Pin voltage V = vdd - 0.2 ohm (sum of i), i_k = a_k + b_k V; rejection_k."""
+    v = (VDD - 0.2 * sum(a)) / (1 + 0.2 * sum(b))
+    return [20 * math.log10((ak + bk * v) / abs(bk * v)) for ak, bk in zip(a, b)]
+
+
+@pytest.mark.parametrize("worst", [1, 2, 3])
+def test_ripple_least_stage(tmp_path, worst):
+    """Stage currents i = a + b v(vcc): rejection 20 log10(i / |b V|). The worst stage
+    (a 1 mA, b 1 mA/V: 5.3 dB) is each of the three in turn against 20.6 dB and 26.5 dB
+    (one with b < 0); rejection_db is the least, to 0.01 dB."""
+    a, b = [2e-3, 5e-3], [0.2e-3, -0.2e-3]
+    a.insert(worst - 1, 1e-3)
+    b.insert(worst - 1, 1e-3)
+    exp = ripple_expected(a, b)
+    params = {}
+    for k in range(3):
+        params["sb_a%d" % (k + 1)] = a[k]
+        params["sb_b%d" % (k + 1)] = b[k]
+    figs, out = run_bench("ripple", "ripple_stages.spice", tmp_path, **params)
+    assert finite(figs, "rejection_db") is not None, out[-2000:]
+    assert figs["rejection_db"] == pytest.approx(min(exp), abs=0.01)
+
+
+# ---------------------------------------------------------------------------------------------
+# off: i_off_ua, |mean I(VCC)| + |mean I(VDDIO)| over 1.5-2 us
+
+@pytest.mark.parametrize("rc,rio,rx,expect_ua", [
+    # 1.2 V / 1.2 Mohm + 3.3 V / 3.3 Mohm: 1 + 1 uA
+    (1.2e6, 3.3e6, 1e15, 1.0 + 1.0),
+    # 2.1 uA from VDDIO into VCC through 1 Mohm, VCC's own load 1 uA: VCC returns 1.1 uA,
+    # VDDIO gives 2.1 uA; each rail counted on its own, 3.2 uA (not their sum's 1.0)
+    (1.2e6, 1e15, 1e6, 1.1 + 2.1),
+])
+def test_off_rails_counted_each(tmp_path, rc, rio, rx, expect_ua):
+    """Resistive rails with EN low: i_off_ua is the magnitude of each rail's current, summed
+    (the 0.2 ohm feeds change it by under 1e-6), to 0.1 %: 2.0 uA, and 3.2 uA where a
+    current runs from VDDIO into VCC and VCC's source sinks it."""
+    figs, out = run_bench("off", "rails.spice", tmp_path, sb_rc=rc, sb_rio=rio, sb_rx=rx,
+                          sb_ri=1e3)
+    assert figs.get("i_off_ua") == pytest.approx(expect_ua, rel=1e-3), out[-2000:]
+
+
+# ---------------------------------------------------------------------------------------------
+# power: pdc_mw, VCC and VDDIO at their sources plus VDDIO times the IREF pin's current
+
+def mirror_current(tmp_path, r_pin):
+    """The bench's irefsrc at sup = VDDIO into r_pin to ground, by a plain operating point."""
+    deck = "\n".join([
+        "irefsrc into a resistor", ".lib " + os.path.join(KIT, "models", "cornerMOShv.lib") + " mos_tt",
+        ".temp 27", ".include " + os.path.join(ROOT, "benches", "lib", "sources.spice"),
+        "vs refs 0 %g" % VDDIO, "xiref pin refs 0 irefsrc", "vm pin p2 0", "rp p2 0 %g" % r_pin,
+        ".control", "op", "let ipin = i(vm)", 'echo "ipin = $&ipin"', ".endc", ".end", ""])
+    figs, out = run_deck(deck, tmp_path)
+    assert "ipin" in figs, out[-2000:]
+    return figs["ipin"]
+
+
+def test_power_known_loads(tmp_path):
+    """120 ohm on VCC, 3.3 kohm on VDDIO, 1 kohm at the IREF pin: pdc_mw =
+    1.2^2 / 120.2 + 3.3^2 / 3300.2 + 3.3 I_pin (I_pin from the same irefsrc into 1 kohm, about
+    1.03 mA), 18.69 mW, to 0.1 %."""
+    ref = tmp_path / "ref"
+    ref.mkdir()
+    ipin = mirror_current(ref, 1e3)
+    expect = (VDD ** 2 / 120.2 + VDDIO ** 2 / 3300.2 + VDDIO * ipin) * 1e3
+    figs, out = run_bench("power", "rails.spice", tmp_path, sb_rc=120.0, sb_rio=3.3e3, sb_rx=1e15,
+                          sb_ri=1e3)
+    assert figs.get("pdc_mw") == pytest.approx(expect, rel=1e-3), out[-2000:]
+
+
+# ---------------------------------------------------------------------------------------------
+# supply: gain_change_db, the largest |S21(1.3 V) - S21(1.1 V)| in dB, 125-145 GHz
+
+def supply_expected(g, fc):
+    f = FREQS[124:145]
+    h = 1 / (1 + 1j * f / fc)
+    return np.max(abs(20 * np.log10(abs(g * 1.3 + h)) - 20 * np.log10(abs(g * 1.1 + h))))
+
+
+@pytest.mark.parametrize("g,fc", [(1.0, 1e15), (-0.8, 135e9)])
+def test_supply_known_change(tmp_path, g, fc):
+    """S21 = (g V + 1 / (1 + jf/fc)) / 2 with V the rail: for g = 1 and no pole, 20 log10
+    (2.3 / 2.1) = 0.790 dB; for g = -0.8 and a pole at 135 GHz the change varies across the
+    band (and is larger below it, outside the window), and the figure is its largest in
+    125-145 GHz from the same formula, to 0.005 dB."""
+    figs, out = run_bench("supply", "supply_net.spice", tmp_path, sb_g=g, sb_fc=fc)
+    assert figs.get("gain_change_db") == pytest.approx(supply_expected(g, fc), abs=0.005), \
+        out[-2000:]
