@@ -78,9 +78,10 @@ printed. All runs are on the schematic (pa_out is not drawn yet). ``make review`
      - Model bench <= 3 min, p1db coarse then fine, faults on short benches; CI prints each
        bench's time.
      - tools/bench_times.py in ``make signoff`` prints each bench's runs and seconds; .ci/run
-       prints its wall time. From ``signoff run`` at 489fc64: longest run per bench p1db
-       137 s, function 21 s, interstage 7 s, wake 6 s, off 2 s, sparam 2 s, supply, ripple,
-       loop and power under 1 s; 776 CPU-s in all, 2 min 34 s of wall time on 8 cores.
+       prints its wall time. From .ci/run on a clean clone at db09661: longest run per bench
+       p1db 150 s, function 31 s, wake 6 s, interstage 6 s, sparam 2.5 s, off 2.3 s, power,
+       supply, ripple and loop under 1 s; 882 CPU-s in all; 209 s of wall time for the whole
+       of .ci/run on 8 cores (pytest included). Every budget of the plan holds.
    * - R9
      - medium
      - VDDIO absent with VCC and IREF on: Qref carries IREF by avalanche at an open base.

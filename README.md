@@ -30,8 +30,8 @@ The embedding is sized by `design/gmax.py` (writes `design/gmax_values.spice`), 
 
 ## Results
 
-From `signoff run signoff/algem.toml` at commit 489fc64 (its `spec/table.md`), every figure
-on the **schematic** (transistors; no block is drawn or extracted yet). Corners: tt (1.2 V,
+From `signoff run signoff/algem.toml` as `.ci/run` ran it on a clean clone at commit db09661
+(its `spec/table.md`; the same figures as the run at 489fc64), every figure on the **schematic** (transistors; no block is drawn or extracted yet). Corners: tt (1.2 V,
 3.3 V, 27 C), slow_cold and slow_hot (ss/wcs, 1.1 V, 3.0 V, -20/85 C), fast_cold and fast_hot
 (ff/bcs, 1.3 V, 3.6 V, -20/85 C).
 
@@ -58,9 +58,8 @@ on the **schematic** (transistors; no block is drawn or extracted yet). Corners:
 | Peak Vce of stage 3 at P1dB (reported) | | 1.57 V at tt | | 1.35 to 1.80 | reported |
 | PAE at saturation (stretch) | >= 5 % | 4.5 % | slow_hot | 4.5 to 13.5 | stretch, missed |
 
-The verdict of that run was SIGNOFF FAIL with the open items not yet listed; with
-`signoff/pending` as committed, every failing row is on it and the verdict is SIGNOFF OPEN.
-Peak Vce at compression exceeds the card's 1.6 V at fast_cold (1.80 V) and fast_hot.
+The verdict of that run was SIGNOFF OPEN: every row that fails is on `signoff/pending`; it
+is not signed off. Peak Vce at compression exceeds the card's 1.6 V at fast_cold (1.80 V) and fast_hot.
 The open items, each with its best figure and reason, are in `signoff/pending` (CI prints it):
 OP1dB at slow_hot, ripple rejection, the interstage count, the model rows, the layout of
 pa_out, the Verilog-A model, the planted faults, the flat dual-peak embedding and the datasheet.
