@@ -13,7 +13,7 @@
 *   gnd           : emitters and substrate
 .subckt pa_out in b c out vb iref vcc vccd vddio enb_hv enb_lv gnd
 
-* ==== BEGIN stage-3 core (RF chain owner edits only inside this block) ====
+* ---- stage-3 core ----
 * The stage-3 Gmax core: one common-emitter npn13G2 (Nx=10, 10 mA at the 1 mA-per-unit
 * density of peak fmax) with X2 and the emitter return; X1 and X3 are tlines outside the
 * cell (circuit/stage3.spice). Sizes from design/gmax_values.spice (core3_*).
@@ -50,9 +50,9 @@ cwc3 c gnd 2f
 cwi3 in gnd 0.5f
 * wire: X2 strap, output side, 5 um
 cwo3 out gnd 0.5f
-* ==== END stage-3 core ====
+* ---- end of the stage-3 core ----
 
-* ==== BEGIN bias mirror and decoupling (bias owner edits only inside this block) ====
+* ---- bias mirror and decoupling ----
 * The beta-helper mirror (R1, R5, R7, R9). IREF enters X, the iref port. The cascode xmc
 * carries Qref's collector current to X, where it is compared with IREF; X drives VB through
 * the follower xmf; VB feeds Qref's base through R_ref and every stage's base through its
@@ -152,6 +152,6 @@ xcd1 vcd gnd cap_cmim w=40u l=40u
 xcd2 vcd gnd cap_cmim w=40u l=40u
 xcd3 vcd gnd cap_cmim w=40u l=40u
 xcd4 vcd gnd cap_cmim w=40u l=40u
-* ==== END bias mirror and decoupling ====
+* ---- end of the bias mirror and decoupling ----
 
 .ends pa_out
