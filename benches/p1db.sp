@@ -3,7 +3,7 @@ Algem p1db: output 1 dB compression at 135 GHz, stage 3's peak Vce there, PAE at
 * value; vce_peak_v, stage 3's peak collector-emitter voltage (device terminals) at that
 * drive; pae_sat_pct, the power-added efficiency (Pout - Pavail) / Pdc at saturation, taken
 * as its peak over the drive sweep (class A: reached in saturation). Pdc is all DC power: VCC,
-* VDDIO and the IREF source's supply.
+* VDDIO and the IREF pin's current times the reference's supply (as in benches/power.sp).
 * How: VCC and VDDIO ramp from 0 over 2 ns through railfeed, IREF from irefsrc, EN rises at
 * 3 ns through 1 kohm (100 ps edges); from 99.4 ns a 135 GHz tone from a 50 ohm source, its
 * available power stepped in levels of tl each from t0 = 100 ns (level 0, -40 dBm, the
@@ -14,7 +14,8 @@ Algem p1db: output 1 dB compression at 135 GHz, stage 3's peak Vce there, PAE at
 * 800 ps): -40 dBm, then 1 dB steps from 2 dB under the coarse bracket's lower level to its
 * upper level. OP1dB and the peak Vce are interpolated linearly (in dB of input) between the
 * two fine levels around 1 dB of compression. If no coarse level reaches 1 dB, op1db_dbm is
-* the output at the top level (a lower bound) and the log says so.
+* the output at the top level (a lower bound) and the log says so. If 1 dB is reached at
+* -25 dBm already, or the fine levels do not bracket it, neither figure is printed.
 * Level length: drive shifts each stage's bias through its base feed (R_B against the base
 * node's capacitance, tau about 0.5 ns). A jump from -40 to -10 dBm at slow_hot read 0.45 dB
 * high after 300 ps, 0.14 dB after 0.9 ns and settled (within 0.01 dB) after 1.8 ns. Each fine
@@ -52,9 +53,11 @@ vvcc vccs 0 pwl(0 0 2n {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 2n {vddio})
 xfvio vios vddio railfeed
-* the reference current, its own supply at {vddio}
+* the reference current, its own supply at {vddio}; viref senses the pin's current, so that
+* the DC power counts IREF times its supply and not the source's own reference branch
 vref refs 0 pwl(0 0 2n {vddio})
-xiref iref refs 0 irefsrc
+xiref irefs refs 0 irefsrc
+viref irefs iref dc 0
 * EN: high at 3 ns, 100 ps edges, through 1 kohm
 ven ens 0 pulse(0 {vdd} 3n 100p 100p 1 2)
 ren ens en 1k
@@ -62,7 +65,7 @@ xdut rfin rfout vcc vddio iref en 0 algem
 
 .options method=trap trtol=1 reltol=1e-4
 .control
-save rfout xdut.xs3.c xdut.xs3.xpa.e3 vccs vios refs vvcc#branch vvio#branch vref#branch
+save rfout xdut.xs3.c xdut.xs3.xpa.e3 vccs vios refs vvcc#branch vvio#branch viref#branch
 let pi2f = 2 * 3.14159265358979 * 135e9
 let t0 = 100e-9
 let tl = 300e-12
@@ -78,6 +81,9 @@ let op1db_dbm = 0
 let vce_peak_v = 0
 let pae_sat_pct = 0
 let go = 1
+* ok: the 1 dB point was bracketed by two measured levels; otherwise op1db_dbm and
+* vce_peak_v are not printed (the row fails), never extrapolated
+let ok = 1
 while nrun < 2
   let nl = length(lev)
   * set the schedule (unused slots repeat the last level) and run
@@ -104,7 +110,7 @@ while nrun < 2
   let ycm = 0.5 * (yc[0, n - 2] + yc[1, n - 1]) * dt
   let ysm = 0.5 * (ys[0, n - 2] + ys[1, n - 1]) * dt
   let vce = v(xdut.xs3.c) - v(xdut.xs3.xpa.e3)
-  let pdcv = -(vvcc#branch * v(vccs) + vvio#branch * v(vios) + vref#branch * v(refs))
+  let pdcv = viref#branch * v(refs) - (vvcc#branch * v(vccs) + vvio#branch * v(vios))
   let pdcm = 0.5 * (pdcv[0, n - 2] + pdcv[1, n - 1]) * dt
   let pout = vector(nl)
   let vpk = vector(nl)
@@ -150,6 +156,11 @@ while nrun < 2
       let vce_peak_v = vpk[nl - 1]
       break
     end
+    if ic = 1
+      echo "p1db: 1 dB of compression at -25 dBm in already: under the bench's range, no figure"
+      let ok = 0
+      break
+    end
     let plo = lev[ic - 1]
     let fine = vector(7)
     let fine[0] = -40
@@ -172,11 +183,10 @@ while nrun < 2
       end
       let j = j + 1
     end
-    if ic < 1
-      let ic = nl - 1
-    end
-    if ic = 1
-      let ic = 2
+    if ic < 2
+      echo "p1db: the fine levels do not bracket 1 dB of compression: no figure"
+      let ok = 0
+      break
     end
     let x = (1 - comp[ic - 1]) / (comp[ic] - comp[ic - 1])
     let pin1 = lev[ic - 1] + x * (lev[ic] - lev[ic - 1])
@@ -185,8 +195,10 @@ while nrun < 2
   end
   let nrun = nrun + 1
 end
-echo "op1db_dbm = $&op1db_dbm"
-echo "vce_peak_v = $&vce_peak_v"
+if ok = 1
+  echo "op1db_dbm = $&op1db_dbm"
+  echo "vce_peak_v = $&vce_peak_v"
+end
 echo "pae_sat_pct = $&pae_sat_pct"
 .endc
 .end

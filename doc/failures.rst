@@ -136,6 +136,21 @@ The loop bench read a margin for positive feedback and past its sweep
   known margin. Fix: no figure (the row fails) unless T has a positive real part at 100 kHz
   and falls through 1 inside the sweep; the real loop's figures did not move (81.3-97.6 deg).
 
+The p1db bench counted the bench's reference branch as DC power
+  Cause: benches/p1db.sp took Pdc from the whole supply of irefsrc, which also feeds the bench's
+  own 1 mA reference branch (3.3 mW at 3.3 V); on a stand-in drawing 18.68 mW it read 21.98 mW
+  and PAE 4.62% for 5.44% (tests/test_bench_measurements.py). Fix: a 0 V source senses the IREF
+  pin's current, and Pdc counts it times the reference's supply, as benches/power.sp does.
+  PAE at tt went from 9.78% to 10.55%; OP1dB did not move.
+
+The p1db bench extrapolated a 1 dB point it had not bracketed
+  Cause: when the first coarse level past 1 dB of compression was -25 dBm (the first after the
+  -40 dBm reference), the fine run's bracket was built on -40 dBm, found no compression and
+  extrapolated from its last two levels: a stand-in compressing at -26.2 dBm in read
+  op1db_dbm = +25.7 dBm for -13.2 dBm, a figure that passes the row. The fine run's own
+  fall-backs also extrapolated. Fix: when 1 dB is reached at -25 dBm already, or the fine levels
+  do not bracket it, op1db_dbm and vce_peak_v are not printed, and the row fails.
+
 The review run of stage 3 alone failed at slow_cold
   Cause: review/cores3.sp's .sp analysis starts its own operating point, which needed more
   than ngspice's 100 DC iterations once the cascode-gate diode was 24 um. Fix: itl1=500 in

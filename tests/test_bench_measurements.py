@@ -383,3 +383,131 @@ def test_supply_known_change(tmp_path, g, fc):
     figs, out = run_bench("supply", "supply_net.spice", tmp_path, sb_g=g, sb_fc=fc)
     assert figs.get("gain_change_db") == pytest.approx(supply_expected(g, fc), abs=0.005), \
         out[-2000:]
+
+
+# ---------------------------------------------------------------------------------------------
+# p1db: op1db_dbm, vce_peak_v and pae_sat_pct of a memoryless limiter o = vsat tanh(g v / vsat)
+
+P1_G, P1_VSAT = 10.0, 0.6                            # gain (g / 2)^2 = 13.98 dB; IP1dB -17.4 dBm
+P1_VC, P1_VE, P1_KC = 1.6, 0.15, 2.0                 # vce = 1.45 V - 2 o(t)
+P1_COARSE = [-40] + list(range(-25, 6, 3))           # the bench's coarse levels, dBm available
+P1_THETA = (np.arange(4096) + 0.5) / 4096 * 2 * math.pi
+
+
+def tanh_fundamental(x):
+    """Fundamental amplitude of tanh(x sin(theta)) (exact to rounding on 4096 points)."""
+    return 2 * float(np.mean(np.tanh(x * np.sin(P1_THETA)) * np.sin(P1_THETA)))
+
+
+def p1db_amp_in(p_dbm):
+    """Amplitude at rfin (matched by 50 ohm): half the EMF sqrt(8 * 50 ohm * P)."""
+    return math.sqrt(0.4 * 10 ** (p_dbm / 10)) / 2
+
+
+def p1db_pout(p_dbm, vsat, g=P1_G):
+    """Output fundamental in dBm into 50 ohm: v(rfout) = o / 2."""
+    return 10 * math.log10((vsat * tanh_fundamental(g * p1db_amp_in(p_dbm) / vsat) / 2) ** 2 / 0.1)
+
+
+def p1db_expected(vsat, g=P1_G):
+    """OP1dB (dBm) and the peak vce at that drive: the drive where the gain is 1 dB under its
+    value at -40 dBm (the bench's small-signal reference), by bisection on the fundamental."""
+    g0 = p1db_pout(-40, vsat, g) + 40
+    lo, hi = -40.0, 20.0
+    for _ in range(60):
+        p = 0.5 * (lo + hi)
+        if g0 - (p1db_pout(p, vsat, g) - p) < 1:
+            lo = p
+        else:
+            hi = p
+    return p1db_pout(p, vsat, g), P1_VC - P1_VE + P1_KC * vsat * math.tanh(g * p1db_amp_in(p) / vsat)
+
+
+def p1db_params(vsat, g=P1_G):
+    return dict(sb_g=g, sb_vsat=vsat, sb_vc=P1_VC, sb_ve=P1_VE, sb_kc=P1_KC)
+
+
+@pytest.fixture(scope="module")
+def p1db_run(tmp_path_factory):
+    """run(vsat, g): the bench on p1db_amp.spice, each stand-in run once for the module."""
+    done = {}
+
+    def run(vsat, g=P1_G):
+        if (vsat, g) not in done:
+            done[(vsat, g)] = run_bench("p1db", "p1db_amp.spice", tmp_path_factory.mktemp("p1db"),
+                                        **p1db_params(vsat, g))
+        return done[(vsat, g)]
+    return run
+
+
+def test_p1db_op1db_closed_form(p1db_run):
+    """g = 10, vsat = 0.6 V: the gain is 1 dB under its value at -40 dBm at -17.35 dBm
+    available, where the output is -4.378 dBm (-4.399 dBm against the gain at zero drive, the
+    reference being 0.006 dB compressed); op1db_dbm reads it to 0.1 dB (the fine run's 1 dB
+    steps, interpolated, leave 0.022 dB on this curve)."""
+    figs, out = p1db_run(P1_VSAT)
+    assert finite(figs, "op1db_dbm") is not None, out[-2000:]
+    assert figs["op1db_dbm"] == pytest.approx(p1db_expected(P1_VSAT)[0], abs=0.1)
+
+
+def test_p1db_six_db_more_saturation(p1db_run):
+    """vsat 1.2 V against 0.6 V: every power point 6.02 dB higher (OP1dB +1.627 dBm, to 0.1 dB),
+    and the two readings 6.02 dB apart (to 0.1 dB), so a factor of 2 in power or voltage shows."""
+    lo, out_lo = p1db_run(P1_VSAT)
+    hi, out_hi = p1db_run(2 * P1_VSAT)
+    assert finite(lo, "op1db_dbm") is not None, out_lo[-2000:]
+    assert finite(hi, "op1db_dbm") is not None, out_hi[-2000:]
+    assert hi["op1db_dbm"] == pytest.approx(p1db_expected(2 * P1_VSAT)[0], abs=0.1)
+    assert hi["op1db_dbm"] - lo["op1db_dbm"] == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_p1db_vce_peak_at_1db(p1db_run):
+    """vce = 1.45 V - 2 o(t) with o odd: its peak at the 1 dB drive (-17.35 dBm, amplitude A
+    at rfin) is 1.45 V + 2 vsat tanh(g A / vsat) = 2.187 V, to 5 mV (the interpolation between
+    1 dB levels leaves 1.2 mV); e3 - c would read -0.71 V, a doubled swing 2.92 V."""
+    figs, out = p1db_run(P1_VSAT)
+    assert finite(figs, "vce_peak_v") is not None, out[-2000:]
+    assert figs["vce_peak_v"] == pytest.approx(p1db_expected(P1_VSAT)[1], abs=5e-3)
+
+
+def test_p1db_pae_at_saturation(p1db_run, tmp_path):
+    """DC: 1.2^2 / 120.2 ohm (VCC), 3.3^2 / 3300.2 ohm (VDDIO), 3.3 V times the IREF pin's
+    current from irefsrc into 1 kohm (about 1.03 mA, by an operating point): 18.68 mW, whatever
+    the drive. PAE at each coarse level is (Pout - Pavail) / Pdc from the closed-form Pout; the
+    peak over the levels (at -7 dBm, 5.44 %) is pae_sat_pct, to 1 % of itself."""
+    ipin = mirror_current(tmp_path, 1e3)
+    pdc = VDD ** 2 / 120.2 + VDDIO ** 2 / 3300.2 + VDDIO * ipin
+    pae = max(100 * (10 ** (p1db_pout(p, P1_VSAT) / 10) - 10 ** (p / 10)) * 1e-3 / pdc
+              for p in P1_COARSE)
+    figs, out = p1db_run(P1_VSAT)
+    assert finite(figs, "pae_sat_pct") is not None, out[-2000:]
+    assert figs["pae_sat_pct"] == pytest.approx(pae, rel=0.01)
+
+
+def test_p1db_no_compression_gives_the_top_level(p1db_run):
+    """vsat = 1000 V: linear over the sweep (under 0.001 dB of compression at +5 dBm). As the bench's
+    header promises, op1db_dbm is the output at the top coarse level, 5 + 13.98 dBm (to 0.05 dB),
+    and the log says that it is a lower bound."""
+    figs, out = p1db_run(1000.0)
+    assert finite(figs, "op1db_dbm") is not None, out[-2000:]
+    assert figs["op1db_dbm"] == pytest.approx(5 + 20 * math.log10(P1_G / 2), abs=0.05)
+    assert "op1db is a lower bound" in out
+
+
+def test_p1db_dead_output_gives_no_passing_figure(p1db_run):
+    """g = 0, RFOUT driven by nothing: no finite op1db_dbm, and no pae_sat_pct at or above the
+    5 % of its row in signoff/algem.limits.toml."""
+    figs, out = p1db_run(P1_VSAT, g=0.0)
+    assert finite(figs, "op1db_dbm") is None, out[-2000:]
+    pae = finite(figs, "pae_sat_pct")
+    assert pae is None or pae < 5, out[-2000:]
+
+
+def test_p1db_compression_below_the_coarse_sweep(p1db_run):
+    """vsat = 0.6 V / 10^(9/20): the gain is 1 dB under its value at -40 dBm at -26.2 dBm
+    available, under the coarse run's -25 dBm: op1db_dbm is -13.22 dBm (to 0.1 dB), or the deck
+    prints no finite figure."""
+    vsat = P1_VSAT / 10 ** (9 / 20)
+    figs, out = p1db_run(vsat)
+    op1 = finite(figs, "op1db_dbm")
+    assert op1 is None or op1 == pytest.approx(p1db_expected(vsat)[0], abs=0.1), out[-2000:]

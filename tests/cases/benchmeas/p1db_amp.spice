@@ -1,0 +1,36 @@
+* Stand-in for algem in benches/p1db.sp (a test fixture, not IP): rfin matched by 50 ohm; in
+* xs3 a memoryless limiter o = sb_vsat tanh(sb_g v(rfin) / sb_vsat), then 50 ohm to rfout.
+* With 50 ohm at both ends v(rfin) = EMF / 2 and v(rfout) = o / 2: the small-signal gain is
+* (sb_g / 2)^2 and the output saturates at a fundamental of (4 / pi) sb_vsat / 2, so doubling
+* sb_vsat moves every power point up by 6.02 dB. sb_g = 0 leaves rfout dead.
+* The nodes that the bench probes: xs3.c = sb_vc - sb_kc o, xs3.xpa.e3 = sb_ve, so that
+*   vce = sb_vc - sb_ve - sb_kc o(t), peak sb_vc - sb_ve + sb_kc sb_vsat tanh(sb_g A / sb_vsat)
+* at an amplitude A at rfin (o is odd in v(rfin)).
+* DC: 120 ohm on vcc, 3.3 kohm on vddio, 1 kohm at the IREF pin, none of them drive-dependent.
+.subckt p1pa gnd
+* stage 3's emitter node, held at sb_ve
+ve e3 gnd {sb_ve}
+.ends p1pa
+
+.subckt p1stage in out gnd
+bo out gnd v = {sb_vsat} * tanh({sb_g} * v(in) / {sb_vsat})
+bc c gnd v = {sb_vc} - {sb_kc} * v(out)
+xpa gnd p1pa
+.ends p1stage
+
+.subckt algem rfin rfout vcc vddio iref en gnd
+rin rfin gnd 50
+xs3 rfin o gnd p1stage
+ro o rfout 50
+rvcc vcc gnd 120
+rvio vddio gnd 3.3k
+riref iref gnd 1k
+ren en gnd 1meg
+* pace: a 200 GHz source into its own 1 ohm / 1 pF from 100 ns on (before level 0's window),
+* apart from every pin: its local truncation error holds the time step to a fraction of the
+* tone's period, as the macro's own reactances do (a resistive stand-in alone runs at the
+* bench's 10 ps step)
+vpace pace gnd sin(0 1 200g 100n)
+rpace pace pace2 1
+cpace pace2 gnd 1p
+.ends algem
