@@ -65,7 +65,7 @@ printed. All runs are on the schematic (pa_out is not drawn yet). ``make review`
        tens-of-ohm rppd, at every stage.
      - review/cores.py: each stage alone has K down to 0.01 at 1 GHz, as expected; with the
        damped stubs the whole amplifier's k_min (1-300 GHz) is at least 34.5 at every corner
-       (signoff run at 489fc64).
+       (.ci/run at 63d7c80).
    * - R7
      - medium
      - Bias-loop phase margin about 22 deg at fast_cold.
@@ -78,9 +78,9 @@ printed. All runs are on the schematic (pa_out is not drawn yet). ``make review`
      - Model bench <= 3 min, p1db coarse then fine, faults on short benches; CI prints each
        bench's time.
      - tools/bench_times.py in ``make signoff`` prints each bench's runs and seconds; .ci/run
-       prints its wall time. From .ci/run on a clean clone at db09661: longest run per bench
-       p1db 150 s, function 31 s, wake 6 s, interstage 6 s, sparam 2.5 s, off 2.3 s, power,
-       supply, ripple and loop under 1 s; 882 CPU-s in all; 209 s of wall time for the whole
+       prints its wall time. From .ci/run on a clean clone at 63d7c80: longest run per bench
+       p1db 141 s, function 22 s, wake 6 s, interstage 6 s, sparam 2.2 s, off 2.3 s, power,
+       supply, ripple and loop under 1 s; 810 CPU-s in all; 213 s of wall time for the whole
        of .ci/run on 8 cores (pytest included). Every budget of the plan holds.
    * - R9
      - medium

@@ -75,7 +75,7 @@ Ripple rejection through the interstage DC blocks (open)
   Cause: the interstage blocks couple each upstream collector (the rippling rail below RF)
   into the next stage's base, fed through kohms of R_B; Qref sees no such injection, so the
   loop does not correct it: 15.6 dB at tt with 7 um blocks; 6.7 dB at tt and 4.8 dB at
-  fast_cold (stage 2) once the matches took 12 um blocks (signoff run at 489fc64).
+  fast_cold (stage 2) once the matches took 12 um blocks (.ci/run at 63d7c80).
   Attempt 2: the injection equalised per transistor unit (stage 1 and 3 inputs given a
   cap_cmim from vccd through a 20 kohm rppd, Qref a share in proportion, sized from the block
   sides by formula): 25.1 dB at tt, 22.4 dB at fast_cold (/tmp trial on the sign-off's decks),

@@ -30,8 +30,8 @@ The embedding is sized by `design/gmax.py` (writes `design/gmax_values.spice`), 
 
 ## Results
 
-From `signoff run signoff/algem.toml` as `.ci/run` ran it on a clean clone at commit db09661
-(its `spec/table.md`; the same figures as the run at 489fc64), every figure on the **schematic** (transistors; no block is drawn or extracted yet). Corners: tt (1.2 V,
+From `signoff run signoff/algem.toml` as `.ci/run` ran it on a clean clone at commit 63d7c80
+(its `spec/table.md`), every figure on the **schematic** (transistors; no block is drawn or extracted yet). Corners: tt (1.2 V,
 3.3 V, 27 C), slow_cold and slow_hot (ss/wcs, 1.1 V, 3.0 V, -20/85 C), fast_cold and fast_hot
 (ff/bcs, 1.3 V, 3.6 V, -20/85 C).
 
@@ -44,7 +44,7 @@ From `signoff run signoff/algem.toml` as `.ci/run` ran it on a clean clone at co
 | 3 dB bandwidth (tt) | >= 20 GHz | 34.6 GHz | tt | | met, schematic |
 | Rollett K, least, 1-300 GHz | > 1 | 34.5 | fast_cold | 34.5 to 227 | met, schematic |
 | \|Delta\|, greatest, 1-300 GHz | < 1 | 0.88 | fast_hot | 0.82 to 0.88 | met, schematic |
-| Output P1dB at 135 GHz | >= 0 dBm | -1.73 dBm | slow_hot | -1.73 to 4.43 | **missed**, schematic |
+| Output P1dB at 135 GHz | >= 0 dBm | -1.71 dBm | slow_hot | -1.71 to 4.42 | **missed**, schematic |
 | Gain change across VCC 1.1-1.3 V | <= 1 dB | 0.79 dB | slow_hot | 0.53 to 0.79 | met, schematic |
 | Bias-current rejection of VCC ripple, 10 MHz | >= 20 dB | 4.8 dB | fast_cold | 4.8 to 10.0 | **missed**, schematic |
 | Wake-up: every Ic within 5% | <= 100 ns | 12.7 ns | slow_cold | 9.1 to 12.7 | met, schematic |
@@ -56,7 +56,7 @@ From `signoff run signoff/algem.toml` as `.ci/run` ran it on a clean clone at co
 | Interstage loops: encirclements of 1 (project's own row) | 0 | 4 | tt | 0 to 4 | **missed**, schematic |
 | S11, greatest, 125-145 GHz (stretch) | <= -10 dB | -4.0 dB | fast_cold | -10.1 to -4.0 | stretch, missed |
 | Peak Vce of stage 3 at P1dB (reported) | | 1.57 V at tt | | 1.35 to 1.80 | reported |
-| PAE at saturation (stretch) | >= 5 % | 4.5 % | slow_hot | 4.5 to 13.5 | stretch, missed |
+| PAE at saturation (stretch) | >= 5 % | 4.9 % | slow_hot | 4.9 to 14.3 | stretch, missed |
 
 The verdict of that run was SIGNOFF OPEN: every row that fails is on `signoff/pending`; it
 is not signed off. Peak Vce at compression exceeds the card's 1.6 V at fast_cold (1.80 V) and fast_hot.
