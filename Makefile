@@ -1,6 +1,8 @@
 # Algem: D-band transmit driver macro on IHP SG13G2.
 #   make          the main job: the whole amplifier's function bench at the typical corner
-#   make design   re-run the dual-peak Gmax design script (writes design/gmax_values.spice)
+#   make design   re-run the design scripts: the dual-peak Gmax embedding (design/gmax.py writes
+#                 design/gmax_values.spice), then the matches on the embedded stages
+#                 (design/match.py writes design/match_values.spice)
 #   make test     pytest, then `signoff run` whole on each configuration in signoff/
 #   make review   the review runs of doc/design_review.rst (operating points, sequencing, cores)
 PYTHON  ?= python3
@@ -14,6 +16,7 @@ function:
 
 design:
 	$(PYTHON) design/gmax.py
+	$(PYTHON) design/match.py
 
 test: pytest signoff
 

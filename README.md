@@ -87,7 +87,7 @@ SG13G2 kit under `$PDK_ROOT`, python3 with the packages in `requirements.txt`, a
     make test       # pytest, then `signoff run` whole on each configuration in signoff/ (what CI runs)
 
 While designing, one bench at one corner: `signoff sim signoff/algem.toml BENCH --corner tt`.
-`make design` re-runs the embedding script; `make review` runs the review runs recorded in
+`make design` re-runs the two design scripts; `make review` runs the review runs recorded in
 `doc/design_review.rst`. CI (`.ci/run`) installs what it uses, prints the open items, runs
 `make test`, each bench's run time and its own wall time.
 
