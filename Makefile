@@ -5,10 +5,13 @@
 #                 (design/match.py writes design/match_values.spice)
 #   make test     pytest, then `signoff run` whole on each configuration in signoff/
 #   make review   the review runs of doc/design_review.rst (operating points, sequencing, cores)
+#   make crossings  each block's shortest benches once at the crossings of the specification's
+#                 ranges (review/crossings.toml: slow_cold, fast and hot at low supply, passives
+#                 against transistors both ways); the log is build/crossings.log. Outside CI.
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function design test pytest signoff review
+.PHONY: all function design test pytest signoff review crossings
 all: function
 
 function:
@@ -43,3 +46,12 @@ signoff:
 review:
 	$(PYTHON) review/run_dc.py
 	$(PYTHON) review/cores.py
+
+# One corner after another, one bench at a time; the record of each run is in doc/design_review.rst.
+CROSSINGS := slow_cold x_fast_hot_low x_rc_slow_dev_fast x_rc_fast_dev_slow
+CROSS_BENCHES := sparam loop ripple wake off
+crossings:
+	@mkdir -p build
+	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	  signoff sim review/crossings.toml $$b --corner $$c 2>&1 || echo "crossings: $$b at $$c exited $$?"; \
+	done; done | tee build/crossings.log

@@ -511,3 +511,43 @@ def test_p1db_compression_below_the_coarse_sweep(p1db_run):
     figs, out = p1db_run(vsat)
     op1 = finite(figs, "op1db_dbm")
     assert op1 is None or op1 == pytest.approx(p1db_expected(vsat)[0], abs=0.1), out[-2000:]
+
+
+# ---------------------------------------------------------------------------------------------
+# pa_wake: settle_ns of stage 3 alone, from the enable inputs' fall
+
+PA_WAKE_BLOCKS = [".include design/match_values.spice", ".include cells/core1.spice",
+                  ".include cells/core2.spice", ".include circuit/match_23.spice",
+                  ".include circuit/match_out.spice"]
+
+
+def pa_wake_deck(**params):
+    """benches/pa_wake.sp with its blocks replaced by tests/cases/benchmeas/pa_wake_cells.spice
+    and a tt header; its sources, enable edges and .control section as they stand."""
+    lines = open(os.path.join(ROOT, "benches", "pa_wake.sp")).read().split("\n")
+    for inc in PA_WAKE_BLOCKS:
+        assert lines.count(inc) == 1, "pa_wake no longer includes " + inc
+        lines.remove(inc)
+    i = lines.index(".include circuit/stage3.spice")
+    lines[i] = ".include " + os.path.join(CASES, "pa_wake_cells.spice")
+    j = lines.index(".include benches/lib/sources.spice")
+    lines[j] = ".include " + os.path.join(ROOT, "benches", "lib", "sources.spice")
+    header = [".lib " + os.path.join(KIT, "models", "cornerMOShv.lib") + " mos_tt",
+              ".temp 27", ".param vdd=%g" % VDD, ".param vddio=%g" % VDDIO]
+    header += [".param %s=%r" % kv for kv in params.items()]
+    return "\n".join(lines[:1] + header + lines[1:])
+
+
+@pytest.mark.parametrize("d, tau", [(2e-9, 3e-9), (20e-9, 10e-9)])
+def test_pa_wake_settle_time(tmp_path, d, tau):
+    """i = I0 (1 - exp(-(t - 200 ns - d) / tau)) enters the 5 % band for good at d + tau ln 20
+    after the enable inputs fall: 10.99 ns and 49.96 ns, to the 0.1 ns grid."""
+    figs, out = run_deck(pa_wake_deck(sb_i=10e-3, sb_d=d, sb_t=tau), tmp_path)
+    assert finite(figs, "settle_ns") is not None, out[-2000:]
+    assert figs["settle_ns"] == pytest.approx((d + tau * WAKE_LN20) * 1e9, abs=0.15)
+
+
+def test_pa_wake_dead_stage_counts_as_the_whole_run(tmp_path):
+    """Stage 3 ends at 50 uA (under the bench's 0.1 mA): settle_ns = 400."""
+    figs, out = run_deck(pa_wake_deck(sb_i=50e-6, sb_d=1e-9, sb_t=1e-9), tmp_path)
+    assert figs.get("settle_ns") == pytest.approx(400, abs=0.01), out[-2000:]
