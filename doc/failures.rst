@@ -152,7 +152,7 @@ The p1db bench extrapolated a 1 dB point it had not bracketed
   do not bracket it, op1db_dbm and vce_peak_v are not printed, and the row fails.
 
 The review run of stage 3 alone failed at slow_cold
-  Cause: review/cores3.sp's .sp analysis starts its own operating point, which needed more
+  Cause: review/cores.sp's .sp analysis (stage 3) starts its own operating point, which needed more
   than ngspice's 100 DC iterations once the cascode-gate diode was 24 um. Fix: itl1=500 in
   that deck (the answer is unchanged; the search converged to the same 10 mA).
 

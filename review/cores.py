@@ -3,7 +3,7 @@
 
     python3 review/cores.py [--jobs 2] [--corners tt,fast_cold] [--stages 1,2,3]
 
-For each stage (review/cores1.sp .. cores3.sp) and each corner of the limits file that
+For each stage (review/cores.sp, with the stage's instance and current put in) and each corner of the limits file that
 signoff/algem.toml includes, the deck is built by review/run_dc.py's build_deck (the corner's
 kit libraries, .temp, .param vdd and vddio, the configuration's [spice] options and include
 files, the leaf cells of [library], then the deck with its project-relative .includes
@@ -37,6 +37,10 @@ sys.path.insert(0, str(ROOT / "review"))
 from run_dc import build_deck, load_config, spice_options  # noqa: E402  (one deck builder)
 
 STAGES = {1: ("core1", 4), 2: ("core2", 6), 3: ("core3", 10)}
+# each stage's instance in review/cores.sp (the @STAGE@ line): stage 3 holds pa_out's mirror pins
+INSTANCES = {1: "xs in out vb enb 0 stage1",
+             2: "xs in out vb enb 0 stage2",
+             3: "xs in out vb iref vcc vccd vddio enbhv enb 0 stage3"}
 F_SHOW = (125e9, 135e9, 145e9)
 F_PEAKS = (125e9, 145e9)
 K_MARGIN, MARGIN_CORNER = 1.2, "fast_cold"
@@ -104,8 +108,12 @@ def run_one(stage, corner, includes, options, cells, pdk):
     d.mkdir(parents=True, exist_ok=True)
     for old in ("s.txt", "run.log"):
         (d / old).unlink(missing_ok=True)
-    (d / "run.sp").write_text(build_deck(f"review/cores{stage}.sp", corner, includes, cells,
-                                         str(ROOT), pdk, options))
+    deck = build_deck("review/cores.sp", corner, includes, cells, str(ROOT), pdk, options)
+    for mark, text in (("@STAGE@", INSTANCES[stage]), ("@ITARGET@", f"{STAGES[stage][1]}e-3")):
+        if deck.count(mark) != 1:
+            raise RunError(f"review/cores.sp holds {mark} {deck.count(mark)} times, not once")
+        deck = deck.replace(mark, text)
+    (d / "run.sp").write_text(deck)
     init = Path(f"{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
     (d / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk, OMP_NUM_THREADS="1")

@@ -1,16 +1,21 @@
-Algem review: stage 3 (X1 + pa_out's core + X3) alone between 50 ohm ports
+Algem review: one Gmax stage (X1 + its core + X3) alone between 50 ohm ports
 * What: the stage's S-parameters from 1 to 300 GHz, for Rollett K and MAG at 125, 135 and
 * 145 GHz and the least K over the sweep (R2, R3, R4, R6): the core as design/gmax.py
 * embedded it, checked in ngspice with the cell and line netlists themselves.
+* The stage is a parameter: review/cores.py puts the stage's instance in place of the marker
+* line below and its collector current (Nx x 1 mA) in the search's target.
 * How: 50 ohm port sources at the stage's input and output, each behind an ideal 1 nF DC
 * block; the collector fed from {vdd} through an ideal 1 uH choke at the output port (the
-* output match's stub in the macro); VB from an ideal source whose value a secant search
-* sets for Ic = 10 mA (Nx x 1 mA), with pa_out's own mirror switched off (enb_hv at
-* {vddio}, so its follower is off and its clamp takes IREF) and the base shunt off (enb_lv
-* low); VCC and VDDIO through railfeed, IREF from irefsrc. The fixture (blocks, choke, VB
+* next match's stub in the macro); VB from an ideal source whose value a secant search sets
+* for the collector current, as the mirror would; the base shunt off (enb_lv low). Stage 3
+* holds pa_out, whose own mirror is switched off here (enb_hv at {vddio}, so its follower is
+* off and its clamp takes IREF), with VCC and VDDIO through railfeed and IREF from irefsrc;
+* stages 1 and 2 leave those pins to the fixture unused. The fixture (blocks, choke, VB
 * source) is ideal on purpose: the review looks at the stage alone.
 * Run by review/cores.py, which prepends the corner as the sign-off does and reads s.txt.
 .include benches/lib/sources.spice
+.include circuit/stage1.spice
+.include circuit/stage2.spice
 .include circuit/stage3.spice
 
 vvb vb 0 dc 0.9
@@ -28,17 +33,17 @@ cb1 p1 in 1n
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 venb enb 0 dc 0
 vehv enbhv 0 dc {vddio}
-xs in out vb iref vcc vccd vddio enbhv enb 0 stage3
+@STAGE@
 
 * The .sp analysis starts its own operating point; at slow_cold, with the mirror's off-state
-* clamps in pa_out, it needs more than ngspice's 100 DC iterations (it failed with the
+* clamps in pa_out, stage 3's run needs more than ngspice's 100 DC iterations (it failed with the
 * default after the cascode-gate diode went to 24 um, and converges with 500).
 .options itl1=500
 .control
 set wr_singlescale
 set wr_vecnames
 * secant search of VB for the collector current (the choke's source current)
-let it = 10e-3
+let it = @ITARGET@
 let v = 0.9
 let vp = 0
 let ep = 0
