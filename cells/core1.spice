@@ -21,12 +21,38 @@ le e gnd {core1_le}
 lx2a in x2a {core1_lx2/2}
 xc2 x2a x2b cap_cmim w={core1_c2_side} l={core1_c2_side}
 lx2b x2b out {core1_lx2/2}
-* R_B: Nx = 4 unit rppd (about 20 kohm each) in parallel, 5 kohm: at IB = 4 mA / beta
-* (about 7 uA at beta about 600) it drops about 33 mV, under 3 VT (the base stays voltage driven)
-xrb1 vb b gnd rppd w=0.5u l=38u b=0
-xrb2 vb b gnd rppd w=0.5u l=38u b=0
-xrb3 vb b gnd rppd w=0.5u l=38u b=0
-xrb4 vb b gnd rppd w=0.5u l=38u b=0
+* R_B: Nx = 4 unit feeds in parallel, 4.9 kohm: at IB = 4 mA / beta (about 7 uA at beta
+* about 600) it drops about 33 mV, under 3 VT (the base stays voltage driven). Each unit is
+* the same 0.5 x 38 um of rppd as every stage's and Qref's (19.6 kohm at tt with its four
+* heads), split into a VB-side part R1 (12.5 um, 6.5 kohm) and a base-side part R2 (25.5 um,
+* 13.1 kohm) at the middle node m, where the cold injection enters. Any split of the 38 um
+* keeps the unit's value, so the mirror's drops stay equal.
+xrb1a vb m gnd rppd w=0.5u l=12.5u b=0
+xrb2a vb m gnd rppd w=0.5u l=12.5u b=0
+xrb3a vb m gnd rppd w=0.5u l=12.5u b=0
+xrb4a vb m gnd rppd w=0.5u l=12.5u b=0
+xrb1b m b gnd rppd w=0.5u l=25.5u b=0
+xrb2b m b gnd rppd w=0.5u l=25.5u b=0
+xrb3b m b gnd rppd w=0.5u l=25.5u b=0
+xrb4b m b gnd rppd w=0.5u l=25.5u b=0
+* Cold injection of VCC's ripple (ripple rejection, route (a) of V2). Stages 2 and 3 take
+* the rail's ripple into their bases through the interstage DC blocks (the upstream
+* collector follows VCC below RF); the loop removes only what Qref's base shares per unit.
+* So every base gets the same capacitance to the rail per transistor unit, cu (pa_out says
+* how cu is set: today stage 2's block and X2 over its 6 units, 37.8 fF). Stage 1 has no
+* block: it needs Nx1 cu - C(X2) = 4 x 37.8 - 8.0 = 143 fF at its base, which at the feed's
+* middle is (R1 + R2) / R1 = 3.02 times as much: 433 fF, a 17 um square MIM (436 fF). It
+* scales with Nx1 (more units, more R_B units, proportionally more injection) and with cu.
+* The ripple comes from `out`, which follows VCC below RF (the next match's feed stub),
+* through xri, 11.3 um of rppd (5.9 kohm): it holds the injection off the RF nodes (m is an
+* RF ground through xci, and out sees 5.9 kohm) and lags it by R C = 2.6 ns, the same lag
+* as stage 3's injection; the lag puts the part in phase with VCC that the stages' bases
+* need beyond Qref's (pa_out). Ripple bench, fast_cold: worst stage 24.6 dB (stage 1 31.9);
+* sparam, fast_cold: 3 kohm here cost 0.09 dB of S21, 6 kohm 0.15 dB in all, 12 kohm more
+* (its own capacitance) and stage 1 fell to 20.7 dB; a 19 + 19 um split with 13.8 um and
+* 9 kohm cost 0.26 dB in all.
+xri out p gnd rppd w=0.5u l=11.3u b=0
+xci p m cap_cmim w=17u l=17u
 * off switch: base to ground while enb_lv is high; minimum size, it only sinks the
 * base feed current (vb / R_B, under 0.3 mA) and adds about 1 fF to the base.
 * as/ad/ps/pd: the kit wrapper's own (computed when as=0)

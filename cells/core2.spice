@@ -21,14 +21,34 @@ le e gnd {core2_le}
 lx2a in x2a {core2_lx2/2}
 xc2 x2a x2b cap_cmim w={core2_c2_side} l={core2_c2_side}
 lx2b x2b out {core2_lx2/2}
-* R_B: Nx = 6 unit rppd (about 20 kohm each) in parallel, 3.3 kohm: the same drop as
-* every core's (IB R_B is the same at equal density), under 3 VT
-xrb1 vb b gnd rppd w=0.5u l=38u b=0
-xrb2 vb b gnd rppd w=0.5u l=38u b=0
-xrb3 vb b gnd rppd w=0.5u l=38u b=0
-xrb4 vb b gnd rppd w=0.5u l=38u b=0
-xrb5 vb b gnd rppd w=0.5u l=38u b=0
-xrb6 vb b gnd rppd w=0.5u l=38u b=0
+* R_B: Nx = 6 unit feeds in parallel, 3.3 kohm: the same drop as every core's (IB R_B is the
+* same at equal density), under 3 VT. Each unit is the same 0.5 x 38 um of rppd as every
+* stage's and Qref's (19.6 kohm at tt with its four heads), split into a VB-side part R1
+* (6 um, 3.2 kohm) and a base-side part R2 (32 um, 16.4 kohm) at the middle node m.
+xrb1a vb m gnd rppd w=0.5u l=6u b=0
+xrb2a vb m gnd rppd w=0.5u l=6u b=0
+xrb3a vb m gnd rppd w=0.5u l=6u b=0
+xrb4a vb m gnd rppd w=0.5u l=6u b=0
+xrb5a vb m gnd rppd w=0.5u l=6u b=0
+xrb6a vb m gnd rppd w=0.5u l=6u b=0
+xrb1b m b gnd rppd w=0.5u l=32u b=0
+xrb2b m b gnd rppd w=0.5u l=32u b=0
+xrb3b m b gnd rppd w=0.5u l=32u b=0
+xrb4b m b gnd rppd w=0.5u l=32u b=0
+xrb5b m b gnd rppd w=0.5u l=32u b=0
+xrb6b m b gnd rppd w=0.5u l=32u b=0
+* Stage 2 sets the ripple level per unit, cu (pa_out): its base takes the rail's ripple
+* through match_12's 12 um DC block (218 fF) and its X2 (8.8 fF), 37.8 fF per unit, and needs
+* no injection of its own while that is the largest block share per unit (if another
+* stage's block share per unit becomes larger, that stage sets cu and this one takes
+* Nx2 cu - C_block - C(X2), times (R1 + R2) / R1, at m, from `out` through rppd as core1).
+* Its block injects a pure capacitive current, while the other stages' injections lag by
+* 2.6 ns (core1, pa_out); xcx across R1 gives VB's answer a lead into this base instead
+* (R1 xcx about 1.4 ns), the same part in phase with VCC. 42 um square MIM (2.65 pF). m is
+* an RF ground through it. Ripple bench, fast_cold, stage 2: 23.3 dB without, 25.6 dB with
+* 30 um on a 12.5 + 25.5 um split; 24.6 dB with 42 um on this split, which cost 0.03 dB
+* less S21 at fast_cold. Bias loop at fast_cold: 58.9 deg (it loads VB through R2).
+xcx vb m cap_cmim w=42u l=42u
 * off switch: base to ground while enb_lv is high; minimum size, it only sinks the
 * base feed current (vb / R_B, under 0.3 mA) and adds about 1 fF to the base.
 * as/ad/ps/pd: the kit wrapper's own (computed when as=0)

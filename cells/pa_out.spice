@@ -26,18 +26,42 @@ le3 e3 gnd {core3_le}
 lx2a3 in x2a3 {core3_lx2/2}
 xc23 x2a3 x2b3 cap_cmim w={core3_c2_side} l={core3_c2_side}
 lx2b3 x2b3 out {core3_lx2/2}
-* R_B: Nx = 10 unit rppd (about 20 kohm each) in parallel, 2 kohm: the same IB R_B drop
-* as every core's at equal density, under 3 VT (voltage-driven base)
-xrb31 vb b gnd rppd w=0.5u l=38u b=0
-xrb32 vb b gnd rppd w=0.5u l=38u b=0
-xrb33 vb b gnd rppd w=0.5u l=38u b=0
-xrb34 vb b gnd rppd w=0.5u l=38u b=0
-xrb35 vb b gnd rppd w=0.5u l=38u b=0
-xrb36 vb b gnd rppd w=0.5u l=38u b=0
-xrb37 vb b gnd rppd w=0.5u l=38u b=0
-xrb38 vb b gnd rppd w=0.5u l=38u b=0
-xrb39 vb b gnd rppd w=0.5u l=38u b=0
-xrb310 vb b gnd rppd w=0.5u l=38u b=0
+* R_B: Nx = 10 unit feeds in parallel, 2 kohm: the same IB R_B drop as every core's at
+* equal density, under 3 VT (voltage-driven base). Each unit is the same 0.5 x 38 um of rppd
+* as every stage's and Qref's (19.6 kohm at tt with its four heads), split into a VB-side
+* part R1 (19 um, 9.8 kohm) and a base-side part R2 (19 um) at the middle node m3, where
+* the cold injection enters (a 12.5 + 25.5 um split cost 0.03 dB more S21 at fast_cold)
+xrb3a1 vb m3 gnd rppd w=0.5u l=19u b=0
+xrb3a2 vb m3 gnd rppd w=0.5u l=19u b=0
+xrb3a3 vb m3 gnd rppd w=0.5u l=19u b=0
+xrb3a4 vb m3 gnd rppd w=0.5u l=19u b=0
+xrb3a5 vb m3 gnd rppd w=0.5u l=19u b=0
+xrb3a6 vb m3 gnd rppd w=0.5u l=19u b=0
+xrb3a7 vb m3 gnd rppd w=0.5u l=19u b=0
+xrb3a8 vb m3 gnd rppd w=0.5u l=19u b=0
+xrb3a9 vb m3 gnd rppd w=0.5u l=19u b=0
+xrb3a10 vb m3 gnd rppd w=0.5u l=19u b=0
+xrb3b1 m3 b gnd rppd w=0.5u l=19u b=0
+xrb3b2 m3 b gnd rppd w=0.5u l=19u b=0
+xrb3b3 m3 b gnd rppd w=0.5u l=19u b=0
+xrb3b4 m3 b gnd rppd w=0.5u l=19u b=0
+xrb3b5 m3 b gnd rppd w=0.5u l=19u b=0
+xrb3b6 m3 b gnd rppd w=0.5u l=19u b=0
+xrb3b7 m3 b gnd rppd w=0.5u l=19u b=0
+xrb3b8 m3 b gnd rppd w=0.5u l=19u b=0
+xrb3b9 m3 b gnd rppd w=0.5u l=19u b=0
+xrb3b10 m3 b gnd rppd w=0.5u l=19u b=0
+* Cold injection of VCC's ripple (route (a) of V2; the level cu is set in the bias mirror
+* section below). Stage 3's base takes the rail's ripple through match_23's 12 um DC block
+* (218 fF) and its X2 (8.0 fF); it needs Nx3 cu - C_block23 - C(X2) = 10 x 37.8 - 226 =
+* 152 fF more at its base, which at the feed's middle is (R1 + R2) / R1 = 2.0 times as much:
+* 304 fF, a 14.2 um square MIM. It scales with Nx3 and cu and falls as the block grows (at
+* 10 cu, about a 19.6 um block, it is none). From vccd (cold) through xri3, 16.5 um of rppd
+* (8.5 kohm): a lag of R C = 2.6 ns, as core1's. m3 is an RF ground through it. Ripple bench,
+* fast_cold, stage 3: 21.9 dB with the MIM straight from vccd (no lag), 23.8 dB with
+* 2.9 kohm, 26.1 dB with 5.9 kohm on a 17.4 um MIM, 26.3 dB as here.
+xri3 vccd p3 gnd rppd w=0.5u l=16.5u b=0
+xci3 p3 m3 cap_cmim w=14.2u l=14.2u
 * off switch: base to ground while enb_lv is high; minimum size (sinks only vb / R_B).
 * as/ad/ps/pd: the kit wrapper's own (computed when as=0)
 xmsh3 b enb_lv gnd gnd sg13_lv_nmos w=1u l=0.13u
@@ -74,14 +98,26 @@ xmf vsw iref vb gnd sg13_hv_nmos w=40u l=0.45u ng=4
 xrs vb gnd gnd rppd w=1u l=14u b=0
 * Qref: the replica unit, npn13G2 Nx=1 at IREF = 1 mA (the stages' 1 mA per unit)
 xqref qc qb gnd gnd npn13G2 Nx=1
-* R_ref: one unit rppd (about 20 kohm), the drop that every stage's R_B repeats
-xrref vb qb gnd rppd w=0.5u l=38u b=0
-* replica X2: every stage's base is coupled to its collector (at vccd below RF) by its X2
-* and Cbc; one unit's share of stage 3's X2 (area / 10, about 3 fF) couples Qref's base to
-* vccd alike, so the loop sees the ripple that this coupling puts on every base and removes
-* it from VB. Worth 3.4 dB of the worst stage's rejection at tt (24.9 to 28.3 dB) and 2 dB at
-* fast_cold (21.2 to 23.2 dB), measured with the interstage DC blocks' injection taken out
-xcrep vccd qb cap_cmim w={core3_c2_side/sqrt(10)} l={core3_c2_side/sqrt(10)}
+* R_ref: one unit feed, the same 0.5 x 38 um of rppd as every R_B unit (19.6 kohm at tt),
+* in two parts as theirs, so that its drop IB R_ref is every stage's IB R_B
+xrrefa vb mq gnd rppd w=0.5u l=12.5u b=0
+xrrefb mq qb gnd rppd w=0.5u l=25.5u b=0
+* Qref's share of the rail's ripple (ripple rejection, V2). Every stage's base takes VCC's
+* ripple through capacitance to the rail (interstage DC block, X2, the cold injections in
+* core1 and above); the loop removes from VB only what Qref's base also takes, so each base
+* gets the same capacitance per transistor unit, cu, and Qref (one unit) gets cu at its base:
+*   cu = the largest of (C_block_k + C(X2_k)) / Nx_k over the stages; today stage 2's,
+*        (218 + 8.8) / 6 = 37.8 fF (match_12's 12 um block; C = 1.5 fF/um2 x side^2 +
+*        0.08 fF/um x side for a square cap_cmim). Stages 1 and 3 are raised to Nx_k cu by
+*        their injections (core1, the stage-3 core above), scaled by their feeds' divider.
+* A 5 um square MIM, 38.3 fF, from vccd. This replaces the earlier replica of stage 3's X2
+* share (about 1 fF). Review run review/bases.sp (VB held): Qref's base takes 357 uV per 1%
+* of VCC ripple at tt against 374-383 uV at the stages' (413 against 419-428 at fast_cold).
+* Its base pole (about 38 fF more on R_ref || r_pi), with stage 3's injection loading VB,
+* took the loop from 81 to 46 deg at fast_cold; a series rppd to it would restore the margin
+* but lags its share (10 kohm: 62 deg, and stages 2 and 3 lost 1.5 dB at fast_cold), so the
+* margin is restored by Ccomp's zero (below).
+xcrep vccd qb cap_cmim w=5u l=5u
 * cascode: hv NMOS from X to Qref's collector, 40 um at 1 mA (Vdsat about 0.25 V); its gate
 * sits one Vgs above vccd, so Qref's Vce = VCC + Vgs(xmd) - Vgs(xmc), 0.83-1.12 V over the
 * corners (VCC less 0.18-0.28 V; under the card's 1.6 V, R1; review/op.sp with xmd at
@@ -112,11 +148,13 @@ xmcl iref enb_hv gnd gnd sg13_hv_nmos w=10u l=0.45u
 * 81 mA (fast_cold) for a few ns (X at the reference's supply, VB at 1.46 V); with it,
 * 10.8 and 11.5 mA (review/sequence.sp)
 xmcv gnd vg iref iref sg13_hv_pmos w=40u l=0.45u ng=4
-* Ccomp, the loop's dominant pole at X: 50 um square MIM (3.75 pF) through rppd 4 x 1.5 um
-* (about 110 ohm). Sized at fast_cold (R7), where the loop's gm is highest: unity gain about
-* 500 MHz with 74 deg there, 300 MHz at tt, 136 MHz at slow_hot; X slews to its operating
-* point in about 7 ns
-xrz iref xz gnd rppd w=4u l=1.5u b=0
+* Ccomp, the loop's dominant pole at X: 50 um square MIM (3.75 pF) through rppd 4 x 4 um
+* (about 270 ohm, a zero near 160 MHz). Sized at fast_cold (R7), where the loop's gm is
+* highest. With Qref's ripple share on its base (above) the zero moved down from about
+* 110 ohm (390 MHz), where the loop had 46 deg at fast_cold: loop bench, fast_cold, 58.9 deg
+* at 450 MHz (4 x 5 um gave a flatter gain that crossed near 520 MHz, 54 deg); tt 74.9 deg
+* at 314 MHz, slow_hot 98.7 deg at 172 MHz; |T| at 10 MHz 49 (fast_cold) to 13 (slow_hot)
+xrz iref xz gnd rppd w=4u l=4u b=0
 xcc xz gnd cap_cmim w=50u l=50u
 * VB decoupling: 10 um square MIM (150 fF), 8 ohm at 135 GHz at the base feeds' heads; small,
 * so that the VB pole (follower gm and base feeds against it) stays far above unity gain
