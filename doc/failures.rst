@@ -160,3 +160,49 @@ Interstage count at too few points
   Cause: at 100 points a decade, arg(1 - L) stepped 68 deg near 189 GHz at plane s3i, so the
   count was undecided (the bench failed, as it must); at 400 points a decade it still stepped
   70 deg near 33 GHz at slow_cold. Fix: 1000 points a decade (about 5 s for the six planes).
+
+Ripple rejection, part 3: equal base ripple per unit (cells/core1, core2, pa_out)
+--------------------------------------------------------------------------------
+
+Runs below are ``signoff sim signoff/algem.toml ripple|sparam|loop|wake --corner C`` on the
+schematic; base ripples are from ``python3 review/run_dc.py review/bases.sp`` (uV per 1% of
+VCC's ripple, VB held at AC ground). Before: 4.8 dB at fast_cold, 6.7 at tt (stage 2);
+bases at tt: stage 1 70, stage 2 372, stage 3 230, Qref 36 uV.
+
+Qref's ripple share at its base took the loop's margin
+  Cause: raising Qref's base to stage 2's level (a 38 fF MIM from vccd) and stage 3's to the
+  same (a 457 fF MIM at its feed's middle) put a pole near 300 MHz at Qref's base and loaded
+  VB: the loop fell from 81.3 to 45.8 deg at fast_cold (unity gain 482 to 285 MHz). A series
+  resistor to Qref's MIM restored it (10 kohm: 62 deg; 30 kohm: 79 deg) but lagged Qref's
+  share, and stages 2 and 3 lost 1.5 to 3.5 dB at fast_cold.
+  Fix: the MIM straight on Qref's base, and Ccomp's zero moved down (its rppd from 4 x 1.5 um,
+  about 110 ohm, to 4 x 4 um, about 270 ohm): 58.9 deg at fast_cold, 70-99 deg elsewhere.
+  4 x 5 um made the gain flatter, crossing near 520 MHz: 54 deg.
+
+Stage 1 has no cold ripple source in its cell
+  Cause: core1 and core2 have no vccd pin (only in, b, c, out, vb, enb_lv, gnd), so a cold
+  injection from the decoupled rail cannot reach stage 1's feed without new pins in
+  circuit/stage1.spice and circuit/algem.spice. Equalising stages 2, 3 and Qref alone left
+  stage 1 at 6.7 dB at tt (its base 350 uV short of the others).
+  Fix: stage 1's injection comes from its own `out` node, which follows VCC below RF, through
+  a rppd into a MIM at the feed's middle (an RF ground through that MIM): 3 kohm cost 0.09 dB
+  of S21 at fast_cold, 6 kohm is kept (0.15 dB in all then), 12 kohm cost as much (its own
+  capacitance) and lagged stage 1 to 20.7 dB.
+
+Equal magnitudes were not enough: the stages need ripple in phase with VCC beyond Qref's
+  Cause: with every base at the same injected magnitude per unit (review/bases.sp: 413-428 uV
+  at fast_cold), stages 2 and 3 read 23.3 and 21.9 dB at fast_cold while stage 1, whose
+  injection lagged through its rppd, read 34.9 dB. Qref (Nx=1, its Vce following 0.89 of
+  VCC's ripple) answers the rail's heating and Vce with its own phase; the stages' bases
+  need about 35-85 uV per 1% more in phase with VCC than Qref's. Qref's Vce following more
+  closely helped little (its cascode-gate feed 10 to 30 um: stage 2 22.8 to 23.6 dB).
+  Fix: every injection lags by the same R C (2.6 ns: 5.9 kohm with 436 fF at stage 1, 8.5
+  kohm with 304 fF at stage 3): stage 3 21.9 to 26.3 dB at fast_cold. Stage 2 takes only its
+  block's pure capacitive current, so a MIM across its feed's VB-side part gives VB's answer
+  a lead into its base instead (42 um, R1 C about 1.4 ns): stage 2 23.3 to 24.6 dB.
+
+After: worst stage 24.6 dB at fast_cold (stage 2; stage 1 31.9, stage 3 26.3), 26.2 at tt,
+27.4 at slow_cold, 29.1 at slow_hot, 29.7 at fast_hot. S21 least against before: fast_cold
+26.70 (26.84), tt 19.62 (19.49), slow_cold 16.26 (15.84), slow_hot 10.67 (10.29), fast_hot
+21.67 (21.65). Wake at slow_cold 20.3 ns (12.7 before; stage 1's feed MIM charges through
+its rppd), slow_hot 18.1 ns (12.0).
