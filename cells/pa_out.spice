@@ -56,10 +56,10 @@ xrb3b10 m3 b gnd rppd w=0.5u l=19u b=0
 * (218 fF) and its X2 (8.0 fF); it needs Nx3 cu - C_block23 - C(X2) = 10 x 37.8 - 226 =
 * 152 fF more at its base, which at the feed's middle is (R1 + R2) / R1 = 2.0 times as much:
 * 304 fF, a 14.2 um square MIM. It scales with Nx3 and cu and falls as the block grows (at
-* 10 cu, about a 19.6 um block, it is none). From vccd (cold) through xri3, 16.5 um of rppd
-* (8.5 kohm): a lag of R C = 2.6 ns, as core1's. m3 is an RF ground through it. Ripple bench,
-* fast_cold, stage 3: 21.9 dB with the MIM straight from vccd (no lag), 23.8 dB with
-* 2.9 kohm, 26.1 dB with 5.9 kohm on a 17.4 um MIM, 26.3 dB as here.
+* 10 cu - C(X2), about a 15.6 um block, it is none). From vccd (cold) through xri3, 16.5 um
+* of rppd (8.5 kohm): a lag of R C = 2.6 ns, as core1's. m3 is an RF ground through it.
+* Ripple bench, fast_cold, stage 3: 21.9 dB with the MIM straight from vccd (no lag),
+* 23.8 dB with 2.9 kohm, 26.1 dB with 5.9 kohm on a 17.4 um MIM, 26.3 dB as here.
 xri3 vccd p3 gnd rppd w=0.5u l=16.5u b=0
 xci3 p3 m3 cap_cmim w=14.2u l=14.2u
 * off switch: base to ground while enb_lv is high; minimum size (sinks only vb / R_B).
