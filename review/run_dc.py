@@ -3,9 +3,9 @@
 
     python3 review/run_dc.py [--jobs 2] [--config signoff/algem.toml] [DECK ...]
 
-DECK defaults to review/op.sp and review/sequence.sp. Each deck is built as the sign-off
-builds a bench: the corner's kit libraries (MOS lv and hv, rppd, MIM, HBT and diode corners,
-the bond pad), .temp, the corner's .params, the configuration's [spice] include files, the
+DECK defaults to review/op.sp, review/sequence.sp and review/bases.sp (each base's ripple
+from VCC's at 10 MHz, V2). Each deck is built as the sign-off builds a bench: the corner's
+kit libraries (MOS lv and hv, rppd, MIM, HBT and diode corners, the bond pad), .temp, the corner's .params, the configuration's [spice] include files, the
 leaf cells of [library], then the deck with every project-relative .include inlined. The
 corners are read from the limits file that the configuration includes. Each run goes to
 build/review/DECK/CORNER/ with the kit's .spiceinit (and one thread). Every "name = number"
@@ -208,7 +208,7 @@ def table(results, corner_names):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("decks", nargs="*", default=["review/op.sp", "review/sequence.sp"])
+    ap.add_argument("decks", nargs="*", default=["review/op.sp", "review/sequence.sp", "review/bases.sp"])
     ap.add_argument("--config", default="signoff/algem.toml")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--root", default=ROOT)
