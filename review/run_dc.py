@@ -5,13 +5,14 @@
 
 DECK defaults to review/op.sp, review/sequence.sp and review/bases.sp (each base's ripple
 from VCC's at 10 MHz, V2). Each deck is built as the sign-off builds a bench: the corner's
-kit libraries (MOS lv and hv, rppd, MIM, HBT and diode corners, the bond pad), .temp, the corner's .params, the configuration's [spice] include files, the
-leaf cells of [library], then the deck with every project-relative .include inlined. The
-corners are read from the limits file that the configuration includes. Each run goes to
-build/review/DECK/CORNER/ with the kit's .spiceinit (and one thread). Every "name = number"
-line that a deck echoes is a value; a few of them are held to the review's limits (CHECKS).
-The script exits non-zero when a run fails (ngspice error, a failed operating point that
-became a transient one, no value) or a check misses.
+kit libraries (MOS lv and hv, rppd, MIM, HBT and diode corners, the bond pad), .temp, the
+corner's .params, the configuration's [spice] include files, the leaf cells of [library],
+then the deck with every project-relative .include inlined. The corners are read from the
+limits file that the configuration includes. Each run goes to build/review/DECK/CORNER/ with
+the kit's .spiceinit (and one thread). Every "name = number" line that a deck echoes is a
+value; a few of them are held to the review's limits (CHECKS). The script exits non-zero
+when a run fails (ngspice error, a failed operating point that became a transient one, no
+value) or a check misses.
 """
 import argparse
 import concurrent.futures
