@@ -6,7 +6,7 @@
 #   make test     pytest, then `signoff run` whole on each configuration in signoff/
 #   make review   the review runs of doc/design_review.rst (operating points, sequencing, cores)
 #   make crossings  each block's shortest benches once at the crossings of the specification's
-#                 ranges (review/crossings.toml: slow_cold, fast and hot at low supply, passives
+#                 ranges (review/review.toml: slow_cold, fast and hot at low supply, passives
 #                 against transistors both ways); the log is build/crossings.log. Outside CI.
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -53,5 +53,5 @@ CROSS_BENCHES := sparam loop ripple wake off
 crossings:
 	@mkdir -p build
 	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
-	  signoff sim review/crossings.toml $$b --corner $$c 2>&1 || echo "crossings: $$b at $$c exited $$?"; \
+	  signoff sim review/review.toml $$b --corner $$c 2>&1 || echo "crossings: $$b at $$c exited $$?"; \
 	done; done | tee build/crossings.log
