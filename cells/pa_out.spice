@@ -3,29 +3,28 @@
 * that gets drawn.
 *
 * Ports
-*   in, b, c, out : stage-3 core (in/out are the outer nodes of the X2 feedback,
-*                   b/c the device's base and collector; X1 and X3 lines sit outside)
+*   in, b, c, out : stage-3 core (in/out are X2's plates, b/c the device's base and
+*                   collector; X1, X3 and the X2 straps sit outside, circuit/stage3.spice)
+*   e3            : stage 3's emitters, brought out apart from gnd: the emitter return
+*                   is an inductance in circuit/stage3.spice
 *   vb            : bias mirror output, feeding every core's base-feed rppd
 *   iref          : reference current sunk into the macro
-*   vcc           : 1.2 V RF rail pin side; vccd: decoupled collector-feed node
+*   vccd          : decoupled collector-feed node; the VCC route to it is in stage3.spice
 *   vddio         : 3.3 V bias rail
 *   enb_hv        : high while off (VDDIO domain); enb_lv: high while off (VCC domain)
 *   gnd           : emitters and substrate
-.subckt pa_out in b c out vb iref vcc vccd vddio enb_hv enb_lv gnd
+.subckt pa_out in b c out e3 vb iref vccd vddio enb_hv enb_lv gnd
 
 * ---- stage-3 core ----
 * The stage-3 Gmax core: one common-emitter npn13G2 (Nx=10, 10 mA at the 1 mA-per-unit
-* density of peak fmax) with X2 and the emitter return; X1 and X3 are tlines outside the
-* cell (circuit/stage3.spice). Sizes from design/gmax_values.spice (core3_*).
-* the device: Nx=10, Ic = 10 IREF by mirror ratio; Qref (Nx=1) sits beside it
-xq3 c b e3 gnd npn13G2 Nx=10
-* emitter return: via stack and strap to the ground plane
-le3 e3 gnd {core3_le}
-* X2: square MIM feedback capacitor (also the DC block from base to collector); lx2 is its
-* two straps in total, split half to each side
-lx2a3 in x2a3 {core3_lx2/2}
-xc23 x2a3 x2b3 cap_cmim w={core3_c2_side} l={core3_c2_side}
-lx2b3 x2b3 out {core3_lx2/2}
+* density of peak fmax) with X2; X1 and X3, the emitter return and the X2 straps are outside
+* the cell (circuit/stage3.spice). Sizes from design/gmax_values.spice (core3_*).
+* the device: Nx=10 drawn as two Nx=5 halves in parallel, Ic = 10 IREF by mirror ratio;
+* Qref (Nx=1) is drawn between the halves, in the same orientation (layout/pa_out.py)
+xq3a c b e3 gnd npn13G2 Nx=5
+xq3b c b e3 gnd npn13G2 Nx=5
+* X2: square MIM feedback capacitor (also the DC block from base to collector)
+xc23 in out cap_cmim w={core3_c2_side} l={core3_c2_side}
 * R_B: Nx = 10 unit rppd (about 20 kohm each) in parallel, 2 kohm: the same IB R_B drop
 * as every core's at equal density, under 3 VT (voltage-driven base)
 xrb31 vb b gnd rppd w=0.5u l=38u b=0
@@ -41,15 +40,6 @@ xrb310 vb b gnd rppd w=0.5u l=38u b=0
 * off switch: base to ground while enb_lv is high; minimum size (sinks only vb / R_B).
 * as/ad/ps/pd: the kit wrapper's own (computed when as=0)
 xmsh3 b enb_lv gnd gnd sg13_lv_nmos w=1u l=0.13u
-* wire: estimated routes until drawn (0.1 fF/um); each line says its route
-* wire: base tap of X1, R_B and the shunt, 12 um
-cwb3 b gnd 1.2f
-* wire: collector to X3, 20 um (ten emitter fingers side by side)
-cwc3 c gnd 2f
-* wire: X2 strap, input side, 5 um
-cwi3 in gnd 0.5f
-* wire: X2 strap, output side, 5 um
-cwo3 out gnd 0.5f
 * ---- end of the stage-3 core ----
 
 * ---- bias mirror and decoupling ----
@@ -121,30 +111,11 @@ xcc xz gnd cap_cmim w=50u l=50u
 * VB decoupling: 10 um square MIM (150 fF), 8 ohm at 135 GHz at the base feeds' heads; small,
 * so that the VB pole (follower gm and base feeds against it) stays far above unity gain
 xcvb vb gnd cap_cmim w=10u l=10u
-* wire: estimated routes until drawn (0.1 fF/um); each line says its route
-* wire: IREF pad to X, the follower, cascode and clamp drains and Ccomp, 150 um
-cwx iref gnd 15f
-* wire: VB from the follower to R_ref, the sink and the stage-3 feeds, 60 um
-cwvbm vb gnd 6f
-* wire: switched supply, switch to follower and cascode-gate feed, 30 um
-cwsw vsw gnd 3f
-* wire: cascode gate, 20 um
-cwvg vg gnd 2f
-* wire: Qref's base and collector, 10 um each
-cwqb qb gnd 1f
-cwqc qc gnd 1f
-* wire: enb_hv to the switch and clamp gates inside the cell, 40 um
-cwehv enb_hv gnd 4f
 *
-* VCC route and decoupling (R6). The VCC pin feeds vccd, the collector-feed node of every
-* match stub, through a wide route; vccd is held by 9.6 pF of MIM through a damping rppd of
+* VCC decoupling (R6). The VCC route (in circuit/stage3.spice) feeds vccd, the collector-feed
+* node of every match stub; vccd is held by 9.6 pF of MIM through a damping rppd of
 * about 5 ohm, the characteristic impedance of the rail's 0.2-0.25 nH feed against the
 * 14 pF that vccd carries in all (3 GHz), so the feed's resonance is damped, not sharpened.
-* wire: VCC pad to vccd, 50 um of wide TopMetal2 (0.8 pH/um; 0.05 ohm)
-lwvcc vcc vccdw 40p
-rwvcc vccdw vccd 0.05
-* wire: the VCC route's own capacitance, 50 um
-cwvcc vcc gnd 5f
 * damping: rppd 40 x 0.5 um, about 5 ohm
 xrdmp vccd vcd gnd rppd w=40u l=0.5u b=0
 * decoupling: four 40 um square MIMs, 2.4 pF each (9.6 pF)
