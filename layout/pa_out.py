@@ -1,0 +1,375 @@
+# pa_out: Algem's drawn output stage (stage 3's npn13G2 in two halves with Qref between them)
+# and its beta-helper bias mirror with the VB and VCC decoupling, on IHP SG13G2.
+#
+# Run from the project's root:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_out.py -rd out=build/gds
+# It writes OUT/pa_out.gds and layout/pa_out_routes.spice (the route inductances, generated),
+# and prints each device pair's centre spacing for the thermal review.
+#
+# Devices are IHP's PCells (library SG13_dev), one at a time, sizes from DEV below, which
+# mirrors cells/pa_out.spice. Floor plan, bottom to top: the MIM band (VCC decoupling, Ccomp,
+# VB decoupling, bottom plates on one Metal5 ground plane); the mirror band (hv MOS and the
+# single rppds, terminals up); the channel (one Metal3 track a net, Metal2 drops); the rppd
+# array (R_B units with R_ref in the middle, a dummy at each end); the npn row (dummy, half A,
+# Qref, half B, dummy, one orientation) with its collector bus (Metal3, north), base bus
+# (Metal3, south) and emitter bus (Metal4, over the middle), the same metal over all five;
+# X2 north of the row.
+import os
+import pya
+
+OUT = globals().get("out", "build/gds")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ---- device table: mirrors cells/pa_out.spice (keep equal when sizes move) ----
+C2_SIDE = "2.25u"     # core3_c2_side (2.2514 um, design/gmax_values.spice) on the 5 nm grid
+DEV = {
+    "xq3a": ("npn13G2", {"Nx": 5}), "xq3b": ("npn13G2", {"Nx": 5}),
+    "xqref": ("npn13G2", {"Nx": 1}), "xqd": ("npn13G2", {"Nx": 1}),   # xqd: the row's dummies
+    "xc23": ("cmim", {"w": C2_SIDE, "l": C2_SIDE}),
+    "xrb": ("rppd", {"w": "0.5u", "l": "38u", "b": "0"}),   # R_B units, R_ref and dummies
+    "xmsh3": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+    "xmsw": ("pmosHV", {"w": "20u", "l": "0.45u", "ng": "2"}),
+    "xmf": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}),
+    "xrs": ("rppd", {"w": "1u", "l": "14u", "b": "0"}),
+    "xmc": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}),
+    "xmd": ("nmosHV", {"w": "24u", "l": "0.45u", "ng": "1"}),
+    "xrd": ("rppd", {"w": "0.5u", "l": "17.5u", "b": "0"}),
+    "xmcl": ("nmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}),
+    "xmcv": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}),
+    "xrz": ("rppd", {"w": "4u", "l": "1.5u", "b": "0"}),
+    # xcrep is core3_c2_side/sqrt(10) = 0.712 um in the schematic, under the kit's smallest
+    # MIM (1.14 um wide, 1.30 um2): drawn at 1.15 um until the schematic moves (doc/failures.rst)
+    "xcrep": ("cmim", {"w": "1.15u", "l": "1.15u"}),
+    "xcc": ("cmim", {"w": "50u", "l": "50u"}),
+    "xcvb": ("cmim", {"w": "10u", "l": "10u"}),
+    "xrdmp": ("rppd", {"w": "40u", "l": "0.5u", "b": "0"}),
+    "xcd": ("cmim", {"w": "40u", "l": "40u"}),              # xcd1..xcd4
+}
+N_RB = 10              # R_B units (vb to b); R_ref is the array's middle unit
+RB_PITCH = 2.0         # rppd array pitch [um]
+PH_PER_UM = 0.8        # route inductance estimate [pH/um]
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("pa_out")
+L = {n: ly.layer(a, b) for n, (a, b) in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "M2": (10, 0),
+    "NWell": (31, 0), "V1": (19, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
+    "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
+    "M1t": (8, 25), "M2t": (10, 25), "M3t": (30, 25), "M4t": (50, 25), "M5t": (67, 25),
+    "TM1t": (126, 25)}.items()}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+CUTS = ["V1", "V2", "V3", "V4", "TV1"]
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def place(key, x, y, **over):
+    name, par = DEV[key]
+    p = dict(par)
+    p.update(over)
+    c = ly.create_cell(name, "SG13_dev", {k: (str(v) if k != "Nx" else v) for k, v in p.items()})
+    top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    return c
+
+
+def via(x, y, lo, hi, n=1):
+    """Cuts from metal lo up to metal hi at (x, y), n x n, with pads on every metal between."""
+    i0, i1 = METALS.index(lo), METALS.index(hi)
+    for i in range(i0, i1):
+        cut = CUTS[i]
+        s, p = (0.42, 0.84) if cut == "TV1" else (0.19, 0.41)
+        h = ((n - 1) * p + s) / 2
+        for a in range(n):
+            for b in range(n):
+                cx, cy = x - h + a * p + s / 2, y - h + b * p + s / 2
+                box(cut, cx - s / 2, cy - s / 2, cx + s / 2, cy + s / 2)
+        e_lo = 0.1 if cut == "TV1" else 0.11     # pads of 0.41 um: the 0.144 um2 minimum area
+        e_hi = 0.42 if cut == "TV1" else 0.11
+        box(METALS[i], x - h - e_lo, y - h - e_lo, x + h + e_lo, y + h + e_lo)
+        box(METALS[i + 1], x - h - e_hi, y - h - e_hi, x + h + e_hi, y + h + e_hi)
+
+
+def label(layer, text, x, y):
+    top.shapes(L[layer + "t"]).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+
+DROPS = []   # (x, y1, y2, net): every Metal2 drop, checked for clashes at the end
+
+
+def drop(x, y1, y2, net, w=0.4):
+    box("M2", x - w / 2, y1, x + w / 2, y2)
+    DROPS.append((x, min(y1, y2), max(y1, y2), net))
+
+
+def mos(key, x, y, pmos=False):
+    """A MOS PCell with its own straps: sources (even strips) on a Metal1 bar below, drains
+    (odd strips) on a Metal1 bar above, the gates on a poly bar above with a contact at the
+    left. Returns the Metal1 points where each terminal is taken up: g, d, s (and the n-well
+    tap on s for a PMOS)."""
+    _, p = DEV[key]
+    ng = int(p["ng"])
+    wf = float(p["w"][:-1]) / ng
+    lg = float(p["l"][:-1])
+    place(key, x, y)
+    pitch = 0.38 + lg                     # strip to strip, as the PCell draws them
+    xs = [x + 0.07 + k * pitch for k in range(ng + 1)]
+    ev, od = xs[0::2], xs[1::2]
+    right = xs[-1] + 0.16
+    # sources: down to a bar; drains: up to a bar
+    for s in ev:
+        box("M1", s, y - 0.5, s + 0.16, y)
+    for d in od:
+        box("M1", d, y + wf, d + 0.16, y + wf + 0.8)
+    sx = right + (2.9 if pmos else 1.0)
+    box("M1", ev[0], y - 0.8, sx + 0.2, y - 0.5)
+    box("M1", od[0], y + wf + 0.5, od[-1] + 0.16, y + wf + 0.8)
+    # gates: poly bar over the finger ends, contact at the left
+    box("GatPoly", x - 0.9, y + wf + 0.18, xs[-1] - 0.11, y + wf + 0.48)
+    box("Cont", x - 0.73, y + wf + 0.25, x - 0.57, y + wf + 0.41)
+    box("M1", x - 0.9, y + wf + 0.2, x - 0.4, y + wf + 0.46)
+    t = {"g": (x - 0.65, y + wf + 0.33), "d": ((od[0] + od[-1] + 0.16) / 2, y + wf + 0.65),
+         "s": (sx, y - 0.65)}
+    if pmos:   # n-well tap beside the last strip, tied to the sources
+        tx = right + 1.0
+        c = ly.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
+        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(tx, y + wf / 2 - 0.5))))
+        box("NWell", x - 0.62, y - 0.62, tx + 1.24, y + wf + 0.62)
+        box("M1", tx + 0.3, y - 0.8, tx + 0.7, y + wf / 2)
+    elif y < YR - 20:   # substrate tie beside the device (LU.b), down to the ground rail
+        tx = sx + 0.6
+        c = ly.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": f"{wf:.2f}u"})
+        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(tx, y))))
+        box("M1", tx + 0.08, RAIL, tx + 0.92, y + 1.0)
+    return t, right
+
+
+def rppd(key, x, y, **over):
+    """A straight rppd; returns its bottom and top contact centres (Metal1)."""
+    _, p = DEV[key]
+    p = dict(p)
+    p.update(over)
+    w, l = float(p["w"][:-1]), float(p["l"][:-1])
+    place(key, x, y, **over)
+    return (x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)
+
+
+# ======== the npn row ========
+YR = 200.0                      # row's device centre line
+RAIL = 106.9                    # ground rail under the mirror band
+X0 = 50.0
+NX5 = 7.4                       # emitter spread of an Nx=5 device (4 x 1.85 um)
+row = [("xqd", X0 + 3.35, 0), ("xq3a", X0 + 10.05, NX5), ("xqref", X0 + 24.15, 0),
+       ("xq3b", X0 + 30.85, NX5), ("xqd", X0 + 44.95, 0)]
+QX = X0 + 24.15
+for key, x, ext in row:
+    place(key, x, YR)
+    # identical metal over every device: Metal2 over collector and base strips with Via1,
+    # a Metal3 pad over the emitter strip with Via2
+    cy1, cy2 = (1.02, 1.46) if ext else (1.01, 1.25)
+    box("M2", x - 0.925, YR + cy1, x + ext + 0.925, YR + cy2)
+    box("M2", x - 0.975, YR - 1.285, x + ext + 0.975, YR - 1.04)
+    box("M3", x - 0.925, YR - 0.6, x + ext + 0.925, YR + 0.6)
+    k = 0.0
+    while k <= ext + 1.0:
+        xx = x - 0.6 + k
+        box("V1", xx - 0.095, YR + (cy1 + cy2) / 2 - 0.095, xx + 0.095, YR + (cy1 + cy2) / 2 + 0.095)
+        box("V1", xx - 0.095, YR - 1.235, xx + 0.095, YR - 1.045)
+        box("V2", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
+        if ext:   # the halves: collector and base to their buses, emitter to the Metal4 bus
+            box("V2", xx - 0.095, YR + 1.145, xx + 0.095, YR + 1.335)
+            box("V2", xx - 0.095, YR - 1.235, xx + 0.095, YR - 1.045)
+            box("V3", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
+        k += 0.6
+    # substrate ring: contacts on its top and bottom segments
+    for yc in (3.33, -2.88):
+        k = x - 2.9
+        while k <= x + ext + 2.9:
+            box("Cont", k - 0.08, YR + yc - 0.08, k + 0.08, YR + yc + 0.08)
+            k += 0.4
+XW, XE = X0, X0 + 48.3
+for yc in (3.33, -2.88):
+    box("M1", XW - 1.2, YR + yc - 0.2, XE, YR + yc + 0.2)
+box("M1", XW - 1.2, YR - 3.08, XW - 0.4, YR + 3.53)          # the two ring straps joined
+# buses over the whole row
+box("M3", X0 + 6.7, YR + 1.02, X0 + 41.6, YR + 3.9)            # collector bus c
+box("M3", X0 + 6.7, YR - 1.04, X0 + 41.6, YR - 6.3)            # base bus b (down over R_B tops)
+box("M4", X0 + 6.7, YR - 0.9, X0 + 41.6, YR + 0.9)             # emitter bus e3
+label("M3", "c", QX, YR + 2.5)
+label("M3", "b", QX - 4.0, YR - 3.5)
+label("M4", "e3", QX, YR)
+# the dummies: collector, base and emitter to the ring straps on their outer side
+for x, sgn in ((X0 + 3.35, -1), (X0 + 44.95, 1)):
+    xb = x + sgn * 1.4
+    box("M1", x, YR + 1.01, xb, YR + 1.25)
+    box("M1", x, YR - 1.26, xb, YR - 1.02)
+    box("M2", x, YR - 0.5, xb + sgn * 0.2, YR + 0.5)
+    box("V1", xb - 0.095, YR - 0.095, xb + 0.095, YR + 0.095)
+    box("M1", xb - 0.2, YR - 3.08, xb + 0.2, YR + 3.53)
+# Qref: collector out west (qc), base out east (qb), emitter to the ring strap (gnd)
+box("M2", QX - 0.925, YR + 1.01, QX - 1.5, YR + 1.25)
+QCX = QX - 1.7
+box("M2", QX + 0.975, YR - 1.285, QX + 1.8, YR - 1.04)
+QBX = QX + 1.55
+box("M2", QX + 0.925, YR - 0.5, QX + 2.35, YR + 0.5)
+box("V1", QX + 2.055, YR - 0.095, QX + 2.245, YR + 0.095)
+box("M1", QX + 1.95, YR - 3.08, QX + 2.35, YR + 0.2)
+
+# ======== X2 north of the row: top plate in, bottom plate out ========
+X2X, X2Y = QX - 1.125, YR + 6.0
+place("xc23", X2X, X2Y)
+box("TM1", X2X - 0.04, X2Y - 0.04, X2X + 2.29, X2Y + 2.29)   # the PCell's small top plate is under TM1.a
+box("M5", X2X + 2.85, X2Y - 0.6, X2X + 5.0, X2Y + 1.4)
+label("TM1", "in", X2X + 1.125, X2Y + 1.125)
+label("M5", "out", X2X + 4.3, X2Y + 0.4)
+
+# ======== R_B array: R_ref in the middle, a dummy at each end ========
+RTOP = YR - 6.0                       # top contacts' centre
+units = ["dummy"] + ["b"] * (N_RB // 2) + ["qb"] + ["b"] * (N_RB - N_RB // 2) + ["dummy"]
+mid = units.index("qb")
+ry = RTOP - 0.28 - 38.0
+rb = []
+for i, u in enumerate(units):
+    rx = QBX - 0.25 + (i - mid) * RB_PITCH
+    bot, tp = rppd("xrb", rx, ry)
+    rb.append((u, bot, tp))
+    if u == "b":
+        via(tp[0], tp[1], "M1", "M3")
+    elif u == "dummy":
+        box("M1", rx + 0.02, bot[1], rx + 0.48, tp[1])        # shorted on itself (vb)
+    else:
+        via(tp[0], tp[1], "M1", "M2")
+RBOT = rb[0][1][1]
+box("M1", rb[0][1][0] - 0.23, RBOT - 0.4, rb[-1][1][0] + 0.23, RBOT + 0.15)   # vb bar
+
+# ======== channel: one Metal3 track a net ========
+NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "vcd", "xz", "qc", "qb", "vddio", "enb_hv"]
+TY = {n: 136.5 + 1.4 * k for k, n in enumerate(NETS)}
+CX1, CX2 = 5.0, 160.0
+for n, ty in TY.items():
+    box("M3", CX1, ty - 0.25, CX2, ty + 0.25)
+for n in ("gnd", "vb", "iref", "vccd", "vddio", "enb_hv"):
+    label("M3", n, CX1 + 0.5, TY[n])
+
+
+def up(pt, net, lo="M1"):
+    """Take a terminal at pt (on metal lo) up on Metal2 to its net's track."""
+    x, y = pt
+    if lo == "M1":
+        via(x, y, "M1", "M2")
+    drop(x, y, TY[net], net)
+    via(x, TY[net], "M2", "M3")
+
+
+# drops from above: qc, qb, vb (array bar), gnd (ring straps, west end)
+drop(QCX, YR + 1.25, TY["qc"], "qc")
+via(QCX, TY["qc"], "M2", "M3")
+drop(QBX, YR - 1.26, TY["qb"], "qb")
+via(QBX, TY["qb"], "M2", "M3")
+VBX = rb[1][1][0] + 1.0
+via(VBX, RBOT - 0.12, "M1", "M2")
+drop(VBX, RBOT - 0.12, TY["vb"], "vb")
+via(VBX, TY["vb"], "M2", "M3")
+GX = XW - 0.8
+via(GX, YR - 2.88, "M1", "M2")
+drop(GX, YR - 2.88, TY["gnd"], "gnd")
+via(GX, TY["gnd"], "M2", "M3")
+
+# shunt xmsh3 west of the array under the base bus: drain to b, gate enb_lv, source gnd
+SHX, SHY = X0 + 8.0, YR - 9.3
+t, _ = mos("xmsh3", SHX, SHY)
+via(t["d"][0], t["d"][1], "M1", "M3")
+box("M3", t["d"][0] - 0.3, t["d"][1], t["d"][0] + 0.3, YR - 6.0)
+label("M1", "enb_lv", t["g"][0], t["g"][1])
+box("M1", GX - 0.3, t["s"][1] - 0.15, t["s"][0] + 0.2, t["s"][1] + 0.15)
+via(GX, t["s"][1], "M1", "M2")
+
+# ======== mirror band: terminals up to the channel ========
+BTOP = 134.0                            # top of every device's terminals
+box("M1", 8.0, RAIL - 0.3, 60.0, RAIL + 0.3)   # ground rail of the band's substrate ties
+box("M5", 40.0, 102.0, 42.0, RAIL + 0.3)
+via(41.0, RAIL, "M1", "M5")
+mb = {}
+
+
+def mos_at(key, x, pmos=False):
+    _, p = DEV[key]
+    wf = float(p["w"][:-1]) / int(p["ng"])
+    return mos(key, x, BTOP - wf - 0.8, pmos)
+
+
+def res_at(key, x):
+    _, p = DEV[key]
+    l = float(p["l"][:-1])
+    return rppd(key, x, BTOP - l - 0.43)
+
+
+t, r = mos_at("xmsw", 10.0, pmos=True)       # d vsw, g enb_hv, s vddio (and its well)
+up(t["d"], "vsw"); up(t["g"], "enb_hv"); up(t["s"], "vddio")
+b_, t_ = res_at("xrd", 19.0)                  # vsw to vg
+up(t_, "vsw")
+box("M1", b_[0] - 0.23, b_[1] - 0.15, b_[0] + 1.4, b_[1] + 0.15)
+up((b_[0] + 1.2, b_[1]), "vg")
+t, r = mos_at("xmd", 24.0)                    # diode: d and g vg, s vccd
+up(t["d"], "vg"); up(t["g"], "vg"); up(t["s"], "vccd")
+t, r = mos_at("xmc", 30.0)                    # d iref, g vg, s qc
+up(t["d"], "iref"); up(t["g"], "vg"); up(t["s"], "qc")
+t, r = mos_at("xmf", 38.0)                    # d vsw, g iref, s vb
+up(t["d"], "vsw"); up(t["g"], "iref"); up(t["s"], "vb")
+b_, t_ = res_at("xrs", 46.0)                  # vb to gnd
+up(t_, "vb")
+box("M1", b_[0] - 0.48, b_[1] - 0.15, b_[0] + 1.7, b_[1] + 0.15)
+up((b_[0] + 1.5, b_[1]), "gnd")
+t, r = mos_at("xmcl", 51.0)                   # d iref, g enb_hv, s gnd
+up(t["d"], "iref"); up(t["g"], "enb_hv"); up(t["s"], "gnd")
+t, r = mos_at("xmcv", 57.0, pmos=True)        # d gnd, g vg, s iref (and its well)
+up(t["d"], "gnd"); up(t["g"], "vg"); up(t["s"], "iref")
+b_, t_ = res_at("xrz", 67.0)                  # iref to xz
+up(t_, "iref")
+box("M1", b_[0] - 2.0, b_[1] - 0.15, b_[0] + 2.8, b_[1] + 0.15)
+up((b_[0] + 2.6, b_[1]), "xz")
+b_, t_ = res_at("xrdmp", 80.0)                # vccd to vcd
+up(t_, "vccd")
+box("M1", b_[0] - 20.0, b_[1] - 0.15, b_[0] + 21.0, b_[1] + 0.15)
+up((b_[0] + 20.8, b_[1]), "vcd")
+# replica X2: top plate vccd, bottom plate qb
+place("xcrep", 74.0, 128.0)
+box("TM1", 73.755, 127.755, 75.395, TY["vccd"] + 0.82)
+via(74.575, TY["vccd"], "M3", "TM1")
+box("M5", 75.0, 127.4, QBX + 0.5, 129.75)
+via(QBX, 128.0, "M2", "M5")
+drop(QBX, 128.0, TY["qb"], "qb")
+
+# ======== MIM band: bottom plates on one Metal5 ground plane ========
+for i, (cx, cy) in enumerate([(6, 20), (48, 20), (6, 62), (48, 62)]):
+    place("xcd", cx, cy)
+box("TM1", 45.0, 25.0, 49.0, 55.0)            # vcd: the four top plates joined
+box("TM1", 25.0, 59.0, 35.0, 63.0)
+box("TM1", 67.0, 59.0, 77.0, 63.0)
+box("TM1", 45.0, 67.0, 49.0, 97.0)
+place("xcc", 92.0, 52.0)
+place("xcvb", 146.0, 92.0)
+for x1, y1, x2, y2 in ((46.0, 30.0, 48.5, 50.0), (46.0, 72.0, 48.5, 92.0), (20.0, 60.0, 30.0, 62.5),
+                       (62.0, 60.0, 72.0, 62.5), (88.0, 60.0, 92.5, 70.0), (141.0, 92.0, 146.5, 100.0),
+                       (141.0, 95.0, 143.0, 107.5)):
+    box("M5", x1, y1, x2, y2)          # the ground plane: the plates joined by strips
+# top plates up to the channel on TopMetal1
+for x, y0, net in ((30.0, 101.0, "vcd"), (100.0, 101.0, "xz"), (151.0, 101.0, "vb")):
+    box("TM1", x - 1.0, y0, x + 1.0, TY[net] + 0.82)
+    via(x, TY[net], "M3", "TM1")
+# the ground plane up to the gnd track
+box("M5", 141.0, 107.0, 143.0, TY["gnd"] + 0.5)
+via(142.0, TY["gnd"], "M3", "M5")
+
+# ======== checks, outputs ========
+for i, a in enumerate(DROPS):
+    for b in DROPS[i + 1:]:
+        if abs(a[0] - b[0]) < 0.8 and a[1] < b[2] and b[1] < a[2] and a[3] != b[3]:
+            print(f"drops clash: {a} {b}")
+            raise RuntimeError("drops clash")
+os.makedirs(OUT, exist_ok=True)
+ly.write(os.path.join(OUT, "pa_out.gds"))
+print("wrote", os.path.join(OUT, "pa_out.gds"))
