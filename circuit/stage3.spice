@@ -3,22 +3,29 @@
 * a tline from the collector to the stage output, inside pa_out's X2 feedback. Line sizes from
 * design/gmax_values.spice (core3_x1_*, core3_x3_*), q = 20 as the line model states.
 * pa_out also makes VB for every stage and the decoupled collector-feed node vccd.
-* pa_out is drawn and holds kit devices only: the wire inductances around it (emitter return,
-* X2 straps, the VCC route) sit here, between its pins.
+* pa_out is drawn and holds kit devices only: the wire inductances around it sit here, between
+* its pins. Those of the routes drawn inside it (base, collector, emitter, X2 plates) come
+* from layout/pa_out_routes.spice, which layout/pa_out.py writes from the drawn lengths.
 *
 * Ports: in out vb iref vcc vccd vddio enb_hv enb_lv gnd
+.include layout/pa_out_routes.spice
 .subckt stage3 in out vb iref vcc vccd vddio enb_hv enb_lv gnd
-* X1: base-side line of the embedding
-xx1 in b tline z0={core3_x1_z0} deg={core3_x1_deg} q=20
+* X1: base-side line of the embedding, shortened by the drawn base route's inductance
+* (360 f L / z0 degrees at 135 GHz), which lb3 puts back at pa_out's b pin
+xx1 in b1 tline z0={core3_x1_z0} deg={core3_x1_deg - 360 * 135e9 * pa3_lb / core3_x1_z0} q=20
+lb3 b1 b {pa3_lb}
 * the output stage core with the bias mirror and the VCC / VB decoupling
 xpa x2a b c x2b e3 vb iref vccd vddio enb_hv enb_lv gnd pa_out
-* X3: collector-side line of the embedding
-xx3 c out tline z0={core3_x3_z0} deg={core3_x3_deg} q=20
-* emitter return: via stack and strap to the ground plane
-le3 e3 gnd {core3_le}
-* X2's two straps in total, split half to each side
-lx2a3 in x2a {core3_lx2/2}
-lx2b3 x2b out {core3_lx2/2}
+* X3: collector-side line, shortened alike by the drawn collector route (lc3)
+lc3 c c1 {pa3_lc}
+xx3 c1 out tline z0={core3_x3_z0} deg={core3_x3_deg - 360 * 135e9 * pa3_lc / core3_x3_z0} q=20
+* emitter return: the drawn emitter bus from both halves to the e3 pin, where the ground
+* plane's via stack lands (it replaces the estimate core3_le of design/gmax.py)
+le3 e3 gnd {pa3_le}
+* X2's straps: from its plates (pa_out's in and out pins) to the ends of X1 and X3, half of
+* design/gmax.py's estimate each, plus the plate's own run inside the cell
+lx2a3 in x2a {core3_lx2/2 + pa3_lx2a}
+lx2b3 x2b out {core3_lx2/2 + pa3_lx2b}
 * VCC route: VCC pad to vccd, 50 um of wide TopMetal2 (0.8 pH/um; 0.05 ohm)
 lwvcc vcc vccdw 40p
 rwvcc vccdw vccd 0.05
