@@ -40,6 +40,8 @@ DEV = {
     # xcrep is core3_c2_side/sqrt(10) = 0.712 um in the schematic, under the kit's smallest
     # MIM (1.14 um wide, 1.30 um2): drawn at 1.15 um until the schematic moves (doc/failures.rst)
     "xcrep": ("cmim", {"w": "1.15u", "l": "1.15u"}),
+    # Ccomp and the VB decoupling: one square MIM each in the schematic (50 and 10 um), drawn
+    # as 2 x 2 arrays of half-side units (LVS merges parallel units by area)
     "xcc": ("cmim", {"w": "50u", "l": "50u"}),
     "xcvb": ("cmim", {"w": "10u", "l": "10u"}),
     "xrdmp": ("rppd", {"w": "40u", "l": "0.5u", "b": "0"}),
@@ -350,8 +352,18 @@ box("TM1", 45.0, 25.0, 49.0, 55.0)            # vcd: the four top plates joined
 box("TM1", 25.0, 59.0, 35.0, 63.0)
 box("TM1", 67.0, 59.0, 77.0, 63.0)
 box("TM1", 45.0, 67.0, 49.0, 97.0)
-place("xcc", 92.0, 52.0)
-place("xcvb", 146.0, 92.0)
+def mim_array(key, x, y, n=2):
+    """n x n units of side/n, bottom plates abutting, top plates under one TopMetal1."""
+    side = float(DEV[key][1]["w"][:-1])
+    u = side / n
+    for i in range(n):
+        for j in range(n):
+            place(key, x + i * (u + 1.2), y + j * (u + 1.2), w=f"{u:g}u", l=f"{u:g}u")
+    box("TM1", x - 0.04, y - 0.04, x + n * u + (n - 1) * 1.2 + 0.04, y + n * u + (n - 1) * 1.2 + 0.04)
+
+
+mim_array("xcc", 92.0, 52.0)
+mim_array("xcvb", 146.0, 92.0)
 for x1, y1, x2, y2 in ((46.0, 30.0, 48.5, 50.0), (46.0, 72.0, 48.5, 92.0), (20.0, 60.0, 30.0, 62.5),
                        (62.0, 60.0, 72.0, 62.5), (88.0, 60.0, 92.5, 70.0), (141.0, 92.0, 146.5, 100.0),
                        (141.0, 95.0, 143.0, 107.5)):
