@@ -169,23 +169,28 @@ row = [("xqd", X0 + 3.35, 0), ("xq3a", X0 + 10.05, NX5), ("xqref", X0 + 24.15, 0
 QX = X0 + 24.15
 for key, x, ext in row:
     place(key, x, YR)
-    # identical metal over every device: Metal2 over collector and base strips with Via1,
-    # a Metal3 pad over the emitter strip with Via2
-    cy1, cy2 = (1.02, 1.46) if ext else (1.01, 1.25)
-    box("M2", x - 0.925, YR + cy1, x + ext + 0.925, YR + cy2)
-    box("M2", x - 0.975, YR - 1.285, x + ext + 0.975, YR - 1.04)
+    # identical metal over every device: at each emitter, a Metal1 tab off the collector strip
+    # (up) and off the base strip (down), each with a via stack to Metal5 (to TopMetal1 on the
+    # halves); a Metal3 pad over the emitter strip with Via2 (Via3 to the bus on the halves).
+    # No strips run beside the emitter strip: they tripled the base and collector capacitance.
+    cy2 = 1.46 if ext else 1.25
     box("M3", x - 0.925, YR - 0.6, x + ext + 0.925, YR + 0.6)
-    k = 0.0
-    while k <= ext + 1.0:
-        xx = x - 0.6 + k
-        box("V1", xx - 0.095, YR + (cy1 + cy2) / 2 - 0.095, xx + 0.095, YR + (cy1 + cy2) / 2 + 0.095)
-        box("V1", xx - 0.095, YR - 1.235, xx + 0.095, YR - 1.045)
-        box("V2", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
-        if ext:   # the halves: collector and base to their buses, emitter to the Metal4 bus
-            box("V2", xx - 0.095, YR + 1.145, xx + 0.095, YR + 1.335)
-            box("V2", xx - 0.095, YR - 1.235, xx + 0.095, YR - 1.045)
-            box("V3", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
-        k += 0.6
+    for k in range(5 if ext else 1):
+        xk = x + k * 1.85
+        box("M1", xk - 0.205, YR + cy2 - 0.1, xk + 0.205, YR + 1.95)
+        box("M1", xk - 0.205, YR - 1.75, xk + 0.205, YR - 1.12)
+        for yk, yt in ((YR + 1.7, YR + 2.2), (YR - 1.5, YR - 2.05)):
+            via(xk, yk, "M1", "M5")
+            if ext:   # TopVia1 set outward on a Metal5 tab, its pad inside the bus
+                box("M5", xk - 0.31, min(yk, yt) - 0.205, xk + 0.31, max(yk, yt) + 0.205)
+                via(xk, yt, "M5", "TM1")
+        for dx in (-0.6, 0.0, 0.6):
+            xx = xk + dx
+            if dx == 0.6 and k == 4 or dx == -0.6 and k == 0 or not ext and dx:
+                continue
+            box("V2", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
+            if ext:
+                box("V3", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
     # substrate ring: contacts on its top and bottom segments
     for yc in (3.33, -2.88):
         k = x - 2.9
@@ -196,12 +201,13 @@ XW, XE = X0, X0 + 48.3
 for yc in (3.33, -2.88):
     box("M1", XW - 1.2, YR + yc - 0.2, XE, YR + yc + 0.2)
 box("M1", XW - 1.2, YR - 3.08, XW - 0.4, YR + 3.53)          # the two ring straps joined
-# buses over the whole row
-box("M3", X0 + 6.7, YR + 1.02, X0 + 41.6, YR + 3.9)            # collector bus c
-box("M3", X0 + 6.7, YR - 1.04, X0 + 41.6, YR - 6.3)            # base bus b (down over R_B tops)
+# buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
+# substrate: least capacitance), emitter on Metal4 between them
+box("TM1", X0 + 6.7, YR + 1.2, X0 + 41.6, YR + 2.9)            # collector bus c
+box("TM1", X0 + 6.7, YR - 2.9, X0 + 41.6, YR - 1.2)            # base bus b
 box("M4", X0 + 6.7, YR - 0.9, X0 + 41.6, YR + 0.9)             # emitter bus e3
-label("M3", "c", QX, YR + 2.5)
-label("M3", "b", QX, YR - 3.5)
+label("TM1", "c", QX, YR + 2.05)
+label("TM1", "b", QX, YR - 2.05)
 label("M4", "e3", QX, YR)
 # the dummies: collector, base and emitter to the ring straps on their outer side
 for x, sgn in ((X0 + 3.35, -1), (X0 + 44.95, 1)):
@@ -212,10 +218,10 @@ for x, sgn in ((X0 + 3.35, -1), (X0 + 44.95, 1)):
     box("V1", xb - 0.095, YR - 0.095, xb + 0.095, YR + 0.095)
     box("M1", xb - 0.2, YR - 3.08, xb + 0.2, YR + 3.53)
 # Qref: collector out west (qc), base out east (qb), emitter to the ring strap (gnd)
-box("M2", QX - 0.925, YR + 1.01, QX - 1.5, YR + 1.25)
 QCX = QX - 1.7
-box("M2", QX + 0.975, YR - 1.285, QX + 1.8, YR - 1.04)
+box("M2", QCX - 0.2, YR + 1.5, QX, YR + 1.9)
 QBX = QX + 1.55
+box("M2", QX, YR - 1.7, QBX + 0.2, YR - 1.3)
 box("M2", QX + 0.925, YR - 0.5, QX + 2.35, YR + 0.5)
 box("V1", QX + 2.055, YR - 0.095, QX + 2.245, YR + 0.095)
 box("M1", QX + 1.95, YR - 3.08, QX + 2.35, YR + 0.2)
@@ -246,6 +252,11 @@ for i, u in enumerate(units):
         via(tp[0], tp[1], "M1", "M2")
 RBOT = rb[0][1][1]
 box("M1", rb[0][1][0] - 0.23, RBOT - 0.4, rb[-1][1][0] + 0.23, RBOT + 0.15)   # vb bar
+# the R_B tops on a Metal3 strip (west to the shunt), up to the base bus between half A and Qref
+RBW = X0 + 8.0 + 0.98
+box("M3", RBW - 0.3, RTOP - 0.3, rb[-2][2][0] + 0.3, RTOP + 0.3)
+box("M3", X0 + 20.5, RTOP, X0 + 21.1, YR - 1.9)
+via(X0 + 20.8, YR - 1.9, "M3", "TM1")
 
 # ======== channel: one Metal3 track a net ========
 NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "vcd", "xz", "qc", "qb", "vddio", "enb_hv"]
@@ -267,9 +278,9 @@ def up(pt, net, lo="M1"):
 
 
 # drops from above: qc, qb, vb (array bar), gnd (ring straps, west end)
-drop(QCX, YR + 1.25, TY["qc"], "qc")
+drop(QCX, YR + 1.9, TY["qc"], "qc")
 via(QCX, TY["qc"], "M2", "M3")
-drop(QBX, YR - 1.26, TY["qb"], "qb")
+drop(QBX, YR - 1.3, TY["qb"], "qb")
 via(QBX, TY["qb"], "M2", "M3")
 VBX = rb[1][1][0] + 1.0
 via(VBX, RBOT - 0.12, "M1", "M2")
@@ -284,7 +295,7 @@ via(GX, TY["gnd"], "M2", "M3")
 SHX, SHY = X0 + 8.0, YR - 9.3
 t, _ = mos("xmsh3", SHX, SHY)
 via(t["d"][0], t["d"][1], "M1", "M3")
-box("M3", t["d"][0] - 0.3, t["d"][1], t["d"][0] + 0.3, YR - 6.0)
+box("M3", t["d"][0] - 0.3, t["d"][1], t["d"][0] + 0.3, RTOP)
 label("M1", "enb_lv", t["g"][0], t["g"][1])
 box("M1", GX - 0.3, t["s"][1] - 0.15, t["s"][0] + 0.2, t["s"][1] + 0.15)
 via(GX, t["s"][1], "M1", "M2")
@@ -385,10 +396,10 @@ for i, a in enumerate(DROPS):
 # ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
 HALF_C = [X0 + 10.05 + NX5 / 2, X0 + 30.85 + NX5 / 2]   # the halves' emitter centroids
 ROUTES = {   # name: (length to one half [um], halves in parallel, what)
-    "pa3_lb": (abs(HALF_C[0] - QX) + abs((YR - 3.5) - (YR - 1.16)), 2,
-               "base: b pin on the Metal3 base bus over Qref, to a half's base strip"),
-    "pa3_lc": (abs(HALF_C[0] - QX) + abs((YR + 2.5) - (YR + 1.24)), 2,
-               "collector: c pin on the Metal3 collector bus over Qref, to a half's collector strip"),
+    "pa3_lb": (abs(HALF_C[0] - QX) + abs((YR - 2.05) - (YR - 1.14)), 2,
+               "base: b pin on the TopMetal1 base bus over Qref, to a half's base strip"),
+    "pa3_lc": (abs(HALF_C[0] - QX) + abs((YR + 2.05) - (YR + 1.24)), 2,
+               "collector: c pin on the TopMetal1 collector bus over Qref, to a half's collector strip"),
     "pa3_le": (abs(HALF_C[0] - QX), 2,
                "emitter: e3 pin on the Metal4 emitter bus over Qref, to a half's emitters"),
     "pa3_lx2a": (1.125, 1, "X2 strap, input side: in pin at the top plate's centre, to its edge"),
