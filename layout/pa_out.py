@@ -163,6 +163,7 @@ def rppd(key, x, y, **over):
 YR = 200.0                      # row's device centre line
 RAIL = 106.9                    # ground rail under the mirror band
 X0 = 50.0
+YBUS = 3.45                     # collector and base TopMetal1 buses' centre lines, off YR
 NX5 = 7.4                       # emitter spread of an Nx=5 device (4 x 1.85 um)
 row = [("xqd", X0 + 3.35, 0), ("xq3a", X0 + 10.05, NX5), ("xqref", X0 + 24.15, 0),
        ("xq3b", X0 + 30.85, NX5), ("xqd", X0 + 44.95, 0)]
@@ -179,7 +180,7 @@ for key, x, ext in row:
         xk = x + k * 1.85
         box("M1", xk - 0.205, YR + cy2 - 0.1, xk + 0.205, YR + 1.95)
         box("M1", xk - 0.205, YR - 1.75, xk + 0.205, YR - 1.12)
-        for yk, yt in ((YR + 1.7, YR + 2.2), (YR - 1.5, YR - 2.05)):
+        for yk, yt in ((YR + 1.7, YR + YBUS), (YR - 1.5, YR - YBUS)):
             via(xk, yk, "M1", "M5")
             if ext:   # TopVia1 set outward on a Metal5 tab, its pad inside the bus
                 box("M5", xk - 0.31, min(yk, yt) - 0.205, xk + 0.31, max(yk, yt) + 0.205)
@@ -202,12 +203,13 @@ for yc in (3.33, -2.88):
     box("M1", XW - 1.2, YR + yc - 0.2, XE, YR + yc + 0.2)
 box("M1", XW - 1.2, YR - 3.08, XW - 0.4, YR + 3.53)          # the two ring straps joined
 # buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
-# substrate: least capacitance), emitter on Metal4 between them
-box("TM1", X0 + 6.7, YR + 1.2, X0 + 41.6, YR + 2.9)            # collector bus c
-box("TM1", X0 + 6.7, YR - 2.9, X0 + 41.6, YR - 1.2)            # base bus b
-box("M4", X0 + 6.7, YR - 0.9, X0 + 41.6, YR + 0.9)             # emitter bus e3
-label("TM1", "c", QX, YR + 2.05)
-label("TM1", "b", QX, YR - 2.05)
+# substrate), 6.9 um apart (the base-collector coupling adds to X2), emitter on Metal4
+BX1, BX2 = X0 + 9.2, X0 + 39.1
+box("TM1", BX1, YR + YBUS - 0.85, BX2, YR + YBUS + 0.85)       # collector bus c
+box("TM1", BX1, YR - YBUS - 0.85, BX2, YR - YBUS + 0.85)       # base bus b
+box("M4", BX1, YR - 0.9, BX2, YR + 0.9)                        # emitter bus e3
+label("TM1", "c", QX, YR + YBUS)
+label("TM1", "b", QX, YR - YBUS)
 label("M4", "e3", QX, YR)
 # the dummies: collector, base and emitter to the ring straps on their outer side
 for x, sgn in ((X0 + 3.35, -1), (X0 + 44.95, 1)):
@@ -227,7 +229,7 @@ box("V1", QX + 2.055, YR - 0.095, QX + 2.245, YR + 0.095)
 box("M1", QX + 1.95, YR - 3.08, QX + 2.35, YR + 0.2)
 
 # ======== X2 north of the row: top plate in, bottom plate out ========
-X2X, X2Y = QX - 1.125, YR + 6.0
+X2X, X2Y = QX - 1.125, YR + 6.6
 place("xc23", X2X, X2Y)
 box("TM1", X2X - 0.04, X2Y - 0.04, X2X + 2.29, X2Y + 2.29)   # the PCell's small top plate is under TM1.a
 X2C = (X2X + 1.125, X2Y + 1.125)       # both pins on the plates' centre
@@ -255,8 +257,8 @@ box("M1", rb[0][1][0] - 0.23, RBOT - 0.4, rb[-1][1][0] + 0.23, RBOT + 0.15)   # 
 # the R_B tops on a Metal3 strip (west to the shunt), up to the base bus between half A and Qref
 RBW = X0 + 8.0 + 0.98
 box("M3", RBW - 0.3, RTOP - 0.3, rb[-2][2][0] + 0.3, RTOP + 0.3)
-box("M3", X0 + 20.5, RTOP, X0 + 21.1, YR - 1.9)
-via(X0 + 20.8, YR - 1.9, "M3", "TM1")
+box("M3", X0 + 20.5, RTOP, X0 + 21.1, YR - YBUS)
+via(X0 + 20.8, YR - YBUS, "M3", "TM1")
 
 # ======== channel: one Metal3 track a net ========
 NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "vcd", "xz", "qc", "qb", "vddio", "enb_hv"]
@@ -396,9 +398,9 @@ for i, a in enumerate(DROPS):
 # ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
 HALF_C = [X0 + 10.05 + NX5 / 2, X0 + 30.85 + NX5 / 2]   # the halves' emitter centroids
 ROUTES = {   # name: (length to one half [um], halves in parallel, what)
-    "pa3_lb": (abs(HALF_C[0] - QX) + abs((YR - 2.05) - (YR - 1.14)), 2,
+    "pa3_lb": (abs(HALF_C[0] - QX) + YBUS - 1.14, 2,
                "base: b pin on the TopMetal1 base bus over Qref, to a half's base strip"),
-    "pa3_lc": (abs(HALF_C[0] - QX) + abs((YR + 2.05) - (YR + 1.24)), 2,
+    "pa3_lc": (abs(HALF_C[0] - QX) + YBUS - 1.24, 2,
                "collector: c pin on the TopMetal1 collector bus over Qref, to a half's collector strip"),
     "pa3_le": (abs(HALF_C[0] - QX), 2,
                "emitter: e3 pin on the Metal4 emitter bus over Qref, to a half's emitters"),
