@@ -178,9 +178,9 @@ for key, x, ext in row:
     box("M3", x - 0.925, YR - 0.6, x + ext + 0.925, YR + 0.6)
     for k in range(5 if ext else 1):
         xk = x + k * 1.85
-        box("M1", xk - 0.205, YR + cy2 - 0.1, xk + 0.205, YR + 1.95)
+        box("M1", xk - 0.205, YR + cy2 - 0.1, xk + 0.205, YR + 2.3)
         box("M1", xk - 0.205, YR - 1.75, xk + 0.205, YR - 1.12)
-        for yk, yt in ((YR + 1.7, YR + YBUS), (YR - 1.5, YR - YBUS)):
+        for yk, yt in ((YR + 2.05, YR + YBUS), (YR - 1.5, YR - YBUS)):
             via(xk, yk, "M1", "M5")
             if ext:   # TopVia1 set outward on a Metal5 tab, its pad inside the bus
                 box("M5", xk - 0.31, min(yk, yt) - 0.205, xk + 0.31, max(yk, yt) + 0.205)
@@ -192,16 +192,14 @@ for key, x, ext in row:
             box("V2", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
             if ext:
                 box("V3", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
-    # substrate ring: contacts on its top and bottom segments
-    for yc in (3.33, -2.88):
+    # substrate ring: contacts on its bottom segment (none on the top one, by the collector)
+    for yc in (-2.88,):
         k = x - 2.9
         while k <= x + ext + 2.9:
             box("Cont", k - 0.08, YR + yc - 0.08, k + 0.08, YR + yc + 0.08)
             k += 0.4
 XW, XE = X0, X0 + 48.3
-for yc in (3.33, -2.88):
-    box("M1", XW - 1.2, YR + yc - 0.2, XE, YR + yc + 0.2)
-box("M1", XW - 1.2, YR - 3.08, XW - 0.4, YR + 3.53)          # the two ring straps joined
+box("M1", XW - 1.2, YR - 3.08, XE, YR - 2.68)                  # the ring strap (gnd)
 # buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
 # substrate), 6.9 um apart (the base-collector coupling adds to X2), emitter on Metal4
 BX1, BX2 = X0 + 9.2, X0 + 39.1
@@ -218,10 +216,10 @@ for x, sgn in ((X0 + 3.35, -1), (X0 + 44.95, 1)):
     box("M1", x, YR - 1.26, xb, YR - 1.02)
     box("M2", x, YR - 0.5, xb + sgn * 0.2, YR + 0.5)
     box("V1", xb - 0.095, YR - 0.095, xb + 0.095, YR + 0.095)
-    box("M1", xb - 0.2, YR - 3.08, xb + 0.2, YR + 3.53)
+    box("M1", xb - 0.2, YR - 3.08, xb + 0.2, YR + 1.25)
 # Qref: collector out west (qc), base out east (qb), emitter to the ring strap (gnd)
 QCX = QX - 1.7
-box("M2", QCX - 0.2, YR + 1.5, QX, YR + 1.9)
+box("M2", QCX - 0.2, YR + 1.85, QX, YR + 2.25)
 QBX = QX + 1.55
 box("M2", QX, YR - 1.7, QBX + 0.2, YR - 1.3)
 box("M2", QX + 0.925, YR - 0.5, QX + 2.35, YR + 0.5)
@@ -280,7 +278,7 @@ def up(pt, net, lo="M1"):
 
 
 # drops from above: qc, qb, vb (array bar), gnd (ring straps, west end)
-drop(QCX, YR + 1.9, TY["qc"], "qc")
+drop(QCX, YR + 2.25, TY["qc"], "qc")
 via(QCX, TY["qc"], "M2", "M3")
 drop(QBX, YR - 1.3, TY["qb"], "qb")
 via(QBX, TY["qb"], "M2", "M3")
