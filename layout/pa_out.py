@@ -11,9 +11,9 @@
 # VB decoupling, bottom plates on one Metal5 ground plane); the mirror band (hv MOS and the
 # single rppds, terminals up); the channel (one Metal3 track a net, Metal2 drops); the rppd
 # array (R_B units with R_ref in the middle, a dummy at each end); the npn row (dummy, half A,
-# Qref, half B, dummy, one orientation) with its collector bus (Metal3, north), base bus
-# (Metal3, south) and emitter bus (Metal4, over the middle), the same metal over all five;
-# X2 north of the row.
+# Qref, half B, dummy, one orientation, the same metal over all five) under its collector bus
+# (TopMetal1, north), base bus (TopMetal1, south) and emitter bus (Metal4, over the middle),
+# which span the halves and Qref; X2 north of the row. Pins are labels on metal in this cell.
 import os
 import pya
 
@@ -29,23 +29,17 @@ DEV = {
     "xrb": ("rppd", {"w": "0.5u", "l": "38u", "b": "0"}),   # R_B units, R_ref and dummies
     "xmsh3": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "xmsw": ("pmosHV", {"w": "20u", "l": "0.45u", "ng": "2"}),
-    "xmf": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}),
-    "xrs": ("rppd", {"w": "1u", "l": "14u", "b": "0"}),
-    "xmc": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}),
-    "xmd": ("nmosHV", {"w": "24u", "l": "0.45u", "ng": "1"}),
-    "xrd": ("rppd", {"w": "0.5u", "l": "17.5u", "b": "0"}),
-    "xmcl": ("nmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}),
-    "xmcv": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}),
-    "xrz": ("rppd", {"w": "4u", "l": "1.5u", "b": "0"}),
+    "xmf": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrs": ("rppd", {"w": "1u", "l": "14u", "b": "0"}),
+    "xmc": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xmd": ("nmosHV", {"w": "24u", "l": "0.45u", "ng": "1"}),
+    "xrd": ("rppd", {"w": "0.5u", "l": "17.5u", "b": "0"}), "xmcl": ("nmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}),
+    "xmcv": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrz": ("rppd", {"w": "4u", "l": "1.5u", "b": "0"}),
     # xcrep is core3_c2_side/sqrt(10) = 0.712 um in the schematic, under the kit's smallest
     # MIM (1.14 um wide, 1.30 um2): drawn at 1.15 um until the schematic moves (doc/failures.rst)
     "xcrep": ("cmim", {"w": "1.15u", "l": "1.15u"}),
     # Ccomp and the VB decoupling: one square MIM each in the schematic (50 and 10 um), drawn
     # as 2 x 2 arrays of half-side units (LVS merges parallel units by area)
-    "xcc": ("cmim", {"w": "50u", "l": "50u"}),
-    "xcvb": ("cmim", {"w": "10u", "l": "10u"}),
-    "xrdmp": ("rppd", {"w": "40u", "l": "0.5u", "b": "0"}),
-    "xcd": ("cmim", {"w": "40u", "l": "40u"}),              # xcd1..xcd4
+    "xcc": ("cmim", {"w": "50u", "l": "50u"}), "xcvb": ("cmim", {"w": "10u", "l": "10u"}),
+    "xrdmp": ("rppd", {"w": "40u", "l": "0.5u", "b": "0"}), "xcd": ("cmim", {"w": "40u", "l": "40u"}),  # xcd1..4
 }
 N_RB = 10              # R_B units (vb to b); R_ref is the array's middle unit
 RB_PITCH = 2.0         # rppd array pitch [um]
@@ -78,19 +72,13 @@ def place(key, x, y, **over):
     return c
 
 
-def via(x, y, lo, hi, n=1):
-    """Cuts from metal lo up to metal hi at (x, y), n x n, with pads on every metal between."""
-    i0, i1 = METALS.index(lo), METALS.index(hi)
-    for i in range(i0, i1):
-        cut = CUTS[i]
-        s, p = (0.42, 0.84) if cut == "TV1" else (0.19, 0.41)
-        h = ((n - 1) * p + s) / 2
-        for a in range(n):
-            for b in range(n):
-                cx, cy = x - h + a * p + s / 2, y - h + b * p + s / 2
-                box(cut, cx - s / 2, cy - s / 2, cx + s / 2, cy + s / 2)
-        e_lo = 0.1 if cut == "TV1" else 0.11     # pads of 0.41 um: the 0.144 um2 minimum area
-        e_hi = 0.42 if cut == "TV1" else 0.11
+def via(x, y, lo, hi):
+    """One cut a level from metal lo up to metal hi at (x, y), with a pad on every metal."""
+    for i in range(METALS.index(lo), METALS.index(hi)):
+        h = 0.21 if CUTS[i] == "TV1" else 0.095
+        e_lo = 0.1 if CUTS[i] == "TV1" else 0.11     # pads of 0.41 um: the 0.144 um2 minimum area
+        e_hi = 0.42 if CUTS[i] == "TV1" else 0.11
+        box(CUTS[i], x - h, y - h, x + h, y + h)
         box(METALS[i], x - h - e_lo, y - h - e_lo, x + h + e_lo, y + h + e_lo)
         box(METALS[i + 1], x - h - e_hi, y - h - e_hi, x + h + e_hi, y + h + e_hi)
 
@@ -193,11 +181,10 @@ for key, x, ext in row:
             if ext:
                 box("V3", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
     # substrate ring: contacts on its bottom segment (none on the top one, by the collector)
-    for yc in (-2.88,):
-        k = x - 2.9
-        while k <= x + ext + 2.9:
-            box("Cont", k - 0.08, YR + yc - 0.08, k + 0.08, YR + yc + 0.08)
-            k += 0.4
+    k = x - 2.9
+    while k <= x + ext + 2.9:
+        box("Cont", k - 0.08, YR - 2.96, k + 0.08, YR - 2.8)
+        k += 0.4
 XW, XE = X0, X0 + 48.3
 box("M1", XW - 1.2, YR - 3.08, XE, YR - 2.68)                  # the ring strap (gnd)
 # buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
@@ -209,7 +196,7 @@ box("M4", BX1, YR - 0.9, BX2, YR + 0.9)                        # emitter bus e3
 label("TM1", "c", QX, YR + YBUS)
 label("TM1", "b", QX, YR - YBUS)
 label("M4", "e3", QX, YR)
-# the dummies: collector, base and emitter to the ring straps on their outer side
+# the dummies: collector, base and emitter to the ring strap on their outer side
 for x, sgn in ((X0 + 3.35, -1), (X0 + 44.95, 1)):
     xb = x + sgn * 1.4
     box("M1", x, YR + 1.01, xb, YR + 1.25)
@@ -268,28 +255,20 @@ for n in ("gnd", "vb", "iref", "vccd", "vddio", "enb_hv"):
     label("M3", n, CX1 + 0.5, TY[n])
 
 
-def up(pt, net, lo="M1"):
-    """Take a terminal at pt (on metal lo) up on Metal2 to its net's track."""
-    x, y = pt
-    if lo == "M1":
-        via(x, y, "M1", "M2")
-    drop(x, y, TY[net], net)
-    via(x, TY[net], "M2", "M3")
+def up(pt, net, m1=True):
+    """Take a terminal at pt (on Metal1, else Metal2) on a Metal2 drop to its net's track."""
+    if m1:
+        via(pt[0], pt[1], "M1", "M2")
+    drop(pt[0], pt[1], TY[net], net)
+    via(pt[0], TY[net], "M2", "M3")
 
 
-# drops from above: qc, qb, vb (array bar), gnd (ring straps, west end)
-drop(QCX, YR + 2.25, TY["qc"], "qc")
-via(QCX, TY["qc"], "M2", "M3")
-drop(QBX, YR - 1.3, TY["qb"], "qb")
-via(QBX, TY["qb"], "M2", "M3")
-VBX = rb[1][1][0] + 1.0
-via(VBX, RBOT - 0.12, "M1", "M2")
-drop(VBX, RBOT - 0.12, TY["vb"], "vb")
-via(VBX, TY["vb"], "M2", "M3")
+# drops from above: qc, qb, vb (array bar), gnd (ring strap, west end)
+up((QCX, YR + 2.25), "qc", m1=False)
+up((QBX, YR - 1.3), "qb", m1=False)
+up((rb[1][1][0] + 1.0, RBOT - 0.12), "vb")
 GX = XW - 0.8
-via(GX, YR - 2.88, "M1", "M2")
-drop(GX, YR - 2.88, TY["gnd"], "gnd")
-via(GX, TY["gnd"], "M2", "M3")
+up((GX, YR - 2.88), "gnd")
 
 # shunt xmsh3 west of the array under the base bus: drain to b, gate enb_lv, source gnd
 SHX, SHY = X0 + 8.0, YR - 9.3
@@ -305,7 +284,6 @@ BTOP = 134.0                            # top of every device's terminals
 box("M1", 8.0, RAIL - 0.3, 60.0, RAIL + 0.3)   # ground rail of the band's substrate ties
 box("M5", 40.0, 102.0, 42.0, RAIL + 0.3)
 via(41.0, RAIL, "M1", "M5")
-mb = {}
 
 
 def mos_at(key, x, pmos=False):
@@ -320,26 +298,30 @@ def res_at(key, x):
     return rppd(key, x, BTOP - l - 0.43)
 
 
-t, r = mos_at("xmsw", 10.0, pmos=True)       # d vsw, g enb_hv, s vddio (and its well)
-up(t["d"], "vsw"); up(t["g"], "enb_hv"); up(t["s"], "vddio")
+MOS_NETS = {"xmsw": ("vsw", "enb_hv", "vddio"), "xmd": ("vg", "vg", "vccd"), "xmc": ("iref", "vg", "qc"),
+            "xmf": ("vsw", "iref", "vb"), "xmcl": ("iref", "enb_hv", "gnd"), "xmcv": ("gnd", "vg", "iref")}
+
+
+def mos_up(key, x, pmos=False):   # d, g, s to their tracks (a PMOS's well is on its s)
+    t, _ = mos_at(key, x, pmos)
+    for term, net in zip("dgs", MOS_NETS[key]):
+        up(t[term], net)
+
+
+mos_up("xmsw", 10.0, pmos=True)
 b_, t_ = res_at("xrd", 19.0)                  # vsw to vg
 up(t_, "vsw")
 box("M1", b_[0] - 0.23, b_[1] - 0.15, b_[0] + 1.4, b_[1] + 0.15)
 up((b_[0] + 1.2, b_[1]), "vg")
-t, r = mos_at("xmd", 24.0)                    # diode: d and g vg, s vccd
-up(t["d"], "vg"); up(t["g"], "vg"); up(t["s"], "vccd")
-t, r = mos_at("xmc", 30.0)                    # d iref, g vg, s qc
-up(t["d"], "iref"); up(t["g"], "vg"); up(t["s"], "qc")
-t, r = mos_at("xmf", 38.0)                    # d vsw, g iref, s vb
-up(t["d"], "vsw"); up(t["g"], "iref"); up(t["s"], "vb")
+mos_up("xmd", 24.0)
+mos_up("xmc", 30.0)
+mos_up("xmf", 38.0)
 b_, t_ = res_at("xrs", 46.0)                  # vb to gnd
 up(t_, "vb")
 box("M1", b_[0] - 0.48, b_[1] - 0.15, b_[0] + 1.7, b_[1] + 0.15)
 up((b_[0] + 1.5, b_[1]), "gnd")
-t, r = mos_at("xmcl", 51.0)                   # d iref, g enb_hv, s gnd
-up(t["d"], "iref"); up(t["g"], "enb_hv"); up(t["s"], "gnd")
-t, r = mos_at("xmcv", 57.0, pmos=True)        # d gnd, g vg, s iref (and its well)
-up(t["d"], "gnd"); up(t["g"], "vg"); up(t["s"], "iref")
+mos_up("xmcl", 51.0)
+mos_up("xmcv", 57.0, pmos=True)
 b_, t_ = res_at("xrz", 67.0)                  # iref to xz
 up(t_, "iref")
 box("M1", b_[0] - 2.0, b_[1] - 0.15, b_[0] + 2.8, b_[1] + 0.15)
@@ -357,12 +339,14 @@ via(QBX, 128.0, "M2", "M5")
 drop(QBX, 128.0, TY["qb"], "qb")
 
 # ======== MIM band: bottom plates on one Metal5 ground plane ========
-for i, (cx, cy) in enumerate([(6, 20), (48, 20), (6, 62), (48, 62)]):
+for cx, cy in ((6.0, 20.0), (48.0, 20.0), (6.0, 62.0), (48.0, 62.0)):
     place("xcd", cx, cy)
 box("TM1", 45.0, 25.0, 49.0, 55.0)            # vcd: the four top plates joined
 box("TM1", 25.0, 59.0, 35.0, 63.0)
 box("TM1", 67.0, 59.0, 77.0, 63.0)
 box("TM1", 45.0, 67.0, 49.0, 97.0)
+
+
 def mim_array(key, x, y, n=2):
     """n x n units of side/n, bottom plates abutting, top plates under one TopMetal1."""
     side = float(DEV[key][1]["w"][:-1])
