@@ -160,3 +160,67 @@ Interstage count at too few points
   Cause: at 100 points a decade, arg(1 - L) stepped 68 deg near 189 GHz at plane s3i, so the
   count was undecided (the bench failed, as it must); at 400 points a decade it still stepped
   70 deg near 33 GHz at slow_cold. Fix: 1000 points a decade (about 5 s for the six planes).
+
+Drawn pa_out (layout/pa_out.py)
+-------------------------------
+
+Runs named ``drawn`` are ``signoff sim`` with pa_out's Magic C-only extraction in place of its
+schematic (a configuration outside the repository: ``signoff/algem.toml`` plus a ``[[cell]]``
+pa_out with ``layout = "build/gds/pa_out.gds"``, ``parasitics = "c"``), with xcrep at 1.15 um
+in the schematic for the match (see the first note); the others run the schematic with the
+drawn route inductances of ``layout/pa_out_routes.spice``.
+
+The replica X2 (xcrep) is under the kit's smallest MIM (open)
+  Cause: cells/pa_out.spice sizes xcrep at core3_c2_side / sqrt(10) = 0.712 um square
+  (0.507 um2); cap_cmim is at least 1.14 um wide and 1.30 um2 (MIM.a, MIM.f). Drawn at the
+  minimum, ``signoff run signoff/pa_out.toml --only drc,lvs`` printed drc "no violation" and lvs
+  "xcrep is cap_cmim area=0.50688 in the schematic and area=1.3225 in the layout". With xcrep
+  at 1.15 um in the schematic (a trial, not kept) lvs printed "33 devices and 12 ports match".
+  Fix: not in this cell's drawing; the schematic's xcrep must take a size the kit can build
+  (1.15 um square, 1.98 fF, or none); the sparam run at slow_hot read 10.205 dB with either
+  size.
+
+A 1.14 um MIM square is under the minimum area
+  Cause: 1.14 x 1.14 = 1.2996 um2 against 1.30 (MIM.f). Fix: 1.15 um.
+
+Small cmim PCells fail TM1.a
+  Cause: for a 2.25 um MIM the PCell's top plate is a 1.26 um TopMetal1 square (its Vmim pad).
+  Fix: the script draws TopMetal1 over the whole plate.
+
+X2 off the 5 nm grid
+  Cause: core3_c2_side is 2.2514 um (mim_drw_Offgrid, metal5_drw_Offgrid). Fix: drawn at
+  2.25 um (0.1% less area; lvs matched it within its 1%).
+
+Four decoupling MIMs at the origin
+  Cause: pya.DTrans(6, 20) with integers is read as a rotation and mirror code, not a shift;
+  the DRC report showed MIM shapes overlapping at (0, 0). Fix: pya.DTrans(pya.DVector(x, y)).
+
+The MOS PCells draw no gate contact and no tie
+  Cause: IHP's nmos/pmos(HV) PCells draw the fingers only; the first DRC run also failed LU.b
+  (no substrate tie within 20 um of the hv NMOS) and TGO.b (the PMOS's n-well tap 0.7 um from
+  ThickGateOx). Fix: a poly bar over the finger ends with one contact, Metal1 source and drain
+  bars, a ptap1 beside every NMOS of the mirror band on a ground rail, the ntap 1 um off.
+
+The first stage-3 drawing tripled the base and collector capacitance
+  Cause: Metal2 and Metal3 strips along each half's base and collector strips, 0.245 um from
+  the emitter's Metal2, and Metal3 buses: the extraction gave b 18.3 fF and c 14.5 fF (b to e3
+  and c to e3 8.5 fF each; a bare Nx=5 PCell extracts about 1.2 fF on each), and drawn sparam
+  at tt read 18.08 dB against 19.30 on the schematic with the routes. A trial at slow_hot
+  showed what counts: 4 fF more on c cost 0.27 dB, 4 fF on b 0.04 dB.
+  Fix: a Metal1 tab off the collector and base strips at each emitter, with a via stack to
+  TopMetal1 buses 6.9 um apart (b to c 2.4 to 1.25 fF), no strips beside the emitter, no ring
+  contacts by the collector: b 13.3 fF, c 8.7 fF; drawn sparam tt 18.508 dB, slow_hot
+  9.363 dB against the 10 dB row (schematic with the routes: 19.308 and 10.205). Open: the
+  extracted collector (about 6 fF more than the bare devices, V5) and base loads are for the
+  stage-3 matches to absorb; the drawing has no strips left to remove.
+
+Two Nx=5 halves are not one Nx=10 device
+  Cause: the npn13G2 card does not scale exactly with Nx (rth goes as Nx^-0.9, among others):
+  sparam tt read 19.488 dB with one Nx=10 and the old wire loads, 19.299 with two Nx=5.
+  Fix: none needed; the halves are what is drawn, and the schematic says so.
+
+The drawn emitter return is twice the estimate
+  Cause: the e3 pin sits on the Metal4 emitter bus over Qref, 10.4 um from each half's
+  centre: 4.16 pH with the halves in parallel, against design/gmax.py's 2 pH. sparam tt read
+  19.612 dB with core3_le and 19.308 dB with pa3_le. Open: a ground landing over each half (at
+  the level above) would take most of it back.
