@@ -205,8 +205,9 @@ The first stage-3 drawing tripled the base and collector capacitance
   Cause: Metal2 and Metal3 strips along each half's base and collector strips, 0.245 um from
   the emitter's Metal2, and Metal3 buses: the extraction gave b 18.3 fF and c 14.5 fF (b to e3
   and c to e3 8.5 fF each; a bare Nx=5 PCell extracts about 1.2 fF on each), and drawn sparam
-  at tt read 18.08 dB against 19.30 on the schematic with the routes. A trial at slow_hot
-  showed what counts: 4 fF more on c cost 0.27 dB, 4 fF on b 0.04 dB.
+  at tt read 18.08 dB against 19.30 on the schematic with the routes. A trial at slow_hot on
+  the schematic with the routes (10.18 dB) showed what counts: 4 fF more on c read 9.94 dB,
+  4 fF more on b 10.17 dB.
   Fix: a Metal1 tab off the collector and base strips at each emitter, with a via stack to
   TopMetal1 buses 6.9 um apart (b to c 2.4 to 1.25 fF), no strips beside the emitter, no ring
   contacts by the collector: b 13.3 fF, c 8.7 fF; drawn sparam tt 18.508 dB, slow_hot
@@ -221,6 +222,6 @@ Two Nx=5 halves are not one Nx=10 device
 
 The drawn emitter return is twice the estimate
   Cause: the e3 pin sits on the Metal4 emitter bus over Qref, 10.4 um from each half's
-  centre: 4.16 pH with the halves in parallel, against design/gmax.py's 2 pH. sparam tt read
-  19.612 dB with core3_le and 19.308 dB with pa3_le. Open: a ground landing over each half (at
-  the level above) would take most of it back.
+  centre: 4.16 pH with the halves in parallel, against design/gmax.py's 2 pH. With the first
+  drawn routes, sparam tt read 19.612 dB with core3_le and 19.302 dB with pa3_le. Open: a
+  ground landing over each half (at the level above) would take most of it back.
