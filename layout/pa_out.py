@@ -45,6 +45,17 @@ N_RB = 10              # R_B units (vb to b); R_ref is the array's middle unit
 RB_PITCH = 2.0         # rppd array pitch [um]
 PH_PER_UM = 0.8        # route inductance estimate [pH/um]
 
+# the table against the schematic: every plain size that differs is printed
+for ln in open(os.path.join(ROOT, "cells", "pa_out.spice")):
+    f = ln.split()
+    if not f or not f[0].startswith("x") or "=" not in ln:
+        continue
+    key = f[0] if f[0] in DEV else "xrb" if f[0].startswith(("xrb", "xrref")) else f[0].rstrip("1234")
+    for k, v in (kv.split("=") for kv in f if "=" in kv and "{" not in kv):
+        mine = str(DEV.get(key, ("", {}))[1].get(k, v)).replace("u", "")
+        if key in DEV and k in DEV[key][1] and float(mine) != float(v.replace("u", "")):
+            print(f"size differs: {f[0]} {k}={v} in cells/pa_out.spice, {DEV[key][1][k]} here")
+
 ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = "sg13g2"
