@@ -297,50 +297,24 @@ box("M5", 40.0, 102.0, 42.0, RAIL + 0.3)
 via(41.0, RAIL, "M1", "M5")
 
 
-def mos_at(key, x, pmos=False):
+# (x, drain, gate, source) of each MOS, and (x, top, bottom, bottom drop's offset) of each rppd
+MOS_NETS = {"xmsw": (10.0, "vsw", "enb_hv", "vddio"), "xmd": (24.0, "vg", "vg", "vccd"),
+            "xmc": (30.0, "iref", "vg", "qc"), "xmf": (38.0, "vsw", "iref", "vb"),
+            "xmcl": (51.0, "iref", "enb_hv", "gnd"), "xmcv": (57.0, "gnd", "vg", "iref")}
+RES_NETS = {"xrd": (19.0, "vsw", "vg", 1.2), "xrs": (46.0, "vb", "gnd", 1.5),
+            "xrz": (67.0, "iref", "xz", 2.6), "xrdmp": (80.0, "vccd", "vcd", 20.8)}
+for key, (x, *nets) in MOS_NETS.items():       # a PMOS's well is on its source
     _, p = DEV[key]
     wf = float(p["w"][:-1]) / int(p["ng"])
-    return mos(key, x, BTOP - wf - 0.8, pmos)
-
-
-def res_at(key, x):
-    _, p = DEV[key]
-    l = float(p["l"][:-1])
-    return rppd(key, x, BTOP - l - 0.43)
-
-
-MOS_NETS = {"xmsw": ("vsw", "enb_hv", "vddio"), "xmd": ("vg", "vg", "vccd"), "xmc": ("iref", "vg", "qc"),
-            "xmf": ("vsw", "iref", "vb"), "xmcl": ("iref", "enb_hv", "gnd"), "xmcv": ("gnd", "vg", "iref")}
-
-
-def mos_up(key, x, pmos=False):   # d, g, s to their tracks (a PMOS's well is on its s)
-    t, _ = mos_at(key, x, pmos)
-    for term, net in zip("dgs", MOS_NETS[key]):
+    t, _ = mos(key, x, BTOP - wf - 0.8, pmos=DEV[key][0].startswith("pmos"))
+    for term, net in zip("dgs", nets):
         up(t[term], net)
-
-
-mos_up("xmsw", 10.0, pmos=True)
-b_, t_ = res_at("xrd", 19.0)                  # vsw to vg
-up(t_, "vsw")
-box("M1", b_[0] - 0.23, b_[1] - 0.15, b_[0] + 1.4, b_[1] + 0.15)
-up((b_[0] + 1.2, b_[1]), "vg")
-mos_up("xmd", 24.0)
-mos_up("xmc", 30.0)
-mos_up("xmf", 38.0)
-b_, t_ = res_at("xrs", 46.0)                  # vb to gnd
-up(t_, "vb")
-box("M1", b_[0] - 0.48, b_[1] - 0.15, b_[0] + 1.7, b_[1] + 0.15)
-up((b_[0] + 1.5, b_[1]), "gnd")
-mos_up("xmcl", 51.0)
-mos_up("xmcv", 57.0, pmos=True)
-b_, t_ = res_at("xrz", 67.0)                  # iref to xz
-up(t_, "iref")
-box("M1", b_[0] - 2.0, b_[1] - 0.15, b_[0] + 2.8, b_[1] + 0.15)
-up((b_[0] + 2.6, b_[1]), "xz")
-b_, t_ = res_at("xrdmp", 80.0)                # vccd to vcd
-up(t_, "vccd")
-box("M1", b_[0] - 20.0, b_[1] - 0.15, b_[0] + 21.0, b_[1] + 0.15)
-up((b_[0] + 20.8, b_[1]), "vcd")
+for key, (x, tnet, bnet, off) in RES_NETS.items():
+    w, l = (float(DEV[key][1][k][:-1]) for k in "wl")
+    b_, t_ = rppd(key, x, BTOP - l - 0.43)
+    up(t_, tnet)
+    box("M1", b_[0] - w / 2 + 0.02, b_[1] - 0.15, b_[0] + off + 0.2, b_[1] + 0.15)
+    up((b_[0] + off, b_[1]), bnet)
 # replica X2: top plate vccd, bottom plate qb
 place("xcrep", 74.0, 128.0)
 box("TM1", 73.755, 127.755, 75.395, TY["vccd"] + 0.82)
@@ -352,10 +326,9 @@ drop(QBX, 128.0, TY["qb"], "qb")
 # ======== MIM band: bottom plates on one Metal5 ground plane ========
 for cx, cy in ((6.0, 20.0), (48.0, 20.0), (6.0, 62.0), (48.0, 62.0)):
     place("xcd", cx, cy)
-box("TM1", 45.0, 25.0, 49.0, 55.0)            # vcd: the four top plates joined
-box("TM1", 25.0, 59.0, 35.0, 63.0)
-box("TM1", 67.0, 59.0, 77.0, 63.0)
-box("TM1", 45.0, 67.0, 49.0, 97.0)
+for x1, y1, x2, y2 in ((45.0, 25.0, 49.0, 55.0), (25.0, 59.0, 35.0, 63.0), (67.0, 59.0, 77.0, 63.0),
+                       (45.0, 67.0, 49.0, 97.0)):
+    box("TM1", x1, y1, x2, y2)               # vcd: the four top plates joined
 
 
 def mim_array(key, x, y, n=2):
