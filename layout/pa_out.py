@@ -1,0 +1,399 @@
+# pa_out: Algem's drawn output stage (stage 3's npn13G2 in two halves with Qref between them)
+# and its beta-helper bias mirror with the VB and VCC decoupling, on IHP SG13G2.
+#
+# Run from the project's root:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_out.py -rd out=build/gds
+# It writes OUT/pa_out.gds and layout/pa_out_routes.spice (the route inductances, generated),
+# and prints each device pair's centre spacing for the thermal review.
+#
+# Devices are IHP's PCells (library SG13_dev), one at a time, sizes from DEV below, which
+# mirrors cells/pa_out.spice. Floor plan, bottom to top: the MIM band (VCC decoupling, Ccomp,
+# VB decoupling, bottom plates on one Metal5 ground plane); the mirror band (hv MOS and the
+# single rppds, terminals up); the channel (one Metal3 track a net, Metal2 drops); the rppd
+# array (R_B units with R_ref in the middle, a dummy at each end); the npn row (dummy, half A,
+# Qref, half B, dummy, one orientation, the same metal over all five) under its collector bus
+# (TopMetal1, north), base bus (TopMetal1, south) and emitter bus (Metal4, over the middle),
+# which span the halves and Qref; X2 north of the row. Pins are labels on metal in this cell.
+import os
+import pya
+
+OUT = globals().get("out", "build/gds")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ---- device table: mirrors cells/pa_out.spice (keep equal when sizes move) ----
+C2_SIDE = "2.25u"     # core3_c2_side (2.2514 um, design/gmax_values.spice) on the 5 nm grid
+DEV = {
+    "xq3a": ("npn13G2", {"Nx": 5}), "xq3b": ("npn13G2", {"Nx": 5}),
+    "xqref": ("npn13G2", {"Nx": 1}), "xqd": ("npn13G2", {"Nx": 1}),   # xqd: the row's dummies
+    "xc23": ("cmim", {"w": C2_SIDE, "l": C2_SIDE}),
+    "xrb": ("rppd", {"w": "0.5u", "l": "38u", "b": "0"}),   # R_B units, R_ref and dummies
+    "xmsh3": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+    "xmsw": ("pmosHV", {"w": "20u", "l": "0.45u", "ng": "2"}),
+    "xmf": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrs": ("rppd", {"w": "1u", "l": "14u", "b": "0"}),
+    "xmc": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xmd": ("nmosHV", {"w": "24u", "l": "0.45u", "ng": "1"}),
+    "xrd": ("rppd", {"w": "0.5u", "l": "17.5u", "b": "0"}), "xmcl": ("nmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}),
+    "xmcv": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrz": ("rppd", {"w": "4u", "l": "1.5u", "b": "0"}),
+    # xcrep is core3_c2_side/sqrt(10) = 0.712 um in the schematic, under the kit's smallest
+    # MIM (1.14 um wide, 1.30 um2): drawn at 1.15 um until the schematic moves (doc/failures.rst)
+    "xcrep": ("cmim", {"w": "1.15u", "l": "1.15u"}),
+    # Ccomp and the VB decoupling: one square MIM each in the schematic (50 and 10 um), drawn
+    # as 2 x 2 arrays of half-side units (LVS merges parallel units by area)
+    "xcc": ("cmim", {"w": "50u", "l": "50u"}), "xcvb": ("cmim", {"w": "10u", "l": "10u"}),
+    "xrdmp": ("rppd", {"w": "40u", "l": "0.5u", "b": "0"}), "xcd": ("cmim", {"w": "40u", "l": "40u"}),  # xcd1..4
+}
+N_RB = 10              # R_B units (vb to b); R_ref is the array's middle unit
+RB_PITCH = 2.0         # rppd array pitch [um]
+PH_PER_UM = 0.8        # route inductance estimate [pH/um]
+
+# the table against the schematic: every plain size that differs is printed
+for ln in open(os.path.join(ROOT, "cells", "pa_out.spice")):
+    f = ln.split()
+    if not f or not f[0].startswith("x") or "=" not in ln:
+        continue
+    key = f[0] if f[0] in DEV else "xrb" if f[0].startswith(("xrb", "xrref")) else f[0].rstrip("1234")
+    for k, v in (kv.split("=") for kv in f if "=" in kv and "{" not in kv):
+        mine = str(DEV.get(key, ("", {}))[1].get(k, v)).replace("u", "")
+        if key in DEV and k in DEV[key][1] and float(mine) != float(v.replace("u", "")):
+            print(f"size differs: {f[0]} {k}={v} in cells/pa_out.spice, {DEV[key][1][k]} here")
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("pa_out")
+L = {n: ly.layer(a, b) for n, (a, b) in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "M2": (10, 0),
+    "NWell": (31, 0), "V1": (19, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
+    "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
+    "M1t": (8, 25), "M2t": (10, 25), "M3t": (30, 25), "M4t": (50, 25), "M5t": (67, 25),
+    "TM1t": (126, 25)}.items()}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+CUTS = ["V1", "V2", "V3", "V4", "TV1"]
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def place(key, x, y, **over):
+    name, par = DEV[key]
+    p = dict(par)
+    p.update(over)
+    c = ly.create_cell(name, "SG13_dev", {k: (str(v) if k != "Nx" else v) for k, v in p.items()})
+    top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    return c
+
+
+def via(x, y, lo, hi):
+    """One cut a level from metal lo up to metal hi at (x, y), with a pad on every metal."""
+    for i in range(METALS.index(lo), METALS.index(hi)):
+        h = 0.21 if CUTS[i] == "TV1" else 0.095
+        e_lo = 0.1 if CUTS[i] == "TV1" else 0.11     # pads of 0.41 um: the 0.144 um2 minimum area
+        e_hi = 0.42 if CUTS[i] == "TV1" else 0.11
+        box(CUTS[i], x - h, y - h, x + h, y + h)
+        box(METALS[i], x - h - e_lo, y - h - e_lo, x + h + e_lo, y + h + e_lo)
+        box(METALS[i + 1], x - h - e_hi, y - h - e_hi, x + h + e_hi, y + h + e_hi)
+
+
+def label(layer, text, x, y):
+    top.shapes(L[layer + "t"]).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+
+DROPS = []   # (x, y1, y2, net): every Metal2 drop, checked for clashes at the end
+
+
+def drop(x, y1, y2, net, w=0.4):
+    box("M2", x - w / 2, y1, x + w / 2, y2)
+    DROPS.append((x, min(y1, y2), max(y1, y2), net))
+
+
+def mos(key, x, y, pmos=False):
+    """A MOS PCell with its own straps: sources (even strips) on a Metal1 bar below, drains
+    (odd strips) on a Metal1 bar above, the gates on a poly bar above with a contact at the
+    left. Returns the Metal1 points where each terminal is taken up: g, d, s (and the n-well
+    tap on s for a PMOS)."""
+    _, p = DEV[key]
+    ng = int(p["ng"])
+    wf = float(p["w"][:-1]) / ng
+    lg = float(p["l"][:-1])
+    place(key, x, y)
+    pitch = 0.38 + lg                     # strip to strip, as the PCell draws them
+    xs = [x + 0.07 + k * pitch for k in range(ng + 1)]
+    ev, od = xs[0::2], xs[1::2]
+    right = xs[-1] + 0.16
+    # sources: down to a bar; drains: up to a bar
+    for s in ev:
+        box("M1", s, y - 0.5, s + 0.16, y)
+    for d in od:
+        box("M1", d, y + wf, d + 0.16, y + wf + 0.8)
+    sx = right + (2.9 if pmos else 1.0)
+    box("M1", ev[0], y - 0.8, sx + 0.2, y - 0.5)
+    box("M1", od[0], y + wf + 0.5, od[-1] + 0.16, y + wf + 0.8)
+    # gates: poly bar over the finger ends, contact at the left
+    box("GatPoly", x - 0.9, y + wf + 0.18, xs[-1] - 0.11, y + wf + 0.48)
+    box("Cont", x - 0.73, y + wf + 0.25, x - 0.57, y + wf + 0.41)
+    box("M1", x - 0.9, y + wf + 0.2, x - 0.4, y + wf + 0.46)
+    t = {"g": (x - 0.65, y + wf + 0.33), "d": ((od[0] + od[-1] + 0.16) / 2, y + wf + 0.65),
+         "s": (sx, y - 0.65)}
+    if pmos:   # n-well tap beside the last strip, tied to the sources
+        tx = right + 1.0
+        c = ly.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
+        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(tx, y + wf / 2 - 0.5))))
+        box("NWell", x - 0.62, y - 0.62, tx + 1.24, y + wf + 0.62)
+        box("M1", tx + 0.3, y - 0.8, tx + 0.7, y + wf / 2)
+    elif y < YR - 20:   # substrate tie beside the device (LU.b), down to the ground rail
+        tx = sx + 0.6
+        c = ly.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": f"{wf:.2f}u"})
+        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(tx, y))))
+        box("M1", tx + 0.08, RAIL, tx + 0.92, y + 1.0)
+    return t, right
+
+
+def rppd(key, x, y, **over):
+    """A straight rppd; returns its bottom and top contact centres (Metal1)."""
+    _, p = DEV[key]
+    p = dict(p)
+    p.update(over)
+    w, l = float(p["w"][:-1]), float(p["l"][:-1])
+    place(key, x, y, **over)
+    return (x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)
+
+
+# ======== the npn row ========
+YR = 200.0                      # row's device centre line
+RAIL = 106.9                    # ground rail under the mirror band
+X0 = 50.0
+YBUS = 3.45                     # collector and base TopMetal1 buses' centre lines, off YR
+NX5 = 7.4                       # emitter spread of an Nx=5 device (4 x 1.85 um)
+row = [("xqd", X0 + 3.35, 0), ("xq3a", X0 + 10.05, NX5), ("xqref", X0 + 24.15, 0),
+       ("xq3b", X0 + 30.85, NX5), ("xqd", X0 + 44.95, 0)]
+QX = X0 + 24.15
+for key, x, ext in row:
+    place(key, x, YR)
+    # identical metal over every device: at each emitter, a Metal1 tab off the collector strip
+    # (up) and off the base strip (down), each with a via stack to Metal5 (to TopMetal1 on the
+    # halves); a Metal3 pad over the emitter strip with Via2 (Via3 to the bus on the halves).
+    # No strips run beside the emitter strip: they tripled the base and collector capacitance.
+    cy2 = 1.46 if ext else 1.25
+    box("M3", x - 0.925, YR - 0.6, x + ext + 0.925, YR + 0.6)
+    for k in range(5 if ext else 1):
+        xk = x + k * 1.85
+        box("M1", xk - 0.205, YR + cy2 - 0.1, xk + 0.205, YR + 2.3)
+        box("M1", xk - 0.205, YR - 1.75, xk + 0.205, YR - 1.12)
+        for yk, yt in ((YR + 2.05, YR + YBUS), (YR - 1.5, YR - YBUS)):
+            via(xk, yk, "M1", "M5")
+            if ext:   # TopVia1 set outward on a Metal5 tab, its pad inside the bus
+                box("M5", xk - 0.31, min(yk, yt) - 0.205, xk + 0.31, max(yk, yt) + 0.205)
+                via(xk, yt, "M5", "TM1")
+        for dx in (-0.6, 0.0, 0.6):
+            xx = xk + dx
+            if dx == 0.6 and k == 4 or dx == -0.6 and k == 0 or not ext and dx:
+                continue
+            box("V2", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
+            if ext:
+                box("V3", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
+    # substrate ring: contacts on its bottom segment (none on the top one, by the collector)
+    k = x - 2.9
+    while k <= x + ext + 2.9:
+        box("Cont", k - 0.08, YR - 2.96, k + 0.08, YR - 2.8)
+        k += 0.4
+XW, XE = X0, X0 + 48.3
+box("M1", XW - 1.2, YR - 3.08, XE, YR - 2.68)                  # the ring strap (gnd)
+# buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
+# substrate), 6.9 um apart (the base-collector coupling adds to X2), emitter on Metal4
+BX1, BX2 = X0 + 9.2, X0 + 39.1
+box("TM1", BX1, YR + YBUS - 0.85, BX2, YR + YBUS + 0.85)       # collector bus c
+box("TM1", BX1, YR - YBUS - 0.85, BX2, YR - YBUS + 0.85)       # base bus b
+box("M4", BX1, YR - 0.9, BX2, YR + 0.9)                        # emitter bus e3
+label("TM1", "c", QX, YR + YBUS)
+label("TM1", "b", QX, YR - YBUS)
+label("M4", "e3", QX, YR)
+# the dummies: collector, base and emitter to the ring strap on their outer side
+for x, sgn in ((X0 + 3.35, -1), (X0 + 44.95, 1)):
+    xb = x + sgn * 1.4
+    box("M1", x, YR + 1.01, xb, YR + 1.25)
+    box("M1", x, YR - 1.26, xb, YR - 1.02)
+    box("M2", x, YR - 0.5, xb + sgn * 0.2, YR + 0.5)
+    box("V1", xb - 0.095, YR - 0.095, xb + 0.095, YR + 0.095)
+    box("M1", xb - 0.2, YR - 3.08, xb + 0.2, YR + 1.25)
+# Qref: collector out west (qc), base out east (qb), emitter to the ring strap (gnd)
+QCX = QX - 1.7
+box("M2", QCX - 0.2, YR + 1.85, QX, YR + 2.25)
+QBX = QX + 1.55
+box("M2", QX, YR - 1.7, QBX + 0.2, YR - 1.3)
+box("M2", QX + 0.925, YR - 0.5, QX + 2.35, YR + 0.5)
+box("V1", QX + 2.055, YR - 0.095, QX + 2.245, YR + 0.095)
+box("M1", QX + 1.95, YR - 3.08, QX + 2.35, YR + 0.2)
+
+# ======== X2 north of the row: top plate in, bottom plate out ========
+X2X, X2Y = QX - 1.125, YR + 6.6
+place("xc23", X2X, X2Y)
+box("TM1", X2X - 0.04, X2Y - 0.04, X2X + 2.29, X2Y + 2.29)   # the PCell's small top plate is under TM1.a
+X2C = (X2X + 1.125, X2Y + 1.125)       # both pins on the plates' centre
+label("TM1", "in", *X2C)
+label("M5", "out", *X2C)
+
+# ======== R_B array: R_ref in the middle, a dummy at each end ========
+RTOP = YR - 6.0                       # top contacts' centre
+units = ["dummy"] + ["b"] * (N_RB // 2) + ["qb"] + ["b"] * (N_RB - N_RB // 2) + ["dummy"]
+mid = units.index("qb")
+ry = RTOP - 0.28 - 38.0
+rb = []
+for i, u in enumerate(units):
+    rx = QBX - 0.25 + (i - mid) * RB_PITCH
+    bot, tp = rppd("xrb", rx, ry)
+    rb.append((u, bot, tp))
+    if u == "b":
+        via(tp[0], tp[1], "M1", "M3")
+    elif u == "dummy":
+        box("M1", rx + 0.02, bot[1], rx + 0.48, tp[1])        # shorted on itself (vb)
+    else:
+        via(tp[0], tp[1], "M1", "M2")
+RBOT = rb[0][1][1]
+box("M1", rb[0][1][0] - 0.23, RBOT - 0.4, rb[-1][1][0] + 0.23, RBOT + 0.15)   # vb bar
+# the R_B tops on a Metal3 strip (west to the shunt), up to the base bus between half A and Qref
+RBW = X0 + 8.0 + 0.98
+box("M3", RBW - 0.3, RTOP - 0.3, rb[-2][2][0] + 0.3, RTOP + 0.3)
+box("M3", X0 + 20.5, RTOP, X0 + 21.1, YR - YBUS)
+via(X0 + 20.8, YR - YBUS, "M3", "TM1")
+
+# ======== channel: one Metal3 track a net ========
+NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "vcd", "xz", "qc", "qb", "vddio", "enb_hv"]
+TY = {n: 136.5 + 1.4 * k for k, n in enumerate(NETS)}
+CX1, CX2 = 5.0, 160.0
+for n, ty in TY.items():
+    box("M3", CX1, ty - 0.25, CX2, ty + 0.25)
+for n in ("gnd", "vb", "iref", "vccd", "vddio", "enb_hv"):
+    label("M3", n, CX1 + 0.5, TY[n])
+
+
+def up(pt, net, m1=True):
+    """Take a terminal at pt (on Metal1, else Metal2) on a Metal2 drop to its net's track."""
+    if m1:
+        via(pt[0], pt[1], "M1", "M2")
+    drop(pt[0], pt[1], TY[net], net)
+    via(pt[0], TY[net], "M2", "M3")
+
+
+# drops from above: qc, qb, vb (array bar), gnd (ring strap, west end)
+up((QCX, YR + 2.25), "qc", m1=False)
+up((QBX, YR - 1.3), "qb", m1=False)
+up((rb[1][1][0] + 1.0, RBOT - 0.12), "vb")
+GX = XW - 0.8
+up((GX, YR - 2.88), "gnd")
+
+# shunt xmsh3 west of the array under the base bus: drain to b, gate enb_lv, source gnd
+SHX, SHY = X0 + 8.0, YR - 9.3
+t, _ = mos("xmsh3", SHX, SHY)
+via(t["d"][0], t["d"][1], "M1", "M3")
+box("M3", t["d"][0] - 0.3, t["d"][1], t["d"][0] + 0.3, RTOP)
+label("M1", "enb_lv", t["g"][0], t["g"][1])
+box("M1", GX - 0.3, t["s"][1] - 0.15, t["s"][0] + 0.2, t["s"][1] + 0.15)
+via(GX, t["s"][1], "M1", "M2")
+
+# ======== mirror band: terminals up to the channel ========
+BTOP = 134.0                            # top of every device's terminals
+box("M1", 8.0, RAIL - 0.3, 60.0, RAIL + 0.3)   # ground rail of the band's substrate ties
+box("M5", 40.0, 102.0, 42.0, RAIL + 0.3)
+via(41.0, RAIL, "M1", "M5")
+
+
+# (x, drain, gate, source) of each MOS, and (x, top, bottom, bottom drop's offset) of each rppd
+MOS_NETS = {"xmsw": (10.0, "vsw", "enb_hv", "vddio"), "xmd": (24.0, "vg", "vg", "vccd"),
+            "xmc": (30.0, "iref", "vg", "qc"), "xmf": (38.0, "vsw", "iref", "vb"),
+            "xmcl": (51.0, "iref", "enb_hv", "gnd"), "xmcv": (57.0, "gnd", "vg", "iref")}
+RES_NETS = {"xrd": (19.0, "vsw", "vg", 1.2), "xrs": (46.0, "vb", "gnd", 1.5),
+            "xrz": (67.0, "iref", "xz", 2.6), "xrdmp": (80.0, "vccd", "vcd", 20.8)}
+for key, (x, *nets) in MOS_NETS.items():       # a PMOS's well is on its source
+    _, p = DEV[key]
+    wf = float(p["w"][:-1]) / int(p["ng"])
+    t, _ = mos(key, x, BTOP - wf - 0.8, pmos=DEV[key][0].startswith("pmos"))
+    for term, net in zip("dgs", nets):
+        up(t[term], net)
+for key, (x, tnet, bnet, off) in RES_NETS.items():
+    w, l = (float(DEV[key][1][k][:-1]) for k in "wl")
+    b_, t_ = rppd(key, x, BTOP - l - 0.43)
+    up(t_, tnet)
+    box("M1", b_[0] - w / 2 + 0.02, b_[1] - 0.15, b_[0] + off + 0.2, b_[1] + 0.15)
+    up((b_[0] + off, b_[1]), bnet)
+# replica X2: top plate vccd, bottom plate qb
+place("xcrep", 74.0, 128.0)
+box("TM1", 73.755, 127.755, 75.395, TY["vccd"] + 0.82)
+via(74.575, TY["vccd"], "M3", "TM1")
+box("M5", 75.0, 127.4, QBX + 0.5, 129.75)
+via(QBX, 128.0, "M2", "M5")
+drop(QBX, 128.0, TY["qb"], "qb")
+
+# ======== MIM band: bottom plates on one Metal5 ground plane ========
+for cx, cy in ((6.0, 20.0), (48.0, 20.0), (6.0, 62.0), (48.0, 62.0)):
+    place("xcd", cx, cy)
+for x1, y1, x2, y2 in ((45.0, 25.0, 49.0, 55.0), (25.0, 59.0, 35.0, 63.0), (67.0, 59.0, 77.0, 63.0),
+                       (45.0, 67.0, 49.0, 97.0)):
+    box("TM1", x1, y1, x2, y2)               # vcd: the four top plates joined
+
+
+def mim_array(key, x, y, n=2):
+    """n x n units of side/n, bottom plates abutting, top plates under one TopMetal1."""
+    side = float(DEV[key][1]["w"][:-1])
+    u = side / n
+    for i in range(n):
+        for j in range(n):
+            place(key, x + i * (u + 1.2), y + j * (u + 1.2), w=f"{u:g}u", l=f"{u:g}u")
+    box("TM1", x - 0.04, y - 0.04, x + n * u + (n - 1) * 1.2 + 0.04, y + n * u + (n - 1) * 1.2 + 0.04)
+
+
+mim_array("xcc", 92.0, 52.0)
+mim_array("xcvb", 146.0, 92.0)
+for x1, y1, x2, y2 in ((46.0, 30.0, 48.5, 50.0), (46.0, 72.0, 48.5, 92.0), (20.0, 60.0, 30.0, 62.5),
+                       (62.0, 60.0, 72.0, 62.5), (88.0, 60.0, 92.5, 70.0), (141.0, 92.0, 146.5, 100.0),
+                       (141.0, 95.0, 143.0, 107.5)):
+    box("M5", x1, y1, x2, y2)          # the ground plane: the plates joined by strips
+# top plates up to the channel on TopMetal1
+for x, y0, net in ((30.0, 101.0, "vcd"), (100.0, 101.0, "xz"), (151.0, 101.0, "vb")):
+    box("TM1", x - 1.0, y0, x + 1.0, TY[net] + 0.82)
+    via(x, TY[net], "M3", "TM1")
+# the ground plane up to the gnd track
+box("M5", 141.0, 107.0, 143.0, TY["gnd"] + 0.5)
+via(142.0, TY["gnd"], "M3", "M5")
+
+# ======== checks, outputs ========
+for i, a in enumerate(DROPS):
+    for b in DROPS[i + 1:]:
+        if abs(a[0] - b[0]) < 0.8 and a[1] < b[2] and b[1] < a[2] and a[3] != b[3]:
+            print(f"drops clash: {a} {b}")
+            raise RuntimeError("drops clash")
+# ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
+HALF_C = [X0 + 10.05 + NX5 / 2, X0 + 30.85 + NX5 / 2]   # the halves' emitter centroids
+ROUTES = {   # name: (length to one half [um], halves in parallel, what)
+    "pa3_lb": (abs(HALF_C[0] - QX) + YBUS - 1.14, 2,
+               "base: b pin on the TopMetal1 base bus over Qref, to a half's base strip"),
+    "pa3_lc": (abs(HALF_C[0] - QX) + YBUS - 1.24, 2,
+               "collector: c pin on the TopMetal1 collector bus over Qref, to a half's collector strip"),
+    "pa3_le": (abs(HALF_C[0] - QX), 2,
+               "emitter: e3 pin on the Metal4 emitter bus over Qref, to a half's emitters"),
+    "pa3_lx2a": (1.125, 1, "X2 strap, input side: in pin at the top plate's centre, to its edge"),
+    "pa3_lx2b": (1.125, 1, "X2 strap, output side: out pin at the bottom plate's centre, to its edge"),
+}
+CMD = ("KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_out.py "
+       "-rd out=build/gds")
+lines = ["* GENERATED by layout/pa_out.py: do not edit by hand; rerun it instead.",
+         "* Command: " + CMD,
+         f"* Series inductance of every RF route drawn inside pa_out, at {PH_PER_UM} pH/um of drawn",
+         "* length (pin to the centre of each stage-3 half; the two halves' routes in parallel).",
+         "* circuit/stage3.spice puts them in series at pa_out's pins and shortens X1 and X3 by the",
+         "* same inductance. Magic's C-only extraction gives their capacitance, not this."]
+for k, (um, par, what) in ROUTES.items():
+    lines.append(f"* {k}: {what}; {um:.2f} um" + (f", {par} in parallel" if par > 1 else ""))
+lines.append(".param " + " ".join(f"{k}={PH_PER_UM * um / par * 1e-12:.4e}"
+                                  for k, (um, par, _) in ROUTES.items()))
+lk = max(ROUTES, key=lambda k: ROUTES[k][0])
+lines.append(f"* longest route: {lk}, {ROUTES[lk][0]:.2f} um ({ROUTES[lk][2].split(':')[0]})")
+with open(os.path.join(ROOT, "layout", "pa_out_routes.spice"), "w") as f:
+    f.write("\n".join(lines) + "\n")
+print("\n".join(lines[6:]))
+# ---- centre spacings for the thermal review (emitter centroids) ----
+cen = {"xq3a": HALF_C[0], "xqref": QX, "xq3b": HALF_C[1]}
+for a, b in (("xq3a", "xqref"), ("xqref", "xq3b"), ("xq3a", "xq3b")):
+    print(f"centre spacing {a}-{b}: {abs(cen[a] - cen[b]):.2f} um")
+os.makedirs(OUT, exist_ok=True)
+ly.write(os.path.join(OUT, "pa_out.gds"))
+print("wrote", os.path.join(OUT, "pa_out.gds"))
