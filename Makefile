@@ -3,7 +3,9 @@
 #   make design   re-run the design scripts: the dual-peak Gmax embedding (design/gmax.py writes
 #                 design/gmax_values.spice), then the matches on the embedded stages
 #                 (design/match.py writes design/match_values.spice)
-#   make test     pytest, then `signoff run` whole on each configuration in signoff/
+#   make layout   draw pa_out: layout/pa_out.py writes build/gds/pa_out.gds and the generated
+#                 route include layout/pa_out_routes.spice; layout/plot.py its picture
+#   make test     the layout, pytest, then `signoff run` whole on each configuration in signoff/
 #   make review   the review runs of doc/design_review.rst (operating points, sequencing, cores)
 #   make crossings  each block's shortest benches once at the crossings of the specification's
 #                 ranges (review/review.toml: slow_cold, fast and hot at low supply, passives
@@ -11,7 +13,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function design test pytest signoff review crossings
+.PHONY: all function design layout figures test pytest signoff review crossings
 all: function
 
 function:
@@ -21,7 +23,15 @@ design:
 	$(PYTHON) design/gmax.py
 	$(PYTHON) design/match.py
 
-test: pytest signoff
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/pa_out.py -rd out=build/gds
+
+figures: layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/plot.py -rd gds=build/gds/pa_out.gds
+
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -65,7 +65,7 @@ xdut rfin rfout vcc vddio iref en 0 algem
 
 .options method=trap trtol=1 reltol=1e-4
 .control
-save rfout xdut.xs3.c xdut.xs3.xpa.e3 vccs vios refs vvcc#branch vvio#branch viref#branch
+save rfout xdut.xs3.c xdut.xs3.e3 vccs vios refs vvcc#branch vvio#branch viref#branch
 let pi2f = 2 * 3.14159265358979 * 135e9
 let t0 = 100e-9
 let tl = 300e-12
@@ -109,7 +109,7 @@ while nrun < 2
   let ys = vo * sin(pi2f * time)
   let ycm = 0.5 * (yc[0, n - 2] + yc[1, n - 1]) * dt
   let ysm = 0.5 * (ys[0, n - 2] + ys[1, n - 1]) * dt
-  let vce = v(xdut.xs3.c) - v(xdut.xs3.xpa.e3)
+  let vce = v(xdut.xs3.c) - v(xdut.xs3.e3)
   let pdcv = viref#branch * v(refs) - (vvcc#branch * v(vccs) + vvio#branch * v(vios))
   let pdcm = 0.5 * (pdcv[0, n - 2] + pdcv[1, n - 1]) * dt
   let pout = vector(nl)

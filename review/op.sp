@@ -27,7 +27,7 @@ xdut rfin rfout vcc vddio iref en 0 algem
 .control
 save v(vios) v(iref) v(xdut.vb) v(xdut.xs3.xpa.qc) i(vmir)
 save @q.xdut.xs3.xpa.xqref.qnpn13g2[ib] @q.xdut.xs3.xpa.xqref.qnpn13g2[ic]
-save @q.xdut.xs1.xcore.xq.qnpn13g2[ic] @q.xdut.xs2.xcore.xq.qnpn13g2[ic] @q.xdut.xs3.xpa.xq3.qnpn13g2[ic]
+save @q.xdut.xs1.xcore.xq.qnpn13g2[ic] @q.xdut.xs2.xcore.xq.qnpn13g2[ic] @q.xdut.xs3.xpa.xq3a.qnpn13g2[ic] @q.xdut.xs3.xpa.xq3b.qnpn13g2[ic]
 tran 0.5n 400n
 let e = length(time) - 1
 let ipin = i(vmir)[e]
@@ -40,7 +40,7 @@ let x_margin = v(vios)[e] - 0.3 - x
 let cascode_vds = x - qref_vce
 let r1 = @q.xdut.xs1.xcore.xq.qnpn13g2[ic][e] / (4 * ipin)
 let r2 = @q.xdut.xs2.xcore.xq.qnpn13g2[ic][e] / (6 * ipin)
-let r3 = @q.xdut.xs3.xpa.xq3.qnpn13g2[ic][e] / (10 * ipin)
+let r3 = (@q.xdut.xs3.xpa.xq3a.qnpn13g2[ic][e] + @q.xdut.xs3.xpa.xq3b.qnpn13g2[ic][e]) / (10 * ipin)
 let iref_ma = ipin * 1e3
 echo "iref_ma = $&iref_ma"
 echo "qref_vce = $&qref_vce"

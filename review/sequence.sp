@@ -26,13 +26,13 @@ rload rfout 0 50
 xdut rfin rfout vcc vddio iref en 0 algem
 
 .control
-save v(xdut.xs3.xpa.qc) v(iref) v(xdut.vb) @q.xdut.xs3.xpa.xq3.qnpn13g2[ic]
+save v(xdut.xs3.xpa.qc) v(iref) v(xdut.vb) @q.xdut.xs3.xpa.xq3a.qnpn13g2[ic] @q.xdut.xs3.xpa.xq3b.qnpn13g2[ic]
 * vcc_first
 tran 1n 2.5u
 let vce = vecmax(v(xdut.xs3.xpa.qc))
 let xp = vecmax(v(iref))
 let vbp = vecmax(v(xdut.vb))
-let ic3p = vecmax(@q.xdut.xs3.xpa.xq3.qnpn13g2[ic]) * 1e3
+let ic3p = vecmax(@q.xdut.xs3.xpa.xq3a.qnpn13g2[ic] + @q.xdut.xs3.xpa.xq3b.qnpn13g2[ic]) * 1e3
 echo "vcc_first_qref_vce_peak = $&vce"
 echo "vcc_first_x_peak = $&xp"
 echo "vcc_first_vb_peak = $&vbp"
@@ -45,7 +45,7 @@ tran 1n 2.5u
 let vce = vecmax(v(xdut.xs3.xpa.qc))
 let xp = vecmax(v(iref))
 let vbp = vecmax(v(xdut.vb))
-let ic3p = vecmax(@q.xdut.xs3.xpa.xq3.qnpn13g2[ic]) * 1e3
+let ic3p = vecmax(@q.xdut.xs3.xpa.xq3a.qnpn13g2[ic] + @q.xdut.xs3.xpa.xq3b.qnpn13g2[ic]) * 1e3
 echo "vddio_first_qref_vce_peak = $&vce"
 echo "vddio_first_x_peak = $&xp"
 echo "vddio_first_vb_peak = $&vbp"
