@@ -42,9 +42,10 @@ rs2o s2o 0 50
 xs3 s3i s3o vb iref vcc vccd vddio enb_hv enb_lv 0 stage3
 xmout s3o rfout vccd 0 match_out
 rl rfout 0 50
-* VB's loads in the chain: core 1's and core 2's base feeds, their collectors at vccd
-xc1 c1i c1b vccd c1o vb enb_lv 0 core1
-xc2 c2i c2b vccd c2o vb enb_lv 0 core2
+* VB's loads in the chain: core 1's and core 2's base feeds, their collectors at vccd; their
+* X1 and X3 lines, DC shorts, are left out: X2's plates sit on the base and the collector
+xc1 c1b c1b vccd vccd vb enb_lv 0 core1
+xc2 c2b c2b vccd vccd vb enb_lv 0 core2
 * wire: VB route from pa_out to the stage-1 and stage-2 base feeds, 300 um (as circuit/algem.spice)
 cwvb vb 0 30f
 

@@ -387,13 +387,14 @@ lines.append(".param " + " ".join(f"{k}={PH_PER_UM * um / par * 1e-12:.4e}"
                                   for k, (um, par, _) in ROUTES.items()))
 lk = max(ROUTES, key=lambda k: ROUTES[k][0])
 lines.append(f"* longest route: {lk}, {ROUTES[lk][0]:.2f} um ({ROUTES[lk][2].split(':')[0]})")
+# ---- centre spacings for the thermal review (emitter centroids; review/thermal.sp) ----
+cen = {"xq3a": HALF_C[0], "xqref": QX, "xq3b": HALF_C[1]}
+SP = {"pa3_s_aq": ("xq3a", "xqref"), "pa3_s_bq": ("xqref", "xq3b"), "pa3_s_ab": ("xq3a", "xq3b")}
+lines.append("* centre spacings [um] of stage 3's halves and Qref, for review/thermal.sp")
+lines.append(".param " + " ".join(f"{k}={abs(cen[a] - cen[b]):.2f}" for k, (a, b) in SP.items()))
 with open(os.path.join(ROOT, "layout", "pa_out_routes.spice"), "w") as f:
     f.write("\n".join(lines) + "\n")
 print("\n".join(lines[6:]))
-# ---- centre spacings for the thermal review (emitter centroids) ----
-cen = {"xq3a": HALF_C[0], "xqref": QX, "xq3b": HALF_C[1]}
-for a, b in (("xq3a", "xqref"), ("xqref", "xq3b"), ("xq3a", "xq3b")):
-    print(f"centre spacing {a}-{b}: {abs(cen[a] - cen[b]):.2f} um")
 os.makedirs(OUT, exist_ok=True)
 ly.write(os.path.join(OUT, "pa_out.gds"))
 print("wrote", os.path.join(OUT, "pa_out.gds"))

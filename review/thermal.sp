@@ -12,11 +12,13 @@ Algem review: stage 3's halves and Qref coupled thermally through the drawn spac
 * with a capacitor at its middle that delays the coupling by that time (Rc / 4 x C = s^2 / D);
 * without the delay the coupling would arrive with the card's own few-ns time constants.
 * Self resistances from the card: rth = 3260 (4 / Nx)^0.9 K/W (Nx = 5 halves, Nx = 1 Qref).
+* With the spacings of the drawing (10.4 um from each half to Qref, 20.8 um between the
+* halves): Rm 103 K/W to Qref, Rc 293 kohm and a 18.5 pF delay capacitor (1.35 us).
 * How: the whole macro through its pins (as benches/wake.sp), EN rising at 50 ns through
-* 1 kohm with a 100 ps edge, run to 2.05 us on 0.5 ns steps, twice: coupled (kc = 1) and not
-* (kc = 1e-9, the resistances a thousand million times larger). Printed for each run and
-* each stage: Ic at 100 ns after EN and at 2 us, and their difference in percent of the 2 us
-* value; Qref's and a half's temperature rise at 2 us.
+* 1 kohm with a 100 ps edge, run to 10.05 us (steps up to 5 ns), twice: coupled (kc = 1) and
+* not (kc = 1e-9, the resistances a thousand million times larger). Printed for each run and
+* each stage: Ic at 100 ns after EN and at 10 us, and their difference in percent of the
+* 10 us value; Qref's and a half's temperature rise at 10 us.
 * Run: signoff sim review/review.toml thermal --corner tt (and slow_hot).
 .include benches/lib/sources.spice
 .include circuit/algem.spice
@@ -62,23 +64,22 @@ cab tab 0 {cd_ab}
 .control
 save l.xdut.xs1.xx3.l1#branch l.xdut.xs2.xx3.l1#branch l.xdut.xs3.xx3.l1#branch
 + xdut.xs3.xpa.xqref.t xdut.xs3.xpa.xq3a.t
-echo "THERMAL rc_aq = $&rc_aq ohm, rm_aq = $&rm_aq K/W, delay C $&cd_aq F"
 foreach k 1 1e-9
   alterparam kc = $k
   reset
-  tran 0.5n 2050n
+  tran 0.5n 10050n 0 5n
   let i1 = -l.xdut.xs1.xx3.l1#branch
   let i2 = -l.xdut.xs2.xx3.l1#branch
   let i3 = -l.xdut.xs3.xx3.l1#branch
   foreach s 1 2 3
     meas tran ia find i$s at=150n
-    meas tran ib find i$s at=2050n
+    meas tran ib find i$s at=10050n
     let d = 100 * (ia / ib - 1)
-    echo "THERMAL kc=$k stage $s: Ic $&ia A at 100 ns after EN, $&ib A at 2 us: $&d %"
+    echo "THERMAL kc=$k stage $s: Ic $&ia A at 100 ns after EN, $&ib A at 10 us: $&d %"
   end
-  meas tran tq find xdut.xs3.xpa.xqref.t at=2050n
-  meas tran ta find xdut.xs3.xpa.xq3a.t at=2050n
-  echo "THERMAL kc=$k rise at 2 us: Qref $&tq K, half A $&ta K"
+  meas tran tq find xdut.xs3.xpa.xqref.t at=10050n
+  meas tran ta find xdut.xs3.xpa.xq3a.t at=10050n
+  echo "THERMAL kc=$k rise at 10 us: Qref $&tq K, half A $&ta K"
 end
 .endc
 .end
