@@ -9,8 +9,9 @@
 # Devices are IHP's PCells (library SG13_dev), one at a time, sizes from DEV below, which
 # mirrors cells/pa_out.spice. Floor plan, bottom to top: the MIM band (VCC decoupling, Ccomp,
 # VB decoupling, bottom plates on one Metal5 ground plane); the mirror band (hv MOS and the
-# single rppds, terminals up); the channel (one Metal3 track a net, Metal2 drops); the rppd
-# array (R_B units with R_ref in the middle, a dummy at each end); the npn row (dummy, half A,
+# single rppds, terminals up; Qref's ripple share xcrep and stage 3's cold injection xri3,
+# xci3); the channel (one Metal3 track a net, Metal2 drops); the rppd array (R_B units with
+# R_ref in the middle, a dummy at each end, every unit two pieces in series); the npn row (dummy, half A,
 # Qref, half B, dummy, one orientation, the same metal over all five) under its collector bus
 # (TopMetal1, north), base bus (TopMetal1, south) and emitter bus (Metal4, over the middle),
 # which span the halves and Qref; X2 north of the row. Pins are labels on metal in this cell.
@@ -26,16 +27,17 @@ DEV = {
     "xq3a": ("npn13G2", {"Nx": 5}), "xq3b": ("npn13G2", {"Nx": 5}),
     "xqref": ("npn13G2", {"Nx": 1}), "xqd": ("npn13G2", {"Nx": 1}),   # xqd: the row's dummies
     "xc23": ("cmim", {"w": C2_SIDE, "l": C2_SIDE}),
-    "xrb": ("rppd", {"w": "0.5u", "l": "38u", "b": "0"}),   # R_B units, R_ref and dummies
+    # the array's units, each two pieces in series: R_B's (and the dummies') at m3, R_ref's at mq
+    "xrb3a": ("rppd", {"w": "0.5u", "l": "19u", "b": "0"}), "xrb3b": ("rppd", {"w": "0.5u", "l": "19u", "b": "0"}),
+    "xrrefa": ("rppd", {"w": "0.5u", "l": "12.5u", "b": "0"}), "xrrefb": ("rppd", {"w": "0.5u", "l": "25.5u", "b": "0"}),
+    "xri3": ("rppd", {"w": "0.5u", "l": "16.5u", "b": "0"}), "xci3": ("cmim", {"w": "14.2u", "l": "14.2u"}),
     "xmsh3": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "xmsw": ("pmosHV", {"w": "20u", "l": "0.45u", "ng": "2"}),
     "xmf": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrs": ("rppd", {"w": "1u", "l": "14u", "b": "0"}),
     "xmc": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xmd": ("nmosHV", {"w": "24u", "l": "0.45u", "ng": "1"}),
     "xrd": ("rppd", {"w": "0.5u", "l": "17.5u", "b": "0"}), "xmcl": ("nmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}),
-    "xmcv": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrz": ("rppd", {"w": "4u", "l": "1.5u", "b": "0"}),
-    # xcrep is core3_c2_side/sqrt(10) = 0.712 um in the schematic, under the kit's smallest
-    # MIM (1.14 um wide, 1.30 um2): drawn at 1.15 um until the schematic moves (doc/failures.rst)
-    "xcrep": ("cmim", {"w": "1.15u", "l": "1.15u"}),
+    "xmcv": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrz": ("rppd", {"w": "4u", "l": "4u", "b": "0"}),
+    "xcrep": ("cmim", {"w": "5u", "l": "5u"}),
     # Ccomp and the VB decoupling: one square MIM each in the schematic (50 and 10 um), drawn
     # as 2 x 2 arrays of half-side units (LVS merges parallel units by area)
     "xcc": ("cmim", {"w": "50u", "l": "50u"}), "xcvb": ("cmim", {"w": "10u", "l": "10u"}),
@@ -50,7 +52,7 @@ for ln in open(os.path.join(ROOT, "cells", "pa_out.spice")):
     f = ln.split()
     if not f or not f[0].startswith("x") or "=" not in ln:
         continue
-    key = f[0] if f[0] in DEV else "xrb" if f[0].startswith(("xrb", "xrref")) else f[0].rstrip("1234")
+    key = f[0] if f[0] in DEV else f[0].rstrip("0123456789")     # xrb3a7 -> xrb3a, xcd2 -> xcd
     for k, v in (kv.split("=") for kv in f if "=" in kv and "{" not in kv):
         mine = str(DEV.get(key, ("", {}))[1].get(k, v)).replace("u", "")
         if key in DEV and k in DEV[key][1] and float(mine) != float(v.replace("u", "")):
@@ -233,17 +235,29 @@ label("TM1", "in", *X2C)
 label("M5", "out", *X2C)
 
 # ======== R_B array: R_ref in the middle, a dummy at each end ========
+# every unit is two pieces in series joined on Metal1 (0.7 um of poly gap between their heads,
+# for pSD.b):
+# R_B's at m3 (vb side 19 um, all joined on a Metal3 strap), R_ref's at mq (vb side 12.5 um)
 RTOP = YR - 6.0                       # top contacts' centre
+HEAD = 1.56                           # piece to piece: two 0.43 um heads and their gap
+PIECES = {"b": ("xrb3a", "xrb3b"), "qb": ("xrrefa", "xrrefb"), "dummy": ("xrb3a", "xrb3b")}
 units = ["dummy"] + ["b"] * (N_RB // 2) + ["qb"] + ["b"] * (N_RB - N_RB // 2) + ["dummy"]
 mid = units.index("qb")
-ry = RTOP - 0.28 - 38.0
+LEN = {k: float(DEV[k][1]["l"][:-1]) for v in PIECES.values() for k in v}
+assert len({LEN[a] + LEN[b] for a, b in PIECES.values()}) == 1, "array units differ in length"
+ry = RTOP - 0.28 - HEAD - LEN["xrb3a"] - LEN["xrb3b"]      # the pieces' bottom
 rb = []
 for i, u in enumerate(units):
     rx = QBX - 0.25 + (i - mid) * RB_PITCH
-    bot, tp = rppd("xrb", rx, ry)
+    ka, kb = PIECES[u]
+    bot, _ = rppd(ka, rx, ry)
+    _, tp = rppd(kb, rx, ry + LEN[ka] + HEAD)
+    ym = ry + LEN[ka] + HEAD / 2                            # the middle node
+    box("M1", rx + 0.02, ym - HEAD / 2 + 0.13, rx + 0.48, ym + HEAD / 2 - 0.13)
     rb.append((u, bot, tp))
     if u == "b":
         via(tp[0], tp[1], "M1", "M3")
+        via(tp[0], ym, "M1", "M3")
     elif u == "dummy":
         box("M1", rx + 0.02, bot[1], rx + 0.48, tp[1])        # shorted on itself (vb)
     else:
@@ -255,6 +269,11 @@ RBW = X0 + 8.0 + 0.98
 box("M3", RBW - 0.3, RTOP - 0.3, rb[-2][2][0] + 0.3, RTOP + 0.3)
 box("M3", X0 + 20.5, RTOP, X0 + 21.1, YR - YBUS)
 via(X0 + 20.8, YR - YBUS, "M3", "TM1")
+# m3: the R_B middles on a Metal3 strap, east to the injection MIM's Metal5 (mirror band)
+YM3 = ry + LEN["xrb3a"] + HEAD / 2
+XM3 = 131.1
+box("M3", rb[1][1][0] - 0.3, YM3 - 0.3, XM3 + 0.3, YM3 + 0.3)
+via(XM3, YM3, "M3", "M5")
 
 # ======== channel: one Metal3 track a net ========
 NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "vcd", "xz", "qc", "qb", "vddio", "enb_hv"]
@@ -315,13 +334,26 @@ for key, (x, tnet, bnet, off) in RES_NETS.items():
     up(t_, tnet)
     box("M1", b_[0] - w / 2 + 0.02, b_[1] - 0.15, b_[0] + off + 0.2, b_[1] + 0.15)
     up((b_[0] + off, b_[1]), bnet)
-# replica X2: top plate vccd, bottom plate qb
-place("xcrep", 74.0, 128.0)
-box("TM1", 73.755, 127.755, 75.395, TY["vccd"] + 0.82)
-via(74.575, TY["vccd"], "M3", "TM1")
-box("M5", 75.0, 127.4, QBX + 0.5, 129.75)
-via(QBX, 128.0, "M2", "M5")
-drop(QBX, 128.0, TY["qb"], "qb")
+# Qref's ripple share xcrep: top plate vccd (TopMetal1 up to its track), bottom plate qb
+# (a Metal5 tab north of the plate, up on a Metal2 drop)
+CRX, CRY, CRS = 73.0, 118.0, float(DEV["xcrep"][1]["w"][:-1])
+place("xcrep", CRX, CRY)
+box("TM1", CRX + 0.18, CRY + CRS - 0.5, CRX + 1.82, TY["vccd"] + 0.82)
+via(CRX + 1.0, TY["vccd"], "M3", "TM1")
+box("M5", QBX - 0.31, CRY + CRS, QBX + 0.31, CRY + CRS + 1.7)
+via(QBX, CRY + CRS + 1.4, "M2", "M5")
+drop(QBX, CRY + CRS + 1.4, TY["qb"], "qb")
+# stage 3's cold injection: xri3 from vccd (top, up to its track) to xci3's top plate (p3, a
+# via stack to TopMetal1 at its foot); xci3's bottom plate (m3) up on Metal5 to the m3 strap
+l = float(DEV["xri3"][1]["l"][:-1])
+b_, t_ = rppd("xri3", 122.0, BTOP - l - 0.43)
+up(t_, "vccd")
+via(b_[0], b_[1], "M1", "TM1")
+CIS = float(DEV["xci3"][1]["w"][:-1])
+CIX, CIY = XM3 - CIS / 2, b_[1] - 1.0
+place("xci3", CIX, CIY)
+box("TM1", b_[0] - 0.82, b_[1] - 0.82, CIX + 1.0, b_[1] + 0.82)
+box("M5", XM3 - 0.5, CIY + CIS, XM3 + 0.5, YM3 + 0.5)
 
 # ======== MIM band: bottom plates on one Metal5 ground plane ========
 for cx, cy in ((6.0, 20.0), (48.0, 20.0), (6.0, 62.0), (48.0, 62.0)):
