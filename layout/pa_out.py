@@ -165,10 +165,16 @@ YR = 200.0                      # row's device centre line
 RAIL = 106.9                    # ground rail under the mirror band
 X0 = 50.0
 YBUS = 3.45                     # collector and base TopMetal1 buses' centre lines, off YR
-NX5 = 7.4                       # emitter spread of an Nx=5 device (4 x 1.85 um)
-row = [("xqd", X0 + 3.35, 0), ("xq3a", X0 + 10.05, NX5), ("xqref", X0 + 24.15, 0),
-       ("xq3b", X0 + 30.85, NX5), ("xqd", X0 + 44.95, 0)]
-QX = X0 + 24.15
+NXH = DEV["xq3a"][1]["Nx"]        # a half's emitters (the halves are equal)
+assert DEV["xq3b"][1]["Nx"] == NXH, "stage 3's halves differ"
+EXT = (NXH - 1) * 1.85          # a half's emitter spread (7.4 um at Nx=5)
+GAP = 6.7                       # emitter to emitter across each gap of the row
+XDW = X0 + 3.35                 # the west dummy; then half A, Qref, half B, the east dummy
+XA = XDW + GAP
+QX = XA + EXT + GAP
+XB = QX + GAP
+XDE = XB + EXT + GAP
+row = [("xqd", XDW, 0), ("xq3a", XA, EXT), ("xqref", QX, 0), ("xq3b", XB, EXT), ("xqd", XDE, 0)]
 for key, x, ext in row:
     place(key, x, YR)
     # identical metal over every device: at each emitter, a Metal1 tab off the collector strip
@@ -177,7 +183,7 @@ for key, x, ext in row:
     # No strips run beside the emitter strip: they tripled the base and collector capacitance.
     cy2 = 1.46 if ext else 1.25
     box("M3", x - 0.925, YR - 0.6, x + ext + 0.925, YR + 0.6)
-    for k in range(5 if ext else 1):
+    for k in range(round(ext / 1.85) + 1):
         xk = x + k * 1.85
         box("M1", xk - 0.205, YR + cy2 - 0.1, xk + 0.205, YR + 2.3)
         box("M1", xk - 0.205, YR - 1.75, xk + 0.205, YR - 1.12)
@@ -188,7 +194,7 @@ for key, x, ext in row:
                 via(xk, yt, "M5", "TM1")
         for dx in (-0.6, 0.0, 0.6):
             xx = xk + dx
-            if dx == 0.6 and k == 4 or dx == -0.6 and k == 0 or not ext and dx:
+            if dx == 0.6 and xk > x + ext - 0.1 or dx == -0.6 and k == 0 or not ext and dx:
                 continue
             box("V2", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
             if ext:
@@ -198,11 +204,11 @@ for key, x, ext in row:
     while k <= x + ext + 2.9:
         box("Cont", k - 0.08, YR - 2.96, k + 0.08, YR - 2.8)
         k += 0.4
-XW, XE = X0, X0 + 48.3
+XW, XE = X0, XDE + 3.35
 box("M1", XW - 1.2, YR - 3.08, XE, YR - 2.68)                  # the ring strap (gnd)
 # buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
 # substrate), 6.9 um apart (the base-collector coupling adds to X2), emitter on Metal4
-BX1, BX2 = X0 + 9.2, X0 + 39.1
+BX1, BX2 = XA - 0.85, XB + EXT + 0.85
 box("TM1", BX1, YR + YBUS - 0.85, BX2, YR + YBUS + 0.85)       # collector bus c
 box("TM1", BX1, YR - YBUS - 0.85, BX2, YR - YBUS + 0.85)       # base bus b
 box("M4", BX1, YR - 0.9, BX2, YR + 0.9)                        # emitter bus e3
@@ -210,7 +216,7 @@ label("TM1", "c", QX, YR + YBUS)
 label("TM1", "b", QX, YR - YBUS)
 label("M4", "e3", QX, YR)
 # the dummies: collector, base and emitter to the ring strap on their outer side
-for x, sgn in ((X0 + 3.35, -1), (X0 + 44.95, 1)):
+for x, sgn in ((XDW, -1), (XDE, 1)):
     xb = x + sgn * 1.4
     box("M1", x, YR + 1.01, xb, YR + 1.25)
     box("M1", x, YR - 1.26, xb, YR - 1.02)
@@ -227,10 +233,11 @@ box("V1", QX + 2.055, YR - 0.095, QX + 2.245, YR + 0.095)
 box("M1", QX + 1.95, YR - 3.08, QX + 2.35, YR + 0.2)
 
 # ======== X2 north of the row: top plate in, bottom plate out ========
-X2X, X2Y = QX - 1.125, YR + 6.6
+X2S = float(C2_SIDE[:-1])
+X2X, X2Y = QX - X2S / 2, YR + 6.6
 place("xc23", X2X, X2Y)
-box("TM1", X2X - 0.04, X2Y - 0.04, X2X + 2.29, X2Y + 2.29)   # the PCell's small top plate is under TM1.a
-X2C = (X2X + 1.125, X2Y + 1.125)       # both pins on the plates' centre
+box("TM1", X2X - 0.04, X2Y - 0.04, X2X + X2S + 0.04, X2Y + X2S + 0.04)   # the PCell's small top plate is under TM1.a
+X2C = (X2X + X2S / 2, X2Y + X2S / 2)   # both pins on the plates' centre
 label("TM1", "in", *X2C)
 label("M5", "out", *X2C)
 
@@ -267,8 +274,9 @@ box("M1", rb[0][1][0] - 0.23, RBOT - 0.4, rb[-1][1][0] + 0.23, RBOT + 0.15)   # 
 # the R_B tops on a Metal3 strip (west to the shunt), up to the base bus between half A and Qref
 RBW = X0 + 8.0 + 0.98
 box("M3", RBW - 0.3, RTOP - 0.3, rb[-2][2][0] + 0.3, RTOP + 0.3)
-box("M3", X0 + 20.5, RTOP, X0 + 21.1, YR - YBUS)
-via(X0 + 20.8, YR - YBUS, "M3", "TM1")
+XAQ = (XA + EXT + QX) / 2             # between half A and Qref
+box("M3", XAQ - 0.3, RTOP, XAQ + 0.3, YR - YBUS)
+via(XAQ, YR - YBUS, "M3", "TM1")
 # m3: the R_B middles on a Metal3 strap, east to the injection MIM's Metal5 (mirror band)
 YM3 = ry + LEN["xrb3a"] + HEAD / 2
 XM3 = 131.1
@@ -336,7 +344,7 @@ for key, (x, tnet, bnet, off) in RES_NETS.items():
     up((b_[0] + off, b_[1]), bnet)
 # Qref's ripple share xcrep: top plate vccd (TopMetal1 up to its track), bottom plate qb
 # (a Metal5 tab north of the plate, up on a Metal2 drop)
-CRX, CRY, CRS = 73.0, 118.0, float(DEV["xcrep"][1]["w"][:-1])
+CRX, CRY, CRS = QBX - 2.7, 118.0, float(DEV["xcrep"][1]["w"][:-1])
 place("xcrep", CRX, CRY)
 box("TM1", CRX + 0.18, CRY + CRS - 0.5, CRX + 1.82, TY["vccd"] + 0.82)
 via(CRX + 1.0, TY["vccd"], "M3", "TM1")
@@ -394,7 +402,7 @@ for i, a in enumerate(DROPS):
             print(f"drops clash: {a} {b}")
             raise RuntimeError("drops clash")
 # ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
-HALF_C = [X0 + 10.05 + NX5 / 2, X0 + 30.85 + NX5 / 2]   # the halves' emitter centroids
+HALF_C = [XA + EXT / 2, XB + EXT / 2]   # the halves' emitter centroids
 ROUTES = {   # name: (length to one half [um], halves in parallel, what)
     "pa3_lb": (abs(HALF_C[0] - QX) + YBUS - 1.14, 2,
                "base: b pin on the TopMetal1 base bus over Qref, to a half's base strip"),
@@ -402,8 +410,8 @@ ROUTES = {   # name: (length to one half [um], halves in parallel, what)
                "collector: c pin on the TopMetal1 collector bus over Qref, to a half's collector strip"),
     "pa3_le": (abs(HALF_C[0] - QX), 2,
                "emitter: e3 pin on the Metal4 emitter bus over Qref, to a half's emitters"),
-    "pa3_lx2a": (1.125, 1, "X2 strap, input side: in pin at the top plate's centre, to its edge"),
-    "pa3_lx2b": (1.125, 1, "X2 strap, output side: out pin at the bottom plate's centre, to its edge"),
+    "pa3_lx2a": (X2S / 2, 1, "X2 strap, input side: in pin at the top plate's centre, to its edge"),
+    "pa3_lx2b": (X2S / 2, 1, "X2 strap, output side: out pin at the bottom plate's centre, to its edge"),
 }
 CMD = ("KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_out.py "
        "-rd out=build/gds")
