@@ -283,14 +283,16 @@ XM3 = 131.1
 box("M3", rb[1][1][0] - 0.3, YM3 - 0.3, XM3 + 0.3, YM3 + 0.3)
 via(XM3, YM3, "M3", "M5")
 
-# ======== channel: one Metal3 track a net ========
+# ======== channel: one Metal3 track a net, from its first tap to its last ========
 NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "vcd", "xz", "qc", "qb", "vddio", "enb_hv"]
 TY = {n: 136.5 + 1.4 * k for k, n in enumerate(NETS)}
-CX1, CX2 = 5.0, 160.0
-for n, ty in TY.items():
-    box("M3", CX1, ty - 0.25, CX2, ty + 0.25)
-for n in ("gnd", "vb", "iref", "vccd", "vddio", "enb_hv"):
-    label("M3", n, CX1 + 0.5, TY[n])
+TAPS = {n: [] for n in NETS}
+
+
+def tap(x, net, hi="M3"):
+    """A via onto net's track at x: from Metal2, or from the track up to metal hi."""
+    TAPS[net].append(x)
+    via(x, TY[net], "M2", "M3") if hi == "M3" else via(x, TY[net], "M3", hi)
 
 
 def up(pt, net, m1=True):
@@ -298,7 +300,7 @@ def up(pt, net, m1=True):
     if m1:
         via(pt[0], pt[1], "M1", "M2")
     drop(pt[0], pt[1], TY[net], net)
-    via(pt[0], TY[net], "M2", "M3")
+    tap(pt[0], net)
 
 
 # drops from above: qc, qb, vb (array bar), gnd (ring strap, west end)
@@ -347,7 +349,7 @@ for key, (x, tnet, bnet, off) in RES_NETS.items():
 CRX, CRY, CRS = QBX - 2.7, 118.0, float(DEV["xcrep"][1]["w"][:-1])
 place("xcrep", CRX, CRY)
 box("TM1", CRX + 0.18, CRY + CRS - 0.5, CRX + 1.82, TY["vccd"] + 0.82)
-via(CRX + 1.0, TY["vccd"], "M3", "TM1")
+tap(CRX + 1.0, "vccd", "TM1")
 box("M5", QBX - 0.31, CRY + CRS, QBX + 0.31, CRY + CRS + 1.7)
 via(QBX, CRY + CRS + 1.4, "M2", "M5")
 drop(QBX, CRY + CRS + 1.4, TY["qb"], "qb")
@@ -390,10 +392,16 @@ for x1, y1, x2, y2 in ((46.0, 30.0, 48.5, 50.0), (46.0, 72.0, 48.5, 92.0), (20.0
 # top plates up to the channel on TopMetal1
 for x, y0, net in ((30.0, 101.0, "vcd"), (100.0, 101.0, "xz"), (151.0, 101.0, "vb")):
     box("TM1", x - 1.0, y0, x + 1.0, TY[net] + 0.82)
-    via(x, TY[net], "M3", "TM1")
+    tap(x, net, "TM1")
 # the ground plane up to the gnd track
 box("M5", 141.0, 107.0, 143.0, TY["gnd"] + 0.5)
-via(142.0, TY["gnd"], "M3", "M5")
+tap(142.0, "gnd", "M5")
+
+# the tracks, the ports' labels at their west ends
+for n, xs in TAPS.items():
+    box("M3", min(xs) - 0.5, TY[n] - 0.25, max(xs) + 0.5, TY[n] + 0.25)
+    if n in ("gnd", "vb", "iref", "vccd", "vddio", "enb_hv"):
+        label("M3", n, min(xs), TY[n])
 
 # ======== checks, outputs ========
 for i, a in enumerate(DROPS):
