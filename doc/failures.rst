@@ -271,3 +271,29 @@ The drawn emitter return is twice the estimate
   centre: 4.16 pH with the halves in parallel, against design/gmax.py's 2 pH. With the first
   drawn routes, sparam tt read 19.612 dB with core3_le and 19.302 dB with pa3_le. Open: a
   ground landing over each half (at the level above) would take most of it back.
+
+The split R_B and R_ref pieces' implants too close (pSD.b, EXTB.b)
+  Cause: after the schematic split every array unit in two rppd pieces in series (R_B 19 + 19
+  um at m3, R_ref 12.5 + 25.5 um at mq), the pieces were stacked with 0.5 um of poly between
+  their heads; the PCell's pSD and EXTBlock reach 0.18 um past each head, leaving 0.14 um.
+  ``signoff run signoff/pa_out.toml --only drc,lvs`` printed drc "13 of 'Min. pSD space ...
+  = 0.31'" and 13 of EXTB.b (lvs already matched). Fix: 0.7 um between the heads (1.56 um
+  piece to piece); the array grew 0.2 um towards the channel.
+
+TopMetal1 straps of the new MIMs under TM1.a
+  Cause: the TopVia1 pad at xri3's foot (1.26 um) and xcrep's strap to the vccd track
+  (1.6 um wide) against the 1.64 um minimum (3 TM1.a in the same run). Fix: 1.64 um.
+
+The replica X2 (xcrep) is under the kit's smallest MIM: closed
+  The schematic's xcrep is now a 5 um square MIM from vccd to qb (38.3 fF); drawn so, with
+  R_B and R_ref split, xri3 and xci3 in the mirror band and xrz at 4 x 4 um,
+  ``signoff run signoff/pa_out.toml --only drc,lvs`` printed drc "no violation" and lvs
+  "46 devices and 12 ports match".
+
+Qref's base coupled to the neighbouring channel tracks
+  Cause: every channel track ran the channel's full 155 um, 0.9 um from its neighbours; the
+  qb track lies between qc and vddio. ``signoff extract signoff/pa_out.toml pa_out`` gave qb
+  25.9 fF in all, 7.7 fF of it to qc (which follows VCC's ripple) and 6.9 fF to vddio: more
+  ripple paths to Qref's base than the 38.3 fF of xcrep that the schematic sets.
+  Fix: each track runs from its first tap to its last: qb 9.3 fF in all, 0.8 fF to qc, none
+  to vddio (vb 46.3 to 38.2 fF, iref to 21.7 fF); b 13.34, c 8.74, e3 10.86 fF unchanged.

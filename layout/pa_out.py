@@ -76,10 +76,14 @@ def box(layer, x1, y1, x2, y2):
     top.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
+def um(key, k="l"):
+    """A size of DEV's entry, in um."""
+    return float(DEV[key][1][k][:-1])
+
+
 def place(key, x, y, **over):
     name, par = DEV[key]
-    p = dict(par)
-    p.update(over)
+    p = {**par, **over}
     c = ly.create_cell(name, "SG13_dev", {k: (str(v) if k != "Nx" else v) for k, v in p.items()})
     top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(x, y))))
     return c
@@ -113,12 +117,10 @@ def mos(key, x, y, pmos=False):
     (odd strips) on a Metal1 bar above, the gates on a poly bar above with a contact at the
     left. Returns the Metal1 points where each terminal is taken up: g, d, s (and the n-well
     tap on s for a PMOS)."""
-    _, p = DEV[key]
-    ng = int(p["ng"])
-    wf = float(p["w"][:-1]) / ng
-    lg = float(p["l"][:-1])
+    ng = int(DEV[key][1]["ng"])
+    wf = um(key, "w") / ng
     place(key, x, y)
-    pitch = 0.38 + lg                     # strip to strip, as the PCell draws them
+    pitch = 0.38 + um(key)                # strip to strip, as the PCell draws them
     xs = [x + 0.07 + k * pitch for k in range(ng + 1)]
     ev, od = xs[0::2], xs[1::2]
     right = xs[-1] + 0.16
@@ -152,9 +154,7 @@ def mos(key, x, y, pmos=False):
 
 def rppd(key, x, y, **over):
     """A straight rppd; returns its bottom and top contact centres (Metal1)."""
-    _, p = DEV[key]
-    p = dict(p)
-    p.update(over)
+    p = {**DEV[key][1], **over}
     w, l = float(p["w"][:-1]), float(p["l"][:-1])
     place(key, x, y, **over)
     return (x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)
@@ -233,7 +233,7 @@ box("V1", QX + 2.055, YR - 0.095, QX + 2.245, YR + 0.095)
 box("M1", QX + 1.95, YR - 3.08, QX + 2.35, YR + 0.2)
 
 # ======== X2 north of the row: top plate in, bottom plate out ========
-X2S = float(C2_SIDE[:-1])
+X2S = um("xc23")
 X2X, X2Y = QX - X2S / 2, YR + 6.6
 place("xc23", X2X, X2Y)
 box("TM1", X2X - 0.04, X2Y - 0.04, X2X + X2S + 0.04, X2Y + X2S + 0.04)   # the PCell's small top plate is under TM1.a
@@ -250,7 +250,7 @@ HEAD = 1.56                           # piece to piece: two 0.43 um heads and th
 PIECES = {"b": ("xrb3a", "xrb3b"), "qb": ("xrrefa", "xrrefb"), "dummy": ("xrb3a", "xrb3b")}
 units = ["dummy"] + ["b"] * (N_RB // 2) + ["qb"] + ["b"] * (N_RB - N_RB // 2) + ["dummy"]
 mid = units.index("qb")
-LEN = {k: float(DEV[k][1]["l"][:-1]) for v in PIECES.values() for k in v}
+LEN = {k: um(k) for v in PIECES.values() for k in v}
 assert len({LEN[a] + LEN[b] for a, b in PIECES.values()}) == 1, "array units differ in length"
 ry = RTOP - 0.28 - HEAD - LEN["xrb3a"] - LEN["xrb3b"]      # the pieces' bottom
 rb = []
@@ -333,20 +333,19 @@ MOS_NETS = {"xmsw": (10.0, "vsw", "enb_hv", "vddio"), "xmd": (24.0, "vg", "vg", 
 RES_NETS = {"xrd": (19.0, "vsw", "vg", 1.2), "xrs": (46.0, "vb", "gnd", 1.5),
             "xrz": (67.0, "iref", "xz", 2.6), "xrdmp": (80.0, "vccd", "vcd", 20.8)}
 for key, (x, *nets) in MOS_NETS.items():       # a PMOS's well is on its source
-    _, p = DEV[key]
-    wf = float(p["w"][:-1]) / int(p["ng"])
+    wf = um(key, "w") / int(DEV[key][1]["ng"])
     t, _ = mos(key, x, BTOP - wf - 0.8, pmos=DEV[key][0].startswith("pmos"))
     for term, net in zip("dgs", nets):
         up(t[term], net)
 for key, (x, tnet, bnet, off) in RES_NETS.items():
-    w, l = (float(DEV[key][1][k][:-1]) for k in "wl")
+    w, l = um(key, "w"), um(key)
     b_, t_ = rppd(key, x, BTOP - l - 0.43)
     up(t_, tnet)
     box("M1", b_[0] - w / 2 + 0.02, b_[1] - 0.15, b_[0] + off + 0.2, b_[1] + 0.15)
     up((b_[0] + off, b_[1]), bnet)
 # Qref's ripple share xcrep: top plate vccd (TopMetal1 up to its track), bottom plate qb
 # (a Metal5 tab north of the plate, up on a Metal2 drop)
-CRX, CRY, CRS = QBX - 2.7, 118.0, float(DEV["xcrep"][1]["w"][:-1])
+CRX, CRY, CRS = QBX - 2.7, 118.0, um("xcrep")
 place("xcrep", CRX, CRY)
 box("TM1", CRX + 0.18, CRY + CRS - 0.5, CRX + 1.82, TY["vccd"] + 0.82)
 tap(CRX + 1.0, "vccd", "TM1")
@@ -355,12 +354,10 @@ via(QBX, CRY + CRS + 1.4, "M2", "M5")
 drop(QBX, CRY + CRS + 1.4, TY["qb"], "qb")
 # stage 3's cold injection: xri3 from vccd (top, up to its track) to xci3's top plate (p3, a
 # via stack to TopMetal1 at its foot); xci3's bottom plate (m3) up on Metal5 to the m3 strap
-l = float(DEV["xri3"][1]["l"][:-1])
-b_, t_ = rppd("xri3", 122.0, BTOP - l - 0.43)
+b_, t_ = rppd("xri3", 122.0, BTOP - um("xri3") - 0.43)
 up(t_, "vccd")
 via(b_[0], b_[1], "M1", "TM1")
-CIS = float(DEV["xci3"][1]["w"][:-1])
-CIX, CIY = XM3 - CIS / 2, b_[1] - 1.0
+CIX, CIY, CIS = XM3 - um("xci3") / 2, b_[1] - 1.0, um("xci3")
 place("xci3", CIX, CIY)
 box("TM1", b_[0] - 0.82, b_[1] - 0.82, CIX + 1.0, b_[1] + 0.82)
 box("M5", XM3 - 0.5, CIY + CIS, XM3 + 0.5, YM3 + 0.5)
@@ -375,8 +372,7 @@ for x1, y1, x2, y2 in ((45.0, 25.0, 49.0, 55.0), (25.0, 59.0, 35.0, 63.0), (67.0
 
 def mim_array(key, x, y, n=2):
     """n x n units of side/n, bottom plates abutting, top plates under one TopMetal1."""
-    side = float(DEV[key][1]["w"][:-1])
-    u = side / n
+    u = um(key) / n
     for i in range(n):
         for j in range(n):
             place(key, x + i * (u + 1.2), y + j * (u + 1.2), w=f"{u:g}u", l=f"{u:g}u")
@@ -407,8 +403,7 @@ for n, xs in TAPS.items():
 for i, a in enumerate(DROPS):
     for b in DROPS[i + 1:]:
         if abs(a[0] - b[0]) < 0.8 and a[1] < b[2] and b[1] < a[2] and a[3] != b[3]:
-            print(f"drops clash: {a} {b}")
-            raise RuntimeError("drops clash")
+            raise RuntimeError(f"drops clash: {a} {b}")
 # ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
 HALF_C = [XA + EXT / 2, XB + EXT / 2]   # the halves' emitter centroids
 ROUTES = {   # name: (length to one half [um], halves in parallel, what)
