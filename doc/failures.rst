@@ -296,4 +296,5 @@ Qref's base coupled to the neighbouring channel tracks
   25.9 fF in all, 7.7 fF of it to qc (which follows VCC's ripple) and 6.9 fF to vddio: more
   ripple paths to Qref's base than the 38.3 fF of xcrep that the schematic sets.
   Fix: each track runs from its first tap to its last: qb 9.3 fF in all, 0.8 fF to qc, none
-  to vddio (vb 46.3 to 38.2 fF, iref to 21.7 fF); b 13.34, c 8.74, e3 10.86 fF unchanged.
+  to vddio (vb 46.3 to 38.2 fF, iref 35.8 to 21.7, qc 29.0 to 14.9, vccd 37.1 to 28.7 fF);
+  b 13.34, c 8.74, e3 10.86 fF unchanged.
