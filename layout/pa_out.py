@@ -9,8 +9,9 @@
 # Devices are IHP's PCells (library SG13_dev), one at a time, sizes from DEV below, which
 # mirrors cells/pa_out.spice. Floor plan, bottom to top: the MIM band (VCC decoupling, Ccomp,
 # VB decoupling, bottom plates on one Metal5 ground plane); the mirror band (hv MOS and the
-# single rppds, terminals up); the channel (one Metal3 track a net, Metal2 drops); the rppd
-# array (R_B units with R_ref in the middle, a dummy at each end); the npn row (dummy, half A,
+# single rppds, terminals up; Qref's ripple share xcrep and stage 3's cold injection xri3,
+# xci3); the channel (one Metal3 track a net, Metal2 drops); the rppd array (R_B units with
+# R_ref in the middle, a dummy at each end, every unit two pieces in series); the npn row (dummy, half A,
 # Qref, half B, dummy, one orientation, the same metal over all five) under its collector bus
 # (TopMetal1, north), base bus (TopMetal1, south) and emitter bus (Metal4, over the middle),
 # which span the halves and Qref; X2 north of the row. Pins are labels on metal in this cell.
@@ -26,16 +27,17 @@ DEV = {
     "xq3a": ("npn13G2", {"Nx": 5}), "xq3b": ("npn13G2", {"Nx": 5}),
     "xqref": ("npn13G2", {"Nx": 1}), "xqd": ("npn13G2", {"Nx": 1}),   # xqd: the row's dummies
     "xc23": ("cmim", {"w": C2_SIDE, "l": C2_SIDE}),
-    "xrb": ("rppd", {"w": "0.5u", "l": "38u", "b": "0"}),   # R_B units, R_ref and dummies
+    # the array's units, each two pieces in series: R_B's (and the dummies') at m3, R_ref's at mq
+    "xrb3a": ("rppd", {"w": "0.5u", "l": "19u", "b": "0"}), "xrb3b": ("rppd", {"w": "0.5u", "l": "19u", "b": "0"}),
+    "xrrefa": ("rppd", {"w": "0.5u", "l": "12.5u", "b": "0"}), "xrrefb": ("rppd", {"w": "0.5u", "l": "25.5u", "b": "0"}),
+    "xri3": ("rppd", {"w": "0.5u", "l": "16.5u", "b": "0"}), "xci3": ("cmim", {"w": "14.2u", "l": "14.2u"}),
     "xmsh3": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "xmsw": ("pmosHV", {"w": "20u", "l": "0.45u", "ng": "2"}),
     "xmf": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrs": ("rppd", {"w": "1u", "l": "14u", "b": "0"}),
     "xmc": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xmd": ("nmosHV", {"w": "24u", "l": "0.45u", "ng": "1"}),
     "xrd": ("rppd", {"w": "0.5u", "l": "17.5u", "b": "0"}), "xmcl": ("nmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}),
-    "xmcv": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrz": ("rppd", {"w": "4u", "l": "1.5u", "b": "0"}),
-    # xcrep is core3_c2_side/sqrt(10) = 0.712 um in the schematic, under the kit's smallest
-    # MIM (1.14 um wide, 1.30 um2): drawn at 1.15 um until the schematic moves (doc/failures.rst)
-    "xcrep": ("cmim", {"w": "1.15u", "l": "1.15u"}),
+    "xmcv": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrz": ("rppd", {"w": "4u", "l": "4u", "b": "0"}),
+    "xcrep": ("cmim", {"w": "5u", "l": "5u"}),
     # Ccomp and the VB decoupling: one square MIM each in the schematic (50 and 10 um), drawn
     # as 2 x 2 arrays of half-side units (LVS merges parallel units by area)
     "xcc": ("cmim", {"w": "50u", "l": "50u"}), "xcvb": ("cmim", {"w": "10u", "l": "10u"}),
@@ -50,7 +52,7 @@ for ln in open(os.path.join(ROOT, "cells", "pa_out.spice")):
     f = ln.split()
     if not f or not f[0].startswith("x") or "=" not in ln:
         continue
-    key = f[0] if f[0] in DEV else "xrb" if f[0].startswith(("xrb", "xrref")) else f[0].rstrip("1234")
+    key = f[0] if f[0] in DEV else f[0].rstrip("0123456789")     # xrb3a7 -> xrb3a, xcd2 -> xcd
     for k, v in (kv.split("=") for kv in f if "=" in kv and "{" not in kv):
         mine = str(DEV.get(key, ("", {}))[1].get(k, v)).replace("u", "")
         if key in DEV and k in DEV[key][1] and float(mine) != float(v.replace("u", "")):
@@ -74,10 +76,14 @@ def box(layer, x1, y1, x2, y2):
     top.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
+def um(key, k="l"):
+    """A size of DEV's entry, in um."""
+    return float(DEV[key][1][k][:-1])
+
+
 def place(key, x, y, **over):
     name, par = DEV[key]
-    p = dict(par)
-    p.update(over)
+    p = {**par, **over}
     c = ly.create_cell(name, "SG13_dev", {k: (str(v) if k != "Nx" else v) for k, v in p.items()})
     top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(x, y))))
     return c
@@ -111,12 +117,10 @@ def mos(key, x, y, pmos=False):
     (odd strips) on a Metal1 bar above, the gates on a poly bar above with a contact at the
     left. Returns the Metal1 points where each terminal is taken up: g, d, s (and the n-well
     tap on s for a PMOS)."""
-    _, p = DEV[key]
-    ng = int(p["ng"])
-    wf = float(p["w"][:-1]) / ng
-    lg = float(p["l"][:-1])
+    ng = int(DEV[key][1]["ng"])
+    wf = um(key, "w") / ng
     place(key, x, y)
-    pitch = 0.38 + lg                     # strip to strip, as the PCell draws them
+    pitch = 0.38 + um(key)                # strip to strip, as the PCell draws them
     xs = [x + 0.07 + k * pitch for k in range(ng + 1)]
     ev, od = xs[0::2], xs[1::2]
     right = xs[-1] + 0.16
@@ -150,9 +154,7 @@ def mos(key, x, y, pmos=False):
 
 def rppd(key, x, y, **over):
     """A straight rppd; returns its bottom and top contact centres (Metal1)."""
-    _, p = DEV[key]
-    p = dict(p)
-    p.update(over)
+    p = {**DEV[key][1], **over}
     w, l = float(p["w"][:-1]), float(p["l"][:-1])
     place(key, x, y, **over)
     return (x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)
@@ -163,10 +165,16 @@ YR = 200.0                      # row's device centre line
 RAIL = 106.9                    # ground rail under the mirror band
 X0 = 50.0
 YBUS = 3.45                     # collector and base TopMetal1 buses' centre lines, off YR
-NX5 = 7.4                       # emitter spread of an Nx=5 device (4 x 1.85 um)
-row = [("xqd", X0 + 3.35, 0), ("xq3a", X0 + 10.05, NX5), ("xqref", X0 + 24.15, 0),
-       ("xq3b", X0 + 30.85, NX5), ("xqd", X0 + 44.95, 0)]
-QX = X0 + 24.15
+NXH = DEV["xq3a"][1]["Nx"]        # a half's emitters (the halves are equal)
+assert DEV["xq3b"][1]["Nx"] == NXH, "stage 3's halves differ"
+EXT = (NXH - 1) * 1.85          # a half's emitter spread (7.4 um at Nx=5)
+GAP = 6.7                       # emitter to emitter across each gap of the row
+XDW = X0 + 3.35                 # the west dummy; then half A, Qref, half B, the east dummy
+XA = XDW + GAP
+QX = XA + EXT + GAP
+XB = QX + GAP
+XDE = XB + EXT + GAP
+row = [("xqd", XDW, 0), ("xq3a", XA, EXT), ("xqref", QX, 0), ("xq3b", XB, EXT), ("xqd", XDE, 0)]
 for key, x, ext in row:
     place(key, x, YR)
     # identical metal over every device: at each emitter, a Metal1 tab off the collector strip
@@ -175,7 +183,7 @@ for key, x, ext in row:
     # No strips run beside the emitter strip: they tripled the base and collector capacitance.
     cy2 = 1.46 if ext else 1.25
     box("M3", x - 0.925, YR - 0.6, x + ext + 0.925, YR + 0.6)
-    for k in range(5 if ext else 1):
+    for k in range(round(ext / 1.85) + 1):
         xk = x + k * 1.85
         box("M1", xk - 0.205, YR + cy2 - 0.1, xk + 0.205, YR + 2.3)
         box("M1", xk - 0.205, YR - 1.75, xk + 0.205, YR - 1.12)
@@ -186,7 +194,7 @@ for key, x, ext in row:
                 via(xk, yt, "M5", "TM1")
         for dx in (-0.6, 0.0, 0.6):
             xx = xk + dx
-            if dx == 0.6 and k == 4 or dx == -0.6 and k == 0 or not ext and dx:
+            if dx == 0.6 and xk > x + ext - 0.1 or dx == -0.6 and k == 0 or not ext and dx:
                 continue
             box("V2", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
             if ext:
@@ -196,11 +204,11 @@ for key, x, ext in row:
     while k <= x + ext + 2.9:
         box("Cont", k - 0.08, YR - 2.96, k + 0.08, YR - 2.8)
         k += 0.4
-XW, XE = X0, X0 + 48.3
+XW, XE = X0, XDE + 3.35
 box("M1", XW - 1.2, YR - 3.08, XE, YR - 2.68)                  # the ring strap (gnd)
 # buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
 # substrate), 6.9 um apart (the base-collector coupling adds to X2), emitter on Metal4
-BX1, BX2 = X0 + 9.2, X0 + 39.1
+BX1, BX2 = XA - 0.85, XB + EXT + 0.85
 box("TM1", BX1, YR + YBUS - 0.85, BX2, YR + YBUS + 0.85)       # collector bus c
 box("TM1", BX1, YR - YBUS - 0.85, BX2, YR - YBUS + 0.85)       # base bus b
 box("M4", BX1, YR - 0.9, BX2, YR + 0.9)                        # emitter bus e3
@@ -208,7 +216,7 @@ label("TM1", "c", QX, YR + YBUS)
 label("TM1", "b", QX, YR - YBUS)
 label("M4", "e3", QX, YR)
 # the dummies: collector, base and emitter to the ring strap on their outer side
-for x, sgn in ((X0 + 3.35, -1), (X0 + 44.95, 1)):
+for x, sgn in ((XDW, -1), (XDE, 1)):
     xb = x + sgn * 1.4
     box("M1", x, YR + 1.01, xb, YR + 1.25)
     box("M1", x, YR - 1.26, xb, YR - 1.02)
@@ -225,25 +233,38 @@ box("V1", QX + 2.055, YR - 0.095, QX + 2.245, YR + 0.095)
 box("M1", QX + 1.95, YR - 3.08, QX + 2.35, YR + 0.2)
 
 # ======== X2 north of the row: top plate in, bottom plate out ========
-X2X, X2Y = QX - 1.125, YR + 6.6
+X2S = um("xc23")
+X2X, X2Y = QX - X2S / 2, YR + 6.6
 place("xc23", X2X, X2Y)
-box("TM1", X2X - 0.04, X2Y - 0.04, X2X + 2.29, X2Y + 2.29)   # the PCell's small top plate is under TM1.a
-X2C = (X2X + 1.125, X2Y + 1.125)       # both pins on the plates' centre
+box("TM1", X2X - 0.04, X2Y - 0.04, X2X + X2S + 0.04, X2Y + X2S + 0.04)   # the PCell's small top plate is under TM1.a
+X2C = (X2X + X2S / 2, X2Y + X2S / 2)   # both pins on the plates' centre
 label("TM1", "in", *X2C)
 label("M5", "out", *X2C)
 
 # ======== R_B array: R_ref in the middle, a dummy at each end ========
+# every unit is two pieces in series joined on Metal1 (0.7 um of poly gap between their heads,
+# for pSD.b):
+# R_B's at m3 (vb side 19 um, all joined on a Metal3 strap), R_ref's at mq (vb side 12.5 um)
 RTOP = YR - 6.0                       # top contacts' centre
+HEAD = 1.56                           # piece to piece: two 0.43 um heads and their gap
+PIECES = {"b": ("xrb3a", "xrb3b"), "qb": ("xrrefa", "xrrefb"), "dummy": ("xrb3a", "xrb3b")}
 units = ["dummy"] + ["b"] * (N_RB // 2) + ["qb"] + ["b"] * (N_RB - N_RB // 2) + ["dummy"]
 mid = units.index("qb")
-ry = RTOP - 0.28 - 38.0
+LEN = {k: um(k) for v in PIECES.values() for k in v}
+assert len({LEN[a] + LEN[b] for a, b in PIECES.values()}) == 1, "array units differ in length"
+ry = RTOP - 0.28 - HEAD - LEN["xrb3a"] - LEN["xrb3b"]      # the pieces' bottom
 rb = []
 for i, u in enumerate(units):
     rx = QBX - 0.25 + (i - mid) * RB_PITCH
-    bot, tp = rppd("xrb", rx, ry)
+    ka, kb = PIECES[u]
+    bot, _ = rppd(ka, rx, ry)
+    _, tp = rppd(kb, rx, ry + LEN[ka] + HEAD)
+    ym = ry + LEN[ka] + HEAD / 2                            # the middle node
+    box("M1", rx + 0.02, ym - HEAD / 2 + 0.13, rx + 0.48, ym + HEAD / 2 - 0.13)
     rb.append((u, bot, tp))
     if u == "b":
         via(tp[0], tp[1], "M1", "M3")
+        via(tp[0], ym, "M1", "M3")
     elif u == "dummy":
         box("M1", rx + 0.02, bot[1], rx + 0.48, tp[1])        # shorted on itself (vb)
     else:
@@ -253,17 +274,25 @@ box("M1", rb[0][1][0] - 0.23, RBOT - 0.4, rb[-1][1][0] + 0.23, RBOT + 0.15)   # 
 # the R_B tops on a Metal3 strip (west to the shunt), up to the base bus between half A and Qref
 RBW = X0 + 8.0 + 0.98
 box("M3", RBW - 0.3, RTOP - 0.3, rb[-2][2][0] + 0.3, RTOP + 0.3)
-box("M3", X0 + 20.5, RTOP, X0 + 21.1, YR - YBUS)
-via(X0 + 20.8, YR - YBUS, "M3", "TM1")
+XAQ = (XA + EXT + QX) / 2             # between half A and Qref
+box("M3", XAQ - 0.3, RTOP, XAQ + 0.3, YR - YBUS)
+via(XAQ, YR - YBUS, "M3", "TM1")
+# m3: the R_B middles on a Metal3 strap, east to the injection MIM's Metal5 (mirror band)
+YM3 = ry + LEN["xrb3a"] + HEAD / 2
+XM3 = 131.1
+box("M3", rb[1][1][0] - 0.3, YM3 - 0.3, XM3 + 0.3, YM3 + 0.3)
+via(XM3, YM3, "M3", "M5")
 
-# ======== channel: one Metal3 track a net ========
+# ======== channel: one Metal3 track a net, from its first tap to its last ========
 NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "vcd", "xz", "qc", "qb", "vddio", "enb_hv"]
 TY = {n: 136.5 + 1.4 * k for k, n in enumerate(NETS)}
-CX1, CX2 = 5.0, 160.0
-for n, ty in TY.items():
-    box("M3", CX1, ty - 0.25, CX2, ty + 0.25)
-for n in ("gnd", "vb", "iref", "vccd", "vddio", "enb_hv"):
-    label("M3", n, CX1 + 0.5, TY[n])
+TAPS = {n: [] for n in NETS}
+
+
+def tap(x, net, hi="M3"):
+    """A via onto net's track at x: from Metal2, or from the track up to metal hi."""
+    TAPS[net].append(x)
+    via(x, TY[net], "M2", "M3") if hi == "M3" else via(x, TY[net], "M3", hi)
 
 
 def up(pt, net, m1=True):
@@ -271,7 +300,7 @@ def up(pt, net, m1=True):
     if m1:
         via(pt[0], pt[1], "M1", "M2")
     drop(pt[0], pt[1], TY[net], net)
-    via(pt[0], TY[net], "M2", "M3")
+    tap(pt[0], net)
 
 
 # drops from above: qc, qb, vb (array bar), gnd (ring strap, west end)
@@ -304,24 +333,34 @@ MOS_NETS = {"xmsw": (10.0, "vsw", "enb_hv", "vddio"), "xmd": (24.0, "vg", "vg", 
 RES_NETS = {"xrd": (19.0, "vsw", "vg", 1.2), "xrs": (46.0, "vb", "gnd", 1.5),
             "xrz": (67.0, "iref", "xz", 2.6), "xrdmp": (80.0, "vccd", "vcd", 20.8)}
 for key, (x, *nets) in MOS_NETS.items():       # a PMOS's well is on its source
-    _, p = DEV[key]
-    wf = float(p["w"][:-1]) / int(p["ng"])
+    wf = um(key, "w") / int(DEV[key][1]["ng"])
     t, _ = mos(key, x, BTOP - wf - 0.8, pmos=DEV[key][0].startswith("pmos"))
     for term, net in zip("dgs", nets):
         up(t[term], net)
 for key, (x, tnet, bnet, off) in RES_NETS.items():
-    w, l = (float(DEV[key][1][k][:-1]) for k in "wl")
+    w, l = um(key, "w"), um(key)
     b_, t_ = rppd(key, x, BTOP - l - 0.43)
     up(t_, tnet)
     box("M1", b_[0] - w / 2 + 0.02, b_[1] - 0.15, b_[0] + off + 0.2, b_[1] + 0.15)
     up((b_[0] + off, b_[1]), bnet)
-# replica X2: top plate vccd, bottom plate qb
-place("xcrep", 74.0, 128.0)
-box("TM1", 73.755, 127.755, 75.395, TY["vccd"] + 0.82)
-via(74.575, TY["vccd"], "M3", "TM1")
-box("M5", 75.0, 127.4, QBX + 0.5, 129.75)
-via(QBX, 128.0, "M2", "M5")
-drop(QBX, 128.0, TY["qb"], "qb")
+# Qref's ripple share xcrep: top plate vccd (TopMetal1 up to its track), bottom plate qb
+# (a Metal5 tab north of the plate, up on a Metal2 drop)
+CRX, CRY, CRS = QBX - 2.7, 118.0, um("xcrep")
+place("xcrep", CRX, CRY)
+box("TM1", CRX + 0.18, CRY + CRS - 0.5, CRX + 1.82, TY["vccd"] + 0.82)
+tap(CRX + 1.0, "vccd", "TM1")
+box("M5", QBX - 0.31, CRY + CRS, QBX + 0.31, CRY + CRS + 1.7)
+via(QBX, CRY + CRS + 1.4, "M2", "M5")
+drop(QBX, CRY + CRS + 1.4, TY["qb"], "qb")
+# stage 3's cold injection: xri3 from vccd (top, up to its track) to xci3's top plate (p3, a
+# via stack to TopMetal1 at its foot); xci3's bottom plate (m3) up on Metal5 to the m3 strap
+b_, t_ = rppd("xri3", 122.0, BTOP - um("xri3") - 0.43)
+up(t_, "vccd")
+via(b_[0], b_[1], "M1", "TM1")
+CIX, CIY, CIS = XM3 - um("xci3") / 2, b_[1] - 1.0, um("xci3")
+place("xci3", CIX, CIY)
+box("TM1", b_[0] - 0.82, b_[1] - 0.82, CIX + 1.0, b_[1] + 0.82)
+box("M5", XM3 - 0.5, CIY + CIS, XM3 + 0.5, YM3 + 0.5)
 
 # ======== MIM band: bottom plates on one Metal5 ground plane ========
 for cx, cy in ((6.0, 20.0), (48.0, 20.0), (6.0, 62.0), (48.0, 62.0)):
@@ -333,8 +372,7 @@ for x1, y1, x2, y2 in ((45.0, 25.0, 49.0, 55.0), (25.0, 59.0, 35.0, 63.0), (67.0
 
 def mim_array(key, x, y, n=2):
     """n x n units of side/n, bottom plates abutting, top plates under one TopMetal1."""
-    side = float(DEV[key][1]["w"][:-1])
-    u = side / n
+    u = um(key) / n
     for i in range(n):
         for j in range(n):
             place(key, x + i * (u + 1.2), y + j * (u + 1.2), w=f"{u:g}u", l=f"{u:g}u")
@@ -350,19 +388,24 @@ for x1, y1, x2, y2 in ((46.0, 30.0, 48.5, 50.0), (46.0, 72.0, 48.5, 92.0), (20.0
 # top plates up to the channel on TopMetal1
 for x, y0, net in ((30.0, 101.0, "vcd"), (100.0, 101.0, "xz"), (151.0, 101.0, "vb")):
     box("TM1", x - 1.0, y0, x + 1.0, TY[net] + 0.82)
-    via(x, TY[net], "M3", "TM1")
+    tap(x, net, "TM1")
 # the ground plane up to the gnd track
 box("M5", 141.0, 107.0, 143.0, TY["gnd"] + 0.5)
-via(142.0, TY["gnd"], "M3", "M5")
+tap(142.0, "gnd", "M5")
+
+# the tracks, the ports' labels at their west ends
+for n, xs in TAPS.items():
+    box("M3", min(xs) - 0.5, TY[n] - 0.25, max(xs) + 0.5, TY[n] + 0.25)
+    if n in ("gnd", "vb", "iref", "vccd", "vddio", "enb_hv"):
+        label("M3", n, min(xs), TY[n])
 
 # ======== checks, outputs ========
 for i, a in enumerate(DROPS):
     for b in DROPS[i + 1:]:
         if abs(a[0] - b[0]) < 0.8 and a[1] < b[2] and b[1] < a[2] and a[3] != b[3]:
-            print(f"drops clash: {a} {b}")
-            raise RuntimeError("drops clash")
+            raise RuntimeError(f"drops clash: {a} {b}")
 # ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
-HALF_C = [X0 + 10.05 + NX5 / 2, X0 + 30.85 + NX5 / 2]   # the halves' emitter centroids
+HALF_C = [XA + EXT / 2, XB + EXT / 2]   # the halves' emitter centroids
 ROUTES = {   # name: (length to one half [um], halves in parallel, what)
     "pa3_lb": (abs(HALF_C[0] - QX) + YBUS - 1.14, 2,
                "base: b pin on the TopMetal1 base bus over Qref, to a half's base strip"),
@@ -370,8 +413,8 @@ ROUTES = {   # name: (length to one half [um], halves in parallel, what)
                "collector: c pin on the TopMetal1 collector bus over Qref, to a half's collector strip"),
     "pa3_le": (abs(HALF_C[0] - QX), 2,
                "emitter: e3 pin on the Metal4 emitter bus over Qref, to a half's emitters"),
-    "pa3_lx2a": (1.125, 1, "X2 strap, input side: in pin at the top plate's centre, to its edge"),
-    "pa3_lx2b": (1.125, 1, "X2 strap, output side: out pin at the bottom plate's centre, to its edge"),
+    "pa3_lx2a": (X2S / 2, 1, "X2 strap, input side: in pin at the top plate's centre, to its edge"),
+    "pa3_lx2b": (X2S / 2, 1, "X2 strap, output side: out pin at the bottom plate's centre, to its edge"),
 }
 CMD = ("KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_out.py "
        "-rd out=build/gds")
