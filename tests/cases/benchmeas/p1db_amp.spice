@@ -3,11 +3,11 @@
 * With 50 ohm at both ends v(rfin) = EMF / 2 and v(rfout) = o / 2: the small-signal gain is
 * (sb_g / 2)^2 and the output saturates at a fundamental of (4 / pi) sb_vsat / 2, so doubling
 * sb_vsat moves every power point up by 6.02 dB. sb_g = 0 leaves rfout dead.
-* The nodes that the bench probes: xs3.c = sb_vc - sb_kc o, xs3.xpa.e3 = sb_ve, so that
+* The nodes that the bench probes: xs3.c = sb_vc - sb_kc o, xs3.e3 = sb_ve, so that
 *   vce = sb_vc - sb_ve - sb_kc o(t), peak sb_vc - sb_ve + sb_kc sb_vsat tanh(sb_g A / sb_vsat)
 * at an amplitude A at rfin (o is odd in v(rfin)).
 * DC: 120 ohm on vcc, 3.3 kohm on vddio, 1 kohm at the IREF pin, none of them drive-dependent.
-.subckt p1pa gnd
+.subckt p1pa e3 gnd
 * stage 3's emitter node, held at sb_ve
 ve e3 gnd {sb_ve}
 .ends p1pa
@@ -15,7 +15,7 @@ ve e3 gnd {sb_ve}
 .subckt p1stage in out gnd
 bo out gnd v = {sb_vsat} * tanh({sb_g} * v(in) / {sb_vsat})
 bc c gnd v = {sb_vc} - {sb_kc} * v(out)
-xpa gnd p1pa
+xpa e3 gnd p1pa
 .ends p1stage
 
 .subckt algem rfin rfout vcc vddio iref en gnd
