@@ -53,9 +53,15 @@ signoff:
 	  if [ -d build/signoff/$$n ]; then $(PYTHON) tools/bench_times.py build/signoff/$$n; fi; \
 	done
 
-review:
+# the thermal coupling run (V4) at tt and slow_hot, and S21 with stage 3's base route drawn
+# 40 um long (32 pH) in place of its 12.7 um (V3): the extracted rows must see the route
+review: layout
 	$(PYTHON) review/run_dc.py
 	$(PYTHON) review/cores.py
+	signoff sim review/review.toml thermal --corner tt
+	signoff sim review/review.toml thermal --corner slow_hot
+	signoff sim review/review.toml sparam --corner tt
+	signoff sim review/review.toml sparam --corner tt --at pa3_lb=32e-12
 
 # One corner after another, one bench at a time; the record of each run is in doc/design_review.rst.
 CROSSINGS := slow_cold x_fast_hot_low x_rc_slow_dev_fast x_rc_fast_dev_slow
