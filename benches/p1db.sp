@@ -23,6 +23,13 @@ Algem p1db: output 1 dB compression at 135 GHz, stage 3's peak Vce there, PAE at
 * few hundredths of a dB (estimated from the jump, not run); the coarse run's short levels
 * only bracket the compression, and they read PAE a little high in saturation. With 300 ps
 * fine levels OP1dB at slow_hot read -1.43 dBm, with 800 ps levels -1.66 dBm (an earlier fit).
+* icK_over_nx_iref (K = 1, 2, 3): each stage's idle collector current over its unit count
+* times the reference current, Ic_K / (Nx_K IREF), the mirror's accuracy per stage (1 when
+* every unit carries IREF): Ic_K is read in the first series inductor of the stage's X3 line
+* (as benches/wake.sp reads it), IREF in viref (the pin's current), both as means over
+* 95-99 ns of the coarse run (enabled, settled, before the tone starts at 99.4 ns). The unit
+* counts Nx_K (4, 6 and 2 x 5) are those of cells/core1.spice, cells/core2.spice and
+* pa_out's stage-3 core; the bench states them (nx1..nx3) and must follow them.
 * Integration: trapezoidal, trtol=1, no step cap (see benches/function.sp for the check).
 * CPU at tt, one thread: 111 s (both runs), measured with this deck on the current design.
 .include benches/lib/sources.spice
@@ -66,6 +73,11 @@ xdut rfin rfout vcc vddio iref en 0 algem
 .options method=trap trtol=1 reltol=1e-4
 .control
 save rfout xdut.xs3.c xdut.xs3.xpa.e3 vccs vios refs vvcc#branch vvio#branch viref#branch
+save l.xdut.xs1.xx3.l1#branch l.xdut.xs2.xx3.l1#branch l.xdut.xs3.xx3.l1#branch
+* unit counts of the three stages (cells/core1.spice, cells/core2.spice, pa_out)
+let nx1 = 4
+let nx2 = 6
+let nx3 = 10
 let pi2f = 2 * 3.14159265358979 * 135e9
 let t0 = 100e-9
 let tl = 300e-12
@@ -80,6 +92,9 @@ let lev = coarse
 let op1db_dbm = 0
 let vce_peak_v = 0
 let pae_sat_pct = 0
+let ic1_over_nx_iref = 0
+let ic2_over_nx_iref = 0
+let ic3_over_nx_iref = 0
 let go = 1
 * ok: the 1 dB point was bracketed by two measured levels; otherwise op1db_dbm and
 * vce_peak_v are not printed (the row fails), never extrapolated
@@ -138,6 +153,22 @@ while nrun < 2
   let g0 = pout[0] - lev[0]
   let comp = g0 - (pout - lev)
   if nrun = 0
+    * idle bias: each stage's Ic over Nx IREF, means over 95-99 ns (the line carries the
+    * collector current from out to c: -l1#branch)
+    let wid = (ta ge 95e-9) * (tb le 99e-9)
+    let wdt = mean(dt * wid) * (n - 1)
+    let irv = viref#branch
+    let i1v = -l.xdut.xs1.xx3.l1#branch
+    let i2v = -l.xdut.xs2.xx3.l1#branch
+    let i3v = -l.xdut.xs3.xx3.l1#branch
+    let irm = mean(0.5 * (irv[0, n - 2] + irv[1, n - 1]) * dt * wid) * (n - 1) / wdt
+    let i1m = mean(0.5 * (i1v[0, n - 2] + i1v[1, n - 1]) * dt * wid) * (n - 1) / wdt
+    let i2m = mean(0.5 * (i2v[0, n - 2] + i2v[1, n - 1]) * dt * wid) * (n - 1) / wdt
+    let i3m = mean(0.5 * (i3v[0, n - 2] + i3v[1, n - 1]) * dt * wid) * (n - 1) / wdt
+    let ic1_over_nx_iref = i1m / (nx1 * irm)
+    let ic2_over_nx_iref = i2m / (nx2 * irm)
+    let ic3_over_nx_iref = i3m / (nx3 * irm)
+    echo "p1db idle: IREF $&irm A, Ic $&i1m $&i2m $&i3m A"
     * coarse: PAE at each level, and the first level past 1 dB of compression
     let pae = 100 * (10^(pout / 10) - 10^(lev / 10)) * 1e-3 / pdc
     let pae_sat_pct = vecmax(pae)
@@ -200,5 +231,8 @@ if ok = 1
   echo "vce_peak_v = $&vce_peak_v"
 end
 echo "pae_sat_pct = $&pae_sat_pct"
+echo "ic1_over_nx_iref = $&ic1_over_nx_iref"
+echo "ic2_over_nx_iref = $&ic2_over_nx_iref"
+echo "ic3_over_nx_iref = $&ic3_over_nx_iref"
 .endc
 .end

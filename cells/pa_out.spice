@@ -14,12 +14,15 @@
 .subckt pa_out in b c out vb iref vcc vccd vddio enb_hv enb_lv gnd
 
 * ---- stage-3 core ----
-* The stage-3 Gmax core: one common-emitter npn13G2 (Nx=10, 10 mA at the 1 mA-per-unit
-* density of peak fmax) with X2 and the emitter return; X1 and X3 are tlines outside the
-* cell (circuit/stage3.spice). Sizes from design/gmax_values.spice (core3_*).
-* the device: Nx=10, Ic = 10 IREF by mirror ratio; Qref (Nx=1) sits beside it
-xq3 c b e3 gnd npn13G2 Nx=10
-* emitter return: via stack and strap to the ground plane
+* The stage-3 Gmax core: two common-emitter npn13G2 halves (Nx=5 each, 10 mA in all at the
+* 1 mA-per-unit density of peak fmax) with X2 and the emitter return; X1 and X3 are tlines
+* outside the cell (circuit/stage3.spice). Sizes from design/gmax_values.spice (core3_*).
+* the device: two halves of Nx=5 in parallel (Nx=10 in all, Ic = 10 IREF by mirror ratio),
+* drawn with Qref (Nx=1) between them in the same orientation, so that Qref sits in the middle
+* of the row and tracks both halves (layout matching)
+xq3a c b e3 gnd npn13G2 Nx=5
+xq3b c b e3 gnd npn13G2 Nx=5
+* emitter return: via stack and one 5 um strap per half, two in parallel (2 pH)
 le3 e3 gnd {core3_le}
 * X2: square MIM feedback capacitor (also the DC block from base to collector); lx2 is its
 * two straps in total, split half to each side
@@ -42,9 +45,9 @@ xrb310 vb b gnd rppd w=0.5u l=38u b=0
 * as/ad/ps/pd: the kit wrapper's own (computed when as=0)
 xmsh3 b enb_lv gnd gnd sg13_lv_nmos w=1u l=0.13u
 * wire: estimated routes until drawn (0.1 fF/um); each line says its route
-* wire: base tap of X1, R_B and the shunt, 12 um
+* wire: base tap of X1, R_B and the shunt, along both halves, 12 um
 cwb3 b gnd 1.2f
-* wire: collector to X3, 20 um (ten emitter fingers side by side)
+* wire: collector to X3, 20 um (ten emitter fingers and Qref between the halves)
 cwc3 c gnd 2f
 * wire: X2 strap, input side, 5 um
 cwi3 in gnd 0.5f

@@ -8,7 +8,7 @@
 *
 * Ports: in rfout vccd gnd
 .subckt match_out in rfout vccd gnd
-* collector feed stub: carries stage 3's 10 mA (its DC drop: z0 theta / q, under 1.5 ohm)
+* collector feed stub: carries stage 3's 10 mA (its DC drop: z0 theta / q, a few ohm)
 xst in f tline z0={mo_f_z0} deg={mo_f_deg} q=20
 * RF bypass: 10 um square MIM (150 fF) with its strap: a short near 135 GHz
 xcf f fw cap_cmim w=10u l=10u

@@ -85,8 +85,7 @@ PH_PER_UM = 0.8e-12             # route inductance rule, H per um
 
 # The cores. Route lengths (until drawn) behind the wire inductances:
 #   le:  emitter bar to the Metal1 ground plane through the via stack; core1 and core2 one
-#        4 um strap, core3 (the longer Nx=10 device) two 5 um straps, one at each end, in
-#        parallel.
+#        4 um strap, core3 (two Nx=5 halves) one 5 um strap per half, two in parallel.
 #   lx2: the two straps from X2's plates to the folded-back ends of X1 and X3, 8 um each.
 # cwb, cwc: the estimated base and collector wire loads that the core cells carry
 # (cells/core1.spice, cells/core2.spice, pa_out's stage-3 block), inside the embedding.
@@ -96,15 +95,18 @@ CORES = {
     "core2": {"nx": 6, "le": 4 * PH_PER_UM, "lx2": 16 * PH_PER_UM, "cwb": 1.0e-15,
               "cwc": 1.5e-15},
     "core3": {"nx": 10, "le": 5 * PH_PER_UM / 2, "lx2": 16 * PH_PER_UM, "cwb": 1.2e-15,
-              "cwc": 2.0e-15},
+              "cwc": 2.0e-15, "parts": 2},
 }
+# parts: the device is drawn as this many equal npn13G2 instances in parallel (stage 3: two
+# halves with Qref between them, cells/pa_out.spice); 1 unless given.
 IREF = 1e-3                     # A per Nx unit (mirror ratio)
 # DC drop from the VCC pin to each collector: X3 (z0 theta / q, about 1 ohm at 60 ohm and
 # 20 deg) and the collector-feed stub of the next match (about 0.5 ohm), and the rail feed's
 # 0.2 ohm carrying the whole 20 mA.
 R_COLLECTOR = 1.5
 R_RAILFEED, I_TOTAL = 0.2, 20e-3
-AC_SWEEP = (21, 115e9, 155e9)   # ngspice "ac lin" points, start, stop: 2 GHz steps
+AC_SWEEP = (150, 1e9, 299e9)   # ngspice "ac lin" points, start, stop: 2 GHz steps (odd GHz),
+                                # the band and the out-of-band stability check (100-300 GHz)
 
 
 def log(msg=""):
@@ -152,14 +154,21 @@ def characterisation_deck(cname, corner, models):
              f".temp {p['temp']:g}"]
     for k, (core, cd) in enumerate(CORES.items(), start=1):
         ic, vce = core_bias(core, corner)
-        lines.append(f"* {core}: npn13G2 Nx={cd['nx']}, Ic {ic * 1e3:g} mA, Vce {vce:.4f} V")
+        parts = cd.get("parts", 1)
+        nxp = cd["nx"] // parts
+        if nxp * parts != cd["nx"] or not 1 <= nxp <= 10:
+            raise RuntimeError(f"{core}: Nx={cd['nx']} does not split into {parts} equal "
+                               "npn13G2 instances of Nx 1-10")
+        lines.append(f"* {core}: npn13G2 Nx={cd['nx']} as {parts} x Nx={nxp}, Ic "
+                     f"{ic * 1e3:g} mA, Vce {vce:.4f} V")
         lines.append(f"vbk{k} vb{k} 0 dc 0.9")
         lines.append(f"vcc{k} vc{k} 0 dc {vce:.6f}")
         for cp, (bsrc, csrc) in (("a", ("ac 1", "")), ("b", ("", "ac 1"))):
             lines += [f"vsb{k}{cp} b{k}{cp} vb{k} dc 0 {bsrc}",
                       f"vsc{k}{cp} c{k}{cp} vc{k} dc 0 {csrc}",
-                      f"xq{k}{cp} c{k}{cp} b{k}{cp} e{k}{cp} 0 npn13G2 Nx={cd['nx']}",
                       f"le{k}{cp} e{k}{cp} 0 {cd['le']:.6e}"]
+            lines += [f"xq{k}{cp}{h} c{k}{cp} b{k}{cp} e{k}{cp} 0 npn13G2 Nx={nxp}"
+                      for h in "ab"[:parts]]
             lines += [f"xrb{k}{cp}{i} b{k}{cp} vb{k} 0 rppd w=0.5u l=38u b=0"
                       for i in range(cd["nx"])]
             # off switch, gate low (enabled); as/ad/ps/pd: the kit wrapper's own
@@ -201,7 +210,7 @@ def characterisation_deck(cname, corner, models):
     ctl += ["op"]
     for k in range(1, len(CORES) + 1):
         ctl += [f"let ica = -i(vsc{k}a)", f"let icb = -i(vsc{k}b)", f"let ib = -i(vsb{k}b)",
-                f"let dt = v(xq{k}a.t)",
+                f"let dt = v(xq{k}aa.t)",
                 f"echo \"GMAXOP {k} $&vp{k} $&ica $&icb $&ib $&dt $&worst $&n\""]
     ctl += [f"ac lin {AC_SWEEP[0]} {AC_SWEEP[1]:.6e} {AC_SWEEP[2]:.6e}"]
     for k in range(1, len(CORES) + 1):
@@ -329,8 +338,14 @@ class CoreProblem:
         # the band at the margin corner: every row of the file from the first to the last peak
         inband = (ym.f >= F_PEAKS[0] - 1e3) & (ym.f <= F_PEAKS[1] + 1e3)
         self.fband, self.yband = ym.f[inband], ym.y[inband]
+        # above the band at the margin corner, every third row (6 GHz) from F_OUT on: where
+        # a candidate must stay unconditionally stable (K > 1, |Delta| < 1) by itself
+        out = np.flatnonzero(ym.f >= F_OUT - 1e3)[::3]
+        self.fout, self.yout = ym.f[out], ym.y[out]
         self.ipeaks = [int(np.argmin(np.abs(self.fband - fq))) for fq in F_PEAKS]
         self._cache = {}
+        self.x1_max = DEG_RANGE[1]      # X1's and X3's longest lines in the solve (the
+        self.x3_max = DEG_RANGE[1]      # candidate sweeps cap them)
         # MAG that A = -G would give at the peaks, G from the device's own U (the lossless
         # ideal): what a point that misses is measured against
         self.mag_target = tp.mag_of(tp.target_gain(tp.mason_u(self.ymargin), kt), kt)
@@ -378,6 +393,17 @@ class CoreProblem:
         mag = tp.mag_of(np.abs(tp.ratio_a(y)), np.maximum(tp.rollett_k(y), 1.0))
         return 10 * np.log10(self.mag_target / mag)
 
+    def stable_out(self, p, side):
+        """Least K and greatest |Delta| of the embedded core at the margin corner from F_OUT
+        to the top of the Y file (the stages must not lean on the networks there)."""
+        if len(self.fout) == 0:
+            return np.inf, 0.0
+        y = tp.embed(self.yout, self.fout, (p[0], p[1]), (p[2], p[3]),
+                     self.z2(self.fout, side, MARGIN_CORNER))
+        s = y_to_s(y)
+        d = abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+        return float(np.min(tp.rollett_k(y))), float(np.max(d))
+
     def k_band(self, p, side):
         return tp.rollett_k(self.embedded_margin(p, side, band=True))
 
@@ -417,7 +443,8 @@ class CoreProblem:
     def solve_closest(self, side, starts):
         """Lines for a given C2 side with the least MAG shortfall at the peaks that keep
         K >= K_t across the band at the margin corner: (p, rms shortfall in dB) or None."""
-        bounds = [Z0_RANGE, DEG_RANGE] * 2
+        bounds = [Z0_RANGE, (DEG_RANGE[0], self.x1_max), Z0_RANGE,
+                  (DEG_RANGE[0], self.x3_max)]
         cons = [{"type": "ineq", "fun": lambda p: self.k_band(p, side) - self.kd}]
         best = None
         for p0 in starts:
@@ -531,6 +558,208 @@ def design_core(prob, nside=12):
             "miss": least, "sweep": closest}
 
 
+# ---- cores 1 and 2: the point chosen with the networks ----------------------------------------
+# Cores 1 and 2 face interstage networks at both ports (match_in, match_12, match_23), so their
+# point is chosen with those networks: the third element's freedom sets each core's port
+# impedances, and a long X1 or a core near K = 1 gives ports of high Q (and impedances that
+# swing across the band), which Q = 20 lines match only with loss. Stage 3 keeps its
+# power-versus-gain criterion (pick_point) at its output.
+NET_CORES = ("core1", "core2")
+NET_F = (125e9, 129e9, 135e9, 141e9, 145e9)     # rows of the Y files across the band
+X1_CAPS = (120.0, 100.0, 80.0, 65.0, 50.0, 35.0)  # longest X1 of each candidate sweep, deg
+NET_SIDES = 8                   # C2 sides per sweep (SIDE_RANGE, geometric)
+NET_FAMILY_DB = 2.0             # candidates: MAG shortfall within this of the least
+NET_FIT = {"nstarts": 3, "maxfev": 1500}    # network fits while searching
+OUT_TOL_DB = 0.5                # stage 3: candidates within this of the best output gain
+F_OUT = 100e9                   # candidates: unconditionally stable from here to 299 GHz
+KOUT_MIN = 1.0                  # at the margin corner (K > 1 and |Delta| < 1)
+TOP_PAIRS = 5                   # cores 1 and 2: pairs of the best of each, with match_12
+Z_REF = 50.0
+
+
+def y_to_s(y, z0=Z_REF):
+    eye = np.eye(2)
+    return np.array([(eye - z0 * yy) @ np.linalg.inv(eye + z0 * yy) for yy in y])
+
+
+def mag_db(s):
+    """MAG [dB] of S (n, 2, 2); nan where K < 1."""
+    d = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    k = (1 - abs(s[:, 0, 0]) ** 2 - abs(s[:, 1, 1]) ** 2 + abs(d) ** 2) / \
+        (2 * abs(s[:, 0, 1] * s[:, 1, 0]))
+    with np.errstate(invalid="ignore"):
+        return np.where(k >= 1, 10 * np.log10(abs(s[:, 1, 0] / s[:, 0, 1]) *
+                                               (k - np.sqrt(np.maximum(k * k - 1, 0)))), np.nan)
+
+
+def stage_s(prob, ysets, corner, p, side):
+    """S (50 ohm) of the embedded core at NET_F at a corner."""
+    f = np.array(NET_F)
+    y = tp.embed(ysets[(prob.core, corner)].at(NET_F), f, (p[0], p[1]), (p[2], p[3]),
+                 prob.z2(f, side, corner))
+    return y_to_s(y)
+
+
+def candidates(prob, line="x1"):
+    """Closest points (least MAG shortfall, K >= K_t at the margin corner) over C2 sides and
+    caps on the length of X1 (line "x1") or X3 ("x3"); those within NET_FAMILY_DB of the
+    least shortfall."""
+    out = []
+    for cap in X1_CAPS:
+        setattr(prob, line + "_max", cap)
+        prev = None
+        for s in np.geomspace(SIDE_RANGE[0], SIDE_RANGE[1], NET_SIDES):
+            starts = ([prev] if prev is not None else []) + prob.starts(s)
+            sol = prob.solve_closest(s, starts)
+            if sol is None:
+                continue
+            prev = sol[0]
+            kout, dout = prob.stable_out(sol[0], s)
+            if kout > KOUT_MIN and dout < 1:
+                out.append({"side": s, "p": sol[0], "miss": sol[1], "cap": cap,
+                            "kout": kout})
+    prob.x1_max = prob.x3_max = DEG_RANGE[1]
+    if not out:
+        raise RuntimeError(f"{prob.core}: no candidate keeps K >= {prob.kt} at "
+                           f"{MARGIN_CORNER} in the band and K > {KOUT_MIN} above it")
+    least = min(m["miss"] for m in out)
+    return [m for m in out if m["miss"] <= least + NET_FAMILY_DB]
+
+
+def choose_core3(probs, ysets, results, fit=None):
+    """Stage 3's point: its power-versus-gain criterion (pick_point: the least distance between
+    the simultaneous-conjugate load and the load-line match at tt), taken among candidates
+    with X3 capped (a long X3 makes the output port of high Q) whose estimated output gain,
+    MAG3 plus match_out's transducer gain from the conjugate termination to 50 ohm (fitted at
+    tt and slow_hot at once), least over NET_F and summed over the two corners, is within
+    OUT_TOL_DB of the best candidate's."""
+    import match as mt
+    fit = dict(NET_FIT, **(fit or {}))
+    f = np.array(NET_F)
+    prob = probs["core3"]
+    corners = {n: prob.corners[n] for n in mt.NET_CORNERS}
+    cands = candidates(prob, "x3")
+    for m in cands:
+        ends, mags = {}, {}
+        for n in mt.NET_CORNERS:
+            s = stage_s(prob, ysets, n, m["p"], m["side"])
+            _, zl = mt.conjugate_terminations(s)
+            ends[n] = (np.conj(zl), np.full(len(f), Z_REF, complex))
+            mags[n] = mag_db(s)
+        _, g = mt.fit_network_corners("mo", ends, f, corners, **fit)
+        est = [mags[n] + g[n] for n in mt.NET_CORNERS]
+        m["out_gain"] = float(sum(np.min(np.where(np.isfinite(e), e, -100.0)) for e in est))
+    best = max(m["out_gain"] for m in cands)
+    family = [m for m in cands if m["out_gain"] >= best - OUT_TOL_DB]
+    pk = pick_point(prob, family)
+    log(f"== core3 chosen by its power-versus-gain criterion among {len(family)} of "
+        f"{len(cands)} candidates (X3 capped) within {OUT_TOL_DB} dB of the best estimated "
+        f"output gain (MAG3 + match_out, least over 125-145 GHz, tt + slow_hot: "
+        f"{best:.2f} dB): X3 {pk['p'][3]:.0f} deg, C2 {pk['side'] * 1e6:.2f} um, "
+        f"|Gamma_sc - Gamma_pow| {pk['dist']:.3f}, output gain {pk['out_gain']:.2f} dB")
+    results["core3"] = dict(results["core3"], pick=pk, by_networks=True, net_miss=pk["miss"],
+                            capped="X3")
+    return results
+
+
+def choose_with_networks(probs, ysets, results, fit=None):
+    """The points of cores 1 and 2 chosen with the networks: for candidates of each, the
+    estimated gain from RFIN to stage 3's input, MAG1 + MAG2 + the transducer gains of
+    match_in, match_12 and match_23 between conjugate terminations (each network fitted by
+    design/match.py's own model, at tt and slow_hot at once), least over NET_F; the sum of
+    that least gain at tt and at slow_hot is maximised over the pairs of the TOP_PAIRS best
+    candidates of each core with its outer network alone (core1 with match_in, core2 with
+    match_23)."""
+    import match as mt
+    fit = dict(NET_FIT, **(fit or {}))
+    f = np.array(NET_F)
+    corners = {n: probs["core1"].corners[n] for n in mt.NET_CORNERS}
+    cands = {c: candidates(probs[c]) for c in NET_CORES}
+    # stage 3's input: its conjugate termination, from its chosen point
+    p3 = results["core3"]["pick"]
+    zin3 = {}
+    for n in mt.NET_CORNERS:
+        zs, _ = mt.conjugate_terminations(stage_s(probs["core3"], ysets, n, p3["p"],
+                                                  p3["side"]))
+        zin3[n] = np.conj(zs)
+    info = {}
+    for c in NET_CORES:
+        for i, m in enumerate(cands[c]):
+            d = {}
+            for n in mt.NET_CORNERS:
+                s = stage_s(probs[c], ysets, n, m["p"], m["side"])
+                zs, zl = mt.conjugate_terminations(s)
+                d[n] = (mag_db(s), np.conj(zs), np.conj(zl))
+            info[(c, i)] = d
+    z50 = np.full(len(f), Z_REF, complex)
+    memo = {}
+
+    def net(m, key, ends):
+        if key not in memo:
+            memo[key] = mt.fit_network_corners(m, ends, f, corners, **fit)
+        return memo[key]
+
+    def score(i1, i2):
+        a, b = info[("core1", i1)], info[("core2", i2)]
+        gi = net("mi", ("mi", i1), {n: (z50, a[n][1]) for n in mt.NET_CORNERS})[1]
+        g12 = net("m12", ("m12", i1, i2), {n: (a[n][2], b[n][1]) for n in mt.NET_CORNERS})[1]
+        g23 = net("m23", ("m23", i2), {n: (b[n][2], zin3[n]) for n in mt.NET_CORNERS})[1]
+        tot = 0.0
+        per = {}
+        for n in mt.NET_CORNERS:
+            g = a[n][0] + b[n][0] + gi[n] + g12[n] + g23[n]
+            g = np.where(np.isfinite(g), g, -100.0)
+            per[n] = (float(np.min(g)), float(np.min(gi[n])), float(np.min(g12[n])),
+                      float(np.min(g23[n])))
+            tot += float(np.min(g))
+        return tot, per
+
+    def best_start(c):
+        return int(np.argmin([m["miss"] for m in cands[c]]))
+
+    def least(parts):
+        """Sum over the corners of the least over NET_F of the sum of parts[corner]."""
+        tot = 0.0
+        for n in mt.NET_CORNERS:
+            g = sum(x[n] for x in parts)
+            tot += float(np.min(np.where(np.isfinite(g), g, -100.0)))
+        return tot
+
+    # each core alone with its outer network first (core1 with match_in, core2 with
+    # match_23), then every pair of the TOP_PAIRS best of each with match_12 between them
+    s1 = [least([{n: info[("core1", i)][n][0] for n in mt.NET_CORNERS},
+                 net("mi", ("mi", i), {n: (z50, info[("core1", i)][n][1])
+                                       for n in mt.NET_CORNERS})[1]])
+          for i in range(len(cands["core1"]))]
+    s2 = [least([{n: info[("core2", i)][n][0] for n in mt.NET_CORNERS},
+                 net("m23", ("m23", i), {n: (info[("core2", i)][n][2], zin3[n])
+                                         for n in mt.NET_CORNERS})[1]])
+          for i in range(len(cands["core2"]))]
+    top1 = sorted(range(len(s1)), key=lambda i: -s1[i])[:TOP_PAIRS]
+    top2 = sorted(range(len(s2)), key=lambda i: -s2[i])[:TOP_PAIRS]
+    pairs = {(a, b): score(a, b)[0] for a in top1 for b in top2}
+    i1, i2 = max(pairs, key=pairs.get)
+    first = score(best_start("core1"), best_start("core2"))
+    final = score(i1, i2)
+    log(f"== cores 1 and 2 chosen with the networks ({len(cands['core1'])} and "
+        f"{len(cands['core2'])} candidates, {len(memo)} network fits): estimated least gain "
+        "RFIN to stage 3's input (MAG1 + MAG2 + match_in, match_12, match_23 between "
+        "conjugate terminations), 125-145 GHz")
+    for label, sc, (j1, j2) in (("least-shortfall points", first,
+                                 (best_start("core1"), best_start("core2"))),
+                                ("chosen points", final, (i1, i2))):
+        txt = "; ".join(f"{n} {v[0]:.2f} dB (networks {v[1]:.2f}, {v[2]:.2f}, {v[3]:.2f})"
+                        for n, v in sc[1].items())
+        m1, m2 = cands["core1"][j1], cands["core2"][j2]
+        log(f"   {label}: {txt}; core1 X1 {m1['p'][1]:.0f} deg C2 {m1['side'] * 1e6:.2f} um, "
+            f"core2 X1 {m2['p'][1]:.0f} deg C2 {m2['side'] * 1e6:.2f} um")
+    for c, i in (("core1", i1), ("core2", i2)):
+        pk = dict(cands[c][i])
+        pk["dist"], pk["sens"], _ = probs[c].metrics(pk["p"], pk["side"])
+        results[c] = dict(results[c], pick=pk, by_networks=True, net_miss=pk["miss"])
+    return results
+
+
 # ---- report ---------------------------------------------------------------------------------
 
 def db10(x):
@@ -568,6 +797,11 @@ def report_core(prob, res):
         log(f"   family: C2 sides {res['family'][0]['side'] * 1e6:.2f}-"
             f"{res['family'][-1]['side'] * 1e6:.2f} um within {FAMILY_TOL_DB} dB of the "
             f"least shortfall ({res['miss']:.2f} dB rms)")
+    if res.get("by_networks"):
+        log(f"   chosen with the networks ({res.get('capped', 'X1')} capped at "
+            f"{pk['cap']:g} deg): MAG shortfall "
+            f"{res['net_miss']:.2f} dB rms at {MARGIN_CORNER}, against the least "
+            f"{res['miss']:.2f} dB")
     log(f"   X1 z0 {x1[0]:.2f} ohm {x1[1]:.2f} deg | X3 z0 {x3[0]:.2f} ohm {x3[1]:.2f} deg | "
         f"C2 side {side * 1e6:.3f} um ({c2 * 1e15:.2f} fF typ)")
     log(f"   match at tt: R_opt {ropt:.0f} ohm, |Gamma_sc - Gamma_pow| {pk['dist']:.3f} (mean "
@@ -702,6 +936,13 @@ def main(argv=None):
                     "here (default design/ and doc/figures/)")
     ap.add_argument("--kt", type=float, default=KT_MIN, help="target Rollett K at "
                     f"{MARGIN_CORNER} (default {KT_MIN})")
+    ap.add_argument("--networks", action="store_true", help="choose cores 1 and 2 with the "
+                    "networks and stage 3 among X3-capped candidates (choose_with_networks, "
+                    "choose_core3); off by default: with the stability requirement above the "
+                    "band it kept dual-peak points of a coarser sweep, which lost about 2 dB "
+                    "of S21 in the chain (doc/failures.rst)")
+    ap.add_argument("--no-networks", action="store_true", help="the default; kept for the "
+                    "tests")
     args = ap.parse_args(argv)
     t0 = time.process_time()
     w0 = time.time()
@@ -741,9 +982,12 @@ def main(argv=None):
     probs, results = {}, {}
     for core in CORES:
         prob = CoreProblem(core, ysets, corners, args.kt)
-        res = design_core(prob)
-        probs[core], results[core] = prob, res
-        report_core(prob, res)
+        probs[core], results[core] = prob, design_core(prob)
+    if args.networks and not args.no_networks:
+        results = choose_core3(probs, ysets, results)
+        results = choose_with_networks(probs, ysets, results)
+    for core in CORES:
+        report_core(probs[core], results[core])
 
     if args.out:
         vpath, ppath = args.out / "gmax_values.spice", args.out / "gmax_curves.png"

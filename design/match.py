@@ -423,7 +423,7 @@ def cost(x, f, sets, corners, zpow=None):
             c += 0.05 * max(0, g["s11_max"] + 12) ** 2 + 0.02 * max(0, g["s22_max"] + 12) ** 2
         if name == "slow_hot":
             # the least-gain corner: the 10 dB row binds here (its flatness does not matter)
-            c += -3 * min(g["s21_min"], 13)
+            c += -3 * min(g["s21_min"], 16) + 6 * max(0, 13.5 - g["s21_min"]) ** 2
     return c
 
 
@@ -485,6 +485,47 @@ def fit_network(m, zg, zl, fb, x0, cap="typ", temp=27.0):
     return dict(zip(names, best[0])), best[1]
 
 
+NET_CORNERS = ("tt", "slow_hot")     # where a network's loss is judged (typical, least gain)
+
+
+def network_gain(m, p, ends, fb, corners):
+    """Transducer gain [dB] of match m with sizes p between its ends at each corner:
+    {corner: array over fb}. ends: {corner: (zg, zl)}, each an array over fb (network_ends).
+    With the stages conjugately terminated this is the network's whole loss (dissipation and
+    mismatch): a lossless network that presents both conjugate terminations reads 0 dB."""
+    out = {}
+    for n, (zg, zl) in ends.items():
+        c = corners[n]
+        out[n] = 10 * np.log10(transducer_gain(match_abcd(fb, m, p, c["cap"], c["temp"]),
+                                               zg, zl))
+    return out
+
+
+def fit_network_corners(m, ends, fb, corners, x0=None, nstarts=16, maxfev=3000, seed=7):
+    """One match alone at several corners at once: the sizes that maximise its worst
+    transducer gain over fb and the corners of ends (with its mean), from x0 (or the middle
+    of the ranges) and nstarts fixed-seed starts. Returns (sizes, {corner: gain dB over fb})."""
+    names = [n for n in NAMES if n.startswith(m + "_")]
+    lo, hi = np.array([b for n, b in zip(NAMES, bounds()) if n in names]).T
+    scale = hi - lo
+
+    def c(u):
+        p = dict(zip(names, lo + np.clip(u, 0, 1) * scale))
+        g = np.concatenate(list(network_gain(m, p, ends, fb, corners).values()))
+        return -np.min(g) - 0.3 * np.mean(g)
+
+    rng = np.random.default_rng(seed)
+    u0 = np.full(len(names), 0.5) if x0 is None else (np.asarray(x0) - lo) / scale
+    best = None
+    for u in [u0] + [rng.uniform(0, 1, len(names)) for _ in range(nstarts)]:
+        r = minimize(c, np.clip(u, 0, 1), method="Powell", bounds=[(0, 1)] * len(names),
+                     options={"maxfev": maxfev, "xtol": 1e-4, "ftol": 1e-7})
+        if best is None or r.fun < best[1]:
+            best = (lo + np.clip(r.x, 0, 1) * scale, r.fun)
+    p = dict(zip(names, best[0]))
+    return p, network_gain(m, p, ends, fb, corners)
+
+
 def start_point():
     """Hand first guesses (X = Z0 sin(beta l) L sections), as in the placeholder file."""
     p = {}
@@ -496,20 +537,50 @@ def start_point():
     return np.array([p[n] for n in NAMES], float)
 
 
-def prefit(sets, x0):
-    """Each match alone between the stages' conjugate terminations at tt (125-145 GHz)."""
+def prefit(sets, corners, x0):
+    """Each match alone between the stages' conjugate terminations at tt and slow_hot at once
+    (125-145 GHz), the same fit that design/gmax.py uses to choose cores 1 and 2."""
     fb = np.arange(125, 146, 5) * 1e9
-    ends = network_ends(sets["tt"], fb)
+    ends = {n: network_ends(sets[n], fb) for n in NET_CORNERS}
     p = dict(zip(NAMES, x0))
     for m in MATCHES:
-        zg, zl = ends[m]
         names = [n for n in NAMES if n.startswith(m + "_")]
-        pm, c = fit_network(m, zg, zl, fb, np.array([p[n] for n in names]))
+        pm, g = fit_network_corners(m, {n: ends[n][m] for n in NET_CORNERS}, fb, corners,
+                                    x0=np.array([p[n] for n in names]))
         p.update(pm)
-        gt = 10 * np.log10(transducer_gain(match_abcd(fb, m, pm), zg, zl))
-        print(f"match: {m} alone: transducer gain " + " ".join(f"{g:.2f}" for g in gt) +
-              " dB at 125..145 GHz", flush=True)
+        print(f"match: {m} alone: transducer gain " + "; ".join(
+            f"{n} " + " ".join(f"{v:.2f}" for v in g[n]) for n in NET_CORNERS) +
+            " dB at 125..145 GHz", flush=True)
     return np.array([p[n] for n in NAMES])
+
+
+def network_losses(sets, corners, x):
+    """Each network's loss at tt and slow_hot: its transducer gain between the facing
+    stages' conjugate terminations (50 ohm at the pins), least and mean over 125-145 GHz
+    (1 GHz steps), as a loss in dB; and the sum of the stages' MAG less S21, the chain's
+    whole shortfall. {corner: {match: (worst, mean)}, corner: ...}."""
+    p = dict(zip(NAMES, x))
+    fb = F[BAND]
+    out = {}
+    for n in NET_CORNERS:
+        c = corners[n]
+        ends = network_ends(sets[n], fb)
+        row = {}
+        for m in MATCHES:
+            g = network_gain(m, p, {n: ends[m]}, fb, corners)[n]
+            row[m] = (-float(np.min(g)), -float(np.mean(g)))
+        mags = []
+        for st in sets[n]:
+            s = st[BAND]
+            k, _ = rollett(s)
+            with np.errstate(invalid="ignore"):
+                mags.append(10 * np.log10(abs(s[:, 1, 0] / s[:, 0, 1]) *
+                                          (k - np.sqrt(np.maximum(k * k - 1, 0)))))
+        s21 = 20 * np.log10(abs(chain_s(fb, [st[BAND] for st in sets[n]], p, c["cap"],
+                                        c["temp"])[:, 1, 0]))
+        row["mag_sum_less_s21"] = (float(np.max(sum(mags) - s21)), float(np.mean(sum(mags) - s21)))
+        out[n] = row
+    return out
 
 
 def fit(sets, corners, x0, maxfev=8000):
@@ -521,12 +592,21 @@ def fit(sets, corners, x0, maxfev=8000):
     scale = hi - lo
     band = (fsel >= 125e9) & (fsel <= 145e9)
     zpow = power_load(sets_sel["tt"][2][band], corners["tt"]["vdd"]) if LOADLINE_W > 0 else None
-    res = minimize(lambda u: cost(lo + u * scale, fsel, sets_sel, corners, zpow),
-                   (x0 - lo) / scale,
-                   method="Powell", bounds=[(0, 1)] * len(x0),
-                   options={"maxfev": maxfev, "xtol": 1e-4, "ftol": 1e-6})
-    print(f"match: chain fit: cost {res.fun:.3f} after {res.nfev} evaluations", flush=True)
-    return lo + res.x * scale
+    u = np.clip((x0 - lo) / scale, 0, 1)
+    last = cost(lo + u * scale, fsel, sets_sel, corners, zpow)
+    # Powell restarted from its own result while it still gains (it stops early on this cost)
+    for _ in range(4):
+        res = minimize(lambda v: cost(lo + v * scale, fsel, sets_sel, corners, zpow), u,
+                       method="Powell", bounds=[(0, 1)] * len(x0),
+                       options={"maxfev": maxfev, "xtol": 1e-4, "ftol": 1e-6})
+        print(f"match: chain fit: cost {last:.3f} -> {res.fun:.3f} after {res.nfev} "
+              "evaluations", flush=True)
+        if res.fun >= last:
+            break
+        gain, last, u = last - res.fun, res.fun, np.clip(res.x, 0, 1)
+        if gain < 0.005 * abs(last) + 0.01:
+            break
+    return lo + u * scale
 
 
 def values_text(x, cmd):
@@ -570,6 +650,15 @@ def report(sets, corners, x):
     i = int(np.argmin(abs(F[band] - 135e9)))
     print(f"  stage 3's load at 135 GHz {zl[i]:.1f} ohm, its load line {zpow[i]:.1f} ohm: "
           f"|Gamma_L - Gamma_pow| {d.mean():.3f} (mean 125-145 GHz, tt)")
+    nl = network_losses(sets, corners, x)
+    print("  network loss (transducer gain between the facing stages' conjugate terminations, "
+          "125-145 GHz), dB: worst / mean")
+    for n, row in nl.items():
+        print(f"  {n:10s} " + "  ".join(f"{m} {row[m][0]:.2f} / {row[m][1]:.2f}"
+                                         for m in MATCHES) +
+              f"  | sum of worsts {sum(row[m][0] for m in MATCHES):.2f}, of means "
+              f"{sum(row[m][1] for m in MATCHES):.2f}; stages' MAG sum less S21 "
+              f"{row['mag_sum_less_s21'][1]:.2f} (mean), {row['mag_sum_less_s21'][0]:.2f} (most)")
     for name, stages in sets.items():
         cc = corners[name]
         s = chain_s(F, stages, p, cc["cap"], cc["temp"])
@@ -623,7 +712,7 @@ def main(argv=None):
     globals()["LOADLINE_W"] = args.loadline
     x = current
     if args.prefit:
-        x = prefit(sets, current)
+        x = prefit(sets, corners, current)
         print("match: after the networks alone")
         report(sets, corners, x)
     x = fit(sets, corners, x0=x)

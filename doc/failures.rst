@@ -160,3 +160,35 @@ Interstage count at too few points
   Cause: at 100 points a decade, arg(1 - L) stepped 68 deg near 189 GHz at plane s3i, so the
   count was undecided (the bench failed, as it must); at 400 points a decade it still stepped
   70 deg near 33 GHz at slow_cold. Fix: 1000 points a decade (about 5 s for the six planes).
+
+Gain where it is least, output power, stage 3 in two halves (revision 2)
+------------------------------------------------------------------------
+
+Each trial below ran design/gmax.py and design/match.py into /tmp (not kept) and, where
+named, ``signoff sim`` on a copy of the worktree; the figures are what they printed.
+
+Cores chosen for the least network loss fell unstable above the band
+  Cause: design/gmax.py now sweeps candidates for cores 1 and 2 with X1 capped at 120 to
+  35 deg (and for stage 3 with X3 capped), fits match_in, match_12 and match_23 between the
+  candidates' conjugate terminations at tt and slow_hot at once (match.py's own network
+  model), and keeps the pair with the highest estimated gain RFIN to stage 3's input. Short
+  X1 lines gave low-Q ports: the networks alone lost 0.3-1.3 dB each (4.5-6 dB in all with
+  match_out, against 8.9 dB for the dual-peak points), and the estimated gain to stage 3's
+  input at slow_hot rose from 4.7 to 7.5 dB. But those cores had K < 0 near 180-215 GHz at
+  fast_cold and tt (K of the embedded core alone, 1-300 GHz Y files): the chain that match.py
+  built on them had K_min -54 (tt) and -287 (fast_cold) near 200-226 GHz, and the chain fit,
+  held to K >= 1.1 over 1-300 GHz, gave back all of the gain (S21 at tt 3.5-8.6 dB).
+  Fix (partial): a candidate must be unconditionally stable by itself from 100 to 299 GHz at
+  fast_cold (K > 1, |Delta| < 1; the characterisation now runs 1-299 GHz). With that, only
+  3 and 7 candidates of cores 1 and 2 remain, all long-X1 (dual-peak) points, and the joint
+  choice keeps the least-shortfall points: the network loss stays about 8-11 dB at tt (the
+  table in the run's record). The aim (at most 4 dB in all at tt, S21 >= 13 dB at slow_hot)
+  is not met; open in signoff/pending.
+
+Raising the stage currents lowered S21
+  Cause: stage 2 at Nx=10 (10 mA) and stage 3 at two Nx=10 halves (20 mA), embedding and
+  matches redesigned by the scripts: OP1dB at slow_hot rose from -1.71 to -0.58 dBm
+  (``signoff sim ... p1db --corner slow_hot`` on a /tmp copy; mismatch -1.06 to +0.23 dBm),
+  but the 20-unit stage 3 has an input and output of lower R and the same Q, and match.py's
+  chain S21 at slow_hot fell to 8.9-9.8 dB (from 10.1-11.3). Not kept: the S21 row, met
+  before, would fail. Fix: none yet; the currents stay 4/6/10 mA.

@@ -423,8 +423,13 @@ def p1db_expected(vsat, g=P1_G):
     return p1db_pout(p, vsat, g), P1_VC - P1_VE + P1_KC * vsat * math.tanh(g * p1db_amp_in(p) / vsat)
 
 
+P1_IC = (4.4e-3, 9.0e-3, 21.0e-3)                   # idle Ic of stages 1-3 in the stand-in
+P1_NX = (4, 6, 10)                                   # the bench's unit counts
+
+
 def p1db_params(vsat, g=P1_G):
-    return dict(sb_g=g, sb_vsat=vsat, sb_vc=P1_VC, sb_ve=P1_VE, sb_kc=P1_KC)
+    return dict(sb_g=g, sb_vsat=vsat, sb_vc=P1_VC, sb_ve=P1_VE, sb_kc=P1_KC,
+                sb_ic1=P1_IC[0], sb_ic2=P1_IC[1], sb_ic3=P1_IC[2])
 
 
 @pytest.fixture(scope="module")
@@ -511,3 +516,16 @@ def test_p1db_compression_below_the_coarse_sweep(p1db_run):
     figs, out = p1db_run(vsat)
     op1 = finite(figs, "op1db_dbm")
     assert op1 is None or op1 == pytest.approx(p1db_expected(vsat)[0], abs=0.1), out[-2000:]
+
+
+def test_p1db_ic_over_nx_iref(p1db_run, tmp_path):
+    """Idle currents 4.4, 9.0 and 21.0 mA in the stages' X3 lines, IREF the pin's current from
+    irefsrc into 1 kohm (about 1.03 mA, by an operating point): icK_over_nx_iref is
+    Ic_K / (Nx_K IREF) with Nx = 4, 6, 10, to 0.5 % (1.07, 1.46 and 2.04 at 1.03 mA, so a
+    stage swapped with another, a missing factor of Nx or 2, or a sign shows)."""
+    ipin = mirror_current(tmp_path, 1e3)
+    figs, out = p1db_run(P1_VSAT)
+    for k in range(3):
+        name = f"ic{k + 1}_over_nx_iref"
+        assert finite(figs, name) is not None, out[-2000:]
+        assert figs[name] == pytest.approx(P1_IC[k] / (P1_NX[k] * ipin), rel=0.005), out[-2000:]
