@@ -423,7 +423,7 @@ def cost(x, f, sets, corners, zpow=None):
             c += 0.05 * max(0, g["s11_max"] + 12) ** 2 + 0.02 * max(0, g["s22_max"] + 12) ** 2
         if name == "slow_hot":
             # the least-gain corner: the 10 dB row binds here (its flatness does not matter)
-            c += -3 * min(g["s21_min"], 16) + 6 * max(0, 13.5 - g["s21_min"]) ** 2
+            c += -3 * min(g["s21_min"], 13)
     return c
 
 
