@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Dual-peak Gmax embedding of Algem's three cores: simulate, solve, write.
 
-For each core (npn13G2 Nx = 4, 6, 10 at Ic = Nx mA) this script
+For each core (npn13G2 Nx = 4, 6, 10 at Ic = Nx mA; stage 3 as two Nx=5 halves in parallel,
+as cells/pa_out.spice draws it around Qref) this script
  1. runs ngspice on the device with its emitter-return inductance, base feed, off switch and
     the core cell's estimated base and collector wire loads, at the stage's bias (Ic set by a
     secant search of the base voltage, Vce = the corner's VCC less the collector path's DC
     drop, self-heating on), at the five corners of signoff/algem.limits.toml, and writes its
-    Y-parameters (115-155 GHz in 2 GHz steps) to build/gmax/coreK_CORNER.y, then reads them
+    Y-parameters (1-299 GHz in 2 GHz steps) to build/gmax/coreK_CORNER.y, then reads them
     back through the one parser (design/yfile.py);
  2. sets the margin at fast_cold, where U is largest: target K_t (1.2 unless --kt), |A| = G,
     the larger root of G + 1/G = 2 U (K_t + 1) - 2 with U of the embedded core (the lossy
@@ -33,6 +34,17 @@ Run here on the kit's npn13G2, no side gives an exact point for any core: the pu
 curves ask X1 or X3 to fall with frequency (X(145)/X(125) about 0.85, against 145/125 for an
 inductor and less than that only for a line past 90 deg), and the lines' shunt parts do not
 make up for it. The script then prints the miss and writes the closest points.
+
+With --networks the embedding's free element is spent on the networks instead (revision 2 of
+the plan): candidates over C2 sides with X1 capped (cores 1 and 2) or X3 capped (stage 3),
+each unconditionally stable by itself from 100 to 299 GHz at fast_cold; stage 3 keeps its
+power-versus-gain criterion among the candidates within 0.5 dB of the best estimated output
+gain (MAG3 plus match_out); cores 1 and 2 are the pair with the highest estimated gain from
+RFIN to stage 3's input (MAG1 + MAG2 + match_in, match_12 and match_23, each fitted alone by
+design/match.py's own network model between conjugate terminations at tt and slow_hot), least
+over 125-145 GHz, summed over tt and slow_hot. Run here (about 7 min) it kept the dual-peak
+points of its coarser sweep, with which the chain fit gave 1.0 dB less S21 at slow_hot and
+2.4 dB less at tt than with the default's points, so it is off by default (doc/failures.rst).
 
 Usage:  python3 design/gmax.py                 simulate, solve, write
         python3 design/gmax.py --ydir build/gmax     solve from Y files already written
@@ -939,7 +951,7 @@ def main(argv=None):
     ap.add_argument("--networks", action="store_true", help="choose cores 1 and 2 with the "
                     "networks and stage 3 among X3-capped candidates (choose_with_networks, "
                     "choose_core3); off by default: with the stability requirement above the "
-                    "band it kept dual-peak points of a coarser sweep, which lost about 2 dB "
+                    "band it kept dual-peak points of a coarser sweep, which lost 1.0 dB "
                     "of S21 in the chain (doc/failures.rst)")
     ap.add_argument("--no-networks", action="store_true", help="the default; kept for the "
                     "tests")

@@ -17,9 +17,13 @@
     high as it goes (the 10 dB row binds there), K >= 1.1 and |Delta| < 0.95 from 1 to 300
     GHz at every design corner, S21 under 0 dB below 80 GHz, S11 and S22 toward -12 dB
     (lightly: a stretch goal). The first values were hand L sections from X = Z0 sin(beta l);
-    --prefit first fits each match alone between the stages' conjugate terminations.
+    --prefit first fits each match alone between the stages' conjugate terminations, at tt
+    and slow_hot at once (fit_network_corners, which design/gmax.py --networks also uses).
  4. It writes design/match_values.spice (.param lines, marked generated, with the command)
-    and prints the chain's figures at each corner, the load that stage 3 sees against its load
+    and prints each network's loss at tt and slow_hot (its transducer gain between the facing
+    stages' conjugate terminations, 50 ohm at the pins: dissipation and mismatch together,
+    worst and mean over 125-145 GHz, beside the stages' MAG sum less S21), the chain's
+    figures at each corner, the load that stage 3 sees against its load
     line, and |L| at the six planes between blocks. The sparam bench confirms the figures with
     the whole macro in ngspice; the cascade leaves out only the stages' coupling through the
     shared vccd node (which matters below the band: benches/interstage.py looks there).
@@ -423,7 +427,7 @@ def cost(x, f, sets, corners, zpow=None):
             c += 0.05 * max(0, g["s11_max"] + 12) ** 2 + 0.02 * max(0, g["s22_max"] + 12) ** 2
         if name == "slow_hot":
             # the least-gain corner: the 10 dB row binds here (its flatness does not matter)
-            c += -3 * min(g["s21_min"], 13)
+            c += -3 * min(g["s21_min"], 16) + 6 * max(0, 13.5 - g["s21_min"]) ** 2
     return c
 
 

@@ -164,31 +164,45 @@ Interstage count at too few points
 Gain where it is least, output power, stage 3 in two halves (revision 2)
 ------------------------------------------------------------------------
 
-Each trial below ran design/gmax.py and design/match.py into /tmp (not kept) and, where
-named, ``signoff sim`` on a copy of the worktree; the figures are what they printed.
+Trials ran design/gmax.py and design/match.py into /tmp (not kept) and, where named,
+``signoff sim signoff/algem.toml BENCH --corner CORNER`` on a /tmp copy of the worktree; the
+figures are what they printed. "Cascade" figures are match.py's own chain of the simulated
+stages and the modelled matches.
 
 Cores chosen for the least network loss fell unstable above the band
-  Cause: design/gmax.py now sweeps candidates for cores 1 and 2 with X1 capped at 120 to
-  35 deg (and for stage 3 with X3 capped), fits match_in, match_12 and match_23 between the
+  Cause: ``design/gmax.py --networks`` sweeps candidates for cores 1 and 2 with X1 capped
+  at 120 to 35 deg (stage 3 with X3 capped), fits match_in, match_12 and match_23 between the
   candidates' conjugate terminations at tt and slow_hot at once (match.py's own network
-  model), and keeps the pair with the highest estimated gain RFIN to stage 3's input. Short
-  X1 lines gave low-Q ports: the networks alone lost 0.3-1.3 dB each (4.5-6 dB in all with
-  match_out, against 8.9 dB for the dual-peak points), and the estimated gain to stage 3's
-  input at slow_hot rose from 4.7 to 7.5 dB. But those cores had K < 0 near 180-215 GHz at
-  fast_cold and tt (K of the embedded core alone, 1-300 GHz Y files): the chain that match.py
-  built on them had K_min -54 (tt) and -287 (fast_cold) near 200-226 GHz, and the chain fit,
-  held to K >= 1.1 over 1-300 GHz, gave back all of the gain (S21 at tt 3.5-8.6 dB).
+  model) and keeps the pair with the highest estimated gain from RFIN to stage 3's input.
+  Short X1 lines gave ports of low Q: each network alone lost 0.3-1.9 dB (against 2.3-4.8 dB
+  for the dual-peak points), and the estimated gain to stage 3's input at slow_hot rose from
+  4.7 to 7.5 dB. But those cores had K < 0 near 180-215 GHz at fast_cold and tt (the embedded
+  core alone, from Y over 1-299 GHz): the cascade on them had K_min -54 (tt) and -287
+  (fast_cold) near 200-226 GHz, and the chain fit, held to K >= 1.1 over 1-300 GHz, gave the
+  gain back (cascade S21 at tt 3.5-8.6 dB).
   Fix (partial): a candidate must be unconditionally stable by itself from 100 to 299 GHz at
-  fast_cold (K > 1, |Delta| < 1; the characterisation now runs 1-299 GHz). With that, only
-  3 and 7 candidates of cores 1 and 2 remain, all long-X1 (dual-peak) points, and the joint
-  choice keeps the least-shortfall points: the network loss stays about 8-11 dB at tt (the
-  table in the run's record). The aim (at most 4 dB in all at tt, S21 >= 13 dB at slow_hot)
-  is not met; open in signoff/pending.
+  fast_cold (K > 1, |Delta| < 1); the characterisation now runs 1-299 GHz. Then only 3 and 7
+  candidates of cores 1 and 2 remain, all long-X1 dual-peak points, and the choice keeps the
+  least-shortfall ones of its coarser sweep; with those the cascade gave 16.9 dB at tt and
+  9.1 dB at slow_hot, 2.4 and 1.0 dB under the default's points. So ``--networks`` is off
+  by default and the committed embedding is the default's. The aims (networks at most 4 dB
+  in all at tt, S21 >= 13 dB at slow_hot) are not met: the networks lose 10.5 dB (worst)
+  and 9.3 dB (mean over the band) in all at tt in the cascade.
+
+Stage 3 as two halves cost S21 at slow_hot
+  Cause: two npn13G2 of Nx=5 in parallel in place of one Nx=10 (the drawn form, Qref between
+  the halves). With the earlier sizes unchanged, S21 at slow_hot fell from 10.29 to 10.01 dB
+  (``sparam --corner slow_hot``; mismatch 9.10-11.22 dB).
+  Fix (partial): the matches refitted by match.py with a heavier slow_hot term (S21 least up
+  to 16 dB, and a penalty under 13.5 dB): 10.32 dB at slow_hot (mismatch 9.35-11.11 dB), but
+  OP1dB at slow_hot -2.19 dBm. Refitted with the earlier term instead: 10.02 dB and
+  -1.84 dBm. The heavier term is kept, for the S21 row's margin; both rows on mismatch and
+  the OP1dB row stay open.
 
 Raising the stage currents lowered S21
   Cause: stage 2 at Nx=10 (10 mA) and stage 3 at two Nx=10 halves (20 mA), embedding and
   matches redesigned by the scripts: OP1dB at slow_hot rose from -1.71 to -0.58 dBm
-  (``signoff sim ... p1db --corner slow_hot`` on a /tmp copy; mismatch -1.06 to +0.23 dBm),
-  but the 20-unit stage 3 has an input and output of lower R and the same Q, and match.py's
-  chain S21 at slow_hot fell to 8.9-9.8 dB (from 10.1-11.3). Not kept: the S21 row, met
-  before, would fail. Fix: none yet; the currents stay 4/6/10 mA.
+  (``p1db --corner slow_hot`` on a /tmp copy; mismatch -1.06 to +0.23 dBm; peak Vce
+  1.18 V; Ic / (Nx IREF) 1.007, 1.008, 1.007), but the 20-unit stage 3 has an input and
+  output of lower R at the same Q, and the cascade S21 at slow_hot fell to 8.9-9.8 dB (tt
+  15.9-17.7 dB). Not kept: the S21 row, met before, would fail. The currents stay 4/6/10 mA.
