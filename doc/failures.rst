@@ -206,3 +206,16 @@ Raising the stage currents lowered S21
   1.18 V; Ic / (Nx IREF) 1.007, 1.008, 1.007), but the 20-unit stage 3 has an input and
   output of lower R at the same Q, and the cascade S21 at slow_hot fell to 8.9-9.8 dB (tt
   15.9-17.7 dB). Not kept: the S21 row, met before, would fail. The currents stay 4/6/10 mA.
+
+Peak Vce at P1dB against breakdown (a check, no failure)
+  The card's 1.6 V is BVceo (open base). A DC sweep of one unit (/tmp deck, npn13G2 Nx=1
+  at 1 mA, hbt_bcs) with its base fed as built, through one R_B unit (20 kohm) from a fixed
+  VB: the base current reverses at Vce 1.85 V at -20 C and 1.90 V at 85 C, and Ic runs away
+  above about 1.9-2.0 V (2.3 mA at 2.0 V, 7.4 mA at 2.6 V at -20 C); with the base held at a
+  fixed voltage (R_B = 0, BVces-like) it reverses at 1.77 V but Ic only rises 16% at 1.8 V
+  and 66% at 2.6 V. So the DC feed is not a low R_B for avalanche (gm R_B is about 770 per
+  unit); only at RF is the base held low by X1 and the match. Limit taken: peak Vce at P1dB
+  at most 1.8 V at the fast corners, where a unit fed through its R_B still has a positive
+  base current even at DC. ``p1db`` read 1.77 V at fast_cold (mismatch 1.73-1.84 V) and
+  1.68 V at fast_hot (1.66-1.74 V): met nominally; the highest fast_cold mismatch sample
+  (1.84 V) is over it.
