@@ -1,8 +1,8 @@
 # Algem: D-band transmit driver macro on IHP SG13G2.
 #   make          the main job: the whole amplifier's function bench at the typical corner
 #   make design   re-run the design scripts: the dual-peak Gmax embedding (design/gmax.py writes
-#                 design/gmax_values.spice), then the matches on the embedded stages
-#                 (design/match.py writes design/match_values.spice)
+#                 design/gmax_values.spice), then the matches on the embedded stages with pa_out
+#                 extracted (design/match.py writes design/match_values.spice)
 #   make layout   draw pa_out: layout/pa_out.py writes build/gds/pa_out.gds and the generated
 #                 route include layout/pa_out_routes.spice; layout/plot.py its picture
 #   make test     the layout, pytest, then `signoff run` whole on each configuration in signoff/
@@ -19,9 +19,13 @@ all: function
 function:
 	signoff sim signoff/algem.toml function --corner tt
 
-design:
+# The matches are fitted on the stages with pa_out as drawn: its C-only extraction (signoff
+# extract writes build/extracted/pa_out.spice) in place of its schematic.
+EXTRACTED_CELLS := cells/core1.spice,cells/core2.spice,cells/enable.spice,build/extracted/pa_out.spice
+design: layout
 	$(PYTHON) design/gmax.py
-	$(PYTHON) design/match.py
+	signoff extract signoff/pa_out.toml pa_out
+	$(PYTHON) design/match.py --cells $(EXTRACTED_CELLS)
 
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:

@@ -5,10 +5,10 @@
 * pa_out also makes VB for every stage and the decoupled collector-feed node vccd.
 * pa_out is drawn and holds kit devices only: the wire inductances around it sit here, between
 * its pins. Those of the routes drawn inside it (base, collector, emitter, X2 plates) come
-* from layout/pa_out_routes.spice, which layout/pa_out.py writes from the drawn lengths.
+* from layout/pa_out_routes.spice, which layout/pa_out.py writes from the drawn lengths (the
+* configurations' [spice] include gives it, as it gives the line model and gmax_values).
 *
 * Ports: in out vb iref vcc vccd vddio enb_hv enb_lv gnd
-.include layout/pa_out_routes.spice
 .subckt stage3 in out vb iref vcc vccd vddio enb_hv enb_lv gnd
 * X1: base-side line of the embedding, shortened by the drawn base route's inductance
 * (360 f L / z0 degrees at 135 GHz), which lb3 puts back at pa_out's b pin

@@ -145,7 +145,8 @@ def stage_deck(corner, cells, gmax):
              f".temp {c['temp']:g}",
              f".param vdd={c['vdd']:g} vddio={c['vddio']:g}",
              f".include {ROOT}/models/tline.spice",
-             f".include {gmax}"]
+             f".include {gmax}",
+             f".include {ROOT}/layout/pa_out_routes.spice"]
     lines += [f".include {p}" for p in cells]
     lines += [f".include {ROOT}/benches/lib/sources.spice"]
     lines += [f".include {ROOT}/circuit/stage{k}.spice" for k in (1, 2, 3)]
