@@ -6,21 +6,26 @@ blocks, at VB and at the decoupled VCC node (eight 2 ps current pulses, 30.0 to 
 writes the eight node voltages to kick.dat in its run folder ($SIGNOFF_DIR). This script:
 
  1. resamples each node on a uniform grid (STEP) and takes out its slow part, a centred
-    moving average over AVG (1 ns): what is left is the ring above about 1 GHz, without the
-    bias and thermal drift that still moves tens of ns after wake (a straight drift is taken
-    out exactly; an exponential one of time constant tau leaves about AVG^2 / (24 tau^2) of
-    itself);
- 2. takes the ring's RMS in two late windows, W1 = 44-46 ns and W2 = 58-60 ns, 10.5 ns and
-    more after the last kick, when the in-band ring (Q of a few, under 1 ns) has died;
- 3. prints growth, the largest over the eight nodes of RMS(W2) / RMS(W1). A response that
-    decays reads under 1; a mode that grows with any time constant reads over 1 (a mode that
-    grows with tau = 50 ns reads 1.32; with tau = 4.8 ns, 18), however far under the early
-    ring it starts.
+    cubic least-squares fit over AVG (1 ns, a Savitzky-Golay filter): what is left is the ring
+    above about 2 GHz, without the bias and thermal drift that still moves tens of ns after
+    wake (a drift up to a cubic in time is taken out exactly; a plain moving average left the
+    curvature of an exponential drift, which read as a ring of up to 1e-7 V);
+ 2. takes the ring's RMS in two late windows, W1 = 38-40 ns and W2 = 58-60 ns, 4.5 ns and
+    more after the last kick, when the in-band ring (Q of a few at 135 GHz, under 0.1 ns) has
+    died and the slower rings (the rail's few GHz) still stand above the floor at some nodes;
+ 3. prints growth, the largest of max(RMS(W2), FLOOR) / max(RMS(W1), FLOOR) over the nodes
+    whose ring stands above FLOOR (1 nV) in either window. A response that decays reads under
+    1; a mode that grows with any time constant reads over 1 once it stands above FLOOR in W2
+    (a mode that grows with tau = 50 ns reads 1.49; with tau = 4.8 ns, 64), however far under
+    the early ring it starts. A node whose ring is under FLOOR in both windows has nothing to
+    show and is left out. FLOOR stands five times over what a stable chain leaves in its late
+    windows, 1e-10 to 2e-10 V at every corner (the simulator's own rounding; the waveforms are
+    written with 12 digits, about 1e-12 V at 1 V), so that rounding cannot read as growth.
+    A mode that stays under 1 nV at 58-60 ns is not seen.
 
 The row (kick_growth in signoff/algem.toml) wants growth at most 1. Each node's two levels are
 printed for the log (lines without '='). It fails (exit 1, no figure) when kick.dat is missing,
-garbled or too short, or when a node's ring in W1 is under FLOOR, where a growth cannot be told
-from the simulator's rounding.
+garbled or too short, or when no node's ring stands above FLOOR in either window (undecided).
 
 Usage (by signoff, as the kick bench's post script): python3 benches/kick.py [KICK.DAT]
 """
@@ -29,13 +34,14 @@ import os
 import sys
 
 import numpy as np
+from scipy.signal import savgol_filter
 
 NODES = ["s1i", "s1o", "s2i", "s2o", "s3i", "s3o", "vb", "vccd"]
 STEP = 0.5e-12        # the resampling grid: the deck's own largest time step
-AVG = 1e-9            # moving average taken out: the drift below about 1 GHz
-W1 = (44e-9, 46e-9)   # early late window
+AVG = 1e-9            # span of the cubic fit taken out: the drift below about 2 GHz
+W1 = (38e-9, 40e-9)   # early late window
 W2 = (58e-9, 60e-9)   # late window
-FLOOR = 1e-12         # V: a ring under this in W1 is not measurable
+FLOOR = 1e-9          # V: a ring under this is not told from the simulator's rounding
 
 
 class KickError(Exception):
@@ -66,7 +72,7 @@ def read_kick(path, nodes=NODES):
 
 
 def ring_levels(t, v, w1=W1, w2=W2, step=STEP, avg=AVG):
-    """RMS of the ring (v less its centred moving average over avg) in windows w1 and w2."""
+    """RMS of the ring (v less its centred cubic fit over avg) in windows w1 and w2."""
     lo, hi = w1[0] - avg, w2[1] + avg / 2 + 2 * step
     if t[0] > lo or t[-1] < hi:
         raise KickError(f"kick: the data span {t[0]:.3g}-{t[-1]:.3g} s does not cover "
@@ -74,7 +80,7 @@ def ring_levels(t, v, w1=W1, w2=W2, step=STEP, avg=AVG):
     grid = np.arange(lo, hi - step, step)
     vg = np.interp(grid, t, v)
     n = int(round(avg / step)) | 1                  # an odd count: centred
-    ring = vg - np.convolve(vg, np.ones(n) / n, mode="same")
+    ring = vg - savgol_filter(vg, n, 3)
 
     def rms(w):
         m = (grid >= w[0]) & (grid < w[1])
@@ -83,18 +89,22 @@ def ring_levels(t, v, w1=W1, w2=W2, step=STEP, avg=AVG):
 
 
 def growth(t, volts, floor=FLOOR):
-    """The largest RMS(W2) / RMS(W1) over the nodes, the node that gives it, and each node's
-    (RMS W1, RMS W2). Raises KickError where a node's W1 ring is under floor."""
+    """The largest max(RMS W2, floor) / max(RMS W1, floor) over the nodes whose ring stands
+    above floor in either window, the node that gives it, and each node's (RMS W1, RMS W2).
+    Raises KickError when no node's ring stands above floor."""
     levels = {}
     worst, worst_node = -math.inf, None
     for node, v in volts.items():
         r1, r2 = ring_levels(t, v)
-        if not r1 > floor:
-            raise KickError(f"kick: node {node}: ring {r1:.3g} V in W1 is under the "
-                            f"{floor:g} V floor, so its growth is undecided")
         levels[node] = (r1, r2)
-        if r2 / r1 > worst:
-            worst, worst_node = r2 / r1, node
+        if max(r1, r2) <= floor:
+            continue
+        ratio = max(r2, floor) / max(r1, floor)
+        if ratio > worst:
+            worst, worst_node = ratio, node
+    if worst_node is None:
+        raise KickError(f"kick: no node's ring stands above the {floor:g} V floor in either "
+                        "window, so growth is undecided")
     return worst, worst_node, levels
 
 
@@ -115,7 +125,9 @@ def main(argv=None):
         print(err, file=sys.stderr)
         return 1
     for n, (r1, r2) in levels.items():
-        print(f"kick {n}: ring {r1:.3e} V at 44-46 ns, {r2:.3e} V at 58-60 ns, ratio {r2 / r1:.3f}")
+        what = (f"ratio {max(r2, FLOOR) / max(r1, FLOOR):.3f}" if max(r1, r2) > FLOOR
+                else "under the floor in both, left out")
+        print(f"kick {n}: ring {r1:.3e} V at 38-40 ns, {r2:.3e} V at 58-60 ns, {what}")
     print(f"kick: the largest ratio is at {node}")
     print(f"growth = {worst:.4f}")
     return 0

@@ -147,3 +147,150 @@ Second review (S1-S3)
        the feed routes; design/gmax.py includes le and lx2 in the embedding it solves.
      - design/gmax.py and review/cores.py (agree within 0.3%); every RF row. Updating the
        inductances from drawn lengths comes with the layout (signoff/pending: pa_out_layout).
+
+Review of revision 2 (V1-V5)
+-----------------------------
+
+The second reading of the plan after the first build (revision 2) found five faults; each is
+restated here in the project's words with the test or run that covers it and what that run
+printed. "Extracted" means pa_out's Magic C-only extraction, which every bench of the macro
+now simulates; the other cells are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, and what it printed
+   * - V1
+     - high
+     - Comparing the late envelope of a kick's response with the early one measures how hard
+       the kick struck a mode, not whether it grows: a slowly growing mode started 30 dB
+       under the in-band ring reads as a pass for many ns.
+     - benches/kick.sp kicks the whole chain, enabled and biased, at the six planes, VB and
+       vccd (2 ps, 1 mA, staggered 0.5 ns from 30 ns); benches/kick.py takes out a cubic fit
+       over 1 ns (the bias and thermal drift) and compares the ring's RMS at 58-60 ns with
+       38-40 ns at every node whose ring stands over a 1 nV floor (a stable chain leaves
+       1e-10 to 2e-10 V of rounding there). Row kick_growth (at most 1), one run a corner.
+     - tests/test_kick.py: a 5 mV in-band ring with a 20 GHz tone growing with tau = 4.8 ns
+       from 30 dB under it reads exp(20/4.8) = 64 within 5% (unstable); a damped ring reads
+       under 1; a growth by two reads 2.0 within 3%; a steady tone under a drift 300 times
+       larger reads 1.00; a mode growing from under the floor is seen; missing, garbled,
+       short or all-silent data fail. Row kick_growth at every corner: figures in the CI run
+       named in the README (a moving average in its place read 2.22 at slow_hot on drift
+       under 1 nV, doc/failures.rst).
+   * - V2
+     - medium-high
+     - The same injected current per unit at the middle of a split base feed leaves half of
+       stage 2's ripple (5 dB becomes about 11 dB); smaller DC blocks cost over 0.2 dB of S21.
+     - Equal base ripple per unit: every base gets the same capacitance to the rail per
+       transistor unit (cu, set by stage 2's block and X2, 37.8 fF), stages 1 and 3 through
+       cold injections at the middle of split base feeds scaled by (R1 + R2) / R1, Qref
+       through a 5 um MIM at its base; the phases matched by rppd lags and a lead on stage 2's
+       feed; Ccomp's zero lowered for the loop's margin.
+     - review/bases.sp (make review) prints each base's ripple at the five corners: with VB
+       held, 374-428 uV per 1% of VCC at the stages' bases and 357-413 uV at Qref's at tt and
+       fast_cold (before: 70, 372, 230 and 36 uV at tt). Row ripple_rejection_db, extracted:
+       25.2 (tt), 26.4 (slow_cold), 28.8 (slow_hot), 23.1 (fast_cold), 27.4 dB (fast_hot)
+       (signoff sim ripple at each corner); S21 cost at most 0.14 dB (fast_cold, schematic).
+   * - V3
+     - medium-high
+     - A C-only extraction gives the routes from pa_out's pins to the device no inductance, so
+       the extracted rows read the same for a 5 um or a 40 um base route.
+     - layout/pa_out.py writes every RF route it draws (base, collector, emitter, X2 plates)
+       as series inductance at 0.8 pH/um into the generated layout/pa_out_routes.spice;
+       circuit/stage3.spice puts them at pa_out's pins and shortens X1 and X3 by the same.
+       Longest route: the base, 12.71 um (5.08 pH with the two halves in parallel).
+     - ``signoff sim review/review.toml sparam --corner tt --at pa3_lb=32e-12`` (a 40 um base
+       route): S21 least 17.83 dB against 18.71 dB with the drawn 12.7 um (extracted, the
+       matches before their refit on the extracted cell). The emitter bus as drawn (4.16 pH)
+       replaced the plan's 2 pH estimate and cost 0.31 dB at tt (doc/failures.rst).
+   * - V4
+     - medium
+     - The pa_out-alone wake row cannot see thermal tracking: each transistor heats only
+       itself; heat reaching Qref from stage 3 after 100 ns would move every current.
+     - Qref drawn between stage 3's two Nx=5 halves in one orientation with dummies at both
+       ends and the same metal over all (10.4 um centre to centre); the pa_wake bench loads
+       VB with core 1's and core 2's base feeds. review/thermal.sp couples the thermal nodes
+       of the halves and Qref through Rc = Ri Rj / Rm, Rm = 1 / (2 pi k s) with k = 148 W/(m K),
+       delayed by s^2 / D (1.35 us at 10.4 um).
+     - ``signoff sim review/review.toml thermal`` (schematic pa_out): coupled, Qref runs 0.33 K
+       warmer at 10 us (11.63 against 11.30 K at tt) and the stages' currents move 0.57-0.98%
+       from 100 ns after EN to 10 us at tt, 0.11-0.21% at slow_hot; uncoupled under 0.06%.
+       Inside the 5% band. Row pa_out_wake_ns (signoff/pa_out.toml, extracted): met at every
+       corner in the CI run named in the README.
+   * - V5
+     - medium-high
+     - The output-power margin is thin and the S-parameter mismatch row cannot see it: one
+       Qref unit sets 8-10 stage units; 1 mV of offset moves stage 3's current by about 3%.
+     - Locked row op1db_dbm_mc (5 samples at slow_hot); p1db prints each stage's
+       Ic / (Nx IREF); schematic aim +2 dBm at slow_hot.
+     - Not met: OP1dB -2.19 dBm at slow_hot on the schematic (p1db --corner slow_hot, before
+       the extracted refit), samples -2.66 to -0.98 dBm; Ic / (Nx IREF) over the samples
+       0.864-1.142 (stage 1), 0.967-1.176 (stage 2), 0.932-1.116 (stage 3). Four attempts in
+       signoff/pending. A replica of 2-4 units was not tried: Qref at one unit keeps its
+       density and heating per unit equal to the stages', which the ripple fix relies on.
+
+Closing the corners (revision 2, parts 1-5)
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - item
+     - what was done
+     - run, and what it printed
+   * - Gain where it is least
+     - design/gmax.py characterises the cores from 1 to 299 GHz, stage 3 as two Nx=5 halves;
+       ``--networks`` chooses cores 1 and 2 jointly with the networks; design/match.py prints
+       each network's loss at tt and slow_hot and refits the matches on the extracted pa_out.
+     - Not met. The joint choice gave lower-Q ports (networks 0.3-1.9 dB each) but cores with
+       K < 0 near 200 GHz; with a stability rule only the dual-peak points remain. Network
+       loss (match.py, worst over the band, extracted pa_out): match_in 2.67, match_12 2.17,
+       match_23 3.74, match_out 0.49 dB at tt (9.06 in all against the 4 dB aim); 7.68 in all at
+       slow_hot. S21 least at slow_hot 10.25 dB against the 13 dB aim.
+   * - Dual peak
+     - The embedding as built cannot put A = -G at both peaks: at A = -G the device needs a
+       base-collector feedback of (Y21 + G Y12) / (1 + G), a negative capacitance of a few fF
+       that grows with frequency, and with series lines for X1 and X3 and a capacitor for X2
+       that means a line reactance falling by about 0.85 from 125 to 145 GHz, which a line
+       gives only past 90 deg. The closest point is kept.
+     - design/gmax.py: core 1 at fast_cold 3.9 dB short of G at 125 GHz and 2.5 dB at 145 GHz;
+       MAG per core at tt 9.57 / 9.35 / 8.70 dB at 125 / 135 / 145 GHz (a droop, not two
+       peaks); the chain at tt is flat within 1.0 dB from 125 to 145 GHz (match.py's chain
+       18.66-19.68 dB). The neutralized differential stage's cross-coupled capacitors give
+       exactly this negative capacitance (signoff/pending: dual_peak_embedding).
+   * - Output power
+     - Higher stage currents (stage 2 at 10 mA, stage 3 at 20 mA), and refits, tried.
+     - Not met (signoff/pending: op1db_dbm). Peak Vce at P1dB: 1.77 V at fast_cold (samples
+       1.73-1.84 V), 1.68 V at fast_hot. The card's 1.6 V is BVceo; a unit fed through its
+       20 kohm R_B unit (/tmp DC sweep, hbt_bcs) keeps a positive base current to 1.85 V at
+       -20 C and 1.90 V at 85 C, so the limit stated is 1.8 V at the fast corners: met
+       nominally; the highest fast_cold mismatch sample (1.84 V) is over it. No run here shows
+       how much the RF peak's shortness adds.
+   * - Ripple rejection
+     - V2 above.
+     - Met at every corner, 23.1 dB least (fast_cold).
+   * - Stability between stages
+     - V1 above. The 50 ohm count (benches/interstage.py) is still printed and no row holds
+       it: a side ended by 50 ohm can have right half-plane poles of its own, so a
+       counter-clockwise winding counts those, not the chain's, and leaves the plane
+       undecided.
+     - Row kick_growth at every corner (CI run named in the README).
+   * - Crossings
+     - ``make crossings`` (review/review.toml): sparam, loop, ripple, wake and off once at
+       slow_cold, at ff/bcs 85 C with VCC 1.1 V and VDDIO 3.0 V, with res and cap wcs against
+       ff MOS and bcs HBT, and with res and cap bcs against ss MOS and wcs HBT (typical supply
+       and 27 C), pa_out extracted.
+     - Every block works and every row of these benches is met there. slow_cold: S21 15.55 dB,
+       PM 77.7 deg, ripple 26.4 dB, wake 20.1 ns. Fast and hot at low supply: 19.82 dB, 67.5 deg,
+       23.8 dB, 14.3 ns. Passives slow, devices fast: 25.14 dB, K 13.3 (mismatch samples down
+       to 3.5), 65.0 deg, 22.2 dB, 20.4 ns; its S11 is -1.2 dB and one sample's 3 dB bandwidth
+       11.4 GHz (the row holds bandwidth at tt only). Passives fast, devices slow: 12.19 dB,
+       82.5 deg, 28.6 dB, 14.1 ns. Off current at most 0.0042 uA. Before the ripple fix the
+       same crossings missed the ripple row (3.2-10.3 dB) and the passives-slow crossing had
+       K down to 1.03 in a sample.

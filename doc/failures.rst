@@ -71,7 +71,7 @@ Damped input stubs at the stage inputs
 Bias mirror and enable (cells/pa_out.spice, cells/enable.spice)
 ---------------------------------------------------------------
 
-Ripple rejection through the interstage DC blocks (open)
+Ripple rejection through the interstage DC blocks (closed: see part 3 below)
   Cause: the interstage blocks couple each upstream collector (the rippling rail below RF)
   into the next stage's base, fed through kohms of R_B; Qref sees no such injection, so the
   loop does not correct it: 15.6 dB at tt with 7 um blocks; 6.7 dB at tt and 4.8 dB at
@@ -81,7 +81,8 @@ Ripple rejection through the interstage DC blocks (open)
   sides by formula): 25.1 dB at tt, 22.4 dB at fast_cold (/tmp trial on the sign-off's decks),
   but the rppd's end capacitance (about 2 fF) on the high-Q stage inputs cost 0.89 dB of S21 at
   tt (the slow_hot S21 row, 10.29 dB, would fail) and the loop fell to 49.6 deg at fast_cold.
-  Not kept; the row stays open (signoff/pending).
+  Not kept. Fixed by equal base ripple per unit entered cold at RF (section "Ripple rejection,
+  part 3" below).
 
 Own-collector coupling into the bases
   Cause: each stage's X2 and Cbc couple its rippling collector into its base through R_B; Qref
@@ -356,3 +357,54 @@ Peak Vce at P1dB against breakdown (a check, no failure)
   base current even at DC. ``p1db`` read 1.77 V at fast_cold (mismatch 1.73-1.84 V) and
   1.68 V at fast_hot (1.66-1.74 V): met nominally; the highest fast_cold mismatch sample
   (1.84 V) is over it.
+
+Stability between stages, pa_out alone, the extracted macro
+-----------------------------------------------------------
+
+Runs named below are ``signoff sim signoff/algem.toml BENCH --corner C`` (or
+``signoff/pa_out.toml`` for pa_wake); "extracted" means with pa_out's Magic C-only extraction,
+as every bench of the macro now runs it.
+
+Trapezoidal ringing held the kick bench's late windows up
+  Cause: the first kick deck let the step grow to 10 ps after the kicks; trapezoidal
+  integration then rang at the step's Nyquist (50 GHz, with sidebands) at about 1 uV, so the
+  late windows of the high-passed response did not fall (s2o at 1.2 uV from 50 to 78 ns at tt).
+  Fix: the step capped at 0.5 ps (110 s a corner): the late ring then falls steadily, 0.36 of
+  itself from 44-46 ns to 58-60 ns at tt and 0.40 at fast_cold.
+
+A growth in dB cannot be the kick row's figure
+  Cause: a stable chain reads a negative growth in dB, and a lone max met only by a negative
+  figure fails in signoff (the figure looks like a sign slip). Fix: the figure is the ratio
+  of the two windows' ring (under 1: it dies), row kick_growth at most 1.
+
+The kick row read 2.22 at slow_hot on drift and rounding
+  Cause: with the macro extracted and the ripple fix in, the whole run of .ci/run on a clean
+  clone (before this fix) read growth 2.22 at slow_hot at s1o: its ring went from 0.25 nV at
+  44-46 ns to 0.56 nV at 58-60 ns, all of it below 1 GHz, where the 1 ns moving average had
+  left the curvature of the bias drift; every node with a measurable ring decayed. A cubic
+  Savitzky-Golay fit in place of the moving average took the drift out and left every node at
+  1e-10 to 2e-10 V in the late windows at every corner, the simulator's own rounding (the
+  same with 12 written digits), far under the early ring. Fix: a 1 nV floor, nodes under it
+  in both windows left out, no node above it an undecided run (the bench fails), and the
+  first window moved to 38-40 ns, where the slower rings still stand over the floor: growth
+  0.73 at slow_hot, 0.76 at tt and fast_cold (kick.py on those runs' waveforms).
+
+pa_wake failed its operating point at fast_hot
+  Cause: core 1 and core 2, loading VB as in the chain, had their X2 plates on nodes of their
+  own with no DC path: "singular matrix" at xc2.x2a, x2b, and the transient operating point
+  failed at fast_hot. Fix: X1 and X3 are DC shorts in the chain, so the plates sit on the
+  base and the collector in the bench: 10.2 ns at fast_hot, 12.4 ns at tt (schematic).
+
+The route include could not be found from design/match.py's decks
+  Cause: circuit/stage3.spice included layout/pa_out_routes.spice by a project-relative path,
+  which ngspice resolves from the run folder; match.py's decks run elsewhere and stopped.
+  Fix: the configurations' [spice] include gives the route include (as it gives the line model
+  and the embedding values), and match.py includes it by its absolute path.
+
+The extracted pa_out cost 0.6 dB of S21 at slow_hot
+  Cause: the drawn stage-3 device carries 13.3 fF on its base and 8.7 fF on its collector
+  (the schematic's estimate was 1.2 and 2 fF): sparam at slow_hot 10.74 dB on the schematic,
+  10.13 dB extracted (mismatch samples 8.44 to 10.37 dB). Fix (partial): the matches refitted
+  by design/match.py on the stages with the extracted cell (``make design``): 10.25 dB at
+  slow_hot, 18.15 dB at tt; the mismatch row at slow_hot stays open (signoff/pending).
+

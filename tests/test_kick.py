@@ -48,8 +48,8 @@ def write_dat(path, volts):
 def test_damped_ring_reads_stable():
     v = inband() + drift() + ring(20e9, 5e-9, 1e-4)
     r1, r2 = kick.ring_levels(T, v)
-    # the slow mode decays by exp(-14 ns / 5 ns) between the window centres
-    assert r2 / r1 == pytest.approx(math.exp(-14 / 5), rel=0.05)
+    # the slow mode decays by exp(-20 ns / 5 ns) between the window centres
+    assert r2 / r1 == pytest.approx(math.exp(-20 / 5), rel=0.05)
     assert r2 / r1 < 1
 
 
@@ -58,13 +58,13 @@ def test_decaying_ring_with_slowly_growing_tone_reads_unstable():
     # mode of Q = -300): the early ring hides it, the late windows do not
     v = inband() + drift() + ring(20e9, -4.8e-9, 5e-3 * 10 ** (-30 / 20))
     r1, r2 = kick.ring_levels(T, v)
-    assert r2 / r1 == pytest.approx(math.exp(14 / 4.8), rel=0.05)
+    assert r2 / r1 == pytest.approx(math.exp(20 / 4.8), rel=0.05)
     assert r2 / r1 > 1
 
 
 def test_growth_by_two_reads_two():
-    # grows by exactly 2 between the window centres (45 and 59 ns); a halving reads one half
-    tau = 14e-9 / math.log(2)
+    # grows by exactly 2 between the window centres (39 and 59 ns); a halving reads one half
+    tau = 20e-9 / math.log(2)
     r1, r2 = kick.ring_levels(T, drift() + ring(3e9, -tau, 1e-6))
     assert r2 / r1 == pytest.approx(2.0, rel=0.03)
     r1, r2 = kick.ring_levels(T, drift() + ring(3e9, tau, 1e-6))
@@ -84,7 +84,7 @@ def test_worst_node_in_both_orders():
         volts = {order[0]: grow, order[1]: decay}
         worst, node, levels = kick.growth(T, volts)
         assert node == order[0]
-        assert worst == pytest.approx(math.exp(14 / 20), rel=0.05)
+        assert worst == pytest.approx(math.exp(20 / 20), rel=0.05)
 
 
 def test_main_prints_growth(tmp_path, capsys):
@@ -97,7 +97,7 @@ def test_main_prints_growth(tmp_path, capsys):
     assert "largest ratio is at s2o" in out
     line = [l for l in out.splitlines() if l.startswith("growth = ")]
     assert len(line) == 1
-    assert float(line[0].split("=")[1]) == pytest.approx(math.exp(14 / 30), rel=0.05)
+    assert float(line[0].split("=")[1]) == pytest.approx(math.exp(20 / 30), rel=0.05)
 
 
 def test_missing_file_fails(tmp_path, capsys):
@@ -123,6 +123,29 @@ def test_short_run_fails(tmp_path):
     assert kick.main([str(path)]) == 1
 
 
-def test_silent_node_is_undecided():
+def test_all_silent_is_undecided():
+    # no node stands above the 1 nV floor: nothing can show growth, so no figure
     with pytest.raises(kick.KickError):
-        kick.growth(T, {"a": np.zeros_like(T)})
+        kick.growth(T, {"a": np.zeros_like(T), "b": drift() + ring(5e9, -20e-9, 1e-14)})
+
+
+def test_silent_node_is_left_out_in_both_orders():
+    # a node under the floor in both windows (0.1 nV ring) is left out; a decaying node above
+    # it sets the figure, whichever comes first
+    silent = drift() + ring(5e9, 1e-6, 1e-10)
+    decay = drift() + ring(5e9, 10e-9, 1e-5)
+    for volts in ({"s": silent, "d": decay}, {"d": decay, "s": silent}):
+        worst, node, _ = kick.growth(T, volts)
+        assert node == "d"
+        assert worst == pytest.approx(math.exp(-20 / 10), rel=0.05)
+
+
+def test_growth_from_under_the_floor_is_seen():
+    # a mode at 0.1 nV at 39 ns that grows with tau = 4 ns stands at 15 nV by 59 ns: the floor
+    # (1 nV) stands in for its early level, so it reads 15 / 1 = about 15, not 1
+    v = drift() + ring(5e9, -4e-9, 1e-10 * math.exp(-9 / 4))
+    worst, node, levels = kick.growth(T, {"g": v})
+    r1, r2 = levels["g"]
+    assert r1 < kick.FLOOR < r2
+    assert worst == pytest.approx(r2 / kick.FLOOR, rel=1e-9)
+    assert worst > 10
