@@ -5,8 +5,10 @@ Algem is a transmit driver macro for a short-range radio chip on IHP SG13G2. It 
 three-element Gmax embedding, between lumped-line matches to 50 ohm. A beta-helper bias mirror
 on the 3.3 V I/O rail biases every base from a reference current, so the stages' currents track
 a replica transistor over process, temperature and the rail. One enable pin sleeps the macro
-between bursts. It is delivered as hand-written ngspice netlists with its benches; the output
-stage's layout and a Verilog-A model come next (see the open items below).
+between bursts. It is delivered as hand-written ngspice netlists with their benches, and the
+output stage with its bias mirror (pa_out) as a drawn layout: `layout/pa_out.py` (klayout.db)
+draws it, and every bench of the macro simulates its C-only extraction with the inductances of
+its drawn RF routes. A Verilog-A model and the datasheet come next (see the open items below).
 
 ## Block diagram
 
@@ -22,47 +24,63 @@ RFIN -[match_in]-[stage1]-[match_12]-[stage2]-[match_23]-[stage3]-[match_out]- R
 ```
 
 Blocks, one file each: `models/tline.spice` (the lumped line), `cells/core1.spice`,
-`cells/core2.spice`, `cells/pa_out.spice` (stage-3 core, Qref with its cascode, the hv
-follower, switch and clamps, Ccomp, VB and VCC decoupling), `cells/enable.spice`; the levels
-above in `circuit/` (`stage1..3`, `match_in`, `match_12`, `match_23`, `match_out`, `algem`).
-The embedding is sized by `design/gmax.py` (writes `design/gmax_values.spice`), the matches by
-`design/match.py` (writes `design/match_values.spice`); both files are generated and say so.
+`cells/core2.spice`, `cells/pa_out.spice` (stage-3 core in two Nx=5 halves, Qref with its
+cascode, the hv follower, switch and clamps, Ccomp, VB and VCC decoupling: kit devices only,
+drawn by `layout/pa_out.py`), `cells/enable.spice`; the levels above in `circuit/` (`stage1..3`,
+`match_in`, `match_12`, `match_23`, `match_out`, `algem`); `circuit/stage3.spice` holds the
+wire inductances around pa_out's pins. The embedding is sized by `design/gmax.py` (writes
+`design/gmax_values.spice`), the matches by `design/match.py` (writes
+`design/match_values.spice`), the drawn routes' inductances by `layout/pa_out.py` (writes
+`layout/pa_out_routes.spice`); these files are generated and say so.
 
 ## Results
 
-From `signoff run signoff/algem.toml` as `.ci/run` ran it on a clean clone at commit 63d7c80
-(its `spec/table.md`), every figure on the **schematic** (transistors; no block is drawn or extracted yet). Corners: tt (1.2 V,
-3.3 V, 27 C), slow_cold and slow_hot (ss/wcs, 1.1 V, 3.0 V, -20/85 C), fast_cold and fast_hot
-(ff/bcs, 1.3 V, 3.6 V, -20/85 C).
+Two runs of `.ci/run` on a clean clone (empty HOME, shared/ beside it) made these figures:
+**run A** at commit 352c71e (every row of the macro) and **run B** at commit @RUNB@ (the kick
+row after its measurement was mended, and `signoff/pa_out.toml`). The circuit is the same in
+both. View: every row of `signoff/algem.toml` simulates pa_out **extracted** (Magic, C only,
+plus `layout/pa_out_routes.spice`) with core 1, core 2 and enable on the schematic; signoff's own
+table calls such a run "schematic", since not every cell is drawn. Corners: tt (1.2 V, 3.3 V,
+27 C), slow_cold and slow_hot (ss/wcs, 1.1 V, 3.0 V, -20/85 C), fast_cold and fast_hot
+(ff/bcs, 1.3 V, 3.6 V, -20/85 C). Margin: the worst figure's distance from the limit, positive
+when met.
 
-| Row | Limit | Worst | Where | Range over corners | Status |
-|---|---|---|---|---|---|
-| Gain of a 135 GHz tone after enable, transient, tt | >= 10 dB | 19.2 dB | tt | | met, schematic |
-| The same, every corner | >= 10 dB | 11.0 dB | slow_hot | 11.0 to 26.2 | met, schematic |
-| S21, least from 125 to 145 GHz | >= 10 dB | 10.3 dB | slow_hot | 10.3 to 26.8 | met, schematic |
-| S21, least, 10 mismatch samples (tt) | >= 10 dB | 18.4 dB | tt sample 7 | 18.4 to 19.8 | met, schematic |
-| 3 dB bandwidth (tt) | >= 20 GHz | 34.6 GHz | tt | | met, schematic |
-| Rollett K, least, 1-300 GHz | > 1 | 34.5 | fast_cold | 34.5 to 227 | met, schematic |
-| \|Delta\|, greatest, 1-300 GHz | < 1 | 0.88 | fast_hot | 0.82 to 0.88 | met, schematic |
-| Output P1dB at 135 GHz | >= 0 dBm | -1.71 dBm | slow_hot | -1.71 to 4.42 | **missed**, schematic |
-| Gain change across VCC 1.1-1.3 V | <= 1 dB | 0.79 dB | slow_hot | 0.53 to 0.79 | met, schematic |
-| Bias-current rejection of VCC ripple, 10 MHz | >= 20 dB | 4.8 dB | fast_cold | 4.8 to 10.0 | **missed**, schematic |
-| Wake-up: every Ic within 5% | <= 100 ns | 12.7 ns | slow_cold | 9.1 to 12.7 | met, schematic |
-| Off current, both rails, 85 C, every supply corner | <= 2 uA | 0.0041 uA | fast_hot, 1.3 V, 3.0 V | | met, schematic |
-| DC power, enabled, idle (tt) | <= 60 mW | 29.6 mW | tt | | met, schematic |
-| Bias-loop phase margin | >= 45 deg | 81.3 deg | fast_cold | 81.3 to 97.6 | met, schematic |
-| Model peak gain against the transistors | <= 1 dB | | | | not built (model) |
-| Model gain 100 ns after enable | <= 1 dB | | | | not built (model) |
-| Interstage loops: encirclements of 1 (project's own row) | 0 | 4 | tt | 0 to 4 | **missed**, schematic |
-| S11, greatest, 125-145 GHz (stretch) | <= -10 dB | -4.0 dB | fast_cold | -10.1 to -4.0 | stretch, missed |
-| Peak Vce of stage 3 at P1dB (reported) | | 1.57 V at tt | | 1.35 to 1.80 | reported |
-| PAE at saturation (stretch) | >= 5 % | 4.9 % | slow_hot | 4.9 to 14.3 | stretch, missed |
+| Row | Limit | Worst | Where | Margin | Range over corners | View | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| Gain of a 135 GHz tone after enable, transient, tt | >= 10 dB | 18.25 dB | tt | +8.25 dB | | pa_out extracted | A | met |
+| The same, every corner | >= 10 dB | 10.46 dB | slow_hot | +0.46 dB | 10.46 to 25.02 | pa_out extracted | A | met |
+| S21, least from 125 to 145 GHz | >= 10 dB | 10.25 dB | slow_hot | +0.25 dB | 10.25 to 25.20 | pa_out extracted | A | met |
+| S21, least, 10 mismatch samples at tt and slow_hot | >= 10 dB | 8.65 dB | slow_hot sample 2 | -1.35 dB | tt 17.1 to 19.4; slow_hot 8.65 to 10.49 | pa_out extracted | A | **missed** |
+| 3 dB bandwidth (tt) | >= 20 GHz | 36.7 GHz | tt | +16.7 GHz | | pa_out extracted | A | met |
+| Rollett K, least, 1-300 GHz | > 1 | 56.8 | fast_cold | +55.8 | 56.8 to 131 | pa_out extracted | A | met |
+| \|Delta\|, greatest, 1-300 GHz | < 1 | 0.881 | fast_hot | +0.119 | 0.822 to 0.881 | pa_out extracted | A | met |
+| Output P1dB at 135 GHz | >= 0 dBm | -2.02 dBm | slow_hot | -2.02 dB | -2.02 to 4.02 | pa_out extracted | A | **missed** |
+| Output P1dB, 5 mismatch samples at slow_hot | >= 0 dBm | -2.76 dBm | slow_hot sample 4 | -2.76 dB | -2.76 to -1.09 | pa_out extracted | A | **missed** |
+| Gain change across VCC 1.1-1.3 V | <= 1 dB | 0.75 dB | slow_hot | +0.25 dB | 0.48 to 0.75 | pa_out extracted | A | met |
+| Bias-current rejection of VCC ripple, 10 MHz | >= 20 dB | 23.1 dB | fast_cold | +3.1 dB | 23.1 to 28.8 | pa_out extracted | A | met |
+| Wake-up: every Ic within 5% | <= 100 ns | 20.1 ns | slow_cold | +79.9 ns | 14.1 to 20.1 | pa_out extracted | A | met |
+| Off current, both rails, 85 C, every supply corner | <= 2 uA | 0.0042 uA | fast_hot, 1.3 V, 3.0 V | +2.0 uA | | pa_out extracted | A | met |
+| DC power, enabled, idle (tt) | <= 60 mW | 29.6 mW | tt | +30.4 mW | | pa_out extracted | A | met |
+| Bias-loop phase margin | >= 45 deg | 58.5 deg | fast_cold | +13.5 deg | 58.5 to 95.8 | pa_out extracted | A | met |
+| Kick: late ring over earlier ring (project's own row) | <= 1 | @KICKW@ | @KICKWHERE@ | @KICKM@ | @KICKR@ | pa_out extracted | B | @KICKS@ |
+| pa_out alone: stage 3's Ic within 5% after its enable inputs | <= 100 ns | @PAW@ | @PAWHERE@ | @PAM@ | @PAR@ | extracted | B | @PAS@ |
+| pa_out: DRC errors / LVS | 0 / match | @DRC@ | | | | drawn | B | @DRCS@ |
+| Model peak gain against the transistors | <= 1 dB | | | | | model | | not built |
+| Model gain 100 ns after enable | <= 1 dB | | | | | model | | not built |
+| S11, greatest, 125-145 GHz (stretch) | <= -10 dB | -2.5 dB | fast_cold | -7.5 dB | -6.5 to -2.5 | pa_out extracted | A | stretch, missed |
+| PAE at saturation (stretch) | >= 5 % | 4.6 % | slow_hot | -0.4 % | 4.6 to 14.8 | pa_out extracted | A | stretch, missed |
+| Peak Vce of stage 3 at P1dB (reported) | | 1.73 V | fast_cold | | 1.32 to 1.73 | pa_out extracted | A | reported |
 
-The verdict of that run was SIGNOFF OPEN: every row that fails is on `signoff/pending`; it
-is not signed off. Peak Vce at compression exceeds the card's 1.6 V at fast_cold (1.80 V) and fast_hot.
-The open items, each with its best figure and reason, are in `signoff/pending` (CI prints it):
-OP1dB at slow_hot, ripple rejection, the interstage count, the model rows, the layout of
-pa_out, the Verilog-A model, the planted faults, the flat dual-peak embedding and the datasheet.
+The verdict of each configuration in run B is its log's last line: @VERDICTS@. Only SIGNOFF
+PASS is signed off; SIGNOFF OPEN means that every item that fails is on `signoff/pending`.
+Peak Vce at compression (1.73 V at fast_cold) is over the card's 1.6 V BVceo; a unit fed
+through its R_B keeps a positive base current to 1.85 V, and doc/design_review.rst states the
+limit taken (1.8 V at the fast corners). The open items, each with its best figure, reason and
+recorded attempts, are in `signoff/pending` (CI prints it): OP1dB at slow_hot and its mismatch
+row, S21 under mismatch at slow_hot (the four matches lose about 9 dB at tt, against the 2.8 dB
+planned), the model rows, the Verilog-A model and its fault, the flat dual-peak embedding and
+the datasheet. The crossings of the specification's ranges (`make crossings`) ran once; their
+record is in doc/design_review.rst.
 
 ## Pins
 
@@ -77,23 +95,29 @@ pa_out, the Verilog-A model, the planted faults, the flat dual-peak embedding an
 
 ## Tools and commands
 
-The project needs the sign-off command `signoff` (on this machine's image), ngspice, the IHP
-SG13G2 kit under `$PDK_ROOT`, python3 with the packages in `requirements.txt`, and make.
+The project needs the sign-off command `signoff` (on this machine's image), ngspice, KLayout,
+the IHP SG13G2 kit under `$PDK_ROOT`, python3 with the packages in `requirements.txt`, and make.
 `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only
 **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything that fails is on
 `signoff/pending`).
 
     make            # the main job: the whole amplifier's function bench at tt, printing its gain
-    make test       # pytest, then `signoff run` whole on each configuration in signoff/ (what CI runs)
+    make test       # draw pa_out, pytest, then `signoff run` whole on each configuration in
+                    # signoff/ (what CI runs): signoff/algem.toml (the macro) and
+                    # signoff/pa_out.toml (pa_out drawn: DRC, LVS, its wake row extracted)
 
 While designing, one bench at one corner: `signoff sim signoff/algem.toml BENCH --corner tt`.
-`make design` re-runs the two design scripts; `make review` runs the review runs recorded in
-`doc/design_review.rst`. CI (`.ci/run`) installs what it uses, prints the open items, runs
+`make layout` draws pa_out (build/gds/pa_out.gds, never committed) and rewrites the generated
+route include; `make figures` its picture. `make design` re-runs the two design scripts (the
+matches on the stages with pa_out extracted); `make review` and `make crossings` run the review
+runs recorded in `doc/design_review.rst`. CI (`.ci/run`) installs what it uses, prints the open items, runs
 `make test`, each bench's run time and its own wall time.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan (R1-R10, S1-S3), each case's fix and the run
-  that covers it, with what it printed.
+- `doc/design_review.rst`: the reviews of the plan (R1-R10, S1-S3, and V1-V5 of its revision 2),
+  each case's fix and the run that covers it, with what it printed; the record of closing the
+  corners (gain, dual peak, output power, ripple, stability, crossings).
 - `doc/failures.rst`: each design failure met, with its cause and fix.
 - `doc/figures/gmax_curves.png`: X1 and X3 against X2 at both peaks (design/gmax.py).
+- `doc/figures/pa_out_layout.png`: the drawn pa_out (layout/plot.py, from layout/pa_out.py's GDS).
