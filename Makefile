@@ -4,9 +4,11 @@
 #                 design/gmax_values.spice), then the matches on the embedded stages with pa_out
 #                 extracted (design/match.py writes design/match_values.spice)
 #   make layout   draw pa_out: layout/pa_out.py writes build/gds/pa_out.gds and the generated
-#                 route include layout/pa_out_routes.spice; layout/plot.py its picture
+#                 route include layout/pa_out_routes.spice (make figures: its picture, by
+#                 layout/plot.py, in doc/figures/pa_out_layout.png)
 #   make test     the layout, pytest, then `signoff run` whole on each configuration in signoff/
-#   make review   the review runs of doc/design_review.rst (operating points, sequencing, cores)
+#   make review   the review runs of doc/design_review.rst (operating points, sequencing, base
+#                 ripple, cores, thermal coupling, the lengthened base route)
 #   make crossings  each block's shortest benches once at the crossings of the specification's
 #                 ranges (review/review.toml: slow_cold, fast and hot at low supply, passives
 #                 against transistors both ways); the log is build/crossings.log. Outside CI.

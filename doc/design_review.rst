@@ -55,9 +55,9 @@ printed. All runs are on the schematic (pa_out is not drawn yet). ``make review`
      - Rejection by tracking: Qref at the stages' density and Vce, base feeds under 3 VT,
        VB <= 1.3 V.
      - review/op.sp: VB 0.84-0.97 V; X at most VDDIO - 0.3 V with 0.66 V to spare at slow_cold.
-       Row ripple_rejection_db: 6.7 dB at tt, 4.8 dB at fast_cold, missed: the interstage DC
-       blocks inject ripple that Qref does not see (two attempts in doc/failures.rst; open in
-       signoff/pending).
+       Row ripple_rejection_db: first 6.7 dB at tt and 4.8 dB at fast_cold, missed (the
+       interstage DC blocks inject ripple that Qref does not see); with equal base ripple per
+       unit (V2 below) 23.1 to 28.8 dB, met at every corner (.ci/run at 559c74d).
    * - R6
      - medium
      - Base-feed resistance does not stabilise the cores below the band.
@@ -71,7 +71,9 @@ printed. All runs are on the schematic (pa_out is not drawn yet). ``make review`
      - Bias-loop phase margin about 22 deg at fast_cold.
      - Ccomp at X with a series rppd, sized at fast_cold; fixed sink current for the follower.
      - Row bias_loop_pm_deg: 91.4 deg at tt, 81.3 deg at fast_cold (least), 97.6 deg at
-       slow_hot. Row wake_ns: 9.1-12.7 ns (slow_cold the longest).
+       slow_hot at the first build; after the ripple fix (Qref's ripple share at its base,
+       Ccomp's zero lowered) 58.5 deg at fast_cold (least) to 95.8 deg. Row wake_ns: 9.1-12.7 ns
+       at the first build, 14.1-20.1 ns now (slow_cold the longest; .ci/run at 559c74d).
    * - R8
      - medium
      - CPU of the whole run with faults near 26-29 min on 8 cores.
@@ -121,11 +123,11 @@ Second review (S1-S3)
        Nyquist winding about 1, counted with its sign; the project's row
        interstage_encirclements wants 0. review/cores.py prints each stage's K and least K over
        1-300 GHz at every corner.
-     - Row interstage_encirclements at tt: 4, missed. Planes s1i, s1o, s2i and s3o wind 0;
-       s2o winds +4 and s3i +2, both counter-clockwise, which counts right half-plane poles of
-       a side ended by 50 ohm, so those planes' own natural frequencies are not decided by it.
-       A 10 ps current kick of the whole chain at s1i, s2o and s3i (tt and fast_cold, /tmp
-       trial) decayed within 2 ns. Open: signoff/pending.
+     - Row interstage_encirclements at tt: 4, missed at the first build. Planes s1i, s1o, s2i
+       and s3o wind 0; s2o winds +4 and s3i +2, both counter-clockwise, which counts right
+       half-plane poles of a side ended by 50 ohm, so those planes' own natural frequencies
+       are not decided by it. The row is replaced by the kick row (V1 below), which decides:
+       met at every corner; the count stays a bench for a look by hand.
    * - S2
      - high
      - An ideal VCC source makes the collector-feed nodes an AC ground from 1 to 300 GHz: the
@@ -154,7 +156,8 @@ Review of revision 2 (V1-V5)
 The second reading of the plan after the first build (revision 2) found five faults; each is
 restated here in the project's words with the test or run that covers it and what that run
 printed. "Extracted" means pa_out's Magic C-only extraction, which every bench of the macro
-now simulates; the other cells are schematic.
+now simulates; the other cells are schematic. Row figures named ".ci/run at 559c74d" come from
+that clean-clone run (README).
 
 .. list-table::
    :header-rows: 1
@@ -179,8 +182,8 @@ now simulates; the other cells are schematic.
        from 30 dB under it reads exp(20/4.8) = 64 within 5% (unstable); a damped ring reads
        under 1; a growth by two reads 2.0 within 3%; a steady tone under a drift 300 times
        larger reads 1.00; a mode growing from under the floor is seen; missing, garbled,
-       short or all-silent data fail. Row kick_growth at every corner: figures in the CI run
-       named in the README (a moving average in its place read 2.22 at slow_hot on drift
+       short or all-silent data fail. Row kick_growth, .ci/run at 559c74d: 0.050 to 0.779,
+       met at every corner (a moving average in its place read 2.22 at slow_hot on drift
        under 1 nV, doc/failures.rst).
    * - V2
      - medium-high
@@ -220,8 +223,8 @@ now simulates; the other cells are schematic.
      - ``signoff sim review/review.toml thermal`` (schematic pa_out): coupled, Qref runs 0.33 K
        warmer at 10 us (11.63 against 11.30 K at tt) and the stages' currents move 0.57-0.98%
        from 100 ns after EN to 10 us at tt, 0.11-0.21% at slow_hot; uncoupled under 0.06%.
-       Inside the 5% band. Row pa_out_wake_ns (signoff/pa_out.toml, extracted): met at every
-       corner in the CI run named in the README.
+       Inside the 5% band. Row pa_out_wake_ns (signoff/pa_out.toml, extracted), .ci/run at
+       559c74d: 10.1 to 14.7 ns (slow_cold the longest), met at every corner.
    * - V5
      - medium-high
      - The output-power margin is thin and the S-parameter mismatch row cannot see it: one
@@ -276,11 +279,12 @@ Closing the corners (revision 2, parts 1-5)
      - V2 above.
      - Met at every corner, 23.1 dB least (fast_cold).
    * - Stability between stages
-     - V1 above. The 50 ohm count (benches/interstage.py) is still printed and no row holds
-       it: a side ended by 50 ohm can have right half-plane poles of its own, so a
-       counter-clockwise winding counts those, not the chain's, and leaves the plane
-       undecided.
-     - Row kick_growth at every corner (CI run named in the README).
+     - V1 above. The 50 ohm count (benches/interstage.py) stays a bench for a look by hand
+       (signoff sim only; no row holds it, so signoff run does not run it): a side ended by
+       50 ohm can have right half-plane poles of its own, so a counter-clockwise winding
+       counts those, not the chain's, and leaves the plane undecided.
+     - Row kick_growth, .ci/run on a clean clone at 559c74d: 0.756 (tt), 0.050 (slow_cold),
+       0.726 (slow_hot), 0.757 (fast_cold), 0.779 (fast_hot); met at every corner.
    * - Crossings
      - ``make crossings`` (review/review.toml): sparam, loop, ripple, wake and off once at
        slow_cold, at ff/bcs 85 C with VCC 1.1 V and VDDIO 3.0 V, with res and cap wcs against

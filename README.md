@@ -35,44 +35,50 @@ wire inductances around pa_out's pins. The embedding is sized by `design/gmax.py
 
 ## Results
 
-Two runs of `.ci/run` on a clean clone (empty HOME, shared/ beside it) made these figures:
-**run A** at commit 352c71e (every row of the macro) and **run B** at commit @RUNB@ (the kick
-row after its measurement was mended, and `signoff/pa_out.toml`). The circuit is the same in
-both. View: every row of `signoff/algem.toml` simulates pa_out **extracted** (Magic, C only,
-plus `layout/pa_out_routes.spice`) with core 1, core 2 and enable on the schematic; signoff's own
+From `.ci/run` on a clean clone (empty HOME, shared/ beside it) at commit 559c74d: its
+`build/signoff/*/spec/table.md` and `values.csv` (an earlier clean-clone run at 352c71e, the
+same circuit, printed the same figures for every row but the kick row, whose measurement was
+mended in between; doc/failures.rst). 1171 s of wall time, 125 CPU-min. View: every row of
+`signoff/algem.toml` simulates pa_out **extracted** (Magic, C only, plus
+`layout/pa_out_routes.spice`) with core 1, core 2 and enable on the schematic; signoff's own
 table calls such a run "schematic", since not every cell is drawn. Corners: tt (1.2 V, 3.3 V,
 27 C), slow_cold and slow_hot (ss/wcs, 1.1 V, 3.0 V, -20/85 C), fast_cold and fast_hot
 (ff/bcs, 1.3 V, 3.6 V, -20/85 C). Margin: the worst figure's distance from the limit, positive
 when met.
 
-| Row | Limit | Worst | Where | Margin | Range over corners | View | Run | Status |
-|---|---|---|---|---|---|---|---|---|
-| Gain of a 135 GHz tone after enable, transient, tt | >= 10 dB | 18.25 dB | tt | +8.25 dB | | pa_out extracted | A | met |
-| The same, every corner | >= 10 dB | 10.46 dB | slow_hot | +0.46 dB | 10.46 to 25.02 | pa_out extracted | A | met |
-| S21, least from 125 to 145 GHz | >= 10 dB | 10.25 dB | slow_hot | +0.25 dB | 10.25 to 25.20 | pa_out extracted | A | met |
-| S21, least, 10 mismatch samples at tt and slow_hot | >= 10 dB | 8.65 dB | slow_hot sample 2 | -1.35 dB | tt 17.1 to 19.4; slow_hot 8.65 to 10.49 | pa_out extracted | A | **missed** |
-| 3 dB bandwidth (tt) | >= 20 GHz | 36.7 GHz | tt | +16.7 GHz | | pa_out extracted | A | met |
-| Rollett K, least, 1-300 GHz | > 1 | 56.8 | fast_cold | +55.8 | 56.8 to 131 | pa_out extracted | A | met |
-| \|Delta\|, greatest, 1-300 GHz | < 1 | 0.881 | fast_hot | +0.119 | 0.822 to 0.881 | pa_out extracted | A | met |
-| Output P1dB at 135 GHz | >= 0 dBm | -2.02 dBm | slow_hot | -2.02 dB | -2.02 to 4.02 | pa_out extracted | A | **missed** |
-| Output P1dB, 5 mismatch samples at slow_hot | >= 0 dBm | -2.76 dBm | slow_hot sample 4 | -2.76 dB | -2.76 to -1.09 | pa_out extracted | A | **missed** |
-| Gain change across VCC 1.1-1.3 V | <= 1 dB | 0.75 dB | slow_hot | +0.25 dB | 0.48 to 0.75 | pa_out extracted | A | met |
-| Bias-current rejection of VCC ripple, 10 MHz | >= 20 dB | 23.1 dB | fast_cold | +3.1 dB | 23.1 to 28.8 | pa_out extracted | A | met |
-| Wake-up: every Ic within 5% | <= 100 ns | 20.1 ns | slow_cold | +79.9 ns | 14.1 to 20.1 | pa_out extracted | A | met |
-| Off current, both rails, 85 C, every supply corner | <= 2 uA | 0.0042 uA | fast_hot, 1.3 V, 3.0 V | +2.0 uA | | pa_out extracted | A | met |
-| DC power, enabled, idle (tt) | <= 60 mW | 29.6 mW | tt | +30.4 mW | | pa_out extracted | A | met |
-| Bias-loop phase margin | >= 45 deg | 58.5 deg | fast_cold | +13.5 deg | 58.5 to 95.8 | pa_out extracted | A | met |
-| Kick: late ring over earlier ring (project's own row) | <= 1 | @KICKW@ | @KICKWHERE@ | @KICKM@ | @KICKR@ | pa_out extracted | B | @KICKS@ |
-| pa_out alone: stage 3's Ic within 5% after its enable inputs | <= 100 ns | @PAW@ | @PAWHERE@ | @PAM@ | @PAR@ | extracted | B | @PAS@ |
-| pa_out: DRC errors / LVS | 0 / match | @DRC@ | | | | drawn | B | @DRCS@ |
-| Model peak gain against the transistors | <= 1 dB | | | | | model | | not built |
-| Model gain 100 ns after enable | <= 1 dB | | | | | model | | not built |
-| S11, greatest, 125-145 GHz (stretch) | <= -10 dB | -2.5 dB | fast_cold | -7.5 dB | -6.5 to -2.5 | pa_out extracted | A | stretch, missed |
-| PAE at saturation (stretch) | >= 5 % | 4.6 % | slow_hot | -0.4 % | 4.6 to 14.8 | pa_out extracted | A | stretch, missed |
-| Peak Vce of stage 3 at P1dB (reported) | | 1.73 V | fast_cold | | 1.32 to 1.73 | pa_out extracted | A | reported |
+| Row | Limit | Worst | Where | Margin | Range over corners | View | Status |
+|---|---|---|---|---|---|---|---|
+| Gain of a 135 GHz tone after enable, transient, tt | >= 10 dB | 18.25 dB | tt | +8.25 dB | | pa_out extracted | met |
+| The same, every corner | >= 10 dB | 10.46 dB | slow_hot | +0.46 dB | 10.46 to 25.02 | pa_out extracted | met |
+| S21, least from 125 to 145 GHz | >= 10 dB | 10.25 dB | slow_hot | +0.25 dB | 10.25 to 25.20 | pa_out extracted | met |
+| S21, least, 10 mismatch samples at tt and slow_hot | >= 10 dB | 8.65 dB | slow_hot sample 2 | -1.35 dB | tt 17.1 to 19.4; slow_hot 8.65 to 10.49 | pa_out extracted | **missed** |
+| 3 dB bandwidth (tt) | >= 20 GHz | 36.7 GHz | tt | +16.7 GHz | | pa_out extracted | met |
+| Rollett K, least, 1-300 GHz | > 1 | 56.8 | fast_cold | +55.8 | 56.8 to 131 | pa_out extracted | met |
+| \|Delta\|, greatest, 1-300 GHz | < 1 | 0.881 | fast_hot | +0.119 | 0.822 to 0.881 | pa_out extracted | met |
+| Output P1dB at 135 GHz | >= 0 dBm | -2.02 dBm | slow_hot | -2.02 dB | -2.02 to 4.02 | pa_out extracted | **missed** |
+| Output P1dB, 5 mismatch samples at slow_hot | >= 0 dBm | -2.76 dBm | slow_hot sample 4 | -2.76 dB | -2.76 to -1.09 | pa_out extracted | **missed** |
+| Gain change across VCC 1.1-1.3 V | <= 1 dB | 0.75 dB | slow_hot | +0.25 dB | 0.48 to 0.75 | pa_out extracted | met |
+| Bias-current rejection of VCC ripple, 10 MHz | >= 20 dB | 23.1 dB | fast_cold | +3.1 dB | 23.1 to 28.8 | pa_out extracted | met |
+| Wake-up: every Ic within 5% | <= 100 ns | 20.1 ns | slow_cold | +79.9 ns | 14.1 to 20.1 | pa_out extracted | met |
+| Off current, both rails, 85 C, every supply corner | <= 2 uA | 0.0042 uA | fast_hot, 1.3 V, 3.0 V | +2.0 uA | | pa_out extracted | met |
+| DC power, enabled, idle (tt) | <= 60 mW | 29.6 mW | tt | +30.4 mW | | pa_out extracted | met |
+| Bias-loop phase margin | >= 45 deg | 58.5 deg | fast_cold | +13.5 deg | 58.5 to 95.8 | pa_out extracted | met |
+| Kick: late ring over earlier ring (project's own row) | <= 1 | 0.779 | fast_hot | +0.221 | 0.050 to 0.779 | pa_out extracted | met |
+| pa_out alone: stage 3's Ic within 5% after its enable inputs | <= 100 ns | 14.7 ns | slow_cold | +85.3 ns | 10.1 to 14.7 | pa_out alone, extracted | met |
+| pa_out: DRC errors / LVS (28964 um2) | 0 / match | 0 / match | | | | drawn | met |
+| Model peak gain against the transistors | <= 1 dB | | | | | model | not built |
+| Model gain 100 ns after enable | <= 1 dB | | | | | model | not built |
+| S11, greatest, 125-145 GHz (stretch) | <= -10 dB | -2.5 dB | fast_cold | -7.5 dB | -6.5 to -2.5 | pa_out extracted | stretch, missed |
+| PAE at saturation (stretch) | >= 5 % | 4.6 % | slow_hot | -0.4 % | 4.6 to 14.8 | pa_out extracted | stretch, missed |
+| Peak Vce of stage 3 at P1dB (reported) | | 1.73 V | fast_cold | | 1.32 to 1.73 | pa_out extracted | reported |
 
-The verdict of each configuration in run B is its log's last line: @VERDICTS@. Only SIGNOFF
-PASS is signed off; SIGNOFF OPEN means that every item that fails is on `signoff/pending`.
+The verdicts of that run, as printed on each log's last line: `SIGNOFF OPEN algem (not signed
+off): 2 passed; open: spec; ...` (13 of 18 rows met; every one that fails is on
+`signoff/pending`) and `SIGNOFF PASS pa_out: 6 passed; not applicable: lef, rebuilt, goals`
+(DRC, LVS, extraction, its wake row and the planted LVS fault). The macro is not signed off:
+only SIGNOFF PASS is. The planted circuit fault (core 2's X2 strapped inside its lines) fails
+the S21 row, as it must.
+
 Peak Vce at compression (1.73 V at fast_cold) is over the card's 1.6 V BVceo; a unit fed
 through its R_B keeps a positive base current to 1.85 V, and doc/design_review.rst states the
 limit taken (1.8 V at the fast corners). The open items, each with its best figure, reason and
