@@ -12,16 +12,14 @@ import math
 import os
 import re
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+from standin import KIT, ROOT, VDD, VDDIO
+from standin import deck as standin_deck, run as run_standin
+
 CASES = os.path.join(ROOT, "tests", "cases", "benchmeas")
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice")
-VDD, VDDIO = 1.2, 3.3
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not found")
 
@@ -31,40 +29,19 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 
 def build_deck(bench, standin, params=None):
     """The bench's text with the stand-in in place of the macro and a tt header after its title."""
-    text = open(os.path.join(ROOT, "benches", bench + ".sp")).read()
-    lines = text.split("\n")
-    inc_dut = [i for i, l in enumerate(lines) if l.strip() == ".include circuit/algem.spice"]
-    inc_src = [i for i, l in enumerate(lines) if l.strip() == ".include benches/lib/sources.spice"]
-    assert len(inc_dut) == 1 and len(inc_src) == 1, "the bench no longer includes the macro once"
-    lines[inc_dut[0]] = ".include " + os.path.join(CASES, standin)
-    lines[inc_src[0]] = ".include " + os.path.join(ROOT, "benches", "lib", "sources.spice")
-    header = [".lib " + os.path.join(KIT, "models", "cornerMOShv.lib") + " mos_tt",
-              ".temp 27", ".param vdd=%g" % VDD, ".param vddio=%g" % VDDIO]
-    for k, v in (params or {}).items():
-        header.append(".param %s=%r" % (k, v))
-    return "\n".join(lines[:1] + header + lines[1:])
-
-
-def spiceinit():
-    """One thread, and the kit's compiled models (irefsrc's sg13_hv_pmos is PSP 103)."""
-    osdi = os.path.join(KIT, "osdi")
-    return "set num_threads=1\n" + "".join(
-        "osdi '%s'\n" % os.path.join(osdi, f) for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
+    return standin_deck(f"benches/{bench}.sp",
+                        {".include circuit/algem.spice": os.path.join(CASES, standin)}, params)
 
 
 def run_deck(deck, tmp_path, timeout=60):
     """Run a deck; returns (figures, full output)."""
-    (tmp_path / ".spiceinit").write_text(spiceinit())
-    (tmp_path / "run.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=timeout, env=dict(os.environ, HOME=str(tmp_path)))
-    out = r.stdout + r.stderr
+    stdout, stderr = run_standin(deck, tmp_path, timeout)
     figs = {}
-    for line in r.stdout.splitlines():
+    for line in stdout.splitlines():
         m = FIGURE.match(line)
         if m:
             figs[m.group(1)] = float(m.group(2))
-    return figs, out
+    return figs, stdout + stderr
 
 
 def run_bench(bench, standin, tmp_path, **params):
@@ -542,18 +519,9 @@ PA_WAKE_BLOCKS = [".include design/match_values.spice", ".include cells/core1.sp
 def pa_wake_deck(**params):
     """benches/pa_wake.sp with its blocks replaced by tests/cases/benchmeas/pa_wake_cells.spice
     and a tt header; its sources, enable edges and .control section as they stand."""
-    lines = open(os.path.join(ROOT, "benches", "pa_wake.sp")).read().split("\n")
-    for inc in PA_WAKE_BLOCKS:
-        assert lines.count(inc) == 1, "pa_wake no longer includes " + inc
-        lines.remove(inc)
-    i = lines.index(".include circuit/stage3.spice")
-    lines[i] = ".include " + os.path.join(CASES, "pa_wake_cells.spice")
-    j = lines.index(".include benches/lib/sources.spice")
-    lines[j] = ".include " + os.path.join(ROOT, "benches", "lib", "sources.spice")
-    header = [".lib " + os.path.join(KIT, "models", "cornerMOShv.lib") + " mos_tt",
-              ".temp 27", ".param vdd=%g" % VDD, ".param vddio=%g" % VDDIO]
-    header += [".param %s=%r" % kv for kv in params.items()]
-    return "\n".join(lines[:1] + header + lines[1:])
+    return standin_deck("benches/pa_wake.sp",
+                        {".include circuit/stage3.spice": os.path.join(CASES, "pa_wake_cells.spice")},
+                        params, drop=PA_WAKE_BLOCKS)
 
 
 @pytest.mark.parametrize("d, tau", [(2e-9, 3e-9), (20e-9, 10e-9)])

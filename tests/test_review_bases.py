@@ -10,7 +10,6 @@ irefsrc), and run with `ngspice -b` in a temporary folder on one thread. Its val
 import math
 import os
 import shutil
-import subprocess
 import sys
 
 import pytest
@@ -19,10 +18,8 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "bases")
 sys.path.insert(0, os.path.join(ROOT, "review"))
 import run_dc  # noqa: E402
+from standin import VDD, deck as standin_deck, run as run_standin  # noqa: E402
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice")
-VDD, VDDIO = 1.2, 3.3
 # the stand-in's quadrature node: q / v(vcc) = j x / (1 + j x), x = 0.1
 Q = complex(0.1 ** 2, 0.1) / (1 + 0.1 ** 2)
 
@@ -30,28 +27,15 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 
 def build_deck(standin, params):
-    lines = open(os.path.join(ROOT, "review", "bases.sp")).read().split("\n")
-    dut = [i for i, l in enumerate(lines) if l.strip() == ".include circuit/algem.spice"]
-    src = [i for i, l in enumerate(lines) if l.strip() == ".include benches/lib/sources.spice"]
-    assert len(dut) == 1 and len(src) == 1, "the deck no longer includes the macro once"
-    lines[dut[0]] = ".include " + os.path.join(CASES, standin)
-    lines[src[0]] = ".include " + os.path.join(ROOT, "benches", "lib", "sources.spice")
-    header = [".lib " + os.path.join(KIT, "models", "cornerMOShv.lib") + " mos_tt",
-              ".temp 27", ".param vdd=%g" % VDD, ".param vddio=%g" % VDDIO]
-    header += [".param %s=%r" % kv for kv in params.items()]
-    return "\n".join(lines[:1] + header + lines[1:])
+    """review/bases.sp with the stand-in in place of the macro and a tt header."""
+    return standin_deck("review/bases.sp",
+                        {".include circuit/algem.spice": os.path.join(CASES, standin)}, params)
 
 
 def run_text(deck, tmp_path):
     """Run a deck in tmp_path with one thread and the kit's compiled models; the log."""
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    osdi = os.path.join(KIT, "osdi")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + "".join(
-        "osdi '%s'\n" % os.path.join(osdi, f) for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")))
-    (tmp_path / "run.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=60, env=dict(os.environ, HOME=str(tmp_path)))
-    return r.stdout + r.stderr
+    stdout, stderr = run_standin(deck, tmp_path)
+    return stdout + stderr
 
 
 def run(standin, params, tmp_path):

@@ -1,0 +1,43 @@
+"""Decks of the project's benches and review runs with stand-ins in place of the IP, for the
+known-answer tests of their measurements (tests/test_bench_measurements.py,
+tests/test_review_bases.py): the deck as it stands, each named `.include` of the IP replaced
+by a stand-in netlist from tests/cases/, the bench-side sources by their absolute path, and
+the header that a sign-off deck gets at tt (vdd 1.2 V, vddio 3.3 V, 27 C, the kit's HV MOS
+models for irefsrc) after its title; run by `ngspice -b` with one thread.
+"""
+import os
+import subprocess
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice")
+VDD, VDDIO = 1.2, 3.3
+SOURCES = ".include benches/lib/sources.spice"
+
+
+def deck(path, standins, params=None, drop=()):
+    """The text of ROOT/path with each `.include` line of `standins` replaced by its stand-in
+    file and each line of `drop` taken out; every such line must stand in the deck once."""
+    lines = open(os.path.join(ROOT, path)).read().split("\n")
+    for inc in list(standins) + list(drop) + [SOURCES]:
+        assert [l.strip() for l in lines].count(inc) == 1, f"{path} no longer holds '{inc}' once"
+    new = {**{inc: ".include " + f for inc, f in standins.items()},
+           SOURCES: ".include " + os.path.join(ROOT, "benches", "lib", "sources.spice")}
+    lines = [new.get(l.strip(), l) for l in lines if l.strip() not in drop]
+    header = [".lib " + os.path.join(KIT, "models", "cornerMOShv.lib") + " mos_tt",
+              ".temp 27", ".param vdd=%g" % VDD, ".param vddio=%g" % VDDIO]
+    header += [".param %s=%r" % kv for kv in (params or {}).items()]
+    return "\n".join(lines[:1] + header + lines[1:])
+
+
+def run(text, tmp_path, timeout=60):
+    """Run a deck in tmp_path with one thread and the kit's compiled models (irefsrc's
+    sg13_hv_pmos is PSP 103); returns (stdout, stderr)."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    osdi = os.path.join(KIT, "osdi")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + "".join(
+        "osdi '%s'\n" % os.path.join(osdi, f) for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")))
+    (tmp_path / "run.sp").write_text(text)
+    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                       timeout=timeout, env=dict(os.environ, HOME=str(tmp_path)))
+    return r.stdout, r.stderr
