@@ -19,7 +19,7 @@ RFIN -[match_in]-[stage1]-[match_12]-[stage2]-[match_23]-[stage3]-[match_out]- R
  50 ohm   DC block  core1   stub+bypass  core2   stub+bypass  pa_out   stub+bypass      |
                      ^      +damping      ^      +damping      ^ (stage-3 core +       |
                      |                    |                    |  bias mirror)         |
-                     +------- VB (rppd base feeds, Nx units each) <-- bias mirror <----+---+
+                     +------- VB (split rppd base feeds, Nx units each) <-- mirror <----+---+
                      +------- ENB_LV (lv shunts at each base) <------------ enable <-------+
 ```
 
@@ -28,7 +28,9 @@ Blocks, one file each: `models/tline.spice` (the lumped line), `cells/core1.spic
 cascode, the hv follower, switch and clamps, Ccomp, VB and VCC decoupling: kit devices only,
 drawn by `layout/pa_out.py`), `cells/enable.spice`; the levels above in `circuit/` (`stage1..3`,
 `match_in`, `match_12`, `match_23`, `match_out`, `algem`); `circuit/stage3.spice` holds the
-wire inductances around pa_out's pins. The embedding is sized by `design/gmax.py` (writes
+wire inductances around pa_out's pins. Each base feed is split at its middle, where a cold
+injection gives every base the same ripple per transistor unit as Qref's, so the bias loop
+removes the rail's ripple as a common change (doc/design_review.rst, V2). The embedding is sized by `design/gmax.py` (writes
 `design/gmax_values.spice`), the matches by `design/match.py` (writes
 `design/match_values.spice`), the drawn routes' inductances by `layout/pa_out.py` (writes
 `layout/pa_out_routes.spice`); these files are generated and say so.
