@@ -3,8 +3,8 @@
 
     python3 review/cores.py [--jobs 2] [--corners tt,fast_cold] [--stages 1,2,3]
 
-For each stage (review/cores.sp, with the stage's instance and current put in) and each corner of the limits file that
-signoff/algem.toml includes, the deck is built by review/run_dc.py's build_deck (the corner's
+For each stage (review/cores.sp, with the stage's instance and current put in) and each
+corner of the limits file that signoff/algem.toml includes, the deck is built by review/run_dc.py's build_deck (the corner's
 kit libraries, .temp, .param vdd and vddio, the configuration's [spice] options and include
 files, the leaf cells of [library], then the deck with its project-relative .includes
 inlined) and run
