@@ -4,11 +4,11 @@
     python3 review/cores.py [--jobs 2] [--corners tt,fast_cold] [--stages 1,2,3]
 
 For each stage (review/cores.sp, with the stage's instance and current put in) and each
-corner of the limits file that signoff/algem.toml includes, the deck is built by review/run_dc.py's build_deck (the corner's
-kit libraries, .temp, .param vdd and vddio, the configuration's [spice] options and include
-files, the leaf cells of [library], then the deck with its project-relative .includes
-inlined) and run
-in build/review/cores/STAGE/CORNER/ with one thread. The deck sets the stage's collector
+corner of the limits file that signoff/algem.toml includes, the deck is built by
+review/run_dc.py's build_deck (the corner's kit libraries, .temp, .param vdd and vddio, the
+configuration's [spice] options and include files, the leaf cells of [library], then the deck
+with its project-relative .includes inlined) and run in build/review/cores/STAGE/CORNER/ with
+one thread. The deck sets the stage's collector
 current by a search of VB and writes the S-parameters from 1 to 300 GHz; this script prints,
 per stage and corner, S21, Rollett K and MAG at 125, 135 and 145 GHz, the least K and the
 largest |Delta| from 1 to 300 GHz, and, where design/gmax.py's Y files and values are there
