@@ -70,6 +70,8 @@ import numpy as np
 
 Z0 = 50.0
 F_TONE = 135e9
+# the macro's levels above its cells (the cells come from $SIGNOFF_NETLIST)
+CIRCUIT = "circuit/algem.spice"
 # tr_sparam's sweep (the contract's 71 points), and the peak band of the row
 SP_START, SP_STOP, SP_POINTS = 100e9, 170e9, 71
 BAND = (125e9, 145e9)
@@ -121,7 +123,7 @@ DECKS["tr_sparam"] = """\
 Algem model bench, transistors: S-parameters of the macro, 100-170 GHz
 * EN high, nominal rail feed; 50 ohm port sources at RFIN (1) and RFOUT (2).
 .include {root}/benches/lib/sources.spice
-.include {root}/circuit/algem.spice
+.include {circuit}
 .param irefv=1m
 """ + FIXTURE_DC + """\
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -141,7 +143,7 @@ Algem model bench, transistors: idle Ic and S21 at 135 GHz against the reference
 * irefsrc's bench current irefv stepped by alterparam; at each, an operating point (each
 * stage's Ic in the first series inductor of its X3 line) and S21 at 135 GHz.
 .include {root}/benches/lib/sources.spice
-.include {root}/circuit/algem.spice
+.include {circuit}
 .param irefv=1m
 """ + FIXTURE_DC + """\
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -160,7 +162,7 @@ Algem model bench, transistors: a 135 GHz tone stepped in available power
 * 50 ohm source; RFOUT into 50 ohm. Levels: {levels_note}.
 * Integration: trapezoidal, reltol=1e-4, steps capped at {step_cap}s (the bench's docstring).
 .include {root}/benches/lib/sources.spice
-.include {root}/circuit/algem.spice
+.include {circuit}
 .param irefv=1m
 """ + FIXTURE_DC + """\
 vamp amp 0 pwl({amp_pwl})
@@ -187,7 +189,7 @@ Algem model bench, transistors: wake-up after EN rises (as benches/wake.sp)
 * Rails and the reference's supply ramp from 0 in 20 ns with EN low; EN rises at 200 ns
 * through 1 kohm with a 100 ps edge; 600 ns. No RF: RFIN and RFOUT in 50 ohm.
 .include {root}/benches/lib/sources.spice
-.include {root}/circuit/algem.spice
+.include {circuit}
 vvcc vccs 0 pwl(0 0 20n {{vdd}})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 20n {{vddio}})
@@ -224,7 +226,7 @@ Algem model bench, transistors: the sleeping macro's pin currents (as benches/of
 * EN held low through 1 kohm; rails and the reference's supply ramp from 0 in 20 ns; 2 us.
 * Gear: the trapezoidal rule leaves a point-to-point ringing of a few nA on the rail currents.
 .include {root}/benches/lib/sources.spice
-.include {root}/circuit/algem.spice
+.include {circuit}
 vvcc vccs 0 pwl(0 0 20n {{vdd}})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 20n {{vddio}})
@@ -298,7 +300,7 @@ def write_deck(name, folder, header, netlist, root):
     """Write DECKS[name] into folder as NAME.sp (header and netlist included after the title)."""
     sched = tone_schedule()
     text = DECKS[name].format(
-        root=root, sp_points=SP_POINTS, sp_start=f"{SP_START:g}", sp_stop=f"{SP_STOP:g}",
+        root=root, circuit=os.path.join(root, CIRCUIT), sp_points=SP_POINTS, sp_start=f"{SP_START:g}", sp_stop=f"{SP_STOP:g}",
         current_steps="".join(CURRENT_STEP.format(iref=i, k=k, f_tone=F_TONE, f_tone2=F_TONE + 1e9)
                               for k, i in enumerate(IREF_SWEEP)), f_tone=f"{F_TONE:g}",
         f_tone2=f"{F_TONE + 1e9:g}", amp_pwl=amp_pwl(sched), step_cap=TONE_STEP_CAP, t_stop=f"{sched[-1][2]:.6g}",

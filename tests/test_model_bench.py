@@ -1,0 +1,324 @@
+"""Tests of benches/model.py (the command bench "model"): its tables, its measurements and its
+transistor decks.
+
+The measurements are fed signals of known answer: a hand-written wrdata table of known complex
+S-parameters, a 135 GHz tone of known power and phase on an uneven time grid, an exponential
+wake current. The five transistor decks run, as the bench writes them, on a stand-in macro
+(tests/cases/model_bench/standin_algem.spice: a tanh limiter behind a delay line, stage
+currents that follow EN and scale with the IREF pin's current), whose blocks are known in
+closed form or by a short numeric integral.
+"""
+import cmath
+import importlib.util
+import json
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from standin import KIT, ROOT, VDD, VDDIO
+
+CASES = os.path.join(ROOT, "tests", "cases", "model_bench")
+_spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches",
+                                                                              "model.py"))
+mb = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(mb)
+
+F = 135e9
+W = 2 * math.pi * F
+
+
+# ---------------------------------------------------------------- tables
+def test_wrdata_known_complex_table():
+    """The hand-written table: S21 = 5 exp(-j 60 deg) at 100 GHz, S12 = 0.01 j; complex columns
+    are paired by name, and S21 is not read as S12 (unequal values)."""
+    d = mb.read_wrdata(os.path.join(CASES, "sparam_known.dat"), ["S_1_1", "S_2_1", "S_1_2", "S_2_2"])
+    assert d["scale"][0] == 100e9 and len(d["scale"]) == 3
+    assert d["S_2_1"][0] == pytest.approx(5 * cmath.exp(-1j * math.radians(60)), abs=1e-9)
+    assert d["S_1_2"][0] == pytest.approx(0.01j, abs=1e-12)
+    assert d["S_1_1"][2] == pytest.approx(-0.2 + 0.1j, abs=1e-12)
+    assert abs(d["S_2_1"][1]) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_wrdata_real_columns():
+    d = mb.read_wrdata(os.path.join(CASES, "wake_short.dat"), ["ic1", "ivcc"])
+    assert d["ic1"].dtype.kind == "f"
+    assert d["ivcc"][1] == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("case, names", [
+    ("missing.dat", ["S_2_1"]),
+    ("garbled_text.dat", ["S_2_1"]),
+    ("garbled_columns.dat", ["S_2_1"]),
+    ("garbled_nan.dat", ["S_2_1"]),
+    ("sparam_known.dat", ["S_3_1"]),
+    ("empty.dat", ["S_2_1"]),
+])
+def test_wrdata_missing_or_garbled_fails(case, names):
+    with pytest.raises(mb.BenchError):
+        mb.read_wrdata(os.path.join(CASES, case), names)
+
+
+def test_sparam_block_wants_the_whole_sweep(tmp_path):
+    """71 points from 100 to 170 GHz: a table with 70 fails."""
+    f = np.linspace(100e9, 170e9, 71)
+    write_sp(tmp_path / "tr_sparam.dat", f, 0.5 * np.exp(-1j * f / 1e11))
+    b = mb.sparam_block(str(tmp_path))
+    assert len(b["s21"]) == 71 and b["freq_hz"][35] == pytest.approx(135e9)
+    assert b["s21"][0] == pytest.approx([0.5 * math.cos(1.0), -0.5 * math.sin(1.0)], abs=1e-9)
+    write_sp(tmp_path / "tr_sparam.dat", f[:70], 0.5 * np.exp(-1j * f[:70] / 1e11))
+    with pytest.raises(mb.BenchError):
+        mb.sparam_block(str(tmp_path))
+
+
+def write_sp(path, f, s21):
+    """A wrdata table of the sparam deck: S11 = 0.1, S21 given, S12 = 0.01, S22 = -0.1."""
+    with open(path, "w") as out:
+        out.write(" frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2\n")
+        for fk, sk in zip(f, s21):
+            out.write(" %.10e 0.1 0 %.10e %.10e 0.01 0 -0.1 0\n" % (fk, sk.real, sk.imag))
+
+
+# ---------------------------------------------------------------- the tone
+def uneven_grid(t_end, seed=3):
+    """Simulator-like time points: steps of 0.05-0.2 ps, fixed seed."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.05e-12, 0.2e-12, int(t_end / 0.05e-12) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < t_end - 0.01e-12], t_end)
+
+
+@pytest.mark.parametrize("pout_dbm, phase_deg", [(0.0, 40.0), (0.0, -40.0), (-20.0, 170.0)])
+def test_fundamental_known_power_and_phase(pout_dbm, phase_deg):
+    """v = B sin(wt + phi) + 0.3 B sin(3wt) + 0.2 V DC, B for pout_dbm into 50 ohm: Pout within
+    0.05 dB (B^2 / (2 x 50 ohm): a factor of 2 is 3 dB) and the phase against an EMF sin(wt)
+    within 1 deg, either sign."""
+    t = uneven_grid(0.2e-9)
+    b = math.sqrt(2 * 50 * 1e-3 * 10 ** (pout_dbm / 10))
+    phi = math.radians(phase_deg)
+    vout = b * np.sin(W * t + phi) + 0.3 * b * np.sin(3 * W * t) + 0.2
+    vemf = 0.6 * np.sin(W * t)
+    pdc = 0.03 + 0.01 * np.cos(2 * W * t)
+    sched = [(-30.0, 0.0, 0.2e-9)]
+    pout, ph, pw = mb.tone_measure(t, vemf, vout, pdc, sched)
+    assert pout[0] == pytest.approx(pout_dbm, abs=0.05)
+    assert ph[0] == pytest.approx(phase_deg, abs=1.0)
+    assert pw[0] == pytest.approx(0.03, rel=1e-3)
+
+
+def test_tone_levels_read_in_their_own_windows():
+    """Two levels, the second 6 dB up with 20 deg more lag: each read in its own last 20
+    periods, in order; the phase is unwrapped across the levels (-170 then -190, not +170)."""
+    t = uneven_grid(0.8e-9)
+    b0 = 0.1
+    amp = np.where(t < 0.4e-9, b0, 2 * b0)
+    ph = np.where(t < 0.4e-9, math.radians(-170), math.radians(-190))
+    vout = amp * np.sin(W * t + ph)
+    vemf = np.sin(W * t)
+    pout, phase, _ = mb.tone_measure(t, vemf, vout, np.zeros_like(t),
+                                     [(-40, 0.0, 0.4e-9), (-34, 0.4e-9, 0.8e-9)])
+    p0 = 10 * math.log10(b0 ** 2 / 100 / 1e-3)
+    assert pout[0] == pytest.approx(p0, abs=0.05)
+    assert pout[1] - pout[0] == pytest.approx(6.02, abs=0.05)
+    assert phase == pytest.approx([-170, -190], abs=1.0)
+
+
+def test_emf_amplitude_of_available_power():
+    """0 dBm available from 50 ohm: EMF amplitude sqrt(8 x 50 x 1 mW) = 0.632 V."""
+    assert mb.emf_amplitude(0.0) == pytest.approx(0.63246, rel=1e-4)
+    assert mb.emf_amplitude(-40.0) == pytest.approx(0.0063246, rel=1e-4)
+
+
+def test_op1db_interpolated_between_levels():
+    """Gain 20 dB; compression 0, 0.5, 2 dB at -30, -20, -10 dBm in: 1 dB lies a third of the
+    way from -20 to -10 dBm, at -16.67 dBm in, 2.33 dBm out."""
+    pin = [-40, -30, -20, -10]
+    pout = [-20, -10, -0.5, 8]
+    assert mb.op1db(pin, pout) == pytest.approx(-16.667 + 19, abs=1e-3)
+    assert mb.op1db(pin, [-20, -10, 0, 10]) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_db_in_band_either_order(order):
+    """The greater of two unequal in-band peaks, in either order; a larger value out of the
+    band (150 GHz) is not read."""
+    f = np.arange(120e9, 151e9, 1e9)
+    s = np.full(f.size, 1.0 + 0j)
+    s[f == 128e9] = 4.0 if order > 0 else 2.0
+    s[f == 140e9] = 2.0 if order > 0 else 4.0
+    s[f == 150e9] = 10.0
+    assert mb.peak_db(f, s) == pytest.approx(20 * math.log10(4.0), abs=1e-9)
+    pairs = [[z.real, z.imag] for z in s]
+    assert mb.peak_db(f, pairs) == pytest.approx(20 * math.log10(4.0), abs=1e-9)
+
+
+# ---------------------------------------------------------------- wake and bias
+def test_window_mean_and_resample():
+    """An exponential on an uneven grid: resampled within 0.5 % of its end value (a 0.1 ns
+    shift of the grid would be 1 %); the mean of a
+    ramp over a window is its middle value; a window outside the run fails."""
+    t = np.sort(np.concatenate(([0.0, 600e-9], np.random.default_rng(1).uniform(0, 600e-9, 20000))))
+    y = 1e-3 * (1 - np.exp(-np.clip(t - 200e-9, 0, None) / 10e-9))
+    g = mb.wake_grid() + mb.T_EN
+    r = mb.resample(t, y, g)
+    assert len(g) == 4101 and g[0] == pytest.approx(190e-9) and g[-1] == pytest.approx(600e-9)
+    want = 1e-3 * (1 - np.exp(-np.clip(g - 200e-9, 0, None) / 10e-9))
+    assert np.max(np.abs(r - want)) < 5e-6
+    assert mb.window_mean(t, t * 1e6, 550e-9, 600e-9) == pytest.approx(575e-9 * 1e6, rel=1e-6)
+    with pytest.raises(mb.BenchError):
+        mb.window_mean(t, y, 550e-9, 700e-9)
+    with pytest.raises(mb.BenchError):
+        mb.resample(t, y, g + 1e-9)
+
+
+def test_check_log():
+    mb.check_log("Note: Dynamic gmin stepping completed\nNo. of Data Rows : 71\n", "x")
+    for bad in ("Transient op started\n", "Error: no such vector ic1\n",
+                "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n"):
+        with pytest.raises(mb.BenchError):
+            mb.check_log(bad, "x")
+
+
+# ---------------------------------------------------------------- the decks, on a stand-in
+STANDIN = {"sb_rin": 100.0, "sb_g": 8.0, "sb_vsat": 0.5, "sb_td": 2.0577e-12,
+           "sb_n1": 4, "sb_n2": 6, "sb_n3": 10,
+           "sb_d1": 1e-9, "sb_t1": 2e-9, "sb_d2": 2e-9, "sb_t2": 4e-9, "sb_d3": 0.5e-9, "sb_t3": 8e-9}
+
+
+@pytest.fixture(scope="module")
+def standin_blocks(tmp_path_factory):
+    """The five decks as the bench writes them, on the stand-in, at tt (one thread)."""
+    if shutil.which("ngspice") is None:
+        pytest.skip("ngspice not found")
+    folder = tmp_path_factory.mktemp("model_bench")
+    header = folder / "header.spice"
+    header.write_text("\n".join(
+        ["* tt (test header)", ".lib " + os.path.join(KIT, "models", "cornerMOShv.lib") + " mos_tt",
+         ".temp 27", ".param vdd=%g" % VDD, ".param vddio=%g" % VDDIO] +
+        [".param %s=%r" % kv for kv in STANDIN.items()]) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("* no cells: the stand-in is the circuit\n")
+    osdi = os.path.join(KIT, "osdi")
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
+        "osdi '%s'\n" % os.path.join(osdi, f) for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")))
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": str(VDD),
+           "SIGNOFF_VDDIO": str(VDDIO)}
+    old_env = {k: os.environ.get(k) for k in list(env) + ["SPICE_USERINIT_DIR", "HOME"]}
+    old_circuit = mb.CIRCUIT
+    os.environ.update(env)
+    os.environ.pop("SPICE_USERINIT_DIR", None)
+    os.environ["HOME"] = str(folder)
+    mb.CIRCUIT = os.path.join(CASES, "standin_algem.spice")
+    try:
+        blocks = mb.transistor_blocks(str(folder), str(header), str(netlist), ROOT)
+    finally:
+        mb.CIRCUIT = old_circuit
+        for k, v in old_env.items():
+            if v is None:
+                os.environ.pop(k, None)
+            else:
+                os.environ[k] = v
+    json.dumps(blocks)  # plain JSON types only
+    return blocks, folder
+
+
+def standin_s21(g, f):
+    r = STANDIN["sb_rin"]
+    return g * r / (r + 50) * np.exp(-1j * 2 * np.pi * f * STANDIN["sb_td"])
+
+
+def test_standin_sparam(standin_blocks):
+    b, _ = standin_blocks
+    sp = b["sparam"]
+    f = np.array(sp["freq_hz"])
+    assert len(f) == 71 and f[0] == 100e9 and f[-1] == 170e9
+    iref = b["bias"]["on"]["i_iref_a"]
+    s21 = np.array([complex(*z) for z in sp["s21"]])
+    want = standin_s21(STANDIN["sb_g"] * iref / 1e-3, f)
+    assert np.max(np.abs(s21 - want)) < 0.01 * np.max(np.abs(want))
+    assert np.max(np.abs([complex(*z) - 1 / 3 for z in sp["s11"]])) < 1e-3
+    assert np.max(np.abs([complex(*z) for z in sp["s12"]])) < 1e-3
+    assert np.max(np.abs([complex(*z) for z in sp["s22"]])) < 1e-3
+
+
+def test_standin_current_sweep(standin_blocks):
+    """Ic_k = N_k x the IREF pin's current, in the order of the sweep; S21 at 135 GHz scales
+    with it (the stand-in's gain does)."""
+    b, _ = standin_blocks
+    cs = b["current_sweep"]
+    assert cs["iref_a"] == [1.0e-3, 0.9e-3, 0.8e-3, 0.7e-3, 0.5e-3]
+    ic = np.array(cs["ic_a"])
+    assert ic.shape == (5, 3)
+    assert ic[:, 1] / ic[:, 0] == pytest.approx(np.full(5, 1.5), rel=1e-3)
+    assert ic[:, 2] / ic[:, 0] == pytest.approx(np.full(5, 2.5), rel=1e-3)
+    # irefsrc's mirror into 1 kohm (its output at 1 V, 2.3 V under its supply, gives 3-6 %
+    # more than the bench current), in the order of the sweep
+    assert ic[:, 0] / 4 == pytest.approx(np.array(cs["iref_a"]), rel=0.06)
+    s = np.array([complex(*z) for z in cs["s21_135"]])
+    want = standin_s21(STANDIN["sb_g"] * ic[:, 0] / 4 / 1e-3, F)
+    assert np.max(np.abs(s - want) / np.abs(want)) < 0.01
+
+
+def tanh_fundamental(a_in, g, vsat, n=4096):
+    """Amplitude of the fundamental of vsat tanh(g a_in sin(x) / vsat)."""
+    x = (np.arange(n) + 0.5) * 2 * np.pi / n
+    return 2 * np.mean(vsat * np.tanh(g * a_in * np.sin(x) / vsat) * np.sin(x))
+
+
+def test_standin_compression(standin_blocks):
+    """Each level's Pout is the tanh limiter's fundamental (halved by the 50 ohm source
+    resistance of the line into 50 ohm) within 0.05 dB; the phase is -w td (-100 deg) within
+    1 deg at every level; Pdc is VCC's stages plus VDDIO's 33 kohm plus IREF x its supply."""
+    b, _ = standin_blocks
+    c = b["compression"]
+    on = b["bias"]["on"]
+    assert c["pin_dbm"] == mb.LEVELS_DBM and c["freq_hz"] == F
+    g = STANDIN["sb_g"] * on["i_iref_a"] / 1e-3
+    r = STANDIN["sb_rin"]
+    for pin, pout, ph in zip(c["pin_dbm"], c["pout_dbm"], c["phase_deg"]):
+        a_in = mb.emf_amplitude(pin) * r / (r + 50)
+        v = tanh_fundamental(a_in, g, STANDIN["sb_vsat"]) / 2
+        assert pout == pytest.approx(10 * math.log10(v ** 2 / 100 / 1e-3), abs=0.05)
+        assert ph == pytest.approx(-360 * F * STANDIN["sb_td"], abs=1.0)
+    ic_sum = on["i_iref_a"] * (STANDIN["sb_n1"] + STANDIN["sb_n2"] + STANDIN["sb_n3"])
+    pdc = VDD * (ic_sum + VDD / 1e6) + VDDIO ** 2 / 33e3 + VDDIO * on["i_iref_a"]
+    assert c["pdc_w"] == pytest.approx(np.full(len(c["pdc_w"]), pdc), rel=0.01)
+
+
+def test_standin_wake_and_bias(standin_blocks):
+    """Each stage's current follows EN after its delay and RC; the pin currents point into the
+    macro (positive) and sleep to the 1 Mohm leak."""
+    b, _ = standin_blocks
+    w = b["wake"]
+    t = np.array(w["t_s"])
+    assert len(t) == 4101 and t[0] == pytest.approx(-10e-9) and t[-1] == pytest.approx(400e-9)
+    on = b["bias"]["on"]
+    iref = on["i_iref_a"]
+    assert iref == pytest.approx(1.03e-3, rel=0.03) and on["v_iref_v"] == pytest.approx(iref * 1e3, rel=1e-3)
+    for k in (1, 2, 3):
+        d, tau, n = STANDIN["sb_d%d" % k], STANDIN["sb_t%d" % k], STANDIN["sb_n%d" % k]
+        want = n * iref * (1 - np.exp(-np.clip(t - d, 0, None) / tau))
+        # EN's 1 kohm and 100 ps edge: within 3 % of the final value
+        assert np.max(np.abs(np.array(w["ic_a"][k - 1]) - want)) < 0.03 * n * iref
+    ivcc = np.array(w["i_vcc_a"])
+    ic_sum = iref * (STANDIN["sb_n1"] + STANDIN["sb_n2"] + STANDIN["sb_n3"])
+    assert ivcc[-1] == pytest.approx(ic_sum + VDD / 1e6, rel=0.01)
+    assert np.array(w["i_vddio_a"])[-1] == pytest.approx(VDDIO / 33e3, rel=0.01)
+    assert on["i_vcc_a"] == pytest.approx(ic_sum + VDD / 1e6, rel=0.01)
+    off = b["bias"]["off"]
+    assert off["i_vcc_a"] == pytest.approx(VDD / 1e6, rel=0.02)
+    assert off["i_vddio_a"] == pytest.approx(VDDIO / 33e3, rel=0.01)
+    assert off["i_iref_a"] == pytest.approx(iref, rel=0.01)
+
+
+def test_standin_missing_table_fails(standin_blocks, tmp_path):
+    """The bench's folder without the wake table: the blocks cannot be made."""
+    _, folder = standin_blocks
+    for f in os.listdir(folder):
+        if f.endswith(".dat") and not f.startswith("tr_wake"):
+            shutil.copy(os.path.join(folder, f), tmp_path / f)
+    with pytest.raises(mb.BenchError):
+        mb.wake_block(str(tmp_path))
+    mb.sparam_block(str(tmp_path))
