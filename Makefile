@@ -6,7 +6,10 @@
 #   make layout   draw pa_out: layout/pa_out.py writes build/gds/pa_out.gds and the generated
 #                 route include layout/pa_out_routes.spice (make figures: its picture, by
 #                 layout/plot.py, in doc/figures/pa_out_layout.png)
-#   make test     the layout, pytest, then `signoff run` whole on each configuration in signoff/
+#   make test     the layout, the model, pytest, then `signoff run` whole on each configuration in
+#                 signoff/
+#   make model    compile the Verilog-A model (model/algem.va) with OpenVAF into
+#                 build/model/algem.osdi
 #   make review   the review runs of doc/design_review.rst (operating points, sequencing, base
 #                 ripple, cores, thermal coupling, the lengthened base route)
 #   make crossings  each block's shortest benches once at the crossings of the specification's
@@ -15,10 +18,10 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function design layout figures test pytest signoff review crossings
+.PHONY: all function design layout figures test pytest signoff review crossings model
 all: function
 
-function:
+function: model
 	signoff sim signoff/algem.toml function --corner tt
 
 # The matches are fitted on the stages with pa_out as drawn: its C-only extraction (signoff
@@ -37,9 +40,15 @@ layout:
 figures: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot.py -rd gds=build/gds/pa_out.gds
 
-test: layout pytest signoff
+test: layout model pytest signoff
 
-pytest:
+# the model, compiled only when its source changes
+model: build/model/algem.osdi
+build/model/algem.osdi: model/algem.va
+	@mkdir -p build/model
+	openvaf model/algem.va -o build/model/algem.osdi
+
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration's verdict is its output's last line; only SIGNOFF PASS is signed off,

@@ -1,0 +1,620 @@
+#!/usr/bin/env python3
+"""Fit of Algem's Verilog-A model (model/algem.va, module algem_model) to the transistor runs.
+
+Input: a blocks file (format "algem-blocks-1", one corner) with the macro's S-parameters, a
+reference-current sweep, a 135 GHz compression sweep, the wake-up after EN and the bias
+currents. Output: the model card algem_fit.spice, one `.model algem_fit algem_model (...)`.
+
+    python3 model/fit.py BLOCKS.json CARD.spice        (exit 1 on any failure)
+
+The parameters, and the blocks-file entry each is fitted to (names as in model/algem.va):
+
+  gin, cin, gamin     sparam.s11, 115-155 GHz: the input port, G || C (cin, when its
+                      susceptance at 135 GHz is capacitive) or G || L (gamin = 1/L, inductive)
+  gout, cout, gamout  sparam.s22, 115-155 GHz: the output port, the same form
+  g0                  sparam.s21: the cascade's signed gain (the sections peak at unity)
+  f1, q1 .. f3, q3    sparam.s21: three band-pass sections' centres [Hz] and quality factors
+  fa1, qa1, fa2, qa2  sparam.s21: two all-pass sections, the chain's delay
+  bg                  current_sweep.s21_135 against current_sweep.iref_a: each stage's gain
+                      factor a(x) = x (1 + bg) / (x + bg) of its current over nominal, x; the
+                      sweep moves the three stages together, so the law is shared equally
+                      (|S21| scales as a(x)^3 there)
+  vsat, pknee         compression.pout_dbm against pin_dbm: the saturation voltage at RFOUT
+                      and the knee of vsat sgn(v) tanh(|v/vsat|^p)^(1/p) (output-referred: the model's Psat and OP1dB are
+                      the transistors', its input P1dB moves with its gain error)
+  kdc                 compression.pdc_w: VCC current per squared output volt (DC power with
+                      drive: VCC times kdc times the mean of vout^2)
+  ic1, ic2, ic3       current_sweep.ic_a: each stage's Ic at the nominal reference current
+                      (least-squares slope through the origin times iref_nom)
+  iref_nom            the file's iref_a, the bench's reference current
+  ivcc_off, ivddio_on, ivddio_off   bias.off.i_vcc_a, bias.on.i_vddio_a, bias.off.i_vddio_a
+  ivcc_aux            bias.on.i_vcc_a - ivcc_off - (ic1 + ic2 + ic3): the rest of VCC's current
+  viref0_on/_off      bias.on/off: v_iref_v - riref * i_iref_a (the pin's Thevenin voltage)
+  td1..td3, tau1..tau3  wake.ic_a: each stage's delay and time constant after EN's edge
+Fixed (not fitted, the model's defaults): z0 = 50 ohm, riref = 100 ohm, wdel = 0.005,
+ven_th = 0.6 V, ven_w = 0.05 V, gleak = 1 pS.
+
+S21 is fitted at nine frequencies, 115 to 155 GHz in 5 GHz steps: the three band-pass and two
+all-pass sections have 11 real parameters, more than the 10 real numbers of five complex
+points. The fit points are a fixed grid, never chosen at the data's peak: the peak over
+125-145 GHz is a prediction of the fitted sections (peak_gain_db).
+
+Every parameter has bounds; a fit that ends at a bound, or whose residual is over the limit
+stated at its step, raises RuntimeError. A malformed blocks file raises ValueError.
+"""
+import json
+import math
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+from scipy.signal import lfilter
+
+FORMAT = "algem-blocks-1"
+Z0 = 50.0
+F_REF = 135e9                      # the integrators' scaling and the port fit's centre
+FIT_F_HZ = np.arange(115e9, 155.5e9, 5e9)     # S21 fit points
+BAND_F_HZ = np.arange(125e9, 145.5e9, 1e9)    # peak gain grid
+RIREF = 100.0                      # the model's fixed IREF pin resistance
+WDEL = 0.005                       # the model's fixed delay-threshold width
+T_EN = 50e-12                      # EN crosses its threshold half-way up its 100 ps edge
+NBP, NAP = 3, 2
+
+# source of each card parameter, written above it in the card
+SOURCES = {
+    "gin": "sparam: S11 at 115-155 GHz (input conductance) [S]",
+    "cin": "sparam: S11 at 115-155 GHz (input capacitance, when capacitive) [F]",
+    "gamin": "sparam: S11 at 115-155 GHz (input 1/L, when inductive) [1/H]",
+    "gout": "sparam: S22 at 115-155 GHz (output conductance) [S]",
+    "cout": "sparam: S22 at 115-155 GHz (output capacitance, when capacitive) [F]",
+    "gamout": "sparam: S22 at 115-155 GHz (output 1/L, when inductive) [1/H]",
+    "g0": "sparam: S21 at 115-155 GHz (signed gain of the unity-peak sections)",
+    "f1": "sparam: S21 at 115-155 GHz (band-pass 1 centre) [Hz]",
+    "q1": "sparam: S21 at 115-155 GHz (band-pass 1 Q)",
+    "f2": "sparam: S21 at 115-155 GHz (band-pass 2 centre) [Hz]",
+    "q2": "sparam: S21 at 115-155 GHz (band-pass 2 Q)",
+    "f3": "sparam: S21 at 115-155 GHz (band-pass 3 centre) [Hz]",
+    "q3": "sparam: S21 at 115-155 GHz (band-pass 3 Q)",
+    "fa1": "sparam: S21 at 115-155 GHz (all-pass 1 centre) [Hz]",
+    "qa1": "sparam: S21 at 115-155 GHz (all-pass 1 Q)",
+    "fa2": "sparam: S21 at 115-155 GHz (all-pass 2 centre) [Hz]",
+    "qa2": "sparam: S21 at 115-155 GHz (all-pass 2 Q)",
+    "bg": "current_sweep: S21 at 135 GHz against IREF (each stage's gain law)",
+    "vsat": "compression: Pout against Pin at 135 GHz (saturation voltage at RFOUT) [V]",
+    "pknee": "compression: Pout against Pin at 135 GHz (knee of the tanh law, 1 = tanh)",
+    "kdc": "compression: DC power against drive (VCC current per output volt squared) [A/V2]",
+    "ic1": "current_sweep: stage 1's Ic against IREF, at the nominal IREF [A]",
+    "ic2": "current_sweep: stage 2's Ic against IREF, at the nominal IREF [A]",
+    "ic3": "current_sweep: stage 3's Ic against IREF, at the nominal IREF [A]",
+    "iref_nom": "the blocks file's iref_a: the bench's reference current [A]",
+    "ivcc_aux": "bias.on: VCC current less the three stages' Ic [A]",
+    "ivcc_off": "bias.off: VCC current [A]",
+    "ivddio_on": "bias.on: VDDIO current [A]",
+    "ivddio_off": "bias.off: VDDIO current [A]",
+    "viref0_on": "bias.on: IREF pin voltage less riref times its current [V]",
+    "viref0_off": "bias.off: IREF pin voltage less riref times its current [V]",
+    "riref": "fixed: IREF pin series resistance [ohm]",
+    "td1": "wake: stage 1's Ic after EN, delay [s]",
+    "tau1": "wake: stage 1's Ic after EN, time constant [s]",
+    "td2": "wake: stage 2's Ic after EN, delay [s]",
+    "tau2": "wake: stage 2's Ic after EN, time constant [s]",
+    "td3": "wake: stage 3's Ic after EN, delay [s]",
+    "tau3": "wake: stage 3's Ic after EN, time constant [s]",
+}
+
+
+# ---------------------------------------------------------------- the blocks file
+
+def _num(x, where):
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise ValueError("%s: not a finite number: %r" % (where, x))
+    return float(x)
+
+
+def _vec(x, where, n=None):
+    if not isinstance(x, list) or not x:
+        raise ValueError("%s: not a non-empty list" % where)
+    v = np.array([_num(e, "%s[%d]" % (where, i)) for i, e in enumerate(x)])
+    if n is not None and len(v) != n:
+        raise ValueError("%s: length %d, expected %d" % (where, len(v), n))
+    return v
+
+
+def _cvec(x, where, n):
+    if not isinstance(x, list) or len(x) != n:
+        raise ValueError("%s: length %s, expected %d" % (
+            where, len(x) if isinstance(x, list) else "-", n))
+    out = []
+    for i, e in enumerate(x):
+        if not isinstance(e, list) or len(e) != 2:
+            raise ValueError("%s[%d]: not [re, im]" % (where, i))
+        out.append(complex(_num(e[0], "%s[%d]" % (where, i)), _num(e[1], "%s[%d]" % (where, i))))
+    return np.array(out)
+
+
+def _get(d, key, where):
+    if not isinstance(d, dict) or key not in d:
+        raise ValueError("%s: missing key '%s'" % (where, key))
+    return d[key]
+
+
+def load_blocks(path):
+    """Read and check a blocks file; return it with lists as numpy arrays (complex where
+    given as [re, im]). Raises ValueError on a garbled file, a wrong format, a missing key, a
+    wrong length or a non-finite number."""
+    try:
+        with open(path) as fh:
+            raw = json.load(fh)
+    except (OSError, json.JSONDecodeError) as e:
+        raise ValueError("%s: cannot read: %s" % (path, e))
+    if not isinstance(raw, dict):
+        raise ValueError("%s: not a JSON object" % path)
+    if _get(raw, "format", path) != FORMAT:
+        raise ValueError("%s: format %r, expected %r" % (path, raw.get("format"), FORMAT))
+    b = {"format": FORMAT}
+    corner = _get(raw, "corner", path)
+    if not isinstance(corner, str):
+        raise ValueError("corner: not a string")
+    b["corner"] = corner
+    for k in ("temp_c", "vdd", "vddio", "iref_a"):
+        b[k] = _num(_get(raw, k, path), k)
+
+    sp = _get(raw, "sparam", path)
+    f = _vec(_get(sp, "freq_hz", "sparam"), "sparam.freq_hz")
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("sparam.freq_hz: not ascending")
+    for fx in np.concatenate([FIT_F_HZ, BAND_F_HZ]):
+        if np.min(np.abs(f - fx)) > 1e6:
+            raise ValueError("sparam.freq_hz: no point at %.0f GHz" % (fx / 1e9))
+    b["sparam"] = {"freq_hz": f}
+    for k in ("s11", "s21", "s12", "s22"):
+        b["sparam"][k] = _cvec(_get(sp, k, "sparam"), "sparam." + k, len(f))
+
+    cs = _get(raw, "current_sweep", path)
+    ir = _vec(_get(cs, "iref_a", "current_sweep"), "current_sweep.iref_a")
+    if len(ir) < 3:
+        raise ValueError("current_sweep.iref_a: fewer than 3 points")
+    ic = _get(cs, "ic_a", "current_sweep")
+    if not isinstance(ic, list) or len(ic) != len(ir):
+        raise ValueError("current_sweep.ic_a: length differs from iref_a")
+    b["current_sweep"] = {
+        "iref_a": ir,
+        "ic_a": np.array([_vec(r, "current_sweep.ic_a[%d]" % i, 3) for i, r in enumerate(ic)]),
+        "s21_135": _cvec(_get(cs, "s21_135", "current_sweep"), "current_sweep.s21_135", len(ir)),
+    }
+
+    cp = _get(raw, "compression", path)
+    pin = _vec(_get(cp, "pin_dbm", "compression"), "compression.pin_dbm")
+    if len(pin) < 4:
+        raise ValueError("compression.pin_dbm: fewer than 4 levels")
+    if np.any(np.diff(pin) <= 0):
+        raise ValueError("compression.pin_dbm: not ascending")
+    b["compression"] = {"freq_hz": _num(_get(cp, "freq_hz", "compression"), "compression.freq_hz"),
+                        "pin_dbm": pin}
+    for k in ("pout_dbm", "phase_deg", "pdc_w"):
+        b["compression"][k] = _vec(_get(cp, k, "compression"), "compression." + k, len(pin))
+
+    wk = _get(raw, "wake", path)
+    t = _vec(_get(wk, "t_s", "wake"), "wake.t_s")
+    dt = np.diff(t)
+    if len(t) < 10 or np.any(dt <= 0) or np.max(dt) - np.min(dt) > 1e-3 * np.mean(dt):
+        raise ValueError("wake.t_s: not a uniform ascending grid")
+    if t[0] > -1e-9 or t[-1] < 399e-9:
+        raise ValueError("wake.t_s: must run from before -1 ns to 400 ns")
+    ic = _get(wk, "ic_a", "wake")
+    if not isinstance(ic, list) or len(ic) != 3:
+        raise ValueError("wake.ic_a: not three stages")
+    b["wake"] = {"t_s": t,
+                 "ic_a": np.array([_vec(r, "wake.ic_a[%d]" % i, len(t)) for i, r in enumerate(ic)])}
+    for k in ("i_vcc_a", "i_vddio_a"):
+        b["wake"][k] = _vec(_get(wk, k, "wake"), "wake." + k, len(t))
+
+    bi = _get(raw, "bias", path)
+    b["bias"] = {}
+    for st in ("on", "off"):
+        d = _get(bi, st, "bias")
+        b["bias"][st] = {k: _num(_get(d, k, "bias." + st), "bias.%s.%s" % (st, k))
+                         for k in ("i_vcc_a", "i_vddio_a", "i_iref_a", "v_iref_v")}
+    return b
+
+
+# ---------------------------------------------------------------- the model's equations
+
+def bp(s, w, q):
+    """Unity-peak band-pass section (s w/q) / (s^2 + s w/q + w^2)."""
+    return (s * w / q) / (s * s + s * w / q + w * w)
+
+
+def h_sections(p, f_hz):
+    """The model's transfer H(f), its S21 between 50 ohm ports: g0 * BP1 BP2 BP3 AP1 AP2."""
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    h = p["g0"] * np.ones_like(s)
+    for k in (1, 2, 3):
+        h = h * bp(s, 2 * np.pi * p["f%d" % k], p["q%d" % k])
+    for k in (1, 2):
+        h = h * (1 - 2 * bp(s, 2 * np.pi * p["fa%d" % k], p["qa%d" % k]))
+    return h
+
+
+def peak_gain_db(p):
+    """The model's peak |S21| in dB over 125-145 GHz on a 1 GHz grid."""
+    return float(np.max(20 * np.log10(np.abs(h_sections(p, BAND_F_HZ)))))
+
+
+def port_reflection(g, c, gam, f_hz):
+    """Reflection into 50 ohm of a port G || C || L (gam = 1/L)."""
+    w = 2 * np.pi * np.asarray(f_hz, dtype=float)
+    y = g + 1j * w * c + gam / (1j * w)
+    return (1 / Z0 - y) / (1 / Z0 + y)
+
+
+def saturate(v, vsat, pknee):
+    """The model's compression: vsat sgn(v) tanh(|v/vsat|^p)^(1/p) (tanh itself at p = 1,
+    a harder knee above), written as in model/algem.va."""
+    w = v * v / (vsat * vsat) + 1e-20
+    return v / np.sqrt(w) * np.tanh(w ** (0.5 * pknee)) ** (1 / pknee)
+
+
+_TH = (np.arange(256) + 0.5) * 2 * np.pi / 256
+_SIN = np.sin(_TH)
+
+
+def fundamental(a, vsat, pknee):
+    """The fundamental's amplitude at RFOUT for a linear output amplitude a (array)."""
+    a = np.atleast_1d(np.asarray(a, dtype=float))
+    out = saturate(a[:, None] * _SIN[None, :], vsat, pknee)
+    return 2 * np.mean(out * _SIN[None, :], axis=1)
+
+
+def mean_square(a, vsat, pknee):
+    """The mean of vout^2 at RFOUT for a linear output amplitude a (array): the model's VCC
+    current with drive is kdc times it."""
+    a = np.atleast_1d(np.asarray(a, dtype=float))
+    return np.mean(saturate(a[:, None] * _SIN[None, :], vsat, pknee) ** 2, axis=1)
+
+
+def pout_dbm(pin_dbm, gain_db, vsat, pknee):
+    """The model's output power [dBm] into 50 ohm at 135 GHz for available input power,
+    with its small-signal gain gain_db (|S21| at 135 GHz times the current law)."""
+    plin = 1e-3 * 10 ** ((np.asarray(pin_dbm, dtype=float) + gain_db) / 10)
+    a = np.sqrt(2 * Z0 * plin)
+    return 10 * np.log10(fundamental(a, vsat, pknee) ** 2 / (2 * Z0) / 1e-3)
+
+
+def compression_figures(p, gain_db):
+    """(OP1dB [dBm], Psat [dBm]) of the model's compression at a small-signal gain gain_db;
+    Psat is the limit of the fundamental, (4 vsat / pi)^2 / (2 z0)."""
+    pin = np.arange(-60.0, 40.0, 0.02)
+    po = pout_dbm(pin, gain_db, p["vsat"], p["pknee"])
+    comp = (pin + gain_db) - po
+    i = int(np.argmax(comp >= 1.0))
+    if comp[i] < 1.0:
+        raise RuntimeError("the model does not compress by 1 dB below +40 dBm in")
+    x = (1.0 - comp[i - 1]) / (comp[i] - comp[i - 1])
+    op1 = po[i - 1] + x * (po[i] - po[i - 1])
+    psat = 10 * np.log10((4 * p["vsat"] / np.pi) ** 2 / (2 * Z0) / 1e-3)
+    return float(op1), float(psat)
+
+
+def gain_factor(x, bg):
+    """Each stage's gain factor of its current over nominal, a(x) = x (1 + bg) / (x + bg)."""
+    return x * (1 + bg) / (x + bg)
+
+
+def wake_state(t, td, tau, dt=10e-12):
+    """The stage state s(t) of the model after EN crosses its threshold at T_EN (s = 0
+    before), from its equations: the delay state d = 1 - exp(-(t - T_EN) ln2 / td), the
+    threshold g = (1 + tanh((d - 1/2)/wdel))/2, then tau ds/dt + s = g (integrated on a
+    fine grid, exactly for g piecewise linear)."""
+    t = np.asarray(t, dtype=float)
+    tf = np.arange(0.0, max(float(t[-1]) - T_EN, 0.0) + 2 * dt, dt)
+    d = 1 - np.exp(-tf * math.log(2) / td)
+    g = 0.5 * (1 + np.tanh((d - 0.5) / WDEL))
+    g0 = 0.5 * (1 + math.tanh(-0.5 / WDEL))
+    a = math.exp(-dt / tau)
+    # first-order lag of a piecewise-linear input: s[n] = a s[n-1] + b0 g[n] + b1 g[n-1]
+    c = tau / dt * (1 - a)
+    b0, b1 = 1 - c, c - a
+    s = lfilter([b0, b1], [1, -a], g - g0) + g0
+    return np.where(t < T_EN, g0, np.interp(t - T_EN, tf, s))
+
+
+# ---------------------------------------------------------------- the fits
+
+def _at_bound(x, lo, hi):
+    lo, hi = np.asarray(lo, float), np.asarray(hi, float)
+    span = hi - lo
+    return np.any((x - lo) <= 1e-6 * span) or np.any((hi - x) <= 1e-6 * span)
+
+
+def _lsq(fun, x0, lo, hi, **kw):
+    return least_squares(fun, x0, bounds=(lo, hi), x_scale="jac", **kw)
+
+
+def fit_port(f_hz, s, what):
+    """G || C or G || L port fitted to reflection s over 115-155 GHz: (g, c, gam).
+    The susceptance at 135 GHz, b, decides: C = b / w0 when b > 0, 1/L = -b w0 otherwise.
+    Residual limit: rms |s - fit| <= 0.5 (the ports' loops are beyond one element)."""
+    w0 = 2 * np.pi * F_REF
+    m = (f_hz >= 115e9 - 1e6) & (f_hz <= 155e9 + 1e6)
+    f, y = f_hz[m], s[m]
+    w = 2 * np.pi * f
+
+    def refl(x):
+        g, b = math.exp(x[0]), x[1]
+        bb = b * w / w0 if b >= 0 else b * w0 / w
+        yy = g + 1j * bb
+        return (1 / Z0 - yy) / (1 / Z0 + yy)
+
+    def res(x):
+        e = refl(x) - y
+        return np.concatenate([e.real, e.imag])
+
+    lo, hi = [math.log(1e-4), -1.0], [math.log(1.0), 1.0]
+    best = None
+    for g0 in (1e-3, 1e-2, 2e-2, 1e-1):
+        for b0 in (-1e-2, 0.0, 1e-2):
+            r = _lsq(res, [math.log(g0), b0], lo, hi)
+            if best is None or r.cost < best.cost:
+                best = r
+    if _at_bound(best.x, lo, hi):
+        raise RuntimeError("%s port fit ends at a bound: %s" % (what, best.x))
+    rms = math.sqrt(2 * best.cost / len(f))
+    if rms > 0.5:
+        raise RuntimeError("%s port fit: rms reflection error %.3f over 0.5" % (what, rms))
+    g, b = math.exp(best.x[0]), best.x[1]
+    return g, (b / w0 if b > 0 else 0.0), (-b * w0 if b < 0 else 0.0), rms
+
+
+_S21_LO = [-1e4] + [80e9, 0.5] * NBP + [60e9, 0.2] * NAP
+_S21_HI = [1e4] + [200e9, 30.0] * NBP + [300e9, 10.0] * NAP
+
+
+def _s21_params(x):
+    p = {"g0": x[0]}
+    for k in range(NBP):
+        p["f%d" % (k + 1)], p["q%d" % (k + 1)] = x[1 + 2 * k], x[2 + 2 * k]
+    for k in range(NAP):
+        p["fa%d" % (k + 1)], p["qa%d" % (k + 1)] = x[1 + 2 * NBP + 2 * k], x[2 + 2 * NBP + 2 * k]
+    return p
+
+
+def fit_s21(f_hz, s21):
+    """Three band-pass and two all-pass sections and a signed gain fitted to the complex
+    S21 at FIT_F_HZ (log-magnitude and wrapped phase residuals). Limit: rms residual <= 0.05
+    (0.43 dB / 2.9 degrees); no parameter at a bound. Returns (params, rms)."""
+    idx = [int(np.argmin(np.abs(f_hz - fx))) for fx in FIT_F_HZ]
+    ff, y = f_hz[idx], s21[idx]
+    if np.any(np.abs(y) <= 0):
+        raise RuntimeError("S21 is zero at a fit point")
+    # frequencies in GHz inside the solver, for scaling
+    sc = np.array([1.0] + [1e9, 1.0] * (NBP + NAP))
+
+    def res(x):
+        q = np.log(h_sections(_s21_params(x * sc), ff) / y)
+        return np.concatenate([q.real, np.angle(np.exp(1j * q.imag))])
+
+    lo, hi = np.array(_S21_LO) / sc, np.array(_S21_HI) / sc
+    g_start = 10 ** (np.log10(np.mean(np.abs(y))) + 0.3)
+    # fixed starts, in order; the first whose rms is under 0.02 and inside the bounds ends
+    # the search, else the best inside the bounds
+    best = None
+    for q in (4.0, 2.0, 8.0):
+        for cents in ((120, 135, 150), (125, 140, 150), (115, 135, 155)):
+            for qa in (1.0, 2.0, 0.5):
+                for sg in (1, -1):
+                    x0 = [sg * g_start] + [v for c in cents for v in (c, q)] + [135, qa] * NAP
+                    r = _lsq(res, x0, lo, hi)
+                    if _at_bound(r.x, lo, hi):
+                        continue
+                    if best is None or r.cost < best.cost:
+                        best = r
+                if best is not None and math.sqrt(best.cost / len(ff)) < 0.02:
+                    break
+            else:
+                continue
+            break
+        else:
+            continue
+        break
+    if best is None:
+        raise RuntimeError("S21 fit: every start ends at a bound")
+    r = best
+    rms = math.sqrt(2 * r.cost / (2 * len(ff)))
+    if rms > 0.05:
+        raise RuntimeError("S21 fit: rms residual %.3f over 0.05" % rms)
+    return _s21_params(r.x * sc), rms
+
+
+def fit_current(cs, iref_nom):
+    """Each stage's Ic at iref_nom (slope through the origin; limit: rms relative error
+    <= 10%) and bg from |S21(135 GHz)| against x = IREF / iref_nom, |S21| ~ a(x)^3 (limit:
+    rms <= 0.5 dB). Returns ({ic1, ic2, ic3, bg}, rms_ic, rms_db)."""
+    ir, ic, s = cs["iref_a"], cs["ic_a"], cs["s21_135"]
+    out = {}
+    worst = 0.0
+    for k in range(3):
+        m = float(np.dot(ir, ic[:, k]) / np.dot(ir, ir))
+        if m <= 0:
+            raise RuntimeError("current sweep: stage %d's Ic does not rise with IREF" % (k + 1))
+        rel = math.sqrt(np.mean((m * ir / ic[:, k] - 1) ** 2))
+        worst = max(worst, rel)
+        out["ic%d" % (k + 1)] = m * iref_nom
+    if worst > 0.1:
+        raise RuntimeError("current sweep: Ic against IREF off a line by %.1f%% rms" % (100 * worst))
+    x = ir / iref_nom
+    i0 = int(np.argmin(np.abs(x - 1)))
+    if abs(x[i0] - 1) > 1e-3:
+        raise RuntimeError("current sweep: no point at the nominal reference current")
+    gdb = 20 * np.log10(np.abs(s) / abs(s[i0]))
+
+    def res(v):
+        return 3 * 20 * np.log10(gain_factor(x, math.exp(v[0]))) - gdb
+
+    lo, hi = [math.log(1e-3)], [math.log(1e3)]
+    r = min((_lsq(res, [v], lo, hi) for v in (math.log(0.1), 0.0, math.log(10))),
+            key=lambda r: r.cost)
+    if _at_bound(r.x, lo, hi):
+        raise RuntimeError("current sweep: the gain law's bg ends at a bound")
+    rms = math.sqrt(2 * r.cost / len(x))
+    if rms > 0.5:
+        raise RuntimeError("current sweep: gain law rms error %.2f dB over 0.5" % rms)
+    out["bg"] = math.exp(r.x[0])
+    return out, worst, rms
+
+
+def fit_compression(cp, vdd):
+    """vsat and pknee from Pout against Pin, output-referred: the data's linear output
+    (its first level's gain times Pin) through the law's fundamental must give its Pout.
+    Limit: rms <= 0.5 dB, no bound. kdc: the DC power's rise with drive, VCC times kdc times
+    the output amplitude squared over 2, least squares (limit: rms <= half its largest rise,
+    when that is over 1 mW), with the mean square of the law's output at the data's linear
+    output level (the model's VCC current is kdc vout^2). Returns ({vsat, pknee, kdc}, rms_db)."""
+    pin, po = cp["pin_dbm"], cp["pout_dbm"]
+    g0 = po[0] - pin[0]
+
+    def res(v):
+        return pout_dbm(pin, g0, math.exp(v[0]), math.exp(v[1])) - po
+
+    lo, hi = [math.log(1e-3), math.log(0.3)], [math.log(10.0), math.log(20.0)]
+    r = None
+    for vs in (0.1, 0.5, 2.0):
+        for pp in (0.7, 1.5, 4.0):
+            c = _lsq(res, [math.log(vs), math.log(pp)], lo, hi)
+            if r is None or c.cost < r.cost:
+                r = c
+    if _at_bound(r.x, lo, hi):
+        raise RuntimeError("compression fit ends at a bound: vsat %.3g V, p %.3g"
+                           % (math.exp(r.x[0]), math.exp(r.x[1])))
+    rms = math.sqrt(2 * r.cost / len(pin))
+    if rms > 0.5:
+        raise RuntimeError("compression fit: rms error %.2f dB over 0.5" % rms)
+    vsat, pknee = math.exp(r.x[0]), math.exp(r.x[1])
+    ms = mean_square(np.sqrt(2 * Z0 * 1e-3 * 10 ** ((pin + g0) / 10)), vsat, pknee)
+    u = vdd * (ms - ms[0])                        # against the first (small-signal) level
+    dp = cp["pdc_w"] - cp["pdc_w"][0]
+    kdc = float(np.dot(u, dp) / np.dot(u, u))
+    if not -10 < kdc < 10:
+        raise RuntimeError("compression: kdc %.3g A/V2 out of +-10" % kdc)
+    big = float(np.max(np.abs(dp)))
+    if big > 1e-3 and math.sqrt(np.mean((kdc * u - dp) ** 2)) > 0.5 * big:
+        raise RuntimeError("compression: DC power against drive is not kdc * Vout^2")
+    return {"vsat": vsat, "pknee": pknee, "kdc": kdc}, rms
+
+
+def fit_wake(wk):
+    """Each stage's td and tau from its Ic after EN: normalised by its mean before the edge
+    and its mean over the last 50 ns, fitted from the edge to the end. A stage whose current
+    does not rise after EN raises ValueError. Limit: rms <= 0.05 of the step, no bound.
+    Returns ({td1, tau1, ...}, worst rms)."""
+    t = wk["t_s"]
+    out, worst = {}, 0.0
+    for k in range(3):
+        ic = wk["ic_a"][k]
+        i0 = float(np.mean(ic[t < 0]))
+        i1 = float(np.mean(ic[t >= t[-1] - 50e-9]))
+        if not i1 - i0 > 0.5 * abs(i1):
+            raise ValueError("wake: stage %d's Ic does not rise after EN (%.3g A to %.3g A)"
+                             % (k + 1, i0, i1))
+        m = t >= 0
+        tt, y = t[m], (ic[m] - i0) / (i1 - i0)
+
+        def res(v):
+            return wake_state(tt, math.exp(v[0]), math.exp(v[1])) - y
+
+        lo, hi = [math.log(1e-11), math.log(1e-11)], [math.log(1e-6), math.log(1e-6)]
+        # start: the delay at 10% and the time constant from 10% to 63%
+        t10 = float(tt[np.argmax(y >= 0.1)])
+        t63 = float(tt[np.argmax(y >= 0.63)])
+        r = None
+        for td0 in (max(t10, 2e-11), max(0.5 * t10, 2e-11)):
+            for tau0 in (max(t63 - t10, 2e-11), max(2 * (t63 - t10), 4e-11)):
+                c = _lsq(res, [math.log(td0), math.log(tau0)], lo, hi)
+                if r is None or c.cost < r.cost:
+                    r = c
+        if _at_bound(r.x, lo, hi):
+            raise RuntimeError("wake fit of stage %d ends at a bound" % (k + 1))
+        rms = math.sqrt(2 * r.cost / len(tt))
+        worst = max(worst, rms)
+        if rms > 0.05:
+            raise RuntimeError("wake fit of stage %d: rms %.3f over 0.05" % (k + 1, rms))
+        out["td%d" % (k + 1)], out["tau%d" % (k + 1)] = math.exp(r.x[0]), math.exp(r.x[1])
+    return out, worst
+
+
+def fit_model(blocks):
+    """All the model's parameters from a checked blocks file (load_blocks). Raises
+    ValueError or RuntimeError when a fit fails or ends out of bounds. The residual of each
+    step is in the returned dict's "_fit" entry (not a card parameter)."""
+    b = blocks
+    sp = b["sparam"]
+    p = {}
+    gi, ci, li, rin = fit_port(sp["freq_hz"], sp["s11"], "input")
+    go, co, lo_, rout = fit_port(sp["freq_hz"], sp["s22"], "output")
+    p.update(gin=gi, cin=ci, gamin=li, gout=go, cout=co, gamout=lo_)
+    s21p, r21 = fit_s21(sp["freq_hz"], sp["s21"])
+    p.update(s21p)
+    p["iref_nom"] = b["iref_a"]
+    cur, ric, rbg = fit_current(b["current_sweep"], b["iref_a"])
+    p.update(cur)
+    comp, rcp = fit_compression(b["compression"], b["vdd"])
+    p.update(comp)
+    on, off = b["bias"]["on"], b["bias"]["off"]
+    p["ivcc_off"] = off["i_vcc_a"]
+    p["ivcc_aux"] = on["i_vcc_a"] - off["i_vcc_a"] - (p["ic1"] + p["ic2"] + p["ic3"])
+    p["ivddio_on"] = on["i_vddio_a"]
+    p["ivddio_off"] = off["i_vddio_a"]
+    p["riref"] = RIREF
+    p["viref0_on"] = on["v_iref_v"] - RIREF * on["i_iref_a"]
+    p["viref0_off"] = off["v_iref_v"] - RIREF * off["i_iref_a"]
+    wk, rwk = fit_wake(b["wake"])
+    p.update(wk)
+    for k, v in p.items():
+        if not math.isfinite(v):
+            raise RuntimeError("parameter %s is not finite" % k)
+    p["_fit"] = {"s11_rms": rin, "s22_rms": rout, "s21_rms": r21, "ic_rms_rel": ric,
+                 "gain_law_rms_db": rbg, "compression_rms_db": rcp, "wake_rms": rwk}
+    return p
+
+
+def write_card(params, path, blocks=None):
+    """Write the model card: one `.model algem_fit algem_model (...)`, each parameter on a
+    continuation line with a `*` comment above it naming its source."""
+    lines = ["* algem_fit: model card of algem_model (model/algem.va), written by model/fit.py"]
+    if blocks is not None:
+        lines.append("* from the transistor runs at corner %s, %g C, VCC %g V, VDDIO %g V, IREF %g A"
+                     % (blocks["corner"], blocks["temp_c"], blocks["vdd"], blocks["vddio"],
+                        blocks["iref_a"]))
+    fit = params.get("_fit")
+    if fit:
+        lines.append("* fit residuals: " + ", ".join("%s %.3g" % kv for kv in fit.items()))
+    lines.append(".model algem_fit algem_model")
+    for k, v in params.items():
+        if k.startswith("_"):
+            continue
+        if k not in SOURCES:
+            raise ValueError("unknown model parameter %s" % k)
+        lines.append("* " + SOURCES[k])
+        lines.append("+ %s=%.9g" % (k, v))
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 model/fit.py BLOCKS.json CARD.spice", file=sys.stderr)
+        return 1
+    try:
+        b = load_blocks(argv[1])
+        p = fit_model(b)
+        write_card(p, argv[2], b)
+    except (ValueError, RuntimeError, OSError) as e:
+        print("fit: %s" % e, file=sys.stderr)
+        return 1
+    print("fit: wrote %s; peak gain %.2f dB (model, 125-145 GHz); residuals %s"
+          % (argv[2], peak_gain_db(p), p["_fit"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

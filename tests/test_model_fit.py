@@ -1,0 +1,248 @@
+"""Known-answer tests of model/fit.py (pure Python): the band-pass, compression and wake fits
+recover stated laws and tell changed ones apart; a malformed blocks file fails.
+tests/cases/blocks_example.json is written here, by tests/blocks_case.py, from the model's own
+equations with stated parameters (not transistor data)."""
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.dirname(__file__))
+import fit  # noqa: E402
+import blocks_case  # noqa: E402
+
+EXAMPLE = os.path.join(ROOT, "tests", "cases", "blocks_example.json")
+FINE = np.arange(100e9, 170.001e9, 0.1e9)
+
+# a band-pass of stated sections: three staggered band-passes and two all-passes; g0 is set
+# so that its peak is 20 dB (near 135 GHz, 3 dB bandwidth about 30 GHz: checked below)
+SECTIONS = {"f1": 124e9, "q1": 4.0, "f2": 135e9, "q2": 2.5, "f3": 146e9, "q3": 4.0,
+            "fa1": 135e9, "qa1": 1.0, "fa2": 150e9, "qa2": 2.0}
+
+
+def figures(p):
+    """Peak [dB], its frequency and the 3 dB bandwidth on a 0.1 GHz grid, 100-170 GHz."""
+    g = 20 * np.log10(np.abs(fit.h_sections(p, FINE)))
+    i = int(np.argmax(g))
+    above = np.where(g >= g[i] - 3)[0]
+    return g[i], FINE[i], FINE[above[-1]] - FINE[above[0]]
+
+
+def known_bandpass(peak_db=20.0, sign=1.0):
+    p = dict(SECTIONS, g0=1.0)
+    p["g0"] = sign * 10 ** ((peak_db - figures(p)[0]) / 20)
+    return p
+
+
+def test_bandpass_known_sections_are_what_the_test_says():
+    pk, fpk, bw = figures(known_bandpass())
+    assert abs(pk - 20) < 1e-9
+    assert abs(fpk - 135e9) < 3e9 and 25e9 < bw < 35e9
+
+
+def test_bandpass_recovered_from_the_fit_points():
+    p = known_bandpass()
+    q, rms = fit.fit_s21(FINE, fit.h_sections(p, FINE))
+    pk, fpk, bw = figures(p)
+    pk2, fpk2, bw2 = figures(q)
+    assert rms < 0.01
+    assert abs(pk2 - pk) < 0.2
+    assert abs(fpk2 - fpk) < 2e9
+    assert abs(bw2 / bw - 1) < 0.1
+    assert abs(fit.peak_gain_db(q) - fit.peak_gain_db(p)) < 0.2
+
+
+def test_bandpass_halved_peak_is_told_apart():
+    p = known_bandpass()
+    q, _ = fit.fit_s21(FINE, 0.5 * fit.h_sections(p, FINE))
+    assert abs(fit.peak_gain_db(q) - (fit.peak_gain_db(p) - 6.02)) < 0.2
+
+
+def test_bandpass_sign_flip_is_told_apart():
+    p = known_bandpass()
+    a, _ = fit.fit_s21(FINE, fit.h_sections(p, FINE))
+    b, _ = fit.fit_s21(FINE, -fit.h_sections(p, FINE))
+    ha, hb = fit.h_sections(a, [135e9])[0], fit.h_sections(b, [135e9])[0]
+    # the same magnitude, opposite phasor: they differ by twice the gain
+    assert abs(abs(ha) / abs(hb) - 1) < 0.02
+    assert abs(ha + hb) < 0.02 * abs(ha)
+    assert abs(ha - hb) > 1.9 * abs(ha)
+
+
+# ------------------------------------------------------------------ compression
+
+_TH = (np.arange(1024) + 0.5) * 2 * np.pi / 1024
+
+
+def tanh_curve(pin, gain_db, vs):
+    """Pout [dBm] of vs tanh(v/vs) at a linear output amplitude from pin and gain_db."""
+    a = np.sqrt(2 * 50 * 1e-3 * 10 ** ((np.asarray(pin) + gain_db) / 10))
+    f = 2 * np.mean(vs * np.tanh(np.outer(a, np.sin(_TH)) / vs) * np.sin(_TH), axis=1)
+    return 10 * np.log10(f ** 2 / 100 / 1e-3)
+
+
+def tanh_figures(gain_db, vs):
+    pin = np.arange(-40, 30, 0.005)
+    po = tanh_curve(pin, gain_db, vs)
+    i = int(np.argmax(pin + gain_db - po >= 1))
+    return po[i], 10 * math.log10((4 * vs / math.pi) ** 2 / 100 / 1e-3)
+
+
+PIN = np.concatenate([[-40.0], np.arange(-25.0, 10.5, 1.0)])
+
+
+def comp_block(vs, gain_db=20.0):
+    return {"pin_dbm": PIN, "pout_dbm": tanh_curve(PIN, gain_db, vs),
+            "pdc_w": np.full(len(PIN), 0.03)}
+
+
+def test_tanh_compression_recovered():
+    op1, psat = tanh_figures(20.0, 0.5)
+    assert 0 < op1 < 1 and 5.5 < psat < 6.5           # the stated law's own figures
+    q, rms = fit.fit_compression(comp_block(0.5), 1.2)
+    op1f, psatf = fit.compression_figures(q, 20.0)
+    assert abs(op1f - op1) < 0.3
+    assert abs(psatf - psat) < 0.3
+    assert abs(q["kdc"]) < 1e-9                        # flat DC power
+
+
+def test_compression_moved_3db_told_apart():
+    q0, _ = fit.fit_compression(comp_block(0.5), 1.2)
+    q1, _ = fit.fit_compression(comp_block(0.5 * 10 ** (3 / 20)), 1.2)
+    d = fit.compression_figures(q1, 20.0)[0] - fit.compression_figures(q0, 20.0)[0]
+    assert abs(d - 3) < 0.3
+
+
+def test_dc_power_with_drive():
+    # DC power rising as VCC times 0.05 A/V2 times the output's mean square (tanh law)
+    cp = comp_block(0.5)
+    a = np.sqrt(2 * 50 * 1e-3 * 10 ** ((PIN + 20.0) / 10))
+    ms = np.mean((0.5 * np.tanh(np.outer(a, np.sin(_TH)) / 0.5)) ** 2, axis=1)
+    cp["pdc_w"] = 0.03 + 1.2 * 0.05 * ms
+    q, _ = fit.fit_compression(cp, 1.2)
+    assert abs(q["kdc"] / 0.05 - 1) < 0.02
+    cp["pdc_w"] = 0.03 - 1.2 * 0.05 * ms
+    q, _ = fit.fit_compression(cp, 1.2)
+    assert abs(q["kdc"] / -0.05 - 1) < 0.02
+
+
+# ------------------------------------------------------------------ wake
+
+T = np.arange(-10e-9, 400.05e-9, 0.1e-9)
+
+
+def delayed_step(td, tau, i_on=5e-3, t=T):
+    """An independent law: zero until td after EN's edge, then 1 - exp(-(t - td)/tau)."""
+    return i_on * np.where(t > td, 1 - np.exp(-np.clip(t - td, 0, None) / tau), 0.0)
+
+
+def wake_block(ics):
+    return {"t_s": T, "ic_a": np.array(ics)}
+
+
+def test_wake_known_delay_and_tau_recovered():
+    known = [(6e-9, 3e-9), (12e-9, 1.5e-9), (3e-9, 20e-9)]
+    q, rms = fit.fit_wake(wake_block([delayed_step(td, tau) for td, tau in known]))
+    for k, (td, tau) in enumerate(known, 1):
+        assert abs(q["td%d" % k] / td - 1) < 0.1, (k, q)
+        assert abs(q["tau%d" % k] / tau - 1) < 0.1, (k, q)
+
+
+def test_wake_stages_told_apart_in_both_orders():
+    a, b = delayed_step(6e-9, 3e-9), delayed_step(6e-9, 9e-9)
+    q1, _ = fit.fit_wake(wake_block([a, b, a]))
+    q2, _ = fit.fit_wake(wake_block([b, a, b]))
+    assert q1["tau2"] > 2.5 * q1["tau1"] and q2["tau1"] > 2.5 * q2["tau2"]
+
+
+def test_wake_falling_edge_fails():
+    rise = delayed_step(6e-9, 3e-9)
+    fall = 5e-3 - rise
+    with pytest.raises(ValueError):
+        fit.fit_wake(wake_block([rise, fall, rise]))
+
+
+def test_model_wake_state_is_the_delayed_step():
+    s = fit.wake_state(T, 6e-9, 3e-9)
+    ref = delayed_step(6e-9 + fit.T_EN, 3e-9, 1.0)
+    assert np.max(np.abs(s - ref)) < 0.05
+    assert s[T < 5e-9].max() < 1e-6 and abs(s[-1] - 1) < 1e-9
+
+
+# ------------------------------------------------------------------ the whole fit, the file
+
+def test_example_fit_recovers_its_parameters(tmp_path):
+    b = fit.load_blocks(EXAMPLE)
+    p = fit.fit_model(b)
+    k = blocks_case.KNOWN
+    assert abs(fit.peak_gain_db(p) - fit.peak_gain_db(k)) < 0.05
+    for name in ("gin", "cin", "gout", "gamout", "ic1", "ic2", "ic3", "bg", "vsat", "pknee",
+                 "kdc", "td1", "tau1", "td2", "tau2", "td3", "tau3"):
+        assert abs(p[name] - k[name]) <= 0.02 * abs(k[name]) + 1e-18, (name, p[name], k[name])
+    card = tmp_path / "algem_fit.spice"
+    fit.write_card(p, str(card), b)
+    lines = card.read_text().split("\n")
+    assert ".model algem_fit algem_model" in lines
+    plines = [i for i, l in enumerate(lines) if l.startswith("+ ")]
+    assert len(plines) == len(fit.SOURCES)
+    for i in plines:
+        assert lines[i - 1].startswith("* ")
+
+
+def mutate(tmp_path, how):
+    raw = json.load(open(EXAMPLE))
+    how(raw)
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(raw))
+    return str(path)
+
+
+def _del(d, *keys):
+    for k in keys[:-1]:
+        d = d[k]
+    del d[keys[-1]]
+
+
+BAD = {
+    "missing_key": lambda r: _del(r, "wake", "i_vcc_a"),
+    "missing_top": lambda r: _del(r, "bias"),
+    "wrong_length": lambda r: r["sparam"]["s21"].pop(),
+    "wrong_length_sweep": lambda r: r["current_sweep"]["ic_a"][2].pop(),
+    "nan": lambda r: r["compression"]["pout_dbm"].__setitem__(3, float("nan")),
+    "wrong_format": lambda r: r.__setitem__("format", "algem-blocks-0"),
+    "not_complex": lambda r: r["sparam"]["s11"].__setitem__(0, 0.5),
+}
+
+
+@pytest.mark.parametrize("name", sorted(BAD))
+def test_bad_blocks_raise(tmp_path, name):
+    with pytest.raises(ValueError):
+        fit.load_blocks(mutate(tmp_path, BAD[name]))
+
+
+def test_garbled_and_absent_files_raise(tmp_path):
+    g = tmp_path / "garbled.json"
+    g.write_text(open(EXAMPLE).read()[:5000])
+    with pytest.raises(ValueError):
+        fit.load_blocks(str(g))
+    with pytest.raises(ValueError):
+        fit.load_blocks(str(tmp_path / "absent.json"))
+
+
+def test_cli_exits_1_on_bad_input_and_0_on_good(tmp_path):
+    cli = [sys.executable, os.path.join(ROOT, "model", "fit.py")]
+    bad = mutate(tmp_path, BAD["nan"])
+    r = subprocess.run(cli + [bad, str(tmp_path / "c.spice")], capture_output=True, text=True)
+    assert r.returncode == 1 and "fit:" in r.stderr
+    assert not (tmp_path / "c.spice").exists()
+    r = subprocess.run(cli + [EXAMPLE, str(tmp_path / "c.spice")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert (tmp_path / "c.spice").exists()
+    r = subprocess.run(cli + [EXAMPLE], capture_output=True, text=True)
+    assert r.returncode == 1

@@ -1,0 +1,104 @@
+"""Known-answer tests of model/sim.py on the compiled model (build/model/algem.osdi, built by
+`make model` when missing; the tests fail, never skip, when it cannot be built): the stated
+parameters of tests/blocks_case.py give the S21, tone gain and wake gain of the model's own
+equations."""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.dirname(__file__))
+import fit  # noqa: E402
+import sim  # noqa: E402
+import blocks_case  # noqa: E402
+
+OSDI = os.path.join(ROOT, "build", "model", "algem.osdi")
+
+
+@pytest.fixture(scope="module")
+def osdi():
+    if not os.path.exists(OSDI):
+        r = subprocess.run(["make", "model"], cwd=ROOT, capture_output=True, text=True)
+        assert r.returncode == 0, "make model failed:\n" + r.stdout + r.stderr
+    assert os.path.exists(OSDI), "make model did not write " + OSDI
+    return OSDI
+
+
+def card(tmp_path, **over):
+    p = dict(blocks_case.KNOWN, **over)
+    path = tmp_path / "algem_fit.spice"
+    fit.write_card(p, str(path))
+    return str(path), p
+
+
+def test_sp_peak_and_ports(tmp_path, osdi):
+    c, p = card(tmp_path)
+    r = sim.run_sp(c, str(tmp_path / "run"), 100e9, 170e9, 1e9, osdi=osdi)
+    f = r["freq_hz"]
+    assert len(f) == 71 and abs(f[35] - 135e9) < 1
+    band = (f >= 125e9 - 1) & (f <= 145e9 + 1)
+    peak = np.max(20 * np.log10(np.abs(r["s21"][band])))
+    assert abs(peak - fit.peak_gain_db(p)) < 0.1
+    assert np.max(np.abs(r["s21"] - fit.h_sections(p, f))) < 1e-3 * np.max(np.abs(r["s21"]))
+    assert np.max(np.abs(r["s11"] - fit.port_reflection(p["gin"], p["cin"], p["gamin"], f))) < 1e-3
+    assert np.max(np.abs(r["s22"] - fit.port_reflection(p["gout"], p["cout"], p["gamout"], f))) < 1e-3
+    assert np.max(np.abs(r["s12"])) < 1e-6
+    assert "cpu_s = " in (tmp_path / "run" / "sp.log").read_text()
+
+
+def test_sp_sign_flip_seen(tmp_path, osdi):
+    c, p = card(tmp_path, g0=-blocks_case.KNOWN["g0"])
+    r = sim.run_sp(c, str(tmp_path / "run"), 135e9, 135e9, 1e9, osdi=osdi)
+    h = fit.h_sections(blocks_case.KNOWN, [135e9])[0]
+    assert abs(r["s21"][0] + h) < 1e-3 * abs(h)
+
+
+def test_tone_gain_and_compression(tmp_path, osdi):
+    c, p = card(tmp_path)
+    g = 20 * math.log10(abs(fit.h_sections(p, [135e9])[0]))
+    r = sim.run_tone(c, str(tmp_path / "run"), 135e9, [-40.0, -10.0, 0.0], osdi=osdi)
+    assert abs(r["pout_dbm"][0] - r["pin_dbm"][0] - g) < 0.2
+    # the compressed levels follow the law's fundamental
+    assert np.max(np.abs(r["pout_dbm"] - fit.pout_dbm(r["pin_dbm"], g, p["vsat"], p["pknee"]))) < 0.2
+    assert fit.pout_dbm([0.0], g, p["vsat"], p["pknee"])[0] < g - 1   # it is compressed there
+    # the phase against the EMF is S21's, and the DC power rises with drive as kdc says
+    ph = math.degrees(np.angle(fit.h_sections(p, [135e9])[0]))
+    assert abs((r["phase_deg"][0] - ph + 180) % 360 - 180) < 3
+    pdc0 = 1.2 * (p["ic1"] + p["ic2"] + p["ic3"]) + 3.3 * 1e-3 + 3.3 * 1e-3
+    assert abs(r["pdc_w"][0] - pdc0) < 0.02 * pdc0
+    ms = fit.mean_square(np.sqrt(2 * 50 * 1e-3 * 10 ** ((r["pin_dbm"] + g) / 10)),
+                         p["vsat"], p["pknee"])
+    assert np.allclose(r["pdc_w"] - r["pdc_w"][0], 1.2 * p["kdc"] * (ms - ms[0]),
+                       rtol=0.03, atol=1e-5)
+
+
+def test_wake_slow_tau_gives_the_hand_computed_gain(tmp_path, osdi):
+    # one slow stage (tau 60 ns), two quick ones; td 1 ns each
+    c, p = card(tmp_path, td1=1e-9, tau1=60e-9, td2=1e-9, tau2=1e-9, td3=1e-9, tau3=1e-9)
+    r = sim.run_wake(c, str(tmp_path / "run"), osdi=osdi)
+    g = 20 * math.log10(abs(fit.h_sections(p, [135e9])[0]))
+    # by hand: the window ends 100 ns after EN's edge and is 20 periods long; its centre is
+    # 100 ns - 74 ps; EN crosses its threshold 50 ps after the edge; stage 1's state there is
+    # 1 - exp(-(t - 50 ps - td)/tau), the others 1; |S21| scales as a(s1) a(1) a(1)
+    t = 100e-9 - 10 / 135e9 - 50e-12 - 1e-9
+    s1 = 1 - math.exp(-t / 60e-9)
+    bg = p["bg"]
+    g100 = g + 20 * math.log10(s1 * (1 + bg) / (s1 + bg))
+    assert abs(r["gsettled_db"] - g) < 0.05
+    assert abs(r["g100_db"] - g100) < 0.05
+    assert r["g100_db"] < r["gsettled_db"] - 0.5
+    # before the stages wake there is no gain; afterwards it rises to the end
+    assert r["gain_db"][0] < -100
+    assert len(r["t_s"]) == len(r["gain_db"]) and abs(r["t_s"][-1] - 100e-9) < 1e-12
+    assert "cpu_s = " in (tmp_path / "run" / "settled.log").read_text()
+
+
+def test_missing_card_fails(tmp_path, osdi):
+    with pytest.raises(RuntimeError):
+        sim.run_sp(str(tmp_path / "absent.spice"), str(tmp_path / "run"), 100e9, 170e9, 1e9,
+                   osdi=osdi)
