@@ -408,3 +408,49 @@ The extracted pa_out cost 0.6 dB of S21 at slow_hot
   by design/match.py on the stages with the extracted cell (``make design``): 10.25 dB at
   slow_hot, 18.15 dB at tt; the mismatch row at slow_hot stays open (signoff/pending).
 
+
+Verilog-A model (model/algem.va, model/fit.py, model/sim.py)
+------------------------------------------------------------
+
+Trials in /tmp on the transistors' S-parameters (the sparam bench's deck at each corner, .sp
+100-170 GHz) and wake currents (the wake bench's deck at tt), not kept.
+
+Two or three band-pass sections could not hold the transistors' S21
+  Cause: S21 turns by about 550 degrees from 115 to 155 GHz (35 ps of group delay at tt) and
+  falls 11 dB from 150 to 160 GHz; band-pass sections alone give too little phase. Fitted on
+  the five points 115-155 GHz: two sections and one all-pass erred up to 3.8 dB over 115-155
+  GHz, three and one 2.2 dB. Fix: three band-pass and two all-pass sections (11 real
+  parameters), fitted at nine points, 115-155 GHz in 5 GHz steps (five complex points hold
+  only 10 real numbers): peak over 125-145 GHz 19.41 dB against the transistors' 19.33 at tt;
+  10.97 against 10.91 (slow_hot), 27.10 against 27.06 (fast_cold); within 0.49 dB anywhere
+  in 115-155 GHz at every corner.
+
+The Rapp law missed a tanh curve's P1dB by 0.53 dB
+  Cause: v / (1 + |v/vsat|^2p)^(1/2p) has a softer knee than tanh for p near 1 and a harder
+  one above; fitted to a tanh curve (gain 20 dB, vsat 0.5 V) it gave OP1dB 0.57 dBm against
+  0.04 dBm. Fix: vsat sgn(v) tanh(|v/vsat|^p)^(1/p), which is tanh at p = 1: the same curve
+  gives 0.06 dBm, and Psat within 0.01 dB.
+
+A two-lag wake chain could not give the transistors' dead time
+  Cause: after EN each stage's Ic stays under 0.1% for about 6.5 ns, then rises in 2-4 ns; a
+  chain of first-order lags gives an S-curve that starts at once. Fix: a delay state that
+  crosses a smooth threshold td after EN, then the stage's own time constant. With the
+  threshold 0.02 wide the fit put the rise into the threshold (stages 2 and 3 at tau = 10
+  ps, next to the bound); at 0.005 tau is 0.44-3.4 ns and the rms error 0.012 of the step.
+
+The port fit over the band ended on its residual limit
+  Cause: the transistors' S11 loops through the band (its match's lines), which no G || C ||
+  L follows: rms error 0.40 at tt and 0.50 at fast_cold, the limit. Fix: the port reflects the
+  transistors' S11 (S22) exactly at 135 GHz; the rms over 125-145 GHz is reported in the card
+  (0.33 at tt). S21 between 50 ohm ports does not depend on the ports: the output's Norton
+  source is made for a 50 ohm load.
+
+The tone's phase read 5 degrees late
+  Cause: trapezoidal integration at 32 steps a period shifts each section's frequency by about
+  0.3%, 5.3 degrees over the five sections at 135 GHz. Fix: run_tone steps 64 a period (1.3
+  degrees); run_wake keeps 32, since its figure is a difference of two runs on one grid.
+
+The DC power with drive was 13% off at 0 dBm
+  Cause: the model's VCC current is kdc vout^2, whose mean in compression holds the harmonics
+  too; the fit had taken the fundamental's amplitude. Fix: the fit uses the mean square of the
+  law's output at each level.

@@ -44,17 +44,17 @@ electrical d1, s1, d2, s2, d3, s3;
 
 // fixed: the benches' port impedance
 parameter real z0 = 50.0 from (0:inf);
-// ports. sparam: S11 at 125-145 GHz
+// ports. sparam: S11 at 135 GHz (exact there)
 parameter real gin = 12e-3 from (0:inf);
-// sparam: S11 at 125-145 GHz (C when the port's susceptance is capacitive, else 0)
+// sparam: S11 at 135 GHz (C when the port's susceptance is capacitive, else 0)
 parameter real cin = 0.0 from [0:inf);
-// sparam: S11 at 125-145 GHz (1/L when the port's susceptance is inductive, else 0)
+// sparam: S11 at 135 GHz (1/L when the port's susceptance is inductive, else 0)
 parameter real gamin = 0.0 from [0:inf);
-// sparam: S22 at 125-145 GHz
+// sparam: S22 at 135 GHz
 parameter real gout = 20e-3 from (0:inf);
-// sparam: S22 at 125-145 GHz
+// sparam: S22 at 135 GHz
 parameter real cout = 0.0 from [0:inf);
-// sparam: S22 at 125-145 GHz
+// sparam: S22 at 135 GHz
 parameter real gamout = 0.0 from [0:inf);
 // transfer. sparam: S21 at 115-155 GHz (signed gain of the cascade of unity-peak sections)
 parameter real g0 = 50.0;

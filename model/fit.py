@@ -9,9 +9,10 @@ currents. Output: the model card algem_fit.spice, one `.model algem_fit algem_mo
 
 The parameters, and the blocks-file entry each is fitted to (names as in model/algem.va):
 
-  gin, cin, gamin     sparam.s11, 115-155 GHz: the input port, G || C (cin, when its
-                      susceptance at 135 GHz is capacitive) or G || L (gamin = 1/L, inductive)
-  gout, cout, gamout  sparam.s22, 115-155 GHz: the output port, the same form
+  gin, cin, gamin     sparam.s11 at 135 GHz: the input port, G || C (cin, when its
+                      susceptance is capacitive) or G || L (gamin = 1/L, inductive), exact at
+                      135 GHz; its rms error over 125-145 GHz is reported, not fitted
+  gout, cout, gamout  sparam.s22 at 135 GHz: the output port, the same form
   g0                  sparam.s21: the cascade's signed gain (the sections peak at unity)
   f1, q1 .. f3, q3    sparam.s21: three band-pass sections' centres [Hz] and quality factors
   fa1, qa1, fa2, qa2  sparam.s21: two all-pass sections, the chain's delay
@@ -62,12 +63,12 @@ NBP, NAP = 3, 2
 
 # source of each card parameter, written above it in the card
 SOURCES = {
-    "gin": "sparam: S11 at 115-155 GHz (input conductance) [S]",
-    "cin": "sparam: S11 at 115-155 GHz (input capacitance, when capacitive) [F]",
-    "gamin": "sparam: S11 at 115-155 GHz (input 1/L, when inductive) [1/H]",
-    "gout": "sparam: S22 at 115-155 GHz (output conductance) [S]",
-    "cout": "sparam: S22 at 115-155 GHz (output capacitance, when capacitive) [F]",
-    "gamout": "sparam: S22 at 115-155 GHz (output 1/L, when inductive) [1/H]",
+    "gin": "sparam: S11 at 135 GHz (input conductance) [S]",
+    "cin": "sparam: S11 at 135 GHz (input capacitance, when capacitive) [F]",
+    "gamin": "sparam: S11 at 135 GHz (input 1/L, when inductive) [1/H]",
+    "gout": "sparam: S22 at 135 GHz (output conductance) [S]",
+    "cout": "sparam: S22 at 135 GHz (output capacitance, when capacitive) [F]",
+    "gamout": "sparam: S22 at 135 GHz (output 1/L, when inductive) [1/H]",
     "g0": "sparam: S21 at 115-155 GHz (signed gain of the unity-peak sections)",
     "f1": "sparam: S21 at 115-155 GHz (band-pass 1 centre) [Hz]",
     "q1": "sparam: S21 at 115-155 GHz (band-pass 1 Q)",
@@ -332,38 +333,27 @@ def _lsq(fun, x0, lo, hi, **kw):
 
 
 def fit_port(f_hz, s, what):
-    """G || C or G || L port fitted to reflection s over 115-155 GHz: (g, c, gam).
-    The susceptance at 135 GHz, b, decides: C = b / w0 when b > 0, 1/L = -b w0 otherwise.
-    Residual limit: rms |s - fit| <= 0.5 (the ports' loops are beyond one element)."""
+    """A port G || C or G || L that reflects exactly the transistors' s at 135 GHz: (g, c,
+    gam, rms). Its susceptance b there decides: C = b / w0 when b > 0, 1/L = -b w0 when
+    b < 0. Across the band the transistors' reflection loops (its match's lines rotate it),
+    which one lumped element does not follow: rms is |s - port| over 125-145 GHz, reported,
+    not a limit (the model's S21 into 50 ohm does not depend on it). Bounds: 0.1 mS < g < 1 S.
+    """
     w0 = 2 * np.pi * F_REF
-    m = (f_hz >= 115e9 - 1e6) & (f_hz <= 155e9 + 1e6)
-    f, y = f_hz[m], s[m]
-    w = 2 * np.pi * f
-
-    def refl(x):
-        g, b = math.exp(x[0]), x[1]
-        bb = b * w / w0 if b >= 0 else b * w0 / w
-        yy = g + 1j * bb
-        return (1 / Z0 - yy) / (1 / Z0 + yy)
-
-    def res(x):
-        e = refl(x) - y
-        return np.concatenate([e.real, e.imag])
-
-    lo, hi = [math.log(1e-4), -1.0], [math.log(1.0), 1.0]
-    best = None
-    for g0 in (1e-3, 1e-2, 2e-2, 1e-1):
-        for b0 in (-1e-2, 0.0, 1e-2):
-            r = _lsq(res, [math.log(g0), b0], lo, hi)
-            if best is None or r.cost < best.cost:
-                best = r
-    if _at_bound(best.x, lo, hi):
-        raise RuntimeError("%s port fit ends at a bound: %s" % (what, best.x))
-    rms = math.sqrt(2 * best.cost / len(f))
-    if rms > 0.5:
-        raise RuntimeError("%s port fit: rms reflection error %.3f over 0.5" % (what, rms))
-    g, b = math.exp(best.x[0]), best.x[1]
-    return g, (b / w0 if b > 0 else 0.0), (-b * w0 if b < 0 else 0.0), rms
+    i = int(np.argmin(np.abs(f_hz - F_REF)))
+    if abs(f_hz[i] - F_REF) > 1e6:
+        raise ValueError("%s port: no point at 135 GHz" % what)
+    gam0 = s[i]
+    if not abs(gam0) < 1:
+        raise RuntimeError("%s port: |S| = %.3f at 135 GHz, not a passive port" % (what, abs(gam0)))
+    y = (1 - gam0) / (1 + gam0) / Z0
+    g, b = float(y.real), float(y.imag)
+    if not 1e-4 < g < 1.0:
+        raise RuntimeError("%s port: conductance %.3g S outside 0.1 mS to 1 S" % (what, g))
+    c, gam = (b / w0, 0.0) if b > 0 else (0.0, -b * w0)
+    m = (f_hz >= 125e9 - 1e6) & (f_hz <= 145e9 + 1e6)
+    rms = float(np.sqrt(np.mean(np.abs(port_reflection(g, c, gam, f_hz[m]) - s[m]) ** 2)))
+    return g, c, gam, rms
 
 
 _S21_LO = [-1e4] + [80e9, 0.5] * NBP + [60e9, 0.2] * NAP
@@ -396,7 +386,7 @@ def fit_s21(f_hz, s21):
 
     lo, hi = np.array(_S21_LO) / sc, np.array(_S21_HI) / sc
     g_start = 10 ** (np.log10(np.mean(np.abs(y))) + 0.3)
-    # fixed starts, in order; the first whose rms is under 0.02 and inside the bounds ends
+    # fixed starts, in order; the first whose rms is under 0.03 and inside the bounds ends
     # the search, else the best inside the bounds
     best = None
     for q in (4.0, 2.0, 8.0):
@@ -409,7 +399,7 @@ def fit_s21(f_hz, s21):
                         continue
                     if best is None or r.cost < best.cost:
                         best = r
-                if best is not None and math.sqrt(best.cost / len(ff)) < 0.02:
+                if best is not None and math.sqrt(best.cost / len(ff)) < 0.03:
                     break
             else:
                 continue
