@@ -12,7 +12,8 @@
 //                   xk     = sk * iref_pin / iref_nom    (stage k's Ic over its nominal)
 //   compression     vout   = vsat sgn(vlin) tanh(|vlin/vsat|^p)^(1/p)   (tanh at p = 1, a harder
 //                   knee above; Psat is the square wave's fundamental, 4 vsat / pi)
-//   output port     Norton source i_n = (gout + 1/z0)*vout + cout*dvout/dt + gamout*integral(vout)
+//   output port     Norton source i_n = (gout + 1/z0)*vout + cout*dvout/dt
+//                                       + gamout*integral(vout)
 //                   into G || C || L (gout, cout, gamout): into z0 the pin's voltage is vout,
 //                   so S21 between z0 ports is H(s) exactly, S12 = 0, and S11, S22 come from
 //                   the port elements.
@@ -25,7 +26,8 @@
 //   VDDIO current   ivddio = ivddio_off + (ivddio_on - ivddio_off)*T
 //   IREF pin        i_iref = (V(iref) - (viref0_off + (viref0_on - viref0_off)*T)) / riref
 // No AM-PM: the compression is a real (memoryless) characteristic, so the tone's phase does not
-// move with drive. No noise. Supply currents do not depend on the rails' voltages.
+// move with drive. No noise. Supply currents do not depend on the rails' voltages (gleak, 1 pS
+// on VCC, VDDIO and EN, only keeps a pin from floating).
 // Every parameter's comment names the block simulation (blocks.json entry) that model/fit.py
 // takes it from; the card written by model/fit.py holds the fitted values.
 

@@ -21,8 +21,9 @@ The parameters, and the blocks-file entry each is fitted to (names as in model/a
                       sweep moves the three stages together, so the law is shared equally
                       (|S21| scales as a(x)^3 there)
   vsat, pknee         compression.pout_dbm against pin_dbm: the saturation voltage at RFOUT
-                      and the knee of vsat sgn(v) tanh(|v/vsat|^p)^(1/p) (output-referred: the model's Psat and OP1dB are
-                      the transistors', its input P1dB moves with its gain error)
+                      and the knee p of vsat sgn(v) tanh(|v/vsat|^p)^(1/p) (output-referred:
+                      the model's Psat and OP1dB are the transistors', its input P1dB moves
+                      with its gain error). No AM-PM: compression.phase_deg is not fitted
   kdc                 compression.pdc_w: VCC current per squared output volt (DC power with
                       drive: VCC times kdc times the mean of vout^2)
   ic1, ic2, ic3       current_sweep.ic_a: each stage's Ic at the nominal reference current
@@ -33,7 +34,8 @@ The parameters, and the blocks-file entry each is fitted to (names as in model/a
   viref0_on/_off      bias.on/off: v_iref_v - riref * i_iref_a (the pin's Thevenin voltage)
   td1..td3, tau1..tau3  wake.ic_a: each stage's delay and time constant after EN's edge
 Fixed (not fitted, the model's defaults): z0 = 50 ohm, riref = 100 ohm, wdel = 0.005,
-ven_th = 0.6 V, ven_w = 0.05 V, gleak = 1 pS.
+ven_th = 0.6 V, ven_w = 0.05 V, gleak = 1 pS. Not modelled: S12 (0), AM-PM, the gain's phase
+against current, supply currents against the rails' voltages, noise.
 
 S21 is fitted at nine frequencies, 115 to 155 GHz in 5 GHz steps: the three band-pass and two
 all-pass sections have 11 real parameters, more than the 10 real numbers of five complex
@@ -431,7 +433,8 @@ def fit_current(cs, iref_nom):
         worst = max(worst, rel)
         out["ic%d" % (k + 1)] = m * iref_nom
     if worst > 0.1:
-        raise RuntimeError("current sweep: Ic against IREF off a line by %.1f%% rms" % (100 * worst))
+        raise RuntimeError("current sweep: Ic against IREF off a line by %.1f%% rms"
+                           % (100 * worst))
     x = ir / iref_nom
     i0 = int(np.argmin(np.abs(x - 1)))
     if abs(x[i0] - 1) > 1e-3:
@@ -572,9 +575,9 @@ def write_card(params, path, blocks=None):
     continuation line with a `*` comment above it naming its source."""
     lines = ["* algem_fit: model card of algem_model (model/algem.va), written by model/fit.py"]
     if blocks is not None:
-        lines.append("* from the transistor runs at corner %s, %g C, VCC %g V, VDDIO %g V, IREF %g A"
-                     % (blocks["corner"], blocks["temp_c"], blocks["vdd"], blocks["vddio"],
-                        blocks["iref_a"]))
+        lines.append("* fitted to the blocks file of corner %s, %g C, VCC %g V, VDDIO %g V, "
+                     "IREF %g A" % (blocks["corner"], blocks["temp_c"], blocks["vdd"],
+                                    blocks["vddio"], blocks["iref_a"]))
     fit = params.get("_fit")
     if fit:
         lines.append("* fit residuals: " + ", ".join("%s %.3g" % kv for kv in fit.items()))

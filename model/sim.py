@@ -89,7 +89,8 @@ def _run(folder, name, lines, control, out_file):
 def _table(text, ncol):
     v = np.fromstring(text, sep=" ")
     if v.size == 0 or v.size % ncol or not np.all(np.isfinite(v)):
-        raise RuntimeError("ngspice output: %d numbers, not rows of %d finite ones" % (v.size, ncol))
+        raise RuntimeError("ngspice output: %d numbers, not rows of %d finite ones"
+                           % (v.size, ncol))
     return v.reshape(-1, ncol)
 
 

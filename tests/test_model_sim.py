@@ -46,7 +46,8 @@ def test_sp_peak_and_ports(tmp_path, osdi):
     assert abs(peak - fit.peak_gain_db(p)) < 0.1
     assert np.max(np.abs(r["s21"] - fit.h_sections(p, f))) < 1e-3 * np.max(np.abs(r["s21"]))
     assert np.max(np.abs(r["s11"] - fit.port_reflection(p["gin"], p["cin"], p["gamin"], f))) < 1e-3
-    assert np.max(np.abs(r["s22"] - fit.port_reflection(p["gout"], p["cout"], p["gamout"], f))) < 1e-3
+    s22 = fit.port_reflection(p["gout"], p["cout"], p["gamout"], f)
+    assert np.max(np.abs(r["s22"] - s22)) < 1e-3
     assert np.max(np.abs(r["s12"])) < 1e-6
     assert "cpu_s = " in (tmp_path / "run" / "sp.log").read_text()
 
@@ -64,7 +65,8 @@ def test_tone_gain_and_compression(tmp_path, osdi):
     r = sim.run_tone(c, str(tmp_path / "run"), 135e9, [-40.0, -10.0, 0.0], osdi=osdi)
     assert abs(r["pout_dbm"][0] - r["pin_dbm"][0] - g) < 0.2
     # the compressed levels follow the law's fundamental
-    assert np.max(np.abs(r["pout_dbm"] - fit.pout_dbm(r["pin_dbm"], g, p["vsat"], p["pknee"]))) < 0.2
+    po = fit.pout_dbm(r["pin_dbm"], g, p["vsat"], p["pknee"])
+    assert np.max(np.abs(r["pout_dbm"] - po)) < 0.2
     assert fit.pout_dbm([0.0], g, p["vsat"], p["pknee"])[0] < g - 1   # it is compressed there
     # the phase against the EMF is S21's, and the DC power rises with drive as kdc says
     ph = math.degrees(np.angle(fit.h_sections(p, [135e9])[0]))
