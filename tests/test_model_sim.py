@@ -104,3 +104,21 @@ def test_missing_card_fails(tmp_path, osdi):
     with pytest.raises(RuntimeError):
         sim.run_sp(str(tmp_path / "absent.spice"), str(tmp_path / "run"), 100e9, 170e9, 1e9,
                    osdi=osdi)
+
+
+def test_spiceinit_loads_the_model(tmp_path, osdi):
+    # osdi=None: the run folder's .spiceinit loads the model, as signoff writes it
+    c, p = card(tmp_path)
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / ".spiceinit").write_text("set num_threads=1\nosdi '%s'\n" % osdi)
+    r = sim.run_sp(c, str(run), 135e9, 135e9, 1e9)
+    assert abs(r["s21"][0] - fit.h_sections(p, [135e9])[0]) < 1e-3 * abs(r["s21"][0])
+    assert "pre_osdi" not in (run / "sp.sp").read_text()
+
+
+def test_port_fit_refuses_an_active_port():
+    f = np.arange(100e9, 170.5e9, 1e9)
+    s = np.full(len(f), 1.2 + 0j)
+    with pytest.raises(RuntimeError):
+        fit.fit_port(f, s, "input")
