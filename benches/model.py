@@ -7,7 +7,11 @@ What: the two figures of the model's rows, at the corner's process, supplies and
     wake_gain_err_db = | the model's 135 GHz gain in the window ending 100 ns after EN rises
                          - the same with EN high throughout |
 and, as reading aids only (no row reads them): s21_peak_tr_db and s21_peak_model_db (the two
-peaks), each fitted time constant of the card (tau_* lines, in s), and cpu_s, this bench's
+peaks), wake_g100_db and wake_gsettled_db (the model's two wake gains), op1db_tr_dbm (the
+transistors' OP1dB from the tone's levels), tone_ss_gain_minus_s21_db and
+tone_ss_phase_minus_s21_deg (the tone's first level against S21 at 135 GHz at the same bias:
+a check of the transient's integration), each stage's fitted wake delay and time constant
+(td1..td3, tau1..tau3, in s), and cpu_s, this bench's
 own CPU time with every child process (ngspice) included.
 
 How: 1. The transistor macro (circuit/algem.spice on $SIGNOFF_NETLIST, so pa_out is its
@@ -600,8 +604,10 @@ def main():
         wk_dir = os.path.join(folder, "model_wake")
         os.makedirs(sp_dir, exist_ok=True)
         os.makedirs(wk_dir, exist_ok=True)
-        msp = sim.run_sp(card, sp_dir, BAND[0], BAND[1], 1e9)
-        mwk = sim.run_wake(card, wk_dir, freq_hz=F_TONE)
+        # the model's bench at the corner's supplies and the blocks' reference current
+        at = {"vdd": blocks["vdd"], "vddio": blocks["vddio"], "iref_a": blocks["iref_a"]}
+        msp = sim.run_sp(card, sp_dir, BAND[0], BAND[1], 1e9, **at)
+        mwk = sim.run_wake(card, wk_dir, freq_hz=F_TONE, **at)
         pk_tr = peak_db(blocks["sparam"]["freq_hz"], blocks["sparam"]["s21"])
         pk_mod = peak_db(msp["freq_hz"], msp["s21"])
         g100, gset = float(mwk["g100_db"]), float(mwk["gsettled_db"])
@@ -619,7 +625,7 @@ def main():
     print(f"tone_ss_gain_minus_s21_db = {ss_db:.3f}")
     print(f"tone_ss_phase_minus_s21_deg = {ss_deg:.2f}")
     for k in sorted(params):
-        if "tau" in k.lower():
+        if re.fullmatch(r"(td|tau)\d*", k.lower()):
             print(f"{k} = {params[k]:.6g}")
     print(f"peak_gain_err_db = {abs(pk_mod - pk_tr):.4f}")
     print(f"wake_gain_err_db = {abs(g100 - gset):.4f}")
