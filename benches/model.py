@@ -329,6 +329,7 @@ def check_log(text, name):
 
 def run_deck(name, folder, header, netlist, root):
     """Write and run one transistor deck in folder; raises BenchError when ngspice fails."""
+    folder, header, netlist = (os.path.abspath(p) for p in (folder, header, netlist))
     deck = write_deck(name, folder, header, netlist, root)
     for f in os.listdir(folder):
         if f.startswith(name) and f.endswith(".dat"):
