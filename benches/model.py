@@ -22,16 +22,27 @@ other benches: VCC and VDDIO through railfeed (0.2 ohm, 0.2 nH), IREF from irefs
 supply at {vddio}, EN through 1 kohm with 100 ps edges, RFIN and RFOUT in 50 ohm.
   - tr_sparam: .sp 100-170 GHz in 1 GHz steps, EN high; S11, S21, S12, S22 (as benches/sparam.sp
     at its nominal feed).
-  - tr_current: at irefsrc's bench current 1.0, 0.9, 0.8, 0.7 and 0.5 mA (alterparam): an
-    operating point (each stage's Ic, read in the first series inductor of its X3 line,
+  - tr_current: at irefsrc's bench current 1.0, 0.9, 0.8, 0.7 and 0.5 mA (alterparam; these
+    are the blocks' iref_a, the pin's own current at 1 mA is bias.on.i_iref_a): an operating
+    point (each stage's Ic, read in the first series inductor of its X3 line,
     -l.xdut.xsK.xx3.l1#branch, as benches/wake.sp reads it) and S21 at 135 GHz.
   - tr_tone: a 135 GHz tone from a 50 ohm source into 50 ohm, from the enabled operating point,
-    its available power stepped through LEVELS_DBM; each level lasts LEVEL_S (the first
-    FIRST_LEVEL_S: the matches' start-up). The fundamental of RFOUT and of the source's EMF
-    come from a correlation with cos and sin over the last 20 whole periods of each level
-    (148 ps), on the simulator's own time points; Pout is |V|^2 / (2 x 50 ohm) and the phase is
-    RFOUT's against the EMF (unwrapped across the levels). Pdc is the mean over the same window
-    of VCC's and VDDIO's source power and the IREF pin's current times the reference's supply.
+    its available power stepped through LEVELS_DBM (-40, -24, -18, -14, -11, -8, -5, -3 dBm);
+    the first level lasts 0.4 ns (the matches' start-up from the operating point is over in
+    0.3 ns), the others 0.6 ns each. The fundamental of RFOUT and of the source's EMF come
+    from a correlation with cos and sin over the last 20 whole periods of each level (148 ps),
+    on the simulator's own time points; Pout is |V|^2 / (2 x 50 ohm) and the phase is RFOUT's
+    against the EMF (unwrapped across the levels). Pdc is the mean over the same window of
+    VCC's and VDDIO's source power and the IREF pin's current times the reference's supply.
+    Integration: trapezoidal, reltol=1e-4, trtol=7, steps capped at 0.15 ps. Runs of the first
+    level alone at tt (ad hoc, /tmp), against S21's -93.5 deg at 135 GHz: capped at 0.05 ps
+    (trtol=1) the tone read -93.8 deg, at 0.1 ps -94.5, at 0.15 ps -95.8 (as here), at 0.25 ps
+    (reltol=1e-3) -99.9; the step control of benches/p1db.sp (trtol=1, no cap) read -98.8 deg,
+    with steps that shrank from 0.2 to 0.06 ps as the drive rose (a phase offset that moves
+    with the level, and 4 CPU minutes for 6.2 ns of tone); with reltol=1e-3 (0.1 ps cap) the
+    DC power at -28 dBm read 30.8 mW against 29.7 and OP1dB 0.6 dB high. The
+    bench prints the first level against S21 at 135 GHz (tone_ss_*: at tt +0.013 dB and
+    -2.30 deg, at slow_hot +0.005 dB and -2.37 deg).
   - tr_wake: as benches/wake.sp: the rails ramp from 0 in 20 ns with EN low, EN rises at 200 ns,
     the run goes to 600 ns; each stage's Ic and the currents into the VCC and VDDIO pins are
     resampled (linearly) on a 0.1 ns grid from 10 ns before EN's edge to 400 ns after it. The
@@ -49,15 +60,20 @@ Nothing is written outside $SIGNOFF_DIR. Any failed simulation, parse or fit exi
 no figure.
 
 Compression against benches/p1db.sp: this bench's tone starts from the operating point and
-steps 10 levels of 0.6 ns (the first 0.8 ns), where p1db ramps the rails, waits 100 ns and
-brackets the 1 dB point with 0.8 ns levels in 1 dB steps. Its OP1dB at tt, interpolated from
-these levels by the same rule, is printed as op1db_tr_dbm; on the current design it is
-OP1DB_TT_NOTE. The difference is acceptable here: no row of the macro reads compression
-from the model (the model's two rows read small-signal S21 and the gain after enable), the
-compression data only shape the model's large-signal curve for `make sweeps`, and the p1db
-bench on the transistors stays the figure of the OP1dB row.
+steps 8 levels, 3 to 6 dB apart, of 0.6 ns, where p1db ramps the rails, waits 100 ns and
+brackets the 1 dB point with 0.8 ns levels 1 dB apart. Its OP1dB, interpolated from these
+levels by p1db's rule, is printed as op1db_tr_dbm: 1.417 dBm at tt against p1db's 1.36, and
+-1.592 dBm at slow_hot against p1db's -2.02 (the README's clean-clone run). It reads high
+because drive shifts each stage's bias through its base feed with a time constant of about
+0.5 ns, which a 0.6 ns level does not wait out (ad hoc runs at tt, 0.1 ps cap: 0.45 ns levels
+read 1.93 dBm, 0.8 ns levels 1.49 dBm). The difference is acceptable here: no row of the macro
+reads compression from the model (its two rows read small-signal S21 and the gain after
+enable), the compression data only shape the model's large-signal curve (make sweeps), and
+the p1db bench on the transistors stays the figure of the OP1dB row.
 
-CPU (cpu_s, the whole bench with the fit and the model runs), one thread: CPU_NOTE.
+CPU (cpu_s, the whole bench with the fit and the model runs), one thread, on the current
+design: 142.9 s at tt (the transistor decks 117 s of it, the tone about 85 s), 134.6 s at
+slow_hot.
 
 Usage (by signoff, as a command bench): python3 benches/model.py
 """

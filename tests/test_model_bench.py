@@ -322,3 +322,84 @@ def test_standin_missing_table_fails(standin_blocks, tmp_path):
     with pytest.raises(mb.BenchError):
         mb.wake_block(str(tmp_path))
     mb.sparam_block(str(tmp_path))
+
+
+# ---------------------------------------------------------------- the figures (main)
+class _Fit:
+    """Stand-in for model.fit: load_blocks reads the JSON; fit_model gives fixed taus or fails."""
+    def __init__(self, fail=False):
+        self.fail = fail
+
+    def load_blocks(self, path):
+        return json.load(open(path))
+
+    def fit_model(self, blocks):
+        if self.fail:
+            raise RuntimeError("wake fit of stage 1 ends at a bound")
+        return {"tau1": 3e-9, "td1": 7e-9, "g0": -20.0}
+
+    def write_card(self, params, path, blocks=None):
+        open(path, "w").write("* card\n")
+
+
+class _Sim:
+    """Stand-in for model.sim: S21 a flat `peak_db` over 125-145 GHz; wake gains given."""
+    def __init__(self, peak_db, g100, gset):
+        self.peak_db, self.g100, self.gset = peak_db, g100, gset
+
+    def run_sp(self, card, folder, f0, f1, df, osdi=None, **at):
+        f = np.arange(f0, f1 + df / 2, df)
+        s21 = np.full(f.size, 10 ** (self.peak_db / 20) + 0j)
+        s21[0] = 0.5 * s21[0]
+        return {"freq_hz": f, "s21": s21, "s11": 0 * s21, "s12": 0 * s21, "s22": 0 * s21}
+
+    def run_wake(self, card, folder, freq_hz=135e9, osdi=None, **at):
+        return {"t_s": np.array([0.0]), "gain_db": np.array([self.g100]),
+                "g100_db": self.g100, "gsettled_db": self.gset}
+
+
+def run_main(monkeypatch, tmp_path, capsys, fit, sim):
+    blocks = json.load(open(os.path.join(ROOT, "tests", "cases", "blocks_example.json")))
+    monkeypatch.setattr(mb, "transistor_blocks", lambda *a: blocks)
+    monkeypatch.setattr(mb, "model_modules", lambda root: (fit, sim))
+    for k, v in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "h.spice"),
+                 "SIGNOFF_NETLIST": str(tmp_path / "c.spice")}.items():
+        monkeypatch.setenv(k, v)
+    rc = mb.main()
+    out = capsys.readouterr().out
+    figs = dict(l.split(" = ") for l in out.splitlines() if " = " in l)
+    return rc, figs, blocks
+
+
+@pytest.mark.parametrize("offset, g100, gset", [(+2.0, 10.0, 12.5), (-2.0, 12.5, 10.0)])
+def test_main_figures_both_ways(monkeypatch, tmp_path, capsys, offset, g100, gset):
+    """The model's peak 2 dB over or under the transistors', the gain 100 ns after EN 2.5 dB
+    under or over the settled one: both figures are the magnitudes, 2 and 2.5 dB."""
+    blocks = json.load(open(os.path.join(ROOT, "tests", "cases", "blocks_example.json")))
+    pk = mb.peak_db(blocks["sparam"]["freq_hz"], blocks["sparam"]["s21"])
+    rc, figs, _ = run_main(monkeypatch, tmp_path, capsys, _Fit(), _Sim(pk + offset, g100, gset))
+    assert rc == 0
+    assert float(figs["peak_gain_err_db"]) == pytest.approx(2.0, abs=1e-3)
+    assert float(figs["wake_gain_err_db"]) == pytest.approx(2.5, abs=1e-3)
+    assert float(figs["s21_peak_tr_db"]) == pytest.approx(pk, abs=1e-3)
+    assert float(figs["tau1"]) == pytest.approx(3e-9) and "g0" not in figs
+    assert (tmp_path / "blocks.json").is_file() and (tmp_path / "algem_fit.spice").is_file()
+
+
+def test_main_failed_fit_prints_no_figure(monkeypatch, tmp_path, capsys):
+    rc, figs, _ = run_main(monkeypatch, tmp_path, capsys, _Fit(fail=True), _Sim(20, 10, 10))
+    assert rc == 1 and figs == {}
+
+
+def test_main_without_signoff_fails(monkeypatch, capsys):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(k, raising=False)
+    assert mb.main() != 0
+    assert " = " not in capsys.readouterr().out
+
+
+def test_model_modules_are_the_model_folder():
+    """benches/model.py is named like the model folder: model_modules finds model/fit.py."""
+    fit, sim = mb.model_modules(ROOT)
+    assert os.path.samefile(fit.__file__, os.path.join(ROOT, "model", "fit.py"))
+    assert os.path.samefile(sim.__file__, os.path.join(ROOT, "model", "sim.py"))
