@@ -454,3 +454,12 @@ The DC power with drive was 13% off at 0 dBm
   Cause: the model's VCC current is kdc vout^2, whose mean in compression holds the harmonics
   too; the fit had taken the fundamental's amplitude. Fix: the fit uses the mean square of the
   law's output at each level.
+
+A least-squares compression fit missed the transistors' OP1dB by 0.3 dB
+  Cause: fitted to every level of the p1db bench's coarse run at tt (300 ps levels, -40 and
+  -25 to +5 dBm), the tanh law's best compromise between knee and saturation put OP1dB at
+  1.65 dBm, against 1.36 dBm from that bench's fine run. Fix: the law's two parameters go
+  through the data's own OP1dB (interpolated between its levels as benches/p1db.sp does) and
+  its output at the top level; the rms over the levels is the residual (0.08 dB on the coarse
+  levels, 0.02 dB on the fine ones). The data's OP1dB is only as good as its levels: the
+  coarse levels alone give 1.94 dBm.

@@ -21,9 +21,10 @@ The parameters, and the blocks-file entry each is fitted to (names as in model/a
                       sweep moves the three stages together, so the law is shared equally
                       (|S21| scales as a(x)^3 there)
   vsat, pknee         compression.pout_dbm against pin_dbm: the saturation voltage at RFOUT
-                      and the knee p of vsat sgn(v) tanh(|v/vsat|^p)^(1/p) (output-referred:
-                      the model's Psat and OP1dB are the transistors', its input P1dB moves
-                      with its gain error). No AM-PM: compression.phase_deg is not fitted
+                      and the knee p of vsat sgn(v) tanh(|v/vsat|^p)^(1/p), through the
+                      data's OP1dB and its output at the top level (output-referred: the
+                      model's OP1dB is the transistors', its input P1dB moves with its gain
+                      error). No AM-PM: compression.phase_deg is not fitted
   kdc                 compression.pdc_w: VCC current per squared output volt (DC power with
                       drive: VCC times kdc times the mean of vout^2)
   ic1, ic2, ic3       current_sweep.ic_a: each stage's Ic at the nominal reference current
@@ -50,7 +51,7 @@ import math
 import sys
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 from scipy.signal import lfilter
 
 FORMAT = "algem-blocks-1"
@@ -284,19 +285,41 @@ def pout_dbm(pin_dbm, gain_db, vsat, pknee):
     return 10 * np.log10(fundamental(a, vsat, pknee) ** 2 / (2 * Z0) / 1e-3)
 
 
-def compression_figures(p, gain_db):
-    """(OP1dB [dBm], Psat [dBm]) of the model's compression at a small-signal gain gain_db;
-    Psat is the limit of the fundamental, (4 vsat / pi)^2 / (2 z0)."""
-    pin = np.arange(-60.0, 40.0, 0.02)
-    po = pout_dbm(pin, gain_db, p["vsat"], p["pknee"])
-    comp = (pin + gain_db) - po
-    i = int(np.argmax(comp >= 1.0))
-    if comp[i] < 1.0:
-        raise RuntimeError("the model does not compress by 1 dB below +40 dBm in")
-    x = (1.0 - comp[i - 1]) / (comp[i] - comp[i - 1])
-    op1 = po[i - 1] + x * (po[i] - po[i - 1])
-    psat = 10 * np.log10((4 * p["vsat"] / np.pi) ** 2 / (2 * Z0) / 1e-3)
+def _u1db(pknee):
+    """The linear output amplitude over vsat at which the law compresses by 1 dB."""
+    def comp(u):
+        return 20 * math.log10(u / fundamental([u], 1.0, pknee)[0]) - 1.0
+    return brentq(comp, 1e-3, 1e3, xtol=1e-9)
+
+
+def compression_figures(p, gain_db=None):
+    """(OP1dB [dBm], Psat [dBm]) of the model's compression law: OP1dB is the output power
+    where the fundamental is 1 dB under the linear output (output-referred, so the gain does
+    not enter; gain_db is accepted for the callers' symmetry), Psat the limit of the
+    fundamental, (4 vsat / pi)^2 / (2 z0)."""
+    a1 = _u1db(p["pknee"]) * p["vsat"]
+    f1 = fundamental([a1], p["vsat"], p["pknee"])[0]
+    op1 = 10 * math.log10(f1 ** 2 / (2 * Z0) / 1e-3)
+    psat = 10 * math.log10((4 * p["vsat"] / np.pi) ** 2 / (2 * Z0) / 1e-3)
     return float(op1), float(psat)
+
+
+def data_op1db(pin_dbm, pout_dbm):
+    """OP1dB [dBm] of stepped levels (the first small-signal): the output where the gain is
+    1 dB under the first level's, interpolated linearly in input dB between the two levels
+    around it (as benches/p1db.sp). RuntimeError when no level reaches 1 dB or the first
+    level after the small-signal one already does."""
+    pin, po = np.asarray(pin_dbm, float), np.asarray(pout_dbm, float)
+    g0 = po[0] - pin[0]
+    comp = g0 - (po - pin)
+    over = np.where(comp[1:] >= 1.0)[0]
+    if len(over) == 0:
+        raise RuntimeError("compression: no level reaches 1 dB of compression")
+    k = int(over[0]) + 1
+    if k < 2:
+        raise RuntimeError("compression: 1 dB of compression at the first level already")
+    x = (1.0 - comp[k - 1]) / (comp[k] - comp[k - 1])
+    return float(pin[k - 1] + x * (pin[k] - pin[k - 1]) + g0 - 1.0)
 
 
 def gain_factor(x, bg):
@@ -457,17 +480,22 @@ def fit_current(cs, iref_nom):
 
 
 def fit_compression(cp, vdd):
-    """vsat and pknee from Pout against Pin, output-referred: the data's linear output
-    (its first level's gain times Pin) through the law's fundamental must give its Pout.
-    Limit: rms <= 0.5 dB, no bound. kdc: the DC power's rise with drive, VCC times kdc times
-    the output amplitude squared over 2, least squares (limit: rms <= half its largest rise,
-    when that is over 1 mW), with the mean square of the law's output at the data's linear
-    output level (the model's VCC current is kdc vout^2). Returns ({vsat, pknee, kdc}, rms_db)."""
+    """vsat and pknee through the data's OP1dB (data_op1db) and its output at the top level,
+    output-referred: the data's linear output (its first level's gain times Pin) through the
+    law's fundamental. The law has these two parameters, so both points are met (limit: 0.05
+    dB each); the rms over every level is the fit's residual (limit: 0.5 dB). No bound may be
+    reached. kdc: the DC power's rise with drive against the first level, least squares on
+    VCC times kdc times the mean of vout^2 at each level (the model's VCC current is kdc
+    vout^2; limit: rms <= half the largest rise, when that is over 1 mW).
+    Returns ({vsat, pknee, kdc}, rms_db)."""
     pin, po = cp["pin_dbm"], cp["pout_dbm"]
     g0 = po[0] - pin[0]
+    op1 = data_op1db(pin, po)
 
     def res(v):
-        return pout_dbm(pin, g0, math.exp(v[0]), math.exp(v[1])) - po
+        p = {"vsat": math.exp(v[0]), "pknee": math.exp(v[1])}
+        return [compression_figures(p)[0] - op1,
+                pout_dbm(pin[-1:], g0, p["vsat"], p["pknee"])[0] - po[-1]]
 
     lo, hi = [math.log(1e-3), math.log(0.3)], [math.log(10.0), math.log(20.0)]
     r = None
@@ -476,10 +504,16 @@ def fit_compression(cp, vdd):
             c = _lsq(res, [math.log(vs), math.log(pp)], lo, hi)
             if r is None or c.cost < r.cost:
                 r = c
+        if r.cost < 1e-8:
+            break
     if _at_bound(r.x, lo, hi):
         raise RuntimeError("compression fit ends at a bound: vsat %.3g V, p %.3g"
                            % (math.exp(r.x[0]), math.exp(r.x[1])))
-    rms = math.sqrt(2 * r.cost / len(pin))
+    if np.max(np.abs(r.fun)) > 0.05:
+        raise RuntimeError("compression fit misses OP1dB or the top level's output by %.2f dB"
+                           % np.max(np.abs(r.fun)))
+    vsat, pknee = math.exp(r.x[0]), math.exp(r.x[1])
+    rms = float(np.sqrt(np.mean((pout_dbm(pin, g0, vsat, pknee) - po) ** 2)))
     if rms > 0.5:
         raise RuntimeError("compression fit: rms error %.2f dB over 0.5" % rms)
     vsat, pknee = math.exp(r.x[0]), math.exp(r.x[1])
