@@ -450,8 +450,9 @@ def fit_current(cs, iref_nom):
     worst = 0.0
     for k in range(3):
         m = float(np.dot(ir, ic[:, k]) / np.dot(ir, ir))
-        if m <= 0:
-            raise RuntimeError("current sweep: stage %d's Ic does not rise with IREF" % (k + 1))
+        if not 0 < m * iref_nom < 1.0:
+            raise RuntimeError("current sweep: stage %d's Ic at the nominal IREF, %.3g A, "
+                               "outside 0 to 1 A" % (k + 1, m * iref_nom))
         rel = math.sqrt(np.mean((m * ir / ic[:, k] - 1) ** 2))
         worst = max(worst, rel)
         out["ic%d" % (k + 1)] = m * iref_nom
@@ -596,6 +597,15 @@ def fit_model(blocks):
     p["viref0_off"] = off["v_iref_v"] - RIREF * off["i_iref_a"]
     wk, rwk = fit_wake(b["wake"])
     p.update(wk)
+    # bounds of the parameters taken over from the bias entries
+    if not 0 < p["iref_nom"] < 0.1:
+        raise RuntimeError("iref_a %.3g A outside 0 to 100 mA" % p["iref_nom"])
+    for k in ("ivcc_aux", "ivcc_off", "ivddio_on", "ivddio_off"):
+        if not -1.0 < p[k] < 1.0:
+            raise RuntimeError("%s = %.3g A outside +-1 A" % (k, p[k]))
+    for k in ("viref0_on", "viref0_off"):
+        if not -10.0 < p[k] < 10.0:
+            raise RuntimeError("%s = %.3g V outside +-10 V" % (k, p[k]))
     for k, v in p.items():
         if not math.isfinite(v):
             raise RuntimeError("parameter %s is not finite" % k)
