@@ -72,8 +72,9 @@ enable), the compression data only shape the model's large-signal curve (make sw
 the p1db bench on the transistors stays the figure of the OP1dB row.
 
 CPU (cpu_s, the whole bench with the fit and the model runs), one thread, on the current
-design: 129-143 s at tt (two runs; the transistor decks 117 s of the second, the tone about
-85 s), 118-135 s at slow_hot, 141 s at slow_cold, 177 s at fast_cold, 160 s at fast_hot.
+design: 129 and 143 s at tt in two runs (in the second the transistor decks took 117 s, the
+tone about 85 s of it), 118 and 135 s at slow_hot, 141 s at slow_cold, 177 s at fast_cold,
+160 s at fast_hot.
 
 Usage (by signoff, as a command bench): python3 benches/model.py
 """
