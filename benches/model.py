@@ -60,16 +60,17 @@ Nothing is written outside $SIGNOFF_DIR. Any failed simulation, parse or fit exi
 no figure.
 
 Compression against benches/p1db.sp: this bench's tone starts from the operating point and
-steps 8 levels, 3 to 6 dB apart, of 0.6 ns, where p1db ramps the rails, waits 100 ns and
-brackets the 1 dB point with 0.8 ns levels 1 dB apart. Its OP1dB, interpolated from these
-levels by p1db's rule, is printed as op1db_tr_dbm: 1.417 dBm at tt against p1db's 1.36, and
--1.592 dBm at slow_hot against p1db's -2.02 (the README's clean-clone run). It reads high
-because drive shifts each stage's bias through its base feed with a time constant of about
-0.5 ns, which a 0.6 ns level does not wait out (ad hoc runs at tt, 0.1 ps cap: 0.45 ns levels
-read 1.93 dBm, 0.8 ns levels 1.49 dBm). The difference is acceptable here: no row of the macro
-reads compression from the model (its two rows read small-signal S21 and the gain after
-enable), the compression data only shape the model's large-signal curve (make sweeps), and
-the p1db bench on the transistors stays the figure of the OP1dB row.
+steps from -40 dBm through 7 levels of 0.6 ns, -24 to -3 dBm, 2 to 6 dB apart, where p1db
+ramps the rails, waits 100 ns and brackets the 1 dB point with 0.8 ns levels 1 dB apart. Its
+OP1dB, interpolated from these levels by p1db's rule, is printed as op1db_tr_dbm: 1.417 dBm at
+tt against p1db's 1.36, and -1.592 dBm at slow_hot against p1db's -2.02 (the README's
+clean-clone run). It reads high because drive shifts each stage's bias through its base feed
+with a time constant of about 0.5 ns, which a 0.6 ns level does not wait out (ad hoc runs at
+tt, levels 3-6 dB apart, 0.1 ps cap: 0.45 ns levels read 1.93 dBm, 0.8 ns levels 1.49 dBm).
+The difference is acceptable here: no row of the macro reads compression from the model (its
+two rows read small-signal S21 and the gain after enable), the compression data only shape
+the model's large-signal curve (make sweeps), and the p1db bench on the transistors stays the
+figure of the OP1dB row.
 
 CPU (cpu_s, the whole bench with the fit and the model runs), one thread, on the current
 design: 129 and 143 s at tt in two runs (in the second the transistor decks took 117 s, the
