@@ -70,7 +70,7 @@ signoff:
 
 # the thermal coupling run (V4) at tt and slow_hot, and S21 with stage 3's base route drawn
 # 40 um long (32 pH) in place of its 12.7 um (V3): the extracted rows must see the route
-review: layout
+review: layout model
 	$(PYTHON) review/run_dc.py
 	$(PYTHON) review/cores.py
 	signoff sim review/review.toml thermal --corner tt
@@ -81,7 +81,7 @@ review: layout
 # One corner after another, one bench at a time; the record of each run is in doc/design_review.rst.
 CROSSINGS := slow_cold x_fast_hot_low x_rc_slow_dev_fast x_rc_fast_dev_slow
 CROSS_BENCHES := sparam loop ripple wake off
-crossings:
+crossings: model
 	@mkdir -p build
 	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
 	  signoff sim review/review.toml $$b --corner $$c 2>&1 || echo "crossings: $$b at $$c exited $$?"; \
