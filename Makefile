@@ -77,3 +77,29 @@ crossings:
 	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
 	  signoff sim review/review.toml $$b --corner $$c 2>&1 || echo "crossings: $$b at $$c exited $$?"; \
 	done; done | tee build/crossings.log
+
+# Datasheet records on the transistors (review/datasheet.toml: signoff/algem.toml with record
+# benches added; pa_out extracted), one bench at one corner after another, outside CI. Each run
+# keeps its own folder build/signoff/datasheet.sim.BENCH.CORNER/, where doc/plots.py reads the
+# curves that its deck wrote (signoff empties a run's folder first, so one folder a corner).
+RECORD_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+RECORD_BENCHES := rec_sp rec_wake rec_pout
+.PHONY: datasheet-records plots sweeps
+datasheet-records: layout
+	@mkdir -p build
+	@for b in $(RECORD_BENCHES); do for c in $(RECORD_CORNERS); do \
+	  signoff sim review/datasheet.toml $$b --corner $$c -j 1 \
+	    --out build/signoff/datasheet.sim.$$b.$$c 2>&1 || echo "datasheet-records: $$b at $$c exited $$?"; \
+	done; done | tee build/datasheet-records.log
+
+# The datasheet's PNGs in doc/figures/ from the record runs and the sweeps' runs (doc/plots.py
+# names each), and its table from the sign-off run recorded in doc/records/ (DATASHEET_RUN).
+DATASHEET_RUN ?= doc/records/run_559c74d
+plots:
+	$(PYTHON) doc/datasheet_table.py $(DATASHEET_RUN) doc/datasheet_table.rst
+	$(PYTHON) doc/plots.py
+
+# The model's sweeps, outside CI: at each corner the model bench (its transistor runs and fit),
+# then the model's own runs (model/sweeps.py writes doc/sweeps.rst and its PNGs).
+sweeps: layout
+	$(PYTHON) model/sweeps.py
