@@ -81,16 +81,20 @@ crossings:
 # Datasheet records on the transistors (review/datasheet.toml: signoff/algem.toml with record
 # benches added; pa_out extracted), one bench at one corner after another, outside CI. Each run
 # keeps its own folder build/signoff/datasheet.sim.BENCH.CORNER/, where doc/plots.py reads the
-# curves that its deck wrote (signoff empties a run's folder first, so one folder a corner).
+# curves that its deck wrote (signoff empties a run's folder first, so one folder a corner),
+# and commit.txt, the commit at the target's start (-dirty: with uncommitted changes then).
 RECORD_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 RECORD_BENCHES := rec_sp rec_wake rec_pout
 .PHONY: datasheet-records plots sweeps
 datasheet-records: layout
 	@mkdir -p build
-	@for b in $(RECORD_BENCHES); do for c in $(RECORD_CORNERS); do \
-	  signoff sim review/datasheet.toml $$b --corner $$c -j 1 \
-	    --out build/signoff/datasheet.sim.$$b.$$c 2>&1 || echo "datasheet-records: $$b at $$c exited $$?"; \
-	done; done | tee build/datasheet-records.log
+	@rev=$$(git describe --always --dirty --abbrev=7); \
+	for b in $(RECORD_BENCHES); do for c in $(RECORD_CORNERS); do \
+	  o=build/signoff/datasheet.sim.$$b.$$c; \
+	  signoff sim review/datasheet.toml $$b --corner $$c -j 1 --out $$o 2>&1 \
+	    || echo "datasheet-records: $$b at $$c exited $$?"; \
+	  echo $$rev > $$o/commit.txt; \
+	done; done | tee -a build/datasheet-records.log
 
 # The datasheet's PNGs in doc/figures/ from the record runs and the sweeps' runs (doc/plots.py
 # names each), and its table from the sign-off run recorded in doc/records/ (DATASHEET_RUN).
