@@ -17,7 +17,8 @@ build/sweeps/CORNER/results.json):
 
 Each plot says, small, by what it was generated: the bench, its corners, the commit of the runs,
 the view. A missing run folder or file, or a file without its columns, stops the script with a
-message naming it (exit 1); no plot is left half drawn.
+message naming it (exit 1); no plot is left half drawn. A corner whose sweeps failed (recorded
+as failed in its results.json) is named on the model's plots as failed.
 """
 import argparse
 import io
@@ -70,6 +71,9 @@ def read_columns(path, need):
     for n in need:
         if n not in names:
             raise Missing(f"{path}: no column '{n}' (columns: {' '.join(names)})")
+    for n, l in enumerate(lines[1:], 2):
+        if len(l.split()) != len(names):
+            raise Missing(f"{path} line {n}: rows of unequal length, not {len(names)} columns")
     try:
         data = np.array([[float(x) for x in l.split()] for l in lines[1:]])
     except ValueError as e:
@@ -207,7 +211,8 @@ def plot_wake():
 
 
 def sweep_results(corner):
-    """model/sweeps.py's saved results at one corner, with the model bench's run folder."""
+    """model/sweeps.py's saved results at one corner. A corner whose sweeps failed is kept
+    (its plots name it as failed); a missing or unreadable file stops the script."""
     p = os.path.join(ROOT, SWEEP.format(corner=corner), "results.json")
     if not os.path.isfile(p):
         raise Missing(f"{os.path.relpath(p, ROOT)} not found: run `make sweeps`")
@@ -215,9 +220,7 @@ def sweep_results(corner):
         r = json.load(open(p))
     except json.JSONDecodeError as e:
         raise Missing(f"{p}: {e}") from None
-    if r.get("status") != "ok":
-        raise Missing(f"{p}: the sweeps failed at {corner}: {r.get('error', 'no error text')}")
-    for k in ("commit", "bench_folder", "sp", "wake"):
+    for k in ("commit", "status"):
         if k not in r:
             raise Missing(f"{p}: no '{k}'")
     return r
@@ -238,16 +241,30 @@ def load_blocks_s21(folder):
     return f, s21[:, 0] + 1j * s21[:, 1]
 
 
+def failed_note(ax, failed):
+    if failed:
+        ax.text(0.99, 0.02, "failed (doc/sweeps.rst): " + ", ".join(failed), fontsize=7,
+                color="tab:red", ha="right", va="bottom", transform=ax.transAxes)
+
+
 def plot_model():
     res = {c: sweep_results(c) for c in CORNERS}
     commits = [r["commit"] for r in res.values()]
+    with_sp = [c for c, r in res.items() if "sp" in r and "bench_folder" in r]
+    with_wake = [c for c, r in res.items() if "wake" in r]
+    if not with_sp and not with_wake:
+        raise Missing("no corner of build/sweeps/ has a model run: every corner failed "
+                      "(doc/sweeps.rst)")
+    blocks = {c: load_blocks_s21(res[c]["bench_folder"]) for c in with_sp}
     fig, ax = plt.subplots(1, 1, figsize=(6.4, 4.0))
-    for c, r in res.items():
-        f, s21 = load_blocks_s21(r["bench_folder"])
+    for c in with_sp:
+        f, s21 = blocks[c]
+        r = res[c]
         ax.plot(f / 1e9, 20 * np.log10(np.abs(s21)), color=COLOURS[c], lw=1.2, label=c)
         fm = np.asarray(r["sp"]["freq_hz"], float)
         ax.plot(fm / 1e9, np.asarray(r["sp"]["s21_db"], float), color=COLOURS[c], lw=1, ls="--")
     band(ax)
+    failed_note(ax, [c for c in CORNERS if c not in with_sp])
     ax.set_xlabel("frequency [GHz]")
     ax.set_ylabel("|S21| [dB]")
     ax.grid(True, lw=0.3)
@@ -255,16 +272,18 @@ def plot_model():
               title_fontsize=7)
     ax.set_title("Algem S21: Verilog-A model against the transistors", fontsize=9)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    stamp(fig, "model (signoff/algem.toml) and model/sim.py run_sp", CORNERS, commits,
-          "model against transistors with pa_out extracted")
+    stamp(fig, "model (signoff/algem.toml) and model/sim.py run_sp", with_sp,
+          [res[c]["commit"] for c in with_sp], "model against transistors with pa_out extracted")
     save(fig, "model_s21.png")
 
     fig, ax = plt.subplots(1, 1, figsize=(6.4, 3.8))
-    for c, r in res.items():
-        t = np.asarray(r["wake"]["t_s"], float) * 1e9
-        g = np.asarray(r["wake"]["gain_db"], float)
+    for c in with_wake:
+        w = res[c]["wake"]
+        t = np.asarray(w["t_s"], float) * 1e9
+        g = np.asarray(w["gain_db"], float)
         ax.plot(t, g, color=COLOURS[c], lw=1, label=c)
-        ax.axhline(r["wake"]["gsettled_db"], color=COLOURS[c], lw=0.6, ls=":")
+        ax.axhline(w["gsettled_db"], color=COLOURS[c], lw=0.6, ls=":")
+    failed_note(ax, [c for c in CORNERS if c not in with_wake])
     ax.axvline(100, color="0.4", ls="--", lw=0.8)
     ax.set_xlabel("time after EN rises [ns]")
     ax.set_ylabel("135 GHz gain [dB]")
@@ -272,7 +291,8 @@ def plot_model():
     ax.legend(fontsize=7, ncol=5)
     ax.set_title("Algem model: gain after enable (dotted: EN high throughout)", fontsize=9)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    stamp(fig, "model/sim.py run_wake", CORNERS, commits, "model")
+    stamp(fig, "model/sim.py run_wake", with_wake, [res[c]["commit"] for c in with_wake],
+          "model")
     save(fig, "model_wake.png")
 
 

@@ -240,3 +240,117 @@ def test_sp_curves_known_two_port(tmp_path):
     ipk = int(np.argmax(db(s21)))
     assert figs["s21_peak_db"] == pytest.approx(db(s21)[ipk], abs=0.01)
     assert figs["f_peak_ghz"] == pytest.approx(FREQS[ipk] / 1e9)
+
+
+# ---------------------------------------------------------------------------------------------
+# model/sweeps.py's measurements
+
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import sweeps  # noqa: E402
+
+SWEEP_CASE = os.path.join(ROOT, "tests", "cases", "sweeps", "out")
+
+
+def test_sweeps_pae_known_powers():
+    """Pout 10 dBm (10 mW) from 0 dBm (1 mW) on 100 mW of DC: 9 %; 20 dBm from 10 dBm on
+    1 W: 9 %; a swapped Pin and Pout reads -9 %."""
+    assert sweeps.pae_pct([0, 10], [10, 20], [0.1, 1.0]) == pytest.approx([9.0, 9.0])
+    assert sweeps.pae_pct([10], [0], [0.1])[0] == pytest.approx(-9.0)
+    with pytest.raises(ValueError):
+        sweeps.pae_pct([0], [10], [0.0])
+    with pytest.raises(ValueError):
+        sweeps.pae_pct([0, 1], [10], [0.1])
+
+
+def test_sweeps_op1db_limiter():
+    """The limiter of p1db_amp.spice (g = 10, vsat = 0.6 V) on sweeps' levels (-40, then
+    -30 to +6 dBm in 1 dB steps): OP1dB within 0.03 dB of the exact -4.378 dBm (the 1 dB
+    grid leaves 0.02 dB); linear: None; compressed at the first level after the reference: None."""
+    pin = sweeps.PIN_DBM
+    pout = np.array([p1db_pout(p, P1_VSAT) for p in pin])
+    g0 = pout[0] + 40
+    lo, hi = -40.0, 20.0
+    for _ in range(60):
+        p = 0.5 * (lo + hi)
+        lo, hi = (p, hi) if g0 - (p1db_pout(p, P1_VSAT) - p) < 1 else (lo, p)
+    assert sweeps.op1db_dbm(pin, pout) == pytest.approx(p1db_pout(p, P1_VSAT), abs=0.03)
+    assert sweeps.op1db_dbm(pin, pin + 14) is None
+    squashed = pout.copy()
+    squashed[1:] -= 3
+    assert sweeps.op1db_dbm(pin, squashed) is None
+    with pytest.raises(ValueError):
+        sweeps.op1db_dbm(pin[::-1], pout[::-1])
+
+
+def test_sweeps_am_am_pm_against_the_first_level():
+    """Gain 14, 13.5, 12 dB and phase 170, -175, -160 deg (a wrap through 180): AM-AM 0, -0.5,
+    -2 dB and AM-PM 0, +15, +30 deg (a phase that grows with drive reads positive)."""
+    am, pm = sweeps.am_am_pm({"pin_dbm": [-40, -10, 0], "pout_dbm": [-26, 3.5, 12],
+                              "phase_deg": [170, -175, -160]})
+    assert am == pytest.approx([0, -0.5, -2])
+    assert pm == pytest.approx([0, 15, 30])
+
+
+def test_sweeps_peak_gain_in_band_only():
+    """|S21| of 30 dB at 120 GHz (outside) and 12 dB at 125 GHz, 15 dB at 145 GHz (the band's
+    edges, inclusive): 15 dB."""
+    f = np.array([120e9, 125e9, 135e9, 145e9, 150e9])
+    s21 = 10 ** (np.array([30, 12, 11, 15, 40]) / 20) * np.exp(1j * np.array([0, 1, 2, 3, 4]))
+    assert sweeps.peak_gain_db(f, s21) == pytest.approx(15.0)
+    assert sweeps.peak_gain_db(f[::-1], s21[::-1]) == pytest.approx(15.0)
+
+
+def test_sweeps_bench_figures_from_values_and_log(tmp_path):
+    """values.csv first (tt: 0.42 and 0.07 dB); at slow_hot the wake figure is missing there
+    and is read from the bench's printed line; a corner with neither gives None; a printed nan
+    raises."""
+    assert sweeps.read_bench_figures(SWEEP_CASE, "tt") == {"peak_gain_err_db": 0.42,
+                                                           "wake_gain_err_db": 0.07}
+    line = "model slow_hot: peak_gain_err_db=9.9, wake_gain_err_db=0.25"
+    assert sweeps.read_bench_figures(SWEEP_CASE, "slow_hot", line) == {
+        "peak_gain_err_db": 1.35, "wake_gain_err_db": 0.25}
+    assert sweeps.read_bench_figures(SWEEP_CASE, "fast_hot") == {
+        "peak_gain_err_db": None, "wake_gain_err_db": None}
+    with pytest.raises(ValueError):
+        sweeps.read_bench_figures(str(tmp_path), "tt", "model tt: peak_gain_err_db=nan")
+
+
+def test_sweeps_bench_folder_must_be_one(tmp_path):
+    with pytest.raises(RuntimeError):
+        sweeps.find_bench_folder(str(tmp_path))
+    (tmp_path / "a").mkdir()
+    (tmp_path / "a" / "blocks.json").write_text("{}")
+    assert sweeps.find_bench_folder(str(tmp_path)) == str(tmp_path / "a")
+    (tmp_path / "b").mkdir()
+    (tmp_path / "b" / "blocks.json").write_text("{}")
+    with pytest.raises(RuntimeError):
+        sweeps.find_bench_folder(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------------------------
+# doc/plots.py: a missing or garbled run stops it, with no plot written
+
+import plots  # noqa: E402  (doc/ is on the path above)
+
+
+def test_plots_missing_run_folder_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(plots, "ROOT", str(tmp_path))
+    monkeypatch.setattr(plots, "FIG", str(tmp_path / "fig"))
+    assert plots.main(["--only", "records"]) == 1
+    assert "datasheet.sim.rec_sp.tt not found" in capsys.readouterr().err
+    assert not list((tmp_path / "fig").glob("*.png"))
+    assert plots.main(["--only", "model"]) == 1
+    assert "make sweeps" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text,msg", [
+    ("frequency s21_db\n1 2\n3 4\n", "no column 's11_db'"),
+    ("frequency s21_db s11_db s22_db k delta\n1 2 3 4 5 6\n1 2 3 4 5\n", "unequal"),
+    ("frequency s21_db s11_db s22_db k delta\n1 2 3 4 5 6\n1 2 3 4 5 x\n", "could not convert"),
+    ("frequency s21_db s11_db s22_db k delta\n1 2 3 4 5 6\n1 2 3 4 5 nan\n", "not finite"),
+])
+def test_plots_garbled_curves_fail(tmp_path, text, msg):
+    p = tmp_path / "c.txt"
+    p.write_text(text)
+    with pytest.raises(plots.Missing, match=msg):
+        plots.read_columns(str(p), ("frequency", "s21_db", "s11_db", "s22_db", "k", "delta"))

@@ -1,0 +1,495 @@
+"""make sweeps: the long sweeps of Algem's Verilog-A model, corner by corner, outside CI.
+
+    python3 model/sweeps.py [-j N] [--corners tt,slow_hot,...]
+
+At each corner (default the five locked ones):
+  1. `signoff sim signoff/algem.toml model --corner C -j 1 --out build/signoff/sweeps.model.C`:
+     the model bench (benches/model.py) runs the transistor blocks at that corner, fits the
+     model and prints peak_gain_err_db and wake_gain_err_db; its run folder keeps blocks.json
+     and the fitted card algem_fit.spice. Nothing is copied into the repository.
+  2. On that card, with model/sim.py and the compiled model build/model/algem.osdi (`make
+     model`): S21's gain and phase from 100 to 170 GHz in 1 GHz steps (run_sp); AM-AM and AM-PM
+     at 125, 135 and 145 GHz (run_tone, -40 dBm then -30 to +6 dBm in 1 dB steps; the three
+     frequencies at tt, 135 GHz alone at the other corners unless --all-tones); output power
+     and PAE against input power at 135 GHz (the same run); the gain after EN rises (run_wake).
+     The supplies and reference current of the runs are the corner's, from blocks.json.
+Each corner's results go to build/sweeps/C/results.json (status "ok", or "failed" with each
+failed step's error: a corner whose bench, fit or run failed is recorded, never left out).
+Then doc/sweeps.rst (generated: the command, the commit, the model bench's figures at each
+corner, the sweeps' figures, the failures) and the PNGs sweeps_*.png in doc/figures/; the model
+against the transistors (model_s21.png, model_wake.png) comes from `doc/plots.py --only model`,
+which reads the same results.
+
+Measurements made here (tests in tests/test_datasheet.py): pae_pct, op1db_dbm, am_am_pm,
+peak_gain_db and read_bench_figures.
+"""
+import argparse
+import concurrent.futures
+import csv
+import datetime
+import glob
+import inspect
+import io
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+OSDI = os.path.join(ROOT, "build", "model", "algem.osdi")
+BENCH_OUT = "build/signoff/sweeps.model.{corner}"
+SWEEP_DIR = "build/sweeps/{corner}"
+FIG = os.path.join(ROOT, "doc", "figures")
+RST = os.path.join(ROOT, "doc", "sweeps.rst")
+TONE_FREQS = (125e9, 135e9, 145e9)
+PIN_DBM = np.array([-40.0] + list(range(-30, 7)))    # level 0: the small-signal reference
+BAND = (125e9, 145e9)
+LIMIT_DB = 1.0          # the specification's limit on both model rows
+BENCH_ROWS = {"peak_gain_err_db": "model_gain_err_db", "wake_gain_err_db": "model_wake_gain_db"}
+
+
+# --- measurements ---------------------------------------------------------------------------
+
+def pae_pct(pin_dbm, pout_dbm, pdc_w):
+    """Power-added efficiency in %: 100 (Pout - Pavail) / Pdc, powers from dBm."""
+    pin, pout, pdc = (np.asarray(x, dtype=float) for x in (pin_dbm, pout_dbm, pdc_w))
+    if pin.shape != pout.shape or pin.shape != pdc.shape:
+        raise ValueError("pae_pct: unequal lengths")
+    if not np.all(pdc > 0):
+        raise ValueError("pae_pct: DC power not positive")
+    return 100 * (10 ** (pout / 10) - 10 ** (pin / 10)) * 1e-3 / pdc
+
+
+def op1db_dbm(pin_dbm, pout_dbm):
+    """Output power where the gain is 1 dB under the first level's (the small-signal
+    reference), interpolated linearly in dB of input between the first level past 1 dB and
+    the one before; None when no level reaches 1 dB or the first one after the reference
+    does. Levels must ascend."""
+    pin, pout = np.asarray(pin_dbm, dtype=float), np.asarray(pout_dbm, dtype=float)
+    if pin.shape != pout.shape or pin.size < 3 or np.any(np.diff(pin) <= 0):
+        raise ValueError("op1db_dbm: levels must be at least three and ascending")
+    gain = pout - pin
+    comp = gain[0] - gain
+    past = np.flatnonzero(comp[1:] >= 1)
+    if past.size == 0:
+        return None
+    i = int(past[0]) + 1
+    if i < 2:
+        return None
+    x = (1 - comp[i - 1]) / (comp[i] - comp[i - 1])
+    return float(pin[i - 1] + x * (pin[i] - pin[i - 1]) + gain[0] - 1)
+
+
+def am_am_pm(tone):
+    """AM-AM (gain change, dB) and AM-PM (phase change, deg) against the first level, the
+    phase unwrapped along the levels."""
+    pin, pout = np.asarray(tone["pin_dbm"], float), np.asarray(tone["pout_dbm"], float)
+    ph = np.degrees(np.unwrap(np.radians(np.asarray(tone["phase_deg"], float))))
+    g = pout - pin
+    return g - g[0], ph - ph[0]
+
+
+def peak_gain_db(freq_hz, s21, lo=BAND[0], hi=BAND[1]):
+    """The greatest |S21| in dB over lo..hi (inclusive, to 1 kHz)."""
+    f = np.asarray(freq_hz, float)
+    m = (f >= lo - 1e3) & (f <= hi + 1e3)
+    if not m.any():
+        raise ValueError("peak_gain_db: no point in the band")
+    return float(np.max(20 * np.log10(np.abs(np.asarray(s21)[m]))))
+
+
+FIG_RE = re.compile(r"([A-Za-z_]\w*)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?inf|nan)")
+
+
+def read_bench_figures(out_dir, corner, stdout=""):
+    """The model bench's figures at a corner: from spec/values.csv in its --out folder (rows
+    model_gain_err_db, model_wake_gain_db), else from its printed line `model CORNER: a=1, ...`.
+    A figure that neither gives is None; a value that is not a number raises ValueError."""
+    figs = {k: None for k in BENCH_ROWS}
+    vals = os.path.join(out_dir, "spec", "values.csv")
+    if os.path.isfile(vals):
+        with open(vals, newline="") as f:
+            for r in csv.DictReader(f):
+                for k, row in BENCH_ROWS.items():
+                    if r.get("row") == row and (r.get("where") or "").split()[:1] == [corner]:
+                        figs[k] = float(r["value"])
+    for line in stdout.splitlines():
+        if line.startswith("model %s:" % corner):
+            for name, v in FIG_RE.findall(line):
+                if name in figs and figs[name] is None:
+                    figs[name] = float(v)
+    for k, v in figs.items():
+        if v is not None and not math.isfinite(v):
+            raise ValueError("model bench at %s: %s = %s" % (corner, k, v))
+    return figs
+
+
+# --- runs -----------------------------------------------------------------------------------
+
+def commit():
+    r = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
+                       capture_output=True, text=True)
+    return r.stdout.strip() or "unknown"
+
+
+def find_bench_folder(out_dir):
+    """The model bench's run folder under its --out folder: the one holding blocks.json."""
+    hits = sorted(glob.glob(os.path.join(out_dir, "**", "blocks.json"), recursive=True))
+    if not hits:
+        raise RuntimeError("no blocks.json under %s" % os.path.relpath(out_dir, ROOT))
+    if len(hits) > 1:
+        raise RuntimeError("more than one blocks.json under %s" % os.path.relpath(out_dir, ROOT))
+    return os.path.dirname(hits[0])
+
+
+def call(fn, *args, supplies=None, **kw):
+    """A model/sim.py function, given the corner's supplies when it takes them."""
+    params = inspect.signature(fn).parameters
+    for k, v in (supplies or {}).items():
+        if k in params:
+            kw[k] = v
+    return fn(*args, **kw)
+
+
+def tolist(d):
+    out = {}
+    for k, v in d.items():
+        if isinstance(v, np.ndarray):
+            if np.iscomplexobj(v):
+                out[k] = [[float(x.real), float(x.imag)] for x in v]
+            else:
+                out[k] = [float(x) for x in v]
+        elif isinstance(v, (np.floating, float, int)):
+            out[k] = float(v)
+        else:
+            out[k] = v
+    return out
+
+
+def sweep_corner(corner, rev, all_tones):
+    """Every run at one corner; returns the results dict (also saved as results.json)."""
+    import sim   # model/sim.py
+    res = {"corner": corner, "commit": rev, "status": "ok", "errors": {}, "cpu_s": {}}
+    out_dir = os.path.join(ROOT, BENCH_OUT.format(corner=corner))
+    work = os.path.join(ROOT, SWEEP_DIR.format(corner=corner))
+    os.makedirs(work, exist_ok=True)
+    t0 = time.time()
+    cmd = ["signoff", "sim", "signoff/algem.toml", "model", "--corner", corner, "-j", "1",
+           "--out", os.path.relpath(out_dir, ROOT)]
+    res["bench_command"] = " ".join(cmd)
+    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    res["bench_output"] = (p.stdout + p.stderr).strip().splitlines()[-6:]
+    res["cpu_s"]["bench_wall"] = time.time() - t0
+    try:
+        res["bench_figures"] = read_bench_figures(out_dir, corner, p.stdout)
+    except ValueError as e:
+        res["bench_figures"] = {k: None for k in BENCH_ROWS}
+        res["errors"]["bench"] = str(e)
+    if p.returncode != 0:
+        res["errors"]["bench"] = "signoff sim exited %d: %s" % (
+            p.returncode, " / ".join(res["bench_output"][-3:]))
+    try:
+        folder = find_bench_folder(out_dir)
+        card = os.path.join(folder, "algem_fit.spice")
+        if not os.path.isfile(card):
+            raise RuntimeError("no algem_fit.spice in %s (the fit failed?)"
+                               % os.path.relpath(folder, ROOT))
+        res["bench_folder"] = os.path.relpath(folder, ROOT)
+        with open(os.path.join(folder, "blocks.json")) as f:
+            b = json.load(f)
+        supplies = {"vdd": float(b["vdd"]), "vddio": float(b["vddio"]),
+                    "iref_a": float(b["iref_a"])}
+        res["blocks"] = dict(supplies, temp_c=float(b["temp_c"]), corner=b.get("corner"))
+        if b.get("corner") != corner:
+            raise RuntimeError("blocks.json is of corner %s, not %s" % (b.get("corner"), corner))
+        fb = np.asarray(b["sparam"]["freq_hz"], float)
+        s21b = np.asarray(b["sparam"]["s21"], float)
+        res["transistor_peak_db"] = peak_gain_db(fb, s21b[:, 0] + 1j * s21b[:, 1])
+    except (RuntimeError, OSError, KeyError, ValueError, json.JSONDecodeError) as e:
+        res["errors"]["card"] = str(e)
+        res["status"] = "failed"
+        return save(res, work)
+    if not os.path.isfile(OSDI):
+        res["errors"]["osdi"] = "%s not found: run `make model`" % os.path.relpath(OSDI, ROOT)
+        res["status"] = "failed"
+        return save(res, work)
+    res["supplies_passed"] = {}
+    for name, fn in (("run_sp", sim.run_sp), ("run_tone", sim.run_tone),
+                     ("run_wake", sim.run_wake)):
+        res["supplies_passed"][name] = sorted(k for k in supplies
+                                              if k in inspect.signature(fn).parameters)
+    # S21: gain and phase, 100-170 GHz
+    t = time.time()
+    try:
+        sp = call(sim.run_sp, card, os.path.join(work, "sp"), 100e9, 170e9, 1e9, osdi=OSDI,
+                  supplies=supplies)
+        s21 = np.asarray(sp["s21"])
+        res["sp"] = {"freq_hz": [float(x) for x in sp["freq_hz"]],
+                     "s21_db": [float(x) for x in 20 * np.log10(np.abs(s21))],
+                     "s21_deg": [float(x) for x in np.degrees(np.unwrap(np.angle(s21)))]}
+        res["model_peak_db"] = peak_gain_db(sp["freq_hz"], s21)
+    except (RuntimeError, ValueError) as e:
+        res["errors"]["run_sp"] = str(e)
+    res["cpu_s"]["run_sp_wall"] = time.time() - t
+    # tones: AM-AM, AM-PM, Pout and PAE
+    res["tone"] = {}
+    for f in TONE_FREQS if (all_tones or corner == "tt") else (135e9,):
+        key = "%g" % (f / 1e9)
+        t = time.time()
+        try:
+            tone = call(sim.run_tone, card, os.path.join(work, "tone_" + key), f, PIN_DBM,
+                        osdi=OSDI, supplies=supplies)
+            am, pm = am_am_pm(tone)
+            r = tolist(tone)
+            r.update(am_db=[float(x) for x in am], pm_deg=[float(x) for x in pm],
+                     pae_pct=[float(x) for x in pae_pct(tone["pin_dbm"], tone["pout_dbm"],
+                                                         tone["pdc_w"])],
+                     op1db_dbm=op1db_dbm(tone["pin_dbm"], tone["pout_dbm"]))
+            res["tone"][key] = r
+        except (RuntimeError, ValueError) as e:
+            res["errors"]["run_tone_" + key] = str(e)
+        res["cpu_s"]["run_tone_%s_wall" % key] = time.time() - t
+    # the gain after EN rises
+    t = time.time()
+    try:
+        res["wake"] = tolist(call(sim.run_wake, card, os.path.join(work, "wake"), 135e9,
+                                  osdi=OSDI, supplies=supplies))
+    except (RuntimeError, ValueError) as e:
+        res["errors"]["run_wake"] = str(e)
+    res["cpu_s"]["run_wake_wall"] = time.time() - t
+    if res["errors"]:
+        res["status"] = "failed"
+    return save(res, work)
+
+
+def save(res, work):
+    with open(os.path.join(work, "results.json"), "w") as f:
+        json.dump(res, f, indent=1)
+    return res
+
+
+# --- the record: doc/sweeps.rst and its PNGs ------------------------------------------------
+
+COLOURS = {"tt": "k", "slow_cold": "tab:blue", "slow_hot": "tab:red", "fast_cold": "tab:cyan",
+           "fast_hot": "tab:orange"}
+
+
+def save_png(fig, name):
+    from PIL import Image
+    import matplotlib.pyplot as plt
+    buf = io.BytesIO()
+    fig.savefig(buf, dpi=100)
+    plt.close(fig)
+    buf.seek(0)
+    Image.open(buf).convert("RGB").quantize(colors=64).save(os.path.join(FIG, name),
+                                                            optimize=True)
+    print("wrote doc/figures/%s" % name)
+
+
+def stamp(fig, what, corners, rev):
+    fig.text(0.01, 0.005, "generated by model/sweeps.py from %s at %s, commit %s, model"
+             % (what, ", ".join(corners), rev), fontsize=5.5, color="0.35")
+
+
+def plots(results, rev):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    os.makedirs(FIG, exist_ok=True)
+    made = []
+    ok = [c for c, r in results.items() if "sp" in r]
+    if ok:
+        fig, ax = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+        for c in ok:
+            sp = results[c]["sp"]
+            f = np.asarray(sp["freq_hz"]) / 1e9
+            ax[0].plot(f, sp["s21_db"], color=COLOURS[c], lw=1, label=c)
+            ax[1].plot(f, sp["s21_deg"], color=COLOURS[c], lw=1)
+        for a in ax:
+            a.axvspan(125, 145, color="0.9", zorder=0)
+            a.grid(True, lw=0.3)
+        ax[0].set_ylabel("|S21| [dB]")
+        ax[1].set_ylabel("S21 phase [deg] (unwrapped)")
+        ax[1].set_xlabel("frequency [GHz]")
+        ax[0].legend(fontsize=7, ncol=5)
+        ax[0].set_title("Algem model: gain and phase, 50 ohm ports", fontsize=9)
+        fig.tight_layout(rect=(0, 0.02, 1, 1))
+        stamp(fig, "run_sp", ok, rev)
+        save_png(fig, "sweeps_gain_phase.png")
+        made.append("sweeps_gain_phase.png")
+    tt = results.get("tt", {}).get("tone", {})
+    if tt:
+        fig, ax = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+        styles = {"125": "--", "135": "-", "145": ":"}
+        for key, r in sorted(tt.items()):
+            p = np.asarray(r["pin_dbm"])[1:]
+            ax[0].plot(p, np.asarray(r["am_db"])[1:], styles.get(key, "-"), color="k", lw=1,
+                       label="%s GHz, tt" % key)
+            ax[1].plot(p, np.asarray(r["pm_deg"])[1:], styles.get(key, "-"), color="k", lw=1)
+        for c, r in results.items():
+            if c == "tt":
+                continue
+            for key, tr in r.get("tone", {}).items():
+                p = np.asarray(tr["pin_dbm"])[1:]
+                ax[0].plot(p, np.asarray(tr["am_db"])[1:], styles.get(key, "-"),
+                           color=COLOURS[c], lw=0.8, label="%s GHz, %s" % (key, c))
+                ax[1].plot(p, np.asarray(tr["pm_deg"])[1:], styles.get(key, "-"),
+                           color=COLOURS[c], lw=0.8)
+        ax[0].axhline(-1, color="0.4", ls="--", lw=0.8)
+        ax[0].set_ylabel("AM-AM: gain change [dB]")
+        ax[1].set_ylabel("AM-PM: phase change [deg]")
+        ax[1].set_xlabel("available input power [dBm]")
+        for a in ax:
+            a.grid(True, lw=0.3)
+        ax[0].legend(fontsize=6, ncol=3)
+        ax[0].set_title("Algem model: AM-AM and AM-PM (against -40 dBm)", fontsize=9)
+        fig.tight_layout(rect=(0, 0.02, 1, 1))
+        stamp(fig, "run_tone", [c for c in results if results[c].get("tone")], rev)
+        save_png(fig, "sweeps_am_pm.png")
+        made.append("sweeps_am_pm.png")
+    with135 = [c for c, r in results.items() if "135" in r.get("tone", {})]
+    if with135:
+        fig, ax = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+        for c in with135:
+            r = results[c]["tone"]["135"]
+            p = np.asarray(r["pin_dbm"])[1:]
+            ax[0].plot(p, np.asarray(r["pout_dbm"])[1:], color=COLOURS[c], lw=1, label=c)
+            ax[1].plot(p, np.asarray(r["pae_pct"])[1:], color=COLOURS[c], lw=1)
+        ax[0].axhline(0, color="0.4", ls="--", lw=0.8)
+        ax[1].axhline(5, color="0.4", ls="--", lw=0.8)
+        ax[1].set_ylim(bottom=0)
+        ax[0].set_ylabel("Pout [dBm]")
+        ax[1].set_ylabel("PAE [%]")
+        ax[1].set_xlabel("available input power [dBm], 135 GHz")
+        for a in ax:
+            a.grid(True, lw=0.3)
+        ax[0].legend(fontsize=7, ncol=5)
+        ax[0].set_title("Algem model: output power and PAE at 135 GHz", fontsize=9)
+        fig.tight_layout(rect=(0, 0.02, 1, 1))
+        stamp(fig, "run_tone", with135, rev)
+        save_png(fig, "sweeps_pout_pae.png")
+        made.append("sweeps_pout_pae.png")
+    return made
+
+
+def f2(v, unit=""):
+    return "" if v is None else ("%.2f" % v) + (" " + unit if unit else "")
+
+
+def verdict(v):
+    if v is None:
+        return "no figure"
+    return "met" if v <= LIMIT_DB else "**missed**"
+
+
+def write_rst(results, rev, made, command, started):
+    L = [".. Generated by model/sweeps.py; do not edit. Command:", "   " + command, "",
+         "Sweeps of the Verilog-A model", "=============================", "",
+         "Made by ``make sweeps`` (``%s``) at commit %s, started %s UTC, on the model"
+         % (command, rev, started),
+         "(model/algem.va compiled to build/model/algem.osdi, in ngspice through model/sim.py),",
+         "with the card that the model bench fitted at each corner from its own transistor",
+         "runs (pa_out extracted): ``signoff sim signoff/algem.toml model --corner C -j 1 --out",
+         "build/signoff/sweeps.model.C``. The runs' files stay under build/; none is in the",
+         "repository. The runs use the corner's supplies and reference current from blocks.json",
+         "where model/sim.py's functions take them.", "",
+         "The model bench at each corner", "------------------------------", "",
+         "The specification's limit is 1 dB on both figures (rows model_gain_err_db and",
+         "model_wake_gain_db). Peak gain: the greatest |S21| from 125 to 145 GHz (1 GHz grid), of",
+         "the model's run_sp here and of the transistors' blocks.json.", "",
+         ".. list-table::", "   :header-rows: 1", "",
+         "   * - corner\n     - status\n     - peak_gain_err_db\n     - wake_gain_err_db"
+         "\n     - peak gain, transistors\n     - peak gain, model\n     - g100 / settled"
+         "\n     - model OP1dB, 135 GHz"]
+    for c, r in results.items():
+        bf = r.get("bench_figures") or {}
+        pg, wg = bf.get("peak_gain_err_db"), bf.get("wake_gain_err_db")
+        w = r.get("wake") or {}
+        gw = ("%.2f / %.2f dB" % (w["g100_db"], w["gsettled_db"])) if w else ""
+        t135 = (r.get("tone") or {}).get("135") or {}
+        op = t135.get("op1db_dbm")
+        opt = f2(op, "dBm") if t135 else ""
+        if t135 and op is None:
+            opt = "not reached"
+        L.append("   * - %s\n     - %s\n     - %s\n     - %s\n     - %s\n     - %s\n     - %s"
+                 "\n     - %s" % (c, r["status"], (f2(pg, "dB") + " (" + verdict(pg) + ")")
+                                  if pg is not None else "no figure",
+                                  (f2(wg, "dB") + " (" + verdict(wg) + ")")
+                                  if wg is not None else "no figure",
+                                  f2(r.get("transistor_peak_db"), "dB"),
+                                  f2(r.get("model_peak_db"), "dB"), gw, opt))
+    L += ["", "Failures", "--------", ""]
+    fails = [(c, k, e) for c, r in results.items() for k, e in r.get("errors", {}).items()]
+    if not fails:
+        L.append("None: every corner's bench, fit and runs finished.")
+    for c, k, e in fails:
+        L.append("- %s, %s: ``%s``" % (c, k, " ".join(str(e).split())[:600].replace("`", "'")))
+    L += ["", "Curves", "------", ""]
+    caps = {"sweeps_gain_phase.png": "Gain and phase from 100 to 170 GHz at each corner (run_sp).",
+            "sweeps_am_pm.png": "AM-AM and AM-PM against available input power at 125, 135 and "
+                                "145 GHz at tt (run_tone, 400 ps levels), and at 135 GHz at the "
+                                "other corners.",
+            "sweeps_pout_pae.png": "Output power and PAE against available input power at "
+                                   "135 GHz (run_tone; PAE = (Pout - Pavail) / Pdc, Pdc from "
+                                   "every supply)."}
+    for m in made:
+        L += [".. figure:: figures/%s" % m, "", "   " + caps[m], ""]
+    L += ["The model against the transistors (S21) and its gain after EN rises at each corner are",
+          "drawn by ``python3 doc/plots.py --only model`` from the same results:", "",
+          ".. figure:: figures/model_s21.png", "",
+          "   S21 of the model (dashed) against the transistors' (blocks.json, solid).", "",
+          ".. figure:: figures/model_wake.png", "",
+          "   The model's 135 GHz gain after EN rises (run_wake), and with EN high throughout.",
+          "", "Run times (wall clock, seconds)", "-------------------------------", ""]
+    for c, r in results.items():
+        L.append("- %s: %s" % (c, ", ".join("%s %.0f" % (k.replace("_wall", ""), v)
+                                            for k, v in r.get("cpu_s", {}).items())))
+    with open(RST, "w") as f:
+        f.write("\n".join(L) + "\n")
+    print("wrote doc/sweeps.rst")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("-j", type=int, default=1, help="corners at a time (one core each)")
+    ap.add_argument("--corners", default=",".join(CORNERS))
+    ap.add_argument("--all-tones", action="store_true",
+                    help="the three tone frequencies at every corner, not at tt alone")
+    a = ap.parse_args(argv)
+    corners = [c for c in a.corners.split(",") if c]
+    if not corners or any(c not in CORNERS for c in corners):
+        ap.error("--corners takes corners of " + ", ".join(CORNERS))
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    rev = commit()
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    command = "python3 model/sweeps.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.j)) as ex:
+        futs = {c: ex.submit(sweep_corner, c, rev, a.all_tones) for c in corners}
+        for c in corners:
+            try:
+                results[c] = futs[c].result()
+            except Exception as e:       # a crash of this script's own code: recorded too
+                results[c] = {"corner": c, "commit": rev, "status": "failed",
+                              "errors": {"sweeps": "%s: %s" % (type(e).__name__, e)}}
+                save(results[c], os.path.join(ROOT, SWEEP_DIR.format(corner=c)))
+            r = results[c]
+            print("sweeps %s: %s %s" % (c, r["status"], r.get("bench_figures", "")))
+    made = plots(results, rev)
+    write_rst(results, rev, made, command.strip(), started)
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "doc", "plots.py"), "--only",
+                        "model"], cwd=ROOT)
+    failed = [c for c, r in results.items() if r["status"] != "ok"]
+    if failed:
+        print("sweeps: failed at %s (recorded in doc/sweeps.rst)" % ", ".join(failed))
+    return 1 if failed or p.returncode else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
