@@ -1,0 +1,194 @@
+Algem datasheet: D-band transmit driver macro on IHP SG13G2
+=============================================================
+
+Algem is a transmit driver macro for a short-range radio chip on IHP SG13G2. It amplifies from
+125 to 145 GHz between 50 ohm ports with three common-emitter npn13G2 stages, each inside a
+three-element Gmax embedding, between lumped-line matches. Its RF stages run from a 1.2 V rail;
+a beta-helper bias mirror on the 3.3 V I/O rail sets every stage's collector current from a
+reference current IREF, so the currents track a replica transistor over process, temperature
+and the rail. One enable pin EN sleeps the whole macro between bursts. It is delivered as
+hand-written ngspice netlists with their benches; the output stage with its bias mirror
+(pa_out) is a drawn layout, and every figure here simulates pa_out's C-only extraction with
+the inductances of its drawn RF routes, with core 1, core 2 and the enable cell on the
+schematic. A Verilog-A model (``model/algem.va``) stands for the macro in system runs.
+
+The macro is **not signed off**: the last sign-off run ended ``SIGNOFF OPEN`` (every failing
+row is on ``signoff/pending``). Output P1dB at slow_hot and S21 under mismatch at slow_hot miss
+their limits (below); each figure is given as the run printed it.
+
+Pins
+----
+
+===========  =========================  ==============================================================
+pin          level                      note
+===========  =========================  ==============================================================
+RFIN, RFOUT  50 ohm, DC-blocked         the benches drive RFIN from a 50 ohm port and load RFOUT with
+                                        50 ohm
+VCC          1.1-1.3 V                  collector rail of the three stages (the RF rail); its feed
+                                        from the supply is stated as 0.1-1 ohm with 0.05-0.5 nH
+                                        (benches: 0.2 ohm, 0.2 nH)
+VDDIO        3.0-3.6 V                  bias mirror and the enable level shifter only
+IREF         1 mA sunk into the macro   from a source on its own supply, never above VDDIO's maximum;
+                                        the pin sits at 1.7-2.0 V; IREF is sunk in every state
+EN           1.2 V CMOS, VCC domain     high = on; the benches drive it through 1 kohm with 100 ps
+                                        edges
+GND                                     emitters and substrate; one ground
+===========  =========================  ==============================================================
+
+Operating conditions
+--------------------
+
+==========================  ======================  =============================================
+quantity                    range                   note
+==========================  ======================  =============================================
+RF rail VCC                 1.1 to 1.3 V            1.2 V typical; may carry the baseband's ripple
+I/O rail VDDIO              3.0 to 3.6 V            3.3 V typical
+temperature                 -20 to 85 C             27 C typical
+reference current IREF      1 mA                    compliance: the pin at most VDDIO - 0.3 V
+RF source and load          50 ohm                  band 125 to 145 GHz
+==========================  ======================  =============================================
+
+Every figure below is given at the five corners of the specification (its locked
+``signoff/algem.limits.toml``), each a combination of the kit's process corner with the ends of
+the ranges above:
+
+=========  =======  ===========  ======  ===========  ======  ===========================
+corner     process  res/cap/hbt  VCC     VDDIO        temp    why
+=========  =======  ===========  ======  ===========  ======  ===========================
+tt         tt       typical      1.2 V   3.3 V        27 C    typical
+slow_cold  ss       wcs          1.1 V   3.0 V        -20 C   the bias rail's headroom
+slow_hot   ss       wcs          1.1 V   3.0 V        85 C    least gain and output power
+fast_cold  ff       bcs          1.3 V   3.6 V        -20 C   most gain, least stability margin
+fast_hot   ff       bcs          1.3 V   3.6 V        85 C    most leakage and power
+=========  =======  ===========  ======  ===========  ======  ===========================
+
+Block diagram
+-------------
+
+::
+
+            VCC 1.2 V (RF rail, through its feed)              VDDIO 3.3 V   IREF    EN (1.2 V CMOS)
+              |            |             |           |               |         |       |
+  RFIN -[match_in]-[stage1]-[match_12]-[stage2]-[match_23]-[stage3]-[match_out]- RFOUT |
+   50 ohm   DC block  core1   stub+bypass  core2   stub+bypass  pa_out   stub+bypass      |
+                       ^      +damping      ^      +damping      ^ (stage-3 core +       |
+                       |                    |                    |  bias mirror)         |
+                       +------- VB (split rppd base feeds, Nx units each) <-- mirror <----+---+
+                       +------- ENB_LV (lv shunts at each base) <------------ enable <-------+
+
+Stage currents (idle, tt): 4.15, 6.25 and 10.39 mA (the rec_wake run below); stage 1 has 4
+npn13G2 units, stage 2 has 6, stage 3 two halves of 5, each unit at about IREF.
+
+Electrical characteristics
+--------------------------
+
+One row for every row of the specification, and the project's own kick row. *Least* and
+*greatest* are over what *Over* names: the five corners, the supply and temperature points of
+a row that the specification gives at several, or the mismatch samples (fixed seeds) of a
+mismatch row. *Typ* is the figure at tt. *Margin* is the worst figure's distance from the
+limit, positive when met. *View*: "pa_out extracted" is the whole macro with pa_out's
+extraction and core 1, core 2 and enable on the schematic (signoff's own table calls such a run
+"schematic", since not every cell is drawn); "pa_out alone, extracted" is pa_out's own
+configuration ``signoff/pa_out.toml``; "model" is the Verilog-A model. Rows marked stretch
+(S11, PAE at saturation) gate nothing; the peak Vce row is reported, with no limit. The two
+model rows have no figures in this run: the model and its bench came after it.
+
+.. include:: datasheet_table.rst
+
+pa_out as drawn: DRC no errors and an LVS match, 28964 um2 (the same run's
+``signoff run signoff/pa_out.toml``: ``SIGNOFF PASS pa_out``).
+
+Notes on the rows missed, as that run printed them (the reasons and the attempts are on
+``signoff/pending``):
+
+- Output P1dB at 135 GHz is -2.02 dBm at slow_hot (limit 0 dBm), and -2.76 to -1.09 dBm over
+  five mismatch samples there; it is met at the other four corners (0.45 to 4.02 dBm). At
+  slow_hot each stage has only 4-5 dB of gain, so the drivers compress with stage 3.
+- S21 under mismatch at slow_hot is 8.65 dB in the worst of 10 samples (limit 10 dB); nominal
+  S21 at slow_hot is 10.25 dB, 0.25 dB over its limit. The four matching networks lose 7.7 dB
+  at slow_hot.
+- Stretch: S11 is -2.5 dB at worst (fast_cold) against -10 dB; PAE at saturation is 4.6 % at
+  slow_hot against 5 %.
+- Peak Vce of stage 3 at its 1 dB compression point is 1.73 V at fast_cold, over the model
+  card's 1.6 V BVceo; ``doc/design_review.rst`` states the limit taken (1.8 V at the fast
+  corners: a unit fed through its base resistor keeps a positive base current to 1.85 V).
+
+Curves
+------
+
+The curves are drawn by ``doc/plots.py`` from the datasheet's record runs on the transistors
+(``make datasheet-records``: ``review/datasheet.toml``, which is ``signoff/algem.toml`` with
+record benches added; the same five corners, pa_out extracted). Each plot names, at its foot,
+the bench, corners and commit that made it.
+
+.. figure:: figures/sparams.png
+
+   S21, S11 and S22 from 1 to 300 GHz at the five corners, 50 ohm ports, EN high, the nominal
+   rail feed (0.2 ohm, 0.2 nH). Record deck ``review/records/sp_curves.sp`` (rec_sp), the
+   method of ``benches/sparam.sp``.
+
+.. figure:: figures/stability.png
+
+   Rollett K and \|Delta\| from 1 to 300 GHz at the five corners, at the nominal rail feed
+   (rec_sp). The sign-off row takes the worst over the nominal feed and the four ends of the
+   stated feed range (``benches/sparam.sp``); the table above gives that.
+
+.. figure:: figures/pout.png
+
+   Output power, gain and PAE against available input power at 135 GHz, from a 50 ohm source
+   into 50 ohm (rec_pout, ``review/records/pout_curve.sp``: the method of ``benches/p1db.sp``
+   in one run, 800 ps levels, -40 dBm then -30 to +6 dBm in 2 dB steps, the fundamental by
+   correlation over 20 whole periods; PAE = (Pout - Pavail) / Pdc with Pdc from VCC, VDDIO
+   and the IREF pin's current times its supply).
+
+.. figure:: figures/wake.png
+
+   The three stages' collector currents after EN rises (through 1 kohm, 100 ps edge), read
+   as ``benches/wake.sp`` reads them (rec_wake, ``review/records/wake_curve.sp``). The dashed
+   line is the specification's 100 ns.
+
+.. figure:: figures/pa_out_layout.png
+
+   pa_out as drawn by ``layout/pa_out.py`` (``make figures``).
+
+What the record runs printed
+----------------------------
+
+Each record deck prints a few figures beside its curves (the grid of rec_pout is coarser than
+the sign-off bench's search, so its op1db_dbm is a check on the curve, not the row's figure;
+its pae_max_pct uses 800 ps levels where ``benches/p1db.sp`` uses 300 ps ones, which read PAE a
+little high in saturation). rec_wake's settle_ns repeats ``benches/wake.sp``'s arithmetic on
+the same run.
+
+.. include:: records/record_figures.rst
+
+The model
+---------
+
+The Verilog-A model, its fit from the block simulations and its comparison with the
+transistors are described in ``model/`` and recorded by ``make sweeps`` in ``doc/sweeps.rst``
+(the model bench's peak_gain_err_db and wake_gain_err_db at each corner, and the model's long
+sweeps: gain and phase, AM-AM and AM-PM, output power and PAE, the gain after enable).
+
+How each figure was made
+------------------------
+
+==================================  ===========================================================  ======================
+figure                              run                                                          view
+==================================  ===========================================================  ======================
+the table's rows                    ``.ci/run`` on a clean clone at commit 559c74d, its          pa_out extracted
+                                    ``signoff run`` of ``signoff/algem.toml`` and
+                                    ``signoff/pa_out.toml``; files in
+                                    ``doc/records/run_559c74d/``; table by
+                                    ``doc/datasheet_table.py``
+S-parameters, K, \|Delta\|          ``signoff sim review/datasheet.toml rec_sp --corner C``      pa_out extracted
+                                    at the five corners (``make datasheet-records``)
+Pout, gain, PAE at 135 GHz          ``signoff sim review/datasheet.toml rec_pout --corner C``    pa_out extracted
+collector currents after enable     ``signoff sim review/datasheet.toml rec_wake --corner C``    pa_out extracted
+model figures                       ``make sweeps`` (``model/sweeps.py``; ``doc/sweeps.rst``)    model
+layout                              ``make figures`` (``layout/plot.py``)                        drawn
+==================================  ===========================================================  ======================
+
+Regenerate: ``make datasheet-records`` (the runs, about an hour on one core: rec_pout takes
+about 10 minutes a corner), then ``make plots`` (the table and the PNGs; ``make plots
+DATASHEET_RUN=doc/records/RUN`` for another recorded sign-off run).

@@ -123,6 +123,10 @@ runs recorded in `doc/design_review.rst`. CI (`.ci/run`) installs what it uses, 
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet: pins, operating conditions, every row of the
+  specification with its least, typical and greatest figure, margin and view, and the main curves
+  (`make datasheet-records`, then `make plots`); the model's sweeps are in `doc/sweeps.rst`
+  (`make sweeps`).
 - `doc/design_review.rst`: the reviews of the plan (R1-R10, S1-S3, and V1-V5 of its revision 2),
   each case's fix and the run that covers it, with what it printed; the record of closing the
   corners (gain, dual peak, output power, ripple, stability, crossings).
