@@ -9,9 +9,9 @@ At each corner (default the five locked ones):
      and the fitted card algem_fit.spice. Nothing is copied into the repository.
   2. On that card, with model/sim.py and the compiled model build/model/algem.osdi (`make
      model`): S21's gain and phase from 100 to 170 GHz in 1 GHz steps (run_sp); AM-AM and AM-PM
-     at 125, 135 and 145 GHz (run_tone, -40 dBm then -30 to +6 dBm in 1 dB steps; the three
-     frequencies at tt, 135 GHz alone at the other corners unless --all-tones); output power
-     and PAE against input power at 135 GHz (the same run); the gain after EN rises (run_wake).
+     at 125, 135 and 145 GHz (run_tone, -40 dBm then -30 to +6 dBm in 1 dB steps, at every
+     corner: the model runs in seconds); output power and PAE against input power at 135 GHz
+     (the same run); the gain after EN rises (run_wake).
      The supplies and reference current of the runs are the corner's, from blocks.json.
 Each corner's results go to build/sweeps/C/results.json (status "ok", or "failed" with each
 failed step's error: a corner whose bench, fit or run failed is recorded, never left out).
@@ -172,7 +172,7 @@ def tolist(d):
     return out
 
 
-def sweep_corner(corner, rev, all_tones):
+def sweep_corner(corner, rev):
     """Every run at one corner; returns the results dict (also saved as results.json)."""
     import sim   # model/sim.py
     res = {"corner": corner, "commit": rev, "status": "ok", "errors": {}, "cpu_s": {}}
@@ -239,7 +239,7 @@ def sweep_corner(corner, rev, all_tones):
     res["cpu_s"]["run_sp_wall"] = time.time() - t
     # tones: AM-AM, AM-PM, Pout and PAE
     res["tone"] = {}
-    for f in TONE_FREQS if (all_tones or corner == "tt") else (135e9,):
+    for f in TONE_FREQS:
         key = "%g" % (f / 1e9)
         t = time.time()
         try:
@@ -289,7 +289,7 @@ def save_png(fig, name):
     buf.seek(0)
     Image.open(buf).convert("RGB").quantize(colors=64).save(os.path.join(FIG, name),
                                                             optimize=True)
-    print("wrote doc/figures/%s" % name)
+    print("wrote %s" % os.path.relpath(os.path.join(FIG, name), ROOT))
 
 
 def stamp(fig, what, corners, rev):
@@ -323,34 +323,30 @@ def plots(results, rev):
         stamp(fig, "run_sp", ok, rev)
         save_png(fig, "sweeps_gain_phase.png")
         made.append("sweeps_gain_phase.png")
-    tt = results.get("tt", {}).get("tone", {})
-    if tt:
-        fig, ax = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
-        styles = {"125": "--", "135": "-", "145": ":"}
-        for key, r in sorted(tt.items()):
-            p = np.asarray(r["pin_dbm"])[1:]
-            ax[0].plot(p, np.asarray(r["am_db"])[1:], styles.get(key, "-"), color="k", lw=1,
-                       label="%s GHz, tt" % key)
-            ax[1].plot(p, np.asarray(r["pm_deg"])[1:], styles.get(key, "-"), color="k", lw=1)
-        for c, r in results.items():
-            if c == "tt":
-                continue
-            for key, tr in r.get("tone", {}).items():
+    keys = ["%g" % (f / 1e9) for f in TONE_FREQS]
+    toned = [c for c, r in results.items() if any(k in r.get("tone", {}) for k in keys)]
+    if toned:
+        fig, ax = plt.subplots(2, 3, figsize=(7.2, 4.8), sharex=True, sharey="row")
+        for j, key in enumerate(keys):
+            for c in toned:
+                tr = results[c].get("tone", {}).get(key)
+                if not tr:
+                    continue
                 p = np.asarray(tr["pin_dbm"])[1:]
-                ax[0].plot(p, np.asarray(tr["am_db"])[1:], styles.get(key, "-"),
-                           color=COLOURS[c], lw=0.8, label="%s GHz, %s" % (key, c))
-                ax[1].plot(p, np.asarray(tr["pm_deg"])[1:], styles.get(key, "-"),
-                           color=COLOURS[c], lw=0.8)
-        ax[0].axhline(-1, color="0.4", ls="--", lw=0.8)
-        ax[0].set_ylabel("AM-AM: gain change [dB]")
-        ax[1].set_ylabel("AM-PM: phase change [deg]")
-        ax[1].set_xlabel("available input power [dBm]")
-        for a in ax:
-            a.grid(True, lw=0.3)
-        ax[0].legend(fontsize=6, ncol=3)
-        ax[0].set_title("Algem model: AM-AM and AM-PM (against -40 dBm)", fontsize=9)
+                ax[0, j].plot(p, np.asarray(tr["am_db"])[1:], color=COLOURS[c], lw=1, label=c)
+                ax[1, j].plot(p, np.asarray(tr["pm_deg"])[1:], color=COLOURS[c], lw=1)
+            ax[0, j].set_title("%s GHz" % key, fontsize=8)
+            ax[0, j].axhline(-1, color="0.4", ls="--", lw=0.8)
+            ax[1, j].set_xlabel("Pavail [dBm]", fontsize=8)
+            for i in range(2):
+                ax[i, j].grid(True, lw=0.3)
+                ax[i, j].tick_params(labelsize=7)
+        ax[0, 0].set_ylabel("AM-AM: gain change [dB]", fontsize=8)
+        ax[1, 0].set_ylabel("AM-PM: phase change [deg]", fontsize=8)
+        ax[0, 0].legend(fontsize=6)
+        fig.suptitle("Algem model: AM-AM and AM-PM against the -40 dBm level", fontsize=9)
         fig.tight_layout(rect=(0, 0.02, 1, 1))
-        stamp(fig, "run_tone", [c for c in results if results[c].get("tone")], rev)
+        stamp(fig, "run_tone", toned, rev)
         save_png(fig, "sweeps_am_pm.png")
         made.append("sweeps_am_pm.png")
     with135 = [c for c, r in results.items() if "135" in r.get("tone", {})]
@@ -401,8 +397,8 @@ def write_rst(results, rev, made, command, started):
          "where model/sim.py's functions take them.", "",
          "The model bench at each corner", "------------------------------", "",
          "The specification's limit is 1 dB on both figures (rows model_gain_err_db and",
-         "model_wake_gain_db). Peak gain: the greatest |S21| from 125 to 145 GHz (1 GHz grid), of",
-         "the model's run_sp here and of the transistors' blocks.json.", "",
+         "model_wake_gain_db). Peak gain: the greatest \\|S21\\| from 125 to 145 GHz (1 GHz",
+         "grid), of the model's run_sp here and of the transistors' blocks.json.", "",
          ".. list-table::", "   :header-rows: 1", "",
          "   * - corner\n     - status\n     - peak_gain_err_db\n     - wake_gain_err_db"
          "\n     - peak gain, transistors\n     - peak gain, model\n     - g100 / settled"
@@ -433,8 +429,7 @@ def write_rst(results, rev, made, command, started):
     L += ["", "Curves", "------", ""]
     caps = {"sweeps_gain_phase.png": "Gain and phase from 100 to 170 GHz at each corner (run_sp).",
             "sweeps_am_pm.png": "AM-AM and AM-PM against available input power at 125, 135 and "
-                                "145 GHz at tt (run_tone, 400 ps levels), and at 135 GHz at the "
-                                "other corners.",
+                                "145 GHz at each corner (run_tone, 400 ps levels).",
             "sweeps_pout_pae.png": "Output power and PAE against available input power at "
                                    "135 GHz (run_tone; PAE = (Pout - Pavail) / Pdc, Pdc from "
                                    "every supply)."}
@@ -452,15 +447,13 @@ def write_rst(results, rev, made, command, started):
                                             for k, v in r.get("cpu_s", {}).items())))
     with open(RST, "w") as f:
         f.write("\n".join(L) + "\n")
-    print("wrote doc/sweeps.rst")
+    print("wrote %s" % os.path.relpath(RST, ROOT))
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("-j", type=int, default=1, help="corners at a time (one core each)")
     ap.add_argument("--corners", default=",".join(CORNERS))
-    ap.add_argument("--all-tones", action="store_true",
-                    help="the three tone frequencies at every corner, not at tt alone")
     a = ap.parse_args(argv)
     corners = [c for c in a.corners.split(",") if c]
     if not corners or any(c not in CORNERS for c in corners):
@@ -471,7 +464,7 @@ def main(argv=None):
     command = "python3 model/sweeps.py " + " ".join(argv if argv is not None else sys.argv[1:])
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.j)) as ex:
-        futs = {c: ex.submit(sweep_corner, c, rev, a.all_tones) for c in corners}
+        futs = {c: ex.submit(sweep_corner, c, rev) for c in corners}
         for c in corners:
             try:
                 results[c] = futs[c].result()
