@@ -114,5 +114,5 @@ plots:
 
 # The model's sweeps, outside CI: at each corner the model bench (its transistor runs and fit),
 # then the model's own runs (model/sweeps.py writes doc/sweeps.rst and its PNGs).
-sweeps: layout
+sweeps: layout model
 	$(PYTHON) model/sweeps.py
