@@ -113,6 +113,8 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # The model's sweeps, outside CI: at each corner the model bench (its transistor runs and fit),
-# then the model's own runs (model/sweeps.py writes doc/sweeps.rst and its PNGs).
+# then the model's own runs (model/sweeps.py writes doc/sweeps.rst and its PNGs, then runs
+# doc/plots.py --only model); SWEEP_JOBS corners at a time, one core each.
+SWEEP_JOBS ?= 2
 sweeps: layout model
-	$(PYTHON) model/sweeps.py
+	$(PYTHON) model/sweeps.py -j $(SWEEP_JOBS)
