@@ -331,6 +331,11 @@ def plot_model():
         ax.plot(t, g, color=COLOURS[c], lw=1, label=c)
         ax.axhline(w["gsettled_db"], color=COLOURS[c], lw=0.6, ls=":")
     failed_note(ax, [c for c in CORNERS if c not in with_wake])
+    # before the stages wake the model's output is zero (run_wake floors it at -250 dB): the
+    # axis shows the last 20 dB of the rise
+    gs = [res[c]["wake"]["gsettled_db"] for c in with_wake]
+    if gs:
+        ax.set_ylim(min(gs) - 20, max(gs) + 5)
     ax.axvline(100, color="0.4", ls="--", lw=0.8)
     ax.set_xlabel("time after EN rises [ns]")
     ax.set_ylabel("135 GHz gain [dB]")
