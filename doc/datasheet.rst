@@ -165,10 +165,27 @@ the same run.
 The model
 ---------
 
-The Verilog-A model, its fit from the block simulations and its comparison with the
-transistors are described in ``model/`` and recorded by ``make sweeps`` in ``doc/sweeps.rst``
-(the model bench's peak_gain_err_db and wake_gain_err_db at each corner, and the model's long
-sweeps: gain and phase, AM-AM and AM-PM, output power and PAE, the gain after enable).
+``model/algem.va`` (OpenVAF, continuous-time) holds the macro's gain against frequency, its
+compression, its bias current and its wake-up; ``model/fit.py`` takes its parameters from the
+block simulations of the transistor macro at the same corner (``benches/model.py``, the model
+bench of ``signoff/algem.toml``, writes them to blocks.json and fits the card). ``make sweeps``
+(``model/sweeps.py``) runs that bench at each corner and then the model's long sweeps; its
+record is ``doc/sweeps.rst``: at each corner the bench's peak_gain_err_db and
+wake_gain_err_db, the model's gain and phase from 100 to 170 GHz, AM-AM and AM-PM at 125, 135
+and 145 GHz, output power and PAE at 135 GHz and the gain after enable. In its run at commit
+7de89e3 the model's peak gain was within 0.03 to 0.08 dB of the transistors' at the five
+corners, and its gain 100 ns after EN rises within 0.0001 dB of its settled gain (both against
+a limit of 1 dB); the table above, from the earlier sign-off run, has no model figures.
+
+.. figure:: figures/model_s21.png
+
+   S21 of the model (dashed) against the transistors' (solid, the model bench's own block run,
+   pa_out extracted) at the five corners (``doc/plots.py`` from the sweeps' runs).
+
+.. figure:: figures/model_wake.png
+
+   The model's 135 GHz gain after EN rises at the five corners (``model/sim.py`` run_wake);
+   dotted, the same with EN high throughout.
 
 How each figure was made
 ------------------------

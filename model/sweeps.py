@@ -210,6 +210,11 @@ def sweep_corner(corner, rev, command="", started=""):
         res["blocks"] = dict(supplies, temp_c=float(b["temp_c"]), corner=b.get("corner"))
         if b.get("corner") != corner:
             raise RuntimeError("blocks.json is of corner %s, not %s" % (b.get("corner"), corner))
+        # the transistors' own stepped tone at 135 GHz (the bench's tr_tone), for AM-AM/AM-PM
+        comp = b["compression"]
+        tr = {k: [float(x) for x in comp[k]] for k in ("pin_dbm", "pout_dbm", "phase_deg")}
+        am, pm = am_am_pm(tr)
+        res["tr_tone"] = dict(tr, am_db=[float(x) for x in am], pm_deg=[float(x) for x in pm])
         fb = np.asarray(b["sparam"]["freq_hz"], float)
         s21b = np.asarray(b["sparam"]["s21"], float)
         res["transistor_peak_db"] = peak_gain_db(fb, s21b[:, 0] + 1j * s21b[:, 1])
@@ -337,6 +342,13 @@ def plots(results, rev):
                 p = np.asarray(tr["pin_dbm"])[1:]
                 ax[0, j].plot(p, np.asarray(tr["am_db"])[1:], color=COLOURS[c], lw=1, label=c)
                 ax[1, j].plot(p, np.asarray(tr["pm_deg"])[1:], color=COLOURS[c], lw=1)
+                tt = results[c].get("tr_tone")
+                if key == "135" and tt:
+                    # the transistors' tone (blocks.json), its first level the reference
+                    ax[0, j].plot(tt["pin_dbm"][1:], tt["am_db"][1:], "o", ms=2.5,
+                                  color=COLOURS[c])
+                    ax[1, j].plot(tt["pin_dbm"][1:], tt["pm_deg"][1:], "o", ms=2.5,
+                                  color=COLOURS[c])
             ax[0, j].set_title("%s GHz" % key, fontsize=8)
             ax[0, j].axhline(-1, color="0.4", ls="--", lw=0.8)
             ax[1, j].set_xlabel("Pavail [dBm]", fontsize=8)
@@ -346,7 +358,8 @@ def plots(results, rev):
         ax[0, 0].set_ylabel("AM-AM: gain change [dB]", fontsize=8)
         ax[1, 0].set_ylabel("AM-PM: phase change [deg]", fontsize=8)
         ax[0, 0].legend(fontsize=6)
-        fig.suptitle("Algem model: AM-AM and AM-PM against the -40 dBm level", fontsize=9)
+        fig.suptitle("Algem model: AM-AM and AM-PM (lines: model; dots at 135 GHz: transistors)",
+                     fontsize=9)
         fig.tight_layout(rect=(0, 0.02, 1, 1))
         stamp(fig, "run_tone", toned, rev)
         save_png(fig, "sweeps_am_pm.png")
@@ -454,7 +467,12 @@ def write_rst(results, rev, made, command, started):
     L += ["", "Curves", "------", ""]
     caps = {"sweeps_gain_phase.png": "Gain and phase from 100 to 170 GHz at each corner (run_sp).",
             "sweeps_am_pm.png": "AM-AM and AM-PM against available input power at 125, 135 and "
-                                "145 GHz at each corner (run_tone, 400 ps levels).",
+                                "145 GHz at each corner (run_tone, 400 ps levels), against the "
+                                "-40 dBm level; dots at 135 GHz: the transistors' own stepped "
+                                "tone from the model bench (blocks.json), against its first "
+                                "level. The model's compression is memoryless and real "
+                                "(model/algem.va: no AM-PM), so its AM-PM stays at zero to "
+                                "rounding; the transistors' AM-PM is not modelled.",
             "sweeps_pout_pae.png": "Output power and PAE against available input power at "
                                    "135 GHz (run_tone; PAE = (Pout - Pavail) / Pdc, Pdc from "
                                    "every supply)."}
