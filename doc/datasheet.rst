@@ -109,8 +109,8 @@ Notes on the rows missed, as that run printed them (the reasons and the attempts
   at slow_hot.
 - Stretch: S11 is -2.5 dB at worst (fast_cold) against -10 dB; PAE at saturation is 4.6 % at
   slow_hot against 5 %.
-- Peak Vce of stage 3 at its 1 dB compression point is 1.73 V at fast_cold, over the model
-  card's 1.6 V BVceo; ``doc/design_review.rst`` states the limit taken (1.8 V at the fast
+- Peak Vce of stage 3 at its 1 dB compression point is 1.73 V at fast_cold, over the 1.6 V
+  BVceo of the kit's npn13G2 card; ``doc/design_review.rst`` states the limit taken (1.8 V at the fast
   corners: a unit fed through its base resistor keeps a positive base current to 1.85 V).
 
 Curves
