@@ -173,9 +173,11 @@ bench of ``signoff/algem.toml``, writes them to blocks.json and fits the card). 
 record is ``doc/sweeps.rst``: at each corner the bench's peak_gain_err_db and
 wake_gain_err_db, the model's gain and phase from 100 to 170 GHz, AM-AM and AM-PM at 125, 135
 and 145 GHz, output power and PAE at 135 GHz and the gain after enable. In its run at commit
-7de89e3 the model's peak gain was within 0.03 to 0.08 dB of the transistors' at the five
-corners, and its gain 100 ns after EN rises within 0.0001 dB of its settled gain (both against
-a limit of 1 dB); the table above, from the earlier sign-off run, has no model figures.
+ba4f719 the bench printed peak_gain_err_db 0.0333 (fast_cold) to 0.0836 dB (fast_hot) and
+wake_gain_err_db 0.0001 dB at each of the five corners, both against a limit of 1 dB (met);
+the table above, from the earlier sign-off run, has no model figures. The model's compression
+is memoryless and real: it has no AM-PM, where the transistors' own stepped tone at 135 GHz
+moves the phase by up to 9.4 deg (tt) before saturation (``doc/sweeps.rst``).
 
 .. figure:: figures/model_s21.png
 
