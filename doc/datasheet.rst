@@ -158,7 +158,10 @@ Each record deck prints a few figures beside its curves (the grid of rec_pout is
 the sign-off bench's search, so its op1db_dbm is a check on the curve, not the row's figure;
 its pae_max_pct uses 800 ps levels where ``benches/p1db.sp`` uses 300 ps ones, which read PAE a
 little high in saturation). rec_wake's settle_ns repeats ``benches/wake.sp``'s arithmetic on
-the same run.
+the same run. Against the sign-off run at 559c74d (same circuit): rec_pout's op1db_dbm on its
+2 dB grid is within 0.06 dB of ``benches/p1db.sp``'s at every corner (tt 1.39 against 1.36 dBm,
+slow_hot -1.99 against -2.02 dBm), and rec_wake's settle_ns equals the wake row's figure at
+every corner (14.1 to 20.1 ns).
 
 .. include:: records/record_figures.rst
 

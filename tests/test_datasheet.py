@@ -115,7 +115,8 @@ def test_table_missing_or_garbled_input_fails(tmp_path, what):
         # the least gain is 11.25 in values.csv; a table that printed 12.25 is another run
         edit(table, "| at least 10 | 11.25 |", "| at least 10 | 12.25 |")
     elif what == "status_swapped":
-        edit(table, "| 9.25 | 12 | missed on the schematic |", "| 9.25 | 12 | met on the schematic |")
+        edit(table, "| 9.25 | 12 | missed on the schematic |",
+             "| 9.25 | 12 | met on the schematic |")
     elif what == "row_missing":
         edit(table, "| Leakage, greatest |", "| Leakage, most |")
     elif what == "unknown_row":
@@ -232,7 +233,8 @@ def test_sp_curves_known_two_port(tmp_path):
     assert np.allclose(c["s22_db"], db(s22), atol=0.01)
     assert np.allclose(c["s12_db"], db(s12), atol=0.01)
     ph = np.degrees(np.angle(s21))
-    assert np.allclose(np.exp(1j * np.radians(c["s21_deg"])), np.exp(1j * np.radians(ph)), atol=1e-3)
+    assert np.allclose(np.exp(1j * np.radians(c["s21_deg"])), np.exp(1j * np.radians(ph)),
+                       atol=1e-3)
     dl = s11 * s22 - s12 * s21
     k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(dl) ** 2) / (2 * abs(s12 * s21))
     assert np.allclose(c["k"], k, rtol=1e-3)
