@@ -463,3 +463,54 @@ A least-squares compression fit missed the transistors' OP1dB by 0.3 dB
   its output at the top level; the rms over the levels is the residual (0.08 dB on the coarse
   levels, 0.02 dB on the fine ones). The data's OP1dB is only as good as its levels: the
   coarse levels alone give 1.94 dBm.
+
+The model bench (benches/model.py) and the model fault
+------------------------------------------------------
+
+Runs are ``signoff sim signoff/algem.toml model --corner C`` (pa_out extracted), on the
+project or on a patched copy in /tmp.
+
+The model bench's tone cost 4 CPU-minutes and read its phase 5 degrees late
+  Cause: the p1db bench's step control (trapezoidal, trtol=1, no step cap) shrank the steps
+  from 0.2 to 0.06 ps under drive (64,000 points for 6.2 ns) and read the first level's phase
+  at -98.8 deg against S21's -93.5 deg at 135 GHz; reltol=1e-3 instead read Pdc 1.1 mW and
+  OP1dB 0.6 dB high. Fix: trtol=7, reltol=1e-4, a 0.15 ps step cap and eight shorter levels:
+  about 85 s at tt, the first level within 2.4 deg and 0.02 dB of S21 at every corner.
+
+Short tone levels read OP1dB high
+  Cause: drive moves each stage's bias through its base feed with a time constant of about
+  0.5 ns; 0.45 ns levels read OP1dB 1.93 dBm at tt. Fix: 0.6 ns levels (1.42 dBm, against the
+  p1db bench's 1.36 dBm). The model's compression is read by no row; doc/sweeps.rst gives the
+  model's OP1dB with this offset.
+
+``benches/model.py`` hid the model folder
+  Cause: Python puts a script's own folder first on its path, so ``import model`` found the
+  bench script itself, not the package model/. Fix: the bench takes its own folder off the
+  path before importing (tested in tests/test_model_bench.py).
+
+The first model fault crashed the fit at slow_hot
+  Cause: with core 1's cold-injection MIM a 100 um square, stage 1 at slow_hot jumped to 26% of
+  its current and then crept up: two time constants, outside the fit's delay-and-lag law, so
+  the wake fit ended at a bound and the bench exited 1 (a crash, which signoff's fault check
+  does not count as a catch). Fix: the planted slip is a 76 um square (a capacitance density
+  20 times too low), which runs to a figure at every corner: wake_gain_err_db 1.26 (tt), 1.36
+  (slow_cold), 1.73 (fast_cold), 1.12 (fast_hot), 0.77 dB (slow_hot, under the limit), against
+  0.0001 dB unpatched. A 54 um square moved the transistors' wake to 125.6 ns at tt but the
+  model's gain error only to 0.28 dB.
+
+Datasheet records (review/datasheet.toml, make datasheet-records)
+-----------------------------------------------------------------
+
+Record runs overwrote each other
+  Cause: ``signoff sim`` empties ``build/signoff/NAME.sim.BENCH`` on every run, so the tt curves
+  were gone once slow_hot had run. Fix: ``make datasheet-records`` gives each bench and corner
+  its own ``--out`` folder, with a ``commit.txt``.
+
+A record deck's vectors were not found after ``linearize``
+  Cause: ``linearize`` makes a new plot, so references to ``tran1.*`` failed, and
+  ``$&{$run}.name`` is not expanded inside ``echo``. Fix: the slices are made in the run's own
+  plot, whose name is taken from ``$curplot``, and the figures are echoed before ``setplot new``.
+
+sparams.png was 110 kB
+  Cause: five corners of three curves at 100 dpi in full colour. Fix: the plots are saved as
+  64-colour palette PNGs (27 kB).
