@@ -91,7 +91,8 @@ extraction and core 1, core 2 and enable on the schematic (signoff's own table c
 "schematic", since not every cell is drawn); "pa_out alone, extracted" is pa_out's own
 configuration ``signoff/pa_out.toml``; "model" is the Verilog-A model. Rows marked stretch
 (S11, PAE at saturation) gate nothing; the peak Vce row is reported, with no limit. The two
-model rows have no figures in this run: the model and its bench came after it.
+model rows are the model bench's figures (``benches/model.py``): the model fitted at each
+corner to the transistor macro with pa_out extracted, then simulated.
 
 .. include:: datasheet_table.rst
 
@@ -158,7 +159,8 @@ Each record deck prints a few figures beside its curves (the grid of rec_pout is
 the sign-off bench's search, so its op1db_dbm is a check on the curve, not the row's figure;
 its pae_max_pct uses 800 ps levels where ``benches/p1db.sp`` uses 300 ps ones, which read PAE a
 little high in saturation). rec_wake's settle_ns repeats ``benches/wake.sp``'s arithmetic on
-the same run. Against the sign-off run at 559c74d (same circuit): rec_pout's op1db_dbm on its
+the same run. Against the sign-off run at d0a1fed (the same circuit and benches as the
+record runs): rec_pout's op1db_dbm on its
 2 dB grid is within 0.06 dB of ``benches/p1db.sp``'s at every corner (tt 1.39 against 1.36 dBm,
 slow_hot -1.99 against -2.02 dBm), and rec_wake's settle_ns equals the wake row's figure at
 every corner (14.1 to 20.1 ns).
@@ -178,7 +180,7 @@ wake_gain_err_db, the model's gain and phase from 100 to 170 GHz, AM-AM and AM-P
 and 145 GHz, output power and PAE at 135 GHz and the gain after enable. In its run at commit
 ba4f719 the bench printed peak_gain_err_db 0.0333 (fast_cold) to 0.0836 dB (fast_hot) and
 wake_gain_err_db 0.0001 dB at each of the five corners, both against a limit of 1 dB (met);
-the table above, from the earlier sign-off run, has no model figures. The model's compression
+the sign-off run of the table above printed the same figures. The model's compression
 is memoryless and real: it has no AM-PM, where the transistors' own stepped tone at 135 GHz
 moves the phase by up to 9.4 deg (tt) before saturation (``doc/sweeps.rst``).
 
@@ -198,10 +200,10 @@ How each figure was made
 ==================================  ===========================================================  ======================
 figure                              run                                                          view
 ==================================  ===========================================================  ======================
-the table's rows                    ``.ci/run`` on a clean clone at commit 559c74d, its          pa_out extracted
+the table's rows                    ``.ci/run`` on a clean clone at commit d0a1fed, its          pa_out extracted,
                                     ``signoff run`` of ``signoff/algem.toml`` and
-                                    ``signoff/pa_out.toml``; files in
-                                    ``doc/records/run_559c74d/``; table by
+                                    ``signoff/pa_out.toml``; files in                            and model for the
+                                    ``doc/records/run_d0a1fed/``; table by                       two model rows
                                     ``doc/datasheet_table.py``
 S-parameters, K, \|Delta\|          ``signoff sim review/datasheet.toml rec_sp --corner C``      pa_out extracted
                                     at the five corners (``make datasheet-records``)

@@ -32,7 +32,7 @@ printed. All runs are on the schematic (pa_out is not drawn yet). ``make review`
      - high
      - K = (G+1)^2/(4GU) - 1 off by 2; a margin taken below Gmax leaves every core potentially
        unstable.
-     - Margin taken outward from a target K_t, |A| = G above Gmax; MAG = G (K_t - sqrt(K_t^2-1)).
+     - Margin taken outward from a target K_t, \|A\| = G above Gmax; MAG = G (K_t - sqrt(K_t^2-1)).
      - tests/test_gmax.py: K from the embedded Y is 1 within 1% at A = -Gmax and meets K_t
        within 1%; a target below Gmax is refused (passes). review/cores.py: K at 125/145 GHz.
    * - R3
@@ -96,8 +96,8 @@ printed. All runs are on the schematic (pa_out is not drawn yet). ``make review`
    * - R10
      - medium
      - The embedding amplifies Cbc's change across the rail into about 0.9 dB over three cores.
-     - The script prints each core's d|A|/dCbc; bias near peak fmax; designed <= 0.6 dB.
-     - design/gmax.py at tt: d|A|/dCbc +1.68/+0.52, +1.09/+0.40, +0.37/+0.13 dB per fF (cores
+     - The script prints each core's d\|A\|/dCbc; bias near peak fmax; designed <= 0.6 dB.
+     - design/gmax.py at tt: d\|A\|/dCbc +1.68/+0.52, +1.09/+0.40, +0.37/+0.13 dB per fF (cores
        1-3, 125/145 GHz); about 0.55 dB for 2% of Cbc. Row gain_supply_db: 0.53-0.79 dB over
        the corners (met; over the 0.6 dB design aim at tt, slow_cold, slow_hot and fast_hot).
 
@@ -298,3 +298,49 @@ Closing the corners (revision 2, parts 1-5)
        82.5 deg, 28.6 dB, 14.1 ns. Off current at most 0.0042 uA. Before the ripple fix the
        same crossings missed the ripple row (3.2-10.3 dB) and the passives-slow crossing had
        K down to 1.03 in a sample.
+
+The model, its fault and the datasheet
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - item
+     - what was done
+     - run, and what it printed
+   * - Gain against frequency
+     - model/algem.va: three band-pass and two all-pass sections of ddt() states; model/fit.py
+       fits them by least squares to the transistors' complex S21 at nine fixed frequencies,
+       115-155 GHz in 5 GHz steps. The architecture names five: five complex points hold 10
+       real numbers, fewer than the sections' 11 parameters, and two band-pass sections erred
+       up to 3.8 dB (doc/failures.rst). The grid never includes a point chosen at the peak,
+       so the model's peak is a prediction.
+     - Row model_gain_err_db, .ci/run on a clean clone at d0a1fed: 0.0776 (tt), 0.0664
+       (slow_cold), 0.061 (slow_hot), 0.0333 (fast_cold), 0.0836 dB (fast_hot); met.
+   * - Ports, compression, bias
+     - The ports reflect the transistors' S11 and S22 exactly at 135 GHz (a G || C || L each;
+       their rms error over 125-145 GHz is written in the card); S21 between 50 ohm ports does
+       not depend on them. Compression: ``vsat sgn(v) tanh(|v/vsat|^p)^(1/p)`` through the
+       transistors' OP1dB and top-level output; no AM-PM. Rail currents on and off, IREF pin.
+     - The model bench's stepped tone reads OP1dB 1.42 dBm at tt where benches/p1db.sp reads
+       1.36 (its 0.6 ns levels do not wait out the bias shift): no row reads the model's
+       compression. The transistors' own tone moves the phase by up to 9.4 deg at tt; the
+       model's by none (doc/sweeps.rst).
+   * - Wake
+     - One delay state and one lag a stage, fitted to each stage's Ic after EN; the states set
+       the stages' current and scale the gain by a law fitted to S21 at 135 GHz against the
+       reference current (0.5-1.0 mA), shared equally by the three stages.
+     - Row model_wake_gain_db at d0a1fed: 0.0001 dB at every corner; met.
+   * - Model-moving fault
+     - tests/faults/core1_injection_density.patch: core 1's cold-injection MIM sized with a
+       capacitance density 20 times too low, so stage 1 wakes late.
+     - Caught at d0a1fed: model_wake_gain_db 1.7338 dB at fast_cold, 4 of 5 corners over 1 dB
+       (0.765 dB at slow_hot). A 54 um square moved the transistors' wake to 125.6 ns at tt
+       but the model's gain only 0.28 dB; a 100 um one stopped the fit at slow_hot.
+   * - Datasheet
+     - doc/datasheet.rst; its table from the run at d0a1fed (doc/datasheet_table.py), its
+       curves from ``make datasheet-records`` on the transistors and ``make sweeps`` on the
+       model (doc/plots.py names the run and commit on each plot).
+     - The record runs' OP1dB within 0.06 dB of benches/p1db.sp at every corner, their settle
+       times equal to the wake row's (doc/datasheet.rst).

@@ -47,7 +47,7 @@ Gear integration damped the 135 GHz tone
 
 Large DC blocks gave a gain peak near 9 GHz
   Cause: 20 um blocks with the feed stubs left about 20 dB of gain near 9 GHz; in mismatch
-  samples K fell to -7 and |Delta| rose to 3.3. Fix: blocks at most 12 um, and the match fit
+  samples K fell to -7 and \|Delta\| rose to 3.3. Fix: blocks at most 12 um, and the match fit
   holds S21 under 0 dB below 80 GHz.
 
 High-Q stage inputs make the interstage matches lossy
@@ -132,7 +132,7 @@ ngspice quirks
 The loop bench read a margin for positive feedback and past its sweep
   Cause: benches/loop.sp took 180 deg plus cph(T) without looking at T's sign at low
   frequency, so T = -100 / (1 + jf/1 MHz), an unstable loop, read pm_deg = 270.5; and when
-  |T| was still over 1 at 10 GHz it interpolated beyond its last two points (85.2 deg with unity
+  \|T\| was still over 1 at 10 GHz it interpolated beyond its last two points (85.2 deg with unity
   gain at 98 GHz). Both were found by tests/test_bench_measurements.py on stand-in loops of
   known margin. Fix: no figure (the row fails) unless T has a positive real part at 100 kHz
   and falls through 1 inside the sweep; the real loop's figures did not move (81.3-97.6 deg).
@@ -163,7 +163,7 @@ Interstage count at too few points
   70 deg near 33 GHz at slow_cold. Fix: 1000 points a decade (about 5 s for the six planes).
 
 Ripple rejection, part 3: equal base ripple per unit (cells/core1, core2, pa_out)
---------------------------------------------------------------------------------
+---------------------------------------------------------------------------------
 
 Runs below are ``signoff sim signoff/algem.toml ripple|sparam|loop|wake --corner C`` on the
 schematic; base ripples are from ``python3 review/run_dc.py review/bases.sp`` (uV per 1% of
@@ -299,6 +299,7 @@ Qref's base coupled to the neighbouring channel tracks
   Fix: each track runs from its first tap to its last: qb 9.3 fF in all, 0.8 fF to qc, none
   to vddio (vb 46.3 to 38.2 fF, iref 35.8 to 21.7, qc 29.0 to 14.9, vccd 37.1 to 28.7 fF);
   b 13.34, c 8.74, e3 10.86 fF unchanged.
+
 Gain where it is least, output power, stage 3 in two halves (revision 2)
 ------------------------------------------------------------------------
 
@@ -319,7 +320,7 @@ Cores chosen for the least network loss fell unstable above the band
   (fast_cold) near 200-226 GHz, and the chain fit, held to K >= 1.1 over 1-300 GHz, gave the
   gain back (cascade S21 at tt 3.5-8.6 dB).
   Fix (partial): a candidate must be unconditionally stable by itself from 100 to 299 GHz at
-  fast_cold (K > 1, |Delta| < 1); the characterisation now runs 1-299 GHz. Then only 3 and 7
+  fast_cold (K > 1, \|Delta\| < 1); the characterisation now runs 1-299 GHz. Then only 3 and 7
   candidates of cores 1 and 2 remain, all long-X1 dual-peak points, and the choice keeps the
   least-shortfall ones of its coarser sweep; with those the cascade gave 16.9 dB at tt and
   9.1 dB at slow_hot, 2.4 and 1.0 dB under the default's points. So ``--networks`` is off
@@ -426,9 +427,9 @@ Two or three band-pass sections could not hold the transistors' S21
   in 115-155 GHz at every corner.
 
 The Rapp law missed a tanh curve's P1dB by 0.53 dB
-  Cause: v / (1 + |v/vsat|^2p)^(1/2p) has a softer knee than tanh for p near 1 and a harder
+  Cause: ``v / (1 + |v/vsat|^2p)^(1/2p)`` has a softer knee than tanh for p near 1 and a harder
   one above; fitted to a tanh curve (gain 20 dB, vsat 0.5 V) it gave OP1dB 0.57 dBm against
-  0.04 dBm. Fix: vsat sgn(v) tanh(|v/vsat|^p)^(1/p), which is tanh at p = 1: the same curve
+  0.04 dBm. Fix: ``vsat sgn(v) tanh(|v/vsat|^p)^(1/p)``, which is tanh at p = 1: the same curve
   gives 0.06 dBm, and Psat within 0.01 dB.
 
 A two-lag wake chain could not give the transistors' dead time

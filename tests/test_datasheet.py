@@ -132,12 +132,14 @@ def test_table_missing_or_garbled_input_fails(tmp_path, what):
 
 def test_table_on_the_recorded_run():
     """The run recorded in doc/records/ reads through the project's own configurations with
-    every row present, the model rows not measured, and op1db_dbm missed as the run printed."""
-    _, rows = dt.build(os.path.join(ROOT, "doc", "records", "run_559c74d"))
+    every row present, the model rows met with their figures, and op1db_dbm missed as the run
+    printed."""
+    _, rows = dt.build(os.path.join(ROOT, "doc", "records", "run_d0a1fed"))
     r = {x["name"]: x for x in rows}
     assert r["op1db_dbm"]["status"] == "missed" and r["op1db_dbm"]["least"] == "-2.022"
     assert r["s21_min_db_mc"]["status"] == "missed"
-    assert r["model_gain_err_db"]["status"] == "not measured in this run"
+    assert r["model_gain_err_db"]["status"] == "met" and r["model_gain_err_db"]["view"] == "model"
+    assert r["model_gain_err_db"]["greatest"] == "0.0836"
     assert r["pa_out_wake_ns"]["view"] == "pa_out alone, extracted"
 
 

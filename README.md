@@ -8,7 +8,9 @@ a replica transistor over process, temperature and the rail. One enable pin slee
 between bursts. It is delivered as hand-written ngspice netlists with their benches, and the
 output stage with its bias mirror (pa_out) as a drawn layout: `layout/pa_out.py` (klayout.db)
 draws it, and every bench of the macro simulates its C-only extraction with the inductances of
-its drawn RF routes. A Verilog-A model and the datasheet come next (see the open items below).
+its drawn RF routes. A Verilog-A model (`model/algem.va`, compiled with OpenVAF), fitted at each
+corner to the transistor macro, stands for it in long sweeps; the datasheet is
+[`doc/datasheet.rst`](doc/datasheet.rst).
 
 ## Block diagram
 
@@ -37,10 +39,11 @@ removes the rail's ripple as a common change (doc/design_review.rst, V2). The em
 
 ## Results
 
-From `.ci/run` on a clean clone (empty HOME, shared/ beside it) at commit 559c74d: its
-`build/signoff/*/spec/table.md` and `values.csv` (an earlier clean-clone run at 352c71e, the
-same circuit, printed the same figures for every row but the kick row, whose measurement was
-mended in between; doc/failures.rst). 1171 s of wall time, 125 CPU-min. View: every row of
+From `.ci/run` on a clean clone (empty HOME, shared/ beside it) at commit d0a1fed: its
+`build/signoff/*/spec/table.md` and `values.csv`, kept in `doc/records/run_d0a1fed/`. 1434 s of
+wall time, 115 CPU-min of benches (`tools/bench_times.py`). The circuit is the one of the
+earlier clean-clone run at 559c74d, and every row that both runs hold printed the same figure.
+View: every row of
 `signoff/algem.toml` simulates pa_out **extracted** (Magic, C only, plus
 `layout/pa_out_routes.spice`) with core 1, core 2 and enable on the schematic; signoff's own
 table calls such a run "schematic", since not every cell is drawn. Corners: tt (1.2 V, 3.3 V,
@@ -68,26 +71,29 @@ when met.
 | Kick: late ring over earlier ring (project's own row) | <= 1 | 0.779 | fast_hot | +0.221 | 0.050 to 0.779 | pa_out extracted | met |
 | pa_out alone: stage 3's Ic within 5% after its enable inputs | <= 100 ns | 14.7 ns | slow_cold | +85.3 ns | 10.1 to 14.7 | pa_out alone, extracted | met |
 | pa_out: DRC errors / LVS (28964 um2) | 0 / match | 0 / match | | | | drawn | met |
-| Model peak gain against the transistors | <= 1 dB | | | | | model | not built |
-| Model gain 100 ns after enable | <= 1 dB | | | | | model | not built |
+| Model peak gain against the transistors (model fitted at each corner, pa_out extracted) | <= 1 dB | 0.0836 dB | fast_hot | +0.916 dB | 0.0333 to 0.0836 | model | met |
+| Model gain 100 ns after enable, against settled | <= 1 dB | 0.0001 dB | every corner | +1.000 dB | | model | met |
 | S11, greatest, 125-145 GHz (stretch) | <= -10 dB | -2.5 dB | fast_cold | -7.5 dB | -6.5 to -2.5 | pa_out extracted | stretch, missed |
 | PAE at saturation (stretch) | >= 5 % | 4.6 % | slow_hot | -0.4 % | 4.6 to 14.8 | pa_out extracted | stretch, missed |
 | Peak Vce of stage 3 at P1dB (reported) | | 1.73 V | fast_cold | | 1.32 to 1.73 | pa_out extracted | reported |
 
 The verdicts of that run, as printed on each log's last line: `SIGNOFF OPEN algem (not signed
-off): 2 passed; open: spec; ...` (13 of 18 rows met; every one that fails is on
-`signoff/pending`) and `SIGNOFF PASS pa_out: 6 passed; not applicable: lef, rebuilt, goals`
-(DRC, LVS, extraction, its wake row and the planted LVS fault). The macro is not signed off:
-only SIGNOFF PASS is. The planted circuit fault (core 2's X2 strapped inside its lines) fails
-the S21 row, as it must.
+off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
+(15 of 18 rows met; the three that fail are on `signoff/pending`) and `SIGNOFF PASS pa_out: 6
+passed; not applicable: lef, rebuilt, goals` (DRC, LVS, extraction, its wake row and the planted
+LVS fault). The macro is not signed off: only SIGNOFF PASS is. Both planted circuit faults are
+caught: core 2's X2 strapped inside its lines fails the S21 row (5.04 dB at slow_hot), and core
+1's cold-injection MIM sized at a twentieth of the kit's capacitance density (stage 1 wakes
+late) fails the model's wake row (1.73 dB at fast_cold; 4 of the 5 corners over 1 dB).
 
 Peak Vce at compression (1.73 V at fast_cold) is over the card's 1.6 V BVceo; a unit fed
 through its R_B keeps a positive base current to 1.85 V, and doc/design_review.rst states the
 limit taken (1.8 V at the fast corners). The open items, each with its best figure, reason and
 recorded attempts, are in `signoff/pending` (CI prints it): OP1dB at slow_hot and its mismatch
 row, S21 under mismatch at slow_hot (the four matches lose about 9 dB at tt, against the 2.8 dB
-planned), the model rows, the Verilog-A model and its fault, the flat dual-peak embedding and
-the datasheet. The crossings of the specification's ranges (`make crossings`) ran once; their
+planned), each after three or more recorded attempts; the flat dual-peak embedding (shown out
+of reach single-ended: doc/design_review.rst); and the closing of the corners that those rows
+leave open. The crossings of the specification's ranges (`make crossings`) ran once; their
 record is in doc/design_review.rst.
 
 ## Pins
@@ -104,21 +110,25 @@ record is in doc/design_review.rst.
 ## Tools and commands
 
 The project needs the sign-off command `signoff` (on this machine's image), ngspice, KLayout,
-the IHP SG13G2 kit under `$PDK_ROOT`, python3 with the packages in `requirements.txt`, and make.
+OpenVAF (the model's compiler), the IHP SG13G2 kit under `$PDK_ROOT`, python3 with the packages in `requirements.txt`, and make.
 `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only
 **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything that fails is on
 `signoff/pending`).
 
     make            # the main job: the whole amplifier's function bench at tt, printing its gain
-    make test       # draw pa_out, pytest, then `signoff run` whole on each configuration in
-                    # signoff/ (what CI runs): signoff/algem.toml (the macro) and
-                    # signoff/pa_out.toml (pa_out drawn: DRC, LVS, its wake row extracted)
+    make test       # draw pa_out, compile the model, pytest, then `signoff run` whole on
+                    # each configuration in signoff/ (what CI runs): signoff/algem.toml (the
+                    # macro, and the model against it) and signoff/pa_out.toml (pa_out drawn:
+                    # DRC, LVS, its wake row extracted)
 
 While designing, one bench at one corner: `signoff sim signoff/algem.toml BENCH --corner tt`.
 `make layout` draws pa_out (build/gds/pa_out.gds, never committed) and rewrites the generated
 route include; `make figures` its picture. `make design` re-runs the two design scripts (the
 matches on the stages with pa_out extracted); `make review` and `make crossings` run the review
-runs recorded in `doc/design_review.rst`. CI (`.ci/run`) installs what it uses, prints the open items, runs
+runs recorded in `doc/design_review.rst`. `make model` compiles `model/algem.va` into
+build/model/algem.osdi (every bench of signoff/algem.toml loads it; the model bench fits and runs
+it); `make sweeps` runs the model's long sweeps, `make datasheet-records` and `make plots` the
+datasheet's runs and figures. CI (`.ci/run`) installs what it uses, prints the open items, runs
 `make test`, each bench's run time and its own wall time.
 
 ## Documents

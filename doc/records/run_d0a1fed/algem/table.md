@@ -18,6 +18,6 @@
 | Off-state current from both rails, reference current excluded, at 85 C | at most 2 | 0.0041857 | uA | fast_hot temp=85 vdd=1.3 vddio=3.0 | 0.00013423 | 0.0041857 | met on the schematic |
 | DC power from both rails, with the reference current's power, enabled and idle | at most 60 | 29.572 | mW | tt | 29.572 | 29.572 | met on the schematic |
 | Phase margin of the beta-helper bias mirror's feedback loop | at least 45 | 58.522 | deg | fast_cold | 58.522 | 95.763 | met on the schematic |
-| Peak gain, model against the transistor amplifier with the output stage extracted | at most 1 |  | dB |  |  |  | not measured |
-| Model: gain 100 ns after enable, against its settled gain | at most 1 |  | dB |  |  |  | not measured |
+| Peak gain, model against the transistor amplifier with the output stage extracted | at most 1 | 0.0836 | dB | fast_hot | 0.0333 | 0.0836 | met on the schematic |
+| Model: gain 100 ns after enable, against its settled gain | at most 1 | 0.0001 | dB | tt | 0.0001 | 0.0001 | met on the schematic |
 | Whole chain, enabled, kicked at the six planes, VB and vccd: ring at 58-60 ns over ring at 38-40 ns, largest over the nodes above a 1 nV floor (under 1: the response dies) | at most 1 | 0.7788 |  | fast_hot | 0.0502 | 0.7788 | met on the schematic |
