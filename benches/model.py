@@ -139,6 +139,16 @@ ven ens 0 {{vdd}}
 ren ens en 1k
 """
 
+# the small-signal decks' 50 ohm port sources, the macro, and the table format of wrdata
+PORTS_SP = """\
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+xdut rfin rfout vcc vddio iref en 0 algem
+.control
+set wr_singlescale
+set wr_vecnames
+"""
+
 DECKS = {}
 
 DECKS["tr_sparam"] = """\
@@ -147,13 +157,7 @@ Algem model bench, transistors: S-parameters of the macro, 100-170 GHz
 .include {root}/benches/lib/sources.spice
 .include {circuit}
 .param irefv=1m
-""" + FIXTURE_DC + """\
-vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-xdut rfin rfout vcc vddio iref en 0 algem
-.control
-set wr_singlescale
-set wr_vecnames
+""" + FIXTURE_DC + PORTS_SP + """\
 sp lin {sp_points} {sp_start} {sp_stop}
 wrdata tr_sparam.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc
@@ -167,13 +171,7 @@ Algem model bench, transistors: idle Ic and S21 at 135 GHz against the reference
 .include {root}/benches/lib/sources.spice
 .include {circuit}
 .param irefv=1m
-""" + FIXTURE_DC + """\
-vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-xdut rfin rfout vcc vddio iref en 0 algem
-.control
-set wr_singlescale
-set wr_vecnames
+""" + FIXTURE_DC + PORTS_SP + """\
 {current_steps}.endc
 .end
 """
