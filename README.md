@@ -113,7 +113,8 @@ record is in doc/design_review.rst.
 ## Tools and commands
 
 The project needs the sign-off command `signoff` (on this machine's image), ngspice, KLayout,
-OpenVAF (the model's compiler), the IHP SG13G2 kit under `$PDK_ROOT`, python3 with the packages in `requirements.txt`, and make.
+OpenVAF (the model's compiler), the IHP SG13G2 kit under `$PDK_ROOT`, python3 with the packages
+in `requirements.txt`, and make.
 `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only
 **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything that fails is on
 `signoff/pending`).
