@@ -139,6 +139,18 @@ ven ens 0 {{vdd}}
 ren ens en 1k
 """
 
+# the wake and off decks: the rails and the reference's supply ramped from 0 in 20 ns
+FIXTURE_RAMP = """\
+vvcc vccs 0 pwl(0 0 20n {{vdd}})
+xfvcc vccs vcc railfeed
+vvio vios 0 pwl(0 0 20n {{vddio}})
+xfvio vios vddio railfeed
+* the reference current from its own supply; viref senses the IREF pin's current
+vref refs 0 pwl(0 0 20n {{vddio}})
+xiref irefs refs 0 irefsrc
+viref irefs iref dc 0
+"""
+
 # the small-signal decks' 50 ohm port sources, the macro, and the table format of wrdata
 PORTS_SP = """\
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -210,14 +222,7 @@ Algem model bench, transistors: wake-up after EN rises (as benches/wake.sp)
 * through 1 kohm with a 100 ps edge; 600 ns. No RF: RFIN and RFOUT in 50 ohm.
 .include {root}/benches/lib/sources.spice
 .include {circuit}
-vvcc vccs 0 pwl(0 0 20n {{vdd}})
-xfvcc vccs vcc railfeed
-vvio vios 0 pwl(0 0 20n {{vddio}})
-xfvio vios vddio railfeed
-* the reference current from its own supply; viref senses the IREF pin's current
-vref refs 0 pwl(0 0 20n {{vddio}})
-xiref irefs refs 0 irefsrc
-viref irefs iref dc 0
+""" + FIXTURE_RAMP + """\
 ven ens 0 pwl(0 0 200n 0 200.1n {{vdd}})
 ren ens en 1k
 rsrc rfin 0 50
@@ -247,13 +252,7 @@ Algem model bench, transistors: the sleeping macro's pin currents (as benches/of
 * Gear: the trapezoidal rule leaves a point-to-point ringing of a few nA on the rail currents.
 .include {root}/benches/lib/sources.spice
 .include {circuit}
-vvcc vccs 0 pwl(0 0 20n {{vdd}})
-xfvcc vccs vcc railfeed
-vvio vios 0 pwl(0 0 20n {{vddio}})
-xfvio vios vddio railfeed
-vref refs 0 pwl(0 0 20n {{vddio}})
-xiref irefs refs 0 irefsrc
-viref irefs iref dc 0
+""" + FIXTURE_RAMP + """\
 ven ens 0 0
 ren ens en 1k
 rsrc rfin 0 50
