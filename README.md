@@ -43,9 +43,9 @@ From `.ci/run` on a clean clone (empty HOME, shared/ beside it) at commit d0a1fe
 `build/signoff/*/spec/table.md` and `values.csv`, kept in `doc/records/run_d0a1fed/`. 1434 s of
 wall time, 115 CPU-min of benches (`tools/bench_times.py`). The circuit is the one of the
 earlier clean-clone run at 559c74d, and every row that both runs hold printed the same figure.
-The last clean-clone run, at 7d5aa89 (docs, tests and one shared string of the model bench's
-decks changed since), printed the same values.csv for both configurations and the same
-verdicts, in 1565 s of wall time.
+Two later clean-clone runs, at 7d5aa89 (1565 s) and 0d7abcb (1437 s of wall time; docs, tests
+and the model bench's shared deck strings changed since d0a1fed), printed the same values.csv
+for both configurations and the same verdicts.
 View: every row of
 `signoff/algem.toml` simulates pa_out **extracted** (Magic, C only, plus
 `layout/pa_out_routes.spice`) with core 1, core 2 and enable on the schematic; signoff's own
