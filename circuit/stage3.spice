@@ -13,15 +13,20 @@
 * X1: base-side line of the embedding, shortened by the drawn base route's inductance
 * (360 f L / z0 degrees at 135 GHz), which lb3 puts back at pa_out's b pin
 xx1 in b1 tline z0={core3_x1_z0} deg={core3_x1_deg - 360 * 135e9 * pa3_lb / core3_x1_z0} q=20
-lb3 b1 b {pa3_lb}
+lb3 b1 b2 {pa3_lb}
+* series resistance of the drawn base path (via stacks and routes; layout/pa_out_routes.spice)
+rb3 b2 b {pa3_rb}
 * the output stage core with the bias mirror and the VCC / VB decoupling
 xpa x2a b c x2b e3 vb iref vccd vddio enb_hv enb_lv gnd pa_out
 * X3: collector-side line, shortened alike by the drawn collector route (lc3)
-lc3 c c1 {pa3_lc}
+* series resistance of the drawn collector path, then its route inductance
+rc3 c c2 {pa3_rc}
+lc3 c2 c1 {pa3_lc}
 xx3 c1 out tline z0={core3_x3_z0} deg={core3_x3_deg - 360 * 135e9 * pa3_lc / core3_x3_z0} q=20
 * emitter return: the drawn emitter bus from both halves to the e3 pin, where the ground
 * plane's via stack lands (it replaces the estimate core3_le of design/gmax.py)
-le3 e3 gnd {pa3_le}
+re3 e3 e3r {pa3_re}
+le3 e3r gnd {pa3_le}
 * X2's straps: from its plates (pa_out's in and out pins) to the ends of X1 and X3, half of
 * design/gmax.py's estimate each, plus the plate's own run inside the cell
 lx2a3 in x2a {core3_lx2/2 + pa3_lx2a}

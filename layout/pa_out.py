@@ -428,6 +428,14 @@ for k, (um, par, what) in ROUTES.items():
     lines.append(f"* {k}: {what}; {um:.2f} um" + (f", {par} in parallel" if par > 1 else ""))
 lines.append(".param " + " ".join(f"{k}={PH_PER_UM * um / par * 1e-12:.4e}"
                                   for k, (um, par, _) in ROUTES.items()))
+# ---- series resistance at stage 3's pins (via stacks and narrow routes, halves in parallel) ----
+# STAND-IN: the resistance budget of design review W4 (0.3 ohm at the base pin, 0.3 ohm at the
+# collector pin, 0.1 ohm in the emitter), not yet computed from this drawing's stacks and routes.
+RES = {"pa3_rb": (0.3, "base: W4 budget stand-in"), "pa3_rc": (0.3, "collector: W4 budget stand-in"),
+       "pa3_re": (0.1, "emitter: W4 budget stand-in")}
+for k, (r, what) in RES.items():
+    lines.append(f"* {k}: {what}; {r:.3f} ohm")
+lines.append(".param " + " ".join(f"{k}={r:.4f}" for k, (r, _) in RES.items()))
 lk = max(ROUTES, key=lambda k: ROUTES[k][0])
 lines.append(f"* longest route: {lk}, {ROUTES[lk][0]:.2f} um ({ROUTES[lk][2].split(':')[0]})")
 # ---- centre spacings for the thermal review (emitter centroids; review/thermal.sp) ----
