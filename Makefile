@@ -21,7 +21,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all function design layout figures test pytest signoff review crossings model
 all: function
 
-function: model
+# every bench of signoff/algem.toml simulates pa_out's extraction and loads the model, so each
+# target that simulates depends on the layout (its GDS and route include) and the model
+function: layout model
 	signoff sim signoff/algem.toml function --corner tt
 
 # The matches are fitted on the stages with pa_out as drawn: its C-only extraction (signoff
@@ -81,7 +83,7 @@ review: layout model
 # One corner after another, one bench at a time; the record of each run is in doc/design_review.rst.
 CROSSINGS := slow_cold x_fast_hot_low x_rc_slow_dev_fast x_rc_fast_dev_slow
 CROSS_BENCHES := sparam loop ripple wake off
-crossings: model
+crossings: layout model
 	@mkdir -p build
 	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
 	  signoff sim review/review.toml $$b --corner $$c 2>&1 || echo "crossings: $$b at $$c exited $$?"; \
@@ -95,7 +97,7 @@ crossings: model
 RECORD_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 RECORD_BENCHES := rec_sp rec_wake rec_pout
 .PHONY: datasheet-records plots sweeps
-datasheet-records: layout
+datasheet-records: layout model
 	@mkdir -p build
 	@rev=$$(git describe --always --dirty --abbrev=7); \
 	for b in $(RECORD_BENCHES); do for c in $(RECORD_CORNERS); do \

@@ -132,8 +132,10 @@ matches on the stages with pa_out extracted); `make review` and `make crossings`
 runs recorded in `doc/design_review.rst`. `make model` compiles `model/algem.va` into
 build/model/algem.osdi (every bench of signoff/algem.toml loads it; the model bench fits and runs
 it); `make sweeps` runs the model's long sweeps, `make datasheet-records` and `make plots` the
-datasheet's runs and figures. CI (`.ci/run`) installs what it uses, prints the open items, runs
-`make test`, each bench's run time and its own wall time.
+datasheet's runs and figures. CI (`.ci/run`) installs what it uses, prints the open items,
+runs `make` once (the main job, as on a fresh clone), then `make test`, each bench's run time
+and its own wall time. Every target that simulates depends on what it needs (the layout and its
+route include, the model), so each works on a fresh clone.
 
 ## Documents
 
