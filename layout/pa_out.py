@@ -100,6 +100,43 @@ def via(x, y, lo, hi):
         box(METALS[i + 1], x - h - e_hi, y - h - e_hi, x + h + e_hi, y + h + e_hi)
 
 
+def cut_array(cut, x1, y1, x2, y2):
+    """The most cuts of one level that fit the box (both metals' enclosures inside it), centred;
+    returns their count. Via1-4: 0.22 um apart in arrays of up to 3 rows or 3 columns, else
+    0.29 (V1.b1, Vn.b1); TopVia1: 0.42 apart, 0.42 inside TopMetal1 (TV1.b, TV1.d)."""
+    if cut == "TV1":
+        a, inset, opts = 0.42, 0.42, [(0.84, None)]
+    else:
+        a, inset, opts = 0.19, 0.06, [(0.41, 3), (0.48, None)]
+    best = (0, 0, 0, 0)
+    for pitch, cap in opts:
+        nx = int((x2 - x1 - 2 * inset - a) / pitch + 1e-6) + 1
+        ny = int((y2 - y1 - 2 * inset - a) / pitch + 1e-6) + 1
+        if cap and nx > cap and ny > cap:
+            nx, ny = (nx, cap) if nx >= ny else (cap, ny)
+        if nx > 0 and ny > 0 and nx * ny > best[0]:
+            best = (nx * ny, nx, ny, pitch)
+    n, nx, ny, pitch = best
+    h = a / 2
+    cx0 = (x1 + x2) / 2 - (nx - 1) * pitch / 2
+    cy0 = (y1 + y2) / 2 - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            xc, yc = round((cx0 + i * pitch) * 200) / 200, round((cy0 + j * pitch) * 200) / 200
+            box(cut, xc - h, yc - h, xc + h, yc + h)
+    return n
+
+
+def stack(x1, y1, x2, y2, lo, hi):
+    """Metal plates lo..hi over the box, each level joined by a cut array; {cut: count}."""
+    n = {}
+    for i in range(METALS.index(lo), METALS.index(hi)):
+        box(METALS[i], x1, y1, x2, y2)
+        box(METALS[i + 1], x1, y1, x2, y2)
+        n[CUTS[i]] = cut_array(CUTS[i], x1, y1, x2, y2)
+    return n
+
+
 def label(layer, text, x, y):
     top.shapes(L[layer + "t"]).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
 
@@ -175,46 +212,67 @@ QX = XA + EXT + GAP
 XB = QX + GAP
 XDE = XB + EXT + GAP
 row = [("xqd", XDW, 0), ("xq3a", XA, EXT), ("xqref", QX, 0), ("xq3b", XB, EXT), ("xqd", XDE, 0)]
+YC, YB1, YB2 = 4.3, 2.45, 4.3    # collector stack top, base Metal1 and base stack bottoms, off YR
+YE = 0.8                         # the emitter strips' half height
+YL = 5.4                         # the emitter landings' bottom, off YR
+STACKS = {}                      # per device: {cut: count} of collector, base and emitter
 for key, x, ext in row:
     place(key, x, YR)
-    # identical metal over every device: at each emitter, a Metal1 tab off the collector strip
-    # (up) and off the base strip (down), each with a via stack to Metal5 (to TopMetal1 on the
-    # halves); a Metal3 pad over the emitter strip with Via2 (Via3 to the bus on the halves).
-    # No strips run beside the emitter strip: they tripled the base and collector capacitance.
-    cy2 = 1.46 if ext else 1.25
-    box("M3", x - 0.925, YR - 0.6, x + ext + 0.925, YR + 0.6)
-    for k in range(round(ext / 1.85) + 1):
-        xk = x + k * 1.85
-        box("M1", xk - 0.205, YR + cy2 - 0.1, xk + 0.205, YR + 2.3)
-        box("M1", xk - 0.205, YR - 1.75, xk + 0.205, YR - 1.12)
-        for yk, yt in ((YR + 2.05, YR + YBUS), (YR - 1.5, YR - YBUS)):
-            via(xk, yk, "M1", "M5")
-            if ext:   # TopVia1 set outward on a Metal5 tab, its pad inside the bus
-                box("M5", xk - 0.31, min(yk, yt) - 0.205, xk + 0.31, max(yk, yt) + 0.205)
-                via(xk, yt, "M5", "TM1")
-        for dx in (-0.6, 0.0, 0.6):
-            xx = xk + dx
-            if dx == 0.6 and xk > x + ext - 0.1 or dx == -0.6 and k == 0 or not ext and dx:
-                continue
-            box("V2", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
-            if ext:
-                box("V3", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
+    # identical metal over every device to Metal3, per emitter column: the collector strip
+    # widened to a Metal1-Metal3 plate up to YC, the base strip to a Metal1 plate down to YB1
+    # and Metal2-Metal3 to YB2, the emitter strip (Metal2) and a Metal3 strip over it, each
+    # level joined by the largest cut array that fits. The halves go on to Metal5 (Metal4-5
+    # strips over the emitters) and up TopVia1 arrays to the TopMetal1 buses.
+    hi = "M5" if ext else "M3"
+    x1, x2 = x - 0.925, x + ext + 0.925
+    ycs = 1.02 if ext else 1.01
+    box("M1", x1, YR + ycs, x2, YR + YC)
+    c = stack(x1, YR + 1.05, x2, YR + YC, "M1", hi)
+    box("M1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.02)
+    b = {"V1": cut_array("V1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.05)}
+    b.update(stack(x1 - 0.05, YR - YB2, x2 + 0.05, YR - 1.05, "M2", hi))
+    e = stack(x1, YR - YE, x2, YR + YE, "M2", hi)
+    if ext:
+        c["TV1"] = cut_array("TV1", x1, YR + 1.2, x2, YR + YC)
+        b["TV1"] = cut_array("TV1", x1, YR - YB2, x2, YR - 1.2)
+    STACKS[key] = (c, b, e)
     # substrate ring: contacts on its bottom segment (none on the top one, by the collector)
     k = x - 2.9
     while k <= x + ext + 2.9:
         box("Cont", k - 0.08, YR - 2.96, k + 0.08, YR - 2.8)
         k += 0.4
 XW, XE = X0, XDE + 3.35
-box("M1", XW - 1.2, YR - 3.08, XE, YR - 2.68)                  # the ring strap (gnd)
+# the ground plane (gnd) under the row's south half: Metal1 from the ring strap down to YL,
+# under the emitter landings (below)
+box("M1", XW - 1.2, YR - YL, XE, YR - 2.68)
 # buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
-# substrate), 6.9 um apart (the base-collector coupling adds to X2), emitter on Metal4
+# substrate) over the stacks' TopVia1 arrays, 2.4 um apart (the base-collector coupling adds
+# to X2); the base bus runs on west to the R_B feed's riser
 BX1, BX2 = XA - 0.85, XB + EXT + 0.85
-box("TM1", BX1, YR + YBUS - 0.85, BX2, YR + YBUS + 0.85)       # collector bus c
-box("TM1", BX1, YR - YBUS - 0.85, BX2, YR - YBUS + 0.85)       # base bus b
-box("M4", BX1, YR - 0.9, BX2, YR + 0.9)                        # emitter bus e3
-label("TM1", "c", QX, YR + YBUS)
-label("TM1", "b", QX, YR - YBUS)
-label("M4", "e3", QX, YR)
+XRB = XW - 2.6                   # the R_B feed's riser, west of the row
+box("TM1", BX1, YR + 1.2, BX2, YR + YC)                       # collector bus c
+box("TM1", XRB - 0.82, YR - YB2, BX2, YR - 1.2)                # base bus b
+label("TM1", "c", QX, YR + 2.75)
+label("TM1", "b", QX, YR - 2.75)
+# the emitter return: each half's emitter strips (Metal2-5) run on past both its ends into
+# a landing in the gap beside it (Metal2-5, cut arrays on every level, down to YL over the
+# ground plane). LVS: e3 and gnd are separate pins of pa_out, as in the schematic, because
+# the emitter return's inductance and resistance (le3, re3 in circuit/stage3.spice) sit
+# between them: the landings' Metal2 lies over the Metal1 plane, and the Via1 arrays that join
+# them are the level above's (pa3_le and pa3_re hold the drawn path to that join).
+QCX = QX - 1.7                   # Qref's collector drop (Metal2), west of Qref
+QBX = QX + 1.55                  # Qref's base drop (Metal2), east of Qref
+LAND = {"w": (XDW + 1.225, XA - 1.225), "aq": (XA + EXT + 1.225, QCX - 0.45),
+        "qb": (QX + 2.45, XB - 1.225), "e": (XB + EXT + 1.225, XDE - 1.225)}
+LCUTS = {}
+for n, (lx1, lx2) in LAND.items():
+    LCUTS[n] = stack(lx1, YR - YL, lx2, YR + YE, "M2", "M5")
+for xh, (wl, el) in ((XA, ("w", "aq")), (XB, ("qb", "e"))):
+    for m in ("M2", "M3", "M4", "M5"):
+        box(m, LAND[wl][0], YR - YE, LAND[el][1], YR + YE)
+for m in ("M4", "M5"):   # the halves' returns joined over Qref (its own stacks stop at Metal3)
+    box(m, LAND["aq"][0], YR - YE, LAND["qb"][1], YR + YE)
+label("M2", "e3", sum(LAND["aq"]) / 2, YR - 4.4)
 # the dummies: collector, base and emitter to the ring strap on their outer side
 for x, sgn in ((XDW, -1), (XDE, 1)):
     xb = x + sgn * 1.4
@@ -223,14 +281,14 @@ for x, sgn in ((XDW, -1), (XDE, 1)):
     box("M2", x, YR - 0.5, xb + sgn * 0.2, YR + 0.5)
     box("V1", xb - 0.095, YR - 0.095, xb + 0.095, YR + 0.095)
     box("M1", xb - 0.2, YR - 3.08, xb + 0.2, YR + 1.25)
-# Qref: collector out west (qc), base out east (qb), emitter to the ring strap (gnd)
-QCX = QX - 1.7
-box("M2", QCX - 0.2, YR + 1.85, QX, YR + 2.25)
-QBX = QX + 1.55
-box("M2", QX, YR - 1.7, QBX + 0.2, YR - 1.3)
-box("M2", QX + 0.925, YR - 0.5, QX + 2.35, YR + 0.5)
-box("V1", QX + 2.055, YR - 0.095, QX + 2.245, YR + 0.095)
-box("M1", QX + 1.95, YR - 3.08, QX + 2.35, YR + 0.2)
+# Qref: collector out west (qc), base out east (qb), emitter east on a Metal2 tab with a
+# Via1 array (cut per unit as the halves' emitters are, by the PCell's own 8 cuts and the
+# stack above) to a Metal1 strap 2.15 um wide, down into the ground plane (gnd)
+box("M2", QCX - 0.5, YR + 1.85, QX, YR + 2.85)
+box("M2", QX, YR - 2.3, QBX + 0.5, YR - 1.3)
+box("M2", QX + 0.925, YR - 0.785, QX + 2.2, YR + 0.77)
+QE_CUTS = cut_array("V1", QX + 1.2, YR - 0.785, QX + 2.2, YR + 0.77)
+box("M1", QX + 1.2, YR - 2.68, QX + 3.35, YR + 0.77)
 
 # ======== X2 north of the row: top plate in, bottom plate out ========
 X2S = um("xc23")
@@ -272,11 +330,9 @@ for i, u in enumerate(units):
 RBOT = rb[0][1][1]
 box("M1", rb[0][1][0] - 0.23, RBOT - 0.4, rb[-1][1][0] + 0.23, RBOT + 0.15)   # vb bar
 # the R_B tops on a Metal3 strip (west to the shunt), up to the base bus between half A and Qref
-RBW = X0 + 8.0 + 0.98
-box("M3", RBW - 0.3, RTOP - 0.3, rb[-2][2][0] + 0.3, RTOP + 0.3)
-XAQ = (XA + EXT + QX) / 2             # between half A and Qref
-box("M3", XAQ - 0.3, RTOP, XAQ + 0.3, YR - YBUS)
-via(XAQ, YR - YBUS, "M3", "TM1")
+box("M3", XRB - 0.3, RTOP - 0.3, rb[-2][2][0] + 0.3, RTOP + 0.3)
+box("M3", XRB - 0.3, RTOP, XRB + 0.3, YR - YBUS)
+via(XRB, YR - YBUS, "M3", "TM1")
 # m3: the R_B middles on a Metal3 strap, east to the injection MIM's Metal5 (mirror band)
 YM3 = ry + LEN["xrb3a"] + HEAD / 2
 XM3 = 131.1
