@@ -77,6 +77,17 @@ review: layout model
 	signoff sim review/review.toml thermal --corner slow_hot
 	signoff sim review/review.toml sparam --corner tt
 	signoff sim review/review.toml sparam --corner tt --at pa3_lb=32e-12
+	$(MAKE) review-stacks
+
+# S21 at slow_hot with stage 3's drawn stack and route resistances (pa3_rb, pa3_rc, pa3_re in
+# the generated include), with them set to a micro-ohm (zero stops ngspice), and with the base
+# stack's doubled: the budget predicts the move (doc/design_review.rst, W4)
+RB_DRAWN = $(shell sed -n 's/.*pa3_rb=\([0-9.e+-]*\).*/\1/p' layout/pa_out_routes.spice)
+.PHONY: review-stacks
+review-stacks: layout model
+	signoff sim review/review.toml sparam --corner slow_hot --samples 0
+	signoff sim review/review.toml sparam --corner slow_hot --samples 0 --at pa3_rb=1e-6 --at pa3_rc=1e-6 --at pa3_re=1e-6
+	signoff sim review/review.toml sparam --corner slow_hot --samples 0 --at pa3_rb=$$(echo "2 * $(RB_DRAWN)" | bc -l)
 
 # One corner after another, one bench at a time; the record of each run is in doc/design_review.rst.
 CROSSINGS := slow_cold x_fast_hot_low x_rc_slow_dev_fast x_rc_fast_dev_slow

@@ -16,7 +16,11 @@
 # (TopMetal1, north), base bus (TopMetal1, south) and emitter bus (Metal4, over the middle),
 # which span the halves and Qref; X2 north of the row. Pins are labels on metal in this cell.
 import os
+import sys
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pa_out_stacks as ST  # noqa: E402  the kit's figures and the density check
 
 OUT = globals().get("out", "build/gds")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -100,6 +104,9 @@ def via(x, y, lo, hi):
         box(METALS[i + 1], x - h - e_hi, y - h - e_hi, x + h + e_hi, y + h + e_hi)
 
 
+LAST = [0, 0, 0]   # the last Via1 array's count, columns and rows
+
+
 def cut_array(cut, x1, y1, x2, y2):
     """The most cuts of one level that fit the box (both metals' enclosures inside it), centred;
     returns their count. Via1-4: 0.22 um apart in arrays of up to 3 rows or 3 columns, else
@@ -117,6 +124,8 @@ def cut_array(cut, x1, y1, x2, y2):
         if nx > 0 and ny > 0 and nx * ny > best[0]:
             best = (nx * ny, nx, ny, pitch)
     n, nx, ny, pitch = best
+    if cut == "V1":
+        LAST[:] = [n, nx, ny]
     h = a / 2
     cx0 = (x1 + x2) / 2 - (nx - 1) * pitch / 2
     cy0 = (y1 + y2) / 2 - (ny - 1) * pitch / 2
@@ -215,6 +224,7 @@ row = [("xqd", XDW, 0), ("xq3a", XA, EXT), ("xqref", QX, 0), ("xq3b", XB, EXT), 
 YC, YB1, YB2 = 4.3, 2.45, 4.3    # collector stack top, base Metal1 and base stack bottoms, off YR
 YE = 0.8                         # the emitter strips' half height
 YL = 5.4                         # the emitter landings' bottom, off YR
+ROW1 = {}                        # per device: the collector Via1 array's columns
 STACKS = {}                      # per device: {cut: count} of collector, base and emitter
 for key, x, ext in row:
     place(key, x, YR)
@@ -228,6 +238,7 @@ for key, x, ext in row:
     ycs = 1.02 if ext else 1.01
     box("M1", x1, YR + ycs, x2, YR + YC)
     c = stack(x1, YR + 1.05, x2, YR + YC, "M1", hi)
+    ROW1[key] = LAST[1]
     box("M1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.02)
     b = {"V1": cut_array("V1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.05)}
     b.update(stack(x1 - 0.05, YR - YB2, x2 + 0.05, YR - 1.05, "M2", hi))
@@ -462,13 +473,19 @@ for i, a in enumerate(DROPS):
             raise RuntimeError(f"drops clash: {a} {b}")
 # ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
 HALF_C = [XA + EXT / 2, XB + EXT / 2]   # the halves' emitter centroids
+YBM = (1.2 + YC) / 2                     # the TopMetal1 buses' centre lines, off YR
+YJ = 4.4                                 # the join's centre under each landing, off YR
+LEND = {h: [abs(h - sum(LAND[n]) / 2) + YJ for n in ns]
+        for h, ns in ((HALF_C[0], ("w", "aq")), (HALF_C[1], ("qb", "e")))}
+LE_EFF = 1 / sum(1 / l for ls in LEND.values() for l in ls)
 ROUTES = {   # name: (length to one half [um], halves in parallel, what)
-    "pa3_lb": (abs(HALF_C[0] - QX) + YBUS - 1.14, 2,
+    "pa3_lb": (abs(HALF_C[0] - QX) + YBM - 1.14, 2,
                "base: b pin on the TopMetal1 base bus over Qref, to a half's base strip"),
-    "pa3_lc": (abs(HALF_C[0] - QX) + YBUS - 1.24, 2,
+    "pa3_lc": (abs(HALF_C[0] - QX) + YBM - 1.24, 2,
                "collector: c pin on the TopMetal1 collector bus over Qref, to a half's collector strip"),
-    "pa3_le": (abs(HALF_C[0] - QX), 2,
-               "emitter: e3 pin on the Metal4 emitter bus over Qref, to a half's emitters"),
+    "pa3_le": (LE_EFF, 1,
+               "emitter: each half's emitter strips to the landings at both its ends and down "
+               "each landing to the join over the ground plane, the four paths in parallel"),
     "pa3_lx2a": (X2S / 2, 1, "X2 strap, input side: in pin at the top plate's centre, to its edge"),
     "pa3_lx2b": (X2S / 2, 1, "X2 strap, output side: out pin at the bottom plate's centre, to its edge"),
 }
@@ -484,14 +501,81 @@ for k, (um, par, what) in ROUTES.items():
     lines.append(f"* {k}: {what}; {um:.2f} um" + (f", {par} in parallel" if par > 1 else ""))
 lines.append(".param " + " ".join(f"{k}={PH_PER_UM * um / par * 1e-12:.4e}"
                                   for k, (um, par, _) in ROUTES.items()))
-# ---- series resistance at stage 3's pins (via stacks and narrow routes, halves in parallel) ----
-# STAND-IN: the resistance budget of design review W4 (0.3 ohm at the base pin, 0.3 ohm at the
-# collector pin, 0.1 ohm in the emitter), not yet computed from this drawing's stacks and routes.
-RES = {"pa3_rb": (0.3, "base: W4 budget stand-in"), "pa3_rc": (0.3, "collector: W4 budget stand-in"),
-       "pa3_re": (0.1, "emitter: W4 budget stand-in")}
+# ---- series resistance at stage 3's pins (layout/pa_out_stacks.py: the kit's figures) ----
+# Per half, then the halves in parallel. Base and collector: each cut array of the half's
+# stack in series, then the TopMetal1 bus from the half's centroid to the pin over Qref.
+# Emitter: the PCell's own Via1 (8 a unit, emitter to the Metal2 strip: Magic's C-only
+# extraction and the device card see neither), then to each landing's join on the Metal2
+# strip, in parallel with the way up the half's Via2 array, along Metal3 and down the
+# landing's Via2 array (Metal4-5 only lower it further: not counted).
+cA, bA, eA = STACKS["xq3a"]
+WB = YC - 1.2                              # the TopMetal1 buses' width
+
+
+def r_stack(n):
+    return sum(ST.r_cuts(k, v) for k, v in n.items())
+
+
+l_bus = abs(HALF_C[0] - QX)
+R_UNIT = {"collector": r_stack(cA) * NXH, "base": r_stack(bA) * NXH}
+r_c = (r_stack(cA) + ST.r_line("TM1", l_bus, WB)) / 2
+r_b = (r_stack(bA) + ST.r_line("TM1", l_bus, WB)) / 2
+ends = []
+for n in ("w", "aq"):
+    l_end = abs(HALF_C[0] - sum(LAND[n]) / 2)
+    r2 = ST.r_line("M2", l_end, 2 * YE)
+    r3 = ST.r_cuts("V2", eA["V2"]) + ST.r_cuts("V2", LCUTS[n]["V2"]) + ST.r_line("M3", l_end, 2 * YE)
+    ends.append(1 / (1 / r2 + 1 / r3))
+r_e_half = ST.r_cuts("V1", 8 * NXH) + 1 / sum(1 / r for r in ends)
+R_UNIT["emitter"] = r_e_half * NXH
+r_e = r_e_half / 2
+RES = {"pa3_rb": (r_b, "base: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus"),
+       "pa3_rc": (r_c, "collector: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus"),
+       "pa3_re": (r_e, "emitter: the PCell's Via1, the Metal2-3 strips and Via2 arrays to the joins")}
+BUDGET = {"pa3_rb": 0.3, "pa3_rc": 0.3, "pa3_re": 0.1}
+lines.append("* Series resistance drawn at stage 3's pins (cut arrays and routes; both halves in "
+             "parallel), from the kit's process specification Rev. 1.2, sections 2.13-2.14 (target "
+             "column:")
+lines.append(f"* Via1-4 {ST.R_CUT['V1']} ohm, TopVia1 {ST.R_CUT['TV1']} ohm a cut; Metal2-5 "
+             f"{ST.R_SH['M2']}, TopMetal1 {ST.R_SH['TM1']} ohm/sq): the process's own figures; the "
+             "tech LEF's are the digital flow's rounded-up ones. circuit/stage3.spice puts them in "
+             "series (rb3, rc3, re3).")
 for k, (r, what) in RES.items():
-    lines.append(f"* {k}: {what}; {r:.3f} ohm")
+    lines.append(f"* {k}: {what}; {r:.3f} ohm (budget {BUDGET[k]} ohm)")
 lines.append(".param " + " ".join(f"{k}={r:.4f}" for k, (r, _) in RES.items()))
+lines.append("* per npn13G2 unit (a half's stack times its 5 units; the estimated wire load of core 1's "
+             "and core 2's units): " + ", ".join(f"{k} {v:.2f} ohm" for k, v in R_UNIT.items()))
+# ---- current density: every DC path at the largest average current it carries ----
+IU, IH, IB = ST.I_UNIT, ST.I_HALF, ST.I_BASE
+nxr1 = ROW1["xq3a"] / NXH                  # the collector Via1 row over the PCell's contact bar
+ST.line("stage 3 collector, a unit", "Metal1 past the Via1 row over the contact", max(0, IU - nxr1 * 0.4), "M1", 1.85)
+for k, v in cA.items():
+    ST.cuts("stage 3 collector, a half", f"{k} array", IH, k, v)
+ST.line("stage 3 collector bus", "TopMetal1, a half to the pin", IH, "TM1", WB)
+for k, v in bA.items():
+    ST.cuts("stage 3 base, a half", f"{k} array", IB * NXH, k, v)
+ST.line("stage 3 base strip, a unit", "Metal1 (the PCell's, 0.24 um)", IB, "M1", 0.24)
+ST.cuts("stage 3 emitter, a unit (PCell's own)", "Via1 of the npn13G2 cell: not drawn here", IU + IB, "V1", 8)
+IEH = (IU + IB) * NXH
+for k, v in eA.items():
+    ST.cuts("stage 3 emitter, a half", f"{k} array over the emitters", IEH, k, v)
+for m in ("M2", "M3", "M4", "M5"):
+    ST.line("stage 3 emitter strips, to a landing", f"{m} (the four in parallel: a quarter)", IEH / 2 / 4, m, 2 * YE)
+for n, v in LCUTS.items():
+    for k, c in v.items():
+        ST.cuts(f"emitter landing {n}", f"{k} array", IEH / 2, k, c)
+ST.cuts("Qref collector", "Via1 array", ST.IREF, "V1", STACKS["xqref"][0]["V1"])
+ST.line("Qref collector", "Metal2 jog to its drop", ST.IREF, "M2", 1.0)
+ST.cuts("Qref emitter (PCell's own)", "Via1 of the npn13G2 cell: not drawn here", ST.IREF, "V1", 8)
+ST.line("Qref emitter", "Metal2 tab (the PCell's strip)", ST.IREF, "M2", 1.555)
+ST.cuts("Qref emitter", "Via1 array to the strap", ST.IREF, "V1", QE_CUTS)
+ST.line("Qref emitter", "Metal1 strap into the ground plane", ST.IREF, "M1", 2.15)
+over = ST.table()
+print(f"* stage 3 series resistance: " + ", ".join(f"{k} {r:.3f} ohm (budget {BUDGET[k]})" for k, (r, _) in RES.items()))
+print("* per unit: " + ", ".join(f"{k} {v:.2f} ohm" for k, v in R_UNIT.items()))
+refused = [r for r in over if "PCell's own" not in r[0]]
+if refused:
+    raise RuntimeError(f"current density over the kit's limit on {len(refused)} paths: {refused}")
 lk = max(ROUTES, key=lambda k: ROUTES[k][0])
 lines.append(f"* longest route: {lk}, {ROUTES[lk][0]:.2f} um ({ROUTES[lk][2].split(':')[0]})")
 # ---- centre spacings for the thermal review (emitter centroids; review/thermal.sp) ----
