@@ -127,11 +127,11 @@ def cut_array(cut, x1, y1, x2, y2):
     if cut == "V1":
         LAST[:] = [n, nx, ny]
     h = a / 2
-    cx0 = (x1 + x2) / 2 - (nx - 1) * pitch / 2
-    cy0 = (y1 + y2) / 2 - (ny - 1) * pitch / 2
+    cx0 = round(((x1 + x2) / 2 - (nx - 1) * pitch / 2) * 200) / 200   # on the 5 nm grid
+    cy0 = round(((y1 + y2) / 2 - (ny - 1) * pitch / 2) * 200) / 200
     for i in range(nx):
         for j in range(ny):
-            xc, yc = round((cx0 + i * pitch) * 200) / 200, round((cy0 + j * pitch) * 200) / 200
+            xc, yc = cx0 + i * pitch, cy0 + j * pitch
             box(cut, xc - h, yc - h, xc + h, yc + h)
     return n
 
@@ -221,8 +221,9 @@ QX = XA + EXT + GAP
 XB = QX + GAP
 XDE = XB + EXT + GAP
 row = [("xqd", XDW, 0), ("xq3a", XA, EXT), ("xqref", QX, 0), ("xq3b", XB, EXT), ("xqd", XDE, 0)]
-YC, YB1, YB2 = 4.3, 2.45, 4.3    # collector stack top, base Metal1 and base stack bottoms, off YR
-YE = 0.8                         # the emitter strips' half height
+YC, YB1 = 4.6, 2.45              # the stacks' outer edge and the base Metal1 plate's, off YR
+YU, YT = 1.6, 1.9                # the upper plates' and the TopMetal1 buses' inner edges, off YR
+YE, YE3 = 0.8, 0.6               # the emitter strips' half heights: Metal2, Metal3-5
 YL = 5.4                         # the emitter landings' bottom, off YR
 ROW1 = {}                        # per device: the collector Via1 array's columns
 STACKS = {}                      # per device: {cut: count} of collector, base and emitter
@@ -237,15 +238,19 @@ for key, x, ext in row:
     x1, x2 = x - 0.925, x + ext + 0.925
     ycs = 1.02 if ext else 1.01
     box("M1", x1, YR + ycs, x2, YR + YC)
-    c = stack(x1, YR + 1.05, x2, YR + YC, "M1", hi)
+    box("M2", x1, YR + 1.05, x2, YR + YC)
+    c = {"V1": cut_array("V1", x1, YR + 1.05, x2, YR + YC)}
     ROW1[key] = LAST[1]
+    c.update(stack(x1, YR + YU, x2, YR + YC, "M2", hi))
     box("M1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.02)
-    b = {"V1": cut_array("V1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.05)}
-    b.update(stack(x1 - 0.05, YR - YB2, x2 + 0.05, YR - 1.05, "M2", hi))
-    e = stack(x1, YR - YE, x2, YR + YE, "M2", hi)
+    box("M2", x1 - 0.05, YR - YC, x2 + 0.05, YR - 1.3)     # Metal2 nearer: three Via1 rows
+    b = {"V1": cut_array("V1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.3)}
+    b.update(stack(x1 - 0.05, YR - YC, x2 + 0.05, YR - YU, "M2", hi))
+    box("M2", x1, YR - YE, x2, YR + YE)
+    e = stack(x1, YR - YE3, x2, YR + YE3, "M2", hi)
     if ext:
-        c["TV1"] = cut_array("TV1", x1, YR + 1.2, x2, YR + YC)
-        b["TV1"] = cut_array("TV1", x1, YR - YB2, x2, YR - 1.2)
+        c["TV1"] = cut_array("TV1", x1, YR + YT, x2, YR + YC)
+        b["TV1"] = cut_array("TV1", x1, YR - YC, x2, YR - YT)
     STACKS[key] = (c, b, e)
     # substrate ring: contacts on its bottom segment (none on the top one, by the collector)
     k = x - 2.9
@@ -261,10 +266,10 @@ box("M1", XW - 1.2, YR - YL, XE, YR - 2.68)
 # to X2); the base bus runs on west to the R_B feed's riser
 BX1, BX2 = XA - 0.85, XB + EXT + 0.85
 XRB = XW - 2.6                   # the R_B feed's riser, west of the row
-box("TM1", BX1, YR + 1.2, BX2, YR + YC)                       # collector bus c
-box("TM1", XRB - 0.82, YR - YB2, BX2, YR - 1.2)                # base bus b
-label("TM1", "c", QX, YR + 2.75)
-label("TM1", "b", QX, YR - 2.75)
+box("TM1", BX1, YR + YT, BX2, YR + YC)                        # collector bus c
+box("TM1", XRB - 0.82, YR - YC, BX2, YR - YT)                  # base bus b
+label("TM1", "c", QX, YR + (YT + YC) / 2)
+label("TM1", "b", QX, YR - (YT + YC) / 2)
 # the emitter return: each half's emitter strips (Metal2-5) run on past both its ends into
 # a landing in the gap beside it (Metal2-5, cut arrays on every level, down to YL over the
 # ground plane). LVS: e3 and gnd are separate pins of pa_out, as in the schematic, because
@@ -273,16 +278,19 @@ label("TM1", "b", QX, YR - 2.75)
 # them are the level above's (pa3_le and pa3_re hold the drawn path to that join).
 QCX = QX - 1.7                   # Qref's collector drop (Metal2), west of Qref
 QBX = QX + 1.55                  # Qref's base drop (Metal2), east of Qref
-LAND = {"w": (XDW + 1.225, XA - 1.225), "aq": (XA + EXT + 1.225, QCX - 0.45),
-        "qb": (QX + 2.45, XB - 1.225), "e": (XB + EXT + 1.225, XDE - 1.225)}
+LAND = {"w": (XDW + 1.775, XA - 1.775), "aq": (XA + EXT + 1.775, QCX - 0.45),
+        "qb": (QX + 2.45, XB - 1.775), "e": (XB + EXT + 1.775, XDE - 1.775)}
 LCUTS = {}
 for n, (lx1, lx2) in LAND.items():
-    LCUTS[n] = stack(lx1, YR - YL, lx2, YR + YE, "M2", "M5")
+    box("M2", lx1, YR - YL, lx2, YR + YE)
+    LCUTS[n] = stack(lx1, YR - YL, lx2, YR + YE3, "M2", "M3")
+    LCUTS[n].update(stack(lx1, YR - YE3, lx2, YR + YE3, "M3", "M5"))
 for xh, (wl, el) in ((XA, ("w", "aq")), (XB, ("qb", "e"))):
     for m in ("M2", "M3", "M4", "M5"):
-        box(m, LAND[wl][0], YR - YE, LAND[el][1], YR + YE)
+        h = YE if m == "M2" else YE3
+        box(m, LAND[wl][0], YR - h, LAND[el][1], YR + h)
 for m in ("M4", "M5"):   # the halves' returns joined over Qref (its own stacks stop at Metal3)
-    box(m, LAND["aq"][0], YR - YE, LAND["qb"][1], YR + YE)
+    box(m, LAND["aq"][0], YR - YE3, LAND["qb"][1], YR + YE3)
 label("M2", "e3", sum(LAND["aq"]) / 2, YR - 4.4)
 # the dummies: collector, base and emitter to the ring strap on their outer side
 for x, sgn in ((XDW, -1), (XDE, 1)):
@@ -473,7 +481,7 @@ for i, a in enumerate(DROPS):
             raise RuntimeError(f"drops clash: {a} {b}")
 # ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
 HALF_C = [XA + EXT / 2, XB + EXT / 2]   # the halves' emitter centroids
-YBM = (1.2 + YC) / 2                     # the TopMetal1 buses' centre lines, off YR
+YBM = (YT + YC) / 2                      # the TopMetal1 buses' centre lines, off YR
 YJ = 4.4                                 # the join's centre under each landing, off YR
 LEND = {h: [abs(h - sum(LAND[n]) / 2) + YJ for n in ns]
         for h, ns in ((HALF_C[0], ("w", "aq")), (HALF_C[1], ("qb", "e")))}
@@ -509,7 +517,7 @@ lines.append(".param " + " ".join(f"{k}={PH_PER_UM * um / par * 1e-12:.4e}"
 # strip, in parallel with the way up the half's Via2 array, along Metal3 and down the
 # landing's Via2 array (Metal4-5 only lower it further: not counted).
 cA, bA, eA = STACKS["xq3a"]
-WB = YC - 1.2                              # the TopMetal1 buses' width
+WB = YC - YT                              # the TopMetal1 buses' width
 
 
 def r_stack(n):
@@ -524,7 +532,7 @@ ends = []
 for n in ("w", "aq"):
     l_end = abs(HALF_C[0] - sum(LAND[n]) / 2)
     r2 = ST.r_line("M2", l_end, 2 * YE)
-    r3 = ST.r_cuts("V2", eA["V2"]) + ST.r_cuts("V2", LCUTS[n]["V2"]) + ST.r_line("M3", l_end, 2 * YE)
+    r3 = ST.r_cuts("V2", eA["V2"]) + ST.r_cuts("V2", LCUTS[n]["V2"]) + ST.r_line("M3", l_end, 2 * YE3)
     ends.append(1 / (1 / r2 + 1 / r3))
 r_e_half = ST.r_cuts("V1", 8 * NXH) + 1 / sum(1 / r for r in ends)
 R_UNIT["emitter"] = r_e_half * NXH
@@ -557,13 +565,16 @@ for k, v in bA.items():
 ST.line("stage 3 base strip, a unit", "Metal1 (the PCell's, 0.24 um)", IB, "M1", 0.24)
 ST.cuts("stage 3 emitter, a unit (PCell's own)", "Via1 of the npn13G2 cell: not drawn here", IU + IB, "V1", 8)
 IEH = (IU + IB) * NXH
-for k, v in eA.items():
-    ST.cuts("stage 3 emitter, a half", f"{k} array over the emitters", IEH, k, v)
-for m in ("M2", "M3", "M4", "M5"):
-    ST.line("stage 3 emitter strips, to a landing", f"{m} (the four in parallel: a quarter)", IEH / 2 / 4, m, 2 * YE)
+WS = {m: 2 * (YE if m == "M2" else YE3) for m in ("M2", "M3", "M4", "M5")}
+SH = {m: w / sum(WS.values()) for m, w in WS.items()}        # each strip's share
+UP = {"V2": SH["M3"] + SH["M4"] + SH["M5"], "V3": SH["M4"] + SH["M5"], "V4": SH["M5"]}
+for k, v in eA.items():   # the cuts carry the shares of the strips above them
+    ST.cuts("stage 3 emitter, a half", f"{k} array over the emitters", IEH * UP[k], k, v)
+for m, w in WS.items():   # the four strips in parallel, each its share by width
+    ST.line("stage 3 emitter strips, to a landing", f"{m} (its share of the four)", IEH / 2 * w / sum(WS.values()), m, w)
 for n, v in LCUTS.items():
     for k, c in v.items():
-        ST.cuts(f"emitter landing {n}", f"{k} array", IEH / 2, k, c)
+        ST.cuts(f"emitter landing {n}", f"{k} array", IEH / 2 * UP[k], k, c)
 ST.cuts("Qref collector", "Via1 array", ST.IREF, "V1", STACKS["xqref"][0]["V1"])
 ST.line("Qref collector", "Metal2 jog to its drop", ST.IREF, "M2", 1.0)
 ST.cuts("Qref emitter (PCell's own)", "Via1 of the npn13G2 cell: not drawn here", ST.IREF, "V1", 8)
