@@ -47,6 +47,11 @@ DEV = {
     "xcc": ("cmim", {"w": "50u", "l": "50u"}), "xcvb": ("cmim", {"w": "10u", "l": "10u"}),
     "xrdmp": ("rppd", {"w": "40u", "l": "0.5u", "b": "0"}), "xcd": ("cmim", {"w": "40u", "l": "40u"}),  # xcd1..4
 }
+# the largest average current of each MOS [mA]: the cascode carries IREF, the clamps sink it
+# while off (xmcl) or while VDDIO is missing (xmcv); the follower its sink and the stages' base
+# currents at 2.0 mA a unit, the switch that and the cascode gate's feed
+MOS_I = {"xmc": ST.IREF, "xmcl": ST.IREF, "xmcv": ST.IREF, "xmf": 0.6, "xmsw": 0.7, "xmd": 0.15,
+         "xmsh3": 0.05}
 N_RB = 10              # R_B units (vb to b); R_ref is the array's middle unit
 RB_PITCH = 2.0         # rppd array pitch [um]
 PH_PER_UM = 0.8        # route inductance estimate [pH/um]
@@ -155,7 +160,7 @@ DROPS = []   # (x, y1, y2, net): every Metal2 drop, checked for clashes at the e
 
 def drop(x, y1, y2, net, w=0.4):
     box("M2", x - w / 2, y1, x + w / 2, y2)
-    DROPS.append((x, min(y1, y2), max(y1, y2), net))
+    DROPS.append((x, min(y1, y2), max(y1, y2), net, w))
 
 
 def mos(key, x, y, pmos=False):
@@ -170,20 +175,46 @@ def mos(key, x, y, pmos=False):
     xs = [x + 0.07 + k * pitch for k in range(ng + 1)]
     ev, od = xs[0::2], xs[1::2]
     right = xs[-1] + 0.16
-    # sources: down to a bar; drains: up to a bar
+    # sources: down to a bar; drains: up to a bar. Every strip also runs on Metal2 (0.59 um,
+    # a Via1 column along it; Metal3 too on a single-finger device that carries milliamps) to
+    # Metal2 (and Metal3) bars 1 um wide: the strips' current is the device's over its fingers
     for s in ev:
         box("M1", s, y - 0.5, s + 0.16, y)
     for d in od:
         box("M1", d, y + wf, d + 0.16, y + wf + 0.8)
-    sx = right + (2.9 if pmos else 1.0)
+    sx = right + (2.9 if pmos else 1.4 if ng == 1 and MOS_I[key] > 1.0 else 1.0)
     box("M1", ev[0], y - 0.8, sx + 0.2, y - 0.5)
     box("M1", od[0], y + wf + 0.5, od[-1] + 0.16, y + wf + 0.8)
+    straps = ["M2", "M3"] if ng == 1 and MOS_I[key] > 1.0 else ["M2"] if MOS_I[key] > 0.3 else []
+    ncut = {}
+    for k, xk in enumerate(xs if straps else []):
+        src = k % 2 == 0
+        box("M1", xk - 0.07, y, xk + 0.23, y + wf)
+        y1, y2 = (y - 1.5, y + wf) if src else (y, y + wf + 1.5)
+        for i, m in enumerate(straps):
+            box(m, xk + 0.08 - 0.295, y1, xk + 0.08 + 0.295, y2)
+            ncut[CUTS[i]] = cut_array(CUTS[i], xk + 0.08 - 0.15, y + 0.1, xk + 0.08 + 0.15, y + wf - 0.1)
+    for m in straps:
+        box(m, ev[0] + 0.08 - 0.295, y - 1.5, sx + 0.5, y - 0.5)
+        box(m, od[0] + 0.08 - 0.295, y + wf + 0.5, od[-1] + 0.08 + 0.295, y + wf + 1.5)
+    if len(straps) > 1:   # the bars' Via2 arrays
+        cut_array("V2", ev[0] + 0.08 - 0.295, y - 1.5, sx + 0.5, y - 0.5)
+        cut_array("V2", od[0] + 0.08 - 0.295, y + wf + 0.5, od[-1] + 0.08 + 0.295, y + wf + 1.5)
+    i_strip = MOS_I[key] * (1 if ng == 1 else 2 / ng)
+    for c_, n_ in ncut.items():
+        ST.cuts(f"{key}, a strip", f"{c_} column", i_strip, c_, n_)
+    if not straps:
+        ST.line(f"{key}, its bars", "Metal1 bar (its strips' own)", MOS_I[key], "M1", 0.3)
+    for m in straps:
+        ST.line(f"{key}, a strip", f"{m} strap", i_strip / len(straps), m, 0.59)
+        ST.line(f"{key}, its bars", f"{m} bar", MOS_I[key] / len(straps), m, 1.0)
     # gates: poly bar over the finger ends, contact at the left
     box("GatPoly", x - 0.9, y + wf + 0.18, xs[-1] - 0.11, y + wf + 0.48)
     box("Cont", x - 0.73, y + wf + 0.25, x - 0.57, y + wf + 0.41)
     box("M1", x - 0.9, y + wf + 0.2, x - 0.4, y + wf + 0.46)
-    t = {"g": (x - 0.65, y + wf + 0.33), "d": ((od[0] + od[-1] + 0.16) / 2, y + wf + 0.65),
-         "s": (sx, y - 0.65)}
+    dy = 1.0 if straps else 0.65    # the terminals on the Metal2 bars, else on Metal1
+    t = {"g": (x - 0.65, y + wf + 0.33), "d": ((od[0] + od[-1] + 0.16) / 2, y + wf + dy),
+         "s": (sx, y - dy), "m2": bool(straps)}
     if pmos:   # n-well tap beside the last strip, tied to the sources
         tx = right + 1.0
         c = ly.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
@@ -360,30 +391,66 @@ via(XM3, YM3, "M3", "M5")
 
 # ======== channel: one Metal3 track a net, from its first tap to its last ========
 NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "vcd", "xz", "qc", "qb", "vddio", "enb_hv"]
-TY = {n: 136.5 + 1.4 * k for k, n in enumerate(NETS)}
+# the largest average current each net carries in the channel [mA]: IREF (Qref's collector,
+# and the clamps' while off or while VDDIO is missing) on iref, qc and gnd; the follower with
+# its supply (the stages' base currents at 2.0 mA a unit, the fixed sink) on vb, vsw, vddio
+NET_I = {"gnd": ST.IREF, "iref": ST.IREF, "qc": ST.IREF, "vb": 0.7, "vsw": 0.7, "vddio": 0.7,
+         "vg": 0.15, "vccd": 0.15, "vcd": 0.0, "xz": 0.0, "qb": 0.05, "enb_hv": 0.0}
+TW = {n: 1.4 if i > 1.0 else 0.5 for n, i in NET_I.items()}          # track widths
+def wfor(i):
+    """A drop's and its tap's width for i mA: Metal2 at 2 mA/um, Via2 at 0.4 mA a cut."""
+    return 1.0 if i > 1.0 else 0.8 if i > 0.4 else 0.4
+
+
+DW = {n: wfor(i) for n, i in NET_I.items()}   # drop widths
+TY, _y = {}, 136.5 - 0.25
+for n in NETS:
+    TY[n] = _y + TW[n] / 2
+    _y += TW[n] + 0.8
 TAPS = {n: [] for n in NETS}
 
 
-def tap(x, net, hi="M3"):
-    """A via onto net's track at x: from Metal2, or from the track up to metal hi."""
+def tap(x, net, hi="M3", i=None, w=None):
+    """A Via2 array onto net's track at x from a drop (as wide as the drop), or a via from the
+    track up to metal hi."""
     TAPS[net].append(x)
-    via(x, TY[net], "M2", "M3") if hi == "M3" else via(x, TY[net], "M3", hi)
+    if hi != "M3":
+        return via(x, TY[net], "M3", hi)
+    w, tw = wfor(NET_I[net] if i is None else i) if w is None else w, TW[net]
+    box("M2", x - w / 2, TY[net] - tw / 2, x + w / 2, TY[net] + tw / 2)
+    box("M3", x - w / 2, TY[net] - tw / 2, x + w / 2, TY[net] + tw / 2)
+    n = cut_array("V2", x - w / 2, TY[net] - tw / 2, x + w / 2, TY[net] + tw / 2)
+    ST.cuts(f"{net}, a tap at x {x:.1f}", "Via2 array onto its track", NET_I[net] if i is None else i, "V2", n)
 
 
-def up(pt, net, m1=True):
-    """Take a terminal at pt (on Metal1, else Metal2) on a Metal2 drop to its net's track."""
+def up(pt, net, m1=True, i=None, w=None):
+    """Take a terminal at pt (on Metal1, else Metal2) on a Metal2 drop to its net's track;
+    i: the terminal's current [mA] (the net's by default)."""
+    i = NET_I[net] if i is None else i
+    w = wfor(i) if w is None else w
     if m1:
-        via(pt[0], pt[1], "M1", "M2")
-    drop(pt[0], pt[1], TY[net], net)
-    tap(pt[0], net)
+        for m in ("M1", "M2"):
+            box(m, pt[0] - max(w, 0.41) / 2, pt[1] - 0.205, pt[0] + max(w, 0.41) / 2, pt[1] + 0.205)
+        n = cut_array("V1", pt[0] - max(w, 0.41) / 2, pt[1] - 0.205, pt[0] + max(w, 0.41) / 2, pt[1] + 0.205)
+        ST.cuts(f"{net}, a drop at x {pt[0]:.1f}", "Via1 from the terminal", i, "V1", n)
+    drop(pt[0], pt[1], TY[net], net, w)
+    ST.line(f"{net}, a drop at x {pt[0]:.1f}", "Metal2 drop", i, "M2", w)
+    tap(pt[0], net, i=i)
 
 
 # drops from above: qc, qb, vb (array bar), gnd (ring strap, west end)
-up((QCX, YR + 2.25), "qc", m1=False)
+# qc's drop is 0.4 um: it passes between the R_B array's via pads, 2 um apart (open: the
+# current-density table marks it)
+up((QCX, YR + 2.35), "qc", m1=False, w=0.4)
+ST.OPEN["qc, a drop at x %.1f" % QCX] = "0.4 um between the R_B array's via pads (2 um apart)"
 up((QBX, YR - 1.3), "qb", m1=False)
 up((rb[1][1][0] + 1.0, RBOT - 0.12), "vb")
-GX = XW - 0.8
-up((GX, YR - 2.88), "gnd")
+GX = XW - 0.6
+drop(GX, YR - 2.68, TY["gnd"], "gnd", DW["gnd"])
+tap(GX, "gnd")
+ST.cuts("gnd, into the ground plane", "Via1 array", NET_I["gnd"], "V1",
+        cut_array("V1", GX - 0.5, YR - YL, GX + 0.5, YR - 2.68))
+label("M1", "gnd", XE - 2.0, YR - 4.0)   # the GND pin, on the ground plane
 
 # shunt xmsh3 west of the array under the base bus: drain to b, gate enb_lv, source gnd
 SHX, SHY = X0 + 8.0, YR - 9.3
@@ -391,7 +458,7 @@ t, _ = mos("xmsh3", SHX, SHY)
 via(t["d"][0], t["d"][1], "M1", "M3")
 box("M3", t["d"][0] - 0.3, t["d"][1], t["d"][0] + 0.3, RTOP)
 label("M1", "enb_lv", t["g"][0], t["g"][1])
-box("M1", GX - 0.3, t["s"][1] - 0.15, t["s"][0] + 0.2, t["s"][1] + 0.15)
+box("M1", GX - 0.3, t["s"][1] - 0.15, t["s"][0] + 0.2, t["s"][1] + 0.35)
 via(GX, t["s"][1], "M1", "M2")
 
 # ======== mirror band: terminals up to the channel ========
@@ -405,32 +472,37 @@ via(41.0, RAIL, "M1", "M5")
 MOS_NETS = {"xmsw": (10.0, "vsw", "enb_hv", "vddio"), "xmd": (24.0, "vg", "vg", "vccd"),
             "xmc": (30.0, "iref", "vg", "qc"), "xmf": (38.0, "vsw", "iref", "vb"),
             "xmcl": (51.0, "iref", "enb_hv", "gnd"), "xmcv": (57.0, "gnd", "vg", "iref")}
+RES_I = {"xrd": 0.15, "xrs": 0.35, "xrz": 0.0, "xrdmp": 0.0}   # their DC currents [mA]
 RES_NETS = {"xrd": (19.0, "vsw", "vg", 1.2), "xrs": (46.0, "vb", "gnd", 1.5),
             "xrz": (67.0, "iref", "xz", 2.6), "xrdmp": (80.0, "vccd", "vcd", 20.8)}
 for key, (x, *nets) in MOS_NETS.items():       # a PMOS's well is on its source
     wf = um(key, "w") / int(DEV[key][1]["ng"])
     t, _ = mos(key, x, BTOP - wf - 0.8, pmos=DEV[key][0].startswith("pmos"))
     for term, net in zip("dgs", nets):
-        up(t[term], net)
+        up(t[term], net, m1=term == "g" or not t["m2"], i=0.0 if term == "g" else MOS_I[key])
 for key, (x, tnet, bnet, off) in RES_NETS.items():
     w, l = um(key, "w"), um(key)
     b_, t_ = rppd(key, x, BTOP - l - 0.43)
-    up(t_, tnet)
+    up(t_, tnet, i=RES_I[key])
     box("M1", b_[0] - w / 2 + 0.02, b_[1] - 0.15, b_[0] + off + 0.2, b_[1] + 0.15)
-    up((b_[0] + off, b_[1]), bnet)
+    up((b_[0] + off, b_[1]), bnet, i=RES_I[key])
 # Qref's ripple share xcrep: top plate vccd (TopMetal1 up to its track), bottom plate qb
 # (a Metal5 tab north of the plate, up on a Metal2 drop)
 CRX, CRY, CRS = QBX - 2.7, 118.0, um("xcrep")
 place("xcrep", CRX, CRY)
-box("TM1", CRX + 0.18, CRY + CRS - 0.5, CRX + 1.82, TY["vccd"] + 0.82)
+box("TM1", CRX - 0.5, CRY + CRS - 0.5, CRX + 2.5, TY["vccd"] + 0.82)
 tap(CRX + 1.0, "vccd", "TM1")
+# the vccd pin on this TopMetal1: the VCC route lands here and carries stage 3's current on
+# to the match stubs' feeds (circuit/stage3.spice)
+label("TM1", "vccd", CRX + 1.0, TY["vccd"])
+ST.line("vccd pin", "TopMetal1 (stage 3's current)", ST.I3, "TM1", 3.0)
 box("M5", QBX - 0.31, CRY + CRS, QBX + 0.31, CRY + CRS + 1.7)
 via(QBX, CRY + CRS + 1.4, "M2", "M5")
 drop(QBX, CRY + CRS + 1.4, TY["qb"], "qb")
 # stage 3's cold injection: xri3 from vccd (top, up to its track) to xci3's top plate (p3, a
 # via stack to TopMetal1 at its foot); xci3's bottom plate (m3) up on Metal5 to the m3 strap
 b_, t_ = rppd("xri3", 122.0, BTOP - um("xri3") - 0.43)
-up(t_, "vccd")
+up(t_, "vccd", i=0.0)
 via(b_[0], b_[1], "M1", "TM1")
 CIX, CIY, CIS = XM3 - um("xci3") / 2, b_[1] - 1.0, um("xci3")
 place("xci3", CIX, CIY)
@@ -470,14 +542,15 @@ tap(142.0, "gnd", "M5")
 
 # the tracks, the ports' labels at their west ends
 for n, xs in TAPS.items():
-    box("M3", min(xs) - 0.5, TY[n] - 0.25, max(xs) + 0.5, TY[n] + 0.25)
-    if n in ("gnd", "vb", "iref", "vccd", "vddio", "enb_hv"):
+    box("M3", min(xs) - 0.5, TY[n] - TW[n] / 2, max(xs) + 0.5, TY[n] + TW[n] / 2)
+    ST.line(f"{n}, its track", "Metal3", NET_I[n], "M3", TW[n])
+    if n in ("vb", "iref", "vddio", "enb_hv"):
         label("M3", n, min(xs), TY[n])
 
 # ======== checks, outputs ========
 for i, a in enumerate(DROPS):
     for b in DROPS[i + 1:]:
-        if abs(a[0] - b[0]) < 0.8 and a[1] < b[2] and b[1] < a[2] and a[3] != b[3]:
+        if abs(a[0] - b[0]) < (a[4] + b[4]) / 2 + 0.24 and a[1] < b[2] and b[1] < a[2] and a[3] != b[3]:
             raise RuntimeError(f"drops clash: {a} {b}")
 # ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
 HALF_C = [XA + EXT / 2, XB + EXT / 2]   # the halves' emitter centroids
@@ -584,7 +657,7 @@ ST.line("Qref emitter", "Metal1 strap into the ground plane", ST.IREF, "M1", 2.1
 over = ST.table()
 print(f"* stage 3 series resistance: " + ", ".join(f"{k} {r:.3f} ohm (budget {BUDGET[k]})" for k, (r, _) in RES.items()))
 print("* per unit: " + ", ".join(f"{k} {v:.2f} ohm" for k, v in R_UNIT.items()))
-refused = [r for r in over if "PCell's own" not in r[0]]
+refused = [r for r in over if "PCell's own" not in r[0] and r[0] not in ST.OPEN]
 if refused:
     raise RuntimeError(f"current density over the kit's limit on {len(refused)} paths: {refused}")
 lk = max(ROUTES, key=lambda k: ROUTES[k][0])

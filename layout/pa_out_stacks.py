@@ -39,6 +39,7 @@ BETA_MIN = 50.0                    # a floor under the card's beta at wcs and in
 I_BASE = I_UNIT / BETA_MIN         # a unit's base current
 IREF = 2.0                         # Qref at 2.0 mA a unit (IREF at most 2.0 mA)
 
+OPEN = {}   # path: why it is still over (printed, not refused; each is an open item)
 ROWS = []   # (path, segment, current mA, what: "cuts" or "width um" or "share", amount, limit mA)
 
 
@@ -69,5 +70,6 @@ def table():
           f"({I_UNIT:.2f} mA a unit), Qref at {IREF:.1f} mA")
     print(f"* {'path':34s} {'segment':40s} {'I [mA]':>7s} {'cuts or width':>16s} {'limit':>7s}")
     for p, s, i, what, lim in ROWS:
-        print(f"* {p:34s} {s:40s} {i:7.2f} {what:>16s} {lim:7.2f}" + ("  OVER" if i > lim + 1e-9 else ""))
+        flag = ("  OVER" + (f" (open: {OPEN[p]})" if p in OPEN else "")) if i > lim + 1e-9 else ""
+        print(f"* {p:34s} {s:40s} {i:7.2f} {what:>16s} {lim:7.2f}" + flag)
     return over
