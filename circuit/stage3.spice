@@ -23,8 +23,9 @@ xpa x2a b c x2b e3 vb iref vccd vddio enb_hv enb_lv gnd pa_out
 rc3 c c2 {pa3_rc}
 lc3 c2 c1 {pa3_lc}
 xx3 c1 out tline z0={core3_x3_z0} deg={core3_x3_deg - 360 * 135e9 * pa3_lc / core3_x3_z0} q=20
-* emitter return: the drawn emitter bus from both halves to the e3 pin, where the ground
-* plane's via stack lands (it replaces the estimate core3_le of design/gmax.py)
+* emitter return: each half's drawn emitter strips to the landings at its ends, down to the
+* join over pa_out's ground plane (the join's Via1 arrays are this level's: e3 to gnd); it
+* replaces the estimate core3_le of design/gmax.py
 re3 e3 e3r {pa3_re}
 le3 e3r gnd {pa3_le}
 * X2's straps: from its plates (pa_out's in and out pins) to the ends of X1 and X3, half of

@@ -344,3 +344,31 @@ The model, its fault and the datasheet
        model (doc/plots.py names the run and commit on each plot).
      - The record runs' OP1dB within 0.06 dB of benches/p1db.sp at every corner, their settle
        times equal to the wake row's (doc/datasheet.rst).
+
+Stage 3 drawn layout-true (W4)
+------------------------------
+
+Runs: ``signoff sim review/review.toml sparam --corner slow_hot --samples 0`` (``make
+review-stacks``), pa_out extracted (Magic, C only) with the generated include, the circuit at
+1.0 mA a unit, on the drawing committed with this record.
+
+- Currents drawn for: benches/p1db.sp at fast_cold, stage 3's mean Ic per drive level read in
+  its X3 line (a /tmp copy of the deck with one echo added): 10.6 mA idle and at most 23.3 mA
+  at 1.0 mA a unit; with the reference source at 2.0 mA, 21.0 mA idle and at most 27.35 mA.
+  Drawn for 1.2 x 27.35 = 32.8 mA (3.28 mA a unit); Qref and the mirror's IREF paths for
+  2.0 mA. The table layout/pa_out.py prints lists every path; open: the PCell's own emitter
+  Via1 (8 a unit: 3.35 against 3.2 mA) and qc's 0.4 um drop between the R_B array's pads.
+- Series resistance (layout/pa_out_routes.spice): rb 0.273, rc 0.242, re 0.176 ohm (budget
+  0.3, 0.3, 0.1); per unit, for cores 1 and 2 as estimated wire loads: collector 2.07, base
+  2.39, emitter 1.76 ohm.
+- S21, least, 125-145 GHz, slow_hot: 9.067 dB with them, 9.397 dB with each at a micro-ohm
+  (0.33 dB for the three, W4's 0.3 dB for the full budget).
+- Doubling the base stack (pa3_rb 0.547 ohm): 8.898 dB, a move of -0.169 dB. Predicted
+  -0.127 dB: W4's measurement, 3.8 ohm at the base and at the collector costing 3.54 dB, is
+  0.466 dB an ohm a pin if base and collector weigh alike and the loss is linear; 0.273 ohm
+  more then costs 0.127 dB. The base weighs about 1.3 times that (it adds to the card's base
+  resistance, which sets the gain), which the collector's share in W4's figure hid.
+- Before this drawing (the earlier stacks with the budget written as a stand-in): 9.922 dB;
+  with the earlier stacks' figures unresolved (no resistance) 10.25 dB. The new metal's
+  capacitance (b to e3 10.8 fF against 3.6) costs about 0.5 dB until the matches are refitted
+  on the extraction.

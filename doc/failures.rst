@@ -273,6 +273,43 @@ The drawn emitter return is twice the estimate
   drawn routes, sparam tt read 19.612 dB with core3_le and 19.302 dB with pa3_le. Open: a
   ground landing over each half (at the level above) would take most of it back.
 
+Stage 3's stacks at 38 ohm an emitter, and over the kit's current per cut
+  Cause: one cut a via level on 0.41 um Metal1 tabs: 3.8 ohm at the base and at the
+  collector pins, S21 at slow_hot 10.25 to 6.71 dB with them added (review W4); the tabs, the
+  emitter bus and the mirror's bars over the process specification's section 2.15.
+  Fix: cut arrays on every level from plates over each half's strips, TopVia1 arrays into the
+  TopMetal1 buses, emitter strips on Metal2-5 to four landings; the mirror's MOS strips
+  strapped on Metal2 (Metal3 too on the clamp) to 1 um bars, tracks, drops and taps sized by
+  current. layout/pa_out.py prints the current-density table and refuses to write the GDS when
+  a drawn path is over; the include holds rb 0.273, rc 0.242, re 0.176 ohm.
+  Open: the emitter (0.176 against 0.1 ohm: the PCell's own Via1, 8 a unit, are 0.11 ohm of
+  it); qc's drop between the R_B array's via pads (0.4 um, 2 mA on 0.8 mA); the PCell's own
+  emitter Via1 at 3.35 mA against 3.2 mA at 2.0 mA a unit in saturation.
+
+The first arrays cost 2.3 dB of S21 at slow_hot
+  Cause: base and collector plates on Metal2-5 with their cut arrays stood 0.25 um from the
+  emitter strips and landings, four levels of wall: b to e3 31.5 fF (3.6 before), c to e3
+  16.7 fF (2.9). sparam slow_hot, drawn, with the drawn resistances: 7.62 dB (9.92 with the
+  earlier drawing and the budget as a stand-in).
+  Fix: the upper plates held 0.8 um (Metal2 of the base 0.5 um) off the emitter strips,
+  Metal3-5 strips 1.2 um, landings 0.8 um off the base plates, TopMetal1 buses 3.8 um apart:
+  b to e3 10.8 fF, c to e3 8.5 fF, b to c 1.45 fF; 9.07 dB. Open: about 0.5 dB more than the
+  earlier drawing's capacitance, for the matches to absorb when they are refitted.
+
+LVS never finished (Magic's ext2spice at full CPU)
+  Cause: qc's drop widened to 1 um crossed the Metal2 pads of the R_B array's via stacks (2 um
+  apart) and shorted b, qc and m3; Magic wrote that net's substrate capacitance as ``inf`` and
+  ext2spice looped on it (found by cutting the .ext down line by line).
+  Fix: qc's drop back to 0.4 um between the pads (its current density is open, above).
+
+The base shunt's source and drain shorted
+  Cause: 0.59 um Metal2 straps on every MOS strip; the shunt's 0.13 um gates put its strips
+  0.51 um apart. Fix: straps only on devices that carry more than 0.3 mA.
+
+Via3 and Via4 arrays 5 nm under their spacing
+  Cause: each cut's centre was rounded to the 5 nm grid on its own. Fix: the array's origin
+  is rounded and the cuts stepped from it by the pitch.
+
 The split R_B and R_ref pieces' implants too close (pSD.b, EXTB.b)
   Cause: after the schematic split every array unit in two rppd pieces in series (R_B 19 + 19
   um at m3, R_ref 12.5 + 25.5 um at mq), the pieces were stacked with 0.5 um of poly between

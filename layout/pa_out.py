@@ -3,8 +3,10 @@
 #
 # Run from the project's root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_out.py -rd out=build/gds
-# It writes OUT/pa_out.gds and layout/pa_out_routes.spice (the route inductances, generated),
-# and prints each device pair's centre spacing for the thermal review.
+# It writes OUT/pa_out.gds and layout/pa_out_routes.spice (the route inductances and the
+# stacks' series resistance, generated), prints every DC path's current against the kit's
+# limits (layout/pa_out_stacks.py; no GDS while a drawn path is over) and each device pair's
+# centre spacing for the thermal review.
 #
 # Devices are IHP's PCells (library SG13_dev), one at a time, sizes from DEV below, which
 # mirrors cells/pa_out.spice. Floor plan, bottom to top: the MIM band (VCC decoupling, Ccomp,
@@ -12,9 +14,10 @@
 # single rppds, terminals up; Qref's ripple share xcrep and stage 3's cold injection xri3,
 # xci3); the channel (one Metal3 track a net, Metal2 drops); the rppd array (R_B units with
 # R_ref in the middle, a dummy at each end, every unit two pieces in series); the npn row (dummy, half A,
-# Qref, half B, dummy, one orientation, the same metal over all five) under its collector bus
-# (TopMetal1, north), base bus (TopMetal1, south) and emitter bus (Metal4, over the middle),
-# which span the halves and Qref; X2 north of the row. Pins are labels on metal in this cell.
+# Qref, half B, dummy, one orientation, the same metal to Metal3 over all five) under its
+# collector bus (TopMetal1, north) and base bus (TopMetal1, south), which span the halves and
+# Qref, with the emitter strips (Metal2-5) between them running to four landings over the
+# row's Metal1 ground plane (the GND pin); X2 north of the row. Pins are labels on metal.
 import os
 import sys
 import pya
@@ -582,80 +585,10 @@ for k, (um, par, what) in ROUTES.items():
     lines.append(f"* {k}: {what}; {um:.2f} um" + (f", {par} in parallel" if par > 1 else ""))
 lines.append(".param " + " ".join(f"{k}={PH_PER_UM * um / par * 1e-12:.4e}"
                                   for k, (um, par, _) in ROUTES.items()))
-# ---- series resistance at stage 3's pins (layout/pa_out_stacks.py: the kit's figures) ----
-# Per half, then the halves in parallel. Base and collector: each cut array of the half's
-# stack in series, then the TopMetal1 bus from the half's centroid to the pin over Qref.
-# Emitter: the PCell's own Via1 (8 a unit, emitter to the Metal2 strip: Magic's C-only
-# extraction and the device card see neither), then to each landing's join on the Metal2
-# strip, in parallel with the way up the half's Via2 array, along Metal3 and down the
-# landing's Via2 array (Metal4-5 only lower it further: not counted).
-cA, bA, eA = STACKS["xq3a"]
-WB = YC - YT                              # the TopMetal1 buses' width
-
-
-def r_stack(n):
-    return sum(ST.r_cuts(k, v) for k, v in n.items())
-
-
-l_bus = abs(HALF_C[0] - QX)
-R_UNIT = {"collector": r_stack(cA) * NXH, "base": r_stack(bA) * NXH}
-r_c = (r_stack(cA) + ST.r_line("TM1", l_bus, WB)) / 2
-r_b = (r_stack(bA) + ST.r_line("TM1", l_bus, WB)) / 2
-ends = []
-for n in ("w", "aq"):
-    l_end = abs(HALF_C[0] - sum(LAND[n]) / 2)
-    r2 = ST.r_line("M2", l_end, 2 * YE)
-    r3 = ST.r_cuts("V2", eA["V2"]) + ST.r_cuts("V2", LCUTS[n]["V2"]) + ST.r_line("M3", l_end, 2 * YE3)
-    ends.append(1 / (1 / r2 + 1 / r3))
-r_e_half = ST.r_cuts("V1", 8 * NXH) + 1 / sum(1 / r for r in ends)
-R_UNIT["emitter"] = r_e_half * NXH
-r_e = r_e_half / 2
-RES = {"pa3_rb": (r_b, "base: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus"),
-       "pa3_rc": (r_c, "collector: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus"),
-       "pa3_re": (r_e, "emitter: the PCell's Via1, the Metal2-3 strips and Via2 arrays to the joins")}
-BUDGET = {"pa3_rb": 0.3, "pa3_rc": 0.3, "pa3_re": 0.1}
-lines.append("* Series resistance drawn at stage 3's pins (cut arrays and routes; both halves in "
-             "parallel), from the kit's process specification Rev. 1.2, sections 2.13-2.14 (target "
-             "column:")
-lines.append(f"* Via1-4 {ST.R_CUT['V1']} ohm, TopVia1 {ST.R_CUT['TV1']} ohm a cut; Metal2-5 "
-             f"{ST.R_SH['M2']}, TopMetal1 {ST.R_SH['TM1']} ohm/sq): the process's own figures; the "
-             "tech LEF's are the digital flow's rounded-up ones. circuit/stage3.spice puts them in "
-             "series (rb3, rc3, re3).")
-for k, (r, what) in RES.items():
-    lines.append(f"* {k}: {what}; {r:.3f} ohm (budget {BUDGET[k]} ohm)")
-lines.append(".param " + " ".join(f"{k}={r:.4f}" for k, (r, _) in RES.items()))
-lines.append("* per npn13G2 unit (a half's stack times its 5 units; the estimated wire load of core 1's "
-             "and core 2's units): " + ", ".join(f"{k} {v:.2f} ohm" for k, v in R_UNIT.items()))
-# ---- current density: every DC path at the largest average current it carries ----
-IU, IH, IB = ST.I_UNIT, ST.I_HALF, ST.I_BASE
-nxr1 = ROW1["xq3a"] / NXH                  # the collector Via1 row over the PCell's contact bar
-ST.line("stage 3 collector, a unit", "Metal1 past the Via1 row over the contact", max(0, IU - nxr1 * 0.4), "M1", 1.85)
-for k, v in cA.items():
-    ST.cuts("stage 3 collector, a half", f"{k} array", IH, k, v)
-ST.line("stage 3 collector bus", "TopMetal1, a half to the pin", IH, "TM1", WB)
-for k, v in bA.items():
-    ST.cuts("stage 3 base, a half", f"{k} array", IB * NXH, k, v)
-ST.line("stage 3 base strip, a unit", "Metal1 (the PCell's, 0.24 um)", IB, "M1", 0.24)
-ST.cuts("stage 3 emitter, a unit (PCell's own)", "Via1 of the npn13G2 cell: not drawn here", IU + IB, "V1", 8)
-IEH = (IU + IB) * NXH
-WS = {m: 2 * (YE if m == "M2" else YE3) for m in ("M2", "M3", "M4", "M5")}
-SH = {m: w / sum(WS.values()) for m, w in WS.items()}        # each strip's share
-UP = {"V2": SH["M3"] + SH["M4"] + SH["M5"], "V3": SH["M4"] + SH["M5"], "V4": SH["M5"]}
-for k, v in eA.items():   # the cuts carry the shares of the strips above them
-    ST.cuts("stage 3 emitter, a half", f"{k} array over the emitters", IEH * UP[k], k, v)
-for m, w in WS.items():   # the four strips in parallel, each its share by width
-    ST.line("stage 3 emitter strips, to a landing", f"{m} (its share of the four)", IEH / 2 * w / sum(WS.values()), m, w)
-for n, v in LCUTS.items():
-    for k, c in v.items():
-        ST.cuts(f"emitter landing {n}", f"{k} array", IEH / 2 * UP[k], k, c)
-ST.cuts("Qref collector", "Via1 array", ST.IREF, "V1", STACKS["xqref"][0]["V1"])
-ST.line("Qref collector", "Metal2 jog to its drop", ST.IREF, "M2", 1.0)
-ST.cuts("Qref emitter (PCell's own)", "Via1 of the npn13G2 cell: not drawn here", ST.IREF, "V1", 8)
-ST.line("Qref emitter", "Metal2 tab (the PCell's strip)", ST.IREF, "M2", 1.555)
-ST.cuts("Qref emitter", "Via1 array to the strap", ST.IREF, "V1", QE_CUTS)
-ST.line("Qref emitter", "Metal1 strap into the ground plane", ST.IREF, "M1", 2.15)
+# ---- stage 3's series resistance and every path's current density (layout/pa_out_stacks.py) ----
+RES, R_UNIT, BUDGET = ST.stage3(globals())
 over = ST.table()
-print(f"* stage 3 series resistance: " + ", ".join(f"{k} {r:.3f} ohm (budget {BUDGET[k]})" for k, (r, _) in RES.items()))
+print("* stage 3 series resistance: " + ", ".join(f"{k} {r:.3f} ohm (budget {BUDGET[k]})" for k, (r, _) in RES.items()))
 print("* per unit: " + ", ".join(f"{k} {v:.2f} ohm" for k, v in R_UNIT.items()))
 refused = [r for r in over if "PCell's own" not in r[0] and r[0] not in ST.OPEN]
 if refused:

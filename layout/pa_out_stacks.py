@@ -73,3 +73,84 @@ def table():
         flag = ("  OVER" + (f" (open: {OPEN[p]})" if p in OPEN else "")) if i > lim + 1e-9 else ""
         print(f"* {p:34s} {s:40s} {i:7.2f} {what:>16s} {lim:7.2f}" + flag)
     return over
+
+
+def r_stack(n):
+    """Cut arrays in series: {cut: count}."""
+    return sum(r_cuts(k, v) for k, v in n.items())
+
+
+def stage3(d):
+    """Stage 3's series resistance at its pins and every row-path's current density, from the
+    drawing's figures d (layout/pa_out.py's names): returns RES {param: (ohm, what)} and the
+    per-unit stack resistance; appends the include's lines to d["lines"]."""
+    STACKS, YC, YT, HALF_C, QX, NXH = (d[k] for k in ("STACKS", "YC", "YT", "HALF_C", "QX", "NXH"))
+    LAND, YE, YE3, LCUTS, ROW1, QE_CUTS, lines = (
+        d[k] for k in ("LAND", "YE", "YE3", "LCUTS", "ROW1", "QE_CUTS", "lines"))
+    # Per half, then the halves in parallel. Base and collector: each cut array of the half's
+    # stack in series, then the TopMetal1 bus from the half's centroid to the pin over Qref.
+    # Emitter: the PCell's own Via1 (8 a unit, emitter to the Metal2 strip: Magic's C-only
+    # extraction and the device card see neither), then to each landing's join on the Metal2
+    # strip, in parallel with the way up the half's Via2 array, along Metal3 and down the
+    # landing's Via2 array (Metal4-5 only lower it further: not counted).
+    cA, bA, eA = STACKS["xq3a"]
+    WB = YC - YT                              # the TopMetal1 buses' width
+
+    l_bus = abs(HALF_C[0] - QX)
+    R_UNIT = {"collector": r_stack(cA) * NXH, "base": r_stack(bA) * NXH}
+    r_c = (r_stack(cA) + r_line("TM1", l_bus, WB)) / 2
+    r_b = (r_stack(bA) + r_line("TM1", l_bus, WB)) / 2
+    ends = []
+    for n in ("w", "aq"):
+        l_end = abs(HALF_C[0] - sum(LAND[n]) / 2)
+        r2 = r_line("M2", l_end, 2 * YE)
+        r3 = r_cuts("V2", eA["V2"]) + r_cuts("V2", LCUTS[n]["V2"]) + r_line("M3", l_end, 2 * YE3)
+        ends.append(1 / (1 / r2 + 1 / r3))
+    r_e_half = r_cuts("V1", 8 * NXH) + 1 / sum(1 / r for r in ends)
+    R_UNIT["emitter"] = r_e_half * NXH
+    r_e = r_e_half / 2
+    RES = {"pa3_rb": (r_b, "base: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus"),
+           "pa3_rc": (r_c, "collector: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus"),
+           "pa3_re": (r_e, "emitter: the PCell's Via1, the Metal2-3 strips and Via2 arrays to the joins")}
+    BUDGET = {"pa3_rb": 0.3, "pa3_rc": 0.3, "pa3_re": 0.1}
+    lines.append("* Series resistance drawn at stage 3's pins (cut arrays and routes; both halves in "
+                 "parallel), from the kit's process specification Rev. 1.2, sections 2.13-2.14 (target "
+                 "column:")
+    lines.append(f"* Via1-4 {R_CUT['V1']} ohm, TopVia1 {R_CUT['TV1']} ohm a cut; Metal2-5 "
+                 f"{R_SH['M2']}, TopMetal1 {R_SH['TM1']} ohm/sq): the process's own figures; the "
+                 "tech LEF's are the digital flow's rounded-up ones. circuit/stage3.spice puts them in "
+                 "series (rb3, rc3, re3).")
+    for k, (r, what) in RES.items():
+        lines.append(f"* {k}: {what}; {r:.3f} ohm (budget {BUDGET[k]} ohm)")
+    lines.append(".param " + " ".join(f"{k}={r:.4f}" for k, (r, _) in RES.items()))
+    lines.append("* per npn13G2 unit (a half's stack times its 5 units; the estimated wire load of core 1's "
+                 "and core 2's units): " + ", ".join(f"{k} {v:.2f} ohm" for k, v in R_UNIT.items()))
+    # ---- current density: every DC path at the largest average current it carries ----
+    IU, IH, IB = I_UNIT, I_HALF, I_BASE
+    nxr1 = ROW1["xq3a"] / NXH                  # the collector Via1 row over the PCell's contact bar
+    line("stage 3 collector, a unit", "Metal1 past the Via1 row over the contact", max(0, IU - nxr1 * 0.4), "M1", 1.85)
+    for k, v in cA.items():
+        cuts("stage 3 collector, a half", f"{k} array", IH, k, v)
+    line("stage 3 collector bus", "TopMetal1, a half to the pin", IH, "TM1", WB)
+    for k, v in bA.items():
+        cuts("stage 3 base, a half", f"{k} array", IB * NXH, k, v)
+    line("stage 3 base strip, a unit", "Metal1 (the PCell's, 0.24 um)", IB, "M1", 0.24)
+    cuts("stage 3 emitter, a unit (PCell's own)", "Via1 of the npn13G2 cell: not drawn here", IU + IB, "V1", 8)
+    IEH = (IU + IB) * NXH
+    WS = {m: 2 * (YE if m == "M2" else YE3) for m in ("M2", "M3", "M4", "M5")}
+    SH = {m: w / sum(WS.values()) for m, w in WS.items()}        # each strip's share
+    UP = {"V2": SH["M3"] + SH["M4"] + SH["M5"], "V3": SH["M4"] + SH["M5"], "V4": SH["M5"]}
+    for k, v in eA.items():   # the cuts carry the shares of the strips above them
+        cuts("stage 3 emitter, a half", f"{k} array over the emitters", IEH * UP[k], k, v)
+    for m, w in WS.items():   # the four strips in parallel, each its share by width
+        line("stage 3 emitter strips, to a landing", f"{m} (its share of the four)", IEH / 2 * w / sum(WS.values()), m, w)
+    for n, v in LCUTS.items():
+        for k, c in v.items():
+            cuts(f"emitter landing {n}", f"{k} array", IEH / 2 * UP[k], k, c)
+    cuts("Qref collector", "Via1 array", IREF, "V1", STACKS["xqref"][0]["V1"])
+    line("Qref collector", "Metal2 jog to its drop", IREF, "M2", 1.0)
+    cuts("Qref emitter (PCell's own)", "Via1 of the npn13G2 cell: not drawn here", IREF, "V1", 8)
+    line("Qref emitter", "Metal2 tab (the PCell's strip)", IREF, "M2", 1.555)
+    cuts("Qref emitter", "Via1 array to the strap", IREF, "V1", QE_CUTS)
+    line("Qref emitter", "Metal1 strap into the ground plane", IREF, "M1", 2.15)
+    return RES, R_UNIT, BUDGET

@@ -37,6 +37,19 @@ removes the rail's ripple as a common change (doc/design_review.rst, V2). The em
 `design/match_values.spice`), the drawn routes' inductances by `layout/pa_out.py` (writes
 `layout/pa_out_routes.spice`); these files are generated and say so.
 
+Drawn pa_out: each stage-3 half's base and collector strips are widened into plates with cut
+arrays on every via level and TopVia1 arrays into the TopMetal1 base and collector buses; the
+emitters' Metal2-5 strips run to four landings over a Metal1 ground plane (the GND pin), whose
+joining Via1 arrays belong to the level above, so e3 and gnd stay separate pins as in the
+schematic; the mirror's MOS strips are strapped on Metal2 to 1 um bars, and the vccd pin is
+on TopMetal1. `layout/pa_out.py` (with `layout/pa_out_stacks.py`) prints every DC path's
+current against the process specification's limits (drawn for 2.0 mA a unit, stage 3 in
+saturation at fast_cold with 20% margin: 32.8 mA) and refuses to write the GDS when a drawn
+path is over, and writes the stacks' series resistance into the include (pa3_rb, pa3_rc,
+pa3_re: 0.273, 0.242, 0.176 ohm; the emitter's is over its 0.1 ohm budget). `make
+review-stacks` prints S21 at slow_hot with them, without them and with the base stack's
+doubled (doc/design_review.rst).
+
 ## Results
 
 From `.ci/run` on a clean clone (empty HOME, shared/ beside it) at commit d0a1fed: its
