@@ -306,6 +306,16 @@ The base shunt's source and drain shorted
   Cause: 0.59 um Metal2 straps on every MOS strip; the shunt's 0.13 um gates put its strips
   0.51 um apart. Fix: straps only on devices that carry more than 0.3 mA.
 
+pa_out missed the kit's global densities
+  Cause: 2% Metal1 and 1% Activ over the cell's box (AFil.g, GFil.g, M1-M4.j, TM2.c missed
+  once the density check ran); the kit's filler (libs.tech/klayout/tech/scripts/filler.py)
+  fills only inside a seal ring's hole (EdgeSeal 39/0), which a macro has none of, so it
+  added nothing. Fix: layout/pa_out_fill.py draws filler squares (x/22) at the layout rules'
+  distances outside the RF core. Its first version put the exclusion layers (x/23) over the
+  core, and Magic then found no npn13G2 there (LVS failed): the core is left unfilled without
+  them. 4 um squares 0.42 um apart took Metal1-5 over the 60% maximum: they are 1.3 um apart
+  (Metal5 3 um, over the MIMs' plates). sparam slow_hot, drawn: 9.0675 dB, as without fill.
+
 Via3 and Via4 arrays 5 nm under their spacing
   Cause: each cut's centre was rounded to the 5 nm grid on its own. Fix: the array's origin
   is rounded and the cuts stepped from it by the pitch.

@@ -24,6 +24,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pa_out_stacks as ST  # noqa: E402  the kit's figures and the density check
+import pa_out_fill as PF  # noqa: E402  the fill
 
 OUT = globals().get("out", "build/gds")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -603,6 +604,10 @@ lines.append(".param " + " ".join(f"{k}={abs(cen[a] - cen[b]):.2f}" for k, (a, b
 with open(os.path.join(ROOT, "layout", "pa_out_routes.spice"), "w") as f:
     f.write("\n".join(lines) + "\n")
 print("\n".join(lines[6:]))
+# ---- fill (layout/pa_out_fill.py): none over the RF core, which carries the exclusion layers ----
+CORE = pya.DBox(XRB - 1.5, YR - YL - 0.3, XE + 1.0, X2Y + X2S + 1.0)
+dens = PF.fill(ly, top, CORE)
+print("* fill, share of the cell's box: " + ", ".join(f"{l}/{d} {v * 100:.1f}%" for (l, d), v in dens.items()))
 os.makedirs(OUT, exist_ok=True)
 ly.write(os.path.join(OUT, "pa_out.gds"))
 print("wrote", os.path.join(OUT, "pa_out.gds"))

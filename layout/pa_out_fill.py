@@ -1,0 +1,75 @@
+# pa_out's fill: the kit's global density minima (layout rules AFil.g, GFil.g, Mn.j, TM1.c,
+# TM2.c) met with filler squares on each layer's filler datatype (x/22), kept the layout
+# rules' distances from drawn shapes, and none over the RF core (stage 3's row with its X2 and
+# buses), which carries the kit's exclusion layers (x/23) instead. The kit's own filler
+# (libs.tech/klayout/tech/scripts/filler.py) fills only inside a seal ring's hole, which a
+# macro has none of. Imported by layout/pa_out.py; fill(ly, top, core) draws it.
+import pya
+
+UM = 1000   # database units a um (dbu 0.001)
+
+# layer: (filler square side, filler spacing, [(obstacle layer, distance)], offset of the grid);
+# the spacing sets the density between the minimum and the maximum (Mn.k 60%; Metal5 holds the
+# MIMs' bottom plates already)
+RULES = {
+    (1, 22): (4.0, 1.2, [((1, 0), 0.42), ((6, 0), 1.1), ((5, 0), 1.1), ((31, 0), 1.0),
+                          ((26, 0), 1.0), ((14, 0), 0.42)], 0.0),          # AFil.a-e
+    (8, 22): (4.0, 1.3, [((8, 0), 0.42), ((26, 0), 1.0)], 0.0),           # MFil.a-d
+    (10, 22): (4.0, 1.3, [((10, 0), 0.42), ((26, 0), 1.0)], 1.0),
+    (30, 22): (4.0, 1.3, [((30, 0), 0.42), ((26, 0), 1.0)], 2.0),
+    (50, 22): (4.0, 1.3, [((50, 0), 0.42), ((26, 0), 1.0)], 3.0),
+    (67, 22): (4.0, 3.0, [((67, 0), 0.42), ((26, 0), 1.0)], 0.5),
+    (126, 22): (8.0, 3.0, [((126, 0), 3.0), ((26, 0), 4.9)], 0.0),         # TM1Fil.a-d
+    (134, 22): (8.0, 3.0, [((134, 0), 3.0), ((26, 0), 4.9)], 0.0),         # TM2Fil.a-d
+}
+
+
+def region(ly, top, ld):
+    li = ly.find_layer(*ld)
+    return pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li))
+
+
+def squares(free, side, space, off, box):
+    """Whole squares of side um on a grid of pitch side + space inside region free."""
+    s, p = int(side * UM), int((side + space) * UM)
+    out = pya.Region()
+    x0 = box.left + int(off * UM)
+    y0 = box.bottom + int(off * UM)
+    tiles = []
+    y = y0
+    while y + s <= box.top:
+        x = x0
+        while x + s <= box.right:
+            tiles.append(pya.Box(x, y, x + s, y + s))
+            x += p
+        y += p
+    out.insert(tiles)
+    return out.inside(free) if not free.is_empty() else pya.Region()
+
+
+def fill(ly, top, core):
+    """Fill top's bounding box except core (a DBox: the RF core, given the exclusion layers)."""
+    box = top.bbox()
+    cb = pya.Region(pya.Box(int(core.left * UM), int(core.bottom * UM), int(core.right * UM),
+                            int(core.top * UM)))
+    made = {}
+    for ld, (side, space, obst, off) in RULES.items():
+        free = pya.Region(box) - cb.sized(int(1.0 * UM))
+        for o, dist in obst:
+            free -= region(ly, top, o).sized(int(dist * UM))
+        sq = squares(free, side, space, off, box)
+        top.shapes(ly.layer(*ld)).insert(sq)
+        made[ld] = sq.area() / box.area()
+    # GatPoly filler across each Activ filler square (GFil.j: 0.18 um past its ends), 1.2 um wide
+    poly = pya.Region()
+    for b in region(ly, top, (1, 22)).each():
+        bb = b.bbox()
+        cx = bb.center().x
+        poly.insert(pya.Box(cx - 600, bb.bottom - 180, cx + 600, bb.top + 180))
+    free = pya.Region(box) - cb.sized(int(1.1 * UM))
+    for o in ((1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (26, 0)):
+        free -= region(ly, top, o).sized(int(1.1 * UM))
+    poly = poly.inside(free)
+    top.shapes(ly.layer(5, 22)).insert(poly)
+    made[(5, 22)] = poly.area() / box.area()
+    return made

@@ -42,7 +42,9 @@ arrays on every via level and TopVia1 arrays into the TopMetal1 base and collect
 emitters' Metal2-5 strips run to four landings over a Metal1 ground plane (the GND pin), whose
 joining Via1 arrays belong to the level above, so e3 and gnd stay separate pins as in the
 schematic; the mirror's MOS strips are strapped on Metal2 to 1 um bars, and the vccd pin is
-on TopMetal1. `layout/pa_out.py` (with `layout/pa_out_stacks.py`) prints every DC path's
+on TopMetal1; `layout/pa_out_fill.py` fills the cell outside the RF core to the kit's global
+densities (signoff's density check runs on pa_out). `layout/pa_out.py` (with
+`layout/pa_out_stacks.py`) prints every DC path's
 current against the process specification's limits (drawn for 2.0 mA a unit, stage 3 in
 saturation at fast_cold with 20% margin: 32.8 mA) and refuses to write the GDS when a drawn
 path is over, and writes the stacks' series resistance into the include (pa3_rb, pa3_rc,
