@@ -357,13 +357,13 @@ review-stacks``), pa_out extracted (Magic, C only) with the generated include, t
   at 1.0 mA a unit; with the reference source at 2.0 mA, 21.0 mA idle and at most 27.35 mA.
   Drawn for 1.2 x 27.35 = 32.8 mA (3.28 mA a unit); Qref and the mirror's IREF paths for
   2.0 mA. The table layout/pa_out.py prints lists every path; open: the PCell's own emitter
-  Via1 (8 a unit: 3.35 against 3.2 mA) and qc's 0.4 um drop between the R_B array's pads.
+  Via1 (8 a unit: 3.35 against 3.2 mA), which no drawing outside the cell can add to.
 - Series resistance (layout/pa_out_routes.spice): rb 0.273, rc 0.242, re 0.176 ohm (budget
   0.3, 0.3, 0.1); per unit, for cores 1 and 2 as estimated wire loads: collector 2.07, base
   2.39, emitter 1.76 ohm.
-- S21, least, 125-145 GHz, slow_hot: 9.067 dB with them, 9.397 dB with each at a micro-ohm
+- S21, least, 125-145 GHz, slow_hot: 9.063 dB with them, 9.393 dB with each at a micro-ohm
   (0.33 dB for the three, W4's 0.3 dB for the full budget).
-- Doubling the base stack (pa3_rb 0.547 ohm): 8.898 dB, a move of -0.169 dB. Predicted
+- Doubling the base stack (pa3_rb 0.547 ohm): 8.894 dB, a move of -0.169 dB. Predicted
   -0.127 dB: W4's measurement, 3.8 ohm at the base and at the collector costing 3.54 dB, is
   0.466 dB an ohm a pin if base and collector weigh alike and the loss is linear; 0.273 ohm
   more then costs 0.127 dB. The base weighs about 1.3 times that (it adds to the card's base

@@ -283,8 +283,7 @@ Stage 3's stacks at 38 ohm an emitter, and over the kit's current per cut
   current. layout/pa_out.py prints the current-density table and refuses to write the GDS when
   a drawn path is over; the include holds rb 0.273, rc 0.242, re 0.176 ohm.
   Open: the emitter (0.176 against 0.1 ohm: the PCell's own Via1, 8 a unit, are 0.11 ohm of
-  it); qc's drop between the R_B array's via pads (0.4 um, 2 mA on 0.8 mA); the PCell's own
-  emitter Via1 at 3.35 mA against 3.2 mA at 2.0 mA a unit in saturation.
+  it); the PCell's own emitter Via1 at 3.35 mA against 3.2 mA at 2.0 mA a unit in saturation.
 
 The first arrays cost 2.3 dB of S21 at slow_hot
   Cause: base and collector plates on Metal2-5 with their cut arrays stood 0.25 um from the
@@ -300,7 +299,13 @@ LVS never finished (Magic's ext2spice at full CPU)
   Cause: qc's drop widened to 1 um crossed the Metal2 pads of the R_B array's via stacks (2 um
   apart) and shorted b, qc and m3; Magic wrote that net's substrate capacitance as ``inf`` and
   ext2spice looped on it (found by cutting the .ext down line by line).
-  Fix: qc's drop back to 0.4 um between the pads (its current density is open, above).
+  Fix: qc runs 1 um wide on Metal4 over the array (Metal2 only past the row), with cut
+  arrays at both joints.
+
+Qref's one emitter via did not match the halves'
+  Cause: about 9 mV at 1 mA through one Via1 against the halves' arrays. Fix: a 16-cut Via1
+  array and a 2.15 um Metal1 strap into the ground plane: 1.87 ohm against a stage-3 unit's
+  1.76 ohm (0.2 mV at 2.0 mA, layout/pa_out.py's print).
 
 The base shunt's source and drain shorted
   Cause: 0.59 um Metal2 straps on every MOS strip; the shunt's 0.13 um gates put its strips

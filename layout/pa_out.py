@@ -311,9 +311,9 @@ label("TM1", "b", QX, YR - (YT + YC) / 2)
 # the emitter return's inductance and resistance (le3, re3 in circuit/stage3.spice) sit
 # between them: the landings' Metal2 lies over the Metal1 plane, and the Via1 arrays that join
 # them are the level above's (pa3_le and pa3_re hold the drawn path to that join).
-QCX = QX - 1.7                   # Qref's collector drop (Metal2), west of Qref
+QCX = QX - 1.75                  # Qref's collector drop (Metal2, then Metal4), west of Qref
 QBX = QX + 1.55                  # Qref's base drop (Metal2), east of Qref
-LAND = {"w": (XDW + 1.775, XA - 1.775), "aq": (XA + EXT + 1.775, QCX - 0.45),
+LAND = {"w": (XDW + 1.775, XA - 1.775), "aq": (XA + EXT + 1.775, QCX - 0.75),
         "qb": (QX + 2.45, XB - 1.775), "e": (XB + EXT + 1.775, XDE - 1.775)}
 LCUTS = {}
 for n, (lx1, lx2) in LAND.items():
@@ -336,13 +336,14 @@ for x, sgn in ((XDW, -1), (XDE, 1)):
     box("V1", xb - 0.095, YR - 0.095, xb + 0.095, YR + 0.095)
     box("M1", xb - 0.2, YR - 3.08, xb + 0.2, YR + 1.25)
 # Qref: collector out west (qc), base out east (qb), emitter east on a Metal2 tab with a
-# Via1 array (cut per unit as the halves' emitters are, by the PCell's own 8 cuts and the
-# stack above) to a Metal1 strap 2.15 um wide, down into the ground plane (gnd)
+# Via1 array (16 cuts: its path then matches a stage-3 unit's emitter path within 0.1 ohm) to
+# a Metal1 strap 2.15 um wide, down into the ground plane (gnd)
 box("M2", QCX - 0.5, YR + 1.85, QX, YR + 2.85)
 box("M2", QX, YR - 2.3, QBX + 0.5, YR - 1.3)
 box("M2", QX + 0.925, YR - 0.785, QX + 2.2, YR + 0.77)
-QE_CUTS = cut_array("V1", QX + 1.2, YR - 0.785, QX + 2.2, YR + 0.77)
-box("M1", QX + 1.2, YR - 2.68, QX + 3.35, YR + 0.77)
+box("M2", QX + 1.2, YR + 0.77, QX + 2.2, YR + 2.5)        # up beside the collector plate
+QE_CUTS = cut_array("V1", QX + 1.2, YR - 0.785, QX + 2.2, YR + 2.5)
+box("M1", QX + 1.2, YR - 2.68, QX + 3.35, YR + 2.5)
 
 # ======== X2 north of the row: top plate in, bottom plate out ========
 X2S = um("xc23")
@@ -443,10 +444,20 @@ def up(pt, net, m1=True, i=None, w=None):
 
 
 # drops from above: qc, qb, vb (array bar), gnd (ring strap, west end)
-# qc's drop is 0.4 um: it passes between the R_B array's via pads, 2 um apart (open: the
-# current-density table marks it)
-up((QCX, YR + 2.35), "qc", m1=False, w=0.4)
-ST.OPEN["qc, a drop at x %.1f" % QCX] = "0.4 um between the R_B array's via pads (2 um apart)"
+# qc (IREF): Metal2 down past the row, then Metal4 over the R_B array (whose via stacks hold
+# Metal2 pads 2 um apart) to its track, 1 um wide, cut arrays at both joints
+box("M2", QCX - 0.5, YR - YL, QCX + 0.5, YR + 2.35)
+for m in ("M3", "M4"):
+    box(m, QCX - 0.5, YR - YL, QCX + 0.5, YR - YL + 2.0)
+box("M4", QCX - 0.5, TY["qc"] - TW["qc"] / 2, QCX + 0.5, YR - YL + 2.0)
+for k in ("V2", "V3"):
+    ST.cuts("qc, down past the row", f"{k} array", NET_I["qc"], k,
+            cut_array(k, QCX - 0.5, YR - YL, QCX + 0.5, YR - YL + 2.0))
+ST.line("qc, down past the row", "Metal2, then Metal4", NET_I["qc"], "M2", 1.0)
+box("M3", QCX - 0.5, TY["qc"] - TW["qc"] / 2, QCX + 0.5, TY["qc"] + TW["qc"] / 2)
+ST.cuts("qc, onto its track", "Via3 array", NET_I["qc"], "V3",
+        cut_array("V3", QCX - 0.5, TY["qc"] - TW["qc"] / 2, QCX + 0.5, TY["qc"] + TW["qc"] / 2))
+TAPS["qc"].append(QCX)
 up((QBX, YR - 1.3), "qb", m1=False)
 up((rb[1][1][0] + 1.0, RBOT - 0.12), "vb")
 GX = XW - 0.6

@@ -153,4 +153,9 @@ def stage3(d):
     line("Qref emitter", "Metal2 tab (the PCell's strip)", IREF, "M2", 1.555)
     cuts("Qref emitter", "Via1 array to the strap", IREF, "V1", QE_CUTS)
     line("Qref emitter", "Metal1 strap into the ground plane", IREF, "M1", 2.15)
+    # Qref's emitter: the PCell's Via1, its Via1 array and the Metal1 strap (2.15 um by about
+    # 3.5 um) to the plane, against a half's unit (its Vbe sees the difference times its current)
+    r_q = r_cuts("V1", 8) + r_cuts("V1", QE_CUTS) + r_line("M1", 3.5, 2.15)
+    lines.append(f"* Qref's emitter path {r_q:.2f} ohm, a stage-3 unit's {R_UNIT['emitter']:.2f} ohm "
+                 f"(a {(r_q - R_UNIT['emitter']) * IREF:.1f} mV Vbe difference at {IREF} mA a unit)")
     return RES, R_UNIT, BUDGET
