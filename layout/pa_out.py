@@ -615,7 +615,7 @@ lines.append(".param " + " ".join(f"{k}={abs(cen[a] - cen[b]):.2f}" for k, (a, b
 with open(os.path.join(ROOT, "layout", "pa_out_routes.spice"), "w") as f:
     f.write("\n".join(lines) + "\n")
 print("\n".join(lines[6:]))
-# ---- fill (layout/pa_out_fill.py): none over the RF core, which carries the exclusion layers ----
+# ---- fill (layout/pa_out_fill.py): none over the RF core (stage 3's row, X2 and buses) ----
 CORE = pya.DBox(XRB - 1.5, YR - YL - 0.3, XE + 1.0, X2Y + X2S + 1.0)
 dens = PF.fill(ly, top, CORE)
 print("* fill, share of the cell's box: " + ", ".join(f"{l}/{d} {v * 100:.1f}%" for (l, d), v in dens.items()))

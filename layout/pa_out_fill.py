@@ -1,9 +1,10 @@
 # pa_out's fill: the kit's global density minima (layout rules AFil.g, GFil.g, Mn.j, TM1.c,
 # TM2.c) met with filler squares on each layer's filler datatype (x/22), kept the layout
 # rules' distances from drawn shapes, and none over the RF core (stage 3's row with its X2 and
-# buses), which carries the kit's exclusion layers (x/23) instead. The kit's own filler
-# (libs.tech/klayout/tech/scripts/filler.py) fills only inside a seal ring's hole, which a
-# macro has none of. Imported by layout/pa_out.py; fill(ly, top, core) draws it.
+# buses). The kit's exclusion layers (x/23) are not drawn there: over the npn13G2 cells Magic
+# then found no transistor. The kit's own filler (libs.tech/klayout/tech/scripts/filler.py)
+# fills only inside a seal ring's hole, which a macro has none of. Imported by
+# layout/pa_out.py; fill(ly, top, core) draws it.
 import pya
 
 UM = 1000   # database units a um (dbu 0.001)
