@@ -3,8 +3,10 @@
 #
 # Run from the project's root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_out.py -rd out=build/gds
-# It writes OUT/pa_out.gds and layout/pa_out_routes.spice (the route inductances, generated),
-# and prints each device pair's centre spacing for the thermal review.
+# It writes OUT/pa_out.gds and layout/pa_out_routes.spice (the route inductances and the
+# stacks' series resistance, generated), prints every DC path's current against the kit's
+# limits (layout/pa_out_stacks.py; no GDS while a drawn path is over) and each device pair's
+# centre spacing for the thermal review.
 #
 # Devices are IHP's PCells (library SG13_dev), one at a time, sizes from DEV below, which
 # mirrors cells/pa_out.spice. Floor plan, bottom to top: the MIM band (VCC decoupling, Ccomp,
@@ -12,11 +14,17 @@
 # single rppds, terminals up; Qref's ripple share xcrep and stage 3's cold injection xri3,
 # xci3); the channel (one Metal3 track a net, Metal2 drops); the rppd array (R_B units with
 # R_ref in the middle, a dummy at each end, every unit two pieces in series); the npn row (dummy, half A,
-# Qref, half B, dummy, one orientation, the same metal over all five) under its collector bus
-# (TopMetal1, north), base bus (TopMetal1, south) and emitter bus (Metal4, over the middle),
-# which span the halves and Qref; X2 north of the row. Pins are labels on metal in this cell.
+# Qref, half B, dummy, one orientation, the same metal to Metal3 over all five) under its
+# collector bus (TopMetal1, north) and base bus (TopMetal1, south), which span the halves and
+# Qref, with the emitter strips (Metal2-5) between them running to four landings over the
+# row's Metal1 ground plane (the GND pin); X2 north of the row. Pins are labels on metal.
 import os
+import sys
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pa_out_stacks as ST  # noqa: E402  the kit's figures and the density check
+import pa_out_fill as PF  # noqa: E402  the fill
 
 OUT = globals().get("out", "build/gds")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -43,6 +51,11 @@ DEV = {
     "xcc": ("cmim", {"w": "50u", "l": "50u"}), "xcvb": ("cmim", {"w": "10u", "l": "10u"}),
     "xrdmp": ("rppd", {"w": "40u", "l": "0.5u", "b": "0"}), "xcd": ("cmim", {"w": "40u", "l": "40u"}),  # xcd1..4
 }
+# the largest average current of each MOS [mA]: the cascode carries IREF, the clamps sink it
+# while off (xmcl) or while VDDIO is missing (xmcv); the follower its sink and the stages' base
+# currents at 2.0 mA a unit, the switch that and the cascode gate's feed
+MOS_I = {"xmc": ST.IREF, "xmcl": ST.IREF, "xmcv": ST.IREF, "xmf": 0.6, "xmsw": 0.7, "xmd": 0.15,
+         "xmsh3": 0.05}
 N_RB = 10              # R_B units (vb to b); R_ref is the array's middle unit
 RB_PITCH = 2.0         # rppd array pitch [um]
 PH_PER_UM = 0.8        # route inductance estimate [pH/um]
@@ -100,6 +113,48 @@ def via(x, y, lo, hi):
         box(METALS[i + 1], x - h - e_hi, y - h - e_hi, x + h + e_hi, y + h + e_hi)
 
 
+LAST = [0, 0, 0]   # the last Via1 array's count, columns and rows
+
+
+def cut_array(cut, x1, y1, x2, y2):
+    """The most cuts of one level that fit the box (both metals' enclosures inside it), centred;
+    returns their count. Via1-4: 0.22 um apart in arrays of up to 3 rows or 3 columns, else
+    0.29 (V1.b1, Vn.b1); TopVia1: 0.42 apart, 0.42 inside TopMetal1 (TV1.b, TV1.d)."""
+    if cut == "TV1":
+        a, inset, opts = 0.42, 0.42, [(0.84, None)]
+    else:
+        a, inset, opts = 0.19, 0.06, [(0.41, 3), (0.48, None)]
+    best = (0, 0, 0, 0)
+    for pitch, cap in opts:
+        nx = int((x2 - x1 - 2 * inset - a) / pitch + 1e-6) + 1
+        ny = int((y2 - y1 - 2 * inset - a) / pitch + 1e-6) + 1
+        if cap and nx > cap and ny > cap:
+            nx, ny = (nx, cap) if nx >= ny else (cap, ny)
+        if nx > 0 and ny > 0 and nx * ny > best[0]:
+            best = (nx * ny, nx, ny, pitch)
+    n, nx, ny, pitch = best
+    if cut == "V1":
+        LAST[:] = [n, nx, ny]
+    h = a / 2
+    cx0 = round(((x1 + x2) / 2 - (nx - 1) * pitch / 2) * 200) / 200   # on the 5 nm grid
+    cy0 = round(((y1 + y2) / 2 - (ny - 1) * pitch / 2) * 200) / 200
+    for i in range(nx):
+        for j in range(ny):
+            xc, yc = cx0 + i * pitch, cy0 + j * pitch
+            box(cut, xc - h, yc - h, xc + h, yc + h)
+    return n
+
+
+def stack(x1, y1, x2, y2, lo, hi):
+    """Metal plates lo..hi over the box, each level joined by a cut array; {cut: count}."""
+    n = {}
+    for i in range(METALS.index(lo), METALS.index(hi)):
+        box(METALS[i], x1, y1, x2, y2)
+        box(METALS[i + 1], x1, y1, x2, y2)
+        n[CUTS[i]] = cut_array(CUTS[i], x1, y1, x2, y2)
+    return n
+
+
 def label(layer, text, x, y):
     top.shapes(L[layer + "t"]).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
 
@@ -109,7 +164,7 @@ DROPS = []   # (x, y1, y2, net): every Metal2 drop, checked for clashes at the e
 
 def drop(x, y1, y2, net, w=0.4):
     box("M2", x - w / 2, y1, x + w / 2, y2)
-    DROPS.append((x, min(y1, y2), max(y1, y2), net))
+    DROPS.append((x, min(y1, y2), max(y1, y2), net, w))
 
 
 def mos(key, x, y, pmos=False):
@@ -124,20 +179,46 @@ def mos(key, x, y, pmos=False):
     xs = [x + 0.07 + k * pitch for k in range(ng + 1)]
     ev, od = xs[0::2], xs[1::2]
     right = xs[-1] + 0.16
-    # sources: down to a bar; drains: up to a bar
+    # sources: down to a bar; drains: up to a bar. Every strip also runs on Metal2 (0.59 um,
+    # a Via1 column along it; Metal3 too on a single-finger device that carries milliamps) to
+    # Metal2 (and Metal3) bars 1 um wide: the strips' current is the device's over its fingers
     for s in ev:
         box("M1", s, y - 0.5, s + 0.16, y)
     for d in od:
         box("M1", d, y + wf, d + 0.16, y + wf + 0.8)
-    sx = right + (2.9 if pmos else 1.0)
+    sx = right + (2.9 if pmos else 1.4 if ng == 1 and MOS_I[key] > 1.0 else 1.0)
     box("M1", ev[0], y - 0.8, sx + 0.2, y - 0.5)
     box("M1", od[0], y + wf + 0.5, od[-1] + 0.16, y + wf + 0.8)
+    straps = ["M2", "M3"] if ng == 1 and MOS_I[key] > 1.0 else ["M2"] if MOS_I[key] > 0.3 else []
+    ncut = {}
+    for k, xk in enumerate(xs if straps else []):
+        src = k % 2 == 0
+        box("M1", xk - 0.07, y, xk + 0.23, y + wf)
+        y1, y2 = (y - 1.5, y + wf) if src else (y, y + wf + 1.5)
+        for i, m in enumerate(straps):
+            box(m, xk + 0.08 - 0.295, y1, xk + 0.08 + 0.295, y2)
+            ncut[CUTS[i]] = cut_array(CUTS[i], xk + 0.08 - 0.15, y + 0.1, xk + 0.08 + 0.15, y + wf - 0.1)
+    for m in straps:
+        box(m, ev[0] + 0.08 - 0.295, y - 1.5, sx + 0.5, y - 0.5)
+        box(m, od[0] + 0.08 - 0.295, y + wf + 0.5, od[-1] + 0.08 + 0.295, y + wf + 1.5)
+    if len(straps) > 1:   # the bars' Via2 arrays
+        cut_array("V2", ev[0] + 0.08 - 0.295, y - 1.5, sx + 0.5, y - 0.5)
+        cut_array("V2", od[0] + 0.08 - 0.295, y + wf + 0.5, od[-1] + 0.08 + 0.295, y + wf + 1.5)
+    i_strip = MOS_I[key] * (1 if ng == 1 else 2 / ng)
+    for c_, n_ in ncut.items():
+        ST.cuts(f"{key}, a strip", f"{c_} column", i_strip, c_, n_)
+    if not straps:
+        ST.line(f"{key}, its bars", "Metal1 bar (its strips' own)", MOS_I[key], "M1", 0.3)
+    for m in straps:
+        ST.line(f"{key}, a strip", f"{m} strap", i_strip / len(straps), m, 0.59)
+        ST.line(f"{key}, its bars", f"{m} bar", MOS_I[key] / len(straps), m, 1.0)
     # gates: poly bar over the finger ends, contact at the left
     box("GatPoly", x - 0.9, y + wf + 0.18, xs[-1] - 0.11, y + wf + 0.48)
     box("Cont", x - 0.73, y + wf + 0.25, x - 0.57, y + wf + 0.41)
     box("M1", x - 0.9, y + wf + 0.2, x - 0.4, y + wf + 0.46)
-    t = {"g": (x - 0.65, y + wf + 0.33), "d": ((od[0] + od[-1] + 0.16) / 2, y + wf + 0.65),
-         "s": (sx, y - 0.65)}
+    dy = 1.0 if straps else 0.65    # the terminals on the Metal2 bars, else on Metal1
+    t = {"g": (x - 0.65, y + wf + 0.33), "d": ((od[0] + od[-1] + 0.16) / 2, y + wf + dy),
+         "s": (sx, y - dy), "m2": bool(straps)}
     if pmos:   # n-well tap beside the last strip, tied to the sources
         tx = right + 1.0
         c = ly.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
@@ -175,46 +256,77 @@ QX = XA + EXT + GAP
 XB = QX + GAP
 XDE = XB + EXT + GAP
 row = [("xqd", XDW, 0), ("xq3a", XA, EXT), ("xqref", QX, 0), ("xq3b", XB, EXT), ("xqd", XDE, 0)]
+YC, YB1 = 4.6, 2.45              # the stacks' outer edge and the base Metal1 plate's, off YR
+YU, YT = 1.6, 1.9                # the upper plates' and the TopMetal1 buses' inner edges, off YR
+YE, YE3 = 0.8, 0.6               # the emitter strips' half heights: Metal2, Metal3-5
+YL = 5.4                         # the emitter landings' bottom, off YR
+ROW1 = {}                        # per device: the collector Via1 array's columns
+STACKS = {}                      # per device: {cut: count} of collector, base and emitter
 for key, x, ext in row:
     place(key, x, YR)
-    # identical metal over every device: at each emitter, a Metal1 tab off the collector strip
-    # (up) and off the base strip (down), each with a via stack to Metal5 (to TopMetal1 on the
-    # halves); a Metal3 pad over the emitter strip with Via2 (Via3 to the bus on the halves).
-    # No strips run beside the emitter strip: they tripled the base and collector capacitance.
-    cy2 = 1.46 if ext else 1.25
-    box("M3", x - 0.925, YR - 0.6, x + ext + 0.925, YR + 0.6)
-    for k in range(round(ext / 1.85) + 1):
-        xk = x + k * 1.85
-        box("M1", xk - 0.205, YR + cy2 - 0.1, xk + 0.205, YR + 2.3)
-        box("M1", xk - 0.205, YR - 1.75, xk + 0.205, YR - 1.12)
-        for yk, yt in ((YR + 2.05, YR + YBUS), (YR - 1.5, YR - YBUS)):
-            via(xk, yk, "M1", "M5")
-            if ext:   # TopVia1 set outward on a Metal5 tab, its pad inside the bus
-                box("M5", xk - 0.31, min(yk, yt) - 0.205, xk + 0.31, max(yk, yt) + 0.205)
-                via(xk, yt, "M5", "TM1")
-        for dx in (-0.6, 0.0, 0.6):
-            xx = xk + dx
-            if dx == 0.6 and xk > x + ext - 0.1 or dx == -0.6 and k == 0 or not ext and dx:
-                continue
-            box("V2", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
-            if ext:
-                box("V3", xx - 0.095, YR - 0.095, xx + 0.095, YR + 0.095)
+    # identical metal over every device to Metal3, per emitter column: the collector strip
+    # widened to a Metal1-Metal3 plate up to YC, the base strip to a Metal1 plate down to YB1
+    # and Metal2-Metal3 to YB2, the emitter strip (Metal2) and a Metal3 strip over it, each
+    # level joined by the largest cut array that fits. The halves go on to Metal5 (Metal4-5
+    # strips over the emitters) and up TopVia1 arrays to the TopMetal1 buses.
+    hi = "M5" if ext else "M3"
+    x1, x2 = x - 0.925, x + ext + 0.925
+    ycs = 1.02 if ext else 1.01
+    box("M1", x1, YR + ycs, x2, YR + YC)
+    box("M2", x1, YR + 1.05, x2, YR + YC)
+    c = {"V1": cut_array("V1", x1, YR + 1.05, x2, YR + YC)}
+    ROW1[key] = LAST[1]
+    c.update(stack(x1, YR + YU, x2, YR + YC, "M2", hi))
+    box("M1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.02)
+    box("M2", x1 - 0.05, YR - YC, x2 + 0.05, YR - 1.3)     # Metal2 nearer: three Via1 rows
+    b = {"V1": cut_array("V1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.3)}
+    b.update(stack(x1 - 0.05, YR - YC, x2 + 0.05, YR - YU, "M2", hi))
+    box("M2", x1, YR - YE, x2, YR + YE)
+    e = stack(x1, YR - YE3, x2, YR + YE3, "M2", hi)
+    if ext:
+        c["TV1"] = cut_array("TV1", x1, YR + YT, x2, YR + YC)
+        b["TV1"] = cut_array("TV1", x1, YR - YC, x2, YR - YT)
+    STACKS[key] = (c, b, e)
     # substrate ring: contacts on its bottom segment (none on the top one, by the collector)
     k = x - 2.9
     while k <= x + ext + 2.9:
         box("Cont", k - 0.08, YR - 2.96, k + 0.08, YR - 2.8)
         k += 0.4
 XW, XE = X0, XDE + 3.35
-box("M1", XW - 1.2, YR - 3.08, XE, YR - 2.68)                  # the ring strap (gnd)
+# the ground plane (gnd) under the row's south half: Metal1 from the ring strap down to YL,
+# under the emitter landings (below)
+box("M1", XW - 1.2, YR - YL, XE, YR - 2.68)
 # buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
-# substrate), 6.9 um apart (the base-collector coupling adds to X2), emitter on Metal4
+# substrate) over the stacks' TopVia1 arrays, 2.4 um apart (the base-collector coupling adds
+# to X2); the base bus runs on west to the R_B feed's riser
 BX1, BX2 = XA - 0.85, XB + EXT + 0.85
-box("TM1", BX1, YR + YBUS - 0.85, BX2, YR + YBUS + 0.85)       # collector bus c
-box("TM1", BX1, YR - YBUS - 0.85, BX2, YR - YBUS + 0.85)       # base bus b
-box("M4", BX1, YR - 0.9, BX2, YR + 0.9)                        # emitter bus e3
-label("TM1", "c", QX, YR + YBUS)
-label("TM1", "b", QX, YR - YBUS)
-label("M4", "e3", QX, YR)
+XRB = XW - 2.6                   # the R_B feed's riser, west of the row
+box("TM1", BX1, YR + YT, BX2, YR + YC)                        # collector bus c
+box("TM1", XRB - 0.82, YR - YC, BX2, YR - YT)                  # base bus b
+label("TM1", "c", QX, YR + (YT + YC) / 2)
+label("TM1", "b", QX, YR - (YT + YC) / 2)
+# the emitter return: each half's emitter strips (Metal2-5) run on past both its ends into
+# a landing in the gap beside it (Metal2-5, cut arrays on every level, down to YL over the
+# ground plane). LVS: e3 and gnd are separate pins of pa_out, as in the schematic, because
+# the emitter return's inductance and resistance (le3, re3 in circuit/stage3.spice) sit
+# between them: the landings' Metal2 lies over the Metal1 plane, and the Via1 arrays that join
+# them are the level above's (pa3_le and pa3_re hold the drawn path to that join).
+QCX = QX - 1.75                  # Qref's collector drop (Metal2, then Metal4), west of Qref
+QBX = QX + 1.55                  # Qref's base drop (Metal2), east of Qref
+LAND = {"w": (XDW + 1.775, XA - 1.775), "aq": (XA + EXT + 1.775, QCX - 0.75),
+        "qb": (QX + 2.45, XB - 1.775), "e": (XB + EXT + 1.775, XDE - 1.775)}
+LCUTS = {}
+for n, (lx1, lx2) in LAND.items():
+    box("M2", lx1, YR - YL, lx2, YR + YE)
+    LCUTS[n] = stack(lx1, YR - YL, lx2, YR + YE3, "M2", "M3")
+    LCUTS[n].update(stack(lx1, YR - YE3, lx2, YR + YE3, "M3", "M5"))
+for xh, (wl, el) in ((XA, ("w", "aq")), (XB, ("qb", "e"))):
+    for m in ("M2", "M3", "M4", "M5"):
+        h = YE if m == "M2" else YE3
+        box(m, LAND[wl][0], YR - h, LAND[el][1], YR + h)
+for m in ("M4", "M5"):   # the halves' returns joined over Qref (its own stacks stop at Metal3)
+    box(m, LAND["aq"][0], YR - YE3, LAND["qb"][1], YR + YE3)
+label("M2", "e3", sum(LAND["aq"]) / 2, YR - 4.4)
 # the dummies: collector, base and emitter to the ring strap on their outer side
 for x, sgn in ((XDW, -1), (XDE, 1)):
     xb = x + sgn * 1.4
@@ -223,14 +335,15 @@ for x, sgn in ((XDW, -1), (XDE, 1)):
     box("M2", x, YR - 0.5, xb + sgn * 0.2, YR + 0.5)
     box("V1", xb - 0.095, YR - 0.095, xb + 0.095, YR + 0.095)
     box("M1", xb - 0.2, YR - 3.08, xb + 0.2, YR + 1.25)
-# Qref: collector out west (qc), base out east (qb), emitter to the ring strap (gnd)
-QCX = QX - 1.7
-box("M2", QCX - 0.2, YR + 1.85, QX, YR + 2.25)
-QBX = QX + 1.55
-box("M2", QX, YR - 1.7, QBX + 0.2, YR - 1.3)
-box("M2", QX + 0.925, YR - 0.5, QX + 2.35, YR + 0.5)
-box("V1", QX + 2.055, YR - 0.095, QX + 2.245, YR + 0.095)
-box("M1", QX + 1.95, YR - 3.08, QX + 2.35, YR + 0.2)
+# Qref: collector out west (qc), base out east (qb), emitter east on a Metal2 tab with a
+# Via1 array (16 cuts: its path then matches a stage-3 unit's emitter path within 0.1 ohm) to
+# a Metal1 strap 2.15 um wide, down into the ground plane (gnd)
+box("M2", QCX - 0.5, YR + 1.85, QX, YR + 2.85)
+box("M2", QX, YR - 2.3, QBX + 0.5, YR - 1.3)
+box("M2", QX + 0.925, YR - 0.785, QX + 2.2, YR + 0.77)
+box("M2", QX + 1.2, YR + 0.77, QX + 2.2, YR + 2.5)        # up beside the collector plate
+QE_CUTS = cut_array("V1", QX + 1.2, YR - 0.785, QX + 2.2, YR + 2.5)
+box("M1", QX + 1.2, YR - 2.68, QX + 3.35, YR + 2.5)
 
 # ======== X2 north of the row: top plate in, bottom plate out ========
 X2S = um("xc23")
@@ -272,11 +385,9 @@ for i, u in enumerate(units):
 RBOT = rb[0][1][1]
 box("M1", rb[0][1][0] - 0.23, RBOT - 0.4, rb[-1][1][0] + 0.23, RBOT + 0.15)   # vb bar
 # the R_B tops on a Metal3 strip (west to the shunt), up to the base bus between half A and Qref
-RBW = X0 + 8.0 + 0.98
-box("M3", RBW - 0.3, RTOP - 0.3, rb[-2][2][0] + 0.3, RTOP + 0.3)
-XAQ = (XA + EXT + QX) / 2             # between half A and Qref
-box("M3", XAQ - 0.3, RTOP, XAQ + 0.3, YR - YBUS)
-via(XAQ, YR - YBUS, "M3", "TM1")
+box("M3", XRB - 0.3, RTOP - 0.3, rb[-2][2][0] + 0.3, RTOP + 0.3)
+box("M3", XRB - 0.3, RTOP, XRB + 0.3, YR - YBUS)
+via(XRB, YR - YBUS, "M3", "TM1")
 # m3: the R_B middles on a Metal3 strap, east to the injection MIM's Metal5 (mirror band)
 YM3 = ry + LEN["xrb3a"] + HEAD / 2
 XM3 = 131.1
@@ -285,30 +396,76 @@ via(XM3, YM3, "M3", "M5")
 
 # ======== channel: one Metal3 track a net, from its first tap to its last ========
 NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "vcd", "xz", "qc", "qb", "vddio", "enb_hv"]
-TY = {n: 136.5 + 1.4 * k for k, n in enumerate(NETS)}
+# the largest average current each net carries in the channel [mA]: IREF (Qref's collector,
+# and the clamps' while off or while VDDIO is missing) on iref, qc and gnd; the follower with
+# its supply (the stages' base currents at 2.0 mA a unit, the fixed sink) on vb, vsw, vddio
+NET_I = {"gnd": ST.IREF, "iref": ST.IREF, "qc": ST.IREF, "vb": 0.7, "vsw": 0.7, "vddio": 0.7,
+         "vg": 0.15, "vccd": 0.15, "vcd": 0.0, "xz": 0.0, "qb": 0.05, "enb_hv": 0.0}
+TW = {n: 1.4 if i > 1.0 else 0.5 for n, i in NET_I.items()}          # track widths
+def wfor(i):
+    """A drop's and its tap's width for i mA: Metal2 at 2 mA/um, Via2 at 0.4 mA a cut."""
+    return 1.0 if i > 1.0 else 0.8 if i > 0.4 else 0.4
+
+
+DW = {n: wfor(i) for n, i in NET_I.items()}   # drop widths
+TY, _y = {}, 136.5 - 0.25
+for n in NETS:
+    TY[n] = _y + TW[n] / 2
+    _y += TW[n] + 0.8
 TAPS = {n: [] for n in NETS}
 
 
-def tap(x, net, hi="M3"):
-    """A via onto net's track at x: from Metal2, or from the track up to metal hi."""
+def tap(x, net, hi="M3", i=None, w=None):
+    """A Via2 array onto net's track at x from a drop (as wide as the drop), or a via from the
+    track up to metal hi."""
     TAPS[net].append(x)
-    via(x, TY[net], "M2", "M3") if hi == "M3" else via(x, TY[net], "M3", hi)
+    if hi != "M3":
+        return via(x, TY[net], "M3", hi)
+    w, tw = wfor(NET_I[net] if i is None else i) if w is None else w, TW[net]
+    box("M2", x - w / 2, TY[net] - tw / 2, x + w / 2, TY[net] + tw / 2)
+    box("M3", x - w / 2, TY[net] - tw / 2, x + w / 2, TY[net] + tw / 2)
+    n = cut_array("V2", x - w / 2, TY[net] - tw / 2, x + w / 2, TY[net] + tw / 2)
+    ST.cuts(f"{net}, a tap at x {x:.1f}", "Via2 array onto its track", NET_I[net] if i is None else i, "V2", n)
 
 
-def up(pt, net, m1=True):
-    """Take a terminal at pt (on Metal1, else Metal2) on a Metal2 drop to its net's track."""
+def up(pt, net, m1=True, i=None, w=None):
+    """Take a terminal at pt (on Metal1, else Metal2) on a Metal2 drop to its net's track;
+    i: the terminal's current [mA] (the net's by default)."""
+    i = NET_I[net] if i is None else i
+    w = wfor(i) if w is None else w
     if m1:
-        via(pt[0], pt[1], "M1", "M2")
-    drop(pt[0], pt[1], TY[net], net)
-    tap(pt[0], net)
+        for m in ("M1", "M2"):
+            box(m, pt[0] - max(w, 0.41) / 2, pt[1] - 0.205, pt[0] + max(w, 0.41) / 2, pt[1] + 0.205)
+        n = cut_array("V1", pt[0] - max(w, 0.41) / 2, pt[1] - 0.205, pt[0] + max(w, 0.41) / 2, pt[1] + 0.205)
+        ST.cuts(f"{net}, a drop at x {pt[0]:.1f}", "Via1 from the terminal", i, "V1", n)
+    drop(pt[0], pt[1], TY[net], net, w)
+    ST.line(f"{net}, a drop at x {pt[0]:.1f}", "Metal2 drop", i, "M2", w)
+    tap(pt[0], net, i=i)
 
 
 # drops from above: qc, qb, vb (array bar), gnd (ring strap, west end)
-up((QCX, YR + 2.25), "qc", m1=False)
+# qc (IREF): Metal2 down past the row, then Metal4 over the R_B array (whose via stacks hold
+# Metal2 pads 2 um apart) to its track, 1 um wide, cut arrays at both joints
+box("M2", QCX - 0.5, YR - YL, QCX + 0.5, YR + 2.35)
+for m in ("M3", "M4"):
+    box(m, QCX - 0.5, YR - YL, QCX + 0.5, YR - YL + 2.0)
+box("M4", QCX - 0.5, TY["qc"] - TW["qc"] / 2, QCX + 0.5, YR - YL + 2.0)
+for k in ("V2", "V3"):
+    ST.cuts("qc, down past the row", f"{k} array", NET_I["qc"], k,
+            cut_array(k, QCX - 0.5, YR - YL, QCX + 0.5, YR - YL + 2.0))
+ST.line("qc, down past the row", "Metal2, then Metal4", NET_I["qc"], "M2", 1.0)
+box("M3", QCX - 0.5, TY["qc"] - TW["qc"] / 2, QCX + 0.5, TY["qc"] + TW["qc"] / 2)
+ST.cuts("qc, onto its track", "Via3 array", NET_I["qc"], "V3",
+        cut_array("V3", QCX - 0.5, TY["qc"] - TW["qc"] / 2, QCX + 0.5, TY["qc"] + TW["qc"] / 2))
+TAPS["qc"].append(QCX)
 up((QBX, YR - 1.3), "qb", m1=False)
 up((rb[1][1][0] + 1.0, RBOT - 0.12), "vb")
-GX = XW - 0.8
-up((GX, YR - 2.88), "gnd")
+GX = XW - 0.6
+drop(GX, YR - 2.68, TY["gnd"], "gnd", DW["gnd"])
+tap(GX, "gnd")
+ST.cuts("gnd, into the ground plane", "Via1 array", NET_I["gnd"], "V1",
+        cut_array("V1", GX - 0.5, YR - YL, GX + 0.5, YR - 2.68))
+label("M1", "gnd", XE - 2.0, YR - 4.0)   # the GND pin, on the ground plane
 
 # shunt xmsh3 west of the array under the base bus: drain to b, gate enb_lv, source gnd
 SHX, SHY = X0 + 8.0, YR - 9.3
@@ -316,7 +473,7 @@ t, _ = mos("xmsh3", SHX, SHY)
 via(t["d"][0], t["d"][1], "M1", "M3")
 box("M3", t["d"][0] - 0.3, t["d"][1], t["d"][0] + 0.3, RTOP)
 label("M1", "enb_lv", t["g"][0], t["g"][1])
-box("M1", GX - 0.3, t["s"][1] - 0.15, t["s"][0] + 0.2, t["s"][1] + 0.15)
+box("M1", GX - 0.3, t["s"][1] - 0.15, t["s"][0] + 0.2, t["s"][1] + 0.35)
 via(GX, t["s"][1], "M1", "M2")
 
 # ======== mirror band: terminals up to the channel ========
@@ -330,32 +487,37 @@ via(41.0, RAIL, "M1", "M5")
 MOS_NETS = {"xmsw": (10.0, "vsw", "enb_hv", "vddio"), "xmd": (24.0, "vg", "vg", "vccd"),
             "xmc": (30.0, "iref", "vg", "qc"), "xmf": (38.0, "vsw", "iref", "vb"),
             "xmcl": (51.0, "iref", "enb_hv", "gnd"), "xmcv": (57.0, "gnd", "vg", "iref")}
+RES_I = {"xrd": 0.15, "xrs": 0.35, "xrz": 0.0, "xrdmp": 0.0}   # their DC currents [mA]
 RES_NETS = {"xrd": (19.0, "vsw", "vg", 1.2), "xrs": (46.0, "vb", "gnd", 1.5),
             "xrz": (67.0, "iref", "xz", 2.6), "xrdmp": (80.0, "vccd", "vcd", 20.8)}
 for key, (x, *nets) in MOS_NETS.items():       # a PMOS's well is on its source
     wf = um(key, "w") / int(DEV[key][1]["ng"])
     t, _ = mos(key, x, BTOP - wf - 0.8, pmos=DEV[key][0].startswith("pmos"))
     for term, net in zip("dgs", nets):
-        up(t[term], net)
+        up(t[term], net, m1=term == "g" or not t["m2"], i=0.0 if term == "g" else MOS_I[key])
 for key, (x, tnet, bnet, off) in RES_NETS.items():
     w, l = um(key, "w"), um(key)
     b_, t_ = rppd(key, x, BTOP - l - 0.43)
-    up(t_, tnet)
+    up(t_, tnet, i=RES_I[key])
     box("M1", b_[0] - w / 2 + 0.02, b_[1] - 0.15, b_[0] + off + 0.2, b_[1] + 0.15)
-    up((b_[0] + off, b_[1]), bnet)
+    up((b_[0] + off, b_[1]), bnet, i=RES_I[key])
 # Qref's ripple share xcrep: top plate vccd (TopMetal1 up to its track), bottom plate qb
 # (a Metal5 tab north of the plate, up on a Metal2 drop)
 CRX, CRY, CRS = QBX - 2.7, 118.0, um("xcrep")
 place("xcrep", CRX, CRY)
-box("TM1", CRX + 0.18, CRY + CRS - 0.5, CRX + 1.82, TY["vccd"] + 0.82)
+box("TM1", CRX - 0.5, CRY + CRS - 0.5, CRX + 2.5, TY["vccd"] + 0.82)
 tap(CRX + 1.0, "vccd", "TM1")
+# the vccd pin on this TopMetal1: the VCC route lands here and carries stage 3's current on
+# to the match stubs' feeds (circuit/stage3.spice)
+label("TM1", "vccd", CRX + 1.0, TY["vccd"])
+ST.line("vccd pin", "TopMetal1 (stage 3's current)", ST.I3, "TM1", 3.0)
 box("M5", QBX - 0.31, CRY + CRS, QBX + 0.31, CRY + CRS + 1.7)
 via(QBX, CRY + CRS + 1.4, "M2", "M5")
 drop(QBX, CRY + CRS + 1.4, TY["qb"], "qb")
 # stage 3's cold injection: xri3 from vccd (top, up to its track) to xci3's top plate (p3, a
 # via stack to TopMetal1 at its foot); xci3's bottom plate (m3) up on Metal5 to the m3 strap
 b_, t_ = rppd("xri3", 122.0, BTOP - um("xri3") - 0.43)
-up(t_, "vccd")
+up(t_, "vccd", i=0.0)
 via(b_[0], b_[1], "M1", "TM1")
 CIX, CIY, CIS = XM3 - um("xci3") / 2, b_[1] - 1.0, um("xci3")
 place("xci3", CIX, CIY)
@@ -395,24 +557,31 @@ tap(142.0, "gnd", "M5")
 
 # the tracks, the ports' labels at their west ends
 for n, xs in TAPS.items():
-    box("M3", min(xs) - 0.5, TY[n] - 0.25, max(xs) + 0.5, TY[n] + 0.25)
-    if n in ("gnd", "vb", "iref", "vccd", "vddio", "enb_hv"):
+    box("M3", min(xs) - 0.5, TY[n] - TW[n] / 2, max(xs) + 0.5, TY[n] + TW[n] / 2)
+    ST.line(f"{n}, its track", "Metal3", NET_I[n], "M3", TW[n])
+    if n in ("vb", "iref", "vddio", "enb_hv"):
         label("M3", n, min(xs), TY[n])
 
 # ======== checks, outputs ========
 for i, a in enumerate(DROPS):
     for b in DROPS[i + 1:]:
-        if abs(a[0] - b[0]) < 0.8 and a[1] < b[2] and b[1] < a[2] and a[3] != b[3]:
+        if abs(a[0] - b[0]) < (a[4] + b[4]) / 2 + 0.24 and a[1] < b[2] and b[1] < a[2] and a[3] != b[3]:
             raise RuntimeError(f"drops clash: {a} {b}")
 # ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
 HALF_C = [XA + EXT / 2, XB + EXT / 2]   # the halves' emitter centroids
+YBM = (YT + YC) / 2                      # the TopMetal1 buses' centre lines, off YR
+YJ = 4.4                                 # the join's centre under each landing, off YR
+LEND = {h: [abs(h - sum(LAND[n]) / 2) + YJ for n in ns]
+        for h, ns in ((HALF_C[0], ("w", "aq")), (HALF_C[1], ("qb", "e")))}
+LE_EFF = 1 / sum(1 / l for ls in LEND.values() for l in ls)
 ROUTES = {   # name: (length to one half [um], halves in parallel, what)
-    "pa3_lb": (abs(HALF_C[0] - QX) + YBUS - 1.14, 2,
+    "pa3_lb": (abs(HALF_C[0] - QX) + YBM - 1.14, 2,
                "base: b pin on the TopMetal1 base bus over Qref, to a half's base strip"),
-    "pa3_lc": (abs(HALF_C[0] - QX) + YBUS - 1.24, 2,
+    "pa3_lc": (abs(HALF_C[0] - QX) + YBM - 1.24, 2,
                "collector: c pin on the TopMetal1 collector bus over Qref, to a half's collector strip"),
-    "pa3_le": (abs(HALF_C[0] - QX), 2,
-               "emitter: e3 pin on the Metal4 emitter bus over Qref, to a half's emitters"),
+    "pa3_le": (LE_EFF, 1,
+               "emitter: each half's emitter strips to the landings at both its ends and down "
+               "each landing to the join over the ground plane, the four paths in parallel"),
     "pa3_lx2a": (X2S / 2, 1, "X2 strap, input side: in pin at the top plate's centre, to its edge"),
     "pa3_lx2b": (X2S / 2, 1, "X2 strap, output side: out pin at the bottom plate's centre, to its edge"),
 }
@@ -428,14 +597,14 @@ for k, (um, par, what) in ROUTES.items():
     lines.append(f"* {k}: {what}; {um:.2f} um" + (f", {par} in parallel" if par > 1 else ""))
 lines.append(".param " + " ".join(f"{k}={PH_PER_UM * um / par * 1e-12:.4e}"
                                   for k, (um, par, _) in ROUTES.items()))
-# ---- series resistance at stage 3's pins (via stacks and narrow routes, halves in parallel) ----
-# STAND-IN: the resistance budget of design review W4 (0.3 ohm at the base pin, 0.3 ohm at the
-# collector pin, 0.1 ohm in the emitter), not yet computed from this drawing's stacks and routes.
-RES = {"pa3_rb": (0.3, "base: W4 budget stand-in"), "pa3_rc": (0.3, "collector: W4 budget stand-in"),
-       "pa3_re": (0.1, "emitter: W4 budget stand-in")}
-for k, (r, what) in RES.items():
-    lines.append(f"* {k}: {what}; {r:.3f} ohm")
-lines.append(".param " + " ".join(f"{k}={r:.4f}" for k, (r, _) in RES.items()))
+# ---- stage 3's series resistance and every path's current density (layout/pa_out_stacks.py) ----
+RES, R_UNIT, BUDGET = ST.stage3(globals())
+over = ST.table()
+print("* stage 3 series resistance: " + ", ".join(f"{k} {r:.3f} ohm (budget {BUDGET[k]})" for k, (r, _) in RES.items()))
+print("* per unit: " + ", ".join(f"{k} {v:.2f} ohm" for k, v in R_UNIT.items()))
+refused = [r for r in over if "PCell's own" not in r[0] and r[0] not in ST.OPEN]
+if refused:
+    raise RuntimeError(f"current density over the kit's limit on {len(refused)} paths: {refused}")
 lk = max(ROUTES, key=lambda k: ROUTES[k][0])
 lines.append(f"* longest route: {lk}, {ROUTES[lk][0]:.2f} um ({ROUTES[lk][2].split(':')[0]})")
 # ---- centre spacings for the thermal review (emitter centroids; review/thermal.sp) ----
@@ -446,6 +615,10 @@ lines.append(".param " + " ".join(f"{k}={abs(cen[a] - cen[b]):.2f}" for k, (a, b
 with open(os.path.join(ROOT, "layout", "pa_out_routes.spice"), "w") as f:
     f.write("\n".join(lines) + "\n")
 print("\n".join(lines[6:]))
+# ---- fill (layout/pa_out_fill.py): none over the RF core (stage 3's row, X2 and buses) ----
+CORE = pya.DBox(XRB - 1.5, YR - YL - 0.3, XE + 1.0, X2Y + X2S + 1.0)
+dens = PF.fill(ly, top, CORE)
+print("* fill, share of the cell's box: " + ", ".join(f"{l}/{d} {v * 100:.1f}%" for (l, d), v in dens.items()))
 os.makedirs(OUT, exist_ok=True)
 ly.write(os.path.join(OUT, "pa_out.gds"))
 print("wrote", os.path.join(OUT, "pa_out.gds"))
