@@ -15,6 +15,16 @@
 #   make crossings  each block's shortest benches once at the crossings of the specification's
 #                 ranges (review/review.toml: slow_cold, fast and hot at low supply, passives
 #                 against transistors both ways); the log is build/crossings.log. Outside CI.
+#   make integrator  the integrator's review runs (review/review.toml, review/datasheet.toml),
+#                 one bench at one corner at a time, on the circuit in the tree; the log is
+#                 build/integrator.log. Outside CI. Absolute maximum input power: bvcer (the
+#                 card's breakdown figures for a unit fed as built) at the five corners and
+#                 absmax at fast_cold (pin_abs_max_dbm, vce_peak_sat_v); S22 and Zin across
+#                 the band: rec_sp at the five corners, then review/s22_zin.py writes
+#                 doc/s22_zin.rst; IREF accuracy: sparam and p1db with the IREF pin's current
+#                 at 0.9 and 1.1 times irefsrc's own nominal (iref_sparam, iref_p1db) at
+#                 slow_hot and fast_cold; the rail's load steps: railstep at tt, slow_hot and
+#                 fast_cold (gain_step_dev_db, gain_settle_ns)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -86,6 +96,30 @@ crossings: model
 	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
 	  signoff sim review/review.toml $$b --corner $$c 2>&1 || echo "crossings: $$b at $$c exited $$?"; \
 	done; done | tee build/crossings.log
+
+# The integrator's review runs. Each run keeps its folder build/signoff/integrator.BENCH.CORNER
+# (with .SCALE for the IREF runs); the rec_sp runs go where `make datasheet-records` puts them,
+# with commit.txt, since review/s22_zin.py reads them there.
+INTEGRATOR_LOG := build/integrator.log
+.PHONY: integrator
+integrator: layout model
+	@mkdir -p build
+	@rev=$$(git describe --always --dirty --abbrev=7); echo "== make integrator at $$rev" | tee $(INTEGRATOR_LOG); \
+	run() { signoff sim "$$@" -j 1 2>&1 || echo "integrator: $$* exited $$?"; }; \
+	for c in $(RECORD_CORNERS); do run review/review.toml bvcer --corner $$c \
+	  --out build/signoff/integrator.bvcer.$$c; done | tee -a $(INTEGRATOR_LOG); \
+	run review/review.toml absmax --corner fast_cold \
+	  --out build/signoff/integrator.absmax.fast_cold | tee -a $(INTEGRATOR_LOG); \
+	for c in $(RECORD_CORNERS); do o=build/signoff/datasheet.sim.rec_sp.$$c; \
+	  run review/datasheet.toml rec_sp --corner $$c --out $$o; echo $$rev > $$o/commit.txt; \
+	done | tee -a $(INTEGRATOR_LOG); \
+	$(PYTHON) review/s22_zin.py 2>&1 | tee -a $(INTEGRATOR_LOG); \
+	for c in slow_hot fast_cold; do for s in 0.9 1.1; do for b in iref_sparam iref_p1db; do \
+	  run review/review.toml $$b --corner $$c --at iref_scale=$$s \
+	    --out build/signoff/integrator.$$b.$$c.$$s; \
+	done; done; done | tee -a $(INTEGRATOR_LOG); \
+	for c in tt slow_hot fast_cold; do run review/review.toml railstep --corner $$c \
+	  --out build/signoff/integrator.railstep.$$c; done | tee -a $(INTEGRATOR_LOG)
 
 # Datasheet records on the transistors (review/datasheet.toml: signoff/algem.toml with record
 # benches added; pa_out extracted), one bench at one corner after another, outside CI. Each run

@@ -1,7 +1,9 @@
 Algem record sp_curves: S-parameter curves of the macro, 1 to 300 GHz, for the datasheet
 * What: the curves that doc/plots.py draws, written with wrdata into the run folder as
 * sp_curves.txt (one header line, then one row a frequency): frequency [Hz], |S21|, |S11|,
-* |S22| and |S12| [dB], S21's phase [deg], Rollett K and |Delta|. Printed: s21_peak_db and
+* |S22| and |S12| [dB], S21's phase [deg], Rollett K and |Delta|, and S11 and S22 as real and
+* imaginary parts (s11_re, s11_im, s22_re, s22_im; review/s22_zin.py makes the input impedance
+* from them). Printed: s21_peak_db and
 * f_peak_ghz (S21's greatest value on the 1 GHz grid and where), k_min_nominal and
 * delta_max_nominal (over 1-300 GHz at the nominal rail feed only; the sign-off row's k_min
 * and delta_max are the worst over the feed's range, benches/sparam.sp).
@@ -38,10 +40,14 @@ let s21_deg = 180 / 3.14159265358979 * ph(S_2_1)
 let dl = S_1_1 * S_2_2 - S_1_2 * S_2_1
 let delta = mag(dl)
 let k = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + delta^2) / (2 * mag(S_1_2 * S_2_1))
+let s11_re = real(S_1_1)
+let s11_im = imag(S_1_1)
+let s22_re = real(S_2_2)
+let s22_im = imag(S_2_2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata sp_curves.txt s21_db s11_db s22_db s12_db s21_deg k delta
+wrdata sp_curves.txt s21_db s11_db s22_db s12_db s21_deg k delta s11_re s11_im s22_re s22_im
 let s21_peak_db = vecmax(s21_db)
 let n = length(s21_db)
 let ipk = 0

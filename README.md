@@ -129,7 +129,12 @@ While designing, one bench at one corner: `signoff sim signoff/algem.toml BENCH 
 `make layout` draws pa_out (build/gds/pa_out.gds, never committed) and rewrites the generated
 route include; `make figures` its picture. `make design` re-runs the two design scripts (the
 matches on the stages with pa_out extracted); `make review` and `make crossings` run the review
-runs recorded in `doc/design_review.rst`. `make model` compiles `model/algem.va` into
+runs recorded in `doc/design_review.rst`. `make integrator` runs the review runs for the
+datasheet's ratings on the circuit in the tree, one at a time (log: build/integrator.log): the
+peak Vce against breakdown (review/bvcer.sp, review/absmax.sp), S22 and the input impedance
+from 125 to 145 GHz (rec_sp, then review/s22_zin.py writes doc/s22_zin.rst), sparam and p1db
+with IREF at 0.9 and 1.1 of its nominal (review/iref_scaled.py), and the gain while VCC steps
+by 100 mV (review/railstep.sp, review/railstep.py). `make model` compiles `model/algem.va` into
 build/model/algem.osdi (every bench of signoff/algem.toml loads it; the model bench fits and runs
 it); `make sweeps` runs the model's long sweeps, `make datasheet-records` and `make plots` the
 datasheet's runs and figures. CI (`.ci/run`) installs what it uses, prints the open items, runs
