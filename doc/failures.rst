@@ -359,6 +359,26 @@ Peak Vce at P1dB against breakdown (a check, no failure)
   1.68 V at fast_hot (1.66-1.74 V): met nominally; the highest fast_cold mismatch sample
   (1.84 V) is over it.
 
+The Vce limit's DC sweep let the unit heat itself
+  Cause: the sweep behind the 1.8 V limit above ran the unit with self-heating on, so at each
+  Vce it sat at that Vce's own DC temperature (about 2 mW, 23 K over ambient at 2 V); the
+  card's avalanche falls as the junction warms (tavc < 0), and this put the zero-base-current
+  point at 1.85 V at -20 C (the same sweep in review/bvcer.sp's fixture with self-heating on:
+  1.83 V at fast_cold, a /tmp run). An RF peak lasts picoseconds: the junction stays at its idle
+  temperature. review/bvcer.sp (at 1d17c13; the card alone, one unit at irefsrc's nominal, its
+  base through one R_B unit from a held VB, self-heating off at the idle junction's
+  temperature) gives the zero-base-current point at 1.78 V at fast_cold and 1.82 V at
+  fast_hot (runaway, Ic doubled, at 2.07 and 1.99 V), 1.75 and 1.74 V with the base held (no
+  R_B); the card's BVCEO by the specification's method (open base, Jc 0.3-0.75 mA/um2,
+  extrapolated) is 1.60 V at tt, the specification's typical, and 1.50 V at fast_cold.
+  Fix: the limit is stated as 1.7 V at the fast corners, under every one of those points
+  (review/absmax.sp says why). ``signoff sim review/review.toml absmax --corner fast_cold`` at
+  1d17c13, pa_out extracted: the peak reaches 1.7 V at -21.8 dBm available input, against the
+  input 1 dB point at -21.4 dBm on the same grid, so the sign-off row's peak Vce at P1dB
+  (1.73 V at fast_cold) is over it; in saturation it reaches 2.27 V. The card's avalanche is
+  one for every hbt corner; a part at the specification's 1.4 V BVCEO minimum would have every
+  figure about 0.2 V lower, which the limit does not cover.
+
 Stability between stages, pa_out alone, the extracted macro
 -----------------------------------------------------------
 

@@ -1,11 +1,11 @@
 Algem review railstep: the 135 GHz gain while the VCC source steps by 100 mV, down and back
 * What: how the gain holds while the baseband pulls the 1.2 V rail. A 135 GHz tone runs at
 * -30 dBm available (small signal at every corner) while the bench's VCC source steps by dv
-* with a 1 ns edge at 60 ns and steps back at 160 ns. dv is -100 mV when the corner's vdd is
+* with a 1 ns edge at 40 ns and steps back at 80 ns. dv is -100 mV when the corner's vdd is
 * 1.15 V or more (tt: 1.2 to 1.1 V and back; fast_cold: 1.3 to 1.2 V and back), else +100 mV
 * (slow_hot: 1.1 to 1.2 V and back), so the rail stays within its 1.1-1.3 V. The deck writes
 * railstep.txt (wrdata: time, the output v(rfout), the tone's EMF v(s), the VCC source v(vccs))
-* from 40 ns on; review/railstep.py (the bench's post script) forms the gain's envelope by
+* from 28 ns on; review/railstep.py (the bench's post script) forms the gain's envelope by
 * demodulating the output and the EMF over a sliding window of one period, and prints, over
 * both edges, gain_step_dev_db (the largest distance of the gain from its settled value after
 * an edge), gain_settle_ns (the time from an edge's start until the gain stays within 0.1 dB of
@@ -13,19 +13,22 @@ Algem review railstep: the 135 GHz gain while the VCC source steps by 100 mV, do
 * How: the fixture of benches/p1db.sp: VCC and VDDIO ramp from 0 over 2 ns through railfeed
 * (the step is taken in the bench's VCC source, before the rail feed), IREF from irefsrc (its
 * own nominal) on its own supply at {vddio}, EN rises at 3 ns through 1 kohm (100 ps edges), 50
-* ohm source and load. The tone starts at 30 ns (after the wake, about 20 ns) with a 1 ns ramp
+* ohm source and load. The tone starts at 25 ns (after the wake, about 20 ns) with a 1 ns ramp
 * of its amplitude. EN stays at the corner's {vdd} (it is driven from the baseband's own
 * logic, not the RF rail).
 * Integration: trapezoidal, trtol=1, steps capped at 10 ps as benches/p1db.sp (the tone sets
-* them finer). CPU at tt, one thread: see the run's log (cpu time line) at the commit that
-* runs it; 260 ns with the tone from 30 ns is the bulk (a few minutes a corner).
+* them finer). Length: each level lasts 40 ns, of which review/railstep.py takes the last
+* 10 ns as settled (and fails if the gain still moves there by over 0.05 dB). CPU: the tone
+* sets it, about 10-25 s a ns of tone on one thread (benches/p1db.sp, review/absmax.sp), so
+* 95 ns of tone is tens of minutes a corner; a first try at 60/160/260 ns was stopped as too
+* long.
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
-.param t1=60n t2=160n tedge=1n tstop=260n
+.param t1=40n t2=80n tedge=1n
 .param dv={vdd < 1.15 ? 0.1 : -0.1}
-* the tone: -30 dBm available, EMF amplitude sqrt(8 * 50 * P) = 20 mV, from 30 ns
-vamp amp 0 pwl(0 0 30n 0 31n 20m)
+* the tone: -30 dBm available, EMF amplitude sqrt(8 * 50 * P) = 20 mV, from 25 ns
+vamp amp 0 pwl(0 0 25n 0 26n 20m)
 bsig s 0 v = v(amp) * sin(2 * 3.14159265358979 * 135e9 * time)
 rs s rfin 50
 rl rfout 0 50
@@ -46,7 +49,7 @@ xdut rfin rfout vcc vddio iref en 0 algem
 .options method=trap trtol=1 reltol=1e-4
 .control
 save rfout s vccs
-tran 10p 260n 40n
+tran 10p 120n 28n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
