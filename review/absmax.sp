@@ -23,8 +23,8 @@ Algem review absmax: available input power at 135 GHz where stage 3's peak Vce r
 * VB, which the mirror's follower cannot sink. 1.7 V is under every one of those points at
 * the fast corners (the lowest, 1.74 V), and over the card's BVCEO by the base drive's margin.
 * (doc/design_review.rst took 1.8 V from a DC sweep with the unit self-heating at each Vce,
-* which put the zero-base-current point at 1.85 V at -20 C; at the idle junction temperature
-* it is 1.78 V.) The card's avalanche is the same at every hbt corner and sits at the
+* which put the zero-base-current point at 1.85 V at -20 C (1.83 V in review/bvcer.sp's
+* fixture with self-heating on); at the idle junction temperature it is 1.78 V.) The card's avalanche is the same at every hbt corner and sits at the
 * specification's typical BVCEO: a part at its 1.4 V minimum has every figure above about
 * 0.2 V lower, which this limit does not cover.
 * How: benches/p1db.sp's fixture and method in one run: VCC and VDDIO ramp from 0 over 2 ns
@@ -35,7 +35,7 @@ Algem review absmax: available input power at 135 GHz where stage 3's peak Vce r
 * level the fundamental is found by correlation with cos and sin over the last 20 whole
 * periods (148.1 ps), and the peak Vce is the greatest in the same window. Integration:
 * trapezoidal, trtol=1, no step cap (as benches/p1db.sp).
-* CPU at fast_cold, one thread: see the run's log (cpu time line) at the commit that runs it.
+* CPU at fast_cold, one thread: about 12 minutes (run at 1d17c13 beside one other run).
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
@@ -190,6 +190,5 @@ if ip > 1
   let op1db_in_dbm = lev[ip - 1] + x * (lev[ip] - lev[ip - 1])
   echo "op1db_in_dbm = $&op1db_in_dbm"
 end
-rusage cputime
 .endc
 .end
