@@ -163,7 +163,9 @@ def main():
     except BenchError as e:
         print(f"railstep: {e}", file=sys.stderr)
         return 1
-    d1 = "down" if vs[-1] > vs[len(vs) // 2] else "up"
+    # the first step is down when the level between the two steps is under the last level
+    vmid = np.interp(0.5 * (starts[0] + starts[1]), t, vs)
+    d1 = "down" if vs[-1] > vmid else "up"
     d2 = "up" if d1 == "down" else "down"
     for (gb, ga, dev, ts), name, t0 in zip(res, (d1, d2), starts):
         print(f"railstep: {name} step at {t0 * 1e9:.2f} ns: gain {gb:.3f} -> {ga:.3f} dB, "
