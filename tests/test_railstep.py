@@ -112,3 +112,22 @@ def test_table_round_trip(tmp_path):
     np.savetxt(p, np.column_stack([t, vo, ve, vs]), header="time vo ve vs", comments=" ")
     cols = railstep.read_table(str(p))
     assert np.allclose(cols[1], vo)
+
+
+def test_main_names_the_steps(tmp_path, monkeypatch, capsys):
+    # VCC down 100 mV at 60 ns (the gain falls 1 dB) and back at 160 ns
+    t, vo, ve, vs = synth(-1.0)
+    np.savetxt(tmp_path / "railstep.txt", np.column_stack([t, vo, ve, vs]),
+               header="time vo ve vs", comments=" ")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert railstep.main() == 0
+    figs = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)
+    assert abs(float(figs["gain_before_down_db"]) - 20.0) < 0.05
+    assert abs(float(figs["gain_after_down_db"]) - 19.0) < 0.05
+    assert abs(float(figs["gain_static_db"]) - 1.0) < 0.05
+    assert float(figs["gain_settle_ns"]) < 1.5
+
+
+def test_main_fails_without_a_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert railstep.main() == 1
