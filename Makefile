@@ -22,7 +22,7 @@
 #                 absmax at fast_cold (pin_abs_max_dbm, vce_peak_sat_v); S22 and Zin across
 #                 the band: rec_sp at the five corners, then review/s22_zin.py writes
 #                 doc/s22_zin.rst; IREF accuracy: sparam and p1db with the IREF pin's current
-#                 at 0.9 and 1.1 times irefsrc's own nominal (iref_sparam, iref_p1db) at
+#                 at 0.9, 1.0 and 1.1 times irefsrc's own nominal (iref_sparam, iref_p1db) at
 #                 slow_hot and fast_cold; the rail's load steps: railstep at tt, slow_hot and
 #                 fast_cold (gain_step_dev_db, gain_settle_ns)
 PYTHON  ?= python3
@@ -114,7 +114,7 @@ integrator: layout model
 	  run review/datasheet.toml rec_sp --corner $$c --out $$o; echo $$rev > $$o/commit.txt; \
 	done | tee -a $(INTEGRATOR_LOG); \
 	$(PYTHON) review/s22_zin.py 2>&1 | tee -a $(INTEGRATOR_LOG); \
-	for c in slow_hot fast_cold; do for s in 0.9 1.1; do for b in iref_sparam iref_p1db; do \
+	for c in slow_hot fast_cold; do for s in 0.9 1.0 1.1; do for b in iref_sparam iref_p1db; do \
 	  run review/review.toml $$b --corner $$c --at iref_scale=$$s \
 	    --out build/signoff/integrator.$$b.$$c.$$s; \
 	done; done; done | tee -a $(INTEGRATOR_LOG); \
