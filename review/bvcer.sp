@@ -23,8 +23,12 @@ Algem review bvcer: where one npn13G2 unit, fed as built, breaks down (the Vce l
 * node), since an RF peak lasts picoseconds and the junction stays at its idle temperature.
 * VB is held by a behavioural loop on the replica's collector current against the reference:
 * irefsrc (benches/lib/sources.spice, at its own nominal) into a 1.9 V bench node, so no
-* current is written here. CPU: under a second.
+* current is written here. R_B: the unit feed of cells/pa_out.spice (xrb3a*/xrb3b*, and
+* every core's), two rppd of w = 0.5 um in series, rb_l each (19 um today); when that feed is
+* resized, rerun with `--at rb_l=...` (and rb_w). CPU: under a second.
 .include benches/lib/sources.spice
+
+.param rb_w=0.5u rb_l=19u
 
 * the reference current: irefsrc's nominal into a bench node at the pin's 1.9 V
 vref refs 0 {vddio}
@@ -35,14 +39,14 @@ vro ro 0 dc 1.9
 bvb vb 0 v = 0.85 + 1e5 * (i(vro) + i(vcr))
 * the replica: Vce = {vdd}, base through one R_B unit (the two halves of 19 um each)
 vcr cr 0 dc {vdd}
-xrr1 vb mr 0 rppd w=0.5u l=19u b=0
-xrr2 mr br 0 rppd w=0.5u l=19u b=0
+xrr1 vb mr 0 rppd w={rb_w} l={rb_l} b=0
+xrr2 mr br 0 rppd w={rb_w} l={rb_l} b=0
 xqr cr br 0 0 npn13G2 Nx=1
 * the test unit fed as built: VB, the base current's probe, one R_B unit
 vct ct 0 dc {vdd}
 vsb vb tb0 dc 0
-xrt1 tb0 mt 0 rppd w=0.5u l=19u b=0
-xrt2 mt bt 0 rppd w=0.5u l=19u b=0
+xrt1 tb0 mt 0 rppd w={rb_w} l={rb_l} b=0
+xrt2 mt bt 0 rppd w={rb_w} l={rb_l} b=0
 xqt ctt bt 0 0 npn13G2 Nx=1 selft=0
 vict ct ctt dc 0
 * the test unit with its base held at the replica's base voltage (no R_B)
