@@ -19,9 +19,10 @@ Algem review railstep: the 135 GHz gain while the VCC source steps by 100 mV, do
 * Integration: trapezoidal, trtol=1, steps capped at 10 ps as benches/p1db.sp (the tone sets
 * them finer). Length: each level lasts 40 ns, of which review/railstep.py takes the last
 * 10 ns as settled (and fails if the gain still moves there by over 0.05 dB). CPU: the tone
-* sets it, about 10-25 s a ns of tone on one thread (benches/p1db.sp, review/absmax.sp), so
-* 95 ns of tone is tens of minutes a corner; a first try at 60/160/260 ns was stopped as too
-* long.
+* sets it (steps of about 0.17 ps): at 2bc57ea, one thread beside one other run, about 10
+* minutes at tt and slow_hot and 15 at fast_cold, and a 37 MB railstep.txt (540 k rows at tt);
+* a first try with levels of 100 ns (steps at 60 and 160 ns, to 260 ns) was stopped as too
+* long. In those runs the gain was within 0.1 dB 3-7 ns after each edge.
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
@@ -57,6 +58,5 @@ let vo = v(rfout)
 let ve = v(s)
 let vs = v(vccs)
 wrdata railstep.txt vo ve vs
-rusage cputime
 .endc
 .end
