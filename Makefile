@@ -19,12 +19,12 @@
 #                 one bench at one corner at a time, on the circuit in the tree; the log is
 #                 build/integrator.log. Outside CI. Absolute maximum input power: bvcer (the
 #                 card's breakdown figures for a unit fed as built) at the five corners and
-#                 absmax at fast_cold (pin_abs_max_dbm, vce_peak_sat_v); S22 and Zin across
+#                 absmax at fast_cold and fast_hot (pin_abs_max_dbm, vce_peak_sat_v); S22 and Zin across
 #                 the band: rec_sp at the five corners, then review/s22_zin.py writes
 #                 doc/s22_zin.rst; IREF accuracy: sparam and p1db with the IREF pin's current
 #                 at 0.9, 1.0 and 1.1 times irefsrc's own nominal (iref_sparam, iref_p1db) at
 #                 slow_hot and fast_cold; the rail's load steps: railstep at tt, slow_hot and
-#                 fast_cold (gain_step_dev_db, gain_settle_ns)
+#                 fast_cold (gain_step_dev_db, gain_settle_ns). About 100 minutes on one thread.
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -108,8 +108,8 @@ integrator: layout model
 	run() { signoff sim "$$@" -j 1 2>&1 || echo "integrator: $$* exited $$?"; }; \
 	for c in $(RECORD_CORNERS); do run review/review.toml bvcer --corner $$c \
 	  --out build/signoff/integrator.bvcer.$$c; done | tee -a $(INTEGRATOR_LOG); \
-	run review/review.toml absmax --corner fast_cold \
-	  --out build/signoff/integrator.absmax.fast_cold | tee -a $(INTEGRATOR_LOG); \
+	for c in fast_cold fast_hot; do run review/review.toml absmax --corner $$c \
+	  --out build/signoff/integrator.absmax.$$c; done | tee -a $(INTEGRATOR_LOG); \
 	for c in $(RECORD_CORNERS); do o=build/signoff/datasheet.sim.rec_sp.$$c; \
 	  run review/datasheet.toml rec_sp --corner $$c --out $$o; echo $$rev > $$o/commit.txt; \
 	done | tee -a $(INTEGRATOR_LOG); \
