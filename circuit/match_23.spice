@@ -10,7 +10,7 @@
 *
 * Ports: in out vccd gnd
 .subckt match_23 in out vccd gnd
-* collector feed stub: carries stage 2's 6 mA (its DC drop: z0 theta / q, a few ohm)
+* collector feed stub: carries stage 2's 9 mA (its DC drop: z0 theta / q, a few ohm)
 xst in f tline z0={m23_f_z0} deg={m23_f_deg} q=20
 * RF bypass: 10 um square MIM (150 fF) with its strap: a short near 135 GHz
 xcf f fw cap_cmim w=10u l=10u

@@ -1,5 +1,5 @@
 * match_out: stage 3's output (its collector through X3, at VCC) to RFOUT (50 ohm). The
-* collector feed stub (10 mA) from the decoupled VCC node is the shunt element at stage 3's
+* collector feed stub (15 mA) from the decoupled VCC node is the shunt element at stage 3's
 * side; a series tline, the cap_cmim DC block and a second series tline turn 50 ohm into
 * stage 3's load (the embedding was chosen where its conjugate load and its load-line power
 * match lie closest). The stub's far end is an RF ground: a small MIM bypass with its strap
@@ -8,7 +8,7 @@
 *
 * Ports: in rfout vccd gnd
 .subckt match_out in rfout vccd gnd
-* collector feed stub: carries stage 3's 10 mA (its DC drop: z0 theta / q, a few ohm)
+* collector feed stub: carries stage 3's 15 mA (its DC drop: z0 theta / q, a few ohm)
 xst in f tline z0={mo_f_z0} deg={mo_f_deg} q=20
 * RF bypass: 10 um square MIM (150 fF) with its strap: a short near 135 GHz
 xcf f fw cap_cmim w=10u l=10u

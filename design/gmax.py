@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Dual-peak Gmax embedding of Algem's three cores: simulate, solve, write.
 
-For each core (npn13G2 Nx = 4, 6, 10 at Ic = Nx mA; stage 3 as two Nx=5 halves in parallel,
-as cells/pa_out.spice draws it around Qref) this script
+For each core (npn13G2 Nx = 4, 6, 10 at Ic = Nx times design/bias.py's DENSITY, 1.5 mA per
+unit; stage 3 as two Nx=5 halves in parallel, as cells/pa_out.spice draws it around Qref) this
+script
  1. runs ngspice on the device with its emitter-return inductance, base feed, off switch and
-    the core cell's estimated base and collector wire loads, at the stage's bias (Ic set by a
+    the core cell's wire loads (read from the cells: core1's and core2's `* wire` lines, the
+    series resistances of stage 3's pins from layout/pa_out_routes.spice), at the stage's
+    bias (Ic set by a
     secant search of the base voltage, Vce = the corner's VCC less the collector path's DC
     drop, self-heating on), at the five corners of signoff/algem.limits.toml, and writes its
     Y-parameters (1-299 GHz in 2 GHz steps) to build/gmax/coreK_CORNER.y, then reads them
@@ -68,6 +71,7 @@ from scipy.optimize import least_squares, minimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import twoport as tp                                              # noqa: E402
+from bias import DENSITY, IREF as IREF_PIN                       # noqa: E402
 from yfile import YFileError, read_yfile, write_yfile             # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,33 +94,104 @@ FAMILY_TOL_DB = 0.1             # no exact point: the family is the sides whose 
 PICK_TOL = 0.02                 # |Gamma| distance within which Cbc sensitivity decides
 SIDE_RANGE = (1.5e-6, 14e-6)    # cap_cmim side: from above the kit minimum to a size that
                                 # still fits between the two line ends
-VKNEE = 0.4                     # V, npn13G2 knee at the current density used (architecture
-                                # P1dB budget: 0.7 V swing at VCC 1.1 V)
+VKNEE = 0.525                   # V, npn13G2 knee at the density used: 0.39 V at 1.0 mA and
+                                # 0.66 V at 2.0 mA per unit (architecture, revision 3), taken
+                                # straight between them at 1.5 mA
 IPK_FRACTION = 0.9              # class-A peak swing, a little under the quiescent current
 PH_PER_UM = 0.8e-12             # route inductance rule, H per um
 
 # The cores. Route lengths (until drawn) behind the wire inductances:
 #   le:  emitter bar to the Metal1 ground plane through the via stack; core1 and core2 one
-#        4 um strap, core3 (two Nx=5 halves) one 5 um strap per half, two in parallel.
+#        4 um strap; core3 (two Nx=5 halves) the drawn emitter bus, pa3_le of
+#        layout/pa_out_routes.spice (circuit/stage3.spice puts the same at pa_out's e3 pin).
 #   lx2: the two straps from X2's plates to the folded-back ends of X1 and X3, 8 um each.
-# cwb, cwc: the estimated base and collector wire loads that the core cells carry
-# (cells/core1.spice, cells/core2.spice, pa_out's stage-3 block), inside the embedding.
+# Wire loads inside the embedding, taken from where the netlists hold them (wire_loads):
+#   cwb, cwc: base and collector wire capacitance (core1/core2: the cells' `* wire` lines;
+#        stage 3 is extracted, these are the estimate of its drawn base and collector buses)
+#   rwb, rwc, rwe: series resistance of the via stacks at base, collector and emitter
+#        (core1/core2: the cells' `* wire` lines; stage 3: pa3_rb, pa3_rc, pa3_re of
+#        layout/pa_out_routes.spice, which circuit/stage3.spice puts at pa_out's pins)
+CELLS = ROOT / "cells"
+ROUTES = ROOT / "layout" / "pa_out_routes.spice"
 CORES = {
-    "core1": {"nx": 4, "le": 4 * PH_PER_UM, "lx2": 16 * PH_PER_UM, "cwb": 1.0e-15,
-              "cwc": 1.5e-15},
-    "core2": {"nx": 6, "le": 4 * PH_PER_UM, "lx2": 16 * PH_PER_UM, "cwb": 1.0e-15,
-              "cwc": 1.5e-15},
-    "core3": {"nx": 10, "le": 5 * PH_PER_UM / 2, "lx2": 16 * PH_PER_UM, "cwb": 1.2e-15,
-              "cwc": 2.0e-15, "parts": 2},
+    "core1": {"nx": 4, "le": 4 * PH_PER_UM, "lx2": 16 * PH_PER_UM, "cell": "core1"},
+    "core2": {"nx": 6, "le": 4 * PH_PER_UM, "lx2": 16 * PH_PER_UM, "cell": "core2"},
+    "core3": {"nx": 10, "lx2": 16 * PH_PER_UM, "cwb": 1.2e-15, "cwc": 2.0e-15, "parts": 2,
+              "routes": {"rwb": "pa3_rb", "rwc": "pa3_rc", "rwe": "pa3_re", "le": "pa3_le"}},
 }
+SPICE_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+                "p": 1e-12, "f": 1e-15}
+WIRE_NAMES = ("cwb", "cwc", "rwb", "rwc", "rwe")
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix ('1.5f', '0.75', '2meg'); ValueError otherwise."""
+    t = text.strip().lower()
+    for suf in sorted(SPICE_SUFFIX, key=len, reverse=True):
+        if t.endswith(suf):
+            return float(t[:-len(suf)]) * SPICE_SUFFIX[suf]
+    return float(t)
+
+
+def cell_wire_loads(path):
+    """The `* wire` elements of a cell: every R or C line right under a comment that starts
+    with '* wire', by name -> value [ohm or F]."""
+    loads, prev = {}, ""
+    for line in Path(path).read_text().splitlines():
+        s = line.strip()
+        if s and prev.startswith("* wire") and s[0].lower() in "rc":
+            parts = s.split()
+            if len(parts) < 4:
+                raise RuntimeError(f"{path}: wire line '{s}' has no value")
+            loads[parts[0].lower()] = spice_number(parts[3])
+        prev = s
+    return loads
+
+
+def route_params(path=ROUTES):
+    """The .param values of layout/pa_out_routes.spice, by name."""
+    vals = {}
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for item in line.split()[1:]:
+                name, _, val = item.partition("=")
+                vals[name.lower()] = spice_number(val)
+    return vals
+
+
+def resolve_loads(cores, cells=CELLS, routes=ROUTES):
+    """Each core's wire loads from where the netlists keep them: a cell's `* wire` lines or,
+    for the drawn stage-3 core, the generated route include. A missing load is an error."""
+    out = {}
+    rp = None
+    for core, cd in cores.items():
+        cd = dict(cd)
+        if "cell" in cd:
+            wl = cell_wire_loads(Path(cells) / f"{cd['cell']}.spice")
+            for name in WIRE_NAMES:
+                if name not in wl:
+                    raise RuntimeError(f"cells/{cd['cell']}.spice has no `* wire` line "
+                                       f"{name} (design/gmax.py's device runs need it)")
+                cd[name] = wl[name]
+        for name, par in cd.get("routes", {}).items():
+            if rp is None:
+                rp = route_params(routes)
+            if par not in rp:
+                raise RuntimeError(f"{routes} has no .param {par}")
+            cd[name] = rp[par]
+        out[core] = cd
+    return out
+
+
+CORES = resolve_loads(CORES)
 # parts: the device is drawn as this many equal npn13G2 instances in parallel (stage 3: two
 # halves with Qref between them, cells/pa_out.spice); 1 unless given.
-IREF = 1e-3                     # A per Nx unit (mirror ratio)
+IREF = DENSITY                  # A per Nx unit (mirror ratio; design/bias.py)
 # DC drop from the VCC pin to each collector: X3 (z0 theta / q, about 1 ohm at 60 ohm and
 # 20 deg) and the collector-feed stub of the next match (about 0.5 ohm), and the rail feed's
-# 0.2 ohm carrying the whole 20 mA.
+# 0.2 ohm carrying the whole 20 units' current.
 R_COLLECTOR = 1.5
-R_RAILFEED, I_TOTAL = 0.2, 20e-3
+R_RAILFEED, I_TOTAL = 0.2, 20 * DENSITY
 AC_SWEEP = (150, 1e9, 299e9)   # ngspice "ac lin" points, start, stop: 2 GHz steps (odd GHz),
                                 # the band and the out-of-band stability check (100-300 GHz)
 
@@ -172,14 +247,20 @@ def characterisation_deck(cname, corner, models):
             raise RuntimeError(f"{core}: Nx={cd['nx']} does not split into {parts} equal "
                                "npn13G2 instances of Nx 1-10")
         lines.append(f"* {core}: npn13G2 Nx={cd['nx']} as {parts} x Nx={nxp}, Ic "
-                     f"{ic * 1e3:g} mA, Vce {vce:.4f} V")
+                     f"{ic * 1e3:g} mA, Vce {vce:.4f} V; wire loads rwb {cd['rwb']:g}, rwc "
+                     f"{cd['rwc']:g}, rwe {cd['rwe']:g} ohm, cwb {cd['cwb']:.3g}, cwc "
+                     f"{cd['cwc']:.3g} F")
         lines.append(f"vbk{k} vb{k} 0 dc 0.9")
         lines.append(f"vcc{k} vc{k} 0 dc {vce:.6f}")
         for cp, (bsrc, csrc) in (("a", ("ac 1", "")), ("b", ("", "ac 1"))):
+            # the device behind its via stacks' series resistance (rwb, rwc, rwe)
             lines += [f"vsb{k}{cp} b{k}{cp} vb{k} dc 0 {bsrc}",
                       f"vsc{k}{cp} c{k}{cp} vc{k} dc 0 {csrc}",
+                      f"rwb{k}{cp} b{k}{cp} bi{k}{cp} {cd['rwb']:.6g}",
+                      f"rwc{k}{cp} c{k}{cp} ci{k}{cp} {cd['rwc']:.6g}",
+                      f"rwe{k}{cp} ei{k}{cp} e{k}{cp} {cd['rwe']:.6g}",
                       f"le{k}{cp} e{k}{cp} 0 {cd['le']:.6e}"]
-            lines += [f"xq{k}{cp}{h} c{k}{cp} b{k}{cp} e{k}{cp} 0 npn13G2 Nx={nxp}"
+            lines += [f"xq{k}{cp}{h} ci{k}{cp} bi{k}{cp} ei{k}{cp} 0 npn13G2 Nx={nxp}"
                       for h in "ab"[:parts]]
             lines += [f"xrb{k}{cp}{i} b{k}{cp} vb{k} 0 rppd w=0.5u l=38u b=0"
                       for i in range(cd["nx"])]
@@ -861,7 +942,12 @@ def values_text(results, sources, kt, cmd):
              "*   corek_c2_side             : side of the square cap_cmim X2 [m]",
              "*   corek_le                  : emitter-return wire inductance [H]",
              "*   corek_lx2                 : wire inductance of the two straps to X2, in "
-             "total [H]"]
+             "total [H]",
+             f"* The bias the cores were characterised at (design/bias.py): {DENSITY * 1e3:g} mA "
+             "per npn13G2 unit;",
+             "* iref_nom is the reference current for it, Qref's units times the density [A] "
+             "(benches/lib/sources.spice's irefsrc gives it by default)",
+             f".param iref_nom={IREF_PIN:.6g}"]
     for k, (core, res) in enumerate(results.items(), start=1):
         p, side = res["pick"]["p"], res["pick"]["side"]
         cd = CORES[core]

@@ -33,6 +33,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "design"))
 import twoport as tp                                # noqa: E402
 from yfile import YFileError, read_yfile             # noqa: E402
+from bias import DENSITY                             # noqa: E402
 sys.path.insert(0, str(ROOT / "review"))
 from run_dc import build_deck, load_config, spice_options  # noqa: E402  (one deck builder)
 
@@ -109,7 +110,7 @@ def run_one(stage, corner, includes, options, cells, pdk):
     for old in ("s.txt", "run.log"):
         (d / old).unlink(missing_ok=True)
     deck = build_deck("review/cores.sp", corner, includes, cells, str(ROOT), pdk, options)
-    for mark, text in (("@STAGE@", INSTANCES[stage]), ("@ITARGET@", f"{STAGES[stage][1]}e-3")):
+    for mark, text in (("@STAGE@", INSTANCES[stage]), ("@ITARGET@", f"{STAGES[stage][1] * DENSITY:.6g}")):
         if deck.count(mark) != 1:
             raise RunError(f"review/cores.sp holds {mark} {deck.count(mark)} times, not once")
         deck = deck.replace(mark, text)

@@ -3,7 +3,8 @@ Algem review: one Gmax stage (X1 + its core + X3) alone between 50 ohm ports
 * 145 GHz and the least K over the sweep (R2, R3, R4, R6): the core as design/gmax.py
 * embedded it, checked in ngspice with the cell and line netlists themselves.
 * The stage is a parameter: review/cores.py puts the stage's instance in place of the marker
-* line below and its collector current (Nx x 1 mA) in the search's target.
+* line below and its collector current (Nx times design/bias.py's density, 1.5 mA) in the
+* search's target.
 * How: 50 ohm port sources at the stage's input and output, each behind an ideal 1 nF DC
 * block; the collector fed from {vdd} through an ideal 1 uH choke at the output port (the
 * next match's stub in the macro); VB from an ideal source whose value a secant search sets

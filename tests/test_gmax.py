@@ -388,12 +388,12 @@ def test_simulated_corner_smoke(tmp_path):
     work.mkdir()
     paths = gmax.simulate_corner("tt", corners["tt"], work, tmp_path)
     y1 = read_yfile(paths["core1"])
-    assert y1.meta["nx"] == 4 and abs(y1.meta["ic_a"] / 4e-3 - 1) < 1e-3
+    assert y1.meta["nx"] == 4 and abs(y1.meta["ic_a"] / (4 * gmax.DENSITY) - 1) < 1e-3
     u = 10 * np.log10(tp.mason_u(y1.at([135e9])))[0]
     assert 8.5 < u < 11.0          # about 9.7 dB at 135 GHz, 27 C
     y3 = read_yfile(paths["core3"])
     # ten units (two halves of five) carry about 2.5 times the transconductance of four
-    assert y3.meta["nx"] == 10 and abs(y3.meta["ic_a"] / 10e-3 - 1) < 1e-3
+    assert y3.meta["nx"] == 10 and abs(y3.meta["ic_a"] / (10 * gmax.DENSITY) - 1) < 1e-3
     ratio = abs(y3.at([135e9])[0, 1, 0]) / abs(y1.at([135e9])[0, 1, 0])
     assert 2.0 < ratio < 3.0
 
@@ -438,3 +438,63 @@ def test_review_readers_refuse_bad_output(tmp_path):
     with pytest.raises(cores.RunError, match="no bias line"):
         cores.read_op("Circuit: x\nop done\n")
     assert cores.read_op("CORESOP 0.87 0.004 1e-7\n") == (0.87, 0.004, 1e-7)
+
+
+# ---- the bias and the wire loads that the device runs take ------------------------------------
+
+def test_cell_wire_loads_known_answer(tmp_path):
+    """R and C lines right under a '* wire' comment are read with their scale suffix; an
+    element with no such comment above is not a wire load."""
+    cell = tmp_path / "c.spice"
+    cell.write_text("* a cell\n.subckt c b c e\n* wire: base stack\nrwb b bq 0.75\n"
+                    "* wire: collector, 15 um\ncwc c gnd 1.5f\n* the device\nrx e g 7\n"
+                    "* wire: emitter stack\nrwe eq e 250m\n.ends c\n")
+    loads = gmax.cell_wire_loads(cell)
+    assert loads == pytest.approx({"rwb": 0.75, "cwc": 1.5e-15, "rwe": 0.25})
+    assert "rx" not in loads
+
+
+def test_missing_wire_load_fails(tmp_path):
+    (tmp_path / "k.spice").write_text("* wire: base\nrwb b bq 0.75\n* wire: c\ncwc c 0 1f\n"
+                                      "* wire: b\ncwb b 0 1f\n")
+    with pytest.raises(RuntimeError, match="rwc"):
+        gmax.resolve_loads({"k": {"nx": 4, "cell": "k"}}, cells=tmp_path)
+
+
+def test_garbled_wire_value_fails(tmp_path):
+    (tmp_path / "k.spice").write_text("* wire: base\nrwb b bq 0.7x5\n")
+    with pytest.raises(ValueError):
+        gmax.cell_wire_loads(tmp_path / "k.spice")
+
+
+def test_cores_take_the_cells_and_routes_loads():
+    """The device runs see the cells' stack resistances, 3 / 3 / 1 ohm a unit over Nx units
+    (core1 Nx 4, core2 Nx 6), and stage 3's from the route include (its budget 0.3 / 0.3 /
+    0.1 ohm while the stand-ins hold) with the drawn emitter inductance."""
+    c1, c2, c3 = (gmax.CORES[k] for k in ("core1", "core2", "core3"))
+    assert (c1["rwb"], c1["rwc"], c1["rwe"]) == pytest.approx((3 / 4, 3 / 4, 1 / 4), rel=0.01)
+    assert (c2["rwb"], c2["rwc"], c2["rwe"]) == pytest.approx((3 / 6, 3 / 6, 1 / 6), rel=0.01)
+    rp = gmax.route_params()
+    assert (c3["rwb"], c3["rwc"], c3["rwe"], c3["le"]) == (rp["pa3_rb"], rp["pa3_rc"],
+                                                           rp["pa3_re"], rp["pa3_le"])
+    assert c1["cwb"] == pytest.approx(1e-15) and c1["cwc"] == pytest.approx(1.5e-15)
+
+
+def test_bias_is_one_constant():
+    """design/bias.py's density sets the cores' Ic, the reference current that the generated
+    values give the benches (iref_nom), and the model's defaults."""
+    import bias
+    assert bias.IREF == pytest.approx(bias.DENSITY * bias.QREF_NX)
+    assert gmax.IREF == bias.DENSITY
+    assert gmax.core_bias("core3", {"vdd": 1.2})[0] == pytest.approx(10 * bias.DENSITY)
+    text = (ROOT / "design" / "gmax_values.spice").read_text()
+    assert f".param iref_nom={bias.IREF:.6g}" in text
+    va = (ROOT / "model" / "algem.va").read_text()
+    defaults = {}
+    for name in ("iref_nom", "ic1", "ic2", "ic3"):
+        line = next(l for l in va.splitlines() if l.strip().startswith(f"parameter real {name} "))
+        defaults[name] = float(line.split("=")[1].split()[0])
+    assert defaults["iref_nom"] == pytest.approx(bias.IREF)
+    for k, nx in enumerate(bias.STAGE_NX, start=1):
+        assert defaults[f"ic{k}"] == pytest.approx(nx * bias.DENSITY)
+        assert gmax.CORES[f"core{k}"]["nx"] == nx
