@@ -3,7 +3,7 @@ known-answer tests of their measurements (tests/test_bench_measurements.py,
 tests/test_review_bases.py): the deck as it stands, each named `.include` of the IP replaced
 by a stand-in netlist from tests/cases/, the bench-side sources by their absolute path, and
 the header that a sign-off deck gets at tt (vdd 1.2 V, vddio 3.3 V, 27 C, the kit's HV MOS
-models for irefsrc) after its title; run by `ngspice -b` with one thread.
+models for irefsrc, irefsrc's default current iref_nom) after its title; run by `ngspice -b` with one thread.
 """
 import os
 import subprocess
@@ -12,6 +12,9 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice")
 VDD, VDDIO = 1.2, 3.3
+# the reference current that a sign-off deck's header gives irefsrc (design/gmax_values.spice's
+# iref_nom): the stand-ins' known answers are worked out at 1 mA
+IREF_NOM = 1e-3
 SOURCES = ".include benches/lib/sources.spice"
 
 
@@ -25,7 +28,8 @@ def deck(path, standins, params=None, drop=()):
            SOURCES: ".include " + os.path.join(ROOT, "benches", "lib", "sources.spice")}
     lines = [new.get(l.strip(), l) for l in lines if l.strip() not in drop]
     header = [".lib " + os.path.join(KIT, "models", "cornerMOShv.lib") + " mos_tt",
-              ".temp 27", ".param vdd=%g" % VDD, ".param vddio=%g" % VDDIO]
+              ".temp 27", ".param vdd=%g" % VDD, ".param vddio=%g" % VDDIO,
+              ".param iref_nom=%g" % IREF_NOM]
     header += [".param %s=%r" % kv for kv in (params or {}).items()]
     return "\n".join(lines[:1] + header + lines[1:])
 

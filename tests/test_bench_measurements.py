@@ -16,7 +16,7 @@ import shutil
 import numpy as np
 import pytest
 
-from standin import KIT, ROOT, VDD, VDDIO
+from standin import IREF_NOM, KIT, ROOT, VDD, VDDIO
 from standin import deck as standin_deck, run as run_standin
 
 CASES = os.path.join(ROOT, "tests", "cases", "benchmeas")
@@ -321,8 +321,8 @@ def mirror_current(tmp_path, r_pin):
     """The bench's irefsrc at sup = VDDIO into r_pin to ground, by a plain operating point."""
     deck = "\n".join([
         "irefsrc into a resistor", ".lib " + os.path.join(KIT, "models", "cornerMOShv.lib") + " mos_tt",
-        ".temp 27", ".include " + os.path.join(ROOT, "benches", "lib", "sources.spice"),
-        "vs refs 0 %g" % VDDIO, "xiref pin refs 0 irefsrc", "vm pin p2 0", "rp p2 0 %g" % r_pin,
+        ".temp 27", ".param iref_nom=%g" % IREF_NOM,
+        ".include " + os.path.join(ROOT, "benches", "lib", "sources.spice"), "vs refs 0 %g" % VDDIO, "xiref pin refs 0 irefsrc", "vm pin p2 0", "rp p2 0 %g" % r_pin,
         ".control", "op", "let ipin = i(vm)", 'echo "ipin = $&ipin"', ".endc", ".end", ""])
     figs, out = run_deck(deck, tmp_path)
     assert "ipin" in figs, out[-2000:]
@@ -331,8 +331,8 @@ def mirror_current(tmp_path, r_pin):
 
 def test_power_known_loads(tmp_path):
     """120 ohm on VCC, 3.3 kohm on VDDIO, 1 kohm at the IREF pin: pdc_mw =
-    1.2^2 / 120.2 + 3.3^2 / 3300.2 + 3.3 I_pin (I_pin from the same irefsrc into 1 kohm, about
-    1.03 mA), 18.69 mW, to 0.1 %."""
+    1.2^2 / 120.2 + 3.3^2 / 3300.2 + 3.3 I_pin (I_pin from the same irefsrc, asked for 1 mA,
+    into 1 kohm: about 1.00 mA), about 18.6 mW, to 0.1 %."""
     ref = tmp_path / "ref"
     ref.mkdir()
     ipin = mirror_current(ref, 1e3)

@@ -106,7 +106,7 @@ record is in doc/design_review.rst.
 | RFIN, RFOUT | 50 ohm, DC-blocked | benches drive RFIN from a 50 ohm port and load RFOUT with 50 ohm |
 | VCC | 1.1-1.3 V | collector rail; its feed from the supply is stated as 0.1-1 ohm with 0.05-0.5 nH (benches: 0.2 ohm, 0.2 nH; sparam's K and Delta are the worst over the range's ends) |
 | VDDIO | 3.0-3.6 V | bias mirror and enable's level shifter only (fed as VCC) |
-| IREF | 1 mA sunk into the macro | from a source on its own supply, never above VDDIO's maximum; it sits at 1.7-2.0 V (review/op.sp), at least 0.66 V under VDDIO - 0.3 V |
+| IREF | 1.5 mA sunk into the macro (1.5 mA per npn13G2 unit times Qref's one unit, `design/bias.py`) | from a current source on its own supply of 3.0-3.6 V (never above VDDIO's maximum) that holds 1.5 mA within 1% with the pin up to its supply less 0.6 V (2.4 V at 3.0 V); the pin sits at 1.76-2.16 V (review/op.sp, schematic), at least 0.54 V under VDDIO - 0.3 V. The benches' irefsrc (benches/lib/sources.spice) meets this at VDDIO 3.0 V |
 | EN | 1.2 V CMOS, VCC domain | high = on; benches drive it through 1 kohm with 100 ps edges |
 | GND | | emitters and substrate |
 
