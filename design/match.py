@@ -13,7 +13,7 @@
     taken as RF ground: pa_out decouples it).
  3. The chain match_in, stage1, match_12, stage2, match_23, stage3, match_out is cascaded in
     ABCD form and the 28 sizes fitted (scipy Powell, bounded) from the current values: least
-    S21 from 125 to 145 GHz high and flat at tt (at least 18.5 dB), least S21 at slow_hot as
+    S21 from 125 to 145 GHz high and flat at tt (at least TT_FLOOR_DB), least S21 at slow_hot as
     high as it goes (the 10 dB row binds there), K >= 1.1 and |Delta| < 0.95 from 1 to 300
     GHz at every design corner, S21 under 0 dB below 80 GHz, S11 and S22 toward -12 dB
     (lightly: a stretch goal). The first values were hand L sections from X = Z0 sin(beta l);
@@ -50,6 +50,7 @@ from scipy.optimize import minimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import twoport as tp                                              # noqa: E402
+from bias import DENSITY                                          # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "algem.limits.toml"
@@ -78,10 +79,17 @@ STUB = {"mi": "s", "m12": "f", "m23": "f", "mo": "f"}
 Z0_RANGE, STUB_RANGE, LINE_RANGE, SIDE_RANGE = (30.0, 90.0), (2.0, 70.0), (2.0, 140.0), \
     (3e-6, 12e-6)
 LF_EDGE, LF_MAX_DB = 80e9, 0.0        # S21 at most 0 dB below 80 GHz at tt and fast_cold
+# tt: least S21 at least TT_FLOOR_DB, its spread over 125-145 GHz at most TT_FLAT_DB; SH_W:
+# the weight of slow_hot's least S21 in the cost. At 1.5 mA per unit 18.5 dB, 1.5 dB and 3
+# held tt at its floor and slow_hot at 11.1 dB in the cascade; 16 dB, 4 dB and 5 with --prefit
+# gave 11.16 dB at slow_hot (10.93 against 11.02 dB in the sparam bench, pa_out extracted,
+# /tmp run while sizing) and 0.92 against 0.90 dB in the supply row at slow_hot.
+TT_FLOOR_DB, TT_FLAT_DB = 16.0, 4.0
+SH_W = 5.0
 # Stage 3's load line (architecture.md, P1dB budget): R_opt = (VCC - Vknee) / Ipk at the outer
 # output node, with the stage's output susceptance resonated; the output match is pulled
 # toward it (weight LOADLINE_W on the mean |Gamma_L - Gamma_pow|^2 over 125-145 GHz at tt).
-VKNEE, IPK_FRACTION, IC3 = 0.4, 0.9, 10e-3
+VKNEE, IPK_FRACTION, IC3 = 0.525, 0.9, 10 * DENSITY   # knee at the density: design/gmax.py
 # Off by default: pulled to |Gamma_L - Gamma_pow| = 0.19, the load lowered OP1dB at slow_hot
 # from -1.7 to -2.5 dBm and S21 by 0.8 dB (the stages compress at their inputs first).
 LOADLINE_W = 0.0
@@ -422,13 +430,13 @@ def cost(x, f, sets, corners, zpow=None):
             s21 = 20 * np.log10(abs(s[:, 1, 0]))
             c += 0.2 * np.sum(np.maximum(0, s21[f < LF_EDGE] - LF_MAX_DB) ** 2)
         if name == "tt":
-            c += -0.5 * min(g["s21_min"], 30) + 4 * max(0, 18.5 - g["s21_min"]) ** 2
-            c += 0.5 * max(0, g["s21_max"] - g["s21_min"] - 1.5) ** 2
+            c += -0.5 * min(g["s21_min"], 30) + 4 * max(0, TT_FLOOR_DB - g["s21_min"]) ** 2
+            c += 0.5 * max(0, g["s21_max"] - g["s21_min"] - TT_FLAT_DB) ** 2
             # return loss is a stretch goal: weighted lightly against the gain rows
             c += 0.05 * max(0, g["s11_max"] + 12) ** 2 + 0.02 * max(0, g["s22_max"] + 12) ** 2
         if name == "slow_hot":
             # the least-gain corner: the 10 dB row binds here (its flatness does not matter)
-            c += -3 * min(g["s21_min"], 16) + 6 * max(0, 13.5 - g["s21_min"]) ** 2
+            c += -SH_W * min(g["s21_min"], 16) + 6 * max(0, 13.5 - g["s21_min"]) ** 2
     return c
 
 
