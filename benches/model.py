@@ -22,8 +22,9 @@ other benches: VCC and VDDIO through railfeed (0.2 ohm, 0.2 nH), IREF from irefs
 supply at {vddio}, EN through 1 kohm with 100 ps edges, RFIN and RFOUT in 50 ohm.
   - tr_sparam: .sp 100-170 GHz in 1 GHz steps, EN high; S11, S21, S12, S22 (as benches/sparam.sp
     at its nominal feed).
-  - tr_current: at irefsrc's bench current 1.0, 0.9, 0.8, 0.7 and 0.5 mA (alterparam; these
-    are the blocks' iref_a, the pin's own current at 1 mA is bias.on.i_iref_a): an operating
+  - tr_current: at irefsrc's bench current 1.0, 0.9, 0.8, 0.7 and 0.5 times the nominal IREF
+    (design/bias.py; alterparam; these are the blocks' iref_a, the pin's own current at the
+    nominal is bias.on.i_iref_a): an operating
     point (each stage's Ic, read in the first series inductor of its X3 line,
     -l.xdut.xsK.xx3.l1#branch, as benches/wake.sp reads it) and S21 at 135 GHz.
   - tr_tone: a 135 GHz tone from a 50 ohm source into 50 ohm, from the enabled operating point,
@@ -90,6 +91,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "design"))
+from bias import IREF                                             # noqa: E402
+
 Z0 = 50.0
 F_TONE = 135e9
 # the macro's levels above its cells (the cells come from $SIGNOFF_NETLIST)
@@ -97,8 +102,10 @@ CIRCUIT = "circuit/algem.spice"
 # tr_sparam's sweep (the contract's 71 points), and the peak band of the row
 SP_START, SP_STOP, SP_POINTS = 100e9, 170e9, 71
 BAND = (125e9, 145e9)
-# tr_current: irefsrc's bench current, first the nominal
-IREF_SWEEP = [1.0e-3, 0.9e-3, 0.8e-3, 0.7e-3, 0.5e-3]
+# tr_current: irefsrc's bench current as fractions of the nominal IREF (design/bias.py),
+# first the nominal
+IREF_FRACTIONS = (1.0, 0.9, 0.8, 0.7, 0.5)
+IREF_SWEEP = [f * IREF for f in IREF_FRACTIONS]
 # tr_tone: available input power, ascending; the first level is small-signal. The top level
 # lies about 8 dB past the input 1 dB point at the corner of least gain (slow_hot, about
 # -11 dBm in) and about 17 dB past it at fast_cold (about -20 dBm in).
@@ -168,7 +175,7 @@ Algem model bench, transistors: S-parameters of the macro, 100-170 GHz
 * EN high, nominal rail feed; 50 ohm port sources at RFIN (1) and RFOUT (2).
 .include {root}/benches/lib/sources.spice
 .include {circuit}
-.param irefv=1m
+.param irefv={irefv_nom}
 """ + FIXTURE_DC + PORTS_SP + """\
 sp lin {sp_points} {sp_start} {sp_stop}
 wrdata tr_sparam.dat S_1_1 S_2_1 S_1_2 S_2_2
@@ -182,7 +189,7 @@ Algem model bench, transistors: idle Ic and S21 at 135 GHz against the reference
 * stage's Ic in the first series inductor of its X3 line) and S21 at 135 GHz.
 .include {root}/benches/lib/sources.spice
 .include {circuit}
-.param irefv=1m
+.param irefv={irefv_nom}
 """ + FIXTURE_DC + PORTS_SP + """\
 {current_steps}.endc
 .end
@@ -195,7 +202,7 @@ Algem model bench, transistors: a 135 GHz tone stepped in available power
 * Integration: trapezoidal, reltol=1e-4, steps capped at {step_cap}s (the bench's docstring).
 .include {root}/benches/lib/sources.spice
 .include {circuit}
-.param irefv=1m
+.param irefv={irefv_nom}
 """ + FIXTURE_DC + """\
 vamp amp 0 pwl({amp_pwl})
 bsig s 0 v = v(amp) * sin(2 * 3.14159265358979 * {f_tone} * time)
@@ -319,7 +326,7 @@ def write_deck(name, folder, header, netlist, root):
     """Write DECKS[name] into folder as NAME.sp (header and netlist included after the title)."""
     sched = tone_schedule()
     text = DECKS[name].format(
-        root=root, circuit=os.path.join(root, CIRCUIT), sp_points=SP_POINTS, sp_start=f"{SP_START:g}", sp_stop=f"{SP_STOP:g}",
+        root=root, circuit=os.path.join(root, CIRCUIT), irefv_nom=f"{IREF:g}", sp_points=SP_POINTS, sp_start=f"{SP_START:g}", sp_stop=f"{SP_STOP:g}",
         current_steps="".join(CURRENT_STEP.format(iref=i, k=k, f_tone=F_TONE, f_tone2=F_TONE + 1e9)
                               for k, i in enumerate(IREF_SWEEP)), f_tone=f"{F_TONE:g}",
         f_tone2=f"{F_TONE + 1e9:g}", amp_pwl=amp_pwl(sched), step_cap=TONE_STEP_CAP, t_stop=f"{sched[-1][2]:.6g}",

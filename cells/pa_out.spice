@@ -16,8 +16,8 @@
 .subckt pa_out in b c out e3 vb iref vccd vddio enb_hv enb_lv gnd
 
 * ---- stage-3 core ----
-* The stage-3 Gmax core: one common-emitter npn13G2 (Nx=10, 10 mA at the 1 mA-per-unit
-* density of peak fmax) with X2; X1 and X3, the emitter return and the X2 straps are outside
+* The stage-3 Gmax core: one common-emitter npn13G2 (Nx=10, 15 mA at design/bias.py's
+* 1.5 mA per unit) with X2; X1 and X3, the emitter return and the X2 straps are outside
 * the cell (circuit/stage3.spice). Sizes from design/gmax_values.spice (core3_*).
 * the device: Nx=10 drawn as two Nx=5 halves in parallel, Ic = 10 IREF by mirror ratio;
 * Qref (Nx=1) is drawn between the halves, in the same orientation (layout/pa_out.py)
@@ -51,16 +51,17 @@ xrb3b8 m3 b gnd rppd w=0.5u l=19u b=0
 xrb3b9 m3 b gnd rppd w=0.5u l=19u b=0
 xrb3b10 m3 b gnd rppd w=0.5u l=19u b=0
 * Cold injection of VCC's ripple (route (a) of V2; the level cu is set in the bias mirror
-* section below). Stage 3's base takes the rail's ripple through match_23's 12 um DC block
-* (218 fF) and its X2 (8.0 fF); it needs Nx3 cu - C_block23 - C(X2) = 10 x 37.8 - 226 =
-* 152 fF more at its base, which at the feed's middle is (R1 + R2) / R1 = 2.0 times as much:
-* 304 fF, a 14.2 um square MIM. It scales with Nx3 and cu and falls as the block grows (at
-* 10 cu - C(X2), about a 15.6 um block, it is none). From vccd (cold) through xri3, 16.5 um
-* of rppd (8.5 kohm): a lag of R C = 2.6 ns, as core1's. m3 is an RF ground through it.
-* Ripple bench, fast_cold, stage 3: 21.9 dB with the MIM straight from vccd (no lag),
-* 23.8 dB with 2.9 kohm, 26.1 dB with 5.9 kohm on a 17.4 um MIM, 26.3 dB as here.
-xri3 vccd p3 gnd rppd w=0.5u l=16.5u b=0
-xci3 p3 m3 cap_cmim w=14.2u l=14.2u
+* section below). Stage 3's base takes the rail's ripple through match_23's DC block (11.72 um,
+* 208 fF) and its X2 (9.7 fF); it needs Nx3 cu - C_block23 - C(X2) = 10 x 37.5 - 218 =
+* 158 fF more at its base, which at the feed's middle is (R1 + R2) / R1 = 2.0 times as much:
+* 315 fF, a 14.45 um square MIM. It scales with Nx3 and cu and falls as the block grows (at
+* 10 cu - C(X2), about a 15.7 um block, it is none); the density does not enter it. From vccd
+* (cold) through xri3, 16 um of rppd (8.2 kohm): a lag of R C = 2.6 ns, as core1's. m3 is an
+* RF ground through it. At 1 mA per unit (14.2 um, 16.5 um), ripple bench, fast_cold, stage
+* 3: 21.9 dB with the MIM straight from vccd (no lag), 23.8 dB with 2.9 kohm, 26.1 dB with
+* 5.9 kohm on a 17.4 um MIM, 26.3 dB as here.
+xri3 vccd p3 gnd rppd w=0.5u l=16u b=0
+xci3 p3 m3 cap_cmim w=14.45u l=14.45u
 * off switch: base to ground while enb_lv is high; minimum size (sinks only vb / R_B).
 * as/ad/ps/pd: the kit wrapper's own (computed when as=0)
 xmsh3 b enb_lv gnd gnd sg13_lv_nmos w=1u l=0.13u
@@ -77,16 +78,18 @@ xmsh3 b enb_lv gnd gnd sg13_lv_nmos w=1u l=0.13u
 * as/ad/ps/pd: the kit wrapper's own for every MOS (it computes them when as=0).
 *
 * switched follower supply vsw: hv PMOS series switch, on while enb_hv is low; 20 um carries
-* the follower's 0.3-0.35 mA and the cascode-gate feed (0.1 mA) with about 0.1 V of drop
+* the follower's 0.29-0.47 mA and the cascode-gate feed (0.1 mA) with about 0.1 V of drop
 xmsw vsw enb_hv vddio vddio sg13_hv_pmos w=20u l=0.45u ng=2
-* follower: hv NMOS, gate X, source VB; 40 um at 0.3 mA (gm about 2.5 mS): Vgs 0.86-1.07 V
-* with its body effect puts X at 1.70-2.04 V over the corners: 0.66 V under VDDIO - 0.3 V at
-* slow_cold, and 0.51 V over the cascode's source (Qref's collector) at fast_hot
+* follower: hv NMOS, gate X, source VB; 40 um at 0.29-0.47 mA (gm about 2.5-3 mS): with its
+* body effect it puts X at 1.76-2.16 V over the corners at 1.5 mA per unit: 0.58 V under
+* VDDIO - 0.3 V at slow_cold (0.54 V at slow_hot), and 0.77 V over the cascode's source
+* (Qref's collector) at fast_hot (review/op.sp, schematic, /tmp run while sizing)
 xmf vsw iref vb gnd sg13_hv_nmos w=40u l=0.45u ng=4
 * fixed sink: rppd 1 x 14 um (about 3.6 kohm), 0.25 mA at VB = 0.9 V; the stages' base
-* currents (20-90 uA over the corners) come on top. No current while off (VB at ground).
+* currents (31 units at 1.2-6.9 uA, 37-214 uA over the corners at 1.5 mA) come on top. No current while off (VB at ground).
 xrs vb gnd gnd rppd w=1u l=14u b=0
-* Qref: the replica unit, npn13G2 Nx=1 at IREF = 1 mA (the stages' 1 mA per unit)
+* Qref: the replica unit, npn13G2 Nx=1 at IREF = 1.5 mA (the stages' 1.5 mA per unit,
+* design/bias.py)
 xqref qc qb gnd gnd npn13G2 Nx=1
 * R_ref: one unit feed, the same 0.5 x 38 um of rppd as every R_B unit (19.6 kohm at tt),
 * in two parts as theirs, so that its drop IB R_ref is every stage's IB R_B
@@ -108,10 +111,10 @@ xrrefb mq qb gnd rppd w=0.5u l=25.5u b=0
 * but lags its share (10 kohm: 62 deg, and stages 2 and 3 lost 1.5 dB at fast_cold), so the
 * margin is restored by Ccomp's zero (below).
 xcrep vccd qb cap_cmim w=5u l=5u
-* cascode: hv NMOS from X to Qref's collector, 40 um at 1 mA (Vdsat about 0.25 V); its gate
-* sits one Vgs above vccd, so Qref's Vce = VCC + Vgs(xmd) - Vgs(xmc), 0.83-1.12 V over the
-* corners (VCC less 0.18-0.28 V; under the card's 1.6 V, R1; review/op.sp with xmd at
-* 24 um), and follows VCC's ripple
+* cascode: hv NMOS from X to Qref's collector, 40 um at 1.5 mA (Vdsat about 0.3 V); its gate
+* sits one Vgs above vccd, so Qref's Vce = VCC + Vgs(xmd) - Vgs(xmc), 0.73-1.05 V over the
+* corners at 1.5 mA (VCC less 0.25-0.37 V; under the card's 1.6 V, R1; review/op.sp, schematic,
+* /tmp run while sizing), and follows VCC's ripple; its Vds 0.77-1.42 V
 xmc iref vg qc gnd sg13_hv_nmos w=40u l=0.45u ng=4
 * cascode gate: diode-connected hv NMOS on vccd, with xmc's source-to-body voltage. 24 um at
 * 70-130 uA, a sixth of xmc's density: its higher gm against the feed rppd lets vg follow VCC

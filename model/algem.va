@@ -79,12 +79,14 @@ parameter real vsat = 0.5 from (0:inf);
 parameter real pknee = 1.0 from (0:inf);
 // compression: DC power against drive (VCC current per squared output volt)
 parameter real kdc = 0.0;
-// current_sweep: each stage's idle Ic at the nominal reference current [A]
-parameter real ic1 = 4e-3 from [0:inf);
-parameter real ic2 = 6e-3 from [0:inf);
-parameter real ic3 = 10e-3 from [0:inf);
-// bias.on: the reference current the stages' Ic refer to [A]
-parameter real iref_nom = 1e-3 from (0:inf);
+// current_sweep: each stage's idle Ic at the nominal reference current [A] (defaults: Nx 4,
+// 6, 10 at design/bias.py's 1.5 mA per unit)
+parameter real ic1 = 6e-3 from [0:inf);
+parameter real ic2 = 9e-3 from [0:inf);
+parameter real ic3 = 15e-3 from [0:inf);
+// bias.on: the reference current the stages' Ic refer to [A]; default design/bias.py's IREF
+// (tests/test_model_sim.py holds them equal)
+parameter real iref_nom = 1.5e-3 from (0:inf);
 // bias.on minus the stages: VCC current of everything else while on [A]
 parameter real ivcc_aux = 0.0;
 // bias.off: VCC current while off [A]

@@ -26,8 +26,13 @@ so the bench's sources are ideal.
 import os
 import resource
 import subprocess
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "design"))
+from bias import IREF                                             # noqa: E402
 
 Z0 = 50.0
 T_EN = 20e-9
@@ -95,7 +100,7 @@ def _table(text, ncol):
 
 
 def run_sp(card, folder, f_start_hz, f_stop_hz, f_step_hz, osdi=None,
-           vdd=1.2, vddio=3.3, iref_a=1e-3):
+           vdd=1.2, vddio=3.3, iref_a=IREF):
     """The model's S-parameters between 50 ohm ports from f_start_hz to f_stop_hz."""
     n = int(round((f_stop_hz - f_start_hz) / f_step_hz)) + 1
     if n < 1:
@@ -147,7 +152,7 @@ def _emf(pin_dbm):
     return np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.asarray(pin_dbm, dtype=float) / 10))
 
 
-def run_tone(card, folder, freq_hz, pin_dbm, osdi=None, vdd=1.2, vddio=3.3, iref_a=1e-3):
+def run_tone(card, folder, freq_hz, pin_dbm, osdi=None, vdd=1.2, vddio=3.3, iref_a=IREF):
     """Output power, phase and DC power for each level of available input power."""
     pin = np.atleast_1d(np.asarray(pin_dbm, dtype=float))
     if pin.size < 1 or not np.all(np.isfinite(pin)):
@@ -200,7 +205,7 @@ def _wake_run(card, folder, name, freq_hz, osdi, en_src, vdd, vddio, iref_a, end
     return 10 * np.log10(np.maximum(va, 1e-15) ** 2 / (2 * Z0) / 1e-3) - (-40.0)
 
 
-def run_wake(card, folder, freq_hz=135e9, osdi=None, vdd=1.2, vddio=3.3, iref_a=1e-3):
+def run_wake(card, folder, freq_hz=135e9, osdi=None, vdd=1.2, vddio=3.3, iref_a=IREF):
     """The 135 GHz gain after EN rises, window by window; g100_db and gsettled_db."""
     tw = NWIN / freq_hz
     t100 = T_EN + 100e-9

@@ -30,7 +30,10 @@ def osdi():
 
 
 def card(tmp_path, **over):
-    p = dict(blocks_case.KNOWN, **over)
+    """The known card, its reference current the nominal IREF that sim's runs drive by default
+    (design/bias.py), so the model runs at x = 1 as the card was fitted."""
+    p = dict(blocks_case.KNOWN, iref_nom=sim.IREF)
+    p.update(over)
     path = tmp_path / "algem_fit.spice"
     fit.write_card(p, str(path))
     return str(path), p
@@ -71,7 +74,9 @@ def test_tone_gain_and_compression(tmp_path, osdi):
     # the phase against the EMF is S21's, and the DC power rises with drive as kdc says
     ph = math.degrees(np.angle(fit.h_sections(p, [135e9])[0]))
     assert abs((r["phase_deg"][0] - ph + 180) % 360 - 180) < 3
-    pdc0 = 1.2 * (p["ic1"] + p["ic2"] + p["ic3"]) + 3.3 * 1e-3 + 3.3 * 1e-3
+    # VDDIO's 1 mA (the model's default ivddio_on) and the reference current (sim's nominal
+    # IREF) from 3.3 V
+    pdc0 = 1.2 * (p["ic1"] + p["ic2"] + p["ic3"]) + 3.3 * 1e-3 + 3.3 * sim.IREF
     assert abs(r["pdc_w"][0] - pdc0) < 0.02 * pdc0
     ms = fit.mean_square(np.sqrt(2 * 50 * 1e-3 * 10 ** ((r["pin_dbm"] + g) / 10)),
                          p["vsat"], p["pknee"])
