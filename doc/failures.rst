@@ -515,3 +515,53 @@ A record deck's vectors were not found after ``linearize``
 sparams.png was 110 kB
   Cause: five corners of three curves at 100 dpi in full colour. Fix: the plots are saved as
   64-colour palette PNGs (27 kB).
+
+Current density 1.5 mA per unit (revision 3)
+--------------------------------------------
+
+The refit's extraction failed LVS
+  Cause: design/gmax.py at 1.5 mA per unit moved stage 3's X2 from a 2.25 to a 2.49 um side
+  (design/gmax_values.spice), and ``layout/pa_out.py`` draws X2 at its own fixed size
+  (``C2_SIDE``), so ``signoff extract`` refused the layout (``xc23 is cap_cmim area=6.2101 in
+  the schematic and area=5.0625 in the layout``). Fix: the drawing takes the new sizes (X2
+  2.49 um, xci3 14.45 um, xri3 16 um); until then the runs while sizing used a GDS drawn by a
+  /tmp copy of the script with only those three sizes changed.
+
+The bench reference source fell short at the higher current
+  Cause: irefsrc (200 um / 0.5 um hv PMOS) gave 1.93 mA for 2 mA at VDDIO 3.0 V, and 1.3156 mA
+  for 1.5 mA with its output at 2.7 V at slow_cold: its Vdsat and drain conductance at 1.5 mA
+  left no room for a pin at 1.8-2.2 V. Fix: 800 um / 1 um; 1.4959 mA at slow_cold and 1.4979 mA
+  at fast_cold with the pin at 2.16 V (the highest over the corners) and its supply at 3.0 V.
+
+Stage 2's ripple rejection fell under the aim at fast_cold
+  Cause: at 1.5 mA per unit, with the refit embedding (core 2's X2 from 2.37 to 2.14 um), stage 2
+  was the worst stage at fast_cold, 22.45 dB (pa_out extracted) against the 23 dB aim: its base
+  took a little less ripple per unit than Qref's share (xcx across R1 at 30 / 50 / 70 um: 22.2 /
+  22.6 / 23.1 dB; Qref's xcrep at 4.5 / 5 / 5.5 um: 20.7 / 23.4 / 17.8 dB with pa_out
+  schematic). Fix: a cold injection of its own from ``out``, 8 um of rppd into a 10 um MIM at the
+  feed's middle (xri2, xci2): 23.83 dB at fast_cold, 26.4-33.2 dB elsewhere; loop 55.6 deg.
+
+The match refit stalled at its start
+  Cause: match.py's Powell fit restarted from the 1.0 mA values stayed at 11.1 dB of least S21
+  at slow_hot (cascade) whatever the tt floor or the slow_hot weight; from the same start the
+  three variants tried ended within 0.05 dB of each other. Fix: ``--prefit`` (each network alone
+  between the stages' conjugate terminations first) with the tt floor at 16 dB, its spread at
+  4 dB and slow_hot's weight at 5 (the specification's tt row is 10 dB; S21 at tt stays
+  18.4 dB): 11.16 dB in the cascade, 10.98 dB in the sparam bench, supply row 0.905 dB.
+  The fit depends on its start: the same command rerun from these values on the stages
+  simulated after the cold injections were re-sized ended at 10.77 dB (cascade), and a term
+  holding each feed stub's DC drop near 10 mV ended at 11.13-11.15 dB with the supply row at
+  0.901 dB; the values kept are the first run's.
+
+Peak Vce at P1dB over the limit taken, fast_cold (open)
+  Cause: at 1.5 mA per unit stage 3 compresses at more output power: its peak Vce at P1dB reads
+  1.92 V at fast_cold (p1db bench, pa_out extracted, /tmp run while sizing; 1.67 V at tt, 1.41 V
+  at slow_hot), over the 1.8 V that doc/design_review.rst takes at the fast corners (a unit fed
+  through its R_B keeps a positive base current to 1.85 V at -20 C). Fix: not made here; the
+  reported row vce_peak_v carries it, and the load line or an absolute maximum input power is
+  the next step.
+
+1.75 mA per unit gave less S21 than 1.5 mA
+  Cause: the embedding refit at 1.75 mA moved core 1's point (X1 from 30 to 49 ohm) and MAG at
+  slow_hot rose only 0.1 dB a stage; the match fit from three starts gave 10.5-10.8 dB least S21
+  at slow_hot in the cascade, against 11.16 dB at 1.5 mA. Fix: the density stays 1.5 mA.
