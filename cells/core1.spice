@@ -54,7 +54,8 @@ xrb4b m b gnd rppd w=0.5u l=25.5u b=0
 * worst stage 24.6 dB (stage 1 31.9); sparam, fast_cold: 3 kohm here cost 0.09 dB of S21,
 * 6 kohm 0.15 dB in all, 12 kohm more (its own capacitance) and stage 1 fell to 20.7 dB; a
 * 19 + 19 um split with 13.8 um and 9 kohm cost 0.26 dB in all. At 1.5 mA per unit, pa_out
-* extracted, fast_cold: stage 1 28.4 dB (ripple bench, /tmp run while sizing).
+* extracted, fast_cold: stage 1 26.5 dB with these sizes, 28.4 dB with the 1 mA ones (ripple
+* bench, /tmp runs while sizing).
 xri out p gnd rppd w=0.5u l=11.5u b=0
 xci p m cap_cmim w=16.8u l=16.8u
 * off switch: base to ground while enb_lv is high; minimum size, it only sinks the

@@ -59,7 +59,8 @@ xrb3b10 m3 b gnd rppd w=0.5u l=19u b=0
 * (cold) through xri3, 16 um of rppd (8.2 kohm): a lag of R C = 2.6 ns, as core1's. m3 is an
 * RF ground through it. At 1 mA per unit (14.2 um, 16.5 um), ripple bench, fast_cold, stage
 * 3: 21.9 dB with the MIM straight from vccd (no lag), 23.8 dB with 2.9 kohm, 26.1 dB with
-* 5.9 kohm on a 17.4 um MIM, 26.3 dB as here.
+* 5.9 kohm on a 17.4 um MIM, 26.3 dB as here. At 1.5 mA per unit, pa_out extracted, fast_cold
+* (/tmp runs while sizing): stage 3 24.3 dB with the 1 mA sizes, 25.0 dB with these.
 xri3 vccd p3 gnd rppd w=0.5u l=16u b=0
 xci3 p3 m3 cap_cmim w=14.45u l=14.45u
 * off switch: base to ground while enb_lv is high; minimum size (sinks only vb / R_B).
@@ -100,16 +101,19 @@ xrrefb mq qb gnd rppd w=0.5u l=25.5u b=0
 * core1 and above); the loop removes from VB only what Qref's base also takes, so each base
 * gets the same capacitance per transistor unit, cu, and Qref (one unit) gets cu at its base:
 *   cu = the largest of (C_block_k + C(X2_k)) / Nx_k over the stages; today stage 2's,
-*        (218 + 8.8) / 6 = 37.8 fF (match_12's 12 um block; C = 1.5 fF/um2 x side^2 +
-*        0.08 fF/um x side for a square cap_cmim). Stages 1 and 3 are raised to Nx_k cu by
-*        their injections (core1, the stage-3 core above), scaled by their feeds' divider.
+*        (218 + 7.2) / 6 = 37.5 fF (match_12's 12 um block; C = 1.5 fF/um2 x side^2 +
+*        0.16 fF/um x side for a square cap_cmim). Stages 1 and 3 are raised to Nx_k cu by
+*        their injections (core1, the stage-3 core above), scaled by their feeds' divider;
+*        stage 2 takes a little more of its own (core2, xci2).
 * A 5 um square MIM, 38.3 fF, from vccd. This replaces the earlier replica of stage 3's X2
 * share (about 1 fF). Review run review/bases.sp (VB held): Qref's base takes 357 uV per 1%
 * of VCC ripple at tt against 374-383 uV at the stages' (413 against 419-428 at fast_cold).
 * Its base pole (about 38 fF more on R_ref || r_pi), with stage 3's injection loading VB,
 * took the loop from 81 to 46 deg at fast_cold; a series rppd to it would restore the margin
 * but lags its share (10 kohm: 62 deg, and stages 2 and 3 lost 1.5 dB at fast_cold), so the
-* margin is restored by Ccomp's zero (below).
+* margin is restored by Ccomp's zero (below). At 1.5 mA per unit cu is 37.5 fF and 5 um stays:
+* ripple bench, fast_cold, pa_out schematic, worst stage 20.7 / 23.4 / 17.8 dB at 4.5 / 5 /
+* 5.5 um (/tmp runs while sizing).
 xcrep vccd qb cap_cmim w=5u l=5u
 * cascode: hv NMOS from X to Qref's collector, 40 um at 1.5 mA (Vdsat about 0.3 V); its gate
 * sits one Vgs above vccd, so Qref's Vce = VCC + Vgs(xmd) - Vgs(xmc), 0.73-1.05 V over the
@@ -146,7 +150,9 @@ xmcv gnd vg iref iref sg13_hv_pmos w=40u l=0.45u ng=4
 * highest. With Qref's ripple share on its base (above) the zero moved down from about
 * 110 ohm (390 MHz), where the loop had 46 deg at fast_cold: loop bench, fast_cold, 58.9 deg
 * at 450 MHz (4 x 5 um gave a flatter gain that crossed near 520 MHz, 54 deg); tt 74.9 deg
-* at 314 MHz, slow_hot 98.7 deg at 172 MHz; |T| at 10 MHz 49 (fast_cold) to 13 (slow_hot)
+* at 314 MHz, slow_hot 98.7 deg at 172 MHz; |T| at 10 MHz 49 (fast_cold) to 13 (slow_hot).
+* At 1.5 mA per unit (loop bench, pa_out extracted, /tmp runs while sizing) the same sizes give
+* 55.6 deg at fast_cold, 73.7 at tt, 78.5 at slow_cold, 100.0 at slow_hot, 67.3 at fast_hot
 xrz iref xz gnd rppd w=4u l=4u b=0
 xcc xz gnd cap_cmim w=50u l=50u
 * VB decoupling: 10 um square MIM (150 fF), 8 ohm at 135 GHz at the base feeds' heads; small,
