@@ -381,8 +381,14 @@ def fit_port(f_hz, s, what):
     return g, c, gam, rms
 
 
-_S21_LO = [-1e4] + [80e9, 0.5] * NBP + [60e9, 0.2] * NAP
-_S21_HI = [1e4] + [200e9, 30.0] * NBP + [300e9, 10.0] * NAP
+# The all-pass sections' Q reaches up to 30, as the band-pass sections', and a band-pass section
+# may sit from 10 GHz with a Q from 0.01 (a broad tilt under the band): at 1.5 mA per unit the
+# macro's S21 at tt (14.7 dB at 115 GHz, 20.3 dB at 140 GHz, 14.3 dB at 155 GHz) is fitted with an
+# all-pass Q of 21 near 162 GHz (rms 0.011), and at fast_hot with one band-pass section at
+# 20 GHz, Q 0.21 (rms 0.013); with the earlier bounds (all-pass Q <= 10, band-pass from 80 GHz
+# and Q 0.5) every start ended at a bound or at rms 0.32.
+_S21_LO = [-1e4] + [10e9, 0.01] * NBP + [60e9, 0.2] * NAP
+_S21_HI = [1e4] + [200e9, 30.0] * NBP + [300e9, 30.0] * NAP
 
 
 def _s21_params(x):
