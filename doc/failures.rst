@@ -565,3 +565,12 @@ Peak Vce at P1dB over the limit taken, fast_cold (open)
   Cause: the embedding refit at 1.75 mA moved core 1's point (X1 from 30 to 49 ohm) and MAG at
   slow_hot rose only 0.1 dB a stage; the match fit from three starts gave 10.5-10.8 dB least S21
   at slow_hot in the cascade, against 11.16 dB at 1.5 mA. Fix: the density stays 1.5 mA.
+
+The planted model fault is no longer caught at 1.5 mA per unit (open)
+  Cause: core 1's cold-injection MIM at 76 um (tests/faults/core1_injection_density.patch, on
+  the re-sized 16.8 um injection) moves the model's gain 100 ns after enable by 0.59 dB at tt,
+  0.55 at slow_cold, 0.89 at fast_cold and 0.59 at fast_hot (model bench, pa_out extracted,
+  /tmp runs while sizing), under the row's 1 dB, and at slow_hot the wake fit of stage 1 ends
+  at a bound (a crash, which the fault check does not count); a 90 um square read 0.87 dB at
+  tt and crashed at slow_hot too. Fix: not made here; the fault needs a slip that the wake row
+  sees at this density.
