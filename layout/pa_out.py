@@ -30,7 +30,16 @@ OUT = globals().get("out", "build/gds")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # ---- device table: mirrors cells/pa_out.spice (keep equal when sizes move) ----
-C2_SIDE = "2.25u"     # core3_c2_side (2.2514 um, design/gmax_values.spice) on the 5 nm grid
+def _c2_side():
+    """X2's side from design/gmax_values.spice (core3_c2_side), on the 5 nm grid, as '2.49u'."""
+    for ln in open(os.path.join(ROOT, "design", "gmax_values.spice")):
+        for kv in ln.split():
+            if kv.startswith("core3_c2_side="):
+                return f"{round(float(kv.split('=')[1]) * 1e6 / 0.005) * 0.005:.3f}u"
+    raise RuntimeError("design/gmax_values.spice: no core3_c2_side")
+
+
+C2_SIDE = _c2_side()  # core3_c2_side, which design/gmax.py writes, on the 5 nm grid
 DEV = {
     "xq3a": ("npn13G2", {"Nx": 5}), "xq3b": ("npn13G2", {"Nx": 5}),
     "xqref": ("npn13G2", {"Nx": 1}), "xqd": ("npn13G2", {"Nx": 1}),   # xqd: the row's dummies
@@ -38,7 +47,7 @@ DEV = {
     # the array's units, each two pieces in series: R_B's (and the dummies') at m3, R_ref's at mq
     "xrb3a": ("rppd", {"w": "0.5u", "l": "19u", "b": "0"}), "xrb3b": ("rppd", {"w": "0.5u", "l": "19u", "b": "0"}),
     "xrrefa": ("rppd", {"w": "0.5u", "l": "12.5u", "b": "0"}), "xrrefb": ("rppd", {"w": "0.5u", "l": "25.5u", "b": "0"}),
-    "xri3": ("rppd", {"w": "0.5u", "l": "16.5u", "b": "0"}), "xci3": ("cmim", {"w": "14.2u", "l": "14.2u"}),
+    "xri3": ("rppd", {"w": "0.5u", "l": "16u", "b": "0"}), "xci3": ("cmim", {"w": "14.45u", "l": "14.45u"}),
     "xmsh3": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "xmsw": ("pmosHV", {"w": "20u", "l": "0.45u", "ng": "2"}),
     "xmf": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrs": ("rppd", {"w": "1u", "l": "14u", "b": "0"}),
