@@ -39,8 +39,11 @@ function: layout model
 # The matches are fitted on the stages with pa_out as drawn: its C-only extraction (signoff
 # extract writes build/extracted/pa_out.spice) in place of its schematic.
 EXTRACTED_CELLS := cells/core1.spice,cells/core2.spice,cells/enable.spice,build/extracted/pa_out.spice
-design: layout
+# The layout is drawn after design/gmax.py, which sets X2's side (layout/pa_out.py reads it),
+# and before the extraction that the matches are fitted on.
+design:
 	$(PYTHON) design/gmax.py
+	$(MAKE) layout
 	signoff extract signoff/pa_out.toml pa_out
 	$(PYTHON) design/match.py --cells $(EXTRACTED_CELLS)
 
