@@ -39,9 +39,11 @@ function: layout model
 # The matches are fitted on the stages with pa_out as drawn: its C-only extraction (signoff
 # extract writes build/extracted/pa_out.spice) in place of its schematic.
 EXTRACTED_CELLS := cells/core1.spice,cells/core2.spice,cells/enable.spice,build/extracted/pa_out.spice
-# The layout is drawn after design/gmax.py, which sets X2's side (layout/pa_out.py reads it),
-# and before the extraction that the matches are fitted on.
-design:
+# design/gmax.py characterises stage 3 with the drawn cell's extracted capacitances, so the
+# layout is drawn and extracted first; gmax.py then sets X2's side (layout/pa_out.py reads it),
+# and the layout is drawn and extracted again for the matches.
+design: layout
+	signoff extract signoff/pa_out.toml pa_out
 	$(PYTHON) design/gmax.py
 	$(MAKE) layout
 	signoff extract signoff/pa_out.toml pa_out

@@ -44,8 +44,41 @@ CORES = {
     "core1": {"nx": 4, "le": 4 * PH_PER_UM, "lx2": 16 * PH_PER_UM, "cell": "core1"},
     "core2": {"nx": 6, "le": 4 * PH_PER_UM, "lx2": 16 * PH_PER_UM, "cell": "core2"},
     "core3": {"nx": 10, "lx2": 16 * PH_PER_UM, "cwb": 1.2e-15, "cwc": 2.0e-15, "parts": 2,
-              "routes": {"rwb": "pa3_rb", "rwc": "pa3_rc", "rwe": "pa3_re", "le": "pa3_le"}},
+              "routes": {"rwb": "pa3_rb", "rwc": "pa3_rc", "rwe": "pa3_re", "le": "pa3_le"},
+              "extracted": "pa_out"},
 }
+# The drawn stage-3 core: its capacitances between the device's pins as Magic extracts them from
+# the drawn pa_out (signoff extract writes build/extracted/pa_out.spice; `make design` runs it
+# before this script), lumped at the device: base, collector and emitter bus to each other and
+# to ground, in place of the estimates cwb and cwc. Every capacitance of the extraction between
+# two of these nets is summed; those to the mirror's and feeds' nets (under 1 fF each) are left out.
+EXTRACTED = ROOT / "build" / "extracted"
+EXT_PINS = {"b": "b", "c": "c", "e3": "e", "gnd": "0"}      # the cell's pin -> the deck's side
+EXT_PAIRS = (("b", "e"), ("b", "0"), ("c", "e"), ("c", "0"), ("b", "c"), ("e", "0"))
+
+
+def extracted_caps(path):
+    """Capacitance [F] between the pins of EXT_PINS in an extracted netlist, by pair of EXT_PAIRS.
+    A missing file, or one with no capacitance between b and c, is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"{path}: no extraction of the drawn stage 3 (run `signoff extract "
+                           "signoff/pa_out.toml pa_out`, as `make design` does)")
+    caps = {pair: 0.0 for pair in EXT_PAIRS}
+    for line in path.read_text().splitlines():
+        f = line.split()
+        if len(f) < 4 or f[0][0].lower() != "c":
+            continue
+        a, b = EXT_PINS.get(f[1].lower()), EXT_PINS.get(f[2].lower())
+        if a is None or b is None or a == b:
+            continue
+        key = (a, b) if (a, b) in caps else (b, a)
+        if key not in caps:
+            continue
+        caps[key] += spice_number(f[3])
+    if caps[("b", "c")] <= 0:
+        raise RuntimeError(f"{path}: no capacitance between b and c: not pa_out's extraction")
+    return caps
 SPICE_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
                 "p": 1e-12, "f": 1e-15}
 WIRE_NAMES = ("cwb", "cwc", "rwb", "rwc", "rwe")
@@ -173,6 +206,13 @@ def characterisation_deck(cname, corner, models):
         if nxp * parts != cd["nx"] or not 1 <= nxp <= 10:
             raise RuntimeError(f"{core}: Nx={cd['nx']} does not split into {parts} equal "
                                "npn13G2 instances of Nx 1-10")
+        ext = {}
+        if "extracted" in cd:
+            # the drawn core's extracted capacitances replace the bus estimates cwb, cwc
+            ext = extracted_caps(EXTRACTED / f"{cd['extracted']}.spice")
+            cd = dict(cd, cwb=0.0, cwc=0.0)
+            lines.append(f"* {core}: extracted capacitances (build/extracted/{cd['extracted']}"
+                         ".spice), F: " + ", ".join(f"{a}-{b} {c:.3g}" for (a, b), c in ext.items()))
         lines.append(f"* {core}: npn13G2 Nx={cd['nx']} as {parts} x Nx={nxp}, Ic "
                      f"{ic * 1e3:g} mA, Vce {vce:.4f} V; wire loads rwb {cd['rwb']:g}, rwc "
                      f"{cd['rwc']:g}, rwe {cd['rwe']:g} ohm, cwb {cd['cwb']:.3g}, cwc "
@@ -195,6 +235,10 @@ def characterisation_deck(cname, corner, models):
             lines += [f"xm{k}{cp} b{k}{cp} 0 0 0 sg13_lv_nmos w=1u l=0.13u",
                       f"cwb{k}{cp} b{k}{cp} 0 {cd['cwb']:.4e}",
                       f"cwc{k}{cp} c{k}{cp} 0 {cd['cwc']:.4e}"]
+            if ext:
+                node = {"b": f"bi{k}{cp}", "c": f"ci{k}{cp}", "e": f"ei{k}{cp}", "0": "0"}
+                lines += [f"cx{k}{cp}{a}{b} {node[a]} {node[b]} {c:.4e}"
+                          for (a, b), c in ext.items() if c > 0]
     lines += ["* model checks: a 60 ohm 50 deg tline shorted at its far end, a 5 um cap_cmim",
               "vtla ta 0 dc 0 ac 1", "xtl ta tb tline z0=60 deg=50 q=20", "vtlb tb 0 dc 0",
               "vcm cm 0 dc 0 ac 1", "xcm cm 0 cap_cmim w=5u l=5u"]
