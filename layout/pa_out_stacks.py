@@ -26,18 +26,18 @@ I_NARROW = {"M1": (0.36, 0.36), "M2": (0.3, 0.6), "M3": (0.3, 0.6), "M4": (0.3, 
 # ---- the currents drawn for [mA] ----
 # Stage 3's largest average collector current: benches/p1db.sp at fast_cold, its drive
 # levels' mean Ic read in the stage's X3 line (a /tmp copy of the deck with one echo added,
-# pa_out extracted, commit 0ee9a6c): at the macro's 1.0 mA a unit 10.6 mA idle and at most
-# 23.3 mA in saturation (+5 dBm in); with the reference source at 2.0 mA (2.0 mA a unit,
-# the most that the density choice allows) 21.0 mA idle and at most 27.35 mA (-7 dBm in).
-# Drawn for the second with 20% margin.
-IC3_SAT = 27.35
-I3 = 1.2 * IC3_SAT                 # 32.8 mA, stage 3 in all
+# pa_out extracted). At the macro's density, 1.5 mA a unit (design/bias.py; commit 7c2b400's
+# circuit): 15.5 mA idle and at most 25.2 mA in saturation (+5 dBm in). Earlier, at 1.0 mA a
+# unit: 23.3 mA at most; with the reference source at 2.0 mA a unit: 27.35 mA (-7 dBm in).
+# Checked at the first with 20% margin.
+IC3_SAT = 25.2
+I3 = 1.2 * IC3_SAT                 # 30.2 mA, stage 3 in all
 NX3 = 10
-I_UNIT = I3 / NX3                  # 3.28 mA a unit
+I_UNIT = I3 / NX3                  # 3.02 mA a unit
 I_HALF = I_UNIT * NX3 / 2
 BETA_MIN = 50.0                    # a floor under the card's beta at wcs and in saturation
 I_BASE = I_UNIT / BETA_MIN         # a unit's base current
-IREF = 2.0                         # Qref at 2.0 mA a unit (IREF at most 2.0 mA)
+IREF = 1.5                         # Qref at 1.5 mA a unit (design/bias.py)
 
 OPEN = {}   # path: why it is still over (printed, not refused; each is an open item)
 ROWS = []   # (path, segment, current mA, what: "cuts" or "width um" or "share", amount, limit mA)
