@@ -337,7 +337,9 @@ The model, its fault and the datasheet
        capacitance density 20 times too low, so stage 1 wakes late.
      - Caught at d0a1fed: model_wake_gain_db 1.7338 dB at fast_cold, 4 of 5 corners over 1 dB
        (0.765 dB at slow_hot). A 54 um square moved the transistors' wake to 125.6 ns at tt
-       but the model's gain only 0.28 dB; a 100 um one stopped the fit at slow_hot.
+       but the model's gain only 0.28 dB; a 100 um one stopped the fit at slow_hot. At
+       1.5 mA per unit not caught (0.5687 dB at tt, model bench on a patched copy at e8433ae), and
+       no single slip in core1, core2 or enable found that the row sees (doc/failures.rst).
    * - Datasheet
      - doc/datasheet.rst; its table from the run at d0a1fed (doc/datasheet_table.py), its
        curves from ``make datasheet-records`` on the transistors and ``make sweeps`` on the

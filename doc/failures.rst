@@ -644,5 +644,33 @@ The planted model fault is no longer caught at 1.5 mA per unit (open)
   0.55 at slow_cold, 0.89 at fast_cold and 0.59 at fast_hot (model bench, pa_out extracted,
   /tmp runs while sizing), under the row's 1 dB, and at slow_hot the wake fit of stage 1 ends
   at a bound (a crash, which the fault check does not count); a 90 um square read 0.87 dB at
-  tt and crashed at slow_hot too. Fix: not made here; the fault needs a slip that the wake row
-  sees at this density.
+  tt and crashed at slow_hot too. At 1.5 mA per unit the gain law's bg is 0.19 at tt (0.185
+  slow_hot, 0.200 fast_cold), so a stage must be under about 57% of its current 100 ns after
+  enable for the row's 1 dB. Slips weighed on a copy at e8433ae (pa_out extracted; "screen" is
+  the model bench's tr_wake deck on the edited cell with model/fit.py's wake fit and the
+  unpatched card's bg, /tmp runs; it read 0.568 dB at tt for the 76 um patch, where the model
+  bench read 0.5687 dB and the wake bench 209.3 ns):
+
+  - the MIM's side with a decimal slip, 168 um: the model bench exits 1 at tt and fast_cold
+    (stage 1's wake fit ends at a bound) and at slow_hot (fit rms 0.080 over 0.05)
+    (``signoff sim signoff/algem.toml model --corner C`` on the patched copy), while the
+    transistors' wake row fails (settle_ns 285.7 tt, 220.6 slow_hot, 327.9 fast_cold). It charges
+    through xri during the sleep too: 79% of stage 1's current at 100 ns at tt, then a
+    creep (screen);
+  - 100 / 120 / 140 um squares (screen): 0.93 / 0.91 / no fit at tt, 2.13 dB at fast_cold,
+    no fit at slow_hot for 100 um: the lag grows with the MIM but stage 1 starts less low;
+  - core 2's own injection MIM (xci2) at 100 um for 10 um: no fit at tt (screen);
+  - the injection resistor at 115 um for 11.5 um, the R_B split swapped (25.5 um on the VB
+    side), the 16.8 um MIM from m to ground, or the injection taken from enb_lv: 0.000 dB at tt
+    (screen): these leave no node that charges slowly;
+  - enable: the lv inverter's NMOS at l = 13 um: 0.000 dB at tt and slow_hot (td1 4.7 to
+    5.2 ns at tt): the mirror's start-up sets the wake, not the shunts. The hv pull-down at
+    w = 0.4 um is a static fault (stage 1 at 3.69 mA at tt, 0.33 mA at slow_hot, against 6.03
+    and 5.91 mA) with 0.000 dB at tt and fast_cold; at l = 4.5 um the macro stays off at
+    slow_hot.
+
+  A delayed wake that the fit follows needs m to start near ground and charge from VB alone
+  through a large MIM to ground (a 130 um square to ground: 1.71 dB at tt, screen; a 168 um one
+  keeps stage 1 under 1% of its current at 100 ns, its fitted delay 129 ns, so the model's
+  stage is still off there), which is two slips at once.
+  Fix: not made; no single schematic slip in core1, core2 or enable found that the row sees.

@@ -102,7 +102,10 @@ passed; not applicable: lef, rebuilt, goals` (DRC, LVS, extraction, its wake row
 LVS fault). The macro is not signed off: only SIGNOFF PASS is. Both planted circuit faults are
 caught: core 2's X2 strapped inside its lines fails the S21 row (5.04 dB at slow_hot), and core
 1's cold-injection MIM sized at a twentieth of the kit's capacitance density (stage 1 wakes
-late) fails the model's wake row (1.73 dB at fast_cold; 4 of the 5 corners over 1 dB).
+late) fails the model's wake row (1.73 dB at fast_cold; 4 of the 5 corners over 1 dB). At
+1.5 mA per unit, where S21 depends less on each stage's current, that fault is no longer caught
+(0.5687 dB at tt, model bench on a patched copy at e8433ae), and no single slip in core 1, core 2
+or enable was found that the row sees (doc/failures.rst lists those weighed).
 
 Peak Vce at compression (1.73 V at fast_cold) is over the card's 1.6 V BVceo; a unit fed
 through its R_B keeps a positive base current to 1.85 V, and doc/design_review.rst states the
