@@ -13,8 +13,9 @@ the inductances of its drawn RF routes, with core 1, core 2 and the enable cell 
 schematic. A Verilog-A model (``model/algem.va``) stands for the macro in system runs.
 
 The macro is **not signed off**: the last sign-off run ended ``SIGNOFF OPEN`` (every failing
-row is on ``signoff/pending``). Output P1dB at slow_hot and S21 under mismatch at slow_hot miss
-their limits (below); each figure is given as the run printed it.
+row and the planted model fault that is not caught are on ``signoff/pending``). S21 and output
+P1dB under mismatch at slow_hot miss their limits (below); each figure is given as the run
+printed it.
 
 Pins
 ----
@@ -28,8 +29,10 @@ VCC          1.1-1.3 V                  collector rail of the three stages (the 
                                         from the supply is stated as 0.1-1 ohm with 0.05-0.5 nH
                                         (benches: 0.2 ohm, 0.2 nH)
 VDDIO        3.0-3.6 V                  bias mirror and the enable level shifter only
-IREF         1 mA sunk into the macro   from a source on its own supply, never above VDDIO's maximum;
-                                        the pin sits at 1.7-2.0 V; IREF is sunk in every state
+IREF         1.5 mA sunk into the macro from a source on its own 3.0-3.6 V supply (never above
+                                        VDDIO's maximum) that holds 1.5 mA within 1% up to 0.6 V
+                                        under that supply; the pin sits at 1.76-2.16 V; IREF is
+                                        sunk in every state
 EN           1.2 V CMOS, VCC domain     high = on; the benches drive it through 1 kohm with 100 ps
                                         edges
 GND                                     emitters and substrate; one ground
@@ -44,7 +47,8 @@ quantity                    range                   note
 RF rail VCC                 1.1 to 1.3 V            1.2 V typical; may carry the baseband's ripple
 I/O rail VDDIO              3.0 to 3.6 V            3.3 V typical
 temperature                 -20 to 85 C             27 C typical
-reference current IREF      1 mA                    compliance: the pin at most VDDIO - 0.3 V
+reference current IREF      1.5 mA, -6% to +10%     the rows need IREF no lower than 6% under
+                                                    1.5 mA (below: IREF accuracy)
 RF source and load          50 ohm                  band 125 to 145 GHz
 ==========================  ======================  =============================================
 
@@ -76,8 +80,8 @@ Block diagram
                        +------- VB (split rppd base feeds, Nx units each) <-- mirror <----+---+
                        +------- ENB_LV (lv shunts at each base) <------------ enable <-------+
 
-Stage currents (idle, tt): 4.15, 6.25 and 10.39 mA (the rec_wake run below); stage 1 has 4
-npn13G2 units, stage 2 has 6, stage 3 two halves of 5, each unit at about IREF.
+Stage currents (idle, tt): about 6, 9 and 15 mA; stage 1 has 4 npn13G2 units, stage 2 has 6,
+stage 3 two halves of 5, each unit at about IREF, 1.5 mA (``design/bias.py``).
 
 Electrical characteristics
 --------------------------
@@ -96,23 +100,113 @@ corner to the transistor macro with pa_out extracted, then simulated.
 
 .. include:: datasheet_table.rst
 
-pa_out as drawn: DRC no errors and an LVS match, 28964 um2 (the same run's
-``signoff run signoff/pa_out.toml``: ``SIGNOFF PASS pa_out``).
+pa_out as drawn: DRC (with the kit's density rules) no errors and an LVS match (the same
+run's ``signoff run signoff/pa_out.toml``: ``SIGNOFF PASS pa_out``). Stage 3 is drawn
+layout-true: every DC path within the process specification's current densities at 1.2 times
+its largest current in saturation at fast_cold, and the drawn stacks' series resistance (0.273
+ohm at the base, 0.242 at the collector, 0.176 in the emitter) and route inductances in
+``layout/pa_out_routes.spice``, which every row simulates.
 
 Notes on the rows missed, as that run printed them (the reasons and the attempts are on
 ``signoff/pending``):
 
-- Output P1dB at 135 GHz is -2.02 dBm at slow_hot (limit 0 dBm), and -2.76 to -1.09 dBm over
-  five mismatch samples there; it is met at the other four corners (0.45 to 4.02 dBm). At
-  slow_hot each stage has only 4-5 dB of gain, so the drivers compress with stage 3.
-- S21 under mismatch at slow_hot is 8.65 dB in the worst of 10 samples (limit 10 dB); nominal
-  S21 at slow_hot is 10.25 dB, 0.25 dB over its limit. The four matching networks lose 7.7 dB
-  at slow_hot.
-- Stretch: S11 is -2.5 dB at worst (fast_cold) against -10 dB; PAE at saturation is 4.6 % at
-  slow_hot against 5 %.
-- Peak Vce of stage 3 at its 1 dB compression point is 1.73 V at fast_cold, over the 1.6 V
-  BVceo of the kit's npn13G2 card; ``doc/design_review.rst`` states the limit taken (1.8 V at the fast
-  corners: a unit fed through its base resistor keeps a positive base current to 1.85 V).
+- S21 under mismatch at slow_hot is 8.63 dB in the worst of 10 samples (limit 10 dB); nominal
+  S21 at slow_hot is 10.29 dB, 0.29 dB over its limit. The four matching networks lose 6.9 dB
+  (mean over the band) at slow_hot, and nine of the ten samples lie under the nominal.
+- Output P1dB under mismatch at slow_hot is -0.25 dBm in the worst of five samples (limit
+  0 dBm); nominal +0.50 dBm there, met. Each stage's device draws its own mismatch against
+  the one-unit replica, so a stage's current moves by up to 11%.
+- Stretch: S11 is -2.4 dB at worst (fast_cold) against -10 dB; PAE at saturation is met at
+  every corner (5.24 % at slow_hot, the least).
+- Peak Vce of stage 3 at its 1 dB compression point is 1.86 V at fast_cold, over the 1.7 V
+  limit that the absolute maximum ratings below take.
+
+Absolute maximum ratings
+------------------------
+
+===============================================  ==============  ===============================
+quantity                                         rating          run
+===============================================  ==============  ===============================
+available input power at 135 GHz, fast_cold      -22.8 dBm       ``signoff sim review/review.toml
+                                                                 absmax --corner fast_cold``
+available input power at 135 GHz, fast_hot       -17.9 dBm       the same at fast_hot
+stage 3's peak Vce (the limit the ratings take)  1.7 V           ``review/bvcer.sp``, below
+VCC                                              1.3 V           the specification's range
+VDDIO, and IREF's source supply                  3.6 V           the specification's range
+===============================================  ==============  ===============================
+
+The limit on stage 3's peak collector-emitter voltage is taken from the kit's npn13G2 card as
+its units are driven here, each base fed through its own R_B unit from a voltage-driven VB.
+The process specification gives BVCEO 1.4 V minimum and 1.6 V typical (open base) and BVCBO
+3.8 V minimum. An open base is not this circuit's case: with the base fed through its
+resistor, avalanche current first cancels the unit's forward base current; above that the
+base current reverses into VB, which the mirror's follower cannot sink, and the stages'
+currents run away. ``review/bvcer.sp`` (self-heating off at the idle junction temperature,
+since an RF peak lasts picoseconds) at 73f4344: at fast_cold the base current reaches zero at
+1.907 V through R_B and 1.833 V with the base held, Ic doubles at 2.179 V, and the card's BVCEO
+is 1.50 V by the specification's method (1.60 V at tt). The limit is 1.7 V, under every one of
+those points. The card's avalanche is the same at every HBT corner; a part at the
+specification's BVCEO minimum would have each figure about 0.2 V lower, which this limit does
+not cover.
+
+``review/absmax.sp`` steps the 135 GHz tone's available power at fast_cold and fast_hot and
+interpolates where the peak reaches the limit: -22.8 dBm at fast_cold and -17.9 dBm at
+fast_hot (73f4344). These lie under the input 1 dB compression point (-19.4 and -16.0 dBm on
+the same grid): **at the fast corners the macro reaches the limit before it compresses**, so
+its output 1 dB point there (+6.10 dBm at fast_cold) is above its rated output. In saturation
+the peak reaches 2.21 V (fast_cold) and 2.02 V (fast_hot), under BVCBO.
+
+Port impedances
+---------------
+
+.. include:: s22_zin.rst
+
+IREF accuracy
+-------------
+
+``signoff sim review/review.toml iref_sparam|iref_p1db --corner C --at iref_scale=S`` (the
+sparam and p1db benches with the IREF pin's current scaled; 73f4344, pa_out extracted):
+
+=========  =====  =================  ==============  ====================
+corner     IREF   S21 least, dB      OP1dB, dBm      peak Vce at P1dB, V
+=========  =====  =================  ==============  ====================
+slow_hot   0.9    9.859              -0.13           1.391
+slow_hot   1.0    10.290             +0.50           1.413
+slow_hot   1.1    10.510             +0.85           1.426
+fast_cold  0.9    23.192             +5.34           1.813
+fast_cold  1.0    23.781             +6.10           1.862
+fast_cold  1.1    24.276             +6.79           1.910
+=========  =====  =================  ==============  ====================
+
+S21 at slow_hot reaches its 10 dB limit at 0.933 IREF and OP1dB its 0 dBm at 0.921 IREF
+(linear between the points), nominal, without mismatch: the macro needs IREF within -6% of
+1.5 mA. Above it the rows hold to +10% (DC power rises about 10%, peak Vce at fast_cold by
+0.05 V).
+
+Rail load steps
+---------------
+
+``signoff sim review/review.toml railstep --corner C`` (``review/railstep.sp`` and
+``review/railstep.py``; 73f4344, pa_out extracted): a -30 dBm tone at 135 GHz runs while the
+VCC source steps by 100 mV with 1 ns edges, at 40 ns and back at 80 ns, before the rail feed
+(0.2 ohm, 0.2 nH): down first at tt and fast_cold, up first at slow_hot, so that VCC stays in
+1.1-1.3 V. The gain is the tone's envelope, demodulated over a sliding one-period window.
+
+=========  =====================  ==========================  ======================
+corner     largest excursion, dB  settled within 0.1 dB, ns   static change, dB
+=========  =====================  ==========================  ======================
+tt         0.71                   2.5                         0.22
+slow_hot   0.40                   2.2                         0.29
+fast_cold  1.39                   5.8                         0.18
+=========  =====================  ==========================  ======================
+
+**At fast_cold the gain moves by up to 1.39 dB**, more than the 1 dB that the specification
+allows across the rail's range, for the few nanoseconds of the edge and its overshoot; it is
+within 0.1 dB 5.8 ns after the edge. The step's edge (100 mV in 1 ns) is faster than the bias
+loop (unity gain at 377 MHz at fast_cold, loop bench of the sign-off run at 7c2b400) can
+follow, and the rail reaches the bases through the interstage DC blocks and the cold injections
+within the edge; this cause is read from the circuit, and no run has isolated it. The static
+change (0.18-0.29 dB) is the supply row's kind of figure. No row holds the excursion.
 
 Curves
 ------

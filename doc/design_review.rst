@@ -347,6 +347,117 @@ The model, its fault and the datasheet
      - The record runs' OP1dB within 0.06 dB of benches/p1db.sp at every corner, their settle
        times equal to the wake row's (doc/datasheet.rst).
 
+Review of revision 3 (W1-W5) and the layout findings
+----------------------------------------------------
+
+Revision 3 of the plan (stage current density, a layout-true stage 3, the differential version
+algem_d) was read once more by a reviewer who had no part in it; nothing was simulated in that
+reading. W1-W3 concern algem_d, which is not built yet (signoff/pending: algem_d, pa_out_d);
+W4 and the findings on the drawn stage 3 are covered below. Runs named "at 7c2b400" are
+``signoff run signoff/algem.toml`` or ``signoff sim`` in the work tree at that commit (stages at
+1.5 mA a unit, pa_out drawn layout-true and extracted, the other cells schematic); "at 73f4344"
+the same circuit (that commit changed only the current-density table's text).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, and what it printed
+   * - W1
+     - high
+     - algem_d: a base centre tap fed from VB through the 50 ohm common-mode damping drops
+       2.5 mV where the mirror needs Qref's 49 mV: the pair runs 1.75-2.7 times its current;
+       no cold injection; the pair's Cpi on VB costs the loop its margin.
+     - The damping rppd to a grounded MIM, each base fed by its own R_B units, a cold
+       injection for the pair.
+     - Not built yet (signoff/pending: algem_d).
+   * - W2
+     - high
+     - algem_d's DC power at Nx 10 a side is 61.4 mW at tt, over the 60 mW row.
+     - Nx <= 8 a side (PDC <= 56 mW, both rails); output power recomputed for the chosen Nx.
+     - Not built yet. The single-ended macro at 1.5 mA a unit: power 42.57 mW at tt (signoff
+       run at 7c2b400).
+   * - W3
+     - medium-high
+     - A MIM Cn follows the cap corner and Cbc the HBT corner: no MIM value holds the pair's
+       K window at both passive-against-transistor crossings.
+     - Cn from dummy npn13G2 base-collector junctions, a MIM trim at most.
+     - Not built yet (signoff/pending: algem_d).
+   * - W4
+     - medium-high
+     - Stacks sized by current density alone: one cut a level leaves 38 ohm an emitter,
+       3.8 ohm at stage 3's base and collector pins; S21 at slow_hot falls about 1 dB or more.
+     - layout/pa_out.py draws cut arrays on every level from plates over each half's strips,
+       TopVia1 arrays into TopMetal1 buses, emitter strips on Metal2-5 to four landings over a
+       drawn Metal1 ground plane; layout/pa_out_stacks.py sums each stack's resistance from the
+       process specification's figures into layout/pa_out_routes.spice (rb3, rc3, re3 in
+       circuit/stage3.spice); cores 1 and 2 carry the same per-unit figures as wire loads.
+     - Drawn: 0.273 ohm at the base, 0.242 at the collector (budget 0.3 each), 0.176 ohm in
+       the emitter (budget 0.1: missed, the kit cell's own emitter Via1 is 0.11 ohm of it).
+       ``make review-stacks`` at 73f4344: S21 at slow_hot 10.290 dB drawn, 10.605 dB with none,
+       10.114 dB with the base stack doubled (-0.176 dB; -0.169 dB predicted from the same
+       run at 1.0 mA a unit; details below).
+   * - W5
+     - medium-high
+     - CI for both versions near 48 min run one after the other, over the 30 min aim.
+     - Budget rebuilt from tools/bench_times.py when algem_d lands: configurations run
+       concurrently, algem_d's fault aimed at sparam, p1db and the model transient cheaper.
+     - Not built yet. The single-ended configurations: the wall time of the clean-clone run is
+       in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - layout finding
+     - what was done
+     - run, and what it printed
+   * - Via stacks
+     - W4 above; Qref's emitter through a 16-cut Via1 array (1.87 ohm against a stage-3
+       unit's 1.76 ohm).
+     - layout/pa_out.py's print: Qref's emitter path within 0.2 mV of a stage-3 unit's at
+       1.5 mA a unit.
+   * - Ground return
+     - Each half's emitter strips run to landings at both ends over a drawn Metal1 ground
+       plane carrying the GND pin; the return's length gives pa3_le (2.82 um, 2.25 pH, four
+       paths in parallel; the earlier Metal4 bus label was 4.16 pH).
+     - The extracted rows see it through the include: S21 at slow_hot 10.29 dB (sparam at
+       7c2b400).
+   * - Current density of the buses and the mirror
+     - layout/pa_out_stacks.py lists every DC path with its current, cuts or width and the
+       process specification's limit (section 2.15); layout/pa_out.py writes no GDS while a
+       drawn path is over. Stage 3 checked at 1.2 x its largest saturated current at fast_cold.
+     - benches/p1db.sp at fast_cold (a /tmp copy with one echo, 7c2b400): stage 3 at most
+       25.2 mA (+5 dBm in), 15.5 mA idle. Every path within its limit; the PCell's own emitter
+       Via1 at 3.08 against 3.2 mA a unit.
+   * - Density
+     - ``density = true`` in signoff/pa_out.toml; layout/pa_out_fill.py fills outside the RF
+       core (the kit's filler fills only inside a seal ring, which a macro has none of).
+     - ``signoff run signoff/pa_out.toml``: SIGNOFF PASS with density (the clean-clone run in
+       the README).
+   * - IREF
+     - Stages and Qref at 1.5 mA a unit, IREF 1.5 mA; the bench source an 800 um / 1 um hv
+       PMOS mirror holding 1.5 mA within 1% to 0.6 V under its supply.
+     - ``signoff sim review/review.toml iref_sparam|iref_p1db --at iref_scale=S`` at 73f4344:
+       S21 at slow_hot 9.859 / 10.290 / 10.510 dB at 0.9 / 1.0 / 1.1 IREF; OP1dB at slow_hot
+       -0.13 / +0.50 / +0.85 dBm; at fast_cold 23.19 / 23.78 / 24.28 dB and +5.34 / +6.10 /
+       +6.79 dBm, peak Vce at P1dB 1.81 / 1.86 / 1.91 V. The S21 row needs IREF no lower than
+       -6.7% (interpolated), OP1dB -7.9%.
+   * - Overdrive
+     - review/bvcer.sp (the card's breakdown figures for a unit fed as built, self-heating off
+       at the idle temperature) and review/absmax.sp (the input power where stage 3's peak
+       Vce reaches the limit taken, 1.7 V at the fast corners).
+     - At 73f4344: fast_cold, a unit through its R_B stops drawing base current at 1.907 V,
+       1.833 V with the base held, runaway at 2.179 V; the card's BVCEO 1.50 V (1.60 at tt).
+       absmax: the peak reaches 1.7 V at -22.8 dBm available input at fast_cold (-17.9 dBm at
+       fast_hot), where the input 1 dB point is -19.4 dBm (-16.0): the limit is reached below
+       compression at the fast corners; in saturation 2.21 V (2.02 V). The datasheet gives
+       these as its absolute maximum ratings.
+
 Stage 3 drawn layout-true (W4)
 ------------------------------
 
@@ -374,3 +485,21 @@ review-stacks``), pa_out extracted (Magic, C only) with the generated include, t
   with the earlier stacks' figures unresolved (no resistance) 10.25 dB. The new metal's
   capacitance (b to e3 10.8 fF against 3.6) costs about 0.5 dB until the matches are refitted
   on the extraction.
+
+At 1.5 mA a unit, with the embedding characterised on the extraction's capacitances and the
+matches refitted (``make review-stacks`` at 73f4344, pa_out extracted; the same runs):
+
+- S21, least, slow_hot: 10.290 dB with the drawn resistances, 10.605 dB with each at a
+  micro-ohm (0.32 dB for the three); base stack doubled (pa3_rb 0.547 ohm): 10.114 dB, a move
+  of -0.176 dB, against -0.169 dB at 1.0 mA a unit, which predicts it within 5% (0.62 dB an
+  ohm at the base), and against -0.127 dB from W4's own figure.
+- Currents checked (layout/pa_out_stacks.py): stage 3 at most 25.2 mA in saturation at
+  fast_cold (benches/p1db.sp with one echo added, a /tmp copy, at 7c2b400), with 20% margin:
+  the PCell's emitter Via1 carries 3.08 mA against 3.2 mA a unit, every drawn path within its
+  limit; the drawing itself keeps its sizes for 2.0 mA a unit.
+- The extraction's capacitances at stage 3 (b to e3 10.7 fF, b to gnd 15.1 fF, c to e3 8.5 fF,
+  c to gnd 8.5 fF, b to c 1.5 fF) cost 0.86 dB of S21 at slow_hot with the embedding sized on
+  the bare device (10.85 dB with pa_out's schematic, 9.99 dB extracted, matches refitted on the
+  extraction); design/gmax.py now lumps them at the device it characterises, which gave back
+  0.30 dB (10.29 dB). Emitter strips on Metal2-3 only, in place of Metal2-5 (a trial): b to e3
+  8.8 fF, c to e3 6.7 fF, but b to c 2.2 fF, and S21 10.24 dB: kept on Metal2-5.
