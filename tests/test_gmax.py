@@ -468,16 +468,38 @@ def test_garbled_wire_value_fails(tmp_path):
 
 
 def test_cores_take_the_cells_and_routes_loads():
-    """The device runs see the cells' stack resistances, 3 / 3 / 1 ohm a unit over Nx units
-    (core1 Nx 4, core2 Nx 6), and stage 3's from the route include (its budget 0.3 / 0.3 /
-    0.1 ohm while the stand-ins hold) with the drawn emitter inductance."""
+    """The device runs see the cells' stack resistances, stage 3's drawn per-unit stacks (base
+    2.39, collector 2.07, emitter 1.76 ohm a unit, layout/pa_out_routes.spice) over Nx units
+    (core1 Nx 4, core2 Nx 6), and stage 3's own from the route include with the drawn emitter
+    inductance."""
     c1, c2, c3 = (gmax.CORES[k] for k in ("core1", "core2", "core3"))
-    assert (c1["rwb"], c1["rwc"], c1["rwe"]) == pytest.approx((3 / 4, 3 / 4, 1 / 4), rel=0.01)
-    assert (c2["rwb"], c2["rwc"], c2["rwe"]) == pytest.approx((3 / 6, 3 / 6, 1 / 6), rel=0.01)
+    unit = (2.39, 2.07, 1.76)
+    assert (c1["rwb"], c1["rwc"], c1["rwe"]) == pytest.approx([u / 4 for u in unit], rel=0.01)
+    assert (c2["rwb"], c2["rwc"], c2["rwe"]) == pytest.approx([u / 6 for u in unit], rel=0.01)
     rp = gmax.route_params()
     assert (c3["rwb"], c3["rwc"], c3["rwe"], c3["le"]) == (rp["pa3_rb"], rp["pa3_rc"],
                                                            rp["pa3_re"], rp["pa3_le"])
     assert c1["cwb"] == pytest.approx(1e-15) and c1["cwc"] == pytest.approx(1.5e-15)
+
+
+def test_extracted_caps_sum_the_pin_pairs(tmp_path):
+    """design/gmax.py lumps the drawn stage 3's extracted capacitances at the device: pairs of
+    b, c, e3, gnd summed in either order, other nets left out; a missing file or one with no
+    b-c capacitance fails."""
+    f = tmp_path / "x.spice"
+    f.write_text("* extracted\nC0 b e3 10f\nC1 e3 b 0.5f\nC2 b gnd 15f\nC3 c b 1.5f\n"
+                 "C4 c qc 0.4f\nC5 gnd c 8.5f\nXq c b e3 gnd npn13G2\n")
+    caps = gmax.extracted_caps(f)
+    assert caps[("b", "e")] == pytest.approx(10.5e-15)
+    assert caps[("b", "0")] == pytest.approx(15e-15)
+    assert caps[("b", "c")] == pytest.approx(1.5e-15)
+    assert caps[("c", "0")] == pytest.approx(8.5e-15)
+    assert caps[("c", "e")] == 0.0
+    with pytest.raises(RuntimeError):
+        gmax.extracted_caps(tmp_path / "missing.spice")
+    (tmp_path / "y.spice").write_text("C0 b e3 10f\n")
+    with pytest.raises(RuntimeError):
+        gmax.extracted_caps(tmp_path / "y.spice")
 
 
 def test_bias_is_one_constant():
