@@ -253,11 +253,11 @@ Each record deck prints a few figures beside its curves (the grid of rec_pout is
 the sign-off bench's search, so its op1db_dbm is a check on the curve, not the row's figure;
 its pae_max_pct uses 800 ps levels where ``benches/p1db.sp`` uses 300 ps ones, which read PAE a
 little high in saturation). rec_wake's settle_ns repeats ``benches/wake.sp``'s arithmetic on
-the same run. Against the sign-off run at d0a1fed (the same circuit and benches as the
-record runs): rec_pout's op1db_dbm on its
-2 dB grid is within 0.06 dB of ``benches/p1db.sp``'s at every corner (tt 1.39 against 1.36 dBm,
-slow_hot -1.99 against -2.02 dBm), and rec_wake's settle_ns equals the wake row's figure at
-every corner (14.1 to 20.1 ns).
+the same run. Against the sign-off run at 7c2b400 in the work tree (the same circuit as the
+record runs at 73f4344): rec_pout's op1db_dbm on its 2 dB grid is within 0.05 dB of
+``benches/p1db.sp``'s at every corner (tt 3.80 against 3.78 dBm, slow_hot 0.51 against
+0.50 dBm, fast_hot 4.76 against 4.72 dBm), and rec_wake's settle_ns equals the wake row's
+figure at every corner (11.9 to 16.6 ns).
 
 .. include:: records/record_figures.rst
 
