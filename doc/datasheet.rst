@@ -271,10 +271,12 @@ bench of ``signoff/algem.toml``, writes them to blocks.json and fits the card). 
 (``model/sweeps.py``) runs that bench at each corner and then the model's long sweeps; its
 record is ``doc/sweeps.rst``: at each corner the bench's peak_gain_err_db and
 wake_gain_err_db, the model's gain and phase from 100 to 170 GHz, AM-AM and AM-PM at 125, 135
-and 145 GHz, output power and PAE at 135 GHz and the gain after enable. In its run at commit
-ba4f719 the bench printed peak_gain_err_db 0.0333 (fast_cold) to 0.0836 dB (fast_hot) and
-wake_gain_err_db 0.0001 dB at each of the five corners, both against a limit of 1 dB (met);
-the sign-off run of the table above printed the same figures. The model's compression
+and 145 GHz, output power and PAE at 135 GHz and the gain after enable. In the sign-off run of
+the table above the bench printed peak_gain_err_db 0.0124 to 0.1439 dB (fast_hot) and
+wake_gain_err_db 0.0001 dB at each of the five corners, both against a limit of 1 dB (met).
+The sweeps' record and the model's plots below are from ``make sweeps`` at commit ba4f719,
+on the earlier circuit at 1.0 mA a unit (its bench printed 0.0333 to 0.0836 dB then); they
+have not been run again on this circuit. The model's compression
 is memoryless and real: it has no AM-PM, where the transistors' own stepped tone at 135 GHz
 moves the phase by up to 9.4 deg (tt) before saturation (``doc/sweeps.rst``).
 
