@@ -28,7 +28,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function design layout figures test pytest signoff review crossings model
+.PHONY: all function design layout extract figures test pytest signoff review crossings model
 all: function
 
 # every bench of signoff/algem.toml simulates pa_out's extraction and loads the model, so each
@@ -42,8 +42,7 @@ EXTRACTED_CELLS := cells/core1.spice,cells/core2.spice,cells/enable.spice,build/
 # design/gmax.py characterises stage 3 with the drawn cell's extracted capacitances, so the
 # layout is drawn and extracted first; gmax.py then sets X2's side (layout/pa_out.py reads it),
 # and the layout is drawn and extracted again for the matches.
-design: layout
-	signoff extract signoff/pa_out.toml pa_out
+design: extract
 	$(PYTHON) design/gmax.py
 	$(MAKE) layout
 	signoff extract signoff/pa_out.toml pa_out
@@ -53,6 +52,11 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	@mkdir -p build/gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/pa_out.py -rd out=build/gds
+
+# pa_out's C-only extraction (build/extracted/pa_out.spice), which design/gmax.py's device runs
+# and its tests read for the drawn stage 3's capacitances
+extract: layout
+	signoff extract signoff/pa_out.toml pa_out
 
 figures: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot.py -rd gds=build/gds/pa_out.gds
@@ -65,7 +69,7 @@ build/model/algem.osdi: model/algem.va
 	@mkdir -p build/model
 	openvaf model/algem.va -o build/model/algem.osdi
 
-pytest: model
+pytest: model extract
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration's verdict is its output's last line; only SIGNOFF PASS is signed off,

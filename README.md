@@ -138,7 +138,7 @@ in `requirements.txt`, and make.
 `signoff/pending`).
 
     make            # the main job: the whole amplifier's function bench at tt, printing its gain
-    make test       # draw pa_out, compile the model, pytest, then `signoff run` whole on
+    make test       # draw and extract pa_out, compile the model, pytest, then `signoff run` whole on
                     # each configuration in signoff/ (what CI runs): signoff/algem.toml (the
                     # macro, and the model against it) and signoff/pa_out.toml (pa_out drawn:
                     # DRC, LVS, its wake row extracted)
