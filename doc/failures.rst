@@ -674,3 +674,28 @@ The planted model fault is no longer caught at 1.5 mA per unit (open)
   keeps stage 1 under 1% of its current at 100 ns, its fitted delay 129 ns, so the model's
   stage is still off there), which is two slips at once.
   Fix: not made; no single schematic slip in core1, core2 or enable found that the row sees.
+
+The drawn stage 3's capacitance cost 0.86 dB with the embedding sized on the bare device
+  Cause: design/gmax.py characterised stage 3 as the kit's device with its stack resistances
+  and two estimated bus capacitances; the drawn cell's extraction adds b to e3 10.7 fF, b to
+  gnd 15.1 fF, c to e3 and c to gnd 8.5 fF each, b to c 1.5 fF. S21 at slow_hot read 10.85 dB
+  with pa_out's schematic and 9.99 dB extracted, the matches refitted on the extraction
+  (sparam, at e8433ae). Fix: design/gmax_device.py lumps the extraction's capacitances between
+  those pins at the device it characterises (``make design`` extracts first): 10.29 dB.
+
+X2's side was written twice
+  Cause: layout/pa_out.py drew X2 at a side typed into its device table, so each refit that
+  moved core3_c2_side stopped ``make design`` at the extraction (LVS: xc23's area differs).
+  Fix: layout/pa_out.py reads core3_c2_side from design/gmax_values.spice; ``make design``
+  draws the layout after design/gmax.py.
+
+A clean clone's pytest had no extraction
+  Cause: the gmax smoke test simulates stage 3 with the extraction's capacitances, and
+  ``make pytest`` drew the layout but did not extract it (.ci/run on a clean clone at 9142ed6:
+  1 failed, 261 passed). Fix: a ``make extract`` target that pytest and design depend on.
+
+The lock check failed on two new locked files
+  Cause: the locked set gained signoff/algem_d.limits.toml and signoff/pa_out_d.limits.toml;
+  without equal copies in the project every configuration's lock check failed
+  (``SIGNOFF FAIL pa_out``, lock: 2 of 4 locked files missing). Fix: the lock copied again;
+  the differential version they hold is on signoff/pending (algem_d, pa_out_d).

@@ -54,68 +54,64 @@ doubled (doc/design_review.rst).
 
 ## Results
 
-From `.ci/run` on a clean clone (empty HOME, shared/ beside it) at commit d0a1fed: its
-`build/signoff/*/spec/table.md` and `values.csv`, kept in `doc/records/run_d0a1fed/`. 1434 s of
-wall time, 115 CPU-min of benches (`tools/bench_times.py`). The circuit is the one of the
-earlier clean-clone run at 559c74d, and every row that both runs hold printed the same figure.
-Two later clean-clone runs, at 7d5aa89 (1565 s) and 0d7abcb (1437 s of wall time; docs, tests
-and the model bench's shared deck strings changed since d0a1fed), printed the same values.csv
-for both configurations and the same verdicts.
+From `.ci/run` on a clean clone (empty HOME, shared/ beside it) at commit 96f099e: its
+`build/signoff/*/spec/table.md` and `values.csv`, kept in `doc/records/run_96f099e/`; WALLTIME s
+of wall time on 8 cores. Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA,
+`design/bias.py`), and stage 3 is drawn layout-true (below).
 View: every row of
 `signoff/algem.toml` simulates pa_out **extracted** (Magic, C only, plus
-`layout/pa_out_routes.spice`) with core 1, core 2 and enable on the schematic; signoff's own
-table calls such a run "schematic", since not every cell is drawn. Corners: tt (1.2 V, 3.3 V,
-27 C), slow_cold and slow_hot (ss/wcs, 1.1 V, 3.0 V, -20/85 C), fast_cold and fast_hot
-(ff/bcs, 1.3 V, 3.6 V, -20/85 C). Margin: the worst figure's distance from the limit, positive
-when met.
+`layout/pa_out_routes.spice`: the drawn routes' inductance and the drawn stacks' series
+resistance) with core 1, core 2 and enable on the schematic (their via stacks as estimated
+wire resistance); signoff's own table calls such a run "schematic", since not every cell is
+drawn. Corners: tt (1.2 V, 3.3 V, 27 C), slow_cold and slow_hot (ss/wcs, 1.1 V, 3.0 V,
+-20/85 C), fast_cold and fast_hot (ff/bcs, 1.3 V, 3.6 V, -20/85 C). Margin: the worst figure's
+distance from the limit, positive when met.
 
 | Row | Limit | Worst | Where | Margin | Range over corners | View | Status |
 |---|---|---|---|---|---|---|---|
-| Gain of a 135 GHz tone after enable, transient, tt | >= 10 dB | 18.25 dB | tt | +8.25 dB | | pa_out extracted | met |
-| The same, every corner | >= 10 dB | 10.46 dB | slow_hot | +0.46 dB | 10.46 to 25.02 | pa_out extracted | met |
-| S21, least from 125 to 145 GHz | >= 10 dB | 10.25 dB | slow_hot | +0.25 dB | 10.25 to 25.20 | pa_out extracted | met |
-| S21, least, 10 mismatch samples at tt and slow_hot | >= 10 dB | 8.65 dB | slow_hot sample 2 | -1.35 dB | tt 17.1 to 19.4; slow_hot 8.65 to 10.49 | pa_out extracted | **missed** |
-| 3 dB bandwidth (tt) | >= 20 GHz | 36.7 GHz | tt | +16.7 GHz | | pa_out extracted | met |
-| Rollett K, least, 1-300 GHz | > 1 | 56.8 | fast_cold | +55.8 | 56.8 to 131 | pa_out extracted | met |
-| \|Delta\|, greatest, 1-300 GHz | < 1 | 0.881 | fast_hot | +0.119 | 0.822 to 0.881 | pa_out extracted | met |
-| Output P1dB at 135 GHz | >= 0 dBm | -2.02 dBm | slow_hot | -2.02 dB | -2.02 to 4.02 | pa_out extracted | **missed** |
-| Output P1dB, 5 mismatch samples at slow_hot | >= 0 dBm | -2.76 dBm | slow_hot sample 4 | -2.76 dB | -2.76 to -1.09 | pa_out extracted | **missed** |
-| Gain change across VCC 1.1-1.3 V | <= 1 dB | 0.75 dB | slow_hot | +0.25 dB | 0.48 to 0.75 | pa_out extracted | met |
-| Bias-current rejection of VCC ripple, 10 MHz | >= 20 dB | 23.1 dB | fast_cold | +3.1 dB | 23.1 to 28.8 | pa_out extracted | met |
-| Wake-up: every Ic within 5% | <= 100 ns | 20.1 ns | slow_cold | +79.9 ns | 14.1 to 20.1 | pa_out extracted | met |
-| Off current, both rails, 85 C, every supply corner | <= 2 uA | 0.0042 uA | fast_hot, 1.3 V, 3.0 V | +2.0 uA | | pa_out extracted | met |
-| DC power, enabled, idle (tt) | <= 60 mW | 29.6 mW | tt | +30.4 mW | | pa_out extracted | met |
-| Bias-loop phase margin | >= 45 deg | 58.5 deg | fast_cold | +13.5 deg | 58.5 to 95.8 | pa_out extracted | met |
-| Kick: late ring over earlier ring (project's own row) | <= 1 | 0.779 | fast_hot | +0.221 | 0.050 to 0.779 | pa_out extracted | met |
-| pa_out alone: stage 3's Ic within 5% after its enable inputs | <= 100 ns | 14.7 ns | slow_cold | +85.3 ns | 10.1 to 14.7 | pa_out alone, extracted | met |
-| pa_out: DRC errors / LVS (28964 um2) | 0 / match | 0 / match | | | | drawn | met |
-| Model peak gain against the transistors (model fitted at each corner, pa_out extracted) | <= 1 dB | 0.0836 dB | fast_hot | +0.916 dB | 0.0333 to 0.0836 | model | met |
+| Gain of a 135 GHz tone after enable, transient, tt | >= 10 dB | 18.87 dB | tt | +8.87 dB | | pa_out extracted | met |
+| The same, every corner | >= 10 dB | 11.23 dB | slow_hot | +1.23 dB | 11.23 to 25.64 | pa_out extracted | met |
+| S21, least from 125 to 145 GHz | >= 10 dB | 10.29 dB | slow_hot | +0.29 dB | 10.29 to 23.78 | pa_out extracted | met |
+| S21, least, 10 mismatch samples at tt and slow_hot | >= 10 dB | 8.63 dB | slow_hot sample 2 | -1.37 dB | tt 16.39 to 18.13; slow_hot 8.63 to 10.61 | pa_out extracted | **missed** |
+| 3 dB bandwidth (tt) | >= 20 GHz | 29.2 GHz | tt | +9.2 GHz | | pa_out extracted | met |
+| Rollett K, least, 1-300 GHz | > 1 | 29.6 | fast_cold | +28.6 | 29.6 to 67.6 | pa_out extracted | met |
+| \|Delta\|, greatest, 1-300 GHz | < 1 | 0.878 | fast_hot | +0.122 | 0.817 to 0.878 | pa_out extracted | met |
+| Output P1dB at 135 GHz | >= 0 dBm | 0.50 dBm | slow_hot | +0.50 dB | 0.50 to 6.10 | pa_out extracted | met |
+| Output P1dB, 5 mismatch samples at slow_hot | >= 0 dBm | -0.25 dBm | slow_hot sample 4 | -0.25 dB | -0.25 to 0.99 | pa_out extracted | **missed** |
+| Gain change across VCC 1.1-1.3 V | <= 1 dB | 0.893 dB | slow_hot | +0.107 dB | 0.524 to 0.893 | pa_out extracted | met |
+| Bias-current rejection of VCC ripple, 10 MHz | >= 20 dB | 24.1 dB | fast_cold | +4.1 dB | 24.1 to 33.5 | pa_out extracted | met |
+| Wake-up: every Ic within 5% | <= 100 ns | 16.6 ns | slow_cold | +83.4 ns | 11.9 to 16.6 | pa_out extracted | met |
+| Off current, both rails, 85 C, every supply corner | <= 2 uA | 0.0077 uA | fast_hot, 1.3 V, 3.6 V | +1.99 uA | | pa_out extracted | met |
+| DC power, enabled, idle (tt) | <= 60 mW | 42.6 mW | tt | +17.4 mW | | pa_out extracted | met |
+| Bias-loop phase margin | >= 45 deg | 54.8 deg | fast_cold | +9.8 deg | 54.8 to 97.7 | pa_out extracted | met |
+| Kick: late ring over earlier ring (project's own row) | <= 1 | 0.619 | slow_cold | +0.381 | 0.242 to 0.619 | pa_out extracted | met |
+| pa_out alone: stage 3's Ic within 5% after its enable inputs | <= 100 ns | PAWAKE | | | | pa_out alone, extracted | met |
+| pa_out: DRC errors (density included) / LVS | 0 / match | 0 / match | | | | drawn | met |
+| Model peak gain against the transistors (model fitted at each corner, pa_out extracted) | <= 1 dB | 0.144 dB | fast_hot | +0.856 dB | 0.012 to 0.144 | model | met |
 | Model gain 100 ns after enable, against settled | <= 1 dB | 0.0001 dB | every corner | +1.000 dB | | model | met |
-| S11, greatest, 125-145 GHz (stretch) | <= -10 dB | -2.5 dB | fast_cold | -7.5 dB | -6.5 to -2.5 | pa_out extracted | stretch, missed |
-| PAE at saturation (stretch) | >= 5 % | 4.6 % | slow_hot | -0.4 % | 4.6 to 14.8 | pa_out extracted | stretch, missed |
-| Peak Vce of stage 3 at P1dB (reported) | | 1.73 V | fast_cold | | 1.32 to 1.73 | pa_out extracted | reported |
+| S11, greatest, 125-145 GHz (stretch) | <= -10 dB | -2.4 dB | fast_cold | -7.6 dB | -4.9 to -2.4 | pa_out extracted | stretch, missed |
+| PAE at saturation (stretch) | >= 5 % | 5.24 % | slow_hot | +0.24 % | 5.24 to 12.29 | pa_out extracted | stretch, met |
+| Peak Vce of stage 3 at P1dB (reported) | | 1.86 V | fast_cold | | 1.41 to 1.86 | pa_out extracted | reported |
 
-The verdicts of that run, as printed on each log's last line: `SIGNOFF OPEN algem (not signed
-off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
-(15 of 18 rows met; the three that fail are on `signoff/pending`) and `SIGNOFF PASS pa_out: 6
-passed; not applicable: lef, rebuilt, goals` (DRC, LVS, extraction, its wake row and the planted
-LVS fault). The macro is not signed off: only SIGNOFF PASS is. Both planted circuit faults are
-caught: core 2's X2 strapped inside its lines fails the S21 row (5.04 dB at slow_hot), and core
-1's cold-injection MIM sized at a twentieth of the kit's capacitance density (stage 1 wakes
-late) fails the model's wake row (1.73 dB at fast_cold; 4 of the 5 corners over 1 dB). At
-1.5 mA per unit, where S21 depends less on each stage's current, that fault is no longer caught
-(0.5687 dB at tt, model bench on a patched copy at e8433ae), and no single slip in core 1, core 2
-or enable was found that the row sees (doc/failures.rst lists those weighed).
+The verdicts of that run, as printed on each log's last line: VERDICTS. The macro is not
+signed off: only SIGNOFF PASS is. Of the two planted circuit faults, core 2's X2 strapped
+inside its lines fails the S21 row, as planted; core 1's cold-injection MIM sized at a
+twentieth of the kit's capacitance density, the fault that must move a figure of the model, is
+**not caught** at 1.5 mA per unit: S21 depends about 4 times less on each stage's current, the
+model's gain 100 ns after enable moves by 0.57 dB at tt (limit 1 dB), and no single slip in
+core 1, core 2 or enable was found that the row sees (doc/failures.rst lists those weighed;
+signoff/pending holds it). The planted layout fault fails LVS.
 
-Peak Vce at compression (1.73 V at fast_cold) is over the card's 1.6 V BVceo; a unit fed
-through its R_B keeps a positive base current to 1.85 V, and doc/design_review.rst states the
-limit taken (1.8 V at the fast corners). The open items, each with its best figure, reason and
-recorded attempts, are in `signoff/pending` (CI prints it): OP1dB at slow_hot and its mismatch
-row, S21 under mismatch at slow_hot (the four matches lose about 9 dB at tt, against the 2.8 dB
-planned), each after three or more recorded attempts; the flat dual-peak embedding (shown out
-of reach single-ended: doc/design_review.rst); and the closing of the corners that those rows
-leave open. The crossings of the specification's ranges (`make crossings`) ran once; their
-record is in doc/design_review.rst.
+Peak Vce of stage 3 at compression (1.86 V at fast_cold) is over the 1.7 V limit that the
+datasheet's absolute maximum ratings take (review/bvcer.sp: a unit fed as built stops drawing
+base current at 1.83-1.91 V at fast_cold): at the fast corners the input power must stay under
+-22.8 dBm (fast_cold) and -17.9 dBm (fast_hot), below the input 1 dB point. The open items,
+each with its best figure, reason and recorded attempts, are in `signoff/pending` (CI prints
+it): S21 and OP1dB under mismatch at slow_hot, after eight and six recorded attempts; the model
+fault; the flat dual-peak embedding (shown out of reach single-ended: doc/design_review.rst);
+the closing of the corners; and the differential version (algem_d, pa_out_d), not built.
+`make review-stacks`, `make integrator` and `make crossings` are the review runs recorded in
+doc/design_review.rst and the datasheet (the crossings last ran at 1.0 mA a unit).
 
 ## Pins
 
