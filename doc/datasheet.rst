@@ -253,8 +253,8 @@ Each record deck prints a few figures beside its curves (the grid of rec_pout is
 the sign-off bench's search, so its op1db_dbm is a check on the curve, not the row's figure;
 its pae_max_pct uses 800 ps levels where ``benches/p1db.sp`` uses 300 ps ones, which read PAE a
 little high in saturation). rec_wake's settle_ns repeats ``benches/wake.sp``'s arithmetic on
-the same run. Against the sign-off run at 7c2b400 in the work tree (the same circuit as the
-record runs at 73f4344): rec_pout's op1db_dbm on its 2 dB grid is within 0.05 dB of
+the same run. Against the sign-off run of the table (96f099e; the same circuit as the record runs at
+73f4344, and the same values.csv as the work tree's run at 7c2b400): rec_pout's op1db_dbm on its 2 dB grid is within 0.05 dB of
 ``benches/p1db.sp``'s at every corner (tt 3.80 against 3.78 dBm, slow_hot 0.51 against
 0.50 dBm, fast_hot 4.76 against 4.72 dBm), and rec_wake's settle_ns equals the wake row's
 figure at every corner (11.9 to 16.6 ns).
@@ -296,10 +296,10 @@ How each figure was made
 ==================================  ===========================================================  ======================
 figure                              run                                                          view
 ==================================  ===========================================================  ======================
-the table's rows                    ``.ci/run`` on a clean clone at commit d0a1fed, its          pa_out extracted,
+the table's rows                    ``.ci/run`` on a clean clone at commit 96f099e, its          pa_out extracted,
                                     ``signoff run`` of ``signoff/algem.toml`` and
                                     ``signoff/pa_out.toml``; files in                            and model for the
-                                    ``doc/records/run_d0a1fed/``; table by                       two model rows
+                                    ``doc/records/run_96f099e/``; table by                       two model rows
                                     ``doc/datasheet_table.py``
 S-parameters, K, \|Delta\|          ``signoff sim review/datasheet.toml rec_sp --corner C``      pa_out extracted
                                     at the five corners (``make datasheet-records``)

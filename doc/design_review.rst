@@ -406,8 +406,9 @@ the same circuit (that commit changed only the current-density table's text).
      - CI for both versions near 48 min run one after the other, over the 30 min aim.
      - Budget rebuilt from tools/bench_times.py when algem_d lands: configurations run
        concurrently, algem_d's fault aimed at sparam, p1db and the model transient cheaper.
-     - Not built yet. The single-ended configurations: the wall time of the clean-clone run is
-       in the README.
+     - Not built yet. The single-ended configurations alone: ``.ci/run`` on a clean clone at
+       96f099e took 747 s of wall time on 8 cores, 54 CPU-min of benches (p1db 32, kick 11,
+       model 6).
 
 .. list-table::
    :header-rows: 1

@@ -131,15 +131,19 @@ def test_table_missing_or_garbled_input_fails(tmp_path, what):
 
 
 def test_table_on_the_recorded_run():
-    """The run recorded in doc/records/ reads through the project's own configurations with
-    every row present, the model rows met with their figures, and op1db_dbm missed as the run
-    printed."""
+    """The runs recorded in doc/records/ read through the project's own configurations with
+    every row present, the model rows met with their figures, and the rows missed as each run
+    printed: op1db_dbm missed at 1.0 mA a unit (d0a1fed), met at 1.5 mA a unit (96f099e)."""
     _, rows = dt.build(os.path.join(ROOT, "doc", "records", "run_d0a1fed"))
     r = {x["name"]: x for x in rows}
     assert r["op1db_dbm"]["status"] == "missed" and r["op1db_dbm"]["least"] == "-2.022"
-    assert r["s21_min_db_mc"]["status"] == "missed"
-    assert r["model_gain_err_db"]["status"] == "met" and r["model_gain_err_db"]["view"] == "model"
     assert r["model_gain_err_db"]["greatest"] == "0.0836"
+    _, rows = dt.build(os.path.join(ROOT, "doc", "records", "run_96f099e"))
+    r = {x["name"]: x for x in rows}
+    assert r["op1db_dbm"]["status"] == "met"
+    assert r["op1db_dbm_mc"]["status"] == "missed" and r["s21_min_db_mc"]["status"] == "missed"
+    assert r["model_gain_err_db"]["status"] == "met" and r["model_gain_err_db"]["view"] == "model"
+    assert r["model_gain_err_db"]["greatest"] == "0.1439"
     assert r["pa_out_wake_ns"]["view"] == "pa_out alone, extracted"
 
 

@@ -55,8 +55,9 @@ doubled (doc/design_review.rst).
 ## Results
 
 From `.ci/run` on a clean clone (empty HOME, shared/ beside it) at commit 96f099e: its
-`build/signoff/*/spec/table.md` and `values.csv`, kept in `doc/records/run_96f099e/`; WALLTIME s
-of wall time on 8 cores. Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA,
+`build/signoff/*/spec/table.md` and `values.csv`, kept in `doc/records/run_96f099e/`; 747 s
+of wall time on 8 cores, 54 CPU-min of benches (`tools/bench_times.py`); a run in the work
+tree at 7c2b400, the same circuit, printed the same values.csv. Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA,
 `design/bias.py`), and stage 3 is drawn layout-true (below).
 View: every row of
 `signoff/algem.toml` simulates pa_out **extracted** (Magic, C only, plus
@@ -85,15 +86,19 @@ distance from the limit, positive when met.
 | DC power, enabled, idle (tt) | <= 60 mW | 42.6 mW | tt | +17.4 mW | | pa_out extracted | met |
 | Bias-loop phase margin | >= 45 deg | 54.8 deg | fast_cold | +9.8 deg | 54.8 to 97.7 | pa_out extracted | met |
 | Kick: late ring over earlier ring (project's own row) | <= 1 | 0.619 | slow_cold | +0.381 | 0.242 to 0.619 | pa_out extracted | met |
-| pa_out alone: stage 3's Ic within 5% after its enable inputs | <= 100 ns | PAWAKE | | | | pa_out alone, extracted | met |
-| pa_out: DRC errors (density included) / LVS | 0 / match | 0 / match | | | | drawn | met |
+| pa_out alone: stage 3's Ic within 5% after its enable inputs | <= 100 ns | 11.9 ns | slow_cold | +88.1 ns | 8.6 to 11.9 | pa_out alone, extracted | met |
+| pa_out: DRC errors (density included) / LVS (29000 um2) | 0 / match | 0 / match | | | | drawn | met |
 | Model peak gain against the transistors (model fitted at each corner, pa_out extracted) | <= 1 dB | 0.144 dB | fast_hot | +0.856 dB | 0.012 to 0.144 | model | met |
 | Model gain 100 ns after enable, against settled | <= 1 dB | 0.0001 dB | every corner | +1.000 dB | | model | met |
 | S11, greatest, 125-145 GHz (stretch) | <= -10 dB | -2.4 dB | fast_cold | -7.6 dB | -4.9 to -2.4 | pa_out extracted | stretch, missed |
 | PAE at saturation (stretch) | >= 5 % | 5.24 % | slow_hot | +0.24 % | 5.24 to 12.29 | pa_out extracted | stretch, met |
 | Peak Vce of stage 3 at P1dB (reported) | | 1.86 V | fast_cold | | 1.41 to 1.86 | pa_out extracted | reported |
 
-The verdicts of that run, as printed on each log's last line: VERDICTS. The macro is not
+The verdicts of that run, as printed on each log's last line: `SIGNOFF OPEN algem (not signed off): 1 passed;
+open: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (16 of 18
+rows met; the two that fail and the uncaught model fault are on `signoff/pending`) and
+`SIGNOFF PASS pa_out: 6 passed; not applicable: lef, rebuilt, goals` (DRC with density, LVS,
+extraction, its wake row and the planted LVS fault). The macro is not
 signed off: only SIGNOFF PASS is. Of the two planted circuit faults, core 2's X2 strapped
 inside its lines fails the S21 row, as planted; core 1's cold-injection MIM sized at a
 twentieth of the kit's capacitance density, the fault that must move a figure of the model, is
