@@ -459,6 +459,15 @@ the same circuit (that commit changed only the current-density table's text).
        compression at the fast corners; in saturation 2.21 V (2.02 V). The datasheet gives
        these as its absolute maximum ratings.
 
+   * - Crossings at 1.5 mA a unit
+     - ``make crossings``'s runs again (sparam, loop, ripple, wake, off at slow_cold and the
+       three crossings of review/review.toml), one run a core, on the circuit of 96f099e.
+     - Every block works and every row of these benches is met. slow_cold: S21 14.95 dB, PM
+       77.4 deg, ripple 28.1 dB, wake 16.6 ns. Fast and hot at low supply: 19.17 dB, 65.2 deg,
+       26.3 dB, 12.1 ns. Passives slow, devices fast: 24.38 dB, K 7.94, 61.5 deg, 23.6 dB,
+       17.3 ns. Passives fast, devices slow: 11.43 dB, 84.1 deg, 34.0 dB, 11.6 ns. Off current
+       at most 0.0081 uA. S11 (stretch) -1.3 to -4.7 dB.
+
 Stage 3 drawn layout-true (W4)
 ------------------------------
 

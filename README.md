@@ -116,7 +116,8 @@ it): S21 and OP1dB under mismatch at slow_hot, after eight and six recorded atte
 fault; the flat dual-peak embedding (shown out of reach single-ended: doc/design_review.rst);
 the closing of the corners; and the differential version (algem_d, pa_out_d), not built.
 `make review-stacks`, `make integrator` and `make crossings` are the review runs recorded in
-doc/design_review.rst and the datasheet (the crossings last ran at 1.0 mA a unit).
+doc/design_review.rst and the datasheet (the crossings ran again on this circuit: every row of
+their benches met).
 
 ## Pins
 
