@@ -15,11 +15,13 @@
 #   make crossings  each block's shortest benches once at the crossings of the specification's
 #                 ranges (review/review.toml: slow_cold, fast and hot at low supply, passives
 #                 against transistors both ways); the log is build/crossings.log. Outside CI.
-#   make integrator  the integrator's review runs (review/review.toml, review/datasheet.toml),
+#   make integrator  the review runs behind the datasheet's figures for integration
+#                 (review/review.toml, review/datasheet.toml),
 #                 one bench at one corner at a time, on the circuit in the tree; the log is
 #                 build/integrator.log. Outside CI. Absolute maximum input power: bvcer (the
 #                 card's breakdown figures for a unit fed as built) at the five corners and
-#                 absmax at fast_cold and fast_hot (pin_abs_max_dbm, vce_peak_sat_v); S22 and Zin across
+#                 absmax at fast_cold and fast_hot (pin_abs_max_dbm, vce_peak_sat_v); S22 and
+#                 Zin across
 #                 the band: rec_sp at the five corners, then review/s22_zin.py writes
 #                 doc/s22_zin.rst; IREF accuracy: sparam and p1db with the IREF pin's current
 #                 at 0.9, 1.0 and 1.1 times irefsrc's own nominal (iref_sparam, iref_p1db) at
@@ -119,7 +121,8 @@ crossings: layout model
 	  signoff sim review/review.toml $$b --corner $$c 2>&1 || echo "crossings: $$b at $$c exited $$?"; \
 	done; done | tee build/crossings.log
 
-# The integrator's review runs. Each run keeps its folder build/signoff/integrator.BENCH.CORNER
+# The review runs behind the datasheet's figures for integration. Each run keeps its folder
+# build/signoff/integrator.BENCH.CORNER
 # (with .SCALE for the IREF runs); the rec_sp runs go where `make datasheet-records` puts them,
 # with commit.txt, since review/s22_zin.py reads them there.
 INTEGRATOR_LOG := build/integrator.log

@@ -51,10 +51,12 @@ xrb3b8 m3 b gnd rppd w=0.5u l=19u b=0
 xrb3b9 m3 b gnd rppd w=0.5u l=19u b=0
 xrb3b10 m3 b gnd rppd w=0.5u l=19u b=0
 * Cold injection of VCC's ripple (route (a) of V2; the level cu is set in the bias mirror
-* section below). Stage 3's base takes the rail's ripple through match_23's DC block (11.72 um,
-* 208 fF) and its X2 (9.7 fF); it needs Nx3 cu - C_block23 - C(X2) = 10 x 37.5 - 218 =
-* 158 fF more at its base, which at the feed's middle is (R1 + R2) / R1 = 2.0 times as much:
-* 315 fF, a 14.45 um square MIM. It scales with Nx3 and cu and falls as the block grows (at
+* section below). Stage 3's base takes the rail's ripple through match_23's DC block and its
+* X2 (9.7 fF). With the block at 11.72 um (208 fF) it needs Nx3 cu - C_block23 - C(X2) =
+* 10 x 37.5 - 218 = 158 fF more at its base, which at the feed's middle is (R1 + R2) / R1 =
+* 2.0 times as much: 315 fF, a 14.45 um square MIM. The last refit of the matches moved the
+* block to 11.99 um (218 fF), for which the rule gives 296 fF (14.0 um); the 14.45 um MIM is
+* kept, 6% over it (ripple row at fast_cold 24.1 dB, .ci/run at 96f099e). It scales with Nx3 and cu and falls as the block grows (at
 * 10 cu - C(X2), about a 15.7 um block, it is none); the density does not enter it. From vccd
 * (cold) through xri3, 16 um of rppd (8.2 kohm): a lag of R C = 2.6 ns, as core1's. m3 is an
 * RF ground through it. At 1 mA per unit (14.2 um, 16.5 um), ripple bench, fast_cold, stage
