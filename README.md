@@ -58,8 +58,9 @@ From `.ci/run` on a clean clone (empty HOME, shared/ beside it) at commit 96f099
 `build/signoff/*/spec/table.md` and `values.csv`, kept in `doc/records/run_96f099e/`; 747 s
 of wall time on 8 cores, 54 CPU-min of benches (`tools/bench_times.py`); a run in the work
 tree at 7c2b400, the same circuit, and a later clean-clone run at 42b36a2 (709 s; comments,
-docs and tests changed since) printed the same values.csv and verdicts. Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA,
-`design/bias.py`), and stage 3 is drawn layout-true (below).
+docs and tests changed since) printed the same values.csv and verdicts.
+Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA, `design/bias.py`), and
+stage 3 is drawn layout-true (`layout/pa_out.py`).
 View: every row of
 `signoff/algem.toml` simulates pa_out **extracted** (Magic, C only, plus
 `layout/pa_out_routes.spice`: the drawn routes' inductance and the drawn stacks' series
