@@ -34,7 +34,7 @@ PH_PER_UM = 0.8e-12             # route inductance rule, H per um
 #   lx2: the two straps from X2's plates to the folded-back ends of X1 and X3, 8 um each.
 # Wire loads inside the embedding, taken from where the netlists hold them (wire_loads):
 #   cwb, cwc: base and collector wire capacitance (core1/core2: the cells' `* wire` lines;
-#        stage 3 is extracted, these are the estimate of its drawn base and collector buses)
+#        stage 3: none, its drawn buses' capacitance comes from the extraction, below)
 #   rwb, rwc, rwe: series resistance of the via stacks at base, collector and emitter
 #        (core1/core2: the cells' `* wire` lines; stage 3: pa3_rb, pa3_rc, pa3_re of
 #        layout/pa_out_routes.spice, which circuit/stage3.spice puts at pa_out's pins)
@@ -43,14 +43,14 @@ ROUTES = ROOT / "layout" / "pa_out_routes.spice"
 CORES = {
     "core1": {"nx": 4, "le": 4 * PH_PER_UM, "lx2": 16 * PH_PER_UM, "cell": "core1"},
     "core2": {"nx": 6, "le": 4 * PH_PER_UM, "lx2": 16 * PH_PER_UM, "cell": "core2"},
-    "core3": {"nx": 10, "lx2": 16 * PH_PER_UM, "cwb": 1.2e-15, "cwc": 2.0e-15, "parts": 2,
+    "core3": {"nx": 10, "lx2": 16 * PH_PER_UM, "cwb": 0.0, "cwc": 0.0, "parts": 2,
               "routes": {"rwb": "pa3_rb", "rwc": "pa3_rc", "rwe": "pa3_re", "le": "pa3_le"},
               "extracted": "pa_out"},
 }
 # The drawn stage-3 core: its capacitances between the device's pins as Magic extracts them from
 # the drawn pa_out (signoff extract writes build/extracted/pa_out.spice; `make design` runs it
 # before this script), lumped at the device: base, collector and emitter bus to each other and
-# to ground, in place of the estimates cwb and cwc. Every capacitance of the extraction between
+# to ground (core3's cwb and cwc are zero for it). Every capacitance of the extraction between
 # two of these nets is summed; those to the mirror's and feeds' nets (under 1 fF each) are left out.
 EXTRACTED = ROOT / "build" / "extracted"
 EXT_PINS = {"b": "b", "c": "c", "e3": "e", "gnd": "0"}      # the cell's pin -> the deck's side
@@ -208,9 +208,8 @@ def characterisation_deck(cname, corner, models):
                                "npn13G2 instances of Nx 1-10")
         ext = {}
         if "extracted" in cd:
-            # the drawn core's extracted capacitances replace the bus estimates cwb, cwc
+            # the drawn core's extracted capacitances, at the device
             ext = extracted_caps(EXTRACTED / f"{cd['extracted']}.spice")
-            cd = dict(cd, cwb=0.0, cwc=0.0)
             lines.append(f"* {core}: extracted capacitances (build/extracted/{cd['extracted']}"
                          ".spice), F: " + ", ".join(f"{a}-{b} {c:.3g}" for (a, b), c in ext.items()))
         lines.append(f"* {core}: npn13G2 Nx={cd['nx']} as {parts} x Nx={nxp}, Ic "
