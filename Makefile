@@ -16,13 +16,12 @@
 #                 ranges (review/review.toml: slow_cold, fast and hot at low supply, passives
 #                 against transistors both ways); the log is build/crossings.log. Outside CI.
 #   make integrator  the review runs behind the datasheet's figures for integration
-#                 (review/review.toml, review/datasheet.toml),
-#                 one bench at one corner at a time, on the circuit in the tree; the log is
-#                 build/integrator.log. Outside CI. Absolute maximum input power: bvcer (the
-#                 card's breakdown figures for a unit fed as built) at the five corners and
-#                 absmax at fast_cold and fast_hot (pin_abs_max_dbm, vce_peak_sat_v); S22 and
-#                 Zin across
-#                 the band: rec_sp at the five corners, then review/s22_zin.py writes
+#                 (review/review.toml, review/datasheet.toml), one bench at one corner at a
+#                 time, on the circuit in the tree; the log is build/integrator.log. Outside
+#                 CI. Absolute maximum input power: bvcer (the card's breakdown figures for a
+#                 unit fed as built) at the five corners and absmax at fast_cold and fast_hot
+#                 (pin_abs_max_dbm, vce_peak_sat_v); S22 and Zin across the band: rec_sp at
+#                 the five corners, then review/s22_zin.py writes
 #                 doc/s22_zin.rst; IREF accuracy: sparam and p1db with the IREF pin's current
 #                 at 0.9, 1.0 and 1.1 times irefsrc's own nominal (iref_sparam, iref_p1db) at
 #                 slow_hot and fast_cold; the rail's load steps: railstep at tt, slow_hot and
@@ -122,8 +121,7 @@ crossings: layout model
 	done; done | tee build/crossings.log
 
 # The review runs behind the datasheet's figures for integration. Each run keeps its folder
-# build/signoff/integrator.BENCH.CORNER
-# (with .SCALE for the IREF runs); the rec_sp runs go where `make datasheet-records` puts them,
+# build/signoff/integrator.BENCH.CORNER (with .SCALE for the IREF runs); the rec_sp runs go where `make datasheet-records` puts them,
 # with commit.txt, since review/s22_zin.py reads them there.
 INTEGRATOR_LOG := build/integrator.log
 .PHONY: integrator
