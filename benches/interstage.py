@@ -1,45 +1,4 @@
-#!/usr/bin/env python3
-"""interstage: can a loop between Algem's stages oscillate?  (a command bench)
-
-K of the whole amplifier is read at its outer ports only, and three cascaded stages with a
-small total S12 can keep K above 1 while a loop between two stages has growing poles. So at
-every plane between two blocks of the RF chain (match_in | stage1 | match_12 | stage2 |
-match_23 | stage3 | match_out) this bench looks both ways:
-
-    Za: into the block on the RFIN side (the chain before it, ended by the 50 ohm source)
-    Zb: into the block on the RFOUT side (the chain after it, ended by the 50 ohm load)
-
-and forms the loop gain L = Ga * Gb of the two facing reflection coefficients
-(G = (Z - 50) / (Z + 50)). A natural frequency of the chain at that plane is a root of
-Za + Zb = 0, that is of 1 - L = 0. With each side stable when ended by 50 ohm, the chain is
-stable at the plane exactly when L's Nyquist contour does not encircle 1 (Nyquist).
-
-How: the netlist of `algem` is read from circuit/algem.spice and copied with the plane's net
-cut: the RFOUT-side block gets a net of its own, joined to the other by a 0 V bench probe, and
-a 1 A AC bench current is injected at the RFIN side. Then V = v(net), Ib = i(probe),
-Ia = 1 - Ib, Za = V / Ia, Zb = V / Ib. Nothing is changed in the IP: the probe and the
-injection are bench elements in the copy. The macro is biased and enabled as in every bench
-(rails through railfeed, IREF from irefsrc, EN high through 1 kohm).
-
-The winding of 1 - L about 0 is taken from an AC sweep from F_LO to F_HI (1000 points a
-decade), completed by symmetry (L(-jw) = conj L(jw)) and through DC and infinity, where |L|
-must be under 1 (checked at the sweep's ends; if not, the count is undecided and the bench
-fails). A step of arg(1 - L) over 60 degrees between points is also undecided and fails.
-
-The winding is counted signed, counter-clockwise positive, over the contour that runs up the
-jw axis (clockwise about the right half-plane): by the argument principle it is P - Z, where Z
-counts the natural frequencies of the chain in the right half-plane (zeros of 1 - L) and P
-those of the two sides ended by 50 ohm at the plane (poles of Ga or Gb). A clockwise count
-(negative) proves that the chain oscillates at that plane; a counter-clockwise one says that a
-side ended by 50 ohm has right half-plane poles, so the plane's Z is not decided by it.
-
-Prints: encirclements = the largest number of encirclements, either way, of any plane (the
-row wants 0: no encirclement at all), min_distance = the least |1 - L| of any plane and
-frequency. Also prints one line per plane with the signed count, which is not a figure.
-
-Usage (by signoff, as a command bench): python3 benches/interstage.py
-CPU at tt: about 12 s for the six planes (one thread).
-"""
+"""Interstage loop bench."""
 import math
 import os
 import re
@@ -48,12 +7,15 @@ import sys
 
 import numpy as np
 
+# K at the outer ports can stay above 1 while a loop between two stages grows, so each plane
+# between two blocks is looked at both ways: Za into the RFIN side, Zb into the RFOUT side,
+# each ended by 50 ohm. A natural frequency there is a root of 1 - L, L = Ga Gb.
 Z0 = 50.0
 F_LO = 0.1e9
 F_HI = 300e9
-POINTS_PER_DECADE = 1000
+POINTS_PER_DECADE = 1000      # fine enough that arg(1 - L) steps under MAX_STEP_DEG
 CHAIN = ["match_in", "stage1", "match_12", "stage2", "match_23", "stage3", "match_out"]
-MAX_STEP_DEG = 60.0
+MAX_STEP_DEG = 60.0           # a larger step between points leaves the count undecided
 
 
 class Undecided(Exception):
@@ -105,10 +67,14 @@ def chain_planes(body):
 
 
 def cut_algem(text, plane, root):
-    """The netlist text with a copy `algem_cut` in which `plane` is cut and probed."""
+    """The netlist text with a copy `algem_cut` in which `plane` is cut and probed: the
+    RFOUT-side block gets its own net, joined by a 0 V probe, and 1 A AC is injected at the
+    RFIN side. Only bench elements are added; the IP is unchanged."""
+    # Read the block and the lines before it
     before, body = read_subckt(text, "algem")
     net, _, right = plane
     out = []
+    # Make the includes absolute
     for line in before:
         words = line.split()
         if words and words[0].lower() == ".include":
@@ -117,6 +83,7 @@ def cut_algem(text, plane, root):
                 path = os.path.join(root, path)
             line = f".include {path}"
         out.append(line)
+    # Rename the copy, split the net, add the probe and the injection
     for line in body:
         words = line.split()
         if words and words[0].lower() == ".subckt":
@@ -147,21 +114,24 @@ def gamma(z, z0=Z0):
 
 
 def winding(freq, loop):
-    """Signed times the Nyquist contour of `loop` (given for f > 0 only) winds about 1:
-    counter-clockwise positive, that is P - Z (module docstring).
-
-    The contour is closed by symmetry and through DC and infinity, where |loop| < 1 is
-    required at the sweep's ends. Raises Undecided when the data cannot decide."""
+    """Signed times the Nyquist contour of `loop` (given for f > 0 only) winds about 1,
+    counter-clockwise positive; raises Undecided when the data cannot decide."""
+    # By the argument principle the count is P - Z: Z the chain's right half-plane natural
+    # frequencies, P the poles of the sides ended by 50 ohm. Clockwise (negative) proves an
+    # oscillation; counter-clockwise says a side has poles and leaves Z undecided.
+    # Check the sweep
     freq = np.asarray(freq, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     if freq.ndim != 1 or freq.size < 3 or freq.size != loop.size:
         raise Undecided("the sweep has too few points, or frequencies and values differ in count")
     if np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(loop)):
         raise Undecided("the sweep is not increasing, or holds a value that is not finite")
+    # Require |L| < 1 at both ends, where the contour closes through DC and infinity
     for end, value in (("lowest", loop[0]), ("highest", loop[-1])):
         if abs(value) >= 1:
             raise Undecided(f"|L| = {abs(value):.3g} at the {end} frequency: the contour's closure "
                             "through DC or infinity is unknown")
+    # Unwrap arg(1 - L); a step over MAX_STEP_DEG is too coarse to count
     d = 1.0 - loop
     phase = np.unwrap(np.angle(d))
     steps = np.abs(np.diff(phase))
@@ -169,6 +139,7 @@ def winding(freq, loop):
         k = int(np.argmax(steps))
         raise Undecided(f"arg(1 - L) steps {math.degrees(steps[k]):.0f} deg near "
                         f"{freq[k] / 1e9:.3g} GHz: the sweep is too coarse to count")
+    # Complete the contour by symmetry, L(-jw) = conj L(jw)
     total = 2 * (phase[-1] - phase[0]) + 2 * np.angle(d[0]) - 2 * np.angle(d[-1])
     turns = total / (2 * math.pi)
     n = round(turns)
@@ -242,6 +213,7 @@ def spiceinit(folder, root):
 
 def run_plane(plane, text, root, folder, header, netlist):
     net = plane[0]
+    # Write the cut netlist and the plane's deck
     cut = os.path.join(folder, f"cut_{net}.spice")
     with open(cut, "w") as f:
         f.write(cut_algem(text, plane, root))
@@ -252,6 +224,8 @@ def run_plane(plane, text, root, folder, header, netlist):
     with open(deck, "w") as f:
         f.write(DECK.format(net=net, header=header, netlist=netlist, root=root, cut=cut,
                             ppd=POINTS_PER_DECADE, flo=F_LO, fhi=F_HI, data=data))
+    # Run ngspice; an error leaves the count undecided
+    print(f"interstage: plane {net}", file=sys.stderr)
     log = os.path.join(folder, f"plane_{net}.log")
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=f, stderr=subprocess.STDOUT)
@@ -270,6 +244,7 @@ def main():
         print("interstage: run by signoff: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST unset",
               file=sys.stderr)
         return 2
+    # Count each plane (about 12 s at tt on one thread for the six)
     try:
         text = open(os.path.join(root, "circuit", "algem.spice")).read()
         _, body = read_subckt(text, "algem")
@@ -292,6 +267,7 @@ def main():
     except (Undecided, ValueError, OSError) as err:
         print(f"interstage: {err}", file=sys.stderr)
         return 1
+    # Print the figures: the largest count either way, the least |1 - L|
     print(f"encirclements = {worst_n}")
     print(f"min_distance = {worst_d:.4f}")
     return 0

@@ -1,41 +1,8 @@
-Algem p1db: output 1 dB compression at 135 GHz, stage 3's peak Vce there, PAE at saturation
-* What: op1db_dbm, the output power into 50 ohm where the gain is 1 dB below its small-signal
-* value; vce_peak_v, stage 3's peak collector-emitter voltage (device terminals) at that
-* drive; pae_sat_pct, the power-added efficiency (Pout - Pavail) / Pdc at saturation, taken
-* as its peak over the drive sweep (class A: reached in saturation). Pdc is all DC power: VCC,
-* VDDIO and the IREF pin's current times the reference's supply (as in benches/power.sp).
-* How: VCC and VDDIO ramp from 0 over 2 ns through railfeed, IREF from irefsrc, EN rises at
-* 3 ns through 1 kohm (100 ps edges); from 99.4 ns a 135 GHz tone from a 50 ohm source, its
-* available power stepped in levels of tl each from t0 = 100 ns (level 0, -40 dBm, the
-* small-signal reference, also has the 600 ps before t0); RFOUT loaded by 50 ohm. In each
-* level the fundamental is found by correlation with cos and sin over the last 20 whole
-* periods (148.1 ps). Run 1 (coarse, tl = 300 ps): -40 dBm, then -25 to +5 dBm in 3 dB steps;
-* it finds the first level past 1 dB of compression and gives the PAE. Run 2 (fine, tl =
-* 800 ps): -40 dBm, then 1 dB steps from 2 dB under the coarse bracket's lower level to its
-* upper level. OP1dB and the peak Vce are interpolated linearly (in dB of input) between the
-* two fine levels around 1 dB of compression. If no coarse level reaches 1 dB, op1db_dbm is
-* the output at the top level (a lower bound) and the log says so. If 1 dB is reached at
-* -25 dBm already, or the fine levels do not bracket it, neither figure is printed.
-* Level length: drive shifts each stage's bias through its base feed (R_B against the base
-* node's capacitance, tau about 0.5 ns). A jump from -40 to -10 dBm at slow_hot read 0.45 dB
-* high after 300 ps, 0.14 dB after 0.9 ns and settled (within 0.01 dB) after 1.8 ns. Each fine
-* step moves the bias by a fraction of that jump, so 800 ps levels should lag settled by a
-* few hundredths of a dB (estimated from the jump, not run); the coarse run's short levels
-* only bracket the compression, and they read PAE a little high in saturation. With 300 ps
-* fine levels OP1dB at slow_hot read -1.43 dBm, with 800 ps levels -1.66 dBm (an earlier fit).
-* icK_over_nx_iref (K = 1, 2, 3): each stage's idle collector current over its unit count
-* times the reference current, Ic_K / (Nx_K IREF), the mirror's accuracy per stage (1 when
-* every unit carries IREF): Ic_K is read in the first series inductor of the stage's X3 line
-* (as benches/wake.sp reads it), IREF in viref (the pin's current), both as means over
-* 95-99 ns of the coarse run (enabled, settled, before the tone starts at 99.4 ns). The unit
-* counts Nx_K (4, 6 and 2 x 5) are those of cells/core1.spice, cells/core2.spice and
-* pa_out's stage-3 core; the bench states them (nx1..nx3) and must follow them.
-* Integration: trapezoidal, trtol=1, no step cap (see benches/function.sp for the check).
-* CPU at tt, one thread: 111 s (both runs), measured with this deck on the current design.
+Algem p1db: output 1 dB compression at 135 GHz
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
-* the drive schedule: level k (0..12) in dBm available, amplitude sqrt(8 * 50 * P)
+* Schedule the drive: level k (0..12) in dBm available, amplitude sqrt(8 * 50 * P)
 .param t0=100n tl=300p
 .param l0=-40 l1=-25 l2=-22 l3=-19 l4=-16 l5=-13 l6=-10 l7=-7 l8=-4 l9=-1 l10=2 l11=5 l12=5
 .param a0={sqrt(0.4*pow(10,l0/10))} a1={sqrt(0.4*pow(10,l1/10))} a2={sqrt(0.4*pow(10,l2/10))}
@@ -43,7 +10,7 @@ Algem p1db: output 1 dB compression at 135 GHz, stage 3's peak Vce there, PAE at
 .param a6={sqrt(0.4*pow(10,l6/10))} a7={sqrt(0.4*pow(10,l7/10))} a8={sqrt(0.4*pow(10,l8/10))}
 .param a9={sqrt(0.4*pow(10,l9/10))} a10={sqrt(0.4*pow(10,l10/10))}
 .param a11={sqrt(0.4*pow(10,l11/10))} a12={sqrt(0.4*pow(10,l12/10))}
-* the amplitude, stepped with 1 ps ramps; level 0 starts 600 ps early (the chain's start-up)
+* Step the amplitude with 1 ps ramps; level 0 starts 600 ps early (the chain's start-up)
 vamp amp 0 pwl(0 0 {t0-600p} 0 {t0-599p} {a0}
 + {t0+1*tl} {a0} {t0+1*tl+1p} {a1} {t0+2*tl} {a1} {t0+2*tl+1p} {a2}
 + {t0+3*tl} {a2} {t0+3*tl+1p} {a3} {t0+4*tl} {a3} {t0+4*tl+1p} {a4}
@@ -51,44 +18,46 @@ vamp amp 0 pwl(0 0 {t0-600p} 0 {t0-599p} {a0}
 + {t0+7*tl} {a6} {t0+7*tl+1p} {a7} {t0+8*tl} {a7} {t0+8*tl+1p} {a8}
 + {t0+9*tl} {a8} {t0+9*tl+1p} {a9} {t0+10*tl} {a9} {t0+10*tl+1p} {a10}
 + {t0+11*tl} {a10} {t0+11*tl+1p} {a11} {t0+12*tl} {a11} {t0+12*tl+1p} {a12})
-* the tone's EMF, and its 50 ohm source resistance
+* Make the tone's EMF
 bsig s 0 v = v(amp) * sin(2 * 3.14159265358979 * 135e9 * (time - 100e-9))
-rs s rfin 50
-rl rfout 0 50
-* rails, ramped, through their feed
+rs s rfin 50    ; 50 ohm source
+rl rfout 0 50   ; 50 ohm load
+* Ramp the rails from zero
 vvcc vccs 0 pwl(0 0 2n {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 2n {vddio})
 xfvio vios vddio railfeed
-* the reference current, its own supply at {vddio}; viref senses the pin's current, so that
-* the DC power counts IREF times its supply and not the source's own reference branch
+* Source the reference from its own supply
 vref refs 0 pwl(0 0 2n {vddio})
 xiref irefs refs 0 irefsrc
-viref irefs iref dc 0
-* EN: high at 3 ns, 100 ps edges, through 1 kohm
+viref irefs iref dc 0   ; senses the pin's current: Pdc counts IREF, not irefsrc's own branch
+* Raise EN at 3 ns
 ven ens 0 pulse(0 {vdd} 3n 100p 100p 1 2)
-ren ens en 1k
+ren ens en 1k   ; EN driven through 1 kohm in every bench
 xdut rfin rfout vcc vddio iref en 0 algem
 
+* Integrate by the trapezoidal rule, as benches/function.sp
 .options method=trap trtol=1 reltol=1e-4
 .control
+* Save the output, stage 3's Vce, the DC branches and each stage's X3 line
 save rfout xdut.xs3.c xdut.xs3.e3 vccs vios refs vvcc#branch vvio#branch viref#branch
 save l.xdut.xs1.xx3.l1#branch l.xdut.xs2.xx3.l1#branch l.xdut.xs3.xx3.l1#branch
-* unit counts of the three stages (cells/core1.spice, cells/core2.spice, pa_out)
+* State the unit counts; they must follow cells/core1.spice, cells/core2.spice and pa_out
 let nx1 = 4
 let nx2 = 6
 let nx3 = 10
+* Set the coarse run's timing: 300 ps levels, the last 20 periods of each read
 let pi2f = 2 * 3.14159265358979 * 135e9
 let t0 = 100e-9
 let tl = 300e-12
 alterparam tl = 300p
 let tw = 20 / 135e9
 let nrun = 0
-* coarse levels: -40, then -25 to +5 dBm in 3 dB steps
+* List the coarse levels: -40, then -25 to +5 dBm in 3 dB steps
 let coarse = 3 * vector(12) - 28
 let coarse[0] = -40
 let lev = coarse
-* results, made here (in the constant plot) so that both runs' plots see them
+* Make the results in the constant plot, where both runs see them
 let op1db_dbm = 0
 let vce_peak_v = 0
 let pae_sat_pct = 0
@@ -96,12 +65,11 @@ let ic1_over_nx_iref = 0
 let ic2_over_nx_iref = 0
 let ic3_over_nx_iref = 0
 let go = 1
-* ok: the 1 dB point was bracketed by two measured levels; otherwise op1db_dbm and
-* vce_peak_v are not printed (the row fails), never extrapolated
+* Print OP1dB only when two measured levels bracket it; never extrapolate
 let ok = 1
 while nrun < 2
   let nl = length(lev)
-  * set the schedule (unused slots repeat the last level) and run
+  * Set the schedule; unused slots repeat the last level
   let k = 0
   while k < 13
     let kk = k
@@ -112,9 +80,12 @@ while nrun < 2
     alterparam l$&k = $&lv
     let k = k + 1
   end
+  * Run the levels (both runs take 111 s at tt on one thread)
+  echo "p1db: run $&nrun, $&nl levels"
   reset
   let tstop = t0 + nl * tl + 1e-12
   tran 10p $&tstop
+  * Prepare the trapezoidal sums of the correlation and of Pdc
   let n = length(time)
   let ta = time[0, n - 2]
   let tb = time[1, n - 1]
@@ -127,6 +98,7 @@ while nrun < 2
   let vce = v(xdut.xs3.c) - v(xdut.xs3.e3)
   let pdcv = viref#branch * v(refs) - (vvcc#branch * v(vccs) + vvio#branch * v(vios))
   let pdcm = 0.5 * (pdcv[0, n - 2] + pdcv[1, n - 1]) * dt
+  * Read each level over its last 20 periods: Pout, peak Vce and Pdc
   let pout = vector(nl)
   let vpk = vector(nl)
   let pdc = vector(nl)
@@ -150,14 +122,15 @@ while nrun < 2
     echo "p1db run $&nrun level $&j: pin $&pj dBm, pout $&po dBm, gain $&gj dB, vce peak $&vj V, pdc $&dj mW"
     let j = j + 1
   end
+  * Compress against level 0, the small-signal reference
   let g0 = pout[0] - lev[0]
   let comp = g0 - (pout - lev)
   if nrun = 0
-    * idle bias: each stage's Ic over Nx IREF, means over 95-99 ns (the line carries the
-    * collector current from out to c: -l1#branch)
+    * Average the idle currents over 95-99 ns, before the tone
     let wid = (ta ge 95e-9) * (tb le 99e-9)
     let wdt = mean(dt * wid) * (n - 1)
     let irv = viref#branch
+    * Read Ic in X3's first inductor, which carries it from out to c
     let i1v = -l.xdut.xs1.xx3.l1#branch
     let i2v = -l.xdut.xs2.xx3.l1#branch
     let i3v = -l.xdut.xs3.xx3.l1#branch
@@ -165,13 +138,15 @@ while nrun < 2
     let i1m = mean(0.5 * (i1v[0, n - 2] + i1v[1, n - 1]) * dt * wid) * (n - 1) / wdt
     let i2m = mean(0.5 * (i2v[0, n - 2] + i2v[1, n - 1]) * dt * wid) * (n - 1) / wdt
     let i3m = mean(0.5 * (i3v[0, n - 2] + i3v[1, n - 1]) * dt * wid) * (n - 1) / wdt
+    * Divide each Ic by Nx IREF: 1 when every unit carries IREF
     let ic1_over_nx_iref = i1m / (nx1 * irm)
     let ic2_over_nx_iref = i2m / (nx2 * irm)
     let ic3_over_nx_iref = i3m / (nx3 * irm)
     echo "p1db idle: IREF $&irm A, Ic $&i1m $&i2m $&i3m A"
-    * coarse: PAE at each level, and the first level past 1 dB of compression
+    * Take PAE's peak over the levels (class A peaks in saturation)
     let pae = 100 * (10^(pout / 10) - 10^(lev / 10)) * 1e-3 / pdc
     let pae_sat_pct = vecmax(pae)
+    * Find the first coarse level past 1 dB of compression
     let ic = -1
     let j = 1
     while j < nl
@@ -181,6 +156,7 @@ while nrun < 2
       end
       let j = j + 1
     end
+    * Give the top level as a lower bound when none is
     if ic < 0
       echo "p1db: no coarse level reaches 1 dB of compression: op1db is a lower bound"
       let op1db_dbm = pout[nl - 1]
@@ -192,6 +168,7 @@ while nrun < 2
       let ok = 0
       break
     end
+    * Set the fine run: -40, then 1 dB steps up to the bracket, 800 ps levels
     let plo = lev[ic - 1]
     let fine = vector(7)
     let fine[0] = -40
@@ -204,7 +181,7 @@ while nrun < 2
     let tl = 800e-12
     alterparam tl = 800p
   else
-    * fine: interpolate at 1 dB of compression
+    * Find the fine bracket
     let ic = -1
     let j = 1
     while j < nl
@@ -219,6 +196,7 @@ while nrun < 2
       let ok = 0
       break
     end
+    * Interpolate OP1dB and the peak Vce in dB of input
     let x = (1 - comp[ic - 1]) / (comp[ic] - comp[ic - 1])
     let pin1 = lev[ic - 1] + x * (lev[ic] - lev[ic - 1])
     let op1db_dbm = pin1 + g0 - 1
@@ -226,6 +204,7 @@ while nrun < 2
   end
   let nrun = nrun + 1
 end
+* Print the figures
 if ok = 1
   echo "op1db_dbm = $&op1db_dbm"
   echo "vce_peak_v = $&vce_peak_v"

@@ -1,46 +1,36 @@
-Algem sparam: small-signal S-parameters of the macro, 1 to 300 GHz
-* What: S21 (least, 125-145 GHz), its 3 dB bandwidth, S11 (greatest, 125-145 GHz), and Rollett
-* K (least) and |Delta| (greatest) from 1 to 300 GHz.
-* How: the macro enabled (EN held at {vdd} through 1 kohm; the edge plays no part in .sp),
-* VB from its own mirror, IREF from irefsrc on its own supply at {vddio}, VCC and VDDIO through
-* railfeed. 50 ohm port sources at RFIN (port 1) and RFOUT (port 2), .sp linear 1 to 300 GHz
-* in 1 GHz steps. S21, S11 and the bandwidth come from the nominal rail feed (0.2 ohm,
-* 0.2 nH); k_min and delta_max are the worst over the nominal feed and the four ends of the
-* stated VCC source-impedance range (0.1 to 1 ohm with 0.05 to 0.5 nH), by alterparam.
-* bw3db_ghz: the contiguous span around S21's peak (1-300 GHz) within 3 dB of the peak, edges
-* interpolated linearly in dB.
-* CPU at tt, one thread: 1.0 s (five .sp runs), measured with this deck on the current design.
+Algem sparam: S-parameters, 1 to 300 GHz
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
 .param rfv=0.2 lfv=0.2n
-* the rails, through their feed
+* Feed the rails
 vvcc vccs 0 {vdd}
-xfvcc vccs vcc railfeed rf={rfv} lf={lfv}
+xfvcc vccs vcc railfeed rf={rfv} lf={lfv}   ; nominal 0.2 ohm, 0.2 nH; .control steps the range
 vvio vios 0 {vddio}
 xfvio vios vddio railfeed
-* the reference current, from its own supply at {vddio}
+* Source the reference from its own supply
 vref refs 0 {vddio}
 xiref iref refs 0 irefsrc
-* EN high through 1 kohm
+* Hold EN high
 ven ens 0 {vdd}
-ren ens en 1k
-* 50 ohm ports
+ren ens en 1k   ; EN driven through 1 kohm in every bench
+* Place the 50 ohm ports
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 xdut rfin rfout vcc vddio iref en 0 algem
 
 .control
-* nominal rail feed: every figure
+* Sweep at the nominal feed (five sweeps take 1.0 s at tt on one thread)
+echo "sparam: nominal feed"
 sp lin 300 1g 300g
 let s21db = db(S_2_1)
 let s11db = db(S_1_1)
-* 125 GHz is index 124, 145 GHz index 144
+* Cut the band: 125 GHz is index 124, 145 GHz index 144
 let s21b = s21db[124,144]
 let s11b = s11db[124,144]
 let s21_min_db = vecmin(s21b)
 let s11_max_db = vecmax(s11b)
-* 3 dB bandwidth around the peak
+* Find S21's peak
 let pk = vecmax(s21db)
 let thr = pk - 3
 let n = length(s21db)
@@ -52,6 +42,7 @@ while i < n
   end
   let i = i + 1
 end
+* Walk up from the peak to the 3 dB edge
 let fr = real(frequency)
 let ih = ipk
 while ih < n - 1
@@ -60,6 +51,7 @@ while ih < n - 1
   end
   let ih = ih + 1
 end
+* Walk down from the peak
 let il = ipk
 while il > 0
   if s21db[il - 1] < thr
@@ -67,6 +59,7 @@ while il > 0
   end
   let il = il - 1
 end
+* Interpolate both edges in dB
 let fhi = fr[ih]
 if ih < n - 1
   let fhi = fr[ih] + (fr[ih + 1] - fr[ih]) * (s21db[ih] - thr) / (s21db[ih] - s21db[ih + 1])
@@ -76,16 +69,17 @@ if il > 0
   let flo = fr[il] - (fr[il] - fr[il - 1]) * (s21db[il] - thr) / (s21db[il] - s21db[il - 1])
 end
 let bw3db_ghz = (fhi - flo) / 1e9
-* stability at the nominal feed
+* Compute K and |Delta| at the nominal feed
 let dl = S_1_1 * S_2_2 - S_1_2 * S_2_1
 let kk = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(dl)^2) / (2 * mag(S_1_2 * S_2_1))
 let k_min = vecmin(kk)
 let delta_max = vecmax(mag(dl))
 set kw = "$&k_min"
 set dw = "$&delta_max"
-* the four ends of the VCC feed range: worst K and |Delta|
+* Keep the worst K and |Delta| over the feed range's four ends
 foreach rv 0.1 1
   foreach lv 0.05n 0.5n
+    echo "sparam: feed $rv ohm, $lv H"
     alterparam rfv = $rv
     alterparam lfv = $lv
     reset
@@ -102,6 +96,7 @@ foreach rv 0.1 1
     end
   end
 end
+* Print the figures
 setplot sp1
 echo "s21_min_db = $&s21_min_db"
 echo "bw3db_ghz = $&bw3db_ghz"

@@ -1,23 +1,17 @@
-* tline: lumped model of an on-chip transmission line (thin-film microstrip,
-* TopMetal2 over Metal1 ground), used for every matching element of Algem.
-* The kit has no line or inductor model, so this ladder is the project's own.
-*
-* Four pi sections of series L (with series R for loss) and shunt C, sized so
-* that at f0 = 135 GHz the ladder has characteristic impedance z0 and
-* electrical length deg:  L_total = z0 * theta / w0,  C_total = theta / (z0 * w0).
-* Four sections keep the ladder within about 1% of a true line's ABCD up to
-* theta of about 70 deg at 135 GHz (design/gmax.py embeds this same ladder).
-* Loss: each series inductor has quality factor q at 135 GHz
-* (R = w0 * L / q); the shunt C is lossless.
-*
-* Ports: a b (signal); the return is global ground, node 0.
-* Parameters: z0 [ohm], deg [degrees at 135 GHz], q [-], 20 unless stated.
+* Lumped on-chip line
+* The kit has no line model: TopMetal2 microstrip over Metal1, the project's own ladder.
+
+* Cut the line into four pi sections, within 1% of a true line's ABCD to 70 deg at 135 GHz
+* design/gmax.py embeds this same ladder.
 .subckt tline a b z0=50 deg=30 q=20
+* Size each section at f0 = 135 GHz: L_total = z0 theta / w0, C_total = theta / (z0 w0)
 .param w0 = {2*3.14159265358979*135e9}
 .param th = {deg*3.14159265358979/180}
 .param ls = {z0*th/w0/4}
 .param cs = {th/(z0*w0)/4}
+* Give each inductor its loss: Q = q at 135 GHz; the shunt C is lossless
 .param rs = {w0*ls/q}
+* Chain the sections; the return is global ground
 c0 a 0 {cs/2}
 r1 a n1r {rs}
 l1 n1r n1 {ls}
