@@ -1,35 +1,28 @@
-* match_23: stage 2's output (its collector through X3, at VCC) to stage 3's input (at Vbe).
-* The collector feed stub from the decoupled VCC node is the match's shunt element at stage
-* 2's side; a series tline, the cap_cmim DC block (the series element of the L section) and
-* a second series tline carry the signal to stage 3. The stub's far end is an RF ground: a
-* small MIM bypass with its strap, plus a larger MIM through a tens-of-ohm rppd that damps the
-* rail's resonances out of band (R6); it joins vccd through its route. Sizes (m23_*) from
-* design/match_values.spice, written by design/match.py. The DC block is kept small (at most
-* 12 um): with the feed stub it makes the match a high-pass, so the stages' gain below the
-* band does not add up along the chain.
-*
-* Ports: in out vccd gnd
+* Interstage match, stage 2 to stage 3
+* The collector feed stub is the shunt element at stage 2's side; design/match.py writes the
+* sizes (m23_*) to design/match_values.spice.
+* The block stays small (at most 12 um): with the stub the match is a high-pass, so the
+* stages' gain below the band does not add up along the chain.
 .subckt match_23 in out vccd gnd
-* collector feed stub: carries stage 2's 9 mA (its DC drop: z0 theta / q, a few ohm)
-xst in f tline z0={m23_f_z0} deg={m23_f_deg} q=20
-* RF bypass: 10 um square MIM (150 fF) with its strap: a short near 135 GHz
-xcf f fw cap_cmim w=10u l=10u
+* Feed stage 2's collector through the stub
+xst in f tline z0={m23_f_z0} deg={m23_f_deg} q=20   ; carries 9 mA; drops z0 theta / q, a few ohm
+* Bypass the stub's far end to an RF ground
+xcf f fw cap_cmim w=10u l=10u   ; 150 fF with its strap: a short near 135 GHz
 * wire: bypass strap to ground, 10 um
 lwf fw gnd 8p
-* damping: rppd w=8u l=0.5u (25 ohm, about sqrt(L/C) of the route and the bypass) to a
-* 30 um square MIM (1.35 pF)
-xrd f fd gnd rppd w=8u l=0.5u b=0
-xcd fd gnd cap_cmim w=30u l=30u
+* Damp the rail's resonances out of band (R6)
+xrd f fd gnd rppd w=8u l=0.5u b=0   ; 25 ohm, about sqrt(L/C) of the route and the bypass
+xcd fd gnd cap_cmim w=30u l=30u   ; 1.35 pF
 * wire: route from the stub's end to vccd in pa_out, 250 um of 10 um TopMetal2
 lwv f fv 200p
 cwv f gnd 25f
 rwv fv vccd 0.25
-* series line A, in two halves (each within the ladder's 70 deg of accuracy)
-xla1 in n2a tline z0={m23_a_z0} deg={m23_a_deg/2} q=20
+* Run series line A in two halves
+xla1 in n2a tline z0={m23_a_z0} deg={m23_a_deg/2} q=20   ; each half within the ladder's 70 deg
 xla2 n2a n2 tline z0={m23_a_z0} deg={m23_a_deg/2} q=20
-* DC block, also the L section's series capacitor
-xcb n2 n3 cap_cmim w={m23_cb} l={m23_cb}
-* series line B to stage 3's input, in two halves
+* Block DC: stage 3's input sits at Vbe
+xcb n2 n3 cap_cmim w={m23_cb} l={m23_cb}   ; also the L section's series capacitor
+* Reach stage 3's input with series line B, in two halves
 xlb1 n3 n3b tline z0={m23_b_z0} deg={m23_b_deg/2} q=20
 xlb2 n3b out tline z0={m23_b_z0} deg={m23_b_deg/2} q=20
 * wire: block and line joints, 10 um

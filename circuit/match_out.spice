@@ -1,32 +1,27 @@
-* match_out: stage 3's output (its collector through X3, at VCC) to RFOUT (50 ohm). The
-* collector feed stub (15 mA) from the decoupled VCC node is the shunt element at stage 3's
-* side; a series tline, the cap_cmim DC block and a second series tline turn 50 ohm into
-* stage 3's load (the embedding was chosen where its conjugate load and its load-line power
-* match lie closest). The stub's far end is an RF ground: a small MIM bypass with its strap
-* plus a larger MIM through a tens-of-ohm rppd (R6), joined to vccd through its route. Sizes
-* (mo_*) from design/match_values.spice, written by design/match.py.
-*
-* Ports: in rfout vccd gnd
+* Output match
+* The collector feed stub is the shunt element at stage 3's side; the embedding was chosen
+* where its conjugate load and its load-line power match lie closest. design/match.py writes
+* the sizes (mo_*) to design/match_values.spice.
 .subckt match_out in rfout vccd gnd
-* collector feed stub: carries stage 3's 15 mA (its DC drop: z0 theta / q, a few ohm)
-xst in f tline z0={mo_f_z0} deg={mo_f_deg} q=20
-* RF bypass: 10 um square MIM (150 fF) with its strap: a short near 135 GHz
-xcf f fw cap_cmim w=10u l=10u
+* Feed stage 3's collector through the stub
+xst in f tline z0={mo_f_z0} deg={mo_f_deg} q=20   ; carries 15 mA; drops z0 theta / q, a few ohm
+* Bypass the stub's far end to an RF ground
+xcf f fw cap_cmim w=10u l=10u   ; 150 fF with its strap: a short near 135 GHz
 * wire: bypass strap to ground, 10 um
 lwf fw gnd 8p
-* damping: rppd w=8u l=0.5u (25 ohm) to a 30 um square MIM (1.35 pF)
-xrd f fd gnd rppd w=8u l=0.5u b=0
-xcd fd gnd cap_cmim w=30u l=30u
+* Damp the rail's resonances out of band (R6)
+xrd f fd gnd rppd w=8u l=0.5u b=0   ; 25 ohm
+xcd fd gnd cap_cmim w=30u l=30u   ; 1.35 pF
 * wire: route from the stub's end to vccd in pa_out, 50 um of 10 um TopMetal2
 lwv f fv 40p
 cwv f gnd 5f
 rwv fv vccd 0.05
-* series line A, in two halves (each within the ladder's 70 deg of accuracy)
-xla1 in n2a tline z0={mo_a_z0} deg={mo_a_deg/2} q=20
+* Run series line A in two halves
+xla1 in n2a tline z0={mo_a_z0} deg={mo_a_deg/2} q=20   ; each half within the ladder's 70 deg
 xla2 n2a n2 tline z0={mo_a_z0} deg={mo_a_deg/2} q=20
-* DC block
+* Block DC
 xcb n2 n3 cap_cmim w={mo_cb} l={mo_cb}
-* series line B to the pin, in two halves
+* Turn 50 ohm into stage 3's load with series line B, in two halves
 xlb1 n3 n3b tline z0={mo_b_z0} deg={mo_b_deg/2} q=20
 xlb2 n3b n4 tline z0={mo_b_z0} deg={mo_b_deg/2} q=20
 * wire: joints and the route to the macro pin, 20 um

@@ -1,16 +1,11 @@
-* stage2: Algem's Gmax stage 2. The dual-peak embedding around core2: X1, a tline from the
-* stage input to the base, and X3, a tline from the collector to the stage output, inside the
-* X2 feedback that core2 carries from its outer input to its outer output. Line sizes from
-* design/gmax_values.spice (core2_x1_*, core2_x3_*), q = 20 as the line model states.
-* DC: the base is fed from vb inside the core (and sits at Vbe on in, through X1); the
-* collector is fed through X3 from the next match's stub (out sits at VCC).
-*
-* Ports: in out vb enb_lv gnd
+* Stage 2: Gmax embedding around core2
+* X1 and X3 sit inside the X2 feedback that core2 carries; design/gmax_values.spice sizes them.
+* The base is fed from vb inside the core; the collector through X3 from the next match's stub.
 .subckt stage2 in out vb enb_lv gnd
-* X1: base-side line of the embedding
-xx1 in b tline z0={core2_x1_z0} deg={core2_x1_deg} q=20
-* the core: device, X2, emitter return, base feed and off switch
+* Lead the input to the base through X1
+xx1 in b tline z0={core2_x1_z0} deg={core2_x1_deg} q=20   ; q = 20, as the line model states
+* Place the core: device, X2, emitter return, base feed and off switch
 xcore in b c out vb enb_lv gnd core2
-* X3: collector-side line of the embedding
+* Lead the collector to the output through X3
 xx3 c out tline z0={core2_x3_z0} deg={core2_x3_deg} q=20
 .ends stage2
