@@ -1,64 +1,5 @@
 #!/usr/bin/env python3
-"""Dual-peak Gmax embedding of Algem's three cores: simulate, solve, write.
-
-For each core (npn13G2 Nx = 4, 6, 10 at Ic = Nx times design/bias.py's DENSITY, 1.5 mA per
-unit; stage 3 as two Nx=5 halves in parallel, as cells/pa_out.spice draws it around Qref) this
-script
- 1. runs ngspice on the device with its emitter-return inductance, base feed, off switch and
-    the core cell's wire loads (read from the cells: core1's and core2's `* wire` lines, the
-    series resistances of stage 3's pins from layout/pa_out_routes.spice), at the stage's
-    bias (Ic set by a
-    secant search of the base voltage, Vce = the corner's VCC less the collector path's DC
-    drop, self-heating on), at the five corners of signoff/algem.limits.toml, and writes its
-    Y-parameters (1-299 GHz in 2 GHz steps) to build/gmax/coreK_CORNER.y, then reads them
-    back through the one parser (design/yfile.py);
- 2. sets the margin at fast_cold, where U is largest: target K_t (1.2 unless --kt), |A| = G,
-    the larger root of G + 1/G = 2 U (K_t + 1) - 2 with U of the embedded core (the lossy
-    lines break U's invariance, so U is taken at the solution itself, R2, R3, R4); the solve
-    aims 1% above K_t (K_GUARD) so that the stage netlists, which agree with this script's
-    embedding within 0.3% in K, hold K_t;
- 3. for each C2 side of a sweep, with the full ABCD of models/tline.spice's lossy ladder for
-    X1 and X3 (z0 30-90 ohm, up to 120 deg) and the kit's cap_cmim with its strap inductance
-    for X2: first the lines with the least MAG shortfall at both peaks (against
-    G (K_t - sqrt(K_t^2 - 1)), G from the device's own U) that keep K >= K_t across the band
-    at fast_cold, then from there the lines that put A = Yeq21/Yeq12 at -G at both 125 and
-    145 GHz, if any do (pure series reactances, X = Z0 sin(beta l), give starting points);
- 4. takes the exact points as the family that both peaks allow or, when no side has one, says
-    so and takes the sides whose least shortfall is within 0.1 dB of the best, printing the
-    miss; within the family it picks the point where the simultaneous-conjugate load and the
-    load-line power match (R_opt = (VCC - Vknee)/Ipk with the output susceptance resonated)
-    lie closest on the Smith chart (50 ohm) at typical, mean over 125, 135 and 145 GHz,
-    preferring among near-equal points (within 0.02 in |Gamma|) the one whose |A| is least
-    sensitive to Cbc (R10);
- 5. prints each core's K and MAG at every corner at 125, 135 and 145 GHz, MAG at slow_hot
-    and d|A|/dCbc, and writes design/gmax_values.spice and doc/figures/gmax_curves.png.
-
-Run here on the kit's npn13G2, no side gives an exact point for any core: the pure-reactance
-curves ask X1 or X3 to fall with frequency (X(145)/X(125) about 0.85, against 145/125 for an
-inductor and less than that only for a line past 90 deg), and the lines' shunt parts do not
-make up for it. The script then prints the miss and writes the closest points.
-
-With --networks the embedding's free element is spent on the networks instead (revision 2 of
-the plan): candidates over C2 sides with X1 capped (cores 1 and 2) or X3 capped (stage 3),
-each unconditionally stable by itself from 100 to 299 GHz at fast_cold; stage 3 keeps its
-power-versus-gain criterion among the candidates within 0.5 dB of the best estimated output
-gain (MAG3 plus match_out); cores 1 and 2 are the pair with the highest estimated gain from
-RFIN to stage 3's input (MAG1 + MAG2 + match_in, match_12 and match_23, each fitted alone by
-design/match.py's own network model between conjugate terminations at tt and slow_hot), least
-over 125-145 GHz, summed over tt and slow_hot. Run here (about 7 min) it kept the dual-peak
-points of its coarser sweep, with which the chain fit gave 1.0 dB less S21 at slow_hot and
-2.4 dB less at tt than with the default's points, so it is off by default (doc/failures.rst).
-
-The script reads as its steps, one module each: design/gmax_device.py (step 1, the device
-runs and their Y files), design/gmax_solve.py (steps 2-4, the embedding of one core),
-design/gmax_networks.py (--networks); this file reports and writes (step 5).
-
-Usage:  python3 design/gmax.py                 simulate, solve, write
-        python3 design/gmax.py --ydir build/gmax     solve from Y files already written
-        python3 design/gmax.py --yfile F ... --out DIR   solve from given files, write in DIR
-A missing or garbled Y file, a failed simulation or a refused target exits non-zero before
-anything is written.
-"""
+"""Dual-peak Gmax embedding of the three cores."""
 
 import argparse
 import os
@@ -270,6 +211,7 @@ def main(argv=None):
     t0 = time.process_time()
     w0 = time.time()
 
+    # Refuse a target K_t that has no gain or is under R4's margin
     try:
         tp.target_gain(10.0, args.kt)
     except tp.TargetError as exc:
@@ -280,6 +222,8 @@ def main(argv=None):
               f"{MARGIN_CORNER}; refused", file=sys.stderr)
         return 2
 
+    # Simulate each core's device at its bias at the five corners, or read its Y files
+    # (design/gmax_device.py); a missing or garbled file or a failed run writes nothing
     corners = load_corners()
     try:
         if args.yfile:
@@ -302,16 +246,24 @@ def main(argv=None):
         print(f"gmax: simulation failed: {exc}", file=sys.stderr)
         return 3
 
+    # Solve each core's embedding at fast_cold, where U is largest (design/gmax_solve.py):
+    # the lines with the least MAG shortfall at both peaks that keep K >= K_t in band, then
+    # A = -G at 125 and 145 GHz where any side allows it, picked where the conjugate and
+    # load-line matches lie closest
     probs, results = {}, {}
     for core in CORES:
+        log(f"gmax: solving {core}")
         prob = CoreProblem(core, ysets, corners, args.kt)
         probs[core], results[core] = prob, design_core(prob)
+    # Choose with the networks instead, when asked (design/gmax_networks.py)
     if args.networks and not args.no_networks:
         results = choose_core3(probs, ysets, results)
         results = choose_with_networks(probs, ysets, results)
+    # Report K and MAG at every corner and the miss where there is no exact point
     for core in CORES:
         report_core(probs[core], results[core])
 
+    # Write the values and the curves
     if args.out:
         vpath, ppath = args.out / "gmax_values.spice", args.out / "gmax_curves.png"
     else:

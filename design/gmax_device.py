@@ -1,10 +1,4 @@
-"""Device Y of Algem's three cores for design/gmax.py: each core's npn13G2 at its bias
-(design/bias.py's density), behind the wire loads that the netlists hold (wire_loads: core1's
-and core2's `* wire` lines, stage 3's pin resistances and emitter inductance from
-layout/pa_out_routes.spice), simulated in ngspice at the five corners of
-signoff/algem.limits.toml; its Y-parameters written to and read back from Y files
-(design/yfile.py).
-"""
+"""Device runs of the Gmax cores."""
 
 import os
 import shutil
@@ -21,6 +15,8 @@ import twoport as tp                                              # noqa: E402
 from bias import DENSITY, IREF as IREF_PIN                       # noqa: E402
 from yfile import YFileError, read_yfile, write_yfile             # noqa: E402
 
+# Simulate each core's npn13G2 at its bias behind the netlists' wire loads, at the five
+# corners of signoff/algem.limits.toml, through Y files (design/yfile.py)
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "algem.limits.toml"
 DESIGN_CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")

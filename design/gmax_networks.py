@@ -1,7 +1,7 @@
-"""Cores 1 and 2 chosen with their networks, and stage 3 among X3-capped candidates, for
-design/gmax.py --networks (off by default; doc/failures.rst says why).
-"""
+"""Gmax cores chosen with their networks."""
 
+# design/gmax.py --networks: cores 1 and 2 with their networks, stage 3 among X3-capped
+# candidates. Off by default: doc/failures.rst says why.
 import sys
 from pathlib import Path
 

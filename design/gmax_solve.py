@@ -1,8 +1,4 @@
-"""The dual-peak Gmax embedding of one core for design/gmax.py: the embedded core's Y with
-X1 and X3 as models/tline.spice's lossy ladder and X2 as the kit's cap_cmim with its straps
-(design/twoport.py), the target |A| = G from U and K_t, the closest point's search over C2 sides
-and the pick by the load-line criterion (CoreProblem, design_core).
-"""
+"""Gmax embedding of one core."""
 
 import sys
 from pathlib import Path
@@ -46,6 +42,8 @@ def y_to_s(y, z0=Z_REF):
 
 # ---- the solve --------------------------------------------------------------------------------
 
+# Embed X1 and X3 as models/tline.spice's lossy ladder, X2 as cap_cmim with its straps
+# (design/twoport.py); aim |A| at G from U and K_t; pick by the load-line criterion.
 class CoreProblem:
     """One core: its Y at every corner, its wire inductances, the target K_t."""
 

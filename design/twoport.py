@@ -1,18 +1,15 @@
-"""Two-port algebra of the dual-peak Gmax embedding (used by design/gmax.py).
-
-Conventions: Y, ABCD and other 2x2 matrices are numpy arrays of shape (..., 2, 2), the last
-two axes being the matrix; frequencies in Hz; impedances in ohm; admittances in S.
-Port 1 is the base side (stage input), port 2 the collector side (stage output).
-
-The embedding of one core (architecture.md, "The Gmax core and the design script"):
-    X1  line from the stage input to the base         (ABCD T1)
-    Y   the transistor with its emitter return         (ABCD Td)
-    X3  line from the collector to the stage output   (ABCD T3)
-    X2  series element between the stage input and output (feedback)
-    Yeq = Y(T1 Td T3) + (1/Z2) [[1, -1], [-1, 1]],     A = Yeq21 / Yeq12
-"""
+"""Two-port algebra of the Gmax embedding."""
 
 import numpy as np
+
+# Conventions: 2x2 matrices are arrays of shape (..., 2, 2); Hz, ohm, S. Port 1 is the base
+# side (stage input), port 2 the collector side (stage output).
+# The embedding of one core (architecture.md, "The Gmax core and the design script"):
+#     X1  line from the stage input to the base         (ABCD T1)
+#     Y   the transistor with its emitter return         (ABCD Td)
+#     X3  line from the collector to the stage output   (ABCD T3)
+#     X2  series element between the stage input and output (feedback)
+#     Yeq = Y(T1 Td T3) + (1/Z2) [[1, -1], [-1, 1]],     A = Yeq21 / Yeq12
 
 F0 = 135e9            # frequency at which a tline's deg is given (models/tline.spice)
 TLINE_SECTIONS = 4    # pi sections in models/tline.spice

@@ -1,23 +1,20 @@
-"""Plain-text Y-parameter files of design/gmax.py: one writer and one parser.
-
-A file holds one two-port (one core at one corner) at a few frequencies:
-
-    # algem-y 1
-    # core = core1
-    # corner = tt
-    # nx = 4
-    # ic_a = 0.004
-    # vce_v = 1.194
-    # temp_c = 27
-    # (more "# key = value" lines may follow; they are kept as text)
-    # columns: freq_hz re_y11 im_y11 re_y12 im_y12 re_y21 im_y21 re_y22 im_y22
-    1.25e+11  ...  (nine numbers a row, frequencies rising)
-
-Port 1 is the base, port 2 the collector, both against the emitter-return ground; Y in S.
-The parser refuses anything else with a YFileError naming the file, the line and the fault.
-"""
+"""Y-parameter files."""
 
 import math
+
+# One two-port (one core at one corner) a file, Y in S, port 1 the base and port 2 the
+# collector against the emitter-return ground:
+#     # algem-y 1
+#     # core = core1
+#     # corner = tt
+#     # nx = 4
+#     # ic_a = 0.004
+#     # vce_v = 1.194
+#     # temp_c = 27
+#     # (more "# key = value" lines may follow; they are kept as text)
+#     # columns: freq_hz re_y11 im_y11 re_y12 im_y12 re_y21 im_y21 re_y22 im_y22
+#     1.25e+11  ...  (nine numbers a row, frequencies rising)
+# The parser refuses anything else with a YFileError naming the file, the line and the fault.
 from pathlib import Path
 
 import numpy as np

@@ -1,47 +1,11 @@
-Algem review absmax: available input power at 135 GHz where stage 3's peak Vce reaches its limit
-* What: pin_abs_max_dbm, the available input power at 135 GHz at which stage 3's peak
-* collector-emitter voltage (device terminals, as benches/p1db.sp reads it: v(xdut.xs3.c) -
-* v(xdut.xs3.e3)) first reaches vce_lim, interpolated linearly (in dB of input) between the
-* last level under the limit and the first at or over it; vce_peak_sat_v, the greatest peak
-* Vce over the drive sweep (saturation: the top levels, +6 dBm); op1db_in_dbm, the input
-* 1 dB compression point of this 1 dB grid (for reference against pin_abs_max_dbm). The run's
-* log lists every level (pin, pout, gain, peak Vce). If no level reaches the limit the deck
-* prints "absmax: ..." and pin_abs_max_dbm is the top level's power (a lower bound, said
-* so); if the first driven level already reaches it, no pin_abs_max_dbm is printed.
-* The limit, vce_lim = 1.7 V (a deck parameter: `--at vce_lim=1.8` reruns it at another).
-* The process specification gives NPN13G2 BVCEO 1.4 V min, 1.6 V typical (open base,
-* extrapolated from Jc = 0.3-0.75 mA/um2: its note A.p) and BVCBO 3.8 / 4.8 V. A unit here is
-* neither open-based nor held: its base is fed at DC through R_B (about 20 kohm a unit) from a
-* voltage-driven VB, and held at RF by X1 and match_23, so its breakdown lies between BVCEO and
-* BVCBO. review/bvcer.sp measures the card at the corner (units at the reference current and
-* at their idle junction temperature, self-heating off for the picosecond peaks): the card
-* gives BVCEO 1.60 V at tt (the specification's typical), 1.50 V at fast_cold; a unit fed
-* through R_B has zero base current at 1.78 V (fast_cold) and 1.82 V (fast_hot), and its Ic
-* doubles (runs away) at 2.07 and 1.99 V; with its base held (no R_B) the base current
-* reverses at 1.75 and 1.74 V while Ic rises under 0.5% at 1.8 V. Above the zero-base-current
-* point the unit's avalanche outweighs its forward base current and pushes current out into
-* VB, which the mirror's follower cannot sink. 1.7 V is under every one of those points at
-* the fast corners (the lowest, 1.74 V), and over the card's BVCEO by the base drive's margin.
-* (doc/design_review.rst took 1.8 V from a DC sweep with the unit self-heating at each Vce,
-* which put the zero-base-current point at 1.85 V at -20 C (1.83 V in review/bvcer.sp's
-* fixture with self-heating on); at the idle junction temperature it is 1.78 V.) The card's avalanche is the same at every hbt corner and sits at the
-* specification's typical BVCEO: a part at its 1.4 V minimum has every figure above about
-* 0.2 V lower, which this limit does not cover.
-* How: benches/p1db.sp's fixture and method in one run: VCC and VDDIO ramp from 0 over 2 ns
-* through railfeed, IREF from irefsrc (its own nominal), EN rises at 3 ns through 1 kohm
-* (100 ps edges); from 99.4 ns a 135 GHz tone from a 50 ohm source, RFOUT into 50 ohm. Its
-* available power steps through 38 levels of tl = 800 ps from t0 = 100 ns (as p1db's fine run):
-* level 0 at -40 dBm (with the 600 ps before t0), then -30 to +6 dBm in 1 dB steps. In each
-* level the fundamental is found by correlation with cos and sin over the last 20 whole
-* periods (148.1 ps), and the peak Vce is the greatest in the same window. Integration:
-* trapezoidal, trtol=1, no step cap (as benches/p1db.sp).
-* CPU at fast_cold, one thread: about 12 minutes (run at 1d17c13 beside one other run).
+Algem review absmax: input power at the Vce limit
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
-.param t0=100n tl=800p vce_lim=1.7
+* Run p1db's fixture and method: 38 levels of 800 ps, -40, then -30 to +6 dBm
+.param t0=100n tl=800p vce_lim=1.7   ; the limit: the datasheet's absolute maximum ratings
 .func am(p) {sqrt(0.4 * pow(10, p / 10))}
-* the amplitude (EMF, sqrt(8 * 50 * P)), stepped with 1 ps ramps: level j (1..37) at -31 + j dBm
+* Step the EMF amplitude with 1 ps ramps: level j (1..37) at -31 + j dBm
 vamp amp 0 pwl(0 0 {t0-600p} 0 {t0-599p} {am(-40)}
 + {t0+1*tl} {am(-40)} {t0+1*tl+1p} {am(-30)}
 + {t0+2*tl} {am(-30)} {t0+2*tl+1p} {am(-29)}
@@ -80,22 +44,22 @@ vamp amp 0 pwl(0 0 {t0-600p} 0 {t0-599p} {am(-40)}
 + {t0+35*tl} {am(3)} {t0+35*tl+1p} {am(4)}
 + {t0+36*tl} {am(4)} {t0+36*tl+1p} {am(5)}
 + {t0+37*tl} {am(5)} {t0+37*tl+1p} {am(6)})
-* the tone's EMF, and its 50 ohm source resistance
+* Make the tone's EMF
 bsig s 0 v = v(amp) * sin(2 * 3.14159265358979 * 135e9 * (time - 100e-9))
 rs s rfin 50
 rl rfout 0 50
-* rails, ramped, through their feed
+* Ramp the rails from zero
 vvcc vccs 0 pwl(0 0 2n {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 2n {vddio})
 xfvio vios vddio railfeed
-* the reference current, its own supply at {vddio}
+* Source the reference from its own supply
 vref refs 0 pwl(0 0 2n {vddio})
 xiref iref refs 0 irefsrc
-* EN: high at 3 ns, 100 ps edges, through 1 kohm
+* Raise EN at 3 ns
 ven ens 0 pulse(0 {vdd} 3n 100p 100p 1 2)
 ren ens en 1k
-* the limit, as a source, so that the control section reads the parameter
+* Carry the limit on a source, so that .control reads it
 vlim lim 0 dc {vce_lim}
 xdut rfin rfout vcc vddio iref en 0 algem
 
@@ -146,7 +110,7 @@ end
 let gain = pout - lev
 let comp = gain[0] - gain
 let vce_peak_sat_v = vecmax(vpk)
-* the first driven level at or over the limit, interpolated from the level before
+* Interpolate the first level at or over the limit from the level before
 let ic = -1
 let j = 1
 while j < nl
@@ -170,7 +134,7 @@ if ic < 0
   let ok = 1
   let pin_abs_max_dbm = lev[nl - 1]
 end
-* the input 1 dB compression point on this grid, for reference
+* Find the input 1 dB point on this grid, for reference
 let ip = -1
 let j = 1
 while j < nl

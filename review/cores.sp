@@ -1,19 +1,4 @@
-Algem review: one Gmax stage (X1 + its core + X3) alone between 50 ohm ports
-* What: the stage's S-parameters from 1 to 300 GHz, for Rollett K and MAG at 125, 135 and
-* 145 GHz and the least K over the sweep (R2, R3, R4, R6): the core as design/gmax.py
-* embedded it, checked in ngspice with the cell and line netlists themselves.
-* The stage is a parameter: review/cores.py puts the stage's instance in place of the marker
-* line below and its collector current (Nx times design/bias.py's density, 1.5 mA) in the
-* search's target.
-* How: 50 ohm port sources at the stage's input and output, each behind an ideal 1 nF DC
-* block; the collector fed from {vdd} through an ideal 1 uH choke at the output port (the
-* next match's stub in the macro); VB from an ideal source whose value a secant search sets
-* for the collector current, as the mirror would; the base shunt off (enb_lv low). Stage 3
-* holds pa_out, whose own mirror is switched off here (enb_hv at {vddio}, so its follower is
-* off and its clamp takes IREF), with VCC and VDDIO through railfeed and IREF from irefsrc;
-* stages 1 and 2 leave those pins to the fixture unused. The fixture (blocks, choke, VB
-* source) is ideal on purpose: the review looks at the stage alone.
-* Run by review/cores.py, which prepends the corner as the sign-off does and reads s.txt.
+Algem review cores: one Gmax stage between 50 ohm ports
 .include benches/lib/sources.spice
 .include circuit/stage1.spice
 .include circuit/stage2.spice
@@ -34,16 +19,16 @@ cb1 p1 in 1n
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 venb enb 0 dc 0
 vehv enbhv 0 dc {vddio}
+* Place the stage (review/cores.py fills the marker and the search's current)
+* The fixture (blocks, choke, VB source) is ideal on purpose: the review looks at the stage.
 @STAGE@
 
-* The .sp analysis starts its own operating point; at slow_cold, with the mirror's off-state
-* clamps in pa_out, stage 3's run needs more than ngspice's 100 DC iterations (it failed with the
-* default after the cascode-gate diode went to 24 um, and converges with 500).
+* Allow 500 DC iterations: stage 3 at slow_cold needs more than 100 (doc/failures.rst)
 .options itl1=500
 .control
 set wr_singlescale
 set wr_vecnames
-* secant search of VB for the collector current (the choke's source current)
+* Search VB by secant for the collector current (the choke's source current)
 let it = @ITARGET@
 let v = 0.9
 let vp = 0

@@ -1,23 +1,16 @@
-Algem review: the bias mirror's operating point (R1, R5)
-* What: Qref's Vce and base current (its sign: the card's avalanche current must not cancel
-* it, R1), VB, X (the IREF pin) and its margin under VDDIO - 0.3 V (the reference source's
-* compliance, R5), the cascode's Vds, and each stage's Ic / (Nx IREF).
-* How: the whole macro through its pins, as the benches drive it: VCC, VDDIO and the
-* reference's own supply ramp from 0 in 20 ns through their feeds, EN rises to {vdd} at
-* 50 ns through 1 kohm with a 100 ps edge, and every value is read at 400 ns, on the settled
-* transient (an operating point that fails would silently become a transient one). IREF is
-* the current at the pin (vmir). Run by review/run_dc.py at the five corners; it prints the
-* "name = value" lines of every corner as one table.
+Algem review op: the bias mirror's operating point
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
+* Ramp the rails from zero; run by review/run_dc.py at the five corners
 vvcc vccs 0 pwl(0 0 20n {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 20n {vddio})
 xfvio vios vddio railfeed
 vref refs 0 pwl(0 0 20n {vddio})
 xiref irefo refs 0 irefsrc
-vmir irefo iref 0
+vmir irefo iref 0   ; senses the pin's current
+* Raise EN at 50 ns
 ven ens 0 pwl(0 0 50n 0 50.1n {vdd})
 ren ens en 1k
 rsrc rfin 0 50
@@ -28,6 +21,7 @@ xdut rfin rfout vcc vddio iref en 0 algem
 save v(vios) v(iref) v(xdut.vb) v(xdut.xs3.xpa.qc) i(vmir)
 save @q.xdut.xs3.xpa.xqref.qnpn13g2[ib] @q.xdut.xs3.xpa.xqref.qnpn13g2[ic]
 save @q.xdut.xs1.xcore.xq.qnpn13g2[ic] @q.xdut.xs2.xcore.xq.qnpn13g2[ic] @q.xdut.xs3.xpa.xq3a.qnpn13g2[ic] @q.xdut.xs3.xpa.xq3b.qnpn13g2[ic]
+* Read on the settled transient at 400 ns: a failed operating point would silently turn transient
 tran 0.5n 400n
 let e = length(time) - 1
 let ipin = i(vmir)[e]

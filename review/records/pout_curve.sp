@@ -1,31 +1,13 @@
-Algem record pout_curve: output power, gain and PAE against available input power at 135 GHz
-* What: the large-signal curves that doc/plots.py draws, written with wrdata into the run
-* folder as pout_curve.txt (one header line, then one row a level): available input power
-* pin_dbm, output fundamental pout_dbm into 50 ohm, gain_db = pout - pin, all DC power pdc_w,
-* pae_pct = 100 (Pout - Pavail) / Pdc, and stage 3's peak collector-emitter voltage vce_peak_v
-* (device terminals) in the level's window. Printed: g0_db (the gain at -40 dBm, the
-* small-signal reference), op1db_dbm (the output where the gain is 1 dB under g0_db,
-* interpolated linearly in dB of input between the two levels of this 2 dB grid around it;
-* not printed when no level reaches 1 dB or the first one does), psat_dbm (the greatest
-* output over the levels) and pae_max_pct (the greatest PAE over the levels). The sign-off row's
-* OP1dB is benches/p1db.sp's finer search; this grid is for the curves.
-* How: benches/p1db.sp's method in one run. VCC and VDDIO ramp from 0 over 2 ns through
-* railfeed, IREF from irefsrc (its pin's current sensed by viref, so that Pdc counts IREF times
-* its supply), EN rises at 3 ns through 1 kohm (100 ps edges); from 99.4 ns a 135 GHz tone from
-* a 50 ohm source, RFOUT loaded by 50 ohm. Its available power steps through 20 levels of
-* tl = 800 ps each from t0 = 100 ns (as p1db's fine run): level 0 at -40 dBm (with the 600 ps
-* before t0), then -30 to +6 dBm in 2 dB steps. In each level the fundamental is found by
-* correlation with cos and sin over the last 20 whole periods (148.1 ps), and Pdc is the mean
-* over the same window. Integration: trapezoidal, trtol=1, no step cap (as benches/p1db.sp).
+Algem record pout_curve: output power against input
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
-* the drive schedule: level k (0..19) in dBm available, EMF amplitude am(P) = sqrt(8 * 50 * P)
+* Schedule the drive: level k (0..19) in dBm available, EMF am(P) = sqrt(8 * 50 * P)
 .param t0=100n tl=800p
 .param l0=-40 l1=-30 l2=-28 l3=-26 l4=-24 l5=-22 l6=-20 l7=-18 l8=-16 l9=-14
 .param l10=-12 l11=-10 l12=-8 l13=-6 l14=-4 l15=-2 l16=0 l17=2 l18=4 l19=6
 .func am(p) {sqrt(0.4 * pow(10, p / 10))}
-* the amplitude, stepped with 1 ps ramps; level 0 starts 600 ps early (the chain's start-up)
+* Step the amplitude with 1 ps ramps; level 0 starts 600 ps early
 vamp amp 0 pwl(0 0 {t0-600p} 0 {t0-599p} {am(l0)}
 + {t0+1*tl} {am(l0)} {t0+1*tl+1p} {am(l1)} {t0+2*tl} {am(l1)} {t0+2*tl+1p} {am(l2)}
 + {t0+3*tl} {am(l2)} {t0+3*tl+1p} {am(l3)} {t0+4*tl} {am(l3)} {t0+4*tl+1p} {am(l4)}
@@ -37,20 +19,20 @@ vamp amp 0 pwl(0 0 {t0-600p} 0 {t0-599p} {am(l0)}
 + {t0+15*tl} {am(l14)} {t0+15*tl+1p} {am(l15)} {t0+16*tl} {am(l15)} {t0+16*tl+1p} {am(l16)}
 + {t0+17*tl} {am(l16)} {t0+17*tl+1p} {am(l17)} {t0+18*tl} {am(l17)} {t0+18*tl+1p} {am(l18)}
 + {t0+19*tl} {am(l18)} {t0+19*tl+1p} {am(l19)})
-* the tone's EMF, and its 50 ohm source resistance
+* Make the tone's EMF
 bsig s 0 v = v(amp) * sin(2 * 3.14159265358979 * 135e9 * (time - 100e-9))
 rs s rfin 50
 rl rfout 0 50
-* rails, ramped, through their feed
+* Ramp the rails from zero
 vvcc vccs 0 pwl(0 0 2n {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 2n {vddio})
 xfvio vios vddio railfeed
-* the reference current, its own supply at {vddio}, the pin's current sensed by viref
+* Source the reference; viref senses the pin's current
 vref refs 0 pwl(0 0 2n {vddio})
 xiref irefs refs 0 irefsrc
 viref irefs iref dc 0
-* EN: high at 3 ns, 100 ps edges, through 1 kohm
+* Raise EN at 3 ns
 ven ens 0 pulse(0 {vdd} 3n 100p 100p 1 2)
 ren ens en 1k
 xdut rfin rfout vcc vddio iref en 0 algem
@@ -58,7 +40,7 @@ xdut rfin rfout vcc vddio iref en 0 algem
 .options method=trap trtol=1 reltol=1e-4
 .control
 save rfout xdut.xs3.c xdut.xs3.e3 vccs vios refs vvcc#branch vvio#branch viref#branch
-* the levels of the .param lines above, dBm available
+* List the levels of the .param lines above
 let nl = 20
 let lev = 2 * vector(nl) - 32
 let lev[0] = -40
@@ -102,7 +84,7 @@ let pae = 100 * (10^(pout / 10) - 10^(lev / 10)) * 1e-3 / pdc
 let g0_db = gain[0]
 let psat_dbm = vecmax(pout)
 let pae_max_pct = vecmax(pae)
-* 1 dB of compression: the first level past it, interpolated from the level before
+* Interpolate 1 dB of compression; the row's OP1dB is benches/p1db.sp's finer search
 let comp = g0_db - gain
 let ic = -1
 let j = 1
@@ -125,14 +107,14 @@ end
 if ic = 1
   echo "pout_curve: 1 dB of compression at the first level already: no op1db_dbm"
 end
-* the figures
+* Print the figures
 echo "g0_db = $&g0_db"
 if ok = 1
   echo "op1db_dbm = $&op1db_dbm"
 end
 echo "psat_dbm = $&psat_dbm"
 echo "pae_max_pct = $&pae_max_pct"
-* the curves, one row a level, in a plot of their own whose scale is pin_dbm
+* Write pout_curve.txt for doc/plots.py, one row a level, scaled by pin_dbm
 set run = $curplot
 setplot new
 let pin_dbm = const.lev

@@ -1,31 +1,19 @@
-Algem record wake_curve: the three stages' collector currents after EN rises
-* What: the curves that doc/plots.py draws, written with wrdata into the run folder as
-* wake_curve.txt (one header line, then one row a grid time): t_s, the time after EN's edge
-* (-10 to +400 ns, 0.1 ns grid), ic1_a, ic2_a and ic3_a, the collector currents of stages 1-3,
-* and i_vcc_a and i_vddio_a, the currents into the VCC and VDDIO pins. Printed: ic1_ma, ic2_ma
-* and ic3_ma (each current's mean over 550-600 ns, the settled value of benches/wake.sp) and
-* settle_ns (benches/wake.sp's figure, by the same arithmetic, so that the record can be set
-* against the sign-off row).
-* How: benches/wake.sp's run: no RF (RFIN and RFOUT in 50 ohm); VCC, VDDIO and the reference's
-* own supply ramp from 0 in 20 ns (each rail through railfeed, IREF from irefsrc) with EN low;
-* EN rises to {vdd} at 200 ns through 1 kohm with a 100 ps edge; the run goes on to 600 ns.
-* Each stage's collector current is read in the first series inductor of its X3 line (as
-* benches/wake.sp reads it), resampled on a 0.1 ns grid (linearize).
+Algem record wake_curve: currents after EN rises
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
-* the rails, ramped, through their feed
+* Ramp the rails from zero
 vvcc vccs 0 pwl(0 0 20n {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 20n {vddio})
 xfvio vios vddio railfeed
-* the reference current from its own supply
+* Source the reference from its own supply
 vref refs 0 pwl(0 0 20n {vddio})
 xiref iref refs 0 irefsrc
-* EN through 1 kohm, 100 ps edge at 200 ns
+* Raise EN at 200 ns
 ven ens 0 pwl(0 0 200n 0 200.1n {vdd})
 ren ens en 1k
-* 50 ohm terminations
+* Terminate the RF pins
 rsrc rfin 0 50
 rload rfout 0 50
 xdut rfin rfout vcc vddio iref en 0 algem
@@ -40,14 +28,13 @@ let n = length(tl)
 let idx = vector(n)
 let win = (tl ge 550n)
 let after = (tl ge 200n)
-* the line carries the collector current from out to c: -l1#branch; a source's branch
-* current runs into its + node, so the current into a pin is -branch
+* Read each Ic in its X3 line, each pin's current as -branch
 let i1 = -l.xdut.xs1.xx3.l1#branch
 let i2 = -l.xdut.xs2.xx3.l1#branch
 let i3 = -l.xdut.xs3.xx3.l1#branch
 let ivcc = -vvcc#branch
 let ivio = -vvio#branch
-* benches/wake.sp's settle time: the last grid time outside 5% of the settled value
+* Settle as benches/wake.sp: the last grid time outside 5%
 let worst = 0
 foreach k 1 2 3
   let ik = i$k
@@ -64,8 +51,7 @@ foreach k 1 2 3
   end
 end
 let settle_ns = worst * 1e9
-* the curves from 190 ns (10 ns before the edge) to the end, time counted from the edge, in
-* a plot of their own whose scale is t_s
+* Cut the curves from 10 ns before the edge, time counted from it
 let i0 = floor(190n / 0.1n + 0.5)
 let m = n - 1
 let tc = tl[i0, m] - 200n
@@ -74,11 +60,12 @@ let i2c = i2[i0, m]
 let i3c = i3[i0, m]
 let ivccc = ivcc[i0, m]
 let ivioc = ivio[i0, m]
-* the figures
+* Print the figures
 echo "ic1_ma = $&ic1_ma"
 echo "ic2_ma = $&ic2_ma"
 echo "ic3_ma = $&ic3_ma"
 echo "settle_ns = $&settle_ns"
+* Write wake_curve.txt for doc/plots.py, scaled by t_s
 set run = $curplot
 setplot new
 let t_s = {$run}.tc
