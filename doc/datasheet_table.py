@@ -1,22 +1,4 @@
-"""The datasheet's table of every row of the specification, from one sign-off run's records.
-
-    python3 doc/datasheet_table.py RUN OUT.rst [--config NAME=CONFIG.toml ...]
-
-RUN is a folder holding, for each configuration NAME (default algem and pa_out, from
-signoff/algem.toml and signoff/pa_out.toml), NAME/values.csv and NAME/table.md as signoff left
-them in build/signoff/NAME/spec/, and source.txt, one line naming the run (command, commit).
-The rows, their limits and order come from the configurations' [[spec]] entries (with their
-includes); each is found in table.md by its `about` text and its figures in values.csv by its
-name. For each row the table gives the least, the typical (tt) and the greatest figure, what
-they span (corners, supply and temperature points, mismatch samples), the limit, the margin of
-the worst figure (positive when met), the view and the status as the run printed it.
-
-Checks (a failure raises ValueError, and the script exits 1 and writes nothing): a missing
-file or column, a value that is not a finite number, a row of the configuration missing from
-table.md, a worst figure that differs from table.md's, a status that disagrees with the
-margin's sign. A row with no figures must be "not measured" in table.md; the datasheet then
-says "not measured in this run", never a number.
-"""
+"""The datasheet's table of rows."""
 import argparse
 import csv
 import math
@@ -143,6 +125,8 @@ def over_text(entries, samples):
     return s
 
 
+# Give each row its least, typical and greatest figure, its span, limit, margin, view and
+# status. Any disagreement with table.md raises ValueError and nothing is written.
 def summarize(config, spec, values, table):
     """One row of the datasheet's table, as a dict of text cells."""
     about = spec["about"]
@@ -224,6 +208,7 @@ def summarize(config, spec, values, table):
     return row
 
 
+# Read RUN/NAME/values.csv and table.md for each configuration, and RUN/source.txt
 def build(run, configs=DEFAULT_CONFIGS, root=ROOT):
     """Every row of every configuration, in the configurations' order."""
     src = os.path.join(run, "source.txt")

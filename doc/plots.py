@@ -1,26 +1,4 @@
-"""The datasheet's curves: PNGs in doc/figures/ from the runs that this script names.
-
-    python3 doc/plots.py [--only records|model] [--pout-corners tt,slow_hot,...]
-
-records (the transistors, review/datasheet.toml, pa_out extracted; `make datasheet-records`
-makes the runs, one folder a bench and corner, build/signoff/datasheet.sim.BENCH.CORNER/, with
-commit.txt, the commit it ran at):
-  sparams.png     S21, S11 and S22 from 1 to 300 GHz at the five corners (rec_sp)
-  stability.png   Rollett K and |Delta| from 1 to 300 GHz at the five corners (rec_sp)
-  pout.png        output power, gain and PAE against available input power at 135 GHz (rec_pout)
-  wake.png        the three stages' collector currents after EN rises, five corners (rec_wake)
-  and doc/records/record_figures.rst, the figures that each record run printed
-model (`make sweeps`: model/sweeps.py runs the model bench, whose run folder holds blocks.json,
-the transistors' block runs, and the fitted card; then the model's own runs, saved in
-build/sweeps/CORNER/results.json):
-  model_s21.png   S21 of the model against the transistors' (blocks.json), five corners
-  model_wake.png  the model's 135 GHz gain after EN rises, five corners
-
-Each plot says, small, by what it was generated: the bench, its corners, the commit of the runs,
-the view. A missing run folder or file, or a file without its columns, stops the script with a
-message naming it (exit 1); no plot is left half drawn. A corner whose sweeps failed (recorded
-as failed in its results.json) is named on the model's plots as failed.
-"""
+"""The datasheet's curves."""
 import argparse
 import io
 import json
@@ -141,6 +119,7 @@ def write_record_figures(pout_corners):
     print(f"wrote {os.path.relpath(RECORD_FIGURES, ROOT)}")
 
 
+# Stamp each plot, small, with its bench, corners, commits and view
 def stamp(fig, bench, corners, commits, view):
     """The small note at the foot of each plot."""
     cs = sorted(set(commits))
@@ -166,6 +145,7 @@ def band(ax):
     ax.axvspan(*BAND, color="0.9", zorder=0)
 
 
+# Draw sparams.png and stability.png from rec_sp at the five corners
 def plot_sparams():
     cols = ("frequency", "s21_db", "s11_db", "s22_db", "k", "delta")
     runs = {c: record("rec_sp", c, "sp_curves.txt", cols) for c in CORNERS}
@@ -213,6 +193,7 @@ def plot_sparams():
     save(fig, "stability.png")
 
 
+# Draw pout.png from rec_pout
 def plot_pout(corners):
     cols = ("pin_dbm", "pout_dbm", "gain_db", "pae_pct")
     runs = {c: record("rec_pout", c, "pout_curve.txt", cols) for c in corners}
@@ -237,6 +218,7 @@ def plot_pout(corners):
     save(fig, "pout.png")
 
 
+# Draw wake.png from rec_wake
 def plot_wake():
     cols = ("t_s", "ic1_a", "ic2_a", "ic3_a")
     runs = {c: record("rec_wake", c, "wake_curve.txt", cols) for c in CORNERS}
@@ -295,6 +277,7 @@ def failed_note(ax, failed):
                 color="tab:red", ha="right", va="bottom", transform=ax.transAxes)
 
 
+# Draw model_s21.png and model_wake.png from `make sweeps` (build/sweeps/CORNER/)
 def plot_model():
     res = {c: sweep_results(c) for c in CORNERS}
     commits = [r["commit"] for r in res.values()]

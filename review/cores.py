@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Review run "each core alone": every Gmax stage (X1 + core + X3) between 50 ohm ports.
-
-    python3 review/cores.py [--jobs 2] [--corners tt,fast_cold] [--stages 1,2,3]
-
-For each stage (review/cores.sp, with the stage's instance and current put in) and each
-corner of the limits file that signoff/algem.toml includes, the deck is built by
-review/run_dc.py's build_deck (the corner's kit libraries, .temp, .param vdd and vddio, the
-configuration's [spice] options and include files, the leaf cells of [library], then the deck
-with its project-relative .includes inlined) and run in build/review/cores/STAGE/CORNER/ with
-one thread. The deck sets the stage's collector
-current by a search of VB and writes the S-parameters from 1 to 300 GHz; this script prints,
-per stage and corner, S21, Rollett K and MAG at 125, 135 and 145 GHz, the least K and the
-largest |Delta| from 1 to 300 GHz, and, where design/gmax.py's Y files and values are there
-(build/gmax/, design/gmax_values.spice), the K that the script predicted for the same core.
-A core must hold K >= 1.2 at both peaks at fast_cold (R2, R4): that is the one check here.
-A core alone is not expected to hold K > 1 below the band; the matches' damped stubs do (R6).
-Exits non-zero when a run fails or the check misses.
-"""
+"""Each Gmax stage alone between 50 ohm ports."""
 
 import argparse
 import concurrent.futures
@@ -104,8 +87,12 @@ def at(f, values, fq):
 
 # ---- building and running -------------------------------------------------------------------
 
+# Build the deck as review/run_dc.py does (kit libraries, corner, [spice] includes, leaf
+# cells, the deck inlined) and run it in build/review/cores/STAGE/CORNER/, one thread.
 def run_one(stage, corner, includes, options, cells, pdk):
     d = ROOT / "build" / "review" / "cores" / f"stage{stage}" / corner["name"]
+    # Report the run as it starts
+    print(f"cores: stage{stage} at {corner['name']}", file=sys.stderr)
     d.mkdir(parents=True, exist_ok=True)
     for old in ("s.txt", "run.log"):
         (d / old).unlink(missing_ok=True)
@@ -144,6 +131,7 @@ def read_values(path):
     return vals
 
 
+# Set K beside what design/gmax.py predicted, where its Y files and values are there.
 def predicted_k(core, corner, vals):
     """K at the peaks of the core as design/gmax.py embedded it, from its Y file; None where
     the files are not there."""
@@ -161,6 +149,8 @@ def predicted_k(core, corner, vals):
 
 # ---- main -----------------------------------------------------------------------------------
 
+# Check K >= 1.2 at both peaks at fast_cold (R2, R4), the one check here. A core alone is
+# not expected to hold K > 1 below the band; the matches' damped stubs do (R6).
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--jobs", type=int, default=2)

@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""iref_scaled: a bench of benches/ run with the reference current scaled (a command bench).
-
-What: the IREF accuracy that the rows need. The named bench (benches/BENCH.sp, as it is in the
-tree) runs unchanged except for its reference current, which is the irefsrc fixture's own
-output times IREF_SCALE; it prints what the bench prints (sparam: s21_min_db and the rest;
-p1db: op1db_dbm and the rest) and iref_scale = the factor used.
-
-How: the deck's one `x... OUT SUP GND irefsrc` line is kept, with its output moved to a new
-node OUT_s; a 0 V bench probe virsc carries that current on to OUT, and a current-controlled
-source firsc takes (IREF_SCALE - 1) times that current from SUP (the reference's own supply)
-and adds it at OUT. So the pin gets IREF_SCALE times whatever irefsrc gives, at the nominal
-that benches/lib/sources.spice sets: no current is written here. The added part is ideal (no
-compliance of its own), which the pin's 1.7-2.0 V never tests. The deck's relative .include
-lines are made absolute; signoff's $SIGNOFF_HEADER (corner, models, params) and
-$SIGNOFF_NETLIST (the cells, pa_out extracted when its layout key is set) come after the title.
-The deck is written into $SIGNOFF_DIR and run there with `ngspice -b`, one thread.
-
-Usage (by signoff, as a command bench): python3 review/iref_scaled.py BENCH
-IREF_SCALE comes from the corner's parameter iref_scale (`signoff sim ... --at iref_scale=0.9`,
-which sets SIGNOFF_IREF_SCALE); 1 when unset. Exits 1 when the deck cannot be rewritten, ngspice
-fails, its log shows an error or a failed operating point, or it prints no figure.
-CPU: that of the bench (sparam about 1 s, p1db about 2 min at tt, one thread).
-"""
+"""A bench with the reference current scaled."""
 import os
 import re
 import subprocess
@@ -35,6 +13,9 @@ class DeckError(Exception):
     """The deck cannot be rewritten or its run cannot be used: the bench fails."""
 
 
+# Keep the deck's irefsrc line, move its output to OUT_s, and add (IREF_SCALE - 1) times its
+# current from SUP at OUT through a 0 V probe and a CCCS: no current is written here. The
+# added part is ideal, which the pin's 1.7-2.0 V never tests.
 def scale_deck(text, scale, root):
     """The deck text with its one irefsrc's output scaled by `scale` and absolute includes."""
     if not (scale > 0):
@@ -67,6 +48,8 @@ def check_log(text):
             raise DeckError(f"ngspice: {s[:120]}")
 
 
+# Run by signoff as a command bench: python3 review/iref_scaled.py BENCH. IREF_SCALE comes
+# from --at iref_scale=... (SIGNOFF_IREF_SCALE), 1 when unset. CPU: the bench's own.
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 review/iref_scaled.py BENCH", file=sys.stderr)
@@ -83,6 +66,7 @@ def main(argv):
     try:
         scale = float(os.environ.get("SIGNOFF_IREF_SCALE", "1"))
         src = os.path.join(root, "benches", bench + ".sp")
+        print(f"iref_scaled: {bench} with IREF times {scale:g}", file=sys.stderr)
         text = scale_deck(open(src).read(), scale, root)
         lines = text.split("\n")
         lines[1:1] = [f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}"]

@@ -1,35 +1,13 @@
 #!/usr/bin/env python3
-"""railstep: the gain's envelope while the VCC source steps (review/railstep.sp's post script).
-
-Reads $SIGNOFF_DIR/railstep.txt (ngspice wrdata, one scale: time, vo = v(rfout), ve = the
-tone's EMF v(s), vs = the bench's VCC source) and prints:
-  gain_step_dev_db   over both edges, the largest |G(t) - G_settled| from an edge's start to
-                     the next edge (or the run's end), G_settled being the mean gain over the
-                     last SETTLED_S of that span
-  gain_settle_ns     over both edges, the time from an edge's start to the last instant at
-                     which |G - G_settled| exceeds 0.1 dB
-  gain_before_down_db, gain_after_down_db, gain_after_up_db (or _up_/_down_ in the other
-                     order): the settled gains, and gain_static_db, the largest change of the
-                     settled gain between the levels
-G(t) is the power gain into 50 ohm over the available power: with the EMF's amplitude Ae and
-the output's Ao, Pout = Ao^2 / (2 R), Pavail = Ae^2 / (8 R), so G = 20 log10(Ao / Ae) + 6.02 dB.
-Each amplitude is found by demodulation: the signal, resampled linearly on a grid of
-SAMPLES_PER_PERIOD points a period of F_TONE, is multiplied by cos and sin of the tone and each
-product averaged over a sliding window of exactly one period (a running sum), so a steady tone
-reads its amplitude 2 sqrt(I^2 + Q^2) exactly and a step of the amplitude is seen as a one-period
-ramp. The envelope is then kept on an ENV_STEP_S grid.
-The edges are found in vs: an edge starts where vs first leaves its level by more than 1 mV.
-The run must hold two edges, each followed by at least MIN_SPAN_S; a missing or garbled file,
-fewer than two edges or a span too short exits 1 with a message and prints no figure. If the
-gain over the last SETTLED_S of a span still moves by more than 0.05 dB, the script says so
-(the span is then too short to call the gain settled) and exits 1.
-"""
+"""Rail-step gain envelope."""
 import math
 import os
 import sys
 
 import numpy as np
 
+# Read $SIGNOFF_DIR/railstep.txt (time, v(rfout), the tone's EMF, VCC's source) and print
+# gain_step_dev_db, gain_settle_ns and the settled gains around each edge.
 F_TONE = 135e9
 SAMPLES_PER_PERIOD = 32
 ENV_STEP_S = 0.1e-9
@@ -68,6 +46,8 @@ def read_table(path):
     return cols
 
 
+# Demodulate over a sliding window of exactly one period: a steady tone reads 2 sqrt(I^2 + Q^2)
+# exactly, a step is a one-period ramp.
 def envelope(t, v, f=F_TONE, spp=SAMPLES_PER_PERIOD):
     """(times, amplitude) of the tone at f in v(t): one-period sliding I/Q demodulation on a
     uniform grid of spp points a period; each time is the window's end."""
@@ -84,6 +64,7 @@ def envelope(t, v, f=F_TONE, spp=SAMPLES_PER_PERIOD):
     return tg[spp - 1:], 2 * np.hypot(i, q)
 
 
+# Pout = Ao^2 / (2 R), Pavail = Ae^2 / (8 R): G = 20 log10(Ao / Ae) + 6.02 dB.
 def gain_db(t, vo, ve, step=ENV_STEP_S):
     """(times, gain in dB) of the power into 50 ohm over the available power, on a step grid."""
     te, ao = envelope(t, vo)
@@ -95,6 +76,7 @@ def gain_db(t, vo, ve, step=ENV_STEP_S):
     return tk, np.interp(tk, te, g)
 
 
+# Start an edge where vs first leaves its level by more than 1 mV.
 def edges(t, vs, edge_v=EDGE_V):
     """Start times of the two steps of vs: where it first leaves its level by over edge_v,
     then (after the first step's level is reached) where it leaves that level."""
@@ -127,6 +109,7 @@ def edges(t, vs, edge_v=EDGE_V):
     return out
 
 
+# Settle each span on its last SETTLED_S; a gain still moving there fails the run.
 def step_figures(tk, g, starts, t_end, settled=SETTLED_S, band=BAND_DB):
     """Per edge: (gain before, settled gain after, largest |G - settled|, settle time)."""
     res = []

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Review runs of Algem's bias mirror: run review decks at every locked corner, print a table.
-
-    python3 review/run_dc.py [--jobs 2] [--config signoff/algem.toml] [DECK ...]
-
-DECK defaults to review/op.sp, review/sequence.sp and review/bases.sp (each base's ripple
-from VCC's at 10 MHz, V2). Each deck is built as the sign-off builds a bench: the corner's
-kit libraries (MOS lv and hv, rppd, MIM, HBT and diode corners, the bond pad), .temp, the
-corner's .params, the configuration's [spice] include files, the leaf cells of [library],
-then the deck with every project-relative .include inlined. The corners are read from the
-limits file that the configuration includes. Each run goes to build/review/DECK/CORNER/ with
-the kit's .spiceinit (and one thread). Every "name = number" line that a deck echoes is a
-value; a few of them are held to the review's limits (CHECKS). The script exits non-zero
-when a run fails (ngspice error, a failed operating point that became a transient one, no
-value) or a check misses.
-"""
+"""Review decks at every locked corner."""
 import argparse
 import concurrent.futures
 import os
@@ -133,6 +119,8 @@ def load_config(config, root):
     return corners, includes, cells
 
 
+# Build a deck as the sign-off builds a bench: corner libraries, .temp and .params, the
+# configuration's [spice] includes, the leaf cells, then the deck with its .includes inlined.
 def build_deck(deck, corner, includes, cells, root, pdk_root, options=None):
     """The whole netlist of one review run."""
     body = inline(deck, root)
@@ -147,9 +135,12 @@ def build_deck(deck, corner, includes, cells, root, pdk_root, options=None):
     return "\n".join(lines) + "\n"
 
 
+# Run in build/review/DECK/CORNER/ with the kit's .spiceinit, one thread.
 def run_one(deck, corner, includes, cells, root, pdk_root, options=None):
     name = os.path.splitext(os.path.basename(deck))[0]
     d = os.path.join(root, "build", "review", name, corner["name"])
+    # Report the run as it starts
+    print(f"run_dc: {name} at {corner['name']}", file=sys.stderr)
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, "run.sp"), "w") as f:
         f.write(build_deck(deck, corner, includes, cells, root, pdk_root, options))
@@ -207,6 +198,8 @@ def table(results, corner_names):
     return "\n".join(out)
 
 
+# Default decks: review/op.sp, review/sequence.sp and review/bases.sp. Every name = number
+# line is a value; CHECKS holds a few to the review's limits.
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("decks", nargs="*", default=["review/op.sp", "review/sequence.sp", "review/bases.sp"])

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""s22_zin: S22 and the input impedance of Algem across the band, from the sp records.
-
-    python3 review/s22_zin.py [--out doc/s22_zin.rst]
-
-Reads the record runs of review/records/sp_curves.sp (review/datasheet.toml's rec_sp at the
-five corners; `make datasheet-records` or `make integrator` makes them in
-build/signoff/datasheet.sim.rec_sp.CORNER/, each with commit.txt) and writes a reStructuredText
-table: at 125, 130, 135, 140 and 145 GHz and each corner, |S22| in dB and the input impedance
-Zin = 50 (1 + S11) / (1 - S11) as R + jX in ohm (S11 with RFOUT in 50 ohm, as the run has it).
-The grid of the run is 1 GHz, so the five frequencies are rows of the file; a file without
-them, a missing run, a missing column or a value that is not a finite number stops the script
-with a message naming it (exit 1) and writes nothing.
-"""
+"""S22 and input impedance table."""
 import argparse
 import math
 import os
@@ -29,6 +17,8 @@ class Missing(Exception):
     """A run, a file, a column or a value that the table needs is not there."""
 
 
+# Read rec_sp's sp_curves.txt at the five corners; Zin = 50 (1 + S11) / (1 - S11), RFOUT in
+# 50 ohm. A missing run, column or frequency stops the script and writes nothing.
 def zin(s11, z0=Z0):
     """The impedance that reflects s11 against z0: z0 (1 + s11) / (1 - s11)."""
     if s11 == 1:

@@ -1,8 +1,4 @@
-"""Blocks files (format "algem-blocks-1", model/fit.py's input) made here from the model's own
-equations with stated parameters, for the model's tests; not transistor data.
-
-    python3 tests/blocks_case.py      writes tests/cases/blocks_example.json (1 ns wake grid)
-"""
+"""Model blocks test cases."""
 import json
 import math
 import os
@@ -10,6 +6,9 @@ import sys
 
 import numpy as np
 
+# Write blocks files (algem-blocks-1, model/fit.py's input) from the model's own equations
+# with stated parameters, not transistor data: python3 tests/blocks_case.py writes
+# tests/cases/blocks_example.json (1 ns wake grid).
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import fit  # noqa: E402

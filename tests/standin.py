@@ -1,13 +1,10 @@
-"""Decks of the project's benches and review runs with stand-ins in place of the IP, for the
-known-answer tests of their measurements (tests/test_bench_measurements.py,
-tests/test_review_bases.py): the deck as it stands, each named `.include` of the IP replaced
-by a stand-in netlist from tests/cases/, the bench-side sources by their absolute path, and
-the header that a sign-off deck gets at tt (vdd 1.2 V, vddio 3.3 V, 27 C, the kit's HV MOS
-models for irefsrc, irefsrc's default current iref_nom) after its title; run by `ngspice -b` with one thread.
-"""
+"""Bench decks on stand-ins."""
 import os
 import subprocess
 
+# Replace each named .include of the IP by a stand-in from tests/cases/, the bench sources by
+# their absolute path, and add the tt header a sign-off deck gets (vdd 1.2 V, vddio 3.3 V,
+# 27 C, the kit's HV MOS models, iref_nom) after the title; run ngspice -b on one thread.
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice")

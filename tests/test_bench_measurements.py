@@ -1,12 +1,4 @@
-"""Tests of the benches' own measurement code: the .control arithmetic in benches/*.sp.
-
-Each test builds a deck from the bench file as it stands (its sources, terminations and
-.control section untouched), with `.include circuit/algem.spice` replaced by a stand-in
-netlist from tests/cases/benchmeas/ (plain R, L, C, controlled sources: a fixture whose
-figure is known in closed form), the header that a sign-off deck gets at tt (vdd 1.2 V,
-vddio 3.3 V, 27 C, the kit's HV MOS models for irefsrc), and runs `ngspice -b` on it in a
-temporary folder with one thread. The figures are the `name = number` lines it prints.
-"""
+"""Bench measurement tests."""
 import cmath
 import math
 import os
@@ -19,6 +11,9 @@ import pytest
 from standin import IREF_NOM, KIT, ROOT, VDD, VDDIO
 from standin import deck as standin_deck, run as run_standin
 
+# Build each deck from the bench as it stands, with circuit/algem.spice replaced by a stand-in
+# from tests/cases/benchmeas/ whose figure is known in closed form; the figures are its
+# name = number lines.
 CASES = os.path.join(ROOT, "tests", "cases", "benchmeas")
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not found")

@@ -1,4 +1,4 @@
-"""Tests of tools/bench_times.py on run folders made here with known times."""
+"""Bench time tests."""
 import os
 import subprocess
 import sys

@@ -1,7 +1,4 @@
-"""Tests of the datasheet's own code: doc/datasheet_table.py on hand-made records in
-tests/cases/datasheet/, and the arithmetic of the record decks in review/records/ on the
-stand-ins of tests/cases/benchmeas/ (as tests/test_bench_measurements.py does for the benches).
-"""
+"""Datasheet code tests."""
 import math
 import os
 import shutil
@@ -19,6 +16,8 @@ from test_bench_measurements import (P1_G, P1_VSAT, finite, mirror_current, p1db
 sys.path.insert(0, os.path.join(ROOT, "doc"))
 import datasheet_table as dt  # noqa: E402
 
+# Run doc/datasheet_table.py on hand-made records in tests/cases/datasheet/, and the record
+# decks of review/records/ on the stand-ins of tests/cases/benchmeas/.
 CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
 BENCHMEAS = os.path.join(ROOT, "tests", "cases", "benchmeas")
 DEMO = (("demo", os.path.join(CASES, "demo.toml")),)

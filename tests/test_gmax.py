@@ -1,9 +1,4 @@
-"""Tests of design/gmax.py (the dual-peak Gmax embedding script) and its helpers.
-
-Known answers come from tests/cases/gmax_twoport.y, a two-port typed in with its U, Gmax and K
-worked out apart from design/twoport.py (from the S-parameter forms). Only the last test needs
-ngspice; it is skipped, saying why, where ngspice is not installed.
-"""
+"""Gmax script tests."""
 
 import shutil
 import subprocess
@@ -13,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+# Take known answers from tests/cases/gmax_twoport.y, a two-port typed in with its U, Gmax
+# and K worked out apart from design/twoport.py. Only the last test needs ngspice.
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "design"))

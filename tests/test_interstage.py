@@ -1,4 +1,4 @@
-"""Tests of benches/interstage.py: the netlist cut, the facing impedances and the count."""
+"""Interstage bench tests."""
 import math
 import os
 import subprocess

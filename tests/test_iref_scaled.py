@@ -1,15 +1,12 @@
-"""Tests of review/iref_scaled.py's rewrite of a bench deck: the reference current scaled.
-
-The rewrite keeps the deck's one irefsrc, moves its output to OUT_s, joins it to OUT through
-the probe virsc and adds (scale - 1) times the probe's current at OUT from the reference's own
-supply; relative includes become absolute. A deck with no irefsrc or with two, or a scale that
-is not a positive number, fails.
-"""
+"""Scaled-reference rewrite tests."""
 import os
 import sys
 
 import pytest
 
+# The rewrite keeps the one irefsrc, moves its output to OUT_s, joins it to OUT through virsc
+# and adds (scale - 1) times its current from the reference's supply. A deck with no irefsrc
+# or two, or a scale that is not a positive number, fails.
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "review"))
 import iref_scaled  # noqa: E402

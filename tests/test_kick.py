@@ -1,8 +1,4 @@
-"""Tests of benches/kick.py, the kick bench's growth measurement, on signals with a known answer.
-
-The signals are built on the deck's own kind of time axis (kicks at 30 ns, a run to 61 ns): a
-fast in-band ring that dies, a bias drift, and a slow mode that decays or grows.
-"""
+"""Kick post-processing tests."""
 import math
 import os
 import sys
@@ -10,6 +6,8 @@ import sys
 import numpy as np
 import pytest
 
+# Build signals on the deck's kind of time axis (kicks at 30 ns, a run to 61 ns): an in-band
+# ring that dies, a bias drift, and a slow mode that decays or grows.
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import kick                                                     # noqa: E402

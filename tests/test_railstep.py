@@ -1,11 +1,4 @@
-"""Tests of review/railstep.py: the gain's envelope and the step figures.
-
-Synthetic runs stand for review/railstep.sp's railstep.txt: a 135 GHz tone whose output
-amplitude steps by a known ratio with a 1 ns ramp at 60 ns, while the EMF is steady and vs
-(the VCC source) steps by 100 mV with a 1 ns edge at the same time, and back at 160 ns. The time
-grid is uneven (as ngspice's), about 0.3 ps. tests/cases/railstep/ holds a garbled table (a
-word for a number) and one without the EMF's column.
-"""
+"""Rail-step envelope tests."""
 import math
 import os
 import sys
@@ -13,6 +6,9 @@ import sys
 import numpy as np
 import pytest
 
+# Stand synthetic runs for railstep.txt: a 135 GHz tone stepping by a known ratio with a
+# 1 ns ramp at 60 ns while vs steps 100 mV, and back at 160 ns, on an uneven 0.3 ps grid.
+# tests/cases/railstep/ holds a garbled table and one without the EMF's column.
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "railstep")
 sys.path.insert(0, os.path.join(ROOT, "review"))

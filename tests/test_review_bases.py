@@ -1,12 +1,4 @@
-"""Tests of review/bases.sp's measurement: each base's 10 MHz ripple per 1% of VCC's ripple.
-
-The deck is built from review/bases.sp as it stands (its sources and .control section
-untouched), with `.include circuit/algem.spice` replaced by a stand-in from tests/cases/bases/
-whose base ripples are known in closed form (plain R, C and behavioural sources), the header
-that a review deck gets at tt (vdd 1.2 V, vddio 3.3 V, 27 C, the kit's HV MOS models for
-irefsrc), and run with `ngspice -b` in a temporary folder on one thread. Its values are the
-`name = number` lines, read by review/run_dc.py's own parser.
-"""
+"""Base ripple review tests."""
 import math
 import os
 import shutil
@@ -14,6 +6,9 @@ import sys
 
 import pytest
 
+# Build review/bases.sp as it stands with circuit/algem.spice replaced by a stand-in from
+# tests/cases/bases/ whose base ripples are known in closed form; read its values with
+# review/run_dc.py's own parser.
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "bases")
 sys.path.insert(0, os.path.join(ROOT, "review"))

@@ -1,4 +1,4 @@
-"""Tests of review/run_dc.py on inputs written here (tests/cases/run_dc/)."""
+"""Review runner tests."""
 import os
 import sys
 

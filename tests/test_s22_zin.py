@@ -1,16 +1,12 @@
-"""Tests of review/s22_zin.py: the input impedance from S11 and the table's reading of a record.
-
-tests/cases/s22_zin/good.txt is a record table (the columns of review/records/sp_curves.sp)
-with known S11 at the five frequencies: 0 at 125 GHz (50 ohm), j at 130 GHz (a reactance of
-+j50), 1/3 at 135 GHz (100 ohm), -1/3 at 140 GHz (25 ohm), -j at 145 GHz (-j50); its S22 is
--(f - 100 GHz) / 2 dB. no_column.txt lacks s11_im, garbled.txt holds a word for a number,
-no_135.txt lacks the 135 GHz row.
-"""
+"""S22 and input impedance tests."""
 import os
 import sys
 
 import pytest
 
+# good.txt has known S11: 0 at 125 GHz (50 ohm), j at 130 (+j50), 1/3 at 135 (100 ohm),
+# -1/3 at 140 (25 ohm), -j at 145 (-j50); S22 is -(f - 100 GHz) / 2 dB. no_column.txt lacks
+# s11_im, garbled.txt holds a word, no_135.txt lacks the 135 GHz row.
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "s22_zin")
 sys.path.insert(0, os.path.join(ROOT, "review"))

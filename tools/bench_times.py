@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Per-bench run time of a signoff run, read from its run folders.
-
-signoff leaves one folder per run under BUILD/spec/BENCH/RUN/: for a deck, the deck it wrote
-(run.sp) and ngspice's log (run.log); for a command bench, the header it wrote (header.spice)
-and the command's log (command.log). A run is one process on one thread (a command's
-ngspice runs one after another), so the time from the first file's writing to the log's last
-write is that run's CPU time, to within start-up. This prints, per bench, the number of runs, their sum and the longest one, and the
-sum over all benches, so that CI's log shows the CPU budget of architecture.md (R8).
-
-Usage: python3 tools/bench_times.py build/signoff/algem
-Exits 1 with a message when the folder, its spec/ part or any run's files are missing.
-"""
+"""Bench run times of a sign-off run."""
 import os
 import sys
 
@@ -38,6 +27,8 @@ def run_seconds(run_dir):
     return seconds
 
 
+# Time a run from its deck's (or header's) writing to its log's last write: one thread, so
+# its CPU time to within start-up. CI's log shows the CPU budget of R8.
 def bench_times(build_dir):
     """{bench: [seconds of each run]} for every bench folder under build_dir/spec."""
     spec = os.path.join(build_dir, "spec")
