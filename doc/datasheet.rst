@@ -12,10 +12,10 @@ hand-written ngspice netlists with their benches; the output stage with its bias
 the inductances of its drawn RF routes, with core 1, core 2 and the enable cell on the
 schematic. A Verilog-A model (``model/algem.va``) stands for the macro in system runs.
 
-The macro is **not signed off**: the last sign-off run ended ``SIGNOFF OPEN`` (every failing
-row and the planted model fault that is not caught are on ``signoff/pending``). S21 and output
-P1dB under mismatch at slow_hot miss their limits (below); each figure is given as the run
-printed it.
+Before you integrate it, note that the macro is **not signed off**: the last sign-off run
+ended ``SIGNOFF OPEN`` (every failing row and the planted model fault that is not caught are on
+``signoff/pending``). S21 and output P1dB under mismatch at slow_hot miss their limits (below);
+you get each figure as the run printed it.
 
 Pins
 ----
@@ -29,14 +29,48 @@ VCC          1.1-1.3 V                  collector rail of the three stages (the 
                                         from the supply is stated as 0.1-1 ohm with 0.05-0.5 nH
                                         (benches: 0.2 ohm, 0.2 nH)
 VDDIO        3.0-3.6 V                  bias mirror and the enable level shifter only
-IREF         1.5 mA sunk into the macro from a source on its own 3.0-3.6 V supply (never above
-                                        VDDIO's maximum) that holds 1.5 mA within 1% up to 0.6 V
+IREF         1.5 mA sunk into the       from a source on its own 3.0-3.6 V supply (never above
+             macro                      VDDIO's maximum) that holds 1.5 mA within 1% up to 0.6 V
                                         under that supply; the pin sits at 1.76-2.16 V; IREF is
                                         sunk in every state
 EN           1.2 V CMOS, VCC domain     high = on; the benches drive it through 1 kohm with 100 ps
                                         edges
 GND                                     emitters and substrate; one ground
 ===========  =========================  ==============================================================
+
+Block ports
+-----------
+
+If you simulate a block on its own, connect its ports in this order (the ``.subckt`` line of
+its file):
+
+=============================  =================================  ===============================================
+block (file)                   ports                              meaning
+=============================  =================================  ===============================================
+algem (circuit/algem.spice)    rfin rfout vcc vddio iref en gnd   the pins above
+core1, core2 (cells/)          in b c out vb enb_lv gnd           in, out: the embedding's outer nodes (X2 hangs
+                                                                  between them); b, c: the device's base and
+                                                                  collector; vb: the bias mirror's output (each
+                                                                  base voltage driven through R_B); enb_lv: high
+                                                                  while off (the shunt pulls the base to ground);
+                                                                  gnd: emitter return and substrate
+enable (cells/enable.spice)    en enb_lv enb_hv vcc vddio gnd     en: 1.2 V CMOS, VCC domain, high = on; enb_lv:
+                                                                  high while off, on VCC, for the lv base shunts;
+                                                                  enb_hv: high while off, on VDDIO, for the
+                                                                  mirror's hv PMOS series switch and the hv NMOS
+                                                                  clamp that holds X low
+stage1, stage2 (circuit/)      in out vb enb_lv gnd               the stage's input and output (the embedding's
+                                                                  outer nodes), the rest as the core's
+match_in (circuit/)            rfin out gnd                       the 50 ohm pin, stage 1's input
+match_12, match_23 (circuit/)  in out vccd gnd                    in: the upstream stage's output (its collector
+                                                                  through X3, at VCC); out: the next stage's
+                                                                  input (at Vbe); vccd: the decoupled VCC node in
+                                                                  pa_out
+match_out (circuit/)           in rfout vccd gnd                  stage 3's output, the 50 ohm pin, vccd
+tline (models/tline.spice)     a b                                the line's two ends; its return is node 0;
+                                                                  parameters z0 [ohm], deg [degrees at 135 GHz]
+                                                                  and q (20 unless stated)
+=============================  =================================  ===============================================
 
 Operating conditions
 --------------------
@@ -47,8 +81,8 @@ quantity                    range                   note
 RF rail VCC                 1.1 to 1.3 V            1.2 V typical; may carry the baseband's ripple
 I/O rail VDDIO              3.0 to 3.6 V            3.3 V typical
 temperature                 -20 to 85 C             27 C typical
-reference current IREF      1.5 mA, -6% to +10%     the rows need IREF no lower than 6% under
-                                                    1.5 mA (below: IREF accuracy)
+reference current IREF      1.5 mA, -6% to +10%     keep IREF no lower than 6% under 1.5 mA
+                                                    (below: IREF accuracy)
 RF source and load          50 ohm                  band 125 to 145 GHz
 ==========================  ======================  =============================================
 
@@ -86,7 +120,8 @@ stage 3 two halves of 5, each unit at about IREF, 1.5 mA (``design/bias.py``).
 Electrical characteristics
 --------------------------
 
-One row for every row of the specification, and the project's own kick row. *Least* and
+The table gives you one row for every row of the specification, and the project's own kick
+row. *Least* and
 *greatest* are over what *Over* names: the five corners, the supply and temperature points of
 a row that the specification gives at several, or the mismatch samples (fixed seeds) of a
 mismatch row. *Typ* is the figure at tt. *Margin* is the worst figure's distance from the
@@ -153,7 +188,8 @@ not cover.
 interpolates where the peak reaches the limit: -22.8 dBm at fast_cold and -17.9 dBm at
 fast_hot (73f4344). These lie under the input 1 dB compression point (-19.4 and -16.0 dBm on
 the same grid): **at the fast corners the macro reaches the limit before it compresses**, so
-its output 1 dB point there (+6.10 dBm at fast_cold) is above its rated output. In saturation
+its output 1 dB point there (+6.10 dBm at fast_cold) is above its rated output, and you must
+hold the input under the ratings above, not under the compression point. In saturation
 the peak reaches 2.21 V (fast_cold) and 2.02 V (fast_hot), under BVCBO.
 
 Port impedances
@@ -179,8 +215,8 @@ fast_cold  1.1    24.276             +6.79           1.910
 =========  =====  =================  ==============  ====================
 
 S21 at slow_hot reaches its 10 dB limit at 0.933 IREF and OP1dB its 0 dBm at 0.921 IREF
-(linear between the points), nominal, without mismatch: the macro needs IREF within -6% of
-1.5 mA. Above it the rows hold to +10% (DC power rises about 10%, peak Vce at fast_cold by
+(linear between the points), nominal, without mismatch: hold IREF within -6% of 1.5 mA.
+Above it the rows hold to +10% (DC power rises about 10%, peak Vce at fast_cold by
 0.05 V).
 
 Rail load steps
@@ -206,12 +242,13 @@ within 0.1 dB 5.8 ns after the edge. The step's edge (100 mV in 1 ns) is faster 
 loop (unity gain at 377 MHz at fast_cold, loop bench of the sign-off run at 7c2b400) can
 follow, and the rail reaches the bases through the interstage DC blocks and the cold injections
 within the edge; this cause is read from the circuit, and no run has isolated it. The static
-change (0.18-0.29 dB) is the supply row's kind of figure. No row holds the excursion.
+change (0.18-0.29 dB) is the supply row's kind of figure. No row holds the excursion: if
+your baseband steps the rail this fast, expect it.
 
 Curves
 ------
 
-The curves are drawn by ``doc/plots.py`` from the datasheet's record runs on the transistors
+``doc/plots.py`` draws the curves from the datasheet's record runs on the transistors
 (``make datasheet-records``: ``review/datasheet.toml``, which is ``signoff/algem.toml`` with
 record benches added; the same five corners, pa_out extracted). Each plot names, at its foot,
 the bench, corners and commit that made it.
@@ -309,6 +346,6 @@ model figures                       ``make sweeps`` (``model/sweeps.py``; ``doc/
 layout                              ``make figures`` (``layout/plot.py``)                        drawn
 ==================================  ===========================================================  ======================
 
-Regenerate: ``make datasheet-records`` (the runs, about an hour on one core: rec_pout takes
-about 10 minutes a corner), then ``make plots`` (the table and the PNGs; ``make plots
-DATASHEET_RUN=doc/records/RUN`` for another recorded sign-off run).
+To regenerate them, run ``make datasheet-records`` (the runs, about an hour on one core:
+rec_pout takes about 10 minutes a corner), then ``make plots`` (the table and the PNGs; ``make
+plots DATASHEET_RUN=doc/records/RUN`` for another recorded sign-off run).

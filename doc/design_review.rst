@@ -101,8 +101,10 @@ printed. All runs are on the schematic (pa_out is not drawn yet). ``make review`
        1-3, 125/145 GHz); about 0.55 dB for 2% of Cbc. Row gain_supply_db: 0.53-0.79 dB over
        the corners (met; over the 0.6 dB design aim at tt, slow_cold, slow_hot and fast_hot).
 
-Second review (S1-S3)
----------------------
+Second review
+-------------
+
+Cases S1-S3.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +152,10 @@ Second review (S1-S3)
      - design/gmax.py and review/cores.py (agree within 0.3%); every RF row. Updating the
        inductances from drawn lengths comes with the layout (signoff/pending: pa_out_layout).
 
-Review of revision 2 (V1-V5)
------------------------------
+Revision 2 review
+-----------------
+
+Findings V1-V5.
 
 The second reading of the plan after the first build (revision 2) found five faults; each is
 restated here in the project's words with the test or run that covers it and what that run
@@ -237,8 +241,10 @@ that clean-clone run (README).
        signoff/pending. A replica of 2-4 units was not tried: Qref at one unit keeps its
        density and heating per unit equal to the stages', which the ripple fix relies on.
 
-Closing the corners (revision 2, parts 1-5)
--------------------------------------------
+Closing the corners
+-------------------
+
+Revision 2, parts 1-5.
 
 .. list-table::
    :header-rows: 1
@@ -299,8 +305,8 @@ Closing the corners (revision 2, parts 1-5)
        same crossings missed the ripple row (3.2-10.3 dB) and the passives-slow crossing had
        K down to 1.03 in a sample.
 
-The model, its fault and the datasheet
---------------------------------------
+Model, fault, datasheet
+-----------------------
 
 .. list-table::
    :header-rows: 1
@@ -347,8 +353,10 @@ The model, its fault and the datasheet
      - The record runs' OP1dB within 0.06 dB of benches/p1db.sp at every corner, their settle
        times equal to the wake row's (doc/datasheet.rst).
 
-Review of revision 3 (W1-W5) and the layout findings
-----------------------------------------------------
+Revision 3 review
+-----------------
+
+Findings W1-W5 and those of the layout.
 
 Revision 3 of the plan (stage current density, a layout-true stage 3, the differential version
 algem_d) was read once more by a reviewer who had no part in it; nothing was simulated in that
@@ -468,8 +476,10 @@ the same circuit (that commit changed only the current-density table's text).
        17.3 ns. Passives fast, devices slow: 11.43 dB, 84.1 deg, 34.0 dB, 11.6 ns. Off current
        at most 0.0081 uA. S11 (stretch) -1.3 to -4.7 dB.
 
-Stage 3 drawn layout-true (W4)
-------------------------------
+Stage 3 drawn (W4)
+------------------
+
+Stage 3 drawn layout-true.
 
 Runs: ``signoff sim review/review.toml sparam --corner slow_hot --samples 0`` (``make
 review-stacks``), pa_out extracted (Magic, C only) with the generated include, the circuit at

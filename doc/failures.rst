@@ -5,8 +5,10 @@ Each design failure met while building Algem, with its cause and its fix. Runs n
 ``signoff sim`` are ``signoff sim signoff/algem.toml BENCH --corner CORNER`` on the schematic;
 ``/tmp`` trials were sizing runs outside the repository, not kept.
 
-Design script (design/gmax.py)
-------------------------------
+Design script
+-------------
+
+In design/gmax.py.
 
 No exact dual-peak point
   Cause: with X1 and X3 as series lines and X2 between the outer nodes, meeting A = -G at both
@@ -37,8 +39,10 @@ The first script took 177 s
   Cause: a full exact-solution search at 36 cap sizes. Fix: closest point first, one exact
   solve per cap size from there, and a faster line formula: 27 s.
 
-RF chain (cells/core*.spice, circuit/, design/match.py)
--------------------------------------------------------
+RF chain
+--------
+
+In cells/core*.spice, circuit/ and design/match.py.
 
 Gear integration damped the 135 GHz tone
   Cause: at the steps that its error control chose, gear read the fundamental 6% low.
@@ -63,15 +67,23 @@ A load-line output match lowered OP1dB
 Short p1db levels read high
   Cause: drive shifts each stage's bias through its base feed (tau about 0.5 ns); 300 ps
   levels read OP1dB 0.2-0.45 dB high. Fix: 800 ps levels in the fine run.
+  A jump from -40 to -10 dBm at slow_hot read 0.45 dB high after 300 ps, 0.14 dB after
+  0.9 ns and settled (within 0.01 dB) after 1.8 ns. Each fine step moves the bias by a
+  fraction of that jump, so 800 ps levels should lag settled by a few hundredths of a dB
+  (estimated from the jump, not run); the coarse run's 300 ps levels only bracket the
+  compression and read PAE a little high in saturation. With 300 ps fine levels OP1dB at
+  slow_hot read -1.43 dBm, with 800 ps levels -1.66 dBm (an earlier fit).
 
 Damped input stubs at the stage inputs
   Cause: tried against the interstage count; they cost 0.5-1.2 dB of S21 at slow_hot and the
   count stayed. Fix: removed.
 
-Bias mirror and enable (cells/pa_out.spice, cells/enable.spice)
----------------------------------------------------------------
+Bias mirror and enable
+----------------------
 
-Ripple rejection through the interstage DC blocks (closed: see part 3 below)
+In cells/pa_out.spice and cells/enable.spice.
+
+Ripple through the interstage blocks (closed: part 3)
   Cause: the interstage blocks couple each upstream collector (the rippling rail below RF)
   into the next stage's base, fed through kohms of R_B; Qref sees no such injection, so the
   loop does not correct it: 15.6 dB at tt with 7 um blocks; 6.7 dB at tt and 4.8 dB at
@@ -129,7 +141,7 @@ ngspice quirks
   in the second run's plot: result vectors are made before the first run. Any ``save`` in an
   ``.sp`` run dropped the S vectors: sparam and supply save nothing.
 
-The loop bench read a margin for positive feedback and past its sweep
+Loop margin read for positive feedback and past the sweep
   Cause: benches/loop.sp took 180 deg plus cph(T) without looking at T's sign at low
   frequency, so T = -100 / (1 + jf/1 MHz), an unstable loop, read pm_deg = 270.5; and when
   \|T\| was still over 1 at 10 GHz it interpolated beyond its last two points (85.2 deg with unity
@@ -137,14 +149,14 @@ The loop bench read a margin for positive feedback and past its sweep
   known margin. Fix: no figure (the row fails) unless T has a positive real part at 100 kHz
   and falls through 1 inside the sweep; the real loop's figures did not move (81.3-97.6 deg).
 
-The p1db bench counted the bench's reference branch as DC power
+p1db counted the reference branch as DC power
   Cause: benches/p1db.sp took Pdc from the whole supply of irefsrc, which also feeds the bench's
   own 1 mA reference branch (3.3 mW at 3.3 V); on a stand-in drawing 18.68 mW it read 21.98 mW
   and PAE 4.62% for 5.44% (tests/test_bench_measurements.py). Fix: a 0 V source senses the IREF
   pin's current, and Pdc counts it times the reference's supply, as benches/power.sp does.
   PAE at tt went from 9.78% to 10.55%; OP1dB did not move.
 
-The p1db bench extrapolated a 1 dB point it had not bracketed
+p1db extrapolated an unbracketed 1 dB point
   Cause: when the first coarse level past 1 dB of compression was -25 dBm (the first after the
   -40 dBm reference), the fine run's bracket was built on -40 dBm, found no compression and
   extrapolated from its last two levels: a stand-in compressing at -26.2 dBm in read
@@ -162,8 +174,10 @@ Interstage count at too few points
   count was undecided (the bench failed, as it must); at 400 points a decade it still stepped
   70 deg near 33 GHz at slow_cold. Fix: 1000 points a decade (about 5 s for the six planes).
 
-Ripple rejection, part 3: equal base ripple per unit (cells/core1, core2, pa_out)
----------------------------------------------------------------------------------
+Ripple rejection, part 3
+------------------------
+
+Equal base ripple per unit, in cells/core1, core2 and pa_out.
 
 Runs below are ``signoff sim signoff/algem.toml ripple|sparam|loop|wake --corner C`` on the
 schematic; base ripples are from ``python3 review/run_dc.py review/bases.sp`` (uV per 1% of
@@ -208,8 +222,10 @@ After: worst stage 24.6 dB at fast_cold (stage 2; stage 1 31.9, stage 3 26.3), 2
 21.67 (21.65). Wake at slow_cold 20.3 ns (12.7 before; stage 1's feed MIM charges through
 its rppd), slow_hot 18.1 ns (12.0).
 
-Drawn pa_out (layout/pa_out.py)
--------------------------------
+Drawn pa_out
+------------
+
+In layout/pa_out.py.
 
 Runs named ``drawn`` are ``signoff sim`` with pa_out's Magic C-only extraction in place of its
 schematic (a configuration outside the repository: ``signoff/algem.toml`` plus a ``[[cell]]``
@@ -248,7 +264,7 @@ The MOS PCells draw no gate contact and no tie
   ThickGateOx). Fix: a poly bar over the finger ends with one contact, Metal1 source and drain
   bars, a ptap1 beside every NMOS of the mirror band on a ground rail, the ntap 1 um off.
 
-The first stage-3 drawing tripled the base and collector capacitance
+The first stage-3 drawing tripled Cb and Cc
   Cause: Metal2 and Metal3 strips along each half's base and collector strips, 0.245 um from
   the emitter's Metal2, and Metal3 buses: the extraction gave b 18.3 fF and c 14.5 fF (b to e3
   and c to e3 8.5 fF each; a bare Nx=5 PCell extracts about 1.2 fF on each), and drawn sparam
@@ -273,7 +289,7 @@ The drawn emitter return is twice the estimate
   drawn routes, sparam tt read 19.612 dB with core3_le and 19.302 dB with pa3_le. Open: a
   ground landing over each half (at the level above) would take most of it back.
 
-Stage 3's stacks at 38 ohm an emitter, and over the kit's current per cut
+Stage 3's stacks: 38 ohm an emitter, over the current per cut
   Cause: one cut a via level on 0.41 um Metal1 tabs: 3.8 ohm at the base and at the
   collector pins, S21 at slow_hot 10.25 to 6.71 dB with them added (review W4); the tabs, the
   emitter bus and the mirror's bars over the process specification's section 2.15.
@@ -325,7 +341,7 @@ Via3 and Via4 arrays 5 nm under their spacing
   Cause: each cut's centre was rounded to the 5 nm grid on its own. Fix: the array's origin
   is rounded and the cuts stepped from it by the pitch.
 
-The split R_B and R_ref pieces' implants too close (pSD.b, EXTB.b)
+Split R_B and R_ref implants too close (pSD.b, EXTB.b)
   Cause: after the schematic split every array unit in two rppd pieces in series (R_B 19 + 19
   um at m3, R_ref 12.5 + 25.5 um at mq), the pieces were stacked with 0.5 um of poly between
   their heads; the PCell's pSD and EXTBlock reach 0.18 um past each head, leaving 0.14 um.
@@ -352,15 +368,17 @@ Qref's base coupled to the neighbouring channel tracks
   to vddio (vb 46.3 to 38.2 fF, iref 35.8 to 21.7, qc 29.0 to 14.9, vccd 37.1 to 28.7 fF);
   b 13.34, c 8.74, e3 10.86 fF unchanged.
 
-Gain where it is least, output power, stage 3 in two halves (revision 2)
-------------------------------------------------------------------------
+Gain, power, stage 3 halves
+---------------------------
+
+Gain where it is least, output power, stage 3 in two halves (revision 2).
 
 Trials ran design/gmax.py and design/match.py into /tmp (not kept) and, where named,
 ``signoff sim signoff/algem.toml BENCH --corner CORNER`` on a /tmp copy of the worktree; the
 figures are what they printed. "Cascade" figures are match.py's own chain of the simulated
 stages and the modelled matches.
 
-Cores chosen for the least network loss fell unstable above the band
+Cores for least network loss unstable above the band
   Cause: ``design/gmax.py --networks`` sweeps candidates for cores 1 and 2 with X1 capped
   at 120 to 35 deg (stage 3 with X3 capped), fits match_in, match_12 and match_23 between the
   candidates' conjugate terminations at tt and slow_hot at once (match.py's own network
@@ -431,8 +449,10 @@ The Vce limit's DC sweep let the unit heat itself
   one for every hbt corner; a part at the specification's 1.4 V BVCEO minimum would have every
   figure about 0.2 V lower, which the limit does not cover.
 
-Stability between stages, pa_out alone, the extracted macro
------------------------------------------------------------
+Stability and extraction
+------------------------
+
+Stability between stages, pa_out alone, the extracted macro.
 
 Runs named below are ``signoff sim signoff/algem.toml BENCH --corner C`` (or
 ``signoff/pa_out.toml`` for pa_wake); "extracted" means with pa_out's Magic C-only extraction,
@@ -468,7 +488,7 @@ pa_wake failed its operating point at fast_hot
   failed at fast_hot. Fix: X1 and X3 are DC shorts in the chain, so the plates sit on the
   base and the collector in the bench: 10.2 ns at fast_hot, 12.4 ns at tt (schematic).
 
-The route include could not be found from design/match.py's decks
+Route include not found from match.py's decks
   Cause: circuit/stage3.spice included layout/pa_out_routes.spice by a project-relative path,
   which ngspice resolves from the run folder; match.py's decks run elsewhere and stopped.
   Fix: the configurations' [spice] include gives the route include (as it gives the line model
@@ -482,13 +502,15 @@ The extracted pa_out cost 0.6 dB of S21 at slow_hot
   slow_hot, 18.15 dB at tt; the mismatch row at slow_hot stays open (signoff/pending).
 
 
-Verilog-A model (model/algem.va, model/fit.py, model/sim.py)
-------------------------------------------------------------
+Verilog-A model
+---------------
+
+In model/algem.va, model/fit.py and model/sim.py.
 
 Trials in /tmp on the transistors' S-parameters (the sparam bench's deck at each corner, .sp
 100-170 GHz) and wake currents (the wake bench's deck at tt), not kept.
 
-Two or three band-pass sections could not hold the transistors' S21
+Band-pass sections could not hold S21
   Cause: S21 turns by about 550 degrees from 115 to 155 GHz (35 ps of group delay at tt) and
   falls 11 dB from 150 to 160 GHz; band-pass sections alone give too little phase. Fitted on
   the five points 115-155 GHz: two sections and one all-pass erred up to 3.8 dB over 115-155
@@ -504,7 +526,7 @@ The Rapp law missed a tanh curve's P1dB by 0.53 dB
   0.04 dBm. Fix: ``vsat sgn(v) tanh(|v/vsat|^p)^(1/p)``, which is tanh at p = 1: the same curve
   gives 0.06 dBm, and Psat within 0.01 dB.
 
-A two-lag wake chain could not give the transistors' dead time
+A two-lag wake chain missed the dead time
   Cause: after EN each stage's Ic stays under 0.1% for about 6.5 ns, then rises in 2-4 ns; a
   chain of first-order lags gives an S-curve that starts at once. Fix: a delay state that
   crosses a smooth threshold td after EN, then the stage's own time constant. With the
@@ -528,7 +550,7 @@ The DC power with drive was 13% off at 0 dBm
   too; the fit had taken the fundamental's amplitude. Fix: the fit uses the mean square of the
   law's output at each level.
 
-A least-squares compression fit missed the transistors' OP1dB by 0.3 dB
+A least-squares compression fit missed OP1dB by 0.3 dB
   Cause: fitted to every level of the p1db bench's coarse run at tt (300 ps levels, -40 and
   -25 to +5 dBm), the tanh law's best compromise between knee and saturation put OP1dB at
   1.65 dBm, against 1.36 dBm from that bench's fine run. Fix: the law's two parameters go
@@ -537,13 +559,15 @@ A least-squares compression fit missed the transistors' OP1dB by 0.3 dB
   levels, 0.02 dB on the fine ones). The data's OP1dB is only as good as its levels: the
   coarse levels alone give 1.94 dBm.
 
-The model bench (benches/model.py) and the model fault
-------------------------------------------------------
+Model bench and fault
+---------------------
+
+In benches/model.py.
 
 Runs are ``signoff sim signoff/algem.toml model --corner C`` (pa_out extracted), on the
 project or on a patched copy in /tmp.
 
-The model bench's tone cost 4 CPU-minutes and read its phase 5 degrees late
+The model bench's tone: 4 CPU-minutes, phase 5 deg late
   Cause: the p1db bench's step control (trapezoidal, trtol=1, no step cap) shrank the steps
   from 0.2 to 0.06 ps under drive (64,000 points for 6.2 ns) and read the first level's phase
   at -98.8 deg against S21's -93.5 deg at 135 GHz; reltol=1e-3 instead read Pdc 1.1 mW and
@@ -571,8 +595,10 @@ The first model fault crashed the fit at slow_hot
   0.0001 dB unpatched. A 54 um square moved the transistors' wake to 125.6 ns at tt but the
   model's gain error only to 0.28 dB.
 
-Datasheet records (review/datasheet.toml, make datasheet-records)
------------------------------------------------------------------
+Datasheet records
+-----------------
+
+In review/datasheet.toml (make datasheet-records).
 
 Record runs overwrote each other
   Cause: ``signoff sim`` empties ``build/signoff/NAME.sim.BENCH`` on every run, so the tt curves
@@ -588,8 +614,10 @@ sparams.png was 110 kB
   Cause: five corners of three curves at 100 dpi in full colour. Fix: the plots are saved as
   64-colour palette PNGs (27 kB).
 
-Current density 1.5 mA per unit (revision 3)
---------------------------------------------
+Density 1.5 mA a unit
+---------------------
+
+Revision 3.
 
 The refit's extraction failed LVS
   Cause: design/gmax.py at 1.5 mA per unit moved stage 3's X2 from a 2.25 to a 2.49 um side
@@ -604,6 +632,11 @@ The bench reference source fell short at the higher current
   for 1.5 mA with its output at 2.7 V at slow_cold: its Vdsat and drain conductance at 1.5 mA
   left no room for a pin at 1.8-2.2 V. Fix: 800 um / 1 um; 1.4959 mA at slow_cold and 1.4979 mA
   at fast_cold with the pin at 2.16 V (the highest over the corners) and its supply at 3.0 V.
+  DC sweep of the pin, sup = 3.0 V, iref = 1.5 mA (/tmp run, kit hv PMOS alone): slow_cold
+  (ss, -20 C) 1.5020 mA at 1.8 V, 1.4989 mA at 2.0 V, 1.4901 mA at 2.4 V, 1.4601 mA at 2.7 V;
+  fast_cold (ff, -20 C) 1.5041, 1.5009, 1.4922 and 1.4643 mA; the 200 um source gave 1.4910 mA
+  at 2.0 V at slow_cold. The pin's 2.16 V is review/op.sp's at slow_hot (schematic; 2.12 V at
+  slow_cold, 1.84 V at fast_cold).
 
 Stage 2's ripple rejection fell under the aim at fast_cold
   Cause: at 1.5 mA per unit, with the refit embedding (core 2's X2 from 2.37 to 2.14 um), stage 2
@@ -612,6 +645,11 @@ Stage 2's ripple rejection fell under the aim at fast_cold
   22.6 / 23.1 dB; Qref's xcrep at 4.5 / 5 / 5.5 um: 20.7 / 23.4 / 17.8 dB with pa_out
   schematic). Fix: a cold injection of its own from ``out``, 8 um of rppd into a 10 um MIM at the
   feed's middle (xri2, xci2): 23.83 dB at fast_cold, 26.4-33.2 dB elsewhere; loop 55.6 deg.
+  With 6 / 8 / 10 / 12 um MIMs on 5 um of rppd: 23.32 / 23.72 / 23.76 / 23.09 dB; 10 um on
+  8 um kept (ripple bench, fast_cold, pa_out extracted, /tmp runs while sizing). Before, at
+  1 mA per unit, stage 2 read 23.3 dB without xcx, 25.6 dB with 30 um on a 12.5 + 25.5 um split
+  and 24.6 dB with 42 um on the 6 + 32 um split, which cost 0.03 dB less S21 at fast_cold
+  (bias loop at fast_cold 58.9 deg: xcx loads VB through R2).
 
 The match refit stalled at its start
   Cause: match.py's Powell fit restarted from the 1.0 mA values stayed at 11.1 dB of least S21
@@ -638,7 +676,7 @@ Peak Vce at P1dB over the limit taken, fast_cold (open)
   slow_hot rose only 0.1 dB a stage; the match fit from three starts gave 10.5-10.8 dB least S21
   at slow_hot in the cascade, against 11.16 dB at 1.5 mA. Fix: the density stays 1.5 mA.
 
-The planted model fault is no longer caught at 1.5 mA per unit (open)
+The model fault not caught at 1.5 mA a unit (open)
   Cause: core 1's cold-injection MIM at 76 um (tests/faults/core1_injection_density.patch, on
   the re-sized 16.8 um injection) moves the model's gain 100 ns after enable by 0.59 dB at tt,
   0.55 at slow_cold, 0.89 at fast_cold and 0.59 at fast_hot (model bench, pa_out extracted,
@@ -675,7 +713,7 @@ The planted model fault is no longer caught at 1.5 mA per unit (open)
   stage is still off there), which is two slips at once.
   Fix: not made; no single schematic slip in core1, core2 or enable found that the row sees.
 
-The drawn stage 3's capacitance cost 0.86 dB with the embedding sized on the bare device
+Stage 3's drawn capacitance cost 0.86 dB
   Cause: design/gmax.py characterised stage 3 as the kit's device with its stack resistances
   and two estimated bus capacitances; the drawn cell's extraction adds b to e3 10.7 fF, b to
   gnd 15.1 fF, c to e3 and c to gnd 8.5 fF each, b to c 1.5 fF. S21 at slow_hot read 10.85 dB
@@ -699,3 +737,44 @@ The lock check failed on two new locked files
   without equal copies in the project every configuration's lock check failed
   (``SIGNOFF FAIL pa_out``, lock: 2 of 4 locked files missing). Fix: the lock copied again;
   the differential version they hold is on signoff/pending (algem_d, pa_out_d).
+
+Sizing trials
+-------------
+
+Of the cells, benches and review decks.
+
+The netlists give each size with its reason; the trials behind the sizes are kept here. Runs
+named ``/tmp`` were sizing runs outside the repository, not kept.
+
+Core 1's cold injection (xri, xci)
+  Stage 1 has no block: it needs Nx1 cu - C(X2) = 4 x 37.5 - 8.8 = 141 fF at its base, which
+  at the feed's middle is (R1 + R2) / R1 = 3.02 times as much: 427 fF, a 16.8 um square MIM
+  (426 fF; C = 1.5 fF/um2 x side^2 + 0.16 fF/um x side). It scales with Nx1 and with cu, not
+  with the density: the relative change of Ic that a base's ripple makes is 1/VT at any
+  current. At 1 mA per unit (17 um, 11.3 um): ripple bench, fast_cold, worst stage 24.6 dB
+  (stage 1 31.9); sparam, fast_cold: 3 kohm in xri cost 0.09 dB of S21, 6 kohm 0.15 dB in
+  all, 12 kohm more (its own capacitance) and stage 1 fell to 20.7 dB; a 19 + 19 um split
+  with 13.8 um and 9 kohm cost 0.26 dB in all. At 1.5 mA per unit, pa_out extracted,
+  fast_cold: stage 1 26.5 dB with these sizes, 28.4 dB with the 1 mA ones (ripple bench,
+  /tmp runs while sizing).
+
+2.0 mA a unit missed the supply row
+  Cause: U at 135 GHz at slow_hot peaks near 2.0 mA per unit (6.95 dB, against 6.36 dB at
+  1.0 mA), but at 2.0 mA the gain change across the RF rail was 1.02 dB (limit 1 dB) and PDC
+  56.8 mW at tt. Fix: 1.5 mA per unit: 0.84 dB and 43.4 mW (architecture, revision 3).
+
+Rail-step levels too long
+  Cause: the tone sets the step (about 0.17 ps); a first try with levels of 100 ns (steps at
+  60 and 160 ns, to 260 ns) was stopped as too long. Fix: 40 ns levels, of which
+  review/railstep.py takes the last 10 ns as settled and fails if the gain still moves there
+  by over 0.05 dB. At 2bc57ea, one thread beside one other run: about 10 minutes at tt and
+  slow_hot and 15 at fast_cold, and a 37 MB railstep.txt (540 k rows at tt); the gain was
+  within 0.1 dB 3-7 ns after each edge.
+
+The first Vce limit counted self-heating
+  Cause: doc/design_review.rst first took 1.8 V from a DC sweep with the unit self-heating at
+  each Vce, which put the zero-base-current point at 1.85 V at -20 C (1.83 V in
+  review/bvcer.sp's fixture with self-heating on); at the idle junction temperature it is
+  1.78 V. Fix: the limit is 1.7 V, under every such point at the fast corners (the lowest
+  1.74 V). review/absmax.sp takes about 12 CPU-minutes at fast_cold on one thread (run at
+  1d17c13 beside one other run).
