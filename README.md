@@ -5,12 +5,12 @@ Algem is a transmit driver macro for a short-range radio chip on IHP SG13G2. It 
 three-element Gmax embedding, between lumped-line matches to 50 ohm. A beta-helper bias mirror
 on the 3.3 V I/O rail biases every base from a reference current, so the stages' currents track
 a replica transistor over process, temperature and the rail. One enable pin sleeps the macro
-between bursts. It is delivered as hand-written ngspice netlists with their benches, and the
+between bursts. You get it as hand-written ngspice netlists with their benches, and the
 output stage with its bias mirror (pa_out) as a drawn layout: `layout/pa_out.py` (klayout.db)
 draws it, and every bench of the macro simulates its C-only extraction with the inductances of
 its drawn RF routes. A Verilog-A model (`model/algem.va`, compiled with OpenVAF), fitted at each
-corner to the transistor macro, stands for it in long sweeps; the datasheet is
-[`doc/datasheet.rst`](doc/datasheet.rst).
+corner to the transistor macro, stands for it in your long sweeps; read the datasheet,
+[`doc/datasheet.rst`](doc/datasheet.rst), before you integrate it.
 
 ## Block diagram
 
@@ -25,50 +25,49 @@ RFIN -[match_in]-[stage1]-[match_12]-[stage2]-[match_23]-[stage3]-[match_out]- R
                      +------- ENB_LV (lv shunts at each base) <------------ enable <-------+
 ```
 
-Blocks, one file each: `models/tline.spice` (the lumped line), `cells/core1.spice`,
+You find one block in each file: `models/tline.spice` (the lumped line), `cells/core1.spice`,
 `cells/core2.spice`, `cells/pa_out.spice` (stage-3 core in two Nx=5 halves, Qref with its
 cascode, the hv follower, switch and clamps, Ccomp, VB and VCC decoupling: kit devices only,
-drawn by `layout/pa_out.py`), `cells/enable.spice`; the levels above in `circuit/` (`stage1..3`,
-`match_in`, `match_12`, `match_23`, `match_out`, `algem`); `circuit/stage3.spice` holds the
-wire inductances around pa_out's pins. Each base feed is split at its middle, where a cold
-injection gives every base the same ripple per transistor unit as Qref's, so the bias loop
-removes the rail's ripple as a common change (doc/design_review.rst, V2). The embedding is sized by `design/gmax.py` (writes
-`design/gmax_values.spice`), the matches by `design/match.py` (writes
-`design/match_values.spice`), the drawn routes' inductances by `layout/pa_out.py` (writes
+drawn by `layout/pa_out.py`), `cells/enable.spice`; the levels above in `circuit/`
+(`stage1..3`, `match_in`, `match_12`, `match_23`, `match_out`, `algem`); `circuit/stage3.spice`
+holds the wire inductances around pa_out's pins. The datasheet lists each block's ports. Each
+base feed is split at its middle, where a cold injection gives every base the same ripple per
+transistor unit as Qref's, so the bias loop removes the rail's ripple as a common change
+(doc/design_review.rst, V2). Do not edit the sizes by hand: `design/gmax.py` sizes the
+embedding (writes `design/gmax_values.spice`), `design/match.py` the matches (writes
+`design/match_values.spice`), and `layout/pa_out.py` the drawn routes' inductances (writes
 `layout/pa_out_routes.spice`); these files are generated and say so.
 
-Drawn pa_out: each stage-3 half's base and collector strips are widened into plates with cut
-arrays on every via level and TopVia1 arrays into the TopMetal1 base and collector buses; the
-emitters' Metal2-5 strips run to four landings over a Metal1 ground plane (the GND pin), whose
-joining Via1 arrays belong to the level above, so e3 and gnd stay separate pins as in the
-schematic; the mirror's MOS strips are strapped on Metal2 to 1 um bars, and the vccd pin is
-on TopMetal1; `layout/pa_out_fill.py` fills the cell outside the RF core to the kit's global
+In the drawn pa_out, each stage-3 half's base and collector strips are widened into plates with
+cut arrays on every via level and TopVia1 arrays into the TopMetal1 base and collector buses;
+the emitters' Metal2-5 strips run to four landings over a Metal1 ground plane (the GND pin),
+whose joining Via1 arrays belong to the level above, so e3 and gnd stay separate pins as in the
+schematic; the mirror's MOS strips are strapped on Metal2 to 1 um bars, and the vccd pin is on
+TopMetal1; `layout/pa_out_fill.py` fills the cell outside the RF core to the kit's global
 densities (signoff's density check runs on pa_out). `layout/pa_out.py` (with
-`layout/pa_out_stacks.py`) prints every DC path's
-current against the process specification's limits (drawn for 2.0 mA a unit, stage 3 in
-saturation at fast_cold with 20% margin: 32.8 mA) and refuses to write the GDS when a drawn
-path is over, and writes the stacks' series resistance into the include (pa3_rb, pa3_rc,
-pa3_re: 0.273, 0.242, 0.176 ohm; the emitter's is over its 0.1 ohm budget). `make
-review-stacks` prints S21 at slow_hot with them, without them and with the base stack's
-doubled (doc/design_review.rst).
+`layout/pa_out_stacks.py`) prints every DC path's current against the process specification's
+limits (drawn for 2.0 mA a unit, stage 3 in saturation at fast_cold with 20% margin: 32.8 mA)
+and refuses to write the GDS when a drawn path is over, and writes the stacks' series
+resistance into the include (pa3_rb, pa3_rc, pa3_re: 0.273, 0.242, 0.176 ohm; the emitter's is
+over its 0.1 ohm budget). Run `make review-stacks` to print S21 at slow_hot with them, without
+them and with the base stack's doubled (doc/design_review.rst).
 
 ## Results
 
-From `.ci/run` on a clean clone (empty HOME, shared/ beside it) at commit 96f099e: its
-`build/signoff/*/spec/table.md` and `values.csv`, kept in `doc/records/run_96f099e/`; 747 s
-of wall time on 8 cores, 54 CPU-min of benches (`tools/bench_times.py`); a run in the work
-tree at 7c2b400, the same circuit, and a later clean-clone run at 42b36a2 (709 s; comments,
-docs and tests changed since) printed the same values.csv and verdicts.
-Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA, `design/bias.py`), and
-stage 3 is drawn layout-true (`layout/pa_out.py`).
-View: every row of
-`signoff/algem.toml` simulates pa_out **extracted** (Magic, C only, plus
+The figures below come from `.ci/run` on a clean clone (empty HOME, shared/ beside it) at
+commit 96f099e: its `build/signoff/*/spec/table.md` and `values.csv`, kept in
+`doc/records/run_96f099e/`; 747 s of wall time on 8 cores, 54 CPU-min of benches
+(`tools/bench_times.py`); a run in the work tree at 7c2b400, the same circuit, and a later
+clean-clone run at 42b36a2 (709 s; comments, docs and tests changed since) printed the same
+values.csv and verdicts. Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA,
+`design/bias.py`), and stage 3 is drawn layout-true (`layout/pa_out.py`). To read the View
+column: every row of `signoff/algem.toml` simulates pa_out **extracted** (Magic, C only, plus
 `layout/pa_out_routes.spice`: the drawn routes' inductance and the drawn stacks' series
-resistance) with core 1, core 2 and enable on the schematic (their via stacks as estimated
-wire resistance); signoff's own table calls such a run "schematic", since not every cell is
-drawn. Corners: tt (1.2 V, 3.3 V, 27 C), slow_cold and slow_hot (ss/wcs, 1.1 V, 3.0 V,
--20/85 C), fast_cold and fast_hot (ff/bcs, 1.3 V, 3.6 V, -20/85 C). Margin: the worst figure's
-distance from the limit, positive when met.
+resistance) with core 1, core 2 and enable on the schematic (their via stacks as estimated wire
+resistance); signoff's own table calls such a run "schematic", since not every cell is drawn.
+Corners: tt (1.2 V, 3.3 V, 27 C), slow_cold and slow_hot (ss/wcs, 1.1 V, 3.0 V, -20/85 C),
+fast_cold and fast_hot (ff/bcs, 1.3 V, 3.6 V, -20/85 C). Margin: the worst figure's distance
+from the limit, positive when met.
 
 | Row | Limit | Worst | Where | Margin | Range over corners | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,28 +95,28 @@ distance from the limit, positive when met.
 | PAE at saturation (stretch) | >= 5 % | 5.24 % | slow_hot | +0.24 % | 5.24 to 12.29 | pa_out extracted | stretch, met |
 | Peak Vce of stage 3 at P1dB (reported) | | 1.86 V | fast_cold | | 1.41 to 1.86 | pa_out extracted | reported |
 
-The verdicts of that run, as printed on each log's last line: `SIGNOFF OPEN algem (not signed off): 1 passed;
-open: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (16 of 18
-rows met; the two that fail and the uncaught model fault are on `signoff/pending`) and
-`SIGNOFF PASS pa_out: 6 passed; not applicable: lef, rebuilt, goals` (DRC with density, LVS,
-extraction, its wake row and the planted LVS fault). The macro is not
-signed off: only SIGNOFF PASS is. Of the two planted circuit faults, core 2's X2 strapped
-inside its lines fails the S21 row, as planted; core 1's cold-injection MIM sized at a
-twentieth of the kit's capacitance density, the fault that must move a figure of the model, is
-**not caught** at 1.5 mA per unit: S21 depends about 4 times less on each stage's current, the
-model's gain 100 ns after enable moves by 0.57 dB at tt (limit 1 dB), and no single slip in
-core 1, core 2 or enable was found that the row sees (doc/failures.rst lists those weighed;
-signoff/pending holds it). The planted layout fault fails LVS.
+The verdicts of that run, as printed on each log's last line: `SIGNOFF OPEN algem (not signed
+off): 1 passed; open: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt,
+goals` (16 of 18 rows met; the two that fail and the uncaught model fault are on
+`signoff/pending`) and `SIGNOFF PASS pa_out: 6 passed; not applicable: lef, rebuilt, goals`
+(DRC with density, LVS, extraction, its wake row and the planted LVS fault). The macro is not
+signed off: only SIGNOFF PASS is, so plan for the open rows. Of the two planted circuit faults,
+core 2's X2 strapped inside its lines fails the S21 row, as planted; core 1's cold-injection
+MIM sized at a twentieth of the kit's capacitance density, the fault that must move a figure of
+the model, is **not caught** at 1.5 mA per unit: S21 depends about 4 times less on each stage's
+current, the model's gain 100 ns after enable moves by 0.57 dB at tt (limit 1 dB), and no
+single slip in core 1, core 2 or enable was found that the row sees (doc/failures.rst lists
+those weighed; signoff/pending holds it). The planted layout fault fails LVS.
 
 Peak Vce of stage 3 at compression (1.86 V at fast_cold) is over the 1.7 V limit that the
 datasheet's absolute maximum ratings take (review/bvcer.sp: a unit fed as built stops drawing
-base current at 1.83-1.91 V at fast_cold): at the fast corners the input power must stay under
--22.8 dBm (fast_cold) and -17.9 dBm (fast_hot), below the input 1 dB point. The open items,
-each with its best figure, reason and recorded attempts, are in `signoff/pending` (CI prints
-it): S21 and OP1dB under mismatch at slow_hot, after eight and six recorded attempts; the model
+base current at 1.83-1.91 V at fast_cold): at the fast corners keep the input power under -22.8
+dBm (fast_cold) and -17.9 dBm (fast_hot), below the input 1 dB point. You find the open items,
+each with its best figure, reason and recorded attempts, in `signoff/pending` (CI prints it):
+S21 and OP1dB under mismatch at slow_hot, after eight and six recorded attempts; the model
 fault; the flat dual-peak embedding (shown out of reach single-ended: doc/design_review.rst);
-the closing of the corners; and the differential version (algem_d, pa_out_d), not built.
-`make review-stacks`, `make integrator` and `make crossings` are the review runs recorded in
+the closing of the corners; and the differential version (algem_d, pa_out_d), not built. `make
+review-stacks`, `make integrator` and `make crossings` are the review runs recorded in
 doc/design_review.rst and the datasheet (the crossings ran again on this circuit: every row of
 their benches met).
 
@@ -134,35 +133,35 @@ their benches met).
 
 ## Tools and commands
 
-The project needs the sign-off command `signoff` (on this machine's image), ngspice, KLayout,
+You need the sign-off command `signoff` (on this machine's image), ngspice, KLayout,
 OpenVAF (the model's compiler), the IHP SG13G2 kit under `$PDK_ROOT`, python3 with the packages
 in `requirements.txt`, and make.
 `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only
 **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything that fails is on
 `signoff/pending`).
 
-    make            # the main job: the whole amplifier's function bench at tt, printing its gain
-    make test       # draw and extract pa_out, compile the model, pytest, then `signoff run` whole on
-                    # each configuration in signoff/ (what CI runs): signoff/algem.toml (the
-                    # macro, and the model against it) and signoff/pa_out.toml (pa_out drawn:
-                    # DRC, LVS, its wake row extracted)
+make            # the main job: the whole amplifier's function bench at tt, printing its gain
+make test       # draw and extract pa_out, compile the model, pytest, then `signoff run` whole
+on # each configuration in signoff/ (what CI runs): signoff/algem.toml (the # macro, and the
+model against it) and signoff/pa_out.toml (pa_out drawn: # DRC, LVS, its wake row extracted)
 
-While designing, one bench at one corner: `signoff sim signoff/algem.toml BENCH --corner tt`.
-`make layout` draws pa_out (build/gds/pa_out.gds, never committed) and rewrites the generated
-route include; `make figures` its picture. `make design` re-runs the two design scripts (the
-matches on the stages with pa_out extracted); `make review` and `make crossings` run the review
-runs recorded in `doc/design_review.rst`. `make integrator` runs the review runs for the
-datasheet's ratings on the circuit in the tree, one at a time (log: build/integrator.log): the
-peak Vce against breakdown (review/bvcer.sp, review/absmax.sp), S22 and the input impedance
-from 125 to 145 GHz (rec_sp, then review/s22_zin.py writes doc/s22_zin.rst), sparam and p1db
-with IREF at 0.9 and 1.1 of its nominal (review/iref_scaled.py), and the gain while VCC steps
-by 100 mV (review/railstep.sp, review/railstep.py). `make model` compiles `model/algem.va` into
-build/model/algem.osdi (every bench of signoff/algem.toml loads it; the model bench fits and runs
-it); `make sweeps` runs the model's long sweeps, `make datasheet-records` and `make plots` the
-datasheet's runs and figures. CI (`.ci/run`) installs what it uses, prints the open items,
-runs `make` once (the main job, as on a fresh clone), then `make test`, each bench's run time
-and its own wall time. Every target that simulates depends on what it needs (the layout and its
-route include, the model), so each works on a fresh clone.
+While you design, run one bench at one corner: `signoff sim signoff/algem.toml BENCH --corner
+tt`. `make layout` draws pa_out (build/gds/pa_out.gds, never committed) and rewrites the
+generated route include; `make figures` its picture. `make design` re-runs the two design
+scripts (the matches on the stages with pa_out extracted); `make review` and `make crossings`
+run the review runs recorded in `doc/design_review.rst`. `make integrator` runs the review runs
+for the datasheet's ratings on the circuit in the tree, one at a time (log:
+build/integrator.log): the peak Vce against breakdown (review/bvcer.sp, review/absmax.sp), S22
+and the input impedance from 125 to 145 GHz (rec_sp, then review/s22_zin.py writes
+doc/s22_zin.rst), sparam and p1db with IREF at 0.9 and 1.1 of its nominal
+(review/iref_scaled.py), and the gain while VCC steps by 100 mV (review/railstep.sp,
+review/railstep.py). `make model` compiles `model/algem.va` into build/model/algem.osdi (every
+bench of signoff/algem.toml loads it; the model bench fits and runs it); `make sweeps` runs the
+model's long sweeps, `make datasheet-records` and `make plots` the datasheet's runs and
+figures. CI (`.ci/run`) installs what it uses, prints the open items, runs `make` once (the
+main job, as on a fresh clone), then `make test`, each bench's run time and its own wall time.
+Every target that simulates depends on what it needs (the layout and its route include, the
+model), so you can run each on a fresh clone.
 
 ## Documents
 
@@ -173,7 +172,8 @@ route include, the model), so each works on a fresh clone.
 - `doc/design_review.rst`: the reviews of the plan (R1-R10, S1-S3, and V1-V5 of its revision 2),
   each case's fix and the run that covers it, with what it printed; the record of closing the
   corners (gain, dual peak, output power, ripple, stability, crossings).
-- `doc/failures.rst`: each design failure met, with its cause and fix.
+- `doc/failures.rst`: each design failure met, with its cause and fix, and the sizing trials
+  behind the netlists' sizes.
 - `doc/s22_zin.rst`: S22 and the input impedance from 125 to 145 GHz at the five corners,
   generated by review/s22_zin.py from the rec_sp runs (`make integrator`).
 - `doc/figures/gmax_curves.png`: X1 and X3 against X2 at both peaks (design/gmax.py).
