@@ -7,10 +7,10 @@ vvcc vccs 0 {vdd}
 xfvcc vccs vcc railfeed
 vvio vios 0 {vddio}
 xfvio vios vddio railfeed
-* Source the reference, and the AC test current into the IREF pin (X)
+* Source the reference
 vref refs 0 {vddio}
 xiref iref refs 0 irefsrc
-iinj 0 iref dc 0 ac 1
+iinj 0 iref dc 0 ac 1   ; the AC test current into X, the IREF pin
 * Hold EN high
 ven ens 0 {vdd}
 ren ens en 1k   ; EN driven through 1 kohm in every bench
@@ -18,11 +18,11 @@ ren ens en 1k   ; EN driven through 1 kohm in every bench
 rsrc rfin 0 50
 rload rfout 0 50
 xdut rfin rfout vcc vddio iref en 0 algem
-* Break the loop at VB, the net from the mirror to the base feeds
+* Break the loop at VB
 cbrk xdut.vb 0 1e-18   ; absent in the first run, 1 F (AC ground, DC unchanged) in the second
 
 .control
-* Sweep the closed loop's impedance at X (two sweeps take 0.7 s at tt on one thread)
+* Sweep the closed loop
 save v(iref)
 echo "loop: closed loop"
 ac dec 40 1e5 1e10
@@ -31,18 +31,19 @@ set pclosed = $curplot
 echo "loop: VB held"
 alter cbrk c=1
 ac dec 40 1e5 1e10
-* Apply Blackman's relation: T = Z_open / Z_closed - 1 (X shorted kills the loop)
-* A classic break on a copy of pa_out agreed: unity gain within 1%, this margin 0.4-1.4 deg lower.
+* Apply Blackman's relation
+* T = Z_open / Z_closed - 1; a classic break agreed within 1% in unity gain, 0.4-1.4 deg in margin.
 let tl = v(iref) / {$pclosed}.v(iref) - 1
 let tm = mag(tl)
 let tp = 180 / pi * cph(tl)
 let fr = real(frequency)
 let n = length(tm)
 let idx = vector(n)
-* Find the last point with |T| >= 1, short of the last frequency
+* Find the unity crossing
 let above = (tm ge 1) * (idx lt n - 1)
 let ic = vecmax(above * idx)
-* Read a margin only for negative feedback that crosses 1 inside the sweep; else print none
+* Refuse a margin that cannot be read
+* Positive feedback has none, and a crossing past 10 GHz is not extrapolated.
 let t0re = real(tl[0])
 let t0im = imag(tl[0])
 let tend = tm[n - 1]
@@ -53,7 +54,7 @@ if tend ge 1
   echo "loop: |T| is $&tend at 10 GHz, the sweep's end: the unity crossing is beyond it"
 else
 if tm[0] ge 1
-  * Interpolate the crossing in log f
+  * Interpolate in log f
   let m1 = tm[ic]
   let m2 = tm[ic + 1]
   let x = ln(m1) / (ln(m1) - ln(m2))

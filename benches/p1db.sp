@@ -2,7 +2,7 @@ Algem p1db: output 1 dB compression at 135 GHz
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
-* Schedule the drive: level k (0..12) in dBm available, amplitude sqrt(8 * 50 * P)
+* Schedule the drive
 .param t0=100n tl=300p
 .param l0=-40 l1=-25 l2=-22 l3=-19 l4=-16 l5=-13 l6=-10 l7=-7 l8=-4 l9=-1 l10=2 l11=5 l12=5
 .param a0={sqrt(0.4*pow(10,l0/10))} a1={sqrt(0.4*pow(10,l1/10))} a2={sqrt(0.4*pow(10,l2/10))}
@@ -10,8 +10,8 @@ Algem p1db: output 1 dB compression at 135 GHz
 .param a6={sqrt(0.4*pow(10,l6/10))} a7={sqrt(0.4*pow(10,l7/10))} a8={sqrt(0.4*pow(10,l8/10))}
 .param a9={sqrt(0.4*pow(10,l9/10))} a10={sqrt(0.4*pow(10,l10/10))}
 .param a11={sqrt(0.4*pow(10,l11/10))} a12={sqrt(0.4*pow(10,l12/10))}
-* Step the amplitude with 1 ps ramps; level 0 starts 600 ps early (the chain's start-up)
-vamp amp 0 pwl(0 0 {t0-600p} 0 {t0-599p} {a0}
+* Step the amplitude
+vamp amp 0 pwl(0 0 {t0-600p} 0 {t0-599p} {a0}   ; level 0 600 ps early, for the start-up
 + {t0+1*tl} {a0} {t0+1*tl+1p} {a1} {t0+2*tl} {a1} {t0+2*tl+1p} {a2}
 + {t0+3*tl} {a2} {t0+3*tl+1p} {a3} {t0+4*tl} {a3} {t0+4*tl+1p} {a4}
 + {t0+5*tl} {a4} {t0+5*tl+1p} {a5} {t0+6*tl} {a5} {t0+6*tl+1p} {a6}
@@ -22,12 +22,12 @@ vamp amp 0 pwl(0 0 {t0-600p} 0 {t0-599p} {a0}
 bsig s 0 v = v(amp) * sin(2 * 3.14159265358979 * 135e9 * (time - 100e-9))
 rs s rfin 50    ; 50 ohm source
 rl rfout 0 50   ; 50 ohm load
-* Ramp the rails from zero
+* Ramp the rails
 vvcc vccs 0 pwl(0 0 2n {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 2n {vddio})
 xfvio vios vddio railfeed
-* Source the reference from its own supply
+* Source the reference
 vref refs 0 pwl(0 0 2n {vddio})
 xiref irefs refs 0 irefsrc
 viref irefs iref dc 0   ; senses the pin's current: Pdc counts IREF, not irefsrc's own branch
@@ -36,28 +36,29 @@ ven ens 0 pulse(0 {vdd} 3n 100p 100p 1 2)
 ren ens en 1k   ; EN driven through 1 kohm in every bench
 xdut rfin rfout vcc vddio iref en 0 algem
 
-* Integrate by the trapezoidal rule, as benches/function.sp
+* Integrate by trapezoids
 .options method=trap trtol=1 reltol=1e-4
 .control
-* Save the output, stage 3's Vce, the DC branches and each stage's X3 line
+* Save the probes
 save rfout xdut.xs3.c xdut.xs3.e3 vccs vios refs vvcc#branch vvio#branch viref#branch
 save l.xdut.xs1.xx3.l1#branch l.xdut.xs2.xx3.l1#branch l.xdut.xs3.xx3.l1#branch
-* State the unit counts; they must follow cells/core1.spice, cells/core2.spice and pa_out
+* State the unit counts
+* They must follow cells/core1.spice, cells/core2.spice and pa_out.
 let nx1 = 4
 let nx2 = 6
 let nx3 = 10
-* Set the coarse run's timing: 300 ps levels, the last 20 periods of each read
+* Time the coarse run
 let pi2f = 2 * 3.14159265358979 * 135e9
 let t0 = 100e-9
 let tl = 300e-12
 alterparam tl = 300p
 let tw = 20 / 135e9
 let nrun = 0
-* List the coarse levels: -40, then -25 to +5 dBm in 3 dB steps
+* List the coarse levels
 let coarse = 3 * vector(12) - 28
 let coarse[0] = -40
 let lev = coarse
-* Make the results in the constant plot, where both runs see them
+* Make the results
 let op1db_dbm = 0
 let vce_peak_v = 0
 let pae_sat_pct = 0
@@ -65,11 +66,12 @@ let ic1_over_nx_iref = 0
 let ic2_over_nx_iref = 0
 let ic3_over_nx_iref = 0
 let go = 1
-* Print OP1dB only when two measured levels bracket it; never extrapolate
+* Flag a bracketed OP1dB
+* OP1dB is printed only between two measured levels, never extrapolated.
 let ok = 1
 while nrun < 2
   let nl = length(lev)
-  * Set the schedule; unused slots repeat the last level
+  * Set the schedule
   let k = 0
   while k < 13
     let kk = k
@@ -80,12 +82,12 @@ while nrun < 2
     alterparam l$&k = $&lv
     let k = k + 1
   end
-  * Run the levels (both runs take 111 s at tt on one thread)
+  * Run the levels
   echo "p1db: run $&nrun, $&nl levels"
   reset
   let tstop = t0 + nl * tl + 1e-12
   tran 10p $&tstop
-  * Prepare the trapezoidal sums of the correlation and of Pdc
+  * Prepare the trapezoidal sums
   let n = length(time)
   let ta = time[0, n - 2]
   let tb = time[1, n - 1]
@@ -98,7 +100,7 @@ while nrun < 2
   let vce = v(xdut.xs3.c) - v(xdut.xs3.e3)
   let pdcv = viref#branch * v(refs) - (vvcc#branch * v(vccs) + vvio#branch * v(vios))
   let pdcm = 0.5 * (pdcv[0, n - 2] + pdcv[1, n - 1]) * dt
-  * Read each level over its last 20 periods: Pout, peak Vce and Pdc
+  * Read each level
   let pout = vector(nl)
   let vpk = vector(nl)
   let pdc = vector(nl)
@@ -122,15 +124,15 @@ while nrun < 2
     echo "p1db run $&nrun level $&j: pin $&pj dBm, pout $&po dBm, gain $&gj dB, vce peak $&vj V, pdc $&dj mW"
     let j = j + 1
   end
-  * Compress against level 0, the small-signal reference
+  * Compare with level 0
   let g0 = pout[0] - lev[0]
   let comp = g0 - (pout - lev)
   if nrun = 0
-    * Average the idle currents over 95-99 ns, before the tone
+    * Average the idle currents
     let wid = (ta ge 95e-9) * (tb le 99e-9)
     let wdt = mean(dt * wid) * (n - 1)
     let irv = viref#branch
-    * Read Ic in X3's first inductor, which carries it from out to c
+    * Read each Ic in X3
     let i1v = -l.xdut.xs1.xx3.l1#branch
     let i2v = -l.xdut.xs2.xx3.l1#branch
     let i3v = -l.xdut.xs3.xx3.l1#branch
@@ -138,15 +140,15 @@ while nrun < 2
     let i1m = mean(0.5 * (i1v[0, n - 2] + i1v[1, n - 1]) * dt * wid) * (n - 1) / wdt
     let i2m = mean(0.5 * (i2v[0, n - 2] + i2v[1, n - 1]) * dt * wid) * (n - 1) / wdt
     let i3m = mean(0.5 * (i3v[0, n - 2] + i3v[1, n - 1]) * dt * wid) * (n - 1) / wdt
-    * Divide each Ic by Nx IREF: 1 when every unit carries IREF
+    * Divide by Nx IREF
     let ic1_over_nx_iref = i1m / (nx1 * irm)
     let ic2_over_nx_iref = i2m / (nx2 * irm)
     let ic3_over_nx_iref = i3m / (nx3 * irm)
     echo "p1db idle: IREF $&irm A, Ic $&i1m $&i2m $&i3m A"
-    * Take PAE's peak over the levels (class A peaks in saturation)
+    * Take PAE's peak
     let pae = 100 * (10^(pout / 10) - 10^(lev / 10)) * 1e-3 / pdc
     let pae_sat_pct = vecmax(pae)
-    * Find the first coarse level past 1 dB of compression
+    * Find the coarse bracket
     let ic = -1
     let j = 1
     while j < nl
@@ -156,7 +158,7 @@ while nrun < 2
       end
       let j = j + 1
     end
-    * Give the top level as a lower bound when none is
+    * Bound from below
     if ic < 0
       echo "p1db: no coarse level reaches 1 dB of compression: op1db is a lower bound"
       let op1db_dbm = pout[nl - 1]
@@ -168,7 +170,8 @@ while nrun < 2
       let ok = 0
       break
     end
-    * Set the fine run: -40, then 1 dB steps up to the bracket, 800 ps levels
+    * Set the fine run
+    * The fine run's 800 ps levels let the bias follow the drive (doc/failures.rst).
     let plo = lev[ic - 1]
     let fine = vector(7)
     let fine[0] = -40
@@ -196,7 +199,7 @@ while nrun < 2
       let ok = 0
       break
     end
-    * Interpolate OP1dB and the peak Vce in dB of input
+    * Interpolate in dB of input
     let x = (1 - comp[ic - 1]) / (comp[ic] - comp[ic - 1])
     let pin1 = lev[ic - 1] + x * (lev[ic] - lev[ic - 1])
     let op1db_dbm = pin1 + g0 - 1

@@ -2,12 +2,12 @@ Algem power: DC power, enabled and idle
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
-* Ramp the rails from zero in 20 ns (the HBTs' self-heating needs a start with current)
-vvcc vccs 0 pwl(0 0 20n {vdd})
+* Ramp the rails
+vvcc vccs 0 pwl(0 0 20n {vdd})   ; from zero: the HBTs' self-heating needs a start with current
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 20n {vddio})
 xfvio vios vddio railfeed
-* Source the reference from its own supply
+* Source the reference
 vref refs 0 pwl(0 0 20n {vddio})
 xiref irefo refs 0 irefsrc
 vmir irefo iref 0   ; senses the pin's current: irefsrc's own mirror is the bench's, not counted
@@ -20,13 +20,14 @@ rload rfout 0 50
 xdut rfin rfout vcc vddio iref en 0 algem
 
 .control
-* Run to 400 ns, long after wake-up (2.7 s at tt on one thread)
+* Run the transient
 save v(vccs) v(vios) i(vvcc) i(vvio) i(vmir)
 echo "power: transient to 400 ns"
 tran 0.5n 400n
 * Resample on a 0.5 ns grid
 linearize
-* Average v * i at each source over 300-400 ns: VCC, VDDIO, and IREF times VDDIO
+* Average each power
+* Over 300-400 ns, long after wake-up: VCC, VDDIO, and IREF times VDDIO.
 let win = (time ge 300n)
 let pvcc = -v(vccs) * i(vvcc)
 let pvio = -v(vios) * i(vvio)

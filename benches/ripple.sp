@@ -2,13 +2,13 @@ Algem ripple: VCC ripple in the bias currents
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
-* Put the AC ripple on VCC's source, reaching the pin through its feed
+* Ripple the VCC source
 vvcc vccs 0 dc {vdd} ac 1
 xfvcc vccs vcc railfeed
 * Feed VDDIO
 vvio vios 0 {vddio}
 xfvio vios vddio railfeed
-* Source the reference from its own supply
+* Source the reference
 vref refs 0 {vddio}
 xiref iref refs 0 irefsrc
 * Hold EN high
@@ -20,15 +20,16 @@ rload rfout 0 50
 xdut rfin rfout vcc vddio iref en 0 algem
 
 .control
-* Read Ic in each stage's first X3 inductor (under 1e-4 off the device's at 10 MHz)
+* Save each stage's Ic
+* X3's first inductor carries Ic within 1e-4 at 10 MHz.
 save v(vcc) l.xdut.xs1.xx3.l1#branch l.xdut.xs2.xx3.l1#branch l.xdut.xs3.xx3.l1#branch
 * Solve the operating point
 echo "ripple: operating point"
 op
 set pop = $curplot
-* Run AC at 10 MHz, self-heating in the small signal (0.6 s at tt on one thread)
+* Run AC at 10 MHz
 ac lin 1 10e6 10e6
-* Divide the pin's relative ripple by each Ic's
+* Divide the relative ripples
 let rel = mag(v(vcc)) / {$pop}.v(vcc)
 let r1 = 20 * log10(rel / mag(l.xdut.xs1.xx3.l1#branch / {$pop}.l.xdut.xs1.xx3.l1#branch))
 let r2 = 20 * log10(rel / mag(l.xdut.xs2.xx3.l1#branch / {$pop}.l.xdut.xs2.xx3.l1#branch))

@@ -8,7 +8,7 @@ vvcc vccs 0 {vdd}
 xfvcc vccs vcc railfeed rf={rfv} lf={lfv}   ; nominal 0.2 ohm, 0.2 nH; .control steps the range
 vvio vios 0 {vddio}
 xfvio vios vddio railfeed
-* Source the reference from its own supply
+* Source the reference
 vref refs 0 {vddio}
 xiref iref refs 0 irefsrc
 * Hold EN high
@@ -20,7 +20,7 @@ vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 xdut rfin rfout vcc vddio iref en 0 algem
 
 .control
-* Sweep at the nominal feed (five sweeps take 1.0 s at tt on one thread)
+* Sweep at the nominal feed
 echo "sparam: nominal feed"
 sp lin 300 1g 300g
 let s21db = db(S_2_1)
@@ -42,7 +42,7 @@ while i < n
   end
   let i = i + 1
 end
-* Walk up from the peak to the 3 dB edge
+* Walk up to the edge
 let fr = real(frequency)
 let ih = ipk
 while ih < n - 1
@@ -69,14 +69,14 @@ if il > 0
   let flo = fr[il] - (fr[il] - fr[il - 1]) * (s21db[il] - thr) / (s21db[il] - s21db[il - 1])
 end
 let bw3db_ghz = (fhi - flo) / 1e9
-* Compute K and |Delta| at the nominal feed
+* Compute K and |Delta|
 let dl = S_1_1 * S_2_2 - S_1_2 * S_2_1
 let kk = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(dl)^2) / (2 * mag(S_1_2 * S_2_1))
 let k_min = vecmin(kk)
 let delta_max = vecmax(mag(dl))
 set kw = "$&k_min"
 set dw = "$&delta_max"
-* Keep the worst K and |Delta| over the feed range's four ends
+* Sweep the feed's four ends
 foreach rv 0.1 1
   foreach lv 0.05n 0.5n
     echo "sparam: feed $rv ohm, $lv H"

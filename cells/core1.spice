@@ -1,18 +1,16 @@
 * Core 1: first Gmax stage
-* X1 and X3 are lines outside the cell (circuit/stage1.spice); design/gmax_values.spice sizes
-* X2, le and lx2.
 .subckt core1 in b c out vb enb_lv gnd
-* Place the device behind its via stacks (rwb, rwc, rwe below)
+* Place the device
 xq cq bq eq gnd npn13G2 Nx=4   ; 4 units at 1.5 mA: 6 mA, 4 IREF by mirror ratio to Qref's one
-* Return the emitter to the ground plane
-le e gnd {core1_le}   ; via stack and strap
-* Strap X2 between the outer nodes
-* X2 is the feedback MIM and blocks DC from base to collector.
+* Return the emitter
+le e gnd {core1_le}   ; via stack and strap to the ground plane (design/gmax.py)
+* Strap X2 across the embedding
+* X1 and X3 are lines outside the cell (circuit/stage1.spice).
 lx2a in x2a {core1_lx2/2}   ; half the two straps' inductance
-xc2 x2a x2b cap_cmim w={core1_c2_side} l={core1_c2_side}   ; square, sized by design/gmax.py
+xc2 x2a x2b cap_cmim w={core1_c2_side} l={core1_c2_side}   ; feedback, blocks DC; sized by design/gmax.py
 lx2b x2b out {core1_lx2/2}   ; the other half
-* Feed the base from VB: 4 units of 0.5 x 38 um rppd, split at m for the cold injection
-* R_B 4.9 kohm drops about 49 mV at 10 uA of base current: under 3 VT, voltage driven.
+* Feed the base from VB
+* R_B 4.9 kohm drops 49 mV at 10 uA of base current: under 3 VT, so voltage driven.
 xrb1a vb m gnd rppd w=0.5u l=12.5u b=0   ; R1, 6.5 kohm: with R2 the unit's 19.6 kohm, as Qref's
 xrb2a vb m gnd rppd w=0.5u l=12.5u b=0
 xrb3a vb m gnd rppd w=0.5u l=12.5u b=0
@@ -21,16 +19,14 @@ xrb1b m b gnd rppd w=0.5u l=25.5u b=0   ; R2, 13.1 kohm: any split keeps the mir
 xrb2b m b gnd rppd w=0.5u l=25.5u b=0
 xrb3b m b gnd rppd w=0.5u l=25.5u b=0
 xrb4b m b gnd rppd w=0.5u l=25.5u b=0
-* Inject VCC's ripple cold, at the feed's middle
-* Every base gets the same capacitance to the rail per unit, cu = 37.5 fF (set by stage 2,
-* cells/pa_out.spice), so the loop removes the ripple as a common change.
-* The ripple comes from `out`, which follows VCC below RF (the next match's feed stub).
-xri out p gnd rppd w=0.5u l=11.5u b=0   ; 6.0 kohm: keeps it off the RF nodes; R C 2.6 ns, stage 3's lag
+* Inject the rail's ripple cold
+* Each base gets cu = 37.5 fF to the rail a unit (cells/pa_out.spice): a common change.
+xri out p gnd rppd w=0.5u l=11.5u b=0   ; 6.0 kohm from out (VCC below RF): off the RF nodes; R C 2.6 ns, stage 3's lag
 xci p m cap_cmim w=16.8u l=16.8u   ; 426 fF: (4 cu - 8.8 fF of X2) times (R1 + R2) / R1 = 3.02
-* Pull the base to ground while off
+* Shunt the base while off
 * as/ad/ps/pd: the kit wrapper's own (computed when as=0).
 xmsh b enb_lv gnd gnd sg13_lv_nmos w=1u l=0.13u   ; minimum: sinks under 0.3 mA of feed, adds 1 fF
-* wire: routes estimated at 0.1 fF/um until drawn; each line names its route
+* wire: routes at 0.1 fF/um until drawn
 * wire: via stacks at stage 3's drawn resistance a unit (layout/pa_out_routes.spice) over 4
 * wire: design/gmax.py's device runs read the lines below; keep each under its wire comment
 * wire: base stack, device base to b, 2.39 ohm / 4

@@ -1,18 +1,16 @@
 * Core 2: second Gmax stage
-* X1 and X3 are lines outside the cell (circuit/stage2.spice); design/gmax_values.spice sizes
-* X2, le and lx2.
 .subckt core2 in b c out vb enb_lv gnd
-* Place the device behind its via stacks (rwb, rwc, rwe below)
+* Place the device
 xq cq bq eq gnd npn13G2 Nx=6   ; 6 units at 1.5 mA: 9 mA, 6 IREF by mirror ratio to Qref's one
-* Return the emitter to the ground plane
-le e gnd {core2_le}   ; via stack and strap
-* Strap X2 between the outer nodes
-* X2 is the feedback MIM and blocks DC from base to collector.
+* Return the emitter
+le e gnd {core2_le}   ; via stack and strap to the ground plane (design/gmax.py)
+* Strap X2 across the embedding
+* X1 and X3 are lines outside the cell (circuit/stage2.spice).
 lx2a in x2a {core2_lx2/2}   ; half the two straps' inductance
-xc2 x2a x2b cap_cmim w={core2_c2_side} l={core2_c2_side}   ; square, sized by design/gmax.py
+xc2 x2a x2b cap_cmim w={core2_c2_side} l={core2_c2_side}   ; feedback, blocks DC; sized by design/gmax.py
 lx2b x2b out {core2_lx2/2}   ; the other half
-* Feed the base from VB: 6 units of 0.5 x 38 um rppd, split at m
-* R_B 3.3 kohm: the same drop as every core's at equal density, under 3 VT.
+* Feed the base from VB
+* R_B 3.3 kohm: every core's drop at equal density, under 3 VT.
 xrb1a vb m gnd rppd w=0.5u l=6u b=0   ; R1, 3.2 kohm: with R2 the unit's 19.6 kohm, as Qref's
 xrb2a vb m gnd rppd w=0.5u l=6u b=0
 xrb3a vb m gnd rppd w=0.5u l=6u b=0
@@ -25,20 +23,18 @@ xrb3b m b gnd rppd w=0.5u l=32u b=0
 xrb4b m b gnd rppd w=0.5u l=32u b=0
 xrb5b m b gnd rppd w=0.5u l=32u b=0
 xrb6b m b gnd rppd w=0.5u l=32u b=0
-* Lead VB's answer into this base
-* Stage 2 sets the ripple per unit, cu: match_12's 12 um block (218 fF) and X2 (7.2 fF) over
-* 6 units, 37.5 fF, the largest share. If another stage's share grows larger, that stage
-* sets cu and this one takes Nx2 cu - C_block - C(X2), times (R1 + R2) / R1, at m.
-* The block's current is purely capacitive, the other injections lag by 2.6 ns.
+* Lead VB's answer in
+* Stage 2 sets cu: match_12's block (218 fF) and X2 (7.2 fF) over 6 units, 37.5 fF.
+* If another stage's share grows, it sets cu and this base takes Nx2 cu - C_block - C(X2),
+* times (R1 + R2) / R1, at m. The block's current leads the other injections by 2.6 ns.
 xcx vb m cap_cmim w=42u l=42u   ; 2.65 pF: R1 xcx about 1.4 ns, the same part in phase with VCC
-* Inject a little of VCC's ripple cold, at the feed's middle
-* At 1.5 mA a unit stage 2 was under-injected; this adds about 2.5 fF a unit at its base.
-xri2 out p gnd rppd w=0.5u l=8u b=0   ; about 4.2 kohm from `out`, VCC below RF
-xci2 p m cap_cmim w=10u l=10u   ; 152 fF, 24 fF at the base through the feed's divider
-* Pull the base to ground while off
+* Inject the rail's ripple cold
+xri2 out p gnd rppd w=0.5u l=8u b=0   ; about 4.2 kohm from out (VCC below RF)
+xci2 p m cap_cmim w=10u l=10u   ; 152 fF: 2.5 fF a unit more at the base, which fell short at 1.5 mA
+* Shunt the base while off
 * as/ad/ps/pd: the kit wrapper's own (computed when as=0).
 xmsh b enb_lv gnd gnd sg13_lv_nmos w=1u l=0.13u   ; minimum: sinks under 0.3 mA of feed, adds 1 fF
-* wire: routes estimated at 0.1 fF/um until drawn; each line names its route
+* wire: routes at 0.1 fF/um until drawn
 * wire: via stacks at stage 3's drawn resistance a unit (layout/pa_out_routes.spice) over 6
 * wire: design/gmax.py's device runs read the lines below; keep each under its wire comment
 * wire: base stack, device base to b, 2.39 ohm / 6

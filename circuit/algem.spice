@@ -1,5 +1,5 @@
 * Algem: D-band transmit driver macro
-* The configuration gives the leaf cells core1, core2, pa_out and enable.
+* Include the levels; the configuration gives the leaf cells
 .include design/match_values.spice
 .include circuit/stage1.spice
 .include circuit/stage2.spice
@@ -10,7 +10,7 @@
 .include circuit/match_out.spice
 
 .subckt algem rfin rfout vcc vddio iref en gnd
-* Derive enb_lv and enb_hv from EN
+* Derive the enables
 xen en enb_lv enb_hv vcc vddio gnd enable
 * Chain the RF blocks
 xmin rfin s1i gnd match_in
@@ -18,7 +18,8 @@ xs1 s1i s1o vb enb_lv gnd stage1
 xm12 s1o s2i vccd gnd match_12
 xs2 s2i s2o vb enb_lv gnd stage2
 xm23 s2o s3i vccd gnd match_23
-* Place stage 3: pa_out's core, the bias mirror (vb) and the decoupled VCC node (vccd)
+* Place stage 3 with pa_out
+* pa_out holds the core, the bias mirror (vb) and the decoupled VCC node (vccd).
 xs3 s3i s3o vb iref vcc vccd vddio enb_hv enb_lv gnd stage3
 xmout s3o rfout vccd gnd match_out
 * wire: VB route from pa_out to the stage-1 and stage-2 base feeds, 300 um

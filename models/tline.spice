@@ -1,17 +1,18 @@
 * Lumped on-chip line
-* The kit has no line model: TopMetal2 microstrip over Metal1, the project's own ladder.
 
-* Cut the line into four pi sections, within 1% of a true line's ABCD to 70 deg at 135 GHz
-* design/gmax.py embeds this same ladder.
+* Cut the line into pi sections
+* The kit has no line model: TopMetal2 over Metal1, four sections within 1% of a true line's
+* ABCD to 70 deg at 135 GHz. design/gmax.py embeds this same ladder.
 .subckt tline a b z0=50 deg=30 q=20
-* Size each section at f0 = 135 GHz: L_total = z0 theta / w0, C_total = theta / (z0 w0)
+* Size each section
+* At f0 = 135 GHz: L_total = z0 theta / w0, C_total = theta / (z0 w0).
 .param w0 = {2*3.14159265358979*135e9}
 .param th = {deg*3.14159265358979/180}
 .param ls = {z0*th/w0/4}
 .param cs = {th/(z0*w0)/4}
-* Give each inductor its loss: Q = q at 135 GHz; the shunt C is lossless
-.param rs = {w0*ls/q}
-* Chain the sections; the return is global ground
+* Give each inductor its loss
+.param rs = {w0*ls/q}   ; Q = q at 135 GHz; the shunt C is lossless
+* Chain the sections
 c0 a 0 {cs/2}
 r1 a n1r {rs}
 l1 n1r n1 {ls}

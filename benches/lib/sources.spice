@@ -1,6 +1,6 @@
 * Bench sources
 
-* Sink the reference current at the IREF pin, from its own supply
+* Sink the reference current
 * The pin stays within 1% of iref up to sup - 0.6 V (the README's pins table).
 .subckt irefsrc out sup gnd iref={iref_nom}
 xmref d d sup sup sg13_hv_pmos w=800u l=1u ng=80   ; Vdsat about 0.25 V at 1.5 mA; kit wrapper's as/ad/ps/pd
@@ -8,9 +8,8 @@ xmout out d sup sup sg13_hv_pmos w=800u l=1u ng=80   ; 1:1; l = 1 um holds the o
 iset d gnd {iref}
 .ends irefsrc
 
-* Feed a rail through bond wire and package
-* Nominal 0.2 ohm and 0.2 nH; the sparam bench also runs the stated range's ends.
-.subckt railfeed src pin rf=0.2 lf=0.2n
+* Feed a rail
+.subckt railfeed src pin rf=0.2 lf=0.2n   ; bond wire and package; sparam also runs the range's ends
 rs src mid {rf}
 ls mid pin {lf}
 .ends railfeed
