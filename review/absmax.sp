@@ -5,7 +5,8 @@ Algem review absmax: input power at the Vce limit
 * Run p1db's fixture and method: 38 levels of 800 ps, -40, then -30 to +6 dBm
 .param t0=100n tl=800p vce_lim=1.7   ; the limit: the datasheet's absolute maximum ratings
 .func am(p) {sqrt(0.4 * pow(10, p / 10))}
-* Step the EMF amplitude with 1 ps ramps: level j (1..37) at -31 + j dBm
+* Step the EMF amplitude
+* Level j (1..37) at -31 + j dBm, with 1 ps ramps.
 vamp amp 0 pwl(0 0 {t0-600p} 0 {t0-599p} {am(-40)}
 + {t0+1*tl} {am(-40)} {t0+1*tl+1p} {am(-30)}
 + {t0+2*tl} {am(-30)} {t0+2*tl+1p} {am(-29)}
@@ -53,14 +54,14 @@ vvcc vccs 0 pwl(0 0 2n {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 2n {vddio})
 xfvio vios vddio railfeed
-* Source the reference from its own supply
+* Source the reference
 vref refs 0 pwl(0 0 2n {vddio})
 xiref iref refs 0 irefsrc
 * Raise EN at 3 ns
 ven ens 0 pulse(0 {vdd} 3n 100p 100p 1 2)
 ren ens en 1k
-* Carry the limit on a source, so that .control reads it
-vlim lim 0 dc {vce_lim}
+* Carry the limit
+vlim lim 0 dc {vce_lim}   ; a source, so that .control reads the parameter
 xdut rfin rfout vcc vddio iref en 0 algem
 
 .options method=trap trtol=1 reltol=1e-4
@@ -110,7 +111,7 @@ end
 let gain = pout - lev
 let comp = gain[0] - gain
 let vce_peak_sat_v = vecmax(vpk)
-* Interpolate the first level at or over the limit from the level before
+* Interpolate the limit's level
 let ic = -1
 let j = 1
 while j < nl
@@ -134,7 +135,7 @@ if ic < 0
   let ok = 1
   let pin_abs_max_dbm = lev[nl - 1]
 end
-* Find the input 1 dB point on this grid, for reference
+* Find the input 1 dB point
 let ip = -1
 let j = 1
 while j < nl

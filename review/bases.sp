@@ -2,7 +2,8 @@ Algem review bases: each base's ripple at 10 MHz
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
-* Build the ripple bench's circuit; run by review/run_dc.py at the five corners
+* Build the ripple bench
+* review/run_dc.py runs it at the five corners.
 vvcc vccs 0 dc {vdd} ac 1
 xfvcc vccs vcc railfeed
 vvio vios 0 {vddio}
@@ -14,16 +15,16 @@ ren ens en 1k
 rsrc rfin 0 50
 rload rfout 0 50
 xdut rfin rfout vcc vddio iref en 0 algem
-* Break the loop at VB for the second run
+* Break the loop at VB
 cbrk xdut.vb 0 1e-18   ; absent first, 1 F in the second run
 
 .control
 save v(vcc) v(xdut.vb) v(xdut.xs1.b) v(xdut.xs2.b) v(xdut.xs3.b) v(xdut.xs3.xpa.qb)
 op
 set pop = $curplot
-* Close the loop, as the ripple bench
+* Close the loop
 ac lin 1 10e6 10e6
-* Scale to uV per 1% of VCC's ripple, in phase with it
+* Scale to uV per 1%
 * dif*: each base less Qref's, the part the loop leaves
 let k = 1e4 * {$pop}.v(vcc) / v(vcc)
 let d1 = k * (v(xdut.xs1.b) - v(xdut.xs3.xpa.qb))

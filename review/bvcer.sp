@@ -3,18 +3,18 @@ Algem review bvcer: breakdown of one unit fed as built
 
 .param rb_w=0.5u rb_l=19u   ; the unit feed of cells/pa_out.spice; rerun with --at when it moves
 
-* Sink irefsrc's nominal into a bench node at the pin's 1.9 V
+* Sink the reference
 vref refs 0 {vddio}
 xiref ro refs 0 irefsrc
-vro ro 0 dc 1.9
-* Hold VB so that the replica's Ic equals the reference
+vro ro 0 dc 1.9   ; the pin's 1.9 V
+* Servo VB on the replica
 bvb vb 0 v = 0.85 + 1e5 * (i(vro) + i(vcr))   ; 1e5 V/A against 20 mS through R_B: loop gain 2000
-* Bias the replica at Vce = {vdd} through one R_B unit
-vcr cr 0 dc {vdd}
+* Bias the replica
+vcr cr 0 dc {vdd}   ; Vce = vdd, base through one R_B unit
 xrr1 vb mr 0 rppd w={rb_w} l={rb_l} b=0
 xrr2 mr br 0 rppd w={rb_w} l={rb_l} b=0
 xqr cr br 0 0 npn13G2 Nx=1
-* Feed a test unit as built: VB, a base-current probe, one R_B unit
+* Feed a unit as built
 * Self-heating off at the replica's temperature: an RF peak lasts picoseconds.
 vct ct 0 dc {vdd}
 vsb vb tb0 dc 0
@@ -22,13 +22,13 @@ xrt1 tb0 mt 0 rppd w={rb_w} l={rb_l} b=0
 xrt2 mt bt 0 rppd w={rb_w} l={rb_l} b=0
 xqt ctt bt 0 0 npn13G2 Nx=1 selft=0
 vict ct ctt dc 0
-* Hold a test unit's base at the replica's base voltage (no R_B)
-ebh bh0 0 br 0 1
+* Hold a unit's base
+ebh bh0 0 br 0 1   ; at the replica's base voltage, no R_B
 vsh bh0 bh dc 0
 xqh cth bh 0 0 npn13G2 Nx=1 selft=0
 vich ct cth dc 0
-* Open the base of units at the specification's current densities (AE = 0.063 um2)
-io1 0 co1 dc 18.9u
+* Open the base of two units
+io1 0 co1 dc 18.9u   ; the specification's densities over AE = 0.063 um2
 xqo1 co1 bo1 0 0 npn13G2 Nx=1 selft=0
 ro1 bo1 0 1e12
 io2 0 co2 dc 47.25u
@@ -37,13 +37,13 @@ ro2 bo2 0 1e12
 
 .control
 op
-* Set the test units' temperature from the replica's junction rise
+* Heat the test units
 let dtj = v(xqr.t)
 alter @q.xqt.qnpn13g2[dtemp] = dtj
 alter @q.xqh.qnpn13g2[dtemp] = dtj
 echo "bvcer: replica Ic $&i(vcr) A (minus: into the collector), VB $&v(vb) V, junction +$&dtj K"
 dc vct 0.6 3.0 0.005
-* Extrapolate the open-base Vce(Jc) from 0.3 and 0.75 mA/um2 to Jc = 0
+* Extrapolate BVCEO to Jc = 0
 let v1 = v(co1)
 let v2 = v(co2)
 let bvceo_card_v = v1[0] - (v2[0] - v1[0]) * 0.3 / (0.75 - 0.3)
@@ -53,7 +53,7 @@ let ic = i(vict)
 let ibh = i(vsh)
 let ich = i(vich)
 let n = length(vce)
-* Take Ic at Vce = {vdd}, the nearest grid point
+* Take Ic at Vce = vdd
 let vddv = v(cr)
 let d = abs(vce - vddv[0])
 let k0 = 0
@@ -66,7 +66,7 @@ while j < n
 end
 let ic0 = ic[k0]
 let ich0 = ich[k0]
-* Interpolate the first crossings between grid points
+* Interpolate the first crossings
 let vce_ib0_v = -1
 let vce_runaway_v = -1
 let vce_ib0_rb0_v = -1
@@ -102,7 +102,7 @@ while j < n
   let j = j + 1
 end
 echo "bvcer: Ic at Vce = vdd: $&ic0 A through R_B, $&ich0 A with the base held"
-* Print no figure for a crossing not found within 0.6-3 V
+* Print only crossings found
 echo "bvceo_card_v = $&bvceo_card_v"
 if vce_ib0_v > 0
   echo "vce_ib0_v = $&vce_ib0_v"

@@ -19,8 +19,8 @@ cb1 p1 in 1n
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 venb enb 0 dc 0
 vehv enbhv 0 dc {vddio}
-* Place the stage (review/cores.py fills the marker and the search's current)
-* The fixture (blocks, choke, VB source) is ideal on purpose: the review looks at the stage.
+* Place the stage
+* review/cores.py fills the marker; the ideal fixture looks at the stage alone.
 @STAGE@
 
 * Allow 500 DC iterations: stage 3 at slow_cold needs more than 100 (doc/failures.rst)
@@ -28,7 +28,7 @@ vehv enbhv 0 dc {vddio}
 .control
 set wr_singlescale
 set wr_vecnames
-* Search VB by secant for the collector current (the choke's source current)
+* Search VB by secant
 let it = @ITARGET@
 let v = 0.9
 let vp = 0

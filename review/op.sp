@@ -2,7 +2,7 @@ Algem review op: the bias mirror's operating point
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
-* Ramp the rails from zero; run by review/run_dc.py at the five corners
+* Ramp the rails
 vvcc vccs 0 pwl(0 0 20n {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 20n {vddio})
@@ -21,7 +21,8 @@ xdut rfin rfout vcc vddio iref en 0 algem
 save v(vios) v(iref) v(xdut.vb) v(xdut.xs3.xpa.qc) i(vmir)
 save @q.xdut.xs3.xpa.xqref.qnpn13g2[ib] @q.xdut.xs3.xpa.xqref.qnpn13g2[ic]
 save @q.xdut.xs1.xcore.xq.qnpn13g2[ic] @q.xdut.xs2.xcore.xq.qnpn13g2[ic] @q.xdut.xs3.xpa.xq3a.qnpn13g2[ic] @q.xdut.xs3.xpa.xq3b.qnpn13g2[ic]
-* Read on the settled transient at 400 ns: a failed operating point would silently turn transient
+* Read at 400 ns
+* A failed operating point would silently turn transient, so read the settled run.
 tran 0.5n 400n
 let e = length(time) - 1
 let ipin = i(vmir)[e]

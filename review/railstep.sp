@@ -4,21 +4,21 @@ Algem review railstep: gain while VCC steps
 
 .param t1=40n t2=80n tedge=1n
 .param dv={vdd < 1.15 ? 0.1 : -0.1}   ; 100 mV toward the range's middle
-* Send the tone from 25 ns: -30 dBm available, EMF sqrt(8 * 50 * P) = 20 mV
-vamp amp 0 pwl(0 0 25n 0 26n 20m)
+* Send the tone
+vamp amp 0 pwl(0 0 25n 0 26n 20m)   ; -30 dBm available from 25 ns
 bsig s 0 v = v(amp) * sin(2 * 3.14159265358979 * 135e9 * time)
 rs s rfin 50
 rl rfout 0 50
-* Step VCC's source at 40 ns and back at 80 ns, 1 ns edges
+* Step the VCC source
 vvcc vccs 0 pwl(0 0 2n {vdd} {t1} {vdd} {t1 + tedge} {vdd + dv} {t2} {vdd + dv}
 + {t2 + tedge} {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 2n {vddio})
 xfvio vios vddio railfeed
-* Source the reference from its own supply
+* Source the reference
 vref refs 0 pwl(0 0 2n {vddio})
 xiref iref refs 0 irefsrc
-* Raise EN at 3 ns; it stays at the corner's vdd (baseband logic)
+* Raise EN at 3 ns
 ven ens 0 pulse(0 {vdd} 3n 100p 100p 1 2)
 ren ens en 1k
 xdut rfin rfout vcc vddio iref en 0 algem

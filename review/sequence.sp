@@ -2,8 +2,8 @@ Algem review sequence: power-up order with IREF on
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
-* Start VCC and EN at tcc, VDDIO at tio; run by review/run_dc.py
-.param tcc=0 tio=1u
+* Time the rails
+.param tcc=0 tio=1u   ; VCC and EN start at tcc, VDDIO at tio
 vvcc vccs 0 pwl(0 0 {tcc} 0 {tcc+20n} {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 {tio} 0 {tio+20n} {vddio})
@@ -18,7 +18,8 @@ xdut rfin rfout vcc vddio iref en 0 algem
 
 .control
 save v(xdut.xs3.xpa.qc) v(iref) v(xdut.vb) @q.xdut.xs3.xpa.xq3a.qnpn13g2[ic] @q.xdut.xs3.xpa.xq3b.qnpn13g2[ic]
-* Bring VCC up first; Qref's Vce must stay under the card's 1.6 V
+* Bring VCC up first
+* Qref's Vce must stay under the card's 1.6 V either way.
 tran 1n 2.5u
 let vce = vecmax(v(xdut.xs3.xpa.qc))
 let xp = vecmax(v(iref))

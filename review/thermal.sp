@@ -2,19 +2,20 @@ Algem review thermal: stage 3 and Qref coupled
 .include benches/lib/sources.spice
 .include circuit/algem.spice
 
-* Set silicon's conductivity and diffusivity, and the card's self resistances
+* Set the thermal constants
 .param kc = 1   ; coupled; 1e-9 in the second run
 .param ksi = 148 dsi = 8e-5
 .param rth5 = {3260 * (4 / 5) ** 0.9} rth1 = {3260 * 4 ** 0.9}
 * Estimate the mutual resistances: a point source on thick silicon, Rm = 1 / (2 pi k s)
-* Give each pair Rc = Ri Rj / Rm, which makes that transfer
+* Couple each pair by Rc = Ri Rj / Rm
 .param rm_aq = {1 / (2 * 3.14159 * ksi * pa3_s_aq * 1e-6)}
 .param rm_bq = {1 / (2 * 3.14159 * ksi * pa3_s_bq * 1e-6)}
 .param rm_ab = {1 / (2 * 3.14159 * ksi * pa3_s_ab * 1e-6)}
 .param rc_aq = {rth5 * rth1 / rm_aq / kc}
 .param rc_bq = {rth5 * rth1 / rm_bq / kc}
 .param rc_ab = {rth5 * rth5 / rm_ab / kc}
-* Delay each coupling by the spreading time: Rc / 4 x C = s^2 / D
+* Delay each coupling
+* Heat spreads over s in s^2 / D: Rc / 4 x C = s^2 / D.
 .param cd_aq = {4 * (pa3_s_aq * 1e-6) ** 2 / dsi / rc_aq}
 .param cd_bq = {4 * (pa3_s_bq * 1e-6) ** 2 / dsi / rc_bq}
 .param cd_ab = {4 * (pa3_s_ab * 1e-6) ** 2 / dsi / rc_ab}
@@ -31,7 +32,7 @@ rsrc rfin 0 50
 rload rfout 0 50
 xdut rfin rfout vcc vddio iref en 0 algem
 
-* Join the thermal nodes of xq3a, xq3b and xqref; nothing in the IP changes
+* Join the thermal nodes
 raq1 xdut.xs3.xpa.xq3a.t taq {rc_aq / 2}
 raq2 taq xdut.xs3.xpa.xqref.t {rc_aq / 2}
 caq taq 0 {cd_aq}
@@ -45,7 +46,7 @@ cab tab 0 {cd_ab}
 .control
 save l.xdut.xs1.xx3.l1#branch l.xdut.xs2.xx3.l1#branch l.xdut.xs3.xx3.l1#branch
 + xdut.xs3.xpa.xqref.t xdut.xs3.xpa.xq3a.t
-* Run coupled and not, to 10.05 us
+* Run coupled and not
 foreach k 1 1e-9
   alterparam kc = $k
   reset

@@ -7,7 +7,7 @@ Algem record pout_curve: output power against input
 .param l0=-40 l1=-30 l2=-28 l3=-26 l4=-24 l5=-22 l6=-20 l7=-18 l8=-16 l9=-14
 .param l10=-12 l11=-10 l12=-8 l13=-6 l14=-4 l15=-2 l16=0 l17=2 l18=4 l19=6
 .func am(p) {sqrt(0.4 * pow(10, p / 10))}
-* Step the amplitude with 1 ps ramps; level 0 starts 600 ps early
+* Step the amplitude
 vamp amp 0 pwl(0 0 {t0-600p} 0 {t0-599p} {am(l0)}
 + {t0+1*tl} {am(l0)} {t0+1*tl+1p} {am(l1)} {t0+2*tl} {am(l1)} {t0+2*tl+1p} {am(l2)}
 + {t0+3*tl} {am(l2)} {t0+3*tl+1p} {am(l3)} {t0+4*tl} {am(l3)} {t0+4*tl+1p} {am(l4)}
@@ -28,10 +28,10 @@ vvcc vccs 0 pwl(0 0 2n {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 2n {vddio})
 xfvio vios vddio railfeed
-* Source the reference; viref senses the pin's current
+* Source the reference
 vref refs 0 pwl(0 0 2n {vddio})
 xiref irefs refs 0 irefsrc
-viref irefs iref dc 0
+viref irefs iref dc 0   ; senses the pin's current
 * Raise EN at 3 ns
 ven ens 0 pulse(0 {vdd} 3n 100p 100p 1 2)
 ren ens en 1k
@@ -40,7 +40,7 @@ xdut rfin rfout vcc vddio iref en 0 algem
 .options method=trap trtol=1 reltol=1e-4
 .control
 save rfout xdut.xs3.c xdut.xs3.e3 vccs vios refs vvcc#branch vvio#branch viref#branch
-* List the levels of the .param lines above
+* List the levels
 let nl = 20
 let lev = 2 * vector(nl) - 32
 let lev[0] = -40
@@ -84,7 +84,8 @@ let pae = 100 * (10^(pout / 10) - 10^(lev / 10)) * 1e-3 / pdc
 let g0_db = gain[0]
 let psat_dbm = vecmax(pout)
 let pae_max_pct = vecmax(pae)
-* Interpolate 1 dB of compression; the row's OP1dB is benches/p1db.sp's finer search
+* Interpolate 1 dB of compression
+* The row's OP1dB is benches/p1db.sp's finer search.
 let comp = g0_db - gain
 let ic = -1
 let j = 1
@@ -114,7 +115,7 @@ if ok = 1
 end
 echo "psat_dbm = $&psat_dbm"
 echo "pae_max_pct = $&pae_max_pct"
-* Write pout_curve.txt for doc/plots.py, one row a level, scaled by pin_dbm
+* Write the curves
 set run = $curplot
 setplot new
 let pin_dbm = const.lev

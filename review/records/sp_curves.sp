@@ -7,7 +7,7 @@ vvcc vccs 0 {vdd}
 xfvcc vccs vcc railfeed
 vvio vios 0 {vddio}
 xfvio vios vddio railfeed
-* Source the reference from its own supply
+* Source the reference
 vref refs 0 {vddio}
 xiref iref refs 0 irefsrc
 * Hold EN high
@@ -36,9 +36,9 @@ let s22_im = imag(S_2_2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* Write sp_curves.txt for doc/plots.py and review/s22_zin.py
+* Write the curves
 wrdata sp_curves.txt s21_db s11_db s22_db s12_db s21_deg k delta s11_re s11_im s22_re s22_im
-* Find S21's peak; K and |Delta| at the nominal feed only
+* Find S21's peak
 let s21_peak_db = vecmax(s21_db)
 let n = length(s21_db)
 let ipk = 0

@@ -7,7 +7,7 @@ vvcc vccs 0 pwl(0 0 20n {vdd})
 xfvcc vccs vcc railfeed
 vvio vios 0 pwl(0 0 20n {vddio})
 xfvio vios vddio railfeed
-* Source the reference from its own supply
+* Source the reference
 vref refs 0 pwl(0 0 20n {vddio})
 xiref iref refs 0 irefsrc
 * Raise EN at 200 ns
@@ -28,7 +28,7 @@ let n = length(tl)
 let idx = vector(n)
 let win = (tl ge 550n)
 let after = (tl ge 200n)
-* Read each Ic in its X3 line, each pin's current as -branch
+* Read the currents
 let i1 = -l.xdut.xs1.xx3.l1#branch
 let i2 = -l.xdut.xs2.xx3.l1#branch
 let i3 = -l.xdut.xs3.xx3.l1#branch
@@ -51,7 +51,7 @@ foreach k 1 2 3
   end
 end
 let settle_ns = worst * 1e9
-* Cut the curves from 10 ns before the edge, time counted from it
+* Cut the curves
 let i0 = floor(190n / 0.1n + 0.5)
 let m = n - 1
 let tc = tl[i0, m] - 200n
@@ -65,7 +65,7 @@ echo "ic1_ma = $&ic1_ma"
 echo "ic2_ma = $&ic2_ma"
 echo "ic3_ma = $&ic3_ma"
 echo "settle_ns = $&settle_ns"
-* Write wake_curve.txt for doc/plots.py, scaled by t_s
+* Write the curves
 set run = $curplot
 setplot new
 let t_s = {$run}.tc
