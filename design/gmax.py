@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Dual-peak Gmax embedding of the three cores."""
 
 import argparse

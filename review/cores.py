@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Each Gmax stage alone between 50 ohm ports."""
 
 import argparse

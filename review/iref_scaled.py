@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """A bench with the reference current scaled."""
 import os
 import re

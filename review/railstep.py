@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Rail-step gain envelope."""
 import math
 import os

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Review decks at every locked corner."""
 import argparse
 import concurrent.futures

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """S22 and input impedance table."""
 import argparse
 import math

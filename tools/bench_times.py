@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Bench run times of a sign-off run."""
 import os
 import sys
