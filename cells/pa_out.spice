@@ -5,8 +5,9 @@
 * Ports
 *   in, b, c, out : stage-3 core (in/out are X2's plates, b/c the device's base and
 *                   collector; X1, X3 and the X2 straps sit outside, circuit/stage3.spice)
-*   e3            : stage 3's emitters, brought out apart from gnd: the emitter return
-*                   is an inductance in circuit/stage3.spice
+*   e3            : stage 3's and Qref's emitters, brought out apart from gnd: the emitter
+*                   return is drawn down to a seam over the ground bar, and its inductance
+*                   and resistance are in circuit/stage3.spice
 *   vb            : bias mirror output, feeding every core's base-feed rppd
 *   iref          : reference current sunk into the macro
 *   vccd          : decoupled collector-feed node; the VCC route to it is in stage3.spice
@@ -92,8 +93,9 @@ xmf vsw iref vb gnd sg13_hv_nmos w=40u l=0.45u ng=4
 * currents (31 units at 1.2-6.9 uA, 37-214 uA over the corners at 1.5 mA) come on top. No current while off (VB at ground).
 xrs vb gnd gnd rppd w=1u l=14u b=0
 * Qref: the replica unit, npn13G2 Nx=1 at IREF = 1.5 mA (the stages' 1.5 mA per unit,
-* design/bias.py)
-xqref qc qb gnd gnd npn13G2 Nx=1
+* design/bias.py); its emitter on stage 3's return e3, so that the return's DC drop sits in
+* its Vbe as in every stage-3 unit's (layout/pa_out.py)
+xqref qc qb e3 gnd npn13G2 Nx=1
 * R_ref: one unit feed, the same 0.5 x 38 um of rppd as every R_B unit (19.6 kohm at tt),
 * in two parts as theirs, so that its drop IB R_ref is every stage's IB R_B
 xrrefa vb mq gnd rppd w=0.5u l=12.5u b=0

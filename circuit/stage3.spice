@@ -14,20 +14,26 @@
 * (360 f L / z0 degrees at 135 GHz), which lb3 puts back at pa_out's b pin
 xx1 in b1 tline z0={core3_x1_z0} deg={core3_x1_deg - 360 * 135e9 * pa3_lb / core3_x1_z0} q=20
 lb3 b1 b2 {pa3_lb}
-* series resistance of the drawn base path (via stacks and routes; layout/pa_out_routes.spice)
-rb3 b2 b {pa3_rb}
+* series resistance of the drawn base path (via stacks and routes; layout/pa_out_routes.spice),
+* the target figures at 27 C with the kit's parasitic-resistor coefficient (pa_tc1)
+rb3 b2 b {pa3_rb} tc1={pa_tc1}
 * the output stage core with the bias mirror and the VCC / VB decoupling
 xpa x2a b c x2b e3 vb iref vccd vddio enb_hv enb_lv gnd pa_out
 * X3: collector-side line, shortened alike by the drawn collector route (lc3)
 * series resistance of the drawn collector path, then its route inductance
-rc3 c c2 {pa3_rc}
+rc3 c c2 {pa3_rc} tc1={pa_tc1}
 lc3 c2 c1 {pa3_lc}
 xx3 c1 out tline z0={core3_x3_z0} deg={core3_x3_deg - 360 * 135e9 * pa3_lc / core3_x3_z0} q=20
-* emitter return: each half's drawn emitter strips to the landings at its ends, down to the
-* join over pa_out's ground plane (the join's Via1 arrays are this level's: e3 to gnd); it
-* replaces the estimate core3_le of design/gmax.py
-re3 e3 e3r {pa3_re}
-le3 e3r gnd {pa3_le}
+* emitter return: each half's drawn emitter strips to the landings at its ends, down the
+* landings to the seams over pa_out's ground bar (Qref's emitter is on e3 too); it replaces
+* the estimate core3_le of design/gmax.py
+re3 e3 e3r {pa3_re} tc1={pa_tc1}
+le3 e3r e3j {pa3_le}
+* the join of e3 to gnd, this level's: the seam under each of the four landings, 0.21 um of
+* Metal2-5 across each landing's 3.15 um (the cell keeps e3 a separate net for LVS); four in
+* parallel, 0.21 um at 0.8 pH/um over four, and 0.088 ohm/sq over 4 x 4 strips of 0.21 / 3.15 sq
+lj3 e3j e3k 0.042p
+rj3 e3k gnd 0.37m tc1={pa_tc1}
 * X2's straps: from its plates (pa_out's in and out pins) to the ends of X1 and X3, half of
 * design/gmax.py's estimate each, plus the plate's own run inside the cell
 lx2a3 in x2a {core3_lx2/2 + pa3_lx2a}

@@ -251,7 +251,7 @@ def rppd(key, x, y, **over):
 
 
 # ======== the npn row ========
-YR = 200.0                      # row's device centre line
+YR = 204.0                      # row's device centre line
 RAIL = 106.9                    # ground rail under the mirror band
 X0 = 50.0
 YBUS = 3.45                     # collector and base TopMetal1 buses' centre lines, off YR
@@ -265,10 +265,12 @@ QX = XA + EXT + GAP
 XB = QX + GAP
 XDE = XB + EXT + GAP
 row = [("xqd", XDW, 0), ("xq3a", XA, EXT), ("xqref", QX, 0), ("xq3b", XB, EXT), ("xqd", XDE, 0)]
-YC, YB1 = 4.6, 2.45              # the stacks' outer edge and the base Metal1 plate's, off YR
+YC, YB1 = 4.6, 2.45              # the collector stack's outer edge and the base Metal1 plate's, off YR
+YCB = 5.4                        # the base stack's outer edge, off YR: 0.25 ohm at 27 C (0.3 at 85 C)
 YU, YT = 1.6, 1.9                # the upper plates' and the TopMetal1 buses' inner edges, off YR
 YE, YE3 = 0.8, 0.6               # the emitter strips' half heights: Metal2, Metal3-5
 YL = 5.4                         # the emitter landings' bottom, off YR
+YG2 = 9.11                       # the ground bar's bottom, off YR (3.5 um tall under the seam)
 ROW1 = {}                        # per device: the collector Via1 array's columns
 STACKS = {}                      # per device: {cut: count} of collector, base and emitter
 for key, x, ext in row:
@@ -287,14 +289,14 @@ for key, x, ext in row:
     ROW1[key] = LAST[1]
     c.update(stack(x1, YR + YU, x2, YR + YC, "M2", hi))
     box("M1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.02)
-    box("M2", x1 - 0.05, YR - YC, x2 + 0.05, YR - 1.3)     # Metal2 nearer: three Via1 rows
+    box("M2", x1 - 0.05, YR - YCB, x2 + 0.05, YR - 1.3)    # Metal2 nearer: three Via1 rows
     b = {"V1": cut_array("V1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.3)}
-    b.update(stack(x1 - 0.05, YR - YC, x2 + 0.05, YR - YU, "M2", hi))
+    b.update(stack(x1 - 0.05, YR - YCB, x2 + 0.05, YR - YU, "M2", hi))
     box("M2", x1, YR - YE, x2, YR + YE)
     e = stack(x1, YR - YE3, x2, YR + YE3, "M2", hi)
     if ext:
         c["TV1"] = cut_array("TV1", x1, YR + YT, x2, YR + YC)
-        b["TV1"] = cut_array("TV1", x1, YR - YC, x2, YR - YT)
+        b["TV1"] = cut_array("TV1", x1, YR - YCB, x2, YR - YT)
     STACKS[key] = (c, b, e)
     # substrate ring: contacts on its bottom segment (none on the top one, by the collector)
     k = x - 2.9
@@ -302,24 +304,25 @@ for key, x, ext in row:
         box("Cont", k - 0.08, YR - 2.96, k + 0.08, YR - 2.8)
         k += 0.4
 XW, XE = X0, XDE + 3.35
-# the ground plane (gnd) under the row's south half: Metal1 from the ring strap down to YL,
-# under the emitter landings (below)
-box("M1", XW - 1.2, YR - YL, XE, YR - 2.68)
+# the ground (gnd) under the row's south half, on which the lines return: Metal1 from the ring
+# strap down under the emitter landings (below) and on under the ground bar
+box("M1", XW - 1.2, YR - YG2, XE, YR - 2.68)
 # buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
 # substrate) over the stacks' TopVia1 arrays, 2.4 um apart (the base-collector coupling adds
 # to X2); the base bus runs on west to the R_B feed's riser
 BX1, BX2 = XA - 0.85, XB + EXT + 0.85
 XRB = XW - 2.6                   # the R_B feed's riser, west of the row
 box("TM1", BX1, YR + YT, BX2, YR + YC)                        # collector bus c
-box("TM1", XRB - 0.82, YR - YC, BX2, YR - YT)                  # base bus b
+box("TM1", XRB - 0.82, YR - YCB, BX2, YR - YT)                 # base bus b
 label("TM1", "c", QX, YR + (YT + YC) / 2)
-label("TM1", "b", QX, YR - (YT + YC) / 2)
-# the emitter return: each half's emitter strips (Metal2-5) run on past both its ends into
-# a landing in the gap beside it (Metal2-5, cut arrays on every level, down to YL over the
-# ground plane). LVS: e3 and gnd are separate pins of pa_out, as in the schematic, because
-# the emitter return's inductance and resistance (le3, re3 in circuit/stage3.spice) sit
-# between them: the landings' Metal2 lies over the Metal1 plane, and the Via1 arrays that join
-# them are the level above's (pa3_le and pa3_re hold the drawn path to that join).
+label("TM1", "b", QX, YR - (YT + YCB) / 2)
+# the emitter return (e3): each half's emitter strips (Metal2-5) run on past both its ends into
+# a landing in the gap beside it; every landing goes down on Metal2-5 (cut arrays on every
+# level) to YL, over the ground, and ends at a seam 0.21 um above the ground bar (gnd: Metal1-5
+# with cut arrays, under all four landings). LVS: e3 and gnd are separate pins of pa_out, as in
+# the schematic, because the return's inductance and resistance (le3, re3 in circuit/stage3.spice)
+# sit between them: the seams are the level above's join (their length stated there), the only
+# part of the return that the cell cannot hold as a separate net.
 QCX = QX - 1.75                  # Qref's collector drop (Metal2, then Metal4), west of Qref
 QBX = QX + 1.55                  # Qref's base drop (Metal2), east of Qref
 LAND = {"w": (XDW + 1.775, XA - 1.775), "aq": (XA + EXT + 1.775, QCX - 0.75),
@@ -327,8 +330,7 @@ LAND = {"w": (XDW + 1.775, XA - 1.775), "aq": (XA + EXT + 1.775, QCX - 0.75),
 LCUTS = {}
 for n, (lx1, lx2) in LAND.items():
     box("M2", lx1, YR - YL, lx2, YR + YE)
-    LCUTS[n] = stack(lx1, YR - YL, lx2, YR + YE3, "M2", "M3")
-    LCUTS[n].update(stack(lx1, YR - YE3, lx2, YR + YE3, "M3", "M5"))
+    LCUTS[n] = stack(lx1, YR - YL, lx2, YR + YE3, "M2", "M5")
 for xh, (wl, el) in ((XA, ("w", "aq")), (XB, ("qb", "e"))):
     for m in ("M2", "M3", "M4", "M5"):
         h = YE if m == "M2" else YE3
@@ -336,6 +338,24 @@ for xh, (wl, el) in ((XA, ("w", "aq")), (XB, ("qb", "e"))):
 for m in ("M4", "M5"):   # the halves' returns joined over Qref (its own stacks stop at Metal3)
     box(m, LAND["aq"][0], YR - YE3, LAND["qb"][1], YR + YE3)
 label("M2", "e3", sum(LAND["aq"]) / 2, YR - 4.4)
+# the ground bar: Metal1-5 from the seam down YG2, the row's width, cut arrays on every level in
+# three pieces (Metal2 slotted around Qref's base drop, Metal4 around its collector drop, which
+# cross it); each half's return runs along it to its end on its side
+YG1 = YL + 0.21
+BX_W, BX_E = XW - 1.2, XE
+SLOT = {"M2": (QBX - 0.2 - 0.21, QBX + 0.2 + 0.21), "M4": (QCX - 0.5 - 0.21, QCX + 0.5 + 0.21)}
+for m in ("M1", "M2", "M3", "M4", "M5"):
+    if m in SLOT:
+        box(m, BX_W, YR - YG2, SLOT[m][0], YR - YG1)
+        box(m, SLOT[m][1], YR - YG2, BX_E, YR - YG1)
+    else:
+        box(m, BX_W, YR - YG2, BX_E, YR - YG1)
+PIECES_G = {"west": (BX_W, SLOT["M4"][0]), "middle": (SLOT["M4"][1], SLOT["M2"][0]),
+            "east": (SLOT["M2"][1], BX_E)}
+BAR = {"h": YG2 - YG1, "cuts": {}}
+for side, (gx1, gx2) in PIECES_G.items():
+    BAR["cuts"][side] = {k: cut_array(k, gx1, YR - YG2, gx2, YR - YG1) for k in ("V1", "V2", "V3", "V4")}
+label("M1", "gnd", BX_W + 1.0, YR - (YG1 + YG2) / 2)
 # the dummies: collector, base and emitter to the ring strap on their outer side
 for x, sgn in ((XDW, -1), (XDE, 1)):
     xb = x + sgn * 1.4
@@ -344,15 +364,13 @@ for x, sgn in ((XDW, -1), (XDE, 1)):
     box("M2", x, YR - 0.5, xb + sgn * 0.2, YR + 0.5)
     box("V1", xb - 0.095, YR - 0.095, xb + 0.095, YR + 0.095)
     box("M1", xb - 0.2, YR - 3.08, xb + 0.2, YR + 1.25)
-# Qref: collector out west (qc), base out east (qb), emitter east on a Metal2 tab with a
-# Via1 array (16 cuts: its path then matches a stage-3 unit's emitter path within 0.1 ohm) to
-# a Metal1 strap 2.15 um wide, down into the ground plane (gnd)
+# Qref: collector out west (qc), base out east (qb), emitter on e3: its Metal3 strip on east
+# into the landing qb, where it meets half B's return (its own path then is a stage-3 unit's
+# within 0.3 ohm; layout/pa_out_stacks.py prints both)
 box("M2", QCX - 0.5, YR + 1.85, QX, YR + 2.85)
 box("M2", QX, YR - 2.3, QBX + 0.5, YR - 1.3)
-box("M2", QX + 0.925, YR - 0.785, QX + 2.2, YR + 0.77)
-box("M2", QX + 1.2, YR + 0.77, QX + 2.2, YR + 2.5)        # up beside the collector plate
-QE_CUTS = cut_array("V1", QX + 1.2, YR - 0.785, QX + 2.2, YR + 2.5)
-box("M1", QX + 1.2, YR - 2.68, QX + 3.35, YR + 2.5)
+box("M3", QX + 0.925, YR - YE3, LAND["qb"][0] + 0.1, YR + YE3)
+QE = {"V2": STACKS["xqref"][2]["V2"], "len": LAND["qb"][0] - (QX + 0.925), "w": 2 * YE3}
 
 # ======== X2 north of the row: top plate in, bottom plate out ========
 X2S = um("xc23")
@@ -367,7 +385,7 @@ label("M5", "out", *X2C)
 # every unit is two pieces in series joined on Metal1 (0.7 um of poly gap between their heads,
 # for pSD.b):
 # R_B's at m3 (vb side 19 um, all joined on a Metal3 strap), R_ref's at mq (vb side 12.5 um)
-RTOP = YR - 6.0                       # top contacts' centre
+RTOP = YR - 10.0                      # top contacts' centre, under the ground bar
 HEAD = 1.56                           # piece to piece: two 0.43 um heads and their gap
 PIECES = {"b": ("xrb3a", "xrb3b"), "qb": ("xrrefa", "xrrefb"), "dummy": ("xrb3a", "xrb3b")}
 units = ["dummy"] + ["b"] * (N_RB // 2) + ["qb"] + ["b"] * (N_RB - N_RB // 2) + ["dummy"]
@@ -474,10 +492,10 @@ drop(GX, YR - 2.68, TY["gnd"], "gnd", DW["gnd"])
 tap(GX, "gnd")
 ST.cuts("gnd, into the ground plane", "Via1 array", NET_I["gnd"], "V1",
         cut_array("V1", GX - 0.5, YR - YL, GX + 0.5, YR - 2.68))
-label("M1", "gnd", XE - 2.0, YR - 4.0)   # the GND pin, on the ground plane
+label("M1", "gnd", XE - 2.0, YR - 4.0)   # the GND pin, on the ground
 
 # shunt xmsh3 west of the array under the base bus: drain to b, gate enb_lv, source gnd
-SHX, SHY = X0 + 8.0, YR - 9.3
+SHX, SHY = X0 + 8.0, RTOP - 3.3
 t, _ = mos("xmsh3", SHX, SHY)
 via(t["d"][0], t["d"][1], "M1", "M3")
 box("M3", t["d"][0] - 0.3, t["d"][1], t["d"][0] + 0.3, RTOP)
@@ -579,18 +597,18 @@ for i, a in enumerate(DROPS):
 # ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
 HALF_C = [XA + EXT / 2, XB + EXT / 2]   # the halves' emitter centroids
 YBM = (YT + YC) / 2                      # the TopMetal1 buses' centre lines, off YR
-YJ = 4.4                                 # the join's centre under each landing, off YR
+YJ = YL + 0.105                          # the seam's centre under each landing, off YR
 LEND = {h: [abs(h - sum(LAND[n]) / 2) + YJ for n in ns]
         for h, ns in ((HALF_C[0], ("w", "aq")), (HALF_C[1], ("qb", "e")))}
 LE_EFF = 1 / sum(1 / l for ls in LEND.values() for l in ls)
 ROUTES = {   # name: (length to one half [um], halves in parallel, what)
-    "pa3_lb": (abs(HALF_C[0] - QX) + YBM - 1.14, 2,
+    "pa3_lb": (abs(HALF_C[0] - QX) + (YT + YCB) / 2 - 1.14, 2,
                "base: b pin on the TopMetal1 base bus over Qref, to a half's base strip"),
     "pa3_lc": (abs(HALF_C[0] - QX) + YBM - 1.24, 2,
                "collector: c pin on the TopMetal1 collector bus over Qref, to a half's collector strip"),
     "pa3_le": (LE_EFF, 1,
                "emitter: each half's emitter strips to the landings at both its ends and down "
-               "each landing to the join over the ground plane, the four paths in parallel"),
+               "each landing to the seam over the ground bar, the four paths in parallel"),
     "pa3_lx2a": (X2S / 2, 1, "X2 strap, input side: in pin at the top plate's centre, to its edge"),
     "pa3_lx2b": (X2S / 2, 1, "X2 strap, output side: out pin at the bottom plate's centre, to its edge"),
 }
@@ -625,7 +643,7 @@ with open(os.path.join(ROOT, "layout", "pa_out_routes.spice"), "w") as f:
     f.write("\n".join(lines) + "\n")
 print("\n".join(lines[6:]))
 # ---- fill (layout/pa_out_fill.py): none over the RF core (stage 3's row, X2 and buses) ----
-CORE = pya.DBox(XRB - 1.5, YR - YL - 0.3, XE + 1.0, X2Y + X2S + 1.0)
+CORE = pya.DBox(XRB - 1.5, YR - YG2 - 0.3, XE + 1.0, X2Y + X2S + 1.0)
 dens = PF.fill(ly, top, CORE)
 print("* fill, share of the cell's box: " + ", ".join(f"{l}/{d} {v * 100:.1f}%" for (l, d), v in dens.items()))
 os.makedirs(OUT, exist_ok=True)

@@ -2,20 +2,28 @@
 # layout/pa_out.py runs before it writes the GDS. Imported by layout/pa_out.py (no klayout here).
 #
 # Source of every figure: the kit's process specification (SG13G2 Process Specification
-# Rev. 1.2, $PDK_ROOT/ihp-sg13g2/libs.doc/doc): section 2.13 (sheet resistances, target
-# column), 2.14 (resistance per cut, target column) and 2.15 (maximum current densities,
-# 11 years at 105 C). Why that source: it is the process's own figure for a drawn wire and
-# cut; the tech LEF of the standard cells gives the digital flow's rounded-up figures
+# Rev. 1.2, $PDK_ROOT/ihp-sg13g2/libs.doc/doc): section 2.13 (sheet resistances, target and
+# maximum columns), 2.14 (resistance per cut, target and maximum) and 2.15 (maximum current
+# densities, 11 years at 105 C). Why that source: it is the process's own figure for a drawn
+# wire and cut; the tech LEF of the standard cells gives the digital flow's rounded-up figures
 # (Via1-4 20 ohm a cut, the specification's maximum), and the layout rules give no
-# resistance. The target is written, not the maximum: the include holds one figure for
-# every corner, and the models' corners do not move the wiring either; at the
-# specification's maximum a via cut is 2.2 times its target (20 against 9 ohm).
+# resistance. The include holds the target at 27 C; its resistors carry the temperature
+# coefficient of the kit's parasitic resistor (Rparasitic in resistors_mod.lib, TC1), so the
+# 85 C corners see it. The maximum column goes into the include as *_max values, for the
+# review run at the specification's maximum (a via cut there is 2.2 times its target).
 
 # ---- section 2.14: resistance per cut [ohm], target ----
 R_CUT = {"Cont": 17.0, "V1": 9.0, "V2": 9.0, "V3": 9.0, "V4": 9.0, "TV1": 2.2, "TV2": 1.1}
 # ---- section 2.13: sheet resistance [ohm/sq], target ----
 R_SH = {"M1": 0.110, "M2": 0.088, "M3": 0.088, "M4": 0.088, "M5": 0.088, "TM1": 0.018,
         "TM2": 0.011}
+# ---- sections 2.13-2.14: the maximum column, the same units ----
+R_CUT_MAX = {"Cont": 22.0, "V1": 20.0, "V2": 20.0, "V3": 20.0, "V4": 20.0, "TV1": 4.0, "TV2": 2.2}
+R_SH_MAX = {"M1": 0.135, "M2": 0.103, "M3": 0.103, "M4": 0.103, "M5": 0.103, "TM1": 0.021,
+            "TM2": 0.0145}
+FIGURES = {"target": (R_CUT, R_SH), "maximum": (R_CUT_MAX, R_SH_MAX)}
+# ---- the kit's parasitic resistor (resistors_mod.lib, Rparasitic): TC1 [1/K] ----
+TC1 = 3.53e-3
 # ---- section 2.15: current per cut [mA] and per um of width [mA/um] ----
 I_CUT = {"Cont": 0.3, "V1": 0.4, "V2": 0.4, "V3": 0.4, "V4": 0.4, "TV1": 1.4, "TV2": 10.0}
 J_LINE = {"M1": 1.0, "M2": 2.0, "M3": 2.0, "M4": 2.0, "M5": 2.0, "TM1": 15.0, "TM2": 16.0}
@@ -55,12 +63,17 @@ def line(path, seg, i_ma, layer, w):
     ROWS.append((path, seg, i_ma, f"{layer} {w:.2f} um", lim))
 
 
-def r_cuts(layer, n):
-    return R_CUT[layer] / n
+def r_cuts(layer, n, fig="target"):
+    return FIGURES[fig][0][layer] / n
 
 
-def r_line(layer, length, width):
-    return R_SH[layer] * length / width
+def r_line(layer, length, width, fig="target"):
+    return FIGURES[fig][1][layer] * length / width
+
+
+def r_par(*rs):
+    """Resistances in parallel."""
+    return 1 / sum(1 / r for r in rs)
 
 
 def table():
@@ -75,54 +88,79 @@ def table():
     return over
 
 
-def r_stack(n):
+def r_stack(n, fig="target"):
     """Cut arrays in series: {cut: count}."""
-    return sum(r_cuts(k, v) for k, v in n.items())
+    return sum(r_cuts(k, v, fig) for k, v in n.items())
+
+
+def stage3_r(d, fig="target"):
+    """Stage 3's series resistance at its pins from the drawing's figures d, at one column of
+    the process specification (fig): ({param: ohm}, {per-unit path: ohm}, Qref's own emitter
+    path [ohm]). Per half, then the halves in parallel. Base and collector: each cut array of
+    the half's stack in series, then the TopMetal1 bus from the half's centroid to the pin over
+    Qref. Emitter: the PCell's own Via1 (8 a unit, emitter to the Metal2 strip: Magic's C-only
+    extraction and the device card see neither), then to each landing on the Metal2 strip, in
+    parallel with the way up the half's Via2 array, along Metal3 and down the landing's Via2
+    array (Metal4-5 only lower it further: not counted), then down the landing's Metal2-5 to
+    the seam over the ground bar."""
+    STACKS, YC, YCB, YT, HALF_C, QX, NXH = (d[k] for k in ("STACKS", "YC", "YCB", "YT", "HALF_C", "QX", "NXH"))
+    LAND, YE, YE3, YL, LCUTS, QE = (d[k] for k in ("LAND", "YE", "YE3", "YL", "LCUTS", "QE"))
+    cA, bA, eA = STACKS["xq3a"]
+    l_bus = abs(HALF_C[0] - QX)
+    r_c = (r_stack(cA, fig) + r_line("TM1", l_bus, YC - YT, fig)) / 2
+    r_b = (r_stack(bA, fig) + r_line("TM1", l_bus, YCB - YT, fig)) / 2
+    ends = []
+    for n in ("w", "aq"):
+        l_end = abs(HALF_C[0] - sum(LAND[n]) / 2)
+        lw = LAND[n][1] - LAND[n][0]
+        r2 = r_line("M2", l_end, 2 * YE, fig)
+        r3 = r_cuts("V2", eA["V2"], fig) + r_cuts("V2", LCUTS[n]["V2"], fig) + r_line("M3", l_end, 2 * YE3, fig)
+        down = r_par(*(r_line(m, YL - YE, lw, fig) for m in ("M2", "M3", "M4", "M5")))
+        ends.append(r_par(r2, r3) + down)
+    r_e_half = r_cuts("V1", 8 * NXH, fig) + r_par(*ends)
+    unit = {"collector": r_stack(cA, fig) * NXH, "base": r_stack(bA, fig) * NXH,
+            "emitter": r_e_half * NXH}
+    # Qref's own emitter path, to the landing qb where it meets half B's return: the PCell's
+    # Via1, its Via2 array and the Metal3 strip on to the landing
+    r_q = r_cuts("V1", 8, fig) + r_cuts("V2", QE["V2"], fig) + r_line("M3", QE["len"], QE["w"], fig)
+    return {"pa3_rb": r_b, "pa3_rc": r_c, "pa3_re": r_e_half / 2}, unit, r_q
 
 
 def stage3(d):
     """Stage 3's series resistance at its pins and every row-path's current density, from the
     drawing's figures d (layout/pa_out.py's names): returns RES {param: (ohm, what)} and the
     per-unit stack resistance; appends the include's lines to d["lines"]."""
-    STACKS, YC, YT, HALF_C, QX, NXH = (d[k] for k in ("STACKS", "YC", "YT", "HALF_C", "QX", "NXH"))
-    LAND, YE, YE3, LCUTS, ROW1, QE_CUTS, lines = (
-        d[k] for k in ("LAND", "YE", "YE3", "LCUTS", "ROW1", "QE_CUTS", "lines"))
-    # Per half, then the halves in parallel. Base and collector: each cut array of the half's
-    # stack in series, then the TopMetal1 bus from the half's centroid to the pin over Qref.
-    # Emitter: the PCell's own Via1 (8 a unit, emitter to the Metal2 strip: Magic's C-only
-    # extraction and the device card see neither), then to each landing's join on the Metal2
-    # strip, in parallel with the way up the half's Via2 array, along Metal3 and down the
-    # landing's Via2 array (Metal4-5 only lower it further: not counted).
+    STACKS, YC, YCB, YT, NXH = (d[k] for k in ("STACKS", "YC", "YCB", "YT", "NXH"))
+    LAND, YE, YE3, YL, LCUTS, ROW1, QE, BAR, lines = (
+        d[k] for k in ("LAND", "YE", "YE3", "YL", "LCUTS", "ROW1", "QE", "BAR", "lines"))
     cA, bA, eA = STACKS["xq3a"]
-    WB = YC - YT                              # the TopMetal1 buses' width
-
-    l_bus = abs(HALF_C[0] - QX)
-    R_UNIT = {"collector": r_stack(cA) * NXH, "base": r_stack(bA) * NXH}
-    r_c = (r_stack(cA) + r_line("TM1", l_bus, WB)) / 2
-    r_b = (r_stack(bA) + r_line("TM1", l_bus, WB)) / 2
-    ends = []
-    for n in ("w", "aq"):
-        l_end = abs(HALF_C[0] - sum(LAND[n]) / 2)
-        r2 = r_line("M2", l_end, 2 * YE)
-        r3 = r_cuts("V2", eA["V2"]) + r_cuts("V2", LCUTS[n]["V2"]) + r_line("M3", l_end, 2 * YE3)
-        ends.append(1 / (1 / r2 + 1 / r3))
-    r_e_half = r_cuts("V1", 8 * NXH) + 1 / sum(1 / r for r in ends)
-    R_UNIT["emitter"] = r_e_half * NXH
-    r_e = r_e_half / 2
-    RES = {"pa3_rb": (r_b, "base: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus"),
-           "pa3_rc": (r_c, "collector: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus"),
-           "pa3_re": (r_e, "emitter: the PCell's Via1, the Metal2-3 strips and Via2 arrays to the joins")}
+    r, R_UNIT, r_q = stage3_r(d)
+    r_max, unit_max, _ = stage3_r(d, "maximum")
+    WHAT = {"pa3_rb": "base: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus",
+            "pa3_rc": "collector: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus",
+            "pa3_re": "emitter: the PCell's Via1, the Metal2-3 strips and Via2 arrays to the "
+                      "landings, down the landings' Metal2-5 to the seams over the ground bar"}
+    RES = {k: (v, WHAT[k]) for k, v in r.items()}
     BUDGET = {"pa3_rb": 0.3, "pa3_rc": 0.3, "pa3_re": 0.1}
+    hot = 1 + TC1 * (85 - 27)
     lines.append("* Series resistance drawn at stage 3's pins (cut arrays and routes; both halves in "
                  "parallel), from the kit's process specification Rev. 1.2, sections 2.13-2.14 (target "
                  "column:")
     lines.append(f"* Via1-4 {R_CUT['V1']} ohm, TopVia1 {R_CUT['TV1']} ohm a cut; Metal2-5 "
                  f"{R_SH['M2']}, TopMetal1 {R_SH['TM1']} ohm/sq): the process's own figures; the "
                  "tech LEF's are the digital flow's rounded-up ones. circuit/stage3.spice puts them in "
-                 "series (rb3, rc3, re3).")
-    for k, (r, what) in RES.items():
-        lines.append(f"* {k}: {what}; {r:.3f} ohm (budget {BUDGET[k]} ohm)")
-    lines.append(".param " + " ".join(f"{k}={r:.4f}" for k, (r, _) in RES.items()))
+                 "series (rb3, rc3, re3) with the temperature coefficient pa_tc1.")
+    for k, (v, what) in RES.items():
+        lines.append(f"* {k}: {what}; {v:.3f} ohm at 27 C, {v * hot:.3f} ohm at 85 C (budget "
+                     f"{BUDGET[k]} ohm); {r_max[k]:.3f} ohm at the specification's maximum")
+    lines.append(".param " + " ".join(f"{k}={v:.4f}" for k, (v, _) in RES.items()))
+    lines.append(f"* the kit's parasitic resistor (resistors_mod.lib, Rparasitic): TC1 = {TC1} per K, "
+                 f"x{hot:.3f} at 85 C against 27 C")
+    lines.append(f".param pa_tc1={TC1}")
+    lines.append("* the same paths at the specification's maximum column (Via1-4 "
+                 f"{R_CUT_MAX['V1']} ohm, TopVia1 {R_CUT_MAX['TV1']} ohm a cut; Metal2-5 "
+                 f"{R_SH_MAX['M2']}, TopMetal1 {R_SH_MAX['TM1']} ohm/sq), for the review run")
+    lines.append(".param " + " ".join(f"{k}_max={v:.4f}" for k, v in r_max.items()))
     lines.append("* per npn13G2 unit (a half's stack times its 5 units; the estimated wire load of core 1's "
                  "and core 2's units): " + ", ".join(f"{k} {v:.2f} ohm" for k, v in R_UNIT.items()))
     # ---- current density: every DC path at the largest average current it carries ----
@@ -131,7 +169,7 @@ def stage3(d):
     line("stage 3 collector, a unit", "Metal1 past the Via1 row over the contact", max(0, IU - nxr1 * 0.4), "M1", 1.85)
     for k, v in cA.items():
         cuts("stage 3 collector, a half", f"{k} array", IH, k, v)
-    line("stage 3 collector bus", "TopMetal1, a half to the pin", IH, "TM1", WB)
+    line("stage 3 collector bus", "TopMetal1, a half to the pin", IH, "TM1", YC - YT)
     for k, v in bA.items():
         cuts("stage 3 base, a half", f"{k} array", IB * NXH, k, v)
     line("stage 3 base strip, a unit", "Metal1 (the PCell's, 0.24 um)", IB, "M1", 0.24)
@@ -141,21 +179,39 @@ def stage3(d):
     SH = {m: w / sum(WS.values()) for m, w in WS.items()}        # each strip's share
     UP = {"V2": SH["M3"] + SH["M4"] + SH["M5"], "V3": SH["M4"] + SH["M5"], "V4": SH["M5"]}
     for k, v in eA.items():   # the cuts carry the shares of the strips above them
-        cuts("stage 3 emitter, a half", f"{k} array over the emitters", IEH * UP[k], k, v)
+        cuts("e3: stage 3 emitter, a half", f"{k} array over the emitters", IEH * UP[k], k, v)
     for m, w in WS.items():   # the four strips in parallel, each its share by width
-        line("stage 3 emitter strips, to a landing", f"{m} (its share of the four)", IEH / 2 * w / sum(WS.values()), m, w)
+        line("e3: stage 3 emitter strips, to a landing", f"{m} (its share of the four)", IEH / 2 * w / sum(WS.values()), m, w)
+    # each landing carries half a half's return (and the landing qb Qref's too) down to the seam
     for n, v in LCUTS.items():
+        i_l = IEH / 2 + (IREF if n == "qb" else 0.0)
+        lw = LAND[n][1] - LAND[n][0]
         for k, c in v.items():
-            cuts(f"emitter landing {n}", f"{k} array", IEH / 2 * UP[k], k, c)
-    cuts("Qref collector", "Via1 array", IREF, "V1", STACKS["xqref"][0]["V1"])
-    line("Qref collector", "Metal2 jog to its drop", IREF, "M2", 1.0)
-    cuts("Qref emitter (PCell's own)", "Via1 of the npn13G2 cell: not drawn here", IREF, "V1", 8)
-    line("Qref emitter", "Metal2 tab (the PCell's strip)", IREF, "M2", 1.555)
-    cuts("Qref emitter", "Via1 array to the strap", IREF, "V1", QE_CUTS)
-    line("Qref emitter", "Metal1 strap into the ground plane", IREF, "M1", 2.15)
-    # Qref's emitter: the PCell's Via1, its Via1 array and the Metal1 strap (2.15 um by about
-    # 3.5 um) to the plane, against a half's unit (its Vbe sees the difference times its current)
-    r_q = r_cuts("V1", 8) + r_cuts("V1", QE_CUTS) + r_line("M1", 3.5, 2.15)
-    lines.append(f"* Qref's emitter path {r_q:.2f} ohm, a stage-3 unit's {R_UNIT['emitter']:.2f} ohm "
-                 f"(a {(r_q - R_UNIT['emitter']) * IREF:.1f} mV Vbe difference at {IREF} mA a unit)")
+            cuts(f"e3: emitter landing {n}", f"{k} array", i_l * UP[k], k, c)
+        for m in ("M2", "M3", "M4", "M5"):   # four metals of the same width: a quarter each
+            line(f"e3: emitter landing {n}", f"{m}, down to the seam", i_l / 4, m, lw)
+            line(f"e3 to gnd: the seam under landing {n}", f"{m} (the level above's join)", i_l / 4, m, lw)
+    # Qref's emitter: on e3 (stage 3's return), to the landing qb
+    cuts("e3: Qref emitter (PCell's own)", "Via1 of the npn13G2 cell: not drawn here", IREF, "V1", 8)
+    cuts("e3: Qref emitter", "Via2 array to its Metal3 strip", IREF, "V2", QE["V2"])
+    line("e3: Qref emitter", "Metal3 strip on to the landing qb", IREF, "M3", QE["w"])
+    # the ground bar (gnd) under the landings: each half's return (the landing qb with Qref's)
+    # to the bar's end on its side, where the level above's ground goes on; its metals share
+    # the current by their sheet conductance; the cut arrays between them carry at most the
+    # shares of the metals under them (all of it entering on the top metal)
+    i_bar = IEH + IREF
+    g = {m: 1 / R_SH[m] for m in ("M1", "M2", "M3", "M4", "M5")}
+    for m, gm in g.items():
+        line("gnd: the ground bar, a half to its end", f"{m} ({BAR['h']:.2f} um tall)", i_bar * gm / sum(g.values()), m, BAR["h"])
+    for side, arr in BAR["cuts"].items():
+        if side == "middle":   # between the slots: by symmetry no half's return crosses it
+            continue
+        below = 0.0
+        for k, m in zip(("V1", "V2", "V3", "V4"), ("M1", "M2", "M3", "M4")):
+            below += g[m] / sum(g.values())
+            cuts(f"gnd: the ground bar, {side} piece", f"{k} array", i_bar * below, k, arr[k])
+    lines.append(f"* Qref's emitter is on e3, stage 3's return, and meets half B's at the landing qb: its own "
+                 f"path {r_q:.2f} ohm, a stage-3 unit's {R_UNIT['emitter']:.2f} ohm (a "
+                 f"{(r_q - R_UNIT['emitter']) * IREF:.2f} mV Vbe difference at {IREF} mA a unit, not in "
+                 "the netlist: there Qref sits on e3 behind re3, as every unit)")
     return RES, R_UNIT, BUDGET

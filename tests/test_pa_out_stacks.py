@@ -34,27 +34,92 @@ def test_density_rows_flag_over():
     assert [r[0] for r in over] == ["a", "c"]
 
 
+def drawing(c=None):
+    """A drawing's figures with round numbers: 90 cuts a Via1-4 array (0.1 ohm), 22 TopVia1."""
+    c = c or {"V1": 90, "V2": 90, "V3": 90, "V4": 90, "TV1": 22}
+    return {"STACKS": {"xq3a": (c, dict(c), {"V2": 90, "V3": 90, "V4": 90}),
+                       "xqref": ({"V1": 9}, {}, {"V2": 9})},
+            "YC": 4.6, "YCB": 4.6, "YT": 1.9, "HALF_C": [0.0, 20.0], "QX": 10.0, "NXH": 5,
+            "LAND": {"w": (-6.0, -4.0), "aq": (4.0, 6.0), "qb": (14.0, 16.0), "e": (24.0, 26.0)},
+            "YE": 0.8, "YE3": 0.6, "YL": 5.4,
+            "LCUTS": {k: {"V2": 90, "V3": 90, "V4": 90} for k in "w aq qb e".split()},
+            "ROW1": {"xq3a": 19}, "QE": {"V2": 9, "len": 1.5, "w": 1.2},
+            "BAR": {"h": 3.5, "cuts": {s: {"V1": 90, "V2": 90, "V3": 90, "V4": 90}
+                                       for s in ("west", "middle", "east")}},
+            "lines": []}
+
+
 def test_stage3_known_answer():
     st = load()
     st.ROWS.clear()
-    c = {"V1": 90, "V2": 90, "V3": 90, "V4": 90, "TV1": 22}     # 0.1 ohm a level, TV1 0.1
-    d = {"STACKS": {"xq3a": (c, dict(c), {"V2": 90, "V3": 90, "V4": 90}), "xqref": ({"V1": 9}, {}, {})},
-         "YC": 4.6, "YT": 1.9, "HALF_C": [0.0, 20.0], "QX": 10.0, "NXH": 5,
-         "LAND": {"w": (-6.0, -4.0), "aq": (4.0, 6.0), "qb": (14.0, 16.0), "e": (24.0, 26.0)},
-         "YE": 0.8, "YE3": 0.6, "LCUTS": {k: {"V2": 90, "V3": 90, "V4": 90} for k in "w aq qb e".split()},
-         "ROW1": {"xq3a": 19}, "QE_CUTS": 8, "lines": []}
+    d = drawing()
     res, unit, budget = st.stage3(d)
     bus = 0.018 * 10.0 / 2.7                       # the TopMetal1 bus, 10 um by 2.7 um
     assert res["pa3_rc"][0] == pytest.approx((0.5 + bus) / 2)
     assert res["pa3_rb"][0] == pytest.approx((0.5 + bus) / 2)
     assert unit["collector"] == pytest.approx(2.5)
     # emitter: the PCell's 40 Via1 (0.225) plus two ends of Metal2 (5 um by 1.6) against the
-    # Via2 arrays and Metal3 (5 um by 1.2)
+    # Via2 arrays and Metal3 (5 um by 1.2), each then down its landing: 4.6 um of four metals,
+    # 2 um wide (0.088 x 2.3 sq / 4)
     r2, r3 = 0.088 * 5 / 1.6, 0.1 + 0.1 + 0.088 * 5 / 1.2
-    end = 1 / (1 / r2 + 1 / r3)
+    end = 1 / (1 / r2 + 1 / r3) + 0.088 * 2.3 / 4
     assert res["pa3_re"][0] == pytest.approx((0.225 + end / 2) / 2)
     assert budget == {"pa3_rb": 0.3, "pa3_rc": 0.3, "pa3_re": 0.1}
     assert any(ln.startswith(".param pa3_rb=") for ln in d["lines"])
+    assert ".param pa_tc1=0.00353" in d["lines"]
+
+
+def test_base_bus_width_from_its_own_edge():
+    """The base bus is YCB - YT wide, the collector's YC - YT: a base bus twice as wide halves
+    the base's bus term and leaves the collector's."""
+    st = load()
+    d = drawing()
+    d["YCB"] = 1.9 + 5.4
+    r, _, _ = st.stage3_r(d)
+    bus = 0.018 * 10.0 / 2.7
+    assert r["pa3_rb"] == pytest.approx((0.5 + bus / 2) / 2)
+    assert r["pa3_rc"] == pytest.approx((0.5 + bus) / 2)
+
+
+def test_maximum_column():
+    """At the specification's maximum a Via1-4 cut is 20 ohm (not 9) and TopVia1 4 (not 2.2):
+    the base stack of 0.5 ohm at target (4 x 0.1 + 0.1) becomes 4 x 20/90 + 4/22."""
+    st = load()
+    r, _, _ = st.stage3_r(drawing(), "maximum")
+    bus = 0.021 * 10.0 / 2.7
+    assert r["pa3_rb"] == pytest.approx((4 * 20 / 90 + 4 / 22 + bus) / 2)
+    d = drawing()
+    st.stage3(d)
+    mx = [ln for ln in d["lines"] if ln.startswith(".param pa3_rb_max=")]
+    assert len(mx) == 1 and f"pa3_rb_max={r['pa3_rb']:.4f}" in mx[0]
+
+
+def test_qref_emitter_path():
+    """Qref's own emitter path: its 8 PCell Via1 (1.125), 9 Via2 (1.0) and 1.5 um of Metal3,
+    1.2 um wide (0.11)."""
+    st = load()
+    _, _, r_q = st.stage3_r(drawing())
+    assert r_q == pytest.approx(9 / 8 + 1.0 + 0.088 * 1.5 / 1.2)
+
+
+def test_return_rows_listed_and_over_flagged():
+    """Every segment of e3 and gnd is in the density table; a ground bar with too few cuts is
+    flagged, on the west and east pieces (the middle one carries no half's return)."""
+    st = load()
+    st.ROWS.clear()
+    st.stage3(drawing())
+    paths = {r[0] for r in st.ROWS}
+    assert any(p.startswith("e3: emitter landing") for p in paths)
+    assert any(p.startswith("e3 to gnd: the seam") for p in paths)
+    assert "gnd: the ground bar, a half to its end" in paths
+    assert "e3: Qref emitter" in paths
+    st.ROWS.clear()
+    d = drawing()
+    d["BAR"]["cuts"]["east"]["V4"] = 2
+    d["BAR"]["cuts"]["middle"]["V4"] = 2
+    st.stage3(d)
+    over = [r for r in st.ROWS if r[2] > r[4]]
+    assert [r[0] for r in over] == ["gnd: the ground bar, east piece"]
 
 
 def test_missing_figure_fails():
