@@ -251,7 +251,7 @@ def rppd(key, x, y, **over):
 
 
 # ======== the npn row ========
-YR = 204.0                      # row's device centre line
+YR = 205.25                     # row's device centre line (RTOP + YG2 + 0.7: the ground bar above the R_B array)
 RAIL = 106.9                    # ground rail under the mirror band
 X0 = 50.0
 YBUS = 3.45                     # collector and base TopMetal1 buses' centre lines, off YR
@@ -269,8 +269,8 @@ YC, YB1 = 4.6, 2.45              # the collector stack's outer edge and the base
 YCB = 5.4                        # the base stack's outer edge, off YR: 0.25 ohm at 27 C (0.3 at 85 C)
 YU, YT = 1.6, 1.9                # the upper plates' and the TopMetal1 buses' inner edges, off YR
 YE, YE3 = 0.8, 0.6               # the emitter strips' half heights: Metal2, Metal3-5
-YL = 5.4                         # the emitter landings' bottom, off YR
-YG2 = 9.11                       # the ground bar's bottom, off YR (3.5 um tall under the seam)
+YL = 7.0                         # the emitter landings' bottom, off YR (1.6 um under the base stack)
+YG2 = 10.51                      # the ground bar's bottom, off YR (3.3 um tall under the seam)
 ROW1 = {}                        # per device: the collector Via1 array's columns
 STACKS = {}                      # per device: {cut: count} of collector, base and emitter
 for key, x, ext in row:
@@ -304,9 +304,12 @@ for key, x, ext in row:
         box("Cont", k - 0.08, YR - 2.96, k + 0.08, YR - 2.8)
         k += 0.4
 XW, XE = X0, XDE + 3.35
-# the ground (gnd) under the row's south half, on which the lines return: Metal1 from the ring
-# strap down under the emitter landings (below) and on under the ground bar
-box("M1", XW - 1.2, YR - YG2, XE, YR - 2.68)
+# the ground (gnd) under the row's south half, on which the lines return: a Metal1 strip along
+# the ring's contacts, and Metal1 down to the ground bar (below) beyond the halves and Qref
+# only: none under the base stacks, whose capacitance to ground loads stage 3's input
+box("M1", XW - 1.2, YR - 3.1, XE, YR - 2.68)
+box("M1", XW - 1.2, YR - YG2, XA - 1.775 - 1.0, YR - 2.68)
+box("M1", XB + EXT + 1.775 + 1.0, YR - YG2, XE, YR - 2.68)
 # buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
 # substrate) over the stacks' TopVia1 arrays, 2.4 um apart (the base-collector coupling adds
 # to X2); the base bus runs on west to the R_B feed's riser
@@ -385,7 +388,7 @@ label("M5", "out", *X2C)
 # every unit is two pieces in series joined on Metal1 (0.7 um of poly gap between their heads,
 # for pSD.b):
 # R_B's at m3 (vb side 19 um, all joined on a Metal3 strap), R_ref's at mq (vb side 12.5 um)
-RTOP = YR - 10.0                      # top contacts' centre, under the ground bar
+RTOP = YR - YG2 - 0.74                # top contacts' centre, under the ground bar (194 um)
 HEAD = 1.56                           # piece to piece: two 0.43 um heads and their gap
 PIECES = {"b": ("xrb3a", "xrb3b"), "qb": ("xrrefa", "xrrefb"), "dummy": ("xrb3a", "xrb3b")}
 units = ["dummy"] + ["b"] * (N_RB // 2) + ["qb"] + ["b"] * (N_RB - N_RB // 2) + ["dummy"]
