@@ -13,8 +13,11 @@
 *   vccd          : decoupled collector-feed node; the VCC route to it is in stage3.spice
 *   vddio         : 3.3 V bias rail
 *   enb_hv        : high while off (VDDIO domain); enb_lv: high while off (VCC domain)
-*   gnd           : emitters and substrate
-.subckt pa_out in b c out e3 vb iref vccd vddio enb_hv enb_lv gnd
+*   gnd           : substrate, the mirror's and the MIMs' ground
+*   vcdc, irz, vbc: the damped decoupling's, Ccomp's and the VB decoupling's branch ends,
+*                   drawn apart from vccd, iref and vb; circuit/stage3.spice joins them
+*                   through each branch's drawn R and L (layout/pa_out_routes.spice)
+.subckt pa_out in b c out e3 vb iref vccd vddio enb_hv enb_lv gnd vcdc irz vbc
 
 * ---- stage-3 core ----
 * The stage-3 Gmax core: one common-emitter npn13G2 (Nx=10, 15 mA at design/bias.py's
@@ -157,18 +160,18 @@ xmcv gnd vg iref iref sg13_hv_pmos w=40u l=0.45u ng=4
 * at 314 MHz, slow_hot 98.7 deg at 172 MHz; |T| at 10 MHz 49 (fast_cold) to 13 (slow_hot).
 * At 1.5 mA per unit (loop bench, pa_out extracted, /tmp runs while sizing) the same sizes give
 * 55.6 deg at fast_cold, 73.7 at tt, 78.5 at slow_cold, 100.0 at slow_hot, 67.3 at fast_hot
-xrz iref xz gnd rppd w=4u l=4u b=0
+xrz irz xz gnd rppd w=4u l=4u b=0
 xcc xz gnd cap_cmim w=50u l=50u
 * VB decoupling: 10 um square MIM (150 fF), 8 ohm at 135 GHz at the base feeds' heads; small,
 * so that the VB pole (follower gm and base feeds against it) stays far above unity gain
-xcvb vb gnd cap_cmim w=10u l=10u
+xcvb vbc gnd cap_cmim w=10u l=10u
 *
 * VCC decoupling (R6). The VCC route (in circuit/stage3.spice) feeds vccd, the collector-feed
 * node of every match stub; vccd is held by 9.6 pF of MIM through a damping rppd of
 * about 5 ohm, the characteristic impedance of the rail's 0.2-0.25 nH feed against the
 * 14 pF that vccd carries in all (3 GHz), so the feed's resonance is damped, not sharpened.
 * damping: rppd 40 x 0.5 um, about 5 ohm
-xrdmp vccd vcd gnd rppd w=40u l=0.5u b=0
+xrdmp vcdc vcd gnd rppd w=40u l=0.5u b=0
 * decoupling: four 40 um square MIMs, 2.4 pF each (9.6 pF)
 xcd1 vcd gnd cap_cmim w=40u l=40u
 xcd2 vcd gnd cap_cmim w=40u l=40u

@@ -18,7 +18,17 @@ lb3 b1 b2 {pa3_lb}
 * the target figures at 27 C with the kit's parasitic-resistor coefficient (pa_tc1)
 rb3 b2 b {pa3_rb} tc1={pa_tc1}
 * the output stage core with the bias mirror and the VCC / VB decoupling
-xpa x2a b c x2b e3 vb iref vccd vddio enb_hv enb_lv gnd pa_out
+xpa x2a b c x2b e3 vb iref vccd vddio enb_hv enb_lv gnd vcdc irz vbc pa_out
+* the supply and bias branches' drawn paths (cut arrays, straps, tracks and their ground; the
+* generated include): the damped decoupling beside vccd, a 38 um loop; Ccomp from iref; the
+* VB decoupling from vb. Each join to its main net is this level's, over the gap where the
+* cell stops the branch (a TopMetal1 gap of 1.64 um, a Via2 array, a via stack)
+ldc vccd vcdl {pa_ldc}
+rdc vcdl vcdc {pa_rdc} tc1={pa_tc1}
+lcc iref ircl {pa_lcc}
+rcc ircl irz {pa_rcc} tc1={pa_tc1}
+lvbd vb vbdl {pa_lvbd}
+rvbd vbdl vbc {pa_rvbd} tc1={pa_tc1}
 * X3: collector-side line, shortened alike by the drawn collector route (lc3)
 * series resistance of the drawn collector path, then its route inductance
 rc3 c c2 {pa3_rc} tc1={pa_tc1}

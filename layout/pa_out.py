@@ -425,13 +425,14 @@ box("M3", rb[1][1][0] - 0.3, YM3 - 0.3, XM3 + 0.3, YM3 + 0.3)
 via(XM3, YM3, "M3", "M5")
 
 # ======== channel: one Metal3 track a net, from its first tap to its last ========
-NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "vcd", "xz", "qc", "qb", "vddio", "enb_hv"]
+NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "xz", "qc", "qb", "vddio", "enb_hv"]
 # the largest average current each net carries in the channel [mA]: IREF (Qref's collector,
 # and the clamps' while off or while VDDIO is missing) on iref, qc and gnd; the follower with
 # its supply (the stages' base currents at 2.0 mA a unit, the fixed sink) on vb, vsw, vddio
 NET_I = {"gnd": ST.IREF, "iref": ST.IREF, "qc": ST.IREF, "vb": 0.7, "vsw": 0.7, "vddio": 0.7,
-         "vg": 0.15, "vccd": 0.15, "vcd": 0.0, "xz": 0.0, "qb": 0.05, "enb_hv": 0.0}
+         "vg": 0.15, "vccd": 0.15, "xz": 0.0, "qb": 0.05, "enb_hv": 0.0}
 TW = {n: 1.4 if i > 1.0 else 0.5 for n, i in NET_I.items()}          # track widths
+TW["xz"] = 1.4          # Ccomp's track: its branch's resistance, not its current, sets it
 def wfor(i):
     """A drop's and its tap's width for i mA: Metal2 at 2 mA/um, Via2 at 0.4 mA a cut."""
     return 1.0 if i > 1.0 else 0.8 if i > 0.4 else 0.4
@@ -510,27 +511,48 @@ via(GX, t["s"][1], "M1", "M2")
 BTOP = 134.0                            # top of every device's terminals
 box("M1", 8.0, RAIL - 0.3, 60.0, RAIL + 0.3)   # ground rail of the band's substrate ties
 box("M5", 40.0, 102.0, 42.0, RAIL + 0.3)
-via(41.0, RAIL, "M1", "M5")
+RAIL_CUTS = stack(40.0, RAIL - 0.3, 42.0, RAIL + 0.3, "M1", "M5")   # the rail onto the MIM ground
 
 
 # (x, drain, gate, source) of each MOS, and (x, top, bottom, bottom drop's offset) of each rppd
 MOS_NETS = {"xmsw": (10.0, "vsw", "enb_hv", "vddio"), "xmd": (24.0, "vg", "vg", "vccd"),
             "xmc": (30.0, "iref", "vg", "qc"), "xmf": (38.0, "vsw", "iref", "vb"),
             "xmcl": (51.0, "iref", "enb_hv", "gnd"), "xmcv": (57.0, "gnd", "vg", "iref")}
-RES_I = {"xrd": 0.15, "xrs": 0.35, "xrz": 0.0, "xrdmp": 0.0}   # their DC currents [mA]
+RES_I = {"xrd": 0.15, "xrs": 0.35, "xrz": 0.0}   # their DC currents [mA]
 RES_NETS = {"xrd": (19.0, "vsw", "vg", 1.2), "xrs": (46.0, "vb", "gnd", 1.5),
-            "xrz": (67.0, "iref", "xz", 2.6), "xrdmp": (80.0, "vccd", "vcd", 20.8)}
+            "xrz": (67.0, "irz", "xz", 2.6)}
 for key, (x, *nets) in MOS_NETS.items():       # a PMOS's well is on its source
     wf = um(key, "w") / int(DEV[key][1]["ng"])
     t, _ = mos(key, x, BTOP - wf - 0.8, pmos=DEV[key][0].startswith("pmos"))
     for term, net in zip("dgs", nets):
         up(t[term], net, m1=term == "g" or not t["m2"], i=0.0 if term == "g" else MOS_I[key])
+PATH = {}   # the supply and bias branches: {name: [(what, ohm, um of route)]}
 for key, (x, tnet, bnet, off) in RES_NETS.items():
     w, l = um(key, "w"), um(key)
     b_, t_ = rppd(key, x, BTOP - l - 0.43)
-    up(t_, tnet, i=RES_I[key])
+    if tnet == "irz":
+        # Ccomp's branch (xrz, then xcc): its iref end on a Metal2 drop 1 um wide that stops
+        # under the iref track (the pin irz); the Via2 array onto the track is the level above's
+        for m in ("M1", "M2"):
+            box(m, t_[0] - 0.5, t_[1] - 0.205, t_[0] + 0.5, t_[1] + 0.205)
+        n1 = cut_array("V1", t_[0] - 0.5, t_[1] - 0.205, t_[0] + 0.5, t_[1] + 0.205)
+        drop(t_[0], t_[1], TY["iref"] + TW["iref"] / 2, "irz", 1.0)
+        TAPS["iref"].append(t_[0])
+        label("M2", "irz", t_[0], TY["iref"])
+        PATH["cc"] = [("xrz's iref end: Via1 array", ST.r_cuts("V1", n1), 0.0),
+                      ("its Metal2 drop to the iref track", ST.r_line("M2", TY["iref"] - t_[1], 1.0), TY["iref"] - t_[1]),
+                      ("the join onto the track (this level's Via2 array, as drawn under it)",
+                       ST.r_cuts("V2", 4), 0.0)]
+    else:
+        up(t_, tnet, i=RES_I[key])
     box("M1", b_[0] - w / 2 + 0.02, b_[1] - 0.15, b_[0] + off + 0.2, b_[1] + 0.15)
-    up((b_[0] + off, b_[1]), bnet, i=RES_I[key])
+    if bnet == "xz":
+        up((b_[0] + off, b_[1]), bnet, i=RES_I[key], w=1.0)
+        PATH["cc"] += [("xrz's xz end: Metal1, Via1 array, Metal2 drop, Via2 array", ST.r_cuts("V1", 2)
+                        + ST.r_line("M2", TY["xz"] - b_[1], 1.0) + ST.r_cuts("V2", 6), TY["xz"] - b_[1] + off)]
+        XZ0 = b_[0] + off
+    else:
+        up((b_[0] + off, b_[1]), bnet, i=RES_I[key])
 # Qref's ripple share xcrep: top plate vccd (TopMetal1 up to its track), bottom plate qb
 # (a Metal5 tab north of the plate, up on a Metal2 drop)
 CRX, CRY, CRS = QBX - 2.7, 118.0, um("xcrep")
@@ -539,8 +561,7 @@ box("TM1", CRX - 0.5, CRY + CRS - 0.5, CRX + 2.5, TY["vccd"] + 0.82)
 tap(CRX + 1.0, "vccd", "TM1")
 # the vccd pin on this TopMetal1: the VCC route lands here and carries stage 3's current on
 # to the match stubs' feeds (circuit/stage3.spice)
-label("TM1", "vccd", CRX + 1.0, TY["vccd"])
-ST.line("vccd pin", "TopMetal1 (stage 3's current)", ST.I3, "TM1", 3.0)
+# (the vccd pin is on the damped decoupling's pad, at the MIM band's south edge, below)
 box("M5", QBX - 0.31, CRY + CRS, QBX + 0.31, CRY + CRS + 1.7)
 via(QBX, CRY + CRS + 1.4, "M2", "M5")
 drop(QBX, CRY + CRS + 1.4, TY["qb"], "qb")
@@ -577,13 +598,91 @@ for x1, y1, x2, y2 in ((46.0, 30.0, 48.5, 50.0), (46.0, 72.0, 48.5, 92.0), (20.0
                        (62.0, 60.0, 72.0, 62.5), (88.0, 60.0, 92.5, 70.0), (141.0, 92.0, 146.5, 100.0),
                        (141.0, 95.0, 143.0, 107.5)):
     box("M5", x1, y1, x2, y2)          # the ground plane: the plates joined by strips
-# top plates up to the channel on TopMetal1
-for x, y0, net in ((30.0, 101.0, "vcd"), (100.0, 101.0, "xz"), (151.0, 101.0, "vb")):
-    box("TM1", x - 1.0, y0, x + 1.0, TY[net] + 0.82)
-    tap(x, net, "TM1")
-# the ground plane up to the gnd track
-box("M5", 141.0, 107.0, 143.0, TY["gnd"] + 0.5)
-tap(142.0, "gnd", "M5")
+
+
+def riser(x, net, y0, hi="TM1", w=2.0):
+    """A riser of metal hi, w wide, from y0 up to net's track, onto it through cut arrays on
+    every level (pads 3 um tall on the metals over the track); returns its resistance [ohm]."""
+    TAPS[net].append(x)
+    ty, tw = TY[net], TW[net]
+    box(hi, x - w / 2, y0, x + w / 2, ty + 1.5)
+    r = ST.r_line(hi, ty - y0, w)
+    for k, lo, up_ in zip(CUTS[2:], METALS[2:], METALS[3:]):   # Via3, Via4, TopVia1
+        if METALS.index(up_) > METALS.index(hi):
+            break
+        y1, y2 = (ty - tw / 2, ty + tw / 2) if lo == "M3" else (ty - 1.5, ty + 1.5)
+        if lo == "M3":   # the track under the whole riser
+            box("M3", x - w / 2, y1, x + w / 2, y2)
+        box(up_, x - w / 2, ty - 1.5, x + w / 2, ty + 1.5)
+        n = cut_array(k, x - w / 2, y1, x + w / 2, y2)
+        ST.cuts(f"{net}, a riser at x {x:.1f}", f"{k} array onto its track", NET_I[net], k, n)
+        r += ST.r_cuts(k, n)
+    return r
+
+
+# Ccomp's top plates (xz) up to its track, through cut arrays; the track from xrz's foot
+r_xz = riser(100.0, "xz", 101.0, w=2.6)
+PATH["cc"] += [("the xz track (Metal3, 1.4 um)", ST.r_line("M3", 100.0 - XZ0, TW["xz"]), 100.0 - XZ0),
+               ("the TopMetal1 riser to the plates, with its cut arrays", r_xz, TY["xz"] - 101.0 + 10.0)]
+# the VB decoupling's top plates up on TopMetal1 to the vb track, where the riser stops (the
+# pin vbc): the via stack onto the track is the level above's
+TAPS["vb"].append(151.0)
+box("TM1", 150.0, 101.0, 152.0, TY["vb"] + 1.5)
+label("TM1", "vbc", 151.0, TY["vb"])
+PATH["vbd"] = [("the TopMetal1 riser, 2 um wide", ST.r_line("TM1", TY["vb"] - 101.0, 2.0), TY["vb"] - 101.0 + 6.0),
+               ("the join onto the vb track (this level's Via3, Via4, TopVia1 arrays, as drawn "
+                "for xz)", ST.r_cuts("V3", 12) + ST.r_cuts("V4", 15) + ST.r_cuts("TV1", 6), 0.0)]
+# the ground plane (Metal5, the MIMs' bottom plates and their strips) up to the gnd track, a
+# Metal5 riser 2 um wide onto it through cut arrays
+box("M5", 141.0, 107.0, 143.0, TY["gnd"] + 0.7)
+for m in ("M3", "M4"):
+    box(m, 141.0, TY["gnd"] - 0.7, 143.0, TY["gnd"] + 0.7)
+TAPS["gnd"].append(142.0)
+r_gr = ST.r_line("M5", TY["gnd"] - 107.0, 2.0)
+for k in ("V3", "V4"):
+    n = cut_array(k, 141.0, TY["gnd"] - 0.7, 143.0, TY["gnd"] + 0.7)
+    ST.cuts("gnd, the MIM ground's riser", f"{k} array onto its track", NET_I["gnd"], k, n)
+    r_gr += ST.r_cuts(k, n)
+ST.line("gnd, the MIM ground's riser", "Metal5", NET_I["gnd"], "M5", 2.0)
+# the ground side of Ccomp and the VB decoupling: their bottom plates to that riser on Metal5
+PATH["cc"] += [("its bottom plates along the Metal5 strips to the gnd riser and onto the track", r_gr
+                + ST.r_line("M5", 30.0, 5.0), 30.0 + TY["gnd"] - 107.0)]
+PATH["vbd"] += [("its bottom plates to the gnd riser and onto the track", r_gr + ST.r_line("M5", 8.0, 5.0),
+                 8.0 + TY["gnd"] - 107.0)]
+
+# ---- the damped decoupling (R6) beside vccd, at the MIM band's south edge ----
+# the damping rppd (40 um wide) along the lower-west MIM's south edge: its north end (vcd) on a
+# strap of Metal1-TopMetal1 with cut arrays on every level, TopMetal1 on north over the MIM's
+# bottom plate onto its top plate; its south end on a like strap (the pin vcdc), and the vccd
+# pin on a TopMetal1 pad 1.64 um south of it (TM1.b): the join of vcdc to vccd across that gap
+# is the level above's, and a Metal5 tab of the MIM ground beside them (gnd) closes the loop
+DX1, DX2 = 6.5, 45.5                  # the straps' span (the rppd's 40 um at x 6)
+YRD = 16.9                            # the rppd's body foot
+rb_, rt_ = rppd("xrdmp", 6.0, YRD)
+n_vcd = stack(DX1, rt_[1] - 0.25, DX2, 18.8, "M1", "TM1")           # 0.6 um off the MIM's Metal5 (M5.f)
+box("TM1", DX1, rt_[1] - 0.25, DX2, 22.5)                           # onto the MIM's top plate
+YVC = rb_[1] - 2.47                   # the vcdc strap's south edge; its TopMetal1 1.64 um off vcd's
+n_vcdc = stack(DX1, YVC, DX2, rb_[1] + 0.25, "M1", "M5")
+box("TM1", DX1, YVC, DX2, rt_[1] - 0.25 - 1.64)
+n_vcdc["TV1"] = cut_array("TV1", DX1, YVC, DX2, rt_[1] - 0.25 - 1.64)
+label("TM1", "vcdc", (DX1 + DX2) / 2, YVC + 0.6)
+YVP = YVC - 1.64                      # the vccd pad's north edge
+box("TM1", DX1, YVP - 2.5, DX2, YVP)
+label("TM1", "vccd", (DX1 + DX2) / 2, YVP - 1.25)
+ST.line("vccd pin", "TopMetal1 pad (stage 3's current)", ST.I3, "TM1", DX2 - DX1)
+box("M5", 46.0, YVP - 2.5, 48.0, 20.0)                              # the gnd tab
+label("M5", "gnd", 47.0, YVP - 1.25)
+# vccd on to the channel for the mirror's and the injections' bias: a TopMetal1 riser at the
+# cell's west edge (their currents are under 0.2 mA)
+box("TM1", 2.0, YVP - 2.5, DX1, YVP)
+box("TM1", 2.0, YVP - 2.5, 4.0, TY["vccd"] + 0.82)
+tap(3.0, "vccd", "TM1")
+L_DC = (22.5 - (YVP - 1.25)) + (47.0 - (DX1 + DX2) / 2) + (20.0 - (YVP - 1.25))
+PATH["dc"] = [("the vcdc strap (Metal1-TopMetal1 cut arrays)", ST.r_stack(n_vcdc), 0.0),
+              ("the vcd strap and TopMetal1 onto the top plate", ST.r_stack(n_vcd), 0.0),
+              ("the bottom plates (Metal5) to the gnd tab", ST.r_line("M5", 47.0 - (DX1 + DX2) / 2, 20.0), 0.0),
+              ("the loop: the vccd pad to the top plate, and back on the bottom plate to the gnd tab",
+               0.0, L_DC)]
 
 # the tracks, the ports' labels at their west ends
 for n, xs in TAPS.items():
@@ -627,6 +726,19 @@ for k, (um, par, what) in ROUTES.items():
     lines.append(f"* {k}: {what}; {um:.2f} um" + (f", {par} in parallel" if par > 1 else ""))
 lines.append(".param " + " ".join(f"{k}={PH_PER_UM * um / par * 1e-12:.4e}"
                                   for k, (um, par, _) in ROUTES.items()))
+# ---- the supply and bias branches' R and L, for circuit/stage3.spice (between pa_out's pins) ----
+BRANCH = {"dc": ("pa_rdc", "pa_ldc", "the damped decoupling, vccd to vcdc (xrdmp, xcd1-4 and their ground)"),
+          "cc": ("pa_rcc", "pa_lcc", "Ccomp's branch, iref to irz (xrz, xcc and their ground)"),
+          "vbd": ("pa_rvbd", "pa_lvbd", "the VB decoupling, vb to vbc (xcvb and its ground)")}
+lines.append("* Supply and bias branches, drawn with cut arrays and straps; circuit/stage3.spice puts each "
+             f"one's R and L between the pins named (R at the target figures, L at {PH_PER_UM} pH/um of route):")
+for k, (rn, ln_, what) in BRANCH.items():
+    rr, ll = sum(p_[1] for p_ in PATH[k]), sum(p_[2] for p_ in PATH[k])
+    lines.append(f"* {rn}, {ln_}: {what}; " + "; ".join(f"{w} {r_:.2f} ohm" + (f", {l_:.1f} um" if l_ else "")
+                                                         for w, r_, l_ in PATH[k]))
+    PATH[k] = (rr, ll)
+lines.append(".param " + " ".join(f"{BRANCH[k][0]}={rr:.4f} {BRANCH[k][1]}={PH_PER_UM * ll * 1e-12:.4e}"
+                                  for k, (rr, ll) in PATH.items()))
 # ---- stage 3's series resistance and every path's current density (layout/pa_out_stacks.py) ----
 RES, R_UNIT, BUDGET = ST.stage3(globals())
 over = ST.table()
