@@ -99,17 +99,31 @@ review: layout model
 	signoff sim review/review.toml thermal --corner slow_hot
 	signoff sim review/review.toml sparam --corner tt
 	signoff sim review/review.toml sparam --corner tt --at pa3_lb=32e-12
-	$(MAKE) review-stacks
+	$(MAKE) review-stacks review-supply
 
 # S21 at slow_hot with stage 3's drawn stack and route resistances (pa3_rb, pa3_rc, pa3_re in
 # the generated include), with them set to a micro-ohm (zero stops ngspice), and with the base
-# stack's doubled: the budget predicts the move (doc/design_review.rst, W4)
-RB_DRAWN = $(shell sed -n 's/.*pa3_rb=\([0-9.e+-]*\).*/\1/p' layout/pa_out_routes.spice)
-.PHONY: review-stacks
+# stack's doubled: the budget predicts the move (doc/design_review.rst, W4). Then the drawn
+# emitter return's inductance stepped to 5 pH in all (pa3_le plus the 0.042 pH of the seams in
+# circuit/stage3.spice; F1), and S21 and OP1dB with stage 3's paths at the process
+# specification's maximum figures (the include's *_max, with the same TC1 at 85 C; F2).
+route = $(shell sed -n 's/.* $(1)=\([0-9.e+-]*\).*/\1/p' layout/pa_out_routes.spice)
+RB_DRAWN = $(call route,pa3_rb)
+AT_MAX = --at pa3_rb=$(call route,pa3_rb_max) --at pa3_rc=$(call route,pa3_rc_max) --at pa3_re=$(call route,pa3_re_max)
+.PHONY: review-stacks review-supply
 review-stacks: layout model
 	signoff sim review/review.toml sparam --corner slow_hot --samples 0
 	signoff sim review/review.toml sparam --corner slow_hot --samples 0 --at pa3_rb=1e-6 --at pa3_rc=1e-6 --at pa3_re=1e-6
 	signoff sim review/review.toml sparam --corner slow_hot --samples 0 --at pa3_rb=$$(echo "2 * $(RB_DRAWN)" | bc -l)
+	signoff sim review/review.toml sparam --corner slow_hot --samples 0 --at pa3_le=4.958e-12
+	signoff sim review/review.toml sparam --corner slow_hot --samples 0 $(AT_MAX)
+	signoff sim review/review.toml p1db --corner slow_hot --samples 0 $(AT_MAX)
+
+# The damped decoupling's loop inductance (pa_ldc in the generated include) doubled at fast_cold:
+# the kick and K (k_min of the sparam bench) must stay met (F4)
+review-supply: layout model
+	signoff sim review/review.toml kick --corner fast_cold --at pa_ldc=$$(awk "BEGIN { print 2 * $(call route,pa_ldc) }")
+	signoff sim review/review.toml sparam --corner fast_cold --samples 0 --at pa_ldc=$$(awk "BEGIN { print 2 * $(call route,pa_ldc) }")
 
 # One corner after another, one bench at a time; the record of each run is in doc/design_review.rst.
 CROSSINGS := slow_cold x_fast_hot_low x_rc_slow_dev_fast x_rc_fast_dev_slow

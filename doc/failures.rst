@@ -699,3 +699,46 @@ The lock check failed on two new locked files
   without equal copies in the project every configuration's lock check failed
   (``SIGNOFF FAIL pa_out``, lock: 2 of 4 locked files missing). Fix: the lock copied again;
   the differential version they hold is on signoff/pending (algem_d, pa_out_d).
+
+The emitter return's first ground bar doubled stage 3's base-to-ground capacitance
+  Cause: the return drawn down the four landings onto a Metal1-5 ground bar 0.21 um under
+  them, with the Metal1 ground kept under the base stacks (grown 0.8 um for their resistance
+  at 85 C) and the bar 0.21 um from them: b to gnd 36.7 fF against 15.1, b to e3 12.9 fF
+  against 10.7, e3 to gnd 19.9 fF against 10.0 (``signoff extract signoff/pa_out.toml
+  pa_out`` at cd8b2d5); S21 at slow_hot 9.396 dB before a refit, against 10.29 dB (``signoff
+  sim signoff/algem.toml sparam --corner slow_hot``, pa_out extracted). Fix: no Metal1 under
+  the base stacks (a strip along the ring's contacts, and Metal1 beyond the halves only), the
+  landings on to 7.0 um and the bar 1.6 um under the base stacks: b to gnd 19.7 fF, b to e3
+  13.3 fF; 10.018 dB before the refit, the same bench.
+
+The base stack over its budget at 85 C
+  Cause: the include held the process specification's target figures at 27 C for every corner;
+  with the kit's parasitic-resistor TC1 (3.53e-3 per K) the base stack's 0.273 ohm is 0.329 ohm
+  at 85 C, over its 0.3 ohm. Fix: the base stack's Metal2-5 plates and TopVia1 array to 5.4 um
+  off the row (the collector's stay at 4.6 um) and the base bus as wide: 0.217 ohm at 27 C,
+  0.262 ohm at 85 C; the include's resistors carry the TC1 (layout/pa_out_routes.spice).
+
+The emitter return over its 0.1 ohm aim (open)
+  Cause: the npn13G2 cell's own emitter Via1 (8 a unit, 0.113 ohm for the ten units) is over
+  the aim alone; the strips, the landings and their descent to the seam add 0.075 ohm: 0.188
+  ohm at 27 C, 0.227 ohm at 85 C. Fix: not made; on signoff/pending (pa_out_emitter_r).
+
+The damped decoupling's straps broke three spacing rules
+  Cause: drawn beside the vccd pin, the rppd's two straps (each Metal1 to TopMetal1) sat 0.56 um
+  apart on TopMetal1 across its 0.5 um length (TM1.b: 1.64 um); the vcd strap's Metal5 came
+  0.21 um from the MIM's bottom plate, which is wider than 5 um (M5.f: 0.6 um); Ccomp's riser
+  put Via3 cuts past the end of its track (V3.c1). Fix: the vcdc strap's TopMetal1 stops 1.64 um
+  short of vcd's (its TopVia1 array under that part only), the rppd 0.5 um further south, and
+  the track drawn under the whole riser.
+
+The embedding refitted on the redrawn cell gave less S21
+  Cause: ``make design`` on the redrawn pa_out (emitter return 2.80 pH, its extracted
+  capacitances) moved design/gmax.py's closest point for core 3 from X3 30 ohm, 23 deg to
+  X3 90 ohm, 9.2 deg (the z0 bound; shortfall 4.07 dB rms) and X2 from 2.49 to 2.31 um; the
+  matches refitted on it reached 10.05 dB least S21 at slow_hot in match.py's cascade and
+  9.917 dB in the sparam bench (``signoff sim signoff/algem.toml sparam --corner slow_hot``,
+  pa_out extracted), under the 10 dB row. Fix: the embedding of the earlier drawing kept
+  (design/gmax_values.spice as at ea12b85) and the matches alone refitted on the redrawn
+  extraction (``python3 design/match.py --cells ...,build/extracted/pa_out.spice``, from the
+  values at ea12b85): 10.20 dB in the cascade, 10.047 dB in the sparam bench. A second pass
+  from those values ended at the same 10.20 dB.

@@ -100,9 +100,9 @@ def stage3_r(d, fig="target"):
     the half's stack in series, then the TopMetal1 bus from the half's centroid to the pin over
     Qref. Emitter: the PCell's own Via1 (8 a unit, emitter to the Metal2 strip: Magic's C-only
     extraction and the device card see neither), then to each landing on the Metal2 strip, in
-    parallel with the way up the half's Via2 array, along Metal3 and down the landing's Via2
-    array (Metal4-5 only lower it further: not counted), then down the landing's Metal2-5 to
-    the seam over the ground bar."""
+    parallel with the way up the half's Via2 array, along the Metal3-5 strips (a ladder through
+    their Via3 and Via4 arrays) and down the landing's Via2 array, then down the landing's
+    Metal2-5 to the seam over the ground bar."""
     STACKS, YC, YCB, YT, HALF_C, QX, NXH = (d[k] for k in ("STACKS", "YC", "YCB", "YT", "HALF_C", "QX", "NXH"))
     LAND, YE, YE3, YL, LCUTS, QE = (d[k] for k in ("LAND", "YE", "YE3", "YL", "LCUTS", "QE"))
     cA, bA, eA = STACKS["xq3a"]
@@ -114,7 +114,13 @@ def stage3_r(d, fig="target"):
         l_end = abs(HALF_C[0] - sum(LAND[n]) / 2)
         lw = LAND[n][1] - LAND[n][0]
         r2 = r_line("M2", l_end, 2 * YE, fig)
-        r3 = r_cuts("V2", eA["V2"], fig) + r_cuts("V2", LCUTS[n]["V2"], fig) + r_line("M3", l_end, 2 * YE3, fig)
+        # the upper strips as a ladder from the top: Metal5 in parallel with Metal4 through its
+        # Via4 arrays (over the half and in the landing), that in parallel with Metal3 through
+        # the Via3 arrays, and the whole reached through the Via2 arrays
+        z = r_line("M5", l_end, 2 * YE3, fig)
+        for m, k in (("M4", "V4"), ("M3", "V3")):
+            z = r_par(r_line(m, l_end, 2 * YE3, fig), r_cuts(k, eA[k], fig) + z + r_cuts(k, LCUTS[n][k], fig))
+        r3 = r_cuts("V2", eA["V2"], fig) + z + r_cuts("V2", LCUTS[n]["V2"], fig)
         down = r_par(*(r_line(m, YL - YE, lw, fig) for m in ("M2", "M3", "M4", "M5")))
         ends.append(r_par(r2, r3) + down)
     r_e_half = r_cuts("V1", 8 * NXH, fig) + r_par(*ends)

@@ -59,9 +59,12 @@ def test_stage3_known_answer():
     assert res["pa3_rb"][0] == pytest.approx((0.5 + bus) / 2)
     assert unit["collector"] == pytest.approx(2.5)
     # emitter: the PCell's 40 Via1 (0.225) plus two ends of Metal2 (5 um by 1.6) against the
-    # Via2 arrays and Metal3 (5 um by 1.2), each then down its landing: 4.6 um of four metals,
-    # 2 um wide (0.088 x 2.3 sq / 4)
-    r2, r3 = 0.088 * 5 / 1.6, 0.1 + 0.1 + 0.088 * 5 / 1.2
+    # Via2 arrays and the Metal3-5 ladder (each strip 5 um by 1.2, 0.2 ohm of cuts a rung),
+    # each then down its landing: 4.6 um of four metals, 2 um wide (0.088 x 2.3 sq / 4)
+    s = 0.088 * 5 / 1.2
+    z4 = 1 / (1 / s + 1 / (0.2 + s))
+    z3 = 1 / (1 / s + 1 / (0.2 + z4))
+    r2, r3 = 0.088 * 5 / 1.6, 0.1 + z3 + 0.1
     end = 1 / (1 / r2 + 1 / r3) + 0.088 * 2.3 / 4
     assert res["pa3_re"][0] == pytest.approx((0.225 + end / 2) / 2)
     assert budget == {"pa3_rb": 0.3, "pa3_rc": 0.3, "pa3_re": 0.1}
