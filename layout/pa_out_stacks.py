@@ -144,7 +144,7 @@ def stage3(d):
     r_max, unit_max, _ = stage3_r(d, "maximum")
     WHAT = {"pa3_rb": "base: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus",
             "pa3_rc": "collector: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus",
-            "pa3_re": "emitter: the PCell's Via1, the Metal2-3 strips and Via2 arrays to the "
+            "pa3_re": "emitter: the PCell's Via1, the Metal2 strip and the Metal3-5 ladder to the "
                       "landings, down the landings' Metal2-5 to the seams over the ground bar"}
     RES = {k: (v, WHAT[k]) for k, v in r.items()}
     BUDGET = {"pa3_rb": 0.3, "pa3_rc": 0.3, "pa3_re": 0.1}
