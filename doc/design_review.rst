@@ -554,7 +554,7 @@ signoff/algem.toml``.
    * - F2
      - The include's resistors carry the kit's parasitic-resistor TC1 (Rparasitic in
        resistors_mod.lib: TC1 = 3.53e-3 per K, checked there; pa_tc1 in the include, on rb3,
-       rc3, re3 and every branch resistor of circuit/stage3.spice). The base stack redrawn
+       rc3, re3, the seams and the three branches in circuit/stage3.spice). The base stack redrawn
        (Metal2-5 plates and TopVia1 array to 5.4 um off the row, the base bus as wide): 0.217
        ohm at 27 C, 0.262 ohm at 85 C (budget 0.3 at 85 C); the collector 0.242 / 0.291 ohm.
        The include also holds the process specification's maximum column (pa3_rb_max 0.440,

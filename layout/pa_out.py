@@ -3,21 +3,24 @@
 #
 # Run from the project's root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_out.py -rd out=build/gds
-# It writes OUT/pa_out.gds and layout/pa_out_routes.spice (the route inductances and the
-# stacks' series resistance, generated), prints every DC path's current against the kit's
-# limits (layout/pa_out_stacks.py; no GDS while a drawn path is over) and each device pair's
-# centre spacing for the thermal review.
+# It writes OUT/pa_out.gds and layout/pa_out_routes.spice (the route inductances, the stacks'
+# series resistance with the kit's parasitic TC1 and the process specification's maximum
+# figures, and the supply and bias branches' R and L, generated), prints every DC path's
+# current against the kit's limits (layout/pa_out_stacks.py; no GDS while a drawn path is
+# over) and each device pair's centre spacing for the thermal review.
 #
 # Devices are IHP's PCells (library SG13_dev), one at a time, sizes from DEV below, which
-# mirrors cells/pa_out.spice. Floor plan, bottom to top: the MIM band (VCC decoupling, Ccomp,
-# VB decoupling, bottom plates on one Metal5 ground plane); the mirror band (hv MOS and the
+# mirrors cells/pa_out.spice. Floor plan, bottom to top: the damped VCC decoupling's rppd and
+# pins (vccd, vcdc, a gnd tab) on the south edge; the MIM band (VCC decoupling, Ccomp, VB
+# decoupling, bottom plates on one Metal5 ground plane); the mirror band (hv MOS and the
 # single rppds, terminals up; Qref's ripple share xcrep and stage 3's cold injection xri3,
 # xci3); the channel (one Metal3 track a net, Metal2 drops); the rppd array (R_B units with
-# R_ref in the middle, a dummy at each end, every unit two pieces in series); the npn row (dummy, half A,
-# Qref, half B, dummy, one orientation, the same metal to Metal3 over all five) under its
-# collector bus (TopMetal1, north) and base bus (TopMetal1, south), which span the halves and
-# Qref, with the emitter strips (Metal2-5) between them running to four landings over the
-# row's Metal1 ground plane (the GND pin); X2 north of the row. Pins are labels on metal.
+# R_ref in the middle, a dummy at each end, every unit two pieces in series); the ground bar
+# (gnd, Metal1-5); the npn row (dummy, half A, Qref, half B, dummy, one orientation, the same
+# metal to Metal3 over all five) under its collector bus (TopMetal1, north) and base bus
+# (TopMetal1, south), which span the halves and Qref, with the emitter strips (Metal2-5)
+# between them running to four landings that go down to seams over the ground bar (e3, with
+# Qref's emitter); X2 north of the row. Pins are labels on metal.
 import os
 import sys
 import pya

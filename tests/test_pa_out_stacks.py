@@ -131,3 +131,35 @@ def test_missing_figure_fails():
         st.r_cuts("V9", 4)
     with pytest.raises(KeyError):
         st.stage3({"STACKS": {}})
+
+
+def route_params(text):
+    """The generated include's .param values by name; a value that is not a plain number fails
+    (design/gmax_device.py reads them as numbers)."""
+    vals = {}
+    for ln in text.splitlines():
+        if ln.lower().startswith(".param"):
+            for item in ln.split()[1:]:
+                name, _, val = item.partition("=")
+                vals[name] = float(val)
+    return vals
+
+
+def test_generated_include_holds_every_figure():
+    """layout/pa_out_routes.spice (written by `make layout`): stage 3's paths at target and at
+    the maximum (each maximum over its target), the TC1, the three branches' R and L, the
+    return within its 3.5 pH budget."""
+    path = os.path.join(ROOT, "layout", "pa_out_routes.spice")
+    v = route_params(open(path).read())
+    for k in ("pa3_rb", "pa3_rc", "pa3_re"):
+        assert v[f"{k}_max"] > v[k] > 0
+    assert v["pa_tc1"] == pytest.approx(3.53e-3)
+    for k in ("pa_rdc", "pa_ldc", "pa_rcc", "pa_lcc", "pa_rvbd", "pa_lvbd"):
+        assert v[k] > 0
+    assert v["pa3_le"] + 0.042e-12 <= 3.5e-12
+    assert v["pa_ldc"] < 50 * 0.8e-12            # the decoupling loop under about 50 um
+
+
+def test_garbled_include_fails():
+    with pytest.raises(ValueError):
+        route_params(".param pa3_rb=0.2x pa3_rc=0.24")
