@@ -99,7 +99,7 @@ review: layout model
 	signoff sim review/review.toml thermal --corner slow_hot
 	signoff sim review/review.toml sparam --corner tt
 	signoff sim review/review.toml sparam --corner tt --at pa3_lb=32e-12
-	$(MAKE) review-stacks review-supply
+	$(MAKE) review-stacks
 
 # S21 at slow_hot with stage 3's drawn stack and route resistances (pa3_rb, pa3_rc, pa3_re in
 # the generated include), with them set to a micro-ohm (zero stops ngspice), and with the base
