@@ -742,3 +742,10 @@ The embedding refitted on the redrawn cell gave less S21
   extraction (``python3 design/match.py --cells ...,build/extracted/pa_out.spice``, from the
   values at ea12b85): 10.20 dB in the cascade, 10.047 dB in the sparam bench. A second pass
   from those values ended at the same 10.20 dB.
+
+Trials on the redrawn pa_out that were not kept
+  The matches fitted with ``--prefit`` (each network alone first, fixed-seed starts) on the
+  redrawn extraction: 9.53 dB least S21 at slow_hot in match.py's cascade, against 10.20 dB from
+  the earlier values. The base stack's extension drawn on Metal5 and TopMetal1 only (its
+  Metal2-4 plates back at 4.6 um): b to gnd 19.3 fF and b to e3 12.9 fF against 19.7 and 13.3,
+  for 0.247 ohm at 27 C (0.298 at 85 C, at the budget) against 0.217 ohm: not kept.
