@@ -584,7 +584,9 @@ signoff/algem.toml``.
      - ``make review-supply`` at 089691e: kick and sparam at fast_cold with the decoupling
        loop's inductance doubled (``--at pa_ldc=6.5568e-11``); the rows' own runs below.
      - kick growth 0.2167 (row at most 1; 0.1552 as drawn); k_min 28.568 (28.574 as drawn),
-       S21 23.529 dB (23.573 as drawn).
+       S21 23.529 dB (23.573 as drawn). Open: the vccd pin is now about 190 um from the row
+       (55 um before), while the match stubs' routes to it are still the match files'
+       estimate of 50 um (signoff/pending: pa_out_vccd_route).
 
 Rows with pa_out redrawn and extracted (at 089691e, ``signoff sim signoff/algem.toml BENCH
 --corner CORNER --samples 0``; the matches refitted on the redrawn extraction, the embedding of
