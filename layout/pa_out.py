@@ -578,12 +578,7 @@ place("xci3", CIX, CIY)
 box("TM1", b_[0] - 0.82, b_[1] - 0.82, CIX + 1.0, b_[1] + 0.82)
 box("M5", XM3 - 0.5, CIY + CIS, XM3 + 0.5, YM3 + 0.5)
 
-# ======== MIM band: bottom plates on one Metal5 ground plane ========
-for cx, cy in ((6.0, 20.0), (48.0, 20.0), (6.0, 62.0), (48.0, 62.0)):
-    place("xcd", cx, cy)
-for x1, y1, x2, y2 in ((45.0, 25.0, 49.0, 55.0), (25.0, 59.0, 35.0, 63.0), (67.0, 59.0, 77.0, 63.0),
-                       (45.0, 67.0, 49.0, 97.0)):
-    box("TM1", x1, y1, x2, y2)               # vcd: the four top plates joined
+# ======== MIM band (Ccomp, VB decoupling): bottom plates on one Metal5 ground plane ========
 
 
 def mim_array(key, x, y, n=2):
@@ -597,10 +592,8 @@ def mim_array(key, x, y, n=2):
 
 mim_array("xcc", 92.0, 52.0)
 mim_array("xcvb", 146.0, 92.0)
-for x1, y1, x2, y2 in ((46.0, 30.0, 48.5, 50.0), (46.0, 72.0, 48.5, 92.0), (20.0, 60.0, 30.0, 62.5),
-                       (62.0, 60.0, 72.0, 62.5), (88.0, 60.0, 92.5, 70.0), (141.0, 92.0, 146.5, 100.0),
-                       (141.0, 95.0, 143.0, 107.5)):
-    box("M5", x1, y1, x2, y2)          # the ground plane: the plates joined by strips
+for x1, y1, x2, y2 in ((40.0, 100.0, 92.5, 102.5), (141.0, 92.0, 146.5, 100.0), (141.0, 95.0, 143.0, 107.5)):
+    box("M5", x1, y1, x2, y2)          # the ground plane: the rail's riser and the plates joined by strips
 
 
 def riser(x, net, y0, hi="TM1", w=2.0):
@@ -653,38 +646,49 @@ PATH["cc"] += [("its bottom plates along the Metal5 strips to the gnd riser and 
 PATH["vbd"] += [("its bottom plates to the gnd riser and onto the track", r_gr + ST.r_line("M5", 8.0, 5.0),
                  8.0 + TY["gnd"] - 107.0)]
 
-# ---- the damped decoupling (R6) beside vccd, at the MIM band's south edge ----
-# the damping rppd (40 um wide) along the lower-west MIM's south edge: its north end (vcd) on a
-# strap of Metal1-TopMetal1 with cut arrays on every level, TopMetal1 on north over the MIM's
-# bottom plate onto its top plate; its south end on a like strap (the pin vcdc), and the vccd
-# pin on a TopMetal1 pad 1.64 um south of it (TM1.b): the join of vcdc to vccd across that gap
-# is the level above's, and a Metal5 tab of the MIM ground beside them (gnd) closes the loop
-DX1, DX2 = 6.5, 45.5                  # the straps' span (the rppd's 40 um at x 6)
-YRD = 16.9                            # the rppd's body foot
-rb_, rt_ = rppd("xrdmp", 6.0, YRD)
-n_vcd = stack(DX1, rt_[1] - 0.25, DX2, 18.8, "M1", "TM1")           # 0.6 um off the MIM's Metal5 (M5.f)
-box("TM1", DX1, rt_[1] - 0.25, DX2, 22.5)                           # onto the MIM's top plate
-YVC = rb_[1] - 2.47                   # the vcdc strap's south edge; its TopMetal1 1.64 um off vcd's
-n_vcdc = stack(DX1, YVC, DX2, rb_[1] + 0.25, "M1", "M5")
-box("TM1", DX1, YVC, DX2, rt_[1] - 0.25 - 1.64)
-n_vcdc["TV1"] = cut_array("TV1", DX1, YVC, DX2, rt_[1] - 0.25 - 1.64)
-label("TM1", "vcdc", (DX1 + DX2) / 2, YVC + 0.6)
-YVP = YVC - 1.64                      # the vccd pad's north edge
-box("TM1", DX1, YVP - 2.5, DX2, YVP)
-label("TM1", "vccd", (DX1 + DX2) / 2, YVP - 1.25)
-ST.line("vccd pin", "TopMetal1 pad (stage 3's current)", ST.I3, "TM1", DX2 - DX1)
-box("M5", 46.0, YVP - 2.5, 48.0, 20.0)                              # the gnd tab
-label("M5", "gnd", 47.0, YVP - 1.25)
-# vccd on to the channel for the mirror's and the injections' bias: a TopMetal1 riser at the
-# cell's west edge (their currents are under 0.2 mA)
-box("TM1", 2.0, YVP - 2.5, DX1, YVP)
-box("TM1", 2.0, YVP - 2.5, 4.0, TY["vccd"] + 0.82)
-tap(3.0, "vccd", "TM1")
-L_DC = (22.5 - (YVP - 1.25)) + (47.0 - (DX1 + DX2) / 2) + (20.0 - (YVP - 1.25))
+# ---- the damped decoupling (R6) beside vccd, east of the npn row ----
+# four 40 um MIMs (2 x 2, bottom plates on one Metal5 plane, top plates joined on TopMetal1)
+# east of the row; the damping rppd (40 um wide, turned upright) along the west MIMs' edge:
+# its east end (vcd) on a strap of Metal1-TopMetal1 with cut arrays on every level, TopMetal1
+# on east over the bottom plate onto the top plates; its west end on a like strap (the pin
+# vcdc), and the vccd pin on a TopMetal1 pad 1.64 um west of it (TM1.b): the join of vcdc to
+# vccd across that gap is the level above's. Under the vccd pad a Metal5 gnd plate, joined to
+# the MIMs' plane and to the ground bar's east end by a Metal5 strap, closes the loop.
+MX, MY = 112.5, 176.0                 # the lower-west MIM's corner (over the m3 strap's end)
+for i_ in range(2):
+    for j_ in range(2):
+        place("xcd", MX + 42.0 * i_, MY + 42.0 * j_)
+box("M5", MX - 0.6, MY - 0.6, MX + 82.6, MY + 82.6)                  # the plates as one plane
+for x1, y1, x2, y2 in ((MX + 13.0, MY + 34.0, MX + 23.0, MY + 48.0), (MX + 55.0, MY + 34.0, MX + 65.0, MY + 48.0),
+                       (MX + 36.0, MY + 14.0, MX + 46.0, MY + 24.0), (MX + 36.0, MY + 56.0, MX + 46.0, MY + 66.0)):
+    box("TM1", x1, y1, x2, y2)               # vcd: the four top plates joined
+RX, RY = 109.6, 199.0                 # the rppd's turned origin: its body x RX-0.5..RX, y RY..RY+40
+c_ = ly.create_cell("rppd", "SG13_dev", {k: str(v) for k, v in DEV["xrdmp"][1].items()})
+top.insert(pya.DCellInstArray(c_.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(RX, RY))))
+XE_, XW_ = RX + 0.28, RX - 0.78       # its east (vcd) and west (vcdc) contact rows
+n_vcd = stack(XE_ - 0.25, RY, MX - 0.6 - 0.65, RY + 40.0, "M1", "TM1")   # 0.65 um off the plane (M5.f)
+box("TM1", XE_ - 0.25, RY, MX + 2.0, RY + 40.0)                         # onto the top plates
+XVC = XE_ - 0.25 - 3.28               # the vcdc strap's west edge: its TopMetal1 1.64 um wide, 1.64 um off vcd's
+n_vcdc = stack(XVC, RY, XW_ + 0.25, RY + 40.0, "M1", "M5")
+box("TM1", XVC, RY, XE_ - 0.25 - 1.64, RY + 40.0)
+n_vcdc["TV1"] = cut_array("TV1", XVC, RY, XE_ - 0.25 - 1.64, RY + 40.0)
+label("TM1", "vcdc", XVC + 0.6, RY + 20.0)
+XVP = XVC - 1.64                      # the vccd pad's east edge
+box("TM1", XVP - 2.5, RY, XVP, RY + 40.0)
+label("TM1", "vccd", XVP - 1.25, RY + 20.0)
+ST.line("vccd pin", "TopMetal1 pad (stage 3's current)", ST.I3, "TM1", 40.0)
+# the gnd plate under the pad (4.9 um wide: not a wide line), the strap to the bar and the plane
+box("M5", XVP - 4.9 + 0.5, YR - YG2, XVP + 0.5, RY + 40.0)
+box("M5", XE, YR - YG2, MX, YR - YG1)
+label("M5", "gnd", XVP - 2.0, RY + 20.0)
+# vccd on down to the channel for the mirror's and the injections' bias (under 0.2 mA): a
+# TopMetal1 riser under the pad's east half, 1.64 um clear of Ccomp's riser
+box("TM1", XVP - 1.64, TY["vccd"] - 0.82, XVP, RY + 1.0)
+tap(XVP - 0.82, "vccd", "TM1")
+L_DC = 2 * ((MX + 1.0) - (XVP - 1.25))
 PATH["dc"] = [("the vcdc strap (Metal1-TopMetal1 cut arrays)", ST.r_stack(n_vcdc), 0.0),
-              ("the vcd strap and TopMetal1 onto the top plate", ST.r_stack(n_vcd), 0.0),
-              ("the bottom plates (Metal5) to the gnd tab", ST.r_line("M5", 47.0 - (DX1 + DX2) / 2, 20.0), 0.0),
-              ("the loop: the vccd pad to the top plate, and back on the bottom plate to the gnd tab",
+              ("the vcd strap and TopMetal1 onto the top plates", ST.r_stack(n_vcd), 0.0),
+              ("the loop: the vccd pad to the top plates, and back under it on the Metal5 gnd plate",
                0.0, L_DC)]
 
 # the tracks, the ports' labels at their west ends
