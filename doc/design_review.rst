@@ -519,11 +519,11 @@ Review of revision 4 (F1, F2, F4)
 
 F1, F2 and F4 of the fourth round concern the drawn pa_out; F2's mismatch half (the least
 sample of S21) is the locked out-of-reach row s21_min_db_mc, F3 the model, F5 algem_d's Cn
-window (not built). Runs named "at 089691e" are ``signoff sim`` in the work tree at that
+window (not built). Runs named "at e20bb1f" are ``signoff sim`` in the work tree at that
 commit, pa_out drawn and extracted (Magic, C only) with the generated include, the other cells
-schematic, one bench at one corner, ``--samples 0`` unless samples are named (the next commit
-changed only comments and signoff/pending). Nothing here is from a whole ``signoff run
-signoff/algem.toml``.
+schematic, one bench at one corner, ``--samples 0`` unless samples are named (the commits
+after it change comments, documents and signoff/pending only). Nothing here is from a whole
+``signoff run signoff/algem.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -543,63 +543,69 @@ signoff/algem.toml``.
        circuit/stage3.spice carries them (0.042 pH, 0.37 mohm, four in parallel, length
        stated). The density table lists every segment of e3 and gnd (its rows start "e3:",
        "e3 to gnd:" and "gnd:"), drawn for 30.2 mA; none is over.
-     - ``make review-stacks`` (its signoff sim lines run one after another, at 089691e):
+     - ``make review-stacks`` (its signoff sim lines run one after another, at e20bb1f):
        sparam at slow_hot as drawn; with the return's inductance stepped to 5 pH in all
        (``--at pa3_le=4.958e-12`` plus the seams' 0.042 pH).
      - The return 2.83 pH (pa3_le 2.79 pH and the seams; budget 3.5 pH) and 0.179 ohm at
        27 C, 0.215 ohm at 85 C (aim 0.1: missed, pending pa_out_emitter_r; the cell's own
        emitter Via1 is 0.113 ohm of it). S21 least 125-145 GHz, slow_hot: 10.047 dB drawn;
-       9.851 dB at 5 pH (-0.196 dB for 2.17 pH, 0.09 dB a pH; the row missed there, as the
-       budget says). With the three stage-3 resistances at a micro-ohm: 10.335 dB.
+       9.847 dB at 5 pH (-0.200 dB for 2.17 pH, 0.09 dB a pH; the row missed there, as the
+       budget says). With the three stage-3 resistances at a micro-ohm: 10.340 dB.
    * - F2
      - The include's resistors carry the kit's parasitic-resistor TC1 (Rparasitic in
        resistors_mod.lib: TC1 = 3.53e-3 per K, checked there; pa_tc1 in the include, on rb3,
-       rc3, re3, the seams and the three branches in circuit/stage3.spice). The base stack redrawn
-       (Metal2-5 plates and TopVia1 array to 5.4 um off the row, the base bus as wide): 0.217
-       ohm at 27 C, 0.262 ohm at 85 C (budget 0.3 at 85 C); the collector 0.242 / 0.291 ohm.
-       The include also holds the process specification's maximum column (pa3_rb_max 0.440,
-       pa3_rc_max 0.479, pa3_re_max 0.338 ohm at 27 C).
-     - ``make review-stacks`` at 089691e: S21 and OP1dB at slow_hot with stage 3's paths at
+       rc3, re3, the seams and the three branches in circuit/stage3.spice). The base stack
+       redrawn (Metal2-5 plates and TopVia1 array to 5.4 um off the row, the base bus as wide):
+       0.217 ohm at 27 C, 0.262 ohm at 85 C (budget 0.3 at 85 C); the collector 0.242 / 0.291
+       ohm. The include also holds the process specification's maximum column (pa3_rb_max
+       0.440, pa3_rc_max 0.479, pa3_re_max 0.338 ohm at 27 C).
+     - ``make review-stacks`` at e20bb1f: S21 and OP1dB at slow_hot with stage 3's paths at
        the maximum figures (``--at pa3_rb=0.4402 --at pa3_rc=0.4788 --at pa3_re=0.3384``, the
        same TC1 on top at 85 C); the base stack doubled (``--at pa3_rb=0.4348``).
      - At the maximum figures: S21 9.700 dB, under the 10 dB row (missed there: -0.347 dB
-       against the target figures' 10.047 dB); OP1dB +0.267 dBm (met; +0.535 dBm at target),
-       PAE at saturation 4.76% (under the 5% row; 5.13% at target). Base stack doubled:
-       9.879 dB, a move of -0.168 dB, against -0.162 dB predicted (0.62 dB an ohm at the
+       against the target figures' 10.047 dB); OP1dB +0.287 dBm (met; +0.499 dBm at target),
+       PAE at saturation 4.76% (under the 5% row there; 5.13% at target). Base stack doubled:
+       9.878 dB, a move of -0.169 dB, against -0.162 dB predicted (0.62 dB an ohm at the
        base, W4, times 0.262 ohm at 85 C).
    * - F4
-     - The damped decoupling moved beside the vccd pin, at the MIM band's south edge: the
-       damping rppd along the lower-west MIM's edge, each end on a Metal1-TopMetal1 strap with
-       cut arrays on every level, the vcd strap on TopMetal1 onto the MIMs' top plates, a
-       Metal5 gnd tab of the MIMs' bottom plates beside the pins: the loop is 37.6 um (30 pH,
-       0.39 ohm of straps and plates). Ccomp's branch on 1 um drops with Via1 and Via2 arrays,
-       a 1.4 um track and a TopMetal1 riser with Via3, Via4 and TopVia1 arrays (21.2 ohm,
-       136 pH, beside its 270 ohm rppd); the VB decoupling on a 2 um TopMetal1 riser (4.7
-       ohm, 65 pH); the MIM ground onto the gnd track and onto the mirror band's rail through
-       cut arrays, no single cut left. Each branch stops short of its main net at a pin
-       (vcdc, irz, vbc) and circuit/stage3.spice joins it through the branch's R and L from
-       the include (pa_rdc, pa_ldc, pa_rcc, pa_lcc, pa_rvbd, pa_lvbd), so the kick, K and
-       rail rows see them. Qref's emitter path is in the netlist through the stage-3 return
-       (its own 1.99 ohm against a unit's 1.79 ohm, 0.3 mV of Vbe, stated in the include).
-     - ``make review-supply`` at 089691e: kick and sparam at fast_cold with the decoupling
-       loop's inductance doubled (``--at pa_ldc=6.5568e-11``); the rows' own runs below.
-     - kick growth 0.2167 (row at most 1; 0.1552 as drawn); k_min 28.568 (28.574 as drawn),
-       S21 23.529 dB (23.573 as drawn). Open: the vccd pin is now about 190 um from the row
-       (55 um before), while the match stubs' routes to it are still the match files'
-       estimate of 50 um (signoff/pending: pa_out_vccd_route).
+     - The damped decoupling beside the vccd pin, east of the npn row: its four 40 um MIMs
+       there (bottom plates one Metal5 plane, joined to the ground bar), the damping rppd
+       upright along their west edge, each end on a Metal1-TopMetal1 strap with cut arrays on
+       every level, vcd on TopMetal1 onto the top plates, the vccd pad beside the vcdc strap
+       and a Metal5 gnd plate under the pad: a 19.8 um loop (16 pH, 0.30 ohm of straps). The
+       vccd pin is about 10 um from the row's east end (55 um before). Ccomp's branch on 1 um
+       drops with Via1 and Via2 arrays, a 1.4 um track and a TopMetal1 riser with Via3, Via4
+       and TopVia1 arrays (21.2 ohm, 136 pH, beside its 270 ohm rppd); the VB decoupling on a
+       2 um TopMetal1 riser (4.7 ohm, 65 pH); the MIM band's ground onto the gnd track and the
+       rail through cut arrays, no single cut left. Each branch stops short of its main net at
+       a pin (vcdc, irz, vbc) and circuit/stage3.spice joins it through the branch's R and L
+       from the include (pa_rdc, pa_ldc, pa_rcc, pa_lcc, pa_rvbd, pa_lvbd), so the kick, K
+       and rail rows see them. Qref's emitter path is in the netlist through the stage-3
+       return (its own 1.99 ohm against a unit's 1.79 ohm, 0.3 mV of Vbe, stated in the
+       include).
+     - ``make review-supply`` at e20bb1f: kick and sparam at fast_cold with the decoupling
+       loop's inductance doubled (``--at pa_ldc=3.2128e-11``); the rows' own runs below.
+     - kick growth 0.3947 (row at most 1), k_min 28.585, S21 23.580 dB; as drawn 0.8173,
+       28.615, 23.598 dB. Both kick figures are benches/kick.py's 1 nV floor over the ring at
+       38-40 ns (the ring at 58-60 ns is under the floor at every node): as drawn the largest
+       early ring, at s2o, is 1.2 nV (6.4 nV with the decoupling drawn at the MIM band's south
+       edge, growth 0.1552 there), so the figure rises as the ring falls.
 
-Rows with pa_out redrawn and extracted (at 089691e, ``signoff sim signoff/algem.toml BENCH
+Rows with pa_out redrawn and extracted (at e20bb1f, ``signoff sim signoff/algem.toml BENCH
 --corner CORNER --samples 0``; the matches refitted on the redrawn extraction, the embedding of
 the earlier drawing kept: doc/failures.rst):
 
-- sparam, S21 least 125-145 GHz (row >= 10 dB): tt 17.279, slow_cold 14.761, slow_hot 10.047,
-  fast_cold 23.573, fast_hot 19.256 dB; k_min 28.57-66.44, delta_max 0.818-0.878, bandwidth
-  27.2-31.8 GHz: every row met. S11 (reported, no lock) -2.36 to -4.89 dB.
-- p1db at slow_hot: OP1dB +0.535 dBm (row >= 0), PAE at saturation 5.13%; with its 5 mismatch
-  samples -0.209 to +1.135 dBm (op1db_dbm_mc, open: -0.25 dBm before).
+- sparam, S21 least 125-145 GHz (row >= 10 dB): tt 17.287, slow_cold 14.767, slow_hot 10.047,
+  fast_cold 23.598, fast_hot 19.267 dB; k_min 28.6-66.6, delta_max 0.818-0.878, bandwidth
+  27.2-31.8 GHz: every row met. S11 (reported, no lock) -2.35 to -4.89 dB.
+- p1db at slow_hot: OP1dB +0.499 dBm (row >= 0), PAE at saturation 5.13%; its 5 mismatch
+  samples -0.233 to +1.048 dBm (op1db_dbm_mc, open: -0.25 dBm before).
 - supply at slow_hot 0.906 dB (row <= 1, aim 0.9); power at tt 43.27 mW; kick at fast_cold
-  growth 0.1552; loop at fast_cold 54.83 deg; ripple at fast_cold 23.78 dB; wake at slow_cold
-  16.5 ns: every row met.
-- ``signoff run signoff/pa_out.toml -j 1``: SIGNOFF PASS (drc with density, lvs, pex, the
-  pa_out_wake_ns row 11.9 ns, the planted LVS fault caught: "rppd: 9 in the layout, 8 in the
-  schematic").
+  growth 0.8173 (above); loop at fast_cold 54.84 deg; ripple at fast_cold 23.78 dB; wake at
+  slow_cold 16.5 ns: every row met.
+- S21 at slow_hot with its 10 mismatch samples (the decoupling at the south edge, at
+  089691e): 8.33-10.36 dB, sigma 0.50 (s21_min_db_mc, locked out of reach).
+- ``signoff run signoff/pa_out.toml -j 1`` at e20bb1f: SIGNOFF PASS (drc with density, lvs,
+  pex, the pa_out_wake_ns row 11.9 ns, the planted LVS fault caught: "rppd: 9 in the layout,
+  8 in the schematic"); cell area 38767 um2 (31928 with the decoupling in the MIM band).
+- pytest (``python3 -m pytest -q tests``): 268 passed.

@@ -723,13 +723,23 @@ The emitter return over its 0.1 ohm aim (open)
   the aim alone; the strips, the landings and their descent to the seam add 0.075 ohm: 0.188
   ohm at 27 C, 0.227 ohm at 85 C. Fix: not made; on signoff/pending (pa_out_emitter_r).
 
-The damped decoupling's straps broke three spacing rules
+The damped decoupling's straps broke spacing and width rules
   Cause: drawn beside the vccd pin, the rppd's two straps (each Metal1 to TopMetal1) sat 0.56 um
   apart on TopMetal1 across its 0.5 um length (TM1.b: 1.64 um); the vcd strap's Metal5 came
   0.21 um from the MIM's bottom plate, which is wider than 5 um (M5.f: 0.6 um); Ccomp's riser
-  put Via3 cuts past the end of its track (V3.c1). Fix: the vcdc strap's TopMetal1 stops 1.64 um
-  short of vcd's (its TopVia1 array under that part only), the rppd 0.5 um further south, and
-  the track drawn under the whole riser.
+  put Via3 cuts past the end of its track (V3.c1); redrawn east of the row, the vcdc strap's
+  TopMetal1 and vccd's riser were 1.4 um wide (TM1.a: 1.64 um). Fix: the vcdc strap's
+  TopMetal1 1.64 um wide and 1.64 um short of vcd's (its TopVia1 array under that part only),
+  the vcd strap's Metal5 0.65 um off the plane, the riser 1.64 um wide and clear of Ccomp's,
+  and the track drawn under the whole Ccomp riser.
+
+The damped decoupling first drawn far from the stubs
+  Cause: the first redrawing kept the decoupling's four MIMs in the MIM band and moved the vccd
+  pin to them, at the band's south edge (a 38 um loop): the pin then sat about 190 um from the
+  npn row, where it had been about 55 um, while match_out's stub route to vccd is estimated at
+  50 um (circuit/match_out.spice). Fix: the four MIMs drawn east of the row, the rppd upright
+  along their west edge and the vccd pin beside it, about 10 um from the row's east end, over
+  a Metal5 gnd plate joined to the ground bar: a 20 um loop (16 pH, 0.30 ohm).
 
 The embedding refitted on the redrawn cell gave less S21
   Cause: ``make design`` on the redrawn pa_out (emitter return 2.80 pH, its extracted

@@ -10,9 +10,8 @@
 # over) and each device pair's centre spacing for the thermal review.
 #
 # Devices are IHP's PCells (library SG13_dev), one at a time, sizes from DEV below, which
-# mirrors cells/pa_out.spice. Floor plan, bottom to top: the damped VCC decoupling's rppd and
-# pins (vccd, vcdc, a gnd tab) on the south edge; the MIM band (VCC decoupling, Ccomp, VB
-# decoupling, bottom plates on one Metal5 ground plane); the mirror band (hv MOS and the
+# mirrors cells/pa_out.spice. Floor plan, bottom to top: the MIM band (Ccomp, VB decoupling,
+# bottom plates on one Metal5 ground plane); the mirror band (hv MOS and the
 # single rppds, terminals up; Qref's ripple share xcrep and stage 3's cold injection xri3,
 # xci3); the channel (one Metal3 track a net, Metal2 drops); the rppd array (R_B units with
 # R_ref in the middle, a dummy at each end, every unit two pieces in series); the ground bar
@@ -20,7 +19,8 @@
 # metal to Metal3 over all five) under its collector bus (TopMetal1, north) and base bus
 # (TopMetal1, south), which span the halves and Qref, with the emitter strips (Metal2-5)
 # between them running to four landings that go down to seams over the ground bar (e3, with
-# Qref's emitter); X2 north of the row. Pins are labels on metal.
+# Qref's emitter); X2 north of the row; east of the row the damped VCC decoupling (four MIMs,
+# its rppd upright beside them, the vccd pin beside that). Pins are labels on metal.
 import os
 import sys
 import pya
