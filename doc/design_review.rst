@@ -608,4 +608,7 @@ the earlier drawing kept: doc/failures.rst):
 - ``signoff run signoff/pa_out.toml -j 1`` at e20bb1f: SIGNOFF PASS (drc with density, lvs,
   pex, the pa_out_wake_ns row 11.9 ns, the planted LVS fault caught: "rppd: 9 in the layout,
   8 in the schematic"); cell area 38767 um2 (31928 with the decoupling in the MIM band).
-- pytest (``python3 -m pytest -q tests``): 268 passed.
+- pytest (``python3 -m pytest -q tests``): 268 passed. At 2ab84ea (the drawing code split into
+  layout/pa_out_draw.py, the same geometry and labels by a layer-by-layer XOR and a text
+  compare against e20bb1f's GDS): ``signoff run signoff/pa_out.toml -j 1`` SIGNOFF PASS again,
+  ``make pytest`` 268 passed.
