@@ -758,4 +758,6 @@ Trials on the redrawn pa_out that were not kept
   redrawn extraction: 9.53 dB least S21 at slow_hot in match.py's cascade, against 10.20 dB from
   the earlier values. The base stack's extension drawn on Metal5 and TopMetal1 only (its
   Metal2-4 plates back at 4.6 um): b to gnd 19.3 fF and b to e3 12.9 fF against 19.7 and 13.3,
-  for 0.247 ohm at 27 C (0.298 at 85 C, at the budget) against 0.217 ohm: not kept.
+  for 0.247 ohm at 27 C (0.298 at 85 C, at the budget) against 0.217 ohm: not kept. The
+  matches refitted once more after the decoupling moved east of the row (from the kept
+  values, at e20bb1f): 10.20 dB in the cascade again, the values kept.
