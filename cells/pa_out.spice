@@ -5,15 +5,19 @@
 * Ports
 *   in, b, c, out : stage-3 core (in/out are X2's plates, b/c the device's base and
 *                   collector; X1, X3 and the X2 straps sit outside, circuit/stage3.spice)
-*   e3            : stage 3's emitters, brought out apart from gnd: the emitter return
-*                   is an inductance in circuit/stage3.spice
+*   e3            : stage 3's and Qref's emitters, brought out apart from gnd: the emitter
+*                   return is drawn down to a seam over the ground bar, and its inductance
+*                   and resistance are in circuit/stage3.spice
 *   vb            : bias mirror output, feeding every core's base-feed rppd
 *   iref          : reference current sunk into the macro
 *   vccd          : decoupled collector-feed node; the VCC route to it is in stage3.spice
 *   vddio         : 3.3 V bias rail
 *   enb_hv        : high while off (VDDIO domain); enb_lv: high while off (VCC domain)
-*   gnd           : emitters and substrate
-.subckt pa_out in b c out e3 vb iref vccd vddio enb_hv enb_lv gnd
+*   gnd           : substrate, the mirror's and the MIMs' ground
+*   vcdc, irz, vbc: the damped decoupling's, Ccomp's and the VB decoupling's branch ends,
+*                   drawn apart from vccd, iref and vb; circuit/stage3.spice joins them
+*                   through each branch's drawn R and L (layout/pa_out_routes.spice)
+.subckt pa_out in b c out e3 vb iref vccd vddio enb_hv enb_lv gnd vcdc irz vbc
 
 * ---- stage-3 core ----
 * The stage-3 Gmax core: one common-emitter npn13G2 (Nx=10, 15 mA at design/bias.py's
@@ -92,8 +96,9 @@ xmf vsw iref vb gnd sg13_hv_nmos w=40u l=0.45u ng=4
 * currents (31 units at 1.2-6.9 uA, 37-214 uA over the corners at 1.5 mA) come on top. No current while off (VB at ground).
 xrs vb gnd gnd rppd w=1u l=14u b=0
 * Qref: the replica unit, npn13G2 Nx=1 at IREF = 1.5 mA (the stages' 1.5 mA per unit,
-* design/bias.py)
-xqref qc qb gnd gnd npn13G2 Nx=1
+* design/bias.py); its emitter on stage 3's return e3, so that the return's DC drop sits in
+* its Vbe as in every stage-3 unit's (layout/pa_out.py)
+xqref qc qb e3 gnd npn13G2 Nx=1
 * R_ref: one unit feed, the same 0.5 x 38 um of rppd as every R_B unit (19.6 kohm at tt),
 * in two parts as theirs, so that its drop IB R_ref is every stage's IB R_B
 xrrefa vb mq gnd rppd w=0.5u l=12.5u b=0
@@ -155,18 +160,18 @@ xmcv gnd vg iref iref sg13_hv_pmos w=40u l=0.45u ng=4
 * at 314 MHz, slow_hot 98.7 deg at 172 MHz; |T| at 10 MHz 49 (fast_cold) to 13 (slow_hot).
 * At 1.5 mA per unit (loop bench, pa_out extracted, /tmp runs while sizing) the same sizes give
 * 55.6 deg at fast_cold, 73.7 at tt, 78.5 at slow_cold, 100.0 at slow_hot, 67.3 at fast_hot
-xrz iref xz gnd rppd w=4u l=4u b=0
+xrz irz xz gnd rppd w=4u l=4u b=0
 xcc xz gnd cap_cmim w=50u l=50u
 * VB decoupling: 10 um square MIM (150 fF), 8 ohm at 135 GHz at the base feeds' heads; small,
 * so that the VB pole (follower gm and base feeds against it) stays far above unity gain
-xcvb vb gnd cap_cmim w=10u l=10u
+xcvb vbc gnd cap_cmim w=10u l=10u
 *
 * VCC decoupling (R6). The VCC route (in circuit/stage3.spice) feeds vccd, the collector-feed
 * node of every match stub; vccd is held by 9.6 pF of MIM through a damping rppd of
 * about 5 ohm, the characteristic impedance of the rail's 0.2-0.25 nH feed against the
 * 14 pF that vccd carries in all (3 GHz), so the feed's resonance is damped, not sharpened.
 * damping: rppd 40 x 0.5 um, about 5 ohm
-xrdmp vccd vcd gnd rppd w=40u l=0.5u b=0
+xrdmp vcdc vcd gnd rppd w=40u l=0.5u b=0
 * decoupling: four 40 um square MIMs, 2.4 pF each (9.6 pF)
 xcd1 vcd gnd cap_cmim w=40u l=40u
 xcd2 vcd gnd cap_cmim w=40u l=40u

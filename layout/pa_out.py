@@ -3,21 +3,24 @@
 #
 # Run from the project's root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_out.py -rd out=build/gds
-# It writes OUT/pa_out.gds and layout/pa_out_routes.spice (the route inductances and the
-# stacks' series resistance, generated), prints every DC path's current against the kit's
-# limits (layout/pa_out_stacks.py; no GDS while a drawn path is over) and each device pair's
-# centre spacing for the thermal review.
+# It writes OUT/pa_out.gds and layout/pa_out_routes.spice (the route inductances, the stacks'
+# series resistance with the kit's parasitic TC1 and the process specification's maximum
+# figures, and the supply and bias branches' R and L, generated), prints every DC path's
+# current against the kit's limits (layout/pa_out_stacks.py; no GDS while a drawn path is
+# over) and each device pair's centre spacing for the thermal review.
 #
 # Devices are IHP's PCells (library SG13_dev), one at a time, sizes from DEV below, which
-# mirrors cells/pa_out.spice. Floor plan, bottom to top: the MIM band (VCC decoupling, Ccomp,
-# VB decoupling, bottom plates on one Metal5 ground plane); the mirror band (hv MOS and the
+# mirrors cells/pa_out.spice. Floor plan, bottom to top: the MIM band (Ccomp, VB decoupling,
+# bottom plates on one Metal5 ground plane); the mirror band (hv MOS and the
 # single rppds, terminals up; Qref's ripple share xcrep and stage 3's cold injection xri3,
 # xci3); the channel (one Metal3 track a net, Metal2 drops); the rppd array (R_B units with
-# R_ref in the middle, a dummy at each end, every unit two pieces in series); the npn row (dummy, half A,
-# Qref, half B, dummy, one orientation, the same metal to Metal3 over all five) under its
-# collector bus (TopMetal1, north) and base bus (TopMetal1, south), which span the halves and
-# Qref, with the emitter strips (Metal2-5) between them running to four landings over the
-# row's Metal1 ground plane (the GND pin); X2 north of the row. Pins are labels on metal.
+# R_ref in the middle, a dummy at each end, every unit two pieces in series); the ground bar
+# (gnd, Metal1-5); the npn row (dummy, half A, Qref, half B, dummy, one orientation, the same
+# metal to Metal3 over all five) under its collector bus (TopMetal1, north) and base bus
+# (TopMetal1, south), which span the halves and Qref, with the emitter strips (Metal2-5)
+# between them running to four landings that go down to seams over the ground bar (e3, with
+# Qref's emitter); X2 north of the row; east of the row the damped VCC decoupling (four MIMs,
+# its rppd upright beside them, the vccd pin beside that). Pins are labels on metal.
 import os
 import sys
 import pya
@@ -25,6 +28,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pa_out_stacks as ST  # noqa: E402  the kit's figures and the density check
 import pa_out_fill as PF  # noqa: E402  the fill
+import pa_out_draw as PD  # noqa: E402  the drawing primitives
 
 OUT = globals().get("out", "build/gds")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -84,174 +88,20 @@ ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = "sg13g2"
 top = ly.create_cell("pa_out")
-L = {n: ly.layer(a, b) for n, (a, b) in {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "M2": (10, 0),
-    "NWell": (31, 0), "V1": (19, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
-    "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
-    "M1t": (8, 25), "M2t": (10, 25), "M3t": (30, 25), "M4t": (50, 25), "M5t": (67, 25),
-    "TM1t": (126, 25)}.items()}
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
-CUTS = ["V1", "V2", "V3", "V4", "TV1"]
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def um(key, k="l"):
-    """A size of DEV's entry, in um."""
-    return float(DEV[key][1][k][:-1])
-
-
-def place(key, x, y, **over):
-    name, par = DEV[key]
-    p = {**par, **over}
-    c = ly.create_cell(name, "SG13_dev", {k: (str(v) if k != "Nx" else v) for k, v in p.items()})
-    top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(x, y))))
-    return c
-
-
-def via(x, y, lo, hi):
-    """One cut a level from metal lo up to metal hi at (x, y), with a pad on every metal."""
-    for i in range(METALS.index(lo), METALS.index(hi)):
-        h = 0.21 if CUTS[i] == "TV1" else 0.095
-        e_lo = 0.1 if CUTS[i] == "TV1" else 0.11     # pads of 0.41 um: the 0.144 um2 minimum area
-        e_hi = 0.42 if CUTS[i] == "TV1" else 0.11
-        box(CUTS[i], x - h, y - h, x + h, y + h)
-        box(METALS[i], x - h - e_lo, y - h - e_lo, x + h + e_lo, y + h + e_lo)
-        box(METALS[i + 1], x - h - e_hi, y - h - e_hi, x + h + e_hi, y + h + e_hi)
-
-
-LAST = [0, 0, 0]   # the last Via1 array's count, columns and rows
-
-
-def cut_array(cut, x1, y1, x2, y2):
-    """The most cuts of one level that fit the box (both metals' enclosures inside it), centred;
-    returns their count. Via1-4: 0.22 um apart in arrays of up to 3 rows or 3 columns, else
-    0.29 (V1.b1, Vn.b1); TopVia1: 0.42 apart, 0.42 inside TopMetal1 (TV1.b, TV1.d)."""
-    if cut == "TV1":
-        a, inset, opts = 0.42, 0.42, [(0.84, None)]
-    else:
-        a, inset, opts = 0.19, 0.06, [(0.41, 3), (0.48, None)]
-    best = (0, 0, 0, 0)
-    for pitch, cap in opts:
-        nx = int((x2 - x1 - 2 * inset - a) / pitch + 1e-6) + 1
-        ny = int((y2 - y1 - 2 * inset - a) / pitch + 1e-6) + 1
-        if cap and nx > cap and ny > cap:
-            nx, ny = (nx, cap) if nx >= ny else (cap, ny)
-        if nx > 0 and ny > 0 and nx * ny > best[0]:
-            best = (nx * ny, nx, ny, pitch)
-    n, nx, ny, pitch = best
-    if cut == "V1":
-        LAST[:] = [n, nx, ny]
-    h = a / 2
-    cx0 = round(((x1 + x2) / 2 - (nx - 1) * pitch / 2) * 200) / 200   # on the 5 nm grid
-    cy0 = round(((y1 + y2) / 2 - (ny - 1) * pitch / 2) * 200) / 200
-    for i in range(nx):
-        for j in range(ny):
-            xc, yc = cx0 + i * pitch, cy0 + j * pitch
-            box(cut, xc - h, yc - h, xc + h, yc + h)
-    return n
-
-
-def stack(x1, y1, x2, y2, lo, hi):
-    """Metal plates lo..hi over the box, each level joined by a cut array; {cut: count}."""
-    n = {}
-    for i in range(METALS.index(lo), METALS.index(hi)):
-        box(METALS[i], x1, y1, x2, y2)
-        box(METALS[i + 1], x1, y1, x2, y2)
-        n[CUTS[i]] = cut_array(CUTS[i], x1, y1, x2, y2)
-    return n
-
-
-def label(layer, text, x, y):
-    top.shapes(L[layer + "t"]).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
-
-
-DROPS = []   # (x, y1, y2, net): every Metal2 drop, checked for clashes at the end
-
-
-def drop(x, y1, y2, net, w=0.4):
-    box("M2", x - w / 2, y1, x + w / 2, y2)
-    DROPS.append((x, min(y1, y2), max(y1, y2), net, w))
+CV = PD.canvas(ly, top, DEV)        # the drawing primitives (layout/pa_out_draw.py)
+L, LAST, DROPS = CV.L, CV.LAST, CV.DROPS
+box, um, place, via, cut_array, stack, label, drop, rppd = (
+    CV.box, CV.um, CV.place, CV.via, CV.cut_array, CV.stack, CV.label, CV.drop, CV.rppd)
+METALS, CUTS = PD.METALS, PD.CUTS
 
 
 def mos(key, x, y, pmos=False):
-    """A MOS PCell with its own straps: sources (even strips) on a Metal1 bar below, drains
-    (odd strips) on a Metal1 bar above, the gates on a poly bar above with a contact at the
-    left. Returns the Metal1 points where each terminal is taken up: g, d, s (and the n-well
-    tap on s for a PMOS)."""
-    ng = int(DEV[key][1]["ng"])
-    wf = um(key, "w") / ng
-    place(key, x, y)
-    pitch = 0.38 + um(key)                # strip to strip, as the PCell draws them
-    xs = [x + 0.07 + k * pitch for k in range(ng + 1)]
-    ev, od = xs[0::2], xs[1::2]
-    right = xs[-1] + 0.16
-    # sources: down to a bar; drains: up to a bar. Every strip also runs on Metal2 (0.59 um,
-    # a Via1 column along it; Metal3 too on a single-finger device that carries milliamps) to
-    # Metal2 (and Metal3) bars 1 um wide: the strips' current is the device's over its fingers
-    for s in ev:
-        box("M1", s, y - 0.5, s + 0.16, y)
-    for d in od:
-        box("M1", d, y + wf, d + 0.16, y + wf + 0.8)
-    sx = right + (2.9 if pmos else 1.4 if ng == 1 and MOS_I[key] > 1.0 else 1.0)
-    box("M1", ev[0], y - 0.8, sx + 0.2, y - 0.5)
-    box("M1", od[0], y + wf + 0.5, od[-1] + 0.16, y + wf + 0.8)
-    straps = ["M2", "M3"] if ng == 1 and MOS_I[key] > 1.0 else ["M2"] if MOS_I[key] > 0.3 else []
-    ncut = {}
-    for k, xk in enumerate(xs if straps else []):
-        src = k % 2 == 0
-        box("M1", xk - 0.07, y, xk + 0.23, y + wf)
-        y1, y2 = (y - 1.5, y + wf) if src else (y, y + wf + 1.5)
-        for i, m in enumerate(straps):
-            box(m, xk + 0.08 - 0.295, y1, xk + 0.08 + 0.295, y2)
-            ncut[CUTS[i]] = cut_array(CUTS[i], xk + 0.08 - 0.15, y + 0.1, xk + 0.08 + 0.15, y + wf - 0.1)
-    for m in straps:
-        box(m, ev[0] + 0.08 - 0.295, y - 1.5, sx + 0.5, y - 0.5)
-        box(m, od[0] + 0.08 - 0.295, y + wf + 0.5, od[-1] + 0.08 + 0.295, y + wf + 1.5)
-    if len(straps) > 1:   # the bars' Via2 arrays
-        cut_array("V2", ev[0] + 0.08 - 0.295, y - 1.5, sx + 0.5, y - 0.5)
-        cut_array("V2", od[0] + 0.08 - 0.295, y + wf + 0.5, od[-1] + 0.08 + 0.295, y + wf + 1.5)
-    i_strip = MOS_I[key] * (1 if ng == 1 else 2 / ng)
-    for c_, n_ in ncut.items():
-        ST.cuts(f"{key}, a strip", f"{c_} column", i_strip, c_, n_)
-    if not straps:
-        ST.line(f"{key}, its bars", "Metal1 bar (its strips' own)", MOS_I[key], "M1", 0.3)
-    for m in straps:
-        ST.line(f"{key}, a strip", f"{m} strap", i_strip / len(straps), m, 0.59)
-        ST.line(f"{key}, its bars", f"{m} bar", MOS_I[key] / len(straps), m, 1.0)
-    # gates: poly bar over the finger ends, contact at the left
-    box("GatPoly", x - 0.9, y + wf + 0.18, xs[-1] - 0.11, y + wf + 0.48)
-    box("Cont", x - 0.73, y + wf + 0.25, x - 0.57, y + wf + 0.41)
-    box("M1", x - 0.9, y + wf + 0.2, x - 0.4, y + wf + 0.46)
-    dy = 1.0 if straps else 0.65    # the terminals on the Metal2 bars, else on Metal1
-    t = {"g": (x - 0.65, y + wf + 0.33), "d": ((od[0] + od[-1] + 0.16) / 2, y + wf + dy),
-         "s": (sx, y - dy), "m2": bool(straps)}
-    if pmos:   # n-well tap beside the last strip, tied to the sources
-        tx = right + 1.0
-        c = ly.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
-        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(tx, y + wf / 2 - 0.5))))
-        box("NWell", x - 0.62, y - 0.62, tx + 1.24, y + wf + 0.62)
-        box("M1", tx + 0.3, y - 0.8, tx + 0.7, y + wf / 2)
-    elif y < YR - 20:   # substrate tie beside the device (LU.b), down to the ground rail
-        tx = sx + 0.6
-        c = ly.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": f"{wf:.2f}u"})
-        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(tx, y))))
-        box("M1", tx + 0.08, RAIL, tx + 0.92, y + 1.0)
-    return t, right
-
-
-def rppd(key, x, y, **over):
-    """A straight rppd; returns its bottom and top contact centres (Metal1)."""
-    p = {**DEV[key][1], **over}
-    w, l = float(p["w"][:-1]), float(p["l"][:-1])
-    place(key, x, y, **over)
-    return (x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)
+    """A MOS of DEV with its straps (layout/pa_out_draw.py), a substrate tie in the mirror band."""
+    return PD.mos(CV, ST, key, x, y, MOS_I[key], RAIL, y < YR - 20, pmos)
 
 
 # ======== the npn row ========
-YR = 200.0                      # row's device centre line
+YR = 205.25                     # row's device centre line (RTOP + YG2 + 0.7: the ground bar above the R_B array)
 RAIL = 106.9                    # ground rail under the mirror band
 X0 = 50.0
 YBUS = 3.45                     # collector and base TopMetal1 buses' centre lines, off YR
@@ -265,10 +115,12 @@ QX = XA + EXT + GAP
 XB = QX + GAP
 XDE = XB + EXT + GAP
 row = [("xqd", XDW, 0), ("xq3a", XA, EXT), ("xqref", QX, 0), ("xq3b", XB, EXT), ("xqd", XDE, 0)]
-YC, YB1 = 4.6, 2.45              # the stacks' outer edge and the base Metal1 plate's, off YR
+YC, YB1 = 4.6, 2.45              # the collector stack's outer edge and the base Metal1 plate's, off YR
+YCB = 5.4                        # the base stack's outer edge, off YR: 0.25 ohm at 27 C (0.3 at 85 C)
 YU, YT = 1.6, 1.9                # the upper plates' and the TopMetal1 buses' inner edges, off YR
 YE, YE3 = 0.8, 0.6               # the emitter strips' half heights: Metal2, Metal3-5
-YL = 5.4                         # the emitter landings' bottom, off YR
+YL = 7.0                         # the emitter landings' bottom, off YR (1.6 um under the base stack)
+YG2 = 10.51                      # the ground bar's bottom, off YR (3.3 um tall under the seam)
 ROW1 = {}                        # per device: the collector Via1 array's columns
 STACKS = {}                      # per device: {cut: count} of collector, base and emitter
 for key, x, ext in row:
@@ -287,14 +139,14 @@ for key, x, ext in row:
     ROW1[key] = LAST[1]
     c.update(stack(x1, YR + YU, x2, YR + YC, "M2", hi))
     box("M1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.02)
-    box("M2", x1 - 0.05, YR - YC, x2 + 0.05, YR - 1.3)     # Metal2 nearer: three Via1 rows
+    box("M2", x1 - 0.05, YR - YCB, x2 + 0.05, YR - 1.3)    # Metal2 nearer: three Via1 rows
     b = {"V1": cut_array("V1", x1 - 0.05, YR - YB1, x2 + 0.05, YR - 1.3)}
-    b.update(stack(x1 - 0.05, YR - YC, x2 + 0.05, YR - YU, "M2", hi))
+    b.update(stack(x1 - 0.05, YR - YCB, x2 + 0.05, YR - YU, "M2", hi))
     box("M2", x1, YR - YE, x2, YR + YE)
     e = stack(x1, YR - YE3, x2, YR + YE3, "M2", hi)
     if ext:
         c["TV1"] = cut_array("TV1", x1, YR + YT, x2, YR + YC)
-        b["TV1"] = cut_array("TV1", x1, YR - YC, x2, YR - YT)
+        b["TV1"] = cut_array("TV1", x1, YR - YCB, x2, YR - YT)
     STACKS[key] = (c, b, e)
     # substrate ring: contacts on its bottom segment (none on the top one, by the collector)
     k = x - 2.9
@@ -302,24 +154,28 @@ for key, x, ext in row:
         box("Cont", k - 0.08, YR - 2.96, k + 0.08, YR - 2.8)
         k += 0.4
 XW, XE = X0, XDE + 3.35
-# the ground plane (gnd) under the row's south half: Metal1 from the ring strap down to YL,
-# under the emitter landings (below)
-box("M1", XW - 1.2, YR - YL, XE, YR - 2.68)
+# the ground (gnd) under the row's south half, on which the lines return: a Metal1 strip along
+# the ring's contacts, and Metal1 down to the ground bar (below) beyond the halves and Qref
+# only: none under the base stacks, whose capacitance to ground loads stage 3's input
+box("M1", XW - 1.2, YR - 3.1, XE, YR - 2.68)
+box("M1", XW - 1.2, YR - YG2, XA - 1.775 - 1.0, YR - 2.68)
+box("M1", XB + EXT + 1.775 + 1.0, YR - YG2, XE, YR - 2.68)
 # buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
 # substrate) over the stacks' TopVia1 arrays, 2.4 um apart (the base-collector coupling adds
 # to X2); the base bus runs on west to the R_B feed's riser
 BX1, BX2 = XA - 0.85, XB + EXT + 0.85
 XRB = XW - 2.6                   # the R_B feed's riser, west of the row
 box("TM1", BX1, YR + YT, BX2, YR + YC)                        # collector bus c
-box("TM1", XRB - 0.82, YR - YC, BX2, YR - YT)                  # base bus b
+box("TM1", XRB - 0.82, YR - YCB, BX2, YR - YT)                 # base bus b
 label("TM1", "c", QX, YR + (YT + YC) / 2)
-label("TM1", "b", QX, YR - (YT + YC) / 2)
-# the emitter return: each half's emitter strips (Metal2-5) run on past both its ends into
-# a landing in the gap beside it (Metal2-5, cut arrays on every level, down to YL over the
-# ground plane). LVS: e3 and gnd are separate pins of pa_out, as in the schematic, because
-# the emitter return's inductance and resistance (le3, re3 in circuit/stage3.spice) sit
-# between them: the landings' Metal2 lies over the Metal1 plane, and the Via1 arrays that join
-# them are the level above's (pa3_le and pa3_re hold the drawn path to that join).
+label("TM1", "b", QX, YR - (YT + YCB) / 2)
+# the emitter return (e3): each half's emitter strips (Metal2-5) run on past both its ends into
+# a landing in the gap beside it; every landing goes down on Metal2-5 (cut arrays on every
+# level) to YL, over the ground, and ends at a seam 0.21 um above the ground bar (gnd: Metal1-5
+# with cut arrays, under all four landings). LVS: e3 and gnd are separate pins of pa_out, as in
+# the schematic, because the return's inductance and resistance (le3, re3 in circuit/stage3.spice)
+# sit between them: the seams are the level above's join (their length stated there), the only
+# part of the return that the cell cannot hold as a separate net.
 QCX = QX - 1.75                  # Qref's collector drop (Metal2, then Metal4), west of Qref
 QBX = QX + 1.55                  # Qref's base drop (Metal2), east of Qref
 LAND = {"w": (XDW + 1.775, XA - 1.775), "aq": (XA + EXT + 1.775, QCX - 0.75),
@@ -327,8 +183,7 @@ LAND = {"w": (XDW + 1.775, XA - 1.775), "aq": (XA + EXT + 1.775, QCX - 0.75),
 LCUTS = {}
 for n, (lx1, lx2) in LAND.items():
     box("M2", lx1, YR - YL, lx2, YR + YE)
-    LCUTS[n] = stack(lx1, YR - YL, lx2, YR + YE3, "M2", "M3")
-    LCUTS[n].update(stack(lx1, YR - YE3, lx2, YR + YE3, "M3", "M5"))
+    LCUTS[n] = stack(lx1, YR - YL, lx2, YR + YE3, "M2", "M5")
 for xh, (wl, el) in ((XA, ("w", "aq")), (XB, ("qb", "e"))):
     for m in ("M2", "M3", "M4", "M5"):
         h = YE if m == "M2" else YE3
@@ -336,6 +191,24 @@ for xh, (wl, el) in ((XA, ("w", "aq")), (XB, ("qb", "e"))):
 for m in ("M4", "M5"):   # the halves' returns joined over Qref (its own stacks stop at Metal3)
     box(m, LAND["aq"][0], YR - YE3, LAND["qb"][1], YR + YE3)
 label("M2", "e3", sum(LAND["aq"]) / 2, YR - 4.4)
+# the ground bar: Metal1-5 from the seam down YG2, the row's width, cut arrays on every level in
+# three pieces (Metal2 slotted around Qref's base drop, Metal4 around its collector drop, which
+# cross it); each half's return runs along it to its end on its side
+YG1 = YL + 0.21
+BX_W, BX_E = XW - 1.2, XE
+SLOT = {"M2": (QBX - 0.2 - 0.21, QBX + 0.2 + 0.21), "M4": (QCX - 0.5 - 0.21, QCX + 0.5 + 0.21)}
+for m in ("M1", "M2", "M3", "M4", "M5"):
+    if m in SLOT:
+        box(m, BX_W, YR - YG2, SLOT[m][0], YR - YG1)
+        box(m, SLOT[m][1], YR - YG2, BX_E, YR - YG1)
+    else:
+        box(m, BX_W, YR - YG2, BX_E, YR - YG1)
+PIECES_G = {"west": (BX_W, SLOT["M4"][0]), "middle": (SLOT["M4"][1], SLOT["M2"][0]),
+            "east": (SLOT["M2"][1], BX_E)}
+BAR = {"h": YG2 - YG1, "cuts": {}}
+for side, (gx1, gx2) in PIECES_G.items():
+    BAR["cuts"][side] = {k: cut_array(k, gx1, YR - YG2, gx2, YR - YG1) for k in ("V1", "V2", "V3", "V4")}
+label("M1", "gnd", BX_W + 1.0, YR - (YG1 + YG2) / 2)
 # the dummies: collector, base and emitter to the ring strap on their outer side
 for x, sgn in ((XDW, -1), (XDE, 1)):
     xb = x + sgn * 1.4
@@ -344,15 +217,13 @@ for x, sgn in ((XDW, -1), (XDE, 1)):
     box("M2", x, YR - 0.5, xb + sgn * 0.2, YR + 0.5)
     box("V1", xb - 0.095, YR - 0.095, xb + 0.095, YR + 0.095)
     box("M1", xb - 0.2, YR - 3.08, xb + 0.2, YR + 1.25)
-# Qref: collector out west (qc), base out east (qb), emitter east on a Metal2 tab with a
-# Via1 array (16 cuts: its path then matches a stage-3 unit's emitter path within 0.1 ohm) to
-# a Metal1 strap 2.15 um wide, down into the ground plane (gnd)
+# Qref: collector out west (qc), base out east (qb), emitter on e3: its Metal3 strip on east
+# into the landing qb, where it meets half B's return (its own path then is a stage-3 unit's
+# within 0.3 ohm; layout/pa_out_stacks.py prints both)
 box("M2", QCX - 0.5, YR + 1.85, QX, YR + 2.85)
 box("M2", QX, YR - 2.3, QBX + 0.5, YR - 1.3)
-box("M2", QX + 0.925, YR - 0.785, QX + 2.2, YR + 0.77)
-box("M2", QX + 1.2, YR + 0.77, QX + 2.2, YR + 2.5)        # up beside the collector plate
-QE_CUTS = cut_array("V1", QX + 1.2, YR - 0.785, QX + 2.2, YR + 2.5)
-box("M1", QX + 1.2, YR - 2.68, QX + 3.35, YR + 2.5)
+box("M3", QX + 0.925, YR - YE3, LAND["qb"][0] + 0.1, YR + YE3)
+QE = {"V2": STACKS["xqref"][2]["V2"], "len": LAND["qb"][0] - (QX + 0.925), "w": 2 * YE3}
 
 # ======== X2 north of the row: top plate in, bottom plate out ========
 X2S = um("xc23")
@@ -367,7 +238,7 @@ label("M5", "out", *X2C)
 # every unit is two pieces in series joined on Metal1 (0.7 um of poly gap between their heads,
 # for pSD.b):
 # R_B's at m3 (vb side 19 um, all joined on a Metal3 strap), R_ref's at mq (vb side 12.5 um)
-RTOP = YR - 6.0                       # top contacts' centre
+RTOP = YR - YG2 - 0.74                # top contacts' centre, under the ground bar (194 um)
 HEAD = 1.56                           # piece to piece: two 0.43 um heads and their gap
 PIECES = {"b": ("xrb3a", "xrb3b"), "qb": ("xrrefa", "xrrefb"), "dummy": ("xrb3a", "xrb3b")}
 units = ["dummy"] + ["b"] * (N_RB // 2) + ["qb"] + ["b"] * (N_RB - N_RB // 2) + ["dummy"]
@@ -404,13 +275,14 @@ box("M3", rb[1][1][0] - 0.3, YM3 - 0.3, XM3 + 0.3, YM3 + 0.3)
 via(XM3, YM3, "M3", "M5")
 
 # ======== channel: one Metal3 track a net, from its first tap to its last ========
-NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "vcd", "xz", "qc", "qb", "vddio", "enb_hv"]
+NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "xz", "qc", "qb", "vddio", "enb_hv"]
 # the largest average current each net carries in the channel [mA]: IREF (Qref's collector,
 # and the clamps' while off or while VDDIO is missing) on iref, qc and gnd; the follower with
 # its supply (the stages' base currents at 2.0 mA a unit, the fixed sink) on vb, vsw, vddio
 NET_I = {"gnd": ST.IREF, "iref": ST.IREF, "qc": ST.IREF, "vb": 0.7, "vsw": 0.7, "vddio": 0.7,
-         "vg": 0.15, "vccd": 0.15, "vcd": 0.0, "xz": 0.0, "qb": 0.05, "enb_hv": 0.0}
+         "vg": 0.15, "vccd": 0.15, "xz": 0.0, "qb": 0.05, "enb_hv": 0.0}
 TW = {n: 1.4 if i > 1.0 else 0.5 for n, i in NET_I.items()}          # track widths
+TW["xz"] = 1.4          # Ccomp's track: its branch's resistance, not its current, sets it
 def wfor(i):
     """A drop's and its tap's width for i mA: Metal2 at 2 mA/um, Via2 at 0.4 mA a cut."""
     return 1.0 if i > 1.0 else 0.8 if i > 0.4 else 0.4
@@ -474,10 +346,10 @@ drop(GX, YR - 2.68, TY["gnd"], "gnd", DW["gnd"])
 tap(GX, "gnd")
 ST.cuts("gnd, into the ground plane", "Via1 array", NET_I["gnd"], "V1",
         cut_array("V1", GX - 0.5, YR - YL, GX + 0.5, YR - 2.68))
-label("M1", "gnd", XE - 2.0, YR - 4.0)   # the GND pin, on the ground plane
+label("M1", "gnd", XE - 2.0, YR - 4.0)   # the GND pin, on the ground
 
 # shunt xmsh3 west of the array under the base bus: drain to b, gate enb_lv, source gnd
-SHX, SHY = X0 + 8.0, YR - 9.3
+SHX, SHY = X0 + 8.0, RTOP - 3.3
 t, _ = mos("xmsh3", SHX, SHY)
 via(t["d"][0], t["d"][1], "M1", "M3")
 box("M3", t["d"][0] - 0.3, t["d"][1], t["d"][0] + 0.3, RTOP)
@@ -489,27 +361,48 @@ via(GX, t["s"][1], "M1", "M2")
 BTOP = 134.0                            # top of every device's terminals
 box("M1", 8.0, RAIL - 0.3, 60.0, RAIL + 0.3)   # ground rail of the band's substrate ties
 box("M5", 40.0, 102.0, 42.0, RAIL + 0.3)
-via(41.0, RAIL, "M1", "M5")
+RAIL_CUTS = stack(40.0, RAIL - 0.3, 42.0, RAIL + 0.3, "M1", "M5")   # the rail onto the MIM ground
 
 
 # (x, drain, gate, source) of each MOS, and (x, top, bottom, bottom drop's offset) of each rppd
 MOS_NETS = {"xmsw": (10.0, "vsw", "enb_hv", "vddio"), "xmd": (24.0, "vg", "vg", "vccd"),
             "xmc": (30.0, "iref", "vg", "qc"), "xmf": (38.0, "vsw", "iref", "vb"),
             "xmcl": (51.0, "iref", "enb_hv", "gnd"), "xmcv": (57.0, "gnd", "vg", "iref")}
-RES_I = {"xrd": 0.15, "xrs": 0.35, "xrz": 0.0, "xrdmp": 0.0}   # their DC currents [mA]
+RES_I = {"xrd": 0.15, "xrs": 0.35, "xrz": 0.0}   # their DC currents [mA]
 RES_NETS = {"xrd": (19.0, "vsw", "vg", 1.2), "xrs": (46.0, "vb", "gnd", 1.5),
-            "xrz": (67.0, "iref", "xz", 2.6), "xrdmp": (80.0, "vccd", "vcd", 20.8)}
+            "xrz": (67.0, "irz", "xz", 2.6)}
 for key, (x, *nets) in MOS_NETS.items():       # a PMOS's well is on its source
     wf = um(key, "w") / int(DEV[key][1]["ng"])
     t, _ = mos(key, x, BTOP - wf - 0.8, pmos=DEV[key][0].startswith("pmos"))
     for term, net in zip("dgs", nets):
         up(t[term], net, m1=term == "g" or not t["m2"], i=0.0 if term == "g" else MOS_I[key])
+PATH = {}   # the supply and bias branches: {name: [(what, ohm, um of route)]}
 for key, (x, tnet, bnet, off) in RES_NETS.items():
     w, l = um(key, "w"), um(key)
     b_, t_ = rppd(key, x, BTOP - l - 0.43)
-    up(t_, tnet, i=RES_I[key])
+    if tnet == "irz":
+        # Ccomp's branch (xrz, then xcc): its iref end on a Metal2 drop 1 um wide that stops
+        # under the iref track (the pin irz); the Via2 array onto the track is the level above's
+        for m in ("M1", "M2"):
+            box(m, t_[0] - 0.5, t_[1] - 0.205, t_[0] + 0.5, t_[1] + 0.205)
+        n1 = cut_array("V1", t_[0] - 0.5, t_[1] - 0.205, t_[0] + 0.5, t_[1] + 0.205)
+        drop(t_[0], t_[1], TY["iref"] + TW["iref"] / 2, "irz", 1.0)
+        TAPS["iref"].append(t_[0])
+        label("M2", "irz", t_[0], TY["iref"])
+        PATH["cc"] = [("xrz's iref end: Via1 array", ST.r_cuts("V1", n1), 0.0),
+                      ("its Metal2 drop to the iref track", ST.r_line("M2", TY["iref"] - t_[1], 1.0), TY["iref"] - t_[1]),
+                      ("the join onto the track (this level's Via2 array, as drawn under it)",
+                       ST.r_cuts("V2", 4), 0.0)]
+    else:
+        up(t_, tnet, i=RES_I[key])
     box("M1", b_[0] - w / 2 + 0.02, b_[1] - 0.15, b_[0] + off + 0.2, b_[1] + 0.15)
-    up((b_[0] + off, b_[1]), bnet, i=RES_I[key])
+    if bnet == "xz":
+        up((b_[0] + off, b_[1]), bnet, i=RES_I[key], w=1.0)
+        PATH["cc"] += [("xrz's xz end: Metal1, Via1 array, Metal2 drop, Via2 array", ST.r_cuts("V1", 2)
+                        + ST.r_line("M2", TY["xz"] - b_[1], 1.0) + ST.r_cuts("V2", 6), TY["xz"] - b_[1] + off)]
+        XZ0 = b_[0] + off
+    else:
+        up((b_[0] + off, b_[1]), bnet, i=RES_I[key])
 # Qref's ripple share xcrep: top plate vccd (TopMetal1 up to its track), bottom plate qb
 # (a Metal5 tab north of the plate, up on a Metal2 drop)
 CRX, CRY, CRS = QBX - 2.7, 118.0, um("xcrep")
@@ -518,8 +411,7 @@ box("TM1", CRX - 0.5, CRY + CRS - 0.5, CRX + 2.5, TY["vccd"] + 0.82)
 tap(CRX + 1.0, "vccd", "TM1")
 # the vccd pin on this TopMetal1: the VCC route lands here and carries stage 3's current on
 # to the match stubs' feeds (circuit/stage3.spice)
-label("TM1", "vccd", CRX + 1.0, TY["vccd"])
-ST.line("vccd pin", "TopMetal1 (stage 3's current)", ST.I3, "TM1", 3.0)
+# (the vccd pin is on the damped decoupling's pad, at the MIM band's south edge, below)
 box("M5", QBX - 0.31, CRY + CRS, QBX + 0.31, CRY + CRS + 1.7)
 via(QBX, CRY + CRS + 1.4, "M2", "M5")
 drop(QBX, CRY + CRS + 1.4, TY["qb"], "qb")
@@ -533,12 +425,7 @@ place("xci3", CIX, CIY)
 box("TM1", b_[0] - 0.82, b_[1] - 0.82, CIX + 1.0, b_[1] + 0.82)
 box("M5", XM3 - 0.5, CIY + CIS, XM3 + 0.5, YM3 + 0.5)
 
-# ======== MIM band: bottom plates on one Metal5 ground plane ========
-for cx, cy in ((6.0, 20.0), (48.0, 20.0), (6.0, 62.0), (48.0, 62.0)):
-    place("xcd", cx, cy)
-for x1, y1, x2, y2 in ((45.0, 25.0, 49.0, 55.0), (25.0, 59.0, 35.0, 63.0), (67.0, 59.0, 77.0, 63.0),
-                       (45.0, 67.0, 49.0, 97.0)):
-    box("TM1", x1, y1, x2, y2)               # vcd: the four top plates joined
+# ======== MIM band (Ccomp, VB decoupling): bottom plates on one Metal5 ground plane ========
 
 
 def mim_array(key, x, y, n=2):
@@ -552,17 +439,104 @@ def mim_array(key, x, y, n=2):
 
 mim_array("xcc", 92.0, 52.0)
 mim_array("xcvb", 146.0, 92.0)
-for x1, y1, x2, y2 in ((46.0, 30.0, 48.5, 50.0), (46.0, 72.0, 48.5, 92.0), (20.0, 60.0, 30.0, 62.5),
-                       (62.0, 60.0, 72.0, 62.5), (88.0, 60.0, 92.5, 70.0), (141.0, 92.0, 146.5, 100.0),
-                       (141.0, 95.0, 143.0, 107.5)):
-    box("M5", x1, y1, x2, y2)          # the ground plane: the plates joined by strips
-# top plates up to the channel on TopMetal1
-for x, y0, net in ((30.0, 101.0, "vcd"), (100.0, 101.0, "xz"), (151.0, 101.0, "vb")):
-    box("TM1", x - 1.0, y0, x + 1.0, TY[net] + 0.82)
-    tap(x, net, "TM1")
-# the ground plane up to the gnd track
-box("M5", 141.0, 107.0, 143.0, TY["gnd"] + 0.5)
-tap(142.0, "gnd", "M5")
+for x1, y1, x2, y2 in ((40.0, 100.0, 92.5, 102.5), (141.0, 92.0, 146.5, 100.0), (141.0, 95.0, 143.0, 107.5)):
+    box("M5", x1, y1, x2, y2)          # the ground plane: the rail's riser and the plates joined by strips
+
+
+def riser(x, net, y0, hi="TM1", w=2.0):
+    """A riser of metal hi, w wide, from y0 up to net's track, onto it through cut arrays on
+    every level (pads 3 um tall on the metals over the track); returns its resistance [ohm]."""
+    TAPS[net].append(x)
+    ty, tw = TY[net], TW[net]
+    box(hi, x - w / 2, y0, x + w / 2, ty + 1.5)
+    r = ST.r_line(hi, ty - y0, w)
+    for k, lo, up_ in zip(CUTS[2:], METALS[2:], METALS[3:]):   # Via3, Via4, TopVia1
+        if METALS.index(up_) > METALS.index(hi):
+            break
+        y1, y2 = (ty - tw / 2, ty + tw / 2) if lo == "M3" else (ty - 1.5, ty + 1.5)
+        if lo == "M3":   # the track under the whole riser
+            box("M3", x - w / 2, y1, x + w / 2, y2)
+        box(up_, x - w / 2, ty - 1.5, x + w / 2, ty + 1.5)
+        n = cut_array(k, x - w / 2, y1, x + w / 2, y2)
+        ST.cuts(f"{net}, a riser at x {x:.1f}", f"{k} array onto its track", NET_I[net], k, n)
+        r += ST.r_cuts(k, n)
+    return r
+
+
+# Ccomp's top plates (xz) up to its track, through cut arrays; the track from xrz's foot
+r_xz = riser(100.0, "xz", 101.0, w=2.6)
+PATH["cc"] += [("the xz track (Metal3, 1.4 um)", ST.r_line("M3", 100.0 - XZ0, TW["xz"]), 100.0 - XZ0),
+               ("the TopMetal1 riser to the plates, with its cut arrays", r_xz, TY["xz"] - 101.0 + 10.0)]
+# the VB decoupling's top plates up on TopMetal1 to the vb track, where the riser stops (the
+# pin vbc): the via stack onto the track is the level above's
+TAPS["vb"].append(151.0)
+box("TM1", 150.0, 101.0, 152.0, TY["vb"] + 1.5)
+label("TM1", "vbc", 151.0, TY["vb"])
+PATH["vbd"] = [("the TopMetal1 riser, 2 um wide", ST.r_line("TM1", TY["vb"] - 101.0, 2.0), TY["vb"] - 101.0 + 6.0),
+               ("the join onto the vb track (this level's Via3, Via4, TopVia1 arrays, as drawn "
+                "for xz)", ST.r_cuts("V3", 12) + ST.r_cuts("V4", 15) + ST.r_cuts("TV1", 6), 0.0)]
+# the ground plane (Metal5, the MIMs' bottom plates and their strips) up to the gnd track, a
+# Metal5 riser 2 um wide onto it through cut arrays
+box("M5", 141.0, 107.0, 143.0, TY["gnd"] + 0.7)
+for m in ("M3", "M4"):
+    box(m, 141.0, TY["gnd"] - 0.7, 143.0, TY["gnd"] + 0.7)
+TAPS["gnd"].append(142.0)
+r_gr = ST.r_line("M5", TY["gnd"] - 107.0, 2.0)
+for k in ("V3", "V4"):
+    n = cut_array(k, 141.0, TY["gnd"] - 0.7, 143.0, TY["gnd"] + 0.7)
+    ST.cuts("gnd, the MIM ground's riser", f"{k} array onto its track", NET_I["gnd"], k, n)
+    r_gr += ST.r_cuts(k, n)
+ST.line("gnd, the MIM ground's riser", "Metal5", NET_I["gnd"], "M5", 2.0)
+# the ground side of Ccomp and the VB decoupling: their bottom plates to that riser on Metal5
+PATH["cc"] += [("its bottom plates along the Metal5 strips to the gnd riser and onto the track", r_gr
+                + ST.r_line("M5", 30.0, 5.0), 30.0 + TY["gnd"] - 107.0)]
+PATH["vbd"] += [("its bottom plates to the gnd riser and onto the track", r_gr + ST.r_line("M5", 8.0, 5.0),
+                 8.0 + TY["gnd"] - 107.0)]
+
+# ---- the damped decoupling (R6) beside vccd, east of the npn row ----
+# four 40 um MIMs (2 x 2, bottom plates on one Metal5 plane, top plates joined on TopMetal1)
+# east of the row; the damping rppd (40 um wide, turned upright) along the west MIMs' edge:
+# its east end (vcd) on a strap of Metal1-TopMetal1 with cut arrays on every level, TopMetal1
+# on east over the bottom plate onto the top plates; its west end on a like strap (the pin
+# vcdc), and the vccd pin on a TopMetal1 pad 1.64 um west of it (TM1.b): the join of vcdc to
+# vccd across that gap is the level above's. Under the vccd pad a Metal5 gnd plate, joined to
+# the MIMs' plane and to the ground bar's east end by a Metal5 strap, closes the loop.
+MX, MY = 112.5, 176.0                 # the lower-west MIM's corner (over the m3 strap's end)
+for i_ in range(2):
+    for j_ in range(2):
+        place("xcd", MX + 42.0 * i_, MY + 42.0 * j_)
+box("M5", MX - 0.6, MY - 0.6, MX + 82.6, MY + 82.6)                  # the plates as one plane
+for x1, y1, x2, y2 in ((MX + 13.0, MY + 34.0, MX + 23.0, MY + 48.0), (MX + 55.0, MY + 34.0, MX + 65.0, MY + 48.0),
+                       (MX + 36.0, MY + 14.0, MX + 46.0, MY + 24.0), (MX + 36.0, MY + 56.0, MX + 46.0, MY + 66.0)):
+    box("TM1", x1, y1, x2, y2)               # vcd: the four top plates joined
+RX, RY = 109.6, 199.0                 # the rppd's turned origin: its body x RX-0.5..RX, y RY..RY+40
+c_ = ly.create_cell("rppd", "SG13_dev", {k: str(v) for k, v in DEV["xrdmp"][1].items()})
+top.insert(pya.DCellInstArray(c_.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(RX, RY))))
+XE_, XW_ = RX + 0.28, RX - 0.78       # its east (vcd) and west (vcdc) contact rows
+n_vcd = stack(XE_ - 0.25, RY, MX - 0.6 - 0.65, RY + 40.0, "M1", "TM1")   # 0.65 um off the plane (M5.f)
+box("TM1", XE_ - 0.25, RY, MX + 2.0, RY + 40.0)                         # onto the top plates
+XVC = XE_ - 0.25 - 3.28               # the vcdc strap's west edge: its TopMetal1 1.64 um wide, 1.64 um off vcd's
+n_vcdc = stack(XVC, RY, XW_ + 0.25, RY + 40.0, "M1", "M5")
+box("TM1", XVC, RY, XE_ - 0.25 - 1.64, RY + 40.0)
+n_vcdc["TV1"] = cut_array("TV1", XVC, RY, XE_ - 0.25 - 1.64, RY + 40.0)
+label("TM1", "vcdc", XVC + 0.6, RY + 20.0)
+XVP = XVC - 1.64                      # the vccd pad's east edge
+box("TM1", XVP - 2.5, RY, XVP, RY + 40.0)
+label("TM1", "vccd", XVP - 1.25, RY + 20.0)
+ST.line("vccd pin", "TopMetal1 pad (stage 3's current)", ST.I3, "TM1", 40.0)
+# the gnd plate under the pad (4.9 um wide: not a wide line), the strap to the bar and the plane
+box("M5", XVP - 4.9 + 0.5, YR - YG2, XVP + 0.5, RY + 40.0)
+box("M5", XE, YR - YG2, MX, YR - YG1)
+label("M5", "gnd", XVP - 2.0, RY + 20.0)
+# vccd on down to the channel for the mirror's and the injections' bias (under 0.2 mA): a
+# TopMetal1 riser under the pad's east half, 1.64 um clear of Ccomp's riser
+box("TM1", XVP - 1.64, TY["vccd"] - 0.82, XVP, RY + 1.0)
+tap(XVP - 0.82, "vccd", "TM1")
+L_DC = 2 * ((MX + 1.0) - (XVP - 1.25))
+PATH["dc"] = [("the vcdc strap (Metal1-TopMetal1 cut arrays)", ST.r_stack(n_vcdc), 0.0),
+              ("the vcd strap and TopMetal1 onto the top plates", ST.r_stack(n_vcd), 0.0),
+              ("the loop: the vccd pad to the top plates, and back under it on the Metal5 gnd plate",
+               0.0, L_DC)]
 
 # the tracks, the ports' labels at their west ends
 for n, xs in TAPS.items():
@@ -579,18 +553,18 @@ for i, a in enumerate(DROPS):
 # ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
 HALF_C = [XA + EXT / 2, XB + EXT / 2]   # the halves' emitter centroids
 YBM = (YT + YC) / 2                      # the TopMetal1 buses' centre lines, off YR
-YJ = 4.4                                 # the join's centre under each landing, off YR
+YJ = YL + 0.105                          # the seam's centre under each landing, off YR
 LEND = {h: [abs(h - sum(LAND[n]) / 2) + YJ for n in ns]
         for h, ns in ((HALF_C[0], ("w", "aq")), (HALF_C[1], ("qb", "e")))}
 LE_EFF = 1 / sum(1 / l for ls in LEND.values() for l in ls)
 ROUTES = {   # name: (length to one half [um], halves in parallel, what)
-    "pa3_lb": (abs(HALF_C[0] - QX) + YBM - 1.14, 2,
+    "pa3_lb": (abs(HALF_C[0] - QX) + (YT + YCB) / 2 - 1.14, 2,
                "base: b pin on the TopMetal1 base bus over Qref, to a half's base strip"),
     "pa3_lc": (abs(HALF_C[0] - QX) + YBM - 1.24, 2,
                "collector: c pin on the TopMetal1 collector bus over Qref, to a half's collector strip"),
     "pa3_le": (LE_EFF, 1,
                "emitter: each half's emitter strips to the landings at both its ends and down "
-               "each landing to the join over the ground plane, the four paths in parallel"),
+               "each landing to the seam over the ground bar, the four paths in parallel"),
     "pa3_lx2a": (X2S / 2, 1, "X2 strap, input side: in pin at the top plate's centre, to its edge"),
     "pa3_lx2b": (X2S / 2, 1, "X2 strap, output side: out pin at the bottom plate's centre, to its edge"),
 }
@@ -606,6 +580,19 @@ for k, (um, par, what) in ROUTES.items():
     lines.append(f"* {k}: {what}; {um:.2f} um" + (f", {par} in parallel" if par > 1 else ""))
 lines.append(".param " + " ".join(f"{k}={PH_PER_UM * um / par * 1e-12:.4e}"
                                   for k, (um, par, _) in ROUTES.items()))
+# ---- the supply and bias branches' R and L, for circuit/stage3.spice (between pa_out's pins) ----
+BRANCH = {"dc": ("pa_rdc", "pa_ldc", "the damped decoupling, vccd to vcdc (xrdmp, xcd1-4 and their ground)"),
+          "cc": ("pa_rcc", "pa_lcc", "Ccomp's branch, iref to irz (xrz, xcc and their ground)"),
+          "vbd": ("pa_rvbd", "pa_lvbd", "the VB decoupling, vb to vbc (xcvb and its ground)")}
+lines.append("* Supply and bias branches, drawn with cut arrays and straps; circuit/stage3.spice puts each "
+             f"one's R and L between the pins named (R at the target figures, L at {PH_PER_UM} pH/um of route):")
+for k, (rn, ln_, what) in BRANCH.items():
+    rr, ll = sum(p_[1] for p_ in PATH[k]), sum(p_[2] for p_ in PATH[k])
+    lines.append(f"* {rn}, {ln_}: {what}; " + "; ".join(f"{w} {r_:.2f} ohm" + (f", {l_:.1f} um" if l_ else "")
+                                                         for w, r_, l_ in PATH[k]))
+    PATH[k] = (rr, ll)
+lines.append(".param " + " ".join(f"{BRANCH[k][0]}={rr:.4f} {BRANCH[k][1]}={PH_PER_UM * ll * 1e-12:.4e}"
+                                  for k, (rr, ll) in PATH.items()))
 # ---- stage 3's series resistance and every path's current density (layout/pa_out_stacks.py) ----
 RES, R_UNIT, BUDGET = ST.stage3(globals())
 over = ST.table()
@@ -625,7 +612,7 @@ with open(os.path.join(ROOT, "layout", "pa_out_routes.spice"), "w") as f:
     f.write("\n".join(lines) + "\n")
 print("\n".join(lines[6:]))
 # ---- fill (layout/pa_out_fill.py): none over the RF core (stage 3's row, X2 and buses) ----
-CORE = pya.DBox(XRB - 1.5, YR - YL - 0.3, XE + 1.0, X2Y + X2S + 1.0)
+CORE = pya.DBox(XRB - 1.5, YR - YG2 - 0.3, XE + 1.0, X2Y + X2S + 1.0)
 dens = PF.fill(ly, top, CORE)
 print("* fill, share of the cell's box: " + ", ".join(f"{l}/{d} {v * 100:.1f}%" for (l, d), v in dens.items()))
 os.makedirs(OUT, exist_ok=True)
