@@ -1,8 +1,9 @@
 # Algem: D-band transmit driver macro on IHP SG13G2.
 #   make          the main job: the whole amplifier's function bench at the typical corner
-#   make design   re-run the design scripts: the dual-peak Gmax embedding (design/gmax.py writes
-#                 design/gmax_values.spice), then the matches on the embedded stages with pa_out
-#                 extracted (design/match.py writes design/match_values.spice)
+#   make design   refit the four matches on the embedded stages with pa_out extracted
+#                 (design/match.py writes design/match_values.spice)
+#   make embedding  rerun the dual-peak Gmax embedding first (design/gmax.py writes
+#                 design/gmax_values.spice), then the layout, its extraction and the matches
 #   make layout   draw pa_out: layout/pa_out.py writes build/gds/pa_out.gds and the generated
 #                 route include layout/pa_out_routes.spice (make figures: its picture, by
 #                 layout/plot.py, in doc/figures/pa_out_layout.png)
@@ -40,10 +41,16 @@ function: layout model
 # The matches are fitted on the stages with pa_out as drawn: its C-only extraction (signoff
 # extract writes build/extracted/pa_out.spice) in place of its schematic.
 EXTRACTED_CELLS := cells/core1.spice,cells/core2.spice,cells/enable.spice,build/extracted/pa_out.spice
-# design/gmax.py characterises stage 3 with the drawn cell's extracted capacitances, so the
-# layout is drawn and extracted first; gmax.py then sets X2's side (layout/pa_out.py reads it),
-# and the layout is drawn and extracted again for the matches.
+# Refit the matches on the drawn cell's extraction.
 design: extract
+	$(PYTHON) design/match.py --cells $(EXTRACTED_CELLS)
+
+# Rerun the embedding, then draw, extract and refit the matches. design/gmax.py characterises
+# stage 3 with the drawn cell's extracted capacitances and sets X2's side, which
+# layout/pa_out.py reads. The committed embedding is design/gmax.py's output at 7c2b400; on the
+# redrawn cell it moves core 3 to a point with less S21 (doc/failures.rst).
+.PHONY: embedding
+embedding: extract
 	$(PYTHON) design/gmax.py
 	$(MAKE) layout
 	signoff extract signoff/pa_out.toml pa_out

@@ -786,7 +786,7 @@ The embedding refitted on the redrawn cell gave less S21
   matches refitted on it reached 10.05 dB least S21 at slow_hot in match.py's cascade and
   9.917 dB in the sparam bench (``signoff sim signoff/algem.toml sparam --corner slow_hot``,
   pa_out extracted), under the 10 dB row. Fix: the embedding of the earlier drawing kept
-  (design/gmax_values.spice as at ea12b85) and the matches alone refitted on the redrawn
+  (design/gmax_values.spice as written by design/gmax.py at 7c2b400, unchanged since) and the matches alone refitted on the redrawn
   extraction (``python3 design/match.py --cells ...,build/extracted/pa_out.spice``, from the
   values at ea12b85): 10.20 dB in the cascade, 10.047 dB in the sparam bench. A second pass
   from those values ended at the same 10.20 dB.
