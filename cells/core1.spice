@@ -27,7 +27,8 @@ xci p m cap_cmim w=16.8u l=16.8u   ; 426 fF: (4 cu - 8.8 fF of X2) times (R1 + R
 * as/ad/ps/pd: the kit wrapper's own (computed when as=0).
 xmsh b enb_lv gnd gnd sg13_lv_nmos w=1u l=0.13u   ; minimum: sinks under 0.3 mA of feed, adds 1 fF
 * wire: routes at 0.1 fF/um until drawn
-* wire: via stacks at stage 3's drawn resistance a unit (layout/pa_out_routes.spice) over 4
+* wire: via stacks at stage 3's per-unit figures as drawn at 7c2b400, over 4
+* wire: the embedding was sized on them; redrawn: base 1.91, emitter 1.79 ohm
 * wire: design/gmax.py's device runs read the lines below; keep each under its wire comment
 * wire: base stack, device base to b, 2.39 ohm / 4
 rwb b bq 0.598

@@ -35,7 +35,8 @@ xci2 p m cap_cmim w=10u l=10u   ; 152 fF: 2.5 fF a unit more at the base, which 
 * as/ad/ps/pd: the kit wrapper's own (computed when as=0).
 xmsh b enb_lv gnd gnd sg13_lv_nmos w=1u l=0.13u   ; minimum: sinks under 0.3 mA of feed, adds 1 fF
 * wire: routes at 0.1 fF/um until drawn
-* wire: via stacks at stage 3's drawn resistance a unit (layout/pa_out_routes.spice) over 6
+* wire: via stacks at stage 3's per-unit figures as drawn at 7c2b400, over 6
+* wire: the embedding was sized on them; redrawn: base 1.91, emitter 1.79 ohm
 * wire: design/gmax.py's device runs read the lines below; keep each under its wire comment
 * wire: base stack, device base to b, 2.39 ohm / 6
 rwb b bq 0.398
