@@ -11,7 +11,8 @@ peaks), wake_g100_db and wake_gsettled_db (the model's two wake gains), op1db_tr
 transistors' OP1dB from the tone's levels), tone_ss_gain_minus_s21_db and
 tone_ss_phase_minus_s21_deg (the tone's first level against S21 at 135 GHz at the same bias:
 a check of the transient's integration), each stage's fitted wake delay and time constant
-(td1..td3, tau1..tau3, in s), and cpu_s, this bench's
+(td1..td3, tau1..tau3, in s; where a slow lag is fitted, taus1..taus3 in s and their
+weights ws1..ws3), and cpu_s, this bench's
 own CPU time with every child process (ngspice) included.
 
 How: 1. The transistor macro (circuit/algem.spice on $SIGNOFF_NETLIST, so pa_out is its
@@ -45,10 +46,12 @@ supply at {vddio}, EN through 1 kohm with 100 ps edges, RFIN and RFOUT in 50 ohm
     bench prints the first level against S21 at 135 GHz (tone_ss_*: at tt +0.013 dB and
     -2.30 deg, at slow_hot +0.005 dB and -2.37 deg).
   - tr_wake: as benches/wake.sp: the rails ramp from 0 in 20 ns with EN low, EN rises at 200 ns,
-    the run goes to 600 ns; each stage's Ic and the currents into the VCC and VDDIO pins are
-    resampled (linearly) on a 0.1 ns grid from 10 ns before EN's edge to 400 ns after it. The
-    enabled bias (pin currents of VCC, VDDIO and IREF, and IREF's pin voltage) is the mean over
-    550-600 ns of this transient.
+    the run goes to 1.7 us (1.5 us after EN: a slow lag of up to 500 ns is then identified by
+    the fit, which asks for a run of 3 of it); each stage's Ic and the currents into the VCC
+    and VDDIO pins are resampled (linearly) on a 0.1 ns grid from 10 ns before EN's edge to
+    1.5 us after it. The enabled bias (pin currents of VCC, VDDIO and IREF, and IREF's pin
+    voltage) is the mean over 1.65-1.7 us of this transient. The fit takes each stage's
+    settled current from tr_current's operating point at the nominal IREF, not from this run.
   - tr_off: as benches/off.sp: EN low, rails ramped, 2 us (gear); the sleeping bias is the mean
     over 1.5-2 us.
 Every log is checked for ngspice errors and for 'Transient op' (an operating point that failed
@@ -120,8 +123,9 @@ WINDOW_PERIODS = 20
 # tr_wake: EN's edge, the grid and its span, the enabled window
 T_EN = 200e-9
 WAKE_STEP = 0.1e-9
-WAKE_BEFORE, WAKE_AFTER = 10e-9, 400e-9
-ON_WINDOW = (550e-9, 600e-9)
+WAKE_BEFORE, WAKE_AFTER = 10e-9, 1500e-9
+WAKE_STOP = "1700n"
+ON_WINDOW = (1650e-9, 1700e-9)
 # tr_off: the sleeping window
 OFF_WINDOW = (1.5e-6, 2.0e-6)
 
@@ -226,7 +230,7 @@ wrdata tr_tone.dat vemf vout pdc
 DECKS["tr_wake"] = """\
 Algem model bench, transistors: wake-up after EN rises (as benches/wake.sp)
 * Rails and the reference's supply ramp from 0 in 20 ns with EN low; EN rises at 200 ns
-* through 1 kohm with a 100 ps edge; 600 ns. No RF: RFIN and RFOUT in 50 ohm.
+* through 1 kohm with a 100 ps edge; {wake_stop}s. No RF: RFIN and RFOUT in 50 ohm.
 .include {root}/benches/lib/sources.spice
 .include {circuit}
 """ + FIXTURE_RAMP + """\
@@ -240,7 +244,7 @@ set wr_singlescale
 set wr_vecnames
 save l.xdut.xs1.xx3.l1#branch l.xdut.xs2.xx3.l1#branch l.xdut.xs3.xx3.l1#branch
 save vvcc#branch vvio#branch viref#branch iref
-tran 0.1n 600n
+tran 0.1n {wake_stop}
 let ic1 = -l.xdut.xs1.xx3.l1#branch
 let ic2 = -l.xdut.xs2.xx3.l1#branch
 let ic3 = -l.xdut.xs3.xx3.l1#branch
@@ -329,7 +333,7 @@ def write_deck(name, folder, header, netlist, root):
         root=root, circuit=os.path.join(root, CIRCUIT), irefv_nom=f"{IREF:g}", sp_points=SP_POINTS, sp_start=f"{SP_START:g}", sp_stop=f"{SP_STOP:g}",
         current_steps="".join(CURRENT_STEP.format(iref=i, k=k, f_tone=F_TONE, f_tone2=F_TONE + 1e9)
                               for k, i in enumerate(IREF_SWEEP)), f_tone=f"{F_TONE:g}",
-        f_tone2=f"{F_TONE + 1e9:g}", amp_pwl=amp_pwl(sched), step_cap=TONE_STEP_CAP, t_stop=f"{sched[-1][2]:.6g}",
+        f_tone2=f"{F_TONE + 1e9:g}", wake_stop=WAKE_STOP, amp_pwl=amp_pwl(sched), step_cap=TONE_STEP_CAP, t_stop=f"{sched[-1][2]:.6g}",
         levels_note=", ".join(f"{p:g}" for p in LEVELS_DBM) + f" dBm, {FIRST_LEVEL_S * 1e9:g} ns "
                     f"then {LEVEL_S * 1e9:g} ns each")
     lines = text.split("\n")
@@ -648,7 +652,7 @@ def main():
     print(f"tone_ss_gain_minus_s21_db = {ss_db:.3f}")
     print(f"tone_ss_phase_minus_s21_deg = {ss_deg:.2f}")
     for k in sorted(params):
-        if re.fullmatch(r"(td|tau)\d*", k.lower()):
+        if re.fullmatch(r"(td|tau|taus|ws)\d*", k.lower()):
             print(f"{k} = {params[k]:.6g}")
     print(f"peak_gain_err_db = {abs(pk_mod - pk_tr):.4f}")
     print(f"wake_gain_err_db = {abs(g100 - gset):.4f}")

@@ -20,8 +20,10 @@
 //   enable          T      = (1 + tanh((V(en) - ven_th)/ven_w)) / 2
 //   wake, stage k   a delay state dk, (td_k/ln 2) ddk/dt + dk = T, which crosses 1/2 td_k after
 //                   EN's edge; a smooth threshold on it, gk = (1 + tanh((dk - 1/2)/wdel))/2;
-//                   then the stage state, tau_k dsk/dt + sk = gk
-//                   (so sk ~ 1 - exp(-(t - td_k)/tau_k) after td_k: a delay without absdelay)
+//                   then a quick and a slow lag, tau_k dqk/dt + qk = gk and
+//                   taus_k dpk/dt + pk = gk, and the stage state sk = (1 - ws_k) qk + ws_k pk
+//                   (so sk ~ 1 - (1 - ws_k) exp(-(t - td_k)/tau_k) - ws_k exp(-(t - td_k)/taus_k)
+//                   after td_k: a delay without absdelay; one lag where ws_k = 0)
 //   VCC current     ivcc   = ivcc_off + ivcc_aux*T + sum_k ick*xk + kdc*vout^2
 //   VDDIO current   ivddio = ivddio_off + (ivddio_on - ivddio_off)*T
 //   IREF pin        i_iref = (V(iref) - (viref0_off + (viref0_on - viref0_off)*T)) / riref
@@ -41,8 +43,8 @@ electrical rfin, rfout, vcc, vddio, iref, en, gnd;
 electrical nli, nlo, nzo;
 // band-pass and all-pass sections: output y and its integral z each
 electrical y1, z1, y2, z2, y3, z3, ya1, za1, ya2, za2;
-// wake: the delay state and the stage state, for each stage
-electrical d1, s1, d2, s2, d3, s3;
+// wake: the delay state and the quick and slow lags, for each stage
+electrical d1, s1, p1, d2, s2, p2, d3, s3, p3;
 
 // fixed: the benches' port impedance
 parameter real z0 = 50.0 from (0:inf);
@@ -106,6 +108,14 @@ parameter real td2 = 5e-9 from (0:inf);
 parameter real tau2 = 3e-9 from (0:inf);
 parameter real td3 = 5e-9 from (0:inf);
 parameter real tau3 = 3e-9 from (0:inf);
+// wake: stage k's slow lag after EN, where model/fit.py finds one (time constant taus and
+// weight ws; ws = 0: one lag) [s]
+parameter real taus1 = 3e-9 from (0:inf);
+parameter real ws1 = 0.0 from [0:1];
+parameter real taus2 = 3e-9 from (0:inf);
+parameter real ws2 = 0.0 from [0:1];
+parameter real taus3 = 3e-9 from (0:inf);
+parameter real ws3 = 0.0 from [0:1];
 // fixed: the width of the delay state's threshold (a transition of about 0.03 td)
 parameter real wdel = 0.005 from (0:inf);
 // fixed: EN's threshold and width (1.2 V CMOS input, VCC domain)
@@ -115,7 +125,7 @@ parameter real ven_w = 0.05 from (0:inf);
 parameter real gleak = 1e-12 from [0:inf);
 
 real wn, w1, w2, w3, wa1, wa2, vinc, iin, h1, h2, ten, irp, ipin;
-real x1, x2, x3, ag, vlin, wv, vout, fr;
+real x1, x2, x3, ag, vlin, wv, vout, fr, g1, g2, g3;
 
 analog begin
   // integrator scaling: states are integrals times wn, so every row is of order 1
@@ -147,23 +157,30 @@ analog begin
   I(za2) <+ ddt(V(za2)) / wa2 - V(ya2);
   h2 = h1 - 2 * V(ya2);
 
-  // enable, and each stage's wake state
+  // enable, and each stage's delay state and threshold
   ten = 0.5 * (1 + tanh((V(en, gnd) - ven_th) / ven_w));
   I(d1) <+ V(d1) - ten + td1 / `M_LN2 * ddt(V(d1));
-  I(s1) <+ V(s1) - 0.5 * (1 + tanh((V(d1) - 0.5) / wdel)) + tau1 * ddt(V(s1));
   I(d2) <+ V(d2) - ten + td2 / `M_LN2 * ddt(V(d2));
-  I(s2) <+ V(s2) - 0.5 * (1 + tanh((V(d2) - 0.5) / wdel)) + tau2 * ddt(V(s2));
   I(d3) <+ V(d3) - ten + td3 / `M_LN2 * ddt(V(d3));
-  I(s3) <+ V(s3) - 0.5 * (1 + tanh((V(d3) - 0.5) / wdel)) + tau3 * ddt(V(s3));
+  g1 = 0.5 * (1 + tanh((V(d1) - 0.5) / wdel));
+  g2 = 0.5 * (1 + tanh((V(d2) - 0.5) / wdel));
+  g3 = 0.5 * (1 + tanh((V(d3) - 0.5) / wdel));
+  // each stage's quick lag (s) and slow lag (p)
+  I(s1) <+ V(s1) - g1 + tau1 * ddt(V(s1));
+  I(p1) <+ V(p1) - g1 + taus1 * ddt(V(p1));
+  I(s2) <+ V(s2) - g2 + tau2 * ddt(V(s2));
+  I(p2) <+ V(p2) - g2 + taus2 * ddt(V(p2));
+  I(s3) <+ V(s3) - g3 + tau3 * ddt(V(s3));
+  I(p3) <+ V(p3) - g3 + taus3 * ddt(V(p3));
 
   // IREF pin, and the stages' current over nominal (the pin's current, positive part)
   ipin = (V(iref, gnd) - (viref0_off + (viref0_on - viref0_off) * ten)) / riref;
   I(iref, gnd) <+ ipin;
   fr = ipin / iref_nom;
   irp = 0.5 * (fr + sqrt(fr * fr + 1e-6));
-  x1 = V(s1) * irp;
-  x2 = V(s2) * irp;
-  x3 = V(s3) * irp;
+  x1 = ((1 - ws1) * V(s1) + ws1 * V(p1)) * irp;
+  x2 = ((1 - ws2) * V(s2) + ws2 * V(p2)) * irp;
+  x3 = ((1 - ws3) * V(s3) + ws3 * V(p3)) * irp;
 
   // gain scaled by each stage's current, then compression
   ag = x1 * (1 + bg) / (x1 + bg) * x2 * (1 + bg) / (x2 + bg) * x3 * (1 + bg) / (x3 + bg);

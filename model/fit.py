@@ -33,7 +33,12 @@ The parameters, and the blocks-file entry each is fitted to (names as in model/a
   ivcc_off, ivddio_on, ivddio_off   bias.off.i_vcc_a, bias.on.i_vddio_a, bias.off.i_vddio_a
   ivcc_aux            bias.on.i_vcc_a - ivcc_off - (ic1 + ic2 + ic3): the rest of VCC's current
   viref0_on/_off      bias.on/off: v_iref_v - riref * i_iref_a (the pin's Thevenin voltage)
-  td1..td3, tau1..tau3  wake.ic_a: each stage's delay and time constant after EN's edge
+  td1..td3, tau1..tau3  wake.ic_a: each stage's delay and time constant after EN's edge,
+                      normalised by its settled current, current_sweep's operating point
+                      at the nominal reference current (settled_currents)
+  taus1..3, ws1..3    wake.ic_a: a stage's slow time constant and its weight, where one
+                      lag leaves too much and the data identify a second (fit_wake);
+                      elsewhere ws = 0 and taus = tau (one lag)
 Fixed (not fitted, the model's defaults): z0 = 50 ohm, riref = 100 ohm, wdel = 0.005,
 ven_th = 0.6 V, ven_w = 0.05 V, gleak = 1 pS. Not modelled: S12 (0), AM-PM, the gain's phase
 against current, supply currents against the rails' voltages, noise.
@@ -44,8 +49,10 @@ points. The fit points are a fixed grid, never chosen at the data's peak: the pe
 125-145 GHz is a prediction of the fitted sections (peak_gain_db).
 
 Every parameter has bounds; a fit that ends at a bound, or whose residual is over the limit
-stated at its step, raises RuntimeError. A malformed blocks file raises ValueError.
+stated at its step, raises RuntimeError (a wake's second lag that ends at a bound is not
+identified: the stage keeps one lag). A malformed blocks file raises ValueError.
 """
+import itertools
 import json
 import math
 import sys
@@ -104,6 +111,12 @@ SOURCES = {
     "tau2": "wake: stage 2's Ic after EN, time constant [s]",
     "td3": "wake: stage 3's Ic after EN, delay [s]",
     "tau3": "wake: stage 3's Ic after EN, time constant [s]",
+    "taus1": "wake: stage 1's Ic after EN, slow time constant (tau1 where none is fitted) [s]",
+    "ws1": "wake: stage 1's Ic after EN, weight of the slow lag (0: one lag)",
+    "taus2": "wake: stage 2's Ic after EN, slow time constant (tau2 where none is fitted) [s]",
+    "ws2": "wake: stage 2's Ic after EN, weight of the slow lag (0: one lag)",
+    "taus3": "wake: stage 3's Ic after EN, slow time constant (tau3 where none is fitted) [s]",
+    "ws3": "wake: stage 3's Ic after EN, weight of the slow lag (0: one lag)",
 }
 
 
@@ -327,22 +340,42 @@ def gain_factor(x, bg):
     return x * (1 + bg) / (x + bg)
 
 
-def wake_state(t, td, tau, dt=10e-12):
+def wake_state(t, td, tau, dt=10e-12, taus=None, ws=0.0):
     """The stage state s(t) of the model after EN crosses its threshold at T_EN (s = 0
     before), from its equations: the delay state d = 1 - exp(-(t - T_EN) ln2 / td), the
-    threshold g = (1 + tanh((d - 1/2)/wdel))/2, then tau ds/dt + s = g (integrated on a
-    fine grid, exactly for g piecewise linear)."""
+    threshold g = (1 + tanh((d - 1/2)/wdel))/2, then two lags driven by g, tau dsf/dt + sf = g
+    and taus dss/dt + ss = g, and s = (1 - ws) sf + ws ss (one lag where ws = 0). Each lag is
+    integrated on a fine grid while g moves (exactly for g piecewise linear) and in closed
+    form once g is 1 to within 1e-12 (d - 1/2 > 14 wdel, from 1.25 td on)."""
     t = np.asarray(t, dtype=float)
-    tf = np.arange(0.0, max(float(t[-1]) - T_EN, 0.0) + 2 * dt, dt)
+    t_end = max(float(t[-1]) - T_EN, 0.0)
+    tf = np.arange(0.0, min(t_end, 1.25 * td + 1e-9) + 2 * dt, dt)
     d = 1 - np.exp(-tf * math.log(2) / td)
     g = 0.5 * (1 + np.tanh((d - 0.5) / WDEL))
     g0 = 0.5 * (1 + math.tanh(-0.5 / WDEL))
+    u = t - T_EN
+    late = u > tf[-1]
+
+    # follow each lag on the fine grid, then relax it toward g's end value in closed form
+    def lag(tc):
+        s = _lag(g - g0, tc, dt) + g0
+        out = np.interp(u, tf, s)
+        out[late] = g[-1] + (s[-1] - g[-1]) * np.exp(-(u[late] - tf[-1]) / tc)
+        return out
+
+    s = lag(tau)
+    if ws:
+        s = (1 - ws) * s + ws * lag(taus)
+    return np.where(t < T_EN, g0, s)
+
+
+def _lag(u, tau, dt):
+    """First-order lag tau ds/dt + s = u of a piecewise-linear input u on a grid of step dt,
+    from rest: s[n] = a s[n-1] + b0 u[n] + b1 u[n-1]."""
     a = math.exp(-dt / tau)
-    # first-order lag of a piecewise-linear input: s[n] = a s[n-1] + b0 g[n] + b1 g[n-1]
     c = tau / dt * (1 - a)
     b0, b1 = 1 - c, c - a
-    s = lfilter([b0, b1], [1, -a], g - g0) + g0
-    return np.where(t < T_EN, g0, np.interp(t - T_EN, tf, s))
+    return lfilter([b0, b1], [1, -a], u)
 
 
 # ---------------------------------------------------------------- the fits
@@ -536,44 +569,141 @@ def fit_compression(cp, vdd):
     return {"vsat": vsat, "pknee": pknee, "kdc": kdc}, rms
 
 
-def fit_wake(wk):
-    """Each stage's td and tau from its Ic after EN: normalised by its mean before the edge
-    and its mean over the last 50 ns, fitted from the edge to the end. A stage whose current
-    does not rise after EN raises ValueError. Limit: rms <= 0.05 of the step, no bound.
-    Returns ({td1, tau1, ...}, worst rms)."""
+# The wake fit's limits. One lag a stage unless its rms error over the first LAG1_SPAN after
+# EN exceeds LAG1_RMS of the step (the span fixed, so that a longer run does not dilute it);
+# a second, slow lag is then kept only where the data identify it: its weight at least
+# SLOW_W_MIN, its time constant at least SLOW_TAU_RATIO times the quick one's, and the run
+# after the delay at least SLOW_RUNS of it. The law kept must hold WAKE_RMS_MAX (rms, over the
+# whole run). One lag leaves 0.005-0.018 over 400 ns on the unfaulted macro at the five
+# corners, a stage that creeps for hundreds of ns 0.09-0.17 (doc/failures.rst).
+LAG1_SPAN = 400e-9
+LAG1_RMS = 0.03
+SLOW_W_MIN = 0.05
+SLOW_TAU_RATIO = 3.0
+SLOW_RUNS = 3.0
+WAKE_RMS_MAX = 0.05
+
+
+def settled_currents(cs, iref_nom):
+    """Each stage's settled Ic: the operating point of the current sweep at the nominal
+    reference current (its point at x = 1). ValueError when the sweep has no such point or a
+    current is not positive."""
+    x = np.asarray(cs["iref_a"], float) / iref_nom
+    i = int(np.argmin(np.abs(x - 1)))
+    if abs(x[i] - 1) > 1e-3:
+        raise ValueError("current sweep: no operating point at the nominal reference current")
+    ic = np.asarray(cs["ic_a"][i], float)
+    if not np.all(ic > 0):
+        raise ValueError("current sweep: a stage's settled Ic is not positive: %s" % ic)
+    return ic
+
+
+def _one_lag(tt, y):
+    """Delay and one lag fitted to y (least squares, two fixed-rule starts): (td, tau, cost,
+    at_bound)."""
+    def res(v):
+        return wake_state(tt, math.exp(v[0]), math.exp(v[1])) - y
+
+    lo, hi = [math.log(1e-11), math.log(1e-11)], [math.log(1e-6), math.log(1e-6)]
+    # start from the delay at 10% and the time constant from 10% to 63%
+    t10 = float(tt[np.argmax(y >= 0.1)])
+    t63 = float(tt[np.argmax(y >= 0.63)])
+    r = None
+    for td0 in (max(t10, 2e-11), max(0.5 * t10, 2e-11)):
+        for tau0 in (max(t63 - t10, 2e-11), max(2 * (t63 - t10), 4e-11)):
+            c = _lsq(res, [math.log(td0), math.log(tau0)], lo, hi)
+            if r is None or c.cost < r.cost:
+                r = c
+    return math.exp(r.x[0]), math.exp(r.x[1]), r.cost, _at_bound(r.x, lo, hi)
+
+
+def _two_lags(tt, y, td, tau):
+    """Delay and two lags, s = (1 - ws) quick + ws slow, fitted to y from the one-lag fit's
+    (td, tau): (td, tau, taus, ws, cost) with taus >= tau, or None when every start ends at a
+    bound (nothing to fit)."""
+    def res(v):
+        return wake_state(tt, math.exp(v[0]), math.exp(v[1]), taus=math.exp(v[2]),
+                          ws=v[3]) - y
+
+    lo = [math.log(1e-11), math.log(1e-11), math.log(1e-11), 0.0]
+    hi = [math.log(1e-6), math.log(1e-6), math.log(1e-5), 1.0]
+    # start from the level the quick lag leaves (5 tau after the delay) and the time the rest
+    # takes to fall to 1/e
+    tp = td + 5 * tau
+    yp = float(np.interp(tp, tt, y))
+    w0 = min(max(1 - yp, 0.05), 0.95)
+    above = np.nonzero((tt > tp) & (y >= 1 - math.exp(-1) * (1 - yp)))[0]
+    t37 = float(tt[above[0]]) if len(above) else float(tt[-1])
+    ts0 = max(t37 - tp, 3 * tau)
+    # and from the first time the data reach 5% (the delay), with a 1 ns quick lag
+    t05 = float(tt[np.argmax(y >= 0.05)])
+    quick = [(td, tau), (max(t05, 2e-11), min(1e-9, ts0 / 10))]
+    best = None
+    for (d0, q0), ts, w in itertools.product(quick, (ts0, 2 * ts0, 0.5 * ts0), (w0, 0.5 * w0)):
+        c = _lsq(res, [math.log(d0), math.log(q0), math.log(max(ts, 1.1e-11)), w], lo, hi)
+        if _at_bound(c.x, lo, hi):
+            continue
+        if best is None or c.cost < best.cost:
+            best = c
+    if best is None:
+        return None
+    td2, t1, t2, ws = (math.exp(best.x[0]), math.exp(best.x[1]), math.exp(best.x[2]),
+                       float(best.x[3]))
+    if t2 < t1:
+        t1, t2, ws = t2, t1, 1 - ws
+    return td2, t1, t2, ws, best.cost
+
+
+def fit_wake(wk, settled):
+    """Each stage's delay td, quick lag tau and, where identified, slow lag taus with its
+    weight ws, from its Ic after EN, normalised by its mean before the edge and its settled
+    current `settled` (the operating point, settled_currents), fitted from the edge to the
+    run's end. One lag unless it leaves a largest error over LAG1_MAX_ERR; then two lags,
+    kept only when identified (weight >= SLOW_W_MIN, taus >= SLOW_TAU_RATIO tau, a run after
+    the delay of >= SLOW_RUNS taus, inside the bounds) and better; otherwise one lag (ws = 0,
+    taus = tau). A stage whose current does not rise after EN raises ValueError. Limit: the
+    law kept holds an rms error <= WAKE_RMS_MAX of the step and its one-lag fit ends inside
+    the bounds. Returns ({td1, tau1, taus1, ws1, ...}, worst rms, slow-lag count)."""
     t = wk["t_s"]
-    out, worst = {}, 0.0
+    settled = np.asarray(settled, dtype=float)
+    if settled.shape != (3,) or not np.all(np.isfinite(settled)):
+        raise ValueError("wake: not three settled currents: %r" % (settled,))
+    out, worst, nslow = {}, 0.0, 0
     for k in range(3):
         ic = wk["ic_a"][k]
         i0 = float(np.mean(ic[t < 0]))
-        i1 = float(np.mean(ic[t >= t[-1] - 50e-9]))
+        i1 = float(settled[k])
         if not i1 - i0 > 0.5 * abs(i1):
             raise ValueError("wake: stage %d's Ic does not rise after EN (%.3g A to %.3g A)"
                              % (k + 1, i0, i1))
         m = t >= 0
         tt, y = t[m], (ic[m] - i0) / (i1 - i0)
-
-        def res(v):
-            return wake_state(tt, math.exp(v[0]), math.exp(v[1])) - y
-
-        lo, hi = [math.log(1e-11), math.log(1e-11)], [math.log(1e-6), math.log(1e-6)]
-        # start: the delay at 10% and the time constant from 10% to 63%
-        t10 = float(tt[np.argmax(y >= 0.1)])
-        t63 = float(tt[np.argmax(y >= 0.63)])
-        r = None
-        for td0 in (max(t10, 2e-11), max(0.5 * t10, 2e-11)):
-            for tau0 in (max(t63 - t10, 2e-11), max(2 * (t63 - t10), 4e-11)):
-                c = _lsq(res, [math.log(td0), math.log(tau0)], lo, hi)
-                if r is None or c.cost < r.cost:
-                    r = c
-        if _at_bound(r.x, lo, hi):
+        n = len(tt)
+        td, tau, cost, bound = _one_lag(tt, y)
+        taus, ws = tau, 0.0
+        span = tt <= LAG1_SPAN
+        rms1 = math.sqrt(np.mean((wake_state(tt[span], td, tau) - y[span]) ** 2))
+        # try a second lag where one leaves too much, and keep it only where it is identified
+        if bound or rms1 > LAG1_RMS:
+            two = _two_lags(tt, y, td, tau)
+            if two is not None:
+                td2, t1, t2, w2, cost2 = two
+                if (w2 >= SLOW_W_MIN and t2 >= SLOW_TAU_RATIO * t1
+                        and tt[-1] - td2 >= SLOW_RUNS * t2 and cost2 < cost):
+                    td, tau, taus, ws, cost = td2, t1, t2, w2, cost2
+                    nslow += 1
+                    bound = False
+        if bound:
             raise RuntimeError("wake fit of stage %d ends at a bound" % (k + 1))
-        rms = math.sqrt(2 * r.cost / len(tt))
+        rms = math.sqrt(2 * cost / n)
         worst = max(worst, rms)
-        if rms > 0.05:
-            raise RuntimeError("wake fit of stage %d: rms %.3f over 0.05" % (k + 1, rms))
-        out["td%d" % (k + 1)], out["tau%d" % (k + 1)] = math.exp(r.x[0]), math.exp(r.x[1])
-    return out, worst
+        if rms > WAKE_RMS_MAX:
+            raise RuntimeError("wake fit of stage %d: rms %.3f over %.2f"
+                               % (k + 1, rms, WAKE_RMS_MAX))
+        j = k + 1
+        out["td%d" % j], out["tau%d" % j] = td, tau
+        out["taus%d" % j], out["ws%d" % j] = taus, ws
+    return out, worst, nslow
 
 
 def fit_model(blocks):
@@ -601,7 +731,7 @@ def fit_model(blocks):
     p["riref"] = RIREF
     p["viref0_on"] = on["v_iref_v"] - RIREF * on["i_iref_a"]
     p["viref0_off"] = off["v_iref_v"] - RIREF * off["i_iref_a"]
-    wk, rwk = fit_wake(b["wake"])
+    wk, rwk, nslow = fit_wake(b["wake"], settled_currents(b["current_sweep"], b["iref_a"]))
     p.update(wk)
     # bounds of the parameters taken over from the bias entries
     if not 0 < p["iref_nom"] < 0.1:
@@ -616,7 +746,8 @@ def fit_model(blocks):
         if not math.isfinite(v):
             raise RuntimeError("parameter %s is not finite" % k)
     p["_fit"] = {"s11_rms": rin, "s22_rms": rout, "s21_rms": r21, "ic_rms_rel": ric,
-                 "gain_law_rms_db": rbg, "compression_rms_db": rcp, "wake_rms": rwk}
+                 "gain_law_rms_db": rbg, "compression_rms_db": rcp, "wake_rms": rwk,
+                 "wake_slow_lags": nslow}
     return p
 
 

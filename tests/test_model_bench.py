@@ -159,16 +159,16 @@ def test_window_mean_and_resample():
     """An exponential on an uneven grid: resampled within 0.5 % of its end value (a 0.1 ns
     shift of the grid would be 1 %); the mean of a
     ramp over a window is its middle value; a window outside the run fails."""
-    t = np.sort(np.concatenate(([0.0, 600e-9], np.random.default_rng(1).uniform(0, 600e-9, 20000))))
+    t = np.sort(np.concatenate(([0.0, 1700e-9], np.random.default_rng(1).uniform(0, 1700e-9, 20000))))
     y = 1e-3 * (1 - np.exp(-np.clip(t - 200e-9, 0, None) / 10e-9))
     g = mb.wake_grid() + mb.T_EN
     r = mb.resample(t, y, g)
-    assert len(g) == 4101 and g[0] == pytest.approx(190e-9) and g[-1] == pytest.approx(600e-9)
+    assert len(g) == 15101 and g[0] == pytest.approx(190e-9) and g[-1] == pytest.approx(1700e-9)
     want = 1e-3 * (1 - np.exp(-np.clip(g - 200e-9, 0, None) / 10e-9))
     assert np.max(np.abs(r - want)) < 5e-6
-    assert mb.window_mean(t, t * 1e6, 550e-9, 600e-9) == pytest.approx(575e-9 * 1e6, rel=1e-6)
+    assert mb.window_mean(t, t * 1e6, 1650e-9, 1700e-9) == pytest.approx(1675e-9 * 1e6, rel=1e-6)
     with pytest.raises(mb.BenchError):
-        mb.window_mean(t, y, 550e-9, 700e-9)
+        mb.window_mean(t, y, 1650e-9, 1800e-9)
     with pytest.raises(mb.BenchError):
         mb.resample(t, y, g + 1e-9)
 
@@ -297,7 +297,7 @@ def test_standin_wake_and_bias(standin_blocks):
     b, _ = standin_blocks
     w = b["wake"]
     t = np.array(w["t_s"])
-    assert len(t) == 4101 and t[0] == pytest.approx(-10e-9) and t[-1] == pytest.approx(400e-9)
+    assert len(t) == 15101 and t[0] == pytest.approx(-10e-9) and t[-1] == pytest.approx(1500e-9)
     on = b["bias"]["on"]
     iref = on["i_iref_a"]
     # the nominal IREF from irefsrc into the stand-in's 1 kohm, within 1 %

@@ -135,37 +135,127 @@ def test_dc_power_with_drive():
 # ------------------------------------------------------------------ wake
 
 T = np.arange(-10e-9, 400.05e-9, 0.1e-9)
+# the model bench's run: 1.5 us after EN, on a 0.1 ns grid
+T_LONG = np.arange(-100, 15001) * 0.1e-9
+I_ON = 5e-3
 
 
-def delayed_step(td, tau, i_on=5e-3, t=T):
+def delayed_step(td, tau, i_on=I_ON, t=T):
     """An independent law: zero until td after EN's edge, then 1 - exp(-(t - td)/tau)."""
     return i_on * np.where(t > td, 1 - np.exp(-np.clip(t - td, 0, None) / tau), 0.0)
 
 
-def wake_block(ics):
-    return {"t_s": T, "ic_a": np.array(ics)}
+def delayed_two_lags(td, tau, taus, ws, i_on=I_ON, t=T_LONG):
+    """An independent law: zero until td, then 1 - (1 - ws) exp(-u/tau) - ws exp(-u/taus)."""
+    u = np.clip(t - td, 0, None)
+    y = 1 - (1 - ws) * np.exp(-u / tau) - ws * np.exp(-u / taus)
+    return i_on * np.where(t > td, y, 0.0)
+
+
+def wake_block(ics, t=T):
+    return {"t_s": t, "ic_a": np.array(ics)}
+
+
+SETTLED = [I_ON] * 3
 
 
 def test_wake_known_delay_and_tau_recovered():
     known = [(6e-9, 3e-9), (12e-9, 1.5e-9), (3e-9, 20e-9)]
-    q, rms = fit.fit_wake(wake_block([delayed_step(td, tau) for td, tau in known]))
+    q, rms, nslow = fit.fit_wake(wake_block([delayed_step(td, tau) for td, tau in known]),
+                                 SETTLED)
+    assert nslow == 0
     for k, (td, tau) in enumerate(known, 1):
         assert abs(q["td%d" % k] / td - 1) < 0.1, (k, q)
         assert abs(q["tau%d" % k] / tau - 1) < 0.1, (k, q)
+        assert q["ws%d" % k] == 0 and q["taus%d" % k] == q["tau%d" % k]
 
 
 def test_wake_stages_told_apart_in_both_orders():
     a, b = delayed_step(6e-9, 3e-9), delayed_step(6e-9, 9e-9)
-    q1, _ = fit.fit_wake(wake_block([a, b, a]))
-    q2, _ = fit.fit_wake(wake_block([b, a, b]))
+    q1, _, _ = fit.fit_wake(wake_block([a, b, a]), SETTLED)
+    q2, _, _ = fit.fit_wake(wake_block([b, a, b]), SETTLED)
     assert q1["tau2"] > 2.5 * q1["tau1"] and q2["tau1"] > 2.5 * q2["tau2"]
+
+
+def test_wake_two_lags_recovered():
+    # a quick 2 ns lag and a 150 ns one of weight 0.4 after a 6 ns delay; the other stages one lag
+    slow = delayed_two_lags(6e-9, 2e-9, 150e-9, 0.4)
+    quick = delayed_step(6e-9, 2e-9, t=T_LONG)
+    q, rms, nslow = fit.fit_wake(wake_block([slow, quick, quick], T_LONG), SETTLED)
+    assert nslow == 1 and rms < 0.01
+    assert abs(q["td1"] / 6e-9 - 1) < 0.05, q
+    assert abs(q["tau1"] / 2e-9 - 1) < 0.05, q
+    assert abs(q["taus1"] / 150e-9 - 1) < 0.03, q
+    assert abs(q["ws1"] / 0.4 - 1) < 0.03, q
+    assert q["ws2"] == 0 and q["ws3"] == 0
+    # the stage's state 100 ns after EN, the wake row's time, is the law's within 1%
+    s = fit.wake_state(np.array([fit.T_EN + 100e-9]), q["td1"], q["tau1"], taus=q["taus1"],
+                       ws=q["ws1"])[0]
+    assert abs(s - slow[np.argmin(np.abs(T_LONG - 100e-9))] / I_ON) < 0.01
+
+
+def test_wake_two_lags_told_apart_in_both_orders():
+    slow = delayed_two_lags(6e-9, 2e-9, 150e-9, 0.4)
+    quick = delayed_step(6e-9, 2e-9, t=T_LONG)
+    for order, k in (([slow, quick, quick], 1), ([quick, quick, slow], 3)):
+        q, _, nslow = fit.fit_wake(wake_block(order, T_LONG), SETTLED)
+        assert nslow == 1
+        assert abs(q["ws%d" % k] / 0.4 - 1) < 0.03 and abs(q["taus%d" % k] / 150e-9 - 1) < 0.03
+        assert all(q["ws%d" % j] == 0 for j in (1, 2, 3) if j != k)
+
+
+@pytest.mark.parametrize("tau, taus, ws", [
+    (2e-9, 150e-9, 0.03),      # the slow part's weight under 5%
+    (10e-9, 25e-9, 0.5),       # its time constant under 3 times the quick one's
+])
+def test_wake_unidentified_slow_part_fits_one_lag(tau, taus, ws):
+    y = delayed_two_lags(6e-9, tau, taus, ws)
+    q, _, nslow = fit.fit_wake(wake_block([y, y, y], T_LONG), SETTLED)
+    assert nslow == 0
+    assert all(q["ws%d" % k] == 0 and q["taus%d" % k] == q["tau%d" % k] for k in (1, 2, 3))
+
+
+def test_wake_slow_part_longer_than_a_third_of_the_run_is_not_fitted():
+    # 400 ns run, a 300 ns slow part of weight 0.4: no slow lag; one lag leaves too much
+    y = delayed_two_lags(6e-9, 2e-9, 300e-9, 0.4, t=T)
+    with pytest.raises(RuntimeError):
+        fit.fit_wake(wake_block([y, y, y]), SETTLED)
+
+
+def test_wake_normalised_by_the_settled_current():
+    # a wake that ends at 90% of the settled current given cannot be any law of the model
+    # (its state ends at 1): it fails; given its own end as the settled current, it fits
+    y = delayed_step(6e-9, 3e-9, i_on=0.9 * I_ON)
+    with pytest.raises(RuntimeError):
+        fit.fit_wake(wake_block([y, y, y]), SETTLED)
+    q, rms, nslow = fit.fit_wake(wake_block([y, y, y]), [0.9 * I_ON] * 3)
+    assert nslow == 0 and rms < 0.02 and abs(q["tau2"] / 3e-9 - 1) < 0.1
 
 
 def test_wake_falling_edge_fails():
     rise = delayed_step(6e-9, 3e-9)
-    fall = 5e-3 - rise
+    fall = I_ON - rise
     with pytest.raises(ValueError):
-        fit.fit_wake(wake_block([rise, fall, rise]))
+        fit.fit_wake(wake_block([rise, fall, rise]), SETTLED)
+
+
+@pytest.mark.parametrize("settled", [[I_ON, I_ON], [I_ON, float("nan"), I_ON], "5e-3"])
+def test_wake_garbled_settled_currents_fail(settled):
+    y = delayed_step(6e-9, 3e-9)
+    with pytest.raises(ValueError):
+        fit.fit_wake(wake_block([y, y, y]), settled)
+
+
+def test_settled_currents_from_the_nominal_operating_point():
+    cs = {"iref_a": np.array([0.9e-3, 1.0e-3, 0.5e-3]),
+          "ic_a": np.array([[1, 2, 3], [4, 5, 6], [7, 8, 9]]) * 1e-3}
+    assert np.allclose(fit.settled_currents(cs, 1.0e-3), [4e-3, 5e-3, 6e-3])
+    assert np.allclose(fit.settled_currents(cs, 0.9e-3), [1e-3, 2e-3, 3e-3])
+    with pytest.raises(ValueError):
+        fit.settled_currents(cs, 0.8e-3)
+    cs["ic_a"][1][2] = -1e-3
+    with pytest.raises(ValueError):
+        fit.settled_currents(cs, 1.0e-3)
 
 
 def test_model_wake_state_is_the_delayed_step():
@@ -173,6 +263,16 @@ def test_model_wake_state_is_the_delayed_step():
     ref = delayed_step(6e-9 + fit.T_EN, 3e-9, 1.0)
     assert np.max(np.abs(s - ref)) < 0.05
     assert s[T < 5e-9].max() < 1e-6 and abs(s[-1] - 1) < 1e-9
+
+
+def test_model_wake_state_two_lags_is_the_law():
+    s = fit.wake_state(T_LONG, 6e-9, 2e-9, taus=150e-9, ws=0.4)
+    ref = delayed_two_lags(6e-9 + fit.T_EN, 2e-9, 150e-9, 0.4, 1.0)
+    late = T_LONG > 20e-9
+    assert np.max(np.abs(s[late] - ref[late])) < 2e-3
+    # the slow part: 0.4 exp(-94 ns / 150 ns) = 0.214 missing 100 ns after EN
+    i = np.argmin(np.abs(T_LONG - 100e-9))
+    assert abs(s[i] - (1 - 0.4 * math.exp(-(100e-9 - 6e-9 - fit.T_EN) / 150e-9))) < 2e-3
 
 
 # ------------------------------------------------------------------ the whole fit, the file

@@ -105,6 +105,32 @@ def test_wake_slow_tau_gives_the_hand_computed_gain(tmp_path, osdi):
     assert "cpu_s = " in (tmp_path / "run" / "settled.log").read_text()
 
 
+def test_wake_slow_lag_gives_the_hand_computed_gain(tmp_path, osdi):
+    # stage 3 with a quick 1 ns lag and a 200 ns one of weight 0.5; the others quick; td 1 ns
+    c, p = card(tmp_path, td1=1e-9, tau1=1e-9, td2=1e-9, tau2=1e-9, td3=1e-9, tau3=1e-9,
+                taus3=200e-9, ws3=0.5)
+    r = sim.run_wake(c, str(tmp_path / "run"), osdi=osdi)
+    g = 20 * math.log10(abs(fit.h_sections(p, [135e9])[0]))
+    # by hand, as above: stage 3's state at the window's centre is
+    # 1 - 0.5 exp(-t / 1 ns) - 0.5 exp(-t / 200 ns), t = 100 ns - 74 ps - 50 ps - 1 ns
+    t = 100e-9 - 10 / 135e9 - 50e-12 - 1e-9
+    s3 = 1 - 0.5 * math.exp(-t / 1e-9) - 0.5 * math.exp(-t / 200e-9)
+    bg = p["bg"]
+    g100 = g + 20 * math.log10(s3 * (1 + bg) / (s3 + bg))
+    assert abs(r["gsettled_db"] - g) < 0.05
+    assert abs(r["g100_db"] - g100) < 0.05
+    # and the model's own equations in model/fit.py give the same state
+    s_eq = fit.wake_state(np.array([fit.T_EN + 1e-9 + t]), 1e-9, 1e-9,
+                          taus=200e-9, ws=0.5)[0]
+    assert abs(s_eq - s3) < 2e-3
+    # a weight of 0 is one lag: the gain at 100 ns is then the settled gain
+    c0, _ = card(tmp_path, td1=1e-9, tau1=1e-9, td2=1e-9, tau2=1e-9, td3=1e-9, tau3=1e-9,
+                 taus3=200e-9, ws3=0.0)
+    r0 = sim.run_wake(c0, str(tmp_path / "run0"), osdi=osdi)
+    assert abs(r0["g100_db"] - r0["gsettled_db"]) < 0.01
+    assert r["g100_db"] < r0["g100_db"] - 0.5
+
+
 def test_missing_card_fails(tmp_path, osdi):
     with pytest.raises(RuntimeError):
         sim.run_sp(str(tmp_path / "absent.spice"), str(tmp_path / "run"), 100e9, 170e9, 1e9,
