@@ -169,3 +169,76 @@ def test_model_matches_netlist(tmp_path, mname, mkey, nodes):
     err = np.max(np.abs(sim - mod))
     print(f"match_{mname}: largest |S| difference, model against ngspice: {err:.4f}")
     assert err < 0.02, (sim, mod)
+
+
+# ---- the floor: each corner's nominal S21 -------------------------------------------------------
+
+FLOORS = {"tt": 18.40, "fast_cold": 26.90, "slow_hot": 10.29}
+
+
+def _reversed(d):
+    return dict(reversed(list(d.items())))
+
+
+@pytest.mark.parametrize("order", [lambda d: d, _reversed])
+def test_floor_accepts_a_fit_above_in_either_order(order):
+    fitted = {"tt": 18.60, "fast_cold": 26.95, "slow_hot": 10.30}
+    match.check_floor(order(fitted), order(FLOORS))
+    match.check_floor(order(fitted), _reversed(order(FLOORS)))
+    # equal to the floor, and under it by less than the tolerance: accepted
+    match.check_floor(dict(FLOORS), FLOORS)
+    match.check_floor({k: v - 0.5 * match.FLOOR_TOL_DB for k, v in FLOORS.items()}, FLOORS)
+
+
+@pytest.mark.parametrize("order", [lambda d: d, _reversed])
+@pytest.mark.parametrize("low", ["tt", "slow_hot"])
+def test_floor_refuses_a_fit_under_at_any_corner_in_either_order(order, low):
+    # one corner 0.05 dB under its floor, the others 0.5 dB over: refused, naming that corner
+    fitted = {k: v + 0.5 for k, v in FLOORS.items()}
+    fitted[low] = FLOORS[low] - 0.05
+    for fl in (order(FLOORS), _reversed(order(FLOORS))):
+        with pytest.raises(match.FloorError) as err:
+            match.check_floor(order(fitted), fl)
+        assert low in str(err.value)
+        assert all(k not in str(err.value) for k in FLOORS if k != low)
+
+
+def test_floor_refuses_a_fit_missing_a_corner():
+    with pytest.raises(match.FloorError):
+        match.check_floor({"tt": 20.0, "slow_hot": 11.0}, FLOORS)
+
+
+def _stage_files(tmp_path):
+    """Stage files of three equal unilateral-ish stages (S21 = 3, S11 = S22 = 0.3, S12 =
+    0.01) at each design corner, on the script's 1-300 GHz grid."""
+    n = len(match.F)
+    one = [0.3, 0.01, 3.0, 0.3]
+    s = np.array([one * 3] * n, dtype=complex)
+    for name in match.load_corners():
+        match.write_sfile(tmp_path / f"stages_{name}.s", name, match.F, s)
+    return tmp_path
+
+
+def test_main_writes_a_fit_above_the_floor_and_refuses_one_under(tmp_path, monkeypatch):
+    sdir = _stage_files(tmp_path)
+    values = ROOT / "design" / "match_values.spice"
+    x0 = match.read_values(values)
+    sets = {n: match.read_sfile(sdir / f"stages_{n}.s")[2] for n in match.load_corners()}
+    floors = match.s21_floors(sets, match.load_corners(), x0)
+    # a fit that returns the start: its S21 is its floor, it is written
+    monkeypatch.setattr(match, "fit", lambda sets, corners, x0: x0.copy())
+    out1 = tmp_path / "above"
+    assert match.main(["--sdir", str(sdir), "--values", str(values), "--out", str(out1)]) == 0
+    assert np.allclose(match.read_values(out1 / "match_values.spice"), x0, rtol=1e-3, atol=1e-8)
+    # a fit with every DC block at its smallest side: lower S21 at some corner, refused
+    lo, hi = np.array(match.bounds()).T
+    x1 = x0.copy()
+    for i, n in enumerate(match.NAMES):
+        if n.endswith("_cb"):
+            x1[i] = lo[i]
+    f1 = match.s21_floors(sets, match.load_corners(), x1)
+    assert any(f1[n] < floors[n] - 0.1 for n in floors), (f1, floors)
+    monkeypatch.setattr(match, "fit", lambda sets, corners, x0: x1.copy())
+    out2 = tmp_path / "under"
+    assert match.main(["--sdir", str(sdir), "--values", str(values), "--out", str(out2)]) == 1
+    assert not (out2 / "match_values.spice").exists()
