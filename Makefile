@@ -12,6 +12,8 @@
 #                 build/model/algem.osdi
 #   make review   the review runs of doc/design_review.rst (operating points, sequencing, base
 #                 ripple, cores, thermal coupling, the lengthened base route)
+#   make review-mismatch  the mismatch review of S21 at slow_hot: each npn13G2's area at 0.9
+#                 and 1.1 in turn, and 100 fixed-seed kit samples (doc/design_review.rst, F2)
 #   make crossings  each block's shortest benches once at the crossings of the specification's
 #                 ranges (review/review.toml: slow_cold, fast and hot at low supply, passives
 #                 against transistors both ways); the log is build/crossings.log. Outside CI.
@@ -110,6 +112,26 @@ review-stacks: layout model
 	signoff sim review/review.toml sparam --corner slow_hot --samples 0
 	signoff sim review/review.toml sparam --corner slow_hot --samples 0 --at pa3_rb=1e-6 --at pa3_rc=1e-6 --at pa3_re=1e-6
 	signoff sim review/review.toml sparam --corner slow_hot --samples 0 --at pa3_rb=$$(echo "2 * $(RB_DRAWN)" | bc -l)
+
+# The mismatch review of S21 at slow_hot (review/mismatch.toml, review/mismatch.py; the record is
+# in doc/design_review.rst, F2): each npn13G2 instance's area factor at 0.9 and 1.1 in turn on
+# the nominal models, then the band edges over 100 fixed-seed kit samples (two at a time), and
+# their summary against the area run's nominal. Outside CI; the log is build/review-mismatch.log.
+MISMATCH_OUT := build/signoff/review-mismatch
+MISMATCH_NOMINAL = $(MISMATCH_OUT).area/spec/mismatch_area/slow_hot/command.log
+.PHONY: review-mismatch
+review-mismatch: layout model
+	@mkdir -p build
+	@rev=$$(git describe --always --dirty --abbrev=7); { \
+	echo "== make review-mismatch at $$rev"; \
+	signoff sim review/mismatch.toml mismatch_area --corner slow_hot --samples 0 -j 1 \
+	  --out $(MISMATCH_OUT).area 2>&1 || echo "review-mismatch: the area run exited $$?"; \
+	signoff sim review/mismatch.toml mismatch_edges --corner slow_hot --samples 100 -j 2 \
+	  --out $(MISMATCH_OUT).samples 2>&1 || echo "review-mismatch: the samples run exited $$?"; \
+	nom=$$(sed -n 's/^nominal_s21_edge_min_db = //p' $(MISMATCH_NOMINAL)); \
+	$(PYTHON) review/mismatch.py summary $(MISMATCH_OUT).samples/spec/values.csv \
+	  --nominal "$$nom" 2>&1 || echo "review-mismatch: the summary exited $$?"; \
+	} | tee build/review-mismatch.log
 
 # One corner after another, one bench at a time; the record of each run is in doc/design_review.rst.
 CROSSINGS := slow_cold x_fast_hot_low x_rc_slow_dev_fast x_rc_fast_dev_slow
