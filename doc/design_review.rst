@@ -330,16 +330,21 @@ The model, its fault and the datasheet
    * - Wake
      - One delay state and one lag a stage, fitted to each stage's Ic after EN; the states set
        the stages' current and scale the gain by a law fitted to S21 at 135 GHz against the
-       reference current (0.5-1.0 mA), shared equally by the three stages.
-     - Row model_wake_gain_db at d0a1fed: 0.0001 dB at every corner; met.
+       reference current (0.5-1.0 mA), shared equally by the three stages. Since revision 4
+       (F3, below) a stage is normalised by its operating-point current and takes a second,
+       slow lag where one lag leaves too much and the data identify it.
+     - Row model_wake_gain_db at d0a1fed: 0.0001 dB at every corner; met. With the slow lag
+       (F3 below): 0.0001 dB at every corner, one lag at every stage.
    * - Model-moving fault
-     - tests/faults/core1_injection_density.patch: core 1's cold-injection MIM sized with a
-       capacitance density 20 times too low, so stage 1 wakes late.
+     - tests/faults/core1_injection_density.patch (until revision 4): core 1's cold-injection
+       MIM sized with a capacitance density 20 times too low, so stage 1 wakes late. Since
+       revision 4, tests/faults/core1_injection_side.patch: the same MIM with a side of 168 um
+       for 16.8 um (a decimal slip), so stage 1 jumps to part of its current and creeps.
      - Caught at d0a1fed: model_wake_gain_db 1.7338 dB at fast_cold, 4 of 5 corners over 1 dB
        (0.765 dB at slow_hot). A 54 um square moved the transistors' wake to 125.6 ns at tt
        but the model's gain only 0.28 dB; a 100 um one stopped the fit at slow_hot. At
-       1.5 mA per unit not caught (0.5687 dB at tt, model bench on a patched copy at e8433ae), and
-       no single slip in core1, core2 or enable found that the row sees (doc/failures.rst).
+       1.5 mA per unit not caught (0.5687 dB at tt, model bench on a patched copy at e8433ae).
+       The 168 um slip with the revision-4 fit: caught, 1.6056 dB at fast_cold (F3 below).
    * - Datasheet
      - doc/datasheet.rst; its table from the run at d0a1fed (doc/datasheet_table.py), its
        curves from ``make datasheet-records`` on the transistors and ``make sweeps`` on the

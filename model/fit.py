@@ -658,8 +658,8 @@ def fit_wake(wk, settled):
     """Each stage's delay td, quick lag tau and, where identified, slow lag taus with its
     weight ws, from its Ic after EN, normalised by its mean before the edge and its settled
     current `settled` (the operating point, settled_currents), fitted from the edge to the
-    run's end. One lag unless it leaves a largest error over LAG1_MAX_ERR; then two lags,
-    kept only when identified (weight >= SLOW_W_MIN, taus >= SLOW_TAU_RATIO tau, a run after
+    run's end. One lag unless its rms error over the first LAG1_SPAN exceeds LAG1_RMS (or
+    it ends at a bound); then two lags, kept only when identified (weight >= SLOW_W_MIN, taus >= SLOW_TAU_RATIO tau, a run after
     the delay of >= SLOW_RUNS taus, inside the bounds) and better; otherwise one lag (ws = 0,
     taus = tau). A stage whose current does not rise after EN raises ValueError. Limit: the
     law kept holds an rms error <= WAKE_RMS_MAX of the step and its one-lag fit ends inside
