@@ -518,3 +518,162 @@ matches refitted (``make review-stacks`` at 73f4344, pa_out extracted; the same 
   extraction); design/gmax.py now lumps them at the device it characterises, which gave back
   0.30 dB (10.29 dB). Emitter strips on Metal2-3 only, in place of Metal2-5 (a trial): b to e3
   8.8 fF, c to e3 6.7 fF, but b to c 2.2 fF, and S21 10.24 dB: kept on Metal2-5.
+
+Review of revision 4: the mismatch and the wake model (F2, F3)
+--------------------------------------------------------------
+
+The fourth reading of the plan (F1-F5 in the plan's review) found, among others, the two faults
+below; this section keeps their runs. F1, F4 and F5 belong to the drawn cell and the
+differential version and are recorded with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, and what it printed
+   * - F2
+     - medium-high
+     - A match fit "centred on the draws" cannot help the least of two band edges: a sample's
+       least edge is G - \|t + d/2\| for a tilt t and a pre-tilt d, best at d = 0, so the
+       balanced nominal is already the best centring; ten of ten samples at 10 dB need about
+       11.5 dB of nominal.
+     - s21_min_db_mc locked out of reach with its analysis and attempts
+       (doc/records/s21_min_db_mc/); no further attempt on the single-ended match. The match
+       fit keeps each design corner's nominal S21 as a floor: design/match.py refuses a fit
+       whose least S21 at any corner falls under the current values' (by more than 0.01 dB),
+       exits 1 and writes nothing.
+     - ``make review-mismatch`` (table below, schematic cells with pa_out extracted). Floor:
+       tests/test_match.py (a fit above the floor in both orders of corners; one under at tt
+       or at slow_hot in both orders, refused and naming that corner; a corner missing; main
+       writes a fit at its floor and refuses, writing nothing, a fit with every DC block at its
+       smallest side). Same input, same output: design/match.py of 7ec7f2a and of 5bad0fe,
+       each run as ``python3 design/match.py --sdir build/match --out DIR`` on one set of
+       stage files (``--check --cells`` with pa_out extracted), wrote the same 28 sizes; the
+       floors printed were tt 17.544, fast_cold 23.825, slow_hot 10.439 dB (cascade) and the
+       fit ended at 17.54, 23.82 and 10.44 dB, so it was written. design/match_values.spice
+       was not rewritten.
+   * - F3
+     - medium-high
+     - A second wake time constant for every stage makes the unfaulted fit degenerate (the
+       macro settles in 12-17 ns; a second lag has nothing to fit, ends at a bound and the
+       model bench exits at every corner).
+     - Each stage's settled current from the operating point; the wake run 1.5 us after EN; a
+       second, slow lag only where one lag leaves an rms error over 0.03 of the step in the
+       first 400 ns and the two-lag fit is identified (weight >= 5%, taus >= 3 tau, a run of
+       >= 3 taus, inside the bounds), else one lag; model/algem.va carries the weighted quick
+       and slow lags.
+     - tests/test_model_fit.py (one lag, two lags and their order, a weight of 3%, taus at 2.5
+       tau, a slow part longer than a third of the run, the settled current, garbled inputs);
+       tests/test_model_sim.py (the compiled model's gain 100 ns after EN with a slow lag,
+       against the hand computation and fit.wake_state). Model bench runs below: one lag at
+       every stage at every corner unfaulted, both rows met; the planted slip caught.
+
+The per-device sensitivity (``signoff sim review/mismatch.toml mismatch_area --corner slow_hot
+--samples 0``, from ``make review-mismatch`` at f5d712e; S21 in dB, each npn13G2 instance's
+area factor at 0.9 and 1.1 in turn, the others at 1; per sigma: half the difference):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 14 14 18
+
+   * - instance
+     - 125 GHz, 0.9 / 1.1
+     - 145 GHz, 0.9 / 1.1
+     - 145 GHz per sigma
+     - 125 GHz per sigma
+     - least edge, 0.9 / 1.1
+   * - core 2 (xq, Nx 6)
+     - 10.042 / 10.577
+     - 10.763 / 9.780
+     - -0.491
+     - +0.268
+     - 10.042 / 9.780
+   * - core 1 (xq, Nx 4)
+     - 10.172 / 10.469
+     - 10.535 / 9.971
+     - -0.282
+     - +0.148
+     - 10.172 / 9.971
+   * - stage 3, each half (X63, X64, Nx 5)
+     - 10.409 / 10.299
+     - 10.466 / 10.106
+     - -0.180
+     - -0.055
+     - 10.409 / 10.106
+   * - Qref (Nx 1)
+     - 10.587 / 10.146
+     - 10.418 / 10.161
+     - -0.129
+     - -0.220
+     - 10.418 / 10.146
+   * - the two dummies (X66, X67)
+     - 10.360 / 10.360
+     - 10.290 / 10.290
+     - 0.000
+     - 0.000
+     - 10.290 / 10.290
+
+Nominal: 10.360 dB at 125 GHz, 10.290 dB at 145 GHz (the sparam bench's s21_min_db at
+slow_hot, 10.29 dB). Cores 1 and 2 tilt the band (one edge up, the other down), so the least
+edge falls for a draw either way; stage 3 and Qref lower both edges with a larger area.
+
+The samples (``signoff sim review/mismatch.toml mismatch_edges --corner slow_hot --samples 100
+-j 2``, the kit's fixed seeds, then ``python3 review/mismatch.py summary ... --nominal
+10.2896``, from ``make review-mismatch`` at f5d712e): the least band edge over 100 samples has
+mean 9.809 dB (0.481 dB under the nominal), sigma 0.455 dB, least 8.509 dB (sample 63, 1.780 dB
+under the nominal); 86 samples lie under the nominal and 63 under 10 dB. The 125 GHz edge
+spreads 9.33-11.35 dB (sigma 0.392), the 145 GHz edge 8.51-11.52 dB (sigma 0.694). Sample 2
+reads 8.628 dB, the locked row's least sample (8.63 dB): the same seeds. This is the study of
+the plan's revision 4 (0.48 dB under the nominal, sigma 0.46 dB, 63% under 10 dB), now a run
+of the project; it does not replay the study's draws of HBTs alone against every device's.
+
+The wake model and its fault (``signoff sim signoff/algem.toml model --corner C``, pa_out
+extracted, on the tree of 94c2566; the fault on a copy of that tree with
+tests/faults/core1_injection_side.patch applied):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 22 28
+
+   * - corner
+     - model_gain_err_db
+     - model_wake_gain_db
+     - with the 168 um slip
+     - stage 1's slow lag (weight, taus)
+   * - tt
+     - 0.0124
+     - 0.0001
+     - 0.6225
+     - 0.423, 317 ns
+   * - slow_cold
+     - 0.1247
+     - 0.0001
+     - 0.5530
+     - 0.429, 373 ns
+   * - slow_hot
+     - 0.1137
+     - 0.0001
+     - 0.3075
+     - 0.242, 366 ns
+   * - fast_cold
+     - 0.1170
+     - 0.0001
+     - 1.6056 (over 1 dB: caught)
+     - 0.760, 285 ns
+   * - fast_hot
+     - 0.1439
+     - 0.0001
+     - 0.7280
+     - 0.431, 269 ns
+
+Unfaulted, every stage keeps one lag at every corner (ws1-ws3 = 0). The model bench's CPU:
+70-91 s a corner unfaulted, 78-97 s with the slip. ``signoff run signoff/algem.toml --only
+faults -j 2`` was started: it runs the faults' rows on patched copies and also the whole
+specification unpatched (its clean-spec run), which the slip's row does not need here; it ran
+the slip's row at five corners (``model_wake_gain_db: 1.6056 dB (at most 1) at fast_cold; 5
+values from 0.3075 to 1.6056``, as above) and was stopped during the clean-spec's p1db runs.
+The unpatched figures are the model bench's runs in the table.

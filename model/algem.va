@@ -9,7 +9,8 @@
 //                   BPk(s) = (s wk/qk) / (s^2 + s wk/qk + wk^2)       unity at wk
 //                   APk(s) = 1 - 2 BP(s; wak, qak)                     all-pass, |APk| = 1
 //   current scaling vlin   = H(s) vinc * a(x1) a(x2) a(x3),  a(x) = x (1 + bg) / (x + bg)
-//                   xk     = sk * iref_pin / iref_nom    (stage k's Ic over its nominal)
+//                   xk     = ((1 - ws_k) sk + ws_k pk) * iref_pin / iref_nom
+//                                          (stage k's Ic over its nominal)
 //   compression     vout   = vsat sgn(vlin) tanh(|vlin/vsat|^p)^(1/p)   (tanh at p = 1, a harder
 //                   knee above; Psat is the square wave's fundamental, 4 vsat / pi)
 //   output port     Norton source i_n = (gout + 1/z0)*vout + cout*dvout/dt
@@ -20,9 +21,9 @@
 //   enable          T      = (1 + tanh((V(en) - ven_th)/ven_w)) / 2
 //   wake, stage k   a delay state dk, (td_k/ln 2) ddk/dt + dk = T, which crosses 1/2 td_k after
 //                   EN's edge; a smooth threshold on it, gk = (1 + tanh((dk - 1/2)/wdel))/2;
-//                   then a quick and a slow lag, tau_k dqk/dt + qk = gk and
-//                   taus_k dpk/dt + pk = gk, and the stage state sk = (1 - ws_k) qk + ws_k pk
-//                   (so sk ~ 1 - (1 - ws_k) exp(-(t - td_k)/tau_k) - ws_k exp(-(t - td_k)/taus_k)
+//                   then a quick and a slow lag, tau_k dsk/dt + sk = gk and
+//                   taus_k dpk/dt + pk = gk, and the stage's state (1 - ws_k) sk + ws_k pk
+//                   (~ 1 - (1 - ws_k) exp(-(t - td_k)/tau_k) - ws_k exp(-(t - td_k)/taus_k)
 //                   after td_k: a delay without absdelay; one lag where ws_k = 0)
 //   VCC current     ivcc   = ivcc_off + ivcc_aux*T + sum_k ick*xk + kdc*vout^2
 //   VDDIO current   ivddio = ivddio_off + (ivddio_on - ivddio_off)*T
