@@ -76,10 +76,11 @@ two rows read small-signal S21 and the gain after enable), the compression data 
 the model's large-signal curve (make sweeps), and the p1db bench on the transistors stays the
 figure of the OP1dB row.
 
-CPU (cpu_s, the whole bench with the fit and the model runs), one thread, on the current
-design: 129 and 143 s at tt in two runs (in the second the transistor decks took 117 s, the
-tone about 85 s of it), 118 and 135 s at slow_hot, 141 s at slow_cold, 177 s at fast_cold,
-160 s at fast_hot.
+CPU (cpu_s, the whole bench with the fit and the model runs), one thread, with the wake run
+to 1.7 us (about 16-25 s of it) on the tree of 94c2566: 70 s at tt, 75 s at slow_cold, 77 s at
+slow_hot, 91 s at fast_cold, 84 s at fast_hot (78-97 s with the planted fault, whose fit takes
+a second lag). The runs before it, with the wake to 600 ns, read 129-177 s on a busier
+machine.
 
 Usage (by signoff, as a command bench): python3 benches/model.py
 """
