@@ -79,8 +79,8 @@ figure of the OP1dB row.
 CPU (cpu_s, the whole bench with the fit and the model runs), one thread, with the wake run
 to 1.7 us (about 16-25 s of it) on the tree of 94c2566: 70 s at tt, 75 s at slow_cold, 77 s at
 slow_hot, 91 s at fast_cold, 84 s at fast_hot (78-97 s with the planted fault, whose fit takes
-a second lag). The runs before it, with the wake to 600 ns, read 129-177 s on a busier
-machine.
+a second lag). The figures recorded here before, with the wake to 600 ns, were 129-177 s
+(the same decks otherwise; not rerun to compare).
 
 Usage (by signoff, as a command bench): python3 benches/model.py
 """
