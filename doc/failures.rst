@@ -713,9 +713,11 @@ The planted model fault: core 1's injection MIM at 168 um (caught)
   fit the model bench on a copy of the tree of f5d712e with that patch printed
   wake_gain_err_db 0.8639 dB at fast_cold and 0.5830 dB at tt (one lag: its wake is a long
   delay and one lag, td1 40 ns and tau1 62 ns at fast_cold), not caught; the other corners were
-  not run with it. The 168 um decimal slip of the side (100 times the capacitance: the MIM
-  still charges from the rails' ramp when EN rises 180 ns later, so stage 1 jumps to part of
-  its current and creeps for hundreds of ns) leaves 0.44 at fast_cold.
+  not run with it. The 168 um decimal slip of the side (100 times the capacitance, about
+  42 pF; through the 6 kohm injection resistor its time constant, about 0.25 us, is longer
+  than the 180 ns from the rails' ramp to EN in the benches, so it is still charging at
+  enable; stage 1 jumps to part of its current and creeps for hundreds of ns) leaves 0.44 at
+  fast_cold.
   Fix: tests/faults/core1_injection_side.patch plants the 168 um side. The model bench on a
   patched copy of the tree of 94c2566 (``signoff sim signoff/algem.toml model --corner C``,
   pa_out extracted) printed wake_gain_err_db 1.6056 dB at fast_cold (stage 1's slow lag: weight
