@@ -671,9 +671,12 @@ tests/faults/core1_injection_side.patch applied):
      - 0.431, 269 ns
 
 Unfaulted, every stage keeps one lag at every corner (ws1-ws3 = 0). The model bench's CPU:
-70-91 s a corner unfaulted, 78-97 s with the slip. ``signoff run signoff/algem.toml --only
-faults -j 2`` was started: it runs the faults' rows on patched copies and also the whole
-specification unpatched (its clean-spec run), which the slip's row does not need here; it ran
-the slip's row at five corners (``model_wake_gain_db: 1.6056 dB (at most 1) at fast_cold; 5
-values from 0.3075 to 1.6056``, as above) and was stopped during the clean-spec's p1db runs.
-The unpatched figures are the model bench's runs in the table.
+70-91 s a corner unfaulted, 78-97 s with the slip.
+
+``signoff run signoff/algem.toml --only faults -j 2`` at 101865f (2908 s; it also runs the
+whole specification unpatched, its clean-spec run): ``PASS faults 2 of 2 items passed``;
+x2_inside_lines caught by s21_min_db (5.50 dB at slow_hot), core1_injection_side caught by
+model_wake_gain_db (``1.6056 dB (at most 1) at fast_cold; 5 values from 0.3075 to 1.6056, 1
+outside``). In the clean-spec run only the two pending rows failed (s21_min_db_mc 8.628 dB at
+slow_hot sample 2, op1db_dbm_mc -0.247 dBm at slow_hot sample 4); model_gain_err_db read
+0.0124-0.1439 dB and model_wake_gain_db 0.0001 dB at all five corners, as in the table.

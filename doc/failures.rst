@@ -723,7 +723,10 @@ The planted model fault: core 1's injection MIM at 168 um (caught)
   pa_out extracted) printed wake_gain_err_db 1.6056 dB at fast_cold (stage 1's slow lag: weight
   0.760, taus 285 ns), 0.6225 tt, 0.5530 slow_cold, 0.3075 slow_hot, 0.7280 fast_hot, with
   peak_gain_err_db unchanged (0.0124-0.1439 dB); unpatched 0.0001 dB at every corner, one lag
-  at every stage. The fit runs to a figure at all five corners.
+  at every stage. The fit runs to a figure at all five corners. ``signoff run
+  signoff/algem.toml --only faults -j 2`` at 101865f: faults 2 of 2 caught, this one by
+  model_wake_gain_db at 1.6056 dB at fast_cold (its clean-spec run failed only the two pending
+  rows).
 
 The drawn stage 3's capacitance cost 0.86 dB with the embedding sized on the bare device
   Cause: design/gmax.py characterised stage 3 as the kit's device with its stack resistances
