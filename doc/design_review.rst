@@ -554,8 +554,9 @@ differential version and are recorded with them.
        each run as ``python3 design/match.py --sdir build/match --out DIR`` on one set of
        stage files (``--check --cells`` with pa_out extracted), wrote the same 28 sizes; the
        floors printed were tt 17.544, fast_cold 23.825, slow_hot 10.439 dB (cascade) and the
-       fit ended at 17.54, 23.82 and 10.44 dB, so it was written. design/match_values.spice
-       was not rewritten.
+       written sizes give 17.544, 23.823 and 10.440 dB: fast_cold 0.003 dB under its floor,
+       inside the 0.01 dB tolerance, so the fit was written. design/match_values.spice was not
+       rewritten.
    * - F3
      - medium-high
      - A second wake time constant for every stage makes the unfaulted fit degenerate (the
