@@ -820,6 +820,64 @@ Core 1's cold injection (xri, xci)
   fast_cold: stage 1 26.5 dB with these sizes, 28.4 dB with the 1 mA ones (ripple bench,
   /tmp runs while sizing).
 
+Stage 3's cold injection (xri3, xci3)
+  Stage 3's base takes the rail's ripple through match_23's DC block and its X2 (9.7 fF). With
+  the block at 11.72 um (208 fF) it needs Nx3 cu - C_block23 - C(X2) = 10 x 37.5 - 218 = 158 fF
+  more at its base, which at the feed's middle is (R1 + R2) / R1 = 2.0 times as much: 315 fF,
+  a 14.45 um square MIM. The last refit of the matches moved the block to 11.99 um (218 fF),
+  for which the rule gives 296 fF (14.0 um); the 14.45 um MIM is kept, 6% over it (ripple row
+  at fast_cold 24.1 dB, .ci/run at 96f099e). The MIM scales with Nx3 and cu and falls as the
+  block grows (at 10 cu - C(X2), about a 15.7 um block, it is none); the density does not
+  enter it. At 1 mA per unit (14.2 um, 16.5 um), ripple bench, fast_cold, stage 3: 21.9 dB
+  with the MIM straight from vccd (no lag), 23.8 dB with 2.9 kohm, 26.1 dB with 5.9 kohm on a
+  17.4 um MIM, 26.3 dB with 8.2 kohm (xri3 as kept). At 1.5 mA per unit, pa_out extracted,
+  fast_cold: stage 3 24.3 dB with the 1 mA sizes, 25.0 dB with the kept ones. R_B split as
+  core 1's (12.5 + 25.5 um) in place of 19 + 19 um cost 0.03 dB more S21 at fast_cold.
+  (/tmp runs while sizing.)
+
+Qref's ripple share (xcrep)
+  A 5 um square MIM (38.3 fF) from vccd replaced the earlier replica of stage 3's X2 share
+  (about 1 fF). review/bases.sp (VB held): Qref's base takes 357 uV per 1% of VCC's ripple at
+  tt against 374-383 uV at the stages' (413 against 419-428 at fast_cold). Its base pole
+  (about 38 fF more on R_ref || r_pi), with stage 3's injection loading VB, took the loop from
+  81 to 46 deg at fast_cold; a series rppd to it restores the margin but lags its share
+  (10 kohm: 62 deg, and stages 2 and 3 lost 1.5 dB at fast_cold), so Ccomp's zero restores it
+  instead. At 1.5 mA per unit cu is still 37.5 fF: ripple bench, fast_cold, pa_out schematic,
+  worst stage 20.7 / 23.4 / 17.8 dB at 4.5 / 5 / 5.5 um (/tmp runs while sizing).
+
+The mirror's MOS at 1.5 mA per unit (xmsw, xmf, xrs, xmc)
+  review/op.sp, schematic (/tmp run while sizing): the follower xmf (40 um, 0.29-0.47 mA, gm
+  about 2.5-3 mS) with its body effect puts X at 1.76-2.16 V over the corners: 0.58 V under
+  VDDIO - 0.3 V at slow_cold (0.54 V at slow_hot), and 0.77 V over the cascode's source at
+  fast_hot. The switch xmsw (20 um) carries the follower's current and the cascode-gate feed
+  (0.1 mA) with about 0.1 V of drop. The sink xrs carries 0.25 mA at VB = 0.9 V; the stages'
+  base currents (31 units at 1.2-6.9 uA, 37-214 uA over the corners) come on top. The cascode
+  xmc (40 um, Vdsat about 0.3 V) gives Qref a Vce of 0.73-1.05 V over the corners (VCC less
+  0.25-0.37 V) and a Vds of 0.77-1.42 V.
+
+The cascode-gate diode (xmd)
+  Its higher gm against the feed rppd lets vg follow VCC more closely: at 8 um Qref's Vce
+  ripple rose from 0.78 to 0.83 of VCC's at tt against 4 um, and Qref runs a little cooler
+  than the stages. Its lower Vgs sets the cascode source's float at wake, while Qref carries
+  no current: sequencing deck, VDDIO first, fast_cold, Qref's peak Vce 1.623 V at 8 um, 1.594 V
+  at 16 um, 1.476 V at 24 um (kept; under the card's 1.6 V). Ripple bench at fast_cold with
+  the interstage DC blocks' injection equalised per unit (a trial), worst stage 22.4 / 23.6 /
+  24.0 dB at 8 / 16 / 24 um.
+
+The supply-order clamp (xmcv)
+  Without it, VDDIO arriving 1 us after VCC sent stage 3's Ic to 53 mA (tt) and 81 mA
+  (fast_cold) for a few ns (X at the reference's supply, VB at 1.46 V); with 40 um, 10.8 and
+  11.5 mA (review/sequence.sp). In every other state X sits 0.2-1.3 V under vg and it is off.
+
+Ccomp and its zero (xcc, xrz)
+  Sized at fast_cold, where the loop's gm is highest. With Qref's ripple share on its base the
+  zero moved down from about 110 ohm (390 MHz), where the loop had 46 deg at fast_cold, to
+  4 x 4 um of rppd (about 270 ohm, near 160 MHz): loop bench, fast_cold, 58.9 deg at 450 MHz
+  (4 x 5 um gave a flatter gain that crossed near 520 MHz, 54 deg); tt 74.9 deg at 314 MHz,
+  slow_hot 98.7 deg at 172 MHz; |T| at 10 MHz 49 (fast_cold) to 13 (slow_hot). At 1.5 mA per
+  unit (loop bench, pa_out extracted, /tmp runs while sizing) the same sizes give 55.6 deg at
+  fast_cold, 73.7 at tt, 78.5 at slow_cold, 100.0 at slow_hot, 67.3 at fast_hot.
+
 2.0 mA a unit missed the supply row
   Cause: U at 135 GHz at slow_hot peaks near 2.0 mA per unit (6.95 dB, against 6.36 dB at
   1.0 mA), but at 2.0 mA the gain change across the RF rail was 1.02 dB (limit 1 dB) and PDC
