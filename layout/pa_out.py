@@ -1,26 +1,4 @@
-# pa_out: Algem's drawn output stage (stage 3's npn13G2 in two halves with Qref between them)
-# and its beta-helper bias mirror with the VB and VCC decoupling, on IHP SG13G2.
-#
-# Run from the project's root:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_out.py -rd out=build/gds
-# It writes OUT/pa_out.gds and layout/pa_out_routes.spice (the route inductances, the stacks'
-# series resistance with the kit's parasitic TC1 and the process specification's maximum
-# figures, and the supply and bias branches' R and L, generated), prints every DC path's
-# current against the kit's limits (layout/pa_out_stacks.py; no GDS while a drawn path is
-# over) and each device pair's centre spacing for the thermal review.
-#
-# Devices are IHP's PCells (library SG13_dev), one at a time, sizes from DEV below, which
-# mirrors cells/pa_out.spice. Floor plan, bottom to top: the MIM band (Ccomp, VB decoupling,
-# bottom plates on one Metal5 ground plane); the mirror band (hv MOS and the
-# single rppds, terminals up; Qref's ripple share xcrep and stage 3's cold injection xri3,
-# xci3); the channel (one Metal3 track a net, Metal2 drops); the rppd array (R_B units with
-# R_ref in the middle, a dummy at each end, every unit two pieces in series); the ground bar
-# (gnd, Metal1-5); the npn row (dummy, half A, Qref, half B, dummy, one orientation, the same
-# metal to Metal3 over all five) under its collector bus (TopMetal1, north) and base bus
-# (TopMetal1, south), which span the halves and Qref, with the emitter strips (Metal2-5)
-# between them running to four landings that go down to seams over the ground bar (e3, with
-# Qref's emitter); X2 north of the row; east of the row the damped VCC decoupling (four MIMs,
-# its rppd upright beside them, the vccd pin beside that). Pins are labels on metal.
+# pa_out: drawn output stage and bias mirror
 import os
 import sys
 import pya
@@ -33,7 +11,8 @@ import pa_out_draw as PD  # noqa: E402  the drawing primitives
 OUT = globals().get("out", "build/gds")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# ---- device table: mirrors cells/pa_out.spice (keep equal when sizes move) ----
+
+# Read X2's side
 def _c2_side():
     """X2's side from design/gmax_values.spice (core3_c2_side), on the 5 nm grid, as '2.49u'."""
     for ln in open(os.path.join(ROOT, "design", "gmax_values.spice")):
@@ -44,11 +23,13 @@ def _c2_side():
 
 
 C2_SIDE = _c2_side()  # core3_c2_side, which design/gmax.py writes, on the 5 nm grid
+# List the devices
+# Keep the table equal to cells/pa_out.spice: the check below prints each difference.
 DEV = {
     "xq3a": ("npn13G2", {"Nx": 5}), "xq3b": ("npn13G2", {"Nx": 5}),
     "xqref": ("npn13G2", {"Nx": 1}), "xqd": ("npn13G2", {"Nx": 1}),   # xqd: the row's dummies
     "xc23": ("cmim", {"w": C2_SIDE, "l": C2_SIDE}),
-    # the array's units, each two pieces in series: R_B's (and the dummies') at m3, R_ref's at mq
+    # Split each array unit in two pieces: R_B's (and the dummies') meet at m3, R_ref's at mq
     "xrb3a": ("rppd", {"w": "0.5u", "l": "19u", "b": "0"}), "xrb3b": ("rppd", {"w": "0.5u", "l": "19u", "b": "0"}),
     "xrrefa": ("rppd", {"w": "0.5u", "l": "12.5u", "b": "0"}), "xrrefb": ("rppd", {"w": "0.5u", "l": "25.5u", "b": "0"}),
     "xri3": ("rppd", {"w": "0.5u", "l": "16u", "b": "0"}), "xci3": ("cmim", {"w": "14.45u", "l": "14.45u"}),
@@ -59,22 +40,23 @@ DEV = {
     "xrd": ("rppd", {"w": "0.5u", "l": "17.5u", "b": "0"}), "xmcl": ("nmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}),
     "xmcv": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrz": ("rppd", {"w": "4u", "l": "4u", "b": "0"}),
     "xcrep": ("cmim", {"w": "5u", "l": "5u"}),
-    # Ccomp and the VB decoupling: one square MIM each in the schematic (50 and 10 um), drawn
-    # as 2 x 2 arrays of half-side units (LVS merges parallel units by area)
+    # Draw Ccomp and the VB decoupling as 2 x 2 arrays of half-side units (LVS merges them)
     "xcc": ("cmim", {"w": "50u", "l": "50u"}), "xcvb": ("cmim", {"w": "10u", "l": "10u"}),
     "xrdmp": ("rppd", {"w": "40u", "l": "0.5u", "b": "0"}), "xcd": ("cmim", {"w": "40u", "l": "40u"}),  # xcd1..4
 }
-# the largest average current of each MOS [mA]: the cascode carries IREF, the clamps sink it
-# while off (xmcl) or while VDDIO is missing (xmcv); the follower its sink and the stages' base
-# currents at 2.0 mA a unit, the switch that and the cascode gate's feed
+# Set each MOS's largest average current [mA]
+# The cascode and the clamps carry IREF; the follower its sink and the stages' base currents.
 MOS_I = {"xmc": ST.IREF, "xmcl": ST.IREF, "xmcv": ST.IREF, "xmf": 0.6, "xmsw": 0.7, "xmd": 0.15,
          "xmsh3": 0.05}
 N_RB = 10              # R_B units (vb to b); R_ref is the array's middle unit
 RB_PITCH = 2.0         # rppd array pitch [um]
 PH_PER_UM = 0.8        # route inductance estimate [pH/um]
 
-# the table against the schematic: every plain size that differs is printed
+# Check the table against the schematic
+# Read each device line up to its end-of-line comment (` ; `), whose words are no sizes.
+print("pa_out: checking the device table against cells/pa_out.spice")
 for ln in open(os.path.join(ROOT, "cells", "pa_out.spice")):
+    ln = ln.split(";")[0]
     f = ln.split()
     if not f or not f[0].startswith("x") or "=" not in ln:
         continue
@@ -84,6 +66,7 @@ for ln in open(os.path.join(ROOT, "cells", "pa_out.spice")):
         if key in DEV and k in DEV[key][1] and float(mine) != float(v.replace("u", "")):
             print(f"size differs: {f[0]} {k}={v} in cells/pa_out.spice, {DEV[key][1][k]} here")
 
+# Open the cell
 ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = "sg13g2"
@@ -100,7 +83,8 @@ def mos(key, x, y, pmos=False):
     return PD.mos(CV, ST, key, x, y, MOS_I[key], RAIL, y < YR - 20, pmos)
 
 
-# ======== the npn row ========
+# Draw the npn row
+print("pa_out: drawing the npn row, its buses and the emitter return")
 YR = 205.25                     # row's device centre line (RTOP + YG2 + 0.7: the ground bar above the R_B array)
 RAIL = 106.9                    # ground rail under the mirror band
 X0 = 50.0
@@ -125,11 +109,8 @@ ROW1 = {}                        # per device: the collector Via1 array's column
 STACKS = {}                      # per device: {cut: count} of collector, base and emitter
 for key, x, ext in row:
     place(key, x, YR)
-    # identical metal over every device to Metal3, per emitter column: the collector strip
-    # widened to a Metal1-Metal3 plate up to YC, the base strip to a Metal1 plate down to YB1
-    # and Metal2-Metal3 to YB2, the emitter strip (Metal2) and a Metal3 strip over it, each
-    # level joined by the largest cut array that fits. The halves go on to Metal5 (Metal4-5
-    # strips over the emitters) and up TopVia1 arrays to the TopMetal1 buses.
+    # Stack the same metal over every device
+    # The halves go on to Metal5 and up TopVia1 arrays to the TopMetal1 buses.
     hi = "M5" if ext else "M3"
     x1, x2 = x - 0.925, x + ext + 0.925
     ycs = 1.02 if ext else 1.01
@@ -148,34 +129,27 @@ for key, x, ext in row:
         c["TV1"] = cut_array("TV1", x1, YR + YT, x2, YR + YC)
         b["TV1"] = cut_array("TV1", x1, YR - YCB, x2, YR - YT)
     STACKS[key] = (c, b, e)
-    # substrate ring: contacts on its bottom segment (none on the top one, by the collector)
+    # Contact the ring's bottom segment
     k = x - 2.9
     while k <= x + ext + 2.9:
         box("Cont", k - 0.08, YR - 2.96, k + 0.08, YR - 2.8)
         k += 0.4
 XW, XE = X0, XDE + 3.35
-# the ground (gnd) under the row's south half, on which the lines return: a Metal1 strip along
-# the ring's contacts, and Metal1 down to the ground bar (below) beyond the halves and Qref
-# only: none under the base stacks, whose capacitance to ground loads stage 3's input
+# Lay the ground under the row
+# None under the base stacks: their capacitance to ground loads stage 3's input.
 box("M1", XW - 1.2, YR - 3.1, XE, YR - 2.68)
 box("M1", XW - 1.2, YR - YG2, XA - 1.775 - 1.0, YR - 2.68)
 box("M1", XB + EXT + 1.775 + 1.0, YR - YG2, XE, YR - 2.68)
-# buses over the halves and Qref: collector and base on TopMetal1 (thick, far from the
-# substrate) over the stacks' TopVia1 arrays, 2.4 um apart (the base-collector coupling adds
-# to X2); the base bus runs on west to the R_B feed's riser
+# Run the TopMetal1 buses
+# Thick and far from the substrate; their coupling across the 2.4 um gap adds to X2.
 BX1, BX2 = XA - 0.85, XB + EXT + 0.85
 XRB = XW - 2.6                   # the R_B feed's riser, west of the row
 box("TM1", BX1, YR + YT, BX2, YR + YC)                        # collector bus c
 box("TM1", XRB - 0.82, YR - YCB, BX2, YR - YT)                 # base bus b
 label("TM1", "c", QX, YR + (YT + YC) / 2)
 label("TM1", "b", QX, YR - (YT + YCB) / 2)
-# the emitter return (e3): each half's emitter strips (Metal2-5) run on past both its ends into
-# a landing in the gap beside it; every landing goes down on Metal2-5 (cut arrays on every
-# level) to YL, over the ground, and ends at a seam 0.21 um above the ground bar (gnd: Metal1-5
-# with cut arrays, under all four landings). LVS: e3 and gnd are separate pins of pa_out, as in
-# the schematic, because the return's inductance and resistance (le3, re3 in circuit/stage3.spice)
-# sit between them: the seams are the level above's join (their length stated there), the only
-# part of the return that the cell cannot hold as a separate net.
+# Return the emitters to the landings
+# e3 stays a pin apart from gnd: the seams over the ground bar are the level above's join.
 QCX = QX - 1.75                  # Qref's collector drop (Metal2, then Metal4), west of Qref
 QBX = QX + 1.55                  # Qref's base drop (Metal2), east of Qref
 LAND = {"w": (XDW + 1.775, XA - 1.775), "aq": (XA + EXT + 1.775, QCX - 0.75),
@@ -191,9 +165,8 @@ for xh, (wl, el) in ((XA, ("w", "aq")), (XB, ("qb", "e"))):
 for m in ("M4", "M5"):   # the halves' returns joined over Qref (its own stacks stop at Metal3)
     box(m, LAND["aq"][0], YR - YE3, LAND["qb"][1], YR + YE3)
 label("M2", "e3", sum(LAND["aq"]) / 2, YR - 4.4)
-# the ground bar: Metal1-5 from the seam down YG2, the row's width, cut arrays on every level in
-# three pieces (Metal2 slotted around Qref's base drop, Metal4 around its collector drop, which
-# cross it); each half's return runs along it to its end on its side
+# Draw the ground bar
+# Metal2 and Metal4 are slotted where Qref's drops cross it.
 YG1 = YL + 0.21
 BX_W, BX_E = XW - 1.2, XE
 SLOT = {"M2": (QBX - 0.2 - 0.21, QBX + 0.2 + 0.21), "M4": (QCX - 0.5 - 0.21, QCX + 0.5 + 0.21)}
@@ -209,7 +182,7 @@ BAR = {"h": YG2 - YG1, "cuts": {}}
 for side, (gx1, gx2) in PIECES_G.items():
     BAR["cuts"][side] = {k: cut_array(k, gx1, YR - YG2, gx2, YR - YG1) for k in ("V1", "V2", "V3", "V4")}
 label("M1", "gnd", BX_W + 1.0, YR - (YG1 + YG2) / 2)
-# the dummies: collector, base and emitter to the ring strap on their outer side
+# Tie the dummies to the ring
 for x, sgn in ((XDW, -1), (XDE, 1)):
     xb = x + sgn * 1.4
     box("M1", x, YR + 1.01, xb, YR + 1.25)
@@ -217,15 +190,15 @@ for x, sgn in ((XDW, -1), (XDE, 1)):
     box("M2", x, YR - 0.5, xb + sgn * 0.2, YR + 0.5)
     box("V1", xb - 0.095, YR - 0.095, xb + 0.095, YR + 0.095)
     box("M1", xb - 0.2, YR - 3.08, xb + 0.2, YR + 1.25)
-# Qref: collector out west (qc), base out east (qb), emitter on e3: its Metal3 strip on east
-# into the landing qb, where it meets half B's return (its own path then is a stage-3 unit's
-# within 0.3 ohm; layout/pa_out_stacks.py prints both)
+# Bring out Qref's terminals
+# Its emitter meets half B's return at the landing qb, within 0.3 ohm of a unit's path.
 box("M2", QCX - 0.5, YR + 1.85, QX, YR + 2.85)
 box("M2", QX, YR - 2.3, QBX + 0.5, YR - 1.3)
 box("M3", QX + 0.925, YR - YE3, LAND["qb"][0] + 0.1, YR + YE3)
 QE = {"V2": STACKS["xqref"][2]["V2"], "len": LAND["qb"][0] - (QX + 0.925), "w": 2 * YE3}
 
-# ======== X2 north of the row: top plate in, bottom plate out ========
+# Place X2 north of the row
+print("pa_out: drawing X2 and the R_B array")
 X2S = um("xc23")
 X2X, X2Y = QX - X2S / 2, YR + 6.6
 place("xc23", X2X, X2Y)
@@ -234,10 +207,8 @@ X2C = (X2X + X2S / 2, X2Y + X2S / 2)   # both pins on the plates' centre
 label("TM1", "in", *X2C)
 label("M5", "out", *X2C)
 
-# ======== R_B array: R_ref in the middle, a dummy at each end ========
-# every unit is two pieces in series joined on Metal1 (0.7 um of poly gap between their heads,
-# for pSD.b):
-# R_B's at m3 (vb side 19 um, all joined on a Metal3 strap), R_ref's at mq (vb side 12.5 um)
+# Draw the R_B array
+# R_ref in the middle, a dummy at each end; each unit two pieces joined on Metal1 (pSD.b).
 RTOP = YR - YG2 - 0.74                # top contacts' centre, under the ground bar (194 um)
 HEAD = 1.56                           # piece to piece: two 0.43 um heads and their gap
 PIECES = {"b": ("xrb3a", "xrb3b"), "qb": ("xrrefa", "xrrefb"), "dummy": ("xrb3a", "xrb3b")}
@@ -264,21 +235,22 @@ for i, u in enumerate(units):
         via(tp[0], tp[1], "M1", "M2")
 RBOT = rb[0][1][1]
 box("M1", rb[0][1][0] - 0.23, RBOT - 0.4, rb[-1][1][0] + 0.23, RBOT + 0.15)   # vb bar
-# the R_B tops on a Metal3 strip (west to the shunt), up to the base bus between half A and Qref
+# Strap the R_B tops to the base bus
 box("M3", XRB - 0.3, RTOP - 0.3, rb[-2][2][0] + 0.3, RTOP + 0.3)
 box("M3", XRB - 0.3, RTOP, XRB + 0.3, YR - YBUS)
 via(XRB, YR - YBUS, "M3", "TM1")
-# m3: the R_B middles on a Metal3 strap, east to the injection MIM's Metal5 (mirror band)
+# Strap the R_B middles (m3)
 YM3 = ry + LEN["xrb3a"] + HEAD / 2
 XM3 = 131.1
 box("M3", rb[1][1][0] - 0.3, YM3 - 0.3, XM3 + 0.3, YM3 + 0.3)
 via(XM3, YM3, "M3", "M5")
 
-# ======== channel: one Metal3 track a net, from its first tap to its last ========
+# Lay out the channel
+# One Metal3 track a net, from its first tap to its last.
+print("pa_out: drawing the channel and the mirror band")
 NETS = ["gnd", "vb", "iref", "vsw", "vg", "vccd", "xz", "qc", "qb", "vddio", "enb_hv"]
-# the largest average current each net carries in the channel [mA]: IREF (Qref's collector,
-# and the clamps' while off or while VDDIO is missing) on iref, qc and gnd; the follower with
-# its supply (the stages' base currents at 2.0 mA a unit, the fixed sink) on vb, vsw, vddio
+# Set each net's largest average current [mA]
+# IREF on iref, qc and gnd; the follower's current, with the stages' base currents, on vb.
 NET_I = {"gnd": ST.IREF, "iref": ST.IREF, "qc": ST.IREF, "vb": 0.7, "vsw": 0.7, "vddio": 0.7,
          "vg": 0.15, "vccd": 0.15, "xz": 0.0, "qb": 0.05, "enb_hv": 0.0}
 TW = {n: 1.4 if i > 1.0 else 0.5 for n, i in NET_I.items()}          # track widths
@@ -289,6 +261,7 @@ def wfor(i):
 
 
 DW = {n: wfor(i) for n, i in NET_I.items()}   # drop widths
+# Stack the tracks
 TY, _y = {}, 136.5 - 0.25
 for n in NETS:
     TY[n] = _y + TW[n] / 2
@@ -324,9 +297,8 @@ def up(pt, net, m1=True, i=None, w=None):
     tap(pt[0], net, i=i)
 
 
-# drops from above: qc, qb, vb (array bar), gnd (ring strap, west end)
-# qc (IREF): Metal2 down past the row, then Metal4 over the R_B array (whose via stacks hold
-# Metal2 pads 2 um apart) to its track, 1 um wide, cut arrays at both joints
+# Drop the row's nets to the channel
+# Take qc on Metal4 over the R_B array, whose via stacks hold Metal2 pads 2 um apart.
 box("M2", QCX - 0.5, YR - YL, QCX + 0.5, YR + 2.35)
 for m in ("M3", "M4"):
     box(m, QCX - 0.5, YR - YL, QCX + 0.5, YR - YL + 2.0)
@@ -348,7 +320,7 @@ ST.cuts("gnd, into the ground plane", "Via1 array", NET_I["gnd"], "V1",
         cut_array("V1", GX - 0.5, YR - YL, GX + 0.5, YR - 2.68))
 label("M1", "gnd", XE - 2.0, YR - 4.0)   # the GND pin, on the ground
 
-# shunt xmsh3 west of the array under the base bus: drain to b, gate enb_lv, source gnd
+# Place the base shunt
 SHX, SHY = X0 + 8.0, RTOP - 3.3
 t, _ = mos("xmsh3", SHX, SHY)
 via(t["d"][0], t["d"][1], "M1", "M3")
@@ -357,14 +329,15 @@ label("M1", "enb_lv", t["g"][0], t["g"][1])
 box("M1", GX - 0.3, t["s"][1] - 0.15, t["s"][0] + 0.2, t["s"][1] + 0.35)
 via(GX, t["s"][1], "M1", "M2")
 
-# ======== mirror band: terminals up to the channel ========
+# Draw the mirror band
 BTOP = 134.0                            # top of every device's terminals
 box("M1", 8.0, RAIL - 0.3, 60.0, RAIL + 0.3)   # ground rail of the band's substrate ties
 box("M5", 40.0, 102.0, 42.0, RAIL + 0.3)
 RAIL_CUTS = stack(40.0, RAIL - 0.3, 42.0, RAIL + 0.3, "M1", "M5")   # the rail onto the MIM ground
 
 
-# (x, drain, gate, source) of each MOS, and (x, top, bottom, bottom drop's offset) of each rppd
+# Place each MOS and rppd
+# A MOS takes (x, drain, gate, source); a rppd (x, top, bottom, its bottom drop's offset).
 MOS_NETS = {"xmsw": (10.0, "vsw", "enb_hv", "vddio"), "xmd": (24.0, "vg", "vg", "vccd"),
             "xmc": (30.0, "iref", "vg", "qc"), "xmf": (38.0, "vsw", "iref", "vb"),
             "xmcl": (51.0, "iref", "enb_hv", "gnd"), "xmcv": (57.0, "gnd", "vg", "iref")}
@@ -381,8 +354,8 @@ for key, (x, tnet, bnet, off) in RES_NETS.items():
     w, l = um(key, "w"), um(key)
     b_, t_ = rppd(key, x, BTOP - l - 0.43)
     if tnet == "irz":
-        # Ccomp's branch (xrz, then xcc): its iref end on a Metal2 drop 1 um wide that stops
-        # under the iref track (the pin irz); the Via2 array onto the track is the level above's
+        # Stop Ccomp's branch under the iref track
+        # Its pin is irz; the Via2 array onto the track is the level above's.
         for m in ("M1", "M2"):
             box(m, t_[0] - 0.5, t_[1] - 0.205, t_[0] + 0.5, t_[1] + 0.205)
         n1 = cut_array("V1", t_[0] - 0.5, t_[1] - 0.205, t_[0] + 0.5, t_[1] + 0.205)
@@ -403,20 +376,16 @@ for key, (x, tnet, bnet, off) in RES_NETS.items():
         XZ0 = b_[0] + off
     else:
         up((b_[0] + off, b_[1]), bnet, i=RES_I[key])
-# Qref's ripple share xcrep: top plate vccd (TopMetal1 up to its track), bottom plate qb
-# (a Metal5 tab north of the plate, up on a Metal2 drop)
+# Place Qref's ripple share
 CRX, CRY, CRS = QBX - 2.7, 118.0, um("xcrep")
 place("xcrep", CRX, CRY)
 box("TM1", CRX - 0.5, CRY + CRS - 0.5, CRX + 2.5, TY["vccd"] + 0.82)
 tap(CRX + 1.0, "vccd", "TM1")
-# the vccd pin on this TopMetal1: the VCC route lands here and carries stage 3's current on
-# to the match stubs' feeds (circuit/stage3.spice)
-# (the vccd pin is on the damped decoupling's pad, at the MIM band's south edge, below)
+# Take its bottom plate up to qb
 box("M5", QBX - 0.31, CRY + CRS, QBX + 0.31, CRY + CRS + 1.7)
 via(QBX, CRY + CRS + 1.4, "M2", "M5")
 drop(QBX, CRY + CRS + 1.4, TY["qb"], "qb")
-# stage 3's cold injection: xri3 from vccd (top, up to its track) to xci3's top plate (p3, a
-# via stack to TopMetal1 at its foot); xci3's bottom plate (m3) up on Metal5 to the m3 strap
+# Place stage 3's cold injection
 b_, t_ = rppd("xri3", 122.0, BTOP - um("xri3") - 0.43)
 up(t_, "vccd", i=0.0)
 via(b_[0], b_[1], "M1", "TM1")
@@ -425,7 +394,9 @@ place("xci3", CIX, CIY)
 box("TM1", b_[0] - 0.82, b_[1] - 0.82, CIX + 1.0, b_[1] + 0.82)
 box("M5", XM3 - 0.5, CIY + CIS, XM3 + 0.5, YM3 + 0.5)
 
-# ======== MIM band (Ccomp, VB decoupling): bottom plates on one Metal5 ground plane ========
+# Draw the MIM band
+# Ccomp and the VB decoupling, bottom plates on one Metal5 ground plane.
+print("pa_out: drawing the MIM band")
 
 
 def mim_array(key, x, y, n=2):
@@ -437,6 +408,7 @@ def mim_array(key, x, y, n=2):
     box("TM1", x - 0.04, y - 0.04, x + n * u + (n - 1) * 1.2 + 0.04, y + n * u + (n - 1) * 1.2 + 0.04)
 
 
+# Place Ccomp and the VB decoupling
 mim_array("xcc", 92.0, 52.0)
 mim_array("xcvb", 146.0, 92.0)
 for x1, y1, x2, y2 in ((40.0, 100.0, 92.5, 102.5), (141.0, 92.0, 146.5, 100.0), (141.0, 95.0, 143.0, 107.5)):
@@ -463,20 +435,19 @@ def riser(x, net, y0, hi="TM1", w=2.0):
     return r
 
 
-# Ccomp's top plates (xz) up to its track, through cut arrays; the track from xrz's foot
+# Raise Ccomp's top plates to xz
 r_xz = riser(100.0, "xz", 101.0, w=2.6)
 PATH["cc"] += [("the xz track (Metal3, 1.4 um)", ST.r_line("M3", 100.0 - XZ0, TW["xz"]), 100.0 - XZ0),
                ("the TopMetal1 riser to the plates, with its cut arrays", r_xz, TY["xz"] - 101.0 + 10.0)]
-# the VB decoupling's top plates up on TopMetal1 to the vb track, where the riser stops (the
-# pin vbc): the via stack onto the track is the level above's
+# Raise the VB decoupling to vbc
+# The riser stops under the vb track; the via stack onto it is the level above's.
 TAPS["vb"].append(151.0)
 box("TM1", 150.0, 101.0, 152.0, TY["vb"] + 1.5)
 label("TM1", "vbc", 151.0, TY["vb"])
 PATH["vbd"] = [("the TopMetal1 riser, 2 um wide", ST.r_line("TM1", TY["vb"] - 101.0, 2.0), TY["vb"] - 101.0 + 6.0),
                ("the join onto the vb track (this level's Via3, Via4, TopVia1 arrays, as drawn "
                 "for xz)", ST.r_cuts("V3", 12) + ST.r_cuts("V4", 15) + ST.r_cuts("TV1", 6), 0.0)]
-# the ground plane (Metal5, the MIMs' bottom plates and their strips) up to the gnd track, a
-# Metal5 riser 2 um wide onto it through cut arrays
+# Raise the ground plane to gnd
 box("M5", 141.0, 107.0, 143.0, TY["gnd"] + 0.7)
 for m in ("M3", "M4"):
     box(m, 141.0, TY["gnd"] - 0.7, 143.0, TY["gnd"] + 0.7)
@@ -487,20 +458,15 @@ for k in ("V3", "V4"):
     ST.cuts("gnd, the MIM ground's riser", f"{k} array onto its track", NET_I["gnd"], k, n)
     r_gr += ST.r_cuts(k, n)
 ST.line("gnd, the MIM ground's riser", "Metal5", NET_I["gnd"], "M5", 2.0)
-# the ground side of Ccomp and the VB decoupling: their bottom plates to that riser on Metal5
+# Add the plates' ground paths
 PATH["cc"] += [("its bottom plates along the Metal5 strips to the gnd riser and onto the track", r_gr
                 + ST.r_line("M5", 30.0, 5.0), 30.0 + TY["gnd"] - 107.0)]
 PATH["vbd"] += [("its bottom plates to the gnd riser and onto the track", r_gr + ST.r_line("M5", 8.0, 5.0),
                  8.0 + TY["gnd"] - 107.0)]
 
-# ---- the damped decoupling (R6) beside vccd, east of the npn row ----
-# four 40 um MIMs (2 x 2, bottom plates on one Metal5 plane, top plates joined on TopMetal1)
-# east of the row; the damping rppd (40 um wide, turned upright) along the west MIMs' edge:
-# its east end (vcd) on a strap of Metal1-TopMetal1 with cut arrays on every level, TopMetal1
-# on east over the bottom plate onto the top plates; its west end on a like strap (the pin
-# vcdc), and the vccd pin on a TopMetal1 pad 1.64 um west of it (TM1.b): the join of vcdc to
-# vccd across that gap is the level above's. Under the vccd pad a Metal5 gnd plate, joined to
-# the MIMs' plane and to the ground bar's east end by a Metal5 strap, closes the loop.
+# Draw the damped VCC decoupling
+# The join of vcdc to the vccd pad, across a 1.64 um TopMetal1 gap, is the level above's.
+print("pa_out: drawing the VCC decoupling")
 MX, MY = 112.5, 176.0                 # the lower-west MIM's corner (over the m3 strap's end)
 for i_ in range(2):
     for j_ in range(2):
@@ -524,33 +490,37 @@ XVP = XVC - 1.64                      # the vccd pad's east edge
 box("TM1", XVP - 2.5, RY, XVP, RY + 40.0)
 label("TM1", "vccd", XVP - 1.25, RY + 20.0)
 ST.line("vccd pin", "TopMetal1 pad (stage 3's current)", ST.I3, "TM1", 40.0)
-# the gnd plate under the pad (4.9 um wide: not a wide line), the strap to the bar and the plane
+# Close the loop under the pad
+# A gnd plate 4.9 um wide, not a wide line, strapped to the bar and the plane.
 box("M5", XVP - 4.9 + 0.5, YR - YG2, XVP + 0.5, RY + 40.0)
 box("M5", XE, YR - YG2, MX, YR - YG1)
 label("M5", "gnd", XVP - 2.0, RY + 20.0)
-# vccd on down to the channel for the mirror's and the injections' bias (under 0.2 mA): a
-# TopMetal1 riser under the pad's east half, 1.64 um clear of Ccomp's riser
+# Take vccd down to the channel
+# Under 0.2 mA for the mirror and the injections; 1.64 um clear of Ccomp's riser.
 box("TM1", XVP - 1.64, TY["vccd"] - 0.82, XVP, RY + 1.0)
 tap(XVP - 0.82, "vccd", "TM1")
+# Record the decoupling's path
 L_DC = 2 * ((MX + 1.0) - (XVP - 1.25))
 PATH["dc"] = [("the vcdc strap (Metal1-TopMetal1 cut arrays)", ST.r_stack(n_vcdc), 0.0),
               ("the vcd strap and TopMetal1 onto the top plates", ST.r_stack(n_vcd), 0.0),
               ("the loop: the vccd pad to the top plates, and back under it on the Metal5 gnd plate",
                0.0, L_DC)]
 
-# the tracks, the ports' labels at their west ends
+# Draw the tracks and label the ports
 for n, xs in TAPS.items():
     box("M3", min(xs) - 0.5, TY[n] - TW[n] / 2, max(xs) + 0.5, TY[n] + TW[n] / 2)
     ST.line(f"{n}, its track", "Metal3", NET_I[n], "M3", TW[n])
     if n in ("vb", "iref", "vddio", "enb_hv"):
         label("M3", n, min(xs), TY[n])
 
-# ======== checks, outputs ========
+# Check the drops for clashes
+print("pa_out: checking the drops")
 for i, a in enumerate(DROPS):
     for b in DROPS[i + 1:]:
         if abs(a[0] - b[0]) < (a[4] + b[4]) / 2 + 0.24 and a[1] < b[2] and b[1] < a[2] and a[3] != b[3]:
             raise RuntimeError(f"drops clash: {a} {b}")
-# ---- route lengths, pin to each half's centre (the halves feed in parallel) ----
+# Measure the routes
+# Pin to each half's centre; the halves feed in parallel.
 HALF_C = [XA + EXT / 2, XB + EXT / 2]   # the halves' emitter centroids
 YBM = (YT + YC) / 2                      # the TopMetal1 buses' centre lines, off YR
 YJ = YL + 0.105                          # the seam's centre under each landing, off YR
@@ -568,6 +538,7 @@ ROUTES = {   # name: (length to one half [um], halves in parallel, what)
     "pa3_lx2a": (X2S / 2, 1, "X2 strap, input side: in pin at the top plate's centre, to its edge"),
     "pa3_lx2b": (X2S / 2, 1, "X2 strap, output side: out pin at the bottom plate's centre, to its edge"),
 }
+# Write the route inductances
 CMD = ("KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_out.py "
        "-rd out=build/gds")
 lines = ["* GENERATED by layout/pa_out.py: do not edit by hand; rerun it instead.",
@@ -580,7 +551,7 @@ for k, (um, par, what) in ROUTES.items():
     lines.append(f"* {k}: {what}; {um:.2f} um" + (f", {par} in parallel" if par > 1 else ""))
 lines.append(".param " + " ".join(f"{k}={PH_PER_UM * um / par * 1e-12:.4e}"
                                   for k, (um, par, _) in ROUTES.items()))
-# ---- the supply and bias branches' R and L, for circuit/stage3.spice (between pa_out's pins) ----
+# Add the branches' R and L
 BRANCH = {"dc": ("pa_rdc", "pa_ldc", "the damped decoupling, vccd to vcdc (xrdmp, xcd1-4 and their ground)"),
           "cc": ("pa_rcc", "pa_lcc", "Ccomp's branch, iref to irz (xrz, xcc and their ground)"),
           "vbd": ("pa_rvbd", "pa_lvbd", "the VB decoupling, vb to vbc (xcvb and its ground)")}
@@ -593,28 +564,35 @@ for k, (rn, ln_, what) in BRANCH.items():
     PATH[k] = (rr, ll)
 lines.append(".param " + " ".join(f"{BRANCH[k][0]}={rr:.4f} {BRANCH[k][1]}={PH_PER_UM * ll * 1e-12:.4e}"
                                   for k, (rr, ll) in PATH.items()))
-# ---- stage 3's series resistance and every path's current density (layout/pa_out_stacks.py) ----
+# Check stage 3's resistance and current density
+print("pa_out: checking stage 3's series resistance and every path's current density")
 RES, R_UNIT, BUDGET = ST.stage3(globals())
 over = ST.table()
-print("* stage 3 series resistance: " + ", ".join(f"{k} {r:.3f} ohm (budget {BUDGET[k]})" for k, (r, _) in RES.items()))
-print("* per unit: " + ", ".join(f"{k} {v:.2f} ohm" for k, v in R_UNIT.items()))
+print("pa_out: stage 3's series resistance " + ", ".join(f"{k} {r:.3f} ohm (budget {BUDGET[k]})" for k, (r, _) in RES.items()))
+print("pa_out: a unit's " + ", ".join(f"{k} {v:.2f} ohm" for k, v in R_UNIT.items()))
+# Refuse a path over its limit
 refused = [r for r in over if "PCell's own" not in r[0] and r[0] not in ST.OPEN]
 if refused:
     raise RuntimeError(f"current density over the kit's limit on {len(refused)} paths: {refused}")
+# Name the longest route
 lk = max(ROUTES, key=lambda k: ROUTES[k][0])
 lines.append(f"* longest route: {lk}, {ROUTES[lk][0]:.2f} um ({ROUTES[lk][2].split(':')[0]})")
-# ---- centre spacings for the thermal review (emitter centroids; review/thermal.sp) ----
+# Add the centre spacings
+# Emitter centroids, for review/thermal.sp.
 cen = {"xq3a": HALF_C[0], "xqref": QX, "xq3b": HALF_C[1]}
 SP = {"pa3_s_aq": ("xq3a", "xqref"), "pa3_s_bq": ("xqref", "xq3b"), "pa3_s_ab": ("xq3a", "xq3b")}
 lines.append("* centre spacings [um] of stage 3's halves and Qref, for review/thermal.sp")
 lines.append(".param " + " ".join(f"{k}={abs(cen[a] - cen[b]):.2f}" for k, (a, b) in SP.items()))
+# Write the include
 with open(os.path.join(ROOT, "layout", "pa_out_routes.spice"), "w") as f:
     f.write("\n".join(lines) + "\n")
-print("\n".join(lines[6:]))
-# ---- fill (layout/pa_out_fill.py): none over the RF core (stage 3's row, X2 and buses) ----
+print("pa_out: wrote layout/pa_out_routes.spice")
+# Fill outside the RF core
+print("pa_out: filling")
 CORE = pya.DBox(XRB - 1.5, YR - YG2 - 0.3, XE + 1.0, X2Y + X2S + 1.0)
 dens = PF.fill(ly, top, CORE)
-print("* fill, share of the cell's box: " + ", ".join(f"{l}/{d} {v * 100:.1f}%" for (l, d), v in dens.items()))
+print("pa_out: fill's share of the cell's box " + ", ".join(f"{l}/{d} {v * 100:.1f}%" for (l, d), v in dens.items()))
+# Write the GDS
 os.makedirs(OUT, exist_ok=True)
 ly.write(os.path.join(OUT, "pa_out.gds"))
-print("wrote", os.path.join(OUT, "pa_out.gds"))
+print("pa_out: wrote", os.path.join(OUT, "pa_out.gds"))
