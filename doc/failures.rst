@@ -878,6 +878,14 @@ Ccomp and its zero (xcc, xrz)
   unit (loop bench, pa_out extracted, /tmp runs while sizing) the same sizes give 55.6 deg at
   fast_cold, 73.7 at tt, 78.5 at slow_cold, 100.0 at slow_hot, 67.3 at fast_hot.
 
+The current pa_out's paths are drawn for (layout/pa_out_stacks.py)
+  Stage 3's largest average collector current: benches/p1db.sp at fast_cold, its drive
+  levels' mean Ic read in the stage's X3 line (a /tmp copy of the deck with one echo added,
+  pa_out extracted). At 1.5 mA a unit (design/bias.py; commit 7c2b400's circuit): 15.5 mA idle
+  and at most 25.2 mA in saturation (+5 dBm in). Earlier, at 1.0 mA a unit: 23.3 mA at most;
+  with the reference source at 2.0 mA a unit: 27.35 mA (-7 dBm in). The paths are checked at
+  25.2 mA with 20% margin, 30.2 mA.
+
 2.0 mA a unit missed the supply row
   Cause: U at 135 GHz at slow_hot peaks near 2.0 mA per unit (6.95 dB, against 6.36 dB at
   1.0 mA), but at 2.0 mA the gain change across the RF rail was 1.02 dB (limit 1 dB) and PDC

@@ -1,6 +1,4 @@
-# pa_out's drawing primitives: boxes, PCell placements, via stacks and cut arrays, labels
-# and Metal2 drops on one top cell, in um on the 5 nm grid. Imported by layout/pa_out.py (it
-# needs the klayout module: run under klayout, as layout/pa_out.py is).
+# pa_out: drawing primitives
 from types import SimpleNamespace
 
 import pya
@@ -10,7 +8,9 @@ CUTS = ["V1", "V2", "V3", "V4", "TV1"]
 
 
 def canvas(ly, top, DEV):
-    """The primitives drawing into top (of ly), sizes from the device table DEV."""
+    """The primitives drawing into top (of ly), in um on the 5 nm grid, sizes from the device
+    table DEV. Run under klayout, as layout/pa_out.py is."""
+    # Map the layers
     L = {n: ly.layer(a, b) for n, (a, b) in {
         "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "M2": (10, 0),
         "NWell": (31, 0), "V1": (19, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
@@ -115,9 +115,8 @@ def mos(cv, st, key, x, y, i_ma, rail, tie, pmos=False):
     xs = [x + 0.07 + k * pitch for k in range(ng + 1)]
     ev, od = xs[0::2], xs[1::2]
     right = xs[-1] + 0.16
-    # sources: down to a bar; drains: up to a bar. Every strip also runs on Metal2 (0.59 um,
-    # a Via1 column along it; Metal3 too on a single-finger device that carries milliamps) to
-    # Metal2 (and Metal3) bars 1 um wide: the strips' current is the device's over its fingers
+    # Bar the sources below, the drains above
+    # A strip carrying current runs on Metal2 too (Metal3 on a single finger with milliamps).
     for s in ev:
         cv.box("M1", s, y - 0.5, s + 0.16, y)
     for d in od:
@@ -125,6 +124,7 @@ def mos(cv, st, key, x, y, i_ma, rail, tie, pmos=False):
     sx = right + (2.9 if pmos else 1.4 if ng == 1 and i_ma > 1.0 else 1.0)
     cv.box("M1", ev[0], y - 0.8, sx + 0.2, y - 0.5)
     cv.box("M1", od[0], y + wf + 0.5, od[-1] + 0.16, y + wf + 0.8)
+    # Strap the strips
     straps = ["M2", "M3"] if ng == 1 and i_ma > 1.0 else ["M2"] if i_ma > 0.3 else []
     ncut = {}
     for k, xk in enumerate(xs if straps else []):
@@ -140,6 +140,7 @@ def mos(cv, st, key, x, y, i_ma, rail, tie, pmos=False):
     if len(straps) > 1:   # the bars' Via2 arrays
         cv.cut_array("V2", ev[0] + 0.08 - 0.295, y - 1.5, sx + 0.5, y - 0.5)
         cv.cut_array("V2", od[0] + 0.08 - 0.295, y + wf + 0.5, od[-1] + 0.08 + 0.295, y + wf + 1.5)
+    # Check the strips' and bars' current
     i_strip = i_ma * (1 if ng == 1 else 2 / ng)
     for c_, n_ in ncut.items():
         st.cuts(f"{key}, a strip", f"{c_} column", i_strip, c_, n_)
@@ -148,7 +149,7 @@ def mos(cv, st, key, x, y, i_ma, rail, tie, pmos=False):
     for m in straps:
         st.line(f"{key}, a strip", f"{m} strap", i_strip / len(straps), m, 0.59)
         st.line(f"{key}, its bars", f"{m} bar", i_ma / len(straps), m, 1.0)
-    # gates: poly bar over the finger ends, contact at the left
+    # Bar the gates, contact at the left
     cv.box("GatPoly", x - 0.9, y + wf + 0.18, xs[-1] - 0.11, y + wf + 0.48)
     cv.box("Cont", x - 0.73, y + wf + 0.25, x - 0.57, y + wf + 0.41)
     cv.box("M1", x - 0.9, y + wf + 0.2, x - 0.4, y + wf + 0.46)

@@ -1,17 +1,12 @@
-# pa_out's fill: the kit's global density minima (layout rules AFil.g, GFil.g, Mn.j, TM1.c,
-# TM2.c) met with filler squares on each layer's filler datatype (x/22), kept the layout
-# rules' distances from drawn shapes, and none over the RF core (stage 3's row with its X2 and
-# buses). The kit's exclusion layers (x/23) are not drawn there: over the npn13G2 cells Magic
-# then found no transistor. The kit's own filler (libs.tech/klayout/tech/scripts/filler.py)
-# fills only inside a seal ring's hole, which a macro has none of. Imported by
-# layout/pa_out.py; fill(ly, top, core) draws it.
+# pa_out: fill
 import pya
 
 UM = 1000   # database units a um (dbu 0.001)
 
-# layer: (filler square side, filler spacing, [(obstacle layer, distance)], offset of the grid);
-# the spacing sets the density between the minimum and the maximum (Mn.k 60%; Metal5 holds the
-# MIMs' bottom plates already)
+# Set each layer's filler rule
+# The global density minima (AFil.g, GFil.g, Mn.j, TM1.c, TM2.c) on each filler datatype (x/22);
+# the spacing sets the density under the maximum (Mn.k 60%; Metal5 holds the MIMs' plates).
+# Entries: (square side, spacing, [(obstacle layer, distance)], grid offset), in um.
 RULES = {
     (1, 22): (4.0, 1.2, [((1, 0), 0.42), ((6, 0), 1.1), ((5, 0), 1.1), ((31, 0), 1.0),
                           ((26, 0), 1.0), ((14, 0), 0.42)], 0.0),          # AFil.a-e
@@ -33,6 +28,7 @@ def region(ly, top, ld):
 def squares(free, side, space, off, box):
     """Whole squares of side um on a grid of pitch side + space inside region free."""
     s, p = int(side * UM), int((side + space) * UM)
+    # Tile the box
     out = pya.Region()
     x0 = box.left + int(off * UM)
     y0 = box.bottom + int(off * UM)
@@ -45,15 +41,20 @@ def squares(free, side, space, off, box):
             x += p
         y += p
     out.insert(tiles)
+    # Keep the whole squares inside free
     return out.inside(free) if not free.is_empty() else pya.Region()
 
 
 def fill(ly, top, core):
-    """Fill top's bounding box except core (a DBox: the RF core, given the exclusion layers)."""
+    """Fill top's bounding box except core, a DBox over the RF core (stage 3's row, X2 and buses).
+    The kit's exclusion layers (x/23) are not drawn there: over the npn13G2 cells Magic then found
+    no transistor. The kit's own filler (libs.tech/klayout/tech/scripts/filler.py) fills only a
+    seal ring's hole, which a macro has none of."""
     box = top.bbox()
     cb = pya.Region(pya.Box(int(core.left * UM), int(core.bottom * UM), int(core.right * UM),
                             int(core.top * UM)))
     made = {}
+    # Fill each layer clear of its obstacles
     for ld, (side, space, obst, off) in RULES.items():
         free = pya.Region(box) - cb.sized(int(1.0 * UM))
         for o, dist in obst:
@@ -61,7 +62,8 @@ def fill(ly, top, core):
         sq = squares(free, side, space, off, box)
         top.shapes(ly.layer(*ld)).insert(sq)
         made[ld] = sq.area() / box.area()
-    # GatPoly filler across each Activ filler square (GFil.j: 0.18 um past its ends), 1.2 um wide
+    # Cross each Activ square with GatPoly
+    # 1.2 um wide, 0.18 um past the square's ends (GFil.j).
     poly = pya.Region()
     for b in region(ly, top, (1, 22)).each():
         bb = b.bbox()

@@ -1,48 +1,41 @@
-# pa_out's DC paths: the kit's current-density limits and resistances, and the check that
-# layout/pa_out.py runs before it writes the GDS. Imported by layout/pa_out.py (no klayout here).
-#
-# Source of every figure: the kit's process specification (SG13G2 Process Specification
-# Rev. 1.2, $PDK_ROOT/ihp-sg13g2/libs.doc/doc): section 2.13 (sheet resistances, target and
-# maximum columns), 2.14 (resistance per cut, target and maximum) and 2.15 (maximum current
-# densities, 11 years at 105 C). Why that source: it is the process's own figure for a drawn
-# wire and cut; the tech LEF of the standard cells gives the digital flow's rounded-up figures
-# (Via1-4 20 ohm a cut, the specification's maximum), and the layout rules give no
-# resistance. The include holds the target at 27 C; its resistors carry the temperature
-# coefficient of the kit's parasitic resistor (Rparasitic in resistors_mod.lib, TC1), so the
-# 85 C corners see it. The maximum column goes into the include as *_max values, for the
-# review run at the specification's maximum (a via cut there is 2.2 times its target).
+# pa_out: current density and series resistance
+# Cite the kit's process specification
+# SG13G2 Process Specification Rev. 1.2 ($PDK_ROOT/ihp-sg13g2/libs.doc/doc), sections 2.13-2.15:
+# the process's own figures for a drawn wire and cut. The tech LEF's are the digital flow's
+# rounded-up ones, and the layout rules give no resistance.
 
-# ---- section 2.14: resistance per cut [ohm], target ----
+# Set each cut's resistance [ohm]
+# Section 2.14, target column.
 R_CUT = {"Cont": 17.0, "V1": 9.0, "V2": 9.0, "V3": 9.0, "V4": 9.0, "TV1": 2.2, "TV2": 1.1}
-# ---- section 2.13: sheet resistance [ohm/sq], target ----
+# Set each metal's sheet resistance [ohm/sq]
+# Section 2.13, target column.
 R_SH = {"M1": 0.110, "M2": 0.088, "M3": 0.088, "M4": 0.088, "M5": 0.088, "TM1": 0.018,
         "TM2": 0.011}
-# ---- sections 2.13-2.14: the maximum column, the same units ----
+# Set the maximum column
+# The include's *_max values, for the review run (a via cut there is 2.2 times its target).
 R_CUT_MAX = {"Cont": 22.0, "V1": 20.0, "V2": 20.0, "V3": 20.0, "V4": 20.0, "TV1": 4.0, "TV2": 2.2}
 R_SH_MAX = {"M1": 0.135, "M2": 0.103, "M3": 0.103, "M4": 0.103, "M5": 0.103, "TM1": 0.021,
             "TM2": 0.0145}
 FIGURES = {"target": (R_CUT, R_SH), "maximum": (R_CUT_MAX, R_SH_MAX)}
-# ---- the kit's parasitic resistor (resistors_mod.lib, Rparasitic): TC1 [1/K] ----
+# Take the parasitic resistor's TC1 [1/K]
+# Rparasitic in resistors_mod.lib: the include's resistors carry it to the 85 C corners.
 TC1 = 3.53e-3
-# ---- section 2.15: current per cut [mA] and per um of width [mA/um] ----
+# Set the current limits
+# Section 2.15, per cut [mA] and per um of width [mA/um], 11 years at 105 C.
 I_CUT = {"Cont": 0.3, "V1": 0.4, "V2": 0.4, "V3": 0.4, "V4": 0.4, "TV1": 1.4, "TV2": 10.0}
 J_LINE = {"M1": 1.0, "M2": 2.0, "M3": 2.0, "M4": 2.0, "M5": 2.0, "TM1": 15.0, "TM2": 16.0}
-# narrow lines: a fixed current (Metal1 0.16-0.36 um: 0.36 mA; Metal2-5 0.2-0.3 um: 0.6 mA)
+# Cap the narrow lines
+# Metal1 0.16-0.36 um carries 0.36 mA; Metal2-5 0.2-0.3 um 0.6 mA.
 I_NARROW = {"M1": (0.36, 0.36), "M2": (0.3, 0.6), "M3": (0.3, 0.6), "M4": (0.3, 0.6),
             "M5": (0.3, 0.6)}
 
-# ---- the currents drawn for [mA] ----
-# Stage 3's largest average collector current: benches/p1db.sp at fast_cold, its drive
-# levels' mean Ic read in the stage's X3 line (a /tmp copy of the deck with one echo added,
-# pa_out extracted). At the macro's density, 1.5 mA a unit (design/bias.py; commit 7c2b400's
-# circuit): 15.5 mA idle and at most 25.2 mA in saturation (+5 dBm in). Earlier, at 1.0 mA a
-# unit: 23.3 mA at most; with the reference source at 2.0 mA a unit: 27.35 mA (-7 dBm in).
-# Checked at the first with 20% margin.
-IC3_SAT = 25.2
+# Set the currents drawn for [mA]
+# Stage 3 in saturation at fast_cold, with 20% margin (doc/failures.rst).
+IC3_SAT = 25.2                     # benches/p1db.sp, fast_cold, +5 dBm in, pa_out extracted
 I3 = 1.2 * IC3_SAT                 # 30.2 mA, stage 3 in all
-NX3 = 10
+NX3 = 10                           # stage 3's units (cells/pa_out.spice)
 I_UNIT = I3 / NX3                  # 3.02 mA a unit
-I_HALF = I_UNIT * NX3 / 2
+I_HALF = I_UNIT * NX3 / 2          # a half's collector current
 BETA_MIN = 50.0                    # a floor under the card's beta at wcs and in saturation
 I_BASE = I_UNIT / BETA_MIN         # a unit's base current
 IREF = 1.5                         # Qref at 1.5 mA a unit (design/bias.py)
@@ -114,9 +107,8 @@ def stage3_r(d, fig="target"):
         l_end = abs(HALF_C[0] - sum(LAND[n]) / 2)
         lw = LAND[n][1] - LAND[n][0]
         r2 = r_line("M2", l_end, 2 * YE, fig)
-        # the upper strips as a ladder from the top: Metal5 in parallel with Metal4 through its
-        # Via4 arrays (over the half and in the landing), that in parallel with Metal3 through
-        # the Via3 arrays, and the whole reached through the Via2 arrays
+        # Ladder the upper strips from the top
+        # Metal5 beside Metal4 through the Via4 arrays, that beside Metal3 through the Via3 ones.
         z = r_line("M5", l_end, 2 * YE3, fig)
         for m, k in (("M4", "V4"), ("M3", "V3")):
             z = r_par(r_line(m, l_end, 2 * YE3, fig), r_cuts(k, eA[k], fig) + z + r_cuts(k, LCUTS[n][k], fig))
@@ -126,8 +118,8 @@ def stage3_r(d, fig="target"):
     r_e_half = r_cuts("V1", 8 * NXH, fig) + r_par(*ends)
     unit = {"collector": r_stack(cA, fig) * NXH, "base": r_stack(bA, fig) * NXH,
             "emitter": r_e_half * NXH}
-    # Qref's own emitter path, to the landing qb where it meets half B's return: the PCell's
-    # Via1, its Via2 array and the Metal3 strip on to the landing
+    # Add Qref's own emitter path
+    # The PCell's Via1, its Via2 array and the Metal3 strip on to the landing qb.
     r_q = r_cuts("V1", 8, fig) + r_cuts("V2", QE["V2"], fig) + r_line("M3", QE["len"], QE["w"], fig)
     return {"pa3_rb": r_b, "pa3_rc": r_c, "pa3_re": r_e_half / 2}, unit, r_q
 
@@ -169,7 +161,7 @@ def stage3(d):
     lines.append(".param " + " ".join(f"{k}_max={v:.4f}" for k, v in r_max.items()))
     lines.append("* per npn13G2 unit (a half's stack times its 5 units; the estimated wire load of core 1's "
                  "and core 2's units): " + ", ".join(f"{k} {v:.2f} ohm" for k, v in R_UNIT.items()))
-    # ---- current density: every DC path at the largest average current it carries ----
+    # Check every DC path's current density
     IU, IH, IB = I_UNIT, I_HALF, I_BASE
     nxr1 = ROW1["xq3a"] / NXH                  # the collector Via1 row over the PCell's contact bar
     line("stage 3 collector, a unit", "Metal1 past the Via1 row over the contact", max(0, IU - nxr1 * 0.4), "M1", 1.85)
@@ -188,7 +180,8 @@ def stage3(d):
         cuts("e3: stage 3 emitter, a half", f"{k} array over the emitters", IEH * UP[k], k, v)
     for m, w in WS.items():   # the four strips in parallel, each its share by width
         line("e3: stage 3 emitter strips, to a landing", f"{m} (its share of the four)", IEH / 2 * w / sum(WS.values()), m, w)
-    # each landing carries half a half's return (and the landing qb Qref's too) down to the seam
+    # Carry each landing's share to the seam
+    # Half a half's return, and at the landing qb Qref's too.
     for n, v in LCUTS.items():
         i_l = IEH / 2 + (IREF if n == "qb" else 0.0)
         lw = LAND[n][1] - LAND[n][0]
@@ -197,14 +190,12 @@ def stage3(d):
         for m in ("M2", "M3", "M4", "M5"):   # four metals of the same width: a quarter each
             line(f"e3: emitter landing {n}", f"{m}, down to the seam", i_l / 4, m, lw)
             line(f"e3 to gnd: the seam under landing {n}", f"{m} (the level above's join)", i_l / 4, m, lw)
-    # Qref's emitter: on e3 (stage 3's return), to the landing qb
+    # Check Qref's emitter path
     cuts("e3: Qref emitter (PCell's own)", "Via1 of the npn13G2 cell: not drawn here", IREF, "V1", 8)
     cuts("e3: Qref emitter", "Via2 array to its Metal3 strip", IREF, "V2", QE["V2"])
     line("e3: Qref emitter", "Metal3 strip on to the landing qb", IREF, "M3", QE["w"])
-    # the ground bar (gnd) under the landings: each half's return (the landing qb with Qref's)
-    # to the bar's end on its side, where the level above's ground goes on; its metals share
-    # the current by their sheet conductance; the cut arrays between them carry at most the
-    # shares of the metals under them (all of it entering on the top metal)
+    # Share the ground bar's current
+    # Its metals share it by sheet conductance; a cut array carries the shares of those below.
     i_bar = IEH + IREF
     g = {m: 1 / R_SH[m] for m in ("M1", "M2", "M3", "M4", "M5")}
     for m, gm in g.items():

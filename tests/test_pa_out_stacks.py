@@ -1,5 +1,4 @@
-"""layout/pa_out_stacks.py: the kit's per-cut and per-square figures, the density rows, and
-stage 3's series resistance from a drawing's cut counts (known answers worked by hand)."""
+"""Tests of pa_out's figures, density rows and series resistance."""
 import importlib.util
 import os
 
@@ -8,6 +7,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
+# Load the module under test
 def load():
     spec = importlib.util.spec_from_file_location(
         "pa_out_stacks", os.path.join(ROOT, "layout", "pa_out_stacks.py"))
@@ -58,9 +58,10 @@ def test_stage3_known_answer():
     assert res["pa3_rc"][0] == pytest.approx((0.5 + bus) / 2)
     assert res["pa3_rb"][0] == pytest.approx((0.5 + bus) / 2)
     assert unit["collector"] == pytest.approx(2.5)
-    # emitter: the PCell's 40 Via1 (0.225) plus two ends of Metal2 (5 um by 1.6) against the
-    # Via2 arrays and the Metal3-5 ladder (each strip 5 um by 1.2, 0.2 ohm of cuts a rung),
-    # each then down its landing: 4.6 um of four metals, 2 um wide (0.088 x 2.3 sq / 4)
+    # Work the emitter by hand
+    # The PCell's 40 Via1 (0.225); each end's Metal2 (5 um by 1.6) beside the Via2 arrays and
+    # the Metal3-5 ladder (strips 5 um by 1.2, 0.2 ohm of cuts a rung); then its landing, 4.6 um
+    # of four metals 2 um wide (0.088 x 2.3 sq / 4).
     s = 0.088 * 5 / 1.2
     z4 = 1 / (1 / s + 1 / (0.2 + s))
     z3 = 1 / (1 / s + 1 / (0.2 + z4))
