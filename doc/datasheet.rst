@@ -61,6 +61,21 @@ enable (cells/enable.spice)    en enb_lv enb_hv vcc vddio gnd     en: 1.2 V CMOS
                                                                   clamp that holds X low
 stage1, stage2 (circuit/)      in out vb enb_lv gnd               the stage's input and output (the embedding's
                                                                   outer nodes), the rest as the core's
+pa_out (cells/pa_out.spice)    in b c out e3 vb iref vccd vddio   in, out: X2's plates; b, c: stage 3's base and
+                               enb_hv enb_lv gnd vcdc irz vbc     collector; e3: stage 3's and Qref's emitters,
+                                                                  apart from gnd (circuit/stage3.spice holds the
+                                                                  return's R and L and its join to gnd); vb: the
+                                                                  mirror's output; iref: IREF, sunk into it;
+                                                                  vccd: the decoupled VCC node; vddio: the 3.3 V
+                                                                  bias rail; enb_hv, enb_lv: high while off
+                                                                  (VDDIO and VCC domains); gnd: substrate and
+                                                                  ground; vcdc, irz, vbc: the VCC decoupling's,
+                                                                  Ccomp's and the VB decoupling's branch ends,
+                                                                  which circuit/stage3.spice joins to vccd, iref
+                                                                  and vb through each branch's drawn R and L
+stage3 (circuit/)              in out vb iref vcc vccd vddio      in, out: the stage's input and output (X1's and
+                               enb_hv enb_lv gnd                  X3's outer ends); vcc: the RF rail, routed to
+                                                                  vccd; the rest as pa_out's
 match_in (circuit/)            rfin out gnd                       the 50 ohm pin, stage 1's input
 match_12, match_23 (circuit/)  in out vccd gnd                    in: the upstream stage's output (its collector
                                                                   through X3, at VCC); out: the next stage's
