@@ -34,11 +34,10 @@ xrb3b10 m3 b gnd rppd w=0.5u l=19u b=0
 xri3 vccd p3 gnd rppd w=0.5u l=16u b=0   ; 8.2 kohm: R C 2.6 ns, core1's lag; makes m3 an RF ground
 xci3 p3 m3 cap_cmim w=14.45u l=14.45u   ; 315 fF: 6% over the rule's 296 fF at an 11.99 um block
 * Shunt the base while off
-* as/ad/ps/pd: the kit wrapper's own (computed when as=0).
+* as/ad/ps/pd of every MOS: the kit wrapper's own (computed when as=0).
 xmsh3 b enb_lv gnd gnd sg13_lv_nmos w=1u l=0.13u   ; minimum: sinks only VB over R_B
 
 * Switch the follower's supply
-* as/ad/ps/pd of every MOS below: the kit wrapper's own.
 xmsw vsw enb_hv vddio vddio sg13_hv_pmos w=20u l=0.45u ng=2   ; on while enb_hv is low; 0.1 V drop at 0.6 mA
 * Drive VB from X
 xmf vsw iref vb gnd sg13_hv_nmos w=40u l=0.45u ng=4   ; 2.5-3 mS at 0.29-0.47 mA: X at 1.76-2.16 V, inside its headroom
@@ -53,7 +52,6 @@ xrrefb mq qb gnd rppd w=0.5u l=25.5u b=0   ; its base-side part
 * Each base takes cu a unit from VCC: stage 2's (218 + 7.2) / 6, 37.5 fF, the largest.
 xcrep vccd qb cap_cmim w=5u l=5u   ; 38.3 fF: one unit's cu at Qref's base
 * Cascode Qref's collector
-* Qref's Vce follows VCC: VCC + Vgs(xmd) - Vgs(xmc).
 xmc iref vg qc gnd sg13_hv_nmos w=40u l=0.45u ng=4   ; Vdsat 0.3 V at 1.5 mA; Qref's Vce 0.73-1.05 V, under the card's 1.6 V
 * Bias the cascode's gate
 xmd vg vg vccd gnd sg13_hv_nmos w=24u l=0.45u   ; a sixth of xmc's density: vg follows VCC; Qref's wake Vce under 1.6 V

@@ -10,7 +10,6 @@ rb3 b2 b {pa3_rb} tc1={pa_tc1}   ; via stacks and routes at the target figures, 
 * pa_out holds kit devices only: the wire R and L around it sit here, between its pins.
 xpa x2a b c x2b e3 vb iref vccd vddio enb_hv enb_lv gnd vcdc irz vbc pa_out
 * Join the drawn branches
-* Each join crosses the gap where the cell stops the branch: a TopMetal1 gap, a Via2 array, a via stack.
 ldc vccd vcdl {pa_ldc}   ; the damped decoupling's 38 um loop
 rdc vcdl vcdc {pa_rdc} tc1={pa_tc1}   ; its straps and cut arrays
 lcc iref ircl {pa_lcc}   ; Ccomp's branch from iref
@@ -22,7 +21,6 @@ rc3 c c2 {pa3_rc} tc1={pa_tc1}   ; the drawn collector path's stacks and bus
 lc3 c2 c1 {pa3_lc}   ; the drawn collector route
 xx3 c1 out tline z0={core3_x3_z0} deg={core3_x3_deg - 360 * 135e9 * pa3_lc / core3_x3_z0} q=20   ; X3, shortened alike by lc3
 * Return the emitter
-* Each half's strips run to the landings at its ends, then down to seams over the ground bar.
 re3 e3 e3r {pa3_re} tc1={pa_tc1}   ; the drawn return, Qref's emitter on it too
 le3 e3r e3j {pa3_le}   ; the drawn return, in place of design/gmax.py's core3_le
 * Join e3 to gnd
