@@ -839,11 +839,11 @@ Qref's ripple share (xcrep)
   A 5 um square MIM (38.3 fF) from vccd replaced the earlier replica of stage 3's X2 share
   (about 1 fF). review/bases.sp (VB held): Qref's base takes 357 uV per 1% of VCC's ripple at
   tt against 374-383 uV at the stages' (413 against 419-428 at fast_cold). Its base pole
-  (about 38 fF more on R_ref in parallel with r_pi), with stage 3's injection loading VB, took the loop from
-  81 to 46 deg at fast_cold; a series rppd to it restores the margin but lags its share
-  (10 kohm: 62 deg, and stages 2 and 3 lost 1.5 dB at fast_cold), so Ccomp's zero restores it
-  instead. At 1.5 mA per unit cu is still 37.5 fF: ripple bench, fast_cold, pa_out schematic,
-  worst stage 20.7 / 23.4 / 17.8 dB at 4.5 / 5 / 5.5 um (/tmp runs while sizing).
+  (about 38 fF more on R_ref in parallel with r_pi), with stage 3's injection loading VB, took
+  the loop from 81 to 46 deg at fast_cold; a series rppd to it restores the margin but lags
+  its share (10 kohm: 62 deg, and stages 2 and 3 lost 1.5 dB at fast_cold), so Ccomp's zero
+  restores it instead. At 1.5 mA per unit cu is still 37.5 fF: ripple bench, fast_cold, pa_out
+  schematic, worst stage 20.7 / 23.4 / 17.8 dB at 4.5 / 5 / 5.5 um (/tmp runs while sizing).
 
 The mirror's MOS at 1.5 mA per unit (xmsw, xmf, xrs, xmc)
   review/op.sp, schematic (/tmp run while sizing): the follower xmf (40 um, 0.29-0.47 mA, gm
@@ -871,12 +871,12 @@ The supply-order clamp (xmcv)
 
 Ccomp and its zero (xcc, xrz)
   Sized at fast_cold, where the loop's gm is highest. With Qref's ripple share on its base the
-  zero moved down from about 110 ohm (390 MHz), where the loop had 46 deg at fast_cold, to
-  4 x 4 um of rppd (about 270 ohm, near 160 MHz): loop bench, fast_cold, 58.9 deg at 450 MHz
-  (4 x 5 um gave a flatter gain that crossed near 520 MHz, 54 deg); tt 74.9 deg at 314 MHz,
-  slow_hot 98.7 deg at 172 MHz; the loop gain at 10 MHz 49 (fast_cold) to 13 (slow_hot). At 1.5 mA per
-  unit (loop bench, pa_out extracted, /tmp runs while sizing) the same sizes give 55.6 deg at
-  fast_cold, 73.7 at tt, 78.5 at slow_cold, 100.0 at slow_hot, 67.3 at fast_hot.
+  zero moved down from about 110 ohm (390 MHz), where the loop had 46 deg at fast_cold, to 4 x
+  4 um of rppd (about 270 ohm, near 160 MHz): loop bench, fast_cold, 58.9 deg at 450 MHz (4 x
+  5 um gave a flatter gain that crossed near 520 MHz, 54 deg); tt 74.9 deg at 314 MHz,
+  slow_hot 98.7 deg at 172 MHz; the loop gain at 10 MHz 49 (fast_cold) to 13 (slow_hot). At
+  1.5 mA per unit (loop bench, pa_out extracted, /tmp runs while sizing) the same sizes give
+  55.6 deg at fast_cold, 73.7 at tt, 78.5 at slow_cold, 100.0 at slow_hot, 67.3 at fast_hot.
 
 The current pa_out's paths are drawn for (layout/pa_out_stacks.py)
   Stage 3's largest average collector current: benches/p1db.sp at fast_cold, its drive
