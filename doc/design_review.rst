@@ -529,6 +529,74 @@ matches refitted (``make review-stacks`` at 73f4344, pa_out extracted; the same 
   0.30 dB (10.29 dB). Emitter strips on Metal2-3 only, in place of Metal2-5 (a trial): b to e3
   8.8 fF, c to e3 6.7 fF, but b to c 2.2 fF, and S21 10.24 dB: kept on Metal2-5.
 
+Revision 4 review
+-----------------
+
+Findings F1-F5.
+
+Revision 4 of the plan (the drawn return, the supply paths, the wiring at its corner, the
+mismatch as the kit draws it, a wake model that follows slow wakes) was read by a reviewer who
+had no part in it; nothing was simulated in that reading. The table gives each case and where
+its runs are; the two sections after it hold the runs and what they printed. Figures are from
+the schematic cells with pa_out drawn and extracted (Magic, C only, with the generated
+include), unless "model" is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, and what it printed
+   * - F1
+     - high
+     - An e3 pad reached only from the two outer landings lengthens the return to about
+       4.6 pH, 0.33 dB of S21 at slow_hot, more than its margin; a strap's DC drop sits in
+       stage 3's emitter and not in Qref's.
+     - The return drawn down all four landings to seams over a Metal1-5 ground bar sized for
+       30.2 mA, on which the lines return; Qref's emitter on the same return; the seams, the
+       one part the cell cannot hold apart, in circuit/stage3.spice with their length.
+     - The return 2.83 pH (budget 3.5) and 0.179 ohm at 27 C (aim 0.1: missed, on
+       signoff/pending as pa_out_emitter_r). ``make review-stacks``: S21 at slow_hot 10.047 dB
+       as drawn, 9.847 dB with the return at 5 pH (next section).
+   * - F2
+     - medium-high
+     - A match centred on the draws cannot lift the least of two band edges; the base stack
+       is 0.329 ohm at 85 C, over its 0.3 ohm.
+     - s21_min_db_mc locked out of reach with its records (doc/records/s21_min_db_mc/); the
+       match fit keeps each corner's nominal S21 as a floor; the base stack redrawn to
+       0.217 ohm at 27 C (0.262 at 85 C); the include's resistors carry the kit's TC1.
+     - ``make review-mismatch`` and tests/test_match.py (the section after next);
+       ``make review-stacks`` at the specification's maximum figures: S21 9.700 dB at slow_hot
+       (the row missed there), OP1dB +0.287 dBm (next section).
+   * - F3
+     - medium-high
+     - A second wake lag for every stage makes the unfaulted fit degenerate and the model
+       bench exit at every corner.
+     - The settled current from the operating point; a slow lag only where one lag leaves an
+       rms error over 0.03 and the slow part is identified (weight >= 5%, tau2 >= 3 tau1, a
+       run of >= 3 tau2).
+     - Model bench: one lag at every stage at every corner unfaulted, both model rows met; the
+       planted decimal slip in core 1's injection MIM caught by model_wake_gain_db, 1.6056 dB
+       at fast_cold (the section after next).
+   * - F4
+     - medium
+     - The decoupling loop of about 430 um (0.34 nH) resonates with its 9.6 pF at 2.8 GHz,
+       above which the damping does not act; the C-only extraction hides its path.
+     - The damped decoupling east of the npn row beside the vccd pin, a 20 um loop (16 pH,
+       0.30 ohm); Ccomp and the VB decoupling on cut arrays and straps; each branch's R and L
+       in the include, at its pins in circuit/stage3.spice.
+     - ``make review-supply`` at fast_cold with that loop's L doubled: kick growth 0.3947
+       (row <= 1), k_min 28.585 (next section).
+   * - F5
+     - medium
+     - algem_d: with a side's device as one instance, Cn/Cbc spreads at least 10% (sigma)
+       against a K window of about +/-8%.
+     - Split each side's device into several instances, or a Cn target with a wider window.
+     - Not built yet (signoff/pending: algem_d, pa_out_d).
+
 Review of revision 4 (F1, F2, F4)
 ---------------------------------
 
