@@ -39,18 +39,25 @@ embedding (writes `design/gmax_values.spice`), `design/match.py` the matches (wr
 `layout/pa_out_routes.spice`); these files are generated and say so.
 
 In the drawn pa_out, each stage-3 half's base and collector strips are widened into plates with
-cut arrays on every via level and TopVia1 arrays into the TopMetal1 base and collector buses;
-the emitters' Metal2-5 strips run to four landings over a Metal1 ground plane (the GND pin),
-whose joining Via1 arrays belong to the level above, so e3 and gnd stay separate pins as in the
-schematic; the mirror's MOS strips are strapped on Metal2 to 1 um bars, and the vccd pin is on
-TopMetal1; `layout/pa_out_fill.py` fills the cell outside the RF core to the kit's global
+cut arrays on every via level and TopVia1 arrays into the TopMetal1 base and collector buses.
+The emitters' strips run to all four landings, which go down on Metal2-5 with cut arrays on
+every level to seams over a Metal1-5 ground bar; the lines return on that bar, and Qref's
+emitter shares the return. The seams are the one part of the return that the cell cannot hold
+as a separate net (e3 and gnd stay apart for LVS): `circuit/stage3.spice` carries them. The
+damped VCC decoupling sits east of the npn row beside the vccd pin (a 20 um loop); Ccomp and the
+VB decoupling reach their MIMs through cut arrays and straps, and each of these branches has
+its own pin (vcdc, irz, vbc), joined to its net in `circuit/stage3.spice` through the branch's
+drawn R and L. `layout/pa_out_fill.py` fills the cell outside the RF core to the kit's global
 densities (signoff's density check runs on pa_out). `layout/pa_out.py` (with
-`layout/pa_out_stacks.py`) prints every DC path's current against the process specification's
-limits (drawn for 2.0 mA a unit, stage 3 in saturation at fast_cold with 20% margin: 32.8 mA)
-and refuses to write the GDS when a drawn path is over, and writes the stacks' series
-resistance into the include (pa3_rb, pa3_rc, pa3_re: 0.273, 0.242, 0.176 ohm; the emitter's is
-over its 0.1 ohm budget). Run `make review-stacks` to print S21 at slow_hot with them, without
-them and with the base stack's doubled (doc/design_review.rst).
+`layout/pa_out_stacks.py` and `layout/pa_out_draw.py`) prints every DC path's current against
+the process specification's limits, stage 3 drawn for 30.2 mA (1.2 times its largest average
+current, 25.2 mA in saturation at fast_cold), and refuses to write the GDS while a drawn path
+is over. It writes into the generated include each route's inductance and each path's series
+resistance, with the kit's parasitic-resistor temperature coefficient (TC1 3.53e-3 per K):
+base 0.217 ohm (0.262 ohm at 85 C), collector 0.242 (0.291), emitter return 0.179 (0.215) with
+2.83 pH. The emitter misses its 0.1 ohm aim (the kit cell's own emitter Via1 is 0.113 ohm of
+it; `signoff/pending`). Run `make review-stacks` and `make review-supply` for the review runs
+of these paths (doc/design_review.rst, F1, F2, F4).
 
 ## Results
 
@@ -140,15 +147,16 @@ in `requirements.txt`, and make.
 **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything that fails is on
 `signoff/pending`).
 
-make            # the main job: the whole amplifier's function bench at tt, printing its gain
-make test       # draw and extract pa_out, compile the model, pytest, then `signoff run` whole
-on # each configuration in signoff/ (what CI runs): signoff/algem.toml (the # macro, and the
-model against it) and signoff/pa_out.toml (pa_out drawn: # DRC, LVS, its wake row extracted)
+    make            # the main job: the whole amplifier's function bench at tt, printing its gain
+    make test       # draw and extract pa_out, compile the model, pytest, then `signoff run`
+                    # whole on each configuration in signoff/ (what CI runs): signoff/algem.toml
+                    # (the macro, and the model against it) and signoff/pa_out.toml (pa_out
+                    # drawn: DRC, LVS, its wake row extracted)
 
 While you design, run one bench at one corner: `signoff sim signoff/algem.toml BENCH --corner
 tt`. `make layout` draws pa_out (build/gds/pa_out.gds, never committed) and rewrites the
-generated route include; `make figures` its picture. `make design` re-runs the two design
-scripts (the matches on the stages with pa_out extracted); `make review` and `make crossings`
+generated route include; `make figures` its picture. `make design` refits the matches on the
+stages with pa_out extracted; `make embedding` reruns the embedding (design/gmax.py) first; `make review` and `make crossings`
 run the review runs recorded in `doc/design_review.rst`. `make integrator` runs the review runs
 for the datasheet's ratings on the circuit in the tree, one at a time (log:
 build/integrator.log): the peak Vce against breakdown (review/bvcer.sp, review/absmax.sp), S22
