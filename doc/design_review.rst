@@ -809,6 +809,16 @@ reads 8.628 dB, the locked row's least sample (8.63 dB): the same seeds. This is
 the plan's revision 4 (0.48 dB under the nominal, sigma 0.46 dB, 63% under 10 dB), now a run
 of the project; it does not replay the study's draws of HBTs alone against every device's.
 
+The runs above are on the pa_out drawn at ea12b85 (f5d712e holds that drawing). Again on the
+redrawn pa_out (the return, the base stack and the supply paths of F1, F2 and F4), ``make
+review-mismatch`` at 1f0f396 (the same commands; pa_out extracted): nominal 10.114 dB at
+125 GHz and 10.047 dB at 145 GHz. Per sigma of area, the 145 GHz edge moves -0.513 dB for
+core 2, -0.293 for core 1, -0.174 for each stage-3 half and -0.126 for Qref (the 125 GHz edge
++0.268, +0.163, -0.045 and -0.218); the dummies 0.000. Over the 100 samples the least band
+edge has mean 9.549 dB (0.498 dB under the nominal), sigma 0.459 dB, least 8.240 dB (sample
+63, 1.807 dB under the nominal); 88 samples lie under the nominal and 85 under 10 dB. The
+spread is that of the earlier drawing; the nominal fell by 0.24 dB with the redrawn paths.
+
 The wake model and its fault (``signoff sim signoff/algem.toml model --corner C``, pa_out
 extracted, on the tree of 94c2566; the fault on a copy of that tree with
 tests/faults/core1_injection_side.patch applied):
