@@ -440,14 +440,18 @@ the same circuit (that commit changed only the current-density table's text).
        plane carrying the GND pin; the return's length gives pa3_le (2.82 um, 2.25 pH, four
        paths in parallel; the earlier Metal4 bus label was 4.16 pH).
      - The extracted rows see it through the include: S21 at slow_hot 10.29 dB (sparam at
-       7c2b400).
+       7c2b400). The joining cut arrays were left to the level above and never drawn, so
+       pa3_re and pa3_le described a path the drawing did not hold (F1 below).
    * - Current density of the buses and the mirror
      - layout/pa_out_stacks.py lists every DC path with its current, cuts or width and the
        process specification's limit (section 2.15); layout/pa_out.py writes no GDS while a
        drawn path is over. Stage 3 checked at 1.2 x its largest saturated current at fast_cold.
      - benches/p1db.sp at fast_cold (a /tmp copy with one echo, 7c2b400): stage 3 at most
-       25.2 mA (+5 dBm in), 15.5 mA idle. Every path within its limit; the PCell's own emitter
-       Via1 at 3.08 against 3.2 mA a unit.
+       25.2 mA (+5 dBm in), 15.5 mA idle. Every path that the table then listed was within its
+       limit (the PCell's own emitter Via1 at 3.08 against 3.2 mA a unit), but the table held no
+       emitter return: the landings lay over the Metal1 plane with no cut, so the whole
+       stage-3 current would have crossed that plane, about 2.7 mA at its limit. The return is
+       drawn and its every segment listed since (F1 below).
    * - Density
      - ``density = true`` in signoff/pa_out.toml; layout/pa_out_fill.py fills outside the RF
        core (the kit's filler fills only inside a seal ring, which a macro has none of).
