@@ -520,6 +520,14 @@ Band-pass sections could not hold S21
   10.97 against 10.91 (slow_hot), 27.10 against 27.06 (fast_cold); within 0.49 dB anywhere
   in 115-155 GHz at every corner.
 
+The S21 fit's first bounds held it at a bound
+  Cause: with the all-pass sections' Q at most 10 and the band-pass sections from 80 GHz and
+  a Q of 0.5, every start on the macro's S21 at 1.5 mA per unit ended at a bound or at rms
+  0.32. Fix: the all-pass Q up to 30, as the band-pass sections', and a band-pass section from
+  10 GHz with a Q from 0.01 (a broad tilt under the band): at tt (14.7 dB at 115 GHz, 20.3 dB
+  at 140 GHz, 14.3 dB at 155 GHz) an all-pass Q of 21 near 162 GHz (rms 0.011), at fast_hot
+  one band-pass section at 20 GHz, Q 0.21 (rms 0.013).
+
 The Rapp law missed a tanh curve's P1dB by 0.53 dB
   Cause: ``v / (1 + |v/vsat|^2p)^(1/2p)`` has a softer knee than tanh for p near 1 and a harder
   one above; fitted to a tanh curve (gain 20 dB, vsat 0.5 V) it gave OP1dB 0.57 dBm against

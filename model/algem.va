@@ -1,38 +1,20 @@
-// algem_model: behavioural model of the Algem D-band transmit driver macro.
-// Pins as the macro's: RFIN RFOUT VCC VDDIO IREF EN GND. Continuous-time only: every state is
-// an internal node with a ddt() term; no events, no delays, no timers.
+// Algem behavioural model
 //
-// Equations (s = Laplace variable; u, y, z internal states; z0 = 50 ohm):
-//   input port      i_in   = gin*v1 + cin*dv1/dt + gamin*integral(v1)       (G || C || L)
-//   incident wave   vinc   = (v1 + z0*i_in) / 2           (= Vemf/2 from a z0 source)
-//   band-pass       H(s)   = g0 * BP1 * BP2 * BP3 * AP1 * AP2
-//                   BPk(s) = (s wk/qk) / (s^2 + s wk/qk + wk^2)       unity at wk
-//                   APk(s) = 1 - 2 BP(s; wak, qak)                     all-pass, |APk| = 1
-//   current scaling vlin   = H(s) vinc * a(x1) a(x2) a(x3),  a(x) = x (1 + bg) / (x + bg)
-//                   xk     = ((1 - ws_k) sk + ws_k pk) * iref_pin / iref_nom
-//                                          (stage k's Ic over its nominal)
-//   compression     vout   = vsat sgn(vlin) tanh(|vlin/vsat|^p)^(1/p)   (tanh at p = 1, a harder
-//                   knee above; Psat is the square wave's fundamental, 4 vsat / pi)
-//   output port     Norton source i_n = (gout + 1/z0)*vout + cout*dvout/dt
-//                                       + gamout*integral(vout)
-//                   into G || C || L (gout, cout, gamout): into z0 the pin's voltage is vout,
-//                   so S21 between z0 ports is H(s) exactly, S12 = 0, and S11, S22 come from
-//                   the port elements.
-//   enable          T      = (1 + tanh((V(en) - ven_th)/ven_w)) / 2
-//   wake, stage k   a delay state dk, (td_k/ln 2) ddk/dt + dk = T, which crosses 1/2 td_k after
-//                   EN's edge; a smooth threshold on it, gk = (1 + tanh((dk - 1/2)/wdel))/2;
-//                   then a quick and a slow lag, tau_k dsk/dt + sk = gk and
-//                   taus_k dpk/dt + pk = gk, and the stage's state (1 - ws_k) sk + ws_k pk
-//                   (~ 1 - (1 - ws_k) exp(-(t - td_k)/tau_k) - ws_k exp(-(t - td_k)/taus_k)
-//                   after td_k: a delay without absdelay; one lag where ws_k = 0)
-//   VCC current     ivcc   = ivcc_off + ivcc_aux*T + sum_k ick*xk + kdc*vout^2
-//   VDDIO current   ivddio = ivddio_off + (ivddio_on - ivddio_off)*T
-//   IREF pin        i_iref = (V(iref) - (viref0_off + (viref0_on - viref0_off)*T)) / riref
-// No AM-PM: the compression is a real (memoryless) characteristic, so the tone's phase does not
-// move with drive. No noise. Supply currents do not depend on the rails' voltages (gleak, 1 pS
-// on VCC, VDDIO and EN, only keeps a pin from floating).
-// Every parameter's comment names the block simulation (blocks.json entry) that model/fit.py
-// takes it from; the card written by model/fit.py holds the fitted values.
+// input port      i_in   = gin v1 + cin dv1/dt + gamin integral(v1)
+// incident wave   vinc   = (v1 + z0 i_in) / 2
+// band-pass       H(s)   = g0 BP1 BP2 BP3 AP1 AP2
+//                 BPk(s) = (s wk/qk) / (s^2 + s wk/qk + wk^2)
+//                 APk(s) = 1 - 2 BP(s; wak, qak)
+// current law     vlin   = H(s) vinc a(x1) a(x2) a(x3),  a(x) = x (1 + bg) / (x + bg)
+//                 xk     = ((1 - ws_k) sk + ws_k pk) iref_pin / iref_nom
+// compression     vout   = vsat sgn(vlin) tanh(|vlin/vsat|^p)^(1/p)
+// output port     i_n    = (gout + 1/z0) vout + cout dvout/dt + gamout integral(vout)
+// enable          T      = (1 + tanh((V(en) - ven_th) / ven_w)) / 2
+// wake delay      (td_k / ln 2) ddk/dt + dk = T,  gk = (1 + tanh((dk - 1/2) / wdel)) / 2
+// wake lags       tau_k dsk/dt + sk = gk,  taus_k dpk/dt + pk = gk
+// VCC current     ivcc   = ivcc_off + ivcc_aux T + sum_k ick xk + kdc vout^2
+// VDDIO current   ivddio = ivddio_off + (ivddio_on - ivddio_off) T
+// IREF pin        i_iref = (V(iref) - (viref0_off + (viref0_on - viref0_off) T)) / riref
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -40,11 +22,11 @@
 module algem_model(rfin, rfout, vcc, vddio, iref, en, gnd);
 inout rfin, rfout, vcc, vddio, iref, en, gnd;
 electrical rfin, rfout, vcc, vddio, iref, en, gnd;
-// integrator states of the port inductances (scaled by wn) and of the Norton source's
+// Declare the ports' and Norton source's integrator states
 electrical nli, nlo, nzo;
-// band-pass and all-pass sections: output y and its integral z each
+// Declare the sections' output y and integral z
 electrical y1, z1, y2, z2, y3, z3, ya1, za1, ya2, za2;
-// wake: the delay state and the quick and slow lags, for each stage
+// Declare each stage's delay and lags
 electrical d1, s1, p1, d2, s2, p2, d3, s3, p3;
 
 // fixed: the benches' port impedance
@@ -129,7 +111,7 @@ real wn, w1, w2, w3, wa1, wa2, vinc, iin, h1, h2, ten, irp, ipin;
 real x1, x2, x3, ag, vlin, wv, vout, fr, g1, g2, g3;
 
 analog begin
-  // integrator scaling: states are integrals times wn, so every row is of order 1
+  // Scale the integrators by wn (rows of order 1)
   wn  = 2 * `M_PI * 135e9;
   w1  = 2 * `M_PI * f1;
   w2  = 2 * `M_PI * f2;
@@ -137,20 +119,20 @@ analog begin
   wa1 = 2 * `M_PI * fa1;
   wa2 = 2 * `M_PI * fa2;
 
-  // input port: G || C || L, and the incident wave from a z0 source
+  // Load the input port; take the incident wave
   I(nli) <+ ddt(V(nli)) / wn - V(rfin, gnd) + 1e-9 * V(nli);
   iin = gin * V(rfin, gnd) + cin * ddt(V(rfin, gnd)) + gamin / wn * V(nli);
   I(rfin, gnd) <+ iin;
   vinc = 0.5 * (V(rfin, gnd) + z0 * iin);
 
-  // band-pass sections: y + (q/w) dy/dt + q z = u, dz/dt = w y
+  // Chain the band-pass sections: y + (q/w) dy/dt + q z = u, dz/dt = w y
   I(y1) <+ V(y1) + q1 / w1 * ddt(V(y1)) + q1 * V(z1) - vinc;
   I(z1) <+ ddt(V(z1)) / w1 - V(y1);
   I(y2) <+ V(y2) + q2 / w2 * ddt(V(y2)) + q2 * V(z2) - V(y1);
   I(z2) <+ ddt(V(z2)) / w2 - V(y2);
   I(y3) <+ V(y3) + q3 / w3 * ddt(V(y3)) + q3 * V(z3) - V(y2);
   I(z3) <+ ddt(V(z3)) / w3 - V(y3);
-  // all-pass sections: u - 2 BP(u)
+  // Add the all-pass sections, u - 2 BP(u)
   I(ya1) <+ V(ya1) + qa1 / wa1 * ddt(V(ya1)) + qa1 * V(za1) - V(y3);
   I(za1) <+ ddt(V(za1)) / wa1 - V(ya1);
   h1 = V(y3) - 2 * V(ya1);
@@ -158,7 +140,7 @@ analog begin
   I(za2) <+ ddt(V(za2)) / wa2 - V(ya2);
   h2 = h1 - 2 * V(ya2);
 
-  // enable, and each stage's delay state and threshold
+  // Delay each stage after enable
   ten = 0.5 * (1 + tanh((V(en, gnd) - ven_th) / ven_w));
   I(d1) <+ V(d1) - ten + td1 / `M_LN2 * ddt(V(d1));
   I(d2) <+ V(d2) - ten + td2 / `M_LN2 * ddt(V(d2));
@@ -166,7 +148,7 @@ analog begin
   g1 = 0.5 * (1 + tanh((V(d1) - 0.5) / wdel));
   g2 = 0.5 * (1 + tanh((V(d2) - 0.5) / wdel));
   g3 = 0.5 * (1 + tanh((V(d3) - 0.5) / wdel));
-  // each stage's quick lag (s) and slow lag (p)
+  // Lag each stage, quick (s) and slow (p)
   I(s1) <+ V(s1) - g1 + tau1 * ddt(V(s1));
   I(p1) <+ V(p1) - g1 + taus1 * ddt(V(p1));
   I(s2) <+ V(s2) - g2 + tau2 * ddt(V(s2));
@@ -174,7 +156,7 @@ analog begin
   I(s3) <+ V(s3) - g3 + tau3 * ddt(V(s3));
   I(p3) <+ V(p3) - g3 + taus3 * ddt(V(p3));
 
-  // IREF pin, and the stages' current over nominal (the pin's current, positive part)
+  // Scale the stages by the IREF pin's current
   ipin = (V(iref, gnd) - (viref0_off + (viref0_on - viref0_off) * ten)) / riref;
   I(iref, gnd) <+ ipin;
   fr = ipin / iref_nom;
@@ -183,19 +165,19 @@ analog begin
   x2 = ((1 - ws2) * V(s2) + ws2 * V(p2)) * irp;
   x3 = ((1 - ws3) * V(s3) + ws3 * V(p3)) * irp;
 
-  // gain scaled by each stage's current, then compression
+  // Apply the current law, then compress
   ag = x1 * (1 + bg) / (x1 + bg) * x2 * (1 + bg) / (x2 + bg) * x3 * (1 + bg) / (x3 + bg);
   vlin = g0 * h2 * ag;
   wv = vlin * vlin / (vsat * vsat) + 1e-20;
   vout = vlin / sqrt(wv) * pow(tanh(pow(wv, 0.5 * pknee)), 1 / pknee);
 
-  // output port: G || C || L, and the Norton source that puts vout on a z0 load
+  // Drive the output port's Norton source
   I(nlo) <+ ddt(V(nlo)) / wn - V(rfout, gnd) + 1e-9 * V(nlo);
   I(nzo) <+ ddt(V(nzo)) / wn - vout + 1e-9 * V(nzo);
   I(rfout, gnd) <+ gout * V(rfout, gnd) + cout * ddt(V(rfout, gnd)) + gamout / wn * V(nlo);
   I(rfout, gnd) <+ -((gout + 1 / z0) * vout + cout * ddt(vout) + gamout / wn * V(nzo));
 
-  // supplies
+  // Draw the supply currents
   I(vcc, gnd) <+ ivcc_off + ivcc_aux * ten + ic1 * x1 + ic2 * x2 + ic3 * x3 + kdc * vout * vout
                  + gleak * V(vcc, gnd);
   I(vddio, gnd) <+ ivddio_off + (ivddio_on - ivddio_off) * ten + gleak * V(vddio, gnd);

@@ -1,57 +1,5 @@
 #!/usr/bin/env python3
-"""Fit of Algem's Verilog-A model (model/algem.va, module algem_model) to the transistor runs.
-
-Input: a blocks file (format "algem-blocks-1", one corner) with the macro's S-parameters, a
-reference-current sweep, a 135 GHz compression sweep, the wake-up after EN and the bias
-currents. Output: the model card algem_fit.spice, one `.model algem_fit algem_model (...)`.
-
-    python3 model/fit.py BLOCKS.json CARD.spice        (exit 1 on any failure)
-
-The parameters, and the blocks-file entry each is fitted to (names as in model/algem.va):
-
-  gin, cin, gamin     sparam.s11 at 135 GHz: the input port, G || C (cin, when its
-                      susceptance is capacitive) or G || L (gamin = 1/L, inductive), exact at
-                      135 GHz; its rms error over 125-145 GHz is reported, not fitted
-  gout, cout, gamout  sparam.s22 at 135 GHz: the output port, the same form
-  g0                  sparam.s21: the cascade's signed gain (the sections peak at unity)
-  f1, q1 .. f3, q3    sparam.s21: three band-pass sections' centres [Hz] and quality factors
-  fa1, qa1, fa2, qa2  sparam.s21: two all-pass sections, the chain's delay
-  bg                  current_sweep.s21_135 against current_sweep.iref_a: each stage's gain
-                      factor a(x) = x (1 + bg) / (x + bg) of its current over nominal, x; the
-                      sweep moves the three stages together, so the law is shared equally
-                      (|S21| scales as a(x)^3 there)
-  vsat, pknee         compression.pout_dbm against pin_dbm: the saturation voltage at RFOUT
-                      and the knee p of vsat sgn(v) tanh(|v/vsat|^p)^(1/p), through the
-                      data's OP1dB and its output at the top level (output-referred: the
-                      model's OP1dB is the transistors', its input P1dB moves with its gain
-                      error). No AM-PM: compression.phase_deg is not fitted
-  kdc                 compression.pdc_w: VCC current per squared output volt (DC power with
-                      drive: VCC times kdc times the mean of vout^2)
-  ic1, ic2, ic3       current_sweep.ic_a: each stage's Ic at the nominal reference current
-                      (least-squares slope through the origin times iref_nom)
-  iref_nom            the file's iref_a, the bench's reference current
-  ivcc_off, ivddio_on, ivddio_off   bias.off.i_vcc_a, bias.on.i_vddio_a, bias.off.i_vddio_a
-  ivcc_aux            bias.on.i_vcc_a - ivcc_off - (ic1 + ic2 + ic3): the rest of VCC's current
-  viref0_on/_off      bias.on/off: v_iref_v - riref * i_iref_a (the pin's Thevenin voltage)
-  td1..td3, tau1..tau3  wake.ic_a: each stage's delay and time constant after EN's edge,
-                      normalised by its settled current, current_sweep's operating point
-                      at the nominal reference current (settled_currents)
-  taus1..3, ws1..3    wake.ic_a: a stage's slow time constant and its weight, where one
-                      lag leaves too much and the data identify a second (fit_wake);
-                      elsewhere ws = 0 and taus = tau (one lag)
-Fixed (not fitted, the model's defaults): z0 = 50 ohm, riref = 100 ohm, wdel = 0.005,
-ven_th = 0.6 V, ven_w = 0.05 V, gleak = 1 pS. Not modelled: S12 (0), AM-PM, the gain's phase
-against current, supply currents against the rails' voltages, noise.
-
-S21 is fitted at nine frequencies, 115 to 155 GHz in 5 GHz steps: the three band-pass and two
-all-pass sections have 11 real parameters, more than the 10 real numbers of five complex
-points. The fit points are a fixed grid, never chosen at the data's peak: the peak over
-125-145 GHz is a prediction of the fitted sections (peak_gain_db).
-
-Every parameter has bounds; a fit that ends at a bound, or whose residual is over the limit
-stated at its step, raises RuntimeError (a wake's second lag that ends at a bound is not
-identified: the stage keeps one lag). A malformed blocks file raises ValueError.
-"""
+"""Model fit"""
 import itertools
 import json
 import math
@@ -71,7 +19,7 @@ WDEL = 0.005                       # the model's fixed delay-threshold width
 T_EN = 50e-12                      # EN crosses its threshold half-way up its 100 ps edge
 NBP, NAP = 3, 2
 
-# source of each card parameter, written above it in the card
+# Name each card parameter's source
 SOURCES = {
     "gin": "sparam: S11 at 135 GHz (input conductance) [S]",
     "cin": "sparam: S11 at 135 GHz (input capacitance, when capacitive) [F]",
@@ -156,9 +104,8 @@ def _get(d, key, where):
 
 
 def load_blocks(path):
-    """Read and check a blocks file; return it with lists as numpy arrays (complex where
-    given as [re, im]). Raises ValueError on a garbled file, a wrong format, a missing key, a
-    wrong length or a non-finite number."""
+    """The checked blocks file, lists as numpy arrays; ValueError when malformed."""
+    # Read the file
     try:
         with open(path) as fh:
             raw = json.load(fh)
@@ -166,6 +113,7 @@ def load_blocks(path):
         raise ValueError("%s: cannot read: %s" % (path, e))
     if not isinstance(raw, dict):
         raise ValueError("%s: not a JSON object" % path)
+    # Check the header
     if _get(raw, "format", path) != FORMAT:
         raise ValueError("%s: format %r, expected %r" % (path, raw.get("format"), FORMAT))
     b = {"format": FORMAT}
@@ -176,6 +124,7 @@ def load_blocks(path):
     for k in ("temp_c", "vdd", "vddio", "iref_a"):
         b[k] = _num(_get(raw, k, path), k)
 
+    # Read the S-parameters
     sp = _get(raw, "sparam", path)
     f = _vec(_get(sp, "freq_hz", "sparam"), "sparam.freq_hz")
     if np.any(np.diff(f) <= 0):
@@ -187,6 +136,7 @@ def load_blocks(path):
     for k in ("s11", "s21", "s12", "s22"):
         b["sparam"][k] = _cvec(_get(sp, k, "sparam"), "sparam." + k, len(f))
 
+    # Read the current sweep
     cs = _get(raw, "current_sweep", path)
     ir = _vec(_get(cs, "iref_a", "current_sweep"), "current_sweep.iref_a")
     if len(ir) < 3:
@@ -200,6 +150,7 @@ def load_blocks(path):
         "s21_135": _cvec(_get(cs, "s21_135", "current_sweep"), "current_sweep.s21_135", len(ir)),
     }
 
+    # Read the compression levels
     cp = _get(raw, "compression", path)
     pin = _vec(_get(cp, "pin_dbm", "compression"), "compression.pin_dbm")
     if len(pin) < 4:
@@ -211,6 +162,7 @@ def load_blocks(path):
     for k in ("pout_dbm", "phase_deg", "pdc_w"):
         b["compression"][k] = _vec(_get(cp, k, "compression"), "compression." + k, len(pin))
 
+    # Read the wake run
     wk = _get(raw, "wake", path)
     t = _vec(_get(wk, "t_s", "wake"), "wake.t_s")
     dt = np.diff(t)
@@ -226,6 +178,7 @@ def load_blocks(path):
     for k in ("i_vcc_a", "i_vddio_a"):
         b["wake"][k] = _vec(_get(wk, k, "wake"), "wake." + k, len(t))
 
+    # Read the bias states
     bi = _get(raw, "bias", path)
     b["bias"] = {}
     for st in ("on", "off"):
@@ -266,8 +219,7 @@ def port_reflection(g, c, gam, f_hz):
 
 
 def saturate(v, vsat, pknee):
-    """The model's compression: vsat sgn(v) tanh(|v/vsat|^p)^(1/p) (tanh itself at p = 1,
-    a harder knee above), written as in model/algem.va."""
+    """vsat sgn(v) tanh(|v/vsat|^p)^(1/p), as model/algem.va."""
     w = v * v / (vsat * vsat) + 1e-20
     return v / np.sqrt(w) * np.tanh(w ** (0.5 * pknee)) ** (1 / pknee)
 
@@ -284,15 +236,13 @@ def fundamental(a, vsat, pknee):
 
 
 def mean_square(a, vsat, pknee):
-    """The mean of vout^2 at RFOUT for a linear output amplitude a (array): the model's VCC
-    current with drive is kdc times it."""
+    """Mean of vout^2 at RFOUT for a linear output amplitude a (array)."""
     a = np.atleast_1d(np.asarray(a, dtype=float))
     return np.mean(saturate(a[:, None] * _SIN[None, :], vsat, pknee) ** 2, axis=1)
 
 
 def pout_dbm(pin_dbm, gain_db, vsat, pknee):
-    """The model's output power [dBm] into 50 ohm at 135 GHz for available input power,
-    with its small-signal gain gain_db (|S21| at 135 GHz times the current law)."""
+    """Output power [dBm] into 50 ohm for available input power and small-signal gain."""
     plin = 1e-3 * 10 ** ((np.asarray(pin_dbm, dtype=float) + gain_db) / 10)
     a = np.sqrt(2 * Z0 * plin)
     return 10 * np.log10(fundamental(a, vsat, pknee) ** 2 / (2 * Z0) / 1e-3)
@@ -306,22 +256,18 @@ def _u1db(pknee):
 
 
 def compression_figures(p, gain_db=None):
-    """(OP1dB [dBm], Psat [dBm]) of the model's compression law: OP1dB is the output power
-    where the fundamental is 1 dB under the linear output (output-referred, so the gain does
-    not enter; gain_db is accepted for the callers' symmetry), Psat the limit of the
-    fundamental, (4 vsat / pi)^2 / (2 z0)."""
+    """(OP1dB, Psat) [dBm] of the compression law, output-referred (gain_db unused)."""
+    # Find the 1 dB point
     a1 = _u1db(p["pknee"]) * p["vsat"]
     f1 = fundamental([a1], p["vsat"], p["pknee"])[0]
     op1 = 10 * math.log10(f1 ** 2 / (2 * Z0) / 1e-3)
+    # Take Psat from the square wave's fundamental, 4 vsat / pi
     psat = 10 * math.log10((4 * p["vsat"] / np.pi) ** 2 / (2 * Z0) / 1e-3)
     return float(op1), float(psat)
 
 
 def data_op1db(pin_dbm, pout_dbm):
-    """OP1dB [dBm] of stepped levels (the first small-signal): the output where the gain is
-    1 dB under the first level's, interpolated linearly in input dB between the two levels
-    around it (as benches/p1db.sp). RuntimeError when no level reaches 1 dB or the first
-    level after the small-signal one already does."""
+    """OP1dB [dBm] of stepped levels, as benches/p1db.sp; RuntimeError when not bracketed."""
     pin, po = np.asarray(pin_dbm, float), np.asarray(pout_dbm, float)
     g0 = po[0] - pin[0]
     comp = g0 - (po - pin)
@@ -331,6 +277,7 @@ def data_op1db(pin_dbm, pout_dbm):
     k = int(over[0]) + 1
     if k < 2:
         raise RuntimeError("compression: 1 dB of compression at the first level already")
+    # Interpolate in input dB
     x = (1.0 - comp[k - 1]) / (comp[k] - comp[k - 1])
     return float(pin[k - 1] + x * (pin[k] - pin[k - 1]) + g0 - 1.0)
 
@@ -341,28 +288,27 @@ def gain_factor(x, bg):
 
 
 def wake_state(t, td, tau, dt=10e-12, taus=None, ws=0.0):
-    """The stage state s(t) of the model after EN crosses its threshold at T_EN (s = 0
-    before), from its equations: the delay state d = 1 - exp(-(t - T_EN) ln2 / td), the
-    threshold g = (1 + tanh((d - 1/2)/wdel))/2, then two lags driven by g, tau dsf/dt + sf = g
-    and taus dss/dt + ss = g, and s = (1 - ws) sf + ws ss (one lag where ws = 0). Each lag is
-    integrated on a fine grid while g moves (exactly for g piecewise linear) and in closed
-    form once g is 1 to within 1e-12 (d - 1/2 > 14 wdel, from 1.25 td on)."""
+    """The model's stage state s(t) after EN crosses its threshold at T_EN."""
     t = np.asarray(t, dtype=float)
     t_end = max(float(t[-1]) - T_EN, 0.0)
+    # Take a fine grid up to 1.25 td, where g is 1 to within 1e-12
     tf = np.arange(0.0, min(t_end, 1.25 * td + 1e-9) + 2 * dt, dt)
+    # Delay: d = 1 - exp(-t ln2 / td)
     d = 1 - np.exp(-tf * math.log(2) / td)
+    # Threshold: g = (1 + tanh((d - 1/2) / wdel)) / 2
     g = 0.5 * (1 + np.tanh((d - 0.5) / WDEL))
     g0 = 0.5 * (1 + math.tanh(-0.5 / WDEL))
     u = t - T_EN
     late = u > tf[-1]
 
-    # follow each lag on the fine grid, then relax it toward g's end value in closed form
+    # Follow a lag on the grid, then in closed form
     def lag(tc):
         s = _lag(g - g0, tc, dt) + g0
         out = np.interp(u, tf, s)
         out[late] = g[-1] + (s[-1] - g[-1]) * np.exp(-(u[late] - tf[-1]) / tc)
         return out
 
+    # Weigh the quick and slow lags
     s = lag(tau)
     if ws:
         s = (1 - ws) * s + ws * lag(taus)
@@ -370,8 +316,8 @@ def wake_state(t, td, tau, dt=10e-12, taus=None, ws=0.0):
 
 
 def _lag(u, tau, dt):
-    """First-order lag tau ds/dt + s = u of a piecewise-linear input u on a grid of step dt,
-    from rest: s[n] = a s[n-1] + b0 u[n] + b1 u[n-1]."""
+    """Lag tau ds/dt + s = u of a piecewise-linear u on a grid of step dt, from rest."""
+    # Step s[n] = a s[n-1] + b0 u[n] + b1 u[n-1]
     a = math.exp(-dt / tau)
     c = tau / dt * (1 - a)
     b0, b1 = 1 - c, c - a
@@ -391,12 +337,7 @@ def _lsq(fun, x0, lo, hi, **kw):
 
 
 def fit_port(f_hz, s, what):
-    """A port G || C or G || L that reflects exactly the transistors' s at 135 GHz: (g, c,
-    gam, rms). Its susceptance b there decides: C = b / w0 when b > 0, 1/L = -b w0 when
-    b < 0. Across the band the transistors' reflection loops (its match's lines rotate it),
-    which one lumped element does not follow: rms is |s - port| over 125-145 GHz, reported,
-    not a limit (the model's S21 into 50 ohm does not depend on it). Bounds: 0.1 mS < g < 1 S.
-    """
+    """(g, c, gam, rms) of a port G || C or G || L exact at 135 GHz; rms is only reported."""
     w0 = 2 * np.pi * F_REF
     i = int(np.argmin(np.abs(f_hz - F_REF)))
     if abs(f_hz[i] - F_REF) > 1e6:
@@ -404,22 +345,20 @@ def fit_port(f_hz, s, what):
     gam0 = s[i]
     if not abs(gam0) < 1:
         raise RuntimeError("%s port: |S| = %.3f at 135 GHz, not a passive port" % (what, abs(gam0)))
+    # Convert the reflection to an admittance
     y = (1 - gam0) / (1 + gam0) / Z0
     g, b = float(y.real), float(y.imag)
     if not 1e-4 < g < 1.0:
         raise RuntimeError("%s port: conductance %.3g S outside 0.1 mS to 1 S" % (what, g))
+    # Choose C or L by the susceptance's sign
     c, gam = (b / w0, 0.0) if b > 0 else (0.0, -b * w0)
+    # Report the rms over 125-145 GHz
     m = (f_hz >= 125e9 - 1e6) & (f_hz <= 145e9 + 1e6)
     rms = float(np.sqrt(np.mean(np.abs(port_reflection(g, c, gam, f_hz[m]) - s[m]) ** 2)))
     return g, c, gam, rms
 
 
-# The all-pass sections' Q reaches up to 30, as the band-pass sections', and a band-pass section
-# may sit from 10 GHz with a Q from 0.01 (a broad tilt under the band): at 1.5 mA per unit the
-# macro's S21 at tt (14.7 dB at 115 GHz, 20.3 dB at 140 GHz, 14.3 dB at 155 GHz) is fitted with an
-# all-pass Q of 21 near 162 GHz (rms 0.011), and at fast_hot with one band-pass section at
-# 20 GHz, Q 0.21 (rms 0.013); with the earlier bounds (all-pass Q <= 10, band-pass from 80 GHz
-# and Q 0.5) every start ended at a bound or at rms 0.32.
+# Bound the sections; a band-pass may sit under the band as a broad tilt
 _S21_LO = [-1e4] + [10e9, 0.01] * NBP + [60e9, 0.2] * NAP
 _S21_HI = [1e4] + [200e9, 30.0] * NBP + [300e9, 30.0] * NAP
 
@@ -434,24 +373,22 @@ def _s21_params(x):
 
 
 def fit_s21(f_hz, s21):
-    """Three band-pass and two all-pass sections and a signed gain fitted to the complex
-    S21 at FIT_F_HZ (log-magnitude and wrapped phase residuals). Limit: rms residual <= 0.05
-    (0.43 dB / 2.9 degrees); no parameter at a bound. Returns (params, rms)."""
+    """(params, rms) of the sections fitted to S21 at FIT_F_HZ; RuntimeError past 0.05 rms."""
     idx = [int(np.argmin(np.abs(f_hz - fx))) for fx in FIT_F_HZ]
     ff, y = f_hz[idx], s21[idx]
     if np.any(np.abs(y) <= 0):
         raise RuntimeError("S21 is zero at a fit point")
-    # frequencies in GHz inside the solver, for scaling
+    # Scale frequencies to GHz
     sc = np.array([1.0] + [1e9, 1.0] * (NBP + NAP))
 
+    # Compare log-magnitude and wrapped phase
     def res(x):
         q = np.log(h_sections(_s21_params(x * sc), ff) / y)
         return np.concatenate([q.real, np.angle(np.exp(1j * q.imag))])
 
     lo, hi = np.array(_S21_LO) / sc, np.array(_S21_HI) / sc
     g_start = 10 ** (np.log10(np.mean(np.abs(y))) + 0.3)
-    # fixed starts, in order; the first whose rms is under 0.03 and inside the bounds ends
-    # the search, else the best inside the bounds
+    # Try fixed starts, stopping at rms 0.03
     best = None
     for q in (4.0, 2.0, 8.0):
         for cents in ((120, 135, 150), (125, 140, 150), (115, 135, 155)):
@@ -473,6 +410,7 @@ def fit_s21(f_hz, s21):
         break
     if best is None:
         raise RuntimeError("S21 fit: every start ends at a bound")
+    # Hold the residual to 0.05 (0.43 dB, 2.9 deg)
     r = best
     rms = math.sqrt(2 * r.cost / (2 * len(ff)))
     if rms > 0.05:
@@ -481,12 +419,11 @@ def fit_s21(f_hz, s21):
 
 
 def fit_current(cs, iref_nom):
-    """Each stage's Ic at iref_nom (slope through the origin; limit: rms relative error
-    <= 10%) and bg from |S21(135 GHz)| against x = IREF / iref_nom, |S21| ~ a(x)^3 (limit:
-    rms <= 0.5 dB). Returns ({ic1, ic2, ic3, bg}, rms_ic, rms_db)."""
+    """({ic1, ic2, ic3, bg}, rms_ic, rms_db); RuntimeError past 10% or 0.5 dB rms."""
     ir, ic, s = cs["iref_a"], cs["ic_a"], cs["s21_135"]
     out = {}
     worst = 0.0
+    # Fit each stage's Ic through the origin
     for k in range(3):
         m = float(np.dot(ir, ic[:, k]) / np.dot(ir, ir))
         if not 0 < m * iref_nom < 1.0:
@@ -498,12 +435,14 @@ def fit_current(cs, iref_nom):
     if worst > 0.1:
         raise RuntimeError("current sweep: Ic against IREF off a line by %.1f%% rms"
                            % (100 * worst))
+    # Normalise S21 by its value at the nominal IREF
     x = ir / iref_nom
     i0 = int(np.argmin(np.abs(x - 1)))
     if abs(x[i0] - 1) > 1e-3:
         raise RuntimeError("current sweep: no point at the nominal reference current")
     gdb = 20 * np.log10(np.abs(s) / abs(s[i0]))
 
+    # Fit bg: |S21| scales as a(x)^3
     def res(v):
         return 3 * 20 * np.log10(gain_factor(x, math.exp(v[0]))) - gdb
 
@@ -520,18 +459,12 @@ def fit_current(cs, iref_nom):
 
 
 def fit_compression(cp, vdd):
-    """vsat and pknee through the data's OP1dB (data_op1db) and its output at the top level,
-    output-referred: the data's linear output (its first level's gain times Pin) through the
-    law's fundamental. The law has these two parameters, so both points are met (limit: 0.05
-    dB each); the rms over every level is the fit's residual (limit: 0.5 dB). No bound may be
-    reached. kdc: the DC power's rise with drive against the first level, least squares on
-    VCC times kdc times the mean of vout^2 at each level (the model's VCC current is kdc
-    vout^2; limit: rms <= half the largest rise, when that is over 1 mW).
-    Returns ({vsat, pknee, kdc}, rms_db)."""
+    """({vsat, pknee, kdc}, rms_db); RuntimeError past its limits or at a bound."""
     pin, po = cp["pin_dbm"], cp["pout_dbm"]
     g0 = po[0] - pin[0]
     op1 = data_op1db(pin, po)
 
+    # Meet the data's OP1dB and top level
     def res(v):
         p = {"vsat": math.exp(v[0]), "pknee": math.exp(v[1])}
         return [compression_figures(p)[0] - op1,
@@ -552,42 +485,37 @@ def fit_compression(cp, vdd):
     if np.max(np.abs(r.fun)) > 0.05:
         raise RuntimeError("compression fit misses OP1dB or the top level's output by %.2f dB"
                            % np.max(np.abs(r.fun)))
+    # Hold the rms over every level to 0.5 dB
     vsat, pknee = math.exp(r.x[0]), math.exp(r.x[1])
     rms = float(np.sqrt(np.mean((pout_dbm(pin, g0, vsat, pknee) - po) ** 2)))
     if rms > 0.5:
         raise RuntimeError("compression fit: rms error %.2f dB over 0.5" % rms)
+    # Fit kdc to the DC power's rise
     vsat, pknee = math.exp(r.x[0]), math.exp(r.x[1])
     ms = mean_square(np.sqrt(2 * Z0 * 1e-3 * 10 ** ((pin + g0) / 10)), vsat, pknee)
-    u = vdd * (ms - ms[0])                        # against the first (small-signal) level
+    u = vdd * (ms - ms[0])                        # against the small-signal level
     dp = cp["pdc_w"] - cp["pdc_w"][0]
     kdc = float(np.dot(u, dp) / np.dot(u, u))
     if not -10 < kdc < 10:
         raise RuntimeError("compression: kdc %.3g A/V2 out of +-10" % kdc)
+    # Hold its rms to half the largest rise
     big = float(np.max(np.abs(dp)))
     if big > 1e-3 and math.sqrt(np.mean((kdc * u - dp) ** 2)) > 0.5 * big:
         raise RuntimeError("compression: DC power against drive is not kdc * Vout^2")
     return {"vsat": vsat, "pknee": pknee, "kdc": kdc}, rms
 
 
-# The wake fit's limits. One lag a stage unless its rms error over the first LAG1_SPAN after
-# EN exceeds LAG1_RMS of the step (the span fixed, so that a longer run does not dilute it);
-# a second, slow lag is then kept only where the data identify it: its weight at least
-# SLOW_W_MIN, its time constant at least SLOW_TAU_RATIO times the quick one's, and the run
-# after the delay at least SLOW_RUNS of it. The law kept must hold WAKE_RMS_MAX (rms, over the
-# whole run). One lag leaves 0.005-0.018 over 400 ns on the unfaulted macro at the five
-# corners, a stage that creeps for hundreds of ns 0.09-0.17 (doc/failures.rst).
-LAG1_SPAN = 400e-9
-LAG1_RMS = 0.03
-SLOW_W_MIN = 0.05
-SLOW_TAU_RATIO = 3.0
-SLOW_RUNS = 3.0
-WAKE_RMS_MAX = 0.05
+# Set the wake fit's limits
+LAG1_SPAN = 400e-9          # one lag's span, fixed so a longer run does not dilute it
+LAG1_RMS = 0.03             # one lag's rms over that span, above which two are tried
+SLOW_W_MIN = 0.05           # least weight of an identified slow lag
+SLOW_TAU_RATIO = 3.0        # least slow over quick time constant
+SLOW_RUNS = 3.0             # least run after the delay, in slow time constants
+WAKE_RMS_MAX = 0.05         # the law kept, rms over the whole run
 
 
 def settled_currents(cs, iref_nom):
-    """Each stage's settled Ic: the operating point of the current sweep at the nominal
-    reference current (its point at x = 1). ValueError when the sweep has no such point or a
-    current is not positive."""
+    """Each stage's Ic at the sweep's nominal IREF; ValueError when missing or not positive."""
     x = np.asarray(cs["iref_a"], float) / iref_nom
     i = int(np.argmin(np.abs(x - 1)))
     if abs(x[i] - 1) > 1e-3:
@@ -599,13 +527,12 @@ def settled_currents(cs, iref_nom):
 
 
 def _one_lag(tt, y):
-    """Delay and one lag fitted to y (least squares, two fixed-rule starts): (td, tau, cost,
-    at_bound)."""
+    """(td, tau, cost, at_bound) of a delay and one lag fitted to y."""
     def res(v):
         return wake_state(tt, math.exp(v[0]), math.exp(v[1])) - y
 
     lo, hi = [math.log(1e-11), math.log(1e-11)], [math.log(1e-6), math.log(1e-6)]
-    # start from the delay at 10% and the time constant from 10% to 63%
+    # Start from the 10% and 63% times
     t10 = float(tt[np.argmax(y >= 0.1)])
     t63 = float(tt[np.argmax(y >= 0.63)])
     r = None
@@ -618,26 +545,24 @@ def _one_lag(tt, y):
 
 
 def _two_lags(tt, y, td, tau):
-    """Delay and two lags, s = (1 - ws) quick + ws slow, fitted to y from the one-lag fit's
-    (td, tau): (td, tau, taus, ws, cost) with taus >= tau, or None when every start ends at a
-    bound (nothing to fit)."""
+    """(td, tau, taus, ws, cost) of a delay and two lags, taus >= tau; None when all at a bound."""
     def res(v):
         return wake_state(tt, math.exp(v[0]), math.exp(v[1]), taus=math.exp(v[2]),
                           ws=v[3]) - y
 
     lo = [math.log(1e-11), math.log(1e-11), math.log(1e-11), 0.0]
     hi = [math.log(1e-6), math.log(1e-6), math.log(1e-5), 1.0]
-    # start from the level the quick lag leaves (5 tau after the delay) and the time the rest
-    # takes to fall to 1/e
+    # Start from the level left 5 tau after the delay
     tp = td + 5 * tau
     yp = float(np.interp(tp, tt, y))
     w0 = min(max(1 - yp, 0.05), 0.95)
     above = np.nonzero((tt > tp) & (y >= 1 - math.exp(-1) * (1 - yp)))[0]
     t37 = float(tt[above[0]]) if len(above) else float(tt[-1])
     ts0 = max(t37 - tp, 3 * tau)
-    # and from the first time the data reach 5% (the delay), with a 1 ns quick lag
+    # Start also from the 5% time, with a 1 ns quick lag
     t05 = float(tt[np.argmax(y >= 0.05)])
     quick = [(td, tau), (max(t05, 2e-11), min(1e-9, ts0 / 10))]
+    # Keep the best start inside the bounds
     best = None
     for (d0, q0), ts, w in itertools.product(quick, (ts0, 2 * ts0, 0.5 * ts0), (w0, 0.5 * w0)):
         c = _lsq(res, [math.log(d0), math.log(q0), math.log(max(ts, 1.1e-11)), w], lo, hi)
@@ -649,27 +574,21 @@ def _two_lags(tt, y, td, tau):
         return None
     td2, t1, t2, ws = (math.exp(best.x[0]), math.exp(best.x[1]), math.exp(best.x[2]),
                        float(best.x[3]))
+    # Order the lags quick then slow
     if t2 < t1:
         t1, t2, ws = t2, t1, 1 - ws
     return td2, t1, t2, ws, best.cost
 
 
 def fit_wake(wk, settled):
-    """Each stage's delay td, quick lag tau and, where identified, slow lag taus with its
-    weight ws, from its Ic after EN, normalised by its mean before the edge and its settled
-    current `settled` (the operating point, settled_currents), fitted from the edge to the
-    run's end. One lag unless its rms error over the first LAG1_SPAN exceeds LAG1_RMS (or
-    it ends at a bound); then two lags, kept only when identified (weight >= SLOW_W_MIN, taus >= SLOW_TAU_RATIO tau, a run after
-    the delay of >= SLOW_RUNS taus, inside the bounds) and better; otherwise one lag (ws = 0,
-    taus = tau). A stage whose current does not rise after EN raises ValueError. Limit: the
-    law kept holds an rms error <= WAKE_RMS_MAX of the step and its one-lag fit ends inside
-    the bounds. Returns ({td1, tau1, taus1, ws1, ...}, worst rms, slow-lag count)."""
+    """({td1, tau1, taus1, ws1, ...}, worst rms, slow-lag count); ValueError on no rise."""
     t = wk["t_s"]
     settled = np.asarray(settled, dtype=float)
     if settled.shape != (3,) or not np.all(np.isfinite(settled)):
         raise ValueError("wake: not three settled currents: %r" % (settled,))
     out, worst, nslow = {}, 0.0, 0
     for k in range(3):
+        # Normalise by the idle and the settled current
         ic = wk["ic_a"][k]
         i0 = float(np.mean(ic[t < 0]))
         i1 = float(settled[k])
@@ -679,11 +598,12 @@ def fit_wake(wk, settled):
         m = t >= 0
         tt, y = t[m], (ic[m] - i0) / (i1 - i0)
         n = len(tt)
+        # Fit one lag
         td, tau, cost, bound = _one_lag(tt, y)
         taus, ws = tau, 0.0
         span = tt <= LAG1_SPAN
         rms1 = math.sqrt(np.mean((wake_state(tt[span], td, tau) - y[span]) ** 2))
-        # try a second lag where one leaves too much, and keep it only where it is identified
+        # Try two lags; keep them only where identified
         if bound or rms1 > LAG1_RMS:
             two = _two_lags(tt, y, td, tau)
             if two is not None:
@@ -695,6 +615,7 @@ def fit_wake(wk, settled):
                     bound = False
         if bound:
             raise RuntimeError("wake fit of stage %d ends at a bound" % (k + 1))
+        # Hold the kept law's rms
         rms = math.sqrt(2 * cost / n)
         worst = max(worst, rms)
         if rms > WAKE_RMS_MAX:
@@ -707,22 +628,25 @@ def fit_wake(wk, settled):
 
 
 def fit_model(blocks):
-    """All the model's parameters from a checked blocks file (load_blocks). Raises
-    ValueError or RuntimeError when a fit fails or ends out of bounds. The residual of each
-    step is in the returned dict's "_fit" entry (not a card parameter)."""
+    """The card's parameters, residuals under "_fit"; ValueError or RuntimeError on a failed fit."""
     b = blocks
     sp = b["sparam"]
     p = {}
+    # Fit the ports
     gi, ci, li, rin = fit_port(sp["freq_hz"], sp["s11"], "input")
     go, co, lo_, rout = fit_port(sp["freq_hz"], sp["s22"], "output")
     p.update(gin=gi, cin=ci, gamin=li, gout=go, cout=co, gamout=lo_)
+    # Fit the transfer
     s21p, r21 = fit_s21(sp["freq_hz"], sp["s21"])
     p.update(s21p)
+    # Fit the current law
     p["iref_nom"] = b["iref_a"]
     cur, ric, rbg = fit_current(b["current_sweep"], b["iref_a"])
     p.update(cur)
+    # Fit the compression
     comp, rcp = fit_compression(b["compression"], b["vdd"])
     p.update(comp)
+    # Take the bias states
     on, off = b["bias"]["on"], b["bias"]["off"]
     p["ivcc_off"] = off["i_vcc_a"]
     p["ivcc_aux"] = on["i_vcc_a"] - off["i_vcc_a"] - (p["ic1"] + p["ic2"] + p["ic3"])
@@ -731,9 +655,10 @@ def fit_model(blocks):
     p["riref"] = RIREF
     p["viref0_on"] = on["v_iref_v"] - RIREF * on["i_iref_a"]
     p["viref0_off"] = off["v_iref_v"] - RIREF * off["i_iref_a"]
+    # Fit the wake
     wk, rwk, nslow = fit_wake(b["wake"], settled_currents(b["current_sweep"], b["iref_a"]))
     p.update(wk)
-    # bounds of the parameters taken over from the bias entries
+    # Bound the bias parameters
     if not 0 < p["iref_nom"] < 0.1:
         raise RuntimeError("iref_a %.3g A outside 0 to 100 mA" % p["iref_nom"])
     for k in ("ivcc_aux", "ivcc_off", "ivddio_on", "ivddio_off"):
@@ -742,6 +667,7 @@ def fit_model(blocks):
     for k in ("viref0_on", "viref0_off"):
         if not -10.0 < p[k] < 10.0:
             raise RuntimeError("%s = %.3g V outside +-10 V" % (k, p[k]))
+    # Refuse a parameter that is not finite
     for k, v in p.items():
         if not math.isfinite(v):
             raise RuntimeError("parameter %s is not finite" % k)
@@ -752,8 +678,7 @@ def fit_model(blocks):
 
 
 def write_card(params, path, blocks=None):
-    """Write the model card: one `.model algem_fit algem_model (...)`, each parameter on a
-    continuation line with a `*` comment above it naming its source."""
+    """Write the card `.model algem_fit algem_model`, each parameter under its source."""
     lines = ["* algem_fit: model card of algem_model (model/algem.va), written by model/fit.py"]
     if blocks is not None:
         lines.append("* fitted to the blocks file of corner %s, %g C, VCC %g V, VDDIO %g V, "
@@ -779,8 +704,12 @@ def main(argv):
         print("usage: python3 model/fit.py BLOCKS.json CARD.spice", file=sys.stderr)
         return 1
     try:
+        # Read, fit and write the card
+        print("fit: reading %s" % argv[1], file=sys.stderr)
         b = load_blocks(argv[1])
+        print("fit: fitting corner %s" % b["corner"], file=sys.stderr)
         p = fit_model(b)
+        print("fit: writing %s" % argv[2], file=sys.stderr)
         write_card(p, argv[2], b)
     except (ValueError, RuntimeError, OSError) as e:
         print("fit: %s" % e, file=sys.stderr)
