@@ -1,89 +1,5 @@
 #!/usr/bin/env python3
-"""model: Algem's Verilog-A model against its transistors, at one corner  (a command bench)
-
-What: the two figures of the model's rows, at the corner's process, supplies and temperature:
-    peak_gain_err_db = | max over 125-145 GHz (1 GHz grid) of the model's |S21| in dB
-                         - the same of the transistor macro's |S21| |
-    wake_gain_err_db = | the model's 135 GHz gain in the window ending 100 ns after EN rises
-                         - the same with EN high throughout |
-and, as reading aids only (no row reads them): s21_peak_tr_db and s21_peak_model_db (the two
-peaks), wake_g100_db and wake_gsettled_db (the model's two wake gains), op1db_tr_dbm (the
-transistors' OP1dB from the tone's levels), tone_ss_gain_minus_s21_db and
-tone_ss_phase_minus_s21_deg (the tone's first level against S21 at 135 GHz at the same bias:
-a check of the transient's integration), each stage's fitted wake delay and time constant
-(td1..td3, tau1..tau3, in s; where a slow lag is fitted, taus1..taus3 in s and their
-weights ws1..ws3), and cpu_s, this bench's
-own CPU time with every child process (ngspice) included.
-
-How: 1. The transistor macro (circuit/algem.spice on $SIGNOFF_NETLIST, so pa_out is its
-extraction whenever its layout key is set; $SIGNOFF_HEADER gives the corner's models, .temp
-and .param vdd / vddio) runs in five plain ngspice decks that this script writes into
-$SIGNOFF_DIR and runs there with `ngspice -b`, one thread. Every deck has the fixture of the
-other benches: VCC and VDDIO through railfeed (0.2 ohm, 0.2 nH), IREF from irefsrc on its own
-supply at {vddio}, EN through 1 kohm with 100 ps edges, RFIN and RFOUT in 50 ohm.
-  - tr_sparam: .sp 100-170 GHz in 1 GHz steps, EN high; S11, S21, S12, S22 (as benches/sparam.sp
-    at its nominal feed).
-  - tr_current: at irefsrc's bench current 1.0, 0.9, 0.8, 0.7 and 0.5 times the nominal IREF
-    (design/bias.py; alterparam; these are the blocks' iref_a, the pin's own current at the
-    nominal is bias.on.i_iref_a): an operating
-    point (each stage's Ic, read in the first series inductor of its X3 line,
-    -l.xdut.xsK.xx3.l1#branch, as benches/wake.sp reads it) and S21 at 135 GHz.
-  - tr_tone: a 135 GHz tone from a 50 ohm source into 50 ohm, from the enabled operating point,
-    its available power stepped through LEVELS_DBM (-40, -24, -18, -14, -11, -8, -5, -3 dBm);
-    the first level lasts 0.4 ns (the matches' start-up from the operating point is over in
-    0.3 ns), the others 0.6 ns each. The fundamental of RFOUT and of the source's EMF come
-    from a correlation with cos and sin over the last 20 whole periods of each level (148 ps),
-    on the simulator's own time points; Pout is |V|^2 / (2 x 50 ohm) and the phase is RFOUT's
-    against the EMF (unwrapped across the levels). Pdc is the mean over the same window of
-    VCC's and VDDIO's source power and the IREF pin's current times the reference's supply.
-    Integration: trapezoidal, reltol=1e-4, trtol=7, steps capped at 0.15 ps. Runs of the first
-    level alone at tt (ad hoc, /tmp), against S21's -93.5 deg at 135 GHz: capped at 0.05 ps
-    (trtol=1) the tone read -93.8 deg, at 0.1 ps -94.5, at 0.15 ps -95.8 (as here), at 0.25 ps
-    (reltol=1e-3) -99.9; the step control of benches/p1db.sp (trtol=1, no cap) read -98.8 deg,
-    with steps that shrank from 0.2 to 0.06 ps as the drive rose (a phase offset that moves
-    with the level, and 4 CPU minutes for 6.2 ns of tone); with reltol=1e-3 (0.1 ps cap) the
-    DC power at -28 dBm read 30.8 mW against 29.7 and OP1dB 0.6 dB high. The
-    bench prints the first level against S21 at 135 GHz (tone_ss_*: at tt +0.013 dB and
-    -2.30 deg, at slow_hot +0.005 dB and -2.37 deg).
-  - tr_wake: as benches/wake.sp: the rails ramp from 0 in 20 ns with EN low, EN rises at 200 ns,
-    the run goes to 1.7 us (1.5 us after EN: a slow lag of up to 500 ns is then identified by
-    the fit, which asks for a run of 3 of it); each stage's Ic and the currents into the VCC
-    and VDDIO pins are resampled (linearly) on a 0.1 ns grid from 10 ns before EN's edge to
-    1.5 us after it. The enabled bias (pin currents of VCC, VDDIO and IREF, and IREF's pin
-    voltage) is the mean over 1.65-1.7 us of this transient. The fit takes each stage's
-    settled current from tr_current's operating point at the nominal IREF, not from this run.
-  - tr_off: as benches/off.sp: EN low, rails ramped, 2 us (gear); the sleeping bias is the mean
-    over 1.5-2 us.
-Every log is checked for ngspice errors and for 'Transient op' (an operating point that failed
-and went on as a transient would leave the mirror unsettled): either fails the bench. The decks'
-tables (wrdata) make $SIGNOFF_DIR/blocks.json, in the format "algem-blocks-1".
-2. model.fit (fit_model, write_card) fits the card $SIGNOFF_DIR/algem_fit.spice from it.
-3. model.sim runs the compiled model (build/model/algem.osdi, loaded by the run's .spiceinit,
-which signoff writes from [spice] osdi): run_sp over 125-145 GHz in 1 GHz steps, and run_wake.
-Nothing is written outside $SIGNOFF_DIR. Any failed simulation, parse or fit exits 1 and prints
-no figure.
-
-Compression against benches/p1db.sp: this bench's tone starts from the operating point and
-steps from -40 dBm through 7 levels of 0.6 ns, -24 to -3 dBm, 2 to 6 dB apart, where p1db
-ramps the rails, waits 100 ns and brackets the 1 dB point with 0.8 ns levels 1 dB apart. Its
-OP1dB, interpolated from these levels by p1db's rule, is printed as op1db_tr_dbm: 1.417 dBm at
-tt against p1db's 1.36, and -1.592 dBm at slow_hot against p1db's -2.02 (the README's
-clean-clone run). It reads high because drive shifts each stage's bias through its base feed
-with a time constant of about 0.5 ns, which a 0.6 ns level does not wait out (ad hoc runs at
-tt, levels 3-6 dB apart, 0.1 ps cap: 0.45 ns levels read 1.93 dBm, 0.8 ns levels 1.49 dBm).
-The difference is acceptable here: no row of the macro reads compression from the model (its
-two rows read small-signal S21 and the gain after enable), the compression data only shape
-the model's large-signal curve (make sweeps), and the p1db bench on the transistors stays the
-figure of the OP1dB row.
-
-CPU (cpu_s, the whole bench with the fit and the model runs), one thread, with the wake run
-to 1.7 us (about 16-25 s of it) on the tree of 94c2566: 70 s at tt, 75 s at slow_cold, 77 s at
-slow_hot, 91 s at fast_cold, 84 s at fast_hot (78-97 s with the planted fault, whose fit takes
-a second lag). The figures recorded here before, with the wake to 600 ns, were 129-177 s
-(the same decks otherwise; not rerun to compare).
-
-Usage (by signoff, as a command bench): python3 benches/model.py
-"""
+"""Model bench"""
 import cmath
 import json
 import math
@@ -101,33 +17,29 @@ from bias import IREF                                             # noqa: E402
 
 Z0 = 50.0
 F_TONE = 135e9
-# the macro's levels above its cells (the cells come from $SIGNOFF_NETLIST)
+# Take the macro's levels above its cells
 CIRCUIT = "circuit/algem.spice"
-# tr_sparam's sweep (the contract's 71 points), and the peak band of the row
+# Sweep tr_sparam on the contract's 71 points
 SP_START, SP_STOP, SP_POINTS = 100e9, 170e9, 71
 BAND = (125e9, 145e9)
-# tr_current: irefsrc's bench current as fractions of the nominal IREF (design/bias.py),
-# first the nominal
+# Step tr_current's reference, the nominal first
 IREF_FRACTIONS = (1.0, 0.9, 0.8, 0.7, 0.5)
 IREF_SWEEP = [f * IREF for f in IREF_FRACTIONS]
-# tr_tone: available input power, ascending; the first level is small-signal. The top level
-# lies about 8 dB past the input 1 dB point at the corner of least gain (slow_hot, about
-# -11 dBm in) and about 17 dB past it at fast_cold (about -20 dBm in).
+# Step tr_tone's power; the top level 8 dB past the least input P1dB (slow_hot)
 LEVELS_DBM = [-40.0, -24.0, -18.0, -14.0, -11.0, -8.0, -5.0, -3.0]
-# the matches' start-up from the operating point is over in 0.3 ns (tt: the 20-period gain
-# ending at 296 ps and at 444 ps agreed within 0.01 dB); later levels 0.6 ns (see the docstring)
-FIRST_LEVEL_S = 0.4e-9
-LEVEL_S = 0.6e-9
-# trapezoidal integration, step cap: at 135 GHz its phase error grows with the step
+# Hold each level past the matches' start-up and most of the bias shift
+FIRST_LEVEL_S = 0.4e-9      # the matches settle in 0.3 ns
+LEVEL_S = 0.6e-9            # past the base feeds' 0.5 ns lag
+# Cap the trapezoidal step: the phase error grows with it
 TONE_STEP_CAP = "0.15p"
 WINDOW_PERIODS = 20
-# tr_wake: EN's edge, the grid and its span, the enabled window
+# Place tr_wake's edge, grid and enabled window
 T_EN = 200e-9
 WAKE_STEP = 0.1e-9
-WAKE_BEFORE, WAKE_AFTER = 10e-9, 1500e-9
+WAKE_BEFORE, WAKE_AFTER = 10e-9, 1500e-9    # three runs of a 500 ns slow lag
 WAKE_STOP = "1700n"
 ON_WINDOW = (1650e-9, 1700e-9)
-# tr_off: the sleeping window
+# Place tr_off's sleeping window
 OFF_WINDOW = (1.5e-6, 2.0e-6)
 
 
@@ -151,7 +63,7 @@ ven ens 0 {{vdd}}
 ren ens en 1k
 """
 
-# the wake and off decks: the rails and the reference's supply ramped from 0 in 20 ns
+# Ramp the rails and the reference's supply in 20 ns
 FIXTURE_RAMP = """\
 vvcc vccs 0 pwl(0 0 20n {{vdd}})
 xfvcc vccs vcc railfeed
@@ -163,7 +75,7 @@ xiref irefs refs 0 irefsrc
 viref irefs iref dc 0
 """
 
-# the small-signal decks' 50 ohm port sources, the macro, and the table format of wrdata
+# Add the 50 ohm ports, the macro and the table format
 PORTS_SP = """\
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
@@ -328,7 +240,7 @@ wrdata tr_current_sp_{k}.dat S_2_1
 
 
 def write_deck(name, folder, header, netlist, root):
-    """Write DECKS[name] into folder as NAME.sp (header and netlist included after the title)."""
+    """Path of DECKS[name] written as NAME.sp, header and netlist after the title."""
     sched = tone_schedule()
     text = DECKS[name].format(
         root=root, circuit=os.path.join(root, CIRCUIT), irefv_nom=f"{IREF:g}", sp_points=SP_POINTS, sp_start=f"{SP_START:g}", sp_stop=f"{SP_STOP:g}",
@@ -358,9 +270,12 @@ def run_deck(name, folder, header, netlist, root):
     """Write and run one transistor deck in folder; raises BenchError when ngspice fails."""
     folder, header, netlist = (os.path.abspath(p) for p in (folder, header, netlist))
     deck = write_deck(name, folder, header, netlist, root)
+    # Drop the deck's old tables
     for f in os.listdir(folder):
         if f.startswith(name) and f.endswith(".dat"):
             os.remove(os.path.join(folder, f))
+    # Run it, then check its log
+    print("model: running %s" % name, file=sys.stderr)
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=f, stderr=subprocess.STDOUT)
@@ -372,16 +287,15 @@ def run_deck(name, folder, header, netlist, root):
 
 # ---------------------------------------------------------------- reading the tables
 def read_wrdata(path, names):
-    """Columns of an ngspice `wrdata` table written with wr_singlescale and wr_vecnames: the
-    scale (first column) and each named vector, complex where its name heads two columns
-    (real, imaginary). Returns {"scale": array, name: array}. Raises BenchError when the file
-    is missing, empty, garbled, lacks a name or holds a value that is not finite."""
+    """{"scale": array, name: array} of a wrdata table (complex where a name heads two
+    columns); BenchError when missing, garbled or not finite."""
     if not os.path.isfile(path):
         raise BenchError(f"{path}: no table (the simulation did not write it)")
     with open(path) as f:
         lines = [l for l in f.read().splitlines() if l.strip()]
     if len(lines) < 2:
         raise BenchError(f"{path}: no rows")
+    # Read the rows under the header
     head = lines[0].split()
     rows = []
     for n, line in enumerate(lines[1:], 2):
@@ -395,6 +309,7 @@ def read_wrdata(path, names):
     a = np.array(rows)
     if not np.all(np.isfinite(a)):
         raise BenchError(f"{path}: a value that is not finite")
+    # Pick each name's column or pair
     out = {"scale": a[:, 0]}
     lower = [h.lower() for h in head]
     for name in names:
@@ -427,8 +342,8 @@ def window_mean(t, y, t0, t1):
 
 
 def fundamental(t, v, freq, t0, t1):
-    """Complex amplitude P of the component at freq of v(t) over [t0, t1] (whole periods):
-    v ~ Re(P exp(j 2 pi freq t)), by trapezoidal sums of v cos and v sin on the points."""
+    """Complex amplitude P at freq of v(t) over [t0, t1], v ~ Re(P exp(j 2 pi freq t))."""
+    # Sum v cos and v sin by trapezoids
     tw, vw = _window(t, v, t0, t1)
     w = 2 * math.pi * freq
     yc, ys = vw * np.cos(w * tw), vw * np.sin(w * tw)
@@ -476,8 +391,7 @@ def current_block(folder):
 
 
 def tone_measure(t, vemf, vout, pdc, schedule, freq=F_TONE, periods=WINDOW_PERIODS, r=Z0):
-    """Per level: (pout_dbm, phase_deg of vout against vemf, pdc_w), each over the last
-    `periods` whole periods of the level. The phase is unwrapped across the levels."""
+    """(pout_dbm, phase_deg, pdc_w) per level over its last periods; phase unwrapped."""
     tw = periods / freq
     pout, ph, pw = [], [], []
     for _, t0, t1 in schedule:
@@ -495,8 +409,7 @@ def tone_measure(t, vemf, vout, pdc, schedule, freq=F_TONE, periods=WINDOW_PERIO
 
 
 def op1db(pin, pout):
-    """Output power at 1 dB of compression, interpolated linearly in dB of input between the
-    two levels around it (the small-signal gain is the first level's); None if not bracketed."""
+    """OP1dB against the first level, interpolated in input dB; None if not bracketed."""
     g0 = pout[0] - pin[0]
     comp = [g0 - (po - pi) for pi, po in zip(pin, pout)]
     for k in range(1, len(pin)):
@@ -527,6 +440,7 @@ def wake_block(folder):
     d = read_wrdata(os.path.join(folder, "tr_wake.dat"), names)
     t = d["scale"]
     g = wake_grid()
+    # Resample the currents; average the enabled bias
     rs = {k: resample(t, d[k], g + T_EN) for k in names[:5]}
     on = {"i_vcc_a": window_mean(t, d["ivcc"], *ON_WINDOW),
           "i_vddio_a": window_mean(t, d["ivio"], *ON_WINDOW),
@@ -585,9 +499,9 @@ def peak_db(freq, s21, band=BAND):
 
 
 def model_modules(root):
-    """model.fit and model.sim of the project (model/fit.py, model/sim.py). This script's own
-    folder leaves the search path first: its name, model.py, would hide the model folder."""
+    """The project's model.fit and model.sim."""
     import importlib
+    # Drop this folder from the path: model.py would hide model/
     here = os.path.dirname(os.path.abspath(__file__))
     sys.path[:] = [root] + [p for p in sys.path if os.path.abspath(p or os.curdir) != here]
     if "model" in sys.modules and not hasattr(sys.modules["model"], "__path__"):
@@ -611,31 +525,35 @@ def main():
               file=sys.stderr)
         return 2
     try:
+        # Run the transistors' decks
         blocks = transistor_blocks(folder, header, netlist, root)
         path = os.path.join(folder, "blocks.json")
         with open(path, "w") as f:
             json.dump(blocks, f, indent=1)
         comp = blocks["compression"]
         p1 = op1db(comp["pin_dbm"], comp["pout_dbm"])
-        # the tone's first level against the small-signal S21 at the same bias (a check of the
-        # transient's integration: its step cap sets the phase error)
+        # Check the tone's first level against S21 at the same bias
         s21 = complex(*blocks["current_sweep"]["s21_135"][0])
         ss_db = comp["pout_dbm"][0] - comp["pin_dbm"][0] - 20 * math.log10(abs(s21))
         ss_deg = (comp["phase_deg"][0] - math.degrees(cmath.phase(s21)) + 180) % 360 - 180
         print(f"transistors: blocks written to {path}; cpu so far {cpu_s():.1f} s")
+        # Fit the card
+        print("model: fitting the card", file=sys.stderr)
         fit, sim = model_modules(root)
         blocks = fit.load_blocks(path)
         params = fit.fit_model(blocks)
         card = os.path.join(folder, "algem_fit.spice")
         fit.write_card(params, card, blocks)
+        # Run the model at the corner's supplies and reference
+        print("model: running the model", file=sys.stderr)
         sp_dir = os.path.join(folder, "model_sp")
         wk_dir = os.path.join(folder, "model_wake")
         os.makedirs(sp_dir, exist_ok=True)
         os.makedirs(wk_dir, exist_ok=True)
-        # the model's bench at the corner's supplies and the blocks' reference current
         at = {"vdd": blocks["vdd"], "vddio": blocks["vddio"], "iref_a": blocks["iref_a"]}
         msp = sim.run_sp(card, sp_dir, BAND[0], BAND[1], 1e9, **at)
         mwk = sim.run_wake(card, wk_dir, freq_hz=F_TONE, **at)
+        # Compare the peaks and the wake gains
         pk_tr = peak_db(blocks["sparam"]["freq_hz"], blocks["sparam"]["s21"])
         pk_mod = peak_db(msp["freq_hz"], msp["s21"])
         g100, gset = float(mwk["g100_db"]), float(mwk["gsettled_db"])
@@ -644,6 +562,7 @@ def main():
     except (BenchError, ValueError, RuntimeError, OSError, KeyError, ImportError) as err:
         print(f"model: {type(err).__name__}: {err}", file=sys.stderr)
         return 1
+    # Print the reading aids, then the figures
     print(f"s21_peak_tr_db = {pk_tr:.4f}")
     print(f"s21_peak_model_db = {pk_mod:.4f}")
     print(f"wake_g100_db = {g100:.4f}")

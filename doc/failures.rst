@@ -588,6 +588,23 @@ Short tone levels read OP1dB high
   p1db bench's 1.36 dBm). The model's compression is read by no row; doc/sweeps.rst gives the
   model's OP1dB with this offset.
 
+The model bench's trial records
+  The tone's first level alone at tt (ad hoc, /tmp), against S21's -93.5 deg at 135 GHz: capped
+  at 0.05 ps (trtol=1) it read -93.8 deg, at 0.1 ps -94.5, at 0.15 ps (kept) -95.8, at 0.25 ps
+  (reltol=1e-3) -99.9; with reltol=1e-3 and a 0.1 ps cap the DC power at -28 dBm read 30.8 mW
+  against 29.7 mW. The bench then printed the first level against S21 at +0.013 dB and
+  -2.30 deg at tt, +0.005 dB and -2.37 deg at slow_hot. The matches' start-up: at tt the
+  20-period gain ending at 296 ps and at 444 ps agreed within 0.01 dB, so the first level
+  lasts 0.4 ns. The tone's OP1dB (op1db_tr_dbm) against benches/p1db.sp: 1.417 against 1.36 dBm
+  at tt, -1.592 against -2.02 dBm at slow_hot (the README's clean-clone run); 0.8 ns levels read
+  1.49 dBm at tt (ad hoc, levels 3-6 dB apart, 0.1 ps cap). The top level lies about 8 dB past
+  the input 1 dB point at slow_hot (about -11 dBm in) and 17 dB past it at fast_cold (about
+  -20 dBm in).
+  CPU (cpu_s, the whole bench with the fit and the model runs, one thread, the wake run to
+  1.7 us taking about 16-25 s) on the tree of 94c2566: 70 s at tt, 75 s at slow_cold, 77 s at
+  slow_hot, 91 s at fast_cold, 84 s at fast_hot; 78-97 s with the planted fault, whose fit
+  takes a second lag. With the wake to 600 ns the figures recorded were 129-177 s (not rerun).
+
 ``benches/model.py`` hid the model folder
   Cause: Python puts a script's own folder first on its path, so ``import model`` found the
   bench script itself, not the package model/. Fix: the bench takes its own folder off the

@@ -1,28 +1,4 @@
-"""Runs of Algem's Verilog-A model (algem_model, a model card from model/fit.py) in ngspice.
-
-Each function writes its deck (NAME.sp) and log (NAME.log) into `folder` and runs `ngspice -b`
-there with one thread; the log's last line is the run's CPU time (`cpu_s = ...`, ngspice's
-user and system time). osdi=None: the folder's .spiceinit loads the compiled model (as signoff
-writes it); otherwise the path of build/model/algem.osdi, loaded by `pre_osdi`. RuntimeError
-when ngspice fails or a figure is missing.
-
-The model's bench: ideal rails (VCC at vdd, VDDIO at vddio), the reference current iref_a
-pushed into IREF from its own supply at vddio (so the DC power counts IREF times vddio, as
-benches/p1db.sp does), EN through 1 kohm, RFIN and RFOUT at 50 ohm. The model is not the IP,
-so the bench's sources are ideal.
-
-  run_sp    S-parameters, 50 ohm ports, a linear frequency grid
-  run_tone  a tone from a 50 ohm source into 50 ohm, its available power stepped in levels of
-            400 ps (the model's slowest section settles in about 150 ps; it has no bias that
-            drive moves); in each level the fundamental at RFOUT by correlation with cos and
-            sin over the last 20 whole periods; its phase against the source's EMF; DC power
-            from every supply, the mean over the same window
-  run_wake  EN rises at T_EN = 20 ns through 1 kohm with a 100 ps edge while a -40 dBm
-            (available) tone runs; the gain in back-to-back 20-period windows, the last of
-            them ending 100 ns after EN's edge (g100_db); gsettled_db: a second run with EN
-            high throughout, the same window. A window with no output at all (the stages
-            still off) reads about -250 dB (the amplitude floored at 1 fV).
-"""
+"""Model runs in ngspice"""
 import os
 import resource
 import subprocess
@@ -37,16 +13,14 @@ from bias import IREF                                             # noqa: E402
 Z0 = 50.0
 T_EN = 20e-9
 NWIN = 20            # periods in a window
-T_LEVEL = 400e-12    # run_tone's level length
-# the transient's largest step, per period of the tone: trapezoidal integration shifts a
-# section's frequency by about (pi/N)^2/3, so the five sections' phase at 135 GHz reads about
-# 5 degrees late at 32 steps a period and 1.3 at 64 (the tone); the wake's gain, a
-# difference of two runs on the same grid, takes 32
-PTS_TONE = 64
-PTS_WAKE = 32
+T_LEVEL = 400e-12    # twice the slowest section's settling
+# Cap the step per period: trapezoidal shifts a section by (pi/N)^2/3
+PTS_TONE = 64        # the tone's phase within 1.3 deg
+PTS_WAKE = 32        # a difference of two runs on one grid
 
 
 def _bench(card, osdi, vdd, vddio, iref_a, en_src):
+    # Hold ideal rails, the reference current and EN
     return [
         ".include %s" % os.path.abspath(card),
         "vvcc vcc 0 %.6g" % vdd,
@@ -62,7 +36,8 @@ def _bench(card, osdi, vdd, vddio, iref_a, en_src):
 
 
 def _run(folder, name, lines, control, out_file):
-    """Write NAME.sp, run ngspice -b in folder, return the text of out_file."""
+    """The text of out_file after ngspice -b on NAME.sp; RuntimeError when it fails."""
+    # Write the deck
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
@@ -73,6 +48,8 @@ def _run(folder, name, lines, control, out_file):
                      + [".endc", ".end", ""])
     with open(deck, "w") as fh:
         fh.write(text)
+    # Run it on one thread, timing its CPU
+    print("sim: running %s" % deck, file=sys.stderr)
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True,
@@ -81,6 +58,7 @@ def _run(folder, name, lines, control, out_file):
         raise RuntimeError("ngspice on %s: %s" % (deck, e))
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    # Log it with its CPU time last
     with open(log, "w") as fh:
         fh.write(p.stdout + p.stderr + "cpu_s = %.2f\n" % cpu)
     if p.returncode != 0 or not os.path.exists(out):
@@ -101,7 +79,7 @@ def _table(text, ncol):
 
 def run_sp(card, folder, f_start_hz, f_stop_hz, f_step_hz, osdi=None,
            vdd=1.2, vddio=3.3, iref_a=IREF):
-    """The model's S-parameters between 50 ohm ports from f_start_hz to f_stop_hz."""
+    """The model's S-parameters between 50 ohm ports on a linear grid."""
     n = int(round((f_stop_hz - f_start_hz) / f_step_hz)) + 1
     if n < 1:
         raise RuntimeError("run_sp: empty frequency range")
@@ -120,8 +98,7 @@ def run_sp(card, folder, f_start_hz, f_stop_hz, f_step_hz, osdi=None,
 
 
 def _windows(t, cols, freq_hz, ends, pts=PTS_TONE):
-    """Phasors (cos, sin correlation) of each column over NWIN periods before each end time,
-    and the mean of each column there: (a_cos, b_sin, mean), arrays [window, column]."""
+    """(a_cos, b_sin, mean) [window, column] over NWIN periods before each end time."""
     per = 1.0 / freq_hz
     tw = NWIN * per
     m = pts * 4 * NWIN
@@ -130,6 +107,7 @@ def _windows(t, cols, freq_hz, ends, pts=PTS_TONE):
         tg = we - tw + (np.arange(m) + 0.5) * tw / m
         if tg[0] < t[0] or tg[-1] > t[-1]:
             raise RuntimeError("window ending at %.4g s outside the run" % we)
+        # Correlate with cos and sin
         c, s = np.cos(2 * np.pi * freq_hz * tg), np.sin(2 * np.pi * freq_hz * tg)
         ys = np.array([np.interp(tg, t, col) for col in cols])
         a.append(2 * ys @ c / m)
@@ -157,6 +135,7 @@ def run_tone(card, folder, freq_hz, pin_dbm, osdi=None, vdd=1.2, vddio=3.3, iref
     pin = np.atleast_1d(np.asarray(pin_dbm, dtype=float))
     if pin.size < 1 or not np.all(np.isfinite(pin)):
         raise RuntimeError("run_tone: no finite levels")
+    # Step the EMF in levels
     amp = _emf(pin)
     times, amps = [], []
     for k, a in enumerate(amp):
@@ -167,6 +146,7 @@ def run_tone(card, folder, freq_hz, pin_dbm, osdi=None, vdd=1.2, vddio=3.3, iref
     lines, pre = _bench(card, osdi, vdd, vddio, iref_a, "%.6g" % vdd)
     lines = ["Algem model: a %.4g GHz tone in levels" % (freq_hz / 1e9)] + lines \
         + _tone_lines(freq_hz, times, amps) + [".options method=trap"]
+    # Run the tone with its step capped
     step = 1.0 / (freq_hz * PTS_TONE)
     control = pre + ["tran %.4g %.6g 0 %.4g" % (step, tstop, step),
                      "let pdc = -(vvcc#branch * %.6g + vvio#branch * %.6g + vref#branch * %.6g)"
@@ -174,6 +154,7 @@ def run_tone(card, folder, freq_hz, pin_dbm, osdi=None, vdd=1.2, vddio=3.3, iref
                      "wrdata tone.txt v(rfout) pdc"]
     d = _table(_run(folder, "tone", lines, control, "tone.txt"), 4)
     t, vo, pdc = d[:, 0], d[:, 1], d[:, 3]
+    # Read each level's last window
     ends = (np.arange(len(pin)) + 1) * T_LEVEL - 2e-12
     a, b, mu = _windows(t, [vo, pdc], freq_hz, ends)
     va = np.hypot(a[:, 0], b[:, 0])
@@ -186,6 +167,7 @@ def run_tone(card, folder, freq_hz, pin_dbm, osdi=None, vdd=1.2, vddio=3.3, iref
 
 
 def _wake_run(card, folder, name, freq_hz, osdi, en_src, vdd, vddio, iref_a, ends):
+    # Run a -40 dBm tone from the first window on
     a = float(_emf(-40.0))
     tstop = ends[-1] + 1e-12
     lines, pre = _bench(card, osdi, vdd, vddio, iref_a, en_src)
@@ -196,22 +178,25 @@ def _wake_run(card, folder, name, freq_hz, osdi, en_src, vdd, vddio, iref_a, end
     control = pre + ["tran %.4g %.6g %.6g %.4g" % (step, tstop, max(tstart, 0.0), step),
                      "wrdata %s.txt v(rfout)" % name]
     d = _table(_run(folder, name, lines, control, name + ".txt"), 2)
-    os.remove(os.path.join(folder, name + ".txt"))    # the waveform: some 15 MB
+    # Drop the waveform (some 15 MB)
+    os.remove(os.path.join(folder, name + ".txt"))
     ca, sb, _ = _windows(d[:, 0], [d[:, 1]], freq_hz, ends, PTS_WAKE)
     va = np.hypot(ca[:, 0], sb[:, 0])
     if not va[-1] > 0:
         raise RuntimeError("run_wake: no output in the last window")
-    # before the stages wake the model's output is exactly zero: floored at 1 fV (-250 dB)
+    # Floor a silent window at 1 fV (-250 dB)
     return 10 * np.log10(np.maximum(va, 1e-15) ** 2 / (2 * Z0) / 1e-3) - (-40.0)
 
 
 def run_wake(card, folder, freq_hz=135e9, osdi=None, vdd=1.2, vddio=3.3, iref_a=IREF):
     """The 135 GHz gain after EN rises, window by window; g100_db and gsettled_db."""
+    # End the windows 100 ns after EN's edge
     tw = NWIN / freq_hz
     t100 = T_EN + 100e-9
     nwin = int((t100 - T_EN) / tw)
     ends = t100 - tw * np.arange(nwin)[::-1]
     en = "pwl(0 0 %.6g 0 %.6g %.6g)" % (T_EN, T_EN + 100e-12, vdd)
+    # Run with EN rising, then with EN high
     g = _wake_run(card, folder, "wake", freq_hz, osdi, en, vdd, vddio, iref_a, ends)
     gs = _wake_run(card, folder, "settled", freq_hz, osdi, "%.6g" % vdd, vdd, vddio, iref_a,
                    ends[-1:])

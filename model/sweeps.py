@@ -1,28 +1,4 @@
-"""make sweeps: the long sweeps of Algem's Verilog-A model, corner by corner, outside CI.
-
-    python3 model/sweeps.py [-j N] [--corners tt,slow_hot,...]
-
-At each corner (default the five locked ones):
-  1. `signoff sim signoff/algem.toml model --corner C -j 1 --out build/signoff/sweeps.model.C`:
-     the model bench (benches/model.py) runs the transistor blocks at that corner, fits the
-     model and prints peak_gain_err_db and wake_gain_err_db; its run folder keeps blocks.json
-     and the fitted card algem_fit.spice. Nothing is copied into the repository.
-  2. On that card, with model/sim.py and the compiled model build/model/algem.osdi (`make
-     model`): S21's gain and phase from 100 to 170 GHz in 1 GHz steps (run_sp); AM-AM and AM-PM
-     at 125, 135 and 145 GHz (run_tone, -40 dBm then -30 to +6 dBm in 1 dB steps, at every
-     corner: the model runs in seconds); output power and PAE against input power at 135 GHz
-     (the same run); the gain after EN rises (run_wake).
-     The supplies and reference current of the runs are the corner's, from blocks.json.
-Each corner's results go to build/sweeps/C/results.json (status "ok", or "failed" with each
-failed step's error: a corner whose bench, fit or run failed is recorded, never left out).
-Then doc/sweeps.rst (generated: the command, the commit, the model bench's figures at each
-corner, the sweeps' figures, the failures) and the PNGs sweeps_*.png in doc/figures/; the model
-against the transistors (model_s21.png, model_wake.png) comes from `doc/plots.py --only model`,
-which reads the same results.
-
-Measurements made here (tests in tests/test_datasheet.py): pae_pct, op1db_dbm, am_am_pm,
-peak_gain_db and read_bench_figures.
-"""
+"""Model sweeps"""
 import argparse
 import concurrent.futures
 import csv
@@ -49,7 +25,7 @@ SWEEP_DIR = "build/sweeps/{corner}"
 FIG = os.path.join(ROOT, "doc", "figures")
 RST = os.path.join(ROOT, "doc", "sweeps.rst")
 TONE_FREQS = (125e9, 135e9, 145e9)
-PIN_DBM = np.array([-40.0] + list(range(-30, 7)))    # level 0: the small-signal reference
+PIN_DBM = np.array([-40.0] + list(range(-30, 7)))    # level 0: small-signal
 BAND = (125e9, 145e9)
 LIMIT_DB = 1.0          # the specification's limit on both model rows
 BENCH_ROWS = {"peak_gain_err_db": "model_gain_err_db", "wake_gain_err_db": "model_wake_gain_db"}
@@ -68,10 +44,7 @@ def pae_pct(pin_dbm, pout_dbm, pdc_w):
 
 
 def op1db_dbm(pin_dbm, pout_dbm):
-    """Output power where the gain is 1 dB under the first level's (the small-signal
-    reference), interpolated linearly in dB of input between the first level past 1 dB and
-    the one before; None when no level reaches 1 dB or the first one after the reference
-    does. Levels must ascend."""
+    """OP1dB against the first level, interpolated in input dB; None when not bracketed."""
     pin, pout = np.asarray(pin_dbm, dtype=float), np.asarray(pout_dbm, dtype=float)
     if pin.shape != pout.shape or pin.size < 3 or np.any(np.diff(pin) <= 0):
         raise ValueError("op1db_dbm: levels must be at least three and ascending")
@@ -83,13 +56,13 @@ def op1db_dbm(pin_dbm, pout_dbm):
     i = int(past[0]) + 1
     if i < 2:
         return None
+    # Interpolate in input dB
     x = (1 - comp[i - 1]) / (comp[i] - comp[i - 1])
     return float(pin[i - 1] + x * (pin[i] - pin[i - 1]) + gain[0] - 1)
 
 
 def am_am_pm(tone):
-    """AM-AM (gain change, dB) and AM-PM (phase change, deg) against the first level, the
-    phase unwrapped along the levels."""
+    """AM-AM [dB] and AM-PM [deg] against the first level, the phase unwrapped."""
     pin, pout = np.asarray(tone["pin_dbm"], float), np.asarray(tone["pout_dbm"], float)
     ph = np.degrees(np.unwrap(np.radians(np.asarray(tone["phase_deg"], float))))
     g = pout - pin
@@ -109,9 +82,7 @@ FIG_RE = re.compile(r"([A-Za-z_]\w*)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|
 
 
 def read_bench_figures(out_dir, corner, stdout=""):
-    """The model bench's figures at a corner: from spec/values.csv in its --out folder (rows
-    model_gain_err_db, model_wake_gain_db), else from its printed line `model CORNER: a=1, ...`.
-    A figure that neither gives is None; a value that is not a number raises ValueError."""
+    """The model bench's figures from spec/values.csv, else its printed line; None if absent."""
     figs = {k: None for k in BENCH_ROWS}
     vals = os.path.join(out_dir, "spec", "values.csv")
     if os.path.isfile(vals):
@@ -181,6 +152,8 @@ def sweep_corner(corner, rev, command="", started=""):
     out_dir = os.path.join(ROOT, BENCH_OUT.format(corner=corner))
     work = os.path.join(ROOT, SWEEP_DIR.format(corner=corner))
     os.makedirs(work, exist_ok=True)
+    # Run the model bench at the corner
+    print("sweeps %s: model bench" % corner, file=sys.stderr)
     t0 = time.time()
     cmd = ["signoff", "sim", "signoff/algem.toml", "model", "--corner", corner, "-j", "1",
            "--out", os.path.relpath(out_dir, ROOT)]
@@ -196,6 +169,7 @@ def sweep_corner(corner, rev, command="", started=""):
     if p.returncode != 0:
         res["errors"]["bench"] = "signoff sim exited %d: %s" % (
             p.returncode, " / ".join(res["bench_output"][-3:]))
+    # Read its card and blocks
     try:
         folder = find_bench_folder(out_dir)
         card = os.path.join(folder, "algem_fit.spice")
@@ -210,7 +184,7 @@ def sweep_corner(corner, rev, command="", started=""):
         res["blocks"] = dict(supplies, temp_c=float(b["temp_c"]), corner=b.get("corner"))
         if b.get("corner") != corner:
             raise RuntimeError("blocks.json is of corner %s, not %s" % (b.get("corner"), corner))
-        # the transistors' own stepped tone at 135 GHz (the bench's tr_tone), for AM-AM/AM-PM
+        # Keep the transistors' tone for AM-AM and AM-PM
         comp = b["compression"]
         tr = {k: [float(x) for x in comp[k]] for k in ("pin_dbm", "pout_dbm", "phase_deg")}
         am, pm = am_am_pm(tr)
@@ -226,12 +200,14 @@ def sweep_corner(corner, rev, command="", started=""):
         res["errors"]["osdi"] = "%s not found: run `make model`" % os.path.relpath(OSDI, ROOT)
         res["status"] = "failed"
         return save(res, work)
+    # Record the supplies each run takes
     res["supplies_passed"] = {}
     for name, fn in (("run_sp", sim.run_sp), ("run_tone", sim.run_tone),
                      ("run_wake", sim.run_wake)):
         res["supplies_passed"][name] = sorted(k for k in supplies
                                               if k in inspect.signature(fn).parameters)
-    # S21: gain and phase, 100-170 GHz
+    # Sweep S21, 100-170 GHz
+    print("sweeps %s: S21" % corner, file=sys.stderr)
     t = time.time()
     try:
         sp = call(sim.run_sp, card, os.path.join(work, "sp"), 100e9, 170e9, 1e9, osdi=OSDI,
@@ -244,7 +220,8 @@ def sweep_corner(corner, rev, command="", started=""):
     except (RuntimeError, ValueError) as e:
         res["errors"]["run_sp"] = str(e)
     res["cpu_s"]["run_sp_wall"] = time.time() - t
-    # tones: AM-AM, AM-PM, Pout and PAE
+    # Step the tones
+    print("sweeps %s: tones" % corner, file=sys.stderr)
     res["tone"] = {}
     for f in TONE_FREQS:
         key = "%g" % (f / 1e9)
@@ -262,7 +239,8 @@ def sweep_corner(corner, rev, command="", started=""):
         except (RuntimeError, ValueError) as e:
             res["errors"]["run_tone_" + key] = str(e)
         res["cpu_s"]["run_tone_%s_wall" % key] = time.time() - t
-    # the gain after EN rises
+    # Run the wake
+    print("sweeps %s: wake" % corner, file=sys.stderr)
     t = time.time()
     try:
         res["wake"] = tolist(call(sim.run_wake, card, os.path.join(work, "wake"), 135e9,
@@ -344,7 +322,7 @@ def plots(results, rev):
                 ax[1, j].plot(p, np.asarray(tr["pm_deg"])[1:], color=COLOURS[c], lw=1)
                 tt = results[c].get("tr_tone")
                 if key == "135" and tt:
-                    # the transistors' tone (blocks.json), its first level the reference
+                    # Mark the transistors' tone
                     ax[0, j].plot(tt["pin_dbm"][1:], tt["am_db"][1:], "o", ms=2.5,
                                   color=COLOURS[c])
                     ax[1, j].plot(tt["pin_dbm"][1:], tt["pm_deg"][1:], "o", ms=2.5,
@@ -529,7 +507,7 @@ def main(argv=None):
         for c in corners:
             try:
                 results[c] = futs[c].result()
-            except Exception as e:       # a crash of this script's own code: recorded too
+            except Exception as e:       # record a crash of this script too
                 results[c] = {"corner": c, "commit": rev, "status": "failed",
                               "errors": {"sweeps": "%s: %s" % (type(e).__name__, e)}}
                 save(results[c], os.path.join(ROOT, SWEEP_DIR.format(corner=c)))
