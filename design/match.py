@@ -1,46 +1,5 @@
 #!/usr/bin/env python3
-"""Sizes Algem's four matches (input, two interstage, output) on the simulated stages.
-
- 1. One ngspice deck per design corner characterises the three stages as they sit in the
-    macro: circuit/stage1..3.spice with the leaf cells, the bias from pa_out's own mirror
-    (enable held on, IREF from irefsrc), each stage between two 50 ohm ports with an ideal
-    DC block and an ideal collector feed from vccd (design-time fixtures only, none of them in
-    the IP). Its 6-port S-parameters, 1 to 300 GHz in 1 GHz steps, give each stage's 2-port.
- 2. The matches are modelled here element by element as circuit/match_*.spice draws them:
-    lines as the lossy ladder of models/tline.spice (design/twoport.py), cap_cmim as the
-    kit's C plus 55 mohm, rppd as its resistance, wires as L and C. A stub's far end is its
-    bypass network (small MIM with strap, damping rppd to a large MIM, route to vccd, vccd
-    taken as RF ground: pa_out decouples it).
- 3. The chain match_in, stage1, match_12, stage2, match_23, stage3, match_out is cascaded in
-    ABCD form and the 28 sizes fitted (scipy Powell, bounded) from the current values: least
-    S21 from 125 to 145 GHz high and flat at tt (at least TT_FLOOR_DB), least S21 at slow_hot as
-    high as it goes (the 10 dB row binds there), K >= 1.1 and |Delta| < 0.95 from 1 to 300
-    GHz at every design corner, S21 under 0 dB below 80 GHz, S11 and S22 toward -12 dB
-    (lightly: a stretch goal). The first values were hand L sections from X = Z0 sin(beta l);
-    --prefit first fits each match alone between the stages' conjugate terminations, at tt
-    and slow_hot at once (fit_network_corners, which design/gmax.py --networks also uses).
- 4. It writes design/match_values.spice (.param lines, marked generated, with the command)
-    and prints each network's loss at tt and slow_hot (its transducer gain between the facing
-    stages' conjugate terminations, 50 ohm at the pins: dissipation and mismatch together,
-    worst and mean over 125-145 GHz, beside the stages' MAG sum less S21), the chain's
-    figures at each corner, the load that stage 3 sees against its load
-    line, and |L| at the six planes between blocks. The sparam bench confirms the figures with
-    the whole macro in ngspice; the cascade leaves out only the stages' coupling through the
-    shared vccd node (which matters below the band: benches/interstage.py looks there).
-
-Usage:  python3 design/match.py                  simulate, fit, write
-        python3 design/match.py --sdir DIR       fit from S files already written in DIR
-        python3 design/match.py --out DIR        write match_values.spice in DIR instead
-        python3 design/match.py --check          report the current values only
-        (also --cells, --gmax, --values, --loadline, --prefit: see --help)
-A missing or garbled S file or a failed simulation exits non-zero before anything is written.
-
-The fit keeps each design corner's nominal S21 as a floor (design review F2: a fit centred on
-the mismatch draws cannot raise the least band edge, and the nominal is the row's margin): the
-least S21 over 125-145 GHz that the current values give in the cascade at that corner. A fit
-whose least S21 falls under its floor (by more than FLOOR_TOL_DB) at any corner is refused:
-the script names the corners, exits 1 and writes nothing.
-"""
+"""Match sizing"""
 
 import argparse
 import os
@@ -65,40 +24,29 @@ F = np.arange(1, 301) * 1e9                       # the sparam bench's grid
 BAND = (F >= 125e9) & (F <= 145e9)
 Z0 = 50.0
 
-# Fixed elements of the match netlists (circuit/match_*.spice); change both together.
+# Fix the netlists' elements (circuit/match_*.spice): change both together
 L_PIN, C_PIN = 16e-12, 2e-15          # wire: macro pin to the first element, 20 um
 C_JOINT = 1e-15                       # wire: block and line joints, 10 um
 BYPASS_SIDE, L_STRAP = 10e-6, 8e-12   # RF bypass MIM and its strap to ground
 R_DAMP, DAMP_SIDE = 25.0, 30e-6       # rppd w=8u l=0.5u and its MIM
-# route from each feed stub's end to vccd: L, C, R (stage 1 farthest from pa_out)
+# Route each feed stub's end to vccd: L, C, R (stage 1 farthest)
 ROUTE = {"m12": (320e-12, 40e-15, 0.4), "m23": (200e-12, 25e-15, 0.25),
          "mo": (40e-12, 5e-15, 0.05)}
 
-# The sizes: name -> (low, high). z0 in ohm (what TopMetal2 over Metal1 draws), deg at
-# 135 GHz (the 4-section ladder is within 1% of a line to about 70 deg), cap side in m.
+# Bound the sizes: z0 [ohm], deg at 135 GHz, cap side [m]
 MATCHES = ("mi", "m12", "m23", "mo")
 STUB = {"mi": "s", "m12": "f", "m23": "f", "mo": "f"}
-# Stubs are one ladder (<= 70 deg); series lines A and B are drawn as two equal halves, so
-# they may reach 140 deg.
-# DC blocks stay small (<= 12 um, 220 fF): with the feed stubs they make each interstage a
-# high-pass, so the stages' large low-frequency gain does not add up along the chain.
+# Keep stubs to one ladder (70 deg, within 1% of a line), lines to two halves, and DC
+# blocks small, so each interstage is a high-pass
 Z0_RANGE, STUB_RANGE, LINE_RANGE, SIDE_RANGE = (30.0, 90.0), (2.0, 70.0), (2.0, 140.0), \
     (3e-6, 12e-6)
 LF_EDGE, LF_MAX_DB = 80e9, 0.0        # S21 at most 0 dB below 80 GHz at tt and fast_cold
-# tt: least S21 at least TT_FLOOR_DB, its spread over 125-145 GHz at most TT_FLAT_DB; SH_W:
-# the weight of slow_hot's least S21 in the cost. At 1.5 mA per unit 18.5 dB, 1.5 dB and 3
-# held tt at its floor and slow_hot at 11.1 dB in the cascade; 16 dB, 4 dB and 5 with --prefit
-# gave 11.16 dB at slow_hot (10.93 against 11.02 dB in the sparam bench, pa_out extracted,
-# /tmp run while sizing) and 0.92 against 0.90 dB in the supply row at slow_hot.
+# Weigh tt's floor and flatness against slow_hot's least S21
 TT_FLOOR_DB, TT_FLAT_DB = 16.0, 4.0
 SH_W = 5.0
-# Stage 3's load line (architecture.md, P1dB budget): R_opt = (VCC - Vknee) / Ipk at the outer
-# output node, with the stage's output susceptance resonated; the output match is pulled
-# toward it (weight LOADLINE_W on the mean |Gamma_L - Gamma_pow|^2 over 125-145 GHz at tt).
+# Pull toward stage 3's load line, R_opt = (VCC - Vknee) / Ipk (architecture.md)
 VKNEE, IPK_FRACTION, IC3 = 0.525, 0.9, 10 * DENSITY   # knee at the density: design/gmax.py
-# Off by default: pulled to |Gamma_L - Gamma_pow| = 0.19, the load lowered OP1dB at slow_hot
-# from -1.7 to -2.5 dBm and S21 by 0.8 dB (the stages compress at their inputs first).
-LOADLINE_W = 0.0
+LOADLINE_W = 0.0      # off: the load line lowered OP1dB and S21
 
 
 def param_names():
@@ -128,8 +76,7 @@ class FloorError(Exception):
     """A fit whose least S21 falls under a corner's floor (the current values' nominal)."""
 
 
-# the floor's tolerance: rounding of the written sizes (0.01 ohm, 0.01 deg, 0.01 um) moves the
-# least S21 by far less
+# Allow the written sizes' rounding under the floor
 FLOOR_TOL_DB = 0.01
 
 
@@ -170,14 +117,17 @@ def stage_deck(corner, cells, gmax):
              f".include {ROOT}/models/tline.spice",
              f".include {gmax}",
              f".include {ROOT}/layout/pa_out_routes.spice"]
+    # Include the cells and the stages
     lines += [f".include {p}" for p in cells]
     lines += [f".include {ROOT}/benches/lib/sources.spice"]
     lines += [f".include {ROOT}/circuit/stage{k}.spice" for k in (1, 2, 3)]
+    # Bias the stages from the macro's own mirror
     lines += ["vvcc vcc 0 {vdd}", "vvio vddio 0 {vddio}", "vref refs 0 {vddio}",
               "xiref iref refs 0 irefsrc", "ven en 0 {vdd}",
               "xen en enb_lv enb_hv vcc vddio 0 enable",
               "xs1 i1 o1 vb enb_lv 0 stage1", "xs2 i2 o2 vb enb_lv 0 stage2",
               "xs3 i3 o3 vb iref vcc vccd vddio enb_hv enb_lv 0 stage3"]
+    # Place each stage between two ports
     for k in (1, 2, 3):
         pi, po = 2 * k - 1, 2 * k
         lines += [f"* stage {k}: ideal DC blocks and collector feed (fixture)",
@@ -188,6 +138,7 @@ def stage_deck(corner, cells, gmax):
     for k in (1, 2, 3):
         a, b = 2 * k - 1, 2 * k
         vecs += [f"S_{a}_{a}", f"S_{a}_{b}", f"S_{b}_{a}", f"S_{b}_{b}"]
+    # Run the operating point and .sp, 1-300 GHz
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "op", "echo \"MATCHOP $&v(vb) $&v(vccd)\"",
               f"sp lin {len(F)} {F[0]:.6e} {F[-1]:.6e}",
@@ -216,6 +167,7 @@ def read_sfile(path):
         raise SFileError(f"{path}: not an algem-match-s file")
     corner = None
     rows = []
+    # Read the corner and the rows
     for no, line in enumerate(lines[1:], start=2):
         if line.startswith("#"):
             if line.startswith("# corner = "):
@@ -235,6 +187,7 @@ def read_sfile(path):
     a = np.array(rows)
     if len(a) < 2 or np.any(np.diff(a[:, 0]) <= 0):
         raise SFileError(f"{path}: frequencies missing or not rising")
+    # Split the rows into each stage's S
     f = a[:, 0]
     s = np.empty((3, len(f), 2, 2), complex)
     for k in range(3):
@@ -252,6 +205,8 @@ def simulate(corners, cells, gmax, outdir):
     paths = {}
     with tempfile.TemporaryDirectory(prefix="algem-match-") as work:
         for name, c in corners.items():
+            # Simulate the stages at the corner
+            print(f"match: simulating the stages at {name}", file=sys.stderr)
             run = Path(work) / name
             run.mkdir()
             shutil.copy(f"{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", run / ".spiceinit")
@@ -411,8 +366,7 @@ def load_of_match_out(f, p, cap="typ", temp=27.0):
 
 
 def power_load(stage3, vcc):
-    """Load-line load of stage 3 at its outer output node: conductance 1 / R_opt, and the
-    output susceptance (with a conjugate source) resonated, as design/gmax.py takes it."""
+    """Stage 3's load-line load: 1 / R_opt with its output susceptance resonated."""
     ropt = (vcc - VKNEE) / (IPK_FRACTION * IC3)
     zs, _ = conjugate_terminations(stage3)
     gs = (zs - Z0) / (zs + Z0)
@@ -430,6 +384,7 @@ def gamma(z):
 def cost(x, f, sets, corners, zpow=None):
     p = dict(zip(NAMES, x))
     c = 0.0
+    # Pull toward the load line
     if zpow is not None:
         band = (f >= 125e9) & (f <= 145e9)
         zl = load_of_match_out(f[band], p)
@@ -439,25 +394,27 @@ def cost(x, f, sets, corners, zpow=None):
         s = chain_s(f, stages, p, cc["cap"], cc["temp"])
         g = figures(f, s)
         k, d = rollett(s)
+        # Hold K >= 1.1 and |Delta| < 0.95
         k = np.nan_to_num(k, nan=0.0, posinf=1e3)
         c += 30 * np.sum(np.maximum(0, 1.1 - k) ** 2) + 30 * np.sum(np.maximum(0, d - 0.95) ** 2)
+        # Hold S21 under 0 dB below 80 GHz
         if name in ("tt", "fast_cold"):
             s21 = 20 * np.log10(abs(s[:, 1, 0]))
             c += 0.2 * np.sum(np.maximum(0, s21[f < LF_EDGE] - LF_MAX_DB) ** 2)
+        # Raise tt's least S21 over its floor, flat
         if name == "tt":
             c += -0.5 * min(g["s21_min"], 30) + 4 * max(0, TT_FLOOR_DB - g["s21_min"]) ** 2
             c += 0.5 * max(0, g["s21_max"] - g["s21_min"] - TT_FLAT_DB) ** 2
-            # return loss is a stretch goal: weighted lightly against the gain rows
+            # Weigh return loss lightly: a stretch goal
             c += 0.05 * max(0, g["s11_max"] + 12) ** 2 + 0.02 * max(0, g["s22_max"] + 12) ** 2
         if name == "slow_hot":
-            # the least-gain corner: the 10 dB row binds here (its flatness does not matter)
+            # Raise the least-gain corner, where the 10 dB row binds
             c += -SH_W * min(g["s21_min"], 16) + 6 * max(0, 13.5 - g["s21_min"]) ** 2
     return c
 
 
 def conjugate_terminations(s):
-    """Simultaneous-conjugate source and load impedances of a two-port with K > 1 (the
-    standard closed form); nan where K <= 1."""
+    """Simultaneous-conjugate source and load impedances; nan where K <= 1."""
     s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
     d = s11 * s22 - s12 * s21
     b1 = 1 + abs(s11) ** 2 - abs(s22) ** 2 - abs(d) ** 2
@@ -480,9 +437,7 @@ def transducer_gain(t, zg, zl):
 
 
 def network_ends(stages, fb):
-    """Generator and load impedance of each match at the band frequencies fb: 50 ohm at the
-    pins; at a stage, the impedance it shows when conjugately terminated (the conjugate of
-    its simultaneous-conjugate termination)."""
+    """Each match's (zg, zl) over fb: 50 ohm at a pin, a stage's conjugate impedance."""
     idx = [int(np.argmin(abs(F - x))) for x in fb]
     zs, zl = zip(*(conjugate_terminations(st[idx]) for st in stages))
     z50 = np.full(len(fb), Z0, complex)
@@ -491,8 +446,7 @@ def network_ends(stages, fb):
 
 
 def fit_network(m, zg, zl, fb, x0, cap="typ", temp=27.0):
-    """One match alone: the sizes that maximise its worst transducer gain over fb between
-    zg and zl (with its mean), from x0 and a fixed grid of starts."""
+    """(sizes, cost) of one match maximising its worst and mean transducer gain over fb."""
     names = [n for n in NAMES if n.startswith(m + "_")]
     lo, hi = np.array([b for n, b in zip(NAMES, bounds()) if n in names]).T
     scale = hi - lo
@@ -517,10 +471,7 @@ NET_CORNERS = ("tt", "slow_hot")     # where a network's loss is judged (typical
 
 
 def network_gain(m, p, ends, fb, corners):
-    """Transducer gain [dB] of match m with sizes p between its ends at each corner:
-    {corner: array over fb}. ends: {corner: (zg, zl)}, each an array over fb (network_ends).
-    With the stages conjugately terminated this is the network's whole loss (dissipation and
-    mismatch): a lossless network that presents both conjugate terminations reads 0 dB."""
+    """{corner: transducer gain [dB] over fb} of match m between its ends (network_ends)."""
     out = {}
     for n, (zg, zl) in ends.items():
         c = corners[n]
@@ -530,9 +481,7 @@ def network_gain(m, p, ends, fb, corners):
 
 
 def fit_network_corners(m, ends, fb, corners, x0=None, nstarts=16, maxfev=3000, seed=7):
-    """One match alone at several corners at once: the sizes that maximise its worst
-    transducer gain over fb and the corners of ends (with its mean), from x0 (or the middle
-    of the ranges) and nstarts fixed-seed starts. Returns (sizes, {corner: gain dB over fb})."""
+    """(sizes, {corner: gain dB over fb}) of one match fitted at several corners at once."""
     names = [n for n in NAMES if n.startswith(m + "_")]
     lo, hi = np.array([b for n, b in zip(NAMES, bounds()) if n in names]).T
     scale = hi - lo
@@ -555,7 +504,7 @@ def fit_network_corners(m, ends, fb, corners, x0=None, nstarts=16, maxfev=3000, 
 
 
 def start_point():
-    """Hand first guesses (X = Z0 sin(beta l) L sections), as in the placeholder file."""
+    """Hand first guesses, X = Z0 sin(beta l) L sections."""
     p = {}
     for m in MATCHES:
         st = STUB[m]
@@ -566,8 +515,7 @@ def start_point():
 
 
 def prefit(sets, corners, x0):
-    """Each match alone between the stages' conjugate terminations at tt and slow_hot at once
-    (125-145 GHz), the same fit that design/gmax.py uses to choose cores 1 and 2."""
+    """Sizes of each match fitted alone at tt and slow_hot at once, as design/gmax.py."""
     fb = np.arange(125, 146, 5) * 1e9
     ends = {n: network_ends(sets[n], fb) for n in NET_CORNERS}
     p = dict(zip(NAMES, x0))
@@ -583,10 +531,7 @@ def prefit(sets, corners, x0):
 
 
 def network_losses(sets, corners, x):
-    """Each network's loss at tt and slow_hot: its transducer gain between the facing
-    stages' conjugate terminations (50 ohm at the pins), least and mean over 125-145 GHz
-    (1 GHz steps), as a loss in dB; and the sum of the stages' MAG less S21, the chain's
-    whole shortfall. {corner: {match: (worst, mean)}, corner: ...}."""
+    """{corner: {match: (worst, mean) loss [dB]}} at tt and slow_hot, with MAG sum less S21."""
     p = dict(zip(NAMES, x))
     fb = F[BAND]
     out = {}
@@ -597,6 +542,7 @@ def network_losses(sets, corners, x):
         for m in MATCHES:
             g = network_gain(m, p, {n: ends[m]}, fb, corners)[n]
             row[m] = (-float(np.min(g)), -float(np.mean(g)))
+        # Sum the stages' MAG against S21
         mags = []
         for st in sets[n]:
             s = st[BAND]
@@ -612,7 +558,8 @@ def network_losses(sets, corners, x):
 
 
 def fit(sets, corners, x0, maxfev=8000):
-    """The whole chain from x0: bounded Powell on the cost above."""
+    """Sizes of the whole chain from x0: bounded Powell on cost()."""
+    # Thin the grid outside the band
     fsel = F[((F <= 100e9) & (F % 2e9 == 1e9)) | ((F >= 110e9) & (F <= 160e9)) |
              (F % 5e9 == 0)]
     sets_sel = {n: s[:, np.isin(F, fsel)] for n, s in sets.items()}
@@ -622,7 +569,7 @@ def fit(sets, corners, x0, maxfev=8000):
     zpow = power_load(sets_sel["tt"][2][band], corners["tt"]["vdd"]) if LOADLINE_W > 0 else None
     u = np.clip((x0 - lo) / scale, 0, 1)
     last = cost(lo + u * scale, fsel, sets_sel, corners, zpow)
-    # Powell restarted from its own result while it still gains (it stops early on this cost)
+    # Restart Powell while it still gains
     for _ in range(4):
         res = minimize(lambda v: cost(lo + v * scale, fsel, sets_sel, corners, zpow), u,
                        method="Powell", bounds=[(0, 1)] * len(x0),
@@ -743,6 +690,7 @@ def main(argv=None):
                     help="fit each match alone first (from fixed-seed starts)")
     ap.add_argument("--check", action="store_true", help="report the current values only")
     args = ap.parse_args(argv)
+    # Read or simulate the stages
     corners = load_corners()
     if args.sdir:
         paths = {n: args.sdir / f"stages_{n}.s" for n in corners}
@@ -756,16 +704,18 @@ def main(argv=None):
         if cname != n or len(f) != len(F) or np.max(abs(f - F)) > 1:
             raise SFileError(f"{path}: corner {cname} or its frequencies do not fit")
         sets[n] = s
+    # Report the current values
     current = read_values(args.values)
     print("match: the current values")
     report(sets, corners, current)
     if args.check:
         return 0
-    # take each corner's nominal S21 with the current values as its floor
+    # Take each corner's nominal S21 as its floor
     floors = s21_floors(sets, corners, current)
     print("match: floors (least S21, 125-145 GHz, cascade): " +
           ", ".join(f"{n} {v:.3f} dB" for n, v in floors.items()))
     globals()["LOADLINE_W"] = args.loadline
+    # Fit the networks alone, then the chain
     x = current
     if args.prefit:
         x = prefit(sets, corners, current)
@@ -774,12 +724,13 @@ def main(argv=None):
     x = fit(sets, corners, x0=x)
     print("match: fitted")
     report(sets, corners, x)
-    # refuse a fit under any corner's floor before anything is written
+    # Refuse a fit under a floor
     try:
         check_floor(s21_floors(sets, corners, x), floors)
     except FloorError as err:
         print(f"match: {err}; nothing written", file=sys.stderr)
         return 1
+    # Write the values
     cmd = "python3 design/match.py" + "".join(f" {a}" for a in (argv or sys.argv[1:]))
     out = (args.out or ROOT / "design") / "match_values.spice"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -61,7 +61,8 @@ High-Q stage inputs make the interstage matches lossy
 
 A load-line output match lowered OP1dB
   Cause: pulling the output match toward R_opt dropped OP1dB at slow_hot from -1.7 to -2.5 dBm
-  and cost 0.8 dB of S21, because the driver stages compress together with stage 3.
+  and cost 0.8 dB of S21, because the driver stages compress together with stage 3 (the load
+  pulled to \|Gamma_L - Gamma_pow\| = 0.19 by design/match.py's load-line term).
   Fix: the conjugate output match is kept; OP1dB at slow_hot stays unmet (signoff/pending).
 
 Short p1db levels read high
@@ -683,6 +684,10 @@ The match refit stalled at its start
   between the stages' conjugate terminations first) with the tt floor at 16 dB, its spread at
   4 dB and slow_hot's weight at 5 (the specification's tt row is 10 dB; S21 at tt stays
   18.4 dB): 11.16 dB in the cascade, 10.98 dB in the sparam bench, supply row 0.905 dB.
+  Before ``--prefit``, the tt floor at 18.5 dB, its spread at 1.5 dB and slow_hot's weight at
+  3 held tt at its floor and slow_hot at 11.1 dB in the cascade; with ``--prefit``, 16 dB, 4 dB
+  and 5 gave 11.16 dB at slow_hot (10.93 against 11.02 dB in the sparam bench, and 0.92
+  against 0.90 dB in the supply row at slow_hot; pa_out extracted, /tmp run while sizing).
   The fit depends on its start: the same command rerun from these values on the stages
   simulated after the cold injections were re-sized ended at 10.77 dB (cascade), and a term
   holding each feed stub's DC drop near 10 mV ended at 11.13-11.15 dB with the supply row at
