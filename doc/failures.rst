@@ -999,6 +999,10 @@ The kit's HBT file could not be read as UTF-8
   micro sign in Latin-1), and the first run stopped with a UnicodeDecodeError. Fix: the kit's
   files are read and the copy written as Latin-1.
 
+The review's CPU time
+  At slow_hot, one thread: about 1 s a deck (the area run: two decks an instance, seven
+  instances). Not a failure; kept here as a record.
+
 The samples run exited 1 on a missed review row
   Cause: the review row that drives the 100 samples holds the specification's 10 dB, which 63
   samples miss, so ``signoff sim`` exited 1 and the target logged the run as failed. Fix: the

@@ -1,35 +1,7 @@
 #!/usr/bin/env python3
-"""Mismatch review: S21's band edges against each npn13G2's area draw
+"""Mismatch review
 
-What: the study behind s21_min_db_mc (doc/design_review.rst, F2). The kit's mismatch section
-draws one area factor, agauss(1, 0.1, 1), for each npn13G2 instance whatever its Nx
-(sg13g2_hbt_mod_mismatch.lib: `area=qarea` on the device line). Two command benches and a
-summary:
-
-  edges   S21 at 125 and 145 GHz and the least of the two (s21_125_db, s21_145_db,
-          s21_edge_min_db), and the least over 125-145 GHz (s21_min_db), for the run's own
-          corner and mismatch sample (review/mismatch.toml runs it over fixed-seed samples).
-  area    with the corner's nominal models: each npn13G2 instance of $SIGNOFF_NETLIST in turn
-          with its area factor at 1 - SIGMA and 1 + SIGMA (a run-time copy of the kit's
-          npn13G2 with `area=qa`, in $SIGNOFF_DIR); for each, S21 at the edges at both ends,
-          and per sigma of draw the move of the 145 GHz edge and of the least edge
-          (half the difference between the ends).
-  summary python3 review/mismatch.py summary VALUES.CSV [--nominal DB]: the samples of the
-          review row s21_edge_min_review at slow_hot in signoff's spec/values.csv: count,
-          mean, sigma, least and its sample, against the nominal (the file's own nominal of
-          that row, or --nominal DB: the area run's nominal_s21_edge_min_db).
-
-How: each run is a plain ngspice deck written into $SIGNOFF_DIR and run there with
-`ngspice -b`, one thread: $SIGNOFF_HEADER (corner, models, seed) and $SIGNOFF_NETLIST (the
-cells; pa_out extracted when its layout key is set) after the title, then the fixture of
-benches/sparam.sp at its nominal rail feed (VCC and VDDIO through railfeed, IREF from
-irefsrc at {vddio}, EN high through 1 kohm, 50 ohm ports) and `.sp` from 125 to 145 GHz in
-1 GHz steps. Nothing is written outside $SIGNOFF_DIR, and no file of the project is edited.
-Exits 1 when a deck cannot be written, ngspice fails, its log shows an error, a table is
-missing or garbled, or the netlist has no npn13G2 instance.
-CPU at slow_hot, one thread: about 1 s a deck (area: 2 decks an instance, 7 instances).
-
-Usage (by signoff, as command benches): python3 review/mismatch.py edges | area
+Usage: python3 review/mismatch.py edges | area | summary VALUES.CSV [--nominal DB]
 """
 import math
 import os
@@ -40,7 +12,7 @@ import sys
 import numpy as np
 
 SIGMA = 0.1                      # the kit's area draw: agauss(1, 0.1, 1)
-# the review row of review/mismatch.toml and its corner, which `summary` reads
+# Name the review row and corner that `summary` reads
 REVIEW_ROW, REVIEW_CORNER = "s21_edge_min_review", "slow_hot"
 F_LO, F_HI, F_STEP = 125e9, 145e9, 1e9
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -82,9 +54,9 @@ wrdata {table} S_2_1
 
 # ---------------------------------------------------------------- the netlist
 def npn_instances(text):
-    """The npn13G2 instances of a netlist: [(subckt, instance, line index)], in order. The
-    model is an instance line's last token that is not a parameter (case-insensitive)."""
+    """[(subckt, instance, line index)] of a netlist's npn13G2 instances, in order."""
     out, sub = [], None
+    # Track the subcircuit; take an X line's last non-parameter token as its model
     for i, line in enumerate(text.splitlines()):
         tok = line.split()
         if not tok:
@@ -102,13 +74,12 @@ def npn_instances(text):
 
 
 def instance_key(sub, inst):
-    """A figure-name key for an instance: SUBCKT_INSTANCE in lower case, word characters."""
+    """SUBCKT_INSTANCE in lower-case word characters, a figure-name key."""
     return re.sub(r"\W", "_", f"{sub}_{inst}".lower()).strip("_")
 
 
 def with_area(text, line_index, qa):
-    """The netlist with one npn13G2 instance (its line index) made an npn13G2_qa of area
-    factor qa; every other line unchanged."""
+    """The netlist with one npn13G2 instance made an npn13G2_qa of area factor qa."""
     lines = text.splitlines()
     tok = lines[line_index].split()
     models = [k for k, t in enumerate(tok) if "=" not in t and t.lower() == "npn13g2"]
@@ -120,7 +91,8 @@ def with_area(text, line_index, qa):
 
 
 def hbt_library(header):
-    """The kit's HBT model file that the header's `.lib .../cornerHBT.lib SECTION` includes."""
+    """(file, section) of the kit's HBT models that the header's cornerHBT.lib includes."""
+    # Find the header's section
     m = re.search(r"^\.lib\s+(\S*cornerHBT\.lib)\s+(\S+)", header, re.M | re.I)
     if not m:
         raise ReviewError("the header has no cornerHBT.lib section")
@@ -129,6 +101,7 @@ def hbt_library(header):
         corner = open(path, encoding="latin-1").read()
     except OSError as err:
         raise ReviewError(f"{path}: {err}")
+    # Find the one file the section includes
     body = re.search(r"^\.lib\s+%s\s*$(.*?)^\.endl" % re.escape(section), corner,
                      re.M | re.S | re.I)
     if not body:
@@ -140,13 +113,12 @@ def hbt_library(header):
 
 
 def area_subckt(lib_text):
-    """The kit's npn13G2 subcircuit renamed npn13G2_qa, with a parameter qa (default 1) given
-    to its device as `area`, as the kit's mismatch section gives qarea. Only the nominal
-    file's subcircuit is accepted (one whose device line has no area of its own)."""
+    """The kit's nominal npn13G2 renamed npn13G2_qa, its device given area=qa (qa=1)."""
     m = re.search(r"^\.subckt\s+npn13G2\s.*?^\.ends\s+npn13G2\s*$", lib_text,
                   re.M | re.S | re.I)
     if not m:
         raise ReviewError("the HBT library has no npn13G2 subcircuit")
+    # Rename it, add qa and give it to the device
     lines = m.group(0).splitlines()
     out, params, device = [], 0, 0
     for line in lines:
@@ -185,7 +157,7 @@ def s21_table(path):
 
 
 def edges(freq, s21):
-    """S21 in dB at 125 and 145 GHz, the least of the two, and the least over the band."""
+    """S21 [dB] at 125 and 145 GHz, the least edge, and the least over the band."""
     freq = np.asarray(freq, float)
     db = 20 * np.log10(np.abs(np.asarray(s21)))
     i_lo, i_hi = int(np.argmin(np.abs(freq - F_LO))), int(np.argmin(np.abs(freq - F_HI)))
@@ -208,7 +180,9 @@ def check_log(text, name):
 
 
 def run(folder, name, header, netlist_text, root, extra=""):
-    """Write NAME.sp (with its own copy of the netlist) in folder, run it, return edges()."""
+    """edges() of NAME.sp, written with its own copy of the netlist and run in folder."""
+    # Write the netlist and the deck
+    print(f"mismatch: running {name}", file=sys.stderr)
     netlist = os.path.join(folder, name + "_cells.spice")
     with open(netlist, "w") as f:
         f.write(netlist_text)
@@ -218,6 +192,7 @@ def run(folder, name, header, netlist_text, root, extra=""):
     with open(deck, "w") as f:
         f.write(DECK.format(header=header, netlist=netlist, extra=extra, root=root, n=n,
                             f_lo=F_LO, f_hi=F_HI, table=table))
+    # Run it on a fresh table, then check its log
     tpath = os.path.join(folder, table)
     if os.path.exists(tpath):
         os.remove(tpath)
@@ -247,24 +222,26 @@ def bench_edges(root):
 
 
 def per_sigma(lo, hi):
-    """Move per sigma of draw of a figure read at 1 - SIGMA (lo) and 1 + SIGMA (hi)."""
+    """Move per sigma of draw from 1 - SIGMA (lo) to 1 + SIGMA (hi)."""
     return (hi - lo) / 2
 
 
 def bench_area(root):
     folder, header, netlist = environment()
+    # Refuse a mismatch section
     htext = open(header).read()
     lib, section = hbt_library(htext)
     if section.lower().endswith("mismatch"):
         raise ReviewError(f"the header's HBT section is {section}: run the area review at "
                           "nominal models (--samples 0)")
-    # read and write the kit's file as Latin-1: its comments hold a byte that is not UTF-8
+    # Copy the kit's npn13G2 with an area factor (Latin-1: a comment's byte is not UTF-8)
     sub = area_subckt(open(lib, encoding="latin-1").read())
     qa_lib = os.path.join(folder, "npn13g2_qa.spice")
     with open(qa_lib, "w", encoding="latin-1") as f:
         f.write("* the kit's npn13G2 (%s) with its area factor qa, for this review only\n"
                 % lib + sub)
     extra = f".include {qa_lib}\n"
+    # Run the nominal, then each instance at both ends
     text = open(netlist).read()
     inst = npn_instances(text)
     if not inst:
@@ -288,8 +265,7 @@ def bench_area(root):
 
 # ---------------------------------------------------------------- the samples
 def sample_stats(values, nominal):
-    """Count, mean, sigma (n - 1), least and its index, and the mean and least less the
-    nominal, of the samples' figures (a sequence of (sample, value))."""
+    """Count, mean, sigma (n - 1), least and its sample, and both less the nominal."""
     if len(values) < 2:
         raise ReviewError("fewer than two samples")
     s = np.array([v for _, v in values], float)
@@ -304,10 +280,7 @@ def sample_stats(values, nominal):
 
 
 def read_values(path, row, corner):
-    """(sample, value) of one row at one corner from signoff's spec/values.csv (columns row,
-    where, value, unit, netlist; where is "CORNER sample N" for a sample, "CORNER" for the
-    nominal), and the nominal (None when the run has none). A row whose value is not a number,
-    or a file without those columns, fails."""
+    """([(sample, value)], nominal or None) of one row at one corner of spec/values.csv."""
     import csv
     try:
         with open(path, newline="") as f:
@@ -319,6 +292,7 @@ def read_values(path, row, corner):
     need = {"row", "where", "value"}
     if not need <= set(rows[0]):
         raise ReviewError(f"{path}: columns {sorted(rows[0])}, not {sorted(need)}")
+    # Take "CORNER sample N" as a sample, "CORNER" as the nominal
     out, nominal = [], None
     pat = re.compile(r"^%s(?: sample (\d+))?$" % re.escape(corner))
     for r in rows:
@@ -348,10 +322,12 @@ def summary(argv):
             nominal = float(argv[argv.index("--nominal") + 1])
         except (IndexError, ValueError):
             raise ReviewError("--nominal needs a number in dB")
+    # Read the samples and the nominal
     values, nom0 = read_values(argv[0], REVIEW_ROW, REVIEW_CORNER)
     nominal = nom0 if nominal is None else nominal
     if nominal is None:
         raise ReviewError("no nominal in the run: give --nominal DB")
+    # Print the statistics
     st = sample_stats(values, nominal)
     print(f"samples = {st['count']}")
     print(f"nominal_db = {nominal:.4f}")
