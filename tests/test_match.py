@@ -1,8 +1,4 @@
-"""Tests of design/match.py (the sizing of Algem's four matches).
-
-Known answers are worked out by hand in the comments; the last test simulates two match
-netlists in ngspice and holds the script's model of them to the simulator.
-"""
+"""Match sizing tests"""
 
 import os
 import shutil

@@ -1,13 +1,4 @@
-"""Tests of benches/model.py (the command bench "model"): its tables, its measurements and its
-transistor decks.
-
-The measurements are fed signals of known answer: a hand-written wrdata table of known complex
-S-parameters, a 135 GHz tone of known power and phase on an uneven time grid, an exponential
-wake current. The five transistor decks run, as the bench writes them, on a stand-in macro
-(tests/cases/model_bench/standin_algem.spice: a tanh limiter behind a delay line, stage
-currents that follow EN and scale with the IREF pin's current), whose blocks are known in
-closed form or by a short numeric integral.
-"""
+"""Model bench tests"""
 import cmath
 import importlib.util
 import json

@@ -1,7 +1,4 @@
-"""Known-answer tests of model/fit.py (pure Python): the band-pass, compression and wake fits
-recover stated laws and tell changed ones apart; a malformed blocks file fails.
-tests/cases/blocks_example.json is written here, by tests/blocks_case.py, from the model's own
-equations with stated parameters (not transistor data)."""
+"""Model fit tests"""
 import json
 import math
 import os

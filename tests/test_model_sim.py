@@ -1,7 +1,4 @@
-"""Known-answer tests of model/sim.py on the compiled model (build/model/algem.osdi, built by
-`make model` when missing; the tests fail, never skip, when it cannot be built): the stated
-parameters of tests/blocks_case.py give the S21, tone gain and wake gain of the model's own
-equations."""
+"""Model run tests"""
 import math
 import os
 import subprocess

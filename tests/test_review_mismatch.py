@@ -1,7 +1,4 @@
-"""Tests of review/mismatch.py (the mismatch review of S21): the instances it finds and edits,
-the kit subcircuit it copies with an area factor, the band edges of a known S21 and the
-samples' statistics in both orders; missing or garbled inputs fail. The inputs are in
-tests/cases/mismatch/, written here (not kit or simulator output)."""
+"""Mismatch review tests"""
 import importlib.util
 import math
 import os
