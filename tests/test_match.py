@@ -23,19 +23,19 @@ def s2(s11, s12, s21, s22):
 # ---- Rollett K and |Delta| --------------------------------------------------------------------
 
 def test_rollett_known_answer_and_sign():
-    # S = [[0.5, 0.1], [3, 0.4]]: Delta = 0.2 - 0.3 = -0.1,
+    # Work S = [[0.5, 0.1], [3, 0.4]] by hand: Delta = 0.2 - 0.3 = -0.1,
     # K = (1 - 0.25 - 0.16 + 0.01) / (2 * 0.3) = 1.0 exactly
     k, d = match.rollett(s2(0.5, 0.1, 3.0, 0.4))
     assert k[0] == pytest.approx(1.0, abs=1e-12)
     assert d[0] == pytest.approx(0.1, abs=1e-12)
-    # the sign of S12 flipped: Delta = 0.5, K = (0.59 + 0.25) / 0.6 = 1.4
+    # Flip S12's sign: Delta = 0.5, K = (0.59 + 0.25) / 0.6 = 1.4
     k, d = match.rollett(s2(0.5, -0.1, 3.0, 0.4))
     assert k[0] == pytest.approx(1.4, abs=1e-12)
     assert d[0] == pytest.approx(0.5, abs=1e-12)
 
 
 def test_rollett_matched_attenuator():
-    # a matched 6 dB pad: K = (1 + 0.0625) / (2 * 0.25) = 2.125, |Delta| = 0.25
+    # Take a matched 6 dB pad: K = (1 + 0.0625) / (2 * 0.25) = 2.125, |Delta| = 0.25
     k, d = match.rollett(s2(0, 0.5, 0.5, 0))
     assert k[0] == pytest.approx(2.125)
     assert d[0] == pytest.approx(0.25)
@@ -47,7 +47,7 @@ def test_abcd_round_trip_and_ideal_line():
     rng = np.random.default_rng(3)
     s = rng.normal(size=(5, 2, 2)) * 0.4 + 1j * rng.normal(size=(5, 2, 2)) * 0.4
     assert np.allclose(match.abcd_to_s(match.s_to_abcd(s)), s)
-    # a lossless 50 ohm line of 90 deg: S11 = 0, S21 = -j
+    # Take a lossless 50 ohm line of 90 deg: S11 = 0, S21 = -j
     t = np.array([[[0, 50j], [1j / 50, 0]]])
     s = match.abcd_to_s(t)
     assert abs(s[0, 0, 0]) < 1e-12 and s[0, 1, 0] == pytest.approx(-1j)
@@ -57,20 +57,20 @@ def test_transducer_gain():
     through = np.eye(2, dtype=complex)[None]
     z50, z12 = np.array([50 + 0j]), np.array([12.5 + 0j])
     assert match.transducer_gain(through, z50, z50)[0] == pytest.approx(1.0)
-    # 50 into 12.5 ohm directly: 4 * 50 * 12.5 / 62.5^2 = 0.64
+    # Join 50 to 12.5 ohm directly: 4 * 50 * 12.5 / 62.5^2 = 0.64
     assert match.transducer_gain(through, z50, z12)[0] == pytest.approx(0.64)
-    # a quarter-wave transformer of sqrt(50 * 12.5) = 25 ohm matches them: 1
+    # Match them by a 25 ohm quarter-wave transformer: 1
     qw = np.array([[[0, 25j], [1j / 25, 0]]])
     assert match.transducer_gain(qw, z50, z12)[0] == pytest.approx(1.0)
 
 
 def test_conjugate_terminations_unilateral():
-    # nearly unilateral: the conjugate terminations are conj(S11) and conj(S22):
+    # Take a nearly unilateral two-port: conj(S11) and conj(S22),
     # Gs = 0.5 -> Zs = 50 * 1.5 / 0.5 = 150 ohm; Gl = -0.3 -> Zl = 50 * 0.7 / 1.3 = 26.92 ohm
     zs, zl = match.conjugate_terminations(s2(0.5, 1e-9, 2.0, -0.3))
     assert zs[0] == pytest.approx(150, rel=1e-6)
     assert zl[0] == pytest.approx(50 * 0.7 / 1.3, rel=1e-6)
-    # with K < 1 there is none
+    # Expect none with K < 1
     zs, zl = match.conjugate_terminations(s2(0.9, 0.5, 3.0, 0.9))
     assert np.isnan(zs[0]) and np.isnan(zl[0])
 
@@ -181,7 +181,7 @@ def test_floor_accepts_a_fit_above_in_either_order(order):
     fitted = {"tt": 18.60, "fast_cold": 26.95, "slow_hot": 10.30}
     match.check_floor(order(fitted), order(FLOORS))
     match.check_floor(order(fitted), _reversed(order(FLOORS)))
-    # equal to the floor, and under it by less than the tolerance: accepted
+    # Accept the floor itself and less than the tolerance under it
     match.check_floor(dict(FLOORS), FLOORS)
     match.check_floor({k: v - 0.5 * match.FLOOR_TOL_DB for k, v in FLOORS.items()}, FLOORS)
 
@@ -189,7 +189,7 @@ def test_floor_accepts_a_fit_above_in_either_order(order):
 @pytest.mark.parametrize("order", [lambda d: d, _reversed])
 @pytest.mark.parametrize("low", ["tt", "slow_hot"])
 def test_floor_refuses_a_fit_under_at_any_corner_in_either_order(order, low):
-    # one corner 0.05 dB under its floor, the others 0.5 dB over: refused, naming that corner
+    # Refuse one corner 0.05 dB under its floor, naming it
     fitted = {k: v + 0.5 for k, v in FLOORS.items()}
     fitted[low] = FLOORS[low] - 0.05
     for fl in (order(FLOORS), _reversed(order(FLOORS))):
@@ -221,12 +221,12 @@ def test_main_writes_a_fit_above_the_floor_and_refuses_one_under(tmp_path, monke
     x0 = match.read_values(values)
     sets = {n: match.read_sfile(sdir / f"stages_{n}.s")[2] for n in match.load_corners()}
     floors = match.s21_floors(sets, match.load_corners(), x0)
-    # a fit that returns the start: its S21 is its floor, it is written
+    # Write a fit that returns the start (its S21 is its floor)
     monkeypatch.setattr(match, "fit", lambda sets, corners, x0: x0.copy())
     out1 = tmp_path / "above"
     assert match.main(["--sdir", str(sdir), "--values", str(values), "--out", str(out1)]) == 0
     assert np.allclose(match.read_values(out1 / "match_values.spice"), x0, rtol=1e-3, atol=1e-8)
-    # a fit with every DC block at its smallest side: lower S21 at some corner, refused
+    # Refuse a fit with every DC block at its smallest side
     lo, hi = np.array(match.bounds()).T
     x1 = x0.copy()
     for i, n in enumerate(match.NAMES):

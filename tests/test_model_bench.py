@@ -188,7 +188,7 @@ def standin_blocks(tmp_path_factory):
     header.write_text("\n".join(
         ["* tt (test header)", ".lib " + os.path.join(KIT, "models", "cornerMOShv.lib") + " mos_tt",
          ".temp 27", ".param vdd=%g" % VDD, ".param vddio=%g" % VDDIO,
-         # irefsrc's default, as the sign-off header gives it (design/gmax_values.spice)
+         # Give irefsrc's default, as the sign-off header does
          ".param iref_nom=%g" % mb.IREF] +
         [".param %s=%r" % kv for kv in STANDIN.items()]) + "\n")
     netlist = folder / "cells.spice"
@@ -241,15 +241,14 @@ def test_standin_current_sweep(standin_blocks):
     with it (the stand-in's gain does)."""
     b, _ = standin_blocks
     cs = b["current_sweep"]
-    # fractions of the nominal IREF (design/bias.py), the nominal first
+    # Step fractions of the nominal IREF, the nominal first
     assert cs["iref_a"] == pytest.approx([f * mb.IREF for f in (1.0, 0.9, 0.8, 0.7, 0.5)])
     assert cs["iref_a"][0] == pytest.approx(1.5e-3)
     ic = np.array(cs["ic_a"])
     assert ic.shape == (5, 3)
     assert ic[:, 1] / ic[:, 0] == pytest.approx(np.full(5, 1.5), rel=1e-3)
     assert ic[:, 2] / ic[:, 0] == pytest.approx(np.full(5, 2.5), rel=1e-3)
-    # irefsrc's mirror into 1 kohm (its output 1.8-2.55 V under its supply gives up to 1 %
-    # more than the bench current), in the order of the sweep
+    # Allow irefsrc's mirror up to 1 % over the bench current (its output 1.8-2.55 V)
     assert ic[:, 0] / 4 == pytest.approx(np.array(cs["iref_a"]), rel=0.015)
     s = np.array([complex(*z) for z in cs["s21_135"]])
     want = standin_s21(STANDIN["sb_g"] * ic[:, 0] / 4 / 1e-3, F)
@@ -291,12 +290,12 @@ def test_standin_wake_and_bias(standin_blocks):
     assert len(t) == 15101 and t[0] == pytest.approx(-10e-9) and t[-1] == pytest.approx(1500e-9)
     on = b["bias"]["on"]
     iref = on["i_iref_a"]
-    # the nominal IREF from irefsrc into the stand-in's 1 kohm, within 1 %
+    # Hold the nominal IREF into the stand-in's 1 kohm within 1 %
     assert iref == pytest.approx(mb.IREF, rel=0.01) and on["v_iref_v"] == pytest.approx(iref * 1e3, rel=1e-3)
     for k in (1, 2, 3):
         d, tau, n = STANDIN["sb_d%d" % k], STANDIN["sb_t%d" % k], STANDIN["sb_n%d" % k]
         want = n * iref * (1 - np.exp(-np.clip(t - d, 0, None) / tau))
-        # EN's 1 kohm and 100 ps edge: within 3 % of the final value
+        # Allow EN's 1 kohm and 100 ps edge 3 % of the final value
         assert np.max(np.abs(np.array(w["ic_a"][k - 1]) - want)) < 0.03 * n * iref
     ivcc = np.array(w["i_vcc_a"])
     ic_sum = iref * (STANDIN["sb_n1"] + STANDIN["sb_n2"] + STANDIN["sb_n3"])

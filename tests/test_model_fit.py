@@ -17,8 +17,8 @@ import blocks_case  # noqa: E402
 EXAMPLE = os.path.join(ROOT, "tests", "cases", "blocks_example.json")
 FINE = np.arange(100e9, 170.001e9, 0.1e9)
 
-# a band-pass of stated sections: three staggered band-passes and two all-passes; g0 is set
-# so that its peak is 20 dB (near 135 GHz, 3 dB bandwidth about 30 GHz: checked below)
+# State the sections: three staggered band-passes, two all-passes, a 20 dB peak near 135 GHz
+# (3 dB bandwidth about 30 GHz: checked below)
 SECTIONS = {"f1": 124e9, "q1": 4.0, "f2": 135e9, "q2": 2.5, "f3": 146e9, "q3": 4.0,
             "fa1": 135e9, "qa1": 1.0, "fa2": 150e9, "qa2": 2.0}
 
@@ -66,7 +66,7 @@ def test_bandpass_sign_flip_is_told_apart():
     a, _ = fit.fit_s21(FINE, fit.h_sections(p, FINE))
     b, _ = fit.fit_s21(FINE, -fit.h_sections(p, FINE))
     ha, hb = fit.h_sections(a, [135e9])[0], fit.h_sections(b, [135e9])[0]
-    # the same magnitude, opposite phasor: they differ by twice the gain
+    # Expect the same magnitude and the opposite phasor
     assert abs(abs(ha) / abs(hb) - 1) < 0.02
     assert abs(ha + hb) < 0.02 * abs(ha)
     assert abs(ha - hb) > 1.9 * abs(ha)
@@ -117,7 +117,7 @@ def test_compression_moved_3db_told_apart():
 
 
 def test_dc_power_with_drive():
-    # DC power rising as VCC times 0.05 A/V2 times the output's mean square (tanh law)
+    # Raise the DC power as VCC times 0.05 A/V2 times the mean square
     cp = comp_block(0.5)
     a = np.sqrt(2 * 50 * 1e-3 * 10 ** ((PIN + 20.0) / 10))
     ms = np.mean((0.5 * np.tanh(np.outer(a, np.sin(_TH)) / 0.5)) ** 2, axis=1)
@@ -132,7 +132,7 @@ def test_dc_power_with_drive():
 # ------------------------------------------------------------------ wake
 
 T = np.arange(-10e-9, 400.05e-9, 0.1e-9)
-# the model bench's run: 1.5 us after EN, on a 0.1 ns grid
+# Take the model bench's grid: 1.5 us after EN in 0.1 ns steps
 T_LONG = np.arange(-100, 15001) * 0.1e-9
 I_ON = 5e-3
 
@@ -175,7 +175,7 @@ def test_wake_stages_told_apart_in_both_orders():
 
 
 def test_wake_two_lags_recovered():
-    # a quick 2 ns lag and a 150 ns one of weight 0.4 after a 6 ns delay; the other stages one lag
+    # Give stage 1 a 2 ns and a 150 ns lag (weight 0.4) after 6 ns; the others one lag
     slow = delayed_two_lags(6e-9, 2e-9, 150e-9, 0.4)
     quick = delayed_step(6e-9, 2e-9, t=T_LONG)
     q, rms, nslow = fit.fit_wake(wake_block([slow, quick, quick], T_LONG), SETTLED)
@@ -185,7 +185,7 @@ def test_wake_two_lags_recovered():
     assert abs(q["taus1"] / 150e-9 - 1) < 0.03, q
     assert abs(q["ws1"] / 0.4 - 1) < 0.03, q
     assert q["ws2"] == 0 and q["ws3"] == 0
-    # the stage's state 100 ns after EN, the wake row's time, is the law's within 1%
+    # Hold the state 100 ns after EN to the law's within 1%
     s = fit.wake_state(np.array([fit.T_EN + 100e-9]), q["td1"], q["tau1"], taus=q["taus1"],
                        ws=q["ws1"])[0]
     assert abs(s - slow[np.argmin(np.abs(T_LONG - 100e-9))] / I_ON) < 0.01
@@ -213,15 +213,14 @@ def test_wake_unidentified_slow_part_fits_one_lag(tau, taus, ws):
 
 
 def test_wake_slow_part_longer_than_a_third_of_the_run_is_not_fitted():
-    # 400 ns run, a 300 ns slow part of weight 0.4: no slow lag; one lag leaves too much
+    # Refuse an unidentified slow lag: 300 ns in a 400 ns run
     y = delayed_two_lags(6e-9, 2e-9, 300e-9, 0.4, t=T)
     with pytest.raises(RuntimeError):
         fit.fit_wake(wake_block([y, y, y]), SETTLED)
 
 
 def test_wake_normalised_by_the_settled_current():
-    # a wake that ends at 90% of the settled current given cannot be any law of the model
-    # (its state ends at 1): it fails; given its own end as the settled current, it fits
+    # Fail a wake that ends at 90% of the settled current; fit it against its own end
     y = delayed_step(6e-9, 3e-9, i_on=0.9 * I_ON)
     with pytest.raises(RuntimeError):
         fit.fit_wake(wake_block([y, y, y]), SETTLED)
@@ -267,7 +266,7 @@ def test_model_wake_state_two_lags_is_the_law():
     ref = delayed_two_lags(6e-9 + fit.T_EN, 2e-9, 150e-9, 0.4, 1.0)
     late = T_LONG > 20e-9
     assert np.max(np.abs(s[late] - ref[late])) < 2e-3
-    # the slow part: 0.4 exp(-94 ns / 150 ns) = 0.214 missing 100 ns after EN
+    # Expect the slow part missing 100 ns after EN: 0.4 exp(-94 ns / 150 ns) = 0.214
     i = np.argmin(np.abs(T_LONG - 100e-9))
     assert abs(s[i] - (1 - 0.4 * math.exp(-(100e-9 - 6e-9 - fit.T_EN) / 150e-9))) < 2e-3
 

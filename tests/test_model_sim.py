@@ -64,15 +64,14 @@ def test_tone_gain_and_compression(tmp_path, osdi):
     g = 20 * math.log10(abs(fit.h_sections(p, [135e9])[0]))
     r = sim.run_tone(c, str(tmp_path / "run"), 135e9, [-40.0, -10.0, 0.0], osdi=osdi)
     assert abs(r["pout_dbm"][0] - r["pin_dbm"][0] - g) < 0.2
-    # the compressed levels follow the law's fundamental
+    # Follow the law's fundamental in compression
     po = fit.pout_dbm(r["pin_dbm"], g, p["vsat"], p["pknee"])
     assert np.max(np.abs(r["pout_dbm"] - po)) < 0.2
     assert fit.pout_dbm([0.0], g, p["vsat"], p["pknee"])[0] < g - 1   # it is compressed there
-    # the phase against the EMF is S21's, and the DC power rises with drive as kdc says
+    # Check the phase against S21's and the DC power against kdc
     ph = math.degrees(np.angle(fit.h_sections(p, [135e9])[0]))
     assert abs((r["phase_deg"][0] - ph + 180) % 360 - 180) < 3
-    # VDDIO's 1 mA (the model's default ivddio_on) and the reference current (sim's nominal
-    # IREF) from 3.3 V
+    # Add VDDIO's 1 mA (ivddio_on's default) and the nominal IREF, both from 3.3 V
     pdc0 = 1.2 * (p["ic1"] + p["ic2"] + p["ic3"]) + 3.3 * 1e-3 + 3.3 * sim.IREF
     assert abs(r["pdc_w"][0] - pdc0) < 0.02 * pdc0
     ms = fit.mean_square(np.sqrt(2 * 50 * 1e-3 * 10 ** ((r["pin_dbm"] + g) / 10)),
@@ -82,13 +81,13 @@ def test_tone_gain_and_compression(tmp_path, osdi):
 
 
 def test_wake_slow_tau_gives_the_hand_computed_gain(tmp_path, osdi):
-    # one slow stage (tau 60 ns), two quick ones; td 1 ns each
+    # Slow stage 1 (tau 60 ns); td 1 ns each
     c, p = card(tmp_path, td1=1e-9, tau1=60e-9, td2=1e-9, tau2=1e-9, td3=1e-9, tau3=1e-9)
     r = sim.run_wake(c, str(tmp_path / "run"), osdi=osdi)
     g = 20 * math.log10(abs(fit.h_sections(p, [135e9])[0]))
-    # by hand: the window ends 100 ns after EN's edge and is 20 periods long; its centre is
-    # 100 ns - 74 ps; EN crosses its threshold 50 ps after the edge; stage 1's state there is
-    # 1 - exp(-(t - 50 ps - td)/tau), the others 1; |S21| scales as a(s1) a(1) a(1)
+    # Work the gain by hand: the window's centre is 100 ns - 74 ps after EN's edge, its
+    # threshold 50 ps after it; stage 1's state 1 - exp(-(t - 50 ps - td)/tau), the others 1;
+    # |S21| scales as a(s1) a(1) a(1)
     t = 100e-9 - 10 / 135e9 - 50e-12 - 1e-9
     s1 = 1 - math.exp(-t / 60e-9)
     bg = p["bg"]
@@ -96,31 +95,31 @@ def test_wake_slow_tau_gives_the_hand_computed_gain(tmp_path, osdi):
     assert abs(r["gsettled_db"] - g) < 0.05
     assert abs(r["g100_db"] - g100) < 0.05
     assert r["g100_db"] < r["gsettled_db"] - 0.5
-    # before the stages wake there is no gain; afterwards it rises to the end
+    # Expect no gain before the wake, then a rise to the end
     assert r["gain_db"][0] < -100
     assert len(r["t_s"]) == len(r["gain_db"]) and abs(r["t_s"][-1] - 100e-9) < 1e-12
     assert "cpu_s = " in (tmp_path / "run" / "settled.log").read_text()
 
 
 def test_wake_slow_lag_gives_the_hand_computed_gain(tmp_path, osdi):
-    # stage 3 with a quick 1 ns lag and a 200 ns one of weight 0.5; the others quick; td 1 ns
+    # Give stage 3 a 1 ns and a 200 ns lag (weight 0.5); td 1 ns each
     c, p = card(tmp_path, td1=1e-9, tau1=1e-9, td2=1e-9, tau2=1e-9, td3=1e-9, tau3=1e-9,
                 taus3=200e-9, ws3=0.5)
     r = sim.run_wake(c, str(tmp_path / "run"), osdi=osdi)
     g = 20 * math.log10(abs(fit.h_sections(p, [135e9])[0]))
-    # by hand, as above: stage 3's state at the window's centre is
-    # 1 - 0.5 exp(-t / 1 ns) - 0.5 exp(-t / 200 ns), t = 100 ns - 74 ps - 50 ps - 1 ns
+    # Work stage 3's state by hand: 1 - 0.5 exp(-t / 1 ns) - 0.5 exp(-t / 200 ns),
+    # t = 100 ns - 74 ps - 50 ps - 1 ns
     t = 100e-9 - 10 / 135e9 - 50e-12 - 1e-9
     s3 = 1 - 0.5 * math.exp(-t / 1e-9) - 0.5 * math.exp(-t / 200e-9)
     bg = p["bg"]
     g100 = g + 20 * math.log10(s3 * (1 + bg) / (s3 + bg))
     assert abs(r["gsettled_db"] - g) < 0.05
     assert abs(r["g100_db"] - g100) < 0.05
-    # and the model's own equations in model/fit.py give the same state
+    # Check it against model/fit.py's equations
     s_eq = fit.wake_state(np.array([fit.T_EN + 1e-9 + t]), 1e-9, 1e-9,
                           taus=200e-9, ws=0.5)[0]
     assert abs(s_eq - s3) < 2e-3
-    # a weight of 0 is one lag: the gain at 100 ns is then the settled gain
+    # Treat a weight of 0 as one lag
     c0, _ = card(tmp_path, td1=1e-9, tau1=1e-9, td2=1e-9, tau2=1e-9, td3=1e-9, tau3=1e-9,
                  taus3=200e-9, ws3=0.0)
     r0 = sim.run_wake(c0, str(tmp_path / "run0"), osdi=osdi)
@@ -135,7 +134,7 @@ def test_missing_card_fails(tmp_path, osdi):
 
 
 def test_spiceinit_loads_the_model(tmp_path, osdi):
-    # osdi=None: the run folder's .spiceinit loads the model, as signoff writes it
+    # Load the model from the run's .spiceinit (osdi=None), as signoff does
     c, p = card(tmp_path)
     run = tmp_path / "run"
     run.mkdir()

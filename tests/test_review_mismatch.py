@@ -34,9 +34,9 @@ def test_with_area_edits_that_instance_alone():
         changed = [k for k in range(len(a)) if a[k] != b[k]]
         assert changed == [i]
         assert b[i].split()[-1] == "qa=1.1" and "npn13G2_qa" in b[i].split()
-        # the instance's own nodes and parameters stay
+        # Keep the instance's own nodes and parameters
         assert a[i].split()[:5] == b[i].split()[:5]
-    # a line that is not an npn13G2 instance is refused
+    # Refuse a line that is not an npn13G2 instance
     rb = [k for k, l in enumerate(text.splitlines()) if l.startswith("xrb1a")][0]
     with pytest.raises(mm.ReviewError):
         mm.with_area(text, rb, 1.1)
@@ -118,7 +118,7 @@ def test_s21_table_missing_or_garbled_fails(tmp_path):
 
 
 def test_per_sigma_sign():
-    # a larger area lowering the edge reads negative
+    # Read a larger area lowering the edge as negative
     assert mm.per_sigma(10.5, 9.5) == pytest.approx(-0.5)
     assert mm.per_sigma(9.5, 10.5) == pytest.approx(0.5)
 
