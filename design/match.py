@@ -316,10 +316,8 @@ def blocks(f, stages, p, cap="typ", temp=27.0):
 
 
 def plane_loops(f, stages, p, cap="typ", temp=27.0):
-    """Loop gain L = Ga Gb at each of the six planes between blocks: Ga into the RFIN side
-    (ended by the 50 ohm source), Gb into the RFOUT side (ended by the 50 ohm load). Reported,
-    not fitted: the cascade leaves out the stages' coupling through vccd, which sets the
-    loops below the band (benches/interstage.py and transient kicks judge them)."""
+    """Loop gain L = Ga Gb at the six planes between blocks, Ga toward RFIN, Gb toward RFOUT."""
+    # Report, not fit: the loops below the band come from vccd (benches/interstage.py)
     b = blocks(f, stages, p, cap, temp)
     eye = np.broadcast_to(np.eye(2, dtype=complex), (len(f), 2, 2))
     left = [eye]
@@ -595,9 +593,7 @@ def s21_floors(sets, corners, x):
 
 
 def check_floor(fitted, floors, tol=FLOOR_TOL_DB):
-    """Refuse a fit whose least S21 at any corner of floors falls under that corner's floor
-    by more than tol (FloorError naming every such corner, and one that the fit lacks);
-    corners are matched by name, in any order."""
+    """Raise FloorError naming each corner under its floor by more than tol, or missing."""
     under = []
     for name, floor in floors.items():
         if name not in fitted:

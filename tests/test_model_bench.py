@@ -83,9 +83,8 @@ def uneven_grid(t_end, seed=3):
 
 @pytest.mark.parametrize("pout_dbm, phase_deg", [(0.0, 40.0), (0.0, -40.0), (-20.0, 170.0)])
 def test_fundamental_known_power_and_phase(pout_dbm, phase_deg):
-    """v = B sin(wt + phi) + 0.3 B sin(3wt) + 0.2 V DC, B for pout_dbm into 50 ohm: Pout within
-    0.05 dB (B^2 / (2 x 50 ohm): a factor of 2 is 3 dB) and the phase against an EMF sin(wt)
-    within 1 deg, either sign."""
+    """Pout within 0.05 dB and phase within 1 deg of B sin(wt + phi) with a harmonic and DC."""
+    # Make v = B sin(wt + phi) + 0.3 B sin(3wt) + 0.2 V, B^2 / (2 x 50 ohm) = Pout
     t = uneven_grid(0.2e-9)
     b = math.sqrt(2 * 50 * 1e-3 * 10 ** (pout_dbm / 10))
     phi = math.radians(phase_deg)
@@ -147,9 +146,7 @@ def test_peak_db_in_band_either_order(order):
 
 # ---------------------------------------------------------------- wake and bias
 def test_window_mean_and_resample():
-    """An exponential on an uneven grid: resampled within 0.5 % of its end value (a 0.1 ns
-    shift of the grid would be 1 %); the mean of a
-    ramp over a window is its middle value; a window outside the run fails."""
+    """Resampling within 0.5 % (a 0.1 ns shift is 1 %), a ramp's mean, a window outside fails."""
     t = np.sort(np.concatenate(([0.0, 1700e-9], np.random.default_rng(1).uniform(0, 1700e-9, 20000))))
     y = 1e-3 * (1 - np.exp(-np.clip(t - 200e-9, 0, None) / 10e-9))
     g = mb.wake_grid() + mb.T_EN
@@ -262,9 +259,8 @@ def tanh_fundamental(a_in, g, vsat, n=4096):
 
 
 def test_standin_compression(standin_blocks):
-    """Each level's Pout is the tanh limiter's fundamental (halved by the 50 ohm source
-    resistance of the line into 50 ohm) within 0.05 dB; the phase is -w td (-100 deg) within
-    1 deg at every level; Pdc is VCC's stages plus VDDIO's 33 kohm plus IREF x its supply."""
+    """Pout the tanh limiter's within 0.05 dB, phase -w td within 1 deg, Pdc the stand-in's."""
+    # Halve the fundamental by the 50 ohm source; add VDDIO's 33 kohm and IREF x its supply
     b, _ = standin_blocks
     c = b["compression"]
     on = b["bias"]["on"]
