@@ -61,7 +61,8 @@ High-Q stage inputs make the interstage matches lossy
 
 A load-line output match lowered OP1dB
   Cause: pulling the output match toward R_opt dropped OP1dB at slow_hot from -1.7 to -2.5 dBm
-  and cost 0.8 dB of S21, because the driver stages compress together with stage 3.
+  and cost 0.8 dB of S21, because the driver stages compress together with stage 3 (the load
+  pulled to \|Gamma_L - Gamma_pow\| = 0.19 by design/match.py's load-line term).
   Fix: the conjugate output match is kept; OP1dB at slow_hot stays unmet (signoff/pending).
 
 Short p1db levels read high
@@ -520,6 +521,14 @@ Band-pass sections could not hold S21
   10.97 against 10.91 (slow_hot), 27.10 against 27.06 (fast_cold); within 0.49 dB anywhere
   in 115-155 GHz at every corner.
 
+The S21 fit's first bounds held it at a bound
+  Cause: with the all-pass sections' Q at most 10 and the band-pass sections from 80 GHz and
+  a Q of 0.5, every start on the macro's S21 at 1.5 mA per unit ended at a bound or at rms
+  0.32. Fix: the all-pass Q up to 30, as the band-pass sections', and a band-pass section from
+  10 GHz with a Q from 0.01 (a broad tilt under the band): at tt (14.7 dB at 115 GHz, 20.3 dB
+  at 140 GHz, 14.3 dB at 155 GHz) an all-pass Q of 21 near 162 GHz (rms 0.011), at fast_hot
+  one band-pass section at 20 GHz, Q 0.21 (rms 0.013).
+
 The Rapp law missed a tanh curve's P1dB by 0.53 dB
   Cause: ``v / (1 + |v/vsat|^2p)^(1/2p)`` has a softer knee than tanh for p near 1 and a harder
   one above; fitted to a tanh curve (gain 20 dB, vsat 0.5 V) it gave OP1dB 0.57 dBm against
@@ -579,6 +588,23 @@ Short tone levels read OP1dB high
   0.5 ns; 0.45 ns levels read OP1dB 1.93 dBm at tt. Fix: 0.6 ns levels (1.42 dBm, against the
   p1db bench's 1.36 dBm). The model's compression is read by no row; doc/sweeps.rst gives the
   model's OP1dB with this offset.
+
+The model bench's trial records
+  The tone's first level alone at tt (ad hoc, /tmp), against S21's -93.5 deg at 135 GHz: capped
+  at 0.05 ps (trtol=1) it read -93.8 deg, at 0.1 ps -94.5, at 0.15 ps (kept) -95.8, at 0.25 ps
+  (reltol=1e-3) -99.9; with reltol=1e-3 and a 0.1 ps cap the DC power at -28 dBm read 30.8 mW
+  against 29.7 mW. The bench then printed the first level against S21 at +0.013 dB and
+  -2.30 deg at tt, +0.005 dB and -2.37 deg at slow_hot. The matches' start-up: at tt the
+  20-period gain ending at 296 ps and at 444 ps agreed within 0.01 dB, so the first level
+  lasts 0.4 ns. The tone's OP1dB (op1db_tr_dbm) against benches/p1db.sp: 1.417 against 1.36 dBm
+  at tt, -1.592 against -2.02 dBm at slow_hot (the README's clean-clone run); 0.8 ns levels read
+  1.49 dBm at tt (ad hoc, levels 3-6 dB apart, 0.1 ps cap). The top level lies about 8 dB past
+  the input 1 dB point at slow_hot (about -11 dBm in) and 17 dB past it at fast_cold (about
+  -20 dBm in).
+  CPU (cpu_s, the whole bench with the fit and the model runs, one thread, the wake run to
+  1.7 us taking about 16-25 s) on the tree of 94c2566: 70 s at tt, 75 s at slow_cold, 77 s at
+  slow_hot, 91 s at fast_cold, 84 s at fast_hot; 78-97 s with the planted fault, whose fit
+  takes a second lag. With the wake to 600 ns the figures recorded were 129-177 s (not rerun).
 
 ``benches/model.py`` hid the model folder
   Cause: Python puts a script's own folder first on its path, so ``import model`` found the
@@ -658,6 +684,10 @@ The match refit stalled at its start
   between the stages' conjugate terminations first) with the tt floor at 16 dB, its spread at
   4 dB and slow_hot's weight at 5 (the specification's tt row is 10 dB; S21 at tt stays
   18.4 dB): 11.16 dB in the cascade, 10.98 dB in the sparam bench, supply row 0.905 dB.
+  Before ``--prefit``, the tt floor at 18.5 dB, its spread at 1.5 dB and slow_hot's weight at
+  3 held tt at its floor and slow_hot at 11.1 dB in the cascade; with ``--prefit``, 16 dB, 4 dB
+  and 5 gave 11.16 dB at slow_hot (10.93 against 11.02 dB in the sparam bench, and 0.92
+  against 0.90 dB in the supply row at slow_hot; pa_out extracted, /tmp run while sizing).
   The fit depends on its start: the same command rerun from these values on the stages
   simulated after the cold injections were re-sized ended at 10.77 dB (cascade), and a term
   holding each feed stub's DC drop near 10 mV ended at 11.13-11.15 dB with the supply row at
@@ -968,6 +998,10 @@ The kit's HBT file could not be read as UTF-8
   folder with an area factor; the file's header comment holds a byte that is not UTF-8 (the
   micro sign in Latin-1), and the first run stopped with a UnicodeDecodeError. Fix: the kit's
   files are read and the copy written as Latin-1.
+
+The review's CPU time
+  At slow_hot, one thread: about 1 s a deck (the area run: two decks an instance, seven
+  instances). Not a failure; kept here as a record.
 
 The samples run exited 1 on a missed review row
   Cause: the review row that drives the 100 samples holds the specification's 10 dB, which 63

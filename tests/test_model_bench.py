@@ -1,13 +1,4 @@
-"""Tests of benches/model.py (the command bench "model"): its tables, its measurements and its
-transistor decks.
-
-The measurements are fed signals of known answer: a hand-written wrdata table of known complex
-S-parameters, a 135 GHz tone of known power and phase on an uneven time grid, an exponential
-wake current. The five transistor decks run, as the bench writes them, on a stand-in macro
-(tests/cases/model_bench/standin_algem.spice: a tanh limiter behind a delay line, stage
-currents that follow EN and scale with the IREF pin's current), whose blocks are known in
-closed form or by a short numeric integral.
-"""
+"""Model bench tests"""
 import cmath
 import importlib.util
 import json
@@ -92,9 +83,8 @@ def uneven_grid(t_end, seed=3):
 
 @pytest.mark.parametrize("pout_dbm, phase_deg", [(0.0, 40.0), (0.0, -40.0), (-20.0, 170.0)])
 def test_fundamental_known_power_and_phase(pout_dbm, phase_deg):
-    """v = B sin(wt + phi) + 0.3 B sin(3wt) + 0.2 V DC, B for pout_dbm into 50 ohm: Pout within
-    0.05 dB (B^2 / (2 x 50 ohm): a factor of 2 is 3 dB) and the phase against an EMF sin(wt)
-    within 1 deg, either sign."""
+    """Pout within 0.05 dB and phase within 1 deg of B sin(wt + phi) with a harmonic and DC."""
+    # Make v = B sin(wt + phi) + 0.3 B sin(3wt) + 0.2 V, B^2 / (2 x 50 ohm) = Pout
     t = uneven_grid(0.2e-9)
     b = math.sqrt(2 * 50 * 1e-3 * 10 ** (pout_dbm / 10))
     phi = math.radians(phase_deg)
@@ -156,9 +146,7 @@ def test_peak_db_in_band_either_order(order):
 
 # ---------------------------------------------------------------- wake and bias
 def test_window_mean_and_resample():
-    """An exponential on an uneven grid: resampled within 0.5 % of its end value (a 0.1 ns
-    shift of the grid would be 1 %); the mean of a
-    ramp over a window is its middle value; a window outside the run fails."""
+    """Resampling within 0.5 % (a 0.1 ns shift is 1 %), a ramp's mean, a window outside fails."""
     t = np.sort(np.concatenate(([0.0, 1700e-9], np.random.default_rng(1).uniform(0, 1700e-9, 20000))))
     y = 1e-3 * (1 - np.exp(-np.clip(t - 200e-9, 0, None) / 10e-9))
     g = mb.wake_grid() + mb.T_EN
@@ -197,7 +185,7 @@ def standin_blocks(tmp_path_factory):
     header.write_text("\n".join(
         ["* tt (test header)", ".lib " + os.path.join(KIT, "models", "cornerMOShv.lib") + " mos_tt",
          ".temp 27", ".param vdd=%g" % VDD, ".param vddio=%g" % VDDIO,
-         # irefsrc's default, as the sign-off header gives it (design/gmax_values.spice)
+         # Give irefsrc's default, as the sign-off header does
          ".param iref_nom=%g" % mb.IREF] +
         [".param %s=%r" % kv for kv in STANDIN.items()]) + "\n")
     netlist = folder / "cells.spice"
@@ -250,15 +238,14 @@ def test_standin_current_sweep(standin_blocks):
     with it (the stand-in's gain does)."""
     b, _ = standin_blocks
     cs = b["current_sweep"]
-    # fractions of the nominal IREF (design/bias.py), the nominal first
+    # Step fractions of the nominal IREF, the nominal first
     assert cs["iref_a"] == pytest.approx([f * mb.IREF for f in (1.0, 0.9, 0.8, 0.7, 0.5)])
     assert cs["iref_a"][0] == pytest.approx(1.5e-3)
     ic = np.array(cs["ic_a"])
     assert ic.shape == (5, 3)
     assert ic[:, 1] / ic[:, 0] == pytest.approx(np.full(5, 1.5), rel=1e-3)
     assert ic[:, 2] / ic[:, 0] == pytest.approx(np.full(5, 2.5), rel=1e-3)
-    # irefsrc's mirror into 1 kohm (its output 1.8-2.55 V under its supply gives up to 1 %
-    # more than the bench current), in the order of the sweep
+    # Allow irefsrc's mirror up to 1 % over the bench current (its output 1.8-2.55 V)
     assert ic[:, 0] / 4 == pytest.approx(np.array(cs["iref_a"]), rel=0.015)
     s = np.array([complex(*z) for z in cs["s21_135"]])
     want = standin_s21(STANDIN["sb_g"] * ic[:, 0] / 4 / 1e-3, F)
@@ -272,9 +259,8 @@ def tanh_fundamental(a_in, g, vsat, n=4096):
 
 
 def test_standin_compression(standin_blocks):
-    """Each level's Pout is the tanh limiter's fundamental (halved by the 50 ohm source
-    resistance of the line into 50 ohm) within 0.05 dB; the phase is -w td (-100 deg) within
-    1 deg at every level; Pdc is VCC's stages plus VDDIO's 33 kohm plus IREF x its supply."""
+    """Pout the tanh limiter's within 0.05 dB, phase -w td within 1 deg, Pdc the stand-in's."""
+    # Halve the fundamental by the 50 ohm source; add VDDIO's 33 kohm and IREF x its supply
     b, _ = standin_blocks
     c = b["compression"]
     on = b["bias"]["on"]
@@ -300,12 +286,12 @@ def test_standin_wake_and_bias(standin_blocks):
     assert len(t) == 15101 and t[0] == pytest.approx(-10e-9) and t[-1] == pytest.approx(1500e-9)
     on = b["bias"]["on"]
     iref = on["i_iref_a"]
-    # the nominal IREF from irefsrc into the stand-in's 1 kohm, within 1 %
+    # Hold the nominal IREF into the stand-in's 1 kohm within 1 %
     assert iref == pytest.approx(mb.IREF, rel=0.01) and on["v_iref_v"] == pytest.approx(iref * 1e3, rel=1e-3)
     for k in (1, 2, 3):
         d, tau, n = STANDIN["sb_d%d" % k], STANDIN["sb_t%d" % k], STANDIN["sb_n%d" % k]
         want = n * iref * (1 - np.exp(-np.clip(t - d, 0, None) / tau))
-        # EN's 1 kohm and 100 ps edge: within 3 % of the final value
+        # Allow EN's 1 kohm and 100 ps edge 3 % of the final value
         assert np.max(np.abs(np.array(w["ic_a"][k - 1]) - want)) < 0.03 * n * iref
     ivcc = np.array(w["i_vcc_a"])
     ic_sum = iref * (STANDIN["sb_n1"] + STANDIN["sb_n2"] + STANDIN["sb_n3"])
