@@ -116,7 +116,7 @@ DECKS["tr_tone"] = """\
 Algem model bench, transistors: a 135 GHz tone stepped in available power
 * From the enabled operating point, the tone's EMF (amplitude sqrt(8 x 50 ohm x P)) through a
 * 50 ohm source; RFOUT into 50 ohm. Levels: {levels_note}.
-* Integration: trapezoidal, reltol=1e-4, steps capped at {step_cap}s (the bench's docstring).
+* Integration: trapezoidal, reltol=1e-4, steps capped at {step_cap}s (doc/failures.rst: the model bench's trials).
 .include {root}/benches/lib/sources.spice
 .include {circuit}
 .param irefv={irefv_nom}

@@ -338,6 +338,30 @@ have not been run again on this circuit. The model's compression
 is memoryless and real: it has no AM-PM, where the transistors' own stepped tone at 135 GHz
 moves the phase by up to 9.4 deg (tt) before saturation (``doc/sweeps.rst``).
 
+How the model bench makes its two figures (``benches/model.py``, one command bench at the
+corner). It runs the transistor macro (pa_out extracted) in five plain decks with the other
+benches' fixture (rails through their 0.2 ohm, 0.2 nH feed, IREF from irefsrc, EN through
+1 kohm with 100 ps edges, 50 ohm ports): S-parameters from 100 to 170 GHz; an operating point
+and S21 at 135 GHz with IREF at 1.0, 0.9, 0.8, 0.7 and 0.5 times its nominal; a 135 GHz tone
+stepped from -40 to -3 dBm; the wake, EN rising at 200 ns with each stage's Ic recorded for
+1.5 us after it; the sleeping bias. ``model/fit.py`` fits the card from these runs
+(``python3 model/fit.py BLOCKS.json CARD.spice``): S21 at nine points from 115 to 155 GHz
+(the peak is a prediction, never a fitted point), the compression, the bias law and each
+stage's wake (a delay and one lag, and a second, slow lag only where one lag leaves an rms
+error over 0.03 of the step and the slow part is identified: weight at least 5%, at least 3
+times the quick lag, a run of at least 3 of it). Each stage's settled current is its
+operating point at the nominal IREF. Then the compiled model runs:
+
+- peak_gain_err_db: the model's greatest \|S21\| from 125 to 145 GHz (1 GHz grid) against
+  the transistor macro's, in dB;
+- wake_gain_err_db: the model's 135 GHz gain in the window that ends 100 ns after EN rises,
+  against the same with EN high throughout.
+
+The model (``module algem_model``, pins RFIN RFOUT VCC VDDIO IREF EN GND) is continuous-time
+only. It holds S21 between 50 ohm ports and its ports' reflection at 135 GHz; it has no S12,
+no AM-PM, no noise, and its supply currents do not follow the rails. Any failed simulation,
+parse or fit exits the bench with no figure.
+
 .. figure:: figures/model_s21.png
 
    S21 of the model (dashed) against the transistors' (solid, the model bench's own block run,
