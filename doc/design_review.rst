@@ -699,6 +699,14 @@ the earlier drawing kept: doc/failures.rst):
   layout/pa_out_draw.py, the same geometry and labels by a layer-by-layer XOR and a text
   compare against e20bb1f's GDS): ``signoff run signoff/pa_out.toml -j 1`` SIGNOFF PASS again,
   ``make pytest`` 268 passed.
+- Crossings again on the redrawn pa_out (``make crossings``'s commands, ``signoff sim
+  review/review.toml BENCH --corner C``, one run at a time, at 2aa7cb1; sparam with its 10
+  samples): every row of these benches met at every crossing. slow_cold: S21 14.77 dB
+  (samples 13.05-15.19), PM 76.9 deg, ripple 28.1 dB, wake 16.5 ns. Fast and hot at low
+  supply: 18.96 dB (17.78-19.64), 65.2 deg, 26.3 dB, 12.0 ns. Passives slow, devices fast:
+  24.17 dB, K 7.95, 61.2 deg, 23.9 dB, 17.2 ns. Passives fast, devices slow: 11.23 dB
+  (10.28-11.74), 84.2 deg, 34.6 dB, 11.5 ns. Off current at most 0.0081 uA. S11 (stretch)
+  -1.3 to -4.6 dB.
 
 Review of revision 4: the mismatch and the wake model (F2, F3)
 --------------------------------------------------------------
