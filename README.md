@@ -164,21 +164,29 @@ in `requirements.txt`, and make.
 
 While you design, run one bench at one corner: `signoff sim signoff/algem.toml BENCH --corner
 tt`. `make layout` draws pa_out (build/gds/pa_out.gds, never committed) and rewrites the
-generated route include; `make figures` its picture. `make design` refits the matches on the
-stages with pa_out extracted; `make embedding` reruns the embedding (design/gmax.py) first; `make review` and `make crossings`
-run the review runs recorded in `doc/design_review.rst`. `make integrator` runs the review runs
-for the datasheet's ratings on the circuit in the tree, one at a time (log:
-build/integrator.log): the peak Vce against breakdown (review/bvcer.sp, review/absmax.sp), S22
-and the input impedance from 125 to 145 GHz (rec_sp, then review/s22_zin.py writes
-doc/s22_zin.rst), sparam and p1db with IREF at 0.9 and 1.1 of its nominal
-(review/iref_scaled.py), and the gain while VCC steps by 100 mV (review/railstep.sp,
-review/railstep.py). `make model` compiles `model/algem.va` into build/model/algem.osdi (every
-bench of signoff/algem.toml loads it; the model bench fits and runs it); `make sweeps` runs the
-model's long sweeps, `make datasheet-records` and `make plots` the datasheet's runs and
-figures. CI (`.ci/run`) installs what it uses, prints the open items, runs `make` once (the
-main job, as on a fresh clone), then `make test`, each bench's run time and its own wall time.
-Every target that simulates depends on what it needs (the layout and its route include, the
-model), so you can run each on a fresh clone.
+generated route include; `make figures` draws its picture. `make design` refits the matches on
+the stages with pa_out extracted (`design/match.py`; it refuses, and writes nothing, a fit whose
+least S21 at any design corner falls under the values it starts from); `make embedding` reruns
+the embedding (`design/gmax.py`) first. The review runs recorded in `doc/design_review.rst`:
+`make review` (operating points, sequencing, base ripple, cores, thermal coupling, the
+lengthened base route), `make review-stacks` (S21 at slow_hot with stage 3's drawn
+resistances, without them, with the base stack doubled, with the return at 5 pH, and S21 and
+OP1dB at the process specification's maximum figures), `make review-supply` (kick and K at
+fast_cold with the decoupling loop's inductance doubled), `make review-mismatch` (each
+npn13G2's area at 0.9 and 1.1 in turn, and 100 samples of S21's band edges at slow_hot) and
+`make crossings` (each block's shortest benches at the crossings of the specification's
+ranges). `make integrator` runs the review runs for the datasheet's ratings, one at a time
+(log: build/integrator.log): the peak Vce against breakdown (review/bvcer.sp,
+review/absmax.sp), S22 and the input impedance from 125 to 145 GHz (rec_sp, then
+review/s22_zin.py writes doc/s22_zin.rst), sparam and p1db with IREF at 0.9 and 1.1 of its
+nominal (review/iref_scaled.py), and the gain while VCC steps by 100 mV (review/railstep.sp,
+review/railstep.py). `make model` compiles `model/algem.va` into build/model/algem.osdi
+(every bench of signoff/algem.toml loads it; the model bench fits and runs it); `make sweeps`
+runs the model's long sweeps, `make datasheet-records` and `make plots` the datasheet's runs
+and figures. CI (`.ci/run`) installs what it uses, prints the open items, runs `make` once
+(the main job, as on a fresh clone), then `make test`, each bench's run time and its own wall
+time. Every target that simulates depends on what it needs (the layout and its route include,
+the model), so you can run each on a fresh clone.
 
 ## Documents
 
@@ -186,9 +194,11 @@ model), so you can run each on a fresh clone.
   specification with its least, typical and greatest figure, margin and view, and the main curves
   (`make datasheet-records`, then `make plots`); the model's sweeps are in `doc/sweeps.rst`
   (`make sweeps`).
-- `doc/design_review.rst`: the reviews of the plan (R1-R10, S1-S3, and V1-V5 of its revision 2),
-  each case's fix and the run that covers it, with what it printed; the record of closing the
-  corners (gain, dual peak, output power, ripple, stability, crossings).
+- `doc/design_review.rst`: the reviews of the plan (R1-R10, S1-S3, V1-V5, W1-W5 and F1-F5 of
+  its revisions), each case's fix and the run that covers it, with what it printed; the record
+  of closing the corners (gain, dual peak, output power, ripple, stability, crossings).
+- `doc/records/`: the recorded sign-off runs behind the README's and the datasheet's tables,
+  and the records of the attempts on the row held out of reach (`s21_min_db_mc/`).
 - `doc/failures.rst`: each design failure met, with its cause and fix, and the sizing trials
   behind the netlists' sizes.
 - `doc/s22_zin.rst`: S22 and the input impedance from 125 to 145 GHz at the five corners,
