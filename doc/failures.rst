@@ -176,7 +176,7 @@ Interstage count at too few points
   70 deg near 33 GHz at slow_cold. Fix: 1000 points a decade (about 5 s for the six planes).
 
 Interstage count undecided at s3o (open)
-  Cause: at 1.5 mA a unit the product of the facing reflections at plane s3o (stage 3's output
+  Cause: the product of the facing reflections at plane s3o (stage 3's output
   against match_out) has \|L\| 1.06 at the sweep's lowest frequency, so the contour's closure
   through DC is unknown and the bench exits 1, as it must (``signoff sim signoff/algem.toml
   interstage --corner tt`` at 2aa7cb1, and on the tree of 7ec7f2a). No row holds this bench;
