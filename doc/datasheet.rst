@@ -95,7 +95,7 @@ quantity                    range                   note
 RF rail VCC                 1.1 to 1.3 V            1.2 V typical; may carry the baseband's ripple
 I/O rail VDDIO              3.0 to 3.6 V            3.3 V typical
 temperature                 -20 to 85 C             27 C typical
-reference current IREF      1.5 mA, -6% to +10%     keep IREF no lower than 6% under 1.5 mA
+reference current IREF      1.5 mA, -1% to +10%     keep IREF no lower than 1% under 1.5 mA
                                                     (below: IREF accuracy)
 RF source and load          50 ohm                  band 125 to 145 GHz
 ==========================  ======================  =============================================
@@ -222,23 +222,25 @@ IREF accuracy
 -------------
 
 ``signoff sim review/review.toml iref_sparam|iref_p1db --corner C --at iref_scale=S`` (the
-sparam and p1db benches with the IREF pin's current scaled; 73f4344, pa_out extracted):
+sparam and p1db benches with the IREF pin's current scaled; pa_out extracted). The slow_hot
+rows are from runs at 2aa7cb1, on the redrawn pa_out; the fast_cold rows from runs at 73f4344,
+on the earlier drawing (not run again):
 
 =========  =====  =================  ==============  ====================
 corner     IREF   S21 least, dB      OP1dB, dBm      peak Vce at P1dB, V
 =========  =====  =================  ==============  ====================
-slow_hot   0.9    9.859              -0.13           1.391
-slow_hot   1.0    10.290             +0.50           1.413
-slow_hot   1.1    10.510             +0.85           1.426
+slow_hot   0.9    9.621              -0.08           1.397
+slow_hot   1.0    10.047             +0.48           1.418
+slow_hot   1.1    10.259             +0.88           1.433
 fast_cold  0.9    23.192             +5.34           1.813
 fast_cold  1.0    23.781             +6.10           1.862
 fast_cold  1.1    24.276             +6.79           1.910
 =========  =====  =================  ==============  ====================
 
-S21 at slow_hot reaches its 10 dB limit at 0.933 IREF and OP1dB its 0 dBm at 0.921 IREF
-(linear between the points), nominal, without mismatch: hold IREF within -6% of 1.5 mA.
-Above it the rows hold to +10% (DC power rises about 10%, peak Vce at fast_cold by
-0.05 V).
+**S21 at slow_hot reaches its 10 dB limit at 0.989 IREF** and OP1dB its 0 dBm at 0.915 IREF
+(linear between the points), nominal, without mismatch: hold IREF within -1% of 1.5 mA, which
+the source that the pin table asks for (1.5 mA within 1%) just meets. Above it the rows hold
+to +10% (DC power rises about 10%; peak Vce at fast_cold by 0.05 V on the earlier drawing).
 
 Rail load steps
 ---------------
