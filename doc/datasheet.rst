@@ -313,11 +313,11 @@ Each record deck prints a few figures beside its curves (the grid of rec_pout is
 the sign-off bench's search, so its op1db_dbm is a check on the curve, not the row's figure;
 its pae_max_pct uses 800 ps levels where ``benches/p1db.sp`` uses 300 ps ones, which read PAE a
 little high in saturation). rec_wake's settle_ns repeats ``benches/wake.sp``'s arithmetic on
-the same run. Against the sign-off run of the table (96f099e; the same circuit as the record runs at
-73f4344, and the same values.csv as the work tree's run at 7c2b400): rec_pout's op1db_dbm on its 2 dB grid is within 0.05 dB of
-``benches/p1db.sp``'s at every corner (tt 3.80 against 3.78 dBm, slow_hot 0.51 against
-0.50 dBm, fast_hot 4.76 against 4.72 dBm), and rec_wake's settle_ns equals the wake row's
-figure at every corner (11.9 to 16.6 ns).
+the same run. Against the sign-off run of the table (137a7fe; the record runs are at 2aa7cb1,
+whose circuit differs from it only in comments): rec_pout's op1db_dbm on its 2 dB grid is
+within 0.12 dB of ``benches/p1db.sp``'s at every corner (tt 4.08 against 4.06 dBm, slow_hot
+0.49 against 0.50 dBm, fast_cold 6.06 against 6.17 dBm), and rec_wake's settle_ns equals the
+wake row's figure at every corner (11.8 to 16.5 ns).
 
 .. include:: records/record_figures.rst
 
