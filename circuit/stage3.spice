@@ -10,7 +10,7 @@ rb3 b2 b {pa3_rb} tc1={pa_tc1}   ; via stacks and routes at the target figures, 
 * pa_out holds kit devices only: the wire R and L around it sit here, between its pins.
 xpa x2a b c x2b e3 vb iref vccd vddio enb_hv enb_lv gnd vcdc irz vbc pa_out
 * Join the drawn branches
-ldc vccd vcdl {pa_ldc}   ; the damped decoupling's 38 um loop
+ldc vccd vcdl {pa_ldc}   ; the damped decoupling's 20 um loop
 rdc vcdl vcdc {pa_rdc} tc1={pa_tc1}   ; its straps and cut arrays
 lcc iref ircl {pa_lcc}   ; Ccomp's branch from iref
 rcc ircl irz {pa_rcc} tc1={pa_tc1}   ; its drops, track and riser
