@@ -183,9 +183,9 @@ Absolute maximum ratings
 ===============================================  ==============  ===============================
 quantity                                         rating          run
 ===============================================  ==============  ===============================
-available input power at 135 GHz, fast_cold      -22.8 dBm       ``signoff sim review/review.toml
+available input power at 135 GHz, fast_cold      -23.0 dBm       ``signoff sim review/review.toml
                                                                  absmax --corner fast_cold``
-available input power at 135 GHz, fast_hot       -17.9 dBm       the same at fast_hot
+available input power at 135 GHz, fast_hot       -18.0 dBm       the same at fast_hot
 stage 3's peak Vce (the limit the ratings take)  1.7 V           ``review/bvcer.sp``, below
 VCC                                              1.3 V           the specification's range
 VDDIO, and IREF's source supply                  3.6 V           the specification's range
@@ -206,12 +206,13 @@ specification's BVCEO minimum would have each figure about 0.2 V lower, which th
 not cover.
 
 ``review/absmax.sp`` steps the 135 GHz tone's available power at fast_cold and fast_hot and
-interpolates where the peak reaches the limit: -22.8 dBm at fast_cold and -17.9 dBm at
-fast_hot (73f4344). These lie under the input 1 dB compression point (-19.4 and -16.0 dBm on
-the same grid): **at the fast corners the macro reaches the limit before it compresses**, so
-its output 1 dB point there (+6.10 dBm at fast_cold) is above its rated output, and you must
-hold the input under the ratings above, not under the compression point. In saturation
-the peak reaches 2.21 V (fast_cold) and 2.02 V (fast_hot), under BVCBO.
+interpolates where the peak reaches the limit: -22.96 dBm at fast_cold and -17.97 dBm at
+fast_hot (runs at 2aa7cb1, pa_out redrawn; -22.8 and -17.9 dBm at 73f4344 on the earlier
+drawing). These lie under the input 1 dB compression point (-19.15 and -15.71 dBm on the same
+grid): **at the fast corners the macro reaches the limit before it compresses**, so its output
+1 dB point there (+6.17 dBm at fast_cold) is above its rated output, and you must hold the
+input under the ratings above, not under the compression point. In saturation the peak
+reaches 2.17 V (fast_cold) and 2.00 V (fast_hot), under BVCBO.
 
 Port impedances
 ---------------

@@ -126,9 +126,9 @@ drawn; at the process specification's maximum via and sheet resistances it reads
 
 Peak Vce of stage 3 at compression (1.88 V at fast_cold) is over the 1.7 V limit that the
 datasheet's absolute maximum ratings take (review/bvcer.sp: a unit fed as built stops drawing
-base current at 1.83-1.91 V at fast_cold): at the fast corners keep the input power under -22.8
-dBm (fast_cold) and -17.9 dBm (fast_hot), below the input 1 dB point (review runs at 73f4344,
-on the earlier drawing). You find the open items, each with its figure, reason and recorded
+base current at 1.83-1.91 V at fast_cold): at the fast corners keep the input power under -23.0
+dBm (fast_cold) and -18.0 dBm (fast_hot), below the input 1 dB point (review/absmax.sp at
+2aa7cb1). You find the open items, each with its figure, reason and recorded
 attempts, in `signoff/pending` (CI prints it): S21 and OP1dB under mismatch at slow_hot; the
 emitter return's resistance over its 0.1 ohm aim; the flat dual-peak embedding (shown out of
 reach single-ended: doc/design_review.rst); the closing of the corners; and the differential
