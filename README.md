@@ -64,7 +64,9 @@ of these paths (doc/design_review.rst, F1, F2, F4).
 The figures below come from `.ci/run` on a clean clone (empty HOME, shared/ beside it) at
 commit 137a7fe: its `build/signoff/*/spec/table.md` and `values.csv`, kept in
 `doc/records/run_137a7fe/`; 749 s of wall time on 8 cores, 52 CPU-min of benches
-(`tools/bench_times.py`). Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA,
+(`tools/bench_times.py`). A later clean-clone run at 575ffc0 (comments, documents and record
+figures changed since; `doc/records/run_575ffc0/`) printed the same values.csv and verdicts
+in 864 s, with review runs beside it. Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA,
 `design/bias.py`), and stage 3 is drawn layout-true with its return and supply paths
 (`layout/pa_out.py`). To read the View column: every row of `signoff/algem.toml` simulates
 pa_out **extracted** (Magic, C only, plus `layout/pa_out_routes.spice`: the drawn routes'
