@@ -247,7 +247,7 @@ Rail load steps
 ---------------
 
 ``signoff sim review/review.toml railstep --corner C`` (``review/railstep.sp`` and
-``review/railstep.py``; 73f4344, pa_out extracted): a -30 dBm tone at 135 GHz runs while the
+``review/railstep.py``; runs at 2aa7cb1, pa_out redrawn and extracted): a -30 dBm tone at 135 GHz runs while the
 VCC source steps by 100 mV with 1 ns edges, at 40 ns and back at 80 ns, before the rail feed
 (0.2 ohm, 0.2 nH): down first at tt and fast_cold, up first at slow_hot, so that VCC stays in
 1.1-1.3 V. The gain is the tone's envelope, demodulated over a sliding one-period window.
@@ -255,18 +255,19 @@ VCC source steps by 100 mV with 1 ns edges, at 40 ns and back at 80 ns, before t
 =========  =====================  ==========================  ======================
 corner     largest excursion, dB  settled within 0.1 dB, ns   static change, dB
 =========  =====================  ==========================  ======================
-tt         0.71                   2.5                         0.22
-slow_hot   0.40                   2.2                         0.29
-fast_cold  1.39                   5.8                         0.18
+tt         0.68                   2.5                         0.22
+slow_hot   0.37                   2.2                         0.30
+fast_cold  1.30                   5.6                         0.18
 =========  =====================  ==========================  ======================
 
-**At fast_cold the gain moves by up to 1.39 dB**, more than the 1 dB that the specification
+**At fast_cold the gain moves by up to 1.30 dB**, more than the 1 dB that the specification
 allows across the rail's range, for the few nanoseconds of the edge and its overshoot; it is
-within 0.1 dB 5.8 ns after the edge. The step's edge (100 mV in 1 ns) is faster than the bias
+within 0.1 dB 5.6 ns after the edge (1.39 dB and 5.8 ns at 73f4344, before the decoupling was
+drawn beside vccd). The step's edge (100 mV in 1 ns) is faster than the bias
 loop (unity gain at 377 MHz at fast_cold, loop bench of the sign-off run at 7c2b400) can
 follow, and the rail reaches the bases through the interstage DC blocks and the cold injections
 within the edge; this cause is read from the circuit, and no run has isolated it. The static
-change (0.18-0.29 dB) is the supply row's kind of figure. No row holds the excursion: if
+change (0.18-0.30 dB) is the supply row's kind of figure. No row holds the excursion: if
 your baseband steps the rail this fast, expect it.
 
 Curves
