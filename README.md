@@ -132,7 +132,7 @@ base current at 1.83-1.91 V at fast_cold): at the fast corners keep the input po
 dBm (fast_cold) and -18.0 dBm (fast_hot), below the input 1 dB point (review/absmax.sp at
 2aa7cb1). You find the open items, each with its figure, reason and recorded
 attempts, in `signoff/pending` (CI prints it): S21 and OP1dB under mismatch at slow_hot; the
-emitter return's resistance over its 0.1 ohm aim; the flat dual-peak embedding (shown out of
+emitter return's resistance over its 0.1 ohm aim; the interstage count, undecided at one plane (no row holds it: the kick row decides); the flat dual-peak embedding (shown out of
 reach single-ended: doc/design_review.rst); the closing of the corners; and the differential
 version (algem_d, pa_out_d), not built. `make review-stacks`, `make review-supply`, `make
 review-mismatch`, `make integrator` and `make crossings` are the review runs recorded in
