@@ -558,12 +558,12 @@ BRANCH = {"dc": ("pa_rdc", "pa_ldc", "the damped decoupling, vccd to vcdc (xrdmp
 lines.append("* Supply and bias branches, drawn with cut arrays and straps; circuit/stage3.spice puts each "
              f"one's R and L between the pins named (R at the target figures, L at {PH_PER_UM} pH/um of route):")
 for k, (rn, ln_, what) in BRANCH.items():
-    rr, ll = sum(p_[1] for p_ in PATH[k]), sum(p_[2] for p_ in PATH[k])
     lines.append(f"* {rn}, {ln_}: {what}; " + "; ".join(f"{w} {r_:.2f} ohm" + (f", {l_:.1f} um" if l_ else "")
                                                          for w, r_, l_ in PATH[k]))
-    PATH[k] = (rr, ll)
+# Sum each branch's R and route length
+TOTAL = {k: (sum(p_[1] for p_ in v), sum(p_[2] for p_ in v)) for k, v in PATH.items()}
 lines.append(".param " + " ".join(f"{BRANCH[k][0]}={rr:.4f} {BRANCH[k][1]}={PH_PER_UM * ll * 1e-12:.4e}"
-                                  for k, (rr, ll) in PATH.items()))
+                                  for k, (rr, ll) in TOTAL.items()))
 # Check stage 3's resistance and current density
 print("pa_out: checking stage 3's series resistance and every path's current density")
 RES, R_UNIT, BUDGET = ST.stage3(globals())

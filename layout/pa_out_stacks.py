@@ -133,7 +133,7 @@ def stage3(d):
         d[k] for k in ("LAND", "YE", "YE3", "YL", "LCUTS", "ROW1", "QE", "BAR", "lines"))
     cA, bA, eA = STACKS["xq3a"]
     r, R_UNIT, r_q = stage3_r(d)
-    r_max, unit_max, _ = stage3_r(d, "maximum")
+    r_max = stage3_r(d, "maximum")[0]
     WHAT = {"pa3_rb": "base: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus",
             "pa3_rc": "collector: the stacks (Via1-4, TopVia1 arrays) and the TopMetal1 bus",
             "pa3_re": "emitter: the PCell's Via1, the Metal2 strip and the Metal3-5 ladder to the "
