@@ -24,14 +24,19 @@ pin          level                      note
 ===========  =========================  ==============================================================
 RFIN, RFOUT  50 ohm, DC-blocked         the benches drive RFIN from a 50 ohm port and load RFOUT with
                                         50 ohm
-VCC          1.1-1.3 V                  collector rail of the three stages (the RF rail); its feed
+VCC          1.1-1.3 V at the VCC pin   collector rail of the three stages (the RF rail); its feed
                                         from the supply is stated as 0.1-1 ohm with 0.05-0.5 nH
-                                        (benches: 0.2 ohm, 0.2 nH)
-VDDIO        3.0-3.6 V                  bias mirror and the enable level shifter only
+                                        (benches: 0.2 ohm, 0.2 nH); raise the supply by the feed's
+                                        drop so that the pin stays within the range
+VDDIO        3.0-3.6 V at the pin       bias mirror and the enable level shifter only
 IREF         1.5 mA sunk into the       from a source on its own 3.0-3.6 V supply (never above
              macro                      VDDIO's maximum) that holds 1.5 mA within 1% up to 0.6 V
                                         under that supply; the pin sits at 1.76-2.16 V; IREF is
-                                        sunk in every state
+                                        sunk in every state; the bias-loop margin and the
+                                        rail-step figures hold with the benches' irefsrc, an
+                                        sg13_hv_pmos mirror of 800 um by 1 um; capacitance that
+                                        your source or its route adds at IREF lowers the margin,
+                                        so keep it no larger than that mirror's
 EN           1.2 V CMOS, VCC domain     high = on; the benches drive it through 1 kohm with 100 ps
                                         edges
 GND                                     emitters and substrate; one ground
@@ -89,16 +94,16 @@ tline (models/tline.spice)     a b                                the line's two
 Operating conditions
 --------------------
 
-==========================  ======================  =============================================
-quantity                    range                   note
-==========================  ======================  =============================================
-RF rail VCC                 1.1 to 1.3 V            1.2 V typical; may carry the baseband's ripple
-I/O rail VDDIO              3.0 to 3.6 V            3.3 V typical
-temperature                 -20 to 85 C             27 C typical
-reference current IREF      1.5 mA, -1% to +10%     keep IREF no lower than 1% under 1.5 mA
-                                                    (below: IREF accuracy)
-RF source and load          50 ohm                  band 125 to 145 GHz
-==========================  ======================  =============================================
+==========================  ============================  =============================================
+quantity                    range                         note
+==========================  ============================  =============================================
+RF rail VCC                 1.1-1.3 V at the VCC pin      1.2 V typical; may carry the baseband's ripple
+I/O rail VDDIO              3.0-3.6 V at the VDDIO pin    3.3 V typical
+temperature                 -20 to 85 C                   27 C typical
+reference current IREF      1.5 mA, -1% to +10%           keep IREF no lower than 1% under 1.5 mA
+                                                          (below: IREF accuracy)
+RF source and load          50 ohm                        band 125 to 145 GHz
+==========================  ============================  =============================================
 
 Every figure below is given at the five corners of the specification (its locked
 ``signoff/algem.limits.toml``), each a combination of the kit's process corner with the ends of
