@@ -212,45 +212,88 @@ def test_sparam_known_two_port(tmp_path, k, rv, q_l, worst_k, worst_d):
 
 
 # ---------------------------------------------------------------------------------------------
-# loop: pm_deg from Blackman's relation at the IREF pin
+# loop: pm_deg from Blackman's relation at the IREF pin, the least over the VCC feeds
 
-def loop_expected(t0, p1, p2):
-    """Unity-gain frequency and phase margin of T0 / ((1 + jf/p1)(1 + jf/p2)), by bisection."""
-    lo, hi = 1.0, 1e13
-    for _ in range(200):
-        f = math.sqrt(lo * hi)
-        if t0 / abs((1 + 1j * f / p1) * (1 + 1j * f / p2)) > 1:
-            lo = f
-        else:
-            hi = f
-    return f, 180 - math.degrees(math.atan(f / p1) + math.atan(f / p2))
+# the bench's feeds in its order: the nominal, then the stated range's four ends (ohm, H)
+LOOP_FEEDS = ((0.2, 0.2e-9), (0.1, 0.05e-9), (0.1, 0.5e-9), (1.0, 0.05e-9), (1.0, 0.5e-9))
+
+
+def loop_t(f, t0, p1, p2, fi=0.0, fv=0.0, rs=1.0, zr=1.0, rf=0.2, lf=0.2e-9):
+    """T(f) of tests/cases/benchmeas/loop_poles.spice with the VCC feed rf + j w lf."""
+    zf = rf + 2j * math.pi * f * lf
+    w = (fv + 1 / rs) / (1 / zf + 1 / 120 + 1 / rs)
+    h = (1 - fi - fv) + fi * (1 - w) + fv * w / zr
+    return t0 * h / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+
+
+def loop_expected(t0, p1, p2, **feed):
+    """Unity-gain frequency and phase margin of loop_t, at the last crossing of 1 on a fine
+    sweep from 100 kHz to 10 GHz."""
+    f = np.logspace(5, 10, 200001)
+    t = loop_t(f, t0, p1, p2, **feed)
+    i = np.nonzero(abs(t) >= 1)[0][-1]
+    return f[i], 180 + math.degrees(cmath.phase(t[i]))
+
+
+def loop_margins(t0, p1, p2, **h):
+    """The margin at each of the bench's feeds, in its order."""
+    return [loop_expected(t0, p1, p2, rf=rf, lf=lf, **h)[1] for rf, lf in LOOP_FEEDS]
+
+
+def run_loop(tmp_path, fi=0.0, fv=0.0, rs=1.0, zr=1.0, **params):
+    return run_bench("loop", "loop_poles.spice", tmp_path, sb_rx=10.0, sb_a=1.0, sb_fi=fi,
+                     sb_fv=fv, sb_rs=rs, sb_zr=zr, **params)
 
 
 @pytest.mark.parametrize("t0,p1,p2", [(100.0, 1e6, 1e13), (100.0, 1e6, 50e6), (1000.0, 1e5, 20e6)])
 def test_loop_known_margin(tmp_path, t0, p1, p2):
-    """T = T0 / ((1 + jf/p1)(1 + jf/p2)): one pole (T0 100, 1 MHz: 90.57 deg) and two (100,
-    1 MHz, 50 MHz: 48.2 deg; 1000, 100 kHz, 20 MHz: 33.0 deg); pm_deg equals
+    """T = T0 / ((1 + jf/p1)(1 + jf/p2)) at every feed: one pole (T0 100, 1 MHz: 90.57 deg) and
+    two (100, 1 MHz, 50 MHz: 48.2 deg; 1000, 100 kHz, 20 MHz: 33.0 deg); pm_deg equals
     180 - atan(fu/p1) - atan(fu/p2) at |T(fu)| = 1, to 0.3 deg."""
     _, pm = loop_expected(t0, p1, p2)
-    figs, out = run_bench("loop", "loop_poles.spice", tmp_path, sb_rx=10.0, sb_a=1.0,
-                          sb_gm=t0 / 10.0, sb_p1=p1, sb_p2=p2)
+    figs, out = run_loop(tmp_path, sb_gm=t0 / 10.0, sb_p1=p1, sb_p2=p2)
     assert finite(figs, "pm_deg") is not None, out[-2000:]
     assert figs["pm_deg"] == pytest.approx(pm, abs=0.3)
 
 
+@pytest.mark.parametrize("h,worst", [(dict(fi=1.0, rs=1.0), 2), (dict(fv=1.0, rs=1e6, zr=0.2), 3)])
+def test_loop_least_margin_over_the_feeds(tmp_path, h, worst):
+    """T0 100, poles at 1 MHz and 50 MHz, with the loop through the feed's current (fi: the
+    least margin, 32.1 deg, at 0.1 ohm, 0.5 nH, the third feed; the nominal 39.7 deg) and, poles
+    at 1 and 100 MHz, through its voltage (fv: the least, 29.3 deg, at 1 ohm, 0.05 nH, the
+    fourth; the nominal 78.3 deg): pm_deg is the least of the five, to 0.3 deg, a worse feed
+    found after a better one and kept before better ones."""
+    p2 = 50e6 if "fi" in h else 100e6
+    pms = loop_margins(100.0, 1e6, p2, **h)
+    assert int(np.argmin(pms)) == worst and pms[0] - min(pms) > 7
+    figs, out = run_loop(tmp_path, sb_gm=10.0, sb_p1=1e6, sb_p2=p2, **h)
+    assert finite(figs, "pm_deg") is not None, out[-2000:]
+    assert figs["pm_deg"] == pytest.approx(min(pms), abs=0.3)
+
+
 def test_loop_no_gain_gives_no_figure(tmp_path):
     """|T| = 0.5 at DC: no crossing, no pm_deg."""
-    figs, out = run_bench("loop", "loop_poles.spice", tmp_path, sb_rx=10.0, sb_a=1.0,
-                          sb_gm=0.05, sb_p1=1e6, sb_p2=1e13)
+    figs, out = run_loop(tmp_path, sb_gm=0.05, sb_p1=1e6, sb_p2=1e13)
     assert "pm_deg" not in figs, out[-2000:]
+
+
+def test_loop_one_feed_without_gain_gives_no_figure(tmp_path):
+    """Through the feed's voltage with T0 1.5 and sb_zr 0.2, |T| at DC is about 7.5 at 1 ohm and
+    1.5 at the nominal, but 0.75 at 0.1 ohm: two feeds give no margin, so the bench prints no
+    pm_deg although three of them give one."""
+    t = [abs(loop_t(1e5, 1.5, 1e6, 1e13, fv=1.0, rs=1e6, zr=0.2, rf=rf, lf=lf))
+         for rf, lf in LOOP_FEEDS]
+    assert t[1] < 1 and t[2] < 1 and min(t[0], t[3], t[4]) > 1
+    figs, out = run_loop(tmp_path, fv=1.0, rs=1e6, zr=0.2, sb_gm=0.15, sb_p1=1e6, sb_p2=1e13)
+    assert "pm_deg" not in figs, out[-2000:]
+    assert len(re.findall(r"; margin [-+.\deE]+ deg", out)) == 3, out[-3000:]
 
 
 def test_loop_positive_feedback_fails(tmp_path):
     """T = -100 / (1 + jf/1 MHz): positive feedback with |T| > 1 at DC, an unstable loop (a
     real pole at -(1 - 100) 1 MHz in the right half-plane). The deck must not print a margin
     that passes (45 deg or more)."""
-    figs, out = run_bench("loop", "loop_poles.spice", tmp_path, sb_rx=10.0, sb_a=1.0,
-                          sb_gm=-10.0, sb_p1=1e6, sb_p2=1e13)
+    figs, out = run_loop(tmp_path, sb_gm=-10.0, sb_p1=1e6, sb_p2=1e13)
     pm = finite(figs, "pm_deg")
     assert pm is None or pm < 45, out[-2000:]
 
@@ -258,8 +301,7 @@ def test_loop_positive_feedback_fails(tmp_path):
 def test_loop_crossing_beyond_the_sweep_gives_no_figure(tmp_path):
     """T0 = 1e5 with a 1 MHz pole crosses 1 at 100 GHz, beyond the 10 GHz sweep: the margin
     cannot be read, and the deck must print no pm_deg (not an extrapolated one)."""
-    figs, out = run_bench("loop", "loop_poles.spice", tmp_path, sb_rx=10.0, sb_a=1.0,
-                          sb_gm=1e4, sb_p1=1e6, sb_p2=1e13)
+    figs, out = run_loop(tmp_path, sb_gm=1e4, sb_p1=1e6, sb_p2=1e13)
     assert "pm_deg" not in figs, out[-2000:]
 
 
