@@ -50,7 +50,9 @@ xrrefa vb mq gnd rppd w=0.5u l=12.5u b=0   ; R_ref: one unit feed, 19.6 kohm wit
 xrrefb mq qb gnd rppd w=0.5u l=25.5u b=0   ; its base-side part
 * Share the rail's ripple
 * Each base takes cu a unit from VCC: stage 2's (218 + 7.2) / 6, 37.5 fF, the largest.
-xcrep vccd qb cap_cmim w=5u l=5u   ; 38.3 fF: one unit's cu at Qref's base
+* The feed's inductive answer to the stages' current reaches qb here, inside the bias loop.
+xrrep vccd pq gnd rppd w=0.5u l=12.5u b=0   ; 6.5 kohm (R_ref's piece), 0.25 ns with xcrep: lags the share 0.9 deg at 10 MHz, 29 deg at the loop's 350 MHz unity gain
+xcrep pq qb cap_cmim w=5u l=5u   ; 38.3 fF: one unit's cu at Qref's base
 * Cascode Qref's collector
 xmc iref vg qc gnd sg13_hv_nmos w=40u l=0.45u ng=4   ; Vdsat 0.3 V at 1.5 mA; Qref's Vce 0.73-1.05 V, under the card's 1.6 V
 * Bias the cascode's gate

@@ -39,7 +39,7 @@ DEV = {
     "xmc": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xmd": ("nmosHV", {"w": "24u", "l": "0.45u", "ng": "1"}),
     "xrd": ("rppd", {"w": "0.5u", "l": "17.5u", "b": "0"}), "xmcl": ("nmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}),
     "xmcv": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrz": ("rppd", {"w": "4u", "l": "4u", "b": "0"}),
-    "xcrep": ("cmim", {"w": "5u", "l": "5u"}),
+    "xcrep": ("cmim", {"w": "5u", "l": "5u"}), "xrrep": ("rppd", {"w": "0.5u", "l": "12.5u", "b": "0"}),
     # Draw Ccomp and the VB decoupling as 2 x 2 arrays of half-side units (LVS merges them)
     "xcc": ("cmim", {"w": "50u", "l": "50u"}), "xcvb": ("cmim", {"w": "10u", "l": "10u"}),
     "xrdmp": ("rppd", {"w": "40u", "l": "0.5u", "b": "0"}), "xcd": ("cmim", {"w": "40u", "l": "40u"}),  # xcd1..4
@@ -379,8 +379,11 @@ for key, (x, tnet, bnet, off) in RES_NETS.items():
 # Place Qref's ripple share
 CRX, CRY, CRS = QBX - 2.7, 118.0, um("xcrep")
 place("xcrep", CRX, CRY)
-box("TM1", CRX - 0.5, CRY + CRS - 0.5, CRX + 2.5, TY["vccd"] + 0.82)
-tap(CRX + 1.0, "vccd", "TM1")
+# Feed its top plate from vccd through xrrep, east of it
+b_, t_ = rppd("xrrep", CRX + CRS + 3.0, BTOP - um("xrrep") - 0.43)
+up(t_, "vccd", i=0.0)
+via(b_[0], b_[1], "M1", "TM1")
+box("TM1", CRX + CRS - 1.0, b_[1] - 0.82, b_[0] + 0.82, b_[1] + 0.82)
 # Take its bottom plate up to qb
 box("M5", QBX - 0.31, CRY + CRS, QBX + 0.31, CRY + CRS + 1.7)
 via(QBX, CRY + CRS + 1.4, "M2", "M5")
