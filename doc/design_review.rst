@@ -880,3 +880,18 @@ model_wake_gain_db (``1.6056 dB (at most 1) at fast_cold; 5 values from 0.3075 t
 outside``). In the clean-spec run only the two pending rows failed (s21_min_db_mc 8.628 dB at
 slow_hot sample 2, op1db_dbm_mc -0.247 dBm at slow_hot sample 4); model_gain_err_db read
 0.0124-0.1439 dB and model_wake_gain_db 0.0001 dB at all five corners, as in the table.
+
+Cases after revision 4
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - case
+     - fix
+     - run, and what it printed
+   * - Bias-loop margin 42.3 deg at fast_cold with the VCC feed at 0.1 ohm, 0.5 nH: the feed's
+       inductive answer reaches Qref's base through xcrep.
+     - xcrep fed through a 6.5 kohm rppd.
+     - Loop bench over five feeds, fast_cold: 58.3 deg (signoff sim at e369823).

@@ -111,6 +111,38 @@ Bias-loop phase margin at fast_cold
   Cause: with 0.6 pF on VB, 33 ohm in series with a 2.4 pF Ccomp, fast_cold had 31 deg: the VB
   pole was too low. Fix: 150 fF on VB, about 110 ohm and 3.75 pF: 73 deg at fast_cold.
 
+Bias-loop margin at the VCC feed's inductive end
+  Cause: the loop bench ran the nominal feed alone (0.2 ohm, 0.2 nH), while the pin tables
+  state 0.1-1 ohm with 0.05-0.5 nH. Stepped over the four ends on both rails (benches/loop.sp
+  at ac59ae4, pa_out extracted), fast_cold read 54.84 deg nominal, 60.38 at 0.1 ohm, 0.05 nH,
+  42.34 at 0.1 ohm, 0.5 nH (unity gain 404 MHz), 57.57 at 1 ohm, 0.05 nH and 44.97 at 1 ohm,
+  0.5 nH; ff, -20 C, VCC 1.1 V, VDDIO 3.0 V read 41.92 deg and passives slow against fast
+  devices at -20 C, 1.3 V, 3.6 V 44.03 deg (review/review.toml's corner with ``--at``). Only
+  the VCC feed moves it: with VDDIO's feed alone stepped every end reads 54.84 deg. The
+  stages' current flows through the feed, and its inductive answer reached Qref's base
+  straight through xcrep (a MIM from vccd), inside the loop near its unity gain: with xcrep
+  removed every feed read 66.3-68.1 deg. Fix: xcrep fed through xrrep, a 6.5 kohm rppd (R_ref's
+  12.5 um piece): 58.33 deg at fast_cold (least over the five feeds), 57.79 at the low-supply
+  crossing, 66.03 at the passives crossing. A 2% step of IREF at fast_cold on the 0.1 ohm,
+  0.5 nH feed (a /tmp transient, not kept) overshot stage 3's settled change by 22.0% before
+  and 13.3% after, stage 1's by 12.2% and 3.4%.
+  Trials (/tmp copies of the loop and ripple decks at fast_cold, pa_out extracted; least margin
+  over the five feeds, then the ripple row's worst stage): the series rppd at 5 / 10 / 12.5 /
+  15 / 20 / 40 um long, 49.3 / 55.1 / 57.8 / 60.3 / 64.7 / 75.7 deg against 23.47 / 23.19 /
+  23.05 / 22.91 / 22.63 / 21.59 dB (23.78 dB without it; stage 2 sets it, and with 20 and 40 um
+  no side of xcrep from 4.8 to 5.2 um recovered it); Ccomp's zero at 3 um of rppd (about 200 ohm) 45.2 deg and
+  23.78 dB; Ccomp at 4 x 27.5 um with it 50.4 deg and 23.41 dB; 4 x 30 and 4 x 35 um 48.3 and
+  51.9 deg (the loop gain at 10 MHz 34 and 26 against 46, ripple 23.02 and 22.21 dB). The
+  series rppd gives the most margin for each dB of ripple given up; 12.5 um reuses R_ref's
+  piece.
+  The mismatch rows' samples moved with it (s21_min_db_mc at slow_hot 8.34 to 8.10 dB least,
+  op1db_dbm_mc -0.23 to -0.62 dBm least; ``signoff sim signoff/algem.toml sparam|p1db --corner
+  slow_hot --samples 10|5``): the extracted netlist lists the new rppd ahead of the npn13G2
+  instances, so the kit's fixed seeds draw other area factors for stage 3 and Qref. A copy
+  of the new netlist with xcrep's top plate back on vccd and xrrep left hanging from vccd (the
+  earlier circuit with the same instances, so the same draws) read every S21 sample within
+  0.01 dB and every OP1dB sample within 0.04 dB of the new circuit's.
+
 Qref's Vce over 1.6 V at wake, VDDIO first
   Cause: while Qref carries no current at wake, the cascode's source floats to its gate less a
   threshold; with an 8 um cascode-gate diode (high Vgs) the peak was 1.623 V at fast_cold
@@ -931,10 +963,12 @@ Qref's ripple share (xcrep)
   (about 1 fF). review/bases.sp (VB held): Qref's base takes 357 uV per 1% of VCC's ripple at
   tt against 374-383 uV at the stages' (413 against 419-428 at fast_cold). Its base pole
   (about 38 fF more on R_ref in parallel with r_pi), with stage 3's injection loading VB, took
-  the loop from 81 to 46 deg at fast_cold; a series rppd to it restores the margin but lags
+  the loop from 81 to 46 deg at fast_cold; a series rppd to it restored the margin but lagged
   its share (10 kohm: 62 deg, and stages 2 and 3 lost 1.5 dB at fast_cold), so Ccomp's zero
-  restores it instead. At 1.5 mA per unit cu is still 37.5 fF: ripple bench, fast_cold, pa_out
+  restored it then. At 1.5 mA per unit cu is still 37.5 fF: ripple bench, fast_cold, pa_out
   schematic, worst stage 20.7 / 23.4 / 17.8 dB at 4.5 / 5 / 5.5 um (/tmp runs while sizing).
+  With the VCC feed's range in the loop bench, a 6.5 kohm series rppd (xrrep) is kept (section
+  "Bias mirror and enable": the bias-loop margin at the feed's inductive end).
 
 The mirror's MOS at 1.5 mA per unit (xmsw, xmf, xrs, xmc)
   review/op.sp, schematic (/tmp run while sizing): the follower xmf (40 um, 0.29-0.47 mA, gm
