@@ -26,7 +26,8 @@ cbrk xdut.vb 0 1e-18   ; absent in the first run, 1 F (AC ground, DC unchanged) 
 * List the feeds: the nominal, then the stated range's four ends
 set rl = ( 0.2 0.1 0.1 1 1 )
 set ll = ( 0.2n 0.05n 0.5n 0.05n 0.5n )
-set pmw = 1e9   ; above any margin, so the first feed's replaces it
+* Start the least margin above any, so the first feed's replaces it
+set pmw = 1e9
 set bad = 0
 save v(iref)
 let k = 0

@@ -26,8 +26,10 @@ RFIN, RFOUT  50 ohm, DC-blocked         the benches drive RFIN from a 50 ohm por
                                         50 ohm
 VCC          1.1-1.3 V at the VCC pin   collector rail of the three stages (the RF rail); its feed
                                         from the supply is stated as 0.1-1 ohm with 0.05-0.5 nH
-                                        (benches: 0.2 ohm, 0.2 nH); raise the supply by the feed's
-                                        drop so that the pin stays within the range
+                                        (benches: 0.2 ohm, 0.2 nH; K, Delta and the bias loop's
+                                        margin are the worst over the range's ends); raise the
+                                        supply by the feed's drop so that the pin stays within the
+                                        range
 VDDIO        3.0-3.6 V at the pin       bias mirror and the enable level shifter only
 IREF         1.5 mA sunk into the       from a source on its own 3.0-3.6 V supply (never above
              macro                      VDDIO's maximum) that holds 1.5 mA within 1% up to 0.6 V

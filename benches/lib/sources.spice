@@ -9,7 +9,7 @@ iset d gnd {iref}
 .ends irefsrc
 
 * Feed a rail
-.subckt railfeed src pin rf=0.2 lf=0.2n   ; bond wire and package; sparam also runs the range's ends
+.subckt railfeed src pin rf=0.2 lf=0.2n   ; bond wire and package; sparam and loop also run the range's ends
 rs src mid {rf}
 ls mid pin {lf}
 .ends railfeed

@@ -144,7 +144,7 @@ doc/design_review.rst and the datasheet.
 | pin | level | note |
 |---|---|---|
 | RFIN, RFOUT | 50 ohm, DC-blocked | benches drive RFIN from a 50 ohm port and load RFOUT with 50 ohm |
-| VCC | 1.1-1.3 V at the VCC pin | collector rail; its feed from the supply is stated as 0.1-1 ohm with 0.05-0.5 nH (benches: 0.2 ohm, 0.2 nH; sparam's K and Delta are the worst over the range's ends); raise the supply by the feed's drop so that the pin stays within the range |
+| VCC | 1.1-1.3 V at the VCC pin | collector rail; its feed from the supply is stated as 0.1-1 ohm with 0.05-0.5 nH (benches: 0.2 ohm, 0.2 nH; sparam's K and Delta and the loop bench's phase margin are the worst over the range's ends); raise the supply by the feed's drop so that the pin stays within the range |
 | VDDIO | 3.0-3.6 V at the pin | bias mirror and enable's level shifter only (fed as VCC) |
 | IREF | 1.5 mA sunk into the macro (1.5 mA per npn13G2 unit times Qref's one unit, `design/bias.py`) | from a current source on its own supply of 3.0-3.6 V (never above VDDIO's maximum) that holds 1.5 mA within 1% with the pin up to its supply less 0.6 V (2.4 V at 3.0 V); the pin sits at 1.76-2.16 V (review/op.sp, schematic), at least 0.54 V under VDDIO - 0.3 V. The benches' irefsrc (benches/lib/sources.spice) meets this at VDDIO 3.0 V. The bias-loop margin and the rail-step figures hold with the benches' irefsrc, an sg13_hv_pmos mirror of 800 um by 1 um; capacitance that your source or its route adds at IREF lowers the margin, so keep it no larger than that mirror's. The S21 row at slow_hot needs IREF no lower than 1% under 1.5 mA (the datasheet's IREF accuracy) |
 | EN | 1.2 V CMOS, VCC domain | high = on; benches drive it through 1 kohm with 100 ps edges |
