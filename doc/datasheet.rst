@@ -214,9 +214,9 @@ not cover.
 
 ``review/absmax.sp`` steps the 135 GHz tone's available power at fast_cold and fast_hot and
 interpolates where the peak reaches the limit: -22.96 dBm at fast_cold and -17.97 dBm at
-fast_hot (runs at 2aa7cb1, pa_out redrawn; -22.8 and -17.9 dBm at 73f4344 on the earlier
-drawing). These lie under the input 1 dB compression point (-19.15 and -15.71 dBm on the same
-grid): **at the fast corners the macro reaches the limit before it compresses**, so its output
+fast_hot (runs at 2aa7cb1, pa_out redrawn, before Qref's ripple share gained its series rppd,
+xrrep, which carries no DC; -22.8 and -17.9 dBm at 73f4344 on the earlier drawing). These lie
+under the input 1 dB compression point (-19.15 and -15.71 dBm on the same grid): **at the fast corners the macro reaches the limit before it compresses**, so its output
 1 dB point there (+6.17 dBm at fast_cold) is above its rated output, and you must hold the
 input under the ratings above, not under the compression point. In saturation the peak
 reaches 2.17 V (fast_cold) and 2.00 V (fast_hot), under BVCBO.
@@ -231,8 +231,8 @@ IREF accuracy
 
 ``signoff sim review/review.toml iref_sparam|iref_p1db --corner C --at iref_scale=S`` (the
 sparam and p1db benches with the IREF pin's current scaled; pa_out extracted). The slow_hot
-rows are from runs at 2aa7cb1, on the redrawn pa_out; the fast_cold rows from runs at 73f4344,
-on the earlier drawing (not run again):
+rows are from runs at 2aa7cb1, on the redrawn pa_out before xrrep (no DC through it); the
+fast_cold rows from runs at 73f4344, on the earlier drawing (not run again):
 
 =========  =====  =================  ==============  ====================
 corner     IREF   S21 least, dB      OP1dB, dBm      peak Vce at P1dB, V
@@ -254,27 +254,28 @@ Rail load steps
 ---------------
 
 ``signoff sim review/review.toml railstep --corner C`` (``review/railstep.sp`` and
-``review/railstep.py``; runs at 2aa7cb1, pa_out redrawn and extracted): a -30 dBm tone at 135 GHz runs while the
-VCC source steps by 100 mV with 1 ns edges, at 40 ns and back at 80 ns, before the rail feed
-(0.2 ohm, 0.2 nH): down first at tt and fast_cold, up first at slow_hot, so that VCC stays in
-1.1-1.3 V. The gain is the tone's envelope, demodulated over a sliding one-period window.
+``review/railstep.py``; runs at ec23f56, pa_out extracted): a -30 dBm tone at 135 GHz runs
+while the VCC source steps by 100 mV with 1 ns edges, at 40 ns and back at 80 ns, before the
+rail feed (0.2 ohm, 0.2 nH): down first at tt and fast_cold, up first at slow_hot, so that VCC
+stays in 1.1-1.3 V. The gain is the tone's envelope, demodulated over a sliding one-period
+window.
 
 =========  =====================  ==========================  ======================
 corner     largest excursion, dB  settled within 0.1 dB, ns   static change, dB
 =========  =====================  ==========================  ======================
-tt         0.68                   2.5                         0.22
-slow_hot   0.37                   2.2                         0.30
-fast_cold  1.30                   5.6                         0.18
+tt         0.60                   3.0                         0.22
+slow_hot   0.56                   2.8                         0.30
+fast_cold  1.07                   5.6                         0.18
 =========  =====================  ==========================  ======================
 
-**At fast_cold the gain moves by up to 1.30 dB**, more than the 1 dB that the specification
+**At fast_cold the gain moves by up to 1.07 dB**, more than the 1 dB that the specification
 allows across the rail's range, for the few nanoseconds of the edge and its overshoot; it is
-within 0.1 dB 5.6 ns after the edge (1.39 dB and 5.8 ns at 73f4344, before the decoupling was
-drawn beside vccd). The step's edge (100 mV in 1 ns) is faster than the bias
-loop (unity gain at 377 MHz at fast_cold, loop bench of the sign-off run at 7c2b400) can
-follow, and the rail reaches the bases through the interstage DC blocks and the cold injections
-within the edge; this cause is read from the circuit, and no run has isolated it. The static
-change (0.18-0.30 dB) is the supply row's kind of figure. No row holds the excursion: if
+within 0.1 dB 5.6 ns after the edge. The step's edge (100 mV in 1 ns) is faster than the bias
+loop (unity gain 347 MHz at fast_cold on the nominal feed, loop bench at e369823) can follow,
+and the rail reaches the bases through the interstage DC blocks and the cold injections within
+the edge, and Qref's base through its share's 0.25 ns lag (xrrep with xcrep); this cause is
+read from the circuit, and no run has isolated it. The static change (0.18-0.30 dB) is the
+supply row's kind of figure. No row holds the excursion: if
 your baseband steps the rail this fast, expect it.
 
 Curves

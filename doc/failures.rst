@@ -141,7 +141,9 @@ Bias-loop margin at the VCC feed's inductive end
   instances, so the kit's fixed seeds draw other area factors for stage 3 and Qref. A copy
   of the new netlist with xcrep's top plate back on vccd and xrrep left hanging from vccd (the
   earlier circuit with the same instances, so the same draws) read every S21 sample within
-  0.01 dB and every OP1dB sample within 0.04 dB of the new circuit's.
+  0.01 dB and every OP1dB sample within 0.04 dB of the new circuit's. The rail steps
+  (review/railstep.sp, at 2aa7cb1 and at ec23f56): the largest gain excursion went from 0.68 to
+  0.60 dB at tt, 0.37 to 0.56 dB at slow_hot and 1.30 to 1.07 dB at fast_cold.
 
 Qref's Vce over 1.6 V at wake, VDDIO first
   Cause: while Qref carries no current at wake, the cascode's source floats to its gate less a
