@@ -123,15 +123,17 @@ Bias-loop margin at the VCC feed's inductive end
   straight through xcrep (a MIM from vccd), inside the loop near its unity gain: with xcrep
   removed every feed read 66.3-68.1 deg. Fix: xcrep fed through xrrep, a 6.5 kohm rppd (R_ref's
   12.5 um piece): 58.33 deg at fast_cold (least over the five feeds), 57.79 at the low-supply
-  crossing, 66.03 at the passives crossing. A 2% step of IREF at fast_cold on the 0.1 ohm,
+  crossing, 66.03 at the passives crossing; at the three corners of make crossings (signoff
+  sim review/review.toml loop ripple, at e369823) 68.57, 70.15 and 84.31 deg with the ripple row
+  at 25.55, 23.68 and 33.42 dB. A 2% step of IREF at fast_cold on the 0.1 ohm,
   0.5 nH feed (a /tmp transient, not kept) overshot stage 3's settled change by 22.0% before
   and 13.3% after, stage 1's by 12.2% and 3.4%.
   Trials (/tmp copies of the loop and ripple decks at fast_cold, pa_out extracted; least margin
   over the five feeds, then the ripple row's worst stage): the series rppd at 5 / 10 / 12.5 /
   15 / 20 / 40 um long, 49.3 / 55.1 / 57.8 / 60.3 / 64.7 / 75.7 deg against 23.47 / 23.19 /
   23.05 / 22.91 / 22.63 / 21.59 dB (23.78 dB without it; stage 2 sets it, and with 20 and 40 um
-  no side of xcrep from 4.8 to 5.2 um recovered it); Ccomp's zero at 3 um of rppd (about 200 ohm) 45.2 deg and
-  23.78 dB; Ccomp at 4 x 27.5 um with it 50.4 deg and 23.41 dB; 4 x 30 and 4 x 35 um 48.3 and
+  no side of xcrep from 4.8 to 5.2 um recovered it); Ccomp's zero at 3 um of rppd (about
+  200 ohm) 45.2 deg and 23.78 dB; Ccomp at 4 x 27.5 um with it 50.4 deg and 23.41 dB; 4 x 30 and 4 x 35 um 48.3 and
   51.9 deg (the loop gain at 10 MHz 34 and 26 against 46, ripple 23.02 and 22.21 dB). The
   series rppd gives the most margin for each dB of ripple given up; 12.5 um reuses R_ref's
   piece.
