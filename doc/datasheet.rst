@@ -213,13 +213,13 @@ specification's BVCEO minimum would have each figure about 0.2 V lower, which th
 not cover.
 
 ``review/absmax.sp`` steps the 135 GHz tone's available power at fast_cold and fast_hot and
-interpolates where the peak reaches the limit: -22.96 dBm at fast_cold and -17.97 dBm at
-fast_hot (runs at 2aa7cb1, pa_out redrawn, before Qref's ripple share gained its series rppd,
-xrrep, which carries no DC; -22.8 and -17.9 dBm at 73f4344 on the earlier drawing). These lie
-under the input 1 dB compression point (-19.15 and -15.71 dBm on the same grid): **at the fast corners the macro reaches the limit before it compresses**, so its output
-1 dB point there (+6.17 dBm at fast_cold) is above its rated output, and you must hold the
-input under the ratings above, not under the compression point. In saturation the peak
-reaches 2.17 V (fast_cold) and 2.00 V (fast_hot), under BVCBO.
+interpolates where the peak reaches the limit: -23.01 dBm at fast_cold and -18.00 dBm at
+fast_hot (runs at af8ed2a, pa_out extracted). These lie under the input 1 dB compression point
+(-18.83 and -15.58 dBm on the same grid): **at the fast corners the macro reaches the limit
+before it compresses**, so its output 1 dB point there (+6.52 dBm at fast_cold, sign-off run
+af8ed2a) is above its rated output, and you must hold the input under the ratings above, not
+under the compression point. In saturation the peak reaches 2.18 V (fast_cold) and 2.00 V
+(fast_hot), under BVCBO.
 
 Port impedances
 ---------------
@@ -323,11 +323,11 @@ Each record deck prints a few figures beside its curves (the grid of rec_pout is
 the sign-off bench's search, so its op1db_dbm is a check on the curve, not the row's figure;
 its pae_max_pct uses 800 ps levels where ``benches/p1db.sp`` uses 300 ps ones, which read PAE a
 little high in saturation). rec_wake's settle_ns repeats ``benches/wake.sp``'s arithmetic on
-the same run. Against the sign-off run of the table (137a7fe; the record runs are at 2aa7cb1,
-whose circuit differs from it only in comments): rec_pout's op1db_dbm on its 2 dB grid is
-within 0.12 dB of ``benches/p1db.sp``'s at every corner (tt 4.08 against 4.06 dBm, slow_hot
-0.49 against 0.50 dBm, fast_cold 6.06 against 6.17 dBm), and rec_wake's settle_ns equals the
-wake row's figure at every corner (11.8 to 16.5 ns).
+the same run. Against the sign-off run of the table (af8ed2a; the record runs are at ec23f56,
+whose circuit is the same): rec_pout's op1db_dbm on its 2 dB grid is within 0.10 dB of
+``benches/p1db.sp``'s at every corner (tt 4.11 against 4.10 dBm, slow_hot 0.51 against
+0.51 dBm, fast_cold 6.42 against 6.52 dBm), and rec_wake's settle_ns equals the wake row's
+figure at every corner (11.6 to 16.3 ns).
 
 .. include:: records/record_figures.rst
 
@@ -390,10 +390,10 @@ How each figure was made
 ==================================  ===========================================================  ======================
 figure                              run                                                          view
 ==================================  ===========================================================  ======================
-the table's rows                    ``.ci/run`` on a clean clone at commit 137a7fe, its          pa_out extracted,
+the table's rows                    ``.ci/run`` on a clean clone at commit af8ed2a, its          pa_out extracted,
                                     ``signoff run`` of ``signoff/algem.toml`` and
                                     ``signoff/pa_out.toml``; files in                            and model for the
-                                    ``doc/records/run_137a7fe/``; table by                       two model rows
+                                    ``doc/records/run_af8ed2a/``; table by                       two model rows
                                     ``doc/datasheet_table.py``
 S-parameters, K, \|Delta\|          ``signoff sim review/datasheet.toml rec_sp --corner C``      pa_out extracted
                                     at the five corners (``make datasheet-records``)

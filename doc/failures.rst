@@ -145,7 +145,10 @@ Bias-loop margin at the VCC feed's inductive end
   earlier circuit with the same instances, so the same draws) read every S21 sample within
   0.01 dB and every OP1dB sample within 0.04 dB of the new circuit's. The rail steps
   (review/railstep.sp, at 2aa7cb1 and at ec23f56): the largest gain excursion went from 0.68 to
-  0.60 dB at tt, 0.37 to 0.56 dB at slow_hot and 1.30 to 1.07 dB at fast_cold.
+  0.60 dB at tt, 0.37 to 0.56 dB at slow_hot and 1.30 to 1.07 dB at fast_cold. OP1dB at
+  fast_cold rose from +6.17 to +6.52 dBm (.ci/run at 137a7fe and at af8ed2a); the absolute
+  maximum input power (review/absmax.sp at 2aa7cb1 and at af8ed2a) went from -22.96 to
+  -23.01 dBm at fast_cold and from -17.97 to -18.00 dBm at fast_hot.
 
 Qref's Vce over 1.6 V at wake, VDDIO first
   Cause: while Qref carries no current at wake, the cascode's source floats to its gate less a
