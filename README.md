@@ -34,10 +34,11 @@ holds the wire inductances around pa_out's pins. The datasheet lists each block'
 base feed is split at its middle, where a cold injection gives every base the same ripple per
 transistor unit as Qref's, so the bias loop removes the rail's ripple as a common change
 (doc/design_review.rst, V2); Qref's share enters through a 6.5 kohm rppd, which keeps the VCC
-feed's inductive answer to the stages' current out of the bias loop near its unity gain. Do
-not edit the sizes by hand: `design/gmax.py` sizes the embedding (writes
-`design/gmax_values.spice`), `design/match.py` the matches (writes `design/match_values.spice`), and `layout/pa_out.py` the drawn routes' inductances (writes
-`layout/pa_out_routes.spice`); these files are generated and say so.
+feed's inductive answer to the stages' current out of the bias loop near its unity gain. Do not
+edit the sizes by hand: `design/gmax.py` sizes the embedding (writes
+`design/gmax_values.spice`), `design/match.py` the matches (writes `design/match_values.spice`),
+and `layout/pa_out.py` the drawn routes' inductances (writes `layout/pa_out_routes.spice`);
+these files are generated and say so.
 
 In the drawn pa_out, each stage-3 half's base and collector strips are widened into plates with
 cut arrays on every via level and TopVia1 arrays into the TopMetal1 base and collector buses.
