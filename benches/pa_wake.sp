@@ -28,7 +28,7 @@ xs3 s3i s3o vb iref vcc vccd vddio enb_hv enb_lv 0 stage3
 xmout s3o rfout vccd 0 match_out
 rl rfout 0 50
 * Load VB as in the chain
-xc1 c1b c1b vccd vccd vb enb_lv 0 core1   ; its base feed; its X1 and X3, DC shorts, left out
+xc1 c1b c1b vccd vccd vb vccd enb_lv 0 core1   ; its base feed; its X1 and X3, DC shorts, left out
 xc2 c2b c2b vccd vccd vb enb_lv 0 core2
 * Add the VB route
 cwvb vb 0 30f   ; 300 um of route, as circuit/algem.spice

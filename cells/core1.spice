@@ -1,5 +1,5 @@
 * Core 1: first Gmax stage
-.subckt core1 in b c out vb enb_lv gnd
+.subckt core1 in b c out vb vccd enb_lv gnd
 * Place the device
 xq cq bq eq gnd npn13G2 Nx=4   ; 4 units at 1.5 mA: 6 mA, 4 IREF by mirror ratio to Qref's one
 * Return the emitter
@@ -21,8 +21,7 @@ xrb3b m b gnd rppd w=0.5u l=25.5u b=0
 xrb4b m b gnd rppd w=0.5u l=25.5u b=0
 * Inject the rail's ripple cold
 * Each base gets cu = 37.5 fF to the rail a unit (cells/pa_out.spice): a common change.
-xri out p gnd rppd w=0.5u l=11.5u b=0   ; 6.0 kohm from out (VCC below RF): off the RF nodes; R C 2.6 ns, stage 3's lag
-xci p m cap_cmim w=16.8u l=16.8u   ; 426 fF: (4 cu - 8.8 fF of X2) times (R1 + R2) / R1 = 3.02
+xci vccd m cap_cmim w=16.8u l=16.8u   ; 426 fF: (4 cu - 8.8 fF of X2) times (R1 + R2) / R1 = 3.02; from vccd, no lag
 * Shunt the base while off
 * as/ad/ps/pd: the kit wrapper's own (computed when as=0).
 xmsh b enb_lv gnd gnd sg13_lv_nmos w=1u l=0.13u   ; minimum: sinks under 0.3 mA of feed, adds 1 fF

@@ -26,11 +26,11 @@ xrb6b m b gnd rppd w=0.5u l=32u b=0
 * Lead VB's answer in
 * Stage 2 sets cu: match_12's block (218 fF) and X2 (7.2 fF) over 6 units, 37.5 fF.
 * If another stage's share grows, it sets cu and this base takes Nx2 cu - C_block - C(X2),
-* times (R1 + R2) / R1, at m. The block's current leads the other injections by 2.6 ns.
+* times (R1 + R2) / R1, at m.
 xcx vb m cap_cmim w=42u l=42u   ; 2.65 pF: R1 xcx about 1.4 ns, the same part in phase with VCC
 * Inject the rail's ripple cold
 xri2 out p gnd rppd w=0.5u l=8u b=0   ; about 4.2 kohm from out (VCC below RF)
-xci2 p m cap_cmim w=10u l=10u   ; 152 fF: 2.5 fF a unit more at the base, which fell short at 1.5 mA
+xci2 p m cap_cmim w=7u l=7u   ; 74 fF: the rest of the base's share, found by transient at fast_cold
 * Shunt the base while off
 * as/ad/ps/pd: the kit wrapper's own (computed when as=0).
 xmsh b enb_lv gnd gnd sg13_lv_nmos w=1u l=0.13u   ; minimum: sinks under 0.3 mA of feed, adds 1 fF

@@ -31,7 +31,7 @@ xrb3b9 m3 b gnd rppd w=0.5u l=19u b=0
 xrb3b10 m3 b gnd rppd w=0.5u l=19u b=0
 * Inject the rail's ripple cold
 * The base needs 10 cu less match_23's block and X2, 158 fF: at m3, (R1 + R2) / R1 times that.
-xri3 vccd p3 gnd rppd w=0.5u l=16u b=0   ; 8.2 kohm: R C 2.6 ns, core1's lag; makes m3 an RF ground
+xri3 vccd p3 gnd rppd w=0.5u l=1u b=0   ; shortest piece, 0.65 kohm: lags 0.2 ns, keeps vccd's RF off m3
 xci3 p3 m3 cap_cmim w=14.45u l=14.45u   ; 315 fF: 6% over the rule's 296 fF at an 11.99 um block
 * Shunt the base while off
 * as/ad/ps/pd of every MOS: the kit wrapper's own (computed when as=0).

@@ -14,7 +14,7 @@
 xen en enb_lv enb_hv vcc vddio gnd enable
 * Chain the RF blocks
 xmin rfin s1i gnd match_in
-xs1 s1i s1o vb enb_lv gnd stage1
+xs1 s1i s1o vb vccd enb_lv gnd stage1
 xm12 s1o s2i vccd gnd match_12
 xs2 s2i s2o vb enb_lv gnd stage2
 xm23 s2o s3i vccd gnd match_23

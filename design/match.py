@@ -125,7 +125,7 @@ def stage_deck(corner, cells, gmax):
     lines += ["vvcc vcc 0 {vdd}", "vvio vddio 0 {vddio}", "vref refs 0 {vddio}",
               "xiref iref refs 0 irefsrc", "ven en 0 {vdd}",
               "xen en enb_lv enb_hv vcc vddio 0 enable",
-              "xs1 i1 o1 vb enb_lv 0 stage1", "xs2 i2 o2 vb enb_lv 0 stage2",
+              "xs1 i1 o1 vb vccd enb_lv 0 stage1", "xs2 i2 o2 vb enb_lv 0 stage2",
               "xs3 i3 o3 vb iref vcc vccd vddio enb_hv enb_lv 0 stage3"]
     # Place each stage between two ports
     for k in (1, 2, 3):

@@ -54,19 +54,24 @@ its file):
 block (file)                   ports                              meaning
 =============================  =================================  ===============================================
 algem (circuit/algem.spice)    rfin rfout vcc vddio iref en gnd   the pins above
-core1, core2 (cells/)          in b c out vb enb_lv gnd           in, out: the embedding's outer nodes (X2 hangs
+core1 (cells/core1.spice)      in b c out vb vccd enb_lv gnd      in, out: the embedding's outer nodes (X2 hangs
                                                                   between them); b, c: the device's base and
                                                                   collector; vb: the bias mirror's output (each
-                                                                  base voltage driven through R_B); enb_lv: high
-                                                                  while off (the shunt pulls the base to ground);
-                                                                  gnd: emitter return and substrate
+                                                                  base voltage driven through R_B); vccd: the
+                                                                  decoupled VCC node, the cold injection's
+                                                                  source; enb_lv: high while off (the shunt pulls
+                                                                  the base to ground); gnd: emitter return and
+                                                                  substrate
+core2 (cells/core2.spice)      in b c out vb enb_lv gnd           as core1's, without vccd (its injection comes
+                                                                  from out, which is at VCC below RF)
 enable (cells/enable.spice)    en enb_lv enb_hv vcc vddio gnd     en: 1.2 V CMOS, VCC domain, high = on; enb_lv:
                                                                   high while off, on VCC, for the lv base shunts;
                                                                   enb_hv: high while off, on VDDIO, for the
                                                                   mirror's hv PMOS series switch and the hv NMOS
                                                                   clamp that holds X low
-stage1, stage2 (circuit/)      in out vb enb_lv gnd               the stage's input and output (the embedding's
-                                                                  outer nodes), the rest as the core's
+stage1 (circuit/)              in out vb vccd enb_lv gnd          the stage's input and output (the embedding's
+                                                                  outer nodes), the rest as core1's
+stage2 (circuit/)              in out vb enb_lv gnd               the same, the rest as core2's
 pa_out (cells/pa_out.spice)    in b c out e3 vb iref vccd vddio   in, out: X2's plates; b, c: stage 3's base and
                                enb_hv enb_lv gnd vcdc irz vbc     collector; e3: stage 3's and Qref's emitters,
                                                                   apart from gnd (circuit/stage3.spice holds the

@@ -209,8 +209,10 @@ def summarize(config, spec, values, table):
 
 
 # Read RUN/NAME/values.csv and table.md for each configuration, and RUN/source.txt
-def build(run, configs=DEFAULT_CONFIGS, root=ROOT):
-    """Every row of every configuration, in the configurations' order."""
+def build(run, configs=DEFAULT_CONFIGS, root=ROOT, predates=()):
+    """Every row of every configuration, in the configurations' order. A row named in
+    predates (added to a configuration after the run was recorded) is left out where the
+    run's table lacks it."""
     src = os.path.join(run, "source.txt")
     if not os.path.isfile(src):
         raise ValueError(f"{src} not found (one line naming the run)")
@@ -227,6 +229,8 @@ def build(run, configs=DEFAULT_CONFIGS, root=ROOT):
             if r not in known:
                 raise ValueError(f"{name}: values.csv has row '{r}', which {conf} does not define")
         for s in specs:
+            if s["name"] in predates and s["about"] not in table:
+                continue
             rows.append(summarize(name, s, values, table))
     return source, rows
 

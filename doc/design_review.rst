@@ -895,3 +895,7 @@ Cases after revision 4
        inductive answer reaches Qref's base through xcrep.
      - xcrep fed through a 6.5 kohm rppd.
      - Loop bench over five feeds, fast_cold: 58.3 deg (signoff sim at e369823).
+   * - Ripple 16.6 dB at fast_cold by transient: AC missed the HBTs' self-heating; lagged
+       injections spoiled the cancellation.
+     - Transient bench; core1's MIM from vccd, xri3 1 um, xci2 7 um.
+     - signoff sim ripple: fast_cold 21.37 dB; worst crossing 23.67 dB.

@@ -270,6 +270,62 @@ After: worst stage 24.6 dB at fast_cold (stage 2; stage 1 31.9, stage 3 26.3), 2
 21.67 (21.65). Wake at slow_cold 20.3 ns (12.7 before; stage 1's feed MIM charges through
 its rppd), slow_hot 18.1 ns (12.0).
 
+Ripple rejection, part 4: self-heating
+--------------------------------------
+
+In benches/ripple.sp, cells/core1, core2 and pa_out.
+
+Runs below are ``signoff sim signoff/algem.toml ripple --corner C`` (crossings:
+``signoff sim review/review.toml ripple --corner X``), pa_out extracted; the trials were /tmp
+copies of the ripple deck while sizing, not kept.
+
+The AC ripple bench did not see the transistors' self-heating
+  Cause: ngspice's AC analysis of the npn13G2 card loses most of its thermal path (one Nx=4
+  device at fast_cold, Vbe 0.88 V, Vce 1.2 V: output conductance 0.561 mS from two operating
+  points 10 mV apart, 0.363 mS by AC at 1 kHz, 0.005 mS for both with selft=0). The rail's
+  ripple moves each stage's Vce, its dissipation and its junction temperature, and the kit's
+  thermal pole (near 30 MHz) lets the collector current follow at 10 MHz; the cold injections
+  cancelled only the electrical part. The AC bench read 22.99 dB at fast_cold.
+  Fix: the bench runs a transient (10 mV of 10 MHz on the VCC source, 0.5 ns steps at most,
+  reltol 1e-5) and takes each signal's 10 MHz part by correlation over four whole periods
+  after the first. Before the circuit's mend it read 16.59 dB at fast_cold (stage 1), 25.59
+  at tt, 20.68 at fast_hot, 16.39 at fast_cold with VDDIO 3.0 V, 14.33 at passives slow
+  against fast transistors at -20 C (1.3 V, 3.6 V), 18.19 at the same crossing at 27 C. Steps
+  of 0.25 ns with reltol 1e-6, or the window moved to 500-900 ns, moved the figure by under
+  0.001 dB.
+
+The one-unit Qref heats unlike the stages
+  Cause: at fixed Vbe and 10 MHz, the kit's Nx=1 npn13G2 answers its Vce's heating with less
+  magnitude and a 43 deg lag, against 25-28 deg for Nx 2-4; an ideal mirror reads 35 dB for
+  Nx=1 against Nx=1 but 16 dB for Nx=1 against Nx=4. More ripple on Qref's Vce does not close
+  it: the best trial was 19.3 dB at fast_cold, at a Vce gain of 1.5 (0.88 as built).
+  Not mended at Qref: a Qref of 2 units (IREF 3 mA) with the same injections read 24.6 dB at
+  the worst crossing, but costs about 5 mW and the loop fell to 52-53 deg at fast_cold. Stages
+  split into Nx=1 instances read 24.8 dB at worst but lost 1.2 dB of S21 at slow_hot before a
+  refit. Per-instance selft=0 runs looked order-dependent in a two-instance check and were not
+  used.
+
+The injections' lags spoiled the electrical cancellation
+  Cause: part 3 lagged every injection by 2.6 ns (core1's 6 kohm xri, pa_out's 8.2 kohm xri3)
+  to match Qref's AC phase, which had no thermal path; with self-heating off, stage 1 then read
+  22.5 dB at fast_cold and 17.6 dB at the passives-slow crossing at -20 C. Fed through a
+  10 ohm piece from ``out`` instead, core1's MIM cost 0.45 dB of S21 at slow_hot (``out``
+  carries the RF).
+  Fix: core1's MIM straight from vccd (a new vccd port on core1 and stage1), xri3 cut to the
+  shortest rppd piece (1 um, 0.65 kohm), and core2's xci2 trimmed from 10 to 7 um (stage 2 then
+  over-cancelled at fast_cold).
+
+After: fast_cold 21.37 dB, tt 37.35, slow_cold 30.98, slow_hot 29.03, fast_hot 26.54; fast_cold
+with VDDIO 3.0 V 21.03 (VCC 1.3 V) and 24.22 dB (1.1 V); crossings: passives slow at -20 C
+23.67 dB (23.33 with VDDIO 3.0 V), at 27 C 30.01, fast and hot at low supply 30.15, passives
+fast 35.34. Other rows at the corners they ran (``signoff sim``): S21 at slow_hot 10.064 dB
+(10.048 before), tt 17.37; loop at fast_cold 60.16 deg (58.33 before); wake 8.0-11.2 ns; OP1dB
+at slow_hot +0.498 dBm; kick 0.98 at tt (s1i rings 1.02 nV at 38-40 ns and 0.13 nV at
+58-60 ns, under the 1 nV floor, so the ratio is the floor's), 0.66 at fast_cold, 0.40 at
+slow_hot; the model's wake row 0.0001 dB at every corner. The planted MIM slip in core1 now
+charges through the feed's resistors alone: the model bench on a patched copy printed
+wake_gain_err_db 276.45 dB at fast_cold, 56.02 dB at slow_hot.
+
 Drawn pa_out
 ------------
 

@@ -32,7 +32,7 @@ DEV = {
     # Split each array unit in two pieces: R_B's (and the dummies') meet at m3, R_ref's at mq
     "xrb3a": ("rppd", {"w": "0.5u", "l": "19u", "b": "0"}), "xrb3b": ("rppd", {"w": "0.5u", "l": "19u", "b": "0"}),
     "xrrefa": ("rppd", {"w": "0.5u", "l": "12.5u", "b": "0"}), "xrrefb": ("rppd", {"w": "0.5u", "l": "25.5u", "b": "0"}),
-    "xri3": ("rppd", {"w": "0.5u", "l": "16u", "b": "0"}), "xci3": ("cmim", {"w": "14.45u", "l": "14.45u"}),
+    "xri3": ("rppd", {"w": "0.5u", "l": "1u", "b": "0"}), "xci3": ("cmim", {"w": "14.45u", "l": "14.45u"}),
     "xmsh3": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "xmsw": ("pmosHV", {"w": "20u", "l": "0.45u", "ng": "2"}),
     "xmf": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}), "xrs": ("rppd", {"w": "1u", "l": "14u", "b": "0"}),

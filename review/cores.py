@@ -21,7 +21,7 @@ from run_dc import build_deck, load_config, spice_options  # noqa: E402  (one de
 
 STAGES = {1: ("core1", 4), 2: ("core2", 6), 3: ("core3", 10)}
 # each stage's instance in review/cores.sp (the @STAGE@ line): stage 3 holds pa_out's mirror pins
-INSTANCES = {1: "xs in out vb enb 0 stage1",
+INSTANCES = {1: "xs in out vb vcc enb 0 stage1",
              2: "xs in out vb enb 0 stage2",
              3: "xs in out vb iref vcc vccd vddio enbhv enb 0 stage3"}
 F_SHOW = (125e9, 135e9, 145e9)

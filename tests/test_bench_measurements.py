@@ -332,6 +332,46 @@ def test_ripple_least_stage(tmp_path, worst):
     assert figs["rejection_db"] == pytest.approx(min(exp), abs=0.01)
 
 
+def ripple_params(a, b):
+    return {"sb_%s%d" % (n, k + 1): v[k] for n, v in (("a", a), ("b", b)) for k in range(len(a))}
+
+
+def test_ripple_resistor_reads_zero(tmp_path):
+    """A resistor on the pin (i = V / 1 kohm: a = 0) follows the pin's relative ripple
+    exactly: 0 dB, to 0.01 dB, against 19.4 dB and 26.5 dB at the other stages."""
+    a, b = [0.0, 2e-3, 5e-3], [1e-3, 0.2e-3, -0.2e-3]
+    figs, out = run_bench("ripple", "ripple_stages.spice", tmp_path, **ripple_params(a, b))
+    assert finite(figs, "rejection_db") is not None, out[-2000:]
+    assert figs["rejection_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_ripple_lagging_current_reads_magnitude(tmp_path):
+    """Stage 1's current follows the pin through a one-pole lag at 10 MHz (as a thermal path
+    would, 45 degrees late): the bench takes the ripple's magnitude, 1/sqrt(2) of the unlagged
+    one, so the rejection is 5.268 + 3.010 dB, to 0.02 dB (only the in-phase part would read
+    6.02 dB more, a swapped ratio a negative figure)."""
+    a, b = [1e-3, 2e-3, 5e-3], [1e-3, 0.2e-3, -0.2e-3]
+    exp = ripple_expected(a, b)
+    figs, out = run_bench("ripple", "ripple_lag.spice", tmp_path, **ripple_params(a, b))
+    assert finite(figs, "rejection_db") is not None, out[-2000:]
+    assert figs["rejection_db"] == pytest.approx(exp[0] + 10 * math.log10(2), abs=0.02)
+
+
+def test_ripple_stage_without_current_gives_no_figure(tmp_path):
+    """Stage 3 drawing no DC current has no relative ripple: the deck prints no rejection_db
+    (not the least of the other two)."""
+    a, b = [1e-3, 2e-3, 0.0], [1e-3, 0.2e-3, 0.0]
+    figs, out = run_bench("ripple", "ripple_stages.spice", tmp_path, **ripple_params(a, b))
+    assert "rejection_db" not in figs, out[-2000:]
+
+
+def test_ripple_missing_stage_gives_no_figure(tmp_path):
+    """A macro whose stage 3 branch is missing (ripple_two.spice): no rejection_db."""
+    a, b = [1e-3, 2e-3], [1e-3, 0.2e-3]
+    figs, out = run_bench("ripple", "ripple_two.spice", tmp_path, **ripple_params(a, b))
+    assert "rejection_db" not in figs, out[-2000:]
+
+
 # ---------------------------------------------------------------------------------------------
 # off: i_off_ua, |mean I(VCC)| + |mean I(VDDIO)| over 1.5-2 us
 

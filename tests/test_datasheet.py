@@ -132,18 +132,30 @@ def test_table_missing_or_garbled_input_fails(tmp_path, what):
 def test_table_on_the_recorded_run():
     """The runs recorded in doc/records/ read through the project's own configurations with
     every row present, the model rows met with their figures, and the rows missed as each run
-    printed: op1db_dbm missed at 1.0 mA a unit (d0a1fed), met at 1.5 mA a unit (96f099e)."""
-    _, rows = dt.build(os.path.join(ROOT, "doc", "records", "run_d0a1fed"))
+    printed: op1db_dbm missed at 1.0 mA a unit (d0a1fed), met at 1.5 mA a unit (96f099e). Both
+    runs predate the row ripple_rejection_low_vddio_db."""
+    later = ("ripple_rejection_low_vddio_db",)
+    _, rows = dt.build(os.path.join(ROOT, "doc", "records", "run_d0a1fed"), predates=later)
     r = {x["name"]: x for x in rows}
     assert r["op1db_dbm"]["status"] == "missed" and r["op1db_dbm"]["least"] == "-2.022"
     assert r["model_gain_err_db"]["greatest"] == "0.0836"
-    _, rows = dt.build(os.path.join(ROOT, "doc", "records", "run_96f099e"))
+    _, rows = dt.build(os.path.join(ROOT, "doc", "records", "run_96f099e"), predates=later)
     r = {x["name"]: x for x in rows}
     assert r["op1db_dbm"]["status"] == "met"
     assert r["op1db_dbm_mc"]["status"] == "missed" and r["s21_min_db_mc"]["status"] == "missed"
     assert r["model_gain_err_db"]["status"] == "met" and r["model_gain_err_db"]["view"] == "model"
     assert r["model_gain_err_db"]["greatest"] == "0.1439"
     assert r["pa_out_wake_ns"]["view"] == "pa_out alone, extracted"
+
+
+def test_row_missing_from_a_run_fails_unless_it_came_later():
+    """A row of the configuration that a recorded run lacks stops the table, unless it is named
+    as added after the run."""
+    run = os.path.join(ROOT, "doc", "records", "run_96f099e")
+    with pytest.raises(ValueError, match="ripple_rejection_low_vddio_db"):
+        dt.build(run)
+    _, rows = dt.build(run, predates=("ripple_rejection_low_vddio_db",))
+    assert "ripple_rejection_low_vddio_db" not in {x["name"] for x in rows}
 
 
 # ---------------------------------------------------------------------------------------------

@@ -37,7 +37,7 @@ rrf in rfout 1k
 rio in out 1k
 .ends match_23
 
-.subckt core1 in b c out vb enb_lv gnd
+.subckt core1 in b c out vb vccd enb_lv gnd
 rvb vb gnd 100k
 rc c gnd 1meg
 .ends core1

@@ -31,11 +31,12 @@ cascode, the hv follower, switch and clamps, Ccomp, VB and VCC decoupling: kit d
 drawn by `layout/pa_out.py`), `cells/enable.spice`; the levels above in `circuit/`
 (`stage1..3`, `match_in`, `match_12`, `match_23`, `match_out`, `algem`); `circuit/stage3.spice`
 holds the wire inductances around pa_out's pins. The datasheet lists each block's ports. Each
-base feed is split at its middle, where a cold injection gives every base the same ripple per
-transistor unit as Qref's, so the bias loop removes the rail's ripple as a common change
-(doc/design_review.rst, V2); Qref's share enters through a 6.5 kohm rppd, which keeps the VCC
-feed's inductive answer to the stages' current out of the bias loop near its unity gain. Do not
-edit the sizes by hand: `design/gmax.py` sizes the embedding (writes
+base feed is split at its middle, where a cold injection with little lag (under 0.4 ns) gives
+every base about the same ripple per transistor unit as Qref's, so the bias loop removes the
+rail's ripple as a common change (doc/design_review.rst, V2; the ripple bench runs a transient,
+so the transistors' self-heating is in its figure); Qref's share enters through a 6.5 kohm rppd,
+which keeps the VCC feed's inductive answer to the stages' current out of the bias loop near its
+unity gain. Do not edit the sizes by hand: `design/gmax.py` sizes the embedding (writes
 `design/gmax_values.spice`), `design/match.py` the matches (writes `design/match_values.spice`),
 and `layout/pa_out.py` the drawn routes' inductances (writes `layout/pa_out_routes.spice`);
 these files are generated and say so.
