@@ -322,9 +322,18 @@ fast 35.34. Other rows at the corners they ran (``signoff sim``): S21 at slow_ho
 (10.048 before), tt 17.37; loop at fast_cold 60.16 deg (58.33 before); wake 8.0-11.2 ns; OP1dB
 at slow_hot +0.498 dBm; kick 0.98 at tt (s1i rings 1.02 nV at 38-40 ns and 0.13 nV at
 58-60 ns, under the 1 nV floor, so the ratio is the floor's), 0.66 at fast_cold, 0.40 at
-slow_hot; the model's wake row 0.0001 dB at every corner. The planted MIM slip in core1 now
-charges through the feed's resistors alone: the model bench on a patched copy printed
-wake_gain_err_db 276.45 dB at fast_cold, 56.02 dB at slow_hot.
+slow_hot; the model's wake row 0.0001 dB at every corner.
+
+The planted MIM slip crashed the model bench at slow_cold
+  Cause: with core1's MIM fed from vccd, the 168 um slip gives stage 1 a fitted delay of
+  102-139 ns; at slow_cold the fitted model was still silent at the last window (100 ns after
+  EN): model/sim.py's run_wake raised "no output in the last window", a crash, which signoff's
+  fault check (``.ci/run`` on a clean clone at 35331cf) does not count as a catch. A slip in
+  one side only (16.8 by 168 um, ten times the capacitance) gave stage 1 a fitted delay of
+  13.6-19.5 ns and was not caught (0.0001 dB at every corner).
+  Fix: run_wake refuses a silent last window only in the run with EN high throughout; after EN
+  rises, a silent window is a stage not yet awake, floored at -250 dB (tested). The 168 um
+  slip then printed 56.02 dB (slow_hot) to 276.45 dB (fast_cold) at all five corners.
 
 Drawn pa_out
 ------------

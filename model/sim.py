@@ -166,7 +166,7 @@ def run_tone(card, folder, freq_hz, pin_dbm, osdi=None, vdd=1.2, vddio=3.3, iref
             "pdc_w": mu[:, 1]}
 
 
-def _wake_run(card, folder, name, freq_hz, osdi, en_src, vdd, vddio, iref_a, ends):
+def _wake_run(card, folder, name, freq_hz, osdi, en_src, vdd, vddio, iref_a, ends, awake=True):
     # Run a -40 dBm tone from the first window on
     a = float(_emf(-40.0))
     tstop = ends[-1] + 1e-12
@@ -182,8 +182,10 @@ def _wake_run(card, folder, name, freq_hz, osdi, en_src, vdd, vddio, iref_a, end
     os.remove(os.path.join(folder, name + ".txt"))
     ca, sb, _ = _windows(d[:, 0], [d[:, 1]], freq_hz, ends, PTS_WAKE)
     va = np.hypot(ca[:, 0], sb[:, 0])
-    if not va[-1] > 0:
-        raise RuntimeError("run_wake: no output in the last window")
+    # Refuse a silent last window where the amplifier must be awake (EN high throughout); after
+    # EN rises, silence is a stage whose delay outlasts the windows
+    if not np.all(np.isfinite(va)) or (awake and not va[-1] > 0):
+        raise RuntimeError(f"run_wake: no output in the last window of the {name} run")
     # Floor a silent window at 1 fV (-250 dB)
     return 10 * np.log10(np.maximum(va, 1e-15) ** 2 / (2 * Z0) / 1e-3) - (-40.0)
 
@@ -197,7 +199,7 @@ def run_wake(card, folder, freq_hz=135e9, osdi=None, vdd=1.2, vddio=3.3, iref_a=
     ends = t100 - tw * np.arange(nwin)[::-1]
     en = "pwl(0 0 %.6g 0 %.6g %.6g)" % (T_EN, T_EN + 100e-12, vdd)
     # Run with EN rising, then with EN high
-    g = _wake_run(card, folder, "wake", freq_hz, osdi, en, vdd, vddio, iref_a, ends)
+    g = _wake_run(card, folder, "wake", freq_hz, osdi, en, vdd, vddio, iref_a, ends, awake=False)
     gs = _wake_run(card, folder, "settled", freq_hz, osdi, "%.6g" % vdd, vdd, vddio, iref_a,
                    ends[-1:])
     return {"t_s": ends - T_EN, "gain_db": g, "g100_db": float(g[-1]),

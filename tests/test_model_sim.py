@@ -127,6 +127,17 @@ def test_wake_slow_lag_gives_the_hand_computed_gain(tmp_path, osdi):
     assert r["g100_db"] < r0["g100_db"] - 0.5
 
 
+def test_wake_delay_past_the_windows_floors_the_gain(tmp_path, osdi):
+    """Stage 1's delay (150 ns) outlasts the windows, which end 100 ns after EN: the gain at
+    100 ns is the silent window's floor (1 fV, -250 dB), the settled gain the card's; no
+    error."""
+    c, p = card(tmp_path, td1=150e-9, tau1=1e-9, td2=1e-9, tau2=1e-9, td3=1e-9, tau3=1e-9)
+    r = sim.run_wake(c, str(tmp_path / "run"), osdi=osdi)
+    g = 20 * math.log10(abs(fit.h_sections(p, [135e9])[0]))
+    assert abs(r["gsettled_db"] - g) < 0.05
+    assert r["g100_db"] < -100
+
+
 def test_missing_card_fails(tmp_path, osdi):
     with pytest.raises(RuntimeError):
         sim.run_sp(str(tmp_path / "absent.spice"), str(tmp_path / "run"), 100e9, 170e9, 1e9,
