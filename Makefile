@@ -155,7 +155,7 @@ review-mismatch: layout model
 	} | tee build/review-mismatch.log
 
 # One corner after another, one bench at a time; the record of each run is in doc/design_review.rst.
-CROSSINGS := slow_cold x_fast_hot_low x_rc_slow_dev_fast x_rc_slow_dev_fast_cold x_rc_fast_dev_slow
+CROSSINGS := slow_cold x_fast_hot_low x_rc_slow_dev_fast x_rc_slow_dev_fast_cold x_rc_fast_dev_slow x_rc_fast_dev_slow_hot
 CROSS_BENCHES := sparam loop ripple wake off
 crossings: layout model
 	@mkdir -p build

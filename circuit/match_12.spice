@@ -3,10 +3,14 @@
 * Feed the collector
 * The stub is the match's shunt element; design/match.py writes the sizes (m12_*).
 xst in f tline z0={m12_f_z0} deg={m12_f_deg} q=20   ; carries 6 mA; drops z0 theta / q, a few ohm
-* Bypass the stub
+* Bypass the stub twice, each MIM on its own strap
+* Two halve the bypass's reactance, so the MIM's corner moves the stub's end half as far.
 xcf f fw cap_cmim w=10u l=10u   ; 150 fF with its strap: a short near 135 GHz
 * wire: bypass strap to ground, 10 um
 lwf fw gnd 8p
+xcf2 f fw2 cap_cmim w=10u l=10u   ; the second bypass, on its own strap
+* wire: its strap to ground, 10 um
+lwf2 fw2 gnd 8p
 * Damp the rail (R6)
 xrd f fd gnd rppd w=8u l=0.5u b=0   ; 25 ohm, about sqrt(L/C) of the route and the bypass
 xcd fd gnd cap_cmim w=30u l=30u   ; 1.35 pF

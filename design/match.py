@@ -19,7 +19,10 @@ from bias import DENSITY                                          # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "algem.limits.toml"
-DESIGN_CORNERS = ("tt", "fast_cold", "slow_hot")
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
+# Fit at the locked corners and at the crossing where S21 is least (MIM at its fast corner)
+DESIGN_CORNERS = ("tt", "fast_cold", "slow_hot", "x_rc_fast_dev_slow_hot")
+LEAST_CORNERS = ("slow_hot", "x_rc_fast_dev_slow_hot")
 F = np.arange(1, 301) * 1e9                       # the sparam bench's grid
 BAND = (F >= 125e9) & (F <= 145e9)
 Z0 = 50.0
@@ -28,6 +31,7 @@ Z0 = 50.0
 L_PIN, C_PIN = 16e-12, 2e-15          # wire: macro pin to the first element, 20 um
 C_JOINT = 1e-15                       # wire: block and line joints, 10 um
 BYPASS_SIDE, L_STRAP = 10e-6, 8e-12   # RF bypass MIM and its strap to ground
+N_BYPASS = 2                          # bypasses in parallel, each on its own strap
 R_DAMP, DAMP_SIDE = 25.0, 30e-6       # rppd w=8u l=0.5u and its MIM
 # Route each feed stub's end to vccd: L, C, R (stage 1 farthest)
 ROUTE = {"m12": (320e-12, 40e-15, 0.4), "m23": (200e-12, 25e-15, 0.25),
@@ -41,7 +45,7 @@ STUB = {"mi": "s", "m12": "f", "m23": "f", "mo": "f"}
 Z0_RANGE, STUB_RANGE, LINE_RANGE, SIDE_RANGE = (30.0, 90.0), (2.0, 70.0), (2.0, 140.0), \
     (3e-6, 12e-6)
 LF_EDGE, LF_MAX_DB = 80e9, 0.0        # S21 at most 0 dB below 80 GHz at tt and fast_cold
-# Weigh tt's floor and flatness against slow_hot's least S21
+# Weigh tt's floor and flatness against the least S21 of slow_hot and the crossing
 TT_FLOOR_DB, TT_FLAT_DB = 16.0, 4.0
 SH_W = 5.0
 # Pull toward stage 3's load line, R_opt = (VCC - Vknee) / Ipk (architecture.md)
@@ -82,15 +86,17 @@ FLOOR_TOL_DB = 0.01
 
 # ---- the stages ---------------------------------------------------------------------------
 
-def load_corners(path=LIMITS):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise SystemExit(f"match: cannot read the corners from {path}: {exc}")
-    found = {c["name"]: c for c in data.get("corner", [])}
+def load_corners(path=LIMITS, more=CROSSINGS):
+    found = {}
+    for pth in (more, path):
+        try:
+            data = tomllib.loads(Path(pth).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as exc:
+            raise SystemExit(f"match: cannot read the corners from {pth}: {exc}")
+        found.update({c["name"]: c for c in data.get("corner", [])})
     missing = [n for n in DESIGN_CORNERS if n not in found]
     if missing:
-        raise SystemExit(f"match: {path} lacks the corners {missing}")
+        raise SystemExit(f"match: {path} and {more} lack the corners {missing}")
     out = {}
     for n in DESIGN_CORNERS:
         c = found[n]
@@ -272,7 +278,7 @@ def stub_end_y(f, m, cap, temp):
     """Admittance to ground at a stub's far end: the bypass with its strap, the damping
     rppd and MIM, and (collector stubs) the route to vccd, vccd an RF ground."""
     w = 2 * np.pi * f
-    y = 1 / (_cap_z(f, BYPASS_SIDE, cap, temp) + 1j * w * L_STRAP)
+    y = N_BYPASS / (_cap_z(f, BYPASS_SIDE, cap, temp) + 1j * w * L_STRAP)
     y = y + 1 / (R_DAMP + _cap_z(f, DAMP_SIDE, cap, temp))
     if m in ROUTE:
         lr, cr, rr = ROUTE[m]
@@ -382,6 +388,7 @@ def gamma(z):
 def cost(x, f, sets, corners, zpow=None):
     p = dict(zip(NAMES, x))
     c = 0.0
+    least = []
     # Pull toward the load line
     if zpow is not None:
         band = (f >= 125e9) & (f <= 145e9)
@@ -405,9 +412,12 @@ def cost(x, f, sets, corners, zpow=None):
             c += 0.5 * max(0, g["s21_max"] - g["s21_min"] - TT_FLAT_DB) ** 2
             # Weigh return loss lightly: a stretch goal
             c += 0.05 * max(0, g["s11_max"] + 12) ** 2 + 0.02 * max(0, g["s22_max"] + 12) ** 2
-        if name == "slow_hot":
-            # Raise the least-gain corner, where the 10 dB row binds
-            c += -SH_W * min(g["s21_min"], 16) + 6 * max(0, 13.5 - g["s21_min"]) ** 2
+        if name in LEAST_CORNERS:
+            least.append(g["s21_min"])
+    # Raise the least-gain corners' lower S21, where the 10 dB row binds
+    if least:
+        lw = min(least)
+        c += -SH_W * min(lw, 16) + 6 * max(0, 13.5 - lw) ** 2
     return c
 
 

@@ -126,6 +126,21 @@ fast_cold  ff       bcs          1.3 V   3.6 V        -20 C   most gain, least s
 fast_hot   ff       bcs          1.3 V   3.6 V        85 C    most leakage and power
 =========  =======  ===========  ======  ===========  ======  ===========================
 
+The passives (MIM and rppd) may sit at the other end of their spread from the transistors.
+Two such crossings are rows of ``signoff/crossings.toml``:
+
+- **S21 misses its 10 dB where the MIM is at its fast corner against slow transistors** (MOS
+  ss, HBT wcs, res and cap bcs, 85 C, VCC 1.1 V, VDDIO 3.0 V): S21 reads 9.51 dB at least
+  from 125 to 145 GHz. The MIM's 10% lower capacitance lowers the whole band, mostly
+  through the embeddings' X2. The row stays open on ``signoff/pending``, with its four
+  attempts. Expect up to 0.5 dB less gain than the limit at 85 C when your wafer's MIM
+  runs fast and its transistors slow.
+- The ripple rejection at passives slow against fast transistors, -20 C, VCC 1.3 V, VDDIO 3.0
+  and 3.6 V: met.
+
+Figures for both are from ``signoff sim review/review.toml BENCH --corner CROSSING``, with
+pa_out extracted.
+
 Block diagram
 -------------
 

@@ -899,3 +899,7 @@ Cases after revision 4
        injections spoiled the cancellation.
      - Transient bench; core1's MIM from vccd, xri3 1 um, xci2 7 um.
      - signoff sim ripple: fast_cold 21.37 dB; worst crossing 23.67 dB.
+   * - S21 8.72 dB with the MIM fast against slow transistors, 85 C: the band falls 1.3 dB,
+       X2 most.
+     - Two bypass MIMs a stub; matches refitted there. X2 kept (K).
+     - 9.51 dB, open on signoff/pending.

@@ -335,6 +335,44 @@ The planted MIM slip crashed the model bench at slow_cold
   rises, a silent window is a stage not yet awake, floored at -250 dB (tested). The 168 um
   slip then printed 56.02 dB (slow_hot) to 276.45 dB (fast_cold) at all five corners.
 
+S21 at the fast-MIM crossing
+----------------------------
+
+In circuit/match_*.spice and design/match.py.
+
+Runs below are ``signoff sim review/review.toml sparam --corner C --samples 0`` (pa_out
+extracted); "cascade" figures are design/match.py's own chain; the trials were /tmp copies of
+the sparam deck and of match.py while sizing, not kept.
+
+S21 fell to 8.72 dB with the MIM at its fast corner against slow transistors
+  Cause: the crossing of passives fast (res and cap bcs) against slow transistors (MOS ss,
+  HBT wcs) at 85 C, VCC 1.1 V, VDDIO 3.0 V had run only at 27 C and 1.2 V (11.23 dB). There
+  the MIM's capacitance is 0.9 of typical against slow_hot's 1.1, and the whole band falls by
+  1.3 dB: 8.72 dB least, 10.33 dB at its peak (slow_hot 10.06 and 11.32). Setting each group
+  of MIMs back to wcs alone gave the share: X2 of the three embeddings 0.68 dB (9.40), the
+  four stubs' resonant bypasses 0.43 dB (9.15; 0.52 at 124 GHz), the DC blocks 0.26 dB
+  (8.97). The case is now a row of signoff/crossings.toml.
+  Attempt 1, X2 larger: X2's area 1.05 / 1.1 / 1.22 / 1.45 times in all three stages read
+  8.88 / 9.04 / 9.39 / 9.95 dB here and 10.20 / 10.33 / 10.60 / 10.94 at slow_hot, but K at
+  the opposite crossing (passives slow against fast transistors, -20 C, 1.3 V, 3.6 V; 3.21
+  as built) fell to 0.49 / -12.7 / -133.5 / -493. Stage by stage at 1.05 and 1.1 times: stage
+  1 K 0.99 / -6.1, stage 2 2.44 / 1.72 (8.85 dB here at 1.1), stage 3 K 2.81 / 2.49 but slow_hot
+  10.01 / 9.94. X2 was sized for K at the stability corner; the MIM's spread leaves it none to
+  give. Not built.
+  Attempt 2, matches centred: design/match.py with this crossing as a fourth design corner,
+  the lower of its and slow_hot's least S21 raised: cascade 9.47 dB here, slow_hot 10.11 dB
+  under its 10.21 dB floor, so the fit was refused.
+  Attempt 3, bypasses off resonance: 20 um bypass MIMs (inductive in the band, moved less by
+  the MIM) and DC blocks up to 20 um, refitted: cascade 9.42 dB here, slow_hot 9.88 dB.
+  Attempt 4, built: each stub bypassed by two 10 um MIMs, each on its own 8 pH strap (the same
+  resonance at half the reactance, so the MIM's corner moves the stub's end half as far),
+  and the matches refitted at the four corners (``make design``): 9.51 dB here, slow_hot
+  10.11, tt 18.00, fast_cold 24.78; K least 2.26 at the opposite crossing. Every other row
+  was met on a /tmp copy (``signoff run signoff/algem.toml --only spec``): OP1dB at slow_hot
+  +0.53 dBm, its mismatch samples +0.47 to +0.98 dBm, kick at most 0.70 (fast_cold). Three
+  bypasses read 9.52 dB (cascade 9.72), no more.
+  Open: X2's share stays; listed on signoff/pending with its best figure, 9.51 dB.
+
 Drawn pa_out
 ------------
 

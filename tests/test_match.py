@@ -167,6 +167,51 @@ def test_model_matches_netlist(tmp_path, mname, mkey, nodes):
     assert err < 0.02, (sim, mod)
 
 
+# ---- the corners --------------------------------------------------------------------------------
+
+def test_corners_hold_the_crossing_from_its_configuration():
+    """The fit's corners are the locked three and the crossing of signoff/crossings.toml, with
+    the passives fast against slow transistors at 85 C and the low supplies."""
+    c = match.load_corners()
+    assert list(c) == list(match.DESIGN_CORNERS)
+    x = c["x_rc_fast_dev_slow_hot"]
+    assert (x["process"], x["hbt"], x["res"], x["cap"]) == ("ss", "wcs", "bcs", "bcs")
+    assert (x["temp"], x["vdd"], x["vddio"]) == (85.0, 1.1, 3.0)
+    assert c["slow_hot"]["cap"] == "wcs"
+
+
+def test_corners_fail_without_the_crossings_file(tmp_path):
+    with pytest.raises(SystemExit):
+        match.load_corners(more=tmp_path / "absent.toml")
+    (tmp_path / "garbled.toml").write_text("[[corner]\nname = ")
+    with pytest.raises(SystemExit):
+        match.load_corners(more=tmp_path / "garbled.toml")
+
+
+def test_cost_raises_the_lower_of_the_least_corners_in_either_order():
+    """Stages of S21 1.5 at every corner; one least corner's stages at 1.2 instead (the chain
+    about 5.8 dB lower there) costs more than none, whichever of the two it is, and both
+    lowered cost as much as the lower alone within the other terms' change."""
+    n = len(match.F)
+    corners = match.load_corners()
+    x0 = match.read_values(ROOT / "design" / "match_values.spice")
+
+    def sets(low=(), s21=1.5, s21low=1.2):
+        out = {}
+        for name in corners:
+            g = s21low if name in low else s21
+            out[name] = np.array([[[[0.3, 0.01], [g, 0.3]]] * n] * 3, dtype=complex)
+        return out
+
+    c0 = match.cost(x0, match.F, sets(), corners)
+    a, b = match.LEAST_CORNERS
+    ca = match.cost(x0, match.F, sets((a,)), corners)
+    cb = match.cost(x0, match.F, sets((b,)), corners)
+    assert ca > c0 + 5 and cb > c0 + 5
+    cab = match.cost(x0, match.F, sets((a, b)), corners)
+    assert abs(cab - max(ca, cb)) < 0.2 * (max(ca, cb) - c0)
+
+
 # ---- the floor: each corner's nominal S21 -------------------------------------------------------
 
 FLOORS = {"tt": 18.40, "fast_cold": 26.90, "slow_hot": 10.29}
