@@ -13,8 +13,9 @@ the inductances of its drawn RF routes, with core 1, core 2 and the enable cell 
 schematic. A Verilog-A model (``model/algem.va``) stands for the macro in system runs.
 
 Before you integrate it, note that the macro is **not signed off**: the last sign-off run
-ended ``SIGNOFF OPEN`` (every failing row is on ``signoff/pending``). S21 and output P1dB under mismatch at slow_hot miss their limits (below);
-you get each figure as the run printed it.
+ended ``SIGNOFF OPEN`` (every failing row is on ``signoff/pending``). S21 misses its limit
+under mismatch at slow_hot and where the MIM's fast corner meets slow transistors at 85 C
+(below); you get each figure as the run printed it.
 
 Pins
 ----
@@ -136,10 +137,11 @@ Two such crossings are rows of ``signoff/crossings.toml``:
   attempts. Expect up to 0.5 dB less gain than the limit at 85 C when your wafer's MIM
   runs fast and its transistors slow.
 - The ripple rejection at passives slow against fast transistors, -20 C, VCC 1.3 V, VDDIO 3.0
-  and 3.6 V: met.
+  and 3.6 V: met (below).
 
-Figures for both are from ``signoff sim review/review.toml BENCH --corner CROSSING``, with
-pa_out extracted.
+Both figures come from ``signoff run signoff/crossings.toml`` in the table's ``.ci/run`` (ce3342c;
+``doc/records/run_ce3342c/crossings/``), with pa_out extracted. The ripple rejection there is
+23.33 dB (VDDIO 3.0 V) and 23.67 dB (3.6 V).
 
 Block diagram
 -------------
@@ -187,21 +189,27 @@ emitter return 0.179 ohm and 2.83 pH at 27 C, each resistance with the kit's par
 Ccomp's branch 21.2 ohm and 136 pH, the VB decoupling's 4.7 ohm and 65 pH. The emitter return
 misses its 0.1 ohm aim (the kit cell's own emitter Via1 is 0.113 ohm of it).
 
-Notes on the rows missed, as that run printed them (the reasons and the attempts are on
+Notes on the rows missed or close, as that run printed them (the reasons and the attempts are on
 ``signoff/pending``):
 
-- S21 under mismatch at slow_hot is 8.34 dB in the worst of 10 samples (limit 10 dB), and is
-  out of reach single-ended: the kit draws one area factor per npn13G2 instance, and a stage's
-  draw either way lowers the least band edge (``doc/records/s21_min_db_mc/analysis.rst``).
-  Nominal S21 at slow_hot is 10.05 dB, 0.05 dB over its limit; at the process
-  specification's maximum via and sheet resistances it reads 9.70 dB (``make review-stacks``),
-  so that row holds at the target figures only.
-- Output P1dB under mismatch at slow_hot is -0.23 dBm in the worst of five samples (limit
-  0 dBm); nominal +0.50 dBm there, met. Each stage's device draws its own mismatch against
-  the one-unit replica, so a stage's current moves by up to 11%.
-- Stretch: S11 is -2.4 dB at worst (fast_cold) against -10 dB; PAE at saturation is met at
-  every corner (5.13 % at slow_hot, the least).
-- Peak Vce of stage 3 at its 1 dB compression point is 1.88 V at fast_cold, over the 1.7 V
+- S21 under mismatch at slow_hot is 8.44 dB in the worst of 10 samples (limit 10 dB; 7 of
+  the 10 under it), and is out of reach single-ended: the kit draws one area factor per
+  npn13G2 instance, and a stage's draw either way lowers the least band edge
+  (``doc/records/s21_min_db_mc/analysis.rst``). Nominal S21 at slow_hot is 10.11 dB, 0.11 dB
+  over its limit; at the process specification's maximum via and sheet resistances it read
+  9.70 dB on the earlier matches (``make review-stacks`` at af8ed2a), so that row holds at the
+  target figures only.
+- S21 at the crossing of the MIM's fast corner against slow transistors, 85 C, is 9.51 dB
+  (``signoff/crossings.toml``; the corner table above).
+- Output P1dB under mismatch at slow_hot is met: +0.46 dBm in the worst of five samples
+  (limit 0 dBm; nominal +0.54 dBm). Each stage's device draws its own mismatch against the
+  one-unit replica, so a stage's current moves by up to 11%; the fixed seeds fall on other
+  devices whenever the netlist's instances change, and on the draws before this circuit the
+  worst sample read -0.62 dBm (af8ed2a). Plan for the row's margin being no wider than the
+  draws' spread.
+- Stretch: S11 is -2.3 dB at worst (fast_cold) against -10 dB; PAE at saturation is met at
+  every corner (5.22 % at slow_hot, the least).
+- Peak Vce of stage 3 at its 1 dB compression point is 1.92 V at fast_cold, over the 1.7 V
   limit that the absolute maximum ratings below take.
 
 Absolute maximum ratings
@@ -210,9 +218,9 @@ Absolute maximum ratings
 ===============================================  ==============  ===============================
 quantity                                         rating          run
 ===============================================  ==============  ===============================
-available input power at 135 GHz, fast_cold      -23.0 dBm       ``signoff sim review/review.toml
+available input power at 135 GHz, fast_cold      -23.7 dBm       ``signoff sim review/review.toml
                                                                  absmax --corner fast_cold``
-available input power at 135 GHz, fast_hot       -18.0 dBm       the same at fast_hot
+available input power at 135 GHz, fast_hot       -18.7 dBm       the same at fast_hot
 stage 3's peak Vce (the limit the ratings take)  1.7 V           ``review/bvcer.sp``, below
 VCC                                              1.3 V           the specification's range
 VDDIO, and IREF's source supply                  3.6 V           the specification's range
@@ -233,12 +241,12 @@ specification's BVCEO minimum would have each figure about 0.2 V lower, which th
 not cover.
 
 ``review/absmax.sp`` steps the 135 GHz tone's available power at fast_cold and fast_hot and
-interpolates where the peak reaches the limit: -23.01 dBm at fast_cold and -18.00 dBm at
-fast_hot (runs at af8ed2a, pa_out extracted). These lie under the input 1 dB compression point
-(-18.83 and -15.58 dBm on the same grid): **at the fast corners the macro reaches the limit
-before it compresses**, so its output 1 dB point there (+6.52 dBm at fast_cold, sign-off run
-af8ed2a) is above its rated output, and you must hold the input under the ratings above, not
-under the compression point. In saturation the peak reaches 2.18 V (fast_cold) and 2.00 V
+interpolates where the peak reaches the limit: -23.70 dBm at fast_cold and -18.67 dBm at
+fast_hot (runs at ce3342c, pa_out extracted). These lie under the input 1 dB compression point
+(-19.25 and -15.93 dBm on the same grid): **at the fast corners the macro reaches the limit
+before it compresses**, so its output 1 dB point there (+6.67 dBm at fast_cold, sign-off run
+ce3342c) is above its rated output, and you must hold the input under the ratings above, not
+under the compression point. In saturation the peak reaches 2.18 V (fast_cold) and 2.04 V
 (fast_hot), under BVCBO.
 
 Port impedances
@@ -343,11 +351,10 @@ Each record deck prints a few figures beside its curves (the grid of rec_pout is
 the sign-off bench's search, so its op1db_dbm is a check on the curve, not the row's figure;
 its pae_max_pct uses 800 ps levels where ``benches/p1db.sp`` uses 300 ps ones, which read PAE a
 little high in saturation). rec_wake's settle_ns repeats ``benches/wake.sp``'s arithmetic on
-the same run. Against the sign-off run of the table (af8ed2a; the record runs are at ec23f56,
-whose circuit is the same): rec_pout's op1db_dbm on its 2 dB grid is within 0.10 dB of
-``benches/p1db.sp``'s at every corner (tt 4.11 against 4.10 dBm, slow_hot 0.51 against
-0.51 dBm, fast_cold 6.42 against 6.52 dBm), and rec_wake's settle_ns equals the wake row's
-figure at every corner (11.6 to 16.3 ns).
+the same run. Against the sign-off run of the table (both at ce3342c): rec_pout's op1db_dbm
+on its 2 dB grid is within 0.10 dB of ``benches/p1db.sp``'s at every corner (tt 4.19 against
+4.15 dBm, slow_hot 0.55 against 0.54 dBm, fast_cold 6.57 against 6.67 dBm), and rec_wake's
+settle_ns equals the wake row's figure at every corner (8.1 to 11.3 ns).
 
 .. include:: records/record_figures.rst
 
@@ -410,10 +417,10 @@ How each figure was made
 ==================================  ===========================================================  ======================
 figure                              run                                                          view
 ==================================  ===========================================================  ======================
-the table's rows                    ``.ci/run`` on a clean clone at commit af8ed2a, its          pa_out extracted,
+the table's rows                    ``.ci/run`` on a clean clone at commit ce3342c, its          pa_out extracted,
                                     ``signoff run`` of ``signoff/algem.toml`` and
                                     ``signoff/pa_out.toml``; files in                            and model for the
-                                    ``doc/records/run_af8ed2a/``; table by                       two model rows
+                                    ``doc/records/run_ce3342c/``; table by                       two model rows
                                     ``doc/datasheet_table.py``
 S-parameters, K, \|Delta\|          ``signoff sim review/datasheet.toml rec_sp --corner C``      pa_out extracted
                                     at the five corners (``make datasheet-records``)

@@ -368,9 +368,10 @@ S21 fell to 8.72 dB with the MIM at its fast corner against slow transistors
   resonance at half the reactance, so the MIM's corner moves the stub's end half as far),
   and the matches refitted at the four corners (``make design``): 9.51 dB here, slow_hot
   10.11, tt 18.00, fast_cold 24.78; K least 2.26 at the opposite crossing. Every other row
-  was met on a /tmp copy (``signoff run signoff/algem.toml --only spec``): OP1dB at slow_hot
-  +0.53 dBm, its mismatch samples +0.47 to +0.98 dBm, kick at most 0.70 (fast_cold). Three
-  bypasses read 9.52 dB (cascade 9.72), no more.
+  was met in ``.ci/run`` on a clean clone at ce3342c: OP1dB at slow_hot +0.54 dBm, its
+  mismatch samples +0.46 to +0.97 dBm, kick at most 0.70 (fast_cold), S21 in mismatch at
+  slow_hot 8.44-10.76 dB (out of reach as before). Three bypasses read 9.52 dB (cascade
+  9.72), no more.
   Open: X2's share stays; listed on signoff/pending with its best figure, 9.51 dB.
 
 Drawn pa_out

@@ -65,9 +65,9 @@ of these paths (doc/design_review.rst, F1, F2, F4).
 ## Results
 
 The figures below come from `.ci/run` on a clean clone (empty HOME, shared/ beside it) at
-commit af8ed2a: its `build/signoff/*/spec/table.md` and `values.csv`, kept in
-`doc/records/run_af8ed2a/`; 761 s of wall time on 8 cores, 50 CPU-min of benches
-(`tools/bench_times.py`), pytest 310 passed. Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA,
+commit ce3342c: its `build/signoff/*/spec/table.md` and `values.csv`, kept in
+`doc/records/run_ce3342c/`; 1131 s of wall time on 8 cores, 86 CPU-min of benches
+(`tools/bench_times.py`), pytest 319 passed. Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA,
 `design/bias.py`), and stage 3 is drawn layout-true with its return and supply paths
 (`layout/pa_out.py`). To read the View column: every row of `signoff/algem.toml` simulates
 pa_out **extracted** (Magic, C only, plus `layout/pa_out_routes.spice`: the drawn routes'
@@ -80,59 +80,76 @@ positive when met.
 
 | Row | Limit | Worst | Where | Margin | Range over corners | View | Status |
 |---|---|---|---|---|---|---|---|
-| Gain of a 135 GHz tone after enable, transient, tt | >= 10 dB | 18.77 dB | tt | +8.77 dB | | pa_out extracted | met |
-| The same, every corner | >= 10 dB | 11.09 dB | slow_hot | +1.09 dB | 11.09 to 25.62 | pa_out extracted | met |
-| S21, least from 125 to 145 GHz | >= 10 dB | 10.05 dB | slow_hot | +0.05 dB | 10.05 to 23.63 | pa_out extracted | met |
-| S21, least, 10 mismatch samples at tt and slow_hot | >= 10 dB | 8.10 dB | slow_hot sample 2 | -1.90 dB | tt 16.40 to 17.82; slow_hot 8.10 to 10.14 | pa_out extracted | **missed** (out of reach) |
-| 3 dB bandwidth (tt) | >= 20 GHz | 28.7 GHz | tt | +8.7 GHz | | pa_out extracted | met |
-| Rollett K, least, 1-300 GHz | > 1 | 28.6 | fast_cold | +27.6 | 28.6 to 66.8 | pa_out extracted | met |
-| \|Delta\|, greatest, 1-300 GHz | < 1 | 0.878 | fast_hot | +0.122 | 0.818 to 0.878 | pa_out extracted | met |
-| Output P1dB at 135 GHz | >= 0 dBm | 0.51 dBm | slow_hot | +0.51 dB | 0.51 to 6.52 | pa_out extracted | met |
-| Output P1dB, 5 mismatch samples at slow_hot | >= 0 dBm | -0.62 dBm | slow_hot sample 4 | -0.62 dB | -0.62 to 0.87 | pa_out extracted | **missed** |
-| Gain change across VCC 1.1-1.3 V | <= 1 dB | 0.906 dB | slow_hot | +0.094 dB | 0.533 to 0.906 | pa_out extracted | met |
-| Bias-current rejection of VCC ripple, 10 MHz | >= 20 dB | 23.0 dB | fast_cold | +3.0 dB | 23.0 to 32.6 | pa_out extracted | met |
-| Wake-up: every Ic within 5% | <= 100 ns | 16.3 ns | slow_cold | +83.7 ns | 11.6 to 16.3 | pa_out extracted | met |
-| Off current, both rails, 85 C, every supply corner | <= 2 uA | 0.0076 uA | fast_hot, 1.3 V, 3.6 V | +1.99 uA | | pa_out extracted | met |
+| Gain of a 135 GHz tone after enable, transient, tt | >= 10 dB | 19.14 dB | tt | +9.14 dB | | pa_out extracted | met |
+| The same, every corner | >= 10 dB | 11.33 dB | slow_hot | +1.33 dB | 11.33 to 26.14 | pa_out extracted | met |
+| S21, least from 125 to 145 GHz | >= 10 dB | 10.11 dB | slow_hot | +0.11 dB | 10.11 to 24.78 | pa_out extracted | met |
+| S21, least, 10 mismatch samples at tt and slow_hot | >= 10 dB | 8.44 dB | slow_hot sample 6 | -1.56 dB | tt 16.93 to 18.45; slow_hot 8.44 to 10.76 | pa_out extracted | **missed** (out of reach) |
+| S21, least, MIM and rppd fast against slow transistors, 85 C, 1.1 V, 3.0 V (`signoff/crossings.toml`) | >= 10 dB | 9.51 dB | x_rc_fast_dev_slow_hot | -0.49 dB | | pa_out extracted | **missed** |
+| 3 dB bandwidth (tt) | >= 20 GHz | 30.8 GHz | tt | +10.8 GHz | | pa_out extracted | met |
+| Rollett K, least, 1-300 GHz | > 1 | 18.1 | fast_cold | +17.1 | 18.1 to 38.9 | pa_out extracted | met |
+| \|Delta\|, greatest, 1-300 GHz | < 1 | 0.875 | fast_hot | +0.125 | 0.817 to 0.875 | pa_out extracted | met |
+| Output P1dB at 135 GHz | >= 0 dBm | 0.54 dBm | slow_hot | +0.54 dB | 0.54 to 6.67 | pa_out extracted | met |
+| Output P1dB, 5 mismatch samples at slow_hot | >= 0 dBm | 0.46 dBm | slow_hot sample 5 | +0.46 dB | 0.46 to 0.97 | pa_out extracted | met |
+| Gain change across VCC 1.1-1.3 V | <= 1 dB | 0.916 dB | slow_hot | +0.084 dB | 0.544 to 0.916 | pa_out extracted | met |
+| Bias-current rejection of VCC ripple, 10 MHz, by transient | >= 20 dB | 21.4 dB | fast_cold | +1.4 dB | 21.4 to 38.0 | pa_out extracted | met |
+| The same at fast_cold with VDDIO 3.0 V, VCC 1.1 and 1.3 V | >= 20 dB | 21.0 dB | fast_cold, 1.3 V, 3.0 V | +1.0 dB | 21.0 to 24.2 | pa_out extracted | met |
+| The same, passives slow against fast transistors, -20 C, 1.3 V (`signoff/crossings.toml`) | >= 20 dB | 23.3 dB | VDDIO 3.0 V | +3.3 dB | 23.3 to 23.7 | pa_out extracted | met |
+| Wake-up: every Ic within 5% | <= 100 ns | 11.3 ns | slow_cold | +88.7 ns | 8.1 to 11.3 | pa_out extracted | met |
+| Off current, both rails, 85 C, every supply corner | <= 2 uA | 0.0077 uA | fast_hot, 1.3 V, 3.6 V | +1.99 uA | | pa_out extracted | met |
 | DC power, enabled, idle (tt) | <= 60 mW | 43.3 mW | tt | +16.7 mW | | pa_out extracted | met |
-| Bias-loop phase margin, least over the VCC feed's nominal and its range's four ends | >= 45 deg | 58.3 deg | fast_cold | +13.3 deg | 58.3 to 97.5 | pa_out extracted | met |
-| Kick: late ring over earlier ring (project's own row) | <= 1 | 0.637 | slow_hot | +0.363 | 0.177 to 0.637 | pa_out extracted | met |
-| pa_out alone: stage 3's Ic within 5% after its enable inputs | <= 100 ns | 11.6 ns | slow_cold | +88.4 ns | 8.3 to 11.6 | pa_out alone, extracted | met |
+| Bias-loop phase margin, least over the VCC feed's nominal and its range's four ends | >= 45 deg | 60.4 deg | fast_cold | +15.4 deg | 60.4 to 95.1 | pa_out extracted | met |
+| Kick: late ring over earlier ring (project's own row) | <= 1 | 0.704 | fast_cold | +0.296 | 0.117 to 0.704 | pa_out extracted | met |
+| pa_out alone: stage 3's Ic within 5% after its enable inputs | <= 100 ns | 9.6 ns | slow_cold | +90.4 ns | 6.1 to 9.6 | pa_out alone, extracted | met |
 | pa_out: DRC errors (density included) / LVS (38767 um2) | 0 / match | 0 / match | | | | drawn | met |
-| Model peak gain against the transistors (model fitted at each corner, pa_out extracted) | <= 1 dB | 0.153 dB | fast_hot | +0.847 dB | 0.003 to 0.153 | model | met |
+| Model peak gain against the transistors (model fitted at each corner, pa_out extracted) | <= 1 dB | 0.115 dB | slow_cold | +0.885 dB | 0.009 to 0.115 | model | met |
 | Model gain 100 ns after enable, against settled | <= 1 dB | 0.0001 dB | every corner | +1.000 dB | | model | met |
-| S11, greatest, 125-145 GHz (stretch) | <= -10 dB | -2.4 dB | fast_cold | -7.6 dB | -4.9 to -2.4 | pa_out extracted | stretch, missed |
-| PAE at saturation (stretch) | >= 5 % | 5.14 % | slow_hot | +0.14 % | 5.14 to 12.35 | pa_out extracted | stretch, met |
-| Peak Vce of stage 3 at P1dB (reported) | | 1.90 V | fast_cold | | 1.42 to 1.90 | pa_out extracted | reported |
+| S11, greatest, 125-145 GHz (stretch) | <= -10 dB | -2.3 dB | fast_cold | -7.7 dB | -5.3 to -2.3 | pa_out extracted | stretch, missed |
+| PAE at saturation (stretch) | >= 5 % | 5.22 % | slow_hot | +0.22 % | 5.22 to 12.43 | pa_out extracted | stretch, met |
+| Peak Vce of stage 3 at P1dB (reported) | | 1.92 V | fast_cold | | 1.43 to 1.92 | pa_out extracted | reported |
 
-The kick figure at slow_hot is benches/kick.py's 1 nV floor over the early ring at s2o (1.57 nV
-at 38-40 ns): the ring at 58-60 ns is under the floor at every node there, so the figure is
-the early ring's size, not a growth.
+The kick figure at fast_cold is benches/kick.py's 1 nV floor over the early ring at s1i (1.42 nV
+at 38-40 ns): the ring at 58-60 ns is 0.13 nV, under the floor, at every node there, so the
+figure is the early ring's size, not a growth.
 
 The verdicts of that run, as printed on each log's last line: `SIGNOFF OPEN algem (not signed
 off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
-(16 of 18 rows met; the two that fail are on `signoff/pending`) and `SIGNOFF PASS pa_out: 6
-passed; not applicable: lef, rebuilt, goals` (DRC with density, LVS, extraction, its wake row
-and the planted LVS fault). The macro is not signed off: only SIGNOFF PASS is, so plan for the
-open rows. All three planted faults are caught: core 2's X2 strapped inside its lines fails the
-S21 row (5.12 dB at slow_hot); core 1's cold-injection MIM typed with a 168 um side for
-16.8 um, the fault that must move a figure of the model, fails the model's wake row (1.493 dB
-at fast_cold: stage 1 creeps up after enable and the model's wake fit follows it with a slow
-lag); the layout fault fails LVS.
+(17 of 19 rows met; the one that fails, S21 in mismatch, is on `signoff/pending`), `SIGNOFF
+OPEN crossings (not signed off): 1 passed; open: spec` (the S21 row at the fast-MIM crossing
+misses and is on `signoff/pending`) and `SIGNOFF PASS pa_out: 6 passed; not applicable: lef,
+rebuilt, goals` (DRC with density, LVS, extraction, its wake row and the planted LVS fault).
+The macro is not signed off: only SIGNOFF PASS is, so plan for the open rows. All three
+planted faults are caught: core 2's X2 strapped inside its lines fails the S21 row (5.25 dB at
+slow_hot); core 1's cold-injection MIM typed with a 168 um side for 16.8 um, the fault that
+must move a figure of the model, fails the model's wake row (276.93 dB at fast_cold: stage 1
+wakes 100-140 ns late, and the model's gain 100 ns after enable is far under its settled
+gain); the layout fault fails LVS.
+
+The output P1dB row in mismatch is met with 0.46 dB to spare. Its five fixed-seed samples fall
+on other devices whenever the netlist's instances change; on the draws before this circuit the
+worst read -0.62 dBm (af8ed2a). So do not count on more margin than the draws' spread.
+
+S21 misses its 10 dB at 9.51 dB where the MIM and rppd sit at their fast corner against slow
+transistors, at 85 C and the low supplies (`signoff/crossings.toml`). The MIM's 10% lower
+capacitance lowers the band, most of it through the embeddings' X2. X2 cannot grow, since K
+then falls under 1 at the opposite crossing; four attempts are recorded in `signoff/pending`
+and doc/failures.rst.
 
 S21 in mismatch at slow_hot is out of reach single-ended: the kit draws one area factor per
 npn13G2 instance, a stage's draw either way lowers the least band edge, and ten of ten samples
 at 10 dB need about 11.5 dB of nominal (doc/records/s21_min_db_mc/analysis.rst, with the
 records of the attempts; `make review-mismatch`). The differential version carries that margin.
-The nominal S21 at slow_hot keeps only 0.05 dB over its row with the return and supply paths
-drawn; at the process specification's maximum via and sheet resistances it reads 9.70 dB
-(`make review-stacks`, doc/design_review.rst), so that row holds at the target figures only.
+The nominal S21 at slow_hot keeps only 0.11 dB over its row with the return and supply paths
+drawn; at the process specification's maximum via and sheet resistances it read 9.70 dB on the
+earlier matches (`make review-stacks` at af8ed2a, doc/design_review.rst), so that row holds at
+the target figures only.
 
-Peak Vce of stage 3 at compression (1.90 V at fast_cold) is over the 1.7 V limit that the
+Peak Vce of stage 3 at compression (1.92 V at fast_cold) is over the 1.7 V limit that the
 datasheet's absolute maximum ratings take (review/bvcer.sp: a unit fed as built stops drawing
-base current at 1.83-1.91 V at fast_cold): at the fast corners keep the input power under -23.0
-dBm (fast_cold) and -18.0 dBm (fast_hot), below the input 1 dB point (review/absmax.sp at
-af8ed2a). You find the open items, each with its figure, reason and recorded
-attempts, in `signoff/pending` (CI prints it): S21 and OP1dB under mismatch at slow_hot; the
+base current at 1.83-1.91 V at fast_cold): at the fast corners keep the input power under -23.7
+dBm (fast_cold) and -18.7 dBm (fast_hot), below the input 1 dB point (review/absmax.sp at
+ce3342c). You find the open items, each with its figure, reason and recorded
+attempts, in `signoff/pending` (CI prints it): S21 under mismatch at slow_hot and at the
+fast-MIM crossing; the
 emitter return's resistance over its 0.1 ohm aim; the interstage count, undecided at one plane (no row holds it: the kick row decides); the flat dual-peak embedding (shown out of
 reach single-ended: doc/design_review.rst); the closing of the corners; and the differential
 version (algem_d, pa_out_d), not built. `make review-stacks`, `make review-supply`, `make
