@@ -314,6 +314,11 @@ def ripple_expected(a, b):
     return [20 * math.log10((ak + bk * v) / abs(bk * v)) for ak, bk in zip(a, b)]
 
 
+def ripple_params(a, b):
+    """The stand-ins' parameters sb_aN and sb_bN for stages 1 to len(a)."""
+    return {"sb_%s%d" % (n, k + 1): v[k] for n, v in (("a", a), ("b", b)) for k in range(len(a))}
+
+
 @pytest.mark.parametrize("worst", [1, 2, 3])
 def test_ripple_least_stage(tmp_path, worst):
     """Stage currents i = a + b v(vcc): rejection 20 log10(i / |b V|). The worst stage
@@ -323,17 +328,9 @@ def test_ripple_least_stage(tmp_path, worst):
     a.insert(worst - 1, 1e-3)
     b.insert(worst - 1, 1e-3)
     exp = ripple_expected(a, b)
-    params = {}
-    for k in range(3):
-        params["sb_a%d" % (k + 1)] = a[k]
-        params["sb_b%d" % (k + 1)] = b[k]
-    figs, out = run_bench("ripple", "ripple_stages.spice", tmp_path, **params)
+    figs, out = run_bench("ripple", "ripple_stages.spice", tmp_path, **ripple_params(a, b))
     assert finite(figs, "rejection_db") is not None, out[-2000:]
     assert figs["rejection_db"] == pytest.approx(min(exp), abs=0.01)
-
-
-def ripple_params(a, b):
-    return {"sb_%s%d" % (n, k + 1): v[k] for n, v in (("a", a), ("b", b)) for k in range(len(a))}
 
 
 def test_ripple_resistor_reads_zero(tmp_path):
