@@ -1,3 +1,4 @@
+* Ripple stand-in with a lagging stage
 * Stand-in for algem in benches/ripple.sp (a test fixture, not IP): ripple_stages.spice with
 * stage 1's current following the pin through a one-pole lag at 10 MHz (1 kohm, 15.915 pF),
 *   i_1 = sb_a1 + sb_b1 v(lg),  v(lg) = v(vcc) / (1 + j f / 10 MHz)

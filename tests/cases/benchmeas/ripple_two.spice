@@ -1,3 +1,4 @@
+* Ripple stand-in missing stage 3
 * Stand-in for algem in benches/ripple.sp (a test fixture, not IP): stages 1 and 2 of
 * ripple_stages.spice only, so the branch that the bench reads for stage 3 is missing.
 .subckt wline a b
