@@ -179,8 +179,10 @@ in `requirements.txt`, and make.
     make            # the main job: the whole amplifier's function bench at tt, printing its gain
     make test       # draw and extract pa_out, compile the model, pytest, then `signoff run`
                     # whole on each configuration in signoff/ (what CI runs): signoff/algem.toml
-                    # (the macro, and the model against it) and signoff/pa_out.toml (pa_out
-                    # drawn: DRC, LVS, its wake row extracted)
+                    # (the macro, and the model against it), signoff/pa_out.toml (pa_out
+                    # drawn: DRC, LVS, its wake row extracted), signoff/crossings.toml (rows at
+                    # crossings of the ranges) and signoff/mismatch.toml (OP1dB at slow_hot over
+                    # 20 mismatch draws)
 
 While you design, run one bench at one corner: `signoff sim signoff/algem.toml BENCH --corner
 tt`. `make layout` draws pa_out (build/gds/pa_out.gds, never committed) and rewrites the
