@@ -201,12 +201,14 @@ Notes on the rows missed or close, as that run printed them (the reasons and the
   target figures only.
 - S21 at the crossing of the MIM's fast corner against slow transistors, 85 C, is 9.51 dB
   (``signoff/crossings.toml``; the corner table above).
-- Output P1dB under mismatch at slow_hot is met: +0.46 dBm in the worst of five samples
-  (limit 0 dBm; nominal +0.54 dBm). Each stage's device draws its own mismatch against the
-  one-unit replica, so a stage's current moves by up to 11%; the fixed seeds fall on other
-  devices whenever the netlist's instances change, and on the draws before this circuit the
-  worst sample read -0.62 dBm (af8ed2a). Plan for the row's margin being no wider than the
-  draws' spread.
+- Output P1dB under mismatch at slow_hot is met on its five fixed seeds only: +0.46 dBm in
+  the worst of five samples (limit 0 dBm; nominal +0.54 dBm). Other draws miss 0 dBm: over 20
+  fixed seeds, the five among them, the worst sample reads -0.33 dBm (``signoff/mismatch.toml``,
+  ``signoff run`` on a clean clone at 6fb636e, ``doc/records/run_6fb636e/``, pa_out extracted;
+  sigma 0.39 dB). Each stage's device draws its own mismatch against the one-unit replica, so
+  a stage's current moves (0.88 to 1.17 times its mirror ratio over the 20 samples), and at
+  slow_hot stage 2, the driver, sets the compression. The row stays open on
+  ``signoff/pending``.
 - Stretch: S11 is -2.3 dB at worst (fast_cold) against -10 dB; PAE at saturation is met at
   every corner (5.22 % at slow_hot, the least).
 - Peak Vce of stage 3 at its 1 dB compression point is 1.92 V at fast_cold, over the 1.7 V

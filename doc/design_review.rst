@@ -903,3 +903,7 @@ Cases after revision 4
        X2 most.
      - Two bypass MIMs a stub; matches refitted there. X2 kept (K).
      - 9.51 dB, open on signoff/pending.
+   * - OP1dB in mismatch at slow_hot: its five locked seeds pass, other draws miss; the driver,
+       stage 2, compresses first.
+     - The p1db bench over 20 fixed seeds: signoff/mismatch.toml. Listed, not mended.
+     - -0.33 dBm, sample 15; open on signoff/pending.

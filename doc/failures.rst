@@ -374,6 +374,29 @@ S21 fell to 8.72 dB with the MIM at its fast corner against slow transistors
   9.72), no more.
   Open: X2's share stays; listed on signoff/pending with its best figure, 9.51 dB.
 
+OP1dB over more mismatch draws
+------------------------------
+
+In benches/p1db.sp and signoff/mismatch.toml.
+
+The five fixed seeds passed while other draws missed (open)
+  Cause: since f96d89e the locked op1db_dbm_mc's five seeds fall on draws that all pass
+  (+0.46 to +0.97 dBm at slow_hot). Core 1 lost xri and the extraction lists pa_out's devices
+  in another order, so the same seeds give other devices their area factors; no change aimed
+  at the row. The kit gives each npn13G2 instance one area factor, sigma 10% whatever its
+  Nx, and a stage's current follows its own draw over Qref's.
+  Over 20 fixed seeds at bbfef6f (``signoff sim signoff/algem.toml p1db --corner slow_hot
+  --samples 20``, pa_out extracted): -0.33 to +1.38 dBm, sigma 0.39 dB, sample 15 under
+  0 dBm with stage 2 at 0.885 of its mirror ratio. A least-squares fit of OP1dB on the three
+  stages' Ic / (Nx IREF) over the 20 samples: +0.074 dB per % of stage 2's, -0.009 and
+  -0.007 dB per % of stages 1 and 3, 0.19 dB rms left: at slow_hot the driver compresses
+  first, and sample 1, with stage 3 at 0.882, reads the nominal +0.54 dBm.
+  Fix (bench): the 20 seeds are the row op1db_dbm_mc20 of signoff/mismatch.toml, a
+  configuration with no locked file, which CI runs. Not mended: the OP1dB rows have seven
+  recorded attempts (signoff/pending), so the row stays listed with its figure until the
+  whole specification is built. The next steps are stage 2 alone, in current or area, and
+  the differential output stage.
+
 Drawn pa_out
 ------------
 

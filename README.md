@@ -67,7 +67,9 @@ of these paths (doc/design_review.rst, F1, F2, F4).
 The figures below come from `.ci/run` on a clean clone (empty HOME, shared/ beside it) at
 commit ce3342c: its `build/signoff/*/spec/table.md` and `values.csv`, kept in
 `doc/records/run_ce3342c/`; 1131 s of wall time on 8 cores, 86 CPU-min of benches
-(`tools/bench_times.py`), pytest 319 passed. Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA,
+(`tools/bench_times.py`), pytest 319 passed; the row over 20 mismatch draws comes from
+`signoff run signoff/mismatch.toml` on a clean clone at 6fb636e, on the same circuit
+(doc/records/run_6fb636e/). Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA,
 `design/bias.py`), and stage 3 is drawn layout-true with its return and supply paths
 (`layout/pa_out.py`). To read the View column: every row of `signoff/algem.toml` simulates
 pa_out **extracted** (Magic, C only, plus `layout/pa_out_routes.spice`: the drawn routes'
@@ -89,7 +91,8 @@ positive when met.
 | Rollett K, least, 1-300 GHz | > 1 | 18.1 | fast_cold | +17.1 | 18.1 to 38.9 | pa_out extracted | met |
 | \|Delta\|, greatest, 1-300 GHz | < 1 | 0.875 | fast_hot | +0.125 | 0.817 to 0.875 | pa_out extracted | met |
 | Output P1dB at 135 GHz | >= 0 dBm | 0.54 dBm | slow_hot | +0.54 dB | 0.54 to 6.67 | pa_out extracted | met |
-| Output P1dB, 5 mismatch samples at slow_hot | >= 0 dBm | 0.46 dBm | slow_hot sample 5 | +0.46 dB | 0.46 to 0.97 | pa_out extracted | met |
+| Output P1dB, 5 mismatch samples at slow_hot | >= 0 dBm | 0.46 dBm | slow_hot sample 5 | +0.46 dB | 0.46 to 0.97 | pa_out extracted | met on these five seeds only |
+| Output P1dB, 20 mismatch samples at slow_hot (`signoff/mismatch.toml`, run at 6fb636e) | >= 0 dBm | -0.33 dBm | slow_hot sample 15 | -0.33 dB | -0.33 to 1.38 | pa_out extracted | **missed** |
 | Gain change across VCC 1.1-1.3 V | <= 1 dB | 0.916 dB | slow_hot | +0.084 dB | 0.544 to 0.916 | pa_out extracted | met |
 | Bias-current rejection of VCC ripple, 10 MHz, by transient | >= 20 dB | 21.4 dB | fast_cold | +1.4 dB | 21.4 to 38.0 | pa_out extracted | met |
 | The same at fast_cold with VDDIO 3.0 V, VCC 1.1 and 1.3 V | >= 20 dB | 21.0 dB | fast_cold, 1.3 V, 3.0 V | +1.0 dB | 21.0 to 24.2 | pa_out extracted | met |
@@ -124,9 +127,13 @@ must move a figure of the model, fails the model's wake row (276.93 dB at fast_c
 wakes 100-140 ns late, and the model's gain 100 ns after enable is far under its settled
 gain); the layout fault fails LVS.
 
-The output P1dB row in mismatch is met with 0.46 dB to spare. Its five fixed-seed samples fall
-on other devices whenever the netlist's instances change; on the draws before this circuit the
-worst read -0.62 dBm (af8ed2a). So do not count on more margin than the draws' spread.
+The output P1dB row in mismatch is met on its five fixed seeds only (+0.46 dBm at least). Over
+20 fixed seeds at slow_hot, the five among them (`signoff/mismatch.toml`), one sample misses:
+-0.33 dBm, with stage 2, the driver that sets the compression at slow_hot, at 0.885 of its
+mirror ratio (`signoff run signoff/mismatch.toml` on a clean clone at 6fb636e,
+doc/records/run_6fb636e/: `SIGNOFF OPEN mismatch`). Each npn13G2 instance draws its own area
+factor against the one-unit Qref; the row stays open on `signoff/pending` with its seven
+recorded attempts.
 
 S21 misses its 10 dB at 9.51 dB where the MIM and rppd sit at their fast corner against slow
 transistors, at 85 C and the low supplies (`signoff/crossings.toml`). The MIM's 10% lower
@@ -149,7 +156,7 @@ base current at 1.83-1.91 V at fast_cold): at the fast corners keep the input po
 dBm (fast_cold) and -18.7 dBm (fast_hot), below the input 1 dB point (review/absmax.sp at
 ce3342c). You find the open items, each with its figure, reason and recorded
 attempts, in `signoff/pending` (CI prints it): S21 under mismatch at slow_hot and at the
-fast-MIM crossing; the
+fast-MIM crossing; OP1dB over 20 mismatch draws at slow_hot; the
 emitter return's resistance over its 0.1 ohm aim; the interstage count, undecided at one plane (no row holds it: the kick row decides); the flat dual-peak embedding (shown out of
 reach single-ended: doc/design_review.rst); the closing of the corners; and the differential
 version (algem_d, pa_out_d), not built. `make review-stacks`, `make review-supply`, `make
