@@ -283,30 +283,32 @@ to +10% (DC power rises about 10%; peak Vce at fast_cold by 0.05 V on the earlie
 Rail load steps
 ---------------
 
-``signoff sim review/review.toml railstep --corner C`` (``review/railstep.sp`` and
-``review/railstep.py``; runs at ec23f56, pa_out extracted): a -30 dBm tone at 135 GHz runs
-while the VCC source steps by 100 mV with 1 ns edges, at 40 ns and back at 80 ns, before the
-rail feed (0.2 ohm, 0.2 nH): down first at tt and fast_cold, up first at slow_hot, so that VCC
-stays in 1.1-1.3 V. The gain is the tone's envelope, demodulated over a sliding one-period
-window.
+``signoff sim review/review.toml railstep --corner C -j 1`` (``review/railstep.sp`` and
+``review/railstep.py``; runs on a clean clone at bbfef6f, the circuit of this datasheet's
+table, pa_out extracted): a -30 dBm tone at 135 GHz runs while the VCC source steps by 100 mV
+with 1 ns edges, at 40 ns and back at 80 ns, before the rail feed (0.2 ohm, 0.2 nH): down
+first at tt and fast_cold, up first at slow_hot, so that VCC stays in 1.1-1.3 V. The gain is
+the tone's envelope, demodulated over a sliding one-period window.
 
 =========  =====================  ==========================  ======================
 corner     largest excursion, dB  settled within 0.1 dB, ns   static change, dB
 =========  =====================  ==========================  ======================
-tt         0.60                   3.0                         0.22
-slow_hot   0.56                   2.8                         0.30
-fast_cold  1.07                   5.6                         0.18
+tt         1.35                   4.5                         0.23
+slow_hot   1.06                   4.7                         0.31
+fast_cold  1.48                   3.9                         0.18
 =========  =====================  ==========================  ======================
 
-**At fast_cold the gain moves by up to 1.07 dB**, more than the 1 dB that the specification
-allows across the rail's range, for the few nanoseconds of the edge and its overshoot; it is
-within 0.1 dB 5.6 ns after the edge. The step's edge (100 mV in 1 ns) is faster than the bias
-loop (unity gain 347 MHz at fast_cold on the nominal feed, loop bench at e369823) can follow,
-and the rail reaches the bases through the interstage DC blocks and the cold injections within
-the edge, and Qref's base through its share's 0.25 ns lag (xrrep with xcrep); this cause is
-read from the circuit, and no run has isolated it. The static change (0.18-0.30 dB) is the
-supply row's kind of figure. No row holds the excursion: if
-your baseband steps the rail this fast, expect it.
+**The gain moves by up to 1.48 dB (fast_cold), and by more than 1 dB at each corner run**,
+more than the 1 dB that the specification allows across the rail's range, for the few
+nanoseconds of the edge and its overshoot; the largest excursion follows the step down at
+tt and fast_cold and the step back down at slow_hot. The gain is within 0.1 dB 3.9-4.7 ns
+after the edge. The step's edge (100 mV in 1 ns) is faster than the bias loop (unity gain
+347 MHz at fast_cold on the nominal feed, loop bench at e369823) can follow, and the rail
+reaches the bases within the edge: core 1's cold-injection MIM hangs straight from vccd,
+stage 3's through 0.65 kohm, and Qref's base follows through its share's 0.25 ns lag
+(xrrep with xcrep); this cause is read from the circuit, and no run has isolated it. The
+static change (0.18-0.31 dB) is the supply row's kind of figure. No row holds the
+excursion: if your baseband steps the rail this fast, expect it.
 
 Curves
 ------
