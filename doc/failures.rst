@@ -377,7 +377,7 @@ S21 fell to 8.72 dB with the MIM at its fast corner against slow transistors
 OP1dB over more mismatch draws
 ------------------------------
 
-In benches/p1db.sp and signoff/mismatch.toml.
+In signoff/mismatch.toml.
 
 The five fixed seeds passed while other draws missed (open)
   Cause: since f96d89e the locked op1db_dbm_mc's five seeds fall on draws that all pass
