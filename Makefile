@@ -113,7 +113,7 @@ review: layout model
 # S21 at slow_hot with stage 3's drawn stack and route resistances (pa3_rb, pa3_rc, pa3_re in
 # the generated include), with them set to a micro-ohm (zero stops ngspice), and with the base
 # stack's doubled: the budget predicts the move (doc/design_review.rst, W4). Then the drawn
-# emitter return's inductance stepped to 5 pH in all (pa3_le plus the 0.042 pH of the seams in
+# emitter return's inductance stepped to 5 pH in all (pa3_le plus the 0.048 pH of the seams in
 # circuit/stage3.spice; F1), and S21 and OP1dB with stage 3's paths at the process
 # specification's maximum figures (the include's *_max, with the same TC1 at 85 C; F2).
 route = $(shell sed -n 's/.* $(1)=\([0-9.e+-]*\).*/\1/p' layout/pa_out_routes.spice)
@@ -124,7 +124,7 @@ review-stacks: layout model
 	signoff sim review/review.toml sparam --corner slow_hot --samples 0
 	signoff sim review/review.toml sparam --corner slow_hot --samples 0 --at pa3_rb=1e-6 --at pa3_rc=1e-6 --at pa3_re=1e-6
 	signoff sim review/review.toml sparam --corner slow_hot --samples 0 --at pa3_rb=$$(echo "2 * $(RB_DRAWN)" | bc -l)
-	signoff sim review/review.toml sparam --corner slow_hot --samples 0 --at pa3_le=4.958e-12
+	signoff sim review/review.toml sparam --corner slow_hot --samples 0 --at pa3_le=4.952e-12
 	signoff sim review/review.toml sparam --corner slow_hot --samples 0 $(AT_MAX)
 	signoff sim review/review.toml p1db --corner slow_hot --samples 0 $(AT_MAX)
 

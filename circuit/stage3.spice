@@ -24,9 +24,9 @@ xx3 c1 out tline z0={core3_x3_z0} deg={core3_x3_deg - 360 * 135e9 * pa3_lc / cor
 re3 e3 e3r {pa3_re} tc1={pa_tc1}   ; the drawn return, Qref's emitter on it too
 le3 e3r e3j {pa3_le}   ; the drawn return, in place of design/gmax.py's core3_le
 * Join e3 to gnd
-* The cell keeps e3 a net of its own for LVS; four seams of 0.21 um under 3.15 um landings.
-lj3 e3j e3k 0.042p   ; 0.21 um at 0.8 pH/um, four in parallel
-rj3 e3k gnd 0.37m tc1={pa_tc1}   ; 0.088 ohm/sq over 4 x 4 strips of 0.21 / 3.15 sq
+* The cell keeps e3 a net of its own for LVS; four seams of 0.24 um under 3.15 um landings.
+lj3 e3j e3k 0.048p   ; 0.24 um at 0.8 pH/um, four in parallel
+rj3 e3k gnd 0.42m tc1={pa_tc1}   ; 0.088 ohm/sq over 4 x 4 strips of 0.24 / 3.15 sq
 * Strap X2 to the lines
 lx2a3 in x2a {core3_lx2/2 + pa3_lx2a}   ; half design/gmax.py's strap, and the top plate's run
 lx2b3 x2b out {core3_lx2/2 + pa3_lx2b}   ; the other half, and the bottom plate's run

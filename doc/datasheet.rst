@@ -179,12 +179,14 @@ corner to the transistor macro with pa_out extracted, then simulated.
 .. include:: datasheet_table.rst
 
 pa_out as drawn: DRC (with the kit's density rules) no errors and an LVS match (the same
-run's ``signoff run signoff/pa_out.toml``: ``SIGNOFF PASS pa_out``). Stage 3 is drawn
+run's ``signoff run signoff/pa_out.toml``: ``SIGNOFF PASS pa_out``). That DRC does not report
+the kit's wide-line space rules M1.e and M2.e-M5.e; ``layout/wide_space.py`` checks them in
+``make test`` and finds no gap on Metal1-5 (README, Known issues). Stage 3 is drawn
 layout-true: every DC path, the emitter return and the supply paths included, within the
 process specification's current densities at 1.2 times its largest current in saturation at
 fast_cold (30.2 mA for stage 3), and the drawn paths' series resistance and inductance in
 ``layout/pa_out_routes.spice``, which every row simulates: base 0.217 ohm, collector 0.242 ohm,
-emitter return 0.179 ohm and 2.83 pH at 27 C, each resistance with the kit's parasitic TC1
+emitter return 0.179 ohm and 2.85 pH at 27 C, each resistance with the kit's parasitic TC1
 (0.262, 0.291 and 0.215 ohm at 85 C); the damped VCC decoupling's loop 16 pH and 0.29 ohm,
 Ccomp's branch 21.2 ohm and 136 pH, the VB decoupling's 4.7 ohm and 65 pH. The emitter return
 misses its 0.1 ohm aim (the kit cell's own emitter Via1 is 0.113 ohm of it).

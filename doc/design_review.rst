@@ -562,7 +562,7 @@ include), unless "model" is named.
      - The return drawn down all four landings to seams over a Metal1-5 ground bar sized for
        30.2 mA, on which the lines return; Qref's emitter on the same return; the seams, the
        one part the cell cannot hold apart, in circuit/stage3.spice with their length.
-     - The return 2.83 pH (budget 3.5) and 0.179 ohm at 27 C (aim 0.1: missed, on
+     - The return 2.85 pH (budget 3.5) and 0.179 ohm at 27 C (aim 0.1: missed, on
        signoff/pending as pa_out_emitter_r). ``make review-stacks``: S21 at slow_hot 10.047 dB
        as drawn, 9.847 dB with the return at 5 pH (next section).
    * - F2
@@ -623,19 +623,20 @@ after it change comments, documents and signoff/pending only). Nothing here is f
    * - F1
      - The emitter return drawn: each half's emitter strips (Metal2, and Metal3-5 through their
        Via3 and Via4 arrays) to the landings beside it; all four landings go down on Metal2-5
-       with cut arrays on every level to a seam 0.21 um over a Metal1-5 ground bar (3.3 um
+       with cut arrays on every level to a seam 0.24 um over a Metal1-5 ground bar (3.27 um
        tall, the row's width, cut arrays in three pieces) on which the lines return; Qref's
        emitter on the same return (its Metal3 strip into the landing qb). The seams are the
        only part the cell cannot hold as a separate net (e3 and gnd stay apart for LVS):
-       circuit/stage3.spice carries them (0.042 pH, 0.37 mohm, four in parallel, length
+       circuit/stage3.spice carries them (0.048 pH, 0.42 mohm, four in parallel, length
        stated). The density table lists every segment of e3 and gnd (its rows start "e3:",
        "e3 to gnd:" and "gnd:"), drawn for 30.2 mA; none is over.
      - ``make review-stacks`` (its signoff sim lines run one after another, at e20bb1f):
        sparam at slow_hot as drawn; with the return's inductance stepped to 5 pH in all
-       (``--at pa3_le=4.958e-12`` plus the seams' 0.042 pH).
-     - The return 2.83 pH (pa3_le 2.79 pH and the seams; budget 3.5 pH) and 0.179 ohm at
-       27 C, 0.215 ohm at 85 C (aim 0.1: missed, pending pa_out_emitter_r; the cell's own
-       emitter Via1 is 0.113 ohm of it). S21 least 125-145 GHz, slow_hot: 10.047 dB drawn;
+       (``--at pa3_le=4.958e-12`` plus the seams' 0.042 pH, 0.21 um then; the target now
+       gives 4.952e-12 for the 0.24 um seams).
+     - The return 2.83 pH at e20bb1f, 2.85 pH as drawn now (pa3_le 2.80 pH and the seams;
+       budget 3.5 pH) and 0.179 ohm at 27 C, 0.215 ohm at 85 C (aim 0.1: missed, pending
+       pa_out_emitter_r; the cell's own emitter Via1 is 0.113 ohm of it). S21 least 125-145 GHz, slow_hot: 10.047 dB drawn;
        9.847 dB at 5 pH (-0.200 dB for 2.17 pH, 0.09 dB a pH; the row missed there, as the
        budget says). With the three stage-3 resistances at a micro-ohm: 10.340 dB.
    * - F2

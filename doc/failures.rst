@@ -1028,6 +1028,18 @@ The damped decoupling's straps broke spacing and width rules
   the vcd strap's Metal5 0.65 um off the plane, the riser 1.64 um wide and clear of Ccomp's,
   and the track drawn under the whole Ccomp riser.
 
+The ground bar sat 0.21 um from wide metal (M2.e-M5.e)
+  Cause: the bar's top was drawn 0.21 um (Mn.b's least space) under the four emitter landings,
+  and its Metal2 and Metal4 slots left 0.21 um beside Qref's base and collector drops; the
+  landings, the bar and the drops are wider than 0.39 um and face each other over more than
+  1 um, where M2.e-M5.e ask 0.24 um: 6, 4, 6 and 4 gaps on Metal2-5. signoff's DRC passed it,
+  and the kit's run_drc.py alone reports none either: its Mn.e check measures each metal
+  against its own wide part in shielded mode, where the wide part's edges, lying on the
+  metal's own, hide every neighbour. Fix: the bar's top and the slots' sides 0.24 um from the
+  landings and drops (layout/pa_out.py, SW), the bar 3.27 um tall; the seams in
+  circuit/stage3.spice at 0.24 um (0.048 pH, 0.42 mohm). layout/wide_space.py runs the same
+  separation unshielded on Metal1-5, and pytest fails on any gap in build/gds/pa_out.gds.
+
 The damped decoupling first drawn far from the stubs
   Cause: the first redrawing kept the decoupling's four MIMs in the MIM band and moved the vccd
   pin to them, at the band's south edge (a 38 um loop): the pin then sat about 190 um from the

@@ -104,7 +104,7 @@ YCB = 5.4                        # the base stack's outer edge, off YR: 0.25 ohm
 YU, YT = 1.6, 1.9                # the upper plates' and the TopMetal1 buses' inner edges, off YR
 YE, YE3 = 0.8, 0.6               # the emitter strips' half heights: Metal2, Metal3-5
 YL = 7.0                         # the emitter landings' bottom, off YR (1.6 um under the base stack)
-YG2 = 10.51                      # the ground bar's bottom, off YR (3.3 um tall under the seam)
+YG2 = 10.51                      # the ground bar's bottom, off YR (3.27 um tall under the seam)
 ROW1 = {}                        # per device: the collector Via1 array's columns
 STACKS = {}                      # per device: {cut: count} of collector, base and emitter
 for key, x, ext in row:
@@ -167,9 +167,10 @@ for m in ("M4", "M5"):   # the halves' returns joined over Qref (its own stacks 
 label("M2", "e3", sum(LAND["aq"]) / 2, YR - 4.4)
 # Draw the ground bar
 # Metal2 and Metal4 are slotted where Qref's drops cross it.
-YG1 = YL + 0.21
+SW = 0.24                        # space beside a line wider than 0.39 um over a run past 1 um (Mn.e)
+YG1 = YL + SW                    # the bar's top: SW under the landings, both wide
 BX_W, BX_E = XW - 1.2, XE
-SLOT = {"M2": (QBX - 0.2 - 0.21, QBX + 0.2 + 0.21), "M4": (QCX - 0.5 - 0.21, QCX + 0.5 + 0.21)}
+SLOT = {"M2": (QBX - 0.2 - SW, QBX + 0.2 + SW), "M4": (QCX - 0.5 - SW, QCX + 0.5 + SW)}
 for m in ("M1", "M2", "M3", "M4", "M5"):
     if m in SLOT:
         box(m, BX_W, YR - YG2, SLOT[m][0], YR - YG1)
@@ -526,7 +527,7 @@ for i, a in enumerate(DROPS):
 # Pin to each half's centre; the halves feed in parallel.
 HALF_C = [XA + EXT / 2, XB + EXT / 2]   # the halves' emitter centroids
 YBM = (YT + YC) / 2                      # the TopMetal1 buses' centre lines, off YR
-YJ = YL + 0.105                          # the seam's centre under each landing, off YR
+YJ = (YL + YG1) / 2                      # the seam's centre under each landing, off YR
 LEND = {h: [abs(h - sum(LAND[n]) / 2) + YJ for n in ns]
         for h, ns in ((HALF_C[0], ("w", "aq")), (HALF_C[1], ("qb", "e")))}
 LE_EFF = 1 / sum(1 / l for ls in LEND.values() for l in ls)

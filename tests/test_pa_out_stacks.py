@@ -157,7 +157,7 @@ def test_generated_include_holds_every_figure():
     assert v["pa_tc1"] == pytest.approx(3.53e-3)
     for k in ("pa_rdc", "pa_ldc", "pa_rcc", "pa_lcc", "pa_rvbd", "pa_lvbd"):
         assert v[k] > 0
-    assert v["pa3_le"] + 0.042e-12 <= 3.5e-12
+    assert v["pa3_le"] + 0.048e-12 <= 3.5e-12
     assert v["pa_ldc"] < 50 * 0.8e-12            # the decoupling loop under about 50 um
 
 

@@ -58,7 +58,7 @@ current, 25.2 mA in saturation at fast_cold), and refuses to write the GDS while
 is over. It writes into the generated include each route's inductance and each path's series
 resistance, with the kit's parasitic-resistor temperature coefficient (TC1 3.53e-3 per K):
 base 0.217 ohm (0.262 ohm at 85 C), collector 0.242 (0.291), emitter return 0.179 (0.215) with
-2.83 pH. The emitter misses its 0.1 ohm aim (the kit cell's own emitter Via1 is 0.113 ohm of
+2.85 pH. The emitter misses its 0.1 ohm aim (the kit cell's own emitter Via1 is 0.113 ohm of
 it; `signoff/pending`). Run `make review-stacks` and `make review-supply` for the review runs
 of these paths (doc/design_review.rst, F1, F2, F4).
 
@@ -162,6 +162,19 @@ reach single-ended: doc/design_review.rst); the closing of the corners; and the 
 version (algem_d, pa_out_d), not built. `make review-stacks`, `make review-supply`, `make
 review-mismatch`, `make integrator` and `make crossings` are the review runs recorded in
 doc/design_review.rst and the datasheet.
+
+## Known issues
+
+- signoff's DRC does not report the kit's wide-line space rules: M1.e (0.22 um beside a Metal1
+  line wider than 0.3 um) and M2.e-M5.e (0.24 um beside a line wider than 0.39 um), each over a
+  parallel run of more than 1.0 um. It passed pa_out at 620f7f4 with 20 such gaps on Metal2-5
+  (now redrawn), and the kit's own run_drc.py reports none either: its check measures each
+  metal against its own wide part in shielded mode, where the wide part's edges, lying on the
+  metal's own, hide every neighbour. `layout/wide_space.py` runs the same separation with
+  shielding off, and `make test` fails on any gap in build/gds/pa_out.gds
+  (tests/test_wide_space.py, with its known-answer cases); it finds none on Metal1-5 of the
+  current drawing. The pa_out DRC row in the table above is signoff's reading, without these
+  rules.
 
 ## Pins
 
