@@ -207,7 +207,7 @@ datasheet-records: layout model
 
 # The datasheet's PNGs in doc/figures/ from the record runs and the sweeps' runs (doc/plots.py
 # names each), and its table from the sign-off run recorded in doc/records/ (DATASHEET_RUN).
-DATASHEET_RUN ?= doc/records/run_ce3342c
+DATASHEET_RUN ?= doc/records/run_8243604
 plots:
 	$(PYTHON) doc/datasheet_table.py $(DATASHEET_RUN) doc/datasheet_table.rst
 	$(PYTHON) doc/plots.py

@@ -139,9 +139,9 @@ Two such crossings are rows of ``signoff/crossings.toml``:
 - The ripple rejection at passives slow against fast transistors, -20 C, VCC 1.3 V, VDDIO 3.0
   and 3.6 V: met (below).
 
-Both figures come from ``signoff run signoff/crossings.toml`` in the table's ``.ci/run`` (ce3342c;
-``doc/records/run_ce3342c/crossings/``), with pa_out extracted. The ripple rejection there is
-23.33 dB (VDDIO 3.0 V) and 23.67 dB (3.6 V).
+Both figures come from ``signoff run signoff/crossings.toml`` in the table's ``.ci/run`` (8243604;
+``doc/records/run_8243604/crossings/``), with pa_out extracted. The ripple rejection there is
+23.32 dB (VDDIO 3.0 V) and 23.66 dB (3.6 V).
 
 Block diagram
 -------------
@@ -181,15 +181,16 @@ corner to the transistor macro with pa_out extracted, then simulated.
 pa_out as drawn: DRC (with the kit's density rules) no errors and an LVS match (the same
 run's ``signoff run signoff/pa_out.toml``: ``SIGNOFF PASS pa_out``). That DRC does not report
 the kit's wide-line space rules M1.e and M2.e-M5.e; ``layout/wide_space.py`` checks them in
-``make test`` and finds no gap on Metal1-5 (README, Known issues). Stage 3 is drawn
-layout-true: every DC path, the emitter return and the supply paths included, within the
-process specification's current densities at 1.2 times its largest current in saturation at
-fast_cold (30.2 mA for stage 3), and the drawn paths' series resistance and inductance in
-``layout/pa_out_routes.spice``, which every row simulates: base 0.217 ohm, collector 0.242 ohm,
-emitter return 0.179 ohm and 2.85 pH at 27 C, each resistance with the kit's parasitic TC1
-(0.262, 0.291 and 0.215 ohm at 85 C); the damped VCC decoupling's loop 16 pH and 0.29 ohm,
-Ccomp's branch 21.2 ohm and 136 pH, the VB decoupling's 4.7 ohm and 65 pH. The emitter return
-misses its 0.1 ohm aim (the kit cell's own emitter Via1 is 0.113 ohm of it).
+``make test`` and found no gap on Metal1-5 in the table's ``.ci/run`` (README, Known issues).
+Stage 3 is drawn layout-true: every DC path, the emitter return and the supply paths
+included, within the process specification's current densities at 1.2 times its largest
+current in saturation at fast_cold (30.2 mA for stage 3), and the drawn paths' series
+resistance and inductance in ``layout/pa_out_routes.spice``, which every row simulates: base
+0.217 ohm, collector 0.242 ohm, emitter return 0.179 ohm and 2.85 pH at 27 C, each resistance
+with the kit's parasitic TC1 (0.262, 0.291 and 0.215 ohm at 85 C); the damped VCC
+decoupling's loop 16 pH and 0.29 ohm, Ccomp's branch 21.2 ohm and 136 pH, the VB decoupling's
+4.7 ohm and 65 pH. The emitter return misses its 0.1 ohm aim (the kit cell's own emitter Via1
+is 0.113 ohm of it).
 
 Notes on the rows missed or close, as that run printed them (the reasons and the attempts are on
 ``signoff/pending``):
@@ -203,13 +204,13 @@ Notes on the rows missed or close, as that run printed them (the reasons and the
   target figures only.
 - S21 at the crossing of the MIM's fast corner against slow transistors, 85 C, is 9.51 dB
   (``signoff/crossings.toml``; the corner table above).
-- Output P1dB under mismatch at slow_hot is met on its five fixed seeds only: +0.46 dBm in
-  the worst of five samples (limit 0 dBm; nominal +0.54 dBm). Other draws miss 0 dBm: over 20
-  fixed seeds, the five among them, the worst sample reads -0.33 dBm (``signoff/mismatch.toml``,
-  ``signoff run`` on a clean clone at 6fb636e, ``doc/records/run_6fb636e/``, pa_out extracted;
-  sigma 0.39 dB). Each stage's device draws its own mismatch against the one-unit replica, so
-  a stage's current moves (0.88 to 1.17 times its mirror ratio over the 20 samples), and at
-  slow_hot stage 2, the driver, sets the compression. The row stays open on
+- Output P1dB under mismatch at slow_hot is met on its five fixed seeds only: +0.45 dBm in
+  the worst of five samples (limit 0 dBm; nominal +0.52 dBm). Other draws miss 0 dBm: over 20
+  fixed seeds, the five among them, the worst sample reads -0.32 dBm (``signoff/mismatch.toml``
+  in the table's ``.ci/run``, ``doc/records/run_8243604/mismatch/``, pa_out extracted; sigma
+  0.38 dB). Each stage's device draws its own mismatch against the one-unit replica, so a
+  stage's current moves (0.88 to 1.17 times its mirror ratio over the 20 samples, read at
+  6fb636e), and at slow_hot stage 2, the driver, sets the compression. The row stays open on
   ``signoff/pending``.
 - Stretch: S11 is -2.3 dB at worst (fast_cold) against -10 dB; PAE at saturation is met at
   every corner (5.22 % at slow_hot, the least).
@@ -249,7 +250,7 @@ interpolates where the peak reaches the limit: -23.70 dBm at fast_cold and -18.6
 fast_hot (runs at ce3342c, pa_out extracted). These lie under the input 1 dB compression point
 (-19.25 and -15.93 dBm on the same grid): **at the fast corners the macro reaches the limit
 before it compresses**, so its output 1 dB point there (+6.67 dBm at fast_cold, sign-off run
-ce3342c) is above its rated output, and you must hold the input under the ratings above, not
+8243604) is above its rated output, and you must hold the input under the ratings above, not
 under the compression point. In saturation the peak reaches 2.18 V (fast_cold) and 2.04 V
 (fast_hot), under BVCBO.
 
@@ -357,10 +358,10 @@ Each record deck prints a few figures beside its curves (the grid of rec_pout is
 the sign-off bench's search, so its op1db_dbm is a check on the curve, not the row's figure;
 its pae_max_pct uses 800 ps levels where ``benches/p1db.sp`` uses 300 ps ones, which read PAE a
 little high in saturation). rec_wake's settle_ns repeats ``benches/wake.sp``'s arithmetic on
-the same run. Against the sign-off run of the table (both at ce3342c): rec_pout's op1db_dbm
-on its 2 dB grid is within 0.10 dB of ``benches/p1db.sp``'s at every corner (tt 4.19 against
-4.15 dBm, slow_hot 0.55 against 0.54 dBm, fast_cold 6.57 against 6.67 dBm), and rec_wake's
-settle_ns equals the wake row's figure at every corner (8.1 to 11.3 ns).
+the same run. Against the sign-off run at their commit (ce3342c, ``doc/records/run_ce3342c/``):
+rec_pout's op1db_dbm on its 2 dB grid is within 0.10 dB of ``benches/p1db.sp``'s at every
+corner (tt 4.19 against 4.15 dBm, slow_hot 0.55 against 0.54 dBm, fast_cold 6.57 against 6.67
+dBm), and rec_wake's settle_ns equals the wake row's figure at every corner (8.1 to 11.3 ns).
 
 .. include:: records/record_figures.rst
 
@@ -423,10 +424,10 @@ How each figure was made
 ==================================  ===========================================================  ======================
 figure                              run                                                          view
 ==================================  ===========================================================  ======================
-the table's rows                    ``.ci/run`` on a clean clone at commit ce3342c, its          pa_out extracted,
+the table's rows                    ``.ci/run`` on a clean clone at commit 8243604, its          pa_out extracted,
                                     ``signoff run`` of ``signoff/algem.toml`` and
                                     ``signoff/pa_out.toml``; files in                            and model for the
-                                    ``doc/records/run_ce3342c/``; table by                       two model rows
+                                    ``doc/records/run_8243604/``; table by                       two model rows
                                     ``doc/datasheet_table.py``
 S-parameters, K, \|Delta\|          ``signoff sim review/datasheet.toml rec_sp --corner C``      pa_out extracted
                                     at the five corners (``make datasheet-records``)

@@ -907,4 +907,4 @@ Cases after revision 4
    * - OP1dB in mismatch at slow_hot: its five locked seeds pass, other draws miss; the driver,
        stage 2, compresses first.
      - The p1db bench over 20 fixed seeds: signoff/mismatch.toml. Listed, not mended.
-     - -0.33 dBm, sample 15; open on signoff/pending.
+     - -0.32 dBm, sample 15 (.ci/run at 8243604); open on signoff/pending.

@@ -65,16 +65,14 @@ of these paths (doc/design_review.rst, F1, F2, F4).
 ## Results
 
 The figures below come from `.ci/run` on a clean clone (empty HOME, shared/ beside it) at
-commit ce3342c: its `build/signoff/*/spec/table.md` and `values.csv`, kept in
-`doc/records/run_ce3342c/`; 1131 s of wall time on 8 cores, 86 CPU-min of benches
-(`tools/bench_times.py`), pytest 319 passed; the row over 20 mismatch draws comes from
-`signoff run signoff/mismatch.toml` on a clean clone at 6fb636e, on the same circuit
-(doc/records/run_6fb636e/). Every stage and Qref run at 1.5 mA per npn13G2 unit (IREF 1.5 mA,
-`design/bias.py`), and stage 3 is drawn layout-true with its return and supply paths
-(`layout/pa_out.py`). To read the View column: every row of `signoff/algem.toml` simulates
-pa_out **extracted** (Magic, C only, plus `layout/pa_out_routes.spice`: the drawn routes'
-inductance and the drawn paths' series resistance with its temperature coefficient) with core
-1, core 2 and enable on the schematic (their via stacks as estimated wire resistance);
+commit 8243604: its `build/signoff/*/spec/table.md` and `values.csv`, kept in
+`doc/records/run_8243604/`; 2702 s of wall time on 8 cores, 233 CPU-min of benches
+(`tools/bench_times.py`), pytest 330 passed. Every stage and Qref run at 1.5 mA per npn13G2
+unit (IREF 1.5 mA, `design/bias.py`), and stage 3 is drawn layout-true with its return and
+supply paths (`layout/pa_out.py`). To read the View column: every row of `signoff/algem.toml`
+simulates pa_out **extracted** (Magic, C only, plus `layout/pa_out_routes.spice`: the drawn
+routes' inductance and the drawn paths' series resistance with its temperature coefficient)
+with core 1, core 2 and enable on the schematic (their via stacks as estimated wire resistance);
 signoff's own table calls such a run "schematic", since not every cell is drawn. Corners: tt
 (1.2 V, 3.3 V, 27 C), slow_cold and slow_hot (ss/wcs, 1.1 V, 3.0 V, -20/85 C), fast_cold and
 fast_hot (ff/bcs, 1.3 V, 3.6 V, -20/85 C). Margin: the worst figure's distance from the limit,
@@ -85,41 +83,43 @@ positive when met.
 | Gain of a 135 GHz tone after enable, transient, tt | >= 10 dB | 19.14 dB | tt | +9.14 dB | | pa_out extracted | met |
 | The same, every corner | >= 10 dB | 11.33 dB | slow_hot | +1.33 dB | 11.33 to 26.14 | pa_out extracted | met |
 | S21, least from 125 to 145 GHz | >= 10 dB | 10.11 dB | slow_hot | +0.11 dB | 10.11 to 24.78 | pa_out extracted | met |
-| S21, least, 10 mismatch samples at tt and slow_hot | >= 10 dB | 8.44 dB | slow_hot sample 6 | -1.56 dB | tt 16.93 to 18.45; slow_hot 8.44 to 10.76 | pa_out extracted | **missed** (out of reach) |
+| S21, least, 10 mismatch samples at tt and slow_hot | >= 10 dB | 8.44 dB | slow_hot sample 6 | -1.56 dB | tt 16.94 to 18.45; slow_hot 8.44 to 10.76 | pa_out extracted | **missed** (out of reach) |
 | S21, least, MIM and rppd fast against slow transistors, 85 C, 1.1 V, 3.0 V (`signoff/crossings.toml`) | >= 10 dB | 9.51 dB | x_rc_fast_dev_slow_hot | -0.49 dB | | pa_out extracted | **missed** |
 | 3 dB bandwidth (tt) | >= 20 GHz | 30.8 GHz | tt | +10.8 GHz | | pa_out extracted | met |
 | Rollett K, least, 1-300 GHz | > 1 | 18.1 | fast_cold | +17.1 | 18.1 to 38.9 | pa_out extracted | met |
 | \|Delta\|, greatest, 1-300 GHz | < 1 | 0.875 | fast_hot | +0.125 | 0.817 to 0.875 | pa_out extracted | met |
-| Output P1dB at 135 GHz | >= 0 dBm | 0.54 dBm | slow_hot | +0.54 dB | 0.54 to 6.67 | pa_out extracted | met |
-| Output P1dB, 5 mismatch samples at slow_hot | >= 0 dBm | 0.46 dBm | slow_hot sample 5 | +0.46 dB | 0.46 to 0.97 | pa_out extracted | met on these five seeds only |
-| Output P1dB, 20 mismatch samples at slow_hot (`signoff/mismatch.toml`, run at 6fb636e) | >= 0 dBm | -0.33 dBm | slow_hot sample 15 | -0.33 dB | -0.33 to 1.38 | pa_out extracted | **missed** |
+| Output P1dB at 135 GHz | >= 0 dBm | 0.52 dBm | slow_hot | +0.52 dB | 0.52 to 6.67 | pa_out extracted | met |
+| Output P1dB, 5 mismatch samples at slow_hot | >= 0 dBm | 0.45 dBm | slow_hot sample 5 | +0.45 dB | 0.45 to 0.98 | pa_out extracted | met on these five seeds only |
+| Output P1dB, 20 mismatch samples at slow_hot (`signoff/mismatch.toml`) | >= 0 dBm | -0.32 dBm | slow_hot sample 15 | -0.32 dB | -0.32 to 1.31 | pa_out extracted | **missed** |
 | Gain change across VCC 1.1-1.3 V | <= 1 dB | 0.916 dB | slow_hot | +0.084 dB | 0.544 to 0.916 | pa_out extracted | met |
 | Bias-current rejection of VCC ripple, 10 MHz, by transient | >= 20 dB | 21.4 dB | fast_cold | +1.4 dB | 21.4 to 38.0 | pa_out extracted | met |
 | The same at fast_cold with VDDIO 3.0 V, VCC 1.1 and 1.3 V | >= 20 dB | 21.0 dB | fast_cold, 1.3 V, 3.0 V | +1.0 dB | 21.0 to 24.2 | pa_out extracted | met |
 | The same, passives slow against fast transistors, -20 C, 1.3 V (`signoff/crossings.toml`) | >= 20 dB | 23.3 dB | VDDIO 3.0 V | +3.3 dB | 23.3 to 23.7 | pa_out extracted | met |
-| Wake-up: every Ic within 5% | <= 100 ns | 11.3 ns | slow_cold | +88.7 ns | 8.1 to 11.3 | pa_out extracted | met |
+| Wake-up: every Ic within 5% | <= 100 ns | 11.2 ns | slow_cold | +88.8 ns | 8.0 to 11.2 | pa_out extracted | met |
 | Off current, both rails, 85 C, every supply corner | <= 2 uA | 0.0077 uA | fast_hot, 1.3 V, 3.6 V | +1.99 uA | | pa_out extracted | met |
 | DC power, enabled, idle (tt) | <= 60 mW | 43.3 mW | tt | +16.7 mW | | pa_out extracted | met |
-| Bias-loop phase margin, least over the VCC feed's nominal and its range's four ends | >= 45 deg | 60.4 deg | fast_cold | +15.4 deg | 60.4 to 95.1 | pa_out extracted | met |
-| Kick: late ring over earlier ring (project's own row) | <= 1 | 0.704 | fast_cold | +0.296 | 0.117 to 0.704 | pa_out extracted | met |
+| Bias-loop phase margin, least over the VCC feed's nominal and its range's four ends | >= 45 deg | 60.5 deg | fast_cold | +15.5 deg | 60.5 to 95.2 | pa_out extracted | met |
+| Kick: late ring over earlier ring (project's own row) | <= 1 | 0.707 | fast_cold | +0.293 | 0.117 to 0.707 | pa_out extracted | met |
 | pa_out alone: stage 3's Ic within 5% after its enable inputs | <= 100 ns | 9.6 ns | slow_cold | +90.4 ns | 6.1 to 9.6 | pa_out alone, extracted | met |
 | pa_out: DRC errors (density included) / LVS (38767 um2) | 0 / match | 0 / match | | | | drawn | met |
 | Model peak gain against the transistors (model fitted at each corner, pa_out extracted) | <= 1 dB | 0.115 dB | slow_cold | +0.885 dB | 0.009 to 0.115 | model | met |
 | Model gain 100 ns after enable, against settled | <= 1 dB | 0.0001 dB | every corner | +1.000 dB | | model | met |
 | S11, greatest, 125-145 GHz (stretch) | <= -10 dB | -2.3 dB | fast_cold | -7.7 dB | -5.3 to -2.3 | pa_out extracted | stretch, missed |
-| PAE at saturation (stretch) | >= 5 % | 5.22 % | slow_hot | +0.22 % | 5.22 to 12.43 | pa_out extracted | stretch, met |
+| PAE at saturation (stretch) | >= 5 % | 5.22 % | slow_hot | +0.22 % | 5.22 to 12.42 | pa_out extracted | stretch, met |
 | Peak Vce of stage 3 at P1dB (reported) | | 1.92 V | fast_cold | | 1.43 to 1.92 | pa_out extracted | reported |
 
-The kick figure at fast_cold is benches/kick.py's 1 nV floor over the early ring at s1i (1.42 nV
-at 38-40 ns): the ring at 58-60 ns is 0.13 nV, under the floor, at every node there, so the
+The kick figure at fast_cold is benches/kick.py's 1 nV floor over the early ring at s1i (1.415 nV
+at 38-40 ns): the ring at 58-60 ns is 0.14 nV, under the floor, at every node there, so the
 figure is the early ring's size, not a growth.
 
 The verdicts of that run, as printed on each log's last line: `SIGNOFF OPEN algem (not signed
 off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
-(17 of 19 rows met; the one that fails, S21 in mismatch, is on `signoff/pending`), `SIGNOFF
-OPEN crossings (not signed off): 1 passed; open: spec` (the S21 row at the fast-MIM crossing
-misses and is on `signoff/pending`) and `SIGNOFF PASS pa_out: 6 passed; not applicable: lef,
-rebuilt, goals` (DRC with density, LVS, extraction, its wake row and the planted LVS fault).
+(18 of the spec check's 19 items passed; the one that fails, S21 in mismatch, is on
+`signoff/pending`), `SIGNOFF OPEN crossings (not signed off): 1 passed; open: spec` (the S21
+row at the fast-MIM crossing misses and is on `signoff/pending`), `SIGNOFF OPEN mismatch (not
+signed off): 1 passed; open: spec` (OP1dB over 20 draws at slow_hot misses and is on
+`signoff/pending`) and `SIGNOFF PASS pa_out: 6 passed; not applicable: lef, rebuilt, goals`
+(DRC with density, LVS, extraction, its wake row and the planted LVS fault).
 The macro is not signed off: only SIGNOFF PASS is, so plan for the open rows. All three
 planted faults are caught: core 2's X2 strapped inside its lines fails the S21 row (5.25 dB at
 slow_hot); core 1's cold-injection MIM typed with a 168 um side for 16.8 um, the fault that
@@ -127,13 +127,12 @@ must move a figure of the model, fails the model's wake row (276.93 dB at fast_c
 wakes 100-140 ns late, and the model's gain 100 ns after enable is far under its settled
 gain); the layout fault fails LVS.
 
-The output P1dB row in mismatch is met on its five fixed seeds only (+0.46 dBm at least). Over
+The output P1dB row in mismatch is met on its five fixed seeds only (+0.45 dBm at least). Over
 20 fixed seeds at slow_hot, the five among them (`signoff/mismatch.toml`), one sample misses:
--0.33 dBm, with stage 2, the driver that sets the compression at slow_hot, at 0.885 of its
-mirror ratio (`signoff run signoff/mismatch.toml` on a clean clone at 6fb636e,
-doc/records/run_6fb636e/: `SIGNOFF OPEN mismatch`). Each npn13G2 instance draws its own area
-factor against the one-unit Qref; the row stays open on `signoff/pending` with its seven
-recorded attempts.
+sample 15, -0.32 dBm, where stage 2, the driver that sets the compression at slow_hot, sits at
+0.885 of its mirror ratio (the operating points read at 6fb636e, doc/failures.rst, "OP1dB over
+more mismatch draws"). Each npn13G2 instance draws its own area factor against the one-unit
+Qref; the row stays open on `signoff/pending` with its seven recorded attempts.
 
 S21 misses its 10 dB at 9.51 dB where the MIM and rppd sit at their fast corner against slow
 transistors, at 85 C and the low supplies (`signoff/crossings.toml`). The MIM's 10% lower
@@ -172,9 +171,9 @@ doc/design_review.rst and the datasheet.
   metal against its own wide part in shielded mode, where the wide part's edges, lying on the
   metal's own, hide every neighbour. `layout/wide_space.py` runs the same separation with
   shielding off, and `make test` fails on any gap in build/gds/pa_out.gds
-  (tests/test_wide_space.py, with its known-answer cases); it finds none on Metal1-5 of the
-  current drawing. The pa_out DRC row in the table above is signoff's reading, without these
-  rules.
+  (tests/test_wide_space.py, with its known-answer cases); it found none on Metal1-5 in
+  `.ci/run` at 8243604. The pa_out DRC row in the table above is signoff's reading, without
+  these rules.
 
 ## Pins
 
