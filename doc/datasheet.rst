@@ -180,8 +180,9 @@ corner to the transistor macro with pa_out extracted, then simulated.
 
 pa_out as drawn: DRC (with the kit's density rules) no errors and an LVS match (the same
 run's ``signoff run signoff/pa_out.toml``: ``SIGNOFF PASS pa_out``). That DRC does not report
-the kit's wide-line space rules M1.e and M2.e-M5.e; ``layout/wide_space.py`` checks them in
-``make test`` and found no gap on Metal1-5 in the table's ``.ci/run`` (README, Known issues).
+the kit's wide-line space rules M2.e-M5.e (the kit's deck writes M1.e alike);
+``layout/wide_space.py`` checks these and M1.e in ``make test`` and found no gap on Metal1-5
+in the table's ``.ci/run`` (README, Known issues).
 Stage 3 is drawn layout-true: every DC path, the emitter return and the supply paths
 included, within the process specification's current densities at 1.2 times its largest
 current in saturation at fast_cold (30.2 mA for stage 3), and the drawn paths' series
