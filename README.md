@@ -169,10 +169,10 @@ doc/design_review.rst and the datasheet.
   with 20 such gaps on Metal2-5 (now redrawn). The kit's own run_drc.py reports none either:
   its check measures each metal against its own wide part in shielded mode, where the wide
   part's edges, lying on the metal's own, hide every neighbour. Its M1.e (0.22 um beside a
-  Metal1 line wider than 0.3 um) is written the same way. `layout/wide_space.py` runs the same separation with
-  shielding off, and `make test` fails on any gap in build/gds/pa_out.gds
-  (tests/test_wide_space.py, with its known-answer cases); it found none on Metal1-5 in
-  `.ci/run` at 8243604. The pa_out DRC row in the table above is signoff's reading, without
+  Metal1 line wider than 0.3 um) is written the same way. `layout/wide_space.py` runs the same
+  separation with shielding off on Metal1-5, and `make test` fails on any gap in
+  build/gds/pa_out.gds (tests/test_wide_space.py, with its known-answer cases); it found none
+  in `.ci/run` at 8243604. The pa_out DRC row in the table above is signoff's reading, without
   these rules.
 
 ## Pins
